@@ -2,6 +2,7 @@
 #   make test   what CI runs: unit tests of the measurements and the logic, then the sign-off
 #   make loop   the closed loop on transistors at the typical corner, printing its figures
 #   make vco    the oscillator bench at the typical corner (likewise mmd, ilfd)
+#   make ilfd-ratio  the divider's free-running ratio at tt, PASS or FAIL (part of make test)
 #   make plots  doc/img/*.png from the run folders of the last `signoff run` (needs matplotlib)
 SHELL := /bin/bash
 export TMPDIR := /tmp
@@ -9,13 +10,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hutil.toml
 
-.PHONY: test unit logic signoff pending loop vco ilfd mmd plots clean
+.PHONY: test unit logic signoff pending loop vco ilfd mmd ilfd-ratio plots clean
 
 test: unit logic signoff
 
 unit:
 	$(PYTHON) tools/ilfd_from_vco.py --check
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/ilfd_ratio.py
 
 -include mk/logic.mk
 
@@ -28,6 +30,9 @@ pending:
 
 loop vco ilfd mmd:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+ilfd-ratio:
+	$(PYTHON) benches/ilfd_ratio.py
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/hutil

@@ -15,30 +15,35 @@ runs serve in its place, each figure naming its run:
     PHASE0_SETTLE and runs until settled; the last 32 REF cycles are judged
     (measure.lock_verdict): mean OUT2 frequency within 1 MHz of 3.6 GHz and the FB-to-REF phase
     error, less the modulator's own quantisation rebuilt from the counted FB intervals, within
-    +-PHASE_BAND.
+    +-PHASE_BAND. The mean raw phase error there is the loop's static phase offset.
   run "tr" (figures tr_*): every block on transistors (spice/hutil_top.sp) with the modulator
     acting through d_cosim into the MMD's pins (benches/mash_link.py), started in lock: VCTRL at
     the preset, REF aligned with the third FB edge after the MMD's reset (found by run "fb", the
-    VCO, divider and MMD alone at the preset VCTRL) plus PHASE0_TR, then ten REF cycles. It
-    shows the right count (each FB cycle counts the modulus asked, one cycle after it was put
-    on the pins, and OUT2 has exactly half the VCO's edges) and a correction of the right sign
-    (in each REF cycle whose phase error exceeds SIGN_MIN, VCTRL moves the way that cancels it).
-    Power and the reference spur are read from this run.
+    same deck with the PFD never released) plus PHASE0_TR, then ten REF cycles. It shows the
+    right count (each FB cycle counts the modulus asked, one cycle after it was put on the pins,
+    and OUT2 has exactly half the VCO's edges) and a correction of the right sign and size: in
+    each REF cycle whose phase error is SIGN_MIN or more, the filter's total charge moves the
+    way that cancels it, by 1/2 to 2 times Icp x (error - static offset). Power and, when the
+    run shows lock, the reference spur are read from this run.
+
+Every run starts from the operating point of its whole deck with the charge pump's output held
+at the preset VCTRL (start_lines), so the bias, the charge pump's replica loop and the filter
+start settled; the MMD leaves reset 5 ns after the start, and the PFD in the REF period before
+the first counted edge, with FB low and 1 ns or more from its edges.
 
 locked = 1 when run "settle" locks and run "tr" shows no count error, the divide-by-two and no
-correction of the wrong sign.
+correction of the wrong sign or size.
 
 Inputs come through kit inverters with real edges: REF (two inverters), resets (one each),
 static controls (one inverter for the pins at 1 and one for those at 0), FB into the logic
 and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
 
-Cost at tt on an idle machine (one thread each): preset 2 or 3 band runs (about 1 minute), run
-"fb" about 3 minutes, run "settle" about 6 minutes (1 s per simulated ns), run "tr" about 16
-minutes (67 ns at 14 s per simulated ns; the MMD and the PFD start 20 and about 25 ns after the
-supply, when the bias and the charge pump have settled: the charge pump's bias needs about 13 ns
-from en, and its first corrections before that are weak or of either sign).
+Cost at tt, one thread each, the three corners side by side on this 8-core machine: preset band
+runs 0.5 minutes, run "fb" 3 minutes (15 ns at 12 s per simulated ns), run "settle" 9.5
+minutes, run "tr" 9 minutes (52 ns at 10 s per simulated ns): 22 minutes.
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -62,10 +67,19 @@ PHASE0_SETTLE = 200e-12             # REF phase error at the start of run "settl
 PHASE0_TR = 30e-12                  # and of run "tr"
 SETTLE_NS = 400                     # run "settle" after the PFD starts (lock window included)
 TR_CYCLES = 10                      # REF cycles of run "tr"
-SIGN_MIN = 5e-12                    # phase error below which a cycle's correction is not judged
+SIGN_MIN = 25e-12                   # phase error below which a cycle's correction is not judged:
+                                    # 2 fC at 80 uA, several times one switch edge's kick
+ICP_TT = 80e-6                      # hutil_cp at trim code 4; Iref = (vdd/2)/R in hutil_bias
+C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates of the VCO's and
+                                    # divider's V-to-I
+# nodes whose capacitors hold the filter's charge: C3 (and VCTRL's load), C2, C1, R1's midpoint
+CHARGE_NODES = ["vctrl", "xtop.cpout", "xtop.xlpf.n1", "xtop.xlpf.m1"]
 MAX_STEP_TR = 2e-12                 # the link's adc_bridge samples FB at time points
 MAX_STEP_SETTLE = 3e-12             # no oscillator waveform; at 5 ps ngspice stalled at the PFD's reset release (ff)
-T_MMD_RELEASE = 20e-9               # MMD (and modulator) reset release: bias and CP settled by then
+T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 runs at f_vco/2
+                                    # about 1.5 ns after the start (run tr, tt)
+PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)
+REF_GUARD = 0.1e-9                  # and this far from REF's rising edges
 FB_ALIGN = 3                        # REF is aligned to this FB edge after the MMD's reset
 MMD_CLK2OUT_PS = 54                 # hutil_mmd clk-to-out at tt (mmd bench), for run "settle"
 INV1, INV2 = "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"
@@ -113,6 +127,22 @@ def drivers(ref_td, t_pfd, t_mmd):
     ]
 
 
+def pfd_release(t_from, t_to, fb_edges, low_at_start, guard=PFD_GUARD):
+    """The earliest time in [t_from, t_to] at which FB is low and no FB edge (either way) lies
+    within guard: the PFD's release, so that it neither takes an FB pulse under way as an edge
+    nor starts at one. fb_edges are FB's crossings both ways in time order, low_at_start its
+    level before the first. Raises if there is none."""
+    e = np.asarray(fb_edges, dtype=float)
+    for k in range(e.size + 1):                   # segment k: between edges k-1 and k
+        low = (k % 2 == 0) == low_at_start
+        a = t_from if k == 0 else max(t_from, e[k - 1] + guard)
+        b = t_to if k == e.size else min(t_to, e[k] - guard)
+        if low and b >= a:
+            return a
+    raise hb.BenchError("no moment with FB low and 1 ns from its edges in the REF period "
+                        "before the first counted edge")
+
+
 def ref_timing(fb_edges):
     """REF delay and PFD release so that REF's first counted edge is the FB_ALIGN-th FB edge
     after the MMD's reset plus the chosen phase error (set by the caller)."""
@@ -122,11 +152,67 @@ def ref_timing(fb_edges):
     return t_align
 
 
-def ic_filter(vpre):
-    """The filter's capacitors at the preset: C2 on cpout, C1 behind R1 (n1, with the midpoint
-    m1 of R1), C3 on vctrl (a port of hutil_top, so a node of the deck)."""
-    return (f".ic v(xtop.cpout)={vpre:.4f} v(vctrl)={vpre:.4f} v(xtop.xlpf.n1)={vpre:.4f}"
-            f" v(xtop.xlpf.m1)={vpre:.4f}")
+def start_lines(c, vpre, rings=True):
+    """The start of every run: the operating point of the whole deck with the charge pump's
+    output held at the preset vpre, so that C1, C2 and C3 start there and the bias and the charge
+    pump's replica loop start settled at it (R13), and, with rings, each ring held at the state
+    its enable clamps give (n1 = 0, n2 = vdd, n3 = 0), which it can't keep, so both rings start
+    at once and the same way in runs "fb" and "tr". The PFD and the MMD are in reset through the
+    operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a
+    DC path; on the filter it is 0.4 fs of static phase. noopiter goes straight to gmin
+    stepping, since the plain Newton start meets a singular matrix."""
+    top = "xtop." if rings else ""
+    ic = [f".ic v({top}cpout)={vpre:.4f}"]
+    if rings:
+        ic += [f".ic v(xtop.{ring}.n1)=0 v(xtop.{ring}.n2)={c['vdd']:g} v(xtop.{ring}.n3)=0"
+               for ring in ("xvco", "xilfd")]
+    return ic + [".options method=trap noopiter rshunt=1e10"]
+
+
+def _farads(expr, c):
+    """A capacitor value of the IP's netlists at this corner: {cscale*X}, {cwire} or a number."""
+    e = expr.strip("{}").replace(" ", "").lower()
+    if e == "cwire":
+        return c["cwire"]
+    m = re.fullmatch(r"(cscale\*)?([0-9.]+(?:e[+-]?[0-9]+)?)([fpnu]?)", e)
+    if not m:
+        raise hb.BenchError(f"capacitor value {expr} not understood")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(3)]
+    return float(m.group(2)) * scale * (c["cscale"] if m.group(1) else 1.0)
+
+
+def filter_caps(c):
+    """Capacitance to ground on each of CHARGE_NODES at this corner: hutil_lpf's capacitors (from
+    the cells' netlist that is simulated), hutil_top's wire loads on cpout and vctrl, and VCTRL's
+    load."""
+    text = open(hb.env("SIGNOFF_NETLIST")).read()
+    m = re.search(r"^\.subckt\s+hutil_lpf\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise hb.BenchError("hutil_lpf is not in the cells' netlist")
+    ports = m.group(1).split()
+    where = {"in": "xtop.cpout", "out": "vctrl"}
+    caps = dict.fromkeys(CHARGE_NODES, 0.0)
+    for ln in m.group(2).splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0].lower().startswith("c") and f[2] == ports[0]:
+            node = where.get(f[1], f"xtop.xlpf.{f[1]}")
+            if node in caps:
+                caps[node] += _farads(f[3], c)
+    top = open(os.path.join(ROOT, "spice", "hutil_top.sp")).read()
+    for net, node in (("cpout", "xtop.cpout"), ("vctrl", "vctrl")):
+        w = re.findall(rf"^cw\w*\s+{net}\s+vss\s+(\S+)", top, re.M)
+        if len(w) != 1:
+            raise hb.BenchError(f"no single wire load on {net} in hutil_top")
+        caps[node] += _farads(w[0], c)
+    caps["vctrl"] += C_VCTRL_LOAD
+    if min(caps.values()) <= 0:
+        raise hb.BenchError(f"a filter node has no capacitor: {caps}")
+    return caps
+
+
+def icp(c):
+    """The charge pump's current at this corner: Icp follows Iref = (vdd/2)/R."""
+    return ICP_TT * (c["vdd"] / 0.7) / c["rscale"]
 
 
 def build_vvp(folder, top, sources, out_name):
@@ -136,31 +222,6 @@ def build_vvp(folder, top, sources, out_name):
     rc = subprocess.call(["iverilog", "-g2012", "-s", top, "-o", out] + src)
     if rc != 0 or not os.path.isfile(out):
         raise hb.BenchError(f"iverilog could not build {top} for d_cosim")
-
-
-# ---------------------------------------------------------------- run "fb"
-def fb_deck(c, band, vpre, t_stop):
-    """VCO, divider, MMD and output buffer with the modulator, VCTRL held at the preset by the
-    bench: the FB edge times that run "tr" will see before its PFD starts."""
-    st = statics(band, ["en"] + [f"b{k}" for k in range(5)])
-    d = [f"* HUTIL loop bench, run fb: FB timing at the preset, corner {c['name']}, band {band}",
-         hb.includes(), hb.kit_cells([INV1, INV2]),
-         "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
-         f"vvc vctrl 0 {vpre:.4f}"]
-    d += drivers(T_REF, 2 * t_stop, T_MMD_RELEASE)
-    bn = " ".join(st[f"b{k}"] for k in range(5))
-    d += [f"Xvco vdd_ip 0 {st['en']} vctrl {bn} vco hutil_vco",
-          f"Xilfd vdd_ip 0 {st['en']} vco vctrl {bn} out2 hutil_ilfd",
-          "Xmmd vdd_ip 0 mmd_rst_n out2 m0 m1 m2 m3 m4 fb hutil_mmd",
-          "Xob vdd_ip 0 out2 clkout hutil_outbuf",
-          "cl1 clkout 0 50f", "rl clkout root 50", "cl2 root 0 50f", "cl3 root 0 10f",
-          "* the PFD's fb input (its load in the loop): a kit inverter",
-          f"xfbl 0 vdd fb fbl {INV1}",
-          mash_link.link(fb="fb", rst_n="mmd_rst_n", vdd_volts=c["vdd"], n_int=N_INT, frac=FRAC),
-          ".options method=trap", ".control", "save fb",
-          f"tran 1p {t_stop:.6e} 0 {MAX_STEP_TR:.3e} uic",
-          "wrdata fb.dat v(fb)", hb.end_marker().strip(), ".endc", ".end", ""]
-    return "\n".join(d)
 
 
 # ---------------------------------------------------------------- run "settle"
@@ -174,7 +235,7 @@ def settle_deck(c, band, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
     for b in range(15, -1, -1):
         bits.append("set_one" if (FRAC >> b) & 1 else "set_zero")
     vth = c["vdd"] / 2
-    d = [f"* HUTIL loop bench, run settle: charge-pump path on transistors, oscillator and",
+    d = ["* HUTIL loop bench, run settle: charge-pump path on transistors, oscillator and",
          f"* dividers as behaviour fitted at corner {c['name']} (band {band}), modulator by d_cosim",
          hb.includes(), hb.kit_cells([INV1, INV2]),
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}"]
@@ -186,13 +247,13 @@ def settle_deck(c, band, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
           f"Xlpf 0 cpout vctrl {st['pre']} {st['fast']} hutil_lpf",
           "cwup up 0 {cwire}", "cwupb upb 0 {cwire}", "cwdn dn 0 {cwire}", "cwdnb dnb 0 {cwire}",
           "cwcp cpout 0 {cwire}", "cwvc vctrl 0 {cwire}",
-          "* VCTRL's load in the loop is the gates of the VCO's and divider's V-to-I: about 2 fF",
-          "cvl vctrl 0 2f",
+          "* VCTRL's load in the loop: the gates of the VCO's and divider's V-to-I",
+          f"cvl vctrl 0 {C_VCTRL_LOAD:g}",
           "* OUT2 from VCTRL: the band's tuning curve on transistors at this corner, halved",
           "aosc vctrl out2d osc_fit",
           f".model osc_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5"
           " init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-          f"aadc [rmin] [rstd] rst_adc",
+          "aadc [rmin] [rstd] rst_adc",
           f".model rst_adc adc_bridge in_low={vth:g} in_high={vth:g} rise_delay=1p fall_delay=1p",
           "aone set_one pu1", "azero set_zero pd1", ".model pu1 d_pullup", ".model pd1 d_pulldown",
           "* the MMD's behaviour around the modulator; rstd is the reset pin's input (inverted)",
@@ -204,10 +265,9 @@ def settle_deck(c, band, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
           f".model fb_dac dac_bridge out_low=0 out_high={c['vdd']:g} out_undef={vth:g}"
           " t_rise=15p t_fall=15p",
           f"xf1 0 vdd fba fbn {INV2}", f"xf2 0 vdd fbn fb {INV2}", "cwfb fb 0 {cwire}",
-          f".ic v(cpout)={vpre:.4f} v(vctrl)={vpre:.4f} v(xlpf.n1)={vpre:.4f} v(xlpf.m1)={vpre:.4f}",
-          ".options method=trap", ".control",
+          *start_lines(c, vpre, rings=False), ".control",
           "save ref fb vctrl i(vip)",
-          f"tran 1p {t_stop:.6e} 0 {MAX_STEP_SETTLE:.3e} uic",
+          f"tran 1p {t_stop:.6e} 0 {MAX_STEP_SETTLE:.3e}",
           "wrdata settle.dat v(ref) v(fb) v(vctrl)",
           "eprvcd out2d fbd md0 md1 md2 md3 md4 > settle.vcd",
           hb.end_marker().strip(), ".endc", ".end", ""]
@@ -224,23 +284,33 @@ def analyse_settle(folder, vdd, t_pfd):
     f = f[f > t_pfd - T_REF / 2]
     o = mash_link.rising(ev["out2d"])
     f_ideal, tr, err, counted = measure.residual_phase(r, f, o, N, F_OUT)
-    off = np.mean(err[-WINDOW:])                  # static offset: the PFD's and CP's, not error
+    off = np.mean(err[-WINDOW:])                  # the residual's constant: not an error
+    # static phase offset: in lock the pump's mean charge is nil, so the mean raw error is it
+    tr_raw, err_raw = measure.phase_errors(r, f)
+    static = float(np.mean(err_raw[tr_raw >= r[-1] - WINDOW * T_REF]))
     v = measure.lock_verdict(r, f_ideal - off, o, None, F_OUT, T_REF, phase_band=PHASE_BAND)
     # lock time: the mean OUT2 frequency over the preceding 32 REF cycles stays within 1 MHz
     lock_time = measure.frequency_settle_time(r, o, F_OUT, 1e6, WINDOW * T_REF, t_pfd)
     moduli = counted[(f[:-1] >= r[-1] - WINDOW * T_REF)]
-    return {"verdict": v, "lock_time": lock_time, "initial": err[0], "offset": off,
+    return {"verdict": v, "lock_time": lock_time, "initial": err[0], "offset": static,
             "moduli": moduli, "vctrl_end": float(np.mean(vctrl[t >= r[-1] - WINDOW * T_REF]))}
 
 
-# ---------------------------------------------------------------- run "tr"
-def tr_deck(c, band, vpre, ref_td, t_pfd, t_stop):
+# ---------------------------------------------------------------- runs "fb" and "tr"
+def tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, name):
+    """Every block on transistors (spice/hutil_top.sp) with the modulator by d_cosim, started at
+    the operating point with the filter at vpre. Run "fb" is this deck with the PFD never
+    released: the FB edges that run "tr" sees before its PFD starts."""
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2",
                         "b0", "b1", "b2", "b3", "b4"])
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
         " ".join(st[p] for p in ["hold", "pre", "fast", "trim0", "trim1", "trim2"])
     bn = " ".join(st[f"b{k}"] for k in range(5))
-    d = [f"* HUTIL loop bench, run tr: every block on transistors, corner {c['name']}, band {band}",
+    if name == "fb":
+        save = ["fb"]
+    else:
+        save = ["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
+    d = [f"* HUTIL loop bench, run {name}: every block on transistors, corner {c['name']}, band {band}",
          hb.includes(), f".include {os.path.join(ROOT, 'spice/hutil_top.sp')}",
          hb.kit_cells([INV1, INV2]),
          "* supplies: the IP alone on vip (its power), drivers and logic on vdd",
@@ -250,21 +320,19 @@ def tr_deck(c, band, vpre, ref_td, t_pfd, t_stop):
           f"+ {bn} m0 m1 m2 m3 m4 fb vctrl vco out2 clkout hutil_top",
           "* tile clock tree root: 50 ohm with a 2 x 50 fF pi into a 10 fF buffer input",
           "cl1 clkout 0 50f", "rl clkout root 50", "cl2 root 0 50f", "cl3 root 0 10f",
-          mash_link.link(fb="fb", rst_n="mmd_rst_n", vdd_volts=c["vdd"], n_int=N_INT, frac=FRAC),
-          "* the filter starts at the preset VCTRL (C1, C2 and C3 charged)",
-          ic_filter(vpre),
-          ".options method=trap", ".control",
-          "save ref fb out2 vco vctrl xtop.cpout m0 m1 m2 m3 m4 i(vip)",
-          f"tran 1p {t_stop:.6e} 0 {MAX_STEP_TR:.3e} uic",
-          "wrdata tr.dat v(ref) v(fb) v(out2) v(vco) v(vctrl) v(m0) v(m1) v(m2) v(m3) v(m4)"
-          " i(vip) v(xtop.cpout)",
+          mash_link.link(fb="fb", rst_n="mmd_rst_n", vdd_volts=c["vdd"], n_int=N_INT, frac=FRAC)]
+    d += start_lines(c, vpre)
+    d += [".control", "save " + " ".join(save),
+          f"tran 1p {t_stop:.6e} 0 {MAX_STEP_TR:.3e}",
+          f"wrdata {name}.dat " + " ".join(x if x.startswith("i(") else f"v({x})" for x in save),
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 
-def analyse_tr(folder, vdd, t_pfd):
-    t, (ref, fb, out2, vco_, vctrl, m0, m1, m2, m3, m4, ivdd, cpout) = \
-        hb.read_wrdata(os.path.join(folder, "tr.dat"), 12)
+def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
+    t, wv = hb.read_wrdata(os.path.join(folder, "tr.dat"), 10 + len(CHARGE_NODES))
+    ref, fb, out2, vco_, m0, m1, m2, m3, m4, ivdd = wv[:10]
+    charge = sum(caps[n] * v for n, v in zip(CHARGE_NODES, wv[10:]))
     half = vdd / 2
     r = measure.crossings(t, ref, half, "rise")
     r = r[r > t_pfd]
@@ -284,16 +352,17 @@ def analyse_tr(folder, vdd, t_pfd):
     # the divider: OUT2 has half the VCO's edges over the run after the MMD's release
     ow = o[o > T_MMD_RELEASE]
     div2 = measure.edge_ratio_ok(v, ow, 2)
-    # correction sign: FB late (error > 0) must push the charge pump's output (C2's node) up
-    # over the PFD's pulse, and down if early
+    # correction: the filter's charge moves by Icp x (error - static offset), up when FB is late
     tr_, err = measure.phase_errors(r, f)
-    judged, wrong = measure.correction_signs(t, cpout, tr_, err, SIGN_MIN)
+    judged, wrong, size, ratios = measure.correction_charges(t, charge, tr_, err, SIGN_MIN,
+                                                             icp, offset)
     t_from, t_to = r[2], r[-1]
     power = measure.mean_power(t, -ivdd, vdd, t_from, t_to)
     spur = measure.ref_spur_dbc(o, F_REF, t_from, t_to)
     moduli = asked[(f >= t_from) & (f <= t_to)]
     return {"count_errors": count_errors, "cycles": len(ks), "div2": int(div2),
-            "sign_wrong": wrong, "sign_judged": judged, "power": power, "spur": spur,
+            "sign_wrong": wrong, "size_wrong": size, "sign_judged": judged, "ratios": ratios,
+            "power": power, "spur": spur,
             "err": err, "moduli": moduli}
 
 
@@ -306,14 +375,15 @@ def main():
     hb.emit("preset_band", band)
     hb.emit("preset_vctrl_mv", vpre * 1e3)
 
-    # run "fb": FB edge times at the preset, for aligning REF in run "tr"
+    # run "fb": FB edge times at the preset, for placing REF and the PFD's release in run "tr"
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
               mash_link.VVP_NAME)
     t_fb_stop = T_MMD_RELEASE + (8 + 8 + 16) / F_OUT + 1e-9      # past the FB_ALIGN-th edge
-    hb.run(fb_deck(c, band, vpre, t_fb_stop), "fb")
+    hb.run(tr_deck(c, band, vpre, 1.0, 1.0, t_fb_stop, "fb"), "fb")
     tf, (fbw,) = hb.read_wrdata(os.path.join(folder, "fb.dat"), 1)
-    fbe = measure.crossings(tf, fbw, vdd / 2, "rise")
-    t_align = ref_timing(fbe[fbe > T_MMD_RELEASE])
+    fb_rise = measure.crossings(tf, fbw, vdd / 2, "rise")
+    fb_edges = measure.crossings(tf, fbw, vdd / 2, "both")
+    t_align = ref_timing(fb_rise[fb_rise > T_MMD_RELEASE])
 
     # run "settle": its FB comes from the fitted behaviour, whose edges are known: d_osc's OUT2
     # rises half a period after each whole period from t = 0, FB on the 8th and 16th OUT2 edge
@@ -347,27 +417,37 @@ def main():
         if cnt:
             hb.emit(f"settle_m_count_{k}", cnt)
 
-    # run "tr": ten REF cycles on transistors, started in lock
+    # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
+    # REF period before the first counted edge, with FB low and 1 ns or more from its edges
     t_first = t_align + PHASE0_TR
     ref_td = t_first - 2 * T_REF
-    t_pfd = t_first - T_REF + 0.1e-9
+    t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges,
+                        fbw[0] < vdd / 2)
     t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-    hb.run(tr_deck(c, band, vpre, ref_td, t_pfd, t_stop), "tr")
-    a = analyse_tr(folder, vdd, t_pfd)
+    hb.run(tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
+    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c), s["offset"])
     hb.emit("tr_initial_phase_error_ps", a["err"][0] * 1e12)
     hb.emit("tr_count_errors", a["count_errors"])
     hb.emit("tr_cycles_counted", a["cycles"])
     hb.emit("tr_divide_by_two", a["div2"])
-    hb.emit("tr_correction_sign_errors", a["sign_wrong"])
     hb.emit("tr_corrections_judged", a["sign_judged"])
+    hb.emit("tr_correction_sign_errors", a["sign_wrong"])
+    hb.emit("tr_correction_size_errors", a["size_wrong"])
+    if a["sign_judged"]:
+        hb.emit("tr_correction_ratio_min", float(np.min(a["ratios"])))
+        hb.emit("tr_correction_ratio_max", float(np.max(a["ratios"])))
     for k in range(4, 32):
         cnt = int(np.count_nonzero(a["moduli"] == k))
         if cnt:
             hb.emit(f"tr_m_count_{k}", cnt)
     hb.emit("power_mw", a["power"] * 1e3)
-    hb.emit("ref_spur_dbc", a["spur"])
     locked = int(sv["locked"] == 1 and a["count_errors"] == 0 and a["div2"] == 1
-                 and a["sign_wrong"] == 0 and a["sign_judged"] > 0)
+                 and a["sign_wrong"] == 0 and a["size_wrong"] == 0 and a["sign_judged"] > 0)
+    # the spur is read only from a run that shows lock
+    if locked:
+        hb.emit("ref_spur_dbc", a["spur"])
+    else:
+        print("note: no reference spur: run tr does not show lock", file=sys.stderr)
     hb.emit("locked", locked)
 
 

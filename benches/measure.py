@@ -201,27 +201,34 @@ def frequency_settle_time(ref_edges, out_edges, f_target, tol, window, t0):
     return (at[bad[-1]] if bad.size else at[0] - window) - t0
 
 
-def correction_signs(t, v, ref_edges, errors, min_error, after=0.1e-9, before=0.1e-9,
-                     trend=0.3e-9):
-    """For each REF edge whose phase error (FB less REF) exceeds min_error in size: does the
-    charge-pump output v move the way that cancels it (up when FB is late, down when early)?
-    The step is read from `before` ahead of the earlier of the two edges to `after` past the
-    later, less the drift that v had over the `trend` seconds before (a straight-line fit), so
-    that the filter's relaxation from earlier pulses is not read as this cycle's correction.
-    Returns (cycles judged, cycles with the wrong sign)."""
-    t, v = _check(t, v)
-    judged = wrong = 0
+def correction_charges(t, q, ref_edges, errors, min_error, icp, offset=0.0, before=0.5e-9,
+                       after=1e-9, factor=2.0):
+    """For each REF edge whose phase error (FB less REF) is at least min_error in size: the change
+    of the filter's total charge q from `before` ahead of the earlier of the two edges to `after`
+    past the later, against what the charge pump is asked for, icp x (error - offset), where
+    offset is the loop's static phase offset. A cycle is wrong when the charge has the other sign
+    than the error, or lies outside [1/factor, factor] times the ask. Charge stored on C1, C2 and
+    C3 together does not relax between them, so no drift is taken off. Returns (cycles judged,
+    cycles of the wrong sign, cycles of the wrong size, ratios of charge to ask)."""
+    t, q = _check(t, q)
+    if icp <= 0 or factor <= 1:
+        raise MeasureError("icp must be positive and factor above 1")
+    judged = wrong_sign = wrong_size = 0
+    ratios = []
     for te, e in zip(ref_edges, errors):
         if abs(e) < min_error:
             continue
         t0 = te + min(e, 0.0) - before
         t1 = te + max(e, 0.0) + after
-        if t0 - trend < t[0] or t1 > t[-1]:
+        if t0 < t[0] or t1 > t[-1]:
             continue
-        w = (t >= t0 - trend) & (t <= t0)
-        slope = np.polyfit(t[w], v[w], 1)[0] if np.count_nonzero(w) >= 3 else 0.0
-        dv = np.interp(t1, t, v) - np.interp(t0, t, v) - slope * (t1 - t0)
+        dq = np.interp(t1, t, q) - np.interp(t0, t, q)
+        ask = icp * (e - offset)
         judged += 1
-        if np.sign(dv) != np.sign(e):
-            wrong += 1
-    return judged, wrong
+        if np.sign(dq) != np.sign(e):
+            wrong_sign += 1
+        r = dq / ask if ask != 0 else float("inf")
+        if not (1 / factor <= r <= factor):
+            wrong_size += 1
+        ratios.append(r)
+    return judged, wrong_sign, wrong_size, np.array(ratios)

@@ -1,47 +1,349 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Four cases were raised against the plan of record by reading it. Each was checked by the
-shortest run that shows it, or by reading the block that decides it; each that held is entered
-here with the rule it puts on the design and where it stands. The logic, the loop model and
-their benches are not built yet, so three of the four are rules on parts to come, listed in
-signoff/pending until those parts carry them.
+This table holds every finding against HUTIL's design: R1 to R12 from the design review of the
+plan of record, the four cases of the second review of the plan, and R13 to R30 from the review
+of the first loop and of its changes. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it with its state.
 
-1. The feedback divider is held in reset during the band search
----------------------------------------------------------------
+Severity is high where a binding row or lock fails (or is read as met without ground), medium
+where a design target or budget fails, and low otherwise. The failing cases of R1 to R12, plan
+cases 1, 2 and 4, R16 and R20 to R23 were worked by hand from the plan and the netlists, and
+those of R26 to R30 by hand with a DC sweep of the starvers and small loop and modulator models;
+plan case 3 comes from bench vco, R13 and R14 from bench loop, run tr at tt, R15 from run tr at
+tt and ff, and R17 to R19, R24 and R25 from reading the netlists, the benches and CI's log. A run is a signoff bench (``signoff sim
+signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/pending.
 
-*Held.* The plan holds ``mmd_rst_n`` low while ``hold`` is high, and the band search counts FB
-edges with ``hold`` high. ``hutil_mmd`` holds its output low while ``rst_n`` is low (its own
-description, and the reset check of bench ``mmd``), so every search window would count zero
-and the search would run to one end of the bank.
+.. list-table::
+   :header-rows: 1
+   :widths: 13 31 7 25 24
 
-Rule for ``hutil_seq`` and ``hutil_ctrl``: ``mmd_rst_n`` stays high through PRECHARGE and
-SEARCH, so FB runs at M = 8 while the PFD is held. After the search, N is loaded into the
-modulator while FB still runs; then ``mmd_rst_n`` is pulsed low and released together with
-``pfd_rst_n`` on one REF edge. The loop model obeys both resets: its divider gives no FB edge
-while ``mmd_rst_n`` is low. State: not built (pending ``logic.search_counts_fb``).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and state
+   * - R1: loop filter misses bandwidth and peaking
+     - Icp 100 uA, R1 6.8 k, C1 16 p, C2 1.1 p, R3 5 k, C3 0.5 p and Kvco/(2N) 56 MHz/V give a
+       closed-loop bandwidth of 9.2 MHz and 2.1 dB of peaking at tt (9.5 MHz, 2.6 dB at ff),
+       against 4 to 8 MHz and 2 dB.
+     - high
+     - Kvco/f 0.4 /V, Icp 80 uA, R1 3.3 k, C1 80 p, C2 2 p, R3 2 k, C3 0.5 p (5.8 MHz, 1.0 dB,
+       68 degrees); loop gain held within 20 % by a per-band Icp trim.
+     - The plan's values are in hutil_lpf; benches/loop_behavioural.sp closes the loop on them;
+       bench vco prints Kvco/f per band (``kvco_per_v``). The model's bandwidth and peaking rows
+       and the unit test of the loop transfer on the old and new values are not built yet:
+       pending.
+   * - R2: tracking divider does not free-run at f_vco/2
+     - With only the switched capacitance doubled, f_ilfd/(f_vco/2) runs from 2.0 at code 0 to
+       1.19 at code 31; in the top band at ss the divider divides by one while lock is reported.
+     - high
+     - The VCO's own stage and bank with equal node loads, delay-setting devices at half width;
+       ratio within 2 % before mismatch.
+     - hutil_ilfd copies the VCO's stage and bank at half width. The ilfd bench's free-running
+       ratio table is not in signoff yet; bench loop, run tr counts OUT2 against the VCO's edges
+       (``tr_divide_by_two``).
+   * - R3: injection at the ring's shared node cannot divide by two
+     - In any band the shared node of a three-stage ring moves at three times its frequency and
+       the second-harmonic coupling sums to zero over the stages: lock range near zero.
+     - high
+     - An NMOS switch across two ring nodes, dummies on the others.
+     - hutil_ilfd injects so. Lock edges: bench ilfd, pending.
+   * - R4: hold does not hold VCTRL during the search
+     - At N = 14.4 and M = 8, FB near 450 MHz against 250 MHz pumps DN about 72 % of the time
+       into the hold switch, C1 from 0 V; each kilo-ohm in the hold path costs about 1.8 counts,
+       so the search picks a wrong band.
+     - high
+     - Hold keeps the PFD in reset and steers both currents to the dummy; the CP's buffer drives
+       out to vmid; PRECHARGE shorts R1 and R3; PFD and MMD leave reset on one REF edge.
+     - hutil_cp, hutil_lpf and hutil_pfd do so. The held-VCTRL measurement of the model bench is
+       not built yet: pending. The rule on ``mmd_rst_n`` is changed (plan case 1).
+   * - R5: the search lands on the band above the target
+     - N = 14.4 at tt: band 4 (7.56 GHz at vmid) is kept over band 5 (7.18 GHz) and needs VCTRL
+       near 0.14 V, below the window; 12 % of the top channels are unreachable at tt, 36 to 40 %
+       at ss, where the overlap is 17 % against a 20 % row.
+     - high
+     - Kvco/f about 0.4 /V (overlap about 55 % at ss) with the filter of R1; one more count
+       window on the next code, keeping the nearer.
+     - Bench vco prints the overlap of each pair at both temperatures. The search with the
+       nearer-of-two rule (hutil_bandcal) and the model's cold-start sweep are not built yet:
+       pending.
+   * - R6: calibration-failure rule wrong at both ends
+     - A: N = 8.0 at ff, band 31 reads 4.10 GHz at vmid and is reachable, but misses by 1.6
+       counts against a 1.44-count step: false ``cal_fail``. B: N = 14.4 at ss, -40 C, band 0 is
+       5.1 % low, out of reach but inside one step (6.3 %): retried forever.
+     - high
+     - FAIL when the chosen band misses by more than CAL_TOL (4 %), or ACQUIRE times out after
+       4 us and two retries.
+     - hutil_seq and the logic bench's cases A and B are not built yet: pending.
+   * - R7: simulation budgets do not fit CI
+     - Chirps over 32 bands and two window ends are about 12 us simulated a seed, 1 to 3 hours
+       at 0.3 to 1 ms a step; the loop needed about 1.3 us; a fault reruns its row at every
+       corner.
+     - medium
+     - Time a short run first and size each bench from it; divider edges from runs started in
+       lock; the loop from a preset near lock; the two-run form if the loop passes 30 minutes a
+       corner.
+     - Costs measured and written in each bench's header; the whole loop on transistors was
+       measured at 14 s per simulated ns at tt, so bench loop uses the specification's two-run form. CI
+       prints its wall time.
+   * - R8: cold start and hop budgets
+     - A hop at ss (R, C x1.2, Kvco x0.8) from 150 to 250 MHz off settles to 1 MHz in 0.80 to
+       0.91 us; the bias phase takes 0.128 us and a search step 0.29 us; an 80 pF C1 needs over
+       100 uA to reach vmid in time.
+     - medium
+     - PRECHARGE with a low-impedance drive; fast gear (Icp x4, R1/2) for 300 ns after loop
+       close and hops (0.52 to 0.64 us); "within 1 MHz" as the mean over 32 REF cycles.
+     - Fast gear in hutil_cp (x4) and hutil_lpf (R1/2). The model's hop and cold-start runs are
+       not built yet: pending.
+   * - R9: jitter budget on the wrong contributors
+     - At 3.6 GHz the MASH 1-1 quantisation gives about 4.5 to 4.8 ps rms against 0.3 ps
+       budgeted; a 1.0 ps VCO share at 2.5 mW needs a ring beyond the thermal limit.
+     - medium
+     - Random-jitter budget 3 ps with the VCO at 2.5 ps; quantisation jitter printed apart and
+       never counted as random; the total also reported.
+     - The model's jitter estimate (ISF and .noise) and the noiseless quantisation figure are not
+       built yet: pending.
+   * - R10: divider mismatch not budgeted
+     - 25 mV on each of about six delay-setting devices spreads f_ilfd/(f_vco/2) by roughly 10 to
+       17 % sigma at gm/Id of 7 to 12 /V.
+     - high
+     - Lock half-width at least 5 % plus tracking error plus the worst draw; delay-setting
+       devices in strong inversion, split into parallel instances.
+     - The delay-setting devices of hutil_vco and hutil_ilfd are split into parallel instances.
+       Bench ilfd over fixed seeds is not in signoff yet: pending.
+   * - R11: blocks must work where the search takes them
+     - At ff the upper search steps put OUT2 near 4.5 to 5 GHz while M crosses 7 | 8..15 | 16
+       from cycle to cycle; a miscount misleads the search or breaks lock near N = 8.0 and 14.4.
+     - high
+     - The MMD retimes M with its extension bits at reload and counts right up to 5.0 GHz; row
+       ``mmd_count``.
+     - Bench mmd: boundary-crossing modulus changes at 5.0 GHz and every modulus at 2.0 GHz, both
+       temperatures (``count_errors``); hutil_mmd takes M at its reload. The full de Bruijn order
+       (``MMD_ORDER=full``) is a long run, not yet run.
+   * - R12: planted fault 1 might not move its row
+     - Doubling the UP mirror alone raises the loop gain only 1.33 to 1.5 times, which can stay
+       inside 4 to 8 MHz.
+     - medium
+     - The fault doubles both output mirrors.
+     - The fault comes with the model's bandwidth row: pending.
+   * - Plan case 1: feedback divider held in reset during the search
+     - ``mmd_rst_n`` low while ``hold`` is high keeps FB low, so every search window counts zero
+       and the search runs to one end of the bank.
+     - high
+     - ``mmd_rst_n`` high through PRECHARGE and SEARCH; pulsed and released with ``pfd_rst_n`` on
+       one REF edge once N is loaded.
+     - Not built yet: pending (``logic.search_counts_fb``).
+   * - Plan case 2: no block sets the charge-pump trim for the band in use
+     - A hop from a band needing trim 1.25 to one needing 0.85 keeps the old trim: loop gain 1.47
+       times nominal, about 8.5 MHz.
+     - high
+     - A band-to-trim table applied on every band change; the model takes ``icp_trim`` from the
+       logic.
+     - Not built yet: pending (``logic.trim_per_band``).
+   * - Plan case 3: a stored band is not tested after temperature or supply move
+     - Bench vco, band run, tt, band 6, mid-window: f_vco 8.744 GHz at 0.735 V, -40 C and 6.255 GHz
+       at 0.665 V, 125 C, about 28 % against a band's reach of about 7 % either side.
+     - high
+     - A hop takes the stored band shifted by the drift seen; a search again on loss of lock;
+       model cases across the extremes.
+     - Open: pending (``model.drift_cases``, ``logic.hop_band_shift``).
+   * - Plan case 4: no order of writing N_INT and FRAC works
+     - From 13.9 to 14.2, writing N_INT first meets 14.9 (refused) and leaves 13.2; writing FRAC
+       first fails from 14.2 to 13.9.
+     - high
+     - Shadow registers checked as a pair and taken on start or hop; a refused pair sets
+       ``range_err`` and keeps the old N.
+     - Not built yet: pending (``logic.n_shadow``).
+   * - R13: run tr judged a charge pump that had not started
+     - Bench loop, run tr, tt: at the first judged REF edge (28.7 ns) the replica node sat at 4 mV
+       instead of 0.30 V and the bias reference at 0.26 V of 0.35 V; the first three cycles gave
+       3.2, -0.06 and -3.4 times the charge asked.
+     - high
+     - Runs fb, tr and settle start from the whole deck's operating point with the charge pump's
+       output held at the preset VCTRL (bias, replica loop and filter settled), the rings held at
+       their enable-clamp state through the operating point; the MMD is released 5 ns after the start, the PFD in the REF
+       period before the first counted edge with FB low and at least 1 ns from any FB edge.
+     - Fixed in this revision. Covered by bench loop, run tr at tt, ss and ff, and by
+       tests/test_loop.py (the PFD's release). The sequencer's wait after ``en`` and ``hold``
+       belongs to the logic, not built yet: pending (``rtl.hutil_seq``).
+   * - R14: the correction's sign was read below the measurement's resolution
+     - A 5 ps threshold is 0.4 fC, 0.2 mV on C2, below one switch edge's kick; the window closed
+       100 ps after the later edge, so turn-on kicks fell inside it and turn-off kicks outside.
+     - high
+     - Each REF cycle with an error of 25 ps or more is judged by the change of the filter's total
+       charge (C1, C2, C3, wire loads and VCTRL's 2 fF load, read from the simulated netlist at
+       the corner) from 0.5 ns before the earlier edge to 1 ns after the later, against Icp x
+       (error - static offset of run settle); wrong when of the other sign or outside 1/2 to 2
+       times.
+     - Fixed. tests/test_measure.py (``correction_charges``: right pump, swapped pump, 2.5 and
+       0.4 times pumps, offset sign, window, garbled input) and tests/test_loop.py (the filter's
+       capacitors). Bench loop prints ``tr_corrections_judged``,
+       ``tr_correction_sign_errors``, ``tr_correction_size_errors`` and the ratio range.
+   * - R15: the reference spur was read from a run that shows no lock
+     - Bench loop, run tr: ``ref_spur_dbc`` (tt -53.5 dBc, ff -40.7 dBc) was printed while
+       ``locked`` was 0, and the row read as met.
+     - high
+     - ``ref_spur_dbc`` is printed only when run tr shows lock; otherwise the row has no figure
+       and fails.
+     - Fixed. Bench loop, run tr.
+   * - R16: the divider's bias chain spoils its tracking under mismatch
+     - With 25 mV sigma a device, the divider's V-to-I and mirrors move its free-running
+       frequency 10 to 12 % sigma against the VCO's: ratio sigma 12 to 17 %, so a 1.5 to 2 sigma
+       draw fails the 5 % margin.
+     - high
+     - Planned: the divider's half-width starvers take the VCO's ``vbp`` and ``vbn``, so only the
+       starvers differ (ratio sigma about 3 to 4 %).
+     - Not built yet; to come with the divider's margin work (bench ilfd over at least five fixed
+       seeds).
+   * - R17: the divider row covered two bands and one seed
+     - Bench ilfd chirps only the bands serving 7.2 and 4.0 GHz; the bands between (9 to 20 a
+       corner) and other draws are not measured, and the pending list did not say so.
+     - high
+     - Planned: every selectable band screened at both window ends; the two end bands and the
+       worst two chirped in CI; every band and seed in a recorded make target (changed by R28 and
+       R29).
+     - Not built yet; to come with the divider's margin work (bench ilfd, ``make ilfd-sweep``).
+   * - R18: no junction capacitance anywhere
+     - Every device in the netlists leaves ASEJ, ADEJ, PSEJ and PDEJ at zero, so BSIM-CMG adds no
+       junction capacitance (the ring's nodes carry two 16-fin drains each).
+     - high
+     - Planned: areas and perimeters from nfin by one rule stated once.
+     - Not built yet; to come with the margins work, after which every bench is rerun and the
+       band plan checked at ss 125 C and ff -40 C.
+   * - R19: figures made by untested code
+     - The divider margin and relock counts, bench mmd's count judge, bench vco's range and
+       overlap and run tr's modulus bookkeeping have no tests; halving the lock verdict's
+       frequency tolerance passes the tests; a cut-short waveform reads as a held divider.
+     - high
+     - Planned: tests of the three kinds (right answer, planted error, garbled input) for each.
+     - Not built yet; to come with the margins work.
+   * - R20: the VCO is pushed by its supply
+     - The VCO's fixed current comes from an NMOS gated by vdd: d ln f/d vdd about +1.5 /V, four
+       times Kvco/f, so a 35 mV supply move after calibration uses most of the window (hand
+       estimate).
+     - high
+     - Planned: the ring's current follows vdd/R from hutil_bias, or the rings get a regulated
+       supply.
+     - Not built yet; to come with the margins work (bench vco to print d ln f/d vdd); the
+       model's drift cases are pending (``model.drift_cases``).
+   * - R21: fast gear loses a quarter to a third of its current at the window ends
+     - Output switches sized for 80 uA carry 320 uA in fast (64 to 72 mV), leaving the DN
+       cascodes in triode at 0.15 V and under 90 mV for the UP pair at 0.665 V, 0.515 V.
+     - medium
+     - Planned: fast-only switch legs.
+     - Not built yet; to come with the margins work; Icp in fast is read by the model bench
+       (``bench.model``, pending).
+   * - R22: the bias's start-up leg is not weak
+     - Its PMOS stack (about 0.44 V of gate drive) carries microamps; at ff, 125 C, 0.735 V with
+       R x0.8 it can sink more from ``vbp`` than A1 replaces, moving Iref off (vdd/2)/R.
+     - medium
+     - Planned: a certainly weak pull-up or a latch that ends start-up.
+     - Not built yet; to come with the margins work (the crossings runs).
+   * - R23: the filter's PMOS switches turn on in one direction
+     - Their gates and wells follow ``in``; a DN-heavy pulse in fast gear that takes n1 0.26 to
+       0.53 V above ``in`` turns the R1 switches on, collapsing the zero during downward hops.
+     - high
+     - Planned: a vdd port; the switches' gates and wells at the rails when off.
+     - Not built yet; to come with the margins work and the model's hop-down case (pending).
+   * - R24: the MMD's row covered few ordered modulus changes
+     - Bench mmd runs 36 of the 100 ordered changes at 5 GHz and 13 at 2 GHz.
+     - high
+     - Planned: the full order as a recorded make target, the rest listed as pending until run.
+     - Not built yet; to come with the margins work (``make mmd-full``).
+   * - R25: CI time
+     - CI took 67 minutes on 8 cores (3712 s on a clean clone: spec 2595 s, faults 1101 s)
+       against an aim of 30 and a limit of 120; the loop, listed last, started 16 to 20 minutes
+       after the others, and the divider fault's rerun at every corner took 18 minutes.
+     - medium
+     - The longest bench first, run tr started settled, run fb made shorter, the divider fault
+       aimed at the shortest bench that shows it.
+     - Partly fixed. Bench loop is listed first in signoff/hutil.toml, so its runs start first;
+       run tr no longer waits 20 ns for the bias (about 50 ns simulated instead of 67). Run fb is
+       the transistor deck itself with the PFD never released, not arithmetic alignment, since
+       the transistor VCO's phase after start-up is not known by arithmetic. The divider fault
+       is caught by ``make ilfd-ratio`` (the divider's free-running ratio at tt with injection
+       off, four points, about 10 s) in place of the divider bench at every corner. CI prints
+       its wall time; 45 minutes not yet shown on a clean clone (pending).
+   * - R26: the divider's ratio sigma counted one ring
+     - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
+       inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,
+       beyond the -33 % edge at tt, band 16, 0.15 V.
+     - high
+     - Planned: the ratio budgeted over both rings and their inverters; inverters split into
+       parallel instances; the lock range widened where it falls short.
+     - Not built yet; to come with the divider's margin work (bench ilfd's seeds, ``make
+       ilfd-sweep``).
+   * - R27: a vdd/R current from the bias carries the bias's noise into the VCO
+     - The bias reference's relative current noise of about 2.4e-7 /sqrt(Hz) gives about
+       1.6 kHz/sqrt(Hz) of white FM at 7.2 GHz, 20 to 24 ps rms over 10 kHz to 100 MHz, against
+       the 12 ps row.
+     - high
+     - Planned: the VCO's vdd/R current made at its own level or low-passed far below the loop
+       bandwidth; the bias's .noise enters the jitter budget.
+     - Not built yet; to come with the model's jitter estimate by source (``hutil:spec:jitter``,
+       pending).
+   * - R28: the free-running ratio does not rank lock margins
+     - At tt, -40 C the margins span 11 to 31 % while the ratio spans only 0.97 to 1.06; with
+       the lock range at -33/+48 %, ranking by the ratio picks the wrong bands.
+     - high
+     - Planned: every selectable band run with injection on, pushed to 5 % plus a guard from
+       lock and held, pass or fail.
+     - Not built yet; to come with the divider's margin work.
+   * - R29: the divider bench alone would overrun CI
+     - At 8 s per simulated ns, 9 to 20 bands, two ends, five seeds and two temperatures are 35
+       to 110 minutes on 8 cores over three corners, against 45 for all of CI.
+     - medium
+     - Planned: bands in sequence in one run a window end, one seed in CI, the seeds in a
+       recorded make target; one point timed first.
+     - Not built yet; to come with the divider's margin work.
+   * - R30: the loop closes 3 ns out of phase after the MMD's reset
+     - At N = 14.4, FB comes at 2.8, 5.0 and about 9.0 ns against REF at 4, 8 and 12 ns;
+       acquisition from 100 MHz low grows from 348 to 670 ns in an averaged loop model, and the
+       port list held ``mmd_rst_n`` low during hold.
+     - high
+     - Planned: FB's first edges after release within 0.5 ns of REF's; one rule for
+       ``mmd_rst_n`` (plan case 1); a 0.25 us precharge in the cold-start budget.
+     - Not built yet; to come with the logic and the model (``logic.search_counts_fb``,
+       ``bench.model``, pending).
 
-2. No block sets the charge-pump trim for the band in use
----------------------------------------------------------
+The four cases of the second review of the plan follow, each with the rule it puts on the design.
+The logic, the loop model and their benches are not built yet, so all four are rules on parts to
+come, listed in signoff/pending until those parts carry them.
 
-*Held.* Section 4 of the plan needs a trim code per band to hold the loop gain within 20%, but
-the logic has one ICP_TRIM register and the band table stores only N and band; a hop from a
-band needing trim 1.25 to one needing 0.85 keeps the old trim (loop gain 1.47 times nominal,
-about 8.5 MHz).
+Plan case 1: the feedback divider is held in reset during the band search
+-------------------------------------------------------------------------
+
+The plan held ``mmd_rst_n`` low while ``hold`` is high, and the band search counts FB edges with
+``hold`` high. ``hutil_mmd`` holds its output low while ``rst_n`` is low (the reset check of
+bench mmd), so every search window would count zero and the search would run to one end of the
+bank.
+
+Rule for ``hutil_seq`` and ``hutil_ctrl``: ``mmd_rst_n`` stays high through PRECHARGE and SEARCH,
+so FB runs at M = 8 while the PFD is held. After the search, N is loaded into the modulator while
+FB still runs; then ``mmd_rst_n`` is pulsed low and released together with ``pfd_rst_n`` on one
+REF edge. The loop model obeys both resets: its divider gives no FB edge while ``mmd_rst_n`` is
+low.
+
+Plan case 2: no block sets the charge-pump trim for the band in use
+-------------------------------------------------------------------
+
+The plan's loop design needs a trim code per band to hold the loop gain within 20 %, but the
+logic has one ICP_TRIM register and the band table stores only N and band; a hop from a band
+needing trim 1.25 to one needing 0.85 keeps the old trim (loop gain 1.47 times nominal, about
+8.5 MHz).
 
 Rule: the logic carries a band-to-trim table (32 entries of 3 bits, one set of codes for every
-corner, filled from the VCO bench's Kvco/f per band at the typical corner) and applies it on
-every band change: search, hop and override. The model takes ``icp_trim`` from the logic when
-it computes bandwidth and peaking, so the bandwidth row judges the codes a real part would use.
-State: not built (pending ``logic.trim_per_band``).
+corner, filled from bench vco's Kvco/f per band at tt) and applies it on every band change:
+search, hop and override. The model takes ``icp_trim`` from the logic when it computes bandwidth
+and peaking, so the bandwidth row judges the codes a real part would use.
 
-3. A stored band is not tested after temperature or supply have moved
-----------------------------------------------------------------------
+Plan case 3: a stored band is not tested after temperature or supply have moved
+-------------------------------------------------------------------------------
 
-*Held, and larger than the case said.* At a fixed band the VCO moves far more than a band's
-reach between the supply and temperature extremes that the specification allows. Run: the VCO
-with the tracking divider and output buffer (benches/vco.py band run), typical models, band 6,
-VCTRL at mid-window:
+At a fixed band the VCO moves far more than a band's reach between the supply and temperature
+extremes that the specification allows. Bench vco, band run (the VCO with the tracking divider
+and output buffer), typical models, band 6, VCTRL at mid-window:
 
 ============================  ===========
 condition                     f_vco (GHz)
@@ -51,26 +353,24 @@ condition                     f_vco (GHz)
 0.665 V, 125 C                6.255
 ============================  ===========
 
-A band calibrated at 0.735 V and -40 C is about 28% fast at 0.665 V and 125 C, while a band
-reaches about 7% either side of its middle. A stored band therefore cannot serve a hop after
+A band calibrated at 0.735 V and -40 C is about 28 % fast at 0.665 V and 125 C, while a band
+reaches about 7 % either side of its middle. A stored band therefore cannot serve a hop after
 such a move, and a locked loop loses lock when VCTRL reaches a window end.
 
 Rules: (a) a hop takes the stored band of the target channel shifted by the drift seen on the
-channel in use (target band + (band in use - stored band of the channel in use)), and falls
-back to a search when ACQUIRE times out; (b) a locked loop watches for loss of lock and, with
-CTRL's rerun-on-loss set, runs the search again; (c) the model carries cases that calibrate at
-one extreme and then hold lock and hop at the other. A seamless band step while locked (a
-VCTRL window monitor) would remove the glitch of (b); it is not in the plan. State: still open
-(pending ``model.drift_cases`` and ``logic.hop_band_shift``).
+channel in use (target band + (band in use - stored band of the channel in use)), and falls back
+to a search when ACQUIRE times out; (b) a locked loop watches for loss of lock and, with CTRL's
+rerun-on-loss set, runs the search again; (c) the model carries cases that calibrate at one
+extreme and then hold lock and hop at the other. A seamless band step while locked (a VCTRL
+window monitor) would remove the glitch of (b); it is not in the plan.
 
-4. No order of writing N_INT and FRAC works for every legal change of N
------------------------------------------------------------------------
+Plan case 4: no order of writing N_INT and FRAC works for every legal change of N
+---------------------------------------------------------------------------------
 
-*Held.* With N checked per register write, a change from 13.9 to 14.2 writing N_INT first
-meets 14.9 (refused) and leaves 13.2; writing FRAC first fails the other way from 14.2 to
-13.9.
+With N checked per register write, a change from 13.9 to 14.2 writing N_INT first meets 14.9
+(refused) and leaves 13.2; writing FRAC first fails the other way from 14.2 to 13.9.
 
 Rule for ``hutil_regs``: N_INT and FRAC are written to shadow registers; the pair is checked
 against 8.0 to 14.4 and taken as one value only when CTRL's start or hop bit is written; a
 refused pair sets ``range_err`` and keeps the old N. The logic bench changes N across 14.0 in
-both directions. State: not built (pending ``logic.n_shadow``).
+both directions.

@@ -172,6 +172,27 @@ def test_run_fails_on_a_deck_that_stops_early(tmp_path):
     assert "HUTIL_END" in hb.run(good, "good", folder=str(tmp_path))
 
 
+def test_run_takes_a_singular_matrix_only_inside_completed_stepping(tmp_path, monkeypatch):
+    logs = {
+        "solved": "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+                  "Note: Dynamic gmin stepping completed\nHUTIL_END\n",
+        "unsolved": "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+                    "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                    "Note: source stepping completed\nWarning: singular matrix: check node a\n"
+                    "HUTIL_END\n",
+        "in_transient": "Warning: singular matrix:  check node a\nHUTIL_END\n",
+    }
+
+    def fake_call(cmd, cwd, stdout, **kw):
+        stdout.write(logs[cmd[-1][:-3]])
+        return 0
+    monkeypatch.setattr(hb.subprocess, "call", fake_call)
+    assert "HUTIL_END" in hb.run("deck\n", "solved", folder=str(tmp_path))
+    for name in ("unsolved", "in_transient"):
+        with pytest.raises(hb.BenchError):
+            hb.run("deck\n", name, folder=str(tmp_path))
+
+
 def test_counts_between_known_divider():
     out = np.arange(200) * 0.25e-9                  # 4 GHz
     fb = out[[0, 14, 29, 43, 59]]                   # counts 14, 15, 14, 16
@@ -219,17 +240,58 @@ def test_frequency_settle_time_of_a_step():
     assert np.isnan(m.frequency_settle_time(ref[ref < 300e-9], e1, 3.6e9, 1e6, 128e-9, 0.0))
 
 
-def test_correction_signs_catch_a_swapped_pump():
+def _pump_charge(t, ref, err, icp, scale=1.0, offset=0.0):
+    """Filter charge of a pump that delivers scale x icp x (error - offset) over each pulse."""
+    q = np.zeros_like(t)
+    for te, e in zip(ref, err):
+        t0, t1 = te + min(e, 0.0), te + max(e, 0.0)
+        q += scale * icp * (e - offset) * np.clip((t - t0) / (t1 - t0), 0, 1)
+    return q
+
+
+def test_correction_charges_right_pump_and_skipped_cycles():
     t = np.linspace(0, 40e-9, 40001)
     ref = np.array([5e-9, 15e-9, 25e-9, 35e-9])
     err = np.array([30e-12, -40e-12, 2e-12, 50e-12])   # late, early, too small, late
-    right = np.zeros_like(t)
-    for te, e in zip(ref, err):
-        right += 1e-3 * np.sign(e) * (t > te + abs(e))  # a step the way that cancels it
-    assert m.correction_signs(t, right, ref, err, 5e-12) == (3, 0)
-    assert m.correction_signs(t, -right, ref, err, 5e-12) == (3, 3)
-    # a relaxation from an earlier pulse, falling faster than this cycle's kick over the read-out:
-    # read without the drift the kicks of the first two cycles would be lost in it
-    relax = right - 2e-3 * np.clip((t - 4e-9) / 1e-9, 0, None)
-    assert m.correction_signs(t, relax, ref, err, 5e-12, after=1.5e-9, trend=0.0)[1] > 0
-    assert m.correction_signs(t, relax, ref, err, 5e-12) == (3, 0)
+    q = _pump_charge(t, ref, err, 80e-6)
+    judged, sign, size, r = m.correction_charges(t, q, ref, err, 25e-12, 80e-6)
+    assert (judged, sign, size) == (3, 0, 0)
+    assert np.allclose(r, 1.0, atol=1e-3)
+
+
+def test_correction_charges_catch_a_swapped_pump_and_a_factor_of_two_and_a_half():
+    t = np.linspace(0, 40e-9, 40001)
+    ref = np.array([5e-9, 15e-9, 25e-9, 35e-9])
+    err = np.array([30e-12, -40e-12, 2e-12, 50e-12])
+    assert m.correction_charges(t, -_pump_charge(t, ref, err, 80e-6), ref, err, 25e-12,
+                                80e-6)[:3] == (3, 3, 3)
+    assert m.correction_charges(t, _pump_charge(t, ref, err, 80e-6, 2.5), ref, err, 25e-12,
+                                80e-6)[:3] == (3, 0, 3)
+    assert m.correction_charges(t, _pump_charge(t, ref, err, 80e-6, 0.4), ref, err, 25e-12,
+                                80e-6)[:3] == (3, 0, 3)
+    assert m.correction_charges(t, _pump_charge(t, ref, err, 80e-6, 1.8), ref, err, 25e-12,
+                                80e-6)[:3] == (3, 0, 0)
+
+
+def test_correction_charges_take_off_the_static_offset_with_its_sign():
+    t = np.linspace(0, 40e-9, 40001)
+    ref = np.array([5e-9, 15e-9, 25e-9])
+    err = np.array([60e-12, -60e-12, 90e-12])
+    q = _pump_charge(t, ref, err, 80e-6, offset=30e-12)
+    assert m.correction_charges(t, q, ref, err, 25e-12, 80e-6, offset=30e-12)[:3] == (3, 0, 0)
+    # the offset taken the wrong way: 30 ps late becomes 90 ps asked, a third of the charge
+    assert m.correction_charges(t, q, ref, err, 25e-12, 80e-6, offset=-30e-12)[2] > 0
+
+
+def test_correction_charges_window_and_garbled_input():
+    t = np.linspace(0, 40e-9, 40001)
+    ref = np.array([5e-9, 15e-9, 39.5e-9])             # the last window runs past the end
+    err = np.array([30e-12, -40e-12, 40e-12])
+    q = _pump_charge(t, ref, err, 80e-6)
+    assert m.correction_charges(t, q, ref, err, 25e-12, 80e-6)[0] == 2
+    with pytest.raises(m.MeasureError):
+        m.correction_charges(t[::-1], q, ref, err, 25e-12, 80e-6)
+    with pytest.raises(m.MeasureError):
+        m.correction_charges(t, q[:-1], ref, err, 25e-12, 80e-6)
+    with pytest.raises(m.MeasureError):
+        m.correction_charges(t, q, ref, err, 25e-12, 0.0)

@@ -1,0 +1,65 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import hutil_bench as hb  # noqa: E402
+import loop  # noqa: E402
+
+CORNER = {"cscale": 1.2, "cwire": 1.5e-16, "vdd": 0.665, "rscale": 1.2}
+LPF = """.subckt hutil_lpf vss in out pre fast
+R1a in m1 {rscale*1.65k}
+R1b m1 n1 {rscale*1.65k}
+C1 n1 vss {cscale*80p}
+C2 in vss {cscale*2p}
+R3 in out {rscale*2k}
+C3 out vss {cscale*0.5p}
+cw1 m1 vss {cwire}
+cw2 n1 vss {cwire}
+cw3 gpf vss {cwire}
+.ends hutil_lpf
+"""
+
+
+def test_pfd_release_waits_for_fb_low_and_clear_of_its_edges():
+    # FB high from 1.0 to 1.5 ns and from 5.0 to 5.5 ns
+    e = [1.0e-9, 1.5e-9, 5.0e-9, 5.5e-9]
+    assert loop.pfd_release(0.5e-9, 6e-9, e, True, 1e-9) == pytest.approx(2.5e-9)
+    assert loop.pfd_release(3.0e-9, 6e-9, e, True, 1e-9) == pytest.approx(3.0e-9)
+    with pytest.raises(hb.BenchError):
+        loop.pfd_release(4.5e-9, 6e-9, e, True, 1e-9)
+    # the same edges with FB high at the start: low only from 1.0 to 1.5 and 5.0 to 5.5 ns
+    assert loop.pfd_release(0.5e-9, 6e-9, e, False, 0.2e-9) == pytest.approx(1.2e-9)
+    with pytest.raises(hb.BenchError):
+        loop.pfd_release(0.5e-9, 6e-9, e, False, 0.3e-9)
+
+
+def test_filter_caps_read_the_netlist_at_the_corner(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text(LPF)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    caps = loop.filter_caps(CORNER)
+    assert caps["xtop.xlpf.n1"] == pytest.approx(96e-12 + 1.5e-16)
+    assert caps["xtop.xlpf.m1"] == pytest.approx(1.5e-16)
+    # C2 and hutil_top's wire load on cpout; C3, its wire load and VCTRL's load on vctrl
+    assert caps["xtop.cpout"] == pytest.approx(2.4e-12 + 1.5e-16)
+    assert caps["vctrl"] == pytest.approx(0.6e-12 + 1.5e-16 + loop.C_VCTRL_LOAD)
+
+
+def test_filter_caps_fail_on_a_garbled_or_missing_filter(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    net.write_text(LPF.replace("{cscale*80p}", "{cscale*80q}"))
+    with pytest.raises(hb.BenchError):
+        loop.filter_caps(CORNER)
+    net.write_text(LPF.replace("hutil_lpf", "hutil_other"))
+    with pytest.raises(hb.BenchError):
+        loop.filter_caps(CORNER)
+
+
+def test_icp_follows_vdd_over_r():
+    assert loop.icp({"vdd": 0.7, "rscale": 1.0}) == pytest.approx(80e-6)
+    assert loop.icp({"vdd": 0.665, "rscale": 1.2}) == pytest.approx(80e-6 * 0.95 / 1.2)
+    assert np.isclose(loop.icp({"vdd": 0.735, "rscale": 0.8}), 105e-6)

@@ -19,8 +19,8 @@ The analog blocks are hand-written SPICE subcircuits, one a file in `spice/`: `h
 `hutil_pfd`, `hutil_cp`, `hutil_lpf`, `hutil_vco`, `hutil_ilfd`, `hutil_mmd`, `hutil_outbuf`
 (`spice/hutil_top.sp` wires them). The modulator is SystemVerilog (`rtl/hutil_mash11.sv`) and
 acts in the transistor runs through ngspice's d_cosim (`benches/mash_link.py`). Benches are in
-`benches/`, the documents in `doc/`: datasheet, design failures, the review table (R1 to R12)
-and the cases of the second review of the plan (doc/design_review.rst).
+`benches/`, the documents in `doc/`: datasheet, design failures, and the review table (R1 to R30
+and the cases of the second review of the plan, doc/design_review.rst).
 
 ## Results
 

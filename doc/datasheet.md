@@ -130,15 +130,23 @@ about 95 minutes a corner. The bench therefore uses the specification's two-run 
   FB-to-REF phase error, less the modulator's own quantisation, within +-100 ps.
 - **run tr** (figures tr_*, power_mw, ref_spur_dbc): every block on transistors with the
   modulator acting through d_cosim into the MMD's pins by kit inverters, started in lock (VCTRL
-  at the preset, REF aligned with the third FB edge after the MMD's reset, found by run fb with
-  the VCO, divider and MMD alone) plus a small phase error, ten REF cycles: every FB cycle counts
-  the modulus asked (one cycle after it was put on the pins), OUT2 has exactly half the VCO's
-  edges, and in every REF cycle whose phase error exceeds 5 ps the charge pump's output moves the
-  way that cancels it. Power is the IP's supply over the last seven cycles; the reference spur is
-  read from OUT2's edge times there (phase-modulation line at 250 MHz, Hann window).
+  at the preset, REF aligned with the third FB edge after the MMD's reset, found by run fb: the
+  same deck with the PFD never released) plus a small phase error, ten REF cycles: every FB
+  cycle counts the modulus asked (one cycle after it was put on the pins), OUT2 has exactly half
+  the VCO's edges, and in every REF cycle whose phase error is 25 ps or more the filter's total
+  charge (C1, C2, C3, their wire loads and VCTRL's load) moves the way that cancels it, by 1/2
+  to 2 times Icp x (error - static phase offset of run settle), read from 0.5 ns before the
+  earlier edge to 1 ns after the later. Power is the IP's supply over the last seven cycles;
+  the reference spur is read from OUT2's edge times there (phase-modulation line at 250 MHz,
+  Hann window), and only when run tr shows lock.
+
+Every run starts from the operating point of its whole deck with the charge pump's output held
+at the preset VCTRL, so the bias, the charge pump's replica loop and the filter start settled;
+the MMD leaves reset 5 ns after the start, and the PFD in the REF period before the first
+counted edge, with FB low and 1 ns or more from its edges.
 
 locked = 1 when run settle locks and run tr shows no count error, the divide-by-two and no
-correction of the wrong sign.
+correction of the wrong sign or size.
 
 Bench `loop` (settle_*: run settle; tr_*, power_mw, ref_spur_dbc: run tr, transistors; preset_*: band runs of the VCO and divider on transistors):
 

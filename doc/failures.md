@@ -114,13 +114,24 @@ deck and corner that showed them.
 - **The filter preset missed VCTRL in run tr.** `.ic v(xtop.vctrl)` names no node (vctrl is a
   port of hutil_top, so the deck's own node), so C3 started at 0 V and pulled VCTRL for 40 ns.
   Fix: `.ic v(vctrl)`.
-- **Run tr: corrections of the wrong sign (open).** 2 of 10 judged cycles at tt and 3 of 9 at ss
-  move the charge pump's output against the phase error (ff: none), while run settle locks at
-  every corner. At tt, FB is late by 117 ps and 8 ps in the cycles at 32.7 and 36.7 ns but C2's
-  node does not rise; the first cycle's DN step (-6.4 mV) is about three times what its 52 ps
-  of error asks. Cause not found yet. Tried: releasing the PFD after the MMD's second FB pulse
-  (second FB edge + 0.5 ns) instead of 100 ps after a REF edge, in case the PFD took a high FB
-  as an edge: the same figures to the picosecond, so that is not the cause.
+- **Run tr: corrections of the wrong sign.** 2 of 10 judged cycles at tt and 3 of 9 at ss
+  moved the charge pump's output against the phase error, while run settle locked at every
+  corner. Cause: run tr started from uic, and its ten judged cycles ran on a charge pump that
+  had not started: at the first judged REF edge the replica node rx sat at 4 mV against
+  V(out) = 0.30 V and the bias reference at 0.26 of 0.35 V; the replica loop slews a 2 pF node
+  with a few microamps. Releasing the PFD after the MMD's second FB pulse had given the same
+  figures. Fix: every run of the loop bench starts from the operating point of its whole deck
+  with the charge pump's output held at the preset (bias, replica loop and filter settled at
+  t = 0), and the PFD leaves reset with FB low and 1 ns or more from its edges. With that start,
+  run tr at tt, ss and ff gives no wrong sign (the old step reading on C2's node: 0 of 9 at each
+  corner; the filter's charge: 8 of 8 cycles within 0.87 to 1.20 times Icp x error).
+- **The settled start met a singular matrix.** The whole deck's operating point failed with
+  every node clamped from a pre-run of the charge-pump path (a device-internal node), and did not
+  converge without a DC path on the MMD's dynamic nodes. A uic start from the pre-run's node
+  voltages instead kicked the replica loop's gate line by 8 mV at t = 0 (device-internal nodes
+  start at 0 V under uic and cannot be set by .ic). Fix: only the charge pump's output and the
+  rings' nodes are held; rshunt = 1e10 ohm on every node; noopiter goes straight to gmin
+  stepping, whose singular-matrix warnings end in "stepping completed".
 
 ## Divider bench
 
