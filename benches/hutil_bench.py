@@ -87,8 +87,13 @@ def run(deck, name, folder=None):
     text. Raises BenchError on any failure."""
     folder = folder or run_dir()
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi {OSDI}\n")
+    # written only when it differs, so that runs started side by side in one folder never
+    # read it half written
+    init = os.path.join(folder, ".spiceinit")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi {OSDI}\n"
+    if not os.path.isfile(init) or open(init).read() != text:
+        with open(init, "w") as f:
+            f.write(text)
     sp = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(sp, "w") as f:

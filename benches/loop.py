@@ -38,14 +38,16 @@ Inputs come through kit inverters with real edges: REF (two inverters), resets (
 static controls (one inverter for the pins at 1 and one for those at 0), FB into the logic
 and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
 
-Cost at tt, one thread each, the three corners side by side on this 8-core machine: preset band
-runs 0.5 minutes, run "fb" 3 minutes (15 ns at 12 s per simulated ns), run "settle" 9.5
-minutes, run "tr" 9 minutes (52 ns at 10 s per simulated ns): 22 minutes.
+Run "settle" runs on a thread of its own beside runs "fb" and "tr" (one ngspice thread each).
+Cost at tt on an idle 8-core machine: preset band runs 0.5 minutes, run "fb" 3 minutes (15 ns
+at 12 s per simulated ns), run "tr" 11 minutes (52 ns at 13 s per simulated ns with run
+"settle" beside it), run "settle" 10 minutes: 14.6 minutes in all.
 """
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -375,31 +377,45 @@ def main():
     hb.emit("preset_band", band)
     hb.emit("preset_vctrl_mv", vpre * 1e3)
 
-    # run "fb": FB edge times at the preset, for placing REF and the PFD's release in run "tr"
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
               mash_link.VVP_NAME)
-    t_fb_stop = T_MMD_RELEASE + (8 + 8 + 16) / F_OUT + 1e-9      # past the FB_ALIGN-th edge
-    hb.run(tr_deck(c, band, vpre, 1.0, 1.0, t_fb_stop, "fb"), "fb")
-    tf, (fbw,) = hb.read_wrdata(os.path.join(folder, "fb.dat"), 1)
-    fb_rise = measure.crossings(tf, fbw, vdd / 2, "rise")
-    fb_edges = measure.crossings(tf, fbw, vdd / 2, "both")
-    t_align = ref_timing(fb_rise[fb_rise > T_MMD_RELEASE])
-
-    # run "settle": its FB comes from the fitted behaviour, whose edges are known: d_osc's OUT2
-    # rises half a period after each whole period from t = 0, FB on the 8th and 16th OUT2 edge
-    # after the MMD's reset and then after M = 14 (the modulator's first output at N = 14.4),
-    # plus the MMD's clk-to-out and the dac bridge and two kit inverters (about 70 ps)
     build_vvp(folder, "hutil_loop_settle", ["rtl/hutil_mash11.sv", "tb/hutil_loop_settle.sv"],
               SETTLE_VVP)
+
+    # run "settle" on its own thread beside runs "fb" and "tr": it needs nothing of theirs.
+    # Its FB comes from the fitted behaviour, whose edges are known: d_osc's OUT2 rises half a
+    # period after each whole period from t = 0, FB on the 8th and 16th OUT2 edge after the
+    # MMD's reset and then after M = 14 (the modulator's first output at N = 14.4), plus the
+    # MMD's clk-to-out and the dac bridge and two kit inverters (about 70 ps)
     t2 = 1 / F_OUT
     first_out2 = (np.ceil(T_MMD_RELEASE / t2 - 0.5) + 0.5) * t2
     t_align_settle = first_out2 + (8 + 8 + 14 - 1) * t2 + MMD_CLK2OUT_PS * 1e-12 + 70e-12
-    t_first = t_align_settle + PHASE0_SETTLE        # first counted REF edge: REF late by PHASE0
-    ref_td = t_first - 2 * T_REF
-    t_pfd = t_first - T_REF + 0.1e-9
-    hb.run(settle_deck(c, band, vpre, levels, f_vco, ref_td, t_pfd, t_pfd + SETTLE_NS * 1e-9),
-           "settle")
-    s = analyse_settle(folder, vdd, t_pfd)
+    t_first_settle = t_align_settle + PHASE0_SETTLE   # first counted REF edge: REF late
+    t_pfd_settle = t_first_settle - T_REF + 0.1e-9
+    deck = settle_deck(c, band, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
+                       t_pfd_settle + SETTLE_NS * 1e-9)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settle_run = pool.submit(hb.run, deck, "settle")
+
+        # run "fb": FB edge times at the preset, for placing REF and the PFD's release in run "tr"
+        t_fb_stop = T_MMD_RELEASE + (8 + 8 + 16) / F_OUT + 1e-9      # past the FB_ALIGN-th edge
+        hb.run(tr_deck(c, band, vpre, 1.0, 1.0, t_fb_stop, "fb"), "fb")
+        tf, (fbw,) = hb.read_wrdata(os.path.join(folder, "fb.dat"), 1)
+        fb_rise = measure.crossings(tf, fbw, vdd / 2, "rise")
+        fb_edges = measure.crossings(tf, fbw, vdd / 2, "both")
+        t_align = ref_timing(fb_rise[fb_rise > T_MMD_RELEASE])
+
+        # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
+        # REF period before the first counted edge, with FB low and 1 ns or more from its edges
+        t_first = t_align + PHASE0_TR
+        ref_td = t_first - 2 * T_REF
+        t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges,
+                            fbw[0] < vdd / 2)
+        t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
+        hb.run(tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
+        settle_run.result()
+
+    s = analyse_settle(folder, vdd, t_pfd_settle)
     sv = s["verdict"]
     hb.emit("settle_initial_phase_error_ps", s["initial"] * 1e12)
     hb.emit("settle_phase_error_ps", sv["phase_err_max"] * 1e12)
@@ -417,14 +433,6 @@ def main():
         if cnt:
             hb.emit(f"settle_m_count_{k}", cnt)
 
-    # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
-    # REF period before the first counted edge, with FB low and 1 ns or more from its edges
-    t_first = t_align + PHASE0_TR
-    ref_td = t_first - 2 * T_REF
-    t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges,
-                        fbw[0] < vdd / 2)
-    t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-    hb.run(tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
     a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c), s["offset"])
     hb.emit("tr_initial_phase_error_ps", a["err"][0] * 1e12)
     hb.emit("tr_count_errors", a["count_errors"])

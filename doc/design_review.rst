@@ -258,13 +258,16 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - medium
      - The longest bench first, run tr started settled, run fb made shorter, the divider fault
        aimed at the shortest bench that shows it.
-     - Partly fixed. Bench loop is listed first in signoff/hutil.toml, so its runs start first;
-       run tr no longer waits 20 ns for the bias (about 50 ns simulated instead of 67). Run fb is
+     - Partly fixed. Bench loop is listed first in signoff/hutil.toml, but signoff started the
+       runs in the order of the limits file's rows (vco, ilfd, mmd, loop), so the loop's still
+       began about 17 minutes into CI; run tr no longer waits 20 ns for the bias (52 ns
+       simulated instead of 67). Run fb is
        the transistor deck itself with the PFD never released, not arithmetic alignment, since
        the transistor VCO's phase after start-up is not known by arithmetic. The divider fault
        is caught by ``make ilfd-ratio`` (the divider's free-running ratio at tt with injection
        off, four points, about 10 s) in place of the divider bench at every corner. CI prints
-       its wall time; 45 minutes not yet shown on a clean clone (pending).
+       its wall time: 2710 s on a clean clone (spec 2664 s, faults 13 s), still above 45 minutes;
+       CPU time not yet measured (pending).
    * - R26: the divider's ratio sigma counted one ring
      - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,

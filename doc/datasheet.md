@@ -89,7 +89,10 @@ Bench `ilfd` (transistors unless the figure's name says otherwise):
 
 Free-running ratio f_ilfd / (f_vco / 2), injection off, tt, 25 C, nominal devices (development
 decks, not a signoff bench): 0.972 to 1.059 over bands 0, 4, 16, 20, 31 and both window ends
-(the plan's target is +-2 %; doc/failures.md).
+(the plan's target is +-2 %; doc/failures.md). `make ilfd-ratio` (part of `make test`) runs
+four of these points on every change: 0.974 and 0.996 on band 6 at VCTRL 0.15 V and 0.55 V,
+1.037 on band 0 and 1.042 on band 31 at mid-window; it fails when a ratio leaves the divider's
+lock range (0.67 to 1.48), which catches the planted full-width divider (about 1.95).
 
 ### Multi-modulus divider (bench mmd)
 
@@ -154,32 +157,34 @@ Bench `loop` (settle_*: run settle; tr_*, power_mw, ref_spur_dbc: run tr, transi
 |---|---|---|---|
 | preset_band | 6 | 1 | 15 |
 | preset_vctrl_mv | 299.4 | 267.2 | 322.8 |
-| settle_initial_phase_error_ps | -157.8 | -157.4 | -158.9 |
-| settle_phase_error_ps | 7.682 | 6.645 | 13.14 |
-| settle_freq_error_khz | -2.199 | 168.1 | -170.1 |
-| settle_lock_time_ns | 243.9 | 307.9 | 187.9 |
-| settle_static_phase_offset_ps | 9.426 | 11.32 | 6.357 |
-| settle_vctrl_mv | 299.4 | 267.4 | 322.7 |
+| settle_initial_phase_error_ps | -162 | -161.9 | -161.9 |
+| settle_phase_error_ps | 7.51 | 4.591 | 12.33 |
+| settle_freq_error_khz | -10.88 | 69.39 | -180.6 |
+| settle_lock_time_ns | 167.9 | 187.9 | 163.9 |
+| settle_static_phase_offset_ps | 3.915 | 5.453 | -0.9563 |
+| settle_vctrl_mv | 299.4 | 267.3 | 322.7 |
 | settle_locked | 1 | 1 | 1 |
 | settle_m_count_14 | 18 | 18 | 18 |
 | settle_m_count_15 | 13 | 13 | 13 |
-| tr_initial_phase_error_ps | -51.65 | -47.69 | -50.41 |
+| tr_initial_phase_error_ps | -51.65 | -54.34 | -49.63 |
 | tr_count_errors | 0 | 0 | 0 |
 | tr_cycles_counted | 9 | 9 | 9 |
 | tr_divide_by_two | 1 | 1 | 1 |
-| tr_correction_sign_errors | 2 | 3 | 0 |
-| tr_corrections_judged | 10 | 9 | 9 |
-| tr_m_count_14 | 4 | 4 | 3 |
-| tr_m_count_15 | 3 | 3 | 4 |
-| power_mw | 0.8482 | 0.6122 | 1.292 |
-| ref_spur_dbc | -53.5 | -71.08 | -40.75 |
-| locked | 0 | 0 | 1 |
+| tr_corrections_judged | 8 | 8 | 8 |
+| tr_correction_sign_errors | 0 | 0 | 0 |
+| tr_correction_size_errors | 0 | 0 | 0 |
+| tr_correction_ratio_min | 0.8895 | 0.8728 | 0.8861 |
+| tr_correction_ratio_max | 1.085 | 1.203 | 1.151 |
+| tr_m_count_14 | 3 | 3 | 4 |
+| tr_m_count_15 | 3 | 3 | 3 |
+| power_mw | 0.8571 | 0.604 | 1.24 |
+| ref_spur_dbc | -55.7 | -62.55 | -47.96 |
+| locked | 1 | 1 | 1 |
 
-locked is 0 at tt and ss: run tr reads corrections of the wrong sign there (2 of 10 and 3 of 9
-judged cycles), though run settle locks at every corner and run tr counts every modulus right
-and divides by two. The cause is not found yet (doc/failures.md). Rows lock_typical and lock stand in signoff/pending.
-The spur at ff (-40.7 dBc) is read over the seven cycles of run tr, with the loop still
-correcting its start.
+Rows lock_typical and lock are met at tt, ss and ff. The judged cycles of run tr are those whose
+raw FB-to-REF error (the modulator's steps included) is 25 ps or more: 8 of 10 at each corner,
+with errors from -164 to +220 ps. The spur is read over the last seven cycles of run tr; at ff
+(-48.0 dBc) the loop is still correcting its start there.
 
 ![Lock transient](img/lock_settle_tt.png)
 
