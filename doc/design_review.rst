@@ -266,8 +266,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        the transistor VCO's phase after start-up is not known by arithmetic. The divider fault
        is caught by ``make ilfd-ratio`` (the divider's free-running ratio at tt with injection
        off, four points, about 10 s) in place of the divider bench at every corner. CI prints
-       its wall time: 2710 s on a clean clone (spec 2664 s, faults 13 s), still above 45 minutes;
-       CPU time not yet measured (pending).
+       its wall and CPU time. With run settle on its own thread beside runs fb and tr (14.6
+       minutes a corner at tt, was 22), a clean clone took 2331 s (spec 2288 s, faults 20 s),
+       within 45 minutes, but 252 CPU-minutes, above 180 (pending).
    * - R26: the divider's ratio sigma counted one ring
      - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,
