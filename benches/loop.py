@@ -71,7 +71,7 @@ SETTLE_NS = 400                     # run "settle" after the PFD starts (lock wi
 TR_CYCLES = 10                      # REF cycles of run "tr"
 SIGN_MIN = 25e-12                   # phase error below which a cycle's correction is not judged:
                                     # 2 fC at 80 uA, several times one switch edge's kick
-ICP_TT = 80e-6                      # hutil_cp at trim code 4; Iref = (vdd/2)/R in hutil_bias
+ICP_TT, VDD_TT = 80e-6, 0.7         # hutil_cp at trim code 4 at tt; Iref = (vdd/2)/R in hutil_bias
 C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates of the VCO's and
                                     # divider's V-to-I
 # nodes whose capacitors hold the filter's charge: C3 (and VCTRL's load), C2, C1, R1's midpoint
@@ -146,8 +146,8 @@ def pfd_release(t_from, t_to, fb_edges, low_at_start, guard=PFD_GUARD):
 
 
 def ref_timing(fb_edges):
-    """REF delay and PFD release so that REF's first counted edge is the FB_ALIGN-th FB edge
-    after the MMD's reset plus the chosen phase error (set by the caller)."""
+    """The FB_ALIGN-th FB edge after the MMD's reset: REF's first counted edge lies there plus
+    the chosen phase error (set by the caller)."""
     if len(fb_edges) < FB_ALIGN:
         raise hb.BenchError("too few FB edges to align REF")
     t_align = fb_edges[FB_ALIGN - 1]
@@ -214,7 +214,7 @@ def filter_caps(c):
 
 def icp(c):
     """The charge pump's current at this corner: Icp follows Iref = (vdd/2)/R."""
-    return ICP_TT * (c["vdd"] / 0.7) / c["rscale"]
+    return ICP_TT * (c["vdd"] / VDD_TT) / c["rscale"]
 
 
 def build_vvp(folder, top, sources, out_name):
