@@ -12,14 +12,16 @@ CONFIG := signoff/hutil.toml
 
 .PHONY: test unit logic signoff pending loop vco ilfd mmd ilfd-ratio plots clean
 
-test: unit logic signoff
+# mk/*.mk add their own checks to TEST_PARTS.
+TEST_PARTS :=
+-include mk/*.mk
+
+test: unit logic $(TEST_PARTS) signoff
 
 unit:
 	$(PYTHON) tools/ilfd_from_vco.py --check
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/ilfd_ratio.py
-
--include mk/logic.mk
 
 signoff: pending
 	$(SIGNOFF) run $(CONFIG)
