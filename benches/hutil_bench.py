@@ -127,11 +127,42 @@ def end_marker():
     return "echo HUTIL_END\n"
 
 
-def read_wrdata(path, nvec):
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 2e-12, 20n, 1.5meg or 4ps (unit letters after the scale ignored)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
+
+
+def deck_stop_time(path):
+    """The stop time of the transient whose control block writes the waveform file path: the
+    `tran` line of the deck in the same folder that holds `wrdata <its name>`."""
+    folder, name = os.path.split(os.path.abspath(path))
+    for sp in sorted(f for f in os.listdir(folder) if f.endswith(".sp")):
+        text = open(os.path.join(folder, sp), errors="replace").read()
+        if not re.search(rf"^\s*wrdata\s+{re.escape(name)}\s", text, re.M):
+            continue
+        tran = re.findall(r"^\s*\.?tran\s+(\S+)\s+(\S+)", text, re.M | re.I)
+        if len(tran) != 1:
+            raise BenchError(f"deck {sp} has {len(tran)} tran lines: its stop time is not known")
+        return spice_number(tran[0][1])
+    raise BenchError(f"no deck beside {path} writes it: its stop time is not known")
+
+
+def read_wrdata(path, nvec, t_stop=None):
     """Read an ngspice `wrdata` file written with nvec vectors (each written as time,value
-    pairs). Returns (t, [v1..vn])."""
+    pairs). Returns (t, [v1..vn]). The waveform must reach t_stop (default: the stop time of the
+    deck beside it that writes it); one cut short fails."""
     if not os.path.isfile(path):
         raise BenchError(f"missing waveform {path}")
+    if t_stop is None:
+        t_stop = deck_stop_time(path)
     try:
         a = np.loadtxt(path, ndmin=2)
     except ValueError as e:
@@ -146,6 +177,9 @@ def read_wrdata(path, nvec):
     if np.any(np.diff(a[keep, 0]) <= 0):
         raise BenchError(f"waveform {path}: time runs backwards")
     a = a[keep]
+    if a[-1, 0] < t_stop * (1 - 1e-9):
+        raise BenchError(f"waveform {path} stops at {a[-1, 0]:.6g} s, short of its stop time "
+                         f"{t_stop:.6g} s")
     return a[:, 0], [a[:, 2 * k + 1] for k in range(nvec)]
 
 

@@ -347,10 +347,8 @@ def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
     # count: the modulus on the pins just before FB edge k governs the cycle from edge k+1
     pins = np.vstack([np.interp(f, t, x) > half for x in (m0, m1, m2, m3, m4)])
     asked = (pins * (1 << np.arange(5))[:, None]).sum(axis=0)
-    counted = measure.counts_between(o, f)
     # cycles 0 and 1 after reset are 8 by design; the pins govern from the third
-    ks = np.arange(2, len(counted))
-    count_errors = int(np.count_nonzero(counted[ks] != asked[ks]))
+    count_errors, cycles = measure.modulus_count_errors(o, f, asked, skip=2)
     # the divider: OUT2 has half the VCO's edges over the run after the MMD's release
     ow = o[o > T_MMD_RELEASE]
     div2 = measure.edge_ratio_ok(v, ow, 2)
@@ -362,7 +360,7 @@ def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
     power = measure.mean_power(t, -ivdd, vdd, t_from, t_to)
     spur = measure.ref_spur_dbc(o, F_REF, t_from, t_to)
     moduli = asked[(f >= t_from) & (f <= t_to)]
-    return {"count_errors": count_errors, "cycles": len(ks), "div2": int(div2),
+    return {"count_errors": count_errors, "cycles": cycles, "div2": int(div2),
             "sign_wrong": wrong, "size_wrong": size, "sign_judged": judged, "ratios": ratios,
             "power": power, "spur": spur,
             "err": err, "moduli": moduli}

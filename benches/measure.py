@@ -21,6 +21,17 @@ def _check(t, v):
     return t, v
 
 
+def _edges(edges):
+    e = np.asarray(edges, dtype=float)
+    if e.ndim != 1:
+        raise MeasureError("edge times must be a 1-D list")
+    if not np.all(np.isfinite(e)):
+        raise MeasureError("edge times have non-finite values")
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("edge times are not strictly increasing")
+    return e
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level, by linear interpolation between points.
     edge: 'rise' (from below to at-or-above), 'fall', or 'both'."""
@@ -61,8 +72,8 @@ def phase_errors(ref_edges, fb_edges):
     """FB-to-REF phase error at each REF rising edge: the time of the nearest FB rising edge less
     the REF edge's (positive: FB lags). Returns (ref times, errors) for REF edges that have an FB
     edge within half a REF period on either side."""
-    r = np.asarray(ref_edges, dtype=float)
-    f = np.asarray(fb_edges, dtype=float)
+    r = _edges(ref_edges)
+    f = _edges(fb_edges)
     if r.size < 3 or f.size < 3:
         raise MeasureError("too few REF or FB edges for a phase error")
     tref = np.median(np.diff(r))
@@ -171,6 +182,23 @@ def counts_between(edges, marks):
     if m.size < 2:
         raise MeasureError("too few marks to count between")
     return np.searchsorted(e, m[1:], "left") - np.searchsorted(e, m[:-1], "left")
+
+
+def modulus_count_errors(out_edges, fb_edges, asked, skip=2):
+    """A multi-modulus divider's count check: asked[k] is the modulus on its pins at FB rising
+    edge k (put there after edge k-1), which governs the cycle from edge k to k+1. The first
+    skip cycles after its reset are fixed by design and not judged. Returns (cycles whose count
+    of output edges differs from the modulus asked, cycles judged)."""
+    o = _edges(out_edges)
+    f = _edges(fb_edges)
+    a = np.asarray(asked)
+    if a.ndim != 1 or a.size != f.size:
+        raise MeasureError(f"{a.size} moduli asked for {f.size} FB edges")
+    if f.size < skip + 2:
+        raise MeasureError("too few FB edges to judge a count")
+    counted = counts_between(o, f)
+    ks = np.arange(skip, counted.size)
+    return int(np.count_nonzero(counted[ks] != a[ks])), int(ks.size)
 
 
 def residual_phase(ref_edges, fb_edges, out_edges, n, f_out):

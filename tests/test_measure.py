@@ -103,6 +103,39 @@ def test_lock_verdict_phase_worst_in_both_orders():
     assert lock_case(err_early=5e-12, err_late=1e-9)["phase_err_max"] == pytest.approx(1e-9)
 
 
+def test_lock_verdict_tolerances_near_their_values():
+    # frequency: 1 MHz allowed; 0.9 MHz passes and 1.1 MHz fails either way (half the
+    # tolerance would fail the first, twice it would pass the second)
+    assert lock_case(f_out=3.6e9 + 0.9e6)["locked"] == 1
+    assert lock_case(f_out=3.6e9 - 0.9e6)["locked"] == 1
+    assert lock_case(f_out=3.6e9 + 1.1e6)["locked"] == 0
+    assert lock_case(f_out=3.6e9 - 1.1e6)["locked"] == 0
+    # phase: a tenth of a REF period (400 ps) by default, either sign
+    assert lock_case(err_late=380e-12)["locked"] == 1
+    assert lock_case(err_late=-380e-12)["locked"] == 1
+    assert lock_case(err_late=420e-12)["locked"] == 0
+    assert lock_case(err_late=-420e-12)["locked"] == 0
+    tref = 4e-9
+    ref = np.arange(200) * tref
+    out = np.arange(0, ref[-1] + 1e-9, 1 / 3.6e9)
+    v = m.lock_verdict(ref, ref + 95e-12, out, None, 3.6e9, tref, phase_band=100e-12)
+    assert v["locked"] == 1
+    v = m.lock_verdict(ref, ref + 105e-12, out, None, 3.6e9, tref, phase_band=100e-12)
+    assert v["locked"] == 0
+
+
+@pytest.mark.parametrize("ref, fb", [
+    (np.arange(20) * 4e-9, np.r_[np.arange(19) * 4e-9, np.nan]),
+    (np.r_[np.arange(19) * 4e-9, np.inf], np.arange(20) * 4e-9),
+    (np.arange(20)[::-1] * 4e-9, np.arange(20) * 4e-9),
+    (np.arange(20) * 4e-9, np.arange(20)[::-1] * 4e-9),
+    (np.arange(20) * 4e-9, np.arange(40).reshape(2, 20) * 4e-9),
+])
+def test_phase_errors_refuse_garbled_edges(ref, fb):
+    with pytest.raises(m.MeasureError):
+        m.phase_errors(ref, fb)
+
+
 def pm_edges(f_out, f_mod, beta, t_end, extra=None):
     """Rising edges of a clock whose phase is beta sin(2 pi f_mod t) (+ extra terms)."""
     n = int(t_end * f_out)
@@ -145,16 +178,44 @@ def test_mean_power_known_current():
 
 def test_read_wrdata_missing_and_garbled(tmp_path):
     with pytest.raises(hb.BenchError):
-        hb.read_wrdata(str(tmp_path / "none.txt"), 1)
+        hb.read_wrdata(str(tmp_path / "none.txt"), 1, t_stop=1)
     p = tmp_path / "bad.txt"
     p.write_text("0 1\n1 x\n")
     with pytest.raises(hb.BenchError):
-        hb.read_wrdata(str(p), 1)
+        hb.read_wrdata(str(p), 1, t_stop=1)
     p.write_text("0 1 0 2\n1 1 1 2\n")
     with pytest.raises(hb.BenchError):
-        hb.read_wrdata(str(p), 1)
-    t, (a, b) = hb.read_wrdata(str(p), 2)
+        hb.read_wrdata(str(p), 1, t_stop=1)
+    t, (a, b) = hb.read_wrdata(str(p), 2, t_stop=1)
     assert list(b) == [2, 2]
+
+
+def test_read_wrdata_fails_on_a_waveform_cut_short_of_its_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n.control\ntran 1p 20n 0 2p\nwrdata wave.dat v(a)\n.endc\n")
+    p = tmp_path / "wave.dat"
+    p.write_text("0 0\n1e-8 0.7\n2e-8 0.7\n")
+    t, (a,) = hb.read_wrdata(str(p), 1)
+    assert t[-1] == pytest.approx(20e-9)
+    p.write_text("0 0\n1e-8 0.7\n1.9e-8 0.7\n")
+    with pytest.raises(hb.BenchError, match="short of its stop time"):
+        hb.read_wrdata(str(p), 1)
+    with pytest.raises(hb.BenchError, match="short of its stop time"):
+        hb.read_wrdata(str(p), 1, t_stop=19.5e-9)
+    # no deck that writes it: the stop time is unknown, which fails
+    q = tmp_path / "other.dat"
+    q.write_text("0 0\n2e-8 0.7\n")
+    with pytest.raises(hb.BenchError, match="stop time is not known"):
+        hb.read_wrdata(str(q), 1)
+
+
+def test_spice_numbers():
+    assert hb.spice_number("20n") == pytest.approx(20e-9)
+    assert hb.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert hb.spice_number("4ps") == pytest.approx(4e-12)
+    assert hb.spice_number("6.6e-08") == pytest.approx(66e-9)
+    assert hb.spice_number("2M") == pytest.approx(2e-3)
+    with pytest.raises(hb.BenchError):
+        hb.spice_number("n20")
 
 
 def test_emit_refuses_non_finite(capsys):
@@ -295,3 +356,51 @@ def test_correction_charges_window_and_garbled_input():
         m.correction_charges(t, q[:-1], ref, err, 25e-12, 80e-6)
     with pytest.raises(m.MeasureError):
         m.correction_charges(t, q, ref, err, 25e-12, 0.0)
+
+
+def divider_edges(moduli, t_out=0.25e-9, t0=1e-9):
+    """OUT edges every t_out and the FB edges of a divider that counts moduli in turn."""
+    fb = t0 + t_out * np.concatenate(([0], np.cumsum(moduli))) + 1e-12
+    out = t0 + t_out * np.arange(int(sum(moduli)) + 4)
+    return out, fb
+
+
+def test_modulus_count_errors_known_divider():
+    moduli = [8, 8, 14, 15, 7, 16, 14, 15, 14, 9]
+    out, fb = divider_edges(moduli)
+    asked = np.array(moduli + [14])           # pins at FB edge k govern cycle k
+    assert m.modulus_count_errors(out, fb, asked) == (0, len(moduli) - 2)
+    wrong = asked.copy()
+    wrong[4] = 8                              # one cycle asked 8, counted 7
+    assert m.modulus_count_errors(out, fb, wrong) == (1, len(moduli) - 2)
+    # the pins read one cycle late (latency off by one) miscount every change
+    late = np.concatenate(([8], asked[:-1]))
+    assert m.modulus_count_errors(out, fb, late)[0] >= 5
+    # the first two cycles are not judged, and a third skipped cycle is one fewer judged
+    first = asked.copy()
+    first[0] = 3
+    assert m.modulus_count_errors(out, fb, first) == (0, len(moduli) - 2)
+    assert m.modulus_count_errors(out, fb, asked, skip=3) == (0, len(moduli) - 3)
+
+
+def test_modulus_count_errors_missing_and_extra_edges():
+    moduli = [8, 8, 14, 15, 14, 14, 15, 14]
+    out, fb = divider_edges(moduli)
+    asked = np.array(moduli + [14])
+    extra = np.sort(np.r_[out, out[40] + 0.1e-9])   # a glitch edge inside cycle 3
+    assert m.modulus_count_errors(extra, fb, asked)[0] == 1
+    missing = np.delete(out, 50)
+    assert m.modulus_count_errors(missing, fb, asked)[0] == 1
+    # an FB edge missing merges two cycles and leaves the moduli one short: refused
+    with pytest.raises(m.MeasureError):
+        m.modulus_count_errors(out, np.delete(fb, 5), asked)
+
+
+@pytest.mark.parametrize("out, fb", [
+    (np.arange(100) * 0.25e-9, np.r_[np.arange(9) * 2e-9, np.nan]),
+    (np.arange(100)[::-1] * 0.25e-9, np.arange(10) * 2e-9),
+    (np.arange(100) * 0.25e-9, np.arange(3) * 2e-9),
+])
+def test_modulus_count_errors_garbled(out, fb):
+    with pytest.raises(m.MeasureError):
+        m.modulus_count_errors(out, fb, np.full(np.asarray(fb).size, 8))
