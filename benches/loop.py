@@ -18,8 +18,8 @@ runs serve in its place, each figure naming its run:
     +-PHASE_BAND. The mean raw phase error there is the loop's static phase offset.
   run "tr" (figures tr_*): every block on transistors (spice/hutil_top.sp) with the modulator
     acting through d_cosim into the MMD's pins (benches/mash_link.py), started in lock: VCTRL at
-    the preset, REF aligned with the third FB edge after the MMD's reset (found by run "fb", the
-    same deck with the PFD never released) plus PHASE0_TR, then ten REF cycles. It shows the
+    the preset, REF aligned with the third FB edge after the MMD's reset as the preset's
+    frequency places it (fb_edges_expected) plus PHASE0_TR, then ten REF cycles. It shows the
     right count (each FB cycle counts the modulus asked, one cycle after it was put on the pins,
     and OUT2 has exactly half the VCO's edges) and a correction of the right sign and size: in
     each REF cycle whose phase error is SIGN_MIN or more, the filter's total charge moves the
@@ -38,10 +38,10 @@ Inputs come through kit inverters with real edges: REF (two inverters), resets (
 static controls (one inverter for the pins at 1 and one for those at 0), FB into the logic
 and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
 
-Run "settle" runs on a thread of its own beside runs "fb" and "tr" (one ngspice thread each).
-Cost at tt on an idle 8-core machine: preset band runs 0.5 minutes, run "fb" 3 minutes (15 ns
-at 12 s per simulated ns), run "tr" 11 minutes (52 ns at 13 s per simulated ns with run
-"settle" beside it), run "settle" 10 minutes: 14.6 minutes in all.
+Run "settle" runs on a thread of its own beside run "tr" (one ngspice thread each).
+Cost at tt on an idle 8-core machine, before junction areas: preset band runs 0.5 minutes, run
+"tr" 11 minutes (52 ns at 13 s per simulated ns with run "settle" beside it), run "settle" 10
+minutes.
 """
 import os
 import re
@@ -83,6 +83,11 @@ T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 ru
 PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)
 REF_GUARD = 0.1e-9                  # and this far from REF's rising edges
 FB_ALIGN = 3                        # REF is aligned to this FB edge after the MMD's reset
+MMD_FIRST_PERIODS = 9.5             # OUT2 periods from the MMD's reset release to its first FB
+                                    # edge: 9 to 10 (a 2-edge synchroniser, then 8; mmd bench)
+M_AFTER_RESET = (8, 14)             # the next two cycles: 8, then the modulator's first
+                                    # modulus at N = 14.4
+FB_HIGH_PERIODS = 1                 # FB's high time, in OUT2 periods
 MMD_CLK2OUT_PS = 54                 # hutil_mmd clk-to-out at tt (mmd bench), for run "settle"
 INV1, INV2 = "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"
 ROOT = hb.ROOT
@@ -145,13 +150,17 @@ def pfd_release(t_from, t_to, fb_edges, low_at_start, guard=PFD_GUARD):
                         "before the first counted edge")
 
 
-def ref_timing(fb_edges):
-    """The FB_ALIGN-th FB edge after the MMD's reset: REF's first counted edge lies there plus
-    the chosen phase error (set by the caller)."""
-    if len(fb_edges) < FB_ALIGN:
-        raise hb.BenchError("too few FB edges to align REF")
-    t_align = fb_edges[FB_ALIGN - 1]
-    return t_align
+def fb_edges_expected(f_out2, t_release=T_MMD_RELEASE, clk2out=MMD_CLK2OUT_PS * 1e-12):
+    """FB's first FB_ALIGN rising edges after the MMD's reset, and its edges both ways, from
+    OUT2's frequency at the preset: the MMD's first edge 9 to 10 OUT2 periods after its release
+    (taken at 9.5, so within half a period), then cycles of M_AFTER_RESET. The rings start at
+    t = 0 in an unknown phase of OUT2, which leaves each time uncertain by half an OUT2 period."""
+    t2 = 1 / f_out2
+    rises = [t_release + MMD_FIRST_PERIODS * t2 + clk2out]
+    for m in M_AFTER_RESET[:FB_ALIGN - 1]:
+        rises.append(rises[-1] + m * t2)
+    both = sorted(rises + [r + FB_HIGH_PERIODS * t2 for r in rises])
+    return np.array(rises), np.array(both)
 
 
 def start_lines(c, vpre, rings=True):
@@ -159,7 +168,7 @@ def start_lines(c, vpre, rings=True):
     output held at the preset vpre, so that C1, C2 and C3 start there and the bias and the charge
     pump's replica loop start settled at it (R13), and, with rings, each ring held at the state
     its enable clamps give (n1 = 0, n2 = vdd, n3 = 0), which it can't keep, so both rings start
-    at once and the same way in runs "fb" and "tr". The PFD and the MMD are in reset through the
+    at once and the same way in every run. The PFD and the MMD are in reset through the
     operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a
     DC path; on the filter it is 0.4 fs of static phase. noopiter goes straight to gmin
     stepping, since the plain Newton start meets a singular matrix."""
@@ -298,20 +307,16 @@ def analyse_settle(folder, vdd, t_pfd):
             "moduli": moduli, "vctrl_end": float(np.mean(vctrl[t >= r[-1] - WINDOW * T_REF]))}
 
 
-# ---------------------------------------------------------------- runs "fb" and "tr"
+# ---------------------------------------------------------------- run "tr"
 def tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, name):
     """Every block on transistors (spice/hutil_top.sp) with the modulator by d_cosim, started at
-    the operating point with the filter at vpre. Run "fb" is this deck with the PFD never
-    released: the FB edges that run "tr" sees before its PFD starts."""
+    the operating point with the filter at vpre."""
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2",
                         "b0", "b1", "b2", "b3", "b4"])
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
         " ".join(st[p] for p in ["hold", "pre", "fast", "trim0", "trim1", "trim2"])
     bn = " ".join(st[f"b{k}"] for k in range(5))
-    if name == "fb":
-        save = ["fb"]
-    else:
-        save = ["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
+    save = ["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
     d = [f"* HUTIL loop bench, run {name}: every block on transistors, corner {c['name']}, band {band}",
          hb.includes(), f".include {os.path.join(ROOT, 'spice/hutil_top.sp')}",
          hb.kit_cells([INV1, INV2]),
@@ -380,7 +385,7 @@ def main():
     build_vvp(folder, "hutil_loop_settle", ["rtl/hutil_mash11.sv", "tb/hutil_loop_settle.sv"],
               SETTLE_VVP)
 
-    # run "settle" on its own thread beside runs "fb" and "tr": it needs nothing of theirs.
+    # run "settle" on its own thread beside run "tr": it needs nothing from it.
     # Its FB comes from the fitted behaviour, whose edges are known: d_osc's OUT2 rises half a
     # period after each whole period from t = 0, FB on the 8th and 16th OUT2 edge after the
     # MMD's reset and then after M = 14 (the modulator's first output at N = 14.4), plus the
@@ -395,20 +400,15 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         settle_run = pool.submit(hb.run, deck, "settle")
 
-        # run "fb": FB edge times at the preset, for placing REF and the PFD's release in run "tr"
-        t_fb_stop = T_MMD_RELEASE + (8 + 8 + 16) / F_OUT + 1e-9      # past the FB_ALIGN-th edge
-        hb.run(tr_deck(c, band, vpre, 1.0, 1.0, t_fb_stop, "fb"), "fb")
-        tf, (fbw,) = hb.read_wrdata(os.path.join(folder, "fb.dat"), 1)
-        fb_rise = measure.crossings(tf, fbw, vdd / 2, "rise")
-        fb_edges = measure.crossings(tf, fbw, vdd / 2, "both")
-        t_align = ref_timing(fb_rise[fb_rise > T_MMD_RELEASE])
-
         # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
         # REF period before the first counted edge, with FB low and 1 ns or more from its edges
-        t_first = t_align + PHASE0_TR
+        # (guarded also for the expected edges' half-period uncertainty)
+        f_out2 = float(np.interp(vpre, levels, f_vco)) / 2
+        fb_rise, fb_edges = fb_edges_expected(f_out2)
+        t_first = fb_rise[FB_ALIGN - 1] + PHASE0_TR
         ref_td = t_first - 2 * T_REF
-        t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges,
-                            fbw[0] < vdd / 2)
+        t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
+                            guard=PFD_GUARD + 0.5 / f_out2)
         t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
         hb.run(tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
         settle_run.result()

@@ -63,3 +63,28 @@ def test_icp_follows_vdd_over_r():
     assert loop.icp({"vdd": 0.7, "rscale": 1.0}) == pytest.approx(80e-6)
     assert loop.icp({"vdd": 0.665, "rscale": 1.2}) == pytest.approx(80e-6 * 0.95 / 1.2)
     assert np.isclose(loop.icp({"vdd": 0.735, "rscale": 0.8}), 105e-6)
+
+
+def test_fb_edges_expected_from_the_mmd_schedule():
+    # OUT2 at 3.6 GHz: first FB edge 9.5 periods after the release plus clk-to-out, then 8, then 14
+    t2 = 1 / 3.6e9
+    rises, both = loop.fb_edges_expected(3.6e9, t_release=5e-9, clk2out=50e-12)
+    assert rises == pytest.approx([5e-9 + 9.5 * t2 + 50e-12, 5e-9 + 17.5 * t2 + 50e-12,
+                                   5e-9 + 31.5 * t2 + 50e-12], rel=1e-9)
+    assert both.size == 6 and np.all(np.diff(both) > 0)
+    assert both[1] - both[0] == pytest.approx(t2)
+    # half the frequency, twice the time from the release
+    slow, _ = loop.fb_edges_expected(1.8e9, t_release=5e-9, clk2out=50e-12)
+    assert slow - 5e-9 - 50e-12 == pytest.approx(2 * (rises - 5e-9 - 50e-12), rel=1e-9)
+
+
+def test_pfd_release_in_run_tr_finds_room_between_expected_edges():
+    # the release window of run tr at 3.6 GHz: FB low, 1 ns plus half an OUT2 period from its
+    # expected edges, in the REF period before the first counted edge
+    f2 = 3.6e9
+    rises, both = loop.fb_edges_expected(f2)
+    t_first = rises[-1] + loop.PHASE0_TR
+    t = loop.pfd_release(t_first - loop.T_REF + loop.REF_GUARD, t_first - loop.REF_GUARD, both,
+                         True, guard=loop.PFD_GUARD + 0.5 / f2)
+    assert np.min(np.abs(both - t)) >= loop.PFD_GUARD + 0.5 / f2 - 1e-15
+    assert t_first - loop.T_REF < t < t_first
