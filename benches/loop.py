@@ -304,7 +304,9 @@ def analyse_settle(folder, vdd, t_pfd):
     lock_time = measure.frequency_settle_time(r, o, F_OUT, 1e6, WINDOW * T_REF, t_pfd)
     moduli = counted[(f[:-1] >= r[-1] - WINDOW * T_REF)]
     return {"verdict": v, "lock_time": lock_time, "initial": err[0], "offset": static,
-            "moduli": moduli, "vctrl_end": float(np.mean(vctrl[t >= r[-1] - WINDOW * T_REF]))}
+            "moduli": moduli, "vctrl_end": float(np.mean(vctrl[t >= r[-1] - WINDOW * T_REF])),
+            # every FB edge, for the loop model's start (model_agreement)
+            "edges": (r, measure.crossings(t, fb, half, "rise"), o)}
 
 
 # ---------------------------------------------------------------- run "tr"
@@ -368,7 +370,8 @@ def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
     return {"count_errors": count_errors, "cycles": cycles, "div2": int(div2),
             "sign_wrong": wrong, "size_wrong": size, "sign_judged": judged, "ratios": ratios,
             "power": power, "spur": spur,
-            "err": err, "moduli": moduli}
+            "err": err, "moduli": moduli,
+            "charge": {"t": t, "charge": charge, "cpout": wv[11], "ref": tr_, "err": err}}
 
 
 # ---------------------------------------------------------------- main
@@ -455,6 +458,16 @@ def main():
     else:
         print("note: no reference spur: run tr does not show lock", file=sys.stderr)
     hb.emit("locked", locked)
+
+    # the loop model from the same starts, against both runs (row model_agreement)
+    import model as loop_model
+    settle = dict(zip(("ref", "fb", "out2"), s["edges"]), vpre=vpre, t_mmd=T_MMD_RELEASE,
+                  t_pfd=t_pfd_settle, t_stop=t_pfd_settle + SETTLE_NS * 1e-9)
+    gaps = loop_model.loop_agreement(c, band, levels, f_vco, TRIM_CODE, N_INT, FRAC, settle,
+                                     a["charge"])
+    hb.emit("model_error_settle_pct", gaps[0])
+    hb.emit("model_error_tr_pct", gaps[1])
+    hb.emit("model_error_pct", max(gaps))
 
 
 if __name__ == "__main__":

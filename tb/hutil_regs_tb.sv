@@ -124,6 +124,8 @@ module hutil_regs_tb;
     endtask
 
     initial begin
+        int trim_bands[6] = '{0, 1, 10, 11, 21, 31};
+        logic [2:0] trim_codes[6] = '{3'd4, 3'd3, 3'd3, 3'd2, 3'd2, 3'd2};
         logic [15:0] d;
 
         #1 rst_n = 1'b0;
@@ -244,9 +246,11 @@ module hutil_regs_tb;
         check(valid == 16'h0020, $sformatf("valid entries %h", valid));
 
         // trim table
-        for (int b = 0; b < 32; b += 7) begin
-            write(4'h7, {3'd0, 5'(b), 8'd0});
-            expect_reg(4'h7, {3'd0, 5'(b), 8'd4}, $sformatf("TRIM band %0d reset", b));
+        // reset codes: band 0 at 4, bands 1-10 at 3, bands 11-31 at 2
+        foreach (trim_bands[i]) begin
+            write(4'h7, {3'd0, 5'(trim_bands[i]), 8'd0});
+            expect_reg(4'h7, {3'd0, 5'(trim_bands[i]), 5'd0, trim_codes[i]},
+                       $sformatf("TRIM band %0d reset", trim_bands[i]));
         end
         write(4'h7, {1'b1, 2'd0, 5'd3, 5'd0, 3'd2});
         expect_reg(4'h7, {3'd0, 5'd3, 5'd0, 3'd2}, "TRIM band 3 written");

@@ -1,0 +1,318 @@
+#include "cases.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace hutil {
+
+Channel Channel::of(double n) {
+    int i = int(std::floor(n + 1e-9));
+    return {i, int(std::lround((n - i) * 65536))};
+}
+
+double settle_time(const std::vector<RefRecord>& r, double t0, double f_target, double tol,
+                   int window) {
+    double last_bad = -1;
+    bool any = false;
+    for (size_t j = window; j < r.size(); ++j) {
+        if (r[j - window].t < t0) continue;
+        any = true;
+        double f = (r[j].phase - r[j - window].phase) / (r[j].t - r[j - window].t);
+        if (std::abs(f - f_target) > tol) last_bad = r[j].t;
+    }
+    if (!any) throw std::runtime_error("no whole frequency window after the start");
+    double f_end = (r.back().phase - r[r.size() - 1 - window].phase) /
+                   (r.back().t - r[r.size() - 1 - window].t);
+    if (std::abs(f_end - f_target) > tol) return -1;
+    if (last_bad < 0) return 0;
+    // the first REF edge after the last one outside
+    for (const auto& x : r)
+        if (x.t > last_bad) return x.t - t0;
+    return -1;
+}
+
+double cycle_charge(const Params& p, bool fast, int trim, double e, double v_in) {
+    double t_up = std::max(e, 0.0) + p.t_rst;
+    double t_dn = std::max(-e, 0.0) + p.t_rst;
+    return p.icp_up(fast, trim).at(v_in) * t_up - p.icp_dn(fast, trim).at(v_in) * t_dn +
+           p.cp_off.at(v_in) / p.f_ref + p.q_sw;
+}
+
+double vctrl_for(const Params& p, int band, double f_vco, double margin) {
+    double lo = margin, hi = p.vdd - margin;
+    double f_lo = p.f_vco(band, lo), f_hi = p.f_vco(band, hi);
+    if (f_vco < f_lo || f_vco > f_hi) return -1;
+    for (int k = 0; k < 60; ++k) {
+        double m = 0.5 * (lo + hi);
+        (p.f_vco(band, m) < f_vco ? lo : hi) = m;
+    }
+    return 0.5 * (lo + hi);
+}
+
+double logic_start(Loop& loop, Channel c) {
+    double t_ref = 1 / loop.params().f_ref;
+    loop.set_reset(false);
+    loop.run(2.5 * t_ref);
+    loop.set_reset(true);
+    double t_release = loop.time();
+    // the logic's REF side leaves reset two REF edges later
+    loop.run(2 * t_ref);
+    loop.write_reg(N_INT, c.n_int);
+    loop.write_reg(FRAC, c.frac);
+    return t_release;
+}
+
+bool run_to_lock(Loop& loop, double t_max) {
+    double t_end = loop.time() + t_max;
+    double t_ref = 1 / loop.params().f_ref;
+    while (loop.time() < t_end) {
+        loop.run(t_ref);
+        if (loop.locked()) return true;
+    }
+    return false;
+}
+
+namespace {
+
+const double F_REF_WINDOW = 32;        // REF cycles of the frequency mean
+const double TOL = 1e6;                // "within 1 MHz"
+
+void emit(const char* name, double v) {
+    if (!std::isfinite(v)) throw std::runtime_error(std::string(name) + " is not finite");
+    std::printf("%s = %.6g\n", name, v);
+    std::fflush(stdout);
+}
+
+void note(const std::string& s) { std::fprintf(stderr, "note: %s\n", s.c_str()); }
+
+// Cold start at one channel; returns the settle time from the reset's release (negative if
+// the run ends outside) and leaves the loop running.
+double cold_start(Loop& loop, Channel c, double t_run) {
+    double t0 = logic_start(loop, c);
+    loop.write_reg(CTRL, START);
+    loop.run_until(t0 + t_run);
+    return settle_time(loop.records(), t0, c.n() * loop.params().f_ref, TOL, F_REF_WINDOW);
+}
+
+// Bands at which the loop locks a channel nearest to each window end.
+std::pair<int, int> end_bands(const Params& p, double f_vco) {
+    int lo_band = -1, hi_band = -1;
+    double v_lo = 1e9, v_hi = -1;
+    for (int b = 0; b < 32; ++b) {
+        double v = vctrl_for(p, b, f_vco);
+        if (v < 0) continue;
+        if (v < v_lo) v_lo = v, lo_band = b;
+        if (v > v_hi) v_hi = v, hi_band = b;
+    }
+    if (lo_band < 0) throw std::runtime_error("no band reaches the channel inside the window");
+    return {lo_band, hi_band};
+}
+
+}  // namespace
+
+int figures(const Params& p) {
+    const double t_ref = 1 / p.f_ref;
+    int failures = 0;
+
+    // bandwidth and peaking at three channels, from a cold start through the logic
+    for (double n : {8.0, 11.2, 14.4}) {
+        Channel c = Channel::of(n);
+        Loop loop(p, std::make_unique<LogicControl>());
+        cold_start(loop, c, 4e-6);
+        if (!run_to_lock(loop, 6e-6)) {
+            note("N = " + std::to_string(n).substr(0, 5) + ": no lock in 10 us, no bandwidth");
+            ++failures;
+            continue;
+        }
+        loop.run(1e-6);
+        std::vector<int> tones;
+        for (int k = 2; k <= 48; k += 2) tones.push_back(k);
+        for (int k : {56, 64, 80}) tones.push_back(k);
+        // 30 ps tones over six base periods: the modulator's noise averages out of each to a
+        // few tenths of a percent (10 ps over two scattered the -3 dB point by 0.4 MHz)
+        Response r = measure_response(loop, c.n(), tones, p.f_ref / 1000, 30e-12, 2e-6, 6);
+        emit("bandwidth_mhz", r.bandwidth() / 1e6);
+        emit("peaking_db", r.peaking_db());
+        const Pins& s = loop.pins();
+        double v = loop.v_in();
+        LinearLoop lin{0.5 * (p.icp_up(false, s.trim).at(v) + p.icp_dn(false, s.trim).at(v)),
+                       p.kvco(s.band, loop.vctrl()) / (2 * c.n()),
+                       p.r1a + p.r1b, p.c1, p.c2, p.r3, p.c3};
+        emit("bandwidth_linear_mhz", lin.bandwidth() / 1e6);
+        emit("peaking_linear_db", lin.peaking_db());
+        emit("channel_band", s.band);
+        emit("channel_trim", s.trim);
+        emit("channel_vctrl_mv", loop.vctrl() * 1e3);
+    }
+
+    // cold start at 3.6 GHz
+    {
+        Loop loop(p, std::make_unique<LogicControl>());
+        const double t_run = 8e-6;
+        double ts = cold_start(loop, Channel::of(14.4), t_run);
+        if (ts < 0) {
+            note("cold start: not within 1 MHz of 3.6 GHz at the end of 8 us; 8 us is printed");
+            ts = t_run;
+        }
+        emit("cold_start_us", ts * 1e6);
+        if (loop.sequence_errors()) note("cold start: the PFD left reset before the pump settled");
+        emit("sequence_errors", loop.sequence_errors());
+    }
+
+    // hops with the stored band, up and down at each end of the range, each from a start
+    // locked near either window end (the start channel's band forced by BAND_OVR): the table
+    // holds both channels of an end, calibrated by one START with TABLE_CAL
+    struct End { double a, b; };
+    int unlocks = 0, hop_sequence_errors = 0;
+    for (End e : {End{14.4, 12.96}, End{8.0, 8.8}}) {
+        Loop loop(p, std::make_unique<LogicControl>());
+        logic_start(loop, Channel::of(e.a));
+        int entry = 0;
+        for (double n : {e.a, e.b}) {
+            Channel c = Channel::of(n);
+            loop.write_reg(TABLE_IDX, entry);
+            loop.write_reg(TABLE_DATA, 0x8000 | c.n_int);
+            loop.write_reg(TABLE_IDX, entry | 0x10);
+            loop.write_reg(TABLE_DATA, c.frac);
+            ++entry;
+        }
+        loop.write_reg(CTRL, START | TABLE_CAL);
+        loop.write_reg(CTRL, 0);
+        bool calibrated = run_to_lock(loop, 12e-6) && !(loop.read_reg(STATUS) & 4);
+        for (auto [from, to] : {std::pair{e.a, e.b}, std::pair{e.b, e.a}}) {
+            for (int end = 0; end < 2; ++end) {
+                Channel a = Channel::of(from), b = Channel::of(to);
+                char what[160];
+                std::snprintf(what, sizeof what, "hop %.2f -> %.2f", a.n(), b.n());
+                if (!calibrated) {
+                    note(std::string(what) + ": the table's calibration failed; 3 us is printed");
+                    emit("hop_settle_us", 3);
+                    continue;
+                }
+                auto bands = end_bands(p, 2 * a.n() * p.f_ref);
+                int band = end ? bands.second : bands.first;
+                loop.write_reg(BAND_OVR, 0x8000 | band);
+                loop.write_reg(N_INT, a.n_int);
+                loop.write_reg(FRAC, a.frac);
+                loop.write_reg(CTRL, START);
+                if (!run_to_lock(loop, 6e-6)) {
+                    note(std::string(what) + ": no lock at its start; 3 us is printed");
+                    emit("hop_settle_us", 3);
+                    continue;
+                }
+                loop.run(0.5e-6);
+                double v_start = loop.vctrl();
+                loop.write_reg(BAND_OVR, 0);
+                loop.write_reg(N_INT, b.n_int);
+                loop.write_reg(FRAC, b.frac);
+                int u0 = loop.divider_unlocks();
+                loop.write_reg(CTRL, HOP);
+                double t0 = loop.time() - t_ref;
+                loop.run_until(t0 + 3e-6);
+                unlocks += loop.divider_unlocks() - u0;
+                double ts = settle_time(loop.records(), t0, b.n() * p.f_ref, TOL, F_REF_WINDOW);
+                char from_where[80];
+                std::snprintf(from_where, sizeof from_where, " from band %d, VCTRL %.0f mV",
+                              band, v_start * 1e3);
+                if (ts < 0) {
+                    note(std::string(what) + from_where + ": not within 1 MHz after 3 us; 3 us is printed");
+                    ts = 3e-6;
+                } else {
+                    note(std::string(what) + from_where);
+                }
+                emit("hop_settle_us", ts * 1e6);
+            }
+        }
+        hop_sequence_errors += loop.sequence_errors();
+    }
+    emit("hop_divider_unlocks", unlocks);
+    if (hop_sequence_errors) note("hops: the PFD left reset before the pump settled");
+    emit("hop_sequence_errors", hop_sequence_errors);
+    return failures ? 1 : 0;
+}
+
+// ---------------------------------------------------------------- the loop bench's runs
+namespace {
+
+std::map<std::string, double> read_case(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::map<std::string, double> m;
+    std::string key;
+    double v;
+    while (in >> key >> v) m[key] = v;
+    if (!in.eof()) throw std::runtime_error(path + ": garbled line");
+    return m;
+}
+
+double need(const std::map<std::string, double>& m, const char* key) {
+    auto it = m.find(key);
+    if (it == m.end()) throw std::runtime_error(std::string("case entry ") + key + " is missing");
+    return it->second;
+}
+
+}  // namespace
+
+// A run from a preset with the pins held (the loop bench's run settle): band, trim, vpre,
+// phi0 (OUT2's phase at the start, cycles), n_int, frac, t_mmd (MMD reset release), t_pfd
+// (PFD reset release), t_ref (a REF edge), t_stop. Writes "ref T VCTRL", "fb T", "out2 T".
+int settle(const Params& p, const std::string& case_file, const std::string& out_file) {
+    auto m = read_case(case_file);
+    auto pins = std::make_unique<PinControl>(int(need(m, "n_int")), int(need(m, "frac")));
+    PinControl& ctl = *pins;
+    ctl.set.en = true;
+    ctl.set.hold = ctl.set.pre = ctl.set.fast = false;
+    ctl.set.band = int(need(m, "band"));
+    ctl.set.trim = int(need(m, "trim"));
+    ctl.set.pfd_rst_n = ctl.set.mmd_rst_n = false;
+    Loop loop(p, std::move(pins));
+    loop.max_step = 10e-12;
+    double t_ref0 = need(m, "t_ref");
+    double t_ref = 1 / p.f_ref;
+    double lead = std::ceil(t_ref0 / t_ref) * t_ref;   // REF's phase: edges at t_ref0 + k T
+    loop.ref_shift = [&](double) { return t_ref0 - lead; };
+    loop.preset(need(m, "vpre"), need(m, "phi0"));
+    std::FILE* out = std::fopen(out_file.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + out_file);
+    loop.on_ref = [&](const RefRecord& r) { std::fprintf(out, "ref %.15e %.9e\n", r.t, r.vctrl); };
+    loop.on_fb = [&](double t) { std::fprintf(out, "fb %.15e\n", t); };
+    loop.on_out2 = [&](double t) { std::fprintf(out, "out2 %.15e\n", t); };
+    double t_mmd = need(m, "t_mmd"), t_pfd = need(m, "t_pfd");
+    // the oscillator runs from the start, so OUT2 has edges before the MMD's release
+    loop.update();
+    loop.run_until(std::min(t_mmd, t_pfd));
+    for (int k = 0; k < 2; ++k) {
+        if (loop.time() >= t_mmd - 1e-15 && !ctl.set.mmd_rst_n) ctl.set.mmd_rst_n = true;
+        if (loop.time() >= t_pfd - 1e-15 && !ctl.set.pfd_rst_n) ctl.set.pfd_rst_n = true;
+        loop.update();
+        loop.run_until(std::max(t_mmd, t_pfd));
+    }
+    loop.run_until(need(m, "t_stop"));
+    std::fclose(out);
+    return 0;
+}
+
+// The pump's charge per REF cycle (equations of the model) from lines "t_ref t_fb v_in trim".
+int charges(const Params& p, const std::string& edge_file, const std::string& out_file) {
+    std::ifstream in(edge_file);
+    if (!in) throw std::runtime_error("cannot read " + edge_file);
+    std::FILE* out = std::fopen(out_file.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + out_file);
+    double tr, tf, v;
+    int trim, lines = 0;
+    while (in >> tr >> tf >> v >> trim) {
+        if (trim < 0 || trim > 7) throw std::runtime_error(edge_file + ": trim code out of range");
+        std::fprintf(out, "%.9e\n", cycle_charge(p, false, trim, tf - tr, v));
+        ++lines;
+    }
+    std::fclose(out);
+    if (!in.eof() || !lines) throw std::runtime_error(edge_file + ": garbled or empty");
+    return 0;
+}
+
+}  // namespace hutil

@@ -1,0 +1,46 @@
+// The model's cases: what the bench "model" and the loop bench run.
+#pragma once
+
+#include "hutil_model.h"
+
+#include <string>
+#include <vector>
+
+namespace hutil {
+
+// Registers of hutil_ctrl
+enum Register {
+    CTRL = 0x0, N_INT = 0x1, FRAC = 0x2, BAND_OVR = 0x3, TABLE_IDX = 0x4, TABLE_DATA = 0x5,
+    CAL_TOL = 0x6, TRIM = 0x7, PRECHARGE = 0x8, CLOSE = 0x9, STATUS = 0xA, IRQ = 0xB
+};
+enum Ctrl : uint16_t { START = 1, HOP = 2, TABLE_CAL = 4, RERUN = 8, STOP = 16 };
+
+struct Channel {
+    int n_int, frac;
+    double n() const { return n_int + frac / 65536.0; }
+    static Channel of(double n);
+};
+
+// Time from t0 after which the mean OUT2 frequency over each window of REF cycles ending at a
+// REF edge stays within tol of f_target to the last record; negative if it is outside at the
+// end.
+double settle_time(const std::vector<RefRecord>& records, double t0, double f_target, double tol,
+                   int window);
+
+// The pump's charge over one REF cycle whose FB edge lags REF by e, at the pump's output v_in.
+double cycle_charge(const Params& p, bool fast, int trim, double e, double v_in);
+
+// The control voltage at which band gives f_vco, inside the window; negative where none.
+double vctrl_for(const Params& p, int band, double f_vco, double margin = 0.15);
+
+// A loop around the logic, out of reset, with the channel's N in its shadow registers;
+// returns the time of the reset's release.
+double logic_start(Loop& loop, Channel c);
+// runs until the logic reports lock, at most t_max; true if it did
+bool run_to_lock(Loop& loop, double t_max);
+
+int figures(const Params& p);
+int settle(const Params& p, const std::string& case_file, const std::string& out_file);
+int charges(const Params& p, const std::string& edge_file, const std::string& out_file);
+
+}  // namespace hutil

@@ -1,0 +1,229 @@
+// Unit tests of the loop model: known answers on a loop of ideal parts.
+#include "cases.h"
+#include "hutil_model.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+
+using namespace hutil;
+
+static int passed = 0, failed = 0;
+
+static void check(bool ok, const std::string& what) {
+    std::printf("%s %s\n", ok ? "pass" : "FAIL", what.c_str());
+    (ok ? passed : failed)++;
+}
+
+static bool near(double a, double b, double tol) { return std::abs(a - b) <= tol; }
+
+static Curve flat(double y) { return {{0.0, 1.0}, {y, y}}; }
+
+// Ideal parts: Icp both ways at every code and gear, no leakage, no switching charge; a VCO of
+// f_vco = 2 N f_ref x (1 + kvco_f x (v - 0.35)) on every band (band b slower by 5 % a code
+// step when spread is set); a divider that never unlocks; an MMD with sync 2 and reset to 8.
+static Params ideal(double icp, double r1, double c1, double c2, double r3, double c3,
+                    double kvco_per_2n, double n, bool bands = false) {
+    Params p;
+    for (int g = 0; g < 2; ++g)
+        for (int c = 0; c < 8; ++c) {
+            double i = icp * (g ? 4 : 1) * (bands ? (5 + c) / 9.0 : 1.0);
+            p.cp_up[g][c] = flat(i);
+            p.cp_dn[g][c] = flat(i);
+        }
+    p.cp_off = flat(0);
+    p.t_rst = 30e-12;
+    p.q_sw = 0;
+    p.has_hold = true;
+    p.vmid_after_en = {{0, 20e-9, 1}, {0, 0.35, 0.35}};
+    p.hold_offset = 0;
+    p.hold_r = 150;
+    p.hold_i = 0.5e-3;
+    p.r1a = p.r1b = r1 / 2;
+    p.c1 = c1;
+    p.c2 = c2;
+    p.r3 = r3;
+    p.c3 = c3;
+    p.r_fast = 100;
+    p.r_pre1 = 200;
+    p.r_pre3 = 300;
+    double f0 = 2 * n * p.f_ref, kv = 2 * n * kvco_per_2n;
+    for (int b = 0; b < 32; ++b) {
+        double scale = bands ? 1.6 / (1 + 0.05 * b) : 1.0;   // band b's speed
+        p.vco[b] = {{0.0, 0.7}, {scale * (f0 - 0.35 * kv), scale * (f0 + 0.35 * kv)}};
+    }
+    p.ilfd_bands.assign(1, 0);
+    p.ilfd_ratio = {flat(1.0)};
+    p.ilfd_lock_low = -0.5;
+    p.ilfd_lock_high = 0.5;
+    p.mmd_delay = 50e-12;
+    p.mmd_sync = 2;
+    p.mmd_sample = 3;
+    p.mmd_reset_loads_pins = false;
+    return p;
+}
+
+// A loop on pins, preset at the control voltage of lock, both resets released.
+static Loop locked_loop(const Params& p, int n_int, int frac) {
+    auto pins = std::make_unique<PinControl>(n_int, frac);
+    pins->set.en = true;
+    pins->set.hold = false;
+    pins->set.band = 0;
+    pins->set.trim = 4;
+    pins->set.pfd_rst_n = true;
+    pins->set.mmd_rst_n = true;
+    Loop loop(p, std::move(pins));
+    loop.preset(0.35);
+    return loop;
+}
+
+static void linear_loop_on_the_review_values() {
+    // R1: the plan's first filter and its fix (the review's figures)
+    LinearLoop old{100e-6, 56e6, 6.8e3, 16e-12, 1.1e-12, 5e3, 0.5e-12};
+    LinearLoop fix{80e-6, 100e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12};
+    check(near(old.bandwidth(), 9.2e6, 0.1e6), "linear loop, old filter: 9.2 MHz");
+    check(near(old.peaking_db(), 2.1, 0.1), "linear loop, old filter: 2.1 dB");
+    check(near(fix.bandwidth(), 5.8e6, 0.1e6), "linear loop, new filter: 5.8 MHz");
+    check(near(fix.peaking_db(), 1.0, 0.1), "linear loop, new filter: 1.0 dB");
+    // half the loop gain: lower bandwidth
+    LinearLoop half = fix;
+    half.icp /= 2;
+    check(half.bandwidth() < 0.7 * fix.bandwidth(), "linear loop: half Icp, lower bandwidth");
+}
+
+static void event_model_against_the_linear_loop() {
+    struct Case { const char* name; double icp, k, r1, c1, c2, r3, c3; };
+    const Case cases[] = {{"old", 100e-6, 56e6, 6.8e3, 16e-12, 1.1e-12, 5e3, 0.5e-12},
+                          {"new", 80e-6, 100e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12}};
+    for (const Case& c : cases) {
+        Params p = ideal(c.icp, c.r1, c.c1, c.c2, c.r3, c.c3, c.k, 14);
+        Loop loop = locked_loop(p, 14, 0);
+        loop.run(2e-6);
+        std::vector<int> tones;
+        for (int k = 2; k <= 48; k += 2) tones.push_back(k);
+        for (int k : {56, 64, 80}) tones.push_back(k);
+        Response r = measure_response(loop, 14, tones, p.f_ref / 1000, 10e-12, 2e-6, 2);
+        LinearLoop lin{c.icp, c.k, c.r1, c.c1, c.c2, c.r3, c.c3};
+        std::printf("  %s: model %.2f MHz %.2f dB, linear %.2f MHz %.2f dB\n", c.name,
+                    r.bandwidth() / 1e6, r.peaking_db(), lin.bandwidth() / 1e6, lin.peaking_db());
+        check(near(r.bandwidth() / lin.bandwidth(), 1.0, 0.03),
+              std::string("event model, ") + c.name + " filter: bandwidth within 3 % of linear");
+        check(near(r.peaking_db(), lin.peaking_db(), 0.2),
+              std::string("event model, ") + c.name + " filter: peaking within 0.2 dB of linear");
+    }
+}
+
+static void charge_per_cycle() {
+    Params p = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 100e6, 14);
+    check(near(cycle_charge(p, false, 4, 100e-12, 0.35), 8e-15, 1e-18), "charge: FB 100 ps late, 8 fC");
+    check(near(cycle_charge(p, false, 4, -50e-12, 0.35), -4e-15, 1e-18), "charge: FB 50 ps early, -4 fC");
+    check(near(cycle_charge(p, true, 4, 100e-12, 0.35), 32e-15, 1e-18), "charge: fast gear, four times");
+    p.cp_up[0][4] = flat(90e-6);
+    p.cp_dn[0][4] = flat(70e-6);
+    check(near(cycle_charge(p, false, 4, 0, 0.35), 0.6e-15, 1e-19), "charge: UP 90, DN 70 uA, 30 ps reset");
+
+    // the event model's pump gives the same charge in an open loop: one REF cycle with FB
+    // 100 ps late (the VCO set so that FB comes there)
+    Params q = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 0, 14);
+    Loop loop = locked_loop(q, 14, 0);
+    std::vector<double> fb;
+    loop.on_fb = [&](double t) { fb.push_back(t); };
+    std::vector<RefRecord> refs;
+    loop.on_ref = [&](const RefRecord& r) { refs.push_back(r); };
+    loop.run(200e-9);
+    // with Kvco = 0 the loop is open: FB keeps its phase against REF
+    double lag = std::remainder(fb.back() - refs.back().t, 4e-9);
+    double q_cycle = refs.back().charge;
+    check(near(q_cycle, 80e-6 * lag, 0.02e-15),
+          "event model: charge per cycle is Icp x the FB lag (" + std::to_string(lag * 1e12) + " ps)");
+}
+
+static void mmd_counts() {
+    // VCO at 5 GHz (OUT2 2.5 GHz) whatever VCTRL, PFD held: FB intervals in OUT2 periods
+    Params p = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 0, 10);
+    auto pins = std::make_unique<PinControl>(10, 16384);   // N = 10.25
+    PinControl& ctl = *pins;
+    ctl.set.en = true;
+    ctl.set.hold = false;
+    Loop loop(p, std::move(pins));
+    loop.preset(0.35);
+    std::vector<double> fb;
+    loop.on_fb = [&](double t) { fb.push_back(t); };
+    loop.run(1.23e-9);
+    ctl.set.mmd_rst_n = true;
+    loop.update();
+    double phi_release = loop.out2_phase();
+    loop.run(18e-6);
+    const double t2 = 1 / 2.5e9;
+    // first FB: sync (2) + 8 OUT2 edges after the release, plus the delay
+    double first_edge = (std::floor(phi_release) + 10) * t2;
+    check(near(fb.at(0), first_edge + 50e-12, 1e-13), "MMD: first FB on the 10th OUT2 edge after the release");
+    check(near(fb.at(1) - fb.at(0), 8 * t2, 1e-13), "MMD: second cycle of 8");
+    int cycles = 0;
+    double sum = 0;
+    bool in_range = true;
+    for (size_t k = 2; k + 1 < fb.size(); ++k) {
+        double m = (fb[k + 1] - fb[k]) / t2;
+        in_range &= m > 8.5 && m < 12.5;
+        if (k >= 8 && cycles < 4096) sum += m, ++cycles;
+    }
+    check(in_range, "MMD: moduli 9..12 at N = 10.25");
+    check(cycles == 4096 && near(sum / cycles, 10.25, 1e-6), "MMD: mean modulus 10.25 over 4096 cycles");
+}
+
+static void cold_start_around_the_logic() {
+    // 32 bands 5 % apart, Kvco/f 0.4 /V, trim 0.56..1.33: the logic searches, closes and locks
+    Params p = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 100e6, 14.4, true);
+    for (int b = 0; b < 32; ++b) {
+        double f_mid = 1.6 * 7.2e9 / (1 + 0.05 * b);
+        p.vco[b] = {{0.0, 0.7}, {f_mid * (1 - 0.35 * 0.4), f_mid * (1 + 0.35 * 0.4)}};
+    }
+    Loop loop(p, std::make_unique<LogicControl>());
+    logic_start(loop, Channel::of(14.4));
+    double t0 = loop.time();
+    loop.write_reg(CTRL, START);
+    bool lk = run_to_lock(loop, 8e-6);
+    loop.run(0.5e-6);
+    double f = loop.f_out_mean(32 / p.f_ref);
+    std::printf("  cold start: locked %d at %.2f us, band %d, f %.4f GHz, VCTRL %.0f mV\n", lk,
+                (loop.time() - t0) * 1e6, loop.band(), f / 1e9, loop.vctrl() * 1e3);
+    check(lk, "logic: cold start at 14.4 locks");
+    check(near(f, 3.6e9, 1e6), "logic: mean output within 1 MHz of 3.6 GHz");
+    int want = int(std::lround((1.6 / 1.0 - 1) / 0.05));   // band at vmid: 1.6/(1+0.05b) = 1
+    check(std::abs(loop.band() - want) <= 1, "logic: the search picks the band at mid-window");
+}
+
+static void parameter_file_errors() {
+    const char* path = "/tmp/hutil_model_test.params";
+    auto fails = [&](const std::string& text) {
+        std::ofstream(path) << text;
+        try {
+            Params::read(path);
+        } catch (const std::runtime_error&) {
+            return true;
+        }
+        return false;
+    };
+    check(fails("f_ref 250e6\n"), "parameters: a missing entry fails");
+    check(fails("f_ref 250e6x\n"), "parameters: a garbled number fails");
+    check(fails("f_ref 250e6\nf_ref 250e6\n"), "parameters: an entry given twice fails");
+    check(fails(""), "parameters: an empty file fails");
+    std::remove(path);
+}
+
+int main() {
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    for (auto test : {linear_loop_on_the_review_values, charge_per_cycle, mmd_counts,
+                      parameter_file_errors, event_model_against_the_linear_loop,
+                      cold_start_around_the_logic}) {
+        try {
+            test();
+        } catch (const std::exception& e) {
+            check(false, std::string("stopped: ") + e.what());
+        }
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

@@ -1,0 +1,410 @@
+"""Tests of the model bench's measurements and its parameter file."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import model  # noqa: E402
+
+VDD = 0.7
+C_TT = {"rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16}
+C_SS = {"rscale": 1.2, "cscale": 1.2, "cwire": 1.5e-16}
+
+
+# ---------------------------------------------------------------- charge pump sweeps
+def sweep(currents):
+    """Rows as the nested DC sweep writes them: every case over the same out points."""
+    v = np.arange(0.1, VDD - 0.1 + 1e-9, 0.05)
+    rows = [np.column_stack([v, np.full_like(v, i) if np.isscalar(i) else i]) for i in currents]
+    return v, np.vstack(rows)
+
+
+def cases_and_currents():
+    runs = model.cp_runs()
+    cur = []
+    for side, gear, code in runs:
+        i = 80e-6 * (5 + code) / 9 * (4 if gear else 1)
+        cur.append(0.0 if side == "off" else (i if side == "up" else -i))
+    return runs, cur
+
+
+def test_cp_curves_give_magnitudes_of_up_and_dn():
+    runs, cur = cases_and_currents()
+    v, data = sweep(cur)
+    vv, got = model.cp_curves(data, runs, VDD)
+    assert np.allclose(vv, v)
+    assert np.allclose(got[("up", 0, 4)], 80e-6)
+    assert np.allclose(got[("dn", 0, 4)], 80e-6)                  # DN as a positive current
+    assert np.allclose(got[("up", 1, 4)], 320e-6)                 # fast: four times
+    assert np.allclose(got[("dn", 0, 0)], 80e-6 * 5 / 9)
+
+
+def test_cp_curves_fail_on_a_wrong_sign_or_garbled_sweep():
+    runs, cur = cases_and_currents()
+    k = runs.index(("dn", 0, 3))
+    bad = list(cur)
+    bad[k] = -bad[k]                                              # DN pushing into out
+    with pytest.raises(model.ModelError):
+        model.cp_curves(sweep(bad)[1], runs, VDD)
+    _, data = sweep(cur)
+    with pytest.raises(model.ModelError):
+        model.cp_curves(data[:-1], runs, VDD)                     # a point short
+    data[5, 1] = np.nan
+    with pytest.raises(model.ModelError):
+        model.cp_curves(data, runs, VDD)
+
+
+# ---------------------------------------------------------------- reset pulse and charge
+def pulse_waves(width=35e-12, icp=80e-6, q_extra=0.0, lags=model.PULSE_CYCLES):
+    """UP and DN as a PFD makes them (each on at its edge, both off width after the later),
+    and the pump's output current: icp while UP alone, -icp while DN alone, q_extra at each
+    reset as a 10 ps pulse."""
+    dt = 0.5e-12
+    t = np.arange(0, model.PULSE_T0 + len(lags) * model.T_REF, dt)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    i = np.zeros_like(t)
+    for k, lag in enumerate(lags):
+        r = model.PULSE_T0 + k * model.T_REF
+        f = r + lag
+        off = max(r, f) + width
+        up[(t >= r) & (t < off)] = VDD
+        dn[(t >= f) & (t < off)] = VDD
+        i[(t >= r) & (t < f)] = icp
+        i[(t >= f) & (t < r)] = -icp
+        i[(t >= off) & (t < off + 10e-12)] += q_extra / 10e-12
+    return t, up, dn, i
+
+
+def test_pulse_figures_read_width_and_charge():
+    t, up, dn, i = pulse_waves()
+    width, q = model.pulse_figures(t, up, up, up, dn, i, VDD)
+    assert width == pytest.approx(35e-12, abs=1e-12)
+    assert q[0] == pytest.approx(0, abs=1e-18)
+    assert q[1] == pytest.approx(80e-6 * 100e-12, rel=0.01)      # FB late: UP, positive
+    assert q[2] == pytest.approx(-80e-6 * 100e-12, rel=0.01)     # FB early: DN, negative
+    t, up, dn, i = pulse_waves(width=70e-12, icp=160e-6, q_extra=0.5e-15)
+    width, q = model.pulse_figures(t, up, up, up, dn, i, VDD)
+    assert width == pytest.approx(70e-12, abs=1e-12)
+    assert q[0] == pytest.approx(0.5e-15, rel=0.02)
+    assert q[1] == pytest.approx(16e-15 + 0.5e-15, rel=0.01)
+
+
+def test_pulse_figures_fail_without_a_pulse():
+    t, up, dn, i = pulse_waves()
+    with pytest.raises(model.ModelError):
+        model.pulse_figures(t, up, up, np.zeros_like(up), dn, i, VDD)
+    with pytest.raises(model.ModelError):
+        model.pulse_figures(t, up, up, up, dn, i, VDD, lags=(100e-12, -100e-12))
+
+
+# ---------------------------------------------------------------- settling
+def test_settle_after_reads_the_last_excursion():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 0.3 + 0.1 * np.exp(-t / 10e-9)                 # within 1 mV after 10 ns x ln(100)
+    ts = model.settle_after(t, v, 0, 90e-9, 100e-9, 1e-3)
+    assert ts == pytest.approx(10e-9 * np.log(100), rel=0.01)
+    ts2 = model.settle_after(t, 0.3 + 0.2 * np.exp(-t / 10e-9), 0, 90e-9, 100e-9, 1e-3)
+    assert ts2 == pytest.approx(10e-9 * np.log(200), rel=0.01)
+    # measured from t_from
+    assert model.settle_after(t, v, 20e-9, 90e-9, 100e-9, 1e-3) == pytest.approx(
+        10e-9 * np.log(100) - 20e-9, rel=0.02)
+
+
+def test_settle_after_fails_when_still_moving():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(model.ModelError):
+        model.settle_after(t, t * 1e6, 0, 90e-9, 100e-9, 1e-3)
+
+
+def hold_waves(slow_node=None, tau_slow=30e-9, step=0.0, r_hold=200.0, r_pre1=250.0,
+               c1=80e-12, c_in=2.5e-12):
+    """A hold deck's waveforms: vmid rises with 10 ns from T_EN, the pump's output follows it
+    through r_hold (C1 behind r_pre1, c_in on the output itself), and the bias and gate lines
+    settle with 10 ns, one (slow_node) with tau_slow; after hold falls each line moves by step
+    and settles with 5 ns."""
+    t_pre, t_hold, t_stop = model.hold_times()
+    t = np.linspace(0, t_stop, 40001)
+    dt = t[1] - t[0]
+    after = np.clip(t - model.T_EN, 0, None)
+    vmid = 0.35 * (1 - np.exp(-after / 10e-9))
+    out, n1 = np.zeros_like(t), np.zeros_like(t)
+    for k in range(1, t.size):
+        i_buf = (vmid[k - 1] - out[k - 1]) / r_hold
+        i_c1 = (out[k - 1] - n1[k - 1]) / r_pre1
+        out[k] = out[k - 1] + dt * (i_buf - i_c1) / c_in
+        n1[k] = n1[k - 1] + dt * i_c1 / c1
+    w = {"cpout": out, "vctrl": out.copy(), "vmid": vmid, "xlpf.n1": n1}
+    for n in ["xcp.rx", "xcp.dum"] + model.SETTLE_NODES:
+        tau = tau_slow if n == slow_node else 10e-9
+        v = 0.35 * (1 - np.exp(-after / tau))
+        w[n] = v + step * (t > t_hold) * np.exp(-np.clip(t - t_hold, 0, None) / 5e-9)
+    return t, w
+
+
+def test_hold_figures_read_the_buffer_and_the_precharge_switch():
+    t, w = hold_waves()
+    h = model.hold_figures(t, w, 80e-12, 2.5e-12)
+    assert h["hold_r"] == pytest.approx(200, rel=0.05)
+    assert h["r_pre1"] == pytest.approx(250, rel=0.05)
+    t, w = hold_waves(r_hold=400, r_pre1=125)
+    h = model.hold_figures(t, w, 80e-12, 2.5e-12)
+    assert h["hold_r"] == pytest.approx(400, rel=0.05)
+    assert h["r_pre1"] == pytest.approx(125, rel=0.05)
+
+
+def test_hold_figures_settling_in_both_orders_of_the_nodes():
+    t, w = hold_waves(slow_node="xcp.vgp")
+    a = model.hold_figures(t, w, 80e-12, 2.5e-12)
+    t, w = hold_waves(slow_node="vbn")
+    b = model.hold_figures(t, w, 80e-12, 2.5e-12)
+    want = 30e-9 * np.log(0.35 / model.SETTLE_TOL)
+    assert a["settle_en"] == pytest.approx(want, rel=0.02)
+    assert b["settle_en"] == pytest.approx(want, rel=0.02)
+    t, w = hold_waves(slow_node="xcp.rx", step=0.02)
+    c = model.hold_figures(t, w, 80e-12, 2.5e-12)
+    assert c["settle_en"] == pytest.approx(30e-9 * np.log(0.35 / model.REPLICA_TOL), rel=0.02)
+    assert c["settle_hold"] == pytest.approx(5e-9 * np.log(0.02 / model.SETTLE_TOL), rel=0.05)
+    assert c["hold_error"] == pytest.approx(0, abs=0.3e-3)
+    assert c["vmid_v"][-1] == pytest.approx(0.35, abs=1e-4)
+
+
+def test_hold_figures_read_the_held_error_with_its_sign():
+    t, w = hold_waves()
+    t_pre, t_hold, _ = model.hold_times()
+    search = (t > t_pre - 20e-9) & (t < t_hold)
+    w["vctrl"] = w["vctrl"] + np.where(search, -4e-3, 0)
+    w["cpout"] = w["cpout"] + np.where(search, -4e-3, 0)
+    h = model.hold_figures(t, w, 80e-12, 2.5e-12)
+    assert h["hold_error"] == pytest.approx(4e-3, abs=0.3e-3)
+    assert h["hold_offset"] == pytest.approx(-4e-3, abs=0.3e-3)
+
+
+def test_hold_figures_fail_on_a_short_run():
+    t, w = hold_waves()
+    keep = t < model.hold_times()[1]
+    with pytest.raises(model.ModelError):
+        model.hold_figures(t[keep], {k: v[keep] for k, v in w.items()}, 80e-12, 2.5e-12)
+
+
+# ---------------------------------------------------------------- oscillator
+def test_window_frequencies_of_a_known_clock():
+    t = np.arange(0, 10e-9, 1e-12)
+    f = np.where(t < 5e-9, 4e9, 5e9)
+    phase = np.cumsum(f) * 1e-12
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    got = model.window_frequencies(t, v, [(1e-9, 4e-9), (6e-9, 9e-9)], VDD)
+    assert got == pytest.approx([4e9, 5e9], rel=1e-3)
+    with pytest.raises(Exception):
+        model.window_frequencies(t, v, [(1e-9, 1.2e-9)], VDD)     # one edge: no frequency
+
+
+def synthetic_bank(codes, weights=(1, 2.1, 4.3, 8.9, 18.5), t0=40e-12, per=5e-12, curve=2e-16):
+    """Periods of a bank with weights off binary and a quadratic term, at four levels whose
+    current rises 10 % a level."""
+    cap = model._bits(codes) @ np.asarray(weights)
+    rows = []
+    for c in cap:
+        rows.append([1 / ((t0 + per * c + curve * c * c) / (1 + 0.1 * j)) for j in range(4)])
+    return np.array(rows)
+
+
+def test_vco_fit_recovers_bit_weights_and_predicts_other_bands():
+    fit = model.vco_fit(model.VCO_BANDS, synthetic_bank(model.VCO_BANDS))
+    assert fit[0] == pytest.approx([2.1, 4.3, 8.9, 18.5], rel=1e-4)
+    others = [5, 11, 22, 27]
+    assert model.vco_predict(fit, others) == pytest.approx(synthetic_bank(others), rel=1e-6)
+
+
+def test_vco_fit_fails_on_too_few_bands_or_a_bad_frequency():
+    with pytest.raises(model.ModelError):
+        model.vco_fit([0, 1, 2, 4], synthetic_bank([0, 1, 2, 4]))
+    f = synthetic_bank(model.VCO_BANDS)
+    f[3, 2] = -1
+    with pytest.raises(model.ModelError):
+        model.vco_fit(model.VCO_BANDS, f)
+
+
+# ---------------------------------------------------------------- trim codes
+def test_trim_codes_centre_the_loop_gain():
+    # Kvco/f 0.4 wants code 4; 0.5 wants Icp 0.8 (code 2.2 -> 2); 0.6 wants 0.667 (code 1)
+    k = np.array([[0.4, 0.5, 0.6]])
+    assert model.trim_codes(k) == [4, 2, 1]
+    # twice the Kvco/f: half the current, the lowest code
+    assert model.trim_codes(np.array([[0.8]])) == [0]
+
+
+def test_trim_codes_take_the_worst_run_in_either_order():
+    # one band seen at 0.36 /V alone wants code 5, at 0.56 /V alone code 1; seen at both, the
+    # code that keeps both nearest 0.4 is 3 (0.32 and 0.50), whichever run comes first
+    assert model.trim_codes(np.array([[0.36]])) == [5]
+    assert model.trim_codes(np.array([[0.56]])) == [1]
+    a = model.trim_codes(np.array([[0.36], [0.56]]))
+    b = model.trim_codes(np.array([[0.56], [0.36]]))
+    assert a == b == [3]
+
+
+def test_trim_codes_fail_on_garbled_input():
+    with pytest.raises(model.ModelError):
+        model.trim_codes(np.array([[0.4, -0.1]]))
+    with pytest.raises(model.ModelError):
+        model.trim_codes(np.array([0.4, 0.5]))
+
+
+# ---------------------------------------------------------------- multi-modulus divider
+def mmd_waves(first_clk, cycles, delay=50e-12, period=200e-12):
+    t = np.arange(0, (first_clk + sum(cycles) + 6) * period, 1e-12)
+    clk = VDD * ((t % period) < period / 2)
+    t_rel = 2.5 * period
+    rst = VDD * (t >= t_rel)
+    out = np.zeros_like(t)
+    edge = 3 * period + (first_clk - 1) * period     # clock edges rise at k x period
+    for c in [0] + list(cycles):
+        edge += c * period
+        out[(t >= edge + delay) & (t < edge + delay + period / 2)] = VDD
+    return t, clk, rst, out
+
+
+def test_mmd_figures_reset_to_eight():
+    t, clk, rst, out = mmd_waves(10, [8, 5, 5])
+    f = model.mmd_figures(t, clk, rst, out, VDD, pins=5)
+    assert f["delay"] == pytest.approx(50e-12, abs=1e-12)
+    assert f["first"] == 10 and f["sync"] == 2 and f["loads_pins"] == 0
+
+
+def test_mmd_figures_reset_loading_the_pins():
+    t, clk, rst, out = mmd_waves(6, [5, 5, 5], delay=70e-12)
+    f = model.mmd_figures(t, clk, rst, out, VDD, pins=5)
+    assert f["delay"] == pytest.approx(70e-12, abs=1e-12)
+    assert f["first"] == 6 and f["sync"] == 1 and f["loads_pins"] == 1
+
+
+def test_mmd_figures_fail_on_a_miscount():
+    t, clk, rst, out = mmd_waves(10, [8, 6, 5])
+    with pytest.raises(model.ModelError):
+        model.mmd_figures(t, clk, rst, out, VDD, pins=5)
+    t, clk, rst, out = mmd_waves(10, [8])
+    with pytest.raises(model.ModelError):
+        model.mmd_figures(t, clk, rst, out, VDD, pins=5)
+
+
+# ---------------------------------------------------------------- netlist values and file
+LPF = """.subckt hutil_lpf vdd vss in out pre fast
+R1a in m1 {rscale*1.65k}
+R1b m1 n1 {rscale*1.65k}
+C1 n1 vss {cscale*80p}
+C2 in vss {cscale*2p}
+R3 in out {rscale*2k}
+C3 out vss {cscale*0.5p}
+cw1 m1 vss {cwire}
+cw2 n1 vss {cwire}
+.ends hutil_lpf
+"""
+
+
+def test_filter_values_at_the_corner(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(LPF)
+    f = model.filter_values(C_SS, str(net))
+    assert f["r1a"] == pytest.approx(1.98e3) and f["r1b"] == pytest.approx(1.98e3)
+    assert f["r3"] == pytest.approx(2.4e3)
+    assert f["c1"] == pytest.approx(96e-12 + 1.5e-16)
+    assert f["c2"] == pytest.approx(2.4e-12 + 1.5e-16)
+    assert f["c3"] == pytest.approx(0.6e-12 + 1.5e-16 + model.C_VCTRL_LOAD)
+
+
+def test_filter_values_fail_on_a_garbled_or_missing_element(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(LPF.replace("{cscale*80p}", "{cscale*80q}"))
+    with pytest.raises(model.ModelError):
+        model.filter_values(C_TT, str(net))
+    net.write_text(LPF.replace("R3 in out", "R3 in x"))
+    with pytest.raises(model.ModelError):
+        model.filter_values(C_TT, str(net))
+
+
+def test_instance_wires_ports_by_name(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt hutil_x vdd vss a\n+ b out\n.ends\n")
+    line = model.instance("X1", "hutil_x", {"vdd": "vip", "vss": "0"}, str(net))
+    assert line == "X1 vip 0 a b out hutil_x"
+    with pytest.raises(Exception):
+        model.instance("X1", "hutil_y", {}, str(net))
+
+
+def test_write_params_refuses_a_missing_value(tmp_path):
+    p = tmp_path / "m.params"
+    model.write_params(str(p), {"f_ref": 250e6, "cp_v": [0.1, 0.2]})
+    assert p.read_text().splitlines()[1:] == ["f_ref 250000000", "cp_v 0.1 0.2"]
+    with pytest.raises(model.ModelError):
+        model.write_params(str(p), {"f_ref": float("nan")})
+    with pytest.raises(model.ModelError):
+        model.write_params(str(p), {"cp_v": []})
+
+
+# ---------------------------------------------------------------- model against the loop runs
+def test_trajectory_gap_against_the_step():
+    t = np.arange(100) * 4e-9
+    run = 1e-9 + 200e-12 * np.exp(-t / 30e-9)           # a 200 ps step on a 1 ns constant
+    assert model.trajectory_gap(t, run, t, run) == pytest.approx(0, abs=1e-9)
+    off = run + 20e-12 * np.exp(-t / 20e-9)              # 20 ps off at the start: 10 %
+    assert model.trajectory_gap(t, run, t, off) == pytest.approx(10, rel=0.01)
+    assert model.trajectory_gap(t, run, t, run - 40e-12) == pytest.approx(20, rel=0.01)
+    # the step's sign does not matter
+    assert model.trajectory_gap(t, -run, t, -off) == pytest.approx(10, rel=0.01)
+    # edges a little apart still pair; a run with no step or too few shared edges fails
+    assert model.trajectory_gap(t, run, t + 0.1e-9, off) == pytest.approx(10, rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.trajectory_gap(t, np.ones_like(t), t, off)
+    with pytest.raises(model.ModelError):
+        model.trajectory_gap(t, run, t[:40] + 2e-9, off[:40])
+
+
+def test_charge_gap_against_the_initial_charge():
+    err = np.array([100e-12, 50e-12, 20e-12])
+    run = 80e-6 * err
+    assert model.charge_gap(run, run, err, 80e-6) == pytest.approx(0)
+    assert model.charge_gap(run, 2 * run, err, 80e-6) == pytest.approx(100)       # twice
+    assert model.charge_gap(run, -run, err, 80e-6) == pytest.approx(200)          # sign
+    assert model.charge_gap(run, run + [0, 1.6e-15, 0], err, 80e-6) == pytest.approx(20)
+    with pytest.raises(model.ModelError):
+        model.charge_gap(run, run[:2], err, 80e-6)
+
+
+def test_read_trace_fails_on_a_foreign_line(tmp_path):
+    p = tmp_path / "t"
+    p.write_text("ref 1e-9 0.3\nfb 1.1e-9\nout2 1.05e-9\n")
+    r, f, o = model.read_trace(str(p))
+    assert list(r) == [1e-9] and list(f) == [1.1e-9] and list(o) == [1.05e-9]
+    p.write_text("ref 1e-9 0.3\nxx 2\n")
+    with pytest.raises(model.ModelError):
+        model.read_trace(str(p))
+
+
+def test_kvco_per_band_from_a_parameter_file(tmp_path):
+    p = tmp_path / "m.params"
+    levels = [0.15, 0.30, 0.40, 0.55]
+    table = {f"vco_band_{b}": [4e9 * (1 + 0.5 * (v - 0.35)) / (1 + 0.05 * b) for v in levels]
+             for b in range(32)}
+    model.write_params(str(p), {"vco_v": levels, **table})
+    k = model.kvco_per_band(model.read_params(str(p)))
+    assert k == pytest.approx(0.5 / (1 + 0.5 * (0.35 - 0.35)), rel=1e-6)
+    table["vco_band_7"] = [f * (1 + 0.5 * (v - 0.35)) for f, v in zip(table["vco_band_7"], levels)]
+    model.write_params(str(p), {"vco_v": levels, **table})
+    k = model.kvco_per_band(model.read_params(str(p)))
+    assert k[7] == pytest.approx(1.0, rel=0.01) and k[6] == pytest.approx(0.5, rel=1e-6)
+    p.write_text("vco_v 0.1 x\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(str(p))
+
+
+def test_linear_bandwidth_on_the_review_values():
+    # R1: the plan's first filter and its fix
+    assert model.linear_bandwidth(100e-6, 56e6, 6.8e3, 16e-12, 1.1e-12, 5e3, 0.5e-12) == \
+        pytest.approx(9.2e6, abs=0.1e6)
+    assert model.linear_bandwidth(80e-6, 100e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12) == \
+        pytest.approx(5.85e6, abs=0.05e6)
+    # half the pump: lower
+    assert model.linear_bandwidth(40e-6, 100e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12) < 4.5e6
