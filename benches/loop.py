@@ -62,7 +62,7 @@ N_INT, FRAC = 14, 26214            # N = 14.4 (frac 0.4 x 65536, rounded)
 N = N_INT + FRAC / 65536
 F_OUT = N * F_REF                   # 3.6 GHz at OUT2
 F_VCO = 2 * F_OUT
-TRIM_CODE = 4                       # hutil_cp: code 4 is Icp = 80 uA x 1.0
+BANDTABLE = "rtl/hutil_bandtable.sv"  # its TRIM_RESET: the charge pump's trim code per band
 WINDOW = 32                         # REF cycles judged at the end of run "settle"
 PHASE_BAND = 100e-12                # residual phase error allowed in that window
 PHASE0_SETTLE = 200e-12             # REF phase error at the start of run "settle" (REF late)
@@ -102,10 +102,33 @@ def find_preset(c):
 
 
 # ---------------------------------------------------------------- shared deck parts
-def statics(band, pins_used):
+def trim_table(path=None):
+    """The logic's band-to-trim codes after reset (TRIM_RESET in hutil_bandtable), band 0
+    first: the code the charge pump runs at on each band."""
+    text = open(path or os.path.join(ROOT, BANDTABLE)).read()
+    m = re.search(r"TRIM_RESET\s*=\s*\{(.*?)\};", text, re.S)
+    if not m:
+        raise hb.BenchError(f"no TRIM_RESET in {BANDTABLE}")
+    body = m.group(1).replace(" ", "").replace("\n", "")
+    codes = []                                       # MSB (band 31) first
+    for term in re.findall(r"\{\d+\{3'd\d\}\}|3'd\d|[^,]+", body):
+        rep = re.fullmatch(r"\{(\d+)\{3'd([0-7])\}\}", term)
+        one = re.fullmatch(r"3'd([0-7])", term)
+        if rep:
+            codes += [int(rep.group(2))] * int(rep.group(1))
+        elif one:
+            codes.append(int(one.group(1)))
+        elif term.strip(","):
+            raise hb.BenchError(f"TRIM_RESET term {term!r} not understood")
+    if len(codes) != 32:
+        raise hb.BenchError(f"TRIM_RESET holds {len(codes)} codes, not 32")
+    return codes[::-1]
+
+
+def statics(band, pins_used, trim_code):
     """Pin -> net for the static controls: 'sthi' or 'stlo', each from one kit inverter."""
     bits = [(band >> k) & 1 for k in range(5)]
-    trim = [(TRIM_CODE >> k) & 1 for k in range(3)]
+    trim = [(trim_code >> k) & 1 for k in range(3)]
     level = {"en": 1, "hold": 0, "pre": 0, "fast": 0}
     level.update({f"b{k}": bits[k] for k in range(5)})
     level.update({f"trim{k}": trim[k] for k in range(3)})
@@ -221,9 +244,10 @@ def filter_caps(c):
     return caps
 
 
-def icp(c):
-    """The charge pump's current at this corner: Icp follows Iref = (vdd/2)/R."""
-    return ICP_TT * (c["vdd"] / VDD_TT) / c["rscale"]
+def icp(c, trim_code):
+    """The charge pump's current at this corner: 80 uA x (5 + code)/9 at tt, following
+    Iref = (vdd/2)/R."""
+    return ICP_TT * (5 + trim_code) / 9 * (c["vdd"] / VDD_TT) / c["rscale"]
 
 
 def build_vvp(folder, top, sources, out_name):
@@ -236,8 +260,8 @@ def build_vvp(folder, top, sources, out_name):
 
 
 # ---------------------------------------------------------------- run "settle"
-def settle_deck(c, band, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
-    st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"])
+def settle_deck(c, band, trim, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
+    st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"], trim)
     cntl = " ".join(f"{v:.5f}" for v in levels)
     freq = " ".join(f"{f / 2:.6e}" for f in f_vco)
     bits = []
@@ -310,11 +334,11 @@ def analyse_settle(folder, vdd, t_pfd):
 
 
 # ---------------------------------------------------------------- run "tr"
-def tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, name):
+def tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, name):
     """Every block on transistors (spice/hutil_top.sp) with the modulator by d_cosim, started at
     the operating point with the filter at vpre."""
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2",
-                        "b0", "b1", "b2", "b3", "b4"])
+                        "b0", "b1", "b2", "b3", "b4"], trim)
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
         " ".join(st[p] for p in ["hold", "pre", "fast", "trim0", "trim1", "trim2"])
     bn = " ".join(st[f"b{k}"] for k in range(5))
@@ -382,6 +406,8 @@ def main():
     band, vpre, levels, f_vco = find_preset(c)
     hb.emit("preset_band", band)
     hb.emit("preset_vctrl_mv", vpre * 1e3)
+    trim = trim_table()[band]
+    hb.emit("trim_code", trim)
 
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
               mash_link.VVP_NAME)
@@ -398,7 +424,7 @@ def main():
     t_align_settle = first_out2 + (8 + 8 + 14 - 1) * t2 + MMD_CLK2OUT_PS * 1e-12 + 70e-12
     t_first_settle = t_align_settle + PHASE0_SETTLE   # first counted REF edge: REF late
     t_pfd_settle = t_first_settle - T_REF + 0.1e-9
-    deck = settle_deck(c, band, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
+    deck = settle_deck(c, band, trim, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
                        t_pfd_settle + SETTLE_NS * 1e-9)
     with ThreadPoolExecutor(max_workers=1) as pool:
         settle_run = pool.submit(hb.run, deck, "settle")
@@ -413,7 +439,7 @@ def main():
         t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
                             guard=PFD_GUARD + 0.5 / f_out2)
         t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-        hb.run(tr_deck(c, band, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
+        hb.run(tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
         settle_run.result()
 
     s = analyse_settle(folder, vdd, t_pfd_settle)
@@ -434,7 +460,7 @@ def main():
         if cnt:
             hb.emit(f"settle_m_count_{k}", cnt)
 
-    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c), s["offset"])
+    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c, trim), s["offset"])
     hb.emit("tr_initial_phase_error_ps", a["err"][0] * 1e12)
     hb.emit("tr_count_errors", a["count_errors"])
     hb.emit("tr_cycles_counted", a["cycles"])
@@ -463,7 +489,7 @@ def main():
     import model as loop_model
     settle = dict(zip(("ref", "fb", "out2"), s["edges"]), vpre=vpre, t_mmd=T_MMD_RELEASE,
                   t_pfd=t_pfd_settle, t_stop=t_pfd_settle + SETTLE_NS * 1e-9)
-    gaps = loop_model.loop_agreement(c, band, levels, f_vco, TRIM_CODE, N_INT, FRAC, settle,
+    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, N_INT, FRAC, settle,
                                      a["charge"])
     hb.emit("model_error_settle_pct", gaps[0])
     hb.emit("model_error_tr_pct", gaps[1])

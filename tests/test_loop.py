@@ -59,10 +59,28 @@ def test_filter_caps_fail_on_a_garbled_or_missing_filter(tmp_path, monkeypatch):
         loop.filter_caps(CORNER)
 
 
-def test_icp_follows_vdd_over_r():
-    assert loop.icp({"vdd": 0.7, "rscale": 1.0}) == pytest.approx(80e-6)
-    assert loop.icp({"vdd": 0.665, "rscale": 1.2}) == pytest.approx(80e-6 * 0.95 / 1.2)
-    assert np.isclose(loop.icp({"vdd": 0.735, "rscale": 0.8}), 105e-6)
+def test_icp_follows_vdd_over_r_and_the_trim_code():
+    assert loop.icp({"vdd": 0.7, "rscale": 1.0}, 4) == pytest.approx(80e-6)
+    assert loop.icp({"vdd": 0.665, "rscale": 1.2}, 4) == pytest.approx(80e-6 * 0.95 / 1.2)
+    assert np.isclose(loop.icp({"vdd": 0.735, "rscale": 0.8}, 4), 105e-6)
+    assert loop.icp({"vdd": 0.7, "rscale": 1.0}, 2) == pytest.approx(80e-6 * 7 / 9)
+    assert loop.icp({"vdd": 0.7, "rscale": 1.0}, 7) == pytest.approx(80e-6 * 12 / 9)
+
+
+def test_trim_table_reads_the_logic_reset_codes(tmp_path):
+    codes = loop.trim_table()
+    assert len(codes) == 32 and all(0 <= k <= 7 for k in codes)
+    sv = tmp_path / "t.sv"
+    # MSB first: band 31 .. band 0
+    sv.write_text("localparam logic [95:0] TRIM_RESET = {{20{3'd2}}, 3'd5, {10{3'd3}}, 3'd4};\n")
+    got = loop.trim_table(str(sv))
+    assert got[0] == 4 and got[1:11] == [3] * 10 and got[11] == 5 and got[12:] == [2] * 20
+    for bad in ("TRIM_RESET = {{21{3'd2}}, {10{3'd3}}};",        # 31 codes
+                "TRIM_RESET = {{21{3'd2}}, {10{3'd9}}, 3'd4};",  # not a 3-bit code
+                "localparam X = 0;"):
+        sv.write_text(bad + "\n")
+        with pytest.raises(hb.BenchError):
+            loop.trim_table(str(sv))
 
 
 def test_fb_edges_expected_from_the_mmd_schedule():
