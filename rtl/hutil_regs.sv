@@ -82,9 +82,9 @@ module hutil_regs (
     localparam logic [7:0]  RESET_N_INT     = 8'd8;
     localparam logic [15:0] RESET_FRAC      = 16'd0;
     localparam logic [9:0]  RESET_CAL_TOL   = 10'd41;    // 4.0 %
-    localparam logic [7:0]  RESET_PRE_COLD  = 8'd63;     // 252 ns after en
+    localparam logic [7:0]  RESET_PRE_COLD  = 8'd96;     // 384 ns after en: the pump settles in 309 ns at ss
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
-    localparam logic [5:0]  RESET_CLOSE     = 6'd8;
+    localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 48 ns at ss
     localparam logic [7:0]  RESET_FAST      = 8'd75;     // 300 ns
 
     // legal N: 8.0 .. 14.4 (14 + 26214 / 65536)
