@@ -19,6 +19,7 @@ TEST_PARTS :=
 test: unit logic $(TEST_PARTS) signoff
 
 unit:
+	$(PYTHON) tools/junctions.py --check
 	$(PYTHON) tools/ilfd_from_vco.py --check
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/ilfd_ratio.py

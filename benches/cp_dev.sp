@@ -25,12 +25,12 @@ ven en 0 {vdd}
 Xb vdd 0 en vbn vbp vmid hutil_bias
 Xc vddc 0 up upb dn dnb hold 0 0 0 t2 vbn vbp vmid out hutil_cp
 vt2 t2 0 {vdd}
-* drivers: two inverters a line (rvt, 3 and 6 fins, like the kit's x1 and x2 cells)
+* drivers: two inverters a line (rvt, 3 and 6 fins, like the kit's x1 and x2 cells); junctions by tools/junctions.py
 .subckt drv a y vdd vss
-Nn1 m a vss vss nmos_rvt l=20n nfin=3
-Np1 m a vdd vdd pmos_rvt l=20n nfin=3
-Nn2 y m vss vss nmos_rvt l=20n nfin=6
-Np2 y m vdd vdd pmos_rvt l=20n nfin=6
+Nn1 m a vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np1 m a vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn2 y m vss vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Np2 y m vdd vdd pmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 .ends drv
 * static levels (DC part) plus a 30 ps pulse on both lines every 4 ns from 25 ns (transient)
 vupi upi 0 dc {vup*vdd} pulse(0 {vpulse*vdd} 25n 5p 5p 25p 4n)

@@ -1,11 +1,12 @@
 """Free-running ratio of the tracking divider, f_ilfd / (f_vco/2) with injection off, at tt.
-Cost at tt on this machine: 7 to 11 s of wall time, four ngspice runs side by side, one thread
-each (2.3 to 8 ns simulated, 24 to 38 s of CPU in all).
+Cost at tt on this machine: 9 s of wall time, two ngspice runs side by side, one thread each
+(17 s of CPU in all).
 
-hutil_vco and hutil_ilfd share one DC vctrl and band code, both enabled through kit inverters; the
-divider's inj is held low, the VCO's out carries a dummy of the divider's injection gate, and the
-divider's out drives hutil_outbuf into the clock-tree load of bench vco. One run a point: band 6
-(3.6 GHz at tt) at both window ends, bands 0 and 31 at mid-window. Prints ratio_bBAND_MV for each,
+hutil_vco and hutil_ilfd share one DC vctrl (the divider through the VCO's vbp and vbn) and band
+code, both enabled through kit inverters; the divider's inj is held low, the VCO's out carries a
+dummy of the divider's injection gate, and the divider's out drives hutil_outbuf into the
+clock-tree load of bench vco. One run a point: band 4 (3.6 GHz out at tt) at both window ends,
+bands 0 and 31 at mid-window. Prints ratio_bBAND_MV for each,
 then PASS or FAIL against the divider's lock range. Runs in build/ilfd_ratio/, no signoff needed.
 """
 import os
@@ -20,13 +21,14 @@ import measure  # noqa: E402
 import vco  # noqa: E402
 
 VDD = 0.7
-POINTS = [(6, 0.15), (6, VDD - 0.15), (0, VDD / 2), (31, VDD / 2)]
+POINTS = [(4, 0.15), (4, VDD - 0.15), (0, VDD / 2), (31, VDD / 2)]
 # Lock range of the divider at tt, band 16, VCTRL 0.15 V, nominal devices: -33 % to beyond
-# +48 % of f_vco/2 (bench ilfd, tt; bisection noted in spice/hutil_ilfd.sp).
+# +48 % of f_vco/2 (bench ilfd, tt, the divider with its own V-to-I; noted in spice/hutil_ilfd.sp).
 LOCK_LO, LOCK_HI = 0.67, 1.48
 T_SKIP = 1e-9                 # rings settle
 DIV_PERIODS = 6               # divider periods measured, at the slow guess
 STEPS_PER_CYCLE = 50
+JOBS = 2                      # ngspice runs side by side
 FOLDER = os.path.join(hb.ROOT, "build", "ilfd_ratio")
 
 HEADER = f"""* tt
@@ -55,9 +57,10 @@ def deck(band, vctrl, tstep, tstop, dat):
         d.append(f"vbi{k} bi{k} 0 {0 if (band >> k) & 1 else '{vdd}'}")
         d.append(f"Xb{k} bi{k} vdd 0 b{k} {inv}")
     d += [f"vc vctrl 0 {vctrl:.4f}",
-          "Xvco vdd 0 en vctrl b0 b1 b2 b3 b4 out hutil_vco",
-          "Nld 0 out 0 0 nmos_slvt l=20n nfin=8",   # the divider's injection gate
-          "Xdiv vdd 0 en inj vctrl b0 b1 b2 b3 b4 div hutil_ilfd",
+          "Xvco vdd 0 en vctrl b0 b1 b2 b3 b4 out vbp vbn hutil_vco",
+          "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}",
+          "Nld 0 out 0 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07",   # the divider's injection gate
+          "Xdiv vdd 0 en inj vbp vbn b0 b1 b2 b3 b4 div hutil_ilfd",
           "Xob vdd 0 div clk hutil_outbuf",
           "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f",
           ".options method=trap rshunt=1e12", ".control",
@@ -100,7 +103,7 @@ def point(band, vctrl):
 
 def main():
     os.makedirs(FOLDER, exist_ok=True)
-    with ThreadPoolExecutor(len(POINTS)) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         found = list(pool.map(lambda p: point(*p), POINTS))
     ratios = {name(*p): r for p, r in zip(POINTS, found)}
     for k, r in ratios.items():

@@ -94,13 +94,13 @@ xiref 0 vdrv sref ref INVx2_ASAP7_75t_R
 xifb 0 vdrv sfb fb INVx2_ASAP7_75t_R
 xirst 0 vdrv srst rst_n INVx2_ASAP7_75t_R
 xpfd vdd 0 ref fb rst_n up upb dn dnb hutil_pfd
-* loads: one 4-fin steering pair per output pair, tail 80 uA, drains at vdd/2
+* loads: one 4-fin steering pair per output pair, tail 80 uA, drains at vdd/2; junctions by tools/junctions.py
 vdrn dr 0 pwl(0 0 0.2n {{vdd/2}})
-Nlu dr up tu 0 nmos_rvt l=20n nfin=4
-Nlub dr upb tu 0 nmos_rvt l=20n nfin=4
+Nlu dr up tu 0 nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nlub dr upb tu 0 nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 itu tu 0 80u
-Nld dr dn td 0 nmos_rvt l=20n nfin=4
-Nldb dr dnb td 0 nmos_rvt l=20n nfin=4
+Nld dr dn td 0 nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nldb dr dnb td 0 nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 itd td 0 80u
 .options method=trap
 .control

@@ -2,10 +2,11 @@
 
 For each band code 0..31 one ngspice deck steps VCTRL through five levels of the window
 [0.15 V, vdd-0.15 V]: both ends, the middle, and the middle +-50 mV for Kvco/f. The VCO's out
-drives the tracking divider's injection gate (hutil_ilfd enabled on the same vctrl and band bits) and the divider's output drives hutil_outbuf into 50 ohm with a
-2 x 50 fF pi and a 10 fF root input. en and the band bits come through kit inverters. The
-ring starts at each band from en rising (its off-state clamps give a defined start).
-f_vco is taken from the rising edges of out at vdd/2 in a window after each step has settled.
+drives the tracking divider's injection switch (hutil_ilfd enabled on the VCO's vbp, vbn and the
+same band bits) and the divider's output drives hutil_outbuf into 50 ohm with a 2 x 50 fF pi and
+a 10 fF root input. en and the band bits come through kit inverters. The ring starts at each band
+from en rising (its off-state clamps give a defined start). f_vco is taken from the rising edges
+of out at vdd/2 in a window after each step has settled.
 
 Prints (one line each, names as in signoff/hutil.limits.toml):
   fout_low_ghz   lowest f_vco/2 reached (any band, window low end)
@@ -16,12 +17,15 @@ Prints (one line each, names as in signoff/hutil.limits.toml):
   power_mw       VCO supply power at band 16, mid-window
 and writes vco_curve.csv (band, vctrl, f_vco in GHz) in the run folder for the loop bench.
 
-Cost, measured at tt on this machine (ngspice 45, one thread, VCO + divider + output buffer):
-about 3.3 s of wall time per simulated ns at a 1.4 ps maximum step (band 0, 4.2 ns simulated in
-14 s) and 0.9 s/ns at 7.7 ps (band 31, 19.5 ns in 18 s). Each band's windows and step are sized
-from its expected frequency (4 periods measured after 2 of settling, 50 steps a cycle, at most
-4 ps: band 28 at 4 ps, 18 ns simulated, took 15 s), so a band costs 10-20 s and the 32 bands
-about 7 minutes for one temperature of one corner.
+Cost: the bands run one after another, each band's windows and step sized from the band before
+it (50 steps a cycle, at most 8 ps; 3 periods measured after half a period of settling); a window
+short of edges runs the band again with wider margins. Measured on this machine (ngspice 45, one
+thread a run, both temperatures of a corner side by side, other work loading the machine):
+tt 4.8, ss 10.3, ff 6.8 CPU-minutes for both temperatures, 21.8 for the six runs (2.5 to 5.8
+minutes of wall time a corner); the bench before this sizing took about 7 a run and agreed within
+0.17% (ss, 125 C, every band and level). Against runs with a full period of settling and 12%
+margins (tt, ss, ff, both temperatures) every f_vco agrees within 0.4% (band 0 worst) and Kvco/f,
+a difference of two points 100 mV apart, within 7%.
 """
 import math
 import os
@@ -37,12 +41,17 @@ import measure  # noqa: E402
 NBANDS = 32
 F_LO_SERVE, F_HI_SERVE = 4.0e9, 7.2e9    # f_vco range that the band plan must serve
 DV_KVCO = 0.05                           # half-step around mid-window for Kvco/f
-F0_TT, ALPHA = 12.4e9, 0.143             # tt estimate: f(code) = F0/(1 + ALPHA*code), mid-window
-CORNER_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.62}   # measured f ratio to tt at band 0 (both temps)
-PERIODS_MEAS = 4                          # periods in each measurement window (at the slowest guess)
-PERIODS_SETTLE = 2                        # periods after each VCTRL step before measuring
+F0_TT, ALPHA = 10.6e9, 0.115             # tt: f(code) = F0/(1 + ALPHA*code) at mid-window
+CORNER_SPEED = {"tt": 1.0, "ss": 0.73, "ff": 1.4}    # f over tt at band 0, both temperatures
+LEVEL_RATIO = (0.89, 0.975, 1.0, 1.025, 1.09)   # f_vco at each level over mid-window
+PERIODS_MEAS = 3                          # periods in each measurement window (at the slow guess)
+PERIODS_SETTLE = 0.5                      # periods after each VCTRL step before measuring
+MIN_EDGES = 3                             # rising edges each window must hold (2 periods)
+T_EN, T_START, T_STEP = 30e-12, 100e-12, 20e-12   # en edge; settling after it and after a step
+SPREAD_LAW = 1.4                          # trust in the band law's guess (first band, band_for)
+SPREAD_NEXT = 1.08                        # trust in a guess from the band before
 STEPS_PER_CYCLE = 50
-TSTEP_MAX = 4e-12                         # above ~6 ps trap stopped on 'timestep too small' (slow bands)
+TSTEP_MAX = 8e-12
 
 
 KIT_CDL = os.path.join(hb.PDK_ROOT, "asap7/netlist/asap7sc7p5t_28_R.cdl")
@@ -62,26 +71,21 @@ def levels(vdd):
     return [lo, mid - DV_KVCO, mid, mid + DV_KVCO, hi]
 
 
-def have_ilfd(netlist):
-    return re.search(r"^\s*\.subckt\s+hutil_ilfd\b", open(netlist).read(), re.M | re.I) is not None
-
-
-def deck(code, vdd, vls, t_settle0, t_settle, t_meas, tstep, ilfd):
+def deck(code, plan, tstep, t_edge):
+    """Deck for one band: VCTRL holds each (level, settle, measure) of plan in turn, 10 ps ramps
+    between. Returns the deck and the measurement windows."""
     bits = [(code >> k) & 1 for k in range(5)]
-    # VCTRL staircase: each level holds for settle + measure, 10 ps ramps between levels. Every
-    # gap between breakpoints is a whole number of maximum steps plus 0.37 of one: a gap of an
-    # exact multiple left a last step of ~1e-23 s and stopped trap with 'timestep too small'.
+    # Every gap between breakpoints is a whole number of maximum steps plus 0.37 of one: a gap of
+    # an exact multiple left a last step of ~1e-23 s and stopped trap with 'timestep too small'.
     def gap(d):
         return (math.floor(d / tstep) + 0.37) * tstep
-    pts, t = [], 0.0
-    windows = []
-    for i, v in enumerate(vls):
-        ts = t_settle0 if i == 0 else t_settle
+    pts, t, windows = [], 0.0, []
+    for i, (v, settle, meas) in enumerate(plan):
         if i:
             t += gap(10e-12)
         pts.append(f"{t:.6e} {v:.4f}")
-        t0 = t + ts
-        t += gap(ts + t_meas)
+        t0 = t + settle
+        t += gap(settle + meas)
         pts.append(f"{t:.6e} {v:.4f}")
         windows.append((t0, t))
     tstop = t + gap(20e-12)
@@ -89,42 +93,57 @@ def deck(code, vdd, vls, t_settle0, t_settle, t_meas, tstep, ilfd):
          kit_driver("INVx2_ASAP7_75t_R"),
          "vvco vddv 0 {vdd}",       # VCO supply alone, for its power
          "vrest vdd 0 {vdd}",       # divider, buffers, drivers
-         # en through a kit inverter: input falls at 50 ps, en rises
-         "ven ein 0 pwl(0 {vdd} 50p {vdd} 65p 0)",
+         # en through a kit inverter: its input falls at t_edge, en rises
+         f"ven ein 0 pwl(0 {{vdd}} {t_edge:.3e} {{vdd}} {t_edge + 15e-12:.3e} 0)",
          "Xen ein vdd 0 en INVx2_ASAP7_75t_R"]
     for k, b in enumerate(bits):
-        d.append(f"vbi{k} bi{k} 0 {0 if b else vdd}")
+        d.append(f"vbi{k} bi{k} 0 {0 if b else '{vdd}'}")
         d.append(f"Xb{k} bi{k} vdd 0 b{k} INVx2_ASAP7_75t_R")
     d.append("vc vctrl 0 pwl(" + " ".join(pts) + ")")
-    d.append("Xvco vddv 0 en vctrl b0 b1 b2 b3 b4 out hutil_vco")
-    if ilfd:
-        d += ["Xdiv vdd 0 en out vctrl b0 b1 b2 b3 b4 out2 hutil_ilfd",
-              "Xob vdd 0 out2 clk hutil_outbuf",
-              "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f"]
-    else:
-        # the divider's injection gate (nmos_slvt, 4 fins) until hutil_ilfd is in the netlist
-        d.append("Nld 0 out 0 0 nmos_slvt l=20n nfin=4")
-    d += [".options method=trap rshunt=1e12", ".control",
+    d += ["Xvco vddv 0 en vctrl b0 b1 b2 b3 b4 out vbp vbn hutil_vco",
+          "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}",
+          "Xdiv vdd 0 en out vbp vbn b0 b1 b2 b3 b4 out2 hutil_ilfd",
+          "Xob vdd 0 out2 clk hutil_outbuf",
+          "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f",
+          ".options method=trap rshunt=1e12", ".control",
           f"tran {tstep:.2e} {tstop:.6e} 0 {tstep:.2e} uic",
           "wrdata vco_b%02d.dat v(out) i(vvco)" % code,
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d), windows
 
 
-def band_run(code, c, ilfd):
+def law_guess(code, c):
+    """Expected f_vco at each level of the window from the band law at this corner."""
+    f_mid = CORNER_SPEED.get(c["process"], 1.0) * F0_TT / (1 + ALPHA * code)
+    return [f_mid * r for r in LEVEL_RATIO]
+
+
+def band_run(code, c, guess=None, spread=SPREAD_LAW):
+    """Run one band; guess is the expected f_vco at each level (default: the band law), trusted
+    within a factor spread. A window that holds fewer than MIN_EDGES edges, or a band faster than
+    the step was sized for, is run again with the spread doubled. Returns (levels, f_vco at each,
+    VCO supply power at mid-window)."""
     vdd = c["vdd"]
-    f_guess = CORNER_SPEED.get(c["process"], 1.0) * F0_TT / (1 + ALPHA * code)
-    f_slow = 0.85 * f_guess * 0.88       # window low end, 15% margin on the guess
-    f_fast = 1.05 * f_guess * 1.08       # window high end, 5% margin
-    t_meas = PERIODS_MEAS / f_slow
-    t_settle = 0.1e-9 + PERIODS_SETTLE / f_slow
-    t_settle0 = 0.3e-9 + 2 * PERIODS_SETTLE / f_slow
-    tstep = round(min(1 / (STEPS_PER_CYCLE * f_fast), TSTEP_MAX), 14)   # 0.01 ps grid
     vls = levels(vdd)
-    text, windows = deck(code, vdd, vls, t_settle0, t_settle, t_meas, tstep, ilfd)
-    hb.run(text, "vco_b%02d" % code)
-    t, (vout, ivdd) = hb.read_wrdata(os.path.join(hb.run_dir(), "vco_b%02d.dat" % code), 2)
-    edges = measure.crossings(t, vout, vdd / 2, "rise")
+    guess = guess or law_guess(code, c)
+    for _ in range(2):
+        slow = [g / spread for g in guess]
+        f_fast = max(guess) * spread
+        plan = [(v, (T_START + 2 * PERIODS_SETTLE / f) if i == 0 else (T_STEP + PERIODS_SETTLE / f),
+                 PERIODS_MEAS / f) for i, (v, f) in enumerate(zip(vls, slow))]
+        tstep = round(min(1 / (STEPS_PER_CYCLE * f_fast), TSTEP_MAX), 14)   # 0.01 ps grid
+        text, windows = deck(code, plan, tstep, T_EN)
+        hb.run(text, "vco_b%02d" % code)
+        t, (vout, ivdd) = hb.read_wrdata(os.path.join(hb.run_dir(), "vco_b%02d.dat" % code), 2)
+        edges = measure.crossings(t, vout, vdd / 2, "rise")
+        counts = [measure.inside(edges, a, b).size for a, b in windows]
+        if min(counts) >= MIN_EDGES and max(
+                measure.frequency(edges, a, b) for a, b in windows) <= f_fast * 1.1:
+            break
+        spread *= 2
+        print(f"note: band {code} run again with wider windows ({counts} edges)", file=sys.stderr)
+    else:
+        raise hb.BenchError(f"band {code}: windows hold {counts} edges after a second run")
     freqs = [measure.frequency(edges, a, b) for a, b in windows]
     # VCO supply power over the mid-window measurement (ngspice source current is negative)
     a, b = windows[2]
@@ -133,10 +152,14 @@ def band_run(code, c, ilfd):
     return vls, freqs, p
 
 
+def next_guess(freqs, code):
+    """Expected f_vco at each level of band code from the band before it, by the band law."""
+    return [f * (1 + ALPHA * (code - 1)) / (1 + ALPHA * code) for f in freqs]
+
 
 def band_for(c, f_target, max_runs=6):
     """Band and VCTRL that give f_vco = f_target at this corner, from band runs of the VCO and
-    divider on transistors. Starts at the band that the tt estimate gives and walks toward the
+    divider on transistors. Starts at the band that the band law gives and walks toward the
     target, at most max_runs bands; keeps the band whose window holds the target nearest its
     middle. Returns (band, vctrl, levels, f_vco at those levels)."""
     vdd = c["vdd"]
@@ -144,7 +167,7 @@ def band_for(c, f_target, max_runs=6):
                              / ALPHA), 0, NBANDS - 1))
     seen = {}
     for _ in range(max_runs):
-        vls, freqs, _ = band_run(code, c, True)
+        vls, freqs, _ = band_run(code, c)
         seen[code] = (np.array(vls), np.array(freqs))
         if f_target < freqs[0] and code < NBANDS - 1 and code + 1 not in seen:
             code += 1                       # too fast even at the low end: more capacitance
@@ -169,17 +192,56 @@ def band_for(c, f_target, max_runs=6):
     _, band, vc = best
     return band, vc, seen[band][0], seen[band][1]
 
+
+def spans(table):
+    """(low, high) f_vco of each band, at the window's low and high ends, from table
+    {band: (levels, f_vco at each)}. Every band 0..NBANDS-1 must be there, rising with vctrl."""
+    if sorted(table) != list(range(NBANDS)):
+        raise measure.MeasureError(f"bands {sorted(set(range(NBANDS)) - set(table))} missing")
+    out = {}
+    for k, (vls, f) in table.items():
+        f = np.asarray(f, dtype=float)
+        if f.size != len(LEVEL_RATIO) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+            raise measure.MeasureError(f"band {k}: frequencies {f} unusable")
+        if not np.all(np.diff(vls) > 0):
+            raise measure.MeasureError(f"band {k}: levels {vls} do not rise")
+        if not f[-1] > f[0]:
+            raise measure.MeasureError(f"band {k}: frequency does not rise with vctrl")
+        out[k] = (f[0], f[-1])
+    return out
+
+
+def out_range(sp):
+    """(lowest, highest) output frequency f_vco/2 reached over every band."""
+    return min(lo for lo, _ in sp.values()) / 2, max(hi for _, hi in sp.values()) / 2
+
+
+def overlaps(sp, f_lo=F_LO_SERVE, f_hi=F_HI_SERVE):
+    """{(k, k+1): overlap in %} for each adjacent pair of bands of which either spans part of
+    f_lo..f_hi: the overlap of their spans as a share of the narrower span (negative: a gap)."""
+    out = {}
+    for a in range(NBANDS - 1):
+        b = a + 1
+        if not any(sp[x][1] >= f_lo and sp[x][0] <= f_hi for x in (a, b)):
+            continue
+        ov = min(sp[a][1], sp[b][1]) - max(sp[a][0], sp[b][0])
+        span = min(sp[a][1] - sp[a][0], sp[b][1] - sp[b][0])
+        out[(a, b)] = 100.0 * ov / span
+    if not out:
+        raise measure.MeasureError(f"no band spans part of {f_lo / 1e9:g}..{f_hi / 1e9:g} GHz")
+    return out
+
+
 def main():
     c = hb.corner()
-    ilfd = have_ilfd(hb.env("SIGNOFF_NETLIST"))
-    if not ilfd:
-        print("note: hutil_ilfd not in the netlist; out loaded by an equal gate instead",
-              file=sys.stderr)
-    table = {}
-    power = None
+    if not re.search(r"^\s*\.subckt\s+hutil_ilfd\b", open(hb.env("SIGNOFF_NETLIST")).read(),
+                     re.M | re.I):
+        raise hb.BenchError("hutil_ilfd is not in the netlist: the VCO's load is missing")
+    table, power, guess = {}, None, None
     for code in range(NBANDS):
-        vls, freqs, p = band_run(code, c, ilfd)
+        vls, freqs, p = (band_run(code, c, guess, SPREAD_NEXT) if guess else band_run(code, c))
         table[code] = (vls, freqs)
+        guess = next_guess(freqs, code + 1)
         if code == 16:
             power = p
     with open(os.path.join(hb.run_dir(), "vco_curve.csv"), "w") as f:
@@ -187,28 +249,17 @@ def main():
         for code in range(NBANDS):
             for v, fr in zip(*table[code]):
                 f.write(f"{code},{v:.4f},{fr / 1e9:.5f}\n")
-
-    lo = {k: table[k][1][0] for k in table}      # window low end
-    hi = {k: table[k][1][-1] for k in table}     # window high end
-    for k in table:
-        if not hi[k] > lo[k]:
-            raise hb.BenchError(f"band {k}: frequency does not rise with vctrl")
     mids = [table[k][1][2] for k in range(NBANDS)]
     nonmono = sum(1 for k in range(NBANDS - 1) if not mids[k + 1] < mids[k])
     if nonmono:
         print(f"note: mid-window frequency not monotonic in the code at {nonmono} steps",
               file=sys.stderr)
-
-    hb.emit("fout_low_ghz", min(lo.values()) / 2e9)
-    hb.emit("fout_high_ghz", max(hi.values()) / 2e9)
-    for k in range(NBANDS - 1):
-        a, b = k, k + 1
-        serves = any(hi[x] >= F_LO_SERVE and lo[x] <= F_HI_SERVE for x in (a, b))
-        if not serves:
-            continue
-        ov = min(hi[a], hi[b]) - max(lo[a], lo[b])
-        span = min(hi[a] - lo[a], hi[b] - lo[b])
-        hb.emit("overlap_pct", 100.0 * ov / span)
+    sp = spans(table)
+    low, high = out_range(sp)
+    hb.emit("fout_low_ghz", low / 1e9)
+    hb.emit("fout_high_ghz", high / 1e9)
+    for ov in overlaps(sp).values():
+        hb.emit("overlap_pct", ov)
     for k in range(NBANDS):
         f = table[k][1]
         hb.emit("kvco_per_v", (f[3] - f[1]) / (2 * DV_KVCO) / f[2])

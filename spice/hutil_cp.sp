@@ -1,4 +1,5 @@
 * hutil_cp: current-steering charge pump with a dummy branch held at V(out).
+* Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
 * Ports: vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid out
 *
 * Icp = 80 uA x (5 + code)/9, code = 4*trim2 + 2*trim1 + trim0: code 4 is 1.0, step 1/9 (11%)
@@ -24,57 +25,57 @@
 .subckt hutil_cp vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid out
 *
 * ================= control logic =================
-Nih_p holdb hold vdd vdd pmos_lvt l=20n nfin=2      $ holdb: drives three gates and the mux
-Nih_n holdb hold vss vss nmos_lvt l=20n nfin=2
-Nif_p fastb fast vdd vdd pmos_lvt l=20n nfin=1      $ fastb: static, light
-Nif_n fastb fast vss vss nmos_lvt l=20n nfin=1
+Nih_p holdb hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ holdb: drives three gates and the mux
+Nih_n holdb hold vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nif_p fastb fast vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ fastb: static, light
+Nif_n fastb fast vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * gpo = nand(up, holdb): gate of the UP->out PMOS switch (low = on)
-Ngpo_p1 gpo up vdd vdd pmos_lvt l=20n nfin=2
-Ngpo_p2 gpo holdb vdd vdd pmos_lvt l=20n nfin=2
-Ngpo_n1 gpo up gpo_x vss nmos_lvt l=20n nfin=4      $ series pair at 2x: falling edge as fast as the rising one
-Ngpo_n2 gpo_x holdb vss vss nmos_lvt l=20n nfin=4
+Ngpo_p1 gpo up vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngpo_p2 gpo holdb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngpo_n1 gpo up gpo_x vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07      $ series pair at 2x: falling edge as fast as the rising one
+Ngpo_n2 gpo_x holdb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * gpd = nor(upb, hold): gate of the UP->dum PMOS switch (low = on)
-Ngpd_p1 gpd_x upb vdd vdd pmos_lvt l=20n nfin=4     $ series pair at 2x
-Ngpd_p2 gpd hold gpd_x vdd pmos_lvt l=20n nfin=4
-Ngpd_n1 gpd upb vss vss nmos_lvt l=20n nfin=2
-Ngpd_n2 gpd hold vss vss nmos_lvt l=20n nfin=2
+Ngpd_p1 gpd_x upb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07     $ series pair at 2x
+Ngpd_p2 gpd hold gpd_x vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngpd_n1 gpd upb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngpd_n2 gpd hold vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * gno = nor(dnb, hold): gate of the out->DN NMOS switch (high = on)
-Ngno_p1 gno_x dnb vdd vdd pmos_lvt l=20n nfin=4
-Ngno_p2 gno hold gno_x vdd pmos_lvt l=20n nfin=4
-Ngno_n1 gno dnb vss vss nmos_lvt l=20n nfin=2
-Ngno_n2 gno hold vss vss nmos_lvt l=20n nfin=2
+Ngno_p1 gno_x dnb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngno_p2 gno hold gno_x vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngno_n1 gno dnb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngno_n2 gno hold vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * gdd = nand(dn, holdb): gate of the dum->DN NMOS switch (high = on)
-Ngnd_p1 gdd dn vdd vdd pmos_lvt l=20n nfin=2
-Ngnd_p2 gdd holdb vdd vdd pmos_lvt l=20n nfin=2
-Ngnd_n1 gdd dn gdd_x vss nmos_lvt l=20n nfin=4
-Ngnd_n2 gdd_x holdb vss vss nmos_lvt l=20n nfin=4
+Ngnd_p1 gdd dn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngnd_p2 gdd holdb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngnd_n1 gdd dn gdd_x vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngnd_n2 gdd_x holdb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 *
 * ================= references =================
 * trim legs: PMOS from vbp (1.12 uA a fin), pushing It into the NMOS reference; each leg's
 * series switch is scaled with it. Drains sit near 0.33 V, like the bias's own reference device.
-Ntl_b tlb vbp vdd vdd pmos_lvt l=20n nfin=5         $ base 5 units (0.556)
-Nts_b vgn vss tlb vdd pmos_slvt l=20n nfin=5        $ always on: same drop as the trimmed legs
-Ntl_0 tl0 vbp vdd vdd pmos_lvt l=20n nfin=1         $ trim0: 1 unit
-Nts_0 vgn trim0b tl0 vdd pmos_slvt l=20n nfin=1
-Ntl_1 tl1 vbp vdd vdd pmos_lvt l=20n nfin=2         $ trim1: 2 units
-Nts_1 vgn trim1b tl1 vdd pmos_slvt l=20n nfin=2
-Ntl_2 tl2 vbp vdd vdd pmos_lvt l=20n nfin=4         $ trim2: 4 units
-Nts_2 vgn trim2b tl2 vdd pmos_slvt l=20n nfin=4
-Nit0_p trim0b trim0 vdd vdd pmos_lvt l=20n nfin=1   $ static inverters for the PMOS leg switches
-Nit0_n trim0b trim0 vss vss nmos_lvt l=20n nfin=1
-Nit1_p trim1b trim1 vdd vdd pmos_lvt l=20n nfin=1
-Nit1_n trim1b trim1 vss vss nmos_lvt l=20n nfin=1
-Nit2_p trim2b trim2 vdd vdd pmos_lvt l=20n nfin=1
-Nit2_n trim2b trim2 vss vss nmos_lvt l=20n nfin=1
+Ntl_b tlb vbp vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07         $ base 5 units (0.556)
+Nts_b vgn vss tlb vdd pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07        $ always on: same drop as the trimmed legs
+Ntl_0 tl0 vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ trim0: 1 unit
+Nts_0 vgn trim0b tl0 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ntl_1 tl1 vbp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ trim1: 2 units
+Nts_1 vgn trim1b tl1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ntl_2 tl2 vbp vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ trim2: 4 units
+Nts_2 vgn trim2b tl2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nit0_p trim0b trim0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ static inverters for the PMOS leg switches
+Nit0_n trim0b trim0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nit1_p trim1b trim1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nit1_n trim1b trim1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nit2_p trim2b trim2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nit2_n trim2b trim2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * NMOS reference: diode through its cascode, It = 10 uA at code 4
-Nnr_c vgn vcn nrs vss nmos_lvt l=20n nfin=8         $ cascode, drain is the gate line vgn
-Nnr_m nrs vgn vss vss nmos_lvt l=20n nfin=8         $ 1.25 uA a fin at code 4: weak inversion, low saturation voltage
+Nnr_c vgn vcn nrs vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ cascode, drain is the gate line vgn
+Nnr_m nrs vgn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1.25 uA a fin at code 4: weak inversion, low saturation voltage
 * PMOS reference: an NMOS copy of It pulls through a PMOS diode (through its cascode), so vgp
 * gives It too; A3 below trims it through rpd.
-Nnk_m nks vgn vss vss nmos_lvt l=20n nfin=8         $ 1:1 copy of Nnr_m
-Nnk_c pd vcn nks vss nmos_lvt l=20n nfin=8
-Npr_c pd vcp prs vdd pmos_lvt l=20n nfin=12         $ cascode, drain is the diode node pd
-Npr_m prs pd vdd vdd pmos_lvt l=20n nfin=12          $ 0.83 uA a fin at code 4: PMOS wider than NMOS for the same headroom
+Nnk_m nks vgn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1:1 copy of Nnr_m
+Nnk_c pd vcn nks vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Npr_c pd vcp prs vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ cascode, drain is the diode node pd
+Npr_m prs pd vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07          $ 0.83 uA a fin at code 4: PMOS wider than NMOS for the same headroom
 rpd vgp pd {rscale*10k}                             $ A3's current through it moves vgp away from pd: +-40 mV at most
 * Replica of one eighth of an UP and a DN source, switches included, meeting at rx. Amplifier
 * A3 compares rx with V(out) and pushes or pulls up to 4 uA into vgp, which sits on rpd above
@@ -82,44 +83,44 @@ rpd vgp pd {rscale*10k}                             $ A3's current through it mo
 * so UP matches DN across the window. Loop gain near 90 (A3 80 uS x 15 k at vgp x about 70 at
 * rx); crx sets the dominant pole. A3's limited current keeps vgp within about 60 mV of pd when
 * out leaves the window, so the loop comes back in tens of ns.
-Nrp_m rps vgp vdd vdd pmos_lvt l=20n nfin=12         $ 1/8 of Nup_m
-Nrp_c rpk vcp rps vdd pmos_lvt l=20n nfin=12         $ 1/8 of Nup_c
-Nrp_s rx vss rpk vdd pmos_slvt l=20n nfin=4         $ 1/8 of the UP switch, always on
-Nrn_s rx vdd rnk vss nmos_slvt l=20n nfin=3         $ 1/8 of the DN switch, always on
-Nrn_c rnk vcn rns vss nmos_lvt l=20n nfin=8         $ 1/8 of Ndn_c
-Nrn_m rns vgn vss vss nmos_lvt l=20n nfin=8         $ 1/8 of Ndn_m
-Nrpf_m rpfs vgp vdd vdd pmos_lvt l=20n nfin=36      $ fast: the replica takes 3x more through the same
-Nrpf_c rpk fcp rpfs vdd pmos_lvt l=20n nfin=36      $ replica switches, as the outputs do
-Nrnf_c rnk fcn rnfs vss nmos_lvt l=20n nfin=24
-Nrnf_m rnfs vgn vss vss nmos_lvt l=20n nfin=24
+Nrp_m rps vgp vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ 1/8 of Nup_m
+Nrp_c rpk vcp rps vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ 1/8 of Nup_c
+Nrp_s rx vss rpk vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ 1/8 of the UP switch, always on
+Nrn_s rx vdd rnk vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07         $ 1/8 of the DN switch, always on
+Nrn_c rnk vcn rns vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1/8 of Ndn_c
+Nrn_m rns vgn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1/8 of Ndn_m
+Nrpf_m rpfs vgp vdd vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06      $ fast: the replica takes 3x more through the same
+Nrpf_c rpk fcp rpfs vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06      $ replica switches, as the outputs do
+Nrnf_c rnk fcn rnfs vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
+Nrnf_m rnfs vgn vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
 * A3: the buffer's topology at 4 uA tails and B = 1; + input rx, - input bin (out, or vmid while
 * hold: out then runs from 0 V or vdd, beyond the window, and vgp must not run to a rail), output vgp
-Nan_t ant vbn vss vss nmos_lvt l=20n nfin=4         $ tail 3.8 uA
-Nan_1 ana rx ant vss nmos_slvt l=20n nfin=2
-Nan_2 anb bin ant vss nmos_slvt l=20n nfin=2
-Nan_3 ana ana vdd vdd pmos_lvt l=20n nfin=2
-Nan_4 anb anb vdd vdd pmos_lvt l=20n nfin=2
-Nan_5 vgp ana vdd vdd pmos_lvt l=20n nfin=2         $ push: vgp rises when rx is above out (less UP)
-Nan_6 anc anb vdd vdd pmos_lvt l=20n nfin=2
-Nan_7 anc anc vss vss nmos_lvt l=20n nfin=2
-Nan_8 vgp anc vss vss nmos_lvt l=20n nfin=2
-Nap_t apt vbp vdd vdd pmos_lvt l=20n nfin=4         $ tail 4.2 uA
-Nap_1 apa rx apt vdd pmos_slvt l=20n nfin=2
-Nap_2 apb bin apt vdd pmos_slvt l=20n nfin=2
-Nap_3 apa apa vss vss nmos_lvt l=20n nfin=2
-Nap_4 apb apb vss vss nmos_lvt l=20n nfin=2
-Nap_5 vgp apa vss vss nmos_lvt l=20n nfin=2
-Nap_6 apc apb vss vss nmos_lvt l=20n nfin=2
-Nap_7 apc apc vdd vdd pmos_lvt l=20n nfin=2
-Nap_8 vgp apc vdd vdd pmos_lvt l=20n nfin=2
+Nan_t ant vbn vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 3.8 uA
+Nan_1 ana rx ant vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nan_2 anb bin ant vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nan_3 ana ana vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nan_4 anb anb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nan_5 vgp ana vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ push: vgp rises when rx is above out (less UP)
+Nan_6 anc anb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nan_7 anc anc vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nan_8 vgp anc vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_t apt vbp vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 4.2 uA
+Nap_1 apa rx apt vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_2 apb bin apt vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_3 apa apa vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_4 apb apb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_5 vgp apa vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_6 apc apb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_7 apc apc vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nap_8 vgp apc vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * cascode gate vcp = vdd - Vsg(2.2 uA in one fin) - 2.2 uA * 31.5 k
-Ncp_d cpd cpd vdd vdd pmos_lvt l=20n nfin=3         $ 0.66 uA a fin: about the density of the cascodes
+Ncp_d cpd cpd vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07         $ 0.66 uA a fin: about the density of the cascodes
 rcp cpd vcp {rscale*31k}                            $ 2 uA x 31 k = 62 mV: the main device's Vds
-Ncp_i vcp vbn vss vss nmos_lvt l=20n nfin=2         $ 2.2 uA from vbn
+Ncp_i vcp vbn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ 2.2 uA from vbn
 * cascode gate vcn = Vgs(2.5 uA in one fin) + 2.5 uA * 28 k
-Ncn_i vcn vbp vdd vdd pmos_lvt l=20n nfin=2         $ 2.5 uA from vbp
+Ncn_i vcn vbp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ 2.5 uA from vbp
 rcn vcn cnd {rscale*33k}                            $ 2.2 uA x 33 k = 74 mV
-Ncn_d cnd cnd vss vss nmos_lvt l=20n nfin=2         $ 1.1 uA a fin: about the density of the cascodes
+Ncn_d cnd cnd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ 1.1 uA a fin: about the density of the cascodes
 * bias line decoupling against the switching kicks
 cgp vgp vdd {cscale*0.5p}
 crx rx vss {cscale*2p}                              $ dominant pole of the replica loop
@@ -128,26 +129,26 @@ cgn vgn vss {cscale*0.5p}
 ccn vcn vss {cscale*0.5p}
 *
 * ================= UP source =================
-Nup_m ups vgp vdd vdd pmos_lvt l=20n nfin=96        $ 8x the replica: 80 uA at code 4, 0.83 uA a fin
-Nup_c kp vcp ups vdd pmos_lvt l=20n nfin=96         $ cascode
-Nupf_m upfs vgp vdd vdd pmos_lvt l=20n nfin=288     $ fast leg, 3x: 240 uA more while fast
-Nupf_c kp fcp upfs vdd pmos_lvt l=20n nfin=288      $ its cascode gate is vcp while fast, vdd otherwise
-Nfcp_n vcp fast fcp vss nmos_slvt l=20n nfin=1      $ transmission gate vcp -> fcp while fast
-Nfcp_p vcp fastb fcp vdd pmos_slvt l=20n nfin=1
-Nfcp_u fcp fast vdd vdd pmos_lvt l=20n nfin=1       $ pulls fcp to vdd (leg off) while not fast
-Nsu_o out gpo kp vdd pmos_slvt l=20n nfin=32        $ steer to out; 32 fins: about 16 mV at 80 uA
-Nsu_d dum gpd kp vdd pmos_slvt l=20n nfin=32        $ steer to the dummy; same size as Nsu_o
+Nup_m ups vgp vdd vdd pmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06        $ 8x the replica: 80 uA at code 4, 0.83 uA a fin
+Nup_c kp vcp ups vdd pmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06         $ cascode
+Nupf_m upfs vgp vdd vdd pmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=7.844e-06 pdej=7.844e-06     $ fast leg, 3x: 240 uA more while fast
+Nupf_c kp fcp upfs vdd pmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=7.844e-06 pdej=7.844e-06      $ its cascode gate is vcp while fast, vdd otherwise
+Nfcp_n vcp fast fcp vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ transmission gate vcp -> fcp while fast
+Nfcp_p vcp fastb fcp vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfcp_u fcp fast vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ pulls fcp to vdd (leg off) while not fast
+Nsu_o out gpo kp vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07        $ steer to out; 32 fins: about 16 mV at 80 uA
+Nsu_d dum gpd kp vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07        $ steer to the dummy; same size as Nsu_o
 *
 * ================= DN source =================
-Ndn_m dns vgn vss vss nmos_lvt l=20n nfin=64        $ 8x the reference
-Ndn_c kn vcn dns vss nmos_lvt l=20n nfin=64         $ cascode
-Ndnf_m dnfs vgn vss vss nmos_lvt l=20n nfin=192     $ fast leg, 3x
-Ndnf_c kn fcn dnfs vss nmos_lvt l=20n nfin=192
-Nfcn_n vcn fast fcn vss nmos_slvt l=20n nfin=1      $ transmission gate vcn -> fcn while fast
-Nfcn_p vcn fastb fcn vdd pmos_slvt l=20n nfin=1
-Nfcn_d fcn fastb vss vss nmos_lvt l=20n nfin=1      $ pulls fcn to vss (leg off) while not fast
-Nsd_o out gno kn vss nmos_slvt l=20n nfin=24        $ steer from out; 24 fins: about 18 mV at 80 uA
-Nsd_d dum gdd kn vss nmos_slvt l=20n nfin=24        $ steer from the dummy
+Ndn_m dns vgn vss vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06        $ 8x the reference
+Ndn_c kn vcn dns vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06         $ cascode
+Ndnf_m dnfs vgn vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=5.252e-06 pdej=5.252e-06     $ fast leg, 3x
+Ndnf_c kn fcn dnfs vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=5.252e-06 pdej=5.252e-06
+Nfcn_n vcn fast fcn vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ transmission gate vcn -> fcn while fast
+Nfcn_p vcn fastb fcn vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfcn_d fcn fastb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ pulls fcn to vss (leg off) while not fast
+Nsd_o out gno kn vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07        $ steer from out; 24 fins: about 18 mV at 80 uA
+Nsd_d dum gdd kn vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07        $ steer from the dummy
 *
 * ================= dummy / hold buffer =================
 * Unity-gain amplifier, two symmetrical OTA halves summed at dum in current (no stacking):
@@ -156,47 +157,47 @@ Nsd_d dum gdd kn vss nmos_slvt l=20n nfin=24        $ steer from the dummy
 * enough that the hold current (40 uA tails, 300 uA an output device) stays near 2.5 uA a fin:
 * a mirror's diode Vgs plus the other type's Vsg must stay under vdd.
 * + input: out while hold is low, vmid while hold is high.
-Nmx_on out holdb bin vss nmos_slvt l=20n nfin=1
-Nmx_op out hold bin vdd pmos_slvt l=20n nfin=1
-Nmx_mn vmid hold bin vss nmos_slvt l=20n nfin=1
-Nmx_mp vmid holdb bin vdd pmos_slvt l=20n nfin=1
+Nmx_on out holdb bin vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmx_op out hold bin vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmx_mn vmid hold bin vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmx_mp vmid holdb bin vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * - input: dum while hold is low, out while hold is high (the hold switch then sits inside the loop)
-Nfx_on dum holdb bfb vss nmos_slvt l=20n nfin=1
-Nfx_op dum hold bfb vdd pmos_slvt l=20n nfin=1
-Nfx_mn out hold bfb vss nmos_slvt l=20n nfin=1
-Nfx_mp out holdb bfb vdd pmos_slvt l=20n nfin=1
+Nfx_on dum holdb bfb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfx_op dum hold bfb vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfx_mn out hold bfb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nfx_mp out holdb bfb vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * NMOS-input half
-Nbn_t bnt vbn vss vss nmos_lvt l=20n nfin=4         $ tail 3.8 uA
-Nbn_h bnt vbn bnh vss nmos_lvt l=20n nfin=40        $ hold boost: +38 uA
-Nbn_hs bnh hold vss vss nmos_slvt l=20n nfin=10
-Nbn_f bnt vbn bnf vss nmos_lvt l=20n nfin=20        $ fast boost: +19 uA (buffer sources up to 4 x 80 uA)
-Nbn_fs bnf fast vss vss nmos_slvt l=20n nfin=5
-Nbn_1 bna bin bnt vss nmos_slvt l=20n nfin=16       $ + input
-Nbn_2 bnb bfb bnt vss nmos_slvt l=20n nfin=16       $ - input
-Nbn_3 bna bna vdd vdd pmos_lvt l=20n nfin=16        $ diode loads
-Nbn_4 bnb bnb vdd vdd pmos_lvt l=20n nfin=16
-Nbn_5 dum bna vdd vdd pmos_lvt l=20n nfin=128       $ push, B = 8
-Nbn_6 bnc bnb vdd vdd pmos_lvt l=20n nfin=16        $ 1:1 to the NMOS diode
-Nbn_7 bnc bnc vss vss nmos_lvt l=20n nfin=16
-Nbn_8 dum bnc vss vss nmos_lvt l=20n nfin=128       $ pull, B = 8
+Nbn_t bnt vbn vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 3.8 uA
+Nbn_h bnt vbn bnh vss nmos_lvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06        $ hold boost: +38 uA
+Nbn_hs bnh hold vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
+Nbn_f bnt vbn bnf vss nmos_lvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=6.08e-07 pdej=6.08e-07        $ fast boost: +19 uA (buffer sources up to 4 x 80 uA)
+Nbn_fs bnf fast vss vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nbn_1 bna bin bnt vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07       $ + input
+Nbn_2 bnb bfb bnt vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07       $ - input
+Nbn_3 bna bna vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07        $ diode loads
+Nbn_4 bnb bnb vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nbn_5 dum bna vdd vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06       $ push, B = 8
+Nbn_6 bnc bnb vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07        $ 1:1 to the NMOS diode
+Nbn_7 bnc bnc vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nbn_8 dum bnc vss vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06       $ pull, B = 8
 * PMOS-input half
-Nbp_t bpt vbp vdd vdd pmos_lvt l=20n nfin=4         $ tail 4.2 uA
-Nbp_h bpt vbp bph vdd pmos_lvt l=20n nfin=36        $ hold boost: +38 uA
-Nbp_hs bph holdb vdd vdd pmos_slvt l=20n nfin=10
-Nbp_f bpt vbp bpf vdd pmos_lvt l=20n nfin=18        $ fast boost: +19 uA
-Nbp_fs bpf fastb vdd vdd pmos_slvt l=20n nfin=5
-Nbp_1 bpa bin bpt vdd pmos_slvt l=20n nfin=16       $ + input
-Nbp_2 bpb bfb bpt vdd pmos_slvt l=20n nfin=16       $ - input
-Nbp_3 bpa bpa vss vss nmos_lvt l=20n nfin=16        $ diode loads
-Nbp_4 bpb bpb vss vss nmos_lvt l=20n nfin=16
-Nbp_5 dum bpa vss vss nmos_lvt l=20n nfin=128       $ pull, B = 8 (less pull as the + input rises)
-Nbp_6 bpc bpb vss vss nmos_lvt l=20n nfin=16        $ 1:1 to the PMOS diode
-Nbp_7 bpc bpc vdd vdd pmos_lvt l=20n nfin=16
-Nbp_8 dum bpc vdd vdd pmos_lvt l=20n nfin=128       $ push, B = 8
+Nbp_t bpt vbp vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 4.2 uA
+Nbp_h bpt vbp bph vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06        $ hold boost: +38 uA
+Nbp_hs bph holdb vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
+Nbp_f bpt vbp bpf vdd pmos_lvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=5.54e-07 pdej=5.54e-07        $ fast boost: +19 uA
+Nbp_fs bpf fastb vdd vdd pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nbp_1 bpa bin bpt vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07       $ + input
+Nbp_2 bpb bfb bpt vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07       $ - input
+Nbp_3 bpa bpa vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07        $ diode loads
+Nbp_4 bpb bpb vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nbp_5 dum bpa vss vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06       $ pull, B = 8 (less pull as the + input rises)
+Nbp_6 bpc bpb vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07        $ 1:1 to the PMOS diode
+Nbp_7 bpc bpc vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nbp_8 dum bpc vdd vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06       $ push, B = 8
 cdum dum vss {cscale*1p}                            $ output pole of the buffer (about 100 MHz) and reservoir for the steered pulses
 * hold: dum drives out
-Nho_n dum hold out vss nmos_slvt l=20n nfin=32      $ about 100 ohm with the PMOS at mid-supply
-Nho_p dum holdb out vdd pmos_slvt l=20n nfin=32
+Nho_n dum hold out vss nmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07      $ about 100 ohm with the PMOS at mid-supply
+Nho_p dum holdb out vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 *
 * ================= wire loads =================
 cw1 holdb vss {cwire}

@@ -1,4 +1,5 @@
 * hutil_lpf: passive third-order loop filter (ASAP7, 0.7 V), with precharge and fast-gear switches.
+* Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
 * Ports: vss in out pre fast
 *
 * in --R1a--m1--R1b--n1--C1--vss      R1 = R1a + R1b = 3.3 k in series with C1 = 80 pF
@@ -31,21 +32,21 @@ R3 in out {rscale*2k}         $ third-order section
 C3 out vss {cscale*0.5p}
 
 * fast switch across R1a: 128 fins each side; Ron <= 8.5% of R1/2 over the window at every corner
-Nnsf in fast m1 vss nmos_lvt l=20n nfin=128   $ lvt: carries the low half of the window; off there with Vgs <= -0.15 V
-Npsf in gpf m1 in pmos_rvt l=20n nfin=128     $ rvt: carries the top half; off at Vgs = 0, where slvt would
+Nnsf in fast m1 vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06   $ lvt: carries the low half of the window; off there with Vgs <= -0.15 V
+Npsf in gpf m1 in pmos_rvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06     $ rvt: carries the top half; off at Vgs = 0, where slvt would
 *                                              leak 0.9 uS a fin at 125 C and shunt R1a (30x less in rvt)
 * its gate driver: gpf = not fast, powered from in
-Npdf gpf fast in in pmos_slvt l=20n nfin=2    $ lifts gpf to V(in) when fast is low; off when high
-Nndf gpf fast vss vss nmos_rvt l=20n nfin=2   $ rvt: low leakage out of in while fast is low
+Npdf gpf fast in in pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ lifts gpf to V(in) when fast is low; off when high
+Nndf gpf fast vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ rvt: low leakage out of in while fast is low
 
 * precharge switches: across R1 (64 fins) and across R3 (48 fins)
-Nnsp1 in pre n1 vss nmos_lvt l=20n nfin=64    $ Ron <= 8.5% of R1 over the window; 100-260 ohm at vmid,
-Npsp1 in gpp n1 in pmos_rvt l=20n nfin=64     $ so C1 follows in with a time constant of 10-25 ns
-Nnsp2 in pre out vss nmos_lvt l=20n nfin=48   $ Ron <= 19% of R3 at the worst corner (R3 C3 is only 1 ns, so
-Npsp2 in gpp out in pmos_rvt l=20n nfin=48    $ C3 needs no speed); fewer fins keep capacitance off out
+Nnsp1 in pre n1 vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06    $ Ron <= 8.5% of R1 over the window; 100-260 ohm at vmid,
+Npsp1 in gpp n1 in pmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06     $ so C1 follows in with a time constant of 10-25 ns
+Nnsp2 in pre out vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06   $ Ron <= 19% of R3 at the worst corner (R3 C3 is only 1 ns, so
+Npsp2 in gpp out in pmos_rvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06    $ C3 needs no speed); fewer fins keep capacitance off out
 * their gate driver: gpp = not pre, powered from in
-Npdp gpp pre in in pmos_slvt l=20n nfin=2     $ lifts gpp to V(in) when pre is low
-Nndp gpp pre vss vss nmos_rvt l=20n nfin=2    $ rvt: low leakage out of in while pre is low
+Npdp gpp pre in in pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ lifts gpp to V(in) when pre is low
+Nndp gpp pre vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ rvt: low leakage out of in while pre is low
 
 * estimated wire load on each internal net
 cw1 m1 vss {cwire}

@@ -1,4 +1,5 @@
 * hutil_mmd: multi-modulus feedback divider, four 2/3 cells in TSPC logic, extended range 4..31.
+* Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
 * Ports: vdd vss rst_n clk m0 m1 m2 m3 m4 out
 *
 * Function. M = 16*m4 + 8*m3 + 4*m2 + 2*m1 + m0. Cells 0 and 1 always act; cell 2 acts when
@@ -39,19 +40,19 @@
 * ---------------------------------------------------------------------------------------------
 * TSPC flop, Q forced low while k is low (k active-high enable of the flop's state).
 .subckt hutil_mmd_dffr vdd vss d ck k q
-Np1 a d vdd vdd pmos_rvt l=20n nfin=1     $ stage 1 pull-up, 1 fin: n1 only charges during clk low
-Np2 n1 ck a vdd pmos_rvt l=20n nfin=1     $ stage 1 clock device, 1 fin
-Nn1 n1 d vss vss nmos_rvt l=20n nfin=1    $ stage 1 pull-down, 1 fin
-Np3 n2 ck vdd vdd pmos_rvt l=20n nfin=1   $ precharge of n2 during clk low, 1 fin
-Nn2 n2 n1 b vss nmos_rvt l=20n nfin=2     $ evaluate stack, 2 fins: sets clk-to-Q at 5 GHz
-Nn3 b ck vss vss nmos_rvt l=20n nfin=2    $ evaluate clock foot, 2 fins
-Np4 qb n2 vdd vdd pmos_rvt l=20n nfin=2   $ output stage pull-up, 2 fins
-Nn4 qb ck c vss nmos_rvt l=20n nfin=2     $ output stage clocked pull-down, 2 fins (3-stack)
-Nn5 c n2 e vss nmos_rvt l=20n nfin=2      $ output stage data pull-down, 2 fins
-Nn6 e k vss vss nmos_rvt l=20n nfin=2     $ force: breaks the pull-down while k is low, 2 fins
-Np5 qb k vdd vdd pmos_rvt l=20n nfin=1    $ force: holds qb high (Q low) statically while k is low
-Np6 q qb vdd vdd pmos_rvt l=20n nfin=2    $ output inverter, 2 fins: drives next cell's clock
-Nn7 q qb vss vss nmos_rvt l=20n nfin=2    $ output inverter, 2 fins
+Np1 a d vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ stage 1 pull-up, 1 fin: n1 only charges during clk low
+Np2 n1 ck a vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ stage 1 clock device, 1 fin
+Nn1 n1 d vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ stage 1 pull-down, 1 fin
+Np3 n2 ck vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ precharge of n2 during clk low, 1 fin
+Nn2 n2 n1 b vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ evaluate stack, 2 fins: sets clk-to-Q at 5 GHz
+Nn3 b ck vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ evaluate clock foot, 2 fins
+Np4 qb n2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ output stage pull-up, 2 fins
+Nn4 qb ck c vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ output stage clocked pull-down, 2 fins (3-stack)
+Nn5 c n2 e vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ output stage data pull-down, 2 fins
+Nn6 e k vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ force: breaks the pull-down while k is low, 2 fins
+Np5 qb k vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ force: holds qb high (Q low) statically while k is low
+Np6 q qb vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ output inverter, 2 fins: drives next cell's clock
+Nn7 q qb vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ output inverter, 2 fins
 cw1 a vss {cwire}
 cw2 n1 vss {cwire}
 cw3 b vss {cwire}
@@ -63,19 +64,19 @@ cw7 e vss {cwire}
 
 * TSPC flop, Q forced high while kb is high.
 .subckt hutil_mmd_dffs vdd vss d ck kb q
-Np1 a d vdd vdd pmos_rvt l=20n nfin=1     $ stage 1 pull-up, 1 fin
-Np2 n1 ck a vdd pmos_rvt l=20n nfin=1     $ stage 1 clock device, 1 fin
-Nn1 n1 d vss vss nmos_rvt l=20n nfin=1    $ stage 1 pull-down, 1 fin
-Np3 n2 ck vdd vdd pmos_rvt l=20n nfin=1   $ precharge of n2, 1 fin
-Nn2 n2 n1 b vss nmos_rvt l=20n nfin=2     $ evaluate stack, 2 fins
-Nn3 b ck vss vss nmos_rvt l=20n nfin=2    $ evaluate clock foot, 2 fins
-Np7 g kb vdd vdd pmos_rvt l=20n nfin=2    $ force: breaks the pull-up while kb is high, 2 fins
-Np4 qb n2 g vdd pmos_rvt l=20n nfin=2     $ output stage pull-up, 2 fins
-Nn4 qb ck c vss nmos_rvt l=20n nfin=2     $ output stage clocked pull-down, 2 fins
-Nn5 c n2 vss vss nmos_rvt l=20n nfin=2    $ output stage data pull-down, 2 fins
-Nn6 qb kb vss vss nmos_rvt l=20n nfin=1   $ force: holds qb low (Q high) statically while kb is high
-Np6 q qb vdd vdd pmos_rvt l=20n nfin=2    $ output inverter, 2 fins
-Nn7 q qb vss vss nmos_rvt l=20n nfin=2    $ output inverter, 2 fins
+Np1 a d vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ stage 1 pull-up, 1 fin
+Np2 n1 ck a vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ stage 1 clock device, 1 fin
+Nn1 n1 d vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ stage 1 pull-down, 1 fin
+Np3 n2 ck vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ precharge of n2, 1 fin
+Nn2 n2 n1 b vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ evaluate stack, 2 fins
+Nn3 b ck vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ evaluate clock foot, 2 fins
+Np7 g kb vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ force: breaks the pull-up while kb is high, 2 fins
+Np4 qb n2 g vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ output stage pull-up, 2 fins
+Nn4 qb ck c vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ output stage clocked pull-down, 2 fins
+Nn5 c n2 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ output stage data pull-down, 2 fins
+Nn6 qb kb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ force: holds qb low (Q high) statically while kb is high
+Np6 q qb vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ output inverter, 2 fins
+Nn7 q qb vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ output inverter, 2 fins
 cw1 a vss {cwire}
 cw2 n1 vss {cwire}
 cw3 b vss {cwire}
@@ -87,18 +88,18 @@ cw7 g vss {cwire}
 
 * Static latch, open while e is high, reset to 0 while rstb is low.
 .subckt hutil_mmd_latr vdd vss d e eb rstb q
-Nt1 d e m vss nmos_rvt l=20n nfin=1       $ input gate, 1 fin: opens once a cycle, slow
-Nt2 d eb m vdd pmos_rvt l=20n nfin=1      $ input gate, 1 fin
-Nn1 x m s vss nmos_rvt l=20n nfin=1       $ NAND(m, rstb), 1 fin
-Nn2 s rstb vss vss nmos_rvt l=20n nfin=1  $ NAND reset input, 1 fin
-Np1 x m vdd vdd pmos_rvt l=20n nfin=1     $ NAND, 1 fin
-Np2 x rstb vdd vdd pmos_rvt l=20n nfin=1  $ NAND reset input: x high, q low
-Nn3 f x vss vss nmos_rvt l=20n nfin=1     $ feedback inverter, 1 fin (keeps m while closed)
-Np3 f x vdd vdd pmos_rvt l=20n nfin=1     $ feedback inverter, 1 fin
-Nt3 f eb m vss nmos_rvt l=20n nfin=1      $ feedback gate, closed while e is high
-Nt4 f e m vdd pmos_rvt l=20n nfin=1       $ feedback gate
-Nn4 q x vss vss nmos_rvt l=20n nfin=1     $ output inverter, 1 fin: drives 2-3 gate inputs
-Np4 q x vdd vdd pmos_rvt l=20n nfin=1     $ output inverter
+Nt1 d e m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ input gate, 1 fin: opens once a cycle, slow
+Nt2 d eb m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ input gate, 1 fin
+Nn1 x m s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ NAND(m, rstb), 1 fin
+Nn2 s rstb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ NAND reset input, 1 fin
+Np1 x m vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ NAND, 1 fin
+Np2 x rstb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ NAND reset input: x high, q low
+Nn3 f x vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ feedback inverter, 1 fin (keeps m while closed)
+Np3 f x vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ feedback inverter, 1 fin
+Nt3 f eb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ feedback gate, closed while e is high
+Nt4 f e m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ feedback gate
+Nn4 q x vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ output inverter, 1 fin: drives 2-3 gate inputs
+Np4 q x vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ output inverter
 cw1 m vss {cwire}
 cw2 x vss {cwire}
 cw3 s vss {cwire}
@@ -107,18 +108,18 @@ cw4 f vss {cwire}
 
 * Static latch, open while e is high, set to 1 while rst is high.
 .subckt hutil_mmd_lats vdd vss d e eb rst q
-Nt1 d e m vss nmos_rvt l=20n nfin=1       $ input gate, 1 fin
-Nt2 d eb m vdd pmos_rvt l=20n nfin=1      $ input gate, 1 fin
-Np1 s m vdd vdd pmos_rvt l=20n nfin=1     $ NOR(m, rst), 1 fin
-Np2 x rst s vdd pmos_rvt l=20n nfin=1     $ NOR reset input, 1 fin
-Nn1 x m vss vss nmos_rvt l=20n nfin=1     $ NOR, 1 fin
-Nn2 x rst vss vss nmos_rvt l=20n nfin=1   $ NOR set input: x low, q high
-Nn3 f x vss vss nmos_rvt l=20n nfin=1     $ feedback inverter, 1 fin
-Np3 f x vdd vdd pmos_rvt l=20n nfin=1     $ feedback inverter, 1 fin
-Nt3 f eb m vss nmos_rvt l=20n nfin=1      $ feedback gate
-Nt4 f e m vdd pmos_rvt l=20n nfin=1       $ feedback gate
-Nn4 q x vss vss nmos_rvt l=20n nfin=1     $ output inverter, 1 fin
-Np4 q x vdd vdd pmos_rvt l=20n nfin=1     $ output inverter
+Nt1 d e m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ input gate, 1 fin
+Nt2 d eb m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ input gate, 1 fin
+Np1 s m vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ NOR(m, rst), 1 fin
+Np2 x rst s vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ NOR reset input, 1 fin
+Nn1 x m vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ NOR, 1 fin
+Nn2 x rst vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ NOR set input: x low, q high
+Nn3 f x vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ feedback inverter, 1 fin
+Np3 f x vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ feedback inverter, 1 fin
+Nt3 f eb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ feedback gate
+Nt4 f e m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ feedback gate
+Nn4 q x vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ output inverter, 1 fin
+Np4 q x vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ output inverter
 cw1 m vss {cwire}
 cw2 x vss {cwire}
 cw3 s vss {cwire}
@@ -127,55 +128,55 @@ cw4 f vss {cwire}
 
 * Inverter, n fins each side.
 .subckt hutil_mmd_inv1 vdd vss a y
-Nn1 y a vss vss nmos_rvt l=20n nfin=1     $ 1 fin: one or two gate loads
-Np1 y a vdd vdd pmos_rvt l=20n nfin=1
+Nn1 y a vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ 1 fin: one or two gate loads
+Np1 y a vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 .ends hutil_mmd_inv1
 
 .subckt hutil_mmd_inv2 vdd vss a y
-Nn1 y a vss vss nmos_rvt l=20n nfin=2     $ 2 fins: clk-rate nodes and fan-out of 4-8
-Np1 y a vdd vdd pmos_rvt l=20n nfin=2
+Nn1 y a vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ 2 fins: clk-rate nodes and fan-out of 4-8
+Np1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 .ends hutil_mmd_inv2
 
 * y = ~(a & b)
 .subckt hutil_mmd_nand2 vdd vss a b y
-Nn1 y a s vss nmos_rvt l=20n nfin=1       $ 1 fin: logic of the slow cells
-Nn2 s b vss vss nmos_rvt l=20n nfin=1
-Np1 y a vdd vdd pmos_rvt l=20n nfin=1
-Np2 y b vdd vdd pmos_rvt l=20n nfin=1
+Nn1 y a s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ 1 fin: logic of the slow cells
+Nn2 s b vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np1 y a vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np2 y b vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cw1 s vss {cwire}
 .ends hutil_mmd_nand2
 
 * y = ~(a & b & c)
 .subckt hutil_mmd_nand3 vdd vss a b c y
-Nn1 y a s1 vss nmos_rvt l=20n nfin=2      $ 2 fins: cell 0 path at clk rate, 3-stack
-Nn2 s1 b s2 vss nmos_rvt l=20n nfin=2
-Nn3 s2 c vss vss nmos_rvt l=20n nfin=2
-Np1 y a vdd vdd pmos_rvt l=20n nfin=1     $ 1 fin each, three in parallel
-Np2 y b vdd vdd pmos_rvt l=20n nfin=1
-Np3 y c vdd vdd pmos_rvt l=20n nfin=1
+Nn1 y a s1 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ 2 fins: cell 0 path at clk rate, 3-stack
+Nn2 s1 b s2 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn3 s2 c vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np1 y a vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ 1 fin each, three in parallel
+Np2 y b vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np3 y c vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cw1 s1 vss {cwire}
 cw2 s2 vss {cwire}
 .ends hutil_mmd_nand3
 
 * y = ~(a | b)
 .subckt hutil_mmd_nor2 vdd vss a b y
-Np1 s a vdd vdd pmos_rvt l=20n nfin=2     $ 2 fins: rclk drives ten latch gates
-Np2 y b s vdd pmos_rvt l=20n nfin=2
-Nn1 y a vss vss nmos_rvt l=20n nfin=1
-Nn2 y b vss vss nmos_rvt l=20n nfin=1
+Np1 s a vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ 2 fins: rclk drives ten latch gates
+Np2 y b s vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn1 y a vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn2 y b vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cw1 s vss {cwire}
 .ends hutil_mmd_nor2
 
 * y = ~((a1 & a2) | b | c)
 .subckt hutil_mmd_aoi211 vdd vss a1 a2 b c y
-Nn1 y a1 s vss nmos_rvt l=20n nfin=1      $ 1 fin pull-downs
-Nn2 s a2 vss vss nmos_rvt l=20n nfin=1
-Nn3 y b vss vss nmos_rvt l=20n nfin=1
-Nn4 y c vss vss nmos_rvt l=20n nfin=1
-Np1 t1 a1 vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins: 3-stack pull-up sets the cell-0 toggle time
-Np2 t1 a2 vdd vdd pmos_rvt l=20n nfin=2
-Np3 t2 b t1 vdd pmos_rvt l=20n nfin=2
-Np4 y c t2 vdd pmos_rvt l=20n nfin=2
+Nn1 y a1 s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ 1 fin pull-downs
+Nn2 s a2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn3 y b vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn4 y c vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np1 t1 a1 vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 2 fins: 3-stack pull-up sets the cell-0 toggle time
+Np2 t1 a2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np3 t2 b t1 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np4 y c t2 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 cw1 s vss {cwire}
 cw2 t1 vss {cwire}
 cw3 t2 vss {cwire}
@@ -183,12 +184,12 @@ cw3 t2 vss {cwire}
 
 * y = ~((a | b) & c)
 .subckt hutil_mmd_oai21 vdd vss a b c y
-Nn1 y a s vss nmos_rvt l=20n nfin=1       $ 1 fin: static enable logic
-Nn2 y b s vss nmos_rvt l=20n nfin=1
-Nn3 s c vss vss nmos_rvt l=20n nfin=1
-Np1 t a vdd vdd pmos_rvt l=20n nfin=1
-Np2 y b t vdd pmos_rvt l=20n nfin=1
-Np3 y c vdd vdd pmos_rvt l=20n nfin=1
+Nn1 y a s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ 1 fin: static enable logic
+Nn2 y b s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn3 s c vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np1 t a vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np2 y b t vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np3 y c vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cw1 s vss {cwire}
 cw2 t vss {cwire}
 .ends hutil_mmd_oai21
@@ -197,8 +198,8 @@ cw2 t vss {cwire}
 .subckt hutil_mmd vdd vss rst_n clk m0 m1 m2 m3 m4 out
 * clock input buffer: one small gate load on the tracking divider's buffer, then the clk tree
 Xck1 vdd vss clk ckb hutil_mmd_inv2                $ 2 fins: light load on OUT2
-Nnck ck ckb vss vss nmos_rvt l=20n nfin=4          $ 4 fins: drives 7 flops (about 40 fins of gate)
-Npck ck ckb vdd vdd pmos_rvt l=20n nfin=4          $ 4 fins
+Nnck ck ckb vss vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07          $ 4 fins: drives 7 flops (about 40 fins of gate)
+Npck ck ckb vdd vdd pmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07          $ 4 fins
 * reset: input inverter pair, then a two-flop synchroniser that releases en on a clk edge
 Xrs1 vdd vss rst_n rst hutil_mmd_inv1              $ rst, active high: sets R1, R2 bit 3
 Xrs2 vdd vss rst rsb hutil_mmd_inv1                $ rsb, active low: clears the other bits, flops
@@ -255,8 +256,8 @@ Xb3 vdd vss a3 rclk rclkb rst r3 hutil_mmd_lats
 Xb4 vdd vss a4 rclk rclkb rsb r4 hutil_mmd_latr
 * output buffer: mo0 to out; load is the PFD fb input and the modulator's clock inverter
 Xo1 vdd vss mo0 ob hutil_mmd_inv2                  $ 2 fins: light load on mo0
-Nno out ob vss vss nmos_rvt l=20n nfin=4           $ 4 fins: about 3 fF load, edge near 10 ps
-Npo out ob vdd vdd pmos_rvt l=20n nfin=4           $ 4 fins
+Nno out ob vss vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07           $ 4 fins: about 3 fF load, edge near 10 ps
+Npo out ob vdd vdd pmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07           $ 4 fins
 * estimated wire load on each local net
 cw1 ckb vss {cwire}
 cw2 ck vss {cwire}

@@ -1,154 +1,188 @@
 * hutil_vco: three-stage current-starved single-ended ring VCO with a 5-bit binary capacitor bank
-* on each ring node and a two-inverter buffer to out. f_vco about 2.1 to 13.4 GHz at tt over bands
-* 0..31 and VCTRL 0.15 V .. vdd-0.15 V; Kvco/f about 0.4 /V, positive. The range is wider than the
-* 4.0-7.2 GHz served because the ring's frequency moves about 0.62x (ss, 125 C) to 1.6x (ff, -40 C)
-* from tt at a fixed code: current, supply and the 20% capacitor spread.
-* Ports: vdd vss en vctrl b0 b1 b2 b3 b4 out
+* on each ring node and a two-inverter buffer to out. f_vco 1.9 to 12.6 GHz at tt over bands
+* 0..31, VCTRL 0.15 V .. vdd-0.15 V and both temperatures; Kvco/f 0.45 to 0.52 /V, positive
+* (bench vco, tt). The range is wider than the 4.0-7.2 GHz served because at a fixed code the
+* ring's frequency moves from about 0.67x (band 0) and 0.57x (band 31) of tt at ss, 125 C to 1.47x
+* and 1.81x at ff, -40 C (bench vco): current, supply and the 20% capacitor spread.
 *
 * How it works
 *   V-to-I: the PMOS diode at vbp carries Iref = Ifix + In(vctrl) - Ip(vctrl). Ifix comes from an
 *   NMOS with its gate on en (strong inversion, Vgs = vdd); In and Ip come from a complementary
 *   long-channel pair whose gates are on vctrl: the NMOS adds and the PMOS removes current, so
 *   their transconductances add and the sum is nearly constant over the window (square-law halves
-*   mirror each other), which keeps Kvco/f flat. Ifix is about 88% of Iref at mid-window.
-*   vbp sets the PMOS starvers (x1 of Iref); a PMOS mirror (x1/2) feeds the NMOS diode at vbn,
-*   which sets the NMOS starvers (x2 of that). Pull-up and pull-down are both starved, so each
+*   mirror each other), which keeps Kvco/f flat. Ifix is about 98% of Iref at mid-window (tt
+*   operating point: 175 of 178 uA).
+*   vbp sets the PMOS starvers (x16/15 of Iref); a PMOS mirror (x8/15) feeds the NMOS diode at
+*   vbn, which sets the NMOS starvers (x2 of that). Pull-up and pull-down are both starved, so each
 *   stage edge is a constant-current ramp on the node capacitance: f ~ I/(3*C*vdd).
+*   vbp and vbn leave the cell: the tracking divider's half-width starvers sit on them, so the
+*   V-to-I and mirrors are shared and only the starvers and the rings' inverters can mismatch.
 *   Bands: b_k = 1 connects {cscale*Cu*2^k} to vss through an NMOS switch: code 0 fastest.
-*   en = 0: Ifix and the vctrl NMOS are cut, vbp is pulled to vdd and vbn to vss (all starvers off),
-*   the ring is held at n1 = 0, n2 = vdd, n3 = 0: no static current, out = 0.
+*   en = 0: Ifix and the vctrl NMOS are cut, vbp is pulled to vdd and vbn to vss (all starvers off,
+*   the divider's too), the ring is held at n1 = 0, n2 = vdd, n3 = 0: no static current, out = 0.
 *
-* DELAY-SETTING devices (marked [DS]): every device whose size sets the stage current. The
-* tracking divider hutil_ilfd copies this cell with every [DS] device at half its nfin (same
-* count of parallel instances, same L) and everything else unchanged, so that it free-runs at
-* f_vco/2. Every [DS] device has an even nfin and is split into two or more parallel instances
-* (each draws its own threshold offset, so mismatch averages), in strong inversion across the window
-* except the vctrl pair, each of which is near off at one end of the window where it carries little.
+* The tracking divider hutil_ilfd is generated from this cell by tools/ilfd_from_vco.py: the ring,
+* clamps, bank, injection-device dummies and first buffer inverter are copied with every device
+* that carries the ring's current (marked [DS]: starvers and inverters) at half its nfin (same
+* count of parallel instances, same L), so that it free-runs at f_vco/2. Every [DS] device has an
+* even nfin. Starvers and inverters are split into parallel instances (each draws its own
+* threshold offset, so mismatch averages over the instances). The ring's nodes carry the
+* divider's injection switch and its two dummies, off, so that both rings' nodes are loaded alike.
+* Source and drain junction areas and perimeters (asej adej psej pdej) are written from nfin by
+* tools/junctions.py.
 *
-.subckt hutil_vco vdd vss en vctrl b0 b1 b2 b3 b4 out
+.subckt hutil_vco vdd vss en vctrl b0 b1 b2 b3 b4 out vbp vbn
 
 * ---------------- enable inverter (not delay-setting) ----------------
-Nenp enb en vdd vdd pmos_rvt l=20n nfin=1   $ logic only, minimum
-Nenn enb en vss vss nmos_rvt l=20n nfin=1   $ logic only, minimum
+Nenp enb en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ logic only, minimum
+Nenn enb en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ logic only, minimum
 
-* ---------------- V-to-I and mirrors [DS] ----------------
-* [DS] PMOS diode: Iref ~160 uA at tt mid-window, Vsg ~0.45 V (Vov ~0.2 V), leaves ~0.25 V at vbp for the sinks
-Npd1 vbp vbp vdd vdd pmos_slvt l=40n nfin=8   $ [DS] 2 x 8 fins, l=2Lmin against flicker and for matching
-Npd2 vbp vbp vdd vdd pmos_slvt l=40n nfin=8   $ [DS]
-* [DS] fixed part: gate on en (= vdd when on), ~140 uA, strong inversion; cut by en = 0
-Nfx1 vbp en vss vss nmos_rvt l=40n nfin=4     $ [DS] 2 x 4 fins sets Ifix (~88% of Iref)
-Nfx2 vbp en vss vss nmos_rvt l=40n nfin=4     $ [DS]
-* [DS] vctrl-driven part, NMOS adds current as vctrl rises; source through the en switch
-Nvn1 vbp vctrl vsn vss nmos_lvt l=100n nfin=2   $ [DS] l=100n: gm ~35 uA/V a fin pair, 4 pairs set Kvco/f ~0.45 /V at tt
-Nvn2 vbp vctrl vsn vss nmos_lvt l=100n nfin=2   $ [DS]
-Nven1 vsn en vss vss nmos_lvt l=20n nfin=4      $ [DS] en switch in series, ~1 kohm: < 20 mV drop
-Nven2 vsn en vss vss nmos_lvt l=20n nfin=4      $ [DS]
-* [DS] vctrl-driven part, PMOS removes current from the diode as vctrl falls (its gm adds to the NMOS's)
-Nvp1 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2   $ [DS] same size as the NMOS half: sum of gm flat over the window
-Nvp2 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2   $ [DS]
-* [DS] PMOS mirror to the NMOS diode: x1/2 of Iref
-Npm1 vbn vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS] 2 x 4 fins against 16 in the diode
-Npm2 vbn vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-* [DS] NMOS diode, ~80 uA
-Nnd1 vbn vbn vss vss nmos_slvt l=40n nfin=4   $ [DS] 2 x 4 fins, Vgs ~0.45 V
-Nnd2 vbn vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
+* ---------------- V-to-I and mirrors (shared with the divider through vbp, vbn) ----------------
+* PMOS diode: Iref ~180 uA at tt mid-window, Vsg ~0.45 V (Vov ~0.2 V), leaves ~0.25 V at vbp for the sinks
+Npd1 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07   $ 3 x 5 fins, l=2Lmin against flicker and for matching; 15 fins against 16 in each starver set: starvers at 16/15 Iref
+Npd2 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Npd3 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+* fixed part: gate on en (= vdd when on), ~175 uA, strong inversion; cut by en = 0
+Nfx1 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07     $ 2 x 4 fins set Ifix (~98% of Iref at mid-window)
+Nfx2 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+* vctrl-driven part, NMOS adds current as vctrl rises; source through the en switch
+Nvn1 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ l=100n: gm ~35 uA/V a fin pair; 2 + 2 + 1 fins a side set Kvco/f ~0.5 /V (4 left the top bands short of overlap at ss, 125 C)
+Nvn2 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nvn3 vbp vctrl vsn vss nmos_lvt l=100n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nven1 vsn en vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07      $ en switch in series, ~1 kohm: < 20 mV drop
+Nven2 vsn en vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+* vctrl-driven part, PMOS removes current from the diode as vctrl falls (its gm adds to the NMOS's)
+Nvp1 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ same size as the NMOS half: sum of gm flat over the window
+Nvp2 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nvp3 vbp vctrl vdd vdd pmos_lvt l=100n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* PMOS mirror to the NMOS diode: x8/15 of Iref
+Npm1 vbn vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 2 x 4 fins against 15 in the diode
+Npm2 vbn vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+* NMOS diode, ~95 uA
+Nnd1 vbn vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 2 x 4 fins, Vgs ~0.38 V
+Nnd2 vbn vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * off-state clamps (not delay-setting): vbp to vdd and vbn to vss while en = 0
-Nbpo vbp en vdd vdd pmos_rvt l=20n nfin=1     $ off while en = 1 (leaks < 1 nA)
-Nbno vbn enb vss vss nmos_rvt l=20n nfin=1    $ off while en = 1
+Nbpo vbp en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ off while en = 1 (leaks < 1 nA)
+Nbno vbn enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ off while en = 1
 
 * ---------------- ring: three starved stages, n3 -> n1 -> n2 -> n3 ----------------
 * stage 1: in n3, out n1
-Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS] pull-up starver, 4 x 4 fins = 1 x diode: ~160 uA
-Nsp1b p1 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp1c p1 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp1d p1 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nip1 n1 n3 p1 vdd pmos_slvt l=20n nfin=16       $ inverter PMOS: ~3.5x the starver current, so the starver sets the edge (l=20n: speed)
-Nin1 n1 n3 q1 vss nmos_slvt l=20n nfin=16       $ inverter NMOS: same reason
-Nsn1a q1 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS] pull-down starver, 4 x 4 fins = 2 x its diode: ~160 uA
-Nsn1b q1 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn1c q1 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn1d q1 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
+Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] pull-up starver, 4 x 4 fins against 15 in the diode: ~190 uA
+Nsp1b p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp1c p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp1d p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip1a n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] inverter PMOS: 4 x 4 fins, ~3.5x the starver current, so the starver sets the edge (l=20n: speed)
+Nip1b n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip1c n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip1d n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin1a n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] inverter NMOS: 4 x 4 fins, same reason
+Nin1b n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin1c n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin1d n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn1a q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] pull-down starver, 4 x 4 fins = 2 x its diode: ~190 uA
+Nsn1b q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn1c q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn1d q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 * stage 2: in n1, out n2
-Nsp2a p2 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp2b p2 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp2c p2 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp2d p2 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nip2 n2 n1 p2 vdd pmos_slvt l=20n nfin=16
-Nin2 n2 n1 q2 vss nmos_slvt l=20n nfin=16
-Nsn2a q2 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn2b q2 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn2c q2 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn2d q2 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
+Nsp2a p2 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp2b p2 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp2c p2 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp2d p2 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip2a n2 n1 p2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip2b n2 n1 p2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip2c n2 n1 p2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip2d n2 n1 p2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin2a n2 n1 q2 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin2b n2 n1 q2 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin2c n2 n1 q2 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin2d n2 n1 q2 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn2a q2 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn2b q2 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn2c q2 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn2d q2 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 * stage 3: in n2, out n3
-Nsp3a p3 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp3b p3 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp3c p3 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nsp3d p3 vbp vdd vdd pmos_slvt l=40n nfin=4   $ [DS]
-Nip3 n3 n2 p3 vdd pmos_slvt l=20n nfin=16
-Nin3 n3 n2 q3 vss nmos_slvt l=20n nfin=16
-Nsn3a q3 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn3b q3 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn3c q3 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
-Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=4   $ [DS]
+Nsp3a p3 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp3b p3 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp3c p3 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsp3d p3 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip3a n3 n2 p3 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip3b n3 n2 p3 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip3c n3 n2 p3 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nip3d n3 n2 p3 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin3a n3 n2 q3 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin3b n3 n2 q3 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin3c n3 n2 q3 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nin3d n3 n2 q3 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn3a q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn3b q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn3c q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
+Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 
 * ---------------- node loads (not delay-setting; copied unchanged) ----------------
-* fixed capacitor: with the parasitics (~4.5 fF) sets band 0 at about 12.4 GHz at tt mid-window
-cf1 n1 vss {cscale*1.8f}
-cf2 n2 vss {cscale*1.8f}
-cf3 n3 vss {cscale*1.8f}
+* fixed capacitor: with the parasitics (~6 fF, junctions included) sets band 0 at about 10.6 GHz
+* at tt mid-window; 0.8 fF keeps the top bands' steps within the window's span at ss, 125 C
+cf1 n1 vss {cscale*0.8f}
+cf2 n2 vss {cscale*0.8f}
+cf3 n3 vss {cscale*0.8f}
 * off-state clamps: while en = 0, n1 = 0, n2 = vdd, n3 = 0, a state the ring can't hold, so it starts at
 * once and the same way when en rises (no metastable wait). Each node carries one NMOS and one PMOS
 * clamp (the unused one held off) so that all three node loads are equal.
-Nof1 n1 enb vss vss nmos_rvt l=20n nfin=1   $ active: n1 to vss
-Nog1 n1 vdd vdd vdd pmos_rvt l=20n nfin=1   $ load dummy, off
-Nof2 n2 vss vss vss nmos_rvt l=20n nfin=1   $ load dummy, off
-Nog2 n2 en vdd vdd pmos_rvt l=20n nfin=1    $ active: n2 to vdd
-Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1   $ active: n3 to vss
-Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1   $ load dummy, off
+Nof1 n1 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ active: n1 to vss
+Nog1 n1 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
+Nof2 n2 vss vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
+Nog2 n2 en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ active: n2 to vdd
+Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ active: n3 to vss
+Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
 
 * ---------------- capacitor bank: bit k = {cscale*Cu*2^k} in series with an NMOS to vss ----------------
-* Cu = 0.85 fF: band 31 / band 0 capacitance ~5.4 (2.3 / 12.4 GHz at tt); switch fins 2^k keep
-* R_on*C at ~4.5 ps (LSB 5.3 kohm x 0.85 fF), a third of the fastest stage delay
+* Cu = 0.85 fF: band 0 / band 31 about 4.6 in frequency at tt (10.6 / 2.3 GHz mid-window); switch
+* fins 2^(k+1) keep R_on*C at ~2.3 ps (LSB 2.7 kohm x 0.85 fF): at 4.5 ps the divider, twice as
+* slow, saw more of each capacitor than the VCO and read 3% low in bands 4 to 6
 cb10 n1 s10 {cscale*0.85f}
-Nb10 s10 b0 vss vss nmos_lvt l=20n nfin=1
+Nb10 s10 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 cb11 n1 s11 {cscale*1.7f}
-Nb11 s11 b1 vss vss nmos_lvt l=20n nfin=2
+Nb11 s11 b1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 cb12 n1 s12 {cscale*3.4f}
-Nb12 s12 b2 vss vss nmos_lvt l=20n nfin=4
+Nb12 s12 b2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 cb13 n1 s13 {cscale*6.8f}
-Nb13 s13 b3 vss vss nmos_lvt l=20n nfin=8
+Nb13 s13 b3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 cb14 n1 s14 {cscale*13.6f}
-Nb14 s14 b4 vss vss nmos_lvt l=20n nfin=16
+Nb14 s14 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 cb20 n2 s20 {cscale*0.85f}
-Nb20 s20 b0 vss vss nmos_lvt l=20n nfin=1
+Nb20 s20 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 cb21 n2 s21 {cscale*1.7f}
-Nb21 s21 b1 vss vss nmos_lvt l=20n nfin=2
+Nb21 s21 b1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 cb22 n2 s22 {cscale*3.4f}
-Nb22 s22 b2 vss vss nmos_lvt l=20n nfin=4
+Nb22 s22 b2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 cb23 n2 s23 {cscale*6.8f}
-Nb23 s23 b3 vss vss nmos_lvt l=20n nfin=8
+Nb23 s23 b3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 cb24 n2 s24 {cscale*13.6f}
-Nb24 s24 b4 vss vss nmos_lvt l=20n nfin=16
+Nb24 s24 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 cb30 n3 s30 {cscale*0.85f}
-Nb30 s30 b0 vss vss nmos_lvt l=20n nfin=1
+Nb30 s30 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 cb31 n3 s31 {cscale*1.7f}
-Nb31 s31 b1 vss vss nmos_lvt l=20n nfin=2
+Nb31 s31 b1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 cb32 n3 s32 {cscale*3.4f}
-Nb32 s32 b2 vss vss nmos_lvt l=20n nfin=4
+Nb32 s32 b2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 cb33 n3 s33 {cscale*6.8f}
-Nb33 s33 b3 vss vss nmos_lvt l=20n nfin=8
+Nb33 s33 b3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 cb34 n3 s34 {cscale*13.6f}
-Nb34 s34 b4 vss vss nmos_lvt l=20n nfin=16
+Nb34 s34 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+
+* ---------------- injection-device dummies: the divider's switch n1-n2 and its two dummies ----------------
+Ndj1 n1 vss n2 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ off: each node carries two 8-fin switch terminals, as in the divider
+Ndj2 n2 vss n3 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ off
+Ndj3 n3 vss n1 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ off
 
 * ---------------- output buffer from n1 (dummies of its first inverter on n2 and n3) ----------------
-Nbp1 o1 n1 vdd vdd pmos_lvt l=20n nfin=1      $ first inverter: 1 fin, light load on the ring node
-Nbn1 o1 n1 vss vss nmos_lvt l=20n nfin=1
-Nbp2 out o1 vdd vdd pmos_lvt l=20n nfin=2     $ second inverter: 2 fins drive the divider's injection gate, full swing
-Nbn2 out o1 vss vss nmos_lvt l=20n nfin=2
-Ndp2 o2 n2 vdd vdd pmos_lvt l=20n nfin=1      $ dummy first inverter: equal load on every ring node
-Ndn2 o2 n2 vss vss nmos_lvt l=20n nfin=1
-Ndp3 o3 n3 vdd vdd pmos_lvt l=20n nfin=1      $ dummy first inverter
-Ndn3 o3 n3 vss vss nmos_lvt l=20n nfin=1
+Nbp1 o1 n1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ first inverter: 1 fin, light load on the ring node
+Nbn1 o1 n1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nbp2 out o1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ second inverter: 2 fins drive the divider's injection gate, full swing
+Nbn2 out o1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ndp2 o2 n2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ dummy first inverter: equal load on every ring node
+Ndn2 o2 n2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndp3 o3 n3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ dummy first inverter
+Ndn3 o3 n3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * ---------------- estimated wire load on each internal net ----------------
 cwenb enb vss {cwire}

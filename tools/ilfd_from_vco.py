@@ -1,10 +1,15 @@
 """Regenerates the copied part of spice/hutil_ilfd.sp from spice/hutil_vco.sp.
 
-The tracking divider is the VCO's own stage and bank: every line of hutil_vco's body is copied,
-with each device marked [DS] (delay-setting) at half its nfin, and the VCO's second buffer
-inverter left out (the divider's own buffer follows the first). The divider's header (up to its
-.subckt line, with the VCO file's md5) and its own part (from the injection section to .ends)
-are kept as written by hand.
+The tracking divider is the VCO's own stage and bank: every line of hutil_vco's body is copied
+but the V-to-I and mirrors (the divider's starvers sit on the VCO's vbp and vbn) and the VCO's
+second buffer inverter (the divider's own buffer follows the first). Each device marked [DS]
+(it carries the ring's current: starvers and inverters) is copied at half its nfin, so both rings
+run at one current density; each stage's inverter gets, per side, a load dummy (source on drain,
+so it carries no current) standing for the VCO's other half's gate and drain load. The VCO's
+injection-device dummy across n1-n2 becomes the injection switch, its gate on inj. Junction
+parameters are written for each copied nfin (tools/junctions.py). The divider's header (up to its
+.subckt line, with the VCO file's md5) and its own part (from its output buffer to .ends) are
+kept as written by hand.
 
     python3 tools/ilfd_from_vco.py           rewrite spice/hutil_ilfd.sp
     python3 tools/ilfd_from_vco.py --check   fail if the file differs from what it would write
@@ -14,36 +19,62 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import junctions  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VCO = os.path.join(ROOT, "spice/hutil_vco.sp")
 ILFD = os.path.join(ROOT, "spice/hutil_ilfd.sp")
-VCO_SUBCKT = ".subckt hutil_vco vdd vss en vctrl b0 b1 b2 b3 b4 out\n"
-ILFD_SUBCKT = ".subckt hutil_ilfd vdd vss en inj vctrl b0 b1 b2 b3 b4 out\n"
-OWN_PART = "\n* ---------------- injection"
-DEVICE = re.compile(r"^(N\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+l=\S+\s+)nfin=(\d+)(\s*)(\$.*)?$")
+VCO_SUBCKT = ".subckt hutil_vco vdd vss en vctrl b0 b1 b2 b3 b4 out vbp vbn\n"
+ILFD_SUBCKT = ".subckt hutil_ilfd vdd vss en inj vbp vbn b0 b1 b2 b3 b4 out\n"
+OWN_PART = "\n* ---------------- own output buffer"
+SECTION = "* ----------------"
+SHARED = "* ---------------- V-to-I"           # not copied: the VCO's vbp and vbn are ports
+INVERTER = re.compile(r"^N(ip|in)(\d)d (\S+) (\S+) \S+ (\S+) (\S+) l=(\S+) ")
+# Load dummy of each inverter side: below half the VCO's side (8 fins) because its source, tied
+# to its drain, loads the node as well; sized on the free-running ratio (bench ilfd_ratio, tt).
+DUMMY_NFIN = 4
+DEVICE = re.compile(r"^(N\S+(?:\s+\S+){5}\s+l=\S+\s+)nfin=(\d+)((?:\s+(?:asej|adej|psej|pdej)=[-+.0-9eE]+)*)"
+                    r"(\s*)(\$.*)?$")
 
 
 def body_from_vco(src):
     if VCO_SUBCKT not in src:
         sys.exit("ilfd_from_vco: the VCO's .subckt line is not as expected")
     body = src.split(VCO_SUBCKT, 1)[1].split(".ends", 1)[0]
-    out = []
+    if SHARED not in body:
+        sys.exit("ilfd_from_vco: the VCO's V-to-I section is not where expected")
+    out, shared = [], False
     for line in body.splitlines():
+        if line.startswith(SECTION):
+            shared = line.startswith(SHARED)
+        if shared or re.match(r"^cwvsn ", line):
+            continue                                  # the VCO's V-to-I and its wire
         m = DEVICE.match(line)
-        if m and m.group(4) and "[DS]" in m.group(4):
+        if m and m.group(5) and "[DS]" in m.group(5):
             n = int(m.group(2))
             if n % 2:
                 sys.exit(f"ilfd_from_vco: a delay-setting device with odd nfin: {line}")
-            rest = m.group(4)[m.group(4).index("[DS]") + 4:]
+            rest = m.group(5)[m.group(5).index("[DS]") + 4:]
             note = (";" + rest) if rest.strip() else ""
-            line = f"{m.group(1)}nfin={n // 2}{m.group(3)}$ [DS] half of the VCO's {n}{note}"
+            line = f"{m.group(1)}nfin={n // 2}{m.group(4)}$ [DS] half of the VCO's {n}{note}"
         elif re.match(r"^N(bp2|bn2) out o1 ", line):
             continue                                  # the VCO's second buffer inverter
+        elif line.startswith("Ndj1 n1 vss n2 "):
+            line = re.sub(r"\$.*", "$ injection switch n1-n2, gated by the VCO's out at f_vco: 8 fins "
+                          "for lock range", line.replace("Ndj1 n1 vss n2 ", "Ninj n1 inj n2 "))
         elif line.startswith("Nbp1 o1 n1 "):
             line = ("Nbp1 o1 n1 vdd vdd pmos_lvt l=20n nfin=1      $ first inverter: the VCO's, "
                     "so n1 carries the VCO's n1 load")
-        out.append(line)
-    return "\n".join(out).rstrip("\n") + "\n"
+        out.append(junctions.device_line(line))
+        m = INVERTER.match(line)
+        if m:
+            side, stage, node, gate, bulk, model, length = m.groups()
+            out.append(junctions.device_line(
+                f"N{side}{stage}x {node} {gate} {node} {bulk} {model} l={length} nfin={DUMMY_NFIN}")
+                + "   $ load dummy, no current: the VCO's other half's gate and drain load")
+    text = "\n".join(out).rstrip("\n") + "\n"
+    return re.sub(r"\n{3,}", "\n\n", text)
 
 
 def build():

@@ -24,20 +24,47 @@ deck and corner that showed them.
   milliohm resistors on 0.004 fF nodes; breakpoints an exact multiple of the maximum step apart;
   maximum steps above about 6 ps. Fixes: the vco bench's static drivers use the kit's
   unextracted netlist (.cdl), breakpoint gaps are a whole number of steps plus 0.37, the step is
-  capped at 4 ps.
+  capped at 4 ps (8 ps since the bench sizes its windows band by band: no stop in the six corner
+  runs; a 16 ps cap at ss/125 C, bands 24 and 31, ran too and changed f_vco by 0.1%).
+
+- **Junction capacitance took the top of the range (R18).** With source and drain junctions from
+  nfin (tools/junctions.py; BSIM-CMG's default CJS and CJSWS, as the cards set none), band 0 at
+  tt mid-window fell from 12.4 to 10.5 GHz (ratio bench deck, tt) and, with the divider's new
+  form, band 0 at ss/125 C topped out at 6.24 GHz f_vco (bench vco, development run) against the
+  7.2 GHz served. Cause: about 0.7 fF of sidewall junction on each ring node (inverter drains,
+  bank switches, injection-device dummies). Fix: fixed capacitor 1.8 to 0.8 fF and the PMOS
+  diode 16 to 15 fins (starvers at 16/15 of Iref); see the next item for the overlap.
+- **Top-band overlap 19.5% at ss/125 C** (bench vco, development run with cf 1.0 fF, row 20%).
+  Cause: a binary bank's steps are widest at the top, where the window spans only 13% at
+  ss/125 C; the 0.15 fF wire load on each switch node also leaves the low bits weaker than binary
+  (bit 1 worth 2.16 and bit 2 4.5 times bit 0), so the carries 1-2 and 3-4 are the widest steps.
+  Fix: the vctrl pair at 5 fins a side (was 4), Kvco/f 0.44 to 0.52 /V at tt (was 0.41 to 0.51):
+  overlap 33% at ss/125 C.
+- **Bench vco cost 7 CPU-minutes a run** (42 of CI's 180). Fix: each band's windows sized from
+  the band before it (by the band law) rather than from the law with wide margins, 3 periods
+  measured after 1 of settling, step cap 8 ps (the 0.37-step breakpoint gaps keep trap going);
+  a window short of edges reruns the band with wider margins. Figures within 0.17% of the old
+  bench on the same cells (ss/125 C, all bands).
 
 ## hutil_ilfd
 
 - **Provisional stage divided badly.** A lightly starved provisional stage free-ran at 1.2 to 1.6
   times f_vco/2. Cause: the stage delay was not set by the starving current. Fix: replaced by the
   VCO's own stage with the delay-setting devices at half width.
-- **Tracking misses the plan's +-2% (open).** f_ilfd/(f_vco/2) with injection off runs 0.972 to
-  1.059 at tt over bands 0, 4, 16, 20, 31 and both window ends (scratch decks). Causes: the
-  16-fin inverters drop less voltage at half current, so the copy's starvers get more headroom
-  (the ratio grows with VCTRL); and the bank capacitors sit behind switches with R*C about
-  4.5 ps, which the slower copy charges more fully (band 4 reads low; this cause is inferred, not
-  tested). Not fixed: it needs wider inverters and bank switches in the VCO, copied into the
-  divider. The lock range covers it: margins 14 to 25% (bench ilfd, tt, both temperatures, seed 1).
+- **Tracking missed the plan's +-2%.** f_ilfd/(f_vco/2) with injection off ran 0.972 to 1.059 at
+  tt (scratch decks), then 0.960 to 1.051 with the starvers on the VCO's vbp and vbn (ratio bench
+  deck, tt, bands 0 to 31). Causes, each tested by a variant at tt: (1) the copy's full-width
+  inverters at half the current are relatively stronger, so the ratio grew 3 to 4% over the
+  window (starvers at l = 80 nm left it at 4 to 6%, so not their output conductance; halved
+  inverters made it flat); (2) the bank capacitors behind switches with R*C about 4.5 ps, which
+  the slower copy charges more fully: bands 4 to 6 read 3% low (switches at twice the fins halved
+  the dip); (3) the injection switch and its dummies loaded only the copy's nodes: 1.5 to 7% low.
+  Fix: the copy's inverters at half nfin with a 4-fin load dummy (source on drain) per side, the
+  bank switches at twice the fins, the three switches on the VCO's nodes too: 0.992 to 1.029 at
+  tt, 0.985 to 1.043 over the six corner runs (bands 0, 6, 16, 31, window ends); only band 0 is
+  outside +-2% (it carries the least capacitance, where the dummies' share counts most).
+- **Load dummy at the removed half's size read 0.89 to 0.95** (8 fins, tt). Cause: its source,
+  tied to its drain, adds its own junction to the node. Fix: 4 fins.
 - **Bench counted a false slip.** A divider period spanning the VCO's own band step was counted as
   lost lock. Fix: each stair is judged from 0.5 ns after its step, whole periods only.
 
@@ -45,9 +72,21 @@ deck and corner that showed them.
 
 - **Operating point failed with kit drivers at -40 C** (tt and ss), at the driver's drain node.
   Fix: `.options rshunt=1e10` in the mmd bench (70 pA a node).
-- **Steps above about 5 ps stalled ngspice** at the kit driver's input. Fix: a 4 ps step cap,
-  which sets the bench's cost (4.6 s per simulated ns at 5 GHz); the full de Bruijn order of
-  every modulus change (about 55 minutes a corner) is therefore a long run, not CI.
+- **ngspice stopped on the divider's edges ("timestep too small").** With junction areas in the
+  netlist the mmd bench stopped at ff, -40 C: its 5.0 GHz run at 3.25 ns under its 4 ps step
+  cap; the one-run bench at 2.65 ns under a 4 ps cap and at 2.86 ns under 8 ps (tt and ss ran
+  at 8 ps). A two-inverter deck (a kit INVx2 into a 2-fin inverter, tt, 5 GHz) stops under caps
+  of 4.5, 5.5, 7, 10, 12 and 20 ps and runs 100 ns under 4, 5, 6, 8 and 9 ps. Cause: ngspice's
+  charge tolerance (1e-14 C) exceeds any node's charge here (0.15 fF at 0.7 V is 1e-16 C), so
+  truncation-error control never acts and a step may span the steep part of an edge; Newton
+  fails there and every retry at an eighth of the step fails too (inferred: BSIM-CMG through
+  OSDI limits no voltage and starts each retry from the failed iterate; not traced). The node
+  ngspice names (cksr) is only the first in its list. Gear, itl4 (ngspice takes at least 100
+  iterations anyway), KLU, the kit's unextracted drivers and dropping the 100 ohm source
+  resistors changed nothing; a 10 ps cap (review R24's suggestion) stops at tt too. Fix: the
+  bench runs at an 8 ps cap and, if ngspice stops so, once more with chgtol = 1e-17 C, where
+  truncation-error control sets the steps (1 to 2 ps on edges); every case tried so has run.
+  Counts and latch margins agree within 1 ps between 4 and 8 ps caps (tt, 25 C).
 
 ## hutil_pfd
 
@@ -139,7 +178,34 @@ deck and corner that showed them.
   VCTRL from the window end to the rail, about +25 % of f_vco at once, which the product never
   does; its second stair stepped the VCO's band alone. Fix: chirps from lock (VCTRL, then the bank
   gates ramped slowly), the edge read as the first divider period without exactly two VCO edges.
-- **ngspice stops at ff, -40 C (open).** "timestep too small" on the gate node of a one-fin bank
-  switch (band 15, VCTRL 0.15 V). Tried: 1.7 and 1 ps steps (stop moved later), gear, a 1 fF and
-  a 10 fF load on the ramped gate, kit drivers from the unextracted netlist, rshunt. Not fixed;
-  the row stands in signoff/pending.
+- **ngspice stops at ff, -40 C.** "timestep too small" on the gate node of a one-fin bank
+  switch (band 15, VCTRL 0.15 V), in the bench form that ramped bank gates between the rails
+  through 1 kohm. Tried there: 1.7 and 1 ps steps (stop moved later), gear, a 1 fF and a 10 fF
+  load on the ramped gate, kit drivers from the unextracted netlist, rshunt. Fix: the bench was
+  rewritten so that no bank gate sits between the rails (the VCO is pushed by VCTRL, beyond the
+  rails where needed, and at the upper window end from the next faster code); see the next entry.
+- **"timestep too small" at 4-5 ps steps.** The whole divider deck stopped with a 5e-24 s step
+  (Newton failing down to the smallest step; the node named is the first unknown of the matrix):
+  before the cells had junction areas, on kit-inverter outputs or the VCO's enable inverter at
+  tt (a deck of 6 ns); with igcmod = 0 in a copy of the card, or ideal sources on those lines,
+  the same deck ran through. With junction areas it stopped once, at a band switch (tt, 35 ns)
+  where the bench's own PWL put two breakpoints 0.1 ps apart; a 10 ns deck of that switch stopped
+  the same way and ran through with the points 1 ps or more apart. Fix: breakpoints 1 ps apart
+  or more, off round multiples of the step; ngspice's part in it is not shown.
+- **Relock judged on the switch's transient.** Judging the two divider periods that end within
+  0.2 ns + 2.5 periods of a band switch took in the period that starts at the switch (drift 2 to
+  4 %), and 6 of 12 bands at VCTRL 0.15 V read not locked, each then costing a 20 ns run (about 100 CPU
+  seconds). Fix: one divider period of settling first, drift under 2 % (0 of 24 then; development
+  runs of bench ilfd at tt, 25 C, seed 1, as the next entry).
+- **Down push read 1 to 2.6 % on dividers that held.** The ramp from +9.5 % through f0 to -9.5 %
+  took 1.5 divider periods and the hold 1.5: the divider lagged the ramp by 2 to 3.5 % in the
+  last period read, short of the aim by 4 %. Fix: 2.5 periods for that ramp, 1.75 held (the
+  same bands then read 7 to 10 %).
+- **Pushes fell short at ff, -40 C.** Near vdd the VCO's V-to-I saturates: VCTRL from
+  vdd - 0.15 V up to 1.3 V, even one code faster, held only +7.2 to +7.9 % of the 9.5 % aimed
+  (bands 15 and 22), and a down ramp of 2.25 divider periods (0.56 ns) outran the VCO's own bias
+  (held -5.2 to -6.0 %). Fix: the injecting VCO runs the fewest codes faster that reach both aims,
+  ramps last 0.35 ns or more and holds 0.4 ns or more, aim 10.5 % (then +10.8 to +11.3 % and
+  -7.4 to -9.9 % held; development decks of bench ilfd, ff, -40 C, seed 1, bands 15, 22, 16).
+  Left: band 0 has no faster code, so at ss, 125 C its up push at the upper window end holds
+  +6.0 % (VCTRL 1.3 V), short of 5 % + guard; its figure is a held push all the same.
