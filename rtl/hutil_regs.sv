@@ -81,7 +81,9 @@ module hutil_regs (
     // reset values
     localparam logic [7:0]  RESET_N_INT     = 8'd8;
     localparam logic [15:0] RESET_FRAC      = 16'd0;
-    localparam logic [9:0]  RESET_CAL_TOL   = 10'd41;    // 4.0 %
+    // 7.0 %: the binary bank's mid-window steps reach 13.5 % at ss, so a reachable target can
+    // lie 6.8 % from the nearer band; a band reaches 7.7 to 8.1 % either way (bench vco, ss 125 C)
+    localparam logic [9:0]  RESET_CAL_TOL   = 10'd72;
     localparam logic [7:0]  RESET_PRE_COLD  = 8'd96;     // 384 ns after en: the pump settles in 309 ns at ss
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
     localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 48 ns at ss

@@ -7,7 +7,7 @@
 * own: the VCO's sets both rings' current, so only the starvers and the rings' inverters (split
 * into parallel instances) can mismatch.
 *
-* Generated in part by tools/ilfd_from_vco.py from spice/hutil_vco.sp (md5 84e05b8fbc14be578f2936f35d341906):
+* Generated in part by tools/ilfd_from_vco.py from spice/hutil_vco.sp (md5 6c01eddc30c83547957478de9822a8bd):
 * the VCO's body but its V-to-I and second buffer inverter, [DS] devices halved, a load dummy
 * beside each halved inverter side, the VCO's injection-device dummy n1-n2 made the switch.
 * Comments on copied lines are the VCO's; the reason of each size is there. Junction areas and
@@ -105,11 +105,11 @@ Nsn3c q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 
 * ---------------- node loads (not delay-setting; copied unchanged) ----------------
-* fixed capacitor: with the parasitics (~6 fF, junctions included) sets band 0 at about 10.6 GHz
-* at tt mid-window; 0.8 fF keeps the top bands' steps within the window's span at ss, 125 C
-cf1 n1 vss {cscale*0.8f}
-cf2 n2 vss {cscale*0.8f}
-cf3 n3 vss {cscale*0.8f}
+* fixed capacitor: with the parasitics (~6.5 fF, junctions included) sets band 0; 0.55 fF puts
+* band 0 at 7.46 GHz at mid-window at ss, 125 C, 3.5% above the top target (bench vco)
+cf1 n1 vss {cscale*0.55f}
+cf2 n2 vss {cscale*0.55f}
+cf3 n3 vss {cscale*0.55f}
 * off-state clamps: while en = 0, n1 = 0, n2 = vdd, n3 = 0, a state the ring can't hold, so it starts at
 * once and the same way when en rises (no metastable wait). Each node carries one NMOS and one PMOS
 * clamp (the unused one held off) so that all three node loads are equal.
@@ -121,38 +121,39 @@ Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
 
 * ---------------- capacitor bank: bit k = {cscale*Cu*2^k} in series with an NMOS to vss ----------------
-* Cu = 0.85 fF: band 0 / band 31 about 4.6 in frequency at tt (10.6 / 2.3 GHz mid-window); switch
-* fins 2^(k+1) keep R_on*C at ~2.3 ps (LSB 2.7 kohm x 0.85 fF): at 4.5 ps the divider, twice as
+* Cu = 0.90 fF: band 31 at 3.99 GHz at mid-window at ff, -40 C (bench vco), so the search's count
+* at a 4.0 GHz target misses by far less than CAL_TOL (0.85 fF: 4.7% high, bench model); switch
+* fins 2^(k+1) keep R_on*C at ~2.4 ps (LSB 2.7 kohm x 0.90 fF): at 4.5 ps the divider, twice as
 * slow, saw more of each capacitor than the VCO and read 3% low in bands 4 to 6
-cb10 n1 s10 {cscale*0.85f}
+cb10 n1 s10 {cscale*0.9f}
 Nb10 s10 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-cb11 n1 s11 {cscale*1.7f}
+cb11 n1 s11 {cscale*1.8f}
 Nb11 s11 b1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-cb12 n1 s12 {cscale*3.4f}
+cb12 n1 s12 {cscale*3.6f}
 Nb12 s12 b2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-cb13 n1 s13 {cscale*6.8f}
+cb13 n1 s13 {cscale*7.2f}
 Nb13 s13 b3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-cb14 n1 s14 {cscale*13.6f}
+cb14 n1 s14 {cscale*14.4f}
 Nb14 s14 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
-cb20 n2 s20 {cscale*0.85f}
+cb20 n2 s20 {cscale*0.9f}
 Nb20 s20 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-cb21 n2 s21 {cscale*1.7f}
+cb21 n2 s21 {cscale*1.8f}
 Nb21 s21 b1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-cb22 n2 s22 {cscale*3.4f}
+cb22 n2 s22 {cscale*3.6f}
 Nb22 s22 b2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-cb23 n2 s23 {cscale*6.8f}
+cb23 n2 s23 {cscale*7.2f}
 Nb23 s23 b3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-cb24 n2 s24 {cscale*13.6f}
+cb24 n2 s24 {cscale*14.4f}
 Nb24 s24 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
-cb30 n3 s30 {cscale*0.85f}
+cb30 n3 s30 {cscale*0.9f}
 Nb30 s30 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-cb31 n3 s31 {cscale*1.7f}
+cb31 n3 s31 {cscale*1.8f}
 Nb31 s31 b1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-cb32 n3 s32 {cscale*3.4f}
+cb32 n3 s32 {cscale*3.6f}
 Nb32 s32 b2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-cb33 n3 s33 {cscale*6.8f}
+cb33 n3 s33 {cscale*7.2f}
 Nb33 s33 b3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-cb34 n3 s34 {cscale*13.6f}
+cb34 n3 s34 {cscale*14.4f}
 Nb34 s34 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 
 * ---------------- injection-device dummies: the divider's switch n1-n2 and its two dummies ----------------

@@ -412,8 +412,8 @@ module hutil_ctrl_tb;
         reach = 0.07;
         drift_bands = 0;
 
-        // R6 B: N = 14.4, band 0 5.1 % low: FAIL after the search
-        table_uniform(7.2 * 0.949, 0.06);
+        // R6 B: N = 14.4, band 0 9 % low, beyond its reach: FAIL after the search
+        table_uniform(7.2 * 0.91, 0.06);
         set_n(14.39999);
         begin_path();
         command(16'h0F09);

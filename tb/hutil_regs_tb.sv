@@ -138,7 +138,7 @@ module hutil_regs_tb;
         expect_reg(4'h3, 16'h0000, "BAND_OVR");
         expect_reg(4'h4, 16'h0000, "TABLE_IDX");
         expect_reg(4'h5, 16'h0000, "TABLE_DATA");
-        expect_reg(4'h6, 16'd41, "CAL_TOL");
+        expect_reg(4'h6, 16'd72, "CAL_TOL");
         expect_reg(4'h7, 16'd4, "TRIM");
         expect_reg(4'h8, {8'd16, 8'd96}, "PRECHARGE");
         expect_reg(4'h9, {8'd75, 8'd16}, "CLOSE");

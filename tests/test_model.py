@@ -218,6 +218,17 @@ def test_vco_fit_recovers_bit_weights_and_predicts_other_bands():
     assert model.vco_predict(fit, others) == pytest.approx(synthetic_bank(others), rel=1e-6)
 
 
+def test_vco_fit_holds_the_weights_asked_and_fits_the_rest():
+    rest = [0, 1, 2, 3, 4, 7, 8, 16]                   # bits 3 and 4 in one band each
+    start = [2.0, 4.0, 8.9, 18.5]
+    fit = model.vco_fit(rest, synthetic_bank(rest), start, hold=(3, 4))
+    assert fit[0][2:] == pytest.approx([8.9, 18.5], rel=1e-12)
+    assert fit[0][:2] == pytest.approx([2.1, 4.3], rel=1e-4)
+    assert model.vco_predict(fit, [15]) == pytest.approx(synthetic_bank([15]), rel=1e-6)
+    held = model.vco_fit(rest, synthetic_bank(rest), [2.0, 4.0, 8.0, 16.0], hold=(3, 4))
+    assert held[0][2:] == pytest.approx([8.0, 16.0], rel=1e-12)    # held, though wrong
+
+
 def test_vco_fit_fails_on_too_few_bands_or_a_bad_frequency():
     with pytest.raises(model.ModelError):
         model.vco_fit([0, 1, 2, 4], synthetic_bank([0, 1, 2, 4]))

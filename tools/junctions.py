@@ -1,7 +1,6 @@
 """Writes each transistor's source and drain junction areas and perimeters from its nfin.
 
-The rule, from the ASAP7 design rule manual in the kit ($PDK_ROOT/asap7/docs/asap7_drm_201207a.pdf,
-tables 3.3.1 and 3.4.1):
+The rule, from the kit's ASAP7 design rule manual, tables 3.3.1 and 3.4.1:
   fin pitch 27 nm (FIN.S.1), so a device's source or drain is nfin x 27 nm wide (ACTIVE.W.2: active
   width in steps of 27 nm; the kit's cell netlists give W = nfin x 27 nm);
   gate pitch 54 nm (GATE.S.1) less the 20 nm gate (GATE.W.1): 34 nm of source or drain between a

@@ -45,6 +45,29 @@ deck and corner that showed them.
   measured after 1 of settling, step cap 8 ps (the 0.37-step breakpoint gaps keep trap going);
   a window short of edges reruns the band with wider margins. Figures within 0.17% of the old
   bench on the same cells (ss/125 C, all bands).
+- **Band 31 too fast at ff, -40 C; band 0 short of margin at ss, 125 C.** Bench model, ff: the
+  table calibration at N = 8.0 (4.0 GHz) took band 31 with a mid-window count of 67 against 64,
+  4.7% off, over CAL_TOL (4%): cal_fail on a band that reaches 4.0 GHz inside the window. Bench
+  vco at mid-window: band 31 4.15 GHz at ff, -40 C, band 0 7.13 GHz at ss, 125 C (1% over the top
+  target). Cause: the bank's span at one corner, f(band 0)/f(band 31) = 3.76 at ff, -40 C, short
+  of the 4.0-7.2 GHz targets with 2.5% margin at both extremes. Fix: bank unit 0.85 to 0.90 fF
+  (band 31 down) and fixed capacitor 0.8 to 0.55 fF (band 0 up): band 31 3.99 GHz at ff, -40 C,
+  band 0 7.46 GHz at ss, 125 C at mid-window (bench vco, six runs). Cost: overlap at ss, 125 C
+  33.4 to 27.7% (row 20%).
+- **Targets between bands miss CAL_TOL at ss and tt (open).** The binary bank's steps at
+  mid-window reach 13.5% at ss (carry 3-4) and 11% at tt, so a target halfway between two bands
+  is up to 6.3% from both: 18% (ss, -40 C) and 26% (ss, 125 C) of the 4.0-7.2 GHz targets, 3-4%
+  at tt, none at ff, are more than 4% from every band's mid-window frequency (bench vco, six runs;
+  16 to 19% at ss with the bank of before the previous item). By R6's rule each such channel
+  reports cal_fail although a band reaches it inside the window (read from bench vco's curves,
+  not run through the model). Cause: at a fixed code f moves 2.15x (band 0) to 3.2x (band 31)
+  from ss, 125 C to ff, -40 C, so 32 bands uniform in C must span about 6x at ss; an exactly
+  binary bank would still leave 6.6 to 7.4% at ss. Bench model at ss (125 C) shows it: N = 11.2
+  and the hops between 14.4 and 12.96 end in cal_fail (no bandwidth, hop 3 us printed). Not
+  fixed in the VCO. With CAL_TOL at 7% (72/1024, a copy of the logic) the model's cases on the
+  same parameter files all pass at tt, ss and ff (ss: N = 11.2 on band 3 at VCTRL 426 mV, hop
+  14.4 to 12.96 0.99 us), inside the window, whose reach at mid-window is -8.1 to +7.7% (bench
+  vco, band 0, ss, 125 C).
 
 ## hutil_ilfd
 
@@ -171,6 +194,14 @@ deck and corner that showed them.
   start at 0 V under uic and cannot be set by .ic). Fix: only the charge pump's output and the
   rings' nodes are held; rshunt = 1e10 ohm on every node; noopiter goes straight to gmin
   stepping, whose singular-matrix warnings end in "stepping completed".
+- **Bench model's oscillator check fit failed on the new bank.** With the bank unit at 0.90 fF
+  the fit without check band 15 did not converge at tt (steps of 2e-9 to 5e-8 of a weight for
+  60 iterations against a 1e-10 stop) and at ss found w3 = 29.5, w4 = -23.9 and a negative period
+  for band 15, so the bench stopped. Cause: without band 15 (and band 31 unmeasured at tt and
+  ss), bits 3 and 4 each sit in one band alone, whose weight the fit can trade against its
+  cubic. Fix: stop at 1e-7 (the difference Jacobian's noise floor) and keep, in a check fit, the
+  whole fit's weight for a bit that one remaining band alone carries; vco_check_error_pct 0.19%
+  at tt and 0.29% at ss (bench model), 1.7% at ff where band 31 is measured.
 
 ## Divider bench
 
@@ -184,14 +215,17 @@ deck and corner that showed them.
   load on the ramped gate, kit drivers from the unextracted netlist, rshunt. Fix: the bench was
   rewritten so that no bank gate sits between the rails (the VCO is pushed by VCTRL, beyond the
   rails where needed, and at the upper window end from the next faster code); see the next entry.
-- **"timestep too small" at 4-5 ps steps.** The whole divider deck stopped with a 5e-24 s step
-  (Newton failing down to the smallest step; the node named is the first unknown of the matrix):
-  before the cells had junction areas, on kit-inverter outputs or the VCO's enable inverter at
-  tt (a deck of 6 ns); with igcmod = 0 in a copy of the card, or ideal sources on those lines,
-  the same deck ran through. With junction areas it stopped once, at a band switch (tt, 35 ns)
-  where the bench's own PWL put two breakpoints 0.1 ps apart; a 10 ns deck of that switch stopped
-  the same way and ran through with the points 1 ps or more apart. Fix: breakpoints 1 ps apart
-  or more, off round multiples of the step; ngspice's part in it is not shown.
+- **"timestep too small" at 4-7 ps steps.** The whole divider deck stopped with a step of about
+  1e-23 s (Newton failing down to the smallest step; the node named is the first unknown of the
+  matrix). Before the cells had junction areas: on kit-inverter outputs or the VCO's enable
+  inverter at tt (a 6 ns deck), which ran through with igcmod = 0 in a copy of the card or ideal
+  sources on those lines. With junction areas: at tt, 35 ns in, at a band switch where the
+  bench's own PWL put two breakpoints 0.1 ps apart (a 10 ns deck of that switch stopped the same
+  way and ran through with the points 1 ps or more apart); at ff, -40 C, 0.31 ns after the first
+  band switch (first CI-form run, VCTRL 0.15 V): the deck cut at 1.6 ns stops at the same
+  instant, and runs through with gear, a 6.5 ps step or igcmod = 0, not with itl4 = 100. Fix:
+  breakpoints 1 ps apart or more; a deck that stops so is run again at 6 ps, then 5 ps, and the
+  log says so. Whether ngspice's or the model's code is at fault is not shown.
 - **Relock judged on the switch's transient.** Judging the two divider periods that end within
   0.2 ns + 2.5 periods of a band switch took in the period that starts at the switch (drift 2 to
   4 %), and 6 of 12 bands at VCTRL 0.15 V read not locked, each then costing a 20 ns run (about 100 CPU
@@ -209,3 +243,8 @@ deck and corner that showed them.
   -7.4 to -9.9 % held; development decks of bench ilfd, ff, -40 C, seed 1, bands 15, 22, 16).
   Left: band 0 has no faster code, so at ss, 125 C its up push at the upper window end holds
   +6.0 % (VCTRL 1.3 V), short of 5 % + guard; its figure is a held push all the same.
+- **Down push read 4.0 to 6.5 % on dividers that held (tt, 125 C, VCTRL 0.55 V).** With holds of
+  1.5 divider periods after a 2.25-period ramp through f0, the one period read in the hold began
+  in the ramp: it averaged -5.9 to -7.6 % of the -10.5 % aimed, the divider 1.6 to 2.2 % behind
+  it (bench ilfd, tt, 125 C, seed 1, first CI-form run). Fix: holds of 2 periods and 0.45 ns or
+  more, 2.5 periods for the ramp through f0 (the same bands then 9.7 to 10.6 %).
