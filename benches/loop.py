@@ -39,9 +39,8 @@ static controls (one inverter for the pins at 1 and one for those at 0), FB into
 and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
 
 Run "settle" runs on a thread of its own beside run "tr" (one ngspice thread each).
-Cost at tt on an idle 8-core machine, before junction areas: preset band runs 0.5 minutes, run
-"tr" 11 minutes (52 ns at 13 s per simulated ns with run "settle" beside it), run "settle" 10
-minutes.
+Cost measured with junction areas, on a machine loaded by other runs: 24.8, 25.1 and 25.8
+CPU-minutes at tt, ss and ff, 13 to 14 minutes of wall time a corner.
 """
 import os
 import re
