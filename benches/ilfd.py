@@ -1,326 +1,777 @@
-"""Divider bench (ilfd): the tracking injection-locked divide-by-two, hutil_ilfd, injected by the
-real hutil_vco through the VCO's own buffer, its output loaded by hutil_mmd (running, M = 8) and
-hutil_outbuf (50 ohm, 2 x 50 fF pi, 10 fF), with 25 mV sigma threshold offsets (BSIM-CMG instance
-parameter delvtrand) drawn once from a fixed seed on every transistor of the four cells.
+"""Divider bench (ilfd): the tracking injection-locked divide-by-two under mismatch, every band the
+band search can select at this corner and temperature, both window ends (VCTRL 0.15 V and
+vdd - 0.15 V), injected by the real hutil_vco through its own buffer, its output loaded by
+hutil_mmd (running at M = 8) and hutil_outbuf with its 50 ohm, 2 x 50 fF pi and 10 fF load.
 
-Rows: divider_margin (margin_pct, one line per band and window end: the smaller of the two sides)
-and divider_relock (relock_failures, printed once).
+Mismatch: delvtrand from N(0, 25 mV) on every transistor line of the cells' netlist, in file
+order, from one seed: signoff's (SIGNOFF_SEED, 1) in CI; ILFD_SEED in `make ilfd-sweep`, since
+signoff's --seed reaches only rows with samples. A subcircuit's draws are shared by its instances: the two hutil_vco below draw alike
+device for device, and so do the MMD's flip-flops.
 
-Points measured: two bands per corner and temperature, the bands that serve the two ends of the
-range, f_vco = 7.2 GHz and 4.0 GHz, chosen at this corner and temperature from band runs of the VCO
-and divider without mismatch (vco.band_for); on each, both window ends, vctrl = 0.15 V and
-vdd - 0.15 V: four points. The bands between them are not measured here.
+Method. The divider's starvers hang on the VCO's vbp and vbn, so a VCO pushed by its VCTRL would
+carry the divider's tuning with it. Here the divider takes vbp and vbn from a second hutil_vco,
+the replica, identical to the injecting one threshold for threshold and held at the operating
+point (VCTRL at the window end, the band under test): the divider sees the bias it has in the
+product, and only the injecting VCO moves. f0, the reference of every detuning, is the replica's
+frequency. The replica's ring runs at f0, so the bias lines carry its kicks at f0, not at the
+pushed frequency, and the injecting VCO's own vbp, vbn carry no divider starvers: both second
+order. The injecting VCO is pushed by VCTRL alone, beyond the rails where the window end leaves
+too little (-0.6 V to 1.3 V on the gates of its V-to-I pair). Near vdd VCTRL has only 3 to 7 %
+left upward (the V-to-I saturates), so there the injecting VCO runs one or more codes faster at
+the lower VCTRL that gives f0 (within about 1 %: the relock is judged there), the fewest codes
+that reach both aims; its out is the same full-swing wave. No bank gate is ever held between the rails.
 
-One run per point (times from the start):
-  0 .. 1.0 ns      VCO and divider on a far band (31 for bands 0-15, 0 for 16-31), same vctrl;
-  1.0 ns           both switch to the band under test (bits through kit inverters, real edges);
-  2.0 .. 3.5 ns    relock window: every divider period must hold exactly two VCO periods, else a
-                   relock failure (judged 1 ns after the switch, stricter than the row's 20 ns);
-                   f_vco here, f0, is the operating point and the reference of the margin;
-  3.5 .. 8.5 ns    up chirp, started in lock: the VCO alone (the divider stays at the point) is
-                   pushed slowly upward over 4.5 ns, first its vctrl from the window end to vdd,
-                   then, one by one from the LSB, the gate of each bank bit that is on is ramped
-                   to 0 (its capacitor leaves the ring continuously, no phase step); then held
-                   0.5 ns at the far end (judged);
-  8.5 .. 10.0 ns   back to the operating point (0.2 ns ramp); the divider must be locked again over
-                   9.0-10.3 ns (two divider periods at 3.4 GHz), else the down side reads 0;
-  10.0 .. 15.0 ns  down chirp: vctrl to 0, then the gate of each bank bit that is off ramped to
-                   vdd; held 0.5 ns.
-  The chirp takes as many bits as reach an estimated 30% (tt law f ~ 1/(1 + 0.143 code),
-  Kvco/f 0.4 /V), at most three, and spends its 4.5 ns on its segments in proportion to their
-  estimated reach, so that it moves at about 6-7% of f_vco a nanosecond; in a bit's segment the
-  gate moves slowly only over 0.1-0.55 V, where the switch turns on. The chirp never steps.
-  Lock edge: the first divider period that does not hold exactly two VCO rising edges. A side's
-  margin is the farthest f_vco held before it (f_vco over the three VCO periods ending at each
-  held divider period's end) over f0, less 1, in percent; if the divider holds to the chirp's
-  end, the figure is the farthest detuning the chirp reached, a lower bound of the margin
-  (printed with a note). The bank gates' partial turn-on makes f_vco not quite monotonic inside
-  a bit's segment (by about 1%), hence the farthest point held rather than the last.
-  The bank gates sit between the rails only during the chirp: the VCO serves here as the swept
-  source of injection, its out is the same buffered full-swing square wave.
+Runs (at this corner and temperature):
+  scan    the injecting VCO alone (same draws) over the candidate bands at mid-window, then one
+          band over VCTRL -0.6 .. 1.3 V (the law f(VCTRL) / f(window end), taken as the same on
+          every band: the V-to-I sets the current, the band only the capacitance);
+  lo, hi  the whole bench at VCTRL 0.15 V and vdd - 0.15 V, every selectable band in sequence,
+          the two side by side (one thread each);
+  *_relock_bB  only for a band not locked in the short relock window: entered alone from the
+          same band, judged 20 ns after the switch (the row's time).
+Selectable bands: the search counts at mid-window and keeps the nearer of two adjacent codes, so
+every band whose mid-window f_vco lies in 4.0..7.2 GHz, and each outer neighbour whose distance
+to the range's end is within one count (62.5 MHz of f_vco) of its inner neighbour's.
 
-Edge accuracy: a chirp finds the edge late, by the time the divider takes to slip near its edge
-(critical slowing); at about 6-7% of f_vco a nanosecond this has not yet been measured against a
-slower chirp or a bisection with dwell, so an edge reached by a slip may read a few percent high.
-A figure held to the chirp's end is a held point and does not carry that error. Known weakness:
-inside a bank gate's segment f_vco moves fastest where the switch turns on, and at ss there the
-chirp can drop the divider early (ss 125 C, band 7, vctrl 0.15 V: slip at -14.9% in the chirp where
-the former 1.8 ns stairs held -22.9%), so such a figure reads low, not high; the slow part of the
-gate ramp needs fitting to each bit's turn-on (not done yet).
+Each band, in divider periods P (from the scan):
+  switch  from the band tested before it; the sequence alternates between the lower and upper
+          halves of the selectable codes, so each switch jumps about half the set (the first from
+          the farthest code, after 1 ns on it); bits of both VCOs and the divider together
+          through kit inverters with 20 ps edges;
+  relock  locked when both divider periods ending in the 2P after a 1P settle hold exactly two
+          VCO edges and the last drifts under 2 % (drift below); else the 20 ns run decides;
+  up      ramped over 1.25P (0.35 ns at least) to +(5 % + guard), aimed at 10.5 %, held 2P
+          (0.45 ns at least: the VCO's own bias lags a faster VCTRL);
+  down    ramped through f0 to -(5 % + guard) over 2.5P (0.7 ns at least), held 2P;
+          back over 0.3P;
+  edges   the lowest code is chirped on up after its up hold, the highest code on down after its
+          down hold, over 4P to VCTRL 1.3 V or -0.6 V: to their lock edges, or a lower bound
+          where the VCO's reach ends first (the log says which).
+Margin. For each divider period from a push's start to its hold's end: D, f_vco's detuning from
+f0 in the push's direction, and d, the divider's drift against the VCO: VCO cycles in the period
+(VCO phase interpolated between its rising edges) less two, over the VCO cycles. For a divider
+described by its phase, dphi/dt = 2 pi f_vco (D - h(phi)) with |h| <= E, the lock edge, every
+period has d >= D - E, so E >= D - d whether it holds or not. A side's figure is the greatest
+D - max(d, 0) over its periods (a divider settling back is credited no more than the detuning
+applied): the held push when the divider holds, else about the detuning where it was lost. A divider that stops (no edge within 1.5 of its periods of the window's end)
+reads 0. The guard, 3 %, covers the drift of a divider still settling in its hold and the push
+falling short of its aim; a divider whose edge lies within about 3 % beyond 5 % can read under 5
+(a false failure, never a false pass). margin_pct: the smaller side, one line per band and window
+end; relock_failures: one line.
 
-Run so far (this version): ss at -40 C (band 3 both ends, band 9 at 0.15 V) and 125 C (band 1 both
-ends, band 7 at 0.15 V), outside signoff; the fourth point of each stopped on a relock window too
-short for a 0.53 ns divider period, since widened to 9.0-10.3 ns (the figures of those runs recomputed from
-the same waveforms with this file). tt and ff not yet run with it.
+Step: trap with a 7 ps maximum, which every step takes. Against 5 ps (development decks of this
+bench, tt, 25 C, bands 5, 10, 11 at VCTRL 0.15 V): f0 within 0.35 %, each side's figure within
+0.16 %. At 8 ps a deck at ff, -40 C stopped 36 ps in.
+Convergence. ngspice 45 stops with "timestep too small" (the step cut to about 1e-23 s: Newton
+fails at every step size; the node it names is only the first unknown of the matrix). Seen:
+before the cells had junction areas, at 4 ps steps, on kit-inverter outputs and the VCO's enable
+inverter (tt); the same 6 ns deck ran through with igcmod = 0 in a copy of the card or ideal
+sources on those lines. With junction areas: at tt, 35 ns in, at a band switch where two PWL
+points lay 0.1 ps apart (a 10 ns deck of that switch stopped alike and ran through with the
+points 1 ps or more apart, as they are now); at ff, -40 C, 0.31 ns after the first band switch
+(31 to 14; the drains of the switches just opened swing to -0.3 V): the deck cut at 1.6 ns stops
+at the same instant, and runs through with gear, with a 6.5 ps step, or with igcmod = 0, but not
+with itl4 = 100. The stop follows the exact step sequence and BSIM-CMG's gate-tunnelling branch,
+not the circuit; whether ngspice's or the model's code is at fault is not shown. A deck that
+stops so is run again at 6 ps, then 5 ps (RETRY_STEPS), and the log says so. The earlier stop at
+ff, -40 C came from a bank gate held between the rails through 1 kohm: none is driven so here.
 
-Cost measured at ss (ngspice 45, one thread, both temperatures side by side on a loaded machine):
-band runs plus three 15 ns points 7.3 minutes (125 C) and 8.5 minutes (-40 C), about 2 minutes a
-point: four points about 10-11 minutes a corner.
+Cost (ngspice 45, one thread, this machine, other benches running beside): the whole deck about
+26 ms a step, the MMD's 389 devices more than half of it; the VCO alone about a tenth. Measured,
+bench ilfd at seed 1 on the same cells (signoff sim, one corner at a time), ngspice CPU: tt -40 C
+597 s (11 bands), tt 125 C 389 s (10), ss -40 C 326 s (7), ss 125 C 319 s (7), ff -40 C 1620 s
+(19; two decks stopped and ran again, about 800 s without), ff 125 C 727 s (17): 66 CPU-minutes
+for the six runs, about 53 without the reruns, against the 35 asked of it.
 """
+import json
 import os
+import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hutil_bench as hb  # noqa: E402
-from measure import crossings, MeasureError  # noqa: E402
+from measure import crossings, frequency, MeasureError  # noqa: E402
 
-SEED = 1
-SIGMA = 0.025            # V, threshold offset sigma on every transistor
-F_ENDS = (7.2e9, 4.0e9)   # f_vco at the two ends of the range: their bands are measured
-T_SW = 1.0e-9             # band switch from the far band
-RELOCK = (2.0e-9, 3.5e-9)  # relock window, reference f0
-T_UP = 3.5e-9             # up chirp start
-T_CH = 4.5e-9             # chirp length
-T_HOLD = 0.5e-9           # held at the chirp's far end, judged
-T_RET = T_UP + T_CH + T_HOLD  # back to the operating point
-T_RAMP = 0.2e-9
-RELOCK2 = (9.0e-9, 10.3e-9)  # locked again before the down chirp (its first 0.3 ns moves f_vco < 2%)
-T_DN = 10.0e-9
-T_END = T_DN + T_CH + T_HOLD
-EDGE = 20e-12             # PWL edge into the kit inverters
-REACH = 0.30              # estimated chirp reach each side
-MAX_BITS = 3
-ALPHA = 0.143             # tt band law f ~ 1/(1 + ALPHA*code)
-KF = 0.4                  # Kvco/f, /V
-G_LO, G_HI = 0.10, 0.55   # bank gate span where the switch turns on: the slow part of its ramp
-CELLS = ("hutil_vco", "hutil_ilfd", "hutil_mmd", "hutil_outbuf")
+SIGMA = 0.025               # V, threshold offset sigma on every transistor
+F_LO, F_HI = 4.0e9, 7.2e9   # f_vco the band plan serves
+COUNT_RES = 62.5e6          # f_vco of one count of the band search (64 REF cycles, M = 8)
+GUARD = 3.0                 # %, beyond the 5 % row
+AIM = 10.5                  # %, where a push is aimed (5 % + guard + 2.5 % for the aim's error)
+DRIFT_TOL = 0.02            # drift of a settling divider in the relock window
+TMAX = 7e-12                # maximum step
+EDGE = 20e-12               # source edges into the kit inverters
+P_SETTLE = 1.0              # divider periods after a band switch, before the relock window
+P_RELOCK, P_RAMP, P_HOLD, P_THROUGH, P_RET = 2.0, 1.25, 2.0, 2.5, 0.3   # divider periods
+P_CHIRP = 4.0               # divider periods of an end band's chirp to its lock edge
+RETRY_STEPS = (TMAX, 6e-12, 5e-12)   # maximum steps tried in turn on "timestep too small"
+T_MIN_RAMP, T_MIN_HOLD = 0.35e-9, 0.45e-9  # floors: the VCO's own bias lags a faster VCTRL
+RELOCK_LONG = 20e-9         # the row's relock time, for a band not locked in the short window
+VC_MIN, VC_MAX = -0.6, 1.3  # VCTRL reach of the pushes
+F0_TT, ALPHA = 12.4e9, 0.143
+SPEED = {("tt", 25): 1.0, ("tt", -40): 1.05, ("tt", 125): 0.88, ("ss", -40): 0.62,
+         ("ss", 125): 0.6, ("ss", 25): 0.62, ("ff", -40): 1.5, ("ff", 125): 1.25, ("ff", 25): 1.4}
+INV = "INVx2_ASAP7_75t_R"
+KIT_CDL = os.path.join(hb.PDK_ROOT, "asap7/netlist/asap7sc7p5t_28_R.cdl")
 
 
-def mismatch_netlist(src, dst, seed=SEED, sigma=SIGMA):
-    """Copy the cells' netlist with delvtrand = N(0, sigma) on every transistor of CELLS (one draw
-    per device line, in file order, from one fixed seed). Returns the number of devices drawn."""
+# ---------------------------------------------------------------- measurements (tests/test_ilfd.py)
+
+def _edges(e, what):
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise MeasureError(f"{what} edges must be finite and strictly increasing")
+    return e
+
+
+def vco_cycles(ev, t):
+    """VCO cycles counted at times t: the rising edge index, interpolated linearly between edges."""
+    ev = _edges(ev, "VCO")
+    t = np.asarray(t, dtype=float)
+    if ev.size < 2 or np.any(t < ev[0]) or np.any(t > ev[-1]):
+        raise MeasureError("time outside the VCO's edges")
+    return np.interp(t, ev, np.arange(ev.size, dtype=float))
+
+
+def windows(ev, ed, t0, t1):
+    """Each divider period ending in [t0, t1]: (start, end, VCO cycles in it)."""
+    ev, ed = _edges(ev, "VCO"), _edges(ed, "divider")
+    k = np.nonzero((ed[1:] >= t0) & (ed[1:] <= t1))[0]
+    a, b = ed[k], ed[k + 1]
+    ok = (a >= ev[0]) & (b <= ev[-1]) if ev.size else np.zeros(a.size, bool)
+    if not np.all(ok):
+        raise MeasureError("divider periods outside the VCO's edges")
+    n = vco_cycles(ev, b) - vco_cycles(ev, a) if a.size else np.zeros(0)
+    return a, b, n
+
+
+def stopped(ev, ed, t1):
+    """True when the divider has no rising edge within 1.5 of its last period before t1 while the
+    VCO runs to t1; the VCO's edges not reaching t1 is a cut waveform, not a verdict."""
+    ev, ed = _edges(ev, "VCO"), _edges(ed, "divider")
+    if ev.size < 2 or ev[-1] < t1 - 2 * np.median(np.diff(ev[-8:])):
+        raise MeasureError("the VCO's edges stop before the window's end: waveform cut short")
+    e = ed[ed <= t1]
+    if e.size < 2:
+        return True
+    return t1 - e[-1] > 1.5 * (e[-1] - e[-2])
+
+
+def side_margin(ev, ed, f0, t0, t1, sign):
+    """A push's figure, in percent: the greatest D - max(d, 0) over the divider periods ending in
+    [t0, t1] (D: f_vco's detuning from f0 in the push's direction, sign +1 up, -1 down; d: the
+    divider's drift against f_vco/2 in that direction). 0 when the divider stopped. Also returns
+    D and d of the last period (the hold's)."""
+    if not (f0 > 0 and np.isfinite(f0)) or sign not in (1, -1) or not t1 > t0:
+        raise MeasureError("bad reference frequency, direction or window")
+    a, b, n = windows(ev, ed, t0, t1)
+    if a.size < 1:
+        if stopped(ev, ed, t1):
+            return 0.0, float("nan"), float("nan")
+        raise MeasureError(f"no divider period ends in {t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns")
+    if stopped(ev, ed, t1):
+        return 0.0, float("nan"), float("nan")
+    D = sign * (n / (b - a) / f0 - 1.0)
+    d = sign * (n - 2.0) / n
+    # a divider settling back (d < 0) is credited with no more than the detuning applied
+    return 100.0 * float(np.max(D - np.maximum(d, 0.0))), 100.0 * float(D[-1]), 100.0 * float(d[-1])
+
+
+def locked(ev, ed, t0, t1, periods=2, tol=DRIFT_TOL):
+    """Locked at the end of [t0, t1]: each of the last `periods` divider periods ending in it holds
+    exactly two VCO rising edges, and the last drifts less than tol (divide-by-two, phase
+    settling)."""
+    a, b, n = windows(ev, ed, t0, t1)
+    if a.size < periods:
+        return False
+    ev = _edges(ev, "VCO")
+    for x, y in zip(a[-periods:], b[-periods:]):
+        if np.count_nonzero((ev >= x) & (ev < y)) != 2:
+            return False
+    return abs(n[-1] - 2.0) / n[-1] < tol
+
+
+def worst(figures):
+    """The least of a band's figures (its margin); garbled input fails."""
+    v = np.asarray(list(figures), dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("no finite figures to pick the worst of")
+    return float(np.min(v))
+
+
+def relock_failures(flags):
+    """Band selections after which the divider did not lock: flags are True (locked) or False."""
+    flags = list(flags)
+    if not flags or any(not isinstance(f, (bool, np.bool_)) for f in flags):
+        raise MeasureError("relock flags must be a non-empty list of True and False")
+    return sum(1 for f in flags if not f)
+
+
+def selectable(f_mid, f_lo=F_LO, f_hi=F_HI, res=COUNT_RES):
+    """Bands the search can select: f_mid maps band code -> mid-window f_vco (falling with the
+    code). Every band inside f_lo..f_hi, and each outer neighbour whose distance to the range's
+    end is within res of its inner neighbour's."""
+    codes = sorted(f_mid)
+    if len(codes) < 2 or any(not np.isfinite(f_mid[c]) for c in codes):
+        raise MeasureError("too few or garbled band frequencies")
+    if any(f_mid[x] <= f_mid[y] for x, y in zip(codes, codes[1:])):
+        raise MeasureError("mid-window f_vco does not fall with the band code")
+    inside = [c for c in codes if f_lo <= f_mid[c] <= f_hi]
+    above = [c for c in codes if f_mid[c] > f_hi]
+    below = [c for c in codes if f_mid[c] < f_lo]
+    # past an end of the range there must be a scanned band, or the end of the bank itself
+    if (not above and codes[0] != 0) or (not below and codes[-1] != 31):
+        raise MeasureError("the scanned bands do not reach past both ends of the range")
+    out = set(inside)
+    if above and below and not inside:
+        out.update((above[-1], below[0]))
+    if above and inside:
+        a = above[-1]
+        if f_mid[a] - f_hi <= (f_hi - f_mid[inside[0]]) + res:
+            out.add(a)
+    if below and inside:
+        b = below[0]
+        if f_lo - f_mid[b] <= (f_mid[inside[-1]] - f_lo) + res:
+            out.add(b)
+    if not out:                                  # the whole bank on one side of the range
+        out.add(codes[-1] if not below else codes[0])
+    return sorted(out)
+
+
+def order(bands):
+    """Test order: the lower and upper halves of the set alternate, so each band is entered from
+    one about half the set away. Returns (order, the code the run starts on)."""
+    b = sorted(bands)
+    m = (len(b) + 1) // 2
+    lo, hi = b[:m], b[m:]
+    seq = [x for pair in zip(lo, hi + [None]) for x in pair if x is not None]
+    return seq, b[-1] if seq[0] == b[0] else b[0]
+
+
+# ---------------------------------------------------------------- decks
+
+def corner():
+    """The corner, and the seed of the draws: ILFD_SEED (make ilfd-sweep) or else signoff's."""
+    c = hb.corner()
+    c["seed"] = int(os.environ.get("ILFD_SEED") or os.environ.get("SIGNOFF_SEED") or 1)
+    return c
+
+
+def mismatch_netlist(src, dst, seed, sigma=SIGMA):
+    """Copy the cells' netlist with delvtrand = N(0, sigma) on every transistor line (one draw per
+    line, in file order, from seed). Returns the number of lines drawn."""
     rng = np.random.RandomState(seed)
-    out, cell, n = [], None, 0
+    out, n = [], 0
     for line in open(src).read().splitlines():
-        s = line.strip()
-        low = s.lower()
-        if low.startswith(".subckt"):
-            cell = s.split()[1]
-        elif low.startswith(".ends"):
-            cell = None
-        elif cell in CELLS and s[:1] in ("N", "n") and "nfin=" in low:
+        if re.match(r"^\s*N\S*\s.*\bnfin\s*=", line, re.I) and "delvtrand" not in line.lower():
             body, sep, comment = line.partition("$")
             line = f"{body.rstrip()} delvtrand={rng.normal(0.0, sigma):.5f}" + (f" ${comment}" if sep else "")
             n += 1
         out.append(line)
     if n == 0:
-        raise hb.BenchError(f"no transistor of {CELLS} found in {src}")
+        raise hb.BenchError(f"no transistor found in {src}")
     open(dst, "w").write("\n".join(out) + "\n")
     return n
 
 
-def pwl(levels, times, vdd):
-    """PWL text stepping through levels (0/1) at times, with EDGE transitions."""
-    pts = [f"0 {levels[0] * vdd}"]
-    for k in range(1, len(levels)):
-        t = times[k]
-        pts.append(f"{t:.4g} {levels[k - 1] * vdd}")
-        pts.append(f"{t + EDGE:.4g} {levels[k] * vdd}")
-    return "pwl(" + " ".join(pts) + ")"
+def kit_inverter():
+    """The kit's inverter from its unextracted netlist (ports A VDD VSS Y), renamed for the OSDI
+    models: it drives en, the band bits and the ramped bank gate."""
+    cell = hb.kit_cell(INV, KIT_CDL)
+    return re.sub(r"\sw=\S+", "", cell, flags=re.I)
 
 
-def chirp_plan(band, vwin, vdd, up):
-    """Segments of one chirp: ('v', v_from, v_to, reach) then ('b', bit, reach) for each bit taken.
-    Times are shared in proportion to the estimated reach (log of the frequency ratio)."""
-    segs = []
-    dv = (vdd - vwin) if up else vwin
-    r_v = KF * dv
-    segs.append(["v", vwin, vdd if up else 0.0, r_v])
-    total, code = r_v, band
+class Pwl:
+    """A piecewise-linear source built in time order. A point that repeats the last one's value at
+    or before its time is dropped; any other point at or before it moves 1 ps after it."""
+
+    def __init__(self, v0):
+        self.pts = [(0.0, v0)]
+
+    def at(self, t, v):
+        t0, v0 = self.pts[-1]
+        if t <= t0 + 1e-12:
+            if v == v0:
+                return
+            t = t0 + 1e-12
+        self.pts.append((t, v))
+
+    def step(self, t, v, edge=EDGE):
+        if v != self.pts[-1][1]:
+            self.at(t, self.pts[-1][1])
+            self.at(t + edge, v)
+
+    def text(self):
+        return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in self.pts) + ")"
+
+
+def head(net, title):
+    return [f"* {title}", f".include {hb.env('SIGNOFF_HEADER')}", f".include {net}",
+            kit_inverter(), "Vdd vdd 0 {vdd}",
+            "Ven ein 0 pwl(0 {vdd} 23.7p {vdd} 43.9p 0)", f"Xen ein vdd 0 en {INV}"]
+
+
+def tail(tstop, dat, vecs, tmax=TMAX):
+    return [".options method=trap", ".control", f"tran 1p {tstop:.7g} 0 {tmax:.3g} uic",
+            f"wrdata {dat} {vecs}", hb.end_marker().strip(), ".endc", ".end", ""]
+
+
+def bit_inputs(codes_at, name, vdd):
+    """Kit-inverter inputs for the band bits: codes_at is [(time, code)]; input = not bit."""
+    lines = []
     for k in range(5):
-        if total >= np.log1p(REACH) or len(segs) > MAX_BITS:
+        p = Pwl(vdd * (1 - ((codes_at[0][1] >> k) & 1)))
+        for t, code in codes_at[1:]:
+            p.step(t, vdd * (1 - ((code >> k) & 1)))
+        lines.append(f"V{name}i{k} {name}i{k} 0 {p.text()}")
+    return lines
+
+
+def period_guess(c, band):
+    return 1.0 / (SPEED.get((c["process"], int(c["temp"])), 1.0) * F0_TT / (1 + ALPHA * band))
+
+
+def scan_deck(c, net, bands, law_band, name):
+    """VCO alone: each band at mid-window, then law_band over the VCTRL levels."""
+    vdd, mid = c["vdd"], c["vdd"] / 2
+    t, segs, codes = 0.3e-9, [], [(0.0, bands[0])]
+    vc = Pwl(mid)
+    for b in bands:
+        T = 0.1e-9 + 3.5 * period_guess(c, b) * 1.25
+        codes.append((t, b))
+        segs.append(("band", b, mid, t + 0.1e-9, t + T))
+        t += T
+    if law_band is not None:
+        codes.append((t, law_band))
+    for v in (law_levels(vdd) if law_band is not None else []):
+        T = 0.12e-9 + 4.0 * period_guess(c, law_band) * 1.4
+        vc.at(t, vc.pts[-1][1])
+        vc.at(t + 0.01e-9, v)
+        segs.append(("law", law_band, v, t + 0.12e-9, t + T))
+        t += T
+    d = head(net, f"ilfd scan, bands {bands[0]}..{bands[-1]}") + bit_inputs(codes, "b", vdd)
+    d += [f"Xb{k} bi{k} vdd 0 b{k} {INV}" for k in range(5)]
+    d += [f"Vc vcs 0 {vc.text()}", "Rc vcs vc 100",
+          "Xv vdd 0 en vc b0 b1 b2 b3 b4 vout vbp vbn hutil_vco",
+          "Cwo vout 0 {cwire}", "Cwp vbp 0 {cwire}", "Cwn vbn 0 {cwire}"]
+    return "\n".join(d + tail(t, f"{name}.dat", "v(vout)")), segs
+
+
+def law_levels(vdd):
+    return [round(v, 6) for v in (VC_MIN, -0.3, -0.15, 0.0, 0.15, vdd / 2, vdd - 0.15, vdd, VC_MAX)]
+
+
+def run_vco_alone(name, text, segs, folder, fcol):
+    hb.run(text, name, folder)
+    t, (v,) = hb.read_wrdata(os.path.join(folder, f"{name}.dat"), 1)
+    ev = crossings(t, v, float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
+    return [s[:fcol] + (frequency(ev, s[fcol], s[fcol + 1]),) for s in segs]
+
+
+def interp_level(levels, freqs, target):
+    """The level whose interpolated frequency is target, levels in the order given; None if the
+    frequencies never reach it."""
+    for (l0, f0), (l1, f1) in zip(zip(levels, freqs), zip(levels[1:], freqs[1:])):
+        if (f0 - target) * (f1 - target) <= 0 and f1 != f0:
+            return l0 + (target - f0) * (l1 - l0) / (f1 - f0)
+    return None
+
+
+class Plan:
+    """Sources and timing of one window end's run. pushes[b] = (VCO code, VCTRL at lock, of the up
+    push, of the down push); period[b]: the divider's period estimate."""
+
+    def __init__(self, c, vw, seq, start, pushes, period, chirp_up, chirp_dn, relock_wait=None):
+        self.vdd = c["vdd"]
+        self.vw = vw
+        self.vc = Pwl(vw)
+        self.vco_codes = [(0.0, start)]
+        self.div_codes = [(0.0, start)]
+        self.bands = []
+        t = 1.0e-9                                # on the start band, locked, before the first switch
+        for b in seq:
+            P = period[b]
+            code, v0, v_up, v_dn = pushes[b]
+            rec = {"band": b, "vco_code": code}
+            self.vc.at(t, self.vc.pts[-1][1])
+            self.vc.at(t + EDGE, v0)
+            self.vco_codes.append((t, code))
+            self.div_codes.append((t, b))
+            t += (P_SETTLE * P if relock_wait is None else relock_wait) + P_RELOCK * P
+            rec["relock"] = (t - P_RELOCK * P, t)
+            if relock_wait is not None:           # the row's relock time alone, no pushes
+                self.bands.append(rec)
+                t += P
+                continue
+            ramp, hold = max(P_RAMP * P, T_MIN_RAMP), max(P_HOLD * P, T_MIN_HOLD)
+            through = max(P_THROUGH * P, 2 * T_MIN_RAMP)
+            rec["up"] = t
+            self.vc.at(t, v0)
+            self.vc.at(t + ramp, v_up)
+            t += ramp + hold
+            rec["up_end"] = t
+            if b == chirp_up:
+                self.vc.at(t, v_up)
+                self.vc.at(t + P_CHIRP * P, VC_MAX)
+                t += P_CHIRP * P
+                rec["chirp"] = (1, rec["up"], t)
+            self.vc.at(t, self.vc.pts[-1][1])
+            if b == chirp_up:                     # back to the up hold's VCTRL first
+                self.vc.at(t + ramp, v_up)
+                t += ramp
+            self.vc.at(t + through, v_dn)
+            rec["down"] = t + 0.5 * through
+            t += through + hold
+            rec["down_end"] = t
+            if b == chirp_dn:
+                self.vc.at(t, v_dn)
+                self.vc.at(t + P_CHIRP * P, VC_MIN)
+                t += P_CHIRP * P
+                rec["chirp"] = (-1, rec["down"], t)
+            self.vc.at(t, self.vc.pts[-1][1])
+            self.vc.at(t + P_RET * P, v0)
+            t += P_RET * P
+            self.bands.append(rec)
+        self.t_end = t + max(0.1e-9, 0.5 * max(period[b] for b in seq))
+
+    def deck(self, net, tmax=TMAX):
+        vdd = self.vdd
+        d = head(net, f"ilfd window end {self.vw:.3f} V")
+        d += bit_inputs(self.vco_codes, "bv", vdd) + bit_inputs(self.div_codes, "bd", vdd)
+        d += [f"Xv{k} bvi{k} vdd 0 bv{k} {INV}" for k in range(5)]        # injecting VCO's bits
+        d += [f"Xd{k} bdi{k} vdd 0 bd{k} {INV}" for k in range(5)]        # replica's and divider's
+        d += [f"Vcv vcvs 0 {self.vc.text()}", "Rcv vcvs vcv 100",
+              f"Vcr vcrs 0 {self.vw:.4f}", "Rcr vcrs vcr 100",
+              "Xv vdd 0 en vcv bv0 bv1 bv2 bv3 bv4 vout vbpv vbnv hutil_vco",
+              "Xr vdd 0 en vcr bd0 bd1 bd2 bd3 bd4 rout vbp vbn hutil_vco",
+              "Xd vdd 0 en vout vbp vbn bd0 bd1 bd2 bd3 bd4 dout hutil_ilfd",
+              f"Xrst ein vdd 0 rstn {INV}",
+              "Xm vdd 0 rstn dout 0 0 0 vdd 0 fb hutil_mmd",
+              "Xo vdd 0 dout ck hutil_outbuf",
+              "Rl ck pi {rscale*50}", "Cp1 ck 0 {cscale*50f}", "Cp2 pi 0 {cscale*50f}", "Cr pi 0 10f"]
+        d += [f"Cw{n} {n} 0 {{cwire}}" for n in ("vout", "dout", "vbp", "vbn", "vbpv", "vbnv",
+                                                 "rout", "fb", "ck")]
+        return "\n".join(d + tail(self.t_end, "wave.dat", "v(vout) v(dout) v(rout)", tmax))
+
+
+def run_plan(plan, net, name, folder):
+    """Run a plan's deck; where ngspice stops with "timestep too small" (a Newton failure that
+    follows the exact step sequence, see the header) run it again at a smaller maximum step.
+    Returns the edges of the injecting VCO, the divider and the replica."""
+    for tmax in RETRY_STEPS:
+        try:
+            hb.run(plan.deck(net, tmax), name, folder)
             break
-        on = (code >> k) & 1
-        if up and on:
-            nxt = code - (1 << k)
-        elif not up and not on:
-            nxt = code + (1 << k)
-        else:
+        except hb.BenchError:
+            path = os.path.join(folder, f"{name}.log")
+            log = open(path, errors="replace").read() if os.path.isfile(path) else ""
+            at = re.search(r"Timestep too small; time = (\S+),", log)
+            if at is None or tmax == RETRY_STEPS[-1]:
+                raise
+            print(f"# {name}: ngspice stopped, timestep too small at "
+                  f"{float(at.group(1)) * 1e9:.3f} ns with a "
+                  f"{tmax * 1e12:.1f} ps maximum step; run again", flush=True)
+    t, vs = hb.read_wrdata(os.path.join(folder, "wave.dat"), 3)
+    return [crossings(t, v, plan.vdd / 2, "rise") for v in vs]
+
+
+def judge(plan, ev, ed, er):
+    """Per band: relocked, f0 (the replica's f_vco in the relock window), each side's figure (and
+    its hold's D and drift), the chirp's figure."""
+    out = []
+    for r in plan.bands:
+        ok = locked(ev, ed, *r["relock"])
+        f0 = frequency(er, *r["relock"])
+        if "up" not in r:
+            out.append(dict(band=r["band"], relocked=ok, f0=f0))
             continue
-        r = abs(np.log((1 + ALPHA * code) / (1 + ALPHA * nxt)))
-        segs.append(["b", k, r])
-        total += r
-        code = nxt
-    tot = sum(s[-1] for s in segs)
-    t = 0.0
-    for s in segs:
-        d = T_CH * s[-1] / tot
-        s.append(t)
-        s.append(t + d)
-        t += d
-    return segs
+        up = side_margin(ev, ed, f0, r["up"], r["up_end"], 1)
+        dn = side_margin(ev, ed, f0, r["down"], r["down_end"], -1)
+        ch = None
+        if "chirp" in r:
+            s, a, b = r["chirp"]
+            ch = (s, side_margin(ev, ed, f0, a, b, s))
+        out.append(dict(band=r["band"], relocked=ok, f0=f0, up=up, down=dn, chirp=ch))
+    return out
 
 
-def sources(band, vwin, vdd):
-    """PWL points of the VCO's vctrl and of each of its bank bits (as (t, v) lists; a bit whose
-    gate is never ramped is returned as None and goes through a kit inverter)."""
-    far = 31 if band <= 15 else 0
-    vc = [(0.0, vwin)]
-    gate = {k: None for k in range(5)}
-    ramps = {}
-    for up, t0 in ((True, T_UP), (False, T_DN)):
-        for s in chirp_plan(band, vwin, vdd, up):
-            if s[0] == "v":
-                vc += [(t0 + s[4], s[1]), (t0 + s[5], s[2])]
-            else:
-                ramps.setdefault(s[1], []).append((up, t0 + s[3], t0 + s[4]))
-        # return at the chirp's end (the up chirp's at T_RET, the down chirp's at T_END)
-        vc += [(t0 + T_CH + T_HOLD, vdd if up else 0.0), (t0 + T_CH + T_HOLD + T_RAMP, vwin)]
-    for k, rl in ramps.items():
-        b = (band >> k) & 1
-        lv, lb = b * vdd, ((far >> k) & 1) * vdd
-        pts = [(0.0, lb), (T_SW, lb), (T_SW + EDGE, lv)]
-        for up, ta, tb in rl:
-            # slow over G_LO..G_HI (the turn-on), fast outside: 15% of the segment each side
-            d = tb - ta
-            if up:      # on -> off
-                pts += [(ta, vdd), (ta + 0.15 * d, G_HI), (tb - 0.15 * d, G_LO), (tb, 0.0),
-                        (T_RET, 0.0), (T_RET + T_RAMP, vdd)]
-            else:       # off -> on
-                pts += [(ta, 0.0), (ta + 0.15 * d, G_LO), (tb - 0.15 * d, G_HI), (tb, vdd),
-                        (T_END, vdd)]
-        gate[k] = pts
-    return vc, gate, far
+# ---------------------------------------------------------------- main
+
+def scan(c, net, folder):
+    """Mid-window f_vco of the candidate bands (widened until they pass both ends of 4.0..7.2 GHz)
+    and the VCTRL law of one band (VCTRL -> f_vco)."""
+    sp = SPEED.get((c["process"], int(c["temp"])), 1.0)
+    lo = int(np.clip(np.floor((sp * F0_TT / (F_HI * 1.2) - 1) / ALPHA), 0, 31))
+    hi = int(np.clip(np.ceil((sp * F0_TT / (F_LO * 0.85) - 1) / ALPHA), 0, 31))
+    f_mid, law = {}, {}
+    for attempt in range(3):
+        bands = [b for b in range(lo, hi + 1) if b not in f_mid]
+        text, segs = scan_deck(c, net, bands, (lo + hi) // 2 if attempt == 0 else None, f"scan{attempt}")
+        for kind, b, v, f in run_vco_alone(f"scan{attempt}", text, segs, folder, 3):
+            if kind == "band":
+                f_mid[b] = f
+            elif attempt == 0:
+                law[v] = f
+        codes = sorted(f_mid)
+        lo2 = max(0, codes[0] - 3) if f_mid[codes[0]] <= F_HI * 1.05 else lo
+        hi2 = min(31, codes[-1] + 3) if f_mid[codes[-1]] >= F_LO * 0.95 else hi
+        if (lo2, hi2) == (lo, hi) or (lo2 == codes[0] and hi2 == codes[-1]):
+            break
+        lo, hi = lo2, hi2
+    return f_mid, law
 
 
-def ptext(pts):
-    """PWL text; a point at or before the previous one's time moves 1 ps after it."""
-    out, last = [], -1.0
-    for t, v in pts:
-        t = max(t, last + 1e-12)
-        out.append(f"{t:.6g} {v:.4f}")
-        last = t
-    return "pwl(" + " ".join(out) + ")"
+def law_inverse(law, ratio_to, v_from):
+    """VCTRL where f / f(v_from) = ratio_to on the VCTRL law, clipped to VC_MIN..VC_MAX."""
+    lv = sorted(law)
+    v = interp_level(lv, [law[x] / law[v_from] for x in lv], ratio_to)
+    if v is None:
+        return VC_MAX if ratio_to > 1 else VC_MIN
+    return float(np.clip(v, VC_MIN, VC_MAX))
 
 
-def deck(band, vwin, c, netlist, inv):
-    vdd = c["vdd"]
-    vc, gate, far = sources(band, vwin, vdd)
-    lines = [f"* ilfd bench: band {band}, vctrl {vwin}", f".include {hb.env('SIGNOFF_HEADER')}",
-             f".include {netlist}", inv,
-             "Vdd vdd 0 {vdd}", "Vddd vddd 0 {vdd}", "Vddl vddl 0 {vdd}", "Ven en 0 {vdd}"]
-    tsw = [0.0, T_SW]
-    for b in range(5):
-        codes = [far, band]
-        if gate[b] is None:
-            lines.append(f"Vbv{b} bvn{b} 0 " + pwl([1 - ((x >> b) & 1) for x in codes], tsw, vdd))
-            lines.append(f"Xbv{b} 0 vddl bvn{b} bv{b} INVx2_ASAP7_75t_R")
-        else:       # ramped bank gate: a slow source through 1 kohm
-            lines.append(f"Vbv{b} bvs{b} 0 " + ptext(gate[b]))
-            lines.append(f"Rbv{b} bvs{b} bv{b} 1k")
-        lines.append(f"Vbd{b} bdn{b} 0 " + pwl([1 - ((x >> b) & 1) for x in codes], tsw, vdd))
-        lines.append(f"Xbd{b} 0 vddl bdn{b} bd{b} INVx2_ASAP7_75t_R")
-    lines += [f"Vcv vcvs 0 {ptext(vc)}", "Rcv vcvs vcv 100", f"Vcd vcds 0 {vwin}", "Rcd vcds vcd 100",
-              "Xv vdd 0 en vcv bv0 bv1 bv2 bv3 bv4 vout hutil_vco",
-              "Xd vddd 0 en vout vcd bd0 bd1 bd2 bd3 bd4 dout hutil_ilfd",
-              "Xm vddl 0 vddl dout 0 0 0 1 0 fb hutil_mmd",
-              "Xo vddl 0 dout ck hutil_outbuf",
-              "Rl ck pi {rscale*50}", "Cp1 ck 0 {cscale*50f}", "Cp2 pi 0 {cscale*50f}", "Cr pi 0 10f",
-              f".ic v(xv.n1)=0 v(xd.n1)=0 v(xd.n2)={vdd}",
-              ".options method=trap",
-              ".control",
-              f"tran 1p {T_END:.4g} 0 2p uic",
-              "wrdata wave.dat v(vout) v(dout)",
-              hb.end_marker().rstrip(), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def counts(ev, ed, t0, t1):
-    """For each divider period lying wholly in [t0, t1]: its start and the VCO rising edges in it."""
-    k = np.nonzero((ed[:-1] >= t0) & (ed[1:] <= t1))[0]
-    if k.size < 1:
-        raise MeasureError(f"no divider period in {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns")
-    return ed[k], np.array([np.sum((ev >= ed[i]) & (ev < ed[i + 1])) for i in k])
-
-
-def slips(ev, ed, t0, t1):
-    """Divider periods lying wholly in [t0, t1] that do not hold exactly two VCO rising edges."""
-    return int(np.sum(counts(ev, ed, t0, t1)[1] != 2))
-
-
-def fvco(ev, t0, t1):
-    e = ev[(ev >= t0) & (ev <= t1)]
-    if e.size < 3:
-        raise MeasureError(f"too few VCO edges in {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns")
-    return (e.size - 1) / (e[-1] - e[0])
-
-
-def f_before(ev, t):
-    """f_vco over the three VCO periods that end at or before t."""
-    e = ev[ev <= t][-4:]
-    if e.size < 4:
-        raise MeasureError(f"too few VCO edges before {t * 1e9:.2f} ns")
-    return 3.0 / (e[-1] - e[0])
-
-
-def side_margin(ev, ed, f0, t0):
-    """(margin in percent, held to the chirp's end). t0: the chirp's start. The margin is the
-    farthest detuning held before the first slip (f_vco over three VCO periods, taken at each
-    held divider period's end): the chirp's f_vco is not quite monotonic inside a bank gate's
-    ramp, so the farthest point held, not the last, is the edge."""
-    t1 = t0 + T_CH + T_HOLD
-    if ed[(ed >= t0) & (ed <= t1)].size < 2:
-        return 0.0, False        # the divider stopped at the chirp's start: not locked
-    start, cnt = counts(ev, ed, t0, t1)
-    last = ed[ed <= t1][-1]      # an unfinished last period already holding 3 VCO edges: a slip
-    if np.sum((ev >= last) & (ev < t1)) > 2:
-        start, cnt = np.append(start, last), np.append(cnt, 3)
-    bad = np.nonzero(cnt != 2)[0]
-    n = bad[0] if bad.size else cnt.size
-    if n < 1:
-        return 0.0, False
-    ends = np.append(start[1:], ed[ed > start[-1]][:1])[:n]      # end of each held period
-    det = [abs(f_before(ev, te) / f0 - 1.0) for te in ends]
-    return 100.0 * max(det), bad.size == 0
-
-
-def one_run(band, vwin, c, netlist, inv):
-    name = f"ilfd_b{band}_v{vwin:.3f}"
-    folder = os.path.join(hb.run_dir(), name)
-    hb.run(deck(band, vwin, c, netlist, inv), name, folder)
-    t, (vv, vd) = hb.read_wrdata(os.path.join(folder, "wave.dat"), 2)
-    half = c["vdd"] / 2
-    ev, ed = crossings(t, vv, half, "rise"), crossings(t, vd, half, "rise")
-    relock_bad = slips(ev, ed, *RELOCK) > 0
-    f0 = fvco(ev, *RELOCK)
-    up, up_end = side_margin(ev, ed, f0, T_UP)
-    if slips(ev, ed, *RELOCK2) > 0:
-        dn, dn_end = 0.0, False
-        print(f"# band {band} vctrl {vwin:.3f}: not locked again before the down chirp", flush=True)
-    else:
-        dn, dn_end = side_margin(ev, ed, f0, T_DN)
-    note = lambda held: " (held to the chirp's end: a lower bound)" if held else ""
-    print(f"# band {band} vctrl {vwin:.3f}: f0 {f0 / 1e9:.3f} GHz, relock "
-          f"{'failed' if relock_bad else 'ok'}, lock edges +{up:.1f}%{note(up_end)}, "
-          f"-{dn:.1f}%{note(dn_end)}", flush=True)
-    return min(up, dn), relock_bad
+def pushes_for(vw, vdd, bands, law, f_mid):
+    """Per band: (injecting VCO's code, its VCTRL at lock, at the up hold, at the down hold).
+    Where VCTRL cannot reach both aims from the window end (upward near vdd, where the V-to-I
+    saturates), the injecting VCO runs m codes faster at the lower VCTRL that gives the same f0,
+    m the least that reaches (the codes' mid-window ratio from the scan; f / f(vw) is taken as
+    the same on every band, the V-to-I setting the current and the band only the capacitance)."""
+    lv = sorted(law)
+    top, bottom = max(law[v] for v in lv), min(law[v] for v in lv)
+    up, dn = 1 + AIM / 100, 1 - AIM / 100
+    out = {}
+    for b in bands:
+        for m in range(0, min(b, 4) + 1):
+            code = b - m
+            f_code = f_mid.get(code)
+            if f_code is None:                  # beyond the scan: the last step ratio repeated
+                lo_code = min(f_mid)
+                f_code = f_mid[lo_code] * (f_mid[lo_code] / f_mid[lo_code + 1]) ** (lo_code - code)
+            k = f_mid[b] / f_code               # f of the faster code taken down to f0
+            if law[vw] * k * up <= top and law[vw] * k * dn >= bottom:
+                break
+        v0 = law_inverse(law, k, vw)
+        out[b] = (code, v0, law_inverse(law, k * up, vw), law_inverse(law, k * dn, vw))
+    return out
 
 
 def main():
-    c = hb.corner()
-    net = os.path.join(hb.run_dir(), "cells_mismatch.spice")
+    t_start = time.time()
+    c = corner()
+    folder = hb.run_dir()
     src = hb.env("SIGNOFF_NETLIST")
     if not os.path.isfile(src):
         raise hb.BenchError(f"missing {src}")
-    n = mismatch_netlist(src, net)
-    print(f"# seed {SEED}: delvtrand sigma {SIGMA * 1e3:.0f} mV on {n} transistors", flush=True)
-    inv = hb.kit_cells(["INVx2_ASAP7_75t_R"])
-    failures = 0
-    import vco
-    bands = sorted({vco.band_for(c, f)[0] for f in F_ENDS})
-    for band in bands:
-        print(f"# band {band} (serves an end of 4.0-7.2 GHz at this corner)", flush=True)
-        for vwin in (0.15, c["vdd"] - 0.15):
-            m, bad = one_run(band, vwin, c, net, inv)
-            failures += int(bad)
+    net = os.path.join(folder, "cells_mismatch.spice")
+    n = mismatch_netlist(src, net, c["seed"])
+    print(f"# seed {c['seed']}: delvtrand sigma {SIGMA * 1e3:.0f} mV on {n} transistor lines",
+          flush=True)
+    vdd = c["vdd"]
+    f_mid, law = scan(c, net, folder)
+    print("# mid-window f_vco (GHz): " + ", ".join(f"{b}: {f_mid[b] / 1e9:.3f}" for b in sorted(f_mid)))
+    print("# VCTRL law (band scanned): " + ", ".join(f"{v:+.2f} V: {f / 1e9:.3f}" for v, f in sorted(law.items())),
+          flush=True)
+    bands = selectable(f_mid)
+    print(f"# bands the search can select: {bands}", flush=True)
+    seq, start = order(bands)
+    ends = {"lo": 0.15, "hi": round(vdd - 0.15, 6)}
+    plans = {}
+    for tag, vw in ends.items():
+        pushes = pushes_for(vw, vdd, bands, law, f_mid)
+        period = {b: 2.0 / (f_mid[b] * law[vw] / law[round(vdd / 2, 6)]) for b in bands}
+        plans[tag] = Plan(c, vw, seq, start, pushes, period, min(bands), max(bands))
+        print(f"# VCTRL {vw:.3f} V, per band: VCO code, VCTRL at lock, up, down: " + "; ".join(
+            f"{b}: {k}, {v0:.3f}, {u:.3f}, {d:.3f}" for b, (k, v0, u, d) in pushes.items()),
+            flush=True)
+
+    def run_end(tag):
+        sub = os.path.join(folder, tag)
+        os.makedirs(sub, exist_ok=True)
+        with open(os.path.join(sub, "plan.json"), "w") as f:
+            json.dump(plans[tag].bands, f, indent=0)
+        return judge(plans[tag], *run_plan(plans[tag], net, tag, sub))
+
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(zip(ends, pool.map(run_end, ends)))
+    # a band not locked in the short window: alone, entered from the same band, for 20 ns
+    redo = [(tag, r["band"]) for tag in ends for r in results[tag] if not r["relocked"]]
+
+    def run_long(item):
+        tag, b = item
+        vw = ends[tag]
+        before = ([start] + seq)[seq.index(b)]
+        p = pushes_for(vw, vdd, bands, law, f_mid)
+        plan = Plan(c, vw, [b], before, p, {b: 2.0 / (f_mid[b] * law[vw] / law[round(vdd / 2, 6)])},
+                    None, None, relock_wait=RELOCK_LONG)
+        name = f"{tag}_relock_b{b}"
+        sub = os.path.join(folder, name)
+        return item, judge(plan, *run_plan(plan, net, name, sub))[0]["relocked"]
+
+    with ThreadPoolExecutor(2) as pool:
+        long_ok = dict(pool.map(run_long, redo))
+    flags = []
+    for tag, vw in ends.items():
+        for r in results[tag]:
+            up, dn = r["up"], r["down"]
+            m = worst([up[0], dn[0]])
+            ok = bool(r["relocked"]) or long_ok[(tag, r["band"])]
+            flags.append(ok)
+            note = "" if r["relocked"] else (", relocked only in the 20 ns run" if ok else
+                                             ", NOT relocked within 20 ns")
+            print(f"# band {r['band']} vctrl {vw:.3f}: f0 {r['f0'] / 1e9:.3f} GHz{note}; "
+                  f"up {up[0]:.2f} % (hold D {up[1]:.2f} %, drift {up[2]:.3f} %), "
+                  f"down {dn[0]:.2f} % (hold D {dn[1]:.2f} %, drift {dn[2]:.3f} %)", flush=True)
+            for side, fig in (("up", up), ("down", dn)):
+                if fig[1] < 5.0 + GUARD:
+                    print(f"# band {r['band']} vctrl {vw:.3f}: the {side} push held at "
+                          f"{fig[1]:.2f} %, short of 5 % + guard")
+            if r["chirp"]:
+                s, (e, d_end, drift) = r["chirp"]
+                held = abs(drift) < 1.0 and e >= d_end - 1.0
+                print(f"# band {r['band']} vctrl {vw:.3f}: chirped {'up' if s > 0 else 'down'}: "
+                      + (f"held to the chirp's end, {'+' if s > 0 else '-'}{d_end:.2f} % (the "
+                         f"VCO's reach; the lock edge lies beyond)" if held else
+                         f"lock edge {'+' if s > 0 else '-'}{e:.2f} %"))
             hb.emit("margin_pct", m)
-    hb.emit("relock_failures", failures)
+    hb.emit("relock_failures", relock_failures(flags))
+    cpu = os.times()
+    print(f"# cost: {cpu.children_user + cpu.children_system:.0f} s of ngspice CPU, "
+          f"{time.time() - t_start:.0f} s of wall time", flush=True)
+
+
+# ---------------------------------------------------------------- tables for doc/datasheet.md
+
+BAND_LINE = re.compile(r"^# band (\d+) vctrl ([\d.]+): f0 ([\d.]+) GHz([^;]*); up (-?[\d.]+) %.*"
+                       r"down (-?[\d.]+) %", re.M)
+CHIRP_LINE = re.compile(r"^# band (\d+) vctrl ([\d.]+): chirped (up|down): (.*)$", re.M)
+RUN_ORDER = {"tt": 0, "ss": 1, "ff": 2}
+
+
+def read_logs(folder):
+    """Every bench ilfd command log under folder (a `signoff sim` or `signoff run` output, or
+    FOLDER/seedN/ of make ilfd-sweep): {(run, seed): parsed log or an error text}."""
+    out = {}
+    for root, _, files in os.walk(folder):
+        if "command.log" not in files or os.path.basename(os.path.dirname(root)) != "ilfd":
+            continue
+        run = os.path.basename(root)
+        text = open(os.path.join(root, "command.log"), errors="replace").read()
+        seed = re.search(r"^# seed (\d+):", text, re.M)
+        seed = int(seed.group(1)) if seed else -1
+        bands = {(int(m[0]), float(m[1])): dict(f0=float(m[2]), note=m[3].strip(", "),
+                                                 up=float(m[4]), down=float(m[5]))
+                 for m in BAND_LINE.findall(text)}
+        rel = re.findall(r"^relock_failures = (\S+)", text, re.M)
+        err = re.findall(r"^bench error: (.*)$", text, re.M)
+        cost = re.search(r"^# cost: (\d+) s of ngspice CPU, (\d+) s of wall", text, re.M)
+        if err or not bands or not rel:
+            out[(run, seed)] = "run failed: " + (err[0] if err else "no figures")
+            continue
+        out[(run, seed)] = dict(bands=bands, relock=int(float(rel[0])),
+                                chirps=CHIRP_LINE.findall(text),
+                                cpu=int(cost.group(1)) if cost else None,
+                                wall=int(cost.group(2)) if cost else None)
+    if not out:
+        raise MeasureError(f"no ilfd command logs under {folder}")
+    return out
+
+
+def _runs(res):
+    return sorted({r for r, _ in res}, key=lambda r: (RUN_ORDER.get(r[:2], 9), r))
+
+
+def ci_table(folder):
+    """One seed: per run and window end, the bands, the least and greatest margin, the relock
+    failures, the chirps' edges and the cost."""
+    res = read_logs(folder)
+    seeds = sorted({s for _, s in res})
+    lines = [f"Generated by `python3 benches/ilfd.py table {folder} --ci` (bench ilfd, "
+             f"transistors, seed {', '.join(map(str, seeds))}). margin_pct per band: the smaller "
+             "side; chirps: the lock edge, or the VCO's reach where the divider still held.", "",
+             "| run | VCTRL | bands | margin_pct least (band) | greatest | relock failures | "
+             "chirps | ngspice CPU |", "|---|---|---|---|---|---|---|---|"]
+    for run in _runs(res):
+        for seed in seeds:
+            r = res.get((run, seed))
+            if not isinstance(r, dict):
+                lines.append(f"| {run} | | | {r or 'not run'} | | | | |")
+                continue
+            for v in sorted({v for _, v in r["bands"]}):
+                m = {b: min(x["up"], x["down"]) for (b, vv), x in r["bands"].items() if vv == v}
+                lo = min(m, key=m.get)
+                ch = "; ".join(f"{b} {d}: " + re.sub(r" \(.*", "", t).replace("held to the "
+                               "chirp's end, ", "held to ") for b, vv, d, t in r["chirps"]
+                               if float(vv) == v)
+                lines.append(f"| {run} | {v} | {min(m)}..{max(m)} ({len(m)}) | {m[lo]:.2f} ({lo}) "
+                             f"| {max(m.values()):.2f} | {r['relock']} | {ch} | "
+                             f"{r['cpu'] if r['cpu'] is not None else ''} s |")
+    return "\n".join(lines) + "\n", any(not isinstance(x, dict) for x in res.values())
+
+
+def sweep_table(folder):
+    """Several seeds: per run and window end, each seed's least margin (band) and relock
+    failures; every band under 5 % listed."""
+    res = read_logs(folder)
+    seeds = sorted({s for _, s in res})
+    lines = [f"Generated by `python3 benches/ilfd.py table {folder}` from `make ilfd-sweep` "
+             f"(bench ilfd, transistors, seeds {', '.join(map(str, seeds))}). Each cell: the least "
+             "margin_pct over the selectable bands at that window end (its band), and the run's "
+             "relock failures.", "",
+             "| run | VCTRL | " + " | ".join(f"seed {s}" for s in seeds) + " |",
+             "|---|---|" + "---|" * len(seeds)]
+    under = []
+    for run in _runs(res):
+        ends = sorted({v for s in seeds if isinstance(res.get((run, s)), dict)
+                       for (_, v) in res[(run, s)]["bands"]}) or [None]
+        for v in ends:
+            cells = []
+            for s in seeds:
+                r = res.get((run, s))
+                if r is None:
+                    cells.append("not run")
+                elif not isinstance(r, dict):
+                    cells.append(r.replace("|", "/")[:90])
+                else:
+                    m = {b: min(x["up"], x["down"]) for (b, vv), x in r["bands"].items() if vv == v}
+                    b = min(m, key=m.get)
+                    cells.append(f"{m[b]:.2f} ({b}), relock {r['relock']}")
+                    under += [f"{run}, VCTRL {v} V, seed {s}, band {bb}: {x:.2f} %"
+                              for bb, x in sorted(m.items()) if x < 5.0]
+            lines.append(f"| {run} | {'' if v is None else v} | " + " | ".join(cells) + " |")
+    lines += ["", "Bands under 5 %: " + ("; ".join(under) if under else "none") + "."]
+    return "\n".join(lines) + "\n", any(not isinstance(x, dict) for x in res.values())
+
+
+def table_main(args):
+    if not args or args[0].startswith("-"):
+        raise SystemExit("usage: python3 benches/ilfd.py table FOLDER [--ci] [--datasheet FILE]")
+    kind = "ci" if "--ci" in args else "sweep"
+    text, failed = (ci_table if kind == "ci" else sweep_table)(args[0])
+    begin, end = f"<!-- ilfd-{kind} table begin -->", f"<!-- ilfd-{kind} table end -->"
+    if "--datasheet" in args:
+        path = args[args.index("--datasheet") + 1]
+        doc = open(path).read()
+        if begin not in doc or end not in doc:
+            raise SystemExit(f"{path} has no {begin} ... {end}")
+        a, b = doc.index(begin) + len(begin), doc.index(end)
+        open(path, "w").write(doc[:a] + "\n" + text + doc[b:])
+    else:
+        sys.stdout.write(text)
+    if failed:
+        raise SystemExit("ilfd table: some runs failed (recorded in the table)")
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["table"]:
+        try:
+            table_main(sys.argv[2:])
+        except MeasureError as e:
+            raise SystemExit(f"ilfd table: {e}")
+        sys.exit(0)
     try:
         main()
-    except (hb.BenchError, MeasureError) as e:
+    except (hb.BenchError, MeasureError, OSError, ValueError) as e:
         hb.fail(str(e))
