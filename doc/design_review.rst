@@ -30,10 +30,11 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - high
      - Kvco/f 0.4 /V, Icp 80 uA, R1 3.3 k, C1 80 p, C2 2 p, R3 2 k, C3 0.5 p (5.8 MHz, 1.0 dB,
        68 degrees); loop gain held within 20 % by a per-band Icp trim.
-     - The plan's values are in hutil_lpf; benches/loop_behavioural.sp closes the loop on them;
-       bench vco prints Kvco/f per band (``kvco_per_v``). The model's bandwidth and peaking rows
-       and the unit test of the loop transfer on the old and new values are not built yet:
-       pending.
+     - Met. model/test_model.cpp (``make model-test``): the model's loop transfer gives 9.24 MHz
+       and 2.09 dB on the old values (linear formula 9.22 MHz, 2.09 dB) and 5.88 MHz and 0.93 dB
+       on the new (5.85 MHz, 0.96 dB). Bench model at N = 8.0, 11.2 and 14.4 with the logic's trim
+       codes: tt 6.09 to 6.82 MHz, 0.91 to 0.94 dB; ss 5.56 to 6.92 MHz, 0.68 to 0.79 dB; ff
+       6.61 to 6.69 MHz, 1.20 to 1.24 dB.
    * - R2: tracking divider does not free-run at f_vco/2
      - With only the switched capacitance doubled, f_ilfd/(f_vco/2) runs from 2.0 at code 0 to
        1.19 at code 31; in the top band at ss the divider divides by one while lock is reported.
@@ -56,8 +57,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - high
      - Hold keeps the PFD in reset and steers both currents to the dummy; the CP's buffer drives
        out to vmid; PRECHARGE shorts R1 and R3; PFD and MMD leave reset on one REF edge.
-     - hutil_cp, hutil_lpf and hutil_pfd do so. The held-VCTRL measurement of the model bench is
-       not built yet: pending. The rule on ``mmd_rst_n`` is changed (plan case 1).
+     - Met. Bench model holds VCTRL on transistors (bias, PFD, CP, LPF; FB at the search
+       frequency, C1 from 0 V and from vdd): held error 1.5 mV (tt), 3.9 to 6.6 mV (ss), 2.1 mV
+       (ff), under 10 mV; the model's cold start uses the measured hold.
    * - R5: the search lands on the band above the target
      - N = 14.4 at tt: band 4 (7.56 GHz at vmid) is kept over band 5 (7.18 GHz) and needs VCTRL
        near 0.14 V, below the window; 12 % of the top channels are unreachable at tt, 36 to 40 %
@@ -65,17 +67,24 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - high
      - Kvco/f about 0.4 /V (overlap about 55 % at ss) with the filter of R1; one more count
        window on the next code, keeping the nearer.
-     - Bench vco prints the overlap of each pair at both temperatures. The search with the
-       nearer-of-two rule (hutil_bandcal) and the model's cold-start sweep are not built yet:
-       pending.
+     - Met with a changed tolerance. hutil_bandcal keeps the nearer of two codes
+       (tb/hutil_bandcal_tb.sv: R5's case picks band 5; a sweep of 8.0 to 14.4 picks the nearest
+       band). Bench vco: overlap 27.7 % least (ss, 125 C). The bench shows mid-window steps of up
+       to 13.5 % at ss (11 % at tt, 8.9 % at ff), not the plan's 6 to 7 %: see R6.
    * - R6: calibration-failure rule wrong at both ends
      - A: N = 8.0 at ff, band 31 reads 4.10 GHz at vmid and is reachable, but misses by 1.6
        counts against a 1.44-count step: false ``cal_fail``. B: N = 14.4 at ss, -40 C, band 0 is
        5.1 % low, out of reach but inside one step (6.3 %): retried forever.
      - high
-     - FAIL when the chosen band misses by more than CAL_TOL (4 %), or ACQUIRE times out after
-       4 us and two retries.
-     - hutil_seq and the logic bench's cases A and B are not built yet: pending.
+     - FAIL when the chosen band misses by more than CAL_TOL, or ACQUIRE times out after 4 us and
+       two retries. CAL_TOL is 7 % by default, not 4 %: the bank's mid-window steps reach 13.5 %
+       at ss, so 18 to 26 % of the targets at ss lie more than 4 % from every band though inside a
+       band's reach (7.7 to 8.1 % either way at ss, 125 C, bench vco); with 4 % bench model failed
+       at ss (N = 11.2 and the hops between 14.4 and 12.96).
+     - Met. tb/hutil_bandcal_tb.sv (cases A and B and the rule against CAL_TOL), tb/hutil_ctrl_tb.sv
+       (three time-outs give FAIL), bench logic: case A locks on band 31; case B as the review put
+       it (band 0 5.1 % low) is inside this oscillator's reach and locks; band 0 9 % low, beyond
+       its reach and inside one step, fails. Bench model passes at tt, ss and ff.
    * - R7: simulation budgets do not fit CI
      - Chirps over 32 bands and two window ends are about 12 us simulated a seed, 1 to 3 hours
        at 0.3 to 1 ms a step; the loop needed about 1.3 us; a fault reruns its row at every
@@ -94,8 +103,10 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - medium
      - PRECHARGE with a low-impedance drive; fast gear (Icp x4, R1/2) for 300 ns after loop
        close and hops (0.52 to 0.64 us); "within 1 MHz" as the mean over 32 REF cycles.
-     - Fast gear in hutil_cp (x4) and hutil_lpf (R1/2). The model's hop and cold-start runs are
-       not built yet: pending.
+     - Met. Bench model: cold start 2.61 us (tt), 2.53 us (ss), 2.29 us (ff); hops 0.35 to
+       0.86 us (tt), 0.32 to 0.99 us (ss), 0.39 to 0.58 us (ff), up and down at both ends of the
+       range from both window ends. The ss hop from 14.4 to 12.96 at 0.988 us has little margin
+       (pending, ``design.band_steps``).
    * - R9: jitter budget on the wrong contributors
      - At 3.6 GHz the MASH 1-1 quantisation gives about 4.5 to 4.8 ps rms against 0.3 ps
        budgeted; a 1.0 ps VCO share at 2.5 mW needs a ring beyond the thermal limit.
@@ -126,35 +137,47 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        inside 4 to 8 MHz.
      - medium
      - The fault doubles both output mirrors.
-     - The fault comes with the model's bandwidth row: pending.
+     - Built: tests/faults/cp_output_mirrors_doubled.patch (both output mirrors at twice their
+       nfin) with ``fails = "spec:bandwidth"``; on a patched copy at tt the model's bandwidth is
+       13.3 to 15.9 MHz. Caught by ``signoff run``'s fault check in CI.
    * - Plan case 1: feedback divider held in reset during the search
      - ``mmd_rst_n`` low while ``hold`` is high keeps FB low, so every search window counts zero
        and the search runs to one end of the bank.
      - high
      - ``mmd_rst_n`` high through PRECHARGE and SEARCH; pulsed and released with ``pfd_rst_n`` on
        one REF edge once N is loaded.
-     - Not built yet: pending (``logic.search_counts_fb``).
+     - Met. hutil_seq keeps ``mmd_rst_n`` high through PRECHARGE and SEARCH; tb/hutil_ctrl_tb.sv
+       checks the rule every cycle and counts over 1000 FB edges at M = 8 in the search; the model
+       obeys both resets.
    * - Plan case 2: no block sets the charge-pump trim for the band in use
      - A hop from a band needing trim 1.25 to one needing 0.85 keeps the old trim: loop gain 1.47
        times nominal, about 8.5 MHz.
      - high
      - A band-to-trim table applied on every band change; the model takes ``icp_trim`` from the
        logic.
-     - Not built yet: pending (``logic.trim_per_band``).
+     - Met. hutil_bandtable's band-to-trim table (reset codes: band 0 at 4, bands 1 to 10 at 3,
+       bands 11 to 31 at 2, from bench model's Kvco/f at tt, ss and ff) sets ``icp_trim`` on the
+       band's edge; tb/hutil_ctrl_tb.sv checks it with distinct codes; bench model and bench loop
+       run the charge pump at the table's code.
    * - Plan case 3: a stored band is not tested after temperature or supply move
      - Bench vco, band run, tt, band 6, mid-window: f_vco 8.744 GHz at 0.735 V, -40 C and 6.255 GHz
        at 0.665 V, 125 C, about 28 % against a band's reach of about 7 % either side.
      - high
      - A hop takes the stored band shifted by the drift seen; a search again on loss of lock;
        model cases across the extremes.
-     - Open: pending (``model.drift_cases``, ``logic.hop_band_shift``).
+     - Partly met. A hop takes the stored band plus the drift (band in use less the stored band
+       of the channel in use) and falls back to a search when ACQUIRE times out
+       (tb/hutil_ctrl_tb.sv, bench logic's ``hop_after_drift``). The model's drift cases across
+       the extremes are pending (``model.drift_cases``).
    * - Plan case 4: no order of writing N_INT and FRAC works
      - From 13.9 to 14.2, writing N_INT first meets 14.9 (refused) and leaves 13.2; writing FRAC
        first fails from 14.2 to 13.9.
      - high
      - Shadow registers checked as a pair and taken on start or hop; a refused pair sets
        ``range_err`` and keeps the old N.
-     - Not built yet: pending (``logic.n_shadow``).
+     - Met. hutil_regs takes N_INT and FRAC as one value on START or HOP; tb/hutil_regs_tb.sv and
+       bench logic (hops 13.9 to 14.2 both ways, both write orders, a refused N with the old value
+       kept).
    * - R13: run tr judged a charge pump that had not started
      - Bench loop, run tr, tt: at the first judged REF edge (28.7 ns) the replica node sat at 4 mV
        instead of 0.30 V and the bias reference at 0.26 V of 0.35 V; the first three cycles gave
@@ -164,9 +187,11 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        output held at the preset VCTRL (bias, replica loop and filter settled), the rings held at
        their enable-clamp state through the operating point; the MMD is released 5 ns after the start, the PFD in the REF
        period before the first counted edge with FB low and at least 1 ns from any FB edge.
-     - Fixed in this revision. Covered by bench loop, run tr at tt, ss and ff, and by
-       tests/test_loop.py (the PFD's release). The sequencer's wait after ``en`` and ``hold``
-       belongs to the logic, not built yet: pending (``rtl.hutil_seq``).
+     - Fixed. Bench loop, run tr at tt, ss and ff: 0 wrong corrections; tests/test_loop.py (the
+       PFD's release). Bench model measures the charge pump's settling: 196 ns after en and 0
+       after hold (tt), 309 and 47.5 ns (ss), 106 ns and 0 (ff); the sequencer waits 96 REF
+       cycles (384 ns) after en and 16 (64 ns) after hold by default, and the model counts a PFD
+       released before the pump settles as a sequence error (0 at every corner).
    * - R14: the correction's sign was read below the measurement's resolution
      - A 5 ps threshold is 0.4 fC, 0.2 mV on C2, below one switch edge's kick; the window closed
        100 ps after the later edge, so turn-on kicks fell inside it and turn-off kicks outside.
@@ -192,31 +217,38 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        frequency 10 to 12 % sigma against the VCO's: ratio sigma 12 to 17 %, so a 1.5 to 2 sigma
        draw fails the 5 % margin.
      - high
-     - Planned: the divider's half-width starvers take the VCO's ``vbp`` and ``vbn``, so only the
-       starvers differ (ratio sigma about 3 to 4 %).
-     - Not built yet; to come with the divider's margin work (bench ilfd over at least five fixed
-       seeds).
+     - The divider's half-width starvers take the VCO's ``vbp`` and ``vbn``; its own V-to-I and
+       mirrors are gone.
+     - Built. Ratio f_ilfd/(f_vco/2) with injection off, 25 mV sigma on every transistor of both
+       cells, five seeds, tt, band 16: sigma 3.5 % at VCTRL 0.15 V and 2.3 % at 0.55 V. The fault
+       ``ilfd_full_width`` (``make ilfd-ratio``) covers the wiring.
    * - R17: the divider row covered two bands and one seed
      - Bench ilfd chirps only the bands serving 7.2 and 4.0 GHz; the bands between (9 to 20 a
        corner) and other draws are not measured, and the pending list did not say so.
      - high
-     - Planned: every selectable band screened at both window ends; the two end bands and the
-       worst two chirped in CI; every band and seed in a recorded make target (changed by R28 and
-       R29).
-     - Not built yet; to come with the divider's margin work (bench ilfd, ``make ilfd-sweep``).
+     - Every band the search can select (bands whose mid-window f_vco lies in 4.0 to 7.2 GHz at
+       that corner and temperature, plus an outer neighbour the nearer-of-two rule could keep) at
+       both window ends in CI with seed 1; every band at five seeds in ``make ilfd-sweep``.
+     - Met in CI form. Bench ilfd, six runs: 71 bands, 142 figures, margin 6.05 % least (ss,
+       125 C, band 0, VCTRL 0.515 V), 0 relock failures. ``make ilfd-sweep`` is built but not run
+       (pending).
    * - R18: no junction capacitance anywhere
      - Every device in the netlists leaves ASEJ, ADEJ, PSEJ and PDEJ at zero, so BSIM-CMG adds no
        junction capacitance (the ring's nodes carry two 16-fin drains each).
      - high
-     - Planned: areas and perimeters from nfin by one rule stated once.
-     - Not built yet; to come with the margins work, after which every bench is rerun and the
-       band plan checked at ss 125 C and ff -40 C.
+     - tools/junctions.py writes ASEJ = ADEJ = nfin x 27 nm x 34 nm and PSEJ = PDEJ = nfin x 27 nm
+       + 68 nm on every transistor (the kit's fin pitch, and gate pitch less gate length), and
+       ``--check`` in ``make unit`` fails on any transistor without them. The band plan was
+       re-centred (fixed capacitor 0.55 fF, bank unit 0.90 fF).
+     - Fixed. Every bench re-run with junction areas; bench vco at tt, ss and ff, both
+       temperatures: f_vco covers 4.0 to 7.2 GHz with out_high 11.5 % above its row at ss, 125 C
+       and out_low 13.7 % below at ff, -40 C.
    * - R19: figures made by untested code
      - The divider margin and relock counts, bench mmd's count judge, bench vco's range and
        overlap and run tr's modulus bookkeeping have no tests; halving the lock verdict's
        frequency tolerance passes the tests; a cut-short waveform reads as a held divider.
      - high
-     - Planned: tests of the three kinds (right answer, planted error, garbled input) for each.
+     - Tests of the three kinds (right answer, planted error, garbled input) for each.
      - Not built yet; to come with the margins work.
    * - R20: the VCO is pushed by its supply
      - The VCO's fixed current comes from an NMOS gated by vdd: d ln f/d vdd about +1.5 /V, four
@@ -232,8 +264,8 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        cascodes in triode at 0.15 V and under 90 mV for the UP pair at 0.665 V, 0.515 V.
      - medium
      - Planned: fast-only switch legs.
-     - Not built yet; to come with the margins work; Icp in fast is read by the model bench
-       (``bench.model``, pending).
+     - Open (pending). Bench model prints fast Icp at both window ends: tt 275 to 318 uA against
+       320; ss 202 to 252 uA against about 248; ff 378 to 424 uA against about 420.
    * - R22: the bias's start-up leg is not weak
      - Its PMOS stack (about 0.44 V of gate drive) carries microamps; at ff, 125 C, 0.735 V with
        R x0.8 it can sink more from ``vbp`` than A1 replaces, moving Iref off (vdd/2)/R.
@@ -274,10 +306,10 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,
        beyond the -33 % edge at tt, band 16, 0.15 V.
      - high
-     - Planned: the ratio budgeted over both rings and their inverters; inverters split into
-       parallel instances; the lock range widened where it falls short.
-     - Not built yet; to come with the divider's margin work (bench ilfd's seeds, ``make
-       ilfd-sweep``).
+     - Both rings' inverters split into four parallel instances (VCO 4 x 4 fins, divider 4 x 2
+       fins with a 4-fin load dummy); the ratio budgeted over both rings.
+     - Built. Five-seed ratio sigma 2.3 to 3.5 % at tt, band 16 (budget: 5 % + 2.9 % tracking +
+       3 sigma, about 18 to 21 % of lock half-width); the divider bench's margins cover the rest.
    * - R27: a vdd/R current from the bias carries the bias's noise into the VCO
      - The bias reference's relative current noise of about 2.4e-7 /sqrt(Hz) gives about
        1.6 kHz/sqrt(Hz) of white FM at 7.2 GHz, 20 to 24 ps rms over 10 kHz to 100 MHz, against
@@ -291,29 +323,38 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - At tt, -40 C the margins span 11 to 31 % while the ratio spans only 0.97 to 1.06; with
        the lock range at -33/+48 %, ranking by the ratio picks the wrong bands.
      - high
-     - Planned: every selectable band run with injection on, pushed to 5 % plus a guard from
-       lock and held, pass or fail.
-     - Not built yet; to come with the divider's margin work.
+     - Each band switched in from a far band (relock judged), then the injecting VCO alone pushed
+       to 5 % plus a 3 % guard above and below lock and held, while the divider is biased by a
+       second VCO with the same threshold draws held at the operating point; the figure is a
+       lower bound on the lock edge; the end bands are chirped on outward.
+     - Met. Bench ilfd: margins 6.05 to 10.71 %; the up chirps held to their ends (+14 to +30 %),
+       the down chirps lost lock at -24.2 to -38.4 %. tests/test_ilfd.py (held, slipped,
+       stopped short, cut-short waveform, both directions, worst in both orders, garbled input).
+       At ss, 125 C, band 0's upper push reaches only +6.0 %: no faster band exists.
    * - R29: the divider bench alone would overrun CI
      - At 8 s per simulated ns, 9 to 20 bands, two ends, five seeds and two temperatures are 35
        to 110 minutes on 8 cores over three corners, against 45 for all of CI.
      - medium
-     - Planned: bands in sequence in one run a window end, one seed in CI, the seeds in a
-       recorded make target; one point timed first.
-     - Not built yet; to come with the divider's margin work.
+     - Bands in sequence in one run a window end, both ends side by side, a 7 ps step, timing in
+       divider periods, the 20 ns relock run only where needed; seeds in ``make ilfd-sweep``.
+     - Not met (pending). Bench ilfd costs 66 CPU-minutes over its six runs (53 without the
+       reruns at ff, -40 C, where ngspice stops at 7 ps and the bench reruns at 6 and 5 ps),
+       against the 35 it was sized for.
    * - R30: the loop closes 3 ns out of phase after the MMD's reset
      - At N = 14.4, FB comes at 2.8, 5.0 and about 9.0 ns against REF at 4, 8 and 12 ns;
        acquisition from 100 MHz low grows from 348 to 670 ns in an averaged loop model, and the
        port list held ``mmd_rst_n`` low during hold.
      - high
-     - Planned: FB's first edges after release within 0.5 ns of REF's; one rule for
-       ``mmd_rst_n`` (plan case 1); a 0.25 us precharge in the cold-start budget.
-     - Not built yet; to come with the logic and the model (``logic.search_counts_fb``,
-       ``bench.model``, pending).
+     - FB's first edges after release within 0.5 ns of REF's; one rule for ``mmd_rst_n`` (plan
+       case 1); the precharge in the cold-start budget.
+     - Partly met (pending, ``design.mmd_first_moduli``). One rule for ``mmd_rst_n`` (plan case
+       1), the first moduli chosen by hutil_modulus, and a precharge of 96 REF cycles. But
+       hutil_mmd loads M = 8 at reset, so the first moduli do nothing: in the model at N = 14.4
+       FB's first three edges land -1.28, -3.01 and -2.78 ns from REF's; cold start still meets
+       its row (2.29 to 2.61 us).
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
-The logic, the loop model and their benches are not built yet, so all four are rules on parts to
-come, listed in signoff/pending until those parts carry them.
+The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.
 
 Plan case 1: the feedback divider is held in reset during the band search
 -------------------------------------------------------------------------
@@ -338,7 +379,7 @@ needing trim 1.25 to one needing 0.85 keeps the old trim (loop gain 1.47 times n
 8.5 MHz).
 
 Rule: the logic carries a band-to-trim table (32 entries of 3 bits, one set of codes for every
-corner, filled from bench vco's Kvco/f per band at tt) and applies it on every band change:
+corner, set from bench model's Kvco/f per band at tt, ss and ff) and applies it on every band change:
 search, hop and override. The model takes ``icp_trim`` from the logic when it computes bandwidth
 and peaking, so the bandwidth row judges the codes a real part would use.
 

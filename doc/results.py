@@ -13,6 +13,14 @@ import os
 import re
 import sys
 
+SOURCE = {
+    "loop": "transistors: run settle with the oscillator and dividers fitted, run tr every block; "
+            "model_error_* compare the loop model with both runs",
+    "model": "the blocks' figures (icp to mmd) on transistors at the corner; channel, bandwidth, "
+             "cold-start and hop figures from the loop model fed by them",
+    "logic": "the logic's RTL, Verilated, around the loop model at tt",
+    "reset": "the logic's RTL in Icarus",
+}
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 
@@ -87,7 +95,7 @@ def main():
             for n in figs[r]:
                 if n not in names:
                     names.append(n)
-        print(f"Bench `{bench}` (transistors unless the figure's name says otherwise):\n")
+        print(f"Bench `{bench}` ({SOURCE.get(bench, 'transistors')}):\n")
         print("| figure | " + " | ".join(r.replace("_temp_", " ").replace(".0", "") + (" C" if "_temp_" in r else "")
                                         for r in runs) + " |")
         print("|---" * (len(runs) + 1) + "|")
