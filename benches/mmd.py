@@ -1,42 +1,63 @@
 """mmd bench: hutil_mmd counts every modulus 7..16 and every change between them.
 
-Transistor bench of the multi-modulus divider alone (cell hutil_mmd). Three ngspice runs at the
-corner signoff sets, each preceded by the two reset cycles of 8:
-  5.0 GHz input: every change that crosses a range boundary (7 | 8..15 | 16) both ways, with 7->7
-    and 16->16 (boundary_cover(): 37 cycles, every modulus);
-  2.0 GHz input: every modulus once and one change of each boundary kind (SHORT: 14 cycles);
-  3.6 GHz input: six moduli of a MASH 1-1 at N = 14.4, for the power figure (the budget point).
+Transistor bench of the multi-modulus divider alone (cell hutil_mmd), one ngspice run at the corner
+signoff sets. The input runs at three frequencies in turn, each segment starting on an out edge:
+  5.0 GHz: the two reset cycles of 8, then every change that crosses a range boundary
+    (7 | 8..15 | 16) both ways, with 7->7 and 16->16 (boundary_cover(): 37 cycles, every modulus);
+  2.0 GHz: every modulus and each of the six changes between range classes (SHORT: 13 cycles);
+  3.6 GHz: four moduli of a MASH 1-1 near N = 14.4, for the power figure (the budget point).
 The whole de Bruijn order B(10, 2) over 7..16 (every ordered pair, repeats included: 100 changes,
-101 moduli) at both frequencies is MMD_ORDER=full; at the cost below it takes about 55 minutes a
-corner, beyond one signoff run, so it is a long run recorded apart. The changes within 8..15 that
-the default leaves out move only p0..p2, the same latch path as the crossings it keeps.
+101 moduli) at both frequencies is `make mmd-full` (`python3 benches/mmd.py full`), a long run
+outside CI at every corner and both temperatures, recorded in the datasheet
+(`python3 benches/mmd.py table`).
 Drivers and loads: clk, rst_n and m0..m4 each come from a source with 25 ps ramps through a kit
 inverter (INVx2 for clk, as the tracking divider's buffer would; INVx1 for the others); out drives
-two kit INVx1 inputs (the PFD's fb input and the modulator's clock inverter). The divider has its
-own supply, so power_mw is the divider's alone, its out load included.
+two kit INVx1 inputs (the PFD's fb input and the modulator's clock inverter), each loaded in turn
+by a kit INVx1. The divider has its own supply, so power_mw is the divider's alone, its out load
+included.
 
 Schedule. rst_n rises half a period after clk source edge K0; the divider's first out rising edge
 is expected on source edge K0 + 10 (synchroniser two edges, then 8 clk periods). The m pins take
-the next modulus just after each out rising edge, 100 ps + lag after the clk source edge that
-makes it, lag alternating 100 and 330 ps, so that they move 30..400 ps after out as the modulator's
-contract says (checked against the simulated edges; a violation while the divider counts right is
-a bench error). The modulus put on the pins after out edge k governs the cycle from out edge k+1
-to k+2 (one cycle of latency), and the first two cycles are 8.
+the next modulus 100 ps + lag after the clk source edge of each out rising edge, lag alternating
+100 and 330 ps, so that they move 30..400 ps after out as the modulator's contract says (checked
+against the simulated edges; a violation while the divider counts right is a bench error). The
+modulus put on the pins after out edge k governs the cycle from out edge k+1 to k+2 (one cycle of
+latency), and the first two cycles are 8.
 
-Figures: count_errors (2.0 and 5.0 GHz together: cycles whose round(interval / input period)
-differs from the modulus that governs it, the first cycle after reset included, and every missing
-or extra out edge), cycles_checked, count_errors_3g6 and cycles_checked_3g6 (the power run),
-sample_after_out_ps (least time from an out rising edge to the opening of the divider's pin latch,
-must exceed 500), sample_before_out_ps (least time from that latch closing to the next out edge),
-out_high_ps (least out pulse width), power_mw (3.6 GHz, tt-style moduli 13..16).
+Count judge (count_check). Each out rising edge gets the index of the clk source edge it follows
+and an expected out edge: the k-th when there are as many as expected, else the nearest. A cycle
+is right when each of its two expected edges has exactly one out edge and their indices differ by
+the modulus that governs it; the first cycle after reset, when its out edge lands on the expected
+source edge. A missing or extra out edge makes the cycles on both sides of it wrong; a slip of
+one input period, only its own cycle.
 
-Measured cost (tt 25 C, one thread, this machine, 4 ps max step): 4.6 s of wall time per
-simulated ns at 5.0 GHz, 3.5 s per ns at 2.0 GHz (the step cap, not the input period, sets it);
-about 5 s for the operating point. Default bench: about 90 + 85 + 28 ns, some 13 minutes a run.
+Figures: count_errors and cycles_checked (the 5.0 and 2.0 GHz cycles, the first after reset
+included), count_errors_3g6 and cycles_checked_3g6, sample_after_out_ps (least time from an out
+rising edge to the opening of the divider's pin latch, must exceed 500), sample_before_out_ps
+(least time from that latch closing to the next out edge), out_high_ps (least out pulse width),
+power_mw (3.6 GHz, the segment's last three cycles), max_step_ps and stepping (1: under the
+cap; 2: the retry below).
+
+Step. ngspice's charge tolerance (1e-14 C) exceeds any node's charge here, so the cap sets every
+step; a step across a steep edge can fail Newton for good ("timestep too small", doc/failures.md):
+an 8 ps cap stopped at ff, -40 C (4.3 ns) and ss, -40 C (104 ns), a 4 ps cap at ff, -40 C
+(51 ns). The run goes under an 8 ps cap and, if ngspice stops so, once more with chgtol =
+1e-17 C, where truncation-error control sets the steps (1 to 2 ps on edges).
+
+Measured cost (ngspice CPU-seconds, one thread, this machine under a load average of 5 to 7,
+junction areas in the netlist): tt -40 C 375, tt 125 C 369, ss 125 C 423, ff 125 C 312 under
+the cap; ss -40 C 1201 (the cap stopped at 104 ns), ff -40 C 1057 (stopped at 4.3 ns; a 4 ps
+attempt since dropped took about 190 of it): 62 CPU-minutes for the six. The same deck under a
+4 ps cap took 527 s at tt, 25 C, against 257 s under 8 ps beside it.
 """
+import argparse
+import concurrent.futures
+import csv
 import os
 import re
+import resource
 import sys
+import tomllib
 
 import numpy as np
 
@@ -45,16 +66,15 @@ import hutil_bench as hb  # noqa: E402
 import measure as ms  # noqa: E402
 
 MODS = list(range(7, 17))
-K0 = 4             # clk source edges while rst_n is low
+K0 = 2             # clk source edges while rst_n is low
 FIRST = 10         # source edge of the first out rising edge, counted from K0
 RAMP = 25e-12      # source ramps
 LAGS = (100e-12, 330e-12)  # pin change after (clk source edge + 100 ps), alternating
 LAG_MIN, LAG_MAX = 30e-12, 400e-12   # the modulator's contract, at the m pins, after out rises
-STEPS = 50          # time steps a clk period at most
-TMAX = 4e-12        # ngspice stalls ("timestep too small" at a kit driver's input) above ~5 ps
-# MMD_ORDER=full: the whole de Bruijn order at both frequencies (about 55 minutes at tt: a long
-# run, recorded apart); default: the boundary cover at 5.0 GHz and SHORT at 2.0 GHz.
-FULL = os.environ.get("MMD_ORDER", "") == "full"
+# (step cap, charge tolerance) of each attempt, the next after a stall; None keeps ngspice's
+# 1e-14 C, which no node of this process reaches, so that the cap sets every step
+STEPPING = ((8e-12, None), (8e-12, 1e-17))
+STALL = "Timestep too small"
 
 
 def de_bruijn(k, n):
@@ -91,17 +111,21 @@ def boundary_cover():
     return s + [7, 7, 16, 16, 7]
 
 
-# Every modulus once, and a change of each boundary kind, for the 2.0 GHz run.
-SHORT = [16, 7, 8, 16, 12, 7, 15, 11, 9, 10, 13, 14, 16, 7]
-# Moduli of a MASH 1-1 at N = 14.4 for the 3.6 GHz power run.
-MASH = [14, 15, 14, 13, 16, 14]
+# Every modulus, and each of the six changes between range classes (7->16, 16->7, 7->8..15,
+# 8..15->16, 16->8..15, 8..15->7), for 2.0 GHz: 13 cycles, 145 input periods.
+SHORT = [7, 16, 7, 8, 9, 10, 11, 16, 12, 13, 14, 15, 7]
+# Moduli of a MASH 1-1 near N = 14.4 for the 3.6 GHz power segment.
+MASH = [15, 13, 16, 14]
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    """A PWL source's value list, a few pairs a line."""
+    pairs = [f"{t:.6e} {v:.6g}" for t, v in points]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
 
 
-def level_pwl(t_changes, levels, vdd, v0):
+def level_pwl(t_changes, levels, v0):
     """PWL that holds v0, then ramps to each level at each time (ramp centred on the time)."""
     pts = [(0.0, v0)]
     cur = v0
@@ -114,94 +138,169 @@ def level_pwl(t_changes, levels, vdd, v0):
     return pwl(pts)
 
 
-def build(freq, seq, name):
-    """One deck: divider in reset for K0 edges, then the moduli of seq. Returns deck and plan."""
-    c = hb.corner()
-    vdd = c["vdd"]
-    T = 1.0 / freq
-    t0 = 2 * T
-    lengths = [8] + list(seq)                    # intervals out1->out2, out2->out3, ...
-    n = [K0 + FIRST]                             # source edge of out edge k = 1, 2, ...
+def schedule(segments):
+    """The run's plan from its segments [(name, input frequency, moduli)], in order. The first
+    segment also holds the reset and the two cycles of 8. Returns a dict:
+      lengths  modulus of each cycle after the first out edge (cycle j: out edge j to j+1)
+      seg      segment name of each cycle; first_seg that of the first cycle after reset
+      n        source-edge index of each expected out edge (n[0] the first after reset)
+      src      clk source edge times (the divider's clk rises just after each)
+      t_pin    times at which the m pins take each modulus; pins the moduli
+      t_rel, tstop, names (segment names in order), freq (by name)"""
+    if not segments or any(len(s[2]) == 0 for s in segments[1:]):
+        raise hb.BenchError("every segment after the first needs moduli")
+    lengths, seg = [8], [segments[0][0]]
+    for name, _, mods in segments:
+        lengths += list(mods)
+        seg += [name] * len(mods)
+    n = [K0 + FIRST]
     for L in lengths:
         n.append(n[-1] + L)
-    t_rel = t0 + (K0 + 0.5) * T
-    # pins: value seq[k-1] after out edge k (k = 1..len(seq)), at the m pins ~ out + lag
-    t_pin = [t0 + n[k] * T + 100e-12 + LAGS[k % 2] for k in range(len(seq))]
-    tstop = t0 + (n[-1] + 2) * T
-    tmax = min(T / STEPS, TMAX)
-    lines = [f"* hutil_mmd count bench, {freq / 1e9:.2f} GHz input",
+    freq = {name: f for name, f, _ in segments}
+    period = []                                   # period after each source edge
+    for i in range(n[-1] + 3):
+        j = int(np.searchsorted(n, i, side="right")) - 1   # cycle that source edge i is in
+        name = seg[0] if j < 0 else seg[min(j, len(seg) - 1)]
+        period.append(1.0 / freq[name])
+    t0 = period[0]
+    src = t0 + np.concatenate(([0.0], np.cumsum(period[:-1])))
+    pins = [m for _, _, mods in segments for m in mods]
+    t_pin = [src[n[k]] + 100e-12 + LAGS[k % 2] for k in range(len(pins))]
+    return dict(lengths=lengths, seg=seg, first_seg=segments[0][0], n=n, src=src,
+                period=np.array(period), t_pin=t_pin, pins=pins,
+                t_rel=src[K0] + period[K0] / 2,
+                tstop=float(f"{src[n[-1]] + 2 * period[n[-1]]:.6e}"),   # as the deck says it
+                names=[s[0] for s in segments], freq=freq)
+
+
+def build(plan, name, vdd, max_step, chgtol=None):
+    """The run's deck: divider in reset for K0 edges, then the moduli of the plan."""
+    src, per = plan["src"], plan["period"]
+    clk = [(0.0, vdd)]
+    for t, p in zip(src, per):
+        if t - RAMP / 2 > plan["tstop"]:
+            break
+        clk += [(t - RAMP / 2, vdd), (t + RAMP / 2, 0.0),
+                (t + p / 2 - RAMP / 2, 0.0), (t + p / 2 + RAMP / 2, vdd)]
+    t_rel = plan["t_rel"]
+    lines = [f"* hutil_mmd count bench, {', '.join(plan['names'])}",
              hb.includes(),
              hb.kit_cells(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]),
              "vdut vdut 0 {vdd}",
              "vdrv vdrv 0 {vdd}",
-             # clk source: falling edges at t0 + k T, so the divider's clk rises there
-             f"vcks cks 0 PULSE({vdd} 0 {t0 - RAMP / 2:.6e} {RAMP:.3e} {RAMP:.3e} "
-             f"{T / 2 - RAMP:.6e} {T:.6e})",
+             # clk source: falling edges on src, so the divider's clk rises there
+             f"vcks cks 0 {pwl(clk)}",
              "rcks cks cksr 100",
              "xckd 0 vdrv cksr clk INVx2_ASAP7_75t_R",
              f"vrss rss 0 {pwl([(0, vdd), (t_rel - RAMP / 2, vdd), (t_rel + RAMP / 2, 0)])}",
              "rrss rss rssr 100",
              "xrsd 0 vdrv rssr rst_n INVx1_ASAP7_75t_R"]
     for b in range(5):
-        lv = [vdd * (1 - ((m >> b) & 1)) for m in seq]
+        lv = [vdd * (1 - ((m >> b) & 1)) for m in plan["pins"]]
         v0 = vdd * (1 - ((8 >> b) & 1))
-        lines.append(f"vms{b} ms{b} 0 {level_pwl(t_pin, lv, vdd, v0)}")
+        lines.append(f"vms{b} ms{b} 0 {level_pwl(plan['t_pin'], lv, v0)}")
         lines.append(f"rms{b} ms{b} ms{b}r 100")
         lines.append(f"xmd{b} 0 vdrv ms{b}r m{b} INVx1_ASAP7_75t_R")
     lines += ["xdut vdut 0 rst_n clk m0 m1 m2 m3 m4 out hutil_mmd",
               "xl1 0 vdrv out fb1 INVx1_ASAP7_75t_R",
               "xl2 0 vdrv out fb2 INVx1_ASAP7_75t_R",
+              # the loads' own next stages: a bare kit output switches in about a picosecond
+              "xf1 0 vdrv fb1 fo1 INVx1_ASAP7_75t_R",
+              "xf2 0 vdrv fb2 fo2 INVx1_ASAP7_75t_R",
+              "cwf1 fb1 0 {cwire}",
+              "cwf2 fb2 0 {cwire}",
               "cwo out 0 {cwire}",
               "cwc clk 0 {cwire}",
               # rshunt: 1e10 ohm from each node (70 pA): the kit drivers' extracted networks
               # otherwise fail the operating point at ss/-40 C
-              ".options method=trap rshunt=1e10",
-              f".tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
+              ".options method=trap rshunt=1e10" + (f" chgtol={chgtol:.0e}" if chgtol else ""),
+              f".tran {max_step:.3e} {plan['tstop']:.6e} 0 {max_step:.3e}",
+              ".save v(out) v(m0) v(m1) v(m2) v(m3) v(m4) v(xdut.s3) i(vdut)",
               ".control",
               "run",
               f"wrdata {name}.dat v(out) v(m0) v(m1) v(m2) v(m3) v(m4) v(xdut.s3) i(vdut)",
               hb.end_marker().strip(),
               ".endc",
               ".end", ""]
-    plan = dict(T=T, t0=t0, n=n, lengths=lengths, t_pin=t_pin, seq=seq, vdd=vdd, t_rel=t_rel)
-    return "\n".join(lines), plan
+    return "\n".join(lines)
 
 
-def judge(plan, name):
-    """Counts, contract and latch timing of one run. Returns a dict of figures."""
-    t, v = hb.read_wrdata(os.path.join(hb.run_dir(), f"{name}.dat"), 8)
-    vdd, T, t0 = plan["vdd"], plan["T"], plan["t0"]
-    half = vdd / 2
-    out_r = ms.crossings(t, v[0], half, "rise")
-    out_f = ms.crossings(t, v[0], half, "fall")
-    s3_r = ms.crossings(t, v[6], half, "rise")
-    s3_f = ms.crossings(t, v[6], half, "fall")
-    n, lengths = plan["n"], plan["lengths"]
-    want_edges = len(n)
-    errors = 0
-    # first cycle after reset: out edge 1 on source edge K0 + FIRST
-    if out_r.size == 0:
-        return dict(errors=want_edges, cycles=want_edges, lag_bad=0, s_after=np.nan,
-                    s_before=np.nan, high=np.nan, edges=out_r, t=t, v=v)
-    d1 = out_r[0] - (t0 + n[0] * T)
-    if not (0 < d1 < T):
-        errors += 1
-    counts = np.rint(np.diff(out_r) / T).astype(int)
-    m = min(len(counts), len(lengths))
-    errors += int(np.sum(counts[:m] != np.array(lengths[:m])))
-    errors += abs(out_r.size - want_edges)       # missing or extra edges
-    cycles = len(lengths) + 1
-    # pins against out edges: each change 30..400 ps after the out edge that precedes it
-    lag_bad = 0
-    for b in range(5):
-        mc = ms.crossings(t, v[1 + b], half, "both")
-        for tc in mc:
-            k = np.searchsorted(out_r, tc) - 1
-            lag = tc - out_r[k] if k >= 0 else -1
-            if not (LAG_MIN <= lag <= LAG_MAX):
-                lag_bad += 1
-    # pin latch R1 opens on s3 rising, closes on s3 falling
-    s_after, s_before = np.inf, np.inf
+def run_deck(plan, name, vdd, folder=None):
+    """Run the deck with each STEPPING in turn until ngspice does not stall. Returns the (step
+    cap, charge tolerance) of the run that finished; any other failure is raised at once."""
+    folder = folder or hb.run_dir()
+    for k, (step, chgtol) in enumerate(STEPPING):
+        try:
+            hb.run(build(plan, name, vdd, step, chgtol), name, folder)
+            return step, chgtol
+        except hb.BenchError:
+            log = os.path.join(folder, f"{name}.log")
+            last = k == len(STEPPING) - 1
+            if last or not os.path.isfile(log) or STALL not in open(log, errors="replace").read():
+                raise
+            os.replace(log, os.path.join(folder, f"{name}.stalled{k + 1}.log"))
+    raise AssertionError("unreachable")
+
+
+def edges_increasing(e, what):
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise ms.MeasureError(f"{what} must be finite, increasing times")
+    return e
+
+
+def cycle_verdicts(plan, out_edges):
+    """Each cycle's verdict (module docstring, count judge), the first after reset first: a list
+    of (segment, modulus asked, previous modulus, input periods counted or None, right). For the
+    first cycle the modulus asked is FIRST, the source edges from K0 to the first out edge."""
+    out = edges_increasing(out_edges, "out edges")
+    src = plan["src"]
+    n = np.asarray(plan["n"])
+    lengths, seg = plan["lengths"], plan["seg"]
+    if len(lengths) != len(seg) or n.size != len(lengths) + 1:
+        raise ms.MeasureError("plan: moduli, segments and expected edges disagree")
+    idx = np.searchsorted(src, out, side="right") - 1      # source edge each out edge follows
+    if idx.size == n.size:                                  # the k-th edge is the k-th
+        near = np.arange(n.size)
+    else:                                                   # each to the nearest expected
+        near = np.abs(idx[:, None] - n[None, :]).argmin(axis=1) if idx.size else idx
+    hits = np.bincount(near, minlength=n.size)
+    at = np.full(n.size, -1)
+    at[near] = idx
+    first = at[0] - K0 if hits[0] == 1 else None
+    verdicts = [(plan["first_seg"], FIRST, None, first, hits[0] == 1 and at[0] == n[0])]
+    for j, (L, s) in enumerate(zip(lengths, seg)):
+        ok = hits[j] == 1 and hits[j + 1] == 1
+        counted = int(at[j + 1] - at[j]) if ok else None
+        verdicts.append((s, L, lengths[j - 1] if j else 8, counted, ok and counted == L))
+    return verdicts
+
+
+def count_check(plan, out_edges):
+    """Wrong cycles and cycles judged, by segment: ({name: wrong}, {name: judged})."""
+    errors = {s: 0 for s in plan["names"]}
+    cycles = {s: 0 for s in plan["names"]}
+    for s, _, _, _, ok in cycle_verdicts(plan, out_edges):
+        cycles[s] += 1
+        errors[s] += 0 if ok else 1
+    return errors, cycles
+
+
+def pin_lags_bad(out_edges, pin_edges):
+    """Pin changes outside LAG_MIN..LAG_MAX after the out rising edge before them."""
+    out = np.asarray(out_edges, dtype=float)
+    bad = 0
+    for tc in pin_edges:
+        k = np.searchsorted(out, tc) - 1
+        lag = tc - out[k] if k >= 0 else -1.0
+        if not (LAG_MIN <= lag <= LAG_MAX):
+            bad += 1
+    return bad
+
+
+def latch_timing(out_r, out_f, s3_r, s3_f):
+    """(least out-to-latch-open, least latch-close-to-next-out, least out high time)."""
+    s_after = s_before = high = np.inf
     for ts in s3_r:
         k = np.searchsorted(out_r, ts) - 1
         if k >= 0:
@@ -210,57 +309,250 @@ def judge(plan, name):
         k = np.searchsorted(out_r, ts)
         if k < out_r.size:
             s_before = min(s_before, out_r[k] - ts)
-    high = np.inf
     for tr in out_r:
         k = np.searchsorted(out_f, tr)
         if k < out_f.size:
             high = min(high, out_f[k] - tr)
-    return dict(errors=errors, cycles=cycles, lag_bad=lag_bad, s_after=s_after,
-                s_before=s_before, high=high, edges=out_r, t=t, v=v)
+    return s_after, s_before, high
 
 
-def power_mw(res, plan, first=3):
-    """Mean divider supply power over whole out cycles from edge `first` to the last."""
-    t, i = res["t"], res["v"][7]
-    e = res["edges"]
-    if e.size < first + 3:
-        raise hb.BenchError("too few out edges for the power figure")
-    a, b = e[first], e[-1]
-    sel = (t >= a) & (t <= b)
-    energy = -np.trapezoid(i[sel], t[sel]) * plan["vdd"]
-    return energy / (b - a) * 1e3
+def power_window(plan, name):
+    """The power segment's last three cycles, as source-edge times (whole input periods)."""
+    js = [j for j, s in enumerate(plan["seg"]) if s == name]
+    if len(js) < 4:
+        raise hb.BenchError(f"segment {name} has {len(js)} cycles: four are needed for power")
+    return plan["src"][plan["n"][js[1]]], plan["src"][plan["n"][js[-1] + 1]]
 
 
-def one(freq, seq, name):
-    deck, plan = build(freq, seq, name)
-    hb.run(deck, name)
-    return judge(plan, name), plan
+def power_mw(plan, t, i_supply, vdd, name):
+    """The divider's mean supply power over the power window of segment name, in mW."""
+    a, b = power_window(plan, name)
+    return -ms.mean_power(t, i_supply, vdd, a, b) * 1e3
+
+
+def judge(plan, name, vdd, folder=None):
+    """Figures of one run from its waveform file."""
+    folder = folder or hb.run_dir()
+    t, v = hb.read_wrdata(os.path.join(folder, f"{name}.dat"), 8, t_stop=plan["tstop"])
+    half = vdd / 2
+    out_r = ms.crossings(t, v[0], half, "rise")
+    out_f = ms.crossings(t, v[0], half, "fall")
+    errors, cycles = count_check(plan, out_r)
+    pins = np.sort(np.concatenate([ms.crossings(t, v[1 + b], half, "both") for b in range(5)]))
+    s3_r = ms.crossings(t, v[6], half, "rise")
+    s3_f = ms.crossings(t, v[6], half, "fall")
+    s_after, s_before, high = latch_timing(out_r, out_f, s3_r, s3_f)
+    return dict(errors=errors, cycles=cycles, lag_bad=pin_lags_bad(out_r, pins),
+                s_after=s_after, s_before=s_before, high=high, t=t, i=v[7])
+
+
+def ci_segments():
+    return [("5g0", 5.0e9, boundary_cover()), ("2g0", 2.0e9, SHORT), ("3g6", 3.6e9, MASH)]
+
+
+def main_bench():
+    try:
+        c = hb.corner()
+        plan = schedule(ci_segments())
+        step, chgtol = run_deck(plan, "mmd", c["vdd"])
+        r = judge(plan, "mmd", c["vdd"])
+        bad = sum(r["errors"].values())
+        if bad == 0 and r["lag_bad"]:
+            raise hb.BenchError(f"{r['lag_bad']} pin changes outside "
+                                f"{LAG_MIN * 1e12:.0f}..{LAG_MAX * 1e12:.0f} ps after out")
+        hb.emit("count_errors", r["errors"]["5g0"] + r["errors"]["2g0"])
+        hb.emit("cycles_checked", r["cycles"]["5g0"] + r["cycles"]["2g0"])
+        hb.emit("count_errors_3g6", r["errors"]["3g6"])
+        hb.emit("cycles_checked_3g6", r["cycles"]["3g6"])
+        hb.emit("sample_after_out_ps", r["s_after"] * 1e12)
+        hb.emit("sample_before_out_ps", r["s_before"] * 1e12)
+        hb.emit("out_high_ps", r["high"] * 1e12)
+        hb.emit("power_mw", power_mw(plan, r["t"], r["i"], c["vdd"], "3g6"))
+        hb.emit("max_step_ps", step * 1e12)
+        hb.emit("stepping", STEPPING.index((step, chgtol)) + 1)
+        r = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"mmd: ngspice took {r.ru_utime + r.ru_stime:.0f} CPU-seconds", file=sys.stderr)
+    except (hb.BenchError, ms.MeasureError) as e:
+        hb.fail(str(e))
+
+
+# ---- make mmd-full: the whole order at every corner and both temperatures, outside signoff ----
+
+LIMITS = os.path.join(hb.ROOT, "signoff", "hutil.limits.toml")
+NETLIST = os.path.join(hb.ROOT, "spice", "hutil_mmd.sp")
+FULL_TEMPS = (-40, 125)
+FULL_FREQS = (("5g0", 5.0e9), ("2g0", 2.0e9))
+TABLE_BEGIN = "<!-- mmd-full table: generated by `python3 benches/mmd.py table`; do not edit -->"
+TABLE_END = "<!-- mmd-full table end -->"
+
+
+def locked_corners(path=LIMITS):
+    """The locked corners, in their file's order: [(name, process, vdd, params)]."""
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    out = []
+    for c in data.get("corner", []):
+        try:
+            out.append((c["name"], c["process"], float(c["vdd"]), dict(c.get("params", {}))))
+        except (KeyError, TypeError, ValueError) as e:
+            raise hb.BenchError(f"corner in {path} unreadable: {e}")
+    if not out:
+        raise hb.BenchError(f"no corners in {path}")
+    return out
+
+
+def corner_header(process, vdd, params, temp):
+    """The lines signoff's header gives a corner, at temperature temp."""
+    lines = [f"* {process} {temp} C",
+             f".include {hb.PDK_ROOT}/asap7/models/ngspice/7nm_{process.upper()}.pm",
+             ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def full_job(job):
+    """One run of the whole order: (folder, corner, temp, segment name, frequency, header)."""
+    folder, corner, temp, name, freq, header = job
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "header.spice"), "w") as f:
+        f.write(header)
+    os.environ.update(SIGNOFF_HEADER=os.path.join(folder, "header.spice"),
+                      SIGNOFF_NETLIST=NETLIST, SIGNOFF_DIR=folder)
+    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
+    res = dict(corner=corner, temp=temp, freq=name, status="ok")
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        plan = schedule([(name, freq, order())])
+        step, chgtol = run_deck(plan, "mmd", vdd, folder)
+        res["step_ps"] = step * 1e12
+        res["stepping"] = "cap" if chgtol is None else f"chgtol {chgtol:.0e}"
+        t, v = hb.read_wrdata(os.path.join(folder, "mmd.dat"), 8, t_stop=plan["tstop"])
+        verdicts = cycle_verdicts(plan, ms.crossings(t, v[0], vdd / 2, "rise"))
+        res["cycles"] = len(verdicts)
+        res["errors"] = sum(0 if ok else 1 for *_, ok in verdicts)
+        res["wrong"] = [f"{'reset' if p is None else p}->{a} counted "
+                        f"{'?' if c is None else c}" for _, a, p, c, ok in verdicts if not ok]
+    except (hb.BenchError, ms.MeasureError) as e:
+        res["status"] = f"error: {e}"
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res["cpu_s"] = (r1.ru_utime + r1.ru_stime) - (r0.ru_utime + r0.ru_stime)
+    with open(os.path.join(folder, "result.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        for k in ("corner", "temp", "freq", "status", "step_ps", "stepping", "cycles", "errors",
+                  "cpu_s"):
+            w.writerow([k, res.get(k, "")])
+        w.writerow(["wrong"] + res.get("wrong", []))
+    return res
+
+
+def full_jobs(folder, corners=None, temps=FULL_TEMPS, freqs=FULL_FREQS):
+    jobs = []
+    for name, process, vdd, params in locked_corners():
+        if corners and name not in corners:
+            continue
+        for temp in temps:
+            for fname, freq in freqs:
+                jobs.append((os.path.join(folder, f"{name}_{temp}_{fname}"), name, temp, fname,
+                             freq, corner_header(process, vdd, params, temp)))
+    return jobs
+
+
+def main_full(folder, workers, corners):
+    jobs = full_jobs(os.path.abspath(folder), corners)
+    # the 5.0 GHz runs first: the highest input, and the shorter runs
+    jobs.sort(key=lambda j: -j[4])
+    bad = 0
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        for res in pool.map(full_job, jobs):
+            print(f"{res['corner']} {res['temp']} C {res['freq']}: {res['status']}, "
+                  f"{res.get('errors', '?')} wrong of {res.get('cycles', '?')} cycles, "
+                  f"{res['cpu_s'] / 60:.1f} CPU-minutes", flush=True)
+            bad += res["status"] != "ok" or res["errors"] != 0
+    return bad
+
+
+def read_result(path):
+    """One run's result.csv as a dict; a missing key or a garbled line is an error."""
+    res = {}
+    with open(path, newline="") as f:
+        for row in csv.reader(f):
+            if not row:
+                continue
+            res[row[0]] = row[1:] if row[0] == "wrong" else (row[1] if len(row) == 2 else None)
+    need = ("corner", "temp", "freq", "status", "cpu_s", "wrong")
+    if any(res.get(k) is None for k in need):
+        raise hb.BenchError(f"{path}: garbled result (needs {', '.join(need)})")
+    if res["status"] == "ok" and (not res.get("cycles") or not res.get("errors")):
+        raise hb.BenchError(f"{path}: a finished run without its counts")
+    return res
+
+
+def full_table(folder):
+    """The datasheet's table of the whole-order runs found under folder, every corner and
+    temperature of the locked corners, each run missing or failed said so."""
+    head = ["corner", "temp (C)", "5.0 GHz wrong / cycles", "2.0 GHz wrong / cycles",
+            "wrong cycles (previous->asked counted)", "stepping", "CPU-minutes"]
+    rows = [head, ["---"] * len(head)]
+    total = 0.0
+    for name, _, _, _ in locked_corners():
+        for temp in FULL_TEMPS:
+            cells, wrong, steps, cpu = [], [], set(), 0.0
+            for fname, _ in FULL_FREQS:
+                path = os.path.join(folder, f"{name}_{temp}_{fname}", "result.csv")
+                if not os.path.isfile(path):
+                    cells.append("not run")
+                    continue
+                r = read_result(path)
+                cpu += float(r["cpu_s"]) / 60
+                if r["status"] != "ok":
+                    cells.append(f"no count ({r['status']})")
+                    continue
+                cells.append(f"{r['errors']} / {r['cycles']}")
+                steps.add(f"{float(r['step_ps']):g} ps {r.get('stepping') or 'cap'}")
+                wrong += [f"{fname}: {w}" for w in r["wrong"]]
+            total += cpu
+            rows.append([name, f"{temp}", *cells, "; ".join(wrong) or "none",
+                         "; ".join(sorted(steps)) or "-", f"{cpu:.1f}"])
+    lines = [TABLE_BEGIN, ""] + ["| " + " | ".join(r) + " |" for r in rows]
+    lines += ["", "Whole order B(10, 2) over 7..16 after the reset cycles, one run a corner,",
+              f"temperature and frequency; {total:.0f} CPU-minutes in all.", "", TABLE_END]
+    return "\n".join(lines) + "\n"
+
+
+def into_datasheet(table, path):
+    text = open(path).read()
+    a, b = text.find(TABLE_BEGIN), text.find(TABLE_END)
+    if a < 0 or b < a:
+        raise hb.BenchError(f"{path} has no mmd-full table markers")
+    with open(path, "w") as f:
+        f.write(text[:a] + table + text[b + len(TABLE_END) + 1:])
 
 
 def main():
+    ap = argparse.ArgumentParser(description="hutil_mmd count bench")
+    sub = ap.add_subparsers(dest="cmd")
+    f = sub.add_parser("full", help="the whole order at every corner and both temperatures")
+    f.add_argument("--folder", default=os.path.join(hb.ROOT, "build", "mmd_full"))
+    f.add_argument("--jobs", type=int, default=2)
+    f.add_argument("--corners", default="", help="comma-separated corner names (default all)")
+    t = sub.add_parser("table", help="the datasheet table of a full run's folder")
+    t.add_argument("folder")
+    t.add_argument("--into", help="replace the table between its markers in this file")
+    a = ap.parse_args()
     try:
-        runs = ((2.0e9, order() if FULL else SHORT, "mmd_2g0"),
-                (5.0e9, order() if FULL else boundary_cover(), "mmd_5g0"))
-        errors, cycles = 0, 0
-        s_after, s_before, high = np.inf, np.inf, np.inf
-        for freq, seq, name in runs:
-            r, _ = one(freq, seq, name)
-            if r["errors"] == 0 and r["lag_bad"]:
-                raise hb.BenchError(f"{name}: {r['lag_bad']} pin changes outside "
-                                    f"{LAG_MIN * 1e12:.0f}..{LAG_MAX * 1e12:.0f} ps after out")
-            errors += r["errors"]
-            cycles += r["cycles"]
-            s_after, s_before = min(s_after, r["s_after"]), min(s_before, r["s_before"])
-            high = min(high, r["high"])
-        r, plan = one(3.6e9, MASH, "mmd_3g6")
-        hb.emit("count_errors", errors)
-        hb.emit("cycles_checked", cycles)
-        hb.emit("count_errors_3g6", r["errors"])
-        hb.emit("cycles_checked_3g6", r["cycles"])
-        hb.emit("sample_after_out_ps", s_after * 1e12)
-        hb.emit("sample_before_out_ps", s_before * 1e12)
-        hb.emit("out_high_ps", min(high, r["high"]) * 1e12)
-        hb.emit("power_mw", power_mw(r, plan))
+        if a.cmd == "full":
+            bad = main_full(a.folder, a.jobs, [c for c in a.corners.split(",") if c])
+            if bad:
+                print(f"FAIL: {bad} runs miscounted or did not finish", file=sys.stderr)
+                sys.exit(1)
+        elif a.cmd == "table":
+            table = full_table(a.folder)
+            if a.into:
+                into_datasheet(table, a.into)
+            else:
+                print(table, end="")
+        else:
+            main_bench()
     except (hb.BenchError, ms.MeasureError) as e:
         hb.fail(str(e))
 

@@ -249,7 +249,12 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        frequency tolerance passes the tests; a cut-short waveform reads as a held divider.
      - high
      - Tests of the three kinds (right answer, planted error, garbled input) for each.
-     - Not built yet; to come with the margins work.
+     - Done. tests/test_ilfd.py (margin and relock counting: held, slipped, stopped short, cut
+       short), tests/test_mmd.py (the count judge: miscounts, missing and extra edges, latency,
+       garbled input), tests/test_vco.py (range and overlap, both orders, garbled input),
+       tests/test_measure.py (run tr's modulus bookkeeping, ``phase_errors`` on garbled edges, the
+       lock verdict's phase band and frequency tolerance near their values, a waveform cut short
+       of its deck's stop time).
    * - R20: the VCO is pushed by its supply
      - The VCO's fixed current comes from an NMOS gated by vdd: d ln f/d vdd about +1.5 /V, four
        times Kvco/f, so a 35 mV supply move after calibration uses most of the window (hand
@@ -281,8 +286,10 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
    * - R24: the MMD's row covered few ordered modulus changes
      - Bench mmd runs 36 of the 100 ordered changes at 5 GHz and 13 at 2 GHz.
      - high
-     - Planned: the full order as a recorded make target, the rest listed as pending until run.
-     - Not built yet; to come with the margins work (``make mmd-full``).
+     - ``make mmd-full`` runs the whole order B(10, 2) at 2.0 and 5.0 GHz at every corner and
+       temperature and writes its table, failures included, into the datasheet.
+     - Partly run (pending): every 5.0 GHz run and the 2.0 GHz run at ss, -40 C, 0 wrong of 103
+       cycles each; the other five 2.0 GHz runs not made.
    * - R25: CI time
      - CI took 67 minutes on 8 cores (3712 s on a clean clone: spec 2595 s, faults 1101 s)
        against an aim of 30 and a limit of 120; the loop, listed last, started 16 to 20 minutes

@@ -97,19 +97,23 @@ deck and corner that showed them.
   Fix: `.options rshunt=1e10` in the mmd bench (70 pA a node).
 - **ngspice stopped on the divider's edges ("timestep too small").** With junction areas in the
   netlist the mmd bench stopped at ff, -40 C: its 5.0 GHz run at 3.25 ns under its 4 ps step
-  cap; the one-run bench at 2.65 ns under a 4 ps cap and at 2.86 ns under 8 ps (tt and ss ran
-  at 8 ps). A two-inverter deck (a kit INVx2 into a 2-fin inverter, tt, 5 GHz) stops under caps
-  of 4.5, 5.5, 7, 10, 12 and 20 ps and runs 100 ns under 4, 5, 6, 8 and 9 ps. Cause: ngspice's
-  charge tolerance (1e-14 C) exceeds any node's charge here (0.15 fF at 0.7 V is 1e-16 C), so
-  truncation-error control never acts and a step may span the steep part of an edge; Newton
-  fails there and every retry at an eighth of the step fails too (inferred: BSIM-CMG through
-  OSDI limits no voltage and starts each retry from the failed iterate; not traced). The node
-  ngspice names (cksr) is only the first in its list. Gear, itl4 (ngspice takes at least 100
-  iterations anyway), KLU, the kit's unextracted drivers and dropping the 100 ohm source
-  resistors changed nothing; a 10 ps cap (review R24's suggestion) stops at tt too. Fix: the
-  bench runs at an 8 ps cap and, if ngspice stops so, once more with chgtol = 1e-17 C, where
-  truncation-error control sets the steps (1 to 2 ps on edges); every case tried so has run.
-  Counts and latch margins agree within 1 ps between 4 and 8 ps caps (tt, 25 C).
+  cap. The last steps before each stop swung a node by about 0.5 V: the bare outputs of the two
+  kit inverters loading out, then, with those loaded by a kit inverter each, edges inside the
+  divider. With the loads' next stages an 8 ps cap still stopped at ff, -40 C (4.3 ns) and ss,
+  -40 C (104 ns), a 4 ps cap at ff, -40 C (51 ns). A two-inverter deck (a kit INVx2 into a
+  2-fin inverter, tt, 5 GHz) stops under caps of 4.5, 5.5, 7, 10, 12 and 20 ps and runs 100 ns
+  under 4, 5, 6, 8 and 9 ps. Cause: ngspice's charge tolerance (1e-14 C) exceeds any node's
+  charge here (0.15 fF at 0.7 V is 1e-16 C), so truncation-error control never acts and a step
+  may span the steep part of an edge; Newton fails there and every retry at an eighth of the
+  step fails too (inferred, not traced: BSIM-CMG's gate current through OSDI, with no voltage
+  limiting, from a retry that starts at the failed iterate). The node ngspice names (cksr) is
+  only the first in its list. Gear, itl4 (ngspice takes at least 100 iterations anyway), KLU,
+  the kit's unextracted drivers and dropping the 100 ohm source resistors changed nothing; a
+  10 ps cap stops at tt too. Fix: the loads' next stages, and a run under an 8 ps cap that, if
+  ngspice stops so, is made again with chgtol = 1e-17 C, where truncation-error control sets the
+  steps (1 to 2 ps on edges); every run so made has finished. Counts and latch margins agree
+  within 1 ps between 4 and 8 ps caps (tt, 25 C). Cost: a retried run takes about three times
+  as long (1057 and 1201 CPU-seconds against 312 to 423).
 
 ## hutil_pfd
 
