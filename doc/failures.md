@@ -54,7 +54,7 @@ deck and corner that showed them.
   (band 31 down) and fixed capacitor 0.8 to 0.55 fF (band 0 up): band 31 3.99 GHz at ff, -40 C,
   band 0 7.46 GHz at ss, 125 C at mid-window (bench vco, six runs). Cost: overlap at ss, 125 C
   33.4 to 27.7% (row 20%).
-- **Targets between bands miss CAL_TOL at ss and tt (open).** The binary bank's steps at
+- **Targets between bands miss CAL_TOL at ss and tt.** The binary bank's steps at
   mid-window reach 13.5% at ss (carry 3-4) and 11% at tt, so a target halfway between two bands
   is up to 6.3% from both: 18% (ss, -40 C) and 26% (ss, 125 C) of the 4.0-7.2 GHz targets, 3-4%
   at tt, none at ff, are more than 4% from every band's mid-window frequency (bench vco, six runs;
@@ -67,7 +67,10 @@ deck and corner that showed them.
   fixed in the VCO. With CAL_TOL at 7% (72/1024, a copy of the logic) the model's cases on the
   same parameter files all pass at tt, ss and ff (ss: N = 11.2 on band 3 at VCTRL 426 mV, hop
   14.4 to 12.96 0.99 us), inside the window, whose reach at mid-window is -8.1 to +7.7% (bench
-  vco, band 0, ss, 125 C).
+  vco, band 0, ss, 125 C). Fix: CAL_TOL's reset value is 7 % (hutil_regs); bench model at ss then
+  passes every row (hop 0.988 us at most). The review's case B (band 0 5.1 % low) is inside
+  this oscillator's reach and now locks; the logic bench keeps it and adds band 0 9 % low,
+  beyond reach, which fails. The thin hop margin at ss stays listed (design.band_steps).
 
 ## hutil_ilfd
 
