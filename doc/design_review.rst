@@ -295,19 +295,16 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        against an aim of 30 and a limit of 120; the loop, listed last, started 16 to 20 minutes
        after the others, and the divider fault's rerun at every corner took 18 minutes.
      - medium
-     - The longest bench first, run tr started settled, run fb made shorter, the divider fault
-       aimed at the shortest bench that shows it.
-     - Partly fixed. Bench loop is listed first in signoff/hutil.toml, but signoff started the
-       runs in the order of the limits file's rows (vco, ilfd, mmd, loop), so the loop's still
-       began about 17 minutes into CI; run tr no longer waits 20 ns for the bias (52 ns
-       simulated instead of 67). Run fb is
-       the transistor deck itself with the PFD never released, not arithmetic alignment, since
-       the transistor VCO's phase after start-up is not known by arithmetic. The divider fault
-       is caught by ``make ilfd-ratio`` (the divider's free-running ratio at tt with injection
-       off, four points, about 10 s) in place of the divider bench at every corner. CI prints
-       its wall and CPU time. With run settle on its own thread beside runs fb and tr (14.6
-       minutes a corner at tt, was 22), a clean clone took 2331 s (spec 2288 s, faults 20 s),
-       within 45 minutes, but 252 CPU-minutes, above 180 (pending).
+     - The longest bench first, run tr started settled, run fb replaced by arithmetic alignment,
+       the divider fault aimed at the shortest bench that shows it, each bench's header stating its
+       measured cost; the vco, mmd and ilfd benches cut down.
+     - Partly fixed (pending). signoff starts runs in the limits file's row order, so the order in
+       signoff/hutil.toml does not help. Run fb is gone: run tr places REF from FB's expected
+       edges at the preset (tests/test_loop.py). The divider fault is caught by ``make
+       ilfd-ratio`` (about 10 s). Bench vco went from 42 to 22 CPU-minutes, bench mmd from 78 to
+       62 to 65; bench ilfd, now every selectable band, costs 61. A clean clone of this revision
+       took 2381 s of wall time (within 45 minutes) and 262 CPU-minutes (above 180): mmd 65, ilfd
+       61, loop about 80, vco 32, model 13, the bandwidth fault's rerun of bench model 13.
    * - R26: the divider's ratio sigma counted one ring
      - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,

@@ -255,3 +255,15 @@ deck and corner that showed them.
   in the ramp: it averaged -5.9 to -7.6 % of the -10.5 % aimed, the divider 1.6 to 2.2 % behind
   it (bench ilfd, tt, 125 C, seed 1, first CI-form run). Fix: holds of 2 periods and 0.45 ns or
   more, 2.5 periods for the ramp through f0 (the same bands then 9.7 to 10.6 %).
+
+## CI
+
+- **CI above 180 CPU-minutes (open).** A 2-core machine must finish CI within 120 minutes, so CI
+  may use 180 CPU-minutes. Attempts: run settle on its own thread beside run tr (wall time
+  from 62 to 40 minutes, CPU unchanged); bench vco's windows and steps sized per band (42 to 22
+  CPU-minutes); bench mmd as one run a corner and temperature with an 8 ps cap (78 to 65, its
+  stalls at ss and ff, -40 C retried under truncation control at three times the cost); run fb
+  dropped (about 9). But the divider bench, now every selectable band at both window ends, costs
+  61, and the junction areas slowed every deck: a clean clone took 262 CPU-minutes (2381 s of
+  wall time). Not fixed; the largest remaining costs are the loop's three corners (about 80)
+  and the MMD's and divider's stalls at -40 C.
