@@ -84,3 +84,8 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the list of w
 yet, `signoff/pending`, which CI prints. It also needs ngspice 45 with the BSIM-CMG OSDI model
 of ASAP7, Icarus Verilog, Verilator, yosys, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and
 fails on what is missing).
+
+CI time: a clean clone of this revision took 2381 s of wall time on 8 cores and 262 CPU-minutes,
+above the 180 that a 2-core machine would need to finish within CI's 120 minutes; the largest
+costs are the loop bench's three corners (about 80 CPU-minutes), bench mmd (65) and bench ilfd
+(61). It stands in signoff/pending (review.R25_ci_time).

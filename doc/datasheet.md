@@ -50,10 +50,12 @@ Lee, IEEE JSSC, May 2000, sections III and IV-B). ASAP7 has no inductors, so:
 ## Results
 
 Each bench's table names its runs: `signoff sim signoff/hutil.toml BENCH --corner C` on this
-revision's cells (the clean-clone CI run of this revision, `signoff run`, printed the same
-figures for vco, ilfd, mmd, model, loop, logic and reset) (schematic netlists with junction areas, estimated wire loads; a figure printed
-several times per run is shown as least..greatest with the count). Corners: tt 0.7 V; ss 0.665 V with R and C x1.2; ff 0.735 V with
-R and C x0.8; benches whose rows ask for both temperatures run at -40 and 125 C at each corner.
+revision's cells, schematic netlists with junction areas and estimated wire loads; the
+clean-clone CI run of this revision (`signoff run`) printed the same figures for vco, ilfd, mmd,
+model, loop, logic and reset. A figure printed several times per run is shown as
+least..greatest with the count. Corners: tt 0.7 V; ss 0.665 V with R and C x1.2; ff 0.735 V
+with R and C x0.8; benches whose rows ask for both temperatures run at -40 and 125 C at each
+corner.
 
 ### Oscillator (bench vco)
 
