@@ -132,12 +132,25 @@ SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, 
 
 
 def spice_number(text):
-    """A SPICE number such as 2e-12, 20n, 1.5meg or 4ps (unit letters after the scale ignored)."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
-                     text.strip().lower())
+    """A SPICE number such as 2e-12, 20n, 1.5meg or 4ps (a unit after the scale ignored)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?"
+                     r"(s|hz|v|a|ohm|f|h)?", text.strip().lower())
     if not m:
         raise BenchError(f"not a SPICE number: {text!r}")
     return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
+
+
+def netlist_value(expr, c):
+    """A resistor or capacitor value of the IP's netlists at corner c: {rscale*X}, {cscale*X},
+    {cwire} or a SPICE number."""
+    e = expr.strip("{}").replace(" ", "").lower()
+    if e == "cwire":
+        return c["cwire"]
+    scale = 1.0
+    for name in ("rscale", "cscale"):
+        if e.startswith(name + "*"):
+            scale, e = c[name], e[len(name) + 1:]
+    return spice_number(e) * scale
 
 
 def deck_stop_time(path):

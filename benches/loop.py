@@ -202,18 +202,6 @@ def start_lines(c, vpre, rings=True):
     return ic + [".options method=trap noopiter rshunt=1e10"]
 
 
-def _farads(expr, c):
-    """A capacitor value of the IP's netlists at this corner: {cscale*X}, {cwire} or a number."""
-    e = expr.strip("{}").replace(" ", "").lower()
-    if e == "cwire":
-        return c["cwire"]
-    m = re.fullmatch(r"(cscale\*)?([0-9.]+(?:e[+-]?[0-9]+)?)([fpnu]?)", e)
-    if not m:
-        raise hb.BenchError(f"capacitor value {expr} not understood")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(3)]
-    return float(m.group(2)) * scale * (c["cscale"] if m.group(1) else 1.0)
-
-
 def filter_caps(c):
     """Capacitance to ground on each of CHARGE_NODES at this corner: hutil_lpf's capacitors (from
     the cells' netlist that is simulated), hutil_top's wire loads on cpout and vctrl, and VCTRL's
@@ -230,13 +218,13 @@ def filter_caps(c):
         if len(f) >= 4 and f[0].lower().startswith("c") and f[2] == ports[0]:
             node = where.get(f[1], f"xtop.xlpf.{f[1]}")
             if node in caps:
-                caps[node] += _farads(f[3], c)
+                caps[node] += hb.netlist_value(f[3], c)
     top = open(os.path.join(ROOT, "spice", "hutil_top.sp")).read()
     for net, node in (("cpout", "xtop.cpout"), ("vctrl", "vctrl")):
         w = re.findall(rf"^cw\w*\s+{net}\s+vss\s+(\S+)", top, re.M)
         if len(w) != 1:
             raise hb.BenchError(f"no single wire load on {net} in hutil_top")
-        caps[node] += _farads(w[0], c)
+        caps[node] += hb.netlist_value(w[0], c)
     caps["vctrl"] += C_VCTRL_LOAD
     if min(caps.values()) <= 0:
         raise hb.BenchError(f"a filter node has no capacitor: {caps}")

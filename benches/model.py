@@ -619,21 +619,6 @@ ILFD_LOCK = (-0.33, 0.48)  # the divider's lock range off its free-running frequ
                            # tt, band 16, VCTRL 0.15 V (spice/hutil_ilfd.sp)
 
 
-def _value(expr, c):
-    """A resistor or capacitor value of the IP's netlists at this corner: {rscale*X},
-    {cscale*X}, {cwire} or a number."""
-    e = expr.strip("{}").replace(" ", "").lower()
-    if e == "cwire":
-        return c["cwire"]
-    m = re.fullmatch(r"((?:r|c)scale\*)?([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnumk]?)", e)
-    if not m:
-        raise ModelError(f"value {expr} not understood")
-    unit = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-            "meg": 1e6}[m.group(3)]
-    scale = c["rscale"] if m.group(1) == "rscale*" else c["cscale"] if m.group(1) else 1.0
-    return float(m.group(2)) * unit * scale
-
-
 def filter_values(c, netlist=None):
     """R1a, R1b, C1, C2, R3, C3 of hutil_lpf at this corner, by where each element sits (in-m1,
     m1-n1, in-out; n1, in, out to ground), each capacitor with its node's wire load."""
@@ -654,7 +639,10 @@ def filter_values(c, netlist=None):
         key = where.get((f[1], f[2])) or where.get((f[2], f[1]))
         if key is None or (key[0] != f[0][0].lower() and key != "cm1"):
             continue
-        got[key] = got.get(key, 0.0) + _value(f[3], c)
+        try:
+            got[key] = got.get(key, 0.0) + hb.netlist_value(f[3], c)
+        except hb.BenchError as e:
+            raise ModelError(f"hutil_lpf: {e}")
     for k in ("r1a", "r1b", "r3", "c1", "c2", "c3"):
         if k not in got:
             raise ModelError(f"hutil_lpf has no {k}")

@@ -6,7 +6,7 @@
 #                     build/ilfd_sweep/seedN. Then the table in doc/datasheet.md's divider
 #                     section is rewritten from them (benches/ilfd.py table). A failed run is
 #                     recorded as failed, and the target fails after writing the table.
-#   make ilfd-unit    (part of make test) the bench's measurement tests
+#   make ilfd-unit    the bench's measurement tests alone (make unit runs them with the rest)
 
 ILFD_SEEDS ?= 1 2 3 4 5
 ILFD_SWEEP ?= build/ilfd_sweep
@@ -14,7 +14,6 @@ PYTHON     ?= python3
 SIGNOFF    ?= signoff
 
 .PHONY: ilfd-sweep ilfd-unit
-TEST_PARTS += ilfd-unit
 
 ilfd-unit:
 	$(PYTHON) -m pytest -q tests/test_ilfd.py

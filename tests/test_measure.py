@@ -208,6 +208,16 @@ def test_read_wrdata_fails_on_a_waveform_cut_short_of_its_deck(tmp_path):
         hb.read_wrdata(str(q), 1)
 
 
+def test_netlist_values_at_a_corner():
+    c = {"rscale": 1.2, "cscale": 0.8, "cwire": 1.5e-16}
+    assert hb.netlist_value("{rscale*1.65k}", c) == pytest.approx(1980.0)
+    assert hb.netlist_value("{cscale*80p}", c) == pytest.approx(64e-12)
+    assert hb.netlist_value("{cwire}", c) == pytest.approx(1.5e-16)
+    assert hb.netlist_value("2f", c) == pytest.approx(2e-15)
+    with pytest.raises(hb.BenchError):
+        hb.netlist_value("{vscale*2p}", c)
+
+
 def test_spice_numbers():
     assert hb.spice_number("20n") == pytest.approx(20e-9)
     assert hb.spice_number("1.5meg") == pytest.approx(1.5e6)
@@ -216,6 +226,8 @@ def test_spice_numbers():
     assert hb.spice_number("2M") == pytest.approx(2e-3)
     with pytest.raises(hb.BenchError):
         hb.spice_number("n20")
+    with pytest.raises(hb.BenchError):
+        hb.spice_number("80q")
 
 
 def test_emit_refuses_non_finite(capsys):
