@@ -256,6 +256,33 @@ deck and corner that showed them.
   it (bench ilfd, tt, 125 C, seed 1, first CI-form run). Fix: holds of 2 periods and 0.45 ns or
   more, 2.5 periods for the ramp through f0 (the same bands then 9.7 to 10.6 %).
 
+## Logic
+
+- **A START after FAIL searched with the loop's moduli.** FAIL reached by three ACQUIRE time-outs
+  kept loop_mode, so the next search counted at M 11 to 13 instead of 8 (R6 case B counted 73
+  and picked band 14). Fix: loop_mode cleared on entry to FAIL; tb/hutil_ctrl_tb.sv covers it.
+- **The locked pin stayed high one REF cycle after leaving LOCKED.** Fix: driven from the next
+  state.
+- **PRECHARGE shorter than the charge pump's settling at ss.** 63 REF cycles (252 ns) after en
+  and 8 (32 ns) after hold, against 309 and 48 ns measured by bench model at ss; the model
+  counted a PFD released before the pump settled (one on the cold start, 18 over the hops).
+  Fix: reset values 96 and 16 REF cycles (hutil_regs); 0 sequence errors at every corner.
+- **Icarus's $isunknown reported unknown on some fully known concatenations.** The reset test
+  reads the output bits one at a time.
+
+## Loop model
+
+- **The first response measurement read 1 - H.** It read the output phase at the modulated REF
+  edge. Fix: the phase against each edge's own time.
+- **Held VCTRL drifted in the model.** The vmid table ended at 250 ns and its last slope was
+  extended. Fix: the table runs to the end of the search and then holds its last value.
+- **Register writes in the first two REF cycles after reset were lost** to the logic's reset
+  synchroniser. Fix: the model's start waits two REF edges.
+- **The pulse deck's operating point failed at ff, -40 C** with rshunt 1e12. Fix: rshunt 1e10 in
+  every deck of bench model.
+- **VCO windows of two periods held only two edges** when the frequency guess was off. Fix: three
+  periods at the slowest guess, with one wider retry.
+
 ## CI
 
 - **CI above 180 CPU-minutes (open).** A 2-core machine must finish CI within 120 minutes, so CI
