@@ -356,7 +356,8 @@ def scan_deck(c, net, bands, law_band, name):
     d += [f"Xb{k} bi{k} vdd 0 b{k} {INV}" for k in range(5)]
     d += [f"Vc vcs 0 {vc.text()}", "Rc vcs vc 100",
           "Xv vdd 0 en vc b0 b1 b2 b3 b4 vout vbp vbn hutil_vco",
-          "Cwo vout 0 {cwire}", "Cwp vbp 0 {cwire}", "Cwn vbn 0 {cwire}"]
+          "Cwo vout 0 {cwire}", "Cwp vbp 0 {cwire}", "Cwn vbn 0 {cwire}", "Cwe en 0 {cwire}"]
+    d += [f"Cwb{k} b{k} 0 {{cwire}}" for k in range(5)]
     return "\n".join(d + tail(t, f"{name}.dat", "v(vout)")), segs
 
 
@@ -453,7 +454,8 @@ class Plan:
               "Xo vdd 0 dout ck hutil_outbuf",
               "Rl ck pi {rscale*50}", "Cp1 ck 0 {cscale*50f}", "Cp2 pi 0 {cscale*50f}", "Cr pi 0 10f"]
         d += [f"Cw{n} {n} 0 {{cwire}}" for n in ("vout", "dout", "vbp", "vbn", "vbpv", "vbnv",
-                                                 "rout", "fb", "ck")]
+                                                 "rout", "fb", "ck", "en", "rstn")
+              + tuple(f"b{s}{k}" for s in "vd" for k in range(5))]
         return "\n".join(d + tail(self.t_end, "wave.dat", "v(vout) v(dout) v(rout)", tmax))
 
 

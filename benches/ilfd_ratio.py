@@ -58,7 +58,8 @@ def deck(band, vctrl, tstep, tstop, dat):
         d.append(f"Xb{k} bi{k} vdd 0 b{k} {inv}")
     d += [f"vc vctrl 0 {vctrl:.4f}",
           "Xvco vdd 0 en vctrl b0 b1 b2 b3 b4 out vbp vbn hutil_vco",
-          "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}",
+          "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}", "cwo out 0 {cwire}", "cwd div 0 {cwire}",
+          "cwe en 0 {cwire}", "cwi inj 0 {cwire}"] + [f"cwb{k} b{k} 0 {{cwire}}" for k in range(5)] + [
           "Nld 0 out 0 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07",   # the divider's injection gate
           "Xdiv vdd 0 en inj vbp vbn b0 b1 b2 b3 b4 div hutil_ilfd",
           "Xob vdd 0 div clk hutil_outbuf",

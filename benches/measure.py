@@ -229,33 +229,73 @@ def frequency_settle_time(ref_edges, out_edges, f_target, tol, window, t0):
     return (at[bad[-1]] if bad.size else at[0] - window) - t0
 
 
+def _pump_currents(icp):
+    """(UP, DN) from one current for both or a pair; each positive and finite."""
+    pair = np.atleast_1d(np.asarray(icp, dtype=float))
+    if pair.ndim != 1 or pair.size not in (1, 2):
+        raise MeasureError("the pump current must be one value or a pair (UP, DN)")
+    if not np.all(np.isfinite(pair)) or np.any(pair <= 0):
+        raise MeasureError("the pump current must be positive")
+    return float(pair[0]), float(pair[-1])
+
+
+def pump_charge(error, icp, offset=0.0):
+    """The charge a pump gives in a cycle of phase error `error` (FB less REF), if it gives none
+    at `offset`: the integral of its current from offset to error, UP's over positive errors (FB
+    late: UP's pulse grows with the error) and DN's over negative ones. icp: one current for
+    both, or the pair (UP, DN)."""
+    up, dn = _pump_currents(icp)
+
+    def grown(x):
+        return up * max(x, 0.0) + dn * min(x, 0.0)
+    return grown(error) - grown(offset)
+
+
+def static_offset(q0, icp):
+    """The phase error at which a pump that gives q0 at zero error gives no charge: -q0 / DN
+    where q0 is positive (UP outweighs DN, so FB settles early), -q0 / UP where negative."""
+    up, dn = _pump_currents(icp)
+    if not np.isfinite(q0):
+        raise MeasureError("the charge at zero error is not finite")
+    return -q0 / dn if q0 > 0 else -q0 / up
+
+
 def correction_charges(t, q, ref_edges, errors, min_error, icp, offset=0.0, before=0.5e-9,
                        after=1e-9, factor=2.0):
-    """For each REF edge whose phase error (FB less REF) is at least min_error in size: the change
-    of the filter's total charge q from `before` ahead of the earlier of the two edges to `after`
-    past the later, against what the charge pump is asked for, icp x (error - offset), where
-    offset is the loop's static phase offset. A cycle is wrong when the charge has the other sign
-    than the error, or lies outside [1/factor, factor] times the ask. Charge stored on C1, C2 and
+    """For each REF edge whose phase error (FB less REF) lies min_error or more from the pump's
+    zero-charge error `offset`: the change of the filter's total charge q from `before` ahead of
+    the earlier of the two edges to `after` past the later, against the charge the pump gives at
+    that error, pump_charge(error, icp, offset). A cycle is wrong when the charge has the other
+    sign than that ask, or lies outside [1/factor, factor] times it. Charge stored on C1, C2 and
     C3 together does not relax between them, so no drift is taken off. Returns (cycles judged,
     cycles of the wrong sign, cycles of the wrong size, ratios of charge to ask)."""
     t, q = _check(t, q)
-    if icp <= 0 or factor <= 1:
-        raise MeasureError("icp must be positive and factor above 1")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.shape != errors.shape:
+        raise MeasureError("REF edges and phase errors must be equal-length 1-D lists")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(errors))):
+        raise MeasureError("REF edges or phase errors are not finite")
+    if not np.isfinite(offset):
+        raise MeasureError("the static offset is not finite")
+    _pump_currents(icp)
+    if not min_error > 0 or factor <= 1:
+        raise MeasureError("min_error must be positive and factor above 1")
     judged = wrong_sign = wrong_size = 0
     ratios = []
     for te, e in zip(ref_edges, errors):
-        if abs(e) < min_error:
+        if abs(e - offset) < min_error:
             continue
         t0 = te + min(e, 0.0) - before
         t1 = te + max(e, 0.0) + after
         if t0 < t[0] or t1 > t[-1]:
             continue
         dq = np.interp(t1, t, q) - np.interp(t0, t, q)
-        ask = icp * (e - offset)
+        ask = pump_charge(e, icp, offset)
         judged += 1
-        if np.sign(dq) != np.sign(e):
+        if np.sign(dq) != np.sign(ask):
             wrong_sign += 1
-        r = dq / ask if ask != 0 else float("inf")
+        r = dq / ask
         if not (1 / factor <= r <= factor):
             wrong_size += 1
         ratios.append(r)

@@ -14,17 +14,33 @@ result is shared with another bench. Two ngspice runs side by side, one thread e
             ends and the middle +-50 mV; bands VCO_BANDS (31 only where the search can go above
             16); the other bands from a fit (vco_fit), checked on bands left out of it; on bands
             DIV_BANDS a second, free-running hutil_ilfd: its ratio at the window ends;
-  mmd       hutil_mmd at 5 GHz: clock-to-out delay and what its reset does.
+  mmd       hutil_mmd at 5 GHz: clock-to-out delay and what its reset does;
+  bias_*    hutil_bias loaded by hutil_cp, from every node at 0 V, at this corner's process,
+            supply and passives at -40 and 125 C, and at the fast, hot, high-supply, low-R
+            crossing (ff, 125 C, 0.735 V, rscale 0.8): its settling, Iref's error against
+            (vdd/2)/R, and the start-up switch's current once latched;
+  lpf_hop   hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, DN
+            high 3 ns of each REF cycle: the zero's resistance (the model's fast switch) and the
+            current of the R1 precharge switch, which is off;
+  vco_bNN_driftK  the band serving 3.6 GHz at 0.735 V/-40 C, 0.665 V/125 C and each one's supply
+            at the other's temperature, and the bands serving 3.6 and 3.24 GHz at the two
+            extremes (one to three more runs); the other bands scaled by their ratio.
 It writes model.params in its run folder and runs the model (model/, built by make) on it:
 bandwidth and peaking at N = 8.0, 11.2 and 14.4 from REF phase modulation after a cold start,
-the cold start at 3.6 GHz, and 10% hops with the stored band at both ends of the range.
-Stated, not measured: the fast and R3 precharge switches of hutil_lpf (its development runs)
-and the divider's lock range (bench ilfd, tt).
+the cold start at 3.6 GHz, 10% hops with the stored band at both ends of the range, and the
+drift cases: calibrated and locked at 14.4 at one supply and temperature extreme, moved to the
+other (the supply as a 100 ns step, the temperature as a 4 us ramp), then hopped to 12.96.
+Stated, not measured: the R3 precharge switch of hutil_lpf (its development runs) and the
+divider's lock range (bench ilfd, tt). The drift cases keep the pump and filter at this
+corner's conditions, and measure the oscillator at other supplies on this corner's control levels.
 
 Cost, measured on this machine (8 cores) with other benches running beside it (load 6 to 8):
 2.9 to 5.5 CPU-minutes a corner (ff 2.9, tt 4.1, ss 5.5; hold_* 25-90 s each, cp_dc 25-45 s,
 mmd 17-34 s, pulse 10-25 s, each band 5-30 s), 1.8 to 4 minutes of wall time; 3.1 CPU-minutes
 at tt on a lightly loaded machine. The model's own cases take about 3 CPU-seconds.
+The bias, filter and drift runs add about 2.3 CPU-minutes at tt (load 5 to 16): bias_* 35 s in
+three runs, lpf_hop 25 s, the drift bands 80 s in eight runs. With them and the seed and noise
+runs, 10.5 CPU-minutes at tt and at ss.
 """
 import os
 import re
@@ -34,6 +50,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cp_seeds  # noqa: E402
 import hutil_bench as hb  # noqa: E402
 import measure  # noqa: E402
 
@@ -238,6 +255,118 @@ def hold_deck(c, case):
     return "\n".join(d)
 
 
+# ---------------------------------------------------------------- other supplies and temperatures
+def header_text_at(text, process=None, temp=None, vdd=None, rscale=None, cscale=None):
+    """A corner header's text with its model card, temperature, supply or passive scales
+    replaced; each replaced line must be there exactly once."""
+    subs = []
+    if process is not None:
+        subs.append((r"7nm_(TT|SS|FF)\.pm", f"7nm_{process.upper()}.pm"))
+    if temp is not None:
+        subs.append((r"^\.temp\s+\S+[ \t]*$", f".temp {temp:g}"))
+    for key, v in (("vdd", vdd), ("rscale", rscale), ("cscale", cscale)):
+        if v is not None:
+            subs.append((rf"^\.param\s+{key}\s*=\s*\S+[ \t]*$", f".param {key}={v:g}"))
+    for pattern, new in subs:
+        text, n = re.subn(pattern, new, text, flags=re.M | re.I)
+        if n != 1:
+            raise ModelError(f"the corner's header has {n} lines matching {pattern!r}")
+    return text
+
+
+def includes_at(tag, **conditions):
+    """Include lines of a deck at this corner with the conditions changed (header_text_at),
+    the header written beside the runs as header_TAG.spice."""
+    text = header_text_at(open(hb.env("SIGNOFF_HEADER")).read(), **conditions)
+    path = os.path.join(hb.run_dir(), f"header_{tag}.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return f".include {path}\n.include {hb.env('SIGNOFF_NETLIST')}\n"
+
+
+# ---------------------------------------------------------------- bias start-up
+BIAS_STOP = 250e-9                    # the precharge: the bias must be up within it
+BIAS_STEP = 100e-12
+BIAS_TEMPS = (-40, 125)
+BIAS_CROSSING = {"process": "ff", "temp": 125, "vdd": 0.735, "rscale": 0.8, "cscale": 0.8}
+BIAS_FINAL = 20e-9                    # final values: mean over the run's last 20 ns
+START_DEVICE = "n.xbias.nsw"          # hutil_bias's start-up switch
+
+
+def bias_runs(c):
+    """(tag, conditions) of the bias runs: the corner at both temperatures, and the fast, hot,
+    high-supply, low-R crossing unless one of those is it."""
+    runs = [(f"t{t:+d}".replace("+", "p").replace("-", "m"), {"temp": t}) for t in BIAS_TEMPS]
+    at_crossing = (c["process"].lower() == BIAS_CROSSING["process"] and
+                   abs(c["vdd"] - BIAS_CROSSING["vdd"]) < 1e-6 and
+                   abs(c["rscale"] - BIAS_CROSSING["rscale"]) < 1e-6 and
+                   abs(c["cscale"] - BIAS_CROSSING["cscale"]) < 1e-6)
+    if not at_crossing:
+        runs.append(("crossing", dict(BIAS_CROSSING)))
+    return runs
+
+
+def bias_deck(c, tag, inc, step=BIAS_STEP):
+    """hutil_bias from every node at 0 V, en rising at T_EN through a kit inverter, loaded by
+    hutil_cp held (out on C2's worth of capacitance): start-up, Iref and the start-up device's
+    current once latched."""
+    d = [f"* hutil_bias start-up ({tag}), corner {c['name']}", inc, hb.kit_cells([INV2]),
+         "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
+         f"vs_en si_en 0 {levels_pwl(1, [(T_EN, 0)])}", f"xs_en 0 vdd si_en en {INV2}"]
+    d += static_pins({"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **trim_bits(4)})
+    d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout"}),
+          "ccp cpout 0 {cscale*2p}", "cwcp cpout 0 {cwire}",
+          ".options method=trap rshunt=1e10", ".control",
+          f"save vbn vbp vmid xbias.ra @{START_DEVICE}[ids]",
+          f"tran 1p {BIAS_STOP:.6e} 0 {step:g} uic",
+          f"wrdata bias_{tag}.dat v(vbn) v(xbias.ra) @{START_DEVICE}[ids] v(vmid)",
+          hb.end_marker().strip(), ".endc", ".end", ""]
+    return "\n".join(d)
+
+
+# ---------------------------------------------------------------- filter in a hop down
+HOP_CYCLES = 10
+HOP_DN = 3.0e-9                       # DN's width each REF cycle: FB 3 ns early, the first cycles
+                                      # of a 10 % hop down from the top of the window
+HOP_T0 = 1e-9                         # first DN edge at the source
+HOP_STEP = 10e-12
+
+
+def hop_times():
+    t_end = HOP_T0 + HOP_CYCLES * T_REF
+    return HOP_T0, t_end
+
+
+def lpf_hop_deck(c):
+    """hutil_lpf in fast gear behind hutil_cp on hutil_bias, every filter node at the window's
+    top, driven by a DN-heavy pulse train (DN high HOP_DN of each REF cycle, UP low) through kit
+    inverters: the zero's resistance and the current of the R1 precharge switch, which is off."""
+    vdd = c["vdd"]
+    v0 = vdd - WINDOW_MARGIN
+    t0, t_stop = hop_times()
+    on = [(t0 + k * T_REF, t0 + k * T_REF + HOP_DN) for k in range(HOP_CYCLES)]
+    dn_in = levels_pwl(1, [x for a, b in on for x in ((a, 0), (b, 1))])
+    dnb_in = levels_pwl(0, [x for a, b in on for x in ((a, 1), (b, 0))])
+    d = [f"* hutil_lpf in fast gear under DN pulses, corner {c['name']}", hb.includes(),
+         hb.kit_cells([INV2]), "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
+         f"vs_dn si_dn 0 {dn_in}", f"xs_dn 0 vdd si_dn dn {INV2}",
+         f"vs_dnb si_dnb 0 {dnb_in}", f"xs_dnb 0 vdd si_dnb dnb {INV2}"]
+    d += static_pins({"en": 1, "hold": 0, "pre": 0, "fast": 1, "up": 0, "upb": 1, **trim_bits(4)})
+    d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout"}),
+          instance("Xlpf", "hutil_lpf", {"vdd": "vdd_ip", "vss": "0", "in": "cpout",
+                                         "out": "vctrl"}),
+          "cwcp cpout 0 {cwire}", "cwvc vctrl 0 {cwire}", f"cvl vctrl 0 {C_VCTRL_LOAD:g}",
+          f".ic v(xlpf.n1)={v0:g} v(xlpf.m1)={v0:g} v(cpout)={v0:g} v(vctrl)={v0:g}",
+          ".options method=trap rshunt=1e10", ".control",
+          "save cpout xlpf.n1 @n.xlpf.nnsp1[ids] @n.xlpf.npsp1[ids]",
+          f"tran 1p {t_stop:.6e} 0 {HOP_STEP:g}",
+          "wrdata lpf_hop.dat v(cpout) v(xlpf.n1) @n.xlpf.nnsp1[ids] @n.xlpf.npsp1[ids]",
+          hb.end_marker().strip(), ".endc", ".end", ""]
+    return "\n".join(d)
+
+
 # ---------------------------------------------------------------- oscillator and divider
 VCO_BANDS = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31)   # measured; the rest from the fit
 VCO_CHECK = (3, 15)                   # measured, each left out of a fit to check it
@@ -263,7 +392,7 @@ def vco_levels(vdd):
     return [WINDOW_MARGIN, mid - DV_KVCO, mid + DV_KVCO, vdd - WINDOW_MARGIN]
 
 
-def vco_deck(c, band, f_guess, spread=1.3, divider=False):
+def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
     """hutil_vco on one band, VCTRL stepped through vco_levels(), its out injecting the tracking
     divider (its load in the loop, locked, into hutil_outbuf and the clock-tree load). With
     divider, a second hutil_ilfd on the same band runs free (inj held low, out on its next
@@ -295,8 +424,8 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False):
     t_stop = t + gap(20e-12)
     inv = "INVx2_ASAP7_75t_R"
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    name = f"vco_b{band:02d}"
-    d = [f"* hutil_vco and hutil_ilfd on band {band}, corner {c['name']}", hb.includes(),
+    name = f"vco_b{band:02d}" + (f"_{tag}" if tag else "")
+    d = [f"* hutil_vco and hutil_ilfd on band {band}, corner {c['name']} {tag}", inc or hb.includes(),
          vco.kit_driver(inv), "vvco vddv 0 {vdd}", "vrest vdd 0 {vdd}",
          "ven ein 0 pwl(0 {vdd} 50p {vdd} 65p 0)", f"xen ein vdd 0 en {inv}"]
     for k, b in bits.items():
@@ -480,6 +609,80 @@ def hold_figures(t, w, c1, c_in):
             "hold_error": float(np.max(np.abs(err))), "hold_offset": offset,
             "hold_r": r_hold, "hold_i": i_max, "r_pre1": r_pre1,
             "vmid_t": grid, "vmid_v": vmid}
+
+
+def bias_figures(t, vbn, ra, i_start, vdd, t_en=T_EN, t_stop=BIAS_STOP):
+    """From a bias run: the time after en at which vbn and Iref's node ra come within 1 mV of their
+    final values (means over the run's last BIAS_FINAL), Iref's error against (vdd/2)/R in per
+    cent (ra against vdd/2), and the start-up device's current once latched (its mean magnitude
+    over the same interval)."""
+    t = _finite(t, "bias run time")
+    last = (t >= t_stop - BIAS_FINAL) & (t <= t_stop)
+    if np.count_nonzero(last) < 3:
+        raise ModelError("the bias run has no final interval")
+    vbn_final, ra_final = float(np.mean(vbn[last])), float(np.mean(ra[last]))
+    if vbn_final < 0.1 or ra_final < 0.25 * vdd:
+        raise ModelError(f"the bias did not start (vbn {vbn_final:.3f} V, ra {ra_final:.3f} V)")
+    settle = max(settle_after(t, w, t_en, t_stop - BIAS_FINAL, t_stop, SETTLE_TOL)
+                 for w in (vbn, ra))
+    return {"settle": settle, "iref_error_pct": (ra_final / (vdd / 2) - 1) * 100,
+            "startup_a": float(np.mean(np.abs(i_start[last])))}
+
+
+def lpf_hop_figures(t, v_in, v_n1, i_pre, c1, r1a, r1b, t0, t1):
+    """From the filter's DN pulse train: the zero's resistance (the drop from C1 to the filter's
+    input integrated over the train, over the charge C1 gave up), the fast switch's resistance
+    that it implies (R1b in series with R1a and the switch in parallel), the charge through the
+    R1 precharge switch's devices (i_pre: their currents, one column each) as a share of C1's, and
+    the largest drop."""
+    t = _finite(t, "filter run time")
+    s = (t >= t0) & (t <= t1)
+    if np.count_nonzero(s) < 10:
+        raise ModelError("the filter run has too few samples in its pulse train")
+    dq = c1 * (np.interp(t1, t, v_n1) - np.interp(t0, t, v_n1))
+    if not dq < 0:
+        raise ModelError("C1 gave up no charge over the DN pulse train")
+    drop = v_n1 - v_in
+    r_zero = float(np.trapezoid(drop[s], t[s]) / -dq)
+    q_pre = sum(np.trapezoid(np.abs(np.asarray(i)[s]), t[s]) for i in i_pre)
+    x = r_zero - r1b
+    if not 0 < x < r1a / 2:
+        raise ModelError(f"the zero's resistance {r_zero:.0f} ohm is not between R1b and "
+                         "R1b + R1a/2: the fast switch is open or a switch that should be off "
+                         "conducts")
+    return {"r_zero": r_zero, "r_fast": 1 / (1 / x - 1 / r1a), "pre_pct": q_pre / -dq * 100,
+            "drop_max": float(np.max(drop[s]))}
+
+
+def band_serving(table, levels, f):
+    """The band whose tuning curve (table[b] over levels) reaches f nearest the middle of its
+    window; where none reaches it, the band whose middle is nearest f by ratio."""
+    table = _finite(table, "tuning curves")
+    mid = 0.5 * (levels[0] + levels[-1])
+    best, best_d = None, None
+    for b, row in enumerate(table):
+        if np.any(np.diff(row) <= 0):
+            raise ModelError(f"band {b}'s tuning curve does not rise")
+        if row[0] <= f <= row[-1]:
+            d = abs(np.interp(f, row, levels) - mid)
+            if best_d is None or d < best_d:
+                best, best_d = b, d
+    if best is None:
+        best = int(np.argmin(np.abs(np.log(np.mean(table[:, 1:3], axis=1) / f))))
+    return best
+
+
+def scaled_table(table, measured):
+    """Every band's curve at other conditions: table times the mean ratio, level by level, of
+    the bands measured there (measured: band -> curve), with the measured bands as measured."""
+    table = _finite(table, "tuning curves")
+    if not measured:
+        raise ModelError("no band measured at the other conditions")
+    ratio = np.mean([_finite(f, "measured curve") / table[b] for b, f in measured.items()], axis=0)
+    out = table * ratio
+    for b, f in measured.items():
+        out[b] = f
+    return out
 
 
 def window_frequencies(t, v, windows, vdd):
@@ -678,10 +881,10 @@ def band_guess(measured, band, c):
     return 1 / max(periods[b] + slope * (band - codes[b]), 0.3 * periods[b]), 1.35
 
 
-def run_vco_band(c, band, f_guess, spread, divider=False):
+def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag=""):
     """One band's run; once more with wider windows if a window held too few edges."""
     for attempt in (spread, 1.8):
-        text, windows, name = vco_deck(c, band, f_guess, attempt, divider)
+        text, windows, name = vco_deck(c, band, f_guess, attempt, divider, inc, tag)
         hb.run(text, name)
         t, waves = hb.read_wrdata(os.path.join(hb.run_dir(), name + ".dat"), 3 if divider else 2)
         try:
@@ -702,6 +905,60 @@ def run_vco_band(c, band, f_guess, spread, divider=False):
     return f_vco, free
 
 
+def run_bias(c, tag, conditions):
+    """One bias run and its figures; at half the time step if ngspice stops on its step (the kit
+    inverter's extracted nodes stopped it at 100 ps, ss -40 C, and ran at 50 and 200 ps)."""
+    inc = includes_at(tag, **conditions)
+    vdd = conditions.get("vdd", c["vdd"])
+    for step in (BIAS_STEP, BIAS_STEP / 2):
+        try:
+            hb.run(bias_deck(c, tag, inc, step), f"bias_{tag}")
+            break
+        except hb.BenchError as e:
+            if step != BIAS_STEP or "Timestep too small" not in open(
+                    os.path.join(hb.run_dir(), f"bias_{tag}.log"), errors="replace").read():
+                raise
+            print(f"note: bias run {tag}: ngspice stopped on its step, run again at half ({e})",
+                  file=sys.stderr)
+    t, (vbn, ra, i_start, _) = hb.read_wrdata(os.path.join(hb.run_dir(), f"bias_{tag}.dat"), 4)
+    return bias_figures(t, vbn, ra, i_start, vdd)
+
+
+def run_lpf_hop(c, fv):
+    hb.run(lpf_hop_deck(c), "lpf_hop")
+    t, (v_in, v_n1, i_n, i_p) = hb.read_wrdata(os.path.join(hb.run_dir(), "lpf_hop.dat"), 4)
+    return lpf_hop_figures(t, v_in, v_n1, (i_n, i_p), fv["c1"], fv["r1a"], fv["r1b"],
+                           *hop_times())
+
+
+DRIFT_CONDITIONS = ((0.735, -40), (0.665, 125), (0.665, -40), (0.735, 125))   # (vdd, temp):
+# the two extremes, then each one's supply at the other's temperature (the supply's step)
+DRIFT_CHANNELS = (14.4, 12.96)        # held, then hopped to, after the drift
+
+
+def drift_tables(c, pool, table, levels):
+    """Tuning curves at each of DRIFT_CONDITIONS at this process corner: the band serving the
+    first channel (at this corner's own conditions) measured at all four, the bands serving
+    either channel at the two extremes measured there, every other band scaled (scaled_table).
+    Returns (tables, measured bands per condition)."""
+    f_ch = [2 * n / T_REF for n in DRIFT_CHANNELS]
+    ref = band_serving(table, levels, f_ch[0])
+    incs = [includes_at(f"drift{k}", vdd=v, temp=t) for k, (v, t) in enumerate(DRIFT_CONDITIONS)]
+
+    def submit(k, b):
+        return pool.submit(run_vco_band, c, b, float(np.mean(table[b][1:3])), 1.5, False,
+                           incs[k], f"drift{k}")
+    runs = {k: {ref: submit(k, ref)} for k in range(len(DRIFT_CONDITIONS))}
+    measured = {k: {ref: r[ref].result()[0]} for k, r in runs.items()}
+    for k in (0, 1):
+        guess = scaled_table(table, measured[k])
+        more = {band_serving(guess, levels, f) for f in f_ch} - {ref}
+        extra = {b: submit(k, b) for b in sorted(more)}
+        measured[k].update({b: r.result()[0] for b, r in extra.items()})
+    tables = [scaled_table(table, measured[k]) for k in range(len(DRIFT_CONDITIONS))]
+    return tables, {k: sorted(m) for k, m in measured.items()}, ref
+
+
 def characterise(c, pool):
     """Every block at this corner; returns the measured figures and the model's parameters."""
     folder = hb.run_dir()
@@ -709,6 +966,10 @@ def characterise(c, pool):
     jobs = {name: pool.submit(hb.run, deck, name) for name, deck in
             (("hold_c1_low", hold_deck(c, "c1_low")), ("hold_c1_high", hold_deck(c, "c1_high")),
              ("cp_dc", cp_dc_deck(c)), ("pulse", pulse_deck(c)), ("mmd", mmd_deck(c)))}
+    fv = filter_values(c)
+    bias_jobs = {tag: pool.submit(run_bias, c, tag, cond) for tag, cond in bias_runs(c)}
+    hop_job = pool.submit(run_lpf_hop, c, fv)
+    seeds = cp_seeds.start(c, pool)
 
     # oscillator bands, each guessed from those measured before it
     measured, f_bands = {}, {}
@@ -751,6 +1012,7 @@ def characterise(c, pool):
     for b in codes:
         table[b] = f_bands[b]             # measured bands as measured
     fit_err = np.max(np.abs(vco_predict(fit, codes) / freqs - 1)) * 100
+    drift = drift_tables(c, pool, table, vco_levels(vdd))
 
     for j in jobs.values():
         j.result()
@@ -760,13 +1022,15 @@ def characterise(c, pool):
     t, (ref, fb, up, dn, i_out) = hb.read_wrdata(os.path.join(folder, "pulse.dat"), 5)
     t_rst, q = pulse_figures(t, ref, fb, up, dn, i_out, vdd)
     names = ["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.rx", "xcp.dum"] + SETTLE_NODES
-    fv = filter_values(c)
     holds = {}
     for case in HOLD_CASES:
         t, waves = hb.read_wrdata(os.path.join(folder, f"hold_{case}.dat"), len(names))
         holds[case] = hold_figures(t, dict(zip(names, waves)), fv["c1"], fv["c2"] + fv["c3"])
     t, (clk, rst, o) = hb.read_wrdata(os.path.join(folder, "mmd.dat"), 3)
     mmd = mmd_figures(t, clk, rst, o, vdd)
+    out["seeds"] = cp_seeds.finish(seeds)
+    out.update(bias={tag: j.result() for tag, j in bias_jobs.items()}, lpf_hop=hop_job.result(),
+               drift=drift)
     out.update(t_rst=t_rst, q=q, holds=holds, mmd=mmd, filter=fv, vco_table=table,
                vco_codes=codes, vco_fit_err=fit_err, vco_check_err=check_err, ratios=ratios,
                levels=vco_levels(vdd), div_levels=[vco_levels(vdd)[0], vco_levels(vdd)[-1]])
@@ -792,8 +1056,7 @@ def model_params(c, m):
              cp_settle_en=max(x["settle_en"] for x in m["holds"].values()),
              cp_settle_hold=max(x["settle_hold"] for x in m["holds"].values()))
     p.update({k: m["filter"][k] for k in ("r1a", "r1b", "c1", "c2", "r3", "c3")})
-    p.update(r_fast=R_FAST_STATED, r_pre1=h["r_pre1"],
-             r_pre3=R_PRE3_STATED)
+    p.update(r_fast=m["lpf_hop"]["r_fast"], r_pre1=h["r_pre1"], r_pre3=R_PRE3_STATED)
     p["vco_v"] = m["levels"]
     for b in range(32):
         p[f"vco_band_{b}"] = m["vco_table"][b]
@@ -802,6 +1065,12 @@ def model_params(c, m):
     for b, r in m["ratios"].items():
         p[f"ilfd_ratio_{b}"] = r
     p["ilfd_lock_low"], p["ilfd_lock_high"] = ILFD_LOCK
+    tables = m["drift"][0]
+    p["vco_at_vdd"] = [v for v, _ in DRIFT_CONDITIONS]
+    p["vco_at_temp"] = [t for _, t in DRIFT_CONDITIONS]
+    for k, tab in enumerate(tables):
+        for b in range(32):
+            p[f"vco_at_{k}_band_{b}"] = tab[b]
     mm = m["mmd"]
     p.update(mmd_delay=mm["delay"], mmd_sync=mm["sync"], mmd_sample=3,
              mmd_reset_loads_pins=mm["loads_pins"])
@@ -838,6 +1107,7 @@ def emit_blocks(c, m):
                 hb.emit(name, np.interp(v, v_cp, cur[(side, gear, 4)]) * 1e6)
     hb.emit("pfd_reset_ps", m["t_rst"] * 1e12)
     hb.emit("cp_offset_fc", m["q"][0] * 1e15)
+    cp_seeds.emit(m["seeds"])
     mid = c["vdd"] / 2
     for k, side in ((1, "up"), (2, "dn")):
         ask = np.interp(mid, v_cp, cur[(side, 0, 4)]) * abs(PULSE_CYCLES[k])
@@ -858,6 +1128,20 @@ def emit_blocks(c, m):
     for b, r in sorted(m["ratios"].items()):
         for x in r:
             hb.emit("divider_ratio", x)
+    for tag, f in m["bias"].items():
+        crossing = tag == "crossing" or (tag == "tp125" and "crossing" not in m["bias"])
+        suffix = "_crossing" if crossing else ""
+        hb.emit("bias_settle_ns" + suffix, f["settle"] * 1e9)
+        hb.emit("iref_error_pct" + suffix, f["iref_error_pct"])
+        hb.emit("bias_startup_na" + suffix, f["startup_a"] * 1e9)
+    h = m["lpf_hop"]
+    hb.emit("lpf_zero_ohm", h["r_zero"])
+    hb.emit("lpf_fast_switch_ohm", h["r_fast"])
+    hb.emit("lpf_pre_switch_pct", h["pre_pct"])
+    hb.emit("lpf_drop_max_v", h["drop_max"])
+    tables, measured, ref = m["drift"]
+    f_cold, f_hot = (np.mean(tables[k][ref][1:3]) for k in (0, 1))
+    hb.emit("vco_drift_pct", (f_cold / f_hot - 1) * 100)
     hb.emit("mmd_delay_ps", m["mmd"]["delay"] * 1e12)
     hb.emit("mmd_first_edge", m["mmd"]["first"])
     hb.emit("mmd_reset_loads_pins", m["mmd"]["loads_pins"])
@@ -974,6 +1258,9 @@ def main():
     write_params(params_file, model_params(c, m))
     figures, rc = run_model(params_file, "figures")
     for name, value in figures:
+        hb.emit(name, value)
+    import noise                          # random jitter: ISF and .noise at this corner
+    for name, value in noise.estimate(c, params_file)[0]:
         hb.emit(name, value)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: bench model used {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes",

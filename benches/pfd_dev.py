@@ -200,21 +200,23 @@ echo HUTIL_END
     # ------------------------------------------------------------------ LPF
     def lpf(self):
         src = open(os.path.join(ROOT, "spice/hutil_lpf.sp")).read()
-        probe = src.replace(".subckt hutil_lpf vss in out pre fast",
-                            ".subckt hutil_lpf_probe vss in out pre fast m1 n1") \
+        probe = src.replace(".subckt hutil_lpf vdd vss in out pre fast",
+                            ".subckt hutil_lpf_probe vdd vss in out pre fast m1 n1") \
                    .replace(".ends hutil_lpf", ".ends hutil_lpf_probe")
         lo, hi, rs, v = 0.15, self.vdd - 0.15, self.rs, self.vdd
 
         def dc(name, pre, fast, d):
             deck = f"""* hutil_lpf development run {name}
 {self.hdr}{probe}
+vdd vdd 0 {v}
 vpre pre 0 {pre * v}
 vfast fast 0 {fast * v}
 vin in 0 0.3
 vm1 m1 in {d[0]}
 vn1 n1 in {d[1]}
 vout out in {d[2]}
-x1 0 in out pre fast m1 n1 hutil_lpf_probe
+x1 vdd 0 in out pre fast m1 n1 hutil_lpf_probe
+.options rshunt=1e10
 .control
 dc vin {lo} {hi + 1e-6} {(hi - lo) / 8}
 wrdata {name}.dat i(vin) i(vm1) i(vn1) i(vout)
@@ -253,12 +255,13 @@ echo HUTIL_END
         for vb in (lo, v / 2, hi):
             deck = f"""* hutil_lpf development run ac
 {self.hdr}{src}
+vdd vdd 0 {v}
 vpre pre 0 0
 vfast fast 0 0
 vb b 0 {vb}
 lb b in 1e6
 iac 0 in dc 0 ac 1
-x1 0 in out pre fast hutil_lpf
+x1 vdd 0 in out pre fast hutil_lpf
 * the ideal network, same values
 lbi b ii 1e6
 iaci 0 ii dc 0 ac 1

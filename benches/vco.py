@@ -4,9 +4,13 @@ For each band code 0..31 one ngspice deck steps VCTRL through five levels of the
 [0.15 V, vdd-0.15 V]: both ends, the middle, and the middle +-50 mV for Kvco/f. The VCO's out
 drives the tracking divider's injection switch (hutil_ilfd enabled on the VCO's vbp, vbn and the
 same band bits) and the divider's output drives hutil_outbuf into 50 ohm with a 2 x 50 fF pi and
-a 10 fF root input. en and the band bits come through kit inverters. The ring starts at each band
-from en rising (its off-state clamps give a defined start). f_vco is taken from the rising edges
-of out at vdd/2 in a window after each step has settled.
+a 10 fF root input. en and the band bits come through kit inverters; every net between two blocks
+carries {cwire}. Each deck starts from its DC operating point with both rings held in a state
+they can't keep (.ic), so the bias lines start settled and the ring starts at once. f_vco is
+taken from the rising edges of out at vdd/2 in a window after each step has settled.
+Bands 0, 16 and 31 are run twice more: at mid-window (VCTRL = vdd/2 held to vss) with the VCO's
+supply at vdd - 35 mV, vdd and vdd + 35 mV, and at mid-window at the row's other temperature
+(-40 C against 125 C, the corner's header with its .temp changed).
 
 Prints (one line each, names as in signoff/hutil.limits.toml):
   fout_low_ghz   lowest f_vco/2 reached (any band, window low end)
@@ -15,6 +19,8 @@ Prints (one line each, names as in signoff/hutil.limits.toml):
                  overlap of the two spans over the window, share of the narrower span
   kvco_per_v     per band: Kvco/f_vco at mid-window, from the +-50 mV points
   power_mw       VCO supply power at band 16, mid-window
+  dlnf_dvdd_min, dlnf_dvdd_max   least and greatest d ln f_vco / d vdd of bands 0, 16, 31 (1/V)
+  drift_pct      f_vco at -40 C against 125 C at mid-window, the greatest over bands 0, 16, 31
 and writes vco_curve.csv (band, vctrl, f_vco in GHz) in the run folder for the loop bench.
 
 Cost: the bands run one after another, each band's windows and step sized from the band before
@@ -47,7 +53,10 @@ LEVEL_RATIO = (0.89, 0.975, 1.0, 1.025, 1.09)   # f_vco at each level over mid-w
 PERIODS_MEAS = 3                          # periods in each measurement window (at the slow guess)
 PERIODS_SETTLE = 0.5                      # periods after each VCTRL step before measuring
 MIN_EDGES = 3                             # rising edges each window must hold (2 periods)
-T_EN, T_START, T_STEP = 30e-12, 100e-12, 20e-12   # en edge; settling after it and after a step
+T_START, T_STEP, T_SUPPLY = 100e-12, 20e-12, 0.3e-9  # settling: after the start, a VCTRL step, a supply step
+T_JUMP = T_STEP                           # settling after a 0.15 V VCTRL step (a slower V-to-I needs more)
+DV_SUPPLY = 0.035                         # supply push, each way
+PUSH_BANDS = (0, 16, 31)                  # bands pushed by the supply and run at the other temperature
 SPREAD_LAW = 1.4                          # trust in the band law's guess (first band, band_for)
 SPREAD_NEXT = 1.08                        # trust in a guess from the band before
 STEPS_PER_CYCLE = 50
@@ -71,43 +80,54 @@ def levels(vdd):
     return [lo, mid - DV_KVCO, mid, mid + DV_KVCO, hi]
 
 
-def deck(code, plan, tstep, t_edge):
-    """Deck for one band: VCTRL holds each (level, settle, measure) of plan in turn, 10 ps ramps
-    between. Returns the deck and the measurement windows."""
+def deck(code, plan, tstep, header=None, name=None):
+    """Deck for one band: VCTRL (and the VCO's supply, where a plan step gives one) holds each
+    (level, settle, measure[, supply]) of plan in turn, 10 ps ramps between. Returns the deck and
+    the measurement windows."""
     bits = [(code >> k) & 1 for k in range(5)]
     # Every gap between breakpoints is a whole number of maximum steps plus 0.37 of one: a gap of
     # an exact multiple left a last step of ~1e-23 s and stopped trap with 'timestep too small'.
     def gap(d):
         return (math.floor(d / tstep) + 0.37) * tstep
-    pts, t, windows = [], 0.0, []
-    for i, (v, settle, meas) in enumerate(plan):
+    pts, sup, t, windows = [], [], 0.0, []
+    for i, step in enumerate(plan):
+        v, settle, meas = step[:3]
+        vs = step[3] if len(step) > 3 else None
+        vs = "{vdd}" if vs is None else f"{{vdd{vs:+.4f}}}"
         if i:
             t += gap(10e-12)
         pts.append(f"{t:.6e} {v:.4f}")
+        sup.append(f"{t:.6e} {vs}")
         t0 = t + settle
         t += gap(settle + meas)
         pts.append(f"{t:.6e} {v:.4f}")
+        sup.append(f"{t:.6e} {vs}")
         windows.append((t0, t))
     tstop = t + gap(20e-12)
-    d = [f"* hutil_vco tuning, band {code}", hb.includes(),
+    d = [f"* hutil_vco tuning, band {code}",
+         hb.includes() if header is None else f".include {header}\n.include {hb.env('SIGNOFF_NETLIST')}\n",
          kit_driver("INVx2_ASAP7_75t_R"),
-         "vvco vddv 0 {vdd}",       # VCO supply alone, for its power
+         "vvco vddv 0 pwl(" + " ".join(sup) + ")",   # VCO supply alone, for its power and pushing
          "vrest vdd 0 {vdd}",       # divider, buffers, drivers
-         # en through a kit inverter: its input falls at t_edge, en rises
-         f"ven ein 0 pwl(0 {{vdd}} {t_edge:.3e} {{vdd}} {t_edge + 15e-12:.3e} 0)",
+         "ven ein 0 0",             # en high through a kit inverter from the start
          "Xen ein vdd 0 en INVx2_ASAP7_75t_R"]
     for k, b in enumerate(bits):
         d.append(f"vbi{k} bi{k} 0 {0 if b else '{vdd}'}")
         d.append(f"Xb{k} bi{k} vdd 0 b{k} INVx2_ASAP7_75t_R")
     d.append("vc vctrl 0 pwl(" + " ".join(pts) + ")")
     d += ["Xvco vddv 0 en vctrl b0 b1 b2 b3 b4 out vbp vbn hutil_vco",
-          "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}",
           "Xdiv vdd 0 en out vbp vbn b0 b1 b2 b3 b4 out2 hutil_ilfd",
           "Xob vdd 0 out2 clk hutil_outbuf",
-          "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f",
+          "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f"]
+    d += [f"cw{n} {n} 0 {{cwire}}" for n in ("en", "vbp", "vbn", "out", "out2",
+                                              "b0", "b1", "b2", "b3", "b4")]
+    # The bias lines start settled: DC operating point with both rings held in a state they
+    # can't keep (n1 = 0, n2 = vdd, n3 = 0), released at t = 0, so each ring starts at once and
+    # the same way.
+    d += [".ic " + " ".join(f"v(x{c}.n1)=0 v(x{c}.n2)={{vdd}} v(x{c}.n3)=0" for c in ("vco", "div")),
           ".options method=trap rshunt=1e12", ".control",
-          f"tran {tstep:.2e} {tstop:.6e} 0 {tstep:.2e} uic",
-          "wrdata vco_b%02d.dat v(out) i(vvco)" % code,
+          f"tran {tstep:.2e} {tstop:.6e} 0 {tstep:.2e}",
+          f"wrdata {name or 'vco_b%02d' % code}.dat v(out) i(vvco)",
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d), windows
 
@@ -118,38 +138,100 @@ def law_guess(code, c):
     return [f_mid * r for r in LEVEL_RATIO]
 
 
-def band_run(code, c, guess=None, spread=SPREAD_LAW):
-    """Run one band; guess is the expected f_vco at each level (default: the band law), trusted
-    within a factor spread. A window that holds fewer than MIN_EDGES edges, or a band faster than
-    the step was sized for, is run again with the spread doubled. Returns (levels, f_vco at each,
-    VCO supply power at mid-window)."""
+def run_steps(code, c, steps, guess, spread, name, header=None):
+    """One deck of band code through steps [(vctrl, supply offset or None)], guess the expected
+    f_vco at each, trusted within a factor spread. A window that holds fewer than MIN_EDGES edges,
+    or a band faster than the step was sized for, is run again with the spread doubled. Returns
+    (f_vco at each step, VCO supply power over the third window or None)."""
     vdd = c["vdd"]
-    vls = levels(vdd)
-    guess = guess or law_guess(code, c)
     for _ in range(2):
         slow = [g / spread for g in guess]
         f_fast = max(guess) * spread
-        plan = [(v, (T_START + 2 * PERIODS_SETTLE / f) if i == 0 else (T_STEP + PERIODS_SETTLE / f),
-                 PERIODS_MEAS / f) for i, (v, f) in enumerate(zip(vls, slow))]
+        plan = []
+        for i, ((v, vs), f) in enumerate(zip(steps, slow)):
+            settle = (T_START + 2 * PERIODS_SETTLE / f if i == 0 else
+                      (T_SUPPLY if vs is not None or steps[i - 1][1] is not None else
+                       T_JUMP if abs(v - steps[i - 1][0]) > 2 * DV_KVCO else T_STEP)
+                      + PERIODS_SETTLE / f)
+            plan.append((v, settle, PERIODS_MEAS / f, vs))
         tstep = round(min(1 / (STEPS_PER_CYCLE * f_fast), TSTEP_MAX), 14)   # 0.01 ps grid
-        text, windows = deck(code, plan, tstep, T_EN)
-        hb.run(text, "vco_b%02d" % code)
-        t, (vout, ivdd) = hb.read_wrdata(os.path.join(hb.run_dir(), "vco_b%02d.dat" % code), 2)
+        text, windows = deck(code, plan, tstep, header, name)
+        hb.run(text, name)
+        t, (vout, ivdd) = hb.read_wrdata(os.path.join(hb.run_dir(), f"{name}.dat"), 2)
         edges = measure.crossings(t, vout, vdd / 2, "rise")
         counts = [measure.inside(edges, a, b).size for a, b in windows]
         if min(counts) >= MIN_EDGES and max(
                 measure.frequency(edges, a, b) for a, b in windows) <= f_fast * 1.1:
             break
         spread *= 2
-        print(f"note: band {code} run again with wider windows ({counts} edges)", file=sys.stderr)
+        print(f"note: {name} run again with wider windows ({counts} edges)", file=sys.stderr)
     else:
-        raise hb.BenchError(f"band {code}: windows hold {counts} edges after a second run")
+        raise hb.BenchError(f"{name}: windows hold {counts} edges after a second run")
     freqs = [measure.frequency(edges, a, b) for a, b in windows]
-    # VCO supply power over the mid-window measurement (ngspice source current is negative)
-    a, b = windows[2]
-    m = (t >= a) & (t <= b)
-    p = vdd * -np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0])
+    p = None
+    if len(windows) > 2:
+        # VCO supply power over the third window (ngspice source current is negative)
+        a, b = windows[2]
+        m = (t >= a) & (t <= b)
+        p = vdd * -np.trapezoid(ivdd[m], t[m]) / (t[m][-1] - t[m][0])
+    return freqs, p
+
+
+def band_run(code, c, guess=None, spread=SPREAD_LAW):
+    """Run one band over the window's levels; guess is the expected f_vco at each level (default:
+    the band law). Returns (levels, f_vco at each, VCO supply power at mid-window)."""
+    vls = levels(c["vdd"])
+    freqs, p = run_steps(code, c, [(v, None) for v in vls], guess or law_guess(code, c), spread,
+                         "vco_b%02d" % code)
     return vls, freqs, p
+
+
+def push_run(code, c, f_mid):
+    """f_vco of band code at VCTRL = vdd/2 with the VCO's supply at vdd - DV_SUPPLY, vdd and
+    vdd + DV_SUPPLY (VCTRL held to vss). Returns the three frequencies."""
+    steps = [(c["vdd"] / 2, -DV_SUPPLY), (c["vdd"] / 2, None), (c["vdd"] / 2, DV_SUPPLY)]
+    return run_steps(code, c, steps, [f_mid] * 3, SPREAD_NEXT, "push_b%02d" % code)[0]
+
+
+def dlnf_dvdd(f_lo, f_hi, dv=2 * DV_SUPPLY):
+    """d ln f / d vdd in 1/V from f at vdd - dv/2 and vdd + dv/2."""
+    if not (f_lo > 0 and f_hi > 0 and np.isfinite(f_lo) and np.isfinite(f_hi)) or not dv > 0:
+        raise measure.MeasureError(f"unusable supply-pushing frequencies {f_lo}, {f_hi}")
+    return (math.log(f_hi) - math.log(f_lo)) / dv
+
+
+def other_temperature_header(c):
+    """A copy of the corner's header at the other temperature of the row (-40 C or 125 C), in
+    the run folder. Returns (path, temperature)."""
+    text = open(hb.env("SIGNOFF_HEADER")).read()
+    if len(re.findall(r"^\.temp\s+\S+\s*$", text, re.M)) != 1:
+        raise hb.BenchError("the corner's header has no single .temp line")
+    other = 125 if c["temp"] < 42.5 else -40
+    path = os.path.join(hb.run_dir(), f"header_t{other}.spice")
+    with open(path, "w") as f:
+        f.write(re.sub(r"^\.temp\s+\S+\s*$", f".temp {other}", text, flags=re.M))
+    return path, other
+
+
+def cold_run(code, c, header, f_mid, temp):
+    """f_vco of band code at mid-window at the temperature of header."""
+    return run_steps(code, c, [(c["vdd"] / 2, None)], [f_mid], SPREAD_LAW,
+                     "temp%d_b%02d" % (temp, code), header)[0][0]
+
+
+def drift_pct(f_cold, f_hot):
+    """Fixed-band drift over temperature in per cent: f at -40 C against f at 125 C."""
+    if not (f_cold > 0 and f_hot > 0 and np.isfinite(f_cold) and np.isfinite(f_hot)):
+        raise measure.MeasureError(f"unusable frequencies {f_cold}, {f_hot}")
+    return 100.0 * (f_cold / f_hot - 1.0)
+
+
+def greatest(values):
+    """The value of greatest magnitude (its sign kept); garbled input fails."""
+    v = np.asarray(list(values), dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("no finite values to pick the greatest of")
+    return float(v[np.argmax(np.abs(v))])
 
 
 def next_guess(freqs, code):
@@ -264,6 +346,21 @@ def main():
         f = table[k][1]
         hb.emit("kvco_per_v", (f[3] - f[1]) / (2 * DV_KVCO) / f[2])
     hb.emit("power_mw", power * 1e3)
+    # supply pushing and fixed-band drift at mid-window, on a low, a middle and a high band
+    header, other = other_temperature_header(c)
+    pushing, drift = [], []
+    for k in PUSH_BANDS:
+        f_lo, f_nom, f_hi = push_run(k, c, table[k][1][2])
+        pushing.append(dlnf_dvdd(f_lo, f_hi))
+        f_other = cold_run(k, c, header, table[k][1][2], other)
+        f_here = table[k][1][2]
+        drift.append(drift_pct(f_other, f_here) if other < c["temp"] else drift_pct(f_here, f_other))
+        print(f"# band {k}: f_vco {f_lo / 1e9:.4f} / {f_nom / 1e9:.4f} / {f_hi / 1e9:.4f} GHz at "
+              f"vdd -{DV_SUPPLY * 1e3:.0f} mV / vdd / +{DV_SUPPLY * 1e3:.0f} mV, VCTRL {c['vdd'] / 2:.4f} V; "
+              f"{f_other / 1e9:.4f} GHz at {other} C", flush=True)
+    hb.emit("dlnf_dvdd_min", min(pushing))
+    hb.emit("dlnf_dvdd_max", max(pushing))
+    hb.emit("drift_pct", greatest(drift))
 
 
 if __name__ == "__main__":

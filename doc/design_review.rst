@@ -288,8 +288,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - high
      - ``make mmd-full`` runs the whole order B(10, 2) at 2.0 and 5.0 GHz at every corner and
        temperature and writes its table, failures included, into the datasheet.
-     - Partly run (pending): every 5.0 GHz run and the 2.0 GHz run at ss, -40 C, 0 wrong of 103
-       cycles each; the other five 2.0 GHz runs not made.
+     - Done. All twelve runs of ``make mmd-full`` (tt, ss, ff; -40 and 125 C; 2.0 and 5.0
+       GHz) made on the present hutil_mmd: 0 wrong of 103 cycles in each, 225 CPU-minutes in all; the
+       table is in the datasheet.
    * - R25: CI time
      - CI took 67 minutes on 8 cores (3712 s on a clean clone: spec 2595 s, faults 1101 s)
        against an aim of 30 and a limit of 120; the loop, listed last, started 16 to 20 minutes

@@ -6,8 +6,10 @@ BUILD is a signoff build folder (build/signoff/hutil for `signoff run`, or the s
 `signoff sim`); it reads
   spec/vco/tt_temp_-40/vco_curve.csv, spec/vco/tt_temp_125/vco_curve.csv   (bench vco, tt)
   spec/loop/tt/settle.dat, spec/loop/tt/settle.vcd, spec/loop/tt/settle.sp (bench loop, tt, run settle)
+  spec/model/tt/noise_spectra.csv                                          (bench model, tt)
 (the loop's files from LOOP_BUILD when given, e.g. build/signoff/hutil.sim.loop after
-`make loop`) and writes doc/img/tuning_tt.png and doc/img/lock_settle_tt.png. The PNGs are generated files,
+`make loop`) and writes doc/img/tuning_tt.png, doc/img/lock_settle_tt.png and
+doc/img/phase_noise_tt.png. The PNGs are generated files,
 committed with this generator. Needs matplotlib (not needed by the tests).
 """
 import os
@@ -74,6 +76,31 @@ def settle(build, plt):
     fig.savefig(os.path.join(HERE, "img", "lock_settle_tt.png"), dpi=90)
 
 
+def phase_noise(build, plt):
+    """Phase noise at 3.6 GHz by source and in total (bench model, tt: its noise_spectra.csv)."""
+    path = find(build, "model", "tt", "noise_spectra.csv")
+    with open(path) as f:
+        names = f.readline().strip().split(",")[1:]
+    d = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    band = (d[:, 0] >= 1e3) & (d[:, 0] <= 1e9)
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    for k, name in enumerate(names):
+        total = name == "total"
+        ax.semilogx(d[band, 0], d[band, k + 1], lw=2 if total else 0.9,
+                    color="k" if total else None, label=name.replace("_", " "))
+    ax.axvspan(1e4, 1e8, color="0.93", zorder=0)
+    lo = np.nanmin(d[band, names.index("total") + 1])
+    ax.set_ylim(max(lo - 50, -200), None)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) at 3.6 GHz (dBc/Hz)")
+    ax.set_title("Phase noise by source, tt (bench model: ISF and .noise; default BSIM-CMG flicker)",
+                 fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(os.path.join(HERE, "img", "phase_noise_tt.png"), dpi=90)
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
@@ -83,6 +110,7 @@ def main():
     os.makedirs(os.path.join(HERE, "img"), exist_ok=True)
     tuning(sys.argv[1], plt)
     settle(sys.argv[-1], plt)
+    phase_noise(sys.argv[1], plt)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 namespace hutil {
 
@@ -114,6 +115,83 @@ std::pair<int, int> end_bands(const Params& p, double f_vco) {
 }
 
 }  // namespace
+
+double drift_blend(const Params& p, int a, int b, double w, int band, double v) {
+    w = std::clamp(w, 0.0, 1.0);
+    return std::max(0.0, (1 - w) * p.vco_at.at(a)[band].at(v) + w * p.vco_at.at(b)[band].at(v));
+}
+
+Drift drift_case(const Params& p, int from, int step, int to, double n_from, double n_to) {
+    const double t_ref = 1 / p.f_ref;
+    Drift d;
+    Loop loop(p, std::make_unique<LogicControl>());
+    double t_move = 1e99;
+    // where the move stands at t: condition a, b and the weight between them
+    auto stage = [&](double t, int& a, int& b) {
+        double x = t - t_move;
+        a = from, b = step;
+        if (x <= Drift::t_supply) return x / Drift::t_supply;
+        x -= Drift::t_supply + Drift::t_wait;
+        a = step, b = to;
+        return x / Drift::t_temperature;
+    };
+    loop.vco_curve = [&](int band, double v, double t) {
+        int a, b;
+        double w = stage(t, a, b);
+        return drift_blend(p, a, b, w, band, v);
+    };
+    auto vdd_at = [&](double t) {
+        int a, b;
+        double w = std::clamp(stage(t, a, b), 0.0, 1.0);
+        return (1 - w) * p.vco_at_vdd[a] + w * p.vco_at_vdd[b];
+    };
+
+    // calibrated and locked at `from`
+    Channel a = Channel::of(n_from), b = Channel::of(n_to);
+    logic_start(loop, a);
+    int entry = 0;
+    for (Channel c : {a, b}) {
+        loop.write_reg(TABLE_IDX, entry);
+        loop.write_reg(TABLE_DATA, 0x8000 | c.n_int);
+        loop.write_reg(TABLE_IDX, entry | 0x10);
+        loop.write_reg(TABLE_DATA, c.frac);
+        ++entry;
+    }
+    loop.write_reg(CTRL, START | TABLE_CAL | RERUN);
+    loop.write_reg(CTRL, RERUN);
+    if (!run_to_lock(loop, 12e-6) || (loop.read_reg(STATUS) & 4)) {
+        d.hop = -1;
+        d.vctrl_min = d.vctrl_max = loop.vctrl();
+        return d;
+    }
+    loop.run(0.5e-6);
+
+    // the move, held or not
+    t_move = loop.time();
+    const double t_end = t_move + Drift::t_supply + Drift::t_wait + Drift::t_temperature +
+                         Drift::t_after;
+    int u0 = loop.divider_unlocks();
+    d.held = true;
+    d.vctrl_min = d.vctrl_max = loop.vctrl();
+    while (loop.time() < t_end) {
+        loop.run(t_ref);
+        double v = loop.vctrl();
+        d.vctrl_min = std::min(d.vctrl_min, v);
+        d.vctrl_max = std::max(d.vctrl_max, v);
+        if (!loop.locked() || v < 0.15 || v > vdd_at(loop.time()) - 0.15) d.held = false;
+    }
+    d.divider_unlocks = loop.divider_unlocks() - u0;
+    if (d.divider_unlocks) d.held = false;
+
+    // the hop, with the table's band shifted by any drift a search has seen
+    loop.write_reg(N_INT, b.n_int);
+    loop.write_reg(FRAC, b.frac);
+    loop.write_reg(CTRL, HOP | RERUN);
+    double t0 = loop.time() - t_ref;
+    loop.run_until(t0 + 3e-6);
+    d.hop = settle_time(loop.records(), t0, b.n() * p.f_ref, TOL, F_REF_WINDOW);
+    return d;
+}
 
 int figures(const Params& p) {
     const double t_ref = 1 / p.f_ref;
@@ -233,6 +311,30 @@ int figures(const Params& p) {
     emit("hop_divider_unlocks", unlocks);
     if (hop_sequence_errors) note("hops: the PFD left reset before the pump settled");
     emit("hop_sequence_errors", hop_sequence_errors);
+
+    // drift: 0.735 V, -40 C to 0.665 V, 125 C and back, each from calibration at its start
+    if (!p.vco_at.empty()) {
+        const auto& v = p.vco_at_vdd;
+        const auto& t = p.vco_at_temp;
+        if (v.size() != 4 || !(v[0] > v[1] && t[0] < t[1] && v[2] == v[1] && t[2] == t[0] &&
+                               v[3] == v[0] && t[3] == t[1]))
+            throw std::runtime_error("vco_at: conditions are not cold-high, hot-low, cold-low, hot-high");
+        for (auto [from, step, to] : {std::tuple{0, 2, 1}, std::tuple{1, 3, 0}}) {
+            Drift d = drift_case(p, from, step, to, 14.4, 12.96);
+            char what[200];
+            std::snprintf(what, sizeof what,
+                          "drift %.3f V %.0f C -> %.3f V %.0f C: lock %s, VCTRL %.3f..%.3f V, "
+                          "divider unlocks %d, hop 14.40 -> 12.96 %s",
+                          v[from], t[from], v[to], t[to], d.held ? "held" : "lost", d.vctrl_min,
+                          d.vctrl_max, d.divider_unlocks,
+                          d.hop < 0 ? "not within 1 MHz after 3 us; 3 us is printed" : "settled");
+            note(what);
+            emit("drift_lock_held", d.held);
+            emit("drift_vctrl_min_v", d.vctrl_min);
+            emit("drift_vctrl_max_v", d.vctrl_max);
+            emit("drift_hop_us", d.hop < 0 ? 3 : d.hop * 1e6);
+        }
+    }
     return failures ? 1 : 0;
 }
 

@@ -39,6 +39,23 @@ double logic_start(Loop& loop, Channel c);
 // runs until the logic reports lock, at most t_max; true if it did
 bool run_to_lock(Loop& loop, double t_max);
 
+// Calibrated and locked at the oscillator's conditions `from` (Params::vco_at), then moved while
+// locked: the supply's part as a step to `step` (the other supply at the same temperature), the
+// temperature's as a slow ramp to `to`; then a 10 % hop. Needs vco_at.
+struct Drift {
+    static constexpr double t_supply = 0.1e-6;      // supply step
+    static constexpr double t_wait = 1e-6;          // before the temperature moves
+    static constexpr double t_temperature = 4e-6;   // temperature ramp
+    static constexpr double t_after = 1e-6;
+    bool held = false;                  // locked throughout, VCTRL inside the window
+    double vctrl_min = 0, vctrl_max = 0;
+    double hop = 0;                     // the hop's settle time (negative: not within 1 MHz)
+    int divider_unlocks = 0;
+};
+Drift drift_case(const Params& p, int from, int step, int to, double n_from, double n_to);
+// f_vco of condition table a moving to b, weight w in 0..1
+double drift_blend(const Params& p, int a, int b, double w, int band, double v);
+
 int figures(const Params& p);
 int settle(const Params& p, const std::string& case_file, const std::string& out_file);
 int charges(const Params& p, const std::string& edge_file, const std::string& out_file);

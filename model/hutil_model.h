@@ -9,7 +9,7 @@
 //     C3 dv_ctrl/dt = (v_in - v_ctrl)/R3
 //     R1 = R1a + R1b (fast: R1b + R1a || R_fast; pre: || R_pre1), R3 (pre: || R_pre3);
 //     i_hold = clamp((v_mid(t - t_en) + e_hold - v_in)/R_hold, +-I_hold) while hold and en.
-//   VCO: f_vco(band, v_ctrl) from tuning curves; OUT2 = f_vco/2 while the divider's free-running
+//   VCO: f_vco(band, v_ctrl) from tuning curves (or moving with time: vco_curve); OUT2 = f_vco/2 while the divider's free-running
 //     frequency f_vco/2 x ratio(band, v_ctrl) lies within its lock range of f_vco/2, else OUT2
 //     runs free (an unlock).
 //   MMD: counts OUT2 rising edges; after its reset, its first edge comes sync + M_first OUT2 edges
@@ -62,6 +62,10 @@ struct Params {
 
     // oscillator: f_vco against v_ctrl for each band (empty: not characterised)
     std::array<Curve, 32> vco;
+    // and at other supplies and temperatures (the drift cases; optional): vco_at[k][band] on the
+    // same control levels, at vco_at_vdd[k] and vco_at_temp[k]
+    std::vector<double> vco_at_vdd, vco_at_temp;
+    std::vector<std::array<Curve, 32>> vco_at;
 
     // tracking divider: free-running f_ilfd / (f_vco/2) against v_ctrl at some bands, and its
     // lock range as fractions of f_vco/2 off its free-running frequency
@@ -161,6 +165,8 @@ public:
     std::function<void(const RefRecord&)> on_ref;
     // called at every FB rising edge, and at every OUT2 rising edge
     std::function<void(double)> on_fb, on_out2;
+    // f_vco(band, v_ctrl, t) where the oscillator moves with time (default the parameters')
+    std::function<double(int, double, double)> vco_curve;
 
     void run_until(double t);
     void run(double dt) { run_until(t_ + dt); }

@@ -128,14 +128,17 @@ double Loop::out2_frequency(double vctrl, bool* divider_locked) const {
         *divider_locked = true;
         return 0;
     }
-    double half = p_.f_vco(pins_.band, vctrl) / 2;
+    double half = (vco_curve ? vco_curve(pins_.band, vctrl, t_) : p_.f_vco(pins_.band, vctrl)) / 2;
     double free = half * p_.ilfd_ratio_at(pins_.band, vctrl);
     double off = half / free - 1;                  // injection off the free-running frequency
     *divider_locked = off >= p_.ilfd_lock_low && off <= p_.ilfd_lock_high;
     return *divider_locked ? half : free;
 }
 
-double Loop::f_vco() const { return pins_.en ? p_.f_vco(pins_.band, x_[2]) : 0; }
+double Loop::f_vco() const {
+    if (!pins_.en) return 0;
+    return vco_curve ? vco_curve(pins_.band, x_[2], t_) : p_.f_vco(pins_.band, x_[2]);
+}
 
 double Loop::f_out() const {
     bool lk;

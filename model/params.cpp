@@ -111,6 +111,16 @@ Params Params::read(const std::string& path) {
             ++bands;
         }
     if (!bands) throw std::runtime_error("no vco_band_ entry");
+    if (e.count("vco_at_vdd")) {
+        p.vco_at_vdd = get(e, "vco_at_vdd");
+        p.vco_at_temp = get(e, "vco_at_temp", p.vco_at_vdd.size());
+        for (size_t k = 0; k < p.vco_at_vdd.size(); ++k) {
+            std::array<Curve, 32> table;
+            for (int b = 0; b < 32; ++b)
+                table[b] = curve(e, vco_v, "vco_at_" + std::to_string(k) + "_band_" + std::to_string(b));
+            p.vco_at.push_back(table);
+        }
+    }
     const auto& ilfd_v = get(e, "ilfd_v");
     for (double b : get(e, "ilfd_bands")) {
         if (b != std::floor(b) || b < 0 || b > 31 ||

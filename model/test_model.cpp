@@ -7,6 +7,7 @@
 #include <fstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 
 using namespace hutil;
 
@@ -195,6 +196,47 @@ static void cold_start_around_the_logic() {
     check(std::abs(loop.band() - want) <= 1, "logic: the search picks the band at mid-window");
 }
 
+// The banded loop of the cold start, with its oscillator at four conditions: 0 as its curves,
+// 1 slower by `drift`, 2 and 3 halfway (the supply's part of the move).
+static Params drifting(double drift) {
+    Params p = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 100e6, 14.4, true);
+    for (int b = 0; b < 32; ++b) {
+        double f_mid = 1.6 * 7.2e9 / (1 + 0.05 * b);
+        p.vco[b] = {{0.0, 0.7}, {f_mid * (1 - 0.35 * 0.4), f_mid * (1 + 0.35 * 0.4)}};
+    }
+    p.vco_at_vdd = {0.735, 0.665, 0.665, 0.735};
+    p.vco_at_temp = {-40, 125, -40, 125};
+    for (double scale : {1.0, 1 - drift, 1 - drift / 2, 1 - drift / 2}) {
+        std::array<Curve, 32> table = p.vco;
+        for (auto& c : table)
+            for (double& y : c.y) y *= scale;
+        p.vco_at.push_back(table);
+    }
+    return p;
+}
+
+static void drift_cases() {
+    Params p = drifting(0.2);
+    double f = p.vco_at[0][3].at(0.35);
+    check(near(drift_blend(p, 0, 1, 0.5, 3, 0.35), 0.9 * f, 1), "drift: halfway, 10 % of 20 %");
+    check(near(drift_blend(p, 0, 1, 1.7, 3, 0.35), 0.8 * f, 1), "drift: the weight ends at 1");
+    check(near(drift_blend(p, 1, 0, 0.25, 3, 0.35), 0.85 * f, 1), "drift: and runs either way");
+
+    // 2 % either way: held, VCTRL moves by about 2 % / (0.4 /V) = 50 mV, the hop settles
+    for (auto [from, step, to] : {std::tuple{0, 2, 1}, std::tuple{1, 3, 0}}) {
+        Drift d = drift_case(drifting(0.02), from, step, to, 14.4, 12.96);
+        std::printf("  drift 2 %% (%d -> %d): held %d, VCTRL %.3f..%.3f V, hop %.3f us\n", from,
+                    to, d.held, d.vctrl_min, d.vctrl_max, d.hop * 1e6);
+        check(d.held, "drift: 2 % held");
+        check(near(d.vctrl_max - d.vctrl_min, 0.05, 0.015), "drift: 2 % moves VCTRL by about 50 mV");
+        check(d.hop > 0 && d.hop < 1e-6, "drift: 2 %, the hop settles within 1 us");
+    }
+    // 30 %: beyond the window (about +-8 %), lock is lost
+    Drift d = drift_case(drifting(0.3), 0, 2, 1, 14.4, 12.96);
+    std::printf("  drift 30 %%: held %d, VCTRL %.3f..%.3f V\n", d.held, d.vctrl_min, d.vctrl_max);
+    check(!d.held, "drift: 30 % is not held");
+}
+
 static void parameter_file_errors() {
     const char* path = "/tmp/hutil_model_test.params";
     auto fails = [&](const std::string& text) {
@@ -210,6 +252,19 @@ static void parameter_file_errors() {
     check(fails("f_ref 250e6x\n"), "parameters: a garbled number fails");
     check(fails("f_ref 250e6\nf_ref 250e6\n"), "parameters: an entry given twice fails");
     check(fails(""), "parameters: an empty file fails");
+    // a drift table short of a band (the file otherwise complete)
+    {
+        std::ifstream in("tests/cases/model_tt.params");
+        std::string line, text;
+        while (std::getline(in, line))
+            if (line.rfind("vco_at_", 0) != 0) text += line + "\n";
+        if (text.empty()) check(false, "parameters: tests/cases/model_tt.params is readable");
+        text += "vco_at_vdd 0.735\nvco_at_temp -40\n";
+        for (int b = 0; b < 31; ++b)
+            text += "vco_at_0_band_" + std::to_string(b) + " 1 2 3 4\n";
+        check(fails(text), "parameters: a drift table short of a band fails");
+        check(!fails(text + "vco_at_0_band_31 1 2 3 4\n"), "parameters: a whole drift table reads");
+    }
     std::remove(path);
 }
 
@@ -217,7 +272,7 @@ int main() {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     for (auto test : {linear_loop_on_the_review_values, charge_per_cycle, mmd_counts,
                       parameter_file_errors, event_model_against_the_linear_loop,
-                      cold_start_around_the_logic}) {
+                      cold_start_around_the_logic, drift_cases}) {
         try {
             test();
         } catch (const std::exception& e) {

@@ -43,9 +43,10 @@ module hutil_bandtable (
 );
 
     // Codes 0..7: Icp = 80 uA x (5 + code) / 9; 4 is nominal. Reset codes, one set for every
-    // corner, hold Icp x Kvco/f near 80 uA x 0.4 /V (Kvco/f per band from bench model at tt,
-    // ss and ff): band 0 at 4, bands 1-10 at 3, bands 11-31 at 2.
-    localparam logic [95:0] TRIM_RESET = {{21{3'd2}}, {10{3'd3}}, 3'd4};
+    // corner, put the linear loop's bandwidth nearest 6 MHz over each band's window (Kvco/f per
+    // band and window segment from bench model at tt and ss; its ff run stopped in the PFD's
+    // mismatch deck): bands 0-2 at 2, bands 3-31 at 1; 4.6 to 7.6 MHz.
+    localparam logic [95:0] TRIM_RESET = {{29{3'd1}}, {3{3'd2}}};
 
     logic [15:0] valid_q;
     logic [4:0]  n_int_q [16];

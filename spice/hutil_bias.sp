@@ -11,10 +11,11 @@
 *   vmid: vdd/2 from a follower (A2) with 2 pF on the line; it feeds only gates (the charge
 *         pump's hold buffer input, through a transmission gate).
 * en low: vbp to vdd, vbn and vmid to vss, divider and start-up cut: no current but leakage.
-* Start-up: while vbn is below an inverter threshold, a small NMOS pulls vbp down; it sits
-* inside A1's loop, so what it leaks after start is absorbed as an offset of A1.
-* Measured at tt 25 C (development runs, bias alone): about 38 uA from vdd (27 uW), vbn 0.26 V,
-* vbp 0.43 V, vmid 0.353 V, vbn up 13 ns after en rises. Icp*R1 over corners: see hutil_cp.sp.
+* Start-up: when en rises, Nsw shares vbp's charge with vbn, which brings both near their levels
+* and turns A1's tail on, until Iref's copy in Nok_p1-Nok_p2 lifts ok over the vbn copy in Nok_n.
+* While Iref flows, ok sits near vdd (Iref/2 against Iref/9) and Nsw's gate at 0 V, a vbn below
+* its source: no current is taken from vbp. A bias that collapses starts again.
+* Measured by bench model (bias runs; see the datasheet).
 .subckt hutil_bias vdd vss en vbn vbp vmid
 * --- enable ---
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08          $ enb = not en; drives gates only
@@ -39,14 +40,20 @@ rref ra vss {rscale*41k}                            $ the one resistor: 0.35 V /
 Npc vbn vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07           $ copy of Npr, drain near 0.3 V
 Nnd vbn vbn vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07           $ 9 fins: 0.95 uA a fin for the charge pump's NMOS mirrors
 cvbn vbn vss {cscale*1p}                            $ holds vbn against gate kicks in the charge pump
-* --- start-up ---
-Nsu_p1 sua vbn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08        $ weak pull-up stack of four rvt devices: tens of nA once vbn is up
-Nsu_p2 sub vbn sua vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsu_p3 suc vbn sub vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsu_p4 su enb suc vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ off when en low
-Nsu_n1 su vbn vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ pulls su low once vbn passes about 0.15 V
-Nsu_n2 su enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ holds su low when en low
-Nsu vbp su vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ start-up device: pulls vbp down while su is high
+* --- start-up: vbp shorted to vbn after en rises, until the bias carries its own current ---
+Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ start-up switch: vbp's charge into vbn, both near their levels in 10 ns;
+*                                                   off, its gate at 0 V sits a vbn below its source; at 2
+*                                                   fins the charge pump's DC sweep (tt) found no solution
+* su = nor(ok, enb)
+Nsg_p1 sgx ok vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsg_p2 su enb sgx vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsg_n1 su ok vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsg_n2 su enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nok_p1 okp vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07        $ stacked copy of Npc: about Iref/2, and a tenth of one
+Nok_p2 ok vbp okp vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ device's leakage while vbp sits at vdd (125 C)
+Nok_n ok vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ 1/9 of vbn's diode: ok rises once Iref's copy carries vbn
+cok ok vss {cscale*100f}                           $ holds ok low against leakage (125 C), and Nsw on some 20 ns: vbp undershoots, A2 slews vmid faster
+Nok_r ok enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ en low: ok low, ready for the next rise of en
 * --- shutdown clamps ---
 Nsd_p vbp en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ en low: vbp to vdd
 Nsd_n vbn enb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ en low: vbn to vss
@@ -66,10 +73,10 @@ cw4 dvb vss {cwire}
 cw5 a1t vss {cwire}
 cw6 a1d vss {cwire}
 cw7 ra vss {cwire}
-cw8 sua vss {cwire}
-cw9 sub vss {cwire}
-cw10 su vss {cwire}
-cw13 suc vss {cwire}
+cw8 ok vss {cwire}
+cw14 su vss {cwire}
+cw17 sgx vss {cwire}
+cw16 okp vss {cwire}
 cw11 a2t vss {cwire}
 cw12 a2d vss {cwire}
 .ends hutil_bias

@@ -3,7 +3,10 @@
 * Ports: vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid out
 *
 * Icp = 80 uA x (5 + code)/9, code = 4*trim2 + 2*trim1 + trim0: code 4 is 1.0, step 1/9 (11%)
-* by design; measured at tt: 0.564 (code 0) to 1.316 (code 7), 79.7 uA at code 4. x4 while fast.
+* by design; measured at tt: 0.564 (code 0) to 1.316 (code 7), 79.7 uA at code 4. x4 while fast:
+* a 3x leg on each side with its own switches, so no switch carries more than its own leg and the
+* sources keep their headroom at both window ends (fast within 0.2 % of 4x normal at 0.15 V and
+* vdd - 0.15 V at tt, ss and ff; bench model's cp_dc deck).
 * up high steers the UP current (PMOS) into out; dn high steers the DN current (NMOS) out of
 * out. Otherwise each current flows into the dummy node dum, which a unity-gain buffer holds at
 * V(out), so the sources never change their operating point when steered.
@@ -27,7 +30,7 @@
 * ================= control logic =================
 Nih_p holdb hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ holdb: drives three gates and the mux
 Nih_n holdb hold vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nif_p fastb fast vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ fastb: static, light
+Nif_p fastb fast vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ fastb: static
 Nif_n fastb fast vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * gpo = nand(up, holdb): gate of the UP->out PMOS switch (low = on)
 Ngpo_p1 gpo up vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -49,6 +52,36 @@ Ngnd_p1 gdd dn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=
 Ngnd_p2 gdd holdb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Ngnd_n1 gdd dn gdd_x vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Ngnd_n2 gdd_x holdb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+* fast-only switch legs: their gates follow the four above through a gate and an inverter, and
+* sit still while not fast (out switches off, dummy switches on), so they kick out only in fast
+* gpof = or(gpo, fastb): the fast UP->out switch (low = on)
+Ngpof1_p1 gpof_x gpo gpof_y vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ nor(gpo, fastb): series pair at 2x
+Ngpof1_p2 gpof_y fastb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngpof1_n1 gpof_x gpo vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngpof1_n2 gpof_x fastb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngpof_p gpof gpof_x vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07      $ 96-fin switch: fanout 16, as gpo's driver has
+Ngpof_n gpof gpof_x vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+* gpdf = and(gpd, fast): the fast UP->dum switch (low = on)
+Ngpdf1_p1 gpdf_x gpd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ nand(gpd, fast)
+Ngpdf1_p2 gpdf_x fast vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngpdf1_n1 gpdf_x gpd gpdf_y vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ series pair at 2x
+Ngpdf1_n2 gpdf_y fast vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngpdf_p gpdf gpdf_x vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ngpdf_n gpdf gpdf_x vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+* gnof = and(gno, fast): the fast out->DN switch (high = on)
+Ngnof1_p1 gnof_x gno vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ nand(gno, fast)
+Ngnof1_p2 gnof_x fast vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngnof1_n1 gnof_x gno gnof_y vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngnof1_n2 gnof_y fast vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngnof_p gnof gnof_x vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07      $ 72-fin switch: fanout about 16
+Ngnof_n gnof gnof_x vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+* gddf = or(gdd, fastb): the fast dum->DN switch (high = on)
+Ngddf1_p1 gddf_x gdd gddf_y vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ nor(gdd, fastb)
+Ngddf1_p2 gddf_y fastb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Ngddf1_n1 gddf_x gdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngddf1_n2 gddf_x fastb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ngddf_p gddf gddf_x vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Ngddf_n gddf gddf_x vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
 *
 * ================= references =================
 * trim legs: PMOS from vbp (1.12 uA a fin), pushing It into the NMOS reference; each leg's
@@ -89,10 +122,14 @@ Nrp_s rx vss rpk vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1
 Nrn_s rx vdd rnk vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07         $ 1/8 of the DN switch, always on
 Nrn_c rnk vcn rns vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1/8 of Ndn_c
 Nrn_m rns vgn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1/8 of Ndn_m
-Nrpf_m rpfs vgp vdd vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06      $ fast: the replica takes 3x more through the same
-Nrpf_c rpk fcp rpfs vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06      $ replica switches, as the outputs do
-Nrnf_c rnk fcn rnfs vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
+Nrpf_m rpfs vgp vdd vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06      $ fast: the replica takes 3x more through its own
+Nrpf_c rpfk fcp rpfs vdd pmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=1.04e-06 pdej=1.04e-06      $ fast switches, as the outputs do
+Nrnf_c rnfk fcn rnfs vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
 Nrnf_m rnfs vgn vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
+Nrpf_s rx fastb rpfk vdd pmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ 1/8 of the fast UP switch, on while fast
+Nrpf_d dum fast rpfk vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07           $ the leg's leakage to the dummy while not fast, as the outputs'
+Nrnf_s rx fast rnfk vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07          $ 1/8 of the fast DN switch, on while fast
+Nrnf_d dum fastb rnfk vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * A3: the buffer's topology at 4 uA tails and B = 1; + input rx, - input bin (out, or vmid while
 * hold: out then runs from 0 V or vdd, beyond the window, and vgp must not run to a rail), output vgp
 Nan_t ant vbn vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 3.8 uA
@@ -132,23 +169,27 @@ ccn vcn vss {cscale*0.5p}
 Nup_m ups vgp vdd vdd pmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06        $ 8x the replica: 80 uA at code 4, 0.83 uA a fin
 Nup_c kp vcp ups vdd pmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06         $ cascode
 Nupf_m upfs vgp vdd vdd pmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=7.844e-06 pdej=7.844e-06     $ fast leg, 3x: 240 uA more while fast
-Nupf_c kp fcp upfs vdd pmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=7.844e-06 pdej=7.844e-06      $ its cascode gate is vcp while fast, vdd otherwise
+Nupf_c kpf fcp upfs vdd pmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=7.844e-06 pdej=7.844e-06      $ its cascode gate is vcp while fast, vdd otherwise
 Nfcp_n vcp fast fcp vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ transmission gate vcp -> fcp while fast
 Nfcp_p vcp fastb fcp vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nfcp_u fcp fast vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08       $ pulls fcp to vdd (leg off) while not fast
 Nsu_o out gpo kp vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07        $ steer to out; 32 fins: about 16 mV at 80 uA
 Nsu_d dum gpd kp vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07        $ steer to the dummy; same size as Nsu_o
+Nsuf_o out gpof kpf vdd pmos_slvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06        $ fast leg's own switches: 3x, the same 16 mV at 240 uA
+Nsuf_d dum gpdf kpf vdd pmos_slvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=2.66e-06 pdej=2.66e-06
 *
 * ================= DN source =================
 Ndn_m dns vgn vss vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06        $ 8x the reference
 Ndn_c kn vcn dns vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06         $ cascode
 Ndnf_m dnfs vgn vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=5.252e-06 pdej=5.252e-06     $ fast leg, 3x
-Ndnf_c kn fcn dnfs vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=5.252e-06 pdej=5.252e-06
+Ndnf_c knf fcn dnfs vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=5.252e-06 pdej=5.252e-06
 Nfcn_n vcn fast fcn vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ transmission gate vcn -> fcn while fast
 Nfcn_p vcn fastb fcn vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nfcn_d fcn fastb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ pulls fcn to vss (leg off) while not fast
 Nsd_o out gno kn vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07        $ steer from out; 24 fins: about 18 mV at 80 uA
 Nsd_d dum gdd kn vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07        $ steer from the dummy
+Nsdf_o out gnof knf vss nmos_slvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-14 psej=2.012e-06 pdej=2.012e-06        $ fast leg's own switches: 3x
+Nsdf_d dum gddf knf vss nmos_slvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-14 psej=2.012e-06 pdej=2.012e-06
 *
 * ================= dummy / hold buffer =================
 * Unity-gain amplifier, two symmetrical OTA halves summed at dum in current (no stacking):
@@ -265,4 +306,20 @@ cw66 nks vss {cwire}
 cw68 pd vss {cwire}
 cw67 prs vss {cwire}
 cw65 bfb vss {cwire}
+cw69 kpf vss {cwire}
+cw70 knf vss {cwire}
+cw71 rpfk vss {cwire}
+cw72 rnfk vss {cwire}
+cw73 gpof vss {cwire}
+cw74 gpof_x vss {cwire}
+cw75 gpof_y vss {cwire}
+cw76 gpdf vss {cwire}
+cw77 gpdf_x vss {cwire}
+cw78 gpdf_y vss {cwire}
+cw79 gnof vss {cwire}
+cw80 gnof_x vss {cwire}
+cw81 gnof_y vss {cwire}
+cw82 gddf vss {cwire}
+cw83 gddf_x vss {cwire}
+cw84 gddf_y vss {cwire}
 .ends hutil_cp

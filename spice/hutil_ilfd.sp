@@ -7,7 +7,7 @@
 * own: the VCO's sets both rings' current, so only the starvers and the rings' inverters (split
 * into parallel instances) can mismatch.
 *
-* Generated in part by tools/ilfd_from_vco.py from spice/hutil_vco.sp (md5 6c01eddc30c83547957478de9822a8bd):
+* Generated in part by tools/ilfd_from_vco.py from spice/hutil_vco.sp (md5 8838c3253f94150fbe2b9ed03cc616a6):
 * the VCO's body but its V-to-I and second buffer inverter, [DS] devices halved, a load dummy
 * beside each halved inverter side, the VCO's injection-device dummy n1-n2 made the switch.
 * Comments on copied lines are the VCO's; the reason of each size is there. Junction areas and
@@ -106,7 +106,7 @@ Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 
 * ---------------- node loads (not delay-setting; copied unchanged) ----------------
 * fixed capacitor: with the parasitics (~6.5 fF, junctions included) sets band 0; 0.55 fF puts
-* band 0 at 7.46 GHz at mid-window at ss, 125 C, 3.5% above the top target (bench vco)
+* band 0 at 7.51 GHz at mid-window at ss, 125 C, 4% above the top target (bench vco)
 cf1 n1 vss {cscale*0.55f}
 cf2 n2 vss {cscale*0.55f}
 cf3 n3 vss {cscale*0.55f}
@@ -121,7 +121,7 @@ Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
 
 * ---------------- capacitor bank: bit k = {cscale*Cu*2^k} in series with an NMOS to vss ----------------
-* Cu = 0.90 fF: band 31 at 3.99 GHz at mid-window at ff, -40 C (bench vco), so the search's count
+* Cu = 0.90 fF: band 31 at 4.01 GHz at mid-window at ff, -40 C (bench vco), so the search's count
 * at a 4.0 GHz target misses by far less than CAL_TOL (0.85 fF: 4.7% high, bench model); switch
 * fins 2^(k+1) keep R_on*C at ~2.4 ps (LSB 2.7 kohm x 0.90 fF): at 4.5 ps the divider, twice as
 * slow, saw more of each capacitor than the VCO and read 3% low in bands 4 to 6

@@ -14,7 +14,7 @@
 Xbias vdd vss en vbn vbp vmid hutil_bias
 Xpfd  vdd vss ref fb pfd_rst_n up upb dn dnb hutil_pfd
 Xcp   vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid cpout hutil_cp
-Xlpf  vss cpout vctrl pre fast hutil_lpf
+Xlpf  vdd vss cpout vctrl pre fast hutil_lpf
 Xvco  vdd vss en vctrl b0 b1 b2 b3 b4 vco vcobp vcobn hutil_vco
 Xilfd vdd vss en vco vcobp vcobn b0 b1 b2 b3 b4 out2 hutil_ilfd
 Xmmd  vdd vss mmd_rst_n out2 m0 m1 m2 m3 m4 fb hutil_mmd

@@ -1,18 +1,20 @@
 * hutil_vco: three-stage current-starved single-ended ring VCO with a 5-bit binary capacitor bank
-* on each ring node and a two-inverter buffer to out. f_vco 1.8 to 13.1 GHz at tt over bands
-* 0..31, VCTRL 0.15 V .. vdd-0.15 V and both temperatures; Kvco/f 0.46 to 0.52 /V, positive
+* on each ring node and a two-inverter buffer to out. f_vco 1.8 to 13.4 GHz at tt over bands
+* 0..31, VCTRL 0.15 V .. vdd-0.15 V and both temperatures; Kvco/f 0.55 to 0.66 /V, positive
 * (bench vco, tt). The range is wider than the 4.0-7.2 GHz served because at a fixed code the
-* ring's frequency at ff, -40 C is 2.15x (band 0) to 3.2x (band 31) of that at ss, 125 C (bench
-* vco): current, supply and the 20% capacitor spread. At mid-window band 0 runs 7.46 GHz at ss,
-* 125 C and band 31 3.99 GHz at ff, -40 C (bench vco).
+* ring's frequency at ff, -40 C is 2.14x (band 0) to 3.2x (band 31) of that at ss, 125 C (bench
+* vco): current, supply and the 20% capacitor spread. At mid-window band 0 runs 7.51 GHz at ss,
+* 125 C and band 31 4.01 GHz at ff, -40 C (bench vco).
 *
 * How it works
 *   V-to-I: the PMOS diode at vbp carries Iref = Ifix + In(vctrl) - Ip(vctrl). Ifix comes from an
 *   NMOS with its gate on en (strong inversion, Vgs = vdd); In and Ip come from a complementary
 *   long-channel pair whose gates are on vctrl: the NMOS adds and the PMOS removes current, so
-*   their transconductances add and the sum is nearly constant over the window (square-law halves
-*   mirror each other), which keeps Kvco/f flat. Ifix is about 98% of Iref at mid-window (tt
-*   operating point: 175 of 178 uA).
+*   their transconductances add. Near 0.15 V the PMOS half acts alone, near vdd-0.15 V the
+*   NMOS half. Their sizes (7 NMOS fins, 6 PMOS) set each band's span (at 5 and 5, bands 1 and 2
+*   overlapped 9% at ss, 125 C) and keep Kvco/f within a factor 1.5 over the window at tt
+*   (bench model; with 7 PMOS fins against 5 it was 2, and the loop's bandwidth left 4-8 MHz).
+*   Ifix carries nearly all of Iref at mid-window, where the halves' currents nearly cancel.
 *   vbp sets the PMOS starvers (x16/15 of Iref); a PMOS mirror (x8/15) feeds the NMOS diode at
 *   vbn, which sets the NMOS starvers (x2 of that). Pull-up and pull-down are both starved, so each
 *   stage edge is a constant-current ramp on the node capacitance: f ~ I/(3*C*vdd).
@@ -44,18 +46,19 @@ Npd1 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.0
 Npd2 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
 Npd3 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
 * fixed part: gate on en (= vdd when on), ~175 uA, strong inversion; cut by en = 0
-Nfx1 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07     $ 2 x 4 fins set Ifix (~98% of Iref at mid-window)
+Nfx1 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07     $ 2 x 4 fins set Ifix (nearly all of Iref at mid-window)
 Nfx2 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * vctrl-driven part, NMOS adds current as vctrl rises; source through the en switch
-Nvn1 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ l=100n: gm ~35 uA/V a fin pair; 2 + 2 + 1 fins a side set Kvco/f ~0.5 /V (4 left the top bands short of overlap at ss, 125 C)
+Nvn1 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ l=100n: gm ~35 uA/V a fin pair; 2 + 2 + 2 + 1 fins carry the window's upper half (5 against the PMOS's 5: bands 1 and 2 overlapped 9% at ss, 125 C)
 Nvn2 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nvn3 vbp vctrl vsn vss nmos_lvt l=100n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nvn3 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nvn4 vbp vctrl vsn vss nmos_lvt l=100n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nven1 vsn en vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07      $ en switch in series, ~1 kohm: < 20 mV drop
 Nven2 vsn en vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * vctrl-driven part, PMOS removes current from the diode as vctrl falls (its gm adds to the NMOS's)
-Nvp1 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ same size as the NMOS half: sum of gm flat over the window
+Nvp1 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 3 x 2 fins, one fewer than the NMOS half: at tt and ff the PMOS side near 0.15 V gives the steepest Kvco, at ss, 125 C the flattest
 Nvp2 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nvp3 vbp vctrl vdd vdd pmos_lvt l=100n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nvp3 vbp vctrl vdd vdd pmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * PMOS mirror to the NMOS diode: x8/15 of Iref
 Npm1 vbn vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 2 x 4 fins against 15 in the diode
 Npm2 vbn vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
@@ -121,7 +124,7 @@ Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1
 
 * ---------------- node loads (not delay-setting; copied unchanged) ----------------
 * fixed capacitor: with the parasitics (~6.5 fF, junctions included) sets band 0; 0.55 fF puts
-* band 0 at 7.46 GHz at mid-window at ss, 125 C, 3.5% above the top target (bench vco)
+* band 0 at 7.51 GHz at mid-window at ss, 125 C, 4% above the top target (bench vco)
 cf1 n1 vss {cscale*0.55f}
 cf2 n2 vss {cscale*0.55f}
 cf3 n3 vss {cscale*0.55f}
@@ -136,7 +139,7 @@ Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
 
 * ---------------- capacitor bank: bit k = {cscale*Cu*2^k} in series with an NMOS to vss ----------------
-* Cu = 0.90 fF: band 31 at 3.99 GHz at mid-window at ff, -40 C (bench vco), so the search's count
+* Cu = 0.90 fF: band 31 at 4.01 GHz at mid-window at ff, -40 C (bench vco), so the search's count
 * at a 4.0 GHz target misses by far less than CAL_TOL (0.85 fF: 4.7% high, bench model); switch
 * fins 2^(k+1) keep R_on*C at ~2.4 ps (LSB 2.7 kohm x 0.90 fF): at 4.5 ps the divider, twice as
 * slow, saw more of each capacitor than the VCO and read 3% low in bands 4 to 6

@@ -124,8 +124,8 @@ module hutil_regs_tb;
     endtask
 
     initial begin
-        int trim_bands[6] = '{0, 1, 10, 11, 21, 31};
-        logic [2:0] trim_codes[6] = '{3'd4, 3'd3, 3'd3, 3'd2, 3'd2, 3'd2};
+        int trim_bands[6] = '{0, 2, 3, 11, 21, 31};
+        logic [2:0] trim_codes[6] = '{3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd1};
         logic [15:0] d;
 
         #1 rst_n = 1'b0;
@@ -139,7 +139,7 @@ module hutil_regs_tb;
         expect_reg(4'h4, 16'h0000, "TABLE_IDX");
         expect_reg(4'h5, 16'h0000, "TABLE_DATA");
         expect_reg(4'h6, 16'd72, "CAL_TOL");
-        expect_reg(4'h7, 16'd4, "TRIM");
+        expect_reg(4'h7, 16'd2, "TRIM");
         expect_reg(4'h8, {8'd16, 8'd96}, "PRECHARGE");
         expect_reg(4'h9, {8'd75, 8'd16}, "CLOSE");
         expect_reg(4'hA, {1'b0, 2'd1, 4'd6, 5'd21, 4'b0010}, "STATUS");
@@ -246,7 +246,7 @@ module hutil_regs_tb;
         check(valid == 16'h0020, $sformatf("valid entries %h", valid));
 
         // trim table
-        // reset codes: band 0 at 4, bands 1-10 at 3, bands 11-31 at 2
+        // reset codes: bands 0-2 at 2, bands 3-31 at 1
         foreach (trim_bands[i]) begin
             write(4'h7, {3'd0, 5'(trim_bands[i]), 8'd0});
             expect_reg(4'h7, {3'd0, 5'(trim_bands[i]), 5'd0, trim_codes[i]},

@@ -370,6 +370,90 @@ def test_correction_charges_window_and_garbled_input():
         m.correction_charges(t, q, ref, err, 25e-12, 0.0)
 
 
+def _die_charge(t, ref, err, up, dn, offset, scale=1.0):
+    """Filter charge of a pump with UP and DN currents that gives none at offset: UP's current
+    over errors above zero and DN's below, integrated from offset, over each pulse."""
+    q = np.zeros_like(t)
+    for te, e in zip(ref, err):
+        t0, t1 = te + min(e, 0.0), te + max(e, 0.0) + 1e-12
+        ask = (up * max(e, 0) + dn * min(e, 0)) - (up * max(offset, 0) + dn * min(offset, 0))
+        q += scale * ask * np.clip((t - t0) / (t1 - t0), 0, 1)
+    return q
+
+
+def test_pump_charge_known_answers_for_an_offset_die():
+    up, dn = 160e-6, 40e-6
+    # UP outweighs DN by 2 fC at zero error: no charge at 2 fC / 40 uA = 50 ps early
+    assert m.static_offset(2e-15, (up, dn)) == pytest.approx(-50e-12)
+    assert m.static_offset(-2e-15, (up, dn)) == pytest.approx(12.5e-12)
+    assert m.static_offset(0.0, (up, dn)) == 0.0
+    # an error equal to the offset asks no net charge
+    assert m.pump_charge(-50e-12, (up, dn), -50e-12) == 0.0
+    # 100 ps late: UP's 100 ps above zero and DN's 50 ps below it, 16 + 2 fC
+    assert m.pump_charge(100e-12, (up, dn), -50e-12) == pytest.approx(18e-15)
+    # 20 ps early is still 30 ps late of the offset: DN's current, positive
+    assert m.pump_charge(-20e-12, (up, dn), -50e-12) == pytest.approx(1.2e-15)
+    assert m.pump_charge(-80e-12, (up, dn), -50e-12) == pytest.approx(-1.2e-15)
+    # an offset on the late side: 10 ps late is 30 ps early of it, UP's current, negative
+    assert m.pump_charge(10e-12, (up, dn), 40e-12) == pytest.approx(-4.8e-15)
+    # one current for both is icp x (error - offset)
+    assert m.pump_charge(60e-12, 80e-6, -30e-12) == pytest.approx(7.2e-15)
+
+
+def test_correction_charges_take_sign_and_size_about_the_die_offset():
+    up, dn, off = 160e-6, 40e-6, -50e-12
+    t = np.linspace(0, 50e-9, 50001)
+    ref = np.array([5e-9, 15e-9, 25e-9, 35e-9, 45e-9 - 2e-9])
+    # early but late of the offset, early of it, at it, late, 10 ps from it
+    err = np.array([-20e-12, -90e-12, -50e-12, 100e-12, -40e-12])
+    q = _die_charge(t, ref, err, up, dn, off)
+    judged, sign, size, r = m.correction_charges(t, q, ref, err, 25e-12, (up, dn), off)
+    assert (judged, sign, size) == (3, 0, 0)
+    assert np.allclose(r, 1.0, atol=1e-3)
+    # a pump that corrects by the error alone (no offset) has the wrong sign at -20 ps
+    wrong = _die_charge(t, ref, err, up, dn, 0.0)
+    assert m.correction_charges(t, wrong, ref, err, 25e-12, (up, dn), off)[1] == 1
+    # the offset's sign swapped: the cycles are asked other charges than they get
+    judged, sign, size, _ = m.correction_charges(t, q, ref, err, 25e-12, (up, dn), -off)
+    assert sign + size >= 2
+    # UP and DN swapped: 100 ps late asks 4 + 8 fC of 18 fC given, -90 ps asks 6.4 of 1.6 fC
+    judged, sign, size, r = m.correction_charges(t, q, ref, err, 25e-12, (dn, up), off)
+    assert size >= 1 and np.max(r) > 1.4
+    # a factor of 2.5 and of 0.4 on every cycle
+    assert m.correction_charges(t, 2.5 * q, ref, err, 25e-12, (up, dn), off)[:3] == (3, 0, 3)
+    assert m.correction_charges(t, 0.4 * q, ref, err, 25e-12, (up, dn), off)[:3] == (3, 0, 3)
+
+
+def test_correction_charges_mirror_offset_on_the_late_side():
+    up, dn, off = 40e-6, 160e-6, 50e-12
+    t = np.linspace(0, 30e-9, 30001)
+    ref = np.array([5e-9, 15e-9, 25e-9])
+    err = np.array([20e-12, 90e-12, -60e-12])         # late but early of the offset, late, early
+    q = _die_charge(t, ref, err, up, dn, off)
+    judged, sign, size, r = m.correction_charges(t, q, ref, err, 25e-12, (up, dn), off)
+    assert (judged, sign, size) == (3, 0, 0)
+    assert np.allclose(r, 1.0, atol=1e-3)
+    assert m.correction_charges(t, -q, ref, err, 25e-12, (up, dn), off)[1] == 3
+
+
+def test_pump_charge_and_corrections_fail_on_garbled_input():
+    t = np.linspace(0, 20e-9, 2001)
+    q = np.zeros_like(t)
+    for bad in ((0.0, 80e-6), (80e-6, -1e-6), (80e-6, float("nan")), (1e-6, 2e-6, 3e-6), ()):
+        with pytest.raises(m.MeasureError):
+            m.pump_charge(50e-12, bad, 0.0)
+        with pytest.raises(m.MeasureError):
+            m.correction_charges(t, q, [4e-9], [50e-12], 25e-12, bad, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.static_offset(float("nan"), (80e-6, 80e-6))
+    with pytest.raises(m.MeasureError):
+        m.correction_charges(t, q, [4e-9, 8e-9], [50e-12], 25e-12, 80e-6)
+    with pytest.raises(m.MeasureError):
+        m.correction_charges(t, q, [4e-9], [50e-12], 25e-12, 80e-6, float("nan"))
+    with pytest.raises(m.MeasureError):
+        m.correction_charges(t, q, [4e-9], [50e-12], 0.0, 80e-6)
+
+
 def divider_edges(moduli, t_out=0.25e-9, t0=1e-9):
     """OUT edges every t_out and the FB edges of a divider that counts moduli in turn."""
     fb = t0 + t_out * np.concatenate(([0], np.cumsum(moduli))) + 1e-12

@@ -419,3 +419,153 @@ def test_linear_bandwidth_on_the_review_values():
         pytest.approx(5.85e6, abs=0.05e6)
     # half the pump: lower
     assert model.linear_bandwidth(40e-6, 100e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12) < 4.5e6
+
+
+# ---------------------------------------------------------------- other conditions
+HEADER = """* ff
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.option seed=1
+.temp -40
+.param vdd=0.735
+.param rscale=0.8
+.param cscale=0.8
+.param cwire=1.5e-16
+"""
+
+
+def test_header_text_at_replaces_each_condition():
+    text = model.header_text_at(HEADER, process="ss", temp=125, vdd=0.665)
+    assert "7nm_SS.pm" in text and "7nm_FF.pm" not in text
+    assert ".temp 125\n" in text and ".temp -40" not in text
+    assert ".param vdd=0.665\n" in text and ".param rscale=0.8\n" in text
+    assert model.header_text_at(HEADER) == HEADER
+
+
+def test_header_text_at_fails_on_a_missing_or_doubled_line():
+    with pytest.raises(model.ModelError):
+        model.header_text_at(HEADER.replace(".temp -40\n", ""), temp=125)
+    with pytest.raises(model.ModelError):
+        model.header_text_at(HEADER + ".param vdd=0.7\n", vdd=0.665)
+
+
+# ---------------------------------------------------------------- bias start-up
+def bias_waves(vdd=0.7, ra_final=None, tau=10e-9, i_start=2e-10):
+    t = np.linspace(0, model.BIAS_STOP, 2501)
+    after = np.clip(t - model.T_EN, 0, None)
+    ra_final = vdd / 2 if ra_final is None else ra_final
+    vbn = 0.27 * (1 - np.exp(-after / tau))
+    ra = ra_final * (1 - np.exp(-after / (2 * tau)))
+    i = np.where(t < model.T_EN + 5e-9, 40e-6, i_start)
+    return t, vbn, ra, i
+
+
+def test_bias_figures_read_settling_error_and_start_up_current():
+    t, vbn, ra, i = bias_waves()
+    f = model.bias_figures(t, vbn, ra, i, 0.7)
+    assert f["settle"] == pytest.approx(20e-9 * np.log(0.35 / model.SETTLE_TOL), rel=0.02)
+    assert f["iref_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert f["startup_a"] == pytest.approx(2e-10, rel=1e-6)
+    t, vbn, ra, i = bias_waves(ra_final=0.35 * 1.02, i_start=-3e-9)
+    f = model.bias_figures(t, vbn, ra, i, 0.7)
+    assert f["iref_error_pct"] == pytest.approx(2.0, abs=2e-3)     # high: positive
+    assert f["startup_a"] == pytest.approx(3e-9, rel=1e-6)          # either sign
+    t, vbn, ra, i = bias_waves(ra_final=0.35 * 0.97)
+    assert model.bias_figures(t, vbn, ra, i, 0.7)["iref_error_pct"] == pytest.approx(-3.0, abs=2e-3)
+
+
+def test_bias_figures_take_the_slower_of_vbn_and_ra():
+    t, vbn, ra, i = bias_waves()
+    a = model.bias_figures(t, vbn, ra, i, 0.7)["settle"]
+    b = model.bias_figures(t, ra * 0.27 / 0.35, vbn * 0.35 / 0.27, i, 0.7)["settle"]
+    assert a == pytest.approx(b, rel=0.05)
+
+
+def test_bias_figures_fail_when_the_bias_stays_off_or_still_moves():
+    t, vbn, ra, i = bias_waves()
+    with pytest.raises(model.ModelError):
+        model.bias_figures(t, vbn * 0.01, ra * 0.01, i, 0.7)          # never started
+    t, vbn, ra, i = bias_waves(tau=100e-9)
+    with pytest.raises(model.ModelError):
+        model.bias_figures(t, vbn, ra, i, 0.7)                        # still rising at the end
+    with pytest.raises(model.ModelError):
+        model.bias_figures(t[:5], vbn[:5], ra[:5], i[:5], 0.7)
+
+
+# ---------------------------------------------------------------- filter in a hop down
+def hop_waves(r_zero, c1=80e-12, i_dn=240e-6, i_pre=0.0, v0=0.55):
+    """C1 drained through r_zero by a current i_dn flowing DN_ON of each REF cycle (the
+    filter's input drops by i_dn x r_zero while DN is on); i_pre through the precharge
+    switch while DN is on."""
+    t0, t1 = model.hop_times()
+    t = np.linspace(0, t1, 40001)
+    on = ((t - t0) % model.T_REF < model.HOP_DN) & (t >= t0)
+    i = np.where(on, i_dn, 0.0)
+    q = np.concatenate(([0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    v_n1 = v0 - q / c1
+    v_in = v_n1 - i * r_zero
+    return t, v_in, v_n1, (np.where(on, i_pre, 0.0), np.zeros_like(t))
+
+
+def test_lpf_hop_figures_read_the_zero_and_the_fast_switch():
+    t, v_in, v_n1, i_pre = hop_waves(1650 + 1650 * 100 / 1750)        # R_fast 100 ohm
+    f = model.lpf_hop_figures(t, v_in, v_n1, i_pre, 80e-12, 1650, 1650, *model.hop_times())
+    assert f["r_zero"] == pytest.approx(1650 + 1650 * 100 / 1750, rel=1e-3)
+    assert f["r_fast"] == pytest.approx(100, rel=0.02)
+    assert f["pre_pct"] == pytest.approx(0, abs=1e-9)
+    assert f["drop_max"] == pytest.approx(240e-6 * f["r_zero"], rel=1e-3)
+    t, v_in, v_n1, i_pre = hop_waves(1650 + 1650 * 200 / 1850, i_pre=24e-6)
+    f = model.lpf_hop_figures(t, v_in, v_n1, i_pre, 80e-12, 1650, 1650, *model.hop_times())
+    assert f["r_fast"] == pytest.approx(200, rel=0.02)                # twice: twice
+    assert f["pre_pct"] == pytest.approx(10, rel=1e-3)
+
+
+def test_lpf_hop_figures_fail_on_a_collapsed_zero_or_no_discharge():
+    # the old filter: the precharge switch across R1 on, the zero below R1b
+    t, v_in, v_n1, i_pre = hop_waves(1382)
+    with pytest.raises(model.ModelError):
+        model.lpf_hop_figures(t, v_in, v_n1, i_pre, 80e-12, 1650, 1650, *model.hop_times())
+    t, v_in, v_n1, i_pre = hop_waves(3300)                            # fast switch open
+    with pytest.raises(model.ModelError):
+        model.lpf_hop_figures(t, v_in, v_n1, i_pre, 80e-12, 1650, 1650, *model.hop_times())
+    t, v_in, v_n1, i_pre = hop_waves(1700, i_dn=-240e-6)              # C1 charged, not drained
+    with pytest.raises(model.ModelError):
+        model.lpf_hop_figures(t, v_in, v_n1, i_pre, 80e-12, 1650, 1650, *model.hop_times())
+
+
+# ---------------------------------------------------------------- drift tables
+LEVELS = [0.15, 0.30, 0.40, 0.55]
+
+
+def bank(scale=1.0):
+    return np.array([[scale * 9e9 / (1 + 0.05 * b) * (1 + 0.4 * (v - 0.35)) for v in LEVELS]
+                     for b in range(32)])
+
+
+def test_band_serving_picks_the_band_nearest_mid_window():
+    table = bank()
+    f = table[10][1:3].mean()
+    assert model.band_serving(table, LEVELS, f) == 10
+    assert model.band_serving(table, LEVELS, table[20][0] * 1.001) in (20, 21, 22, 23, 24)
+    assert model.band_serving(table, LEVELS, 50e9) == 0               # beyond every band: nearest
+    assert model.band_serving(table, LEVELS, 1e9) == 31
+
+
+def test_band_serving_fails_on_a_falling_curve():
+    table = bank()
+    table[5] = table[5][::-1]
+    with pytest.raises(model.ModelError):
+        model.band_serving(table, LEVELS, 7e9)
+
+
+def test_scaled_table_uses_the_measured_ratio_in_either_order():
+    table = bank()
+    hot = bank(0.8)
+    a = model.scaled_table(table, {4: hot[4], 12: hot[12] * 1.02})
+    b = model.scaled_table(table, {12: hot[12] * 1.02, 4: hot[4]})
+    assert np.allclose(a, b)
+    assert np.allclose(a[20], hot[20] * 1.01)                          # mean of 1.00 and 1.02
+    assert np.allclose(a[12], hot[12] * 1.02) and np.allclose(a[4], hot[4])
+    with pytest.raises(model.ModelError):
+        model.scaled_table(table, {})
+    with pytest.raises(model.ModelError):
+        model.scaled_table(table, {3: [1e9, np.nan, 2e9, 3e9]})

@@ -92,3 +92,49 @@ def test_bad_tables_fail(bad):
         t[3] = (list(reversed(LEVELS)), [1e9, 1.05e9, 1.1e9, 1.15e9, 1.2e9])
     with pytest.raises(measure.MeasureError):
         vco.spans(t)
+
+
+def test_supply_pushing_known_answer_and_sign():
+    # 2 % up over 70 mV: ln(1.02)/0.07 = 0.283 /V; swapped ends give the negative
+    assert vco.dlnf_dvdd(5.0e9, 5.1e9) == pytest.approx(0.28289, rel=1e-4)
+    assert vco.dlnf_dvdd(5.1e9, 5.0e9) == pytest.approx(-0.28289, rel=1e-4)
+    assert vco.dlnf_dvdd(5.0e9, 5.1e9, dv=0.14) == pytest.approx(0.14145, rel=1e-4)
+
+
+@pytest.mark.parametrize("bad", [(0.0, 5e9), (5e9, float("nan")), (-1e9, 5e9)])
+def test_supply_pushing_garbled_fails(bad):
+    with pytest.raises(measure.MeasureError):
+        vco.dlnf_dvdd(*bad)
+
+
+def test_drift_known_answer_and_order():
+    assert vco.drift_pct(5.5e9, 5.0e9) == pytest.approx(10.0)       # faster cold: positive
+    assert vco.drift_pct(5.0e9, 5.5e9) == pytest.approx(-9.0909, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        vco.drift_pct(float("nan"), 5e9)
+
+
+def test_greatest_keeps_sign_in_either_order():
+    assert vco.greatest([3.0, -8.0, 5.0]) == -8.0
+    assert vco.greatest([5.0, -8.0, 3.0]) == -8.0
+    assert vco.greatest([-2.0, 7.5]) == 7.5
+    assert vco.greatest([7.5, -2.0]) == 7.5
+    for bad in ([], [1.0, float("nan")]):
+        with pytest.raises(measure.MeasureError):
+            vco.greatest(bad)
+
+
+def test_other_temperature_header(tmp_path, monkeypatch):
+    head = tmp_path / "header.spice"
+    head.write_text("* ss\n.include models.pm\n.temp 125\n.param vdd=0.665\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(head))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    path, other = vco.other_temperature_header({"temp": 125.0})
+    assert other == -40
+    text = open(path).read()
+    assert ".temp -40\n" in text and ".temp 125" not in text and ".param vdd=0.665" in text
+    path, other = vco.other_temperature_header({"temp": -40.0})
+    assert other == 125 and ".temp 125\n" in open(path).read()
+    head.write_text("* no temperature\n")
+    with pytest.raises(vco.hb.BenchError):
+        vco.other_temperature_header({"temp": 25.0})

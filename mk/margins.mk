@@ -1,0 +1,36 @@
+# The margin sweeps, outside make test; each writes its table into doc/datasheet.md whatever its
+# runs gave (a missing run or figure is written as missing) and then fails if any run did.
+#   make wire2       every bench with corners at tt, ss and ff with cwire = 0.3 fF, in build/wire2;
+#                    the table against MARGIN_BASE (the same benches at the corners' cwire)
+#   make crossings   the shortest bench of each block (vco, ilfd, mmd, model) at the crossings of
+#                    the specification's ranges (doc/margins.py CROSSINGS), in build/crossings
+#   make wire2-table, make crossings-table   the tables again from the runs, without running
+
+MARGIN_JOBS ?= 8
+MARGIN_BASE ?= build/signoff/hutil.sim.{bench}
+WIRE2_BENCHES := loop model vco ilfd mmd
+CROSSING_BENCHES := vco ilfd mmd model
+CROSSING_AT_ss_cold := --corner ss --at temp=-40
+CROSSING_AT_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_AT_ss_rc_low := --corner ss --at rscale=0.8 --at cscale=0.8
+CROSSING_AT_ff_rc_high := --corner ff --at rscale=1.2 --at cscale=1.2
+CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+
+.PHONY: wire2 wire2-table crossings crossings-table
+wire2:
+	mkdir -p build; status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,ss,ff --at cwire=3e-16 -j $(MARGIN_JOBS) \
+	  --out build/wire2 > build/wire2.log 2>&1 || status=1; \
+	$(MAKE) -s wire2-table && exit $$status
+
+wire2-table:
+	$(PYTHON) doc/margins.py wire2 '$(MARGIN_BASE)' build/wire2 --into doc/datasheet.md
+
+crossings:
+	mkdir -p build/crossings; status=0; \
+	$(foreach x,$(CROSSINGS),$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) $(CROSSING_AT_$(x)) \
+	  -j $(MARGIN_JOBS) --out build/crossings/$(x) > build/crossings/$(x).log 2>&1 || status=1;) \
+	$(MAKE) -s crossings-table && exit $$status
+
+crossings-table:
+	$(PYTHON) doc/margins.py crossings build/crossings --into doc/datasheet.md

@@ -72,6 +72,37 @@ deck and corner that showed them.
   this oscillator's reach and now locks; the logic bench keeps it and adds band 0 9 % low,
   beyond reach, which fails. The thin hop margin at ss stays listed (design.band_steps).
 
+- **Pushed by its supply (R20), not mended.** The fixed part of the V-to-I (Nfx1-2, gates on en =
+  vdd) sits in triode on a drain that follows vdd: d ln f/d vdd +0.26 to +1.10 /V over bands 0,
+  16 and 31 and both temperatures, and f at mid-window moves 16 to 23 % between -40 and 125 C at
+  the same supply (bench vco at tt, ss and ff). Attempts, each in development runs:
+  1. vdd/2 across a resistor setting the fixed current (an amplifier on the vbp diode's sink):
+     +0.5 to +1.1 /V over the corners (band 16). Cause: this ring is not f ~ I/(C vdd); with its
+     starvers' gates held it moves only -0.15 /V with vdd (tt, band 16; the starvers' DIBL cancels
+     the swing), so the current must be nearly independent of vdd.
+  2. The amplifier driving vbp directly (NMOS pair, output near 0.2 V at ss): no headroom, +3.7 /V
+     at ss, -40 C.
+  3. A self-biased reference (0.645 of an NMOS diode's Vgs plus 3.5 % of vdd across 1.3 k, the
+     vctrl pair summed at the amplifier's sense node): bench vco tt -0.18 to +0.31 /V, drift 9.1 /
+     13.2 %; band 16 +0.54 at ss, 125 C and -0.45 at ff, -40 C. Not kept: the VCO stops for VCTRL at
+     or below 0 V (tt, -40 C), the self-biased line doubled the vctrl pair's gain, and with the
+     pair cut back band_overlap fell to 18.5 % (tt, 125 C) and bench ilfd's pushes fell short
+     (margin -0.2 % at ss, 125 C); the line settles in about 2 ns.
+  4. An ideal fixed gate line on a 32-fin sink (a bound, not a design): +0.05 / +0.50 /V at tt,
+     +0.26 / +0.72 at ss: a vdd-independent line alone misses at ss, 125 C, since the sink's own
+     output conductance (d ln Id/d Vds 0.61 /V at l = 40 to 100 nm, 0.35 at 500 nm, nmos_lvt, tt)
+     brings about +0.5 /V on a drain that follows vdd. Two devices in series: +0.14 / +0.46 at tt.
+  5. A threshold-difference reference (nmos_lvt diode against nmos_slvt with 5 k) and
+     beta-multipliers (lvt/slvt and rvt/slvt pairs, l 40 to 200 nm): +1.0 to +1.2 /V in the
+     reference, +1.6 to +1.9 /V at a mirrored sink: no room for cascodes at 0.665 V.
+  Findings that bound the fix: a current set by a resistor carries rscale into the frequency
+  (-17 % at ss, +25 % at ff), against 3.5 % of band-plan margin at ss, 125 C and under 15 % at
+  ff, -40 C, so the reference must be free of resistors (or set by a ratio) and track the process
+  as the gate-on-vdd sink does; a line low-passed near 100 kHz (R27) needs about 11 us to settle,
+  so it needs a fast-settle path for the 0.25 us precharge. Not fixed: listed in signoff/pending
+  (review.R20_supply_pushing) with the structure the runs point to (an all-MOS reference whose
+  mirror drains an amplifier equalises, a stacked sink, a filtered line with a start path).
+
 ## hutil_ilfd
 
 - **Provisional stage divided badly.** A lightly starved provisional stage free-ran at 1.2 to 1.6
@@ -155,6 +186,29 @@ deck and corner that showed them.
 - **UP/DN mismatch above 3% at 125 C at the window edges (open).** 3.4 to 4.9% (ff/125 C, codes 4
   and 7; DC runs). Not fixed: needs more headroom at the low end.
 
+- **Fast gear short at the window ends (R21).** 202 to 252 uA against about 248 at ss (bench
+  model). Cause: the output switches, sized for 80 uA, carried 320 uA in fast. Fix: a 3x fast
+  leg on each side with its own switches, gated by fast; fast is 3.999 to 4.007 x normal at both
+  window ends at tt, ss and ff (bench model's cp_dc deck, development runs).
+- **The replica counted its fast legs' leakage, the outputs did not.** UP about 2 % low at ss,
+  125 C (cp_dc deck). Fix: the replica's fast legs steered to dum while not fast, as the outputs'.
+- **Current and UP/DN match under the specification's mismatch (open).** 25 mV on every
+  transistor line, seeds 1 to 8, code 4 (benches/cp_seeds.py at tt): UP/DN mismatch up to 91 %,
+  DN 13 to 127 uA and UP 22 to 273 uA against 80. Cause: every current-setting device is one
+  line, so one draw moves its current by 35 to 41 % (mains), 8 to 14 % (cascodes). Attempt: every
+  current-setting device split into parallel lines of the same total fins (158 to 576 lines) and
+  the trim legs made two-high stacks: worst 64 % at tt, 44 % at ss, 79 % at ff, DN -58 to +26 %
+  at tt, settling after en 236 ns at tt (196 before); not kept: the spread falls only as the
+  square root of the lines (about 5 % sigma would take 200 to 500 lines a side), seeds 3 and 8
+  stay outliers at every corner, and the loop bench's cost would grow with the lines. Splitting
+  the single-line NMOS copy and PMOS reference mattered most (118 % to 37 % at tt in an
+  intermediate step). The fixes that scale are not built: balance UP against DN on the real
+  outputs (the dummy's buffer carries UP - DN when neither is steered), or make the pump's
+  reference current from a resistor inside the pump, leaving only an amplifier's offset.
+  Listed in signoff/pending (design.mismatch_seeds).
+- **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
+  finish.** Fix: sweep only the current chain.
+
 ## Modulator and its link
 
 - **y could not hold +2.** A 2-bit two's-complement y cannot represent +2. Fix: y + 1 (0..3) is
@@ -210,6 +264,15 @@ deck and corner that showed them.
   whole fit's weight for a bit that one remaining band alone carries; vco_check_error_pct 0.19%
   at tt and 0.29% at ss (bench model), 1.7% at ff where band 31 is measured.
 
+- **Run tr on a drawn die read its own good corrections as wrong.** With the worst seed's pump
+  and PFD (tt, seed 7: UP 0.50x, DN 0.20x of nominal) run tr gave 2 cycles of wrong sign and 2 of
+  wrong size (ratios 0.44, 0.49): locked 0, no spur. Cause: run tr started from the nominal lock
+  point, not the die's, and the judge took the sign from the error alone and the size about run
+  settle's mean error (-84 ps), which is not the die's zero-charge point (-71 ps) when UP and DN
+  differ and the error crosses zero. Fix: a zero-lag charge deck on the die gives its offset
+  (measure.static_offset); run tr starts there and each cycle is judged against
+  measure.pump_charge about it, tolerances unchanged (bench loop at tt and ss: 0 wrong).
+
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
@@ -255,6 +318,22 @@ deck and corner that showed them.
   in the ramp: it averaged -5.9 to -7.6 % of the -10.5 % aimed, the divider 1.6 to 2.2 % behind
   it (bench ilfd, tt, 125 C, seed 1, first CI-form run). Fix: holds of 2 periods and 0.45 ns or
   more, 2.5 periods for the ramp through f0 (the same bands then 9.7 to 10.6 %).
+
+## Jitter estimate
+
+- **The kick reading left a 176 fs residual.** Cause: the divider loads alternate VCO cycles
+  differently, so the VCO's period alternates 138.32 / 139.06 ps (tt). Fix: a period-two term in
+  the fit (1 fs residual).
+- **The ISF run started from the operating point drifted 0.2 ps a cycle at 2.5 ns** and both fit
+  checks failed (116 to 800 fs). Cause not found (holding the bank's capacitor bottoms at 0 V in
+  the operating point changed nothing). Fix: start with uic and en rising; the fit checks fail
+  the run if it drifts.
+- **The charge pump's .noise deck took 110 to 250 s**: each .noise operating point in a deck
+  holding every state took about 15 s of gmin stepping. Fix: one deck a state, with nodesets from
+  a bias-only operating point (18 s in all).
+- **The divider's decay fit at ff picked 23 ps**, below the 330 ps guard, and blew up its
+  amplitudes. Fix: the fit's grid starts at half the guard (a faster true decay would make the
+  divider's share read high).
 
 ## Logic
 
