@@ -366,10 +366,21 @@ def law_levels(vdd):
 
 
 def run_vco_alone(name, text, segs, folder, fcol):
+    """Each segment's frequency; a VCTRL-law segment too slow for three edges in its window (the
+    ring nearly stopped, far below the window) gives None and is left out of the law."""
     hb.run(text, name, folder)
     t, (v,) = hb.read_wrdata(os.path.join(folder, f"{name}.dat"), 1)
     ev = crossings(t, v, float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
-    return [s[:fcol] + (frequency(ev, s[fcol], s[fcol + 1]),) for s in segs]
+    out = []
+    for s in segs:
+        try:
+            f = frequency(ev, s[fcol], s[fcol + 1])
+        except MeasureError:
+            if s[0] != "law":
+                raise
+            f = None
+        out.append(s[:fcol] + (f,))
+    return out
 
 
 def interp_level(levels, freqs, target):
@@ -515,7 +526,7 @@ def scan(c, net, folder):
         for kind, b, v, f in run_vco_alone(f"scan{attempt}", text, segs, folder, 3):
             if kind == "band":
                 f_mid[b] = f
-            elif attempt == 0:
+            elif attempt == 0 and f is not None:
                 law[v] = f
         codes = sorted(f_mid)
         lo2 = max(0, codes[0] - 3) if f_mid[codes[0]] <= F_HI * 1.05 else lo
@@ -527,12 +538,14 @@ def scan(c, net, folder):
 
 
 def law_inverse(law, ratio_to, v_from):
-    """VCTRL where f / f(v_from) = ratio_to on the VCTRL law, clipped to VC_MIN..VC_MAX."""
+    """VCTRL where f / f(v_from) = ratio_to on the VCTRL law, clipped to the levels the law holds
+    (within VC_MIN..VC_MAX)."""
     lv = sorted(law)
+    lo, hi = max(lv[0], VC_MIN), min(lv[-1], VC_MAX)
     v = interp_level(lv, [law[x] / law[v_from] for x in lv], ratio_to)
     if v is None:
-        return VC_MAX if ratio_to > 1 else VC_MIN
-    return float(np.clip(v, VC_MIN, VC_MAX))
+        return hi if ratio_to > 1 else lo
+    return float(np.clip(v, lo, hi))
 
 
 def pushes_for(vw, vdd, bands, law, f_mid):

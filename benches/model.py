@@ -141,9 +141,9 @@ PULSE_CYCLES = (0.0, 100e-12, -100e-12)   # FB lag behind REF in the charge deck
 PULSE_T0 = 2.5e-9                     # first REF edge at the sources; the PFD leaves reset 2 ns before
 
 
-def pulse_deck(c):
-    """hutil_pfd into hutil_cp with the pump's output held at vdd/2 by an ammeter source: three
-    REF cycles with FB at each lag of PULSE_CYCLES. REF and FB come from equal chains of two kit
+def pulse_deck(c, code=4):
+    """hutil_pfd into hutil_cp at trim code code with the pump's output held at vdd/2 by an
+    ammeter source: three REF cycles with FB at each lag of PULSE_CYCLES. REF and FB come from equal chains of two kit
     inverters; the PFD leaves reset half a period before the first edge. Starts from the
     operating point, so the bias and the replica loop are settled."""
     n = len(PULSE_CYCLES)
@@ -165,7 +165,7 @@ def pulse_deck(c):
          "cwr refn 0 {cwire}", "cwf fbn 0 {cwire}",
          f"vrp rpin 0 pwl(0 {{vdd}} {t_rel:.6e} {{vdd}} {t_rel + EDGE:.6e} 0)",
          f"xrp 0 vdd rpin rst_n {INV2}"]
-    d += static_pins({"en": 1, "hold": 0, "fast": 0, **trim_bits(4)})
+    d += static_pins({"en": 1, "hold": 0, "fast": 0, **trim_bits(code)})
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
           instance("Xpfd", "hutil_pfd", {"vdd": "vdd_ip", "vss": "0"}),
           instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0"}),
@@ -427,7 +427,7 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
     name = f"vco_b{band:02d}" + (f"_{tag}" if tag else "")
     d = [f"* hutil_vco and hutil_ilfd on band {band}, corner {c['name']} {tag}", inc or hb.includes(),
          vco.kit_driver(inv), "vvco vddv 0 {vdd}", "vrest vdd 0 {vdd}",
-         "ven ein 0 pwl(0 {vdd} 50p {vdd} 65p 0)", f"xen ein vdd 0 en {inv}"]
+         "ven ein 0 0", f"xen ein vdd 0 en {inv}"]
     for k, b in bits.items():
         d += [f"vbi_{k} bi_{k} 0 {0 if b else '{vdd}'}", f"xbi_{k} bi_{k} vdd 0 {k} {inv}"]
     d += ["vc vctrl 0 pwl(" + " ".join(pts) + ")",
@@ -443,8 +443,13 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
               "* the free divider's next stage: hutil_outbuf's first gate, about 0.3 fF",
               "cfree free 0 0.3f"]
         save += " v(free)"
-    d += [".options method=trap rshunt=1e10", ".control",
-          f"tran {tstep:.2e} {t_stop:.6e} 0 {tstep:.2e} uic",
+    # from the operating point with each ring held in a state it can't keep (.ic), released at
+    # t = 0: the V-to-I starts settled (an en edge with uic read the window's low end about 3 %
+    # low, its slow node unsettled), and each ring starts at once
+    rings = ["vco", "div"] + (["free"] if divider else [])
+    d += [".ic " + " ".join(f"v(x{r}.n1)=0 v(x{r}.n2)={{vdd}} v(x{r}.n3)=0" for r in rings),
+          ".options method=trap rshunt=1e10", ".control",
+          f"tran {tstep:.2e} {t_stop:.6e} 0 {tstep:.2e}",
           f"wrdata {name}.dat {save}",
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d), windows, name
@@ -1298,7 +1303,10 @@ def loop_agreement(c, band, levels, f_vco, trim, n_int, frac, settle, tr):
     import concurrent.futures
     folder = hb.run_dir()
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = [pool.submit(hb.run, cp_dc_deck(c), "cp_dc"), pool.submit(hb.run, pulse_deck(c), "pulse")]
+        # the pulse deck at the loop's trim code: on a drawn die the switches' charge left over
+        # from the reset pulse (q_sw) depends on the code's UP and DN currents
+        runs = [pool.submit(hb.run, cp_dc_deck(c), "cp_dc"),
+                pool.submit(hb.run, pulse_deck(c, trim), "pulse")]
         for r in runs:
             r.result()
     build_model()
@@ -1318,8 +1326,8 @@ def loop_agreement(c, band, levels, f_vco, trim, n_int, frac, settle, tr):
         raise ModelError("run settle's first FB edge does not follow its 8th OUT2 edge")
     fv = filter_values(c)
     p = {"f_ref": 1 / T_REF, "vdd": vdd, "t_rst": t_rst,
-         "q_sw": q[0] - (np.interp(vdd / 2, v_cp, cur[("up", 0, 4)]) -
-                         np.interp(vdd / 2, v_cp, cur[("dn", 0, 4)])) * t_rst
+         "q_sw": q[0] - (np.interp(vdd / 2, v_cp, cur[("up", 0, trim)]) -
+                         np.interp(vdd / 2, v_cp, cur[("dn", 0, trim)])) * t_rst
                  - np.interp(vdd / 2, v_cp, cur[("off", 0, 4)]) * T_REF,
          "cp_v": v_cp, "cp_off": cur[("off", 0, 4)]}
     for (side, gear, code), i in cur.items():
@@ -1370,7 +1378,7 @@ def loop_agreement(c, band, levels, f_vco, trim, n_int, frac, settle, tr):
         raise ModelError("the loop model's charge run stopped")
     q_model = np.atleast_1d(np.loadtxt(out))
     tr_gap = charge_gap(dq_run, q_model, [e for _, e in cycles],
-                        np.interp(vdd / 2, v_cp, cur[("up", 0, 4)]))
+                        np.interp(vdd / 2, v_cp, cur[("up", 0, trim)]))
     return settle_gap, tr_gap
 
 

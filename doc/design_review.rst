@@ -1,10 +1,11 @@
 Design review
 =============
 
-This table holds every finding against HUTIL's design: R1 to R12 from the design review of the
-plan of record, the four cases of the second review of the plan, and R13 to R30 from the review
-of the first loop and of its changes. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it with its state.
+This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
+of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
+loop and of its changes, and W1 to W4 from the runs of the margins work. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it with its
+state.
 
 Severity is high where a binding row or lock fails (or is read as met without ground), medium
 where a design target or budget fails, and low otherwise. The failing cases of R1 to R12, plan
@@ -260,29 +261,49 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        times Kvco/f, so a 35 mV supply move after calibration uses most of the window (hand
        estimate).
      - high
-     - Planned: the ring's current follows vdd/R from hutil_bias, or the rings get a regulated
-       supply.
-     - Not built yet; to come with the margins work (bench vco to print d ln f/d vdd); the
-       model's drift cases are pending (``model.drift_cases``).
+     - Not mended. Five structures tried (doc/failures.md, hutil_vco): vdd/R (the ring is not
+       f ~ I/(C vdd): with its starvers' gates held it moves -0.15 /V, so vdd/R gave +0.5 to +1.1 /V),
+       an amplifier driving vbp (no headroom), a self-biased reference (tt -0.18 to +0.31 /V, but
+       +0.54 at ss, the VCO stopping at VCTRL <= 0 V and the band overlap lost), an ideal fixed gate
+       line on one sink (+0.72 /V at ss, 125 C: the sink's own output conductance), and
+       threshold-difference and beta-multiplier references (+1.6 to +1.9 /V). A current set by a
+       resistor also carries rscale (-17 % / +25 %) into a band plan with 3.5 % of margin. The fix they
+       point to: an all-MOS reference whose mirror drains an amplifier equalises, a stacked sink, and a
+       filtered line (R27) with a start path.
+     - Open (pending, ``review.R20_supply_pushing``, ``model.drift_cases``). Bench vco prints
+       ``dlnf_dvdd_min``/``_max`` (bands 0, 16, 31, supply +-35 mV at mid-window) and ``drift_pct``
+       (-40 against 125 C): +0.24 to +1.08 /V and 16 to 23 % over tt, ss and ff; bench model's
+       drift cases lose lock both ways at tt, ss and ff (the VCO moves 35.5 to 36.7 % between
+       0.735 V, -40 C and 0.665 V, 125 C; the hop after the re-search 0.58 to 1.29 us); both from
+       the clean-clone CI run.
    * - R21: fast gear loses a quarter to a third of its current at the window ends
      - Output switches sized for 80 uA carry 320 uA in fast (64 to 72 mV), leaving the DN
        cascodes in triode at 0.15 V and under 90 mV for the UP pair at 0.665 V, 0.515 V.
      - medium
-     - Planned: fast-only switch legs.
-     - Open (pending). Bench model prints fast Icp at both window ends: tt 275 to 318 uA against
-       320; ss 202 to 252 uA against about 248; ff 378 to 424 uA against about 420.
+     - A 3x fast leg on each side with its own switches (96 and 72 fins), driven through gates
+       that hold them still while not fast; the replica's fast legs switched alike.
+     - Done. Bench model's cp_dc deck (development runs): fast 3.999 to 4.007 x normal at both
+       window ends at tt, ss and ff (was 8 to 19 % short); CI's bench model prints ``icp_fast_ua``.
    * - R22: the bias's start-up leg is not weak
      - Its PMOS stack (about 0.44 V of gate drive) carries microamps; at ff, 125 C, 0.735 V with
        R x0.8 it can sink more from ``vbp`` than A1 replaces, moving Iref off (vdd/2)/R.
      - medium
-     - Planned: a certainly weak pull-up or a latch that ends start-up.
-     - Not built yet; to come with the margins work (the crossings runs).
+     - The start-up is a 1-fin switch from vbp to vbn, on only while a copy of Iref loses to a
+       1/9 copy of the vbn diode's current; while Iref flows its gate sits at 0 V, below its source,
+       so it takes nothing from vbp; 100 fF on its enable holds it against hot leakage.
+     - Done. Bench model's bias runs (both temperatures, and the crossing ff, 125 C, 0.735 V,
+       rscale 0.8): start-up current 0.008 nA at the crossing, Iref within 0.5 % of (vdd/2)/R at every
+       run, starts from every node at 0 V in 78 to 175 ns; tests/test_model.py (the bias figures).
    * - R23: the filter's PMOS switches turn on in one direction
      - Their gates and wells follow ``in``; a DN-heavy pulse in fast gear that takes n1 0.26 to
        0.53 V above ``in`` turns the R1 switches on, collapsing the zero during downward hops.
      - high
-     - Planned: a vdd port; the switches' gates and wells at the rails when off.
-     - Not built yet; to come with the margins work and the model's hop-down case (pending).
+     - A vdd port; every switch a transmission gate whose drivers run from the rails (off: NMOS
+       gate at vss, PMOS gate at vdd), PMOS wells at vdd, NMOS bulks at vss.
+     - Done. Bench model's ``lpf_hop`` (ten 3 ns DN pulses in fast gear, the input 0.37 to
+       0.45 V below C1): the off precharge switch carries a negligible share of C1's charge, against
+       70 to 84 uA and 19 % of the charge on the former filter (tt); the model's hops use the measured
+       fast switch (35 to 75 ohm) and stay within 1 us with 0 divider unlocks.
    * - R24: the MMD's row covered few ordered modulus changes
      - Bench mmd runs 36 of the 100 ordered changes at 5 GHz and 13 at 2 GHz.
      - high
@@ -320,10 +341,12 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        1.6 kHz/sqrt(Hz) of white FM at 7.2 GHz, 20 to 24 ps rms over 10 kHz to 100 MHz, against
        the 12 ps row.
      - high
-     - Planned: the VCO's vdd/R current made at its own level or low-passed far below the loop
-       bandwidth; the bias's .noise enters the jitter budget.
-     - Not built yet; to come with the model's jitter estimate by source (``hutil:spec:jitter``,
-       pending).
+     - No vdd/R line was built (R20 not mended), so the line does not exist. The jitter
+       estimate (benches/noise.py in bench model) carries the VCO's gate lines and hutil_bias's lines
+       into the charge pump as sources; a future reference line must be filtered and carried the same
+       way.
+     - Bench model's jitter estimate: VCO gate lines 2.95 ps of 4.22 ps at tt (development
+       run); the row jitter is met (CI's bench model prints ``rj_ps`` at tt, ss and ff).
    * - R28: the free-running ratio does not rank lock margins
      - At tt, -40 C the margins span 11 to 31 % while the ratio spans only 0.97 to 1.06; with
        the lock range at -33/+48 %, ranking by the ratio picks the wrong bands.
@@ -357,6 +380,49 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        hutil_mmd loads M = 8 at reset, so the first moduli do nothing: in the model at N = 14.4
        FB's first three edges land -1.28, -3.01 and -2.78 ns from REF's; cold start still meets
        its row (2.29 to 2.61 us).
+
+   * - W1: the oscillator bench read the window's low end before the V-to-I had settled
+     - Bench vco measured VCTRL = 0.15 V about 100 ps after en rose; started from its operating
+       point it reads band 0 at ss, 125 C at 7.07 GHz, not 6.85, and band_overlap there falls
+       from 27.7 to 9.3 % (bands 1-2; 0-1 18.3 %, 3-4 19.7 %): the row was met on an unsettled
+       reading.
+     - high
+     - Bench vco starts each band from its operating point (rings held by .ic) with {cwire} on
+       every net between blocks; the vctrl pair re-sized from 5 + 5 to 7 NMOS + 6 PMOS fins,
+       the larger half on the NMOS side (5 + 7 gave 0.82 /V at the low end at tt and a bandwidth
+       no trim could hold); Kvco/f rose 25 to 30 %, so the band-to-trim table came down (bands
+       0-2 code 2, 3-31 code 1).
+     - Met in development runs of bench vco: overlap 30.4 % least (ss, 125 C), 49.9 % tt, 66.4 %
+       ff; Kvco/f 0.51 to 0.69 /V. CI's bench vco and bench model (bandwidth with the new codes)
+       judge it.
+   * - W2: run tr judged a drawn die's corrections about the nominal lock point
+     - With the worst seed's pump and PFD (tt, seed 7: UP 0.50x, DN 0.20x) run tr counted 2
+       corrections of wrong sign and 2 of wrong size: locked 0, no spur.
+     - high
+     - Run tr starts at the die's own zero-charge point (a zero-lag charge deck on the die) and
+       judges each cycle against the die's pump charge about it (``measure.pump_charge``),
+       tolerances unchanged.
+     - Done. tests/test_measure.py (an offset die, sign about the offset both ways, a mirror
+       die, swapped currents, garbled input), tests/test_loop.py; bench loop at tt and ss on the
+       drawn die: 0 wrong, locked 1.
+   * - W3: the charge pump under the specification's mismatch
+     - 25 mV on every transistor line, seeds 1-8, code 4 (benches/cp_seeds.py at tt): UP/DN
+       mismatch up to 91 %, the pump's current 0.16x to 3.4x of nominal; a die like that moves
+       the loop's bandwidth by up to 3x.
+     - high
+     - Not mended. Splitting every current-setting device into lines (158 to 576) reached 64 /
+       44 / 79 % at tt / ss / ff and was not kept (doc/failures.md). The fixes that scale: UP
+       balanced against DN on the real outputs, or the pump's reference from a resistor inside
+       it.
+     - Open (pending, ``design.mismatch_seeds``). Bench model prints ``cp_mismatch_pct`` a seed
+       and the worst; bench loop's spur run uses the worst seed's pump and PFD.
+   * - W4: the PFD's seeds deck found no operating point at ff
+     - Eight drawn PFDs in one deck: the transient's operating point failed at ff (gmin and
+       source stepping), so bench model stopped at ff.
+     - medium
+     - The deck starts with uic; rst_n is low from t = 0 to 0.5 ns before the first edge, so
+       every flip-flop starts reset.
+     - Done; CI's bench model at ff runs it.
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

@@ -2,14 +2,19 @@
 # runs gave (a missing run or figure is written as missing) and then fails if any run did.
 #   make wire2       every bench with corners at tt, ss and ff with cwire = 0.3 fF, in build/wire2;
 #                    the table against MARGIN_BASE (the same benches at the corners' cwire)
-#   make crossings   the shortest bench of each block (vco, ilfd, mmd, model) at the crossings of
-#                    the specification's ranges (doc/margins.py CROSSINGS), in build/crossings
+#   make crossings   the shortest bench of each block at the crossings of the specification's
+#                    ranges (doc/margins.py CROSSINGS), in build/crossings: vco (VCO, its bank) and
+#                    model (bias, PFD, pump, filter, the loop) at all four; ilfd and mmd at the two
+#                    of supply and temperature (their passives are the bank's and wire loads only)
 #   make wire2-table, make crossings-table   the tables again from the runs, without running
 
 MARGIN_JOBS ?= 8
 MARGIN_BASE ?= build/signoff/hutil.sim.{bench}
 WIRE2_BENCHES := loop model vco ilfd mmd
-CROSSING_BENCHES := vco ilfd mmd model
+CROSSING_BENCHES_ss_cold := vco ilfd mmd model
+CROSSING_BENCHES_ff_hot_low := vco ilfd mmd model
+CROSSING_BENCHES_ss_rc_low := vco model
+CROSSING_BENCHES_ff_rc_high := vco model
 CROSSING_AT_ss_cold := --corner ss --at temp=-40
 CROSSING_AT_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
 CROSSING_AT_ss_rc_low := --corner ss --at rscale=0.8 --at cscale=0.8
@@ -26,11 +31,15 @@ wire2:
 wire2-table:
 	$(PYTHON) doc/margins.py wire2 '$(MARGIN_BASE)' build/wire2 --into doc/datasheet.md
 
+# the four crossings side by side, CROSSING_JOBS runs each
+CROSSING_JOBS ?= 2
 crossings:
-	mkdir -p build/crossings; status=0; \
-	$(foreach x,$(CROSSINGS),$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) $(CROSSING_AT_$(x)) \
-	  -j $(MARGIN_JOBS) --out build/crossings/$(x) > build/crossings/$(x).log 2>&1 || status=1;) \
-	$(MAKE) -s crossings-table && exit $$status
+	mkdir -p build/crossings; rm -f build/crossings/*.failed; \
+	$(foreach x,$(CROSSINGS),( $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES_$(x)) $(CROSSING_AT_$(x)) \
+	  -j $(CROSSING_JOBS) --out build/crossings/$(x) > build/crossings/$(x).log 2>&1 \
+	  || touch build/crossings/$(x).failed ) & ) wait; \
+	$(MAKE) -s crossings-table; status=$$?; \
+	if ls build/crossings/*.failed > /dev/null 2>&1; then exit 1; fi; exit $$status
 
 crossings-table:
 	$(PYTHON) doc/margins.py crossings build/crossings --into doc/datasheet.md

@@ -224,3 +224,28 @@ def test_tables_read_logs_and_record_failed_runs(tmp_path):
     assert failed and "| 4.71 (4) | 9.20 |" in text
     with pytest.raises(MeasureError):
         ilfd.read_logs(str(tmp_path / "nothing"))
+
+
+def test_law_inverse_clips_to_the_levels_the_law_holds():
+    # the ring stopped below -0.15 V: the law starts there, so a push asking for more stops there
+    law = {-0.15: 3.0e9, 0.0: 3.3e9, 0.15: 3.6e9, 0.35: 4.0e9, 0.55: 4.4e9}
+    assert ilfd.law_inverse(law, 0.5, 0.15) == -0.15
+    assert ilfd.law_inverse(law, 1.5, 0.15) == 0.55
+    assert abs(ilfd.law_inverse(law, 4.0 / 3.6, 0.15) - 0.35) < 1e-9
+    assert abs(ilfd.law_inverse(law, 3.3 / 3.6, 0.15) - 0.0) < 1e-9
+
+
+def test_run_vco_alone_drops_only_stalled_law_segments(tmp_path, monkeypatch):
+    t = np.linspace(0, 4e-9, 40001)
+    period = np.where(t < 2e-9, 0.2e-9, 0.9e-9)         # fast, then nearly stopped
+    phase = np.cumsum(np.r_[0, np.diff(t)] / period)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    monkeypatch.setattr(ilfd.hb, "run", lambda *a, **k: None)
+    monkeypatch.setattr(ilfd.hb, "read_wrdata", lambda *a, **k: (t, (v,)))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    law = [("law", 16, 0.35, 0.2e-9, 1.9e-9), ("law", 16, -0.6, 2.2e-9, 3.8e-9)]
+    out = ilfd.run_vco_alone("x", "", law, str(tmp_path), 3)
+    assert abs(out[0][3] - 5e9) / 5e9 < 0.01 and out[1][3] is None
+    band = [("band", 16, 0.35, 2.2e-9, 3.8e-9)]
+    with pytest.raises(ilfd.MeasureError):
+        ilfd.run_vco_alone("x", "", band, str(tmp_path), 3)

@@ -73,9 +73,9 @@ deck and corner that showed them.
   beyond reach, which fails. The thin hop margin at ss stays listed (design.band_steps).
 
 - **Pushed by its supply (R20), not mended.** The fixed part of the V-to-I (Nfx1-2, gates on en =
-  vdd) sits in triode on a drain that follows vdd: d ln f/d vdd +0.26 to +1.10 /V over bands 0,
+  vdd) sits in triode on a drain that follows vdd: d ln f/d vdd +0.24 to +1.08 /V over bands 0,
   16 and 31 and both temperatures, and f at mid-window moves 16 to 23 % between -40 and 125 C at
-  the same supply (bench vco at tt, ss and ff). Attempts, each in development runs:
+  the same supply (bench vco at tt, ss and ff, clean-clone CI run). Attempts, each in development runs:
   1. vdd/2 across a resistor setting the fixed current (an amplifier on the vbp diode's sink):
      +0.5 to +1.1 /V over the corners (band 16). Cause: this ring is not f ~ I/(C vdd); with its
      starvers' gates held it moves only -0.15 /V with vdd (tt, band 16; the starvers' DIBL cancels
