@@ -3,7 +3,7 @@ Design review
 
 This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
 of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
-loop and of its changes, and W1 to W4 from the runs of the margins work. Each row gives the failing
+loop and of its changes, and W1 to W5 from the runs of the margins work. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it with its
 state.
 
@@ -424,6 +424,17 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        every flip-flop starts reset.
      - Done; CI's bench model at ff runs it.
 
+   * - W5: a hop at ss took 1.02 us once the model's oscillator curves were read settled
+     - With bench model's VCO decks started from the operating point (W1's cause in the model's
+       own decks: the window's low end read about 1 % low), the hop 12.96 to 14.40 from band 2
+       at the window's top took 1.016 us at ss (row hop, 1 us; the same hop read 0.996 us
+       before).
+     - high
+     - Fast gear held 125 REF cycles (500 ns) after CLOSE instead of 75 (hutil_regs' reset value
+       of CLOSE.FAST).
+     - Met: on bench model's parameter files of both CI runs at tt, ss and ff the hops take 0.31
+       to 0.78 us and cold start 2.41 to 2.55 us; the clean-clone CI run's bench model judges
+       it.
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.
 

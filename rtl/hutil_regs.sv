@@ -87,7 +87,7 @@ module hutil_regs (
     localparam logic [7:0]  RESET_PRE_COLD  = 8'd96;     // 384 ns after en: the pump settles in 309 ns at ss
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
     localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 48 ns at ss
-    localparam logic [7:0]  RESET_FAST      = 8'd75;     // 300 ns
+    localparam logic [7:0]  RESET_FAST      = 8'd125;    // 500 ns: 300 ns left a hop at 1.02 us (ss)
 
     // legal N: 8.0 .. 14.4 (14 + 26214 / 65536)
     localparam logic [15:0] FRAC_LIMIT_14 = 16'd26214;

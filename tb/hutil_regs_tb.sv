@@ -141,7 +141,7 @@ module hutil_regs_tb;
         expect_reg(4'h6, 16'd72, "CAL_TOL");
         expect_reg(4'h7, 16'd2, "TRIM");
         expect_reg(4'h8, {8'd16, 8'd96}, "PRECHARGE");
-        expect_reg(4'h9, {8'd75, 8'd16}, "CLOSE");
+        expect_reg(4'h9, {8'd125, 8'd16}, "CLOSE");
         expect_reg(4'hA, {1'b0, 2'd1, 4'd6, 5'd21, 4'b0010}, "STATUS");
         expect_reg(4'hB, 16'h0000, "IRQ");
         expect_reg(4'hC, {3'd0, 5'd9, 8'd0}, "DRIFT");

@@ -168,6 +168,11 @@ deck and corner that showed them.
 - **slvt PMOS switches leaked at 125 C** and shunted R1/2: |Z| 17% low and 5 degrees off near
   crossover. Fix: rvt PMOS and lvt NMOS switches.
 
+- **Switches turned on by a DN-heavy pulse (R23).** The PMOS switches' gates and wells followed
+  in, so a 0.3 to 0.4 V drop of in below C1 in fast gear turned the precharge switch on: the zero
+  fell to 1382 ohm against about 1730 and the switch carried 19 % of C1's charge (bench model's
+  lpf_hop deck at tt on the former filter). Fix: a vdd port, every switch a transmission gate
+  driven from the rails, PMOS wells at vdd.
 ## hutil_cp and hutil_bias
 
 - **A net named gnd.** ngspice takes gnd as ground, which tied the DN-to-dummy switch gate low.
@@ -209,6 +214,15 @@ deck and corner that showed them.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
+- **Start-up leg not weak (R22): attempts.** A latch whose keeper was gated by the start signal
+  set itself as en rose; a charge pulled from vbp stopped early and start took about 200 ns; a
+  cross-coupled latch with a 2-fin switch made ngspice stop ("timestep too small") in the hold
+  and bias decks and the charge pump's DC sweep at tt; 10 fF on the comparison node let the
+  pump settle too late at ss. Fix: a 1-fin switch from vbp to vbn, on only while a copy of Iref
+  loses to a ninth of the vbn diode's current, its gate then below its source, 100 fF on that
+  node; 0.008 nA at the crossing ff, 125 C, 0.735 V, rscale 0.8 (bench model).
+- **The bias run at ss, -40 C stopped at a 100 ps step.** Fix: the bench retries at half the
+  step.
 ## Modulator and its link
 
 - **y could not hold +2.** A 2-bit two's-complement y cannot represent +2. Fix: y + 1 (0..3) is
@@ -273,6 +287,18 @@ deck and corner that showed them.
   (measure.static_offset); run tr starts there and each cycle is judged against
   measure.pump_charge about it, tolerances unchanged (bench loop at tt and ss: 0 wrong).
 
+- **The loop model against run tr on the worst die (open).** On the worst seed's pump and PFD
+  (bench loop, clean-clone CI run of ff7c926) the loop locked at tt, ss and ff with spurs of
+  -53.3 / -39.1 / -53.3 dBc, but the model's charge per cycle differed from run tr's by 26.5 %
+  of the initial error's charge at ss (die seed 5: UP 2.85x, DN 1.31x of nominal), against the
+  row model_agreement's 20 %. Taking the model's switch charge at the loop's trim code instead of
+  code 4 did not close it (32.5 % with the gap taken over that code's current). Cause not
+  found; the model takes one reset pulse for UP and DN. Bench loop runs the cells as drawn
+  (signoff/pending: design.spur_on_worst_die).
+- **The model's and loop bench's VCO decks read the window's low end before the V-to-I had
+  settled** (an en edge with uic, as bench vco did, W1): band 0 at ss, 125 C read 6.72 GHz at
+  VCTRL = 0.15 V. Fix: from the operating point with the rings held by .ic: 6.80 GHz (bench vco
+  reads 6.93 there; the other levels within 0.6 %).
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
@@ -319,6 +345,11 @@ deck and corner that showed them.
   it (bench ilfd, tt, 125 C, seed 1, first CI-form run). Fix: holds of 2 periods and 0.45 ns or
   more, 2.5 periods for the ramp through f0 (the same bands then 9.7 to 10.6 %).
 
+- **The VCTRL law's scan stopped on a ring that had nearly stopped.** With the vctrl pair at
+  7 + 6 fins, the injecting VCO alone at VCTRL = -0.6 V gave two edges in its window (about
+  1.6 GHz at tt, -40 C) and the bench stopped ("2 edges: too few for a frequency") at five of its
+  six runs (clean-clone CI run of ff7c926). Fix: a law level too slow for three edges is left out
+  of the law, and the pushes are clipped to the levels the law holds (tests/test_ilfd.py).
 ## Jitter estimate
 
 - **The kick reading left a 176 fs residual.** Cause: the divider loads alternate VCO cycles
@@ -362,6 +393,12 @@ deck and corner that showed them.
 - **VCO windows of two periods held only two edges** when the frequency guess was off. Fix: three
   periods at the slowest guess, with one wider retry.
 
+- **A hop at ss over 1 us.** With the model's VCO curves read settled at the window's low end,
+  the hop 12.96 to 14.40 from band 2 at the window's top took 1.016 us at ss (bench model's
+  parameters of the clean-clone CI run of f42f16b). Cause: fast gear ended after 300 ns while
+  the loop still slewed. Fix: CLOSE.FAST resets to 125 REF cycles (500 ns): hops 0.31 to 0.78 us
+  and cold start 2.41 to 2.55 us at tt, ss and ff on the same parameter files (90 and 100
+  cycles: 0.96 and 0.92 us at ss).
 ## CI
 
 - **CI above 180 CPU-minutes (open).** A 2-core machine must finish CI within 120 minutes, so CI
