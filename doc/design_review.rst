@@ -423,7 +423,6 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - The deck starts with uic; rst_n is low from t = 0 to 0.5 ns before the first edge, so
        every flip-flop starts reset.
      - Done; CI's bench model at ff runs it.
-
    * - W5: a hop at ss took 1.02 us once the model's oscillator curves were read settled
      - With bench model's VCO decks started from the operating point (W1's cause in the model's
        own decks: the window's low end read about 1 % low), the hop 12.96 to 14.40 from band 2
@@ -435,6 +434,7 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Met: on bench model's parameter files of both CI runs at tt, ss and ff the hops take 0.31
        to 0.78 us and cold start 2.41 to 2.55 us; the clean-clone CI run's bench model judges
        it.
+
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.
 

@@ -22,7 +22,7 @@ search, band and trim tables, lock detect, sequencer, registers, around the modu
 `hutil_mash11`, which also acts in the transistor runs through ngspice's d_cosim). The loop model
 (`model/`, C++, event-driven around the Verilated logic) takes its parameters from block
 simulations at each corner (bench model). Benches are in
-`benches/`, the documents in `doc/`: datasheet, design failures, and the review table (R1 to R30
+`benches/`, the documents in `doc/`: datasheet, design failures, and the review table (R1 to R30, W1 to W5
 and the cases of the second review of the plan, doc/design_review.rst).
 
 ## Results
@@ -49,11 +49,16 @@ or not built yet is listed in signoff/pending.
 | peaking | 0.91 to 0.94 dB | bench model (loop model) |
 | cold start to within 1 MHz of 3.6 GHz, search included | 2.61 us | bench model (loop model around the logic's RTL) |
 | 10 % hops with the stored band, to within 1 MHz | 0.35 to 0.86 us; divider never out of lock | bench model (loop model) |
-| charge pump settling after en (sequencer waits 384 ns) | 196 ns | bench model (transistors) |
-| output range, all bands, window 0.15 V to vdd - 0.15 V | 1.06 to 6.56 GHz (-40 C), 0.91 to 5.37 GHz (125 C) | bench vco, transistors |
-| adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 57 % least (-40 C), 43 % least (125 C) | bench vco, transistors |
-| Kvco/f at mid-window, per band | 0.46 to 0.52 /V | bench vco, transistors |
-| divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1) | 8.7 % least (-40 C), 9.0 % least (125 C) | bench ilfd, transistors |
+| charge pump settling after en (sequencer waits 384 ns) | 220 ns | bench model (transistors) |
+| charge pump in fast gear at both window ends (4 x normal) | 303 to 322 uA | bench model (transistors) |
+| charge pump UP/DN mismatch under 25 mV per transistor, seeds 1 to 8 (worst) | 91 % (not met: signoff/pending) | bench model (transistors, eight drawn copies) |
+| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.39 ps (ss 6.84, ff 3.07) | bench model: ISF and .noise by source through the loop model |
+| modulator quantisation jitter (deterministic, apart) | 4.21 ps | bench model: noiseless loop model run |
+| output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.68 GHz (-40 C), 0.89 to 5.47 GHz (125 C) | bench vco, transistors |
+| adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 57 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
+| Kvco/f at mid-window, per band | 0.56 to 0.66 /V (-40 C), 0.55 to 0.64 /V (125 C) | bench vco, transistors |
+| supply pushing d ln f/d vdd at mid-window (bands 0, 16, 31); fixed-band drift -40 to 125 C | +0.55 to +0.93 /V (-40 C), +0.24 to +0.67 /V (125 C); 18.8 and 22.1 % (not met: R20, signoff/pending) | bench vco, transistors |
+| divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1) | 9.2 % least (-40 C), 9.3 % least (125 C) | bench ilfd, transistors |
 | MMD count errors, boundary-crossing modulus changes at 5.0 GHz and every modulus at 2.0 GHz | 0 of 52 cycles (both temperatures) | bench mmd, transistors |
 | logic's self-checking bench | 9 cases, 0 failures | bench logic (RTL around the loop model) |
 | outputs unknown after reset with FB stopped | 0 | bench reset (RTL, Icarus) |
@@ -76,6 +81,10 @@ corners. The VCO's range per band is in doc/datasheet.md.
                  rewrites the datasheet's sweep table)
     make mmd-full    the MMD's whole modulus order at every corner (outside CI; rewrites the
                  datasheet's table)
+    make wire2       every bench with corners at tt, ss and ff with doubled wire loads
+                 (cwire = 0.3 fF), then the datasheet's margin table (outside CI)
+    make crossings   the blocks' shortest benches at the crossings of the specification's
+                 ranges, then the datasheet's crossings table (outside CI)
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`):
 it runs the benches at every corner of `signoff/hutil.limits.toml` (the specification's locked

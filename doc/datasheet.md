@@ -11,11 +11,11 @@ the loop model (model/, fed by its bench's block simulations at the corner).
 
 | block | file | function |
 |---|---|---|
-| bias | spice/hutil_bias.sp | reference current (vdd/2)/R with R = 41 k {rscale}, so Icp x R1 holds over the resistor spread; start-up; vmid = vdd/2 from a follower |
+| bias | spice/hutil_bias.sp | reference current (vdd/2)/R with R = 41 k {rscale}, so Icp x R1 holds over the resistor spread; a start-up switch that is on only while Iref is short (R22); vmid = vdd/2 from a follower |
 | PFD | spice/hutil_pfd.sp | tri-state, static flip-flops of its own; the reset clears both directly (33 ps pulse at tt); held in reset by rst_n |
-| charge pump | spice/hutil_cp.sp | current steering, 80 uA x (5 + code)/9 (code 4 = 1.0), x4 in fast gear; dummy branch held at V(out) by a buffer; a replica loop trims UP to DN at the present V(out); hold steers both currents to the dummy and drives out to vmid |
-| filter | spice/hutil_lpf.sp | R1 3.3 k (two halves, fast shorts one) in series with C1 80 pF, C2 2 pF, R3 2 k, C3 0.5 pF; pre shorts R1 and R3; transmission-gate switches |
-| VCO | spice/hutil_vco.sp | three-stage ring starved on both sides, inverters as four parallel instances, V-to-I with a fixed part and a complementary vctrl pair (Kvco/f 0.43 to 0.56 /V), 5-bit binary capacitor bank per node (32 bands, code 0 fastest); exports its starvers' gate lines vbp and vbn |
+| charge pump | spice/hutil_cp.sp | current steering, 80 uA x (5 + code)/9 (code 4 = 1.0), x4 in fast gear through fast-only switch legs (R21); dummy branch held at V(out) by a buffer; a replica loop trims UP to DN at the present V(out); hold steers both currents to the dummy and drives out to vmid |
+| filter | spice/hutil_lpf.sp | R1 3.3 k (two halves, fast shorts one) in series with C1 80 pF, C2 2 pF, R3 2 k, C3 0.5 pF; pre shorts R1 and R3; transmission-gate switches driven from the rails, wells at the rails (R23) |
+| VCO | spice/hutil_vco.sp | three-stage ring starved on both sides, inverters as four parallel instances, V-to-I with a fixed part and a complementary vctrl pair (Kvco/f 0.51 to 0.69 /V over tt, ss, ff and both temperatures, bench vco), 5-bit binary capacitor bank per node (32 bands, code 0 fastest); exports its starvers' gate lines vbp and vbn |
 | tracking divider | spice/hutil_ilfd.sp | the VCO's stage and bank (generated from it by tools/ilfd_from_vco.py) with its starvers and inverters at half width on the VCO's own vbp and vbn, and its band bits; injection by an NMOS switch across two ring nodes gated by the VCO's output |
 | MMD | spice/hutil_mmd.sp | four 2/3 cells in TSPC logic, extended range 4 to 31, M retimed at the reload (one cycle of latency) |
 | output buffer | spice/hutil_outbuf.sp | tapered inverter chain (2, 6, 18, 36 fins) into 50 ohm with a 2 x 50 fF pi and a 10 fF root input |
@@ -63,7 +63,13 @@ Every band 0..31, VCTRL stepped over the window 0.15 V to vdd - 0.15 V (both end
 the middle +-50 mV), the VCO loaded by the tracking divider (enabled on the same VCTRL and band)
 and its buffer, the divider's output by the output buffer and its load. fout is f_vco / 2.
 overlap_pct is printed per adjacent pair of bands serving f_vco 4.0 to 7.2 GHz, as a share of
-the narrower band's span. power_mw is the VCO's supply at band 16, mid-window.
+the narrower band's span. power_mw is the VCO's supply at band 16, mid-window. Each band deck
+starts from its operating point with the rings held by .ic (an en edge read the window's low end
+before the V-to-I had settled, W1), and every net between blocks carries the wire load. Bands 0,
+16 and 31 run again with the VCO's supply at vdd +-35 mV (VCTRL held at vdd/2): dlnf_dvdd_* is
+d ln f_vco/d vdd (1/V); and at the row's other temperature: drift_pct is f_vco at -40 C against
+125 C at mid-window, the greatest of the three bands. Both are far from the plan's +-0.5 /V and a
+drift that the window could hold (R20, not mended; signoff/pending).
 
 Bench `vco` at tt, ss and ff, both temperatures (transistors; schematic netlists with junction
 areas; development runs of `signoff sim signoff/hutil.toml vco` on this revision's cells,
