@@ -19,13 +19,12 @@ runs serve in its place, each figure naming its run:
   run "tr" (figures tr_*): every block on transistors (spice/hutil_top.sp) with the modulator
     acting through d_cosim into the MMD's pins (benches/mash_link.py), started in lock: VCTRL at
     the preset, REF aligned with the third FB edge after the MMD's reset as the preset's
-    frequency places it (fb_edges_expected), less the die's static offset, plus PHASE0_TR; then
-    ten REF cycles. It shows the right count (each FB cycle counts the modulus asked, one cycle
-    after it was put on the pins, and OUT2 has exactly half the VCO's edges) and a correction
-    of the right sign and size: in each REF cycle whose phase error lies SIGN_MIN or more from
-    the die's static offset, the filter's total charge has the sign of the charge the die's
-    pump gives at that error and 1/2 to 2 times its size (measure.correction_charges). Power
-    and, when the run shows lock, the reference spur are read from this run.
+    frequency places it (fb_edges_expected) plus PHASE0_TR, then ten REF cycles. It shows the
+    right count (each FB cycle counts the modulus asked, one cycle after it was put on the pins,
+    and OUT2 has exactly half the VCO's edges) and a correction of the right sign and size: in
+    each REF cycle whose phase error is SIGN_MIN or more, the filter's total charge moves the
+    way that cancels it, by 1/2 to 2 times Icp x (error - static offset). Power and, when the
+    run shows lock, the reference spur are read from this run.
 
 Every run starts from the operating point of its whole deck with the charge pump's output held
 at the preset VCTRL (start_lines), so the bias, the charge pump's replica loop and the filter
@@ -35,29 +34,13 @@ the first counted edge, with FB low and 1 ns or more from its edges.
 locked = 1 when run "settle" locks and run "tr" shows no count error, the divide-by-two and no
 correction of the wrong sign or size.
 
-Mismatch: the runs use the cells as drawn. draw_die can put the worst of the fixed seeds of
-benches/cp_seeds.py on hutil_cp and hutil_pfd (run on that die at tt, ss and ff the loop locks and
-the spur is -53.3 / -39.1 / -53.3 dBc), but there the loop model's charge per cycle differs from
-run tr's by up to 26.5 % at ss, beyond the row model_agreement (signoff/pending). The pump's static
-offset is the phase error at which it gives no charge in a cycle: its charge at zero lag (the reset
-pulse's UP less DN, and the switches' own charge), from a deck of the PFD into the pump with the
-output held at the preset VCTRL (cycles at lags 0 and +-100 ps; the charge must grow with the lag),
-over the pump's current. The charge the pump gives at an error is the integral from that offset of
-UP's current over late errors and DN's over early ones. This offset, not run settle's mean error,
-is what run tr starts from and is judged about: when UP and DN differ and the modulator carries the
-error across zero, the mean error of a locked loop is not the point of zero charge (on the seed 7
-die at tt: -71 ps from the charge deck, -87 ps mean in run settle). The charge deck costs about 13
-s before the two runs start.
-
 Inputs come through kit inverters with real edges: REF (two inverters), resets (one each),
 static controls (one inverter for the pins at 1 and one for those at 0), FB into the logic
 and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
 
 Run "settle" runs on a thread of its own beside run "tr" (one ngspice thread each).
 Cost measured with junction areas, on a machine loaded by other runs: 24.8, 25.1 and 25.8
-CPU-minutes at tt, ss and ff, 13 to 14 minutes of wall time a corner; with the seeds' DC run,
-the drawn die's charge deck and the model's comparison, 26.8 CPU-minutes and 14.3 minutes of
-wall time at tt (load 6 to 7).
+CPU-minutes at tt, ss and ff, 13 to 14 minutes of wall time a corner.
 """
 import os
 import re
@@ -68,7 +51,6 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import cp_seeds  # noqa: E402
 import hutil_bench as hb  # noqa: E402
 import mash_link  # noqa: E402
 import measure  # noqa: E402
@@ -83,7 +65,7 @@ BANDTABLE = "rtl/hutil_bandtable.sv"  # its TRIM_RESET: the charge pump's trim c
 WINDOW = 32                         # REF cycles judged at the end of run "settle"
 PHASE_BAND = 100e-12                # residual phase error allowed in that window
 PHASE0_SETTLE = 200e-12             # REF phase error at the start of run "settle" (REF late)
-PHASE0_TR = 30e-12                  # and of run "tr", from the die's static offset
+PHASE0_TR = 30e-12                  # and of run "tr"
 SETTLE_NS = 400                     # run "settle" after the PFD starts (lock window included)
 TR_CYCLES = 10                      # REF cycles of run "tr"
 SIGN_MIN = 25e-12                   # phase error below which a cycle's correction is not judged:
@@ -106,10 +88,6 @@ M_AFTER_RESET = (8, 14)             # the next two cycles: 8, then the modulator
                                     # modulus at N = 14.4
 FB_HIGH_PERIODS = 1                 # FB's high time, in OUT2 periods
 MMD_CLK2OUT_PS = 54                 # hutil_mmd clk-to-out at tt (mmd bench), for run "settle"
-CHARGE_LAGS = (0.0, 100e-12, -100e-12)   # FB lag behind REF in the die's charge deck's cycles
-CHARGE_T0 = 2.5e-9                  # first REF edge at the sources, 2 ns after the PFD's release
-CHARGE_SPAN = (-0.5e-9, 2.5e-9)     # each cycle's charge, from REF's edge
-EDGE = 20e-12                       # source edges, before the kit inverters
 INV1, INV2 = "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"
 ROOT = hb.ROOT
 SETTLE_VVP = "loop_settle.vvp"
@@ -330,7 +308,7 @@ def analyse_settle(folder, vdd, t_pfd):
     o = mash_link.rising(ev["out2d"])
     f_ideal, tr, err, counted = measure.residual_phase(r, f, o, N, F_OUT)
     off = np.mean(err[-WINDOW:])                  # the residual's constant: not an error
-    # static phase offset: the mean raw error in lock (not the die's zero-charge error, see above)
+    # static phase offset: in lock the pump's mean charge is nil, so the mean raw error is it
     tr_raw, err_raw = measure.phase_errors(r, f)
     static = float(np.mean(err_raw[tr_raw >= r[-1] - WINDOW * T_REF]))
     v = measure.lock_verdict(r, f_ideal - off, o, None, F_OUT, T_REF, phase_band=PHASE_BAND)
@@ -373,8 +351,6 @@ def tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, name):
 
 
 def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
-    """icp: (UP, DN) currents of the pump in the deck at the preset VCTRL; offset: the phase
-    error at which that pump gives no charge (die_offset)."""
     t, wv = hb.read_wrdata(os.path.join(folder, "tr.dat"), 10 + len(CHARGE_NODES))
     ref, fb, out2, vco_, m0, m1, m2, m3, m4, ivdd = wv[:10]
     charge = sum(caps[n] * v for n, v in zip(CHARGE_NODES, wv[10:]))
@@ -395,10 +371,10 @@ def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
     # the divider: OUT2 has half the VCO's edges over the run after the MMD's release
     ow = o[o > T_MMD_RELEASE]
     div2 = measure.edge_ratio_ok(v, ow, 2)
-    # correction: the filter's charge moves as the die's pump gives at each error
+    # correction: the filter's charge moves by Icp x (error - static offset), up when FB is late
     tr_, err = measure.phase_errors(r, f)
-    judged, wrong, size, ratios = measure.correction_charges(t, charge, tr_, err, SIGN_MIN, icp,
-                                                             offset)
+    judged, wrong, size, ratios = measure.correction_charges(t, charge, tr_, err, SIGN_MIN,
+                                                             icp, offset)
     t_from, t_to = r[2], r[-1]
     power = measure.mean_power(t, -ivdd, vdd, t_from, t_to)
     spur = measure.ref_spur_dbc(o, F_REF, t_from, t_to)
@@ -408,82 +384,6 @@ def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
             "power": power, "spur": spur,
             "err": err, "moduli": moduli,
             "charge": {"t": t, "charge": charge, "cpout": wv[11], "ref": tr_, "err": err}}
-
-
-# ---------------------------------------------------------------- the die's charge at zero lag
-def charge_deck(c, band, trim, vpre):
-    """The die's hutil_pfd into its hutil_cp at the band's trim code, the pump's output held at
-    vpre by an ammeter source: a REF cycle at each lag of CHARGE_LAGS. REF and FB come from equal
-    chains of two kit inverters; starts from the operating point, with the PFD in reset until
-    half a period before the first edge."""
-    st = statics(band, ["en", "hold", "fast", "trim0", "trim1", "trim2"], trim)
-    ref = [CHARGE_T0 + k * T_REF for k in range(len(CHARGE_LAGS))]
-    fb = [t + lag for t, lag in zip(ref, CHARGE_LAGS)]
-    t_rel = CHARGE_T0 - T_REF / 2
-
-    def pulses(times):
-        pts = [(0.0, 0)]
-        for t in times:
-            pts += [(t - EDGE / 2, 0), (t + EDGE / 2, 1), (t + T_REF / 2 - EDGE / 2, 1),
-                    (t + T_REF / 2 + EDGE / 2, 0)]
-        return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")"
-    d = [f"* HUTIL loop bench, the die's charge at each lag, corner {c['name']}, trim code {trim}",
-         hb.includes(), hb.kit_cells([INV2]), "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
-         f"xhi 0 vdd 0 sthi {INV2}", f"xlo 0 vdd vdd stlo {INV2}",
-         f"vrs refs 0 {pulses(ref)}", f"xr1 0 vdd refs refn {INV2}", f"xr2 0 vdd refn ref {INV2}",
-         f"vfs fbs 0 {pulses(fb)}", f"xf1 0 vdd fbs fbn {INV2}", f"xf2 0 vdd fbn fb {INV2}",
-         "cwr refn 0 {cwire}", "cwf fbn 0 {cwire}",
-         f"vrp rpin 0 pwl(0 {{vdd}} {t_rel:.6e} {{vdd}} {t_rel + EDGE:.6e} 0)",
-         f"xrp 0 vdd rpin rst_n {INV2}",
-         f"Xbias vdd_ip 0 {st['en']} vbn vbp vmid hutil_bias",
-         "Xpfd vdd_ip 0 ref fb rst_n up upb dn dnb hutil_pfd",
-         f"Xcp vdd_ip 0 up upb dn dnb {st['hold']} {st['fast']} {st['trim0']} {st['trim1']}"
-         f" {st['trim2']} vbn vbp vmid out hutil_cp",
-         "cwup up 0 {cwire}", "cwupb upb 0 {cwire}", "cwdn dn 0 {cwire}", "cwdnb dnb 0 {cwire}",
-         "* UP's charge flows into the source: positive",
-         f"vout out 0 {vpre:.5f}",
-         ".options method=trap rshunt=1e10", ".control", "save i(vout)",
-         f"tran 1p {CHARGE_T0 + len(CHARGE_LAGS) * T_REF:.6e} 0 5p",
-         "wrdata charge.dat i(vout)",
-         hb.end_marker().strip(), ".endc", ".end", ""]
-    return "\n".join(d)
-
-
-def lag_charges(t, i_out, lags=CHARGE_LAGS, t0=CHARGE_T0):
-    """Each cycle's charge into the held output over CHARGE_SPAN from its REF edge. The charge
-    must grow with FB's lag (a pump that corrects the way the PFD asks)."""
-    t, i_out = np.asarray(t, dtype=float), np.asarray(i_out, dtype=float)
-    q = []
-    for k in range(len(lags)):
-        s = (t >= t0 + k * T_REF + CHARGE_SPAN[0]) & (t <= t0 + k * T_REF + CHARGE_SPAN[1])
-        if np.count_nonzero(s) < 3:
-            raise hb.BenchError(f"no samples in cycle {k} of the charge deck")
-        q.append(float(np.trapezoid(i_out[s], t[s])))
-    q = np.array(q)
-    order = np.argsort(lags)
-    if not np.all(np.diff(q[order]) > 0):
-        raise hb.BenchError(f"the die's charge does not grow with FB's lag: {q} at {lags}")
-    return q
-
-
-def die_offset(c, folder, band, trim, vpre, icp):
-    """The die's charge at each lag, and the phase error at which it gives none: from its charge
-    at zero lag (the reset pulse's UP less DN, with the switches' own charge) and its DC
-    currents icp = (UP, DN), measure.static_offset."""
-    hb.run(charge_deck(c, band, trim, vpre), "charge", folder)
-    t, (i_out,) = hb.read_wrdata(os.path.join(folder, "charge.dat"), 1)
-    q = lag_charges(t, i_out)
-    return q, measure.static_offset(q[CHARGE_LAGS.index(0.0)], icp)
-
-
-def draw_die(c, folder, trim, vpre):
-    """The worst seed's netlist (see the module's text): sets SIGNOFF_NETLIST to it for every
-    deck that follows. Returns (seed, mismatch %, UP, DN at vpre)."""
-    seed, mm, up, dn = cp_seeds.worst_cp_seed(c, folder, trim, vpre)
-    dst = os.path.join(folder, f"cells_seed{seed}.spice")
-    cp_seeds.drawn_netlist(hb.env("SIGNOFF_NETLIST"), dst, seed, ["hutil_cp", "hutil_pfd"])
-    os.environ["SIGNOFF_NETLIST"] = dst
-    return seed, mm, up, dn
 
 
 # ---------------------------------------------------------------- main
@@ -496,13 +396,6 @@ def main():
     hb.emit("preset_vctrl_mv", vpre * 1e3)
     trim = trim_table()[band]
     hb.emit("trim_code", trim)
-    # The cells as drawn, without mismatch: on the worst seed's pump and PFD (draw_die) the loop
-    # model's charge per cycle differs from run tr's by more than the row model_agreement allows
-    # at ss (26.5 %; signoff/pending), so the runs stay on the nominal cells.
-    i_up = i_dn = icp(c, trim)
-    q_lags, offset = die_offset(c, folder, band, trim, vpre, (i_up, i_dn))
-    hb.emit("zero_lag_charge_fc", q_lags[CHARGE_LAGS.index(0.0)] * 1e15)
-    hb.emit("static_offset_ps", offset * 1e12)
 
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
               mash_link.VVP_NAME)
@@ -524,13 +417,12 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         settle_run = pool.submit(hb.run, deck, "settle")
 
-        # run "tr": ten REF cycles on transistors, started in lock, PHASE0_TR from the die's
-        # static offset; the PFD leaves reset in the REF period before the first counted edge,
-        # with FB low and 1 ns or more from its edges (guarded also for the expected edges'
-        # half-period uncertainty)
+        # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
+        # REF period before the first counted edge, with FB low and 1 ns or more from its edges
+        # (guarded also for the expected edges' half-period uncertainty)
         f_out2 = float(np.interp(vpre, levels, f_vco)) / 2
         fb_rise, fb_edges = fb_edges_expected(f_out2)
-        t_first = fb_rise[FB_ALIGN - 1] - offset + PHASE0_TR
+        t_first = fb_rise[FB_ALIGN - 1] + PHASE0_TR
         ref_td = t_first - 2 * T_REF
         t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
                             guard=PFD_GUARD + 0.5 / f_out2)
@@ -556,7 +448,7 @@ def main():
         if cnt:
             hb.emit(f"settle_m_count_{k}", cnt)
 
-    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), (i_up, i_dn), offset)
+    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c, trim), s["offset"])
     hb.emit("tr_initial_phase_error_ps", a["err"][0] * 1e12)
     hb.emit("tr_count_errors", a["count_errors"])
     hb.emit("tr_cycles_counted", a["cycles"])

@@ -427,7 +427,7 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
     name = f"vco_b{band:02d}" + (f"_{tag}" if tag else "")
     d = [f"* hutil_vco and hutil_ilfd on band {band}, corner {c['name']} {tag}", inc or hb.includes(),
          vco.kit_driver(inv), "vvco vddv 0 {vdd}", "vrest vdd 0 {vdd}",
-         "ven ein 0 0", f"xen ein vdd 0 en {inv}"]
+         "ven ein 0 pwl(0 {vdd} 50p {vdd} 65p 0)", f"xen ein vdd 0 en {inv}"]
     for k, b in bits.items():
         d += [f"vbi_{k} bi_{k} 0 {0 if b else '{vdd}'}", f"xbi_{k} bi_{k} vdd 0 {k} {inv}"]
     d += ["vc vctrl 0 pwl(" + " ".join(pts) + ")",
@@ -443,13 +443,8 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
               "* the free divider's next stage: hutil_outbuf's first gate, about 0.3 fF",
               "cfree free 0 0.3f"]
         save += " v(free)"
-    # from the operating point with each ring held in a state it can't keep (.ic), released at
-    # t = 0: the V-to-I starts settled (an en edge with uic read the window's low end about 3 %
-    # low, its slow node unsettled), and each ring starts at once
-    rings = ["vco", "div"] + (["free"] if divider else [])
-    d += [".ic " + " ".join(f"v(x{r}.n1)=0 v(x{r}.n2)={{vdd}} v(x{r}.n3)=0" for r in rings),
-          ".options method=trap rshunt=1e10", ".control",
-          f"tran {tstep:.2e} {t_stop:.6e} 0 {tstep:.2e}",
+    d += [".options method=trap rshunt=1e10", ".control",
+          f"tran {tstep:.2e} {t_stop:.6e} 0 {tstep:.2e} uic",
           f"wrdata {name}.dat {save}",
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d), windows, name

@@ -392,9 +392,11 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        the larger half on the NMOS side (5 + 7 gave 0.82 /V at the low end at tt and a bandwidth
        no trim could hold); Kvco/f rose 25 to 30 %, so the band-to-trim table came down (bands
        0-2 code 2, 3-31 code 1).
-     - Met in development runs of bench vco: overlap 30.4 % least (ss, 125 C), 49.9 % tt, 66.4 %
-       ff; Kvco/f 0.51 to 0.69 /V. CI's bench vco and bench model (bandwidth with the new codes)
-       judge it.
+     - Met: bench vco in the clean-clone CI run of a442817 (cells and bench as now): overlap
+       30.4 % least (ss, 125 C), 49.9 % tt, 66.4 % ff; Kvco/f 0.51 to 0.69 /V. Bench model's own VCO
+       decks still start from an en edge: started from the operating point they read the low end
+       about 1 % higher, but the jitter estimate's gate-line deck then found no operating point at ff
+       and run settle stalled at ff (CI run of a442817); reverted, open (doc/failures.md).
    * - W2: run tr judged a drawn die's corrections about the nominal lock point
      - With the worst seed's pump and PFD (tt, seed 7: UP 0.50x, DN 0.20x) run tr counted 2
        corrections of wrong sign and 2 of wrong size: locked 0, no spur.
@@ -402,9 +404,12 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Run tr starts at the die's own zero-charge point (a zero-lag charge deck on the die) and
        judges each cycle against the die's pump charge about it (``measure.pump_charge``),
        tolerances unchanged.
-     - Done. tests/test_measure.py (an offset die, sign about the offset both ways, a mirror
-       die, swapped currents, garbled input), tests/test_loop.py; bench loop at tt and ss on the
-       drawn die: 0 wrong, locked 1.
+     - Partly. ``measure.correction_charges`` judges about a die's offset (tests/test_measure.py:
+       an offset die, sign about the offset both ways, a mirror die, swapped currents, garbled
+       input); on the worst die at tt, ss and ff 0 wrong, locked 1 (clean-clone CI run of ff7c926).
+       Bench loop now runs the cells as drawn from the nominal lock point (offset 0), as before:
+       started from a computed offset on them, run tr's first error fell near 0 and the model gap,
+       taken over the initial error's charge, read 5909 % at ss (CI run of a442817).
    * - W3: the charge pump under the specification's mismatch
      - 25 mV on every transistor line, seeds 1-8, code 4 (benches/cp_seeds.py at tt): UP/DN
        mismatch up to 91 %, the pump's current 0.16x to 3.4x of nominal; a die like that moves

@@ -121,35 +121,6 @@ def _charge_run(charges, t_end=None):
     return t, i
 
 
-def test_lag_charges_read_each_cycle_and_give_the_die_offset():
-    # the die of seed 7 at tt: 1.0 fC at zero lag, UP 35.5 uA, DN 14.0 uA
-    q = [1.0e-15, 4.55e-15, -0.4e-15]
-    got = loop.lag_charges(*_charge_run(q))
-    assert got == pytest.approx(q, rel=0.03)
-    assert measure.static_offset(got[0], (35.5e-6, 14.0e-6)) == pytest.approx(-71.4e-12, rel=0.03)
-
-
-def test_lag_charges_fail_on_a_swapped_pump_or_a_short_run():
-    with pytest.raises(hb.BenchError):
-        loop.lag_charges(*_charge_run([-1.0e-15, -4.55e-15, 0.4e-15]))
-    with pytest.raises(hb.BenchError):
-        loop.lag_charges(*_charge_run([1.0e-15, 0.5e-15, -0.4e-15]))
-    with pytest.raises(hb.BenchError):
-        loop.lag_charges(*_charge_run([1.0e-15, 4.55e-15], t_end=loop.CHARGE_T0 + 1.5 * loop.T_REF))
-
-
-def test_charge_deck_holds_the_output_at_the_preset_with_the_band_trim(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        f = tmp_path / name
-        f.write_text("* empty\n")
-        monkeypatch.setenv(name, str(f))
-    deck = loop.charge_deck({"name": "tt", "vdd": 0.7}, 4, 3, 0.2566)
-    assert "vout out 0 0.25660" in deck
-    # trim code 3: trim0 and trim1 at 1, trim2 at 0
-    xcp = next(ln for ln in deck.splitlines() if ln.startswith("Xcp "))
-    assert xcp.split()[7:12] == ["stlo", "stlo", "sthi", "sthi", "stlo"]
-
-
 def test_filter_caps_find_ground_by_its_port_name(tmp_path, monkeypatch):
     net = tmp_path / "cells.spice"
     net.write_text(LPF.replace(".subckt hutil_lpf vss in", ".subckt hutil_lpf vdd vss in"))

@@ -296,9 +296,18 @@ deck and corner that showed them.
   found; the model takes one reset pulse for UP and DN. Bench loop runs the cells as drawn
   (signoff/pending: design.spur_on_worst_die).
 - **The model's and loop bench's VCO decks read the window's low end before the V-to-I had
-  settled** (an en edge with uic, as bench vco did, W1): band 0 at ss, 125 C read 6.72 GHz at
-  VCTRL = 0.15 V. Fix: from the operating point with the rings held by .ic: 6.80 GHz (bench vco
-  reads 6.93 there; the other levels within 0.6 %).
+  settled (open)** (an en edge with uic, as bench vco did, W1): band 0 at ss, 125 C reads
+  6.72 GHz at VCTRL = 0.15 V against 6.93 in bench vco. Attempt: start from the operating point
+  with the rings held by .ic (6.80 GHz). Not kept: in the clean-clone CI run of a442817 the
+  jitter estimate's gate-line .noise deck at ff then found its operating point only by source
+  stepping ('singular matrix', which the bench treats as a failure) on the band it now chose,
+  run settle at ff stopped ('timestep too small' at 321 ns), and a hop at ss took 1.02 us
+  (mended by fast gear, see Loop model).
+- **Run tr from a computed offset on the nominal cells.** With run tr started at the pump's
+  computed zero-charge point on the cells as drawn, its first phase error fell near 0 and the
+  model gap, taken as a share of the initial error's charge, read 5909 % at ss (clean-clone CI
+  run of a442817). Fix: run tr starts from the nominal lock point again (offset 0), as it did
+  when the row was met.
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
