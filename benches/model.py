@@ -1293,7 +1293,7 @@ def loop_agreement(c, band, levels, f_vco, trim, n_int, frac, settle, tr):
         and its REF edges and phase errors, FB less REF ("ref", "err"); each cycle's charge is
         read as measure.correction_charges reads it (0.5 ns before the earlier edge to 1 ns
         after the later), the model's by its equations at the pump's output then, and the gap
-        is a share of the charge of the run's initial error, Icp x err[0].
+        is a share of the charge of the largest error of those cycles (charge_gap).
     Returns (settle gap %, tr gap %)."""
     import concurrent.futures
     folder = hb.run_dir()
@@ -1412,8 +1412,12 @@ def trajectory_gap(t_a, err_a, t_b, err_b, tol=0.5e-9, final=32):
 
 
 def charge_gap(dq_run, dq_model, err, icp):
-    """Largest difference of the charge per cycle, as a percentage of icp x the initial error."""
+    """Largest difference of the charge per cycle, as a percentage of icp x the largest error of
+    the compared cycles (the initial error alone can fall near zero: run tr's REF is placed
+    within half an OUT2 period, and the modulator swings the error by a period each cycle)."""
     a, b, e = (np.atleast_1d(np.asarray(x, dtype=float)) for x in (dq_run, dq_model, err))
-    if a.size == 0 or a.size != b.size or a.size != e.size or icp <= 0 or e[0] == 0:
+    if a.size == 0 or a.size != b.size or a.size != e.size or icp <= 0 or not np.any(e != 0):
         raise ModelError("charges to compare are missing or unequal in number")
-    return float(np.max(np.abs(a - b)) / (icp * abs(e[0])) * 100)
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b)) and np.all(np.isfinite(e))):
+        raise ModelError("charges or errors to compare are not finite")
+    return float(np.max(np.abs(a - b)) / (icp * np.max(np.abs(e))) * 100)

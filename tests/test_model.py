@@ -384,6 +384,19 @@ def test_charge_gap_against_the_initial_charge():
         model.charge_gap(run, run[:2], err, 80e-6)
 
 
+def test_charge_gap_takes_the_largest_error_whatever_comes_first():
+    # the largest error is the scale, in either order, and a first error near zero can't blow it up
+    err = np.array([-3.5e-12, 240e-12, 590e-12])
+    run = 80e-6 * err
+    off = run + [0, 0, 4.72e-15]                          # 10 % of 80 uA x 590 ps
+    assert model.charge_gap(run, off, err, 80e-6) == pytest.approx(10)
+    assert model.charge_gap(run[::-1], off[::-1], err[::-1], 80e-6) == pytest.approx(10)
+    with pytest.raises(model.ModelError):
+        model.charge_gap(run, off, np.zeros(3), 80e-6)
+    with pytest.raises(model.ModelError):
+        model.charge_gap(run, [0, np.nan, 0], err, 80e-6)
+
+
 def test_read_trace_fails_on_a_foreign_line(tmp_path):
     p = tmp_path / "t"
     p.write_text("ref 1e-9 0.3\nfb 1.1e-9\nout2 1.05e-9\n")

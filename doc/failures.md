@@ -307,7 +307,15 @@ deck and corner that showed them.
   computed zero-charge point on the cells as drawn, its first phase error fell near 0 and the
   model gap, taken as a share of the initial error's charge, read 5909 % at ss (clean-clone CI
   run of a442817). Fix: run tr starts from the nominal lock point again (offset 0), as it did
-  when the row was met.
+  when the row was met. That alone did not mend it: on this revision's cells run tr's REF, placed
+  within half an OUT2 period of the expected FB edge, gave a first error of -3.5 ps at ss, and
+  the gap read 2997 % (bench loop at ss, development run of 09cba1a). Cause: the gap was taken
+  over the initial error's charge. Fix: over the charge of the largest error of the compared
+  cycles (model.charge_gap, tests/test_model.py); not yet rerun in bench loop.
+- **Run settle at ff stopped** ('timestep too small' near 321 ns, node vdrv#branch) on this
+  revision's cells at the preset of the present trim and band table (clean-clone CI run of
+  a442817 and the development run of 09cba1a); it ran on the worst die in the run of ff7c926.
+  Open: no retry with another step is built yet.
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
