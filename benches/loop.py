@@ -238,6 +238,23 @@ def icp(c, trim_code):
     return ICP_TT * (5 + trim_code) / 9 * (c["vdd"] / VDD_TT) / c["rscale"]
 
 
+def run_stalling(deck, name):
+    """hb.run, once more under truncation-error control on the charge (chgtol, as bench mmd does)
+    if ngspice stopped with 'timestep too small' (run settle at ff on the present cells)."""
+    try:
+        hb.run(deck, name)
+    except hb.BenchError:
+        log = os.path.join(hb.run_dir(), f"{name}.log")
+        if not (os.path.isfile(log) and "timestep too small" in open(log, errors="replace").read().lower()):
+            raise
+        opts = ".options method=trap noopiter rshunt=1e10"
+        if opts not in deck:
+            raise
+        print(f"note: run {name}: ngspice stopped at too small a step; run again with chgtol=1e-17",
+              file=sys.stderr)
+        hb.run(deck.replace(opts, opts + " chgtol=1e-17"), name)
+
+
 def build_vvp(folder, top, sources, out_name):
     """Compile logic for d_cosim into the run folder with Icarus, from source."""
     out = os.path.join(folder, out_name)
@@ -415,7 +432,7 @@ def main():
     deck = settle_deck(c, band, trim, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
                        t_pfd_settle + SETTLE_NS * 1e-9)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settle_run = pool.submit(hb.run, deck, "settle")
+        settle_run = pool.submit(run_stalling, deck, "settle")
 
         # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
         # REF period before the first counted edge, with FB low and 1 ns or more from its edges

@@ -126,3 +126,24 @@ def test_filter_caps_find_ground_by_its_port_name(tmp_path, monkeypatch):
     net.write_text(LPF.replace(".subckt hutil_lpf vss in", ".subckt hutil_lpf vdd vss in"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     assert loop.filter_caps(CORNER)["xtop.xlpf.n1"] == pytest.approx(96e-12 + 1.5e-16)
+
+
+def test_run_stalling_retries_only_a_stalled_run(tmp_path, monkeypatch):
+    decks = []
+    deck = "* x\n.options method=trap noopiter rshunt=1e10\n.end\n"
+
+    def fake_run(text, name, *a):
+        decks.append(text)
+        if len(decks) == 1:
+            (tmp_path / f"{name}.log").write_text(log_text)
+            raise loop.hb.BenchError("ngspice exit 1")
+    monkeypatch.setattr(loop.hb, "run", fake_run)
+    monkeypatch.setattr(loop.hb, "run_dir", lambda: str(tmp_path))
+    log_text = "doAnalyses: TRAN:  Timestep too small; time = 3.2e-07"
+    loop.run_stalling(deck, "settle")
+    assert len(decks) == 2 and "chgtol=1e-17" in decks[1] and "chgtol" not in decks[0]
+    decks.clear()
+    log_text = "Error: singular matrix"
+    with pytest.raises(loop.hb.BenchError):
+        loop.run_stalling(deck, "settle")
+    assert len(decks) == 1
