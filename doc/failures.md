@@ -311,11 +311,12 @@ deck and corner that showed them.
   within half an OUT2 period of the expected FB edge, gave a first error of -3.5 ps at ss, and
   the gap read 2997 % (bench loop at ss, development run of 09cba1a). Cause: the gap was taken
   over the initial error's charge. Fix: over the charge of the largest error of the compared
-  cycles (model.charge_gap, tests/test_model.py); not yet rerun in bench loop.
+  cycles (model.charge_gap, tests/test_model.py): 17.5 % at ss (development run of 182ebc6).
 - **Run settle at ff stopped** ('timestep too small' near 321 ns, node vdrv#branch) on this
   revision's cells at the preset of the present trim and band table (clean-clone CI run of
   a442817 and the development run of 09cba1a); it ran on the worst die in the run of ff7c926.
-  Open: no retry with another step is built yet.
+  Fix, not yet shown to work: run settle runs again with chgtol = 1e-17 when ngspice stops so
+  (loop.run_stalling, tests/test_loop.py).
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
