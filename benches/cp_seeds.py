@@ -9,10 +9,11 @@ are the same in every bench and whatever else is drawn.
   pfd_seeds  transient: a drawn copy of hutil_pfd a seed, REF and FB together (zero lag) for
              PFD_CYCLES cycles, each output loaded by the gates it drives in hutil_cp.
 Controls, REF and FB come through kit inverters: one shared, then one a copy.
-Bench model calls run() and emit(); bench loop calls worst_cp_seed() and drawn_netlist().
-Cost measured on this machine, eight seeds, one thread each, all 8 cores busy: cp_seeds 169 s (tt),
-166 s (ss), 325 s (ff) with the pump's split current chain (576 transistor lines; 40 s at tt
-before the split); pfd_seeds 97 s at tt beside bench model's other runs.
+Bench model calls start(), finish() and emit(). worst_cp_seed() and drawn_netlist() put the
+worst seed on a copy of the cells; bench loop ran on such a die once (signoff/pending,
+design.spur_on_worst_die) and now runs the cells as drawn.
+Cost measured on this machine, eight seeds, one thread each: cp_seeds 129 s and pfd_seeds 97 s
+at tt with all cores busy, about 20 s and 63 s on a quieter machine.
 """
 import os
 import re
