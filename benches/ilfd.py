@@ -73,7 +73,9 @@ points 1 ps or more apart, as they are now); at ff, -40 C, 0.31 ns after the fir
 at the same instant, and runs through with gear, with a 6.5 ps step, or with igcmod = 0, but not
 with itl4 = 100. The stop follows the exact step sequence and BSIM-CMG's gate-tunnelling branch,
 not the circuit; whether ngspice's or the model's code is at fault is not shown. A deck that
-stops so is run again at 6 ps, then 5 ps (RETRY_STEPS), and the log says so. The earlier stop at
+stops so is run again at 5 ps, then 6 ps (RETRY_STEPS), and the log says so: at ff, -40 C the
+hi deck stopped at 19 ns under 7 ps and at 63 ns (of 77) under 6 ps, and ran through at 5 ps
+(clean-clone CI run); Gear's method and chgtol = 1e-16 stopped too (9.6 and 66 ns). The earlier stop at
 ff, -40 C came from a bank gate held between the rails through 1 kohm: none is driven so here.
 
 Cost (ngspice 45, one thread, this machine, other benches running beside): the whole deck about
@@ -107,7 +109,7 @@ EDGE = 20e-12               # source edges into the kit inverters
 P_SETTLE = 1.0              # divider periods after a band switch, before the relock window
 P_RELOCK, P_RAMP, P_HOLD, P_THROUGH, P_RET = 2.0, 1.25, 2.0, 2.5, 0.3   # divider periods
 P_CHIRP = 4.0               # divider periods of an end band's chirp to its lock edge
-RETRY_STEPS = (TMAX, 6e-12, 5e-12)   # maximum steps tried in turn on "timestep too small"
+RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep too small"
 T_MIN_RAMP, T_MIN_HOLD = 0.35e-9, 0.45e-9  # floors: the VCO's own bias lags a faster VCTRL
 RELOCK_LONG = 20e-9         # the row's relock time, for a band not locked in the short window
 VC_MIN, VC_MAX = -0.6, 1.3  # VCTRL reach of the pushes

@@ -77,6 +77,7 @@ C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates 
 CHARGE_NODES = ["vctrl", "xtop.cpout", "xtop.xlpf.n1", "xtop.xlpf.m1"]
 MAX_STEP_TR = 2e-12                 # the link's adc_bridge samples FB at time points
 MAX_STEP_SETTLE = 3e-12             # no oscillator waveform; at 5 ps ngspice stalled at the PFD's reset release (ff)
+MAX_STEP_SETTLE_RETRY = 3.5e-12     # after a stall; ran through at ff where 3 ps stopped
 T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 runs at f_vco/2
                                     # about 1.5 ns after the start (run tr, tt)
 PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)
@@ -239,20 +240,21 @@ def icp(c, trim_code):
 
 
 def run_stalling(deck, name):
-    """hb.run, once more under truncation-error control on the charge (chgtol, as bench mmd does)
-    if ngspice stopped with 'timestep too small' (run settle at ff on the present cells)."""
+    """hb.run, once more at MAX_STEP_SETTLE_RETRY if ngspice stopped with 'timestep too small':
+    the stop follows the exact step sequence (doc/failures.md)."""
     try:
         hb.run(deck, name)
     except hb.BenchError:
         log = os.path.join(hb.run_dir(), f"{name}.log")
         if not (os.path.isfile(log) and "timestep too small" in open(log, errors="replace").read().lower()):
             raise
-        opts = ".options method=trap noopiter rshunt=1e10"
-        if opts not in deck:
+        tran = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)$", re.M)
+        if len(tran.findall(deck)) != 1:
             raise
-        print(f"note: run {name}: ngspice stopped at too small a step; run again with chgtol=1e-17",
-              file=sys.stderr)
-        hb.run(deck.replace(opts, opts + " chgtol=1e-17"), name)
+        print(f"note: run {name}: ngspice stopped at too small a step; run again with a "
+              f"{MAX_STEP_SETTLE_RETRY * 1e12:g} ps maximum step", file=sys.stderr)
+        os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled.log"))
+        hb.run(tran.sub(lambda m: f"{m.group(1)}{MAX_STEP_SETTLE_RETRY:.3e}", deck), name)
 
 
 def build_vvp(folder, top, sources, out_name):
@@ -305,6 +307,8 @@ def settle_deck(c, band, trim, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
           f".model fb_dac dac_bridge out_low=0 out_high={c['vdd']:g} out_undef={vth:g}"
           " t_rise=15p t_fall=15p",
           f"xf1 0 vdd fba fbn {INV2}", f"xf2 0 vdd fbn fb {INV2}", "cwfb fb 0 {cwire}",
+          "* FB's other load, as in run tr: the logic's clock-pin gate",
+          f"xfck 0 vdd fb fbck {INV1}", "cwfck fbck 0 {cwire}",
           *start_lines(c, vpre, rings=False), ".control",
           "save ref fb vctrl i(vip)",
           f"tran 1p {t_stop:.6e} 0 {MAX_STEP_SETTLE:.3e}",

@@ -35,14 +35,15 @@ Figures: count_errors and cycles_checked (the 5.0 and 2.0 GHz cycles, the first 
 included), count_errors_3g6 and cycles_checked_3g6, sample_after_out_ps (least time from an out
 rising edge to the opening of the divider's pin latch, must exceed 500), sample_before_out_ps
 (least time from that latch closing to the next out edge), out_high_ps (least out pulse width),
-power_mw (3.6 GHz, the segment's last three cycles), max_step_ps and stepping (1: under the
-cap; 2: the retry below).
+power_mw (3.6 GHz, the segment's last three cycles), max_step_ps and stepping (the attempt that finished: 1 under the cap, 2 and 3 the retries
+below).
 
 Step. ngspice's charge tolerance (1e-14 C) exceeds any node's charge here, so the cap sets every
 step; a step across a steep edge can fail Newton for good ("timestep too small", doc/failures.md):
 an 8 ps cap stopped at ff, -40 C (4.3 ns) and ss, -40 C (104 ns), a 4 ps cap at ff, -40 C
-(51 ns). The run goes under an 8 ps cap and, if ngspice stops so, once more with chgtol =
-1e-17 C, where truncation-error control sets the steps (1 to 2 ps on edges).
+(51 ns). The run goes under an 8 ps cap; if ngspice stops so, once more under the same cap
+with Gear's method (it ran ss, -40 C through in 381 s; at ff, -40 C it stopped at 2.6 ns), and
+then with chgtol = 1e-17 C, where truncation-error control sets the steps (1 to 2 ps on edges).
 
 Measured cost (ngspice CPU-seconds, one thread, this machine under a load average of 5 to 7,
 junction areas in the netlist): tt -40 C 375, tt 125 C 369, ss 125 C 423, ff 125 C 312 under
@@ -71,9 +72,9 @@ FIRST = 10         # source edge of the first out rising edge, counted from K0
 RAMP = 25e-12      # source ramps
 LAGS = (100e-12, 330e-12)  # pin change after (clk source edge + 100 ps), alternating
 LAG_MIN, LAG_MAX = 30e-12, 400e-12   # the modulator's contract, at the m pins, after out rises
-# (step cap, charge tolerance) of each attempt, the next after a stall; None keeps ngspice's
-# 1e-14 C, which no node of this process reaches, so that the cap sets every step
-STEPPING = ((8e-12, None), (8e-12, 1e-17))
+# (step cap, charge tolerance, method) of each attempt, the next after a stall; None keeps
+# ngspice's 1e-14 C, which no node of this process reaches, so that the cap sets every step
+STEPPING = ((8e-12, None, "trap"), (8e-12, None, "gear"), (8e-12, 1e-17, "trap"))
 STALL = "Timestep too small"
 
 
@@ -173,7 +174,7 @@ def schedule(segments):
                 names=[s[0] for s in segments], freq=freq)
 
 
-def build(plan, name, vdd, max_step, chgtol=None):
+def build(plan, name, vdd, max_step, chgtol=None, method="trap"):
     """The run's deck: divider in reset for K0 edges, then the moduli of the plan."""
     src, per = plan["src"], plan["period"]
     clk = [(0.0, vdd)]
@@ -213,7 +214,7 @@ def build(plan, name, vdd, max_step, chgtol=None):
               "cwc clk 0 {cwire}",
               # rshunt: 1e10 ohm from each node (70 pA): the kit drivers' extracted networks
               # otherwise fail the operating point at ss/-40 C
-              ".options method=trap rshunt=1e10" + (f" chgtol={chgtol:.0e}" if chgtol else ""),
+              f".options method={method} rshunt=1e10" + (f" chgtol={chgtol:.0e}" if chgtol else ""),
               f".tran {max_step:.3e} {plan['tstop']:.6e} 0 {max_step:.3e}",
               ".save v(out) v(m0) v(m1) v(m2) v(m3) v(m4) v(xdut.s3) i(vdut)",
               ".control",
@@ -226,13 +227,13 @@ def build(plan, name, vdd, max_step, chgtol=None):
 
 
 def run_deck(plan, name, vdd, folder=None):
-    """Run the deck with each STEPPING in turn until ngspice does not stall. Returns the (step
-    cap, charge tolerance) of the run that finished; any other failure is raised at once."""
+    """Run the deck with each STEPPING in turn until ngspice does not stall. Returns the
+    STEPPING entry of the run that finished; any other failure is raised at once."""
     folder = folder or hb.run_dir()
-    for k, (step, chgtol) in enumerate(STEPPING):
+    for k, (step, chgtol, method) in enumerate(STEPPING):
         try:
-            hb.run(build(plan, name, vdd, step, chgtol), name, folder)
-            return step, chgtol
+            hb.run(build(plan, name, vdd, step, chgtol, method), name, folder)
+            return step, chgtol, method
         except hb.BenchError:
             log = os.path.join(folder, f"{name}.log")
             last = k == len(STEPPING) - 1
@@ -354,7 +355,7 @@ def main_bench():
     try:
         c = hb.corner()
         plan = schedule(ci_segments())
-        step, chgtol = run_deck(plan, "mmd", c["vdd"])
+        step, chgtol, method = run_deck(plan, "mmd", c["vdd"])
         r = judge(plan, "mmd", c["vdd"])
         bad = sum(r["errors"].values())
         if bad == 0 and r["lag_bad"]:
@@ -369,7 +370,7 @@ def main_bench():
         hb.emit("out_high_ps", r["high"] * 1e12)
         hb.emit("power_mw", power_mw(plan, r["t"], r["i"], c["vdd"], "3g6"))
         hb.emit("max_step_ps", step * 1e12)
-        hb.emit("stepping", STEPPING.index((step, chgtol)) + 1)
+        hb.emit("stepping", STEPPING.index((step, chgtol, method)) + 1)
         r = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"mmd: ngspice took {r.ru_utime + r.ru_stime:.0f} CPU-seconds", file=sys.stderr)
     except (hb.BenchError, ms.MeasureError) as e:
@@ -423,9 +424,10 @@ def full_job(job):
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         plan = schedule([(name, freq, order())])
-        step, chgtol = run_deck(plan, "mmd", vdd, folder)
+        step, chgtol, method = run_deck(plan, "mmd", vdd, folder)
         res["step_ps"] = step * 1e12
-        res["stepping"] = "cap" if chgtol is None else f"chgtol {chgtol:.0e}"
+        res["stepping"] = (f"chgtol {chgtol:.0e}" if chgtol else
+                           "cap" if method == "trap" else f"cap, {method}")
         t, v = hb.read_wrdata(os.path.join(folder, "mmd.dat"), 8, t_stop=plan["tstop"])
         verdicts = cycle_verdicts(plan, ms.crossings(t, v[0], vdd / 2, "rise"))
         res["cycles"] = len(verdicts)

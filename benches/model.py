@@ -857,7 +857,7 @@ def filter_values(c, netlist=None):
 
 
 # ---------------------------------------------------------------- runs
-JOBS = 2                              # ngspice runs side by side, one thread each
+JOBS = 4                              # ngspice runs side by side, one thread each
 MODEL_BIN = os.path.join(hb.ROOT, "build", "model", "hutil_model")
 
 

@@ -1,11 +1,12 @@
 """Random jitter of HUTIL at 3.6 GHz out: an estimate from simulated sensitivities and device noise.
 
 ngspice's devices are silent in a transient, so no transient noise run stands in. At this corner:
-  isf      one transient of hutil_vco on the band and VCTRL that give 7.2 GHz, loaded by the
-           injected hutil_ilfd (locked, 3.6 GHz) and hutil_outbuf: small charge kicks across the
-           starvers of one stage of each ring (the impulse sensitivity function, each kick's shift
-           read from the edges after it) and slow current pulses into the starvers' gate lines
-           (their frequency sensitivity);
+  isf      three transients of hutil_vco on the band and VCTRL that give 7.2 GHz, loaded by the
+           injected hutil_ilfd (locked, 3.6 GHz) and hutil_outbuf, side by side, each from uic
+           settled to T_START and then one section: small charge kicks across the starvers of one
+           stage of the oscillator, slow current pulses into the starvers' gate lines (their
+           frequency sensitivity), small charge kicks across the divider's starvers (the impulse
+           sensitivity function, each kick's shift read from the edges after it);
   lines    .noise of the gate lines at the oscillator's operating point, read out through the
            sensitivities: the V-to-I chain, the reference line and hutil_bias where hutil_top
            wires it to the oscillator (R27);
@@ -24,8 +25,11 @@ The ASAP7 cards set no noise parameters: BSIM-CMG's default flicker coefficients
 Not counted: the rings' inverter devices (in series with the starvers), the buffers, the inner
 gates of the PFD and MMD, the reference (outside the IP).
 
-Cost, measured on this machine (8 cores, load 8 to 14): tt 3.3 and ff 2.9 CPU-minutes a corner,
-the isf run 2 to 2.5 of them, the .noise decks about 20 s; ss not yet measured to its end.
+Cost, measured on this machine (8 cores, load 6 to 7) at tt on bench model's tt parameters, run
+standalone with bench model's pulse and mmd runs in place: 3.3 CPU-minutes and 1.3 minutes of
+wall time; the three isf runs 3.25 CPU-minutes of it side by side (vco 1.3, div 1.1, line 0.85
+minutes), the .noise decks about 3 s. The single isf run they replace took 2.4 minutes of wall
+time for 2.5 CPU-minutes. ff and ss not measured with the three runs.
 """
 import math
 import os
@@ -156,26 +160,35 @@ T_START = 2.5e-9                      # from uic: rings settled and the divider 
                                       # operating point the period still drifted 0.2 ps a cycle at 2.5 ns)
 RESID_MAX = 20e-15                    # the kick reading's fit: a worse one is not judged
 LINE_FIT_MAX = 0.05
+ISF_SECTIONS = ("vco", "line", "div")   # one run each, side by side
 
 
-def isf_plan(period):
-    """Kick times: [(t, width, target, group)] for the oscillator's starvers, the gate lines and
-    the divider's starvers, in that order, and the stop time."""
-    plan, t = [], T_START
-    for i in range(VCO_PHASES * len(RING_GROUPS)):
-        k = i // len(RING_GROUPS)
-        plan.append((t + (k / VCO_PHASES) * period, KICK_W, "vco", RING_GROUPS[i % len(RING_GROUPS)]))
-        t += VCO_GAP * period
-    t += 2 * period
-    for i in range(LINE_PULSES * len(LINES)):
-        plan.append((t + LINE_WIDTH * period / 2 + (i / 7) * period, LINE_WIDTH * period, "line",
-                     LINES[i % len(LINES)]))
-        t += LINE_GAP * period
-    t2 = 2 * period
-    for i in range(DIV_PHASES * len(RING_GROUPS)):
-        k = i // len(RING_GROUPS)
-        plan.append((t + (k / DIV_PHASES) * t2, KICK_W, "div", RING_GROUPS[i % len(RING_GROUPS)]))
-        t += DIV_GAP * t2
+def isf_plan(period, section):
+    """Kick times of one section of the ISF, its run settled from T_START on: the oscillator's
+    starvers ("vco"), the gate lines ("line") or the divider's starvers ("div").
+    Returns ([(t, width, target, group)], stop time)."""
+    plan, t, t2 = [], T_START, 2 * period
+    if section == "vco":
+        for i in range(VCO_PHASES * len(RING_GROUPS)):
+            k = i // len(RING_GROUPS)
+            plan.append((t + (k / VCO_PHASES) * period, KICK_W, "vco",
+                         RING_GROUPS[i % len(RING_GROUPS)]))
+            t += VCO_GAP * period
+    elif section == "line":
+        t += 2 * period
+        for i in range(LINE_PULSES * len(LINES)):
+            plan.append((t + LINE_WIDTH * period / 2 + (i / 7) * period, LINE_WIDTH * period,
+                         "line", LINES[i % len(LINES)]))
+            t += LINE_GAP * period
+    elif section == "div":
+        t += 2 * t2                   # clean OUT2 edges before the first kick
+        for i in range(DIV_PHASES * len(RING_GROUPS)):
+            k = i // len(RING_GROUPS)
+            plan.append((t + (k / DIV_PHASES) * t2, KICK_W, "div",
+                         RING_GROUPS[i % len(RING_GROUPS)]))
+            t += DIV_GAP * t2
+    else:
+        raise NoiseError(f"no ISF section {section!r}")
     return plan, t + 2 * t2
 
 
@@ -198,21 +211,23 @@ def kick_lines(plan, who):
             if target == who and grp == (node, rail):
                 pts += triangle(t, w, KICK_Q)
         a, b = (rail, node) if rail == "vdd" else (node, rail)
-        out.append(f"ikick_{node} {a} {b} {pwl(pts)}")
+        out.append(f"ikick_{node} {a} {b} {pwl(pts) if pts else 0}")
     return out
 
 
-def isf_deck(c, band, vctrl, period, links):
+def isf_deck(c, band, vctrl, period, links, section):
     """hutil_vco (a probe copy with kick sources) on band at vctrl, its out injecting a probe
     copy of hutil_ilfd, whose out drives hutil_outbuf and the clock-tree load; hutil_bias where
-    hutil_top wires it to the oscillator. Controls through kit inverters; uic, en rising."""
+    hutil_top wires it to the oscillator. Controls through kit inverters; uic, en rising; one
+    section's kicks (the deck isf_SECTION, its waveforms isf_SECTION.dat)."""
     import vco
-    plan, t_stop = isf_plan(period)
+    plan, t_stop = isf_plan(period, section)
     step = round(period / ISF_STEPS, 15)
     vports = subckt("hutil_vco")[0]
     dports = subckt("hutil_ilfd")[0]
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    d = [f"* ISF kicks: hutil_vco band {band} at {vctrl:.4f} V, hutil_ilfd locked, corner {c['name']}",
+    d = [f"* ISF kicks ({section}): hutil_vco band {band} at {vctrl:.4f} V, hutil_ilfd locked, "
+         f"corner {c['name']}",
          hb.includes(), vco.kit_driver(INV),
          probe_copy("hutil_vco", "hutil_vco_kick", kick_lines(plan, "vco")),
          probe_copy("hutil_ilfd", "hutil_ilfd_kick", kick_lines(plan, "div")),
@@ -236,13 +251,13 @@ def isf_deck(c, band, vctrl, period, links):
         for t, w, target, grp in plan:
             if target == "line" and grp == line:
                 pts += triangle(t, w, LINE_PEAK * w / 2)
-        d.append(f"iline_{line} 0 {line} {pwl(pts)}")
+        d.append(f"iline_{line} 0 {line} {pwl(pts) if pts else 0}")
     probes = ["vco", "out2"] + list(LINES) + [f"x{r}.{n}" for r in ("vco", "div")
                                                for n in ("n1",) + tuple(g[0] for g in RING_GROUPS)]
     d += [".options method=trap rshunt=1e10", ".control",
           "save " + " ".join(probes),
           f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e} uic",
-          "wrdata isf.dat " + " ".join(f"v({p})" for p in probes),
+          f"wrdata isf_{section}.dat " + " ".join(f"v({p})" for p in probes),
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d), plan, probes
 
@@ -326,48 +341,59 @@ def phase_of(t, edges):
     return (t - e[i]) / (e[i + 1] - e[i])
 
 
-def isf_figures(t, w, plan, vdd, period):
-    """From the ISF run (w: probe -> waveform): each starver group's sensitivity over the cycle
-    (s/C against phase), the gate lines' frequency sensitivity (rate of timing drift per volt),
-    the divider's kicks' shifts and their decay, and the starvers' bias in the cycle."""
+def isf_figures(runs, vdd, period):
+    """From the ISF runs (runs: section -> (t, waveforms by probe, plan)): each starver group's
+    sensitivity over the cycle (s/C against phase), the gate lines' frequency sensitivity (rate of
+    timing drift per volt), the divider's kicks' shifts and their decay, and the starvers' bias in
+    the cycle (over the settled part of all runs)."""
     half = vdd / 2
-    vco = measure.crossings(t, w["vco"], half, "rise")
-    vco = vco[vco > T_START - 4 * period]
-    t_div = min(p[0] for p in plan if p[2] == "div") - KICK_W
-    ev = [p for p in plan if p[2] in ("vco", "line")]
-    span = [(p[0] - p[1] / 2, p[0] + p[1] / 2) for p in ev]
-    shifts, t_vco, resid = read_shifts(vco[vco < t_div], span, 1.3 * period)
-    out = {"period": t_vco, "resid": resid, "groups": {}}
-    for grp in RING_GROUPS:
-        sel = [k for k, p in enumerate(ev) if p[2] == "vco" and p[3] == grp]
-        out["groups"][("vco", grp[0])] = (np.array([phase_of(ev[k][0], vco) for k in sel]),
-                                          shifts[sel] / KICK_Q)
-    # gate lines: each pulse's shift against the integrals of both lines' excursions
-    rows, rhs = [], []
-    for k, p in enumerate(ev):
-        if p[2] != "line":
+    for sec in ISF_SECTIONS:
+        if sec not in runs:
+            raise NoiseError(f"no ISF run of section {sec}")
+        if not runs[sec][2] or any(p[2] != sec for p in runs[sec][2]):
+            raise NoiseError(f"the ISF run of section {sec} carries other kicks or none")
+    out = {"groups": {}}
+    resid = []
+    for sec in ("vco", "line"):
+        t, w, ev = runs[sec]
+        vco = measure.crossings(t, w["vco"], half, "rise")
+        vco = vco[vco > T_START - 4 * period]
+        span = [(p[0] - p[1] / 2, p[0] + p[1] / 2) for p in ev]
+        shifts, t_vco, r = read_shifts(vco, span, 1.3 * period)
+        resid.append(r)
+        if sec == "vco":
+            out["period"] = t_vco
+            for grp in RING_GROUPS:
+                sel = [k for k, p in enumerate(ev) if p[3] == grp]
+                out["groups"][("vco", grp[0])] = (np.array([phase_of(ev[k][0], vco) for k in sel]),
+                                                  shifts[sel] / KICK_Q)
             continue
-        a, b = p[0] - p[1] / 2, p[0] + p[1] / 2 + 3 * period
-        i0, i1 = np.searchsorted(vco, a) - 1, np.searchsorted(vco, b)
-        w0, w1, base0 = vco[i0], vco[i1], vco[i0 - 3]
-        row = []
-        for line in LINES:
-            s = (t >= w0) & (t <= w1)
-            s0 = (t >= base0) & (t <= w0)
-            base = np.trapezoid(w[line][s0], t[s0]) / (t[s0][-1] - t[s0][0])
-            row.append(np.trapezoid(w[line][s] - base, t[s]))
-        rows.append(row)
-        rhs.append(shifts[k])
-    sens, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
-    out["line_sens"] = dict(zip(LINES, sens))
-    out["line_fit"] = float(np.max(np.abs(np.array(rows) @ sens - rhs)) / np.max(np.abs(rhs)))
-    if resid > RESID_MAX or out["line_fit"] > LINE_FIT_MAX:
-        raise NoiseError(f"the kicks' reading does not fit: residual {resid * 1e15:.1f} fs, gate "
-                         f"lines {100 * out['line_fit']:.1f}% (oscillator not settled at {T_START} s?)")
-    # divider: out2 edges after the oscillator's last disturbance
+        # gate lines: each pulse's shift against the integrals of both lines' excursions
+        rows, rhs = [], []
+        for k, p in enumerate(ev):
+            a, b = p[0] - p[1] / 2, p[0] + p[1] / 2 + 3 * period
+            i0, i1 = np.searchsorted(vco, a) - 1, np.searchsorted(vco, b)
+            w0, w1, base0 = vco[i0], vco[i1], vco[i0 - 3]
+            row = []
+            for line in LINES:
+                s = (t >= w0) & (t <= w1)
+                s0 = (t >= base0) & (t <= w0)
+                base = np.trapezoid(w[line][s0], t[s0]) / (t[s0][-1] - t[s0][0])
+                row.append(np.trapezoid(w[line][s] - base, t[s]))
+            rows.append(row)
+            rhs.append(shifts[k])
+        sens, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+        out["line_sens"] = dict(zip(LINES, sens))
+        out["line_fit"] = float(np.max(np.abs(np.array(rows) @ sens - rhs)) / np.max(np.abs(rhs)))
+    out["resid"] = max(resid)
+    if out["resid"] > RESID_MAX or out["line_fit"] > LINE_FIT_MAX:
+        raise NoiseError(f"the kicks' reading does not fit: residual {out['resid'] * 1e15:.1f} fs, "
+                         f"gate lines {100 * out['line_fit']:.1f}% (oscillator not settled at "
+                         f"{T_START} s?)")
+    # divider: out2 edges of its settled run
+    t, w, kicks = runs["div"]
     div = measure.crossings(t, w["out2"], half, "rise")
-    div = div[div > max(s[1] for s in span) + 3 * period]
-    kicks = [p for p in plan if p[2] == "div"]
+    div = div[div > T_START]
     amp, tau = read_decays(div, [p[0] for p in kicks], 1.2 * 2 * period)
     for grp in RING_GROUPS:
         sel = [k for k, p in enumerate(kicks) if p[3] == grp]
@@ -375,14 +401,18 @@ def isf_figures(t, w, plan, vdd, period):
                                           amp[sel] / KICK_Q)
     out["div_tau"] = tau
     # bias of each kicked group in the cycle: drain at its ring node's mid-swing, gate lines' mean
-    settled = t > T_START
-    bias = {line: float(np.mean(w[line][settled])) for line in LINES}
-    for ring in ("vco", "div"):
-        n1 = w[f"x{ring}.n1"]
-        for (node, rail), edge in zip(RING_GROUPS, ("rise", "fall")):
-            tc = measure.crossings(t[settled], n1[settled], half, edge)
-            bias[(ring, node)] = float(np.mean(np.interp(tc, t, w[f"x{ring}.{node}"])))
-    out["bias"] = bias
+    pool = {}
+    for sec in ISF_SECTIONS:
+        t, w, _ = runs[sec]
+        settled = t > T_START
+        for line in LINES:
+            pool.setdefault(line, []).append(w[line][settled])
+        for ring in ("vco", "div"):
+            n1 = w[f"x{ring}.n1"]
+            for (node, rail), edge in zip(RING_GROUPS, ("rise", "fall")):
+                tc = measure.crossings(t[settled], n1[settled], half, edge)
+                pool.setdefault((ring, node), []).append(np.interp(tc, t, w[f"x{ring}.{node}"]))
+    out["bias"] = {k: float(np.mean(np.concatenate(v))) for k, v in pool.items()}
     return out
 
 
@@ -744,22 +774,26 @@ def estimate(c, params_file, folder=None):
     trim = trim_table()[band]
     links = top_links()
     period = 1 / F_VCO
-    isf_text, plan, probes = isf_deck(c, band, vctrl, period, links)
+    isf_decks = {sec: isf_deck(c, band, vctrl, period, links, sec) for sec in ISF_SECTIONS}
     text, bias_lines = bias_deck(c)
     hb.run(text, "bias_op", folder)
     levels = np.atleast_2d(np.loadtxt(os.path.join(folder, "bias_op.dat")))[0, 1::2]
     bl = dict(zip(bias_lines, levels))
-    decks = [("isf", isf_text), ("lines", lines_deck(c, band, vctrl, links))]
+    decks = [(f"isf_{sec}", isf_decks[sec][0]) for sec in ISF_SECTIONS]     # the long ones first
+    decks.append(("lines", lines_deck(c, band, vctrl, links)))
     decks += [(f"quiet_{k}", quiet_deck(c, vctrl, trim, bl, [k])) for k in list(PUMP_STATES) + ["load"]]
     decks.append(("quiet_mmd", quiet_deck(c, vctrl, trim, bl, [], mmd=True)))
     for name, make in (("pulse", model.pulse_deck), ("mmd", model.mmd_deck)):
         if not os.path.isfile(os.path.join(folder, f"{name}.dat")):
             decks.append((name, make(c)))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=model.JOBS) as pool:
         for r in [pool.submit(hb.run, text, name, folder) for name, text in decks]:
             r.result()
-    t, waves = hb.read_wrdata(os.path.join(folder, "isf.dat"), len(probes))
-    isf = isf_figures(t, dict(zip(probes, waves)), plan, vdd, period)
+    runs = {}
+    for sec, (_, plan, probes) in isf_decks.items():
+        t, waves = hb.read_wrdata(os.path.join(folder, f"isf_{sec}.dat"), len(probes))
+        runs[sec] = (t, dict(zip(probes, waves)), plan)
+    isf = isf_figures(runs, vdd, period)
     hb.run(devices_deck(c, isf["bias"]), "devices", folder)
 
     f, _, _ = read_noise(os.path.join(folder, "line_p.dat"))

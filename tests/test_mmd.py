@@ -192,15 +192,18 @@ def test_stall_moves_to_the_next_stepping(tmp_path, monkeypatch, plan):
     monkeypatch.setattr(hb, "includes", lambda: "")
     monkeypatch.setattr(hb, "kit_cells", lambda names: "")
     stall = "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
-    monkeypatch.setattr(mmd, "STEPPING", ((8e-12, None), (4e-12, None), (8e-12, 1e-17)))
+    monkeypatch.setattr(mmd, "STEPPING", ((8e-12, None, "trap"), (4e-12, None, "gear"),
+                                          (8e-12, 1e-17, "trap")))
     log_text = [stall, "ok"]
-    assert mmd.run_deck(plan, "x", 0.7, str(tmp_path)) == (4e-12, None)
+    assert mmd.run_deck(plan, "x", 0.7, str(tmp_path)) == (4e-12, None, "gear")
     assert ".tran 8.000e-12" in decks[0] and ".tran 4.000e-12" in decks[1]
+    assert "method=trap" in decks[0] and "method=gear" in decks[1]
     assert (tmp_path / "x.stalled1.log").is_file()
     decks.clear()
     log_text = [stall, stall, "ok"]
-    assert mmd.run_deck(plan, "x", 0.7, str(tmp_path)) == (8e-12, 1e-17)
+    assert mmd.run_deck(plan, "x", 0.7, str(tmp_path)) == (8e-12, 1e-17, "trap")
     assert "chgtol" not in decks[1] and "chgtol=1e-17" in decks[2]
+    assert "method=trap" in decks[2]
     # another failure is not retried; a stall on the last stepping fails
     decks.clear()
     log_text = ["Error: unknown subckt"]

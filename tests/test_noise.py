@@ -221,3 +221,89 @@ def test_noise_files_missing_or_garbled(tmp_path):
     p.write_text(good)
     f, o, i = nz.read_noise(str(p))
     assert f.size == 71 and o[0] == 1e-9 and i[0] == 1e-12
+
+
+# ---------------------------------------------------------------- the ISF runs, one a section
+P_VCO = 1 / 7.2e9
+
+
+def train_wave(t, edges, vdd=0.7):
+    """A wave rising through vdd/2 at each of edges (a sine between them)."""
+    phase = np.interp(t, edges, np.arange(edges.size))
+    return vdd / 2 + 0.3 * np.sin(2 * np.pi * phase)
+
+
+def isf_run(section, shift_of, line_level=None):
+    """Synthetic waveforms of one section's run: the VCO's edges stepped by shift_of(k, kick)
+    after each of its kicks (or, for the divider, OUT2's edges decaying back), lines flat at
+    0.25 V with the plan's triangles on them."""
+    plan, stop = nz.isf_plan(P_VCO, section)
+    t = np.arange(0, stop + P_VCO, P_VCO / 120)
+    n = np.arange(int(stop / P_VCO) + 4)
+    vco = nz.T_START + (n - 18) * P_VCO + 0.3e-12 * (-1.0) ** n
+    div = nz.T_START + (n[::2] - 18) * P_VCO
+    lines = {"vbp": np.full(t.size, 0.25), "vbn": np.full(t.size, 0.25)}
+    for k, p in enumerate(plan):
+        if section == "line":
+            lines[p[3]] += np.interp(t, [p[0] - p[1] / 2, p[0], p[0] + p[1] / 2], [0, 0.01, 0])
+        if section == "div":
+            div = div + np.where(div > p[0], shift_of(k, p) * np.exp(-(div - p[0]) / 0.4e-9), 0)
+        else:
+            vco = vco + np.where(vco > p[0] + p[1] / 2, shift_of(k, p), 0)
+    n1 = train_wave(t, vco)
+    w = {"vco": n1, "out2": train_wave(t, div), **lines}
+    for ring in ("vco", "div"):
+        w.update({f"x{ring}.n1": n1, f"x{ring}.p1": np.full(t.size, 0.5),
+                  f"x{ring}.q1": np.full(t.size, 0.2)})
+    return t, w, plan
+
+
+def test_isf_sections_carry_the_kicks_of_one_section_each():
+    for sec, count in (("vco", 20), ("line", 4), ("div", 10)):
+        plan, stop = nz.isf_plan(P_VCO, sec)
+        assert len(plan) == count and {p[2] for p in plan} == {sec}
+        assert plan[0][0] >= nz.T_START - 1e-15 and plan[-1][0] < stop - 3 * P_VCO
+    vco, _ = nz.isf_plan(P_VCO, "vco")
+    slot = np.round((np.array([p[0] for p in vco]) - nz.T_START) / P_VCO, 9) % nz.VCO_GAP
+    assert np.allclose(slot, np.repeat(np.arange(10) / 10, 2))      # both groups at each phase
+    div, _ = nz.isf_plan(P_VCO, "div")
+    slot = np.round((np.array([p[0] for p in div]) - div[0][0]) / (2 * P_VCO), 9) % nz.DIV_GAP
+    assert np.allclose(slot, np.repeat(np.arange(5) / 5, 2))
+    with pytest.raises(nz.NoiseError):
+        nz.isf_plan(P_VCO, "lines")
+
+
+def test_isf_figures_read_each_section_from_its_own_run():
+    vco_shift = lambda k, p: (0.05 + 0.01 * k) * 1e-12 * (1 if p[3][0] == "p1" else -1)
+    sens = {"vbp": -20.0, "vbn": 35.0}                 # shift per volt-second of excursion
+    line_shift = lambda k, p: sens[p[3]] * 0.01 * p[1] / 2
+    div_shift = lambda k, p: (0.2 + 0.05 * k) * 1e-12
+    runs = {"div": isf_run("div", div_shift), "line": isf_run("line", line_shift),
+            "vco": isf_run("vco", vco_shift)}
+    out = nz.isf_figures(runs, 0.7, P_VCO)
+    for grp, sign in (("p1", 1), ("q1", -1)):
+        ph, g = out["groups"][("vco", grp)]
+        k = np.arange(10) * 2 + (grp == "q1")
+        assert np.allclose(g * nz.KICK_Q, sign * (0.05 + 0.01 * k) * 1e-12, rtol=0.02, atol=2e-16)
+        assert np.all(np.abs((ph - np.arange(10) / 10 + 0.5) % 1 - 0.5) < 0.02)
+        _, a = out["groups"][("div", grp)]
+        k = np.arange(5) * 2 + (grp == "q1")
+        assert np.allclose(a * nz.KICK_Q, (0.2 + 0.05 * k) * 1e-12, rtol=0.05)
+    assert out["line_sens"]["vbp"] == pytest.approx(sens["vbp"], rel=0.02)
+    assert out["line_sens"]["vbn"] == pytest.approx(sens["vbn"], rel=0.02)
+    assert out["div_tau"] == pytest.approx(0.4e-9, rel=0.05)
+    assert out["resid"] < 1e-15 and out["line_fit"] < 0.01
+    assert out["bias"][("vco", "p1")] == pytest.approx(0.5)
+    assert out["bias"][("div", "q1")] == pytest.approx(0.2)
+    # two triangles of 0.02 P V s on vbp, pooled over the runs' 84 + 46 + 68 settled periods
+    assert out["bias"]["vbp"] == pytest.approx(0.25 + 0.04 / 198, abs=5e-6)
+
+
+def test_isf_figures_fail_without_a_section_or_with_foreign_kicks():
+    runs = {sec: isf_run(sec, lambda k, p: 0.1e-12) for sec in nz.ISF_SECTIONS}
+    with pytest.raises(nz.NoiseError):
+        nz.isf_figures({k: v for k, v in runs.items() if k != "div"}, 0.7, P_VCO)
+    with pytest.raises(nz.NoiseError):
+        nz.isf_figures({**runs, "line": runs["vco"]}, 0.7, P_VCO)
+    with pytest.raises(nz.NoiseError):
+        nz.isf_figures({**runs, "vco": runs["vco"][:2] + ([],)}, 0.7, P_VCO)
