@@ -83,7 +83,9 @@ Cost (ngspice 45, one thread, this machine, other benches running beside): the w
 bench ilfd at seed 1 on the same cells (signoff sim, one corner at a time), ngspice CPU: tt -40 C
 597 s (11 bands), tt 125 C 389 s (10), ss -40 C 326 s (7), ss 125 C 319 s (7), ff -40 C 1620 s
 (19; two decks stopped and ran again, about 800 s without), ff 125 C 727 s (17): 66 CPU-minutes
-for the six runs, about 53 without the reruns, against the 35 asked of it.
+for the six runs, about 53 without the reruns, against the 35 asked of it. In the clean-clone CI
+run of 331ddcf (every bench beside it, load 7 to 15, a slower machine): tt 649 / 527 s, ss 373 /
+456 s, ff 1534 / 771 s at -40 / 125 C, 72 CPU-minutes.
 """
 import json
 import os

@@ -40,7 +40,8 @@ and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
 
 Run "settle" runs on a thread of its own beside run "tr" (one ngspice thread each).
 Cost measured with junction areas, on a machine loaded by other runs: 24.8, 25.1 and 25.8
-CPU-minutes at tt, ss and ff, 13 to 14 minutes of wall time a corner.
+CPU-minutes at tt, ss and ff, 13 to 14 minutes of wall time a corner; 20 to 23 minutes of wall
+time a corner in the clean-clone CI run of 331ddcf, every other bench beside it (load 7 to 15).
 """
 import os
 import re

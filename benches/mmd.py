@@ -49,7 +49,9 @@ Measured cost (ngspice CPU-seconds, one thread, this machine under a load averag
 junction areas in the netlist): tt -40 C 375, tt 125 C 369, ss 125 C 423, ff 125 C 312 under
 the cap; ss -40 C 1201 (the cap stopped at 104 ns), ff -40 C 1057 (stopped at 4.3 ns; a 4 ps
 attempt since dropped took about 190 of it): 62 CPU-minutes for the six. The same deck under a
-4 ps cap took 527 s at tt, 25 C, against 257 s under 8 ps beside it.
+4 ps cap took 527 s at tt, 25 C, against 257 s under 8 ps beside it. In the clean-clone CI run
+of 331ddcf (load 7 to 15, a slower machine): 483 to 491 s under the cap, ss -40 C 844 (the cap
+stopped, Gear's method ran through), ff -40 C 1407 (the cap and Gear's stopped): 70 for the six.
 """
 import argparse
 import concurrent.futures

@@ -40,7 +40,9 @@ mmd 17-34 s, pulse 10-25 s, each band 5-30 s), 1.8 to 4 minutes of wall time; 3.
 at tt on a lightly loaded machine. The model's own cases take about 3 CPU-seconds.
 The bias, filter and drift runs add about 2.3 CPU-minutes at tt (load 5 to 16): bias_* 35 s in
 three runs, lpf_hop 25 s, the drift bands 80 s in eight runs. With them and the seed and noise
-runs, 10.5 CPU-minutes at tt and at ss.
+runs, 10.5 CPU-minutes at tt and at ss. Four decks side by side and the ISF in three decks, in
+the clean-clone CI run of 331ddcf (every other bench beside it, load 7 to 15): 12.7, 12.4 and
+14.1 CPU-minutes at tt, ss and ff, 8 to 9 minutes of wall time a corner.
 """
 import os
 import re

@@ -327,6 +327,11 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        62 to 65; bench ilfd, now every selectable band, costs 61. A clean clone of this revision
        took 2381 s of wall time (within 45 minutes) and 262 CPU-minutes (above 180): mmd 65, ilfd
        61, loop about 80, vco 32, model 13, the bandwidth fault's rerun of bench model 13.
+       Since then bench model grew (seeds, bias, filter, drift, jitter) and the loop's stop at ff
+       cost a rerun: the clean clone of 13e3a4b took 4134 s. With run settle's stop removed,
+       cheaper reruns in benches mmd and ilfd, and bench model's decks four at a time, the
+       clean clone of 331ddcf took 3420 s (rows 2768 s, faults 542 s), 362 CPU-minutes as
+       counted on a machine running about a third slower than before: not met.
    * - R26: the divider's ratio sigma counted one ring
      - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,
@@ -439,6 +444,17 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Met: on bench model's parameter files of both CI runs at tt, ss and ff the hops take 0.31
        to 0.78 us and cold start 2.41 to 2.55 us; the clean-clone CI run's bench model judges
        it.
+   * - W6: run settle stopped at ff, and its retry too
+     - Bench loop at ff in the clean-clone CI run of 13e3a4b: run settle stopped at 321 ns
+       ('timestep too small' at an FB edge), its rerun with chgtol = 1e-17 at 394 ns, so the
+       rows lock, ref_spur and model_agreement had no value at ff and CI took 69 minutes.
+     - high
+     - Run settle's FB carries the load run tr's carries (the logic's clock-pin gate, a kit
+       INVx1 and {cwire}); a stalled run is made again under a 3.5 ps cap, which ran the same
+       deck through (2.5 ps did too; Gear's method stopped at ff and at tt).
+     - Development run of 331ddcf at ff: run settle ran through under 3 ps, locked 1, ref spur
+       -54.6 dBc, model gap 3.0 %; tests/test_loop.py (the retry's step); the clean-clone CI
+       run's bench loop judges it at tt, ss and ff.
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

@@ -29,31 +29,30 @@ and the cases of the second review of the plan, doc/design_review.rst).
 
 Typical corner (tt, 0.7 V, 25 C unless a temperature is given), schematic netlists with junction
 areas and 0.15 fF estimated wire load a net; each figure names its bench and run and whether it
-comes from transistors, fitted behaviour or the loop model. The loop bench's figures come from
-the clean-clone CI run of 0efe322, before the margins work changed the charge pump, filter, bias
-and the vctrl pair; it has not yet been rerun at tt on this revision. doc/datasheet.md has every corner's figures; what is not met
-or not built yet is listed in signoff/pending.
+comes from transistors, fitted behaviour or the loop model. Every figure is from the
+clean-clone CI run of 331ddcf unless the row says otherwise. doc/datasheet.md has every corner's
+figures; what is not met or not built yet is listed in signoff/pending.
 
 | figure | value at tt | run |
 |---|---|---|
-| locked (row lock_typical) | 1 (also at ss and ff) | bench loop: run settle and run tr; CI run of 0efe322, before the margins work |
-| lock time from the PFD's start, 32-cycle mean frequency within 1 MHz | 168 ns | bench loop, run settle (CP path on transistors, fitted oscillator and dividers); CI run of 0efe322, before the margins work |
-| frequency error, mean over the last 32 REF cycles | 3.4 kHz | bench loop, run settle; CI run of 0efe322, before the margins work |
-| residual phase error, last 32 REF cycles (worst) | 7.5 ps | bench loop, run settle; CI run of 0efe322, before the margins work |
-| modulus counts, ten REF cycles started in lock | 0 errors in 9 cycles | bench loop, run tr (transistors); CI run of 0efe322, before the margins work |
-| divider dividing by two (OUT2 against VCO edges) | 1 | bench loop, run tr; CI run of 0efe322, before the margins work |
-| corrections of the wrong sign or size | 0 of 8 judged; filter charge 0.85 to 1.09 times Icp x error | bench loop, run tr; CI run of 0efe322, before the margins work |
-| power, whole IP in lock at 3.6 GHz | 0.75 mW | bench loop, run tr; CI run of 0efe322, before the margins work |
-| reference spur | -58.1 dBc | bench loop, run tr (locked); CI run of 0efe322, before the margins work |
-| model against transistors, phase-step response | 5.8 % | bench loop: loop model against runs settle and tr; CI run of 0efe322, before the margins work |
-| closed-loop bandwidth, channels 8.0, 11.2, 14.4 | 6.33 to 6.60 MHz | bench model (loop model; clean-clone CI run of ff7c926, cells as now) |
+| locked (row lock_typical) | 1 (also at ss and ff) | bench loop: run settle and run tr |
+| lock time from the PFD's start, 32-cycle mean frequency within 1 MHz | 184 ns | bench loop, run settle (CP path on transistors, fitted oscillator and dividers) |
+| frequency error, mean over the last 32 REF cycles | 35.6 kHz | bench loop, run settle |
+| residual phase error, last 32 REF cycles (worst) | 7.6 ps | bench loop, run settle |
+| modulus counts, ten REF cycles started in lock | 0 errors in 9 cycles | bench loop, run tr (transistors) |
+| divider dividing by two (OUT2 against VCO edges) | 1 | bench loop, run tr |
+| corrections of the wrong sign or size | 0 of 8 judged; filter charge 0.91 to 1.11 times Icp x error | bench loop, run tr |
+| power, whole IP in lock at 3.6 GHz | 0.74 mW | bench loop, run tr |
+| reference spur | -52.1 dBc (ss -45.7, ff -54.6) | bench loop, run tr (locked) |
+| model against transistors, phase-step response | 3.4 % (ss 17.5, ff 3.0) | bench loop: loop model against runs settle and tr |
+| closed-loop bandwidth, channels 8.0, 11.2, 14.4 | 6.33 to 6.60 MHz | bench model (loop model) |
 | peaking | 0.87 to 0.94 dB | bench model (same run) |
-| cold start to within 1 MHz of 3.6 GHz, search included | 2.45 us | loop model around the present logic's RTL on bench model's tt parameters (run of ff7c926) |
-| 10 % hops with the stored band, to within 1 MHz | 0.31 to 0.68 us; divider never out of lock | the same (bench model at ss and ff on this revision: 0.76 and 0.78 us at most) |
+| cold start to within 1 MHz of 3.6 GHz, search included | 2.45 us | loop model around the present logic's RTL on bench model's tt parameters |
+| 10 % hops with the stored band, to within 1 MHz | 0.31 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.76 and 0.78 us at most) |
 | charge pump settling after en (sequencer waits 384 ns) | 220 ns | bench model (transistors) |
 | charge pump in fast gear at both window ends (4 x normal) | 303 to 322 uA | bench model (transistors) |
 | charge pump UP/DN mismatch under 25 mV per transistor, seeds 1 to 8 (worst) | 91 % (not met: signoff/pending) | bench model (transistors, eight drawn copies) |
-| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.38 ps (ss 6.50, ff 3.07) | bench model: ISF and .noise by source through the loop model (clean-clone CI run of ff7c926, cells as now) |
+| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.38 ps (ss 6.49, ff 3.04) | bench model: ISF and .noise by source through the loop model |
 | modulator quantisation jitter (deterministic, apart) | 4.21 ps | bench model: noiseless loop model run (same run) |
 | output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.68 GHz (-40 C), 0.89 to 5.47 GHz (125 C) | bench vco, transistors |
 | adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 57 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
@@ -95,11 +94,13 @@ yet, `signoff/pending`, which CI prints. It also needs ngspice 45 with the BSIM-
 of ASAP7, Icarus Verilog, Verilator, yosys, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and
 fails on what is missing).
 
-CI time: the clean clone of 0efe322 took 2452 s of wall time on 8 cores and 256 CPU-minutes,
-above the 180 that a 2-core machine would need to finish within CI's 120 minutes; bench model has
-grown since by about 7 CPU-minutes a corner (the pump's and PFD's seeds, the bias and filter runs,
-the drift cases and the jitter estimate), and the spec part of a clean-clone run of a442817 took
-2100 s. The largest costs are the loop bench's three corners (about 80 CPU-minutes), bench mmd
-(65), bench ilfd (61) and bench model (about 35). It stands in signoff/pending
-(review.R25_ci_time). This revision has not had a whole clean-clone CI run: its bench loop and
-model were run at ss and ff and the other benches in the run of a442817 (signoff/pending).
+CI time (not met: review.R25_ci_time in signoff/pending): the clean clone of 331ddcf took 3420 s
+of wall time on 8 cores (108 s of tests and builds, 2768 s for the rows, 542 s for the planted
+faults), above the 45 minutes allowed, and 362 CPU-minutes as counted, above 180; the machine
+ran slower than in earlier runs (bench mmd at tt took 491 CPU-seconds against 358 to 371 in the
+run of 13e3a4b). signoff starts the benches in the order of the locked rows, so the loop's
+three corners (20 to 23 minutes each, run settle beside run tr) start 19 to 26 minutes in and
+end the rows' part; the longest single runs are bench mmd at ff, -40 C (29 minutes: ngspice
+stopped under the cap and under Gear's method, then ran under truncation control) and at ss,
+-40 C (21), and bench ilfd at ff, -40 C (21, one deck stopped and ran again at 5 ps); the
+bandwidth fault reruns bench model at three corners, two at a time (9 minutes).

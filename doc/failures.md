@@ -148,6 +148,12 @@ deck and corner that showed them.
   steps (1 to 2 ps on edges); every run so made has finished. Counts and latch margins agree
   within 1 ps between 4 and 8 ps caps (tt, 25 C). Cost: a retried run takes about three times
   as long (1057 and 1201 CPU-seconds against 312 to 423).
+- **The retries under truncation control cost 1151 and 1173 CPU-seconds** at ff and ss, -40 C
+  (clean-clone CI run of 13e3a4b), each about 24 minutes of one CI slot. Gear's method under the
+  same 8 ps cap ran the ss, -40 C deck through in 381 s, with every count right (development run
+  of 331ddcf: stepping 2); at ff, -40 C it stopped at 2.6 ns, and so did chgtol = 1e-16 at 47 ns
+  (Gear with chgtol = 1e-16 ran through in 996 s). Fix: Gear's method is the first retry, before
+  truncation control (mmd.STEPPING, tests/test_mmd.py).
 
 ## hutil_pfd
 
@@ -315,8 +321,14 @@ deck and corner that showed them.
 - **Run settle at ff stopped** ('timestep too small' near 321 ns, node vdrv#branch) on this
   revision's cells at the preset of the present trim and band table (clean-clone CI run of
   a442817 and the development run of 09cba1a); it ran on the worst die in the run of ff7c926.
-  Fix, not yet shown to work: run settle runs again with chgtol = 1e-17 when ngspice stops so
-  (loop.run_stalling, tests/test_loop.py).
+  A run again with chgtol = 1e-17 stopped too, at 394 ns (clean-clone CI run of 13e3a4b, after
+  25 minutes of wall time); Gear's method stopped at 290 ns at ff and at 281 ns at tt, each at an
+  FB edge (the decks of that CI run, 3 ps). The same ff deck ran through under 2.5 and 3.5 ps
+  caps, and under 3 ps with FB loaded by a kit INVx1 and its next stage. Fix: run settle's FB
+  carries the load that run tr's does, the logic's clock-pin gate (a kit INVx1 and {cwire}), and
+  a run that stops so is run again under a 3.5 ps cap (loop.run_stalling, tests/test_loop.py).
+  Bench loop at ff on 331ddcf then ran through under 3 ps: locked 1, ref spur -54.6 dBc, model
+  gap 3.0 % (development run).
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
@@ -383,6 +395,16 @@ deck and corner that showed them.
 - **The divider's decay fit at ff picked 23 ps**, below the 330 ps guard, and blew up its
   amplitudes. Fix: the fit's grid starts at half the guard (a faster true decay would make the
   divider's share read high).
+- **The ISF run was bench model's longest deck** (146 s of one core at tt, after every other
+  deck). Fix: three decks, one a section (oscillator kicks, gate-line pulses, divider kicks),
+  each warmed up as before, run beside the others: the noise part took 80 s instead of 148 s at
+  tt, about 0.8 CPU-minutes more; rj_ps 4.3771 against 4.3762 ps, every source within 0.11 %
+  but the divider's.
+- **The divider's share does not repeat (open).** The same kicks read 0.0180, 0.0193 and
+  0.0208 ps (one deck; three decks; three decks with the divider kicks moved 18.3 ps to the one
+  deck's phases), tt. Cause: its kicks' shifts (about 10 fs) are at the fit's residual, and the
+  decay fit sits at the top of its range (5 ns). Not fixed: it is 0.002 % of rj squared; reading
+  the shift from the first edges after each kick, or larger kicks, would change the measurement.
 
 ## Logic
 
@@ -428,3 +450,14 @@ deck and corner that showed them.
   61, and the junction areas slowed every deck: a clean clone took 262 CPU-minutes (2381 s of
   wall time). Not fixed; the largest remaining costs are the loop's three corners (about 80)
   and the MMD's and divider's stalls at -40 C.
+- **CI above 45 minutes (open).** The clean clone of 13e3a4b took 4134 s: run settle at ff
+  stopped and its rerun took 25 minutes more (and stopped too). Attempts: run settle's stop
+  removed (FB's clock-pin load; a 3.5 ps rerun behind it); Gear's method as bench mmd's first
+  rerun (ss, -40 C: 381 instead of 1173 CPU-seconds when run alone); bench ilfd's rerun at 5 ps
+  first (the 6 ps rerun had stopped at 63 of 77 ns); bench model's decks four at a time and its
+  ISF in three decks (the noise part 148 to 80 s at tt). The clean clone of 331ddcf took 3420 s
+  (rows 2768 s, faults 542 s) on a machine running slower (bench mmd at tt 491 CPU-seconds
+  against 358 to 371 before). Cause: signoff starts the loop's three corners (20 to 23 minutes
+  each) after the rows' other benches, 19 to 26 minutes in; bench mmd at ff, -40 C still stops
+  under the cap and under Gear's method (29 minutes in all), and the bandwidth fault reruns bench
+  model at three corners two at a time. Not fixed.
