@@ -112,13 +112,11 @@ def run(deck, name, folder=None):
     for bad in ("Timestep too small", "simulation(s) aborted"):   # anywhere
         if bad in text:
             raise BenchError(f"ngspice reported '{bad}' on {sp}; see {log}")
-    # a singular matrix met on the way to an operating point is harmless when the stepping that
-    # met it completes; anywhere else it is a failure
+    # a singular matrix met on the way to an operating point is harmless when a stepping after it
+    # (the one that met it, or the next after that one failed) completes; anywhere else it is a
+    # failure
     for m in re.finditer(r"singular matrix", text):
-        after = text[m.end():]
-        done = re.search(r"stepping completed", after)
-        failed = re.search(r"stepping failed", after)
-        if not done or (failed and failed.start() < done.start()):
+        if not re.search(r"stepping completed", text[m.end():]):
             raise BenchError(f"ngspice reported 'singular matrix' on {sp}; see {log}")
     return text
 

@@ -961,11 +961,32 @@ def drift_tables(c, pool, table, levels):
     return tables, {k: sorted(m) for k, m in measured.items()}, ref
 
 
+STALL_RERUNS = (("method=trap", "method=gear"), ("method=trap", "method=trap chgtol=1e-17"))
+
+
+def run_stalling(deck, name):
+    """hb.run; where ngspice stops with 'timestep too small' (a Newton failure that follows the
+    exact step sequence, doc/failures.md), the deck again with Gear's method, then under
+    truncation control, as bench mmd does."""
+    for k in range(len(STALL_RERUNS) + 1):
+        try:
+            return hb.run(deck if k == 0 else deck.replace(*STALL_RERUNS[k - 1]), name)
+        except hb.BenchError:
+            log = os.path.join(hb.run_dir(), f"{name}.log")
+            text = open(log, errors="replace").read() if os.path.isfile(log) else ""
+            if (k == len(STALL_RERUNS) or "Timestep too small" not in text
+                    or ".options method=trap" not in deck):
+                raise
+            os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled{k + 1}.log"))
+            print(f"note: {name}: ngspice stopped at too small a step; run again with "
+                  f"{STALL_RERUNS[k][1]}", file=sys.stderr)
+
+
 def characterise(c, pool):
     """Every block at this corner; returns the measured figures and the model's parameters."""
     folder = hb.run_dir()
     vdd = c["vdd"]
-    jobs = {name: pool.submit(hb.run, deck, name) for name, deck in
+    jobs = {name: pool.submit(run_stalling, deck, name) for name, deck in
             (("hold_c1_low", hold_deck(c, "c1_low")), ("hold_c1_high", hold_deck(c, "c1_high")),
              ("cp_dc", cp_dc_deck(c)), ("pulse", pulse_deck(c)), ("mmd", mmd_deck(c)))}
     fv = filter_values(c)

@@ -3,7 +3,7 @@ Design review
 
 This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
 of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
-loop and of its changes, and W1 to W5 from the runs of the margins work. Each row gives the failing
+loop and of its changes, and W1 to W9 from the runs of the margins work. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it with its
 state.
 
@@ -455,6 +455,31 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Development run of 331ddcf at ff: run settle ran through under 3 ps, locked 1, ref spur
        -54.6 dBc, model gap 3.0 %; tests/test_loop.py (the retry's step); the clean-clone CI
        run's bench loop judges it at tt, ss and ff.
+   * - W7: a hop at ss over 1 us with doubled wire loads
+     - ``make wire2`` on 331ddcf (cwire = 0.3 fF): four hops at ss take 1.05 to 1.13 us (row hop,
+       1 us); 3.6 GHz falls in band 0 near its window's top (out_high 3.684 GHz at ss), where
+       the V-to-I saturates.
+     - medium
+     - None yet: the VCO needs a faster top band at ss, 125 C, or a wider window.
+     - Open (signoff/pending: design.wire2_hop_ss); the datasheet's doubled-load table.
+   * - W8: bandwidth over 8 MHz at ff devices with R and C x1.2
+     - ``make crossings`` on 331ddcf: 7.84 to 8.27 MHz (row bandwidth, 4 to 8 MHz); the filter's
+       time constants are 2.25 times the ff corner's.
+     - medium
+     - None yet: a lower nominal bandwidth would hold it (ss reads 4.95 MHz, so about 5 % is
+       free), at the cost of a rerun of every loop row.
+     - Open (signoff/pending: design.crossing_bandwidth); the datasheet's crossings table.
+   * - W9: stopped decks at the margins' conditions
+     - Bench model's MMD deck at ff with 0.3 fF stopped at 5 ns ('timestep too small'); bench mmd
+       at ff, 125 C, 0.665 V failed the runs' singular-matrix check although source stepping
+       then completed the operating point; run settle stopped at tt and ss with 0.3 fF.
+     - medium
+     - Bench model reruns a stopped deck with Gear's method, then under truncation control
+       (model.run_stalling); a singular matrix is harmless when any stepping after it completes
+       (hutil_bench.run); run settle's 3.5 ps rerun.
+     - Met on the runs made again (bench model at ff with 0.3 fF: the MMD deck ran under
+       truncation control; bench mmd at the crossing: 0 wrong of 52); tests/test_model.py,
+       tests/test_measure.py; run settle's reruns ran through in ``make wire2``.
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

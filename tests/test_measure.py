@@ -245,7 +245,7 @@ def test_run_fails_on_a_deck_that_stops_early(tmp_path):
     assert "HUTIL_END" in hb.run(good, "good", folder=str(tmp_path))
 
 
-def test_run_takes_a_singular_matrix_only_inside_completed_stepping(tmp_path, monkeypatch):
+def test_run_takes_a_singular_matrix_only_before_a_completed_stepping(tmp_path, monkeypatch):
     logs = {
         "solved": "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
                   "Note: Dynamic gmin stepping completed\nHUTIL_END\n",
@@ -254,6 +254,13 @@ def test_run_takes_a_singular_matrix_only_inside_completed_stepping(tmp_path, mo
                     "Note: source stepping completed\nWarning: singular matrix: check node a\n"
                     "HUTIL_END\n",
         "in_transient": "Warning: singular matrix:  check node a\nHUTIL_END\n",
+        "next_solved": "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                       "Note: Starting true gmin stepping\nWarning: singular matrix:  check node a\n"
+                       "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                       "Note: Source stepping completed\nHUTIL_END\n",
+        "none_solved": "Note: Starting true gmin stepping\nWarning: singular matrix:  check node a\n"
+                       "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                       "Warning: source stepping failed\nHUTIL_END\n",
     }
 
     def fake_call(cmd, cwd, stdout, **kw):
@@ -261,7 +268,8 @@ def test_run_takes_a_singular_matrix_only_inside_completed_stepping(tmp_path, mo
         return 0
     monkeypatch.setattr(hb.subprocess, "call", fake_call)
     assert "HUTIL_END" in hb.run("deck\n", "solved", folder=str(tmp_path))
-    for name in ("unsolved", "in_transient"):
+    assert "HUTIL_END" in hb.run("deck\n", "next_solved", folder=str(tmp_path))
+    for name in ("unsolved", "in_transient", "none_solved"):
         with pytest.raises(hb.BenchError):
             hb.run("deck\n", name, folder=str(tmp_path))
 

@@ -582,3 +582,35 @@ def test_scaled_table_uses_the_measured_ratio_in_either_order():
         model.scaled_table(table, {})
     with pytest.raises(model.ModelError):
         model.scaled_table(table, {3: [1e9, np.nan, 2e9, 3e9]})
+
+
+def test_run_stalling_reruns_a_stalled_deck_with_gear_then_truncation_control(tmp_path, monkeypatch):
+    decks = []
+    deck = "* x\n.options method=trap rshunt=1e10\n.end\n"
+
+    def fake_run(text, name, *a):
+        decks.append(text)
+        (tmp_path / f"{name}.log").write_text(logs.pop(0))
+        if "ok" not in (tmp_path / f"{name}.log").read_text():
+            raise model.hb.BenchError("ngspice exit 1")
+        return "ok"
+    monkeypatch.setattr(model.hb, "run", fake_run)
+    monkeypatch.setattr(model.hb, "run_dir", lambda: str(tmp_path))
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 5e-09"
+    logs = [stall, "ok"]
+    assert model.run_stalling(deck, "mmd") == "ok"
+    assert "method=trap rshunt" in decks[0] and "method=gear rshunt" in decks[1]
+    assert (tmp_path / "mmd.stalled1.log").is_file()
+    decks.clear()
+    logs = [stall, stall, "ok"]
+    model.run_stalling(deck, "mmd")
+    assert "method=trap chgtol=1e-17 rshunt" in decks[2]
+    decks.clear()
+    logs = [stall, stall, stall]
+    with pytest.raises(model.hb.BenchError):
+        model.run_stalling(deck, "mmd")
+    logs = ["Error: unknown subckt"]
+    decks.clear()
+    with pytest.raises(model.hb.BenchError):
+        model.run_stalling(deck, "mmd")
+    assert len(decks) == 1

@@ -22,7 +22,7 @@ search, band and trim tables, lock detect, sequencer, registers, around the modu
 `hutil_mash11`, which also acts in the transistor runs through ngspice's d_cosim). The loop model
 (`model/`, C++, event-driven around the Verilated logic) takes its parameters from block
 simulations at each corner (bench model). Benches are in
-`benches/`, the documents in `doc/`: datasheet, design failures, and the review table (R1 to R30, W1 to W5
+`benches/`, the documents in `doc/`: datasheet, design failures, and the review table (R1 to R30, W1 to W9
 and the cases of the second review of the plan, doc/design_review.rst).
 
 ## Results

@@ -154,6 +154,12 @@ deck and corner that showed them.
   of 331ddcf: stepping 2); at ff, -40 C it stopped at 2.6 ns, and so did chgtol = 1e-16 at 47 ns
   (Gear with chgtol = 1e-16 ran through in 996 s). Fix: Gear's method is the first retry, before
   truncation control (mmd.STEPPING, tests/test_mmd.py).
+- **Bench mmd at ff, 125 C, 0.665 V (a crossing) failed as 'singular matrix'.** The operating
+  point met a singular matrix (node xdut.xsy2.n2) in true gmin stepping, which failed; source
+  stepping then completed, and the transient ran. The runs' check took a singular matrix as
+  harmless only inside a stepping that itself completed. Fix: harmless when any stepping after it
+  completes (hutil_bench.run, tests/test_measure.py); a singular matrix with no completed
+  stepping after it still fails.
 
 ## hutil_pfd
 
@@ -439,6 +445,18 @@ deck and corner that showed them.
   the loop still slewed. Fix: CLOSE.FAST resets to 125 REF cycles (500 ns): hops 0.31 to 0.78 us
   and cold start 2.41 to 2.55 us at tt, ss and ff on the same parameter files (90 and 100
   cycles: 0.96 and 0.92 us at ss).
+## Margins
+
+- **A hop at ss over 1 us with doubled wire loads (open).** `make wire2` on 331ddcf: four hops
+  at ss took 1.05 to 1.13 us. Cause: the slower VCO puts 3.6 GHz in band 0 near its window's top
+  (out_high at ss 3.684 GHz), where the V-to-I saturates and Kvco falls. Not fixed: a faster
+  top band or a wider window.
+- **Bandwidth 8.27 MHz at ff devices with R and C x1.2 (open).** `make crossings` on 331ddcf.
+  Cause not traced: Icp x R1 holds (Icp 70.6 to 73.3 uA against 102 to 107 at ff), the
+  filter's time constants are 2.25 times those of the ff corner (R and C x0.8), and the model
+  reads less peaking (0.64 to 0.69 dB against 1.13 to 1.17) with the wider bandwidth. Not
+  fixed: a lower nominal bandwidth (about 5 % is free at ss) would hold it.
+
 ## CI
 
 - **CI above 180 CPU-minutes (open).** A 2-core machine must finish CI within 120 minutes, so CI
