@@ -60,6 +60,8 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | supply pushing d ln f/d vdd at mid-window (bands 0, 16, 31); fixed-band drift -40 to 125 C | +0.55 to +0.93 /V (-40 C), +0.24 to +0.67 /V (125 C); 18.8 and 22.1 % (not met: R20, signoff/pending) | bench vco, transistors |
 | divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1) | 9.2 % least (-40 C), 9.3 % least (125 C) | bench ilfd, transistors |
 | MMD count errors, boundary-crossing modulus changes at 5.0 GHz and every modulus at 2.0 GHz | 0 of 52 cycles (both temperatures) | bench mmd, transistors |
+| every row at doubled wire loads (cwire 0.3 fF), tt, ss, ff | all held but hop at ss: 1.13 us (not met: signoff/pending) | make wire2 on 331ddcf, against the CI run; datasheet, margins |
+| every row at the four crossings of the specification's ranges | all held but bandwidth at ff devices with R and C x1.2: 8.27 MHz (not met: signoff/pending) | make crossings on 331ddcf; datasheet, margins |
 | logic's self-checking bench | 9 cases, 0 failures | bench logic (RTL around the loop model) |
 | outputs unknown after reset with FB stopped | 0 | bench reset (RTL, Icarus) |
 

@@ -641,3 +641,5 @@ the ff corner, whose R and C are x0.8; signoff/pending). The hop at ss_cold keep
   cp_seeds, signoff/pending); the MMD under mismatch was not run.
 - The logic's OpenROAD flow: not built yet (signoff/pending).
 - `make ilfd-sweep` (every band at five seeds): built, not run.
+- Bench loop at the crossings (each block's shortest bench ran there; the loop's rows were run at
+  the three corners and at 0.3 fF only).
