@@ -75,8 +75,9 @@ with itl4 = 100. The stop follows the exact step sequence and BSIM-CMG's gate-tu
 not the circuit; whether ngspice's or the model's code is at fault is not shown. A deck that
 stops so is run again at 5 ps, then 6 ps (RETRY_STEPS), and the log says so: at ff, -40 C the
 hi deck stopped at 19 ns under 7 ps and at 63 ns (of 77) under 6 ps, and ran through at 5 ps
-(clean-clone CI run); Gear's method and chgtol = 1e-16 stopped too (9.6 and 66 ns). The earlier stop at
-ff, -40 C came from a bank gate held between the rails through 1 kohm: none is driven so here.
+(clean-clone CI run); Gear's method and chgtol = 1e-16 stopped too (9.6 and 66 ns). The
+earlier stop at ff, -40 C came from a bank gate held between the rails through 1 kohm: none is
+driven so here.
 
 Cost (ngspice 45, one thread, this machine, other benches running beside): the whole deck about
 26 ms a step, the MMD's 389 devices more than half of it; the VCO alone about a tenth. Measured,

@@ -35,8 +35,8 @@ Figures: count_errors and cycles_checked (the 5.0 and 2.0 GHz cycles, the first 
 included), count_errors_3g6 and cycles_checked_3g6, sample_after_out_ps (least time from an out
 rising edge to the opening of the divider's pin latch, must exceed 500), sample_before_out_ps
 (least time from that latch closing to the next out edge), out_high_ps (least out pulse width),
-power_mw (3.6 GHz, the segment's last three cycles), max_step_ps and stepping (the attempt that finished: 1 under the cap, 2 and 3 the retries
-below).
+power_mw (3.6 GHz, the segment's last three cycles), max_step_ps and stepping (the attempt that
+finished: 1 under the cap, 2 and 3 the retries below).
 
 Step. ngspice's charge tolerance (1e-14 C) exceeds any node's charge here, so the cap sets every
 step; a step across a steep edge can fail Newton for good ("timestep too small", doc/failures.md):
