@@ -331,7 +331,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        cost a rerun: the clean clone of 13e3a4b took 4134 s. With run settle's stop removed,
        cheaper reruns in benches mmd and ilfd, and bench model's decks four at a time, the
        clean clone of 331ddcf took 3420 s (rows 2768 s, faults 542 s), 362 CPU-minutes as
-       counted on a machine running about a third slower than before: not met.
+       counted on a machine running about a third slower than before; the clean clone of
+       994b4eb took 2625 s (within 45 minutes; rows 2019 s, faults 507 s) and 270 CPU-minutes:
+       the wall time is met with little margin, the CPU budget is not.
    * - R26: the divider's ratio sigma counted one ring
      - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,

@@ -96,13 +96,13 @@ yet, `signoff/pending`, which CI prints. It also needs ngspice 45 with the BSIM-
 of ASAP7, Icarus Verilog, Verilator, yosys, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and
 fails on what is missing).
 
-CI time (not met: review.R25_ci_time in signoff/pending): the clean clone of 331ddcf took 3420 s
-of wall time on 8 cores (108 s of tests and builds, 2768 s for the rows, 542 s for the planted
-faults), above the 45 minutes allowed, and 362 CPU-minutes as counted, above 180; the machine
-ran slower than in earlier runs (bench mmd at tt took 491 CPU-seconds against 358 to 371 in the
-run of 13e3a4b). signoff starts the benches in the order of the locked rows, so the loop's
-three corners (20 to 23 minutes each, run settle beside run tr) start 19 to 26 minutes in and
-end the rows' part; the longest single runs are bench mmd at ff, -40 C (29 minutes: ngspice
-stopped under the cap and under Gear's method, then ran under truncation control) and at ss,
--40 C (21), and bench ilfd at ff, -40 C (21, one deck stopped and ran again at 5 ps); the
-bandwidth fault reruns bench model at three corners, two at a time (9 minutes).
+CI time: the clean clone of 994b4eb took 2625 s of wall time on 8 cores (within the 45 minutes
+allowed: 2019 s for the rows, 507 s for the planted faults, the rest tests and builds) and 270
+CPU-minutes as counted, above the 180 that a 2-core machine would need to finish within CI's 120
+minutes (not met: review.R25_ci_time in signoff/pending). The same benches took 3420 s in the
+clean clone of 331ddcf, when the machine ran about a third slower (bench mmd at tt 491
+CPU-seconds against 371). signoff starts the benches in the order of the locked rows, so the
+loop's three corners (15 to 16 minutes each, run settle beside run tr) start 13 to 18 minutes in
+and end the rows' part; the longest single run is bench mmd at ff, -40 C (21 minutes: ngspice
+stopped under the cap and under Gear's method, then ran under truncation control); the
+bandwidth fault reruns bench model at three corners, two at a time (8 minutes).

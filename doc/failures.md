@@ -468,7 +468,7 @@ deck and corner that showed them.
   61, and the junction areas slowed every deck: a clean clone took 262 CPU-minutes (2381 s of
   wall time). Not fixed; the largest remaining costs are the loop's three corners (about 80)
   and the MMD's and divider's stalls at -40 C.
-- **CI above 45 minutes (open).** The clean clone of 13e3a4b took 4134 s: run settle at ff
+- **CI above 45 minutes.** The clean clone of 13e3a4b took 4134 s: run settle at ff
   stopped and its rerun took 25 minutes more (and stopped too). Attempts: run settle's stop
   removed (FB's clock-pin load; a 3.5 ps rerun behind it); Gear's method as bench mmd's first
   rerun (ss, -40 C: 381 instead of 1173 CPU-seconds when run alone); bench ilfd's rerun at 5 ps
@@ -478,4 +478,6 @@ deck and corner that showed them.
   against 358 to 371 before). Cause: signoff starts the loop's three corners (20 to 23 minutes
   each) after the rows' other benches, 19 to 26 minutes in; bench mmd at ff, -40 C still stops
   under the cap and under Gear's method (29 minutes in all), and the bandwidth fault reruns bench
-  model at three corners two at a time. Not fixed.
+  model at three corners two at a time. The clean clone of 994b4eb, the same benches on a machine
+  running at its earlier speed, took 2625 s (rows 2019 s, faults 507 s) and 270 CPU-minutes:
+  within 45 minutes with little margin; above 180 CPU-minutes, not fixed.
