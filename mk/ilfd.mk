@@ -1,12 +1,4 @@
-# Divider bench beyond CI (included by the Makefile).
-#   make ilfd-sweep   bench ilfd at every corner and temperature for each seed of ILFD_SEEDS
-#                     (25 mV threshold draws; the bench takes the seed from ILFD_SEED, since
-#                     signoff's --seed reaches only rows with samples), one signoff sim a seed,
-#                     one run at a time with its two window ends side by side; logs in
-#                     build/ilfd_sweep/seedN. Then the table in doc/datasheet.md's divider
-#                     section is rewritten from them (benches/ilfd.py table). A failed run is
-#                     recorded as failed, and the target fails after writing the table.
-#   make ilfd-unit    the bench's measurement tests alone (make unit runs them with the rest)
+# Tracking divider: the seed sweep beyond CI.
 
 ILFD_SEEDS ?= 1 2 3 4 5
 ILFD_SWEEP ?= build/ilfd_sweep
@@ -15,9 +7,12 @@ SIGNOFF    ?= signoff
 
 .PHONY: ilfd-sweep ilfd-unit
 
+# the bench's measurement tests alone
 ilfd-unit:
 	$(PYTHON) -m pytest -q tests/test_ilfd.py
 
+# Bench ilfd at every corner for each seed, then the datasheet's sweep table. The seed goes in
+# ILFD_SEED because signoff's --seed reaches only rows with samples.
 ilfd-sweep:
 	@mkdir -p $(ILFD_SWEEP)
 	@for s in $(ILFD_SEEDS); do \

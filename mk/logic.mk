@@ -1,20 +1,4 @@
-# Logic build and checks of the MASH 1-1 modulator and its d_cosim link (included by the Makefile).
-#   make build/mash_cosim.vvp   the Icarus image that ngspice's d_cosim loads (sim_args)
-#   make mash-tb                RTL alone in Icarus: self-checking, last line "N passed, N failed"
-#   make mash-link              the link on transistors at tt: tests/cases/mash_link.sp, counted
-#                               (1024 FB cycles at 250 MHz, max step 5 ps: about 12 minutes)
-#   make logic-tb               the logic's unit benches in Icarus (modulus and first moduli, band
-#                               search, lock detector, registers, the top around a behavioural
-#                               plant), each self-checking, last line "N passed, N failed"
-#   make logic-synth            yosys (read_slang) synthesises hutil_ctrl: no error, latch or loop
-#   make logic-lint             Verilator -Wall on hutil_ctrl, no waiver
-#   make reset-test             bench reset: Icarus reset test, prints unknown_outputs
-#   make reset-check            the reset test on a stand-in with three unknown output bits
-#   make logic-bench            bench logic: hutil_ctrl closing its loops on the loop model with
-#                               tests/cases/model_tt.params; prints cases and failures
-#   make logic                  (part of make test) the benches, synthesis and lint above, the
-#                               d_cosim image, the generated link decks up to date and the logic
-#                               bench's program built; not mash-link, reset-test or logic-bench
+# Logic: the modulator and its d_cosim link, the logic's benches, synthesis and lint.
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -29,6 +13,7 @@ RESET_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/reset)
 LOGIC_BENCH := build/logic/hutil_logic_bench
 LOGIC_PARAMS := tests/cases/model_tt.params
 
+# the Icarus image that ngspice's d_cosim loads (sim_args)
 build/mash_cosim.vvp: $(MASH_RTL) tb/hutil_mash_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s hutil_mash_cosim -o $@ $^
@@ -39,7 +24,8 @@ build/hutil_mash11_tb.vvp: $(MASH_RTL) tb/hutil_mash11_tb.sv
 
 .PHONY: logic mash-tb mash-link mash-link-deck logic-tb logic-synth logic-lint reset-test logic-bench \
         reset-check
-# The logic bench's program is built here, before signoff runs the benches side by side.
+# Part of make test. The logic bench's program is built here, before signoff runs the benches
+# side by side.
 logic: mash-tb logic-tb reset-check logic-synth logic-lint build/mash_cosim.vvp mash-link-deck \
        $(LOGIC_BENCH)
 
@@ -52,6 +38,7 @@ mash-tb: build/hutil_mash11_tb.vvp
 mash-link-deck:
 	$(PYTHON) benches/mash_link.py write --check
 
+# the link on transistors at tt, tests/cases/mash_link.sp, counted
 mash-link: build/mash_cosim.vvp mash-link-deck
 	$(PYTHON) benches/mash_link.py run --folder build/mash_link
 
@@ -60,6 +47,7 @@ build/logic/hutil_%_tb.vvp: $(LOGIC_RTL) tb/hutil_mmd_model.sv tb/hutil_%_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s hutil_$*_tb -o $@ $(LOGIC_RTL) tb/hutil_mmd_model.sv tb/hutil_$*_tb.sv
 
+# each self-checking, last line "N passed, N failed"
 logic-tb: $(foreach b,$(LOGIC_BENCHES),build/logic/hutil_$(b)_tb.vvp)
 	@set -e; for b in $(LOGIC_BENCHES); do \
 	    $(VVP) -n build/logic/hutil_$${b}_tb.vvp > build/logic/hutil_$${b}_tb.log; \
@@ -75,6 +63,7 @@ logic-synth: $(LOGIC_RTL)
 	cd build/logic && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(LOGIC_RTL)) --top hutil_ctrl; synth -top hutil_ctrl; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o stat.txt stat"
 	@grep -E '^ +[0-9]+ cells' build/logic/stat.txt | head -n 1
 
+# -Wall, no waiver
 logic-lint: $(LOGIC_RTL)
 	verilator --lint-only -Wall --top-module hutil_ctrl $(LOGIC_RTL)
 

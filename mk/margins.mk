@@ -1,16 +1,12 @@
-# The margin sweeps, outside make test; each writes its table into doc/datasheet.md whatever its
-# runs gave (a missing run or figure is written as missing) and then fails if any run did.
-#   make wire2       every bench with corners at tt, ss and ff with cwire = 0.3 fF, in build/wire2;
-#                    the table against MARGIN_BASE (the same benches at the corners' cwire)
-#   make crossings   the shortest bench of each block at the crossings of the specification's
-#                    ranges (doc/margins.py CROSSINGS), in build/crossings: vco (VCO, its bank) and
-#                    model (bias, PFD, pump, filter, the loop) at all four; ilfd and mmd at the two
-#                    of supply and temperature (their passives are the bank's and wire loads only)
-#   make wire2-table, make crossings-table   the tables again from the runs, without running
+# The margin sweeps, outside make test.
+# Each target writes its table into the datasheet whatever its runs gave (a missing run or figure
+# is written as missing), then fails if any run did.
 
 MARGIN_JOBS ?= 8
 MARGIN_BASE ?= build/signoff/hutil.sim.{bench}
 WIRE2_BENCHES := loop model vco ilfd mmd
+# ilfd and mmd only at the crossings of supply and temperature: their passives are the bank's
+# and wire loads
 CROSSING_BENCHES_ss_cold := vco ilfd mmd model
 CROSSING_BENCHES_ff_hot_low := vco ilfd mmd model
 CROSSING_BENCHES_ss_rc_low := vco model
@@ -22,6 +18,7 @@ CROSSING_AT_ff_rc_high := --corner ff --at rscale=1.2 --at cscale=1.2
 CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
 .PHONY: wire2 wire2-table crossings crossings-table
+# cwire = 0.3 fF at tt, ss and ff, against MARGIN_BASE
 wire2:
 	mkdir -p build; status=0; \
 	$(SIGNOFF) sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,ss,ff --at cwire=3e-16 -j $(MARGIN_JOBS) \

@@ -1,9 +1,4 @@
-# The divider's long record (included by the Makefile; not part of make test).
-#   make mmd-full        the whole de Bruijn order B(10, 2) over 7..16 (every ordered pair of
-#                        moduli, repeats included) at 2.0 and 5.0 GHz input, at tt, ss and ff,
-#                        -40 and 125 C: twelve ngspice runs, MMD_JOBS at a time, in build/mmd_full;
-#                        then its table in doc/datasheet.md (failures and missing runs included)
-#   make mmd-full-table  the table again from build/mmd_full, without running
+# The MMD's whole modulus order, outside make test.
 
 MMD_JOBS ?= 2
 MMD_FULL := build/mmd_full

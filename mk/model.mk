@@ -1,8 +1,4 @@
-# Loop model: C++ around the Verilated logic (hutil_ctrl, and hutil_mash11 for runs that set the
-# pins directly). Included by the Makefile.
-#   make model        build/model/hutil_model (the bench's program) and build/model/test_model
-#   make model-test   (part of make test) the model's unit tests
-#   make trim-codes   the band-to-trim codes from the last signoff run of bench model
+# Loop model: C++ around the Verilated logic.
 
 VERILATOR ?= verilator
 CXX ?= g++

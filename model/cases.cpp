@@ -212,7 +212,7 @@ int figures(const Params& p) {
         for (int k = 2; k <= 48; k += 2) tones.push_back(k);
         for (int k : {56, 64, 80}) tones.push_back(k);
         // 30 ps tones over six base periods: the modulator's noise averages out of each to a
-        // few tenths of a percent (10 ps over two scattered the -3 dB point by 0.4 MHz)
+        // few tenths of a percent
         Response r = measure_response(loop, c.n(), tones, p.f_ref / 1000, 30e-12, 2e-6, 6);
         emit("bandwidth_mhz", r.bandwidth() / 1e6);
         emit("peaking_db", r.peaking_db());

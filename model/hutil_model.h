@@ -1,23 +1,4 @@
 // HUTIL loop model: event-driven, around the Verilated logic.
-//
-//   PFD and charge pump: UP from a REF edge, DN from an FB edge, both cleared t_rst after the
-//     later one; while on, I_up(v_in) into the filter's input and I_dn(v_in) out of it (normal or
-//     fast gear, trim code), plus the pump's leakage and a charge q_sw at each reset.
-//   Filter (states v_in on C2, v_1 on C1, v_ctrl on C3):
-//     C2 dv_in/dt   = i_cp - (v_in - v_1)/R1 - (v_in - v_ctrl)/R3 + i_hold
-//     C1 dv_1/dt    = (v_in - v_1)/R1
-//     C3 dv_ctrl/dt = (v_in - v_ctrl)/R3
-//     R1 = R1a + R1b (fast: R1b + R1a || R_fast; pre: || R_pre1), R3 (pre: || R_pre3);
-//     i_hold = clamp((v_mid(t - t_en) + e_hold - v_in)/R_hold, +-I_hold) while hold and en.
-//   VCO: f_vco(band, v_ctrl) from tuning curves (or moving with time: vco_curve); OUT2 = f_vco/2 while the divider's free-running
-//     frequency f_vco/2 x ratio(band, v_ctrl) lies within its lock range of f_vco/2, else OUT2
-//     runs free (an unlock).
-//   MMD: counts OUT2 rising edges; after its reset, its first edge comes sync + M_first OUT2 edges
-//     after the release (M_first 8, or the pins where its reset loads them); the pins are sampled
-//     `sample` edges after each reload and govern the cycle after the next; FB rises `delay`
-//     after the reload edge and falls one OUT2 period later.
-//   Logic: hutil_ctrl (Verilated) on REF and FB edges, or pins set directly with hutil_mash11
-//     (Verilated) giving M.
 #pragma once
 
 #include <array>

@@ -262,6 +262,8 @@ void Loop::step_to(double t1) {
         else
             gh = 1 / p_.hold_r;
     }
+    // C2 dv_in/dt = i - g1 (v_in - v_1) - g3 (v_in - v_ctrl) + gh (vh - v_in)
+    // C1 dv_1/dt = g1 (v_in - v_1),  C3 dv_ctrl/dt = g3 (v_in - v_ctrl)
     std::array<std::array<double, 3>, 3> a{};
     a[0][0] = -(g1 + g3 + gh) / p_.c2;
     a[0][1] = g1 / p_.c2;

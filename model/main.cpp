@@ -1,6 +1,4 @@
-// hutil_model PARAMS figures            channels, cold start and hops, as name = value lines
-// hutil_model PARAMS settle CASE OUT     one run from a preset (the loop bench's run settle)
-// hutil_model PARAMS charge EDGES OUT    the pump's charge per REF cycle from given edges
+// hutil_model: the loop model's command line.
 #include "hutil_model.h"
 #include "cases.h"
 

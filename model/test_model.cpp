@@ -81,7 +81,7 @@ static Loop locked_loop(const Params& p, int n_int, int frac) {
 }
 
 static void linear_loop_on_the_review_values() {
-    // R1: the plan's first filter and its fix (the review's figures)
+    // the first filter and the present one, at their known bandwidth and peaking
     LinearLoop old{100e-6, 56e6, 6.8e3, 16e-12, 1.1e-12, 5e3, 0.5e-12};
     LinearLoop fix{80e-6, 100e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12};
     check(near(old.bandwidth(), 9.2e6, 0.1e6), "linear loop, old filter: 9.2 MHz");

@@ -1,8 +1,4 @@
 // hutil_bandcal: binary band search by frequency count, with the loop held and M = 8.
-//
-// A higher code is a lower frequency. Count over W REF cycles at M = 8: 8 N W / 64 FB edges at
-// the target, so the count is compared as count x 2^13 (W = 64) or x 2^14 (W = 32) against
-// N x 65536 = {n_int, frac}.
 `timescale 1ps / 1ps
 
 module hutil_bandcal (
@@ -45,6 +41,8 @@ module hutil_bandcal (
     logic [21:0] scaled, distance;
     logic        too_fast;
 
+    // A higher code is a lower frequency. W REF cycles at M = 8 give 8 N W / 64 FB edges at the
+    // target, so count x 2^13 (W = 64) or x 2^14 (W = 32) is compared with N x 65536.
     assign edges       = count - base_q;
     assign wide_window = near_q || (bit_q <= 3'd2);
     assign scaled      = wide_window ? {1'b0, edges, 13'd0} : {edges, 14'd0};

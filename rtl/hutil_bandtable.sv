@@ -1,9 +1,5 @@
 // hutil_bandtable: stored bands of 16 channels with the drift seen since, and the band-to-trim
 // table.
-//
-// Invariant: band in use = stored band of the channel in use + drift. A search at a stored
-// channel updates the drift and keeps the entry; at a new channel it stores found - drift, so
-// every entry stays referred to the conditions of its calibration.
 `timescale 1ps / 1ps
 
 module hutil_bandtable (
@@ -42,10 +38,9 @@ module hutil_bandtable (
     output logic [5:0]  drift
 );
 
-    // Codes 0..7: Icp = 80 uA x (5 + code) / 9; 4 is nominal. Reset codes, one set for every
-    // corner, put the linear loop's bandwidth nearest 6 MHz over each band's window (Kvco/f per
-    // band and window segment from bench model at tt and ss; its ff run stopped in the PFD's
-    // mismatch deck): bands 0-2 at 2, bands 3-31 at 1; 4.6 to 7.6 MHz.
+    // Icp = 80 uA x (5 + code) / 9, 4 nominal. Reset codes, one set for every corner (bands
+    // 0-2 at 2, bands 3-31 at 1), put the linear loop's bandwidth nearest 6 MHz over each band's
+    // window.
     localparam logic [95:0] TRIM_RESET = {{29{3'd1}}, {3{3'd2}}};
 
     logic [15:0] valid_q;
@@ -93,7 +88,8 @@ module hutil_bandtable (
     assign bus_rdata = bus_word ? frac_q[bus_entry]
                                 : {valid_q[bus_entry], 2'b00, band_q[bus_entry], 3'b000, n_int_q[bus_entry]};
 
-    // table: each entry's writes, the sequencer's after the bus's
+    // Entries hold found - drift, so band in use = stored + drift and every entry stays referred
+    // to the conditions of its calibration. Each entry's writes: the sequencer's after the bus's.
     logic [3:0] new_entry;
     logic [4:0] new_band;
     assign new_entry = any_free ? free_entry : round_robin_q;

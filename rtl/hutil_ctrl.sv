@@ -1,6 +1,4 @@
-// hutil_ctrl: the synthesiser's logic. REF domain: registers, sequencer, band search, band
-// table, lock detector. FB domain: the modulus (MASH 1-1) and the FB edge counter, both reset by
-// mmd_rst_n, which holds FB low.
+// hutil_ctrl: the synthesiser's logic.
 `timescale 1ps / 1ps
 
 module hutil_ctrl (
@@ -230,6 +228,7 @@ module hutil_ctrl (
         .lost    (lock_lost)
     );
 
+    // FB domain: reset by mmd_rst_n, which holds FB low
     hutil_edgecount u_edgecount (
         .fb_clk    (fb_clk),
         .fb_rst_n  (mmd_rst_n),

@@ -1,16 +1,4 @@
-// hutil_modulus: the MMD's modulus. 8 while the band search counts; after a loop close, first
-// moduli that put FB's first edges on REF's, then the MASH 1-1.
-//
-// Reset is mmd_rst_n itself, which also holds the MMD and so FB low; the MMD gives no FB edge for
-// (M + 1) input periods after it rises (at least 1.4 ns), so release needs no synchroniser.
-// loop_mode, n_int and frac come from REF registers that change only while mmd_rst_n is low.
-//
-// First moduli, for N = n + f. The MMD loads its pins while its rst_n is low and uses them for
-// its first two cycles; the pins after its first out edge govern the third. FB edge k then lands
-// at (phi + 1 + 2 M1 + ...) input periods after release, phi in (0, 1] (the MMD's synchroniser).
-// M1 = n - 1 for f < 1/3, else n, keeps edges 1 and 2 within 5/3 input periods of k N periods;
-// M3 brings edge 3 within one (mean within a half); the modulator then starts from its reset
-// state, so its phase wander starts from zero.
+// hutil_modulus: the MMD's modulus: 8 for the band search, then first moduli and the MASH 1-1.
 `timescale 1ps / 1ps
 
 module hutil_modulus (
@@ -29,6 +17,9 @@ module hutil_modulus (
     logic [15:0] frac_step;
     logic [4:0]  m_mash, m_first, m_third;
 
+    // rst_n is mmd_rst_n, which holds FB low: the MMD gives no FB edge for M + 1 input periods
+    // after it rises, so its release needs no synchroniser. loop_mode, n_int and frac come from
+    // REF registers that change only while it is low.
     always_ff @(posedge fb_clk or negedge rst_n) begin
         if (!rst_n)                edges_q <= 2'd0;
         else if (edges_q != 2'd2)  edges_q <= edges_q + 2'd1;
@@ -45,6 +36,7 @@ module hutil_modulus (
         .m      (m_mash)
     );
 
+    // first moduli: edges 1 and 2 within 5/3 input periods of REF's, edge 3 within one
     always_comb begin
         if (frac < ONE_THIRD) begin
             m_first = n_int - 5'd1;

@@ -1,4 +1,4 @@
-// hutil_regs: register block on the REF clock. Reads are registered (one cycle of latency).
+// hutil_regs: register block on the REF clock.
 `timescale 1ps / 1ps
 
 module hutil_regs (
@@ -81,13 +81,13 @@ module hutil_regs (
     // reset values
     localparam logic [7:0]  RESET_N_INT     = 8'd8;
     localparam logic [15:0] RESET_FRAC      = 16'd0;
-    // 7.0 %: the binary bank's mid-window steps reach 13.5 % at ss, so a reachable target can
-    // lie 6.8 % from the nearer band; a band reaches 7.7 to 8.1 % either way (bench vco, ss 125 C)
+    // 7.0 %: the bank's mid-window steps reach 13.5 % at ss, so a reachable target can lie 6.8 %
+    // from the nearer band; a band reaches 7.7 to 8.1 % either way at ss, 125 C
     localparam logic [9:0]  RESET_CAL_TOL   = 10'd72;
     localparam logic [7:0]  RESET_PRE_COLD  = 8'd96;     // 384 ns after en: the pump settles in 309 ns at ss
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
     localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 48 ns at ss
-    localparam logic [7:0]  RESET_FAST      = 8'd125;    // 500 ns: 300 ns left a hop at 1.02 us (ss)
+    localparam logic [7:0]  RESET_FAST      = 8'd125;    // 500 ns: shorter lengthens the hops at ss
 
     // legal N: 8.0 .. 14.4 (14 + 26214 / 65536)
     localparam logic [15:0] FRAC_LIMIT_14 = 16'd26214;
@@ -186,6 +186,7 @@ module hutil_regs (
             irq_flags_q <= irq_flags_d;
             irq         <= |(irq_flags_d & irq_enable_q);
 
+            // registered read: one cycle of latency
             case (addr)
                 ADDR_CTRL:         rdata <= {4'd0, irq_enable_q, 4'd0, rerun, table_cal, 2'd0};
                 ADDR_N_INT:        rdata <= {8'd0, shadow_int_q};

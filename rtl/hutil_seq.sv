@@ -1,10 +1,4 @@
 // hutil_seq: start-up, hop and recovery sequencer on the REF clock.
-//
-// Pins are registered from the next state, so each one changes on a REF edge without glitches;
-// mmd_rst_n is the asynchronous reset of the MMD and of the FB side of the logic.
-// mmd_rst_n rule: low in IDLE, FAIL, REARM and CLOSE, where the FB side's mode (M = 8 for the
-// search, or the loop) and N are set; high in every other state. loop_mode and loop_channel
-// change only on entry to those states.
 `timescale 1ps / 1ps
 
 module hutil_seq (
@@ -333,6 +327,9 @@ module hutil_seq (
             event_loss     <= event_loss_d;
             event_fail     <= event_fail_d;
 
+            // Pins from the next state: each changes on a REF edge, without glitches. mmd_rst_n,
+            // the FB side's asynchronous reset, is low in IDLE, FAIL, REARM and CLOSE, the only
+            // states on whose entry loop_mode and loop_channel change.
             en        <= !(state_d == IDLE || state_d == FAIL);
             hold      <= !(state_d == CLOSE || state_d == FAST || state_d == ACQUIRE || state_d == LOCKED);
             pre       <= (state_d == PRECHARGE) || (state_d == HOP);

@@ -1,21 +1,5 @@
 * hutil_bias: current-mirror bias for the charge pump, and the mid-supply reference.
 * Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
-* Ports: vdd vss en vbn vbp vmid
-*
-* Iref = (vdd/2) / Rref. An amplifier (A1) holds the top of Rref at vref = vdd/2, taken from a
-* resistor ratio, by moving the gate line vbp of the reference PMOS. Iref therefore goes as 1/R:
-* the charge pump mirrors it, so Icp times the filter's R1 (also {rscale*R}) holds over the
-* resistor spread and moves only with vdd (+-5%).
-*   vbp : PMOS gate line, 8.5 uA in 8 fins (1.06 uA a fin, pmos_lvt, l=20n).
-*   vbn : NMOS diode, 8.5 uA in 9 fins (0.95 uA a fin, nmos_lvt, l=20n).
-*   vmid: vdd/2 from a follower (A2) with 2 pF on the line; it feeds only gates (the charge
-*         pump's hold buffer input, through a transmission gate).
-* en low: vbp to vdd, vbn and vmid to vss, divider and start-up cut: no current but leakage.
-* Start-up: when en rises, Nsw shares vbp's charge with vbn, which brings both near their levels
-* and turns A1's tail on, until Iref's copy in Nok_p1-Nok_p2 lifts ok over the vbn copy in Nok_n.
-* While Iref flows, ok sits near vdd (Iref/2 against Iref/9) and Nsw's gate at 0 V, a vbn below
-* its source: no current is taken from vbp. A bias that collapses starts again.
-* Measured by bench model (bias runs; see the datasheet).
 .subckt hutil_bias vdd vss en vbn vbp vmid
 * --- enable ---
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08          $ enb = not en; drives gates only
@@ -25,7 +9,7 @@ Ndv_p dvt enb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 rdv_t dvt vref {rscale*200k}                        $ 200 k: 1.75 uA through the divider, ratio is what matters
 rdv_b vref dvb {rscale*200k}                        $ equal to rdv_t: vref = vdd/2
 Ndv_n dvb en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ bottom switch, matched drop to the top one
-cvr vref vss {cscale*0.2p}                          $ quiets vref (pole near 0.8 MHz with 100 k)
+cvr vref vss {cscale*0.2p}                          $ quiets vref (pole near 8 MHz with 100 k)
 * --- A1: 5-transistor amplifier, NMOS slvt pair at 0.35 V common mode ---
 Na1_t a1t vbn vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 4/9 of Iref = 3.8 uA
 Na1_p a1d ra a1t vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ + input: top of Rref; slvt for headroom at 0.35 V
@@ -41,9 +25,10 @@ Npc vbn vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.8
 Nnd vbn vbn vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07           $ 9 fins: 0.95 uA a fin for the charge pump's NMOS mirrors
 cvbn vbn vss {cscale*1p}                            $ holds vbn against gate kicks in the charge pump
 * --- start-up: vbp shorted to vbn after en rises, until the bias carries its own current ---
-Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ start-up switch: vbp's charge into vbn, both near their levels in 10 ns;
-*                                                   off, its gate at 0 V sits a vbn below its source; at 2
-*                                                   fins the charge pump's DC sweep (tt) found no solution
+Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ start-up switch: vbp's charge into vbn, both near
+*                                                   their levels in 10 ns; off, its gate at 0 V sits a vbn
+*                                                   below its source; 1 fin: wider, it leaves the charge
+*                                                   pump's DC sweep without a solution
 * su = nor(ok, enb)
 Nsg_p1 sgx ok vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_p2 su enb sgx vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -58,7 +43,7 @@ Nok_r ok enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 Nsd_p vbp en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ en low: vbp to vdd
 Nsd_n vbn enb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ en low: vbn to vss
 Nsd_m vmid enb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07        $ en low: vmid to vss
-* --- A2: vmid follower, same amplifier at 10 uA ---
+* --- A2: vmid follower, same amplifier at 8.5 uA ---
 Na2_t a2t vbn vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07         $ tail 8.5 uA: closed-loop output resistance of some kilo-ohms
 Na2_p a2d vref a2t vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07       $ + input vref
 Na2_m vmid vmid a2t vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07      $ - input tied to the output: unity gain

@@ -1,34 +1,9 @@
 * hutil_cp: current-steering charge pump with a dummy branch held at V(out).
 * Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
-* Ports: vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid out
-*
-* Icp = 80 uA x (5 + code)/9, code = 4*trim2 + 2*trim1 + trim0: code 4 is 1.0, step 1/9 (11%)
-* by design; measured at tt: 0.564 (code 0) to 1.316 (code 7), 79.7 uA at code 4. x4 while fast:
-* a 3x leg on each side with its own switches, so no switch carries more than its own leg and the
-* sources keep their headroom at both window ends (fast within 0.2 % of 4x normal at 0.15 V and
-* vdd - 0.15 V at tt, ss and ff; bench model's cp_dc deck).
-* up high steers the UP current (PMOS) into out; dn high steers the DN current (NMOS) out of
-* out. Otherwise each current flows into the dummy node dum, which a unity-gain buffer holds at
-* V(out), so the sources never change their operating point when steered.
-* hold high: both currents go to dum whatever up and dn do, the buffer's input moves from out to
-* vmid, its feedback from dum to out, its bias is raised tenfold, and a transmission gate ties
-* dum to out: the buffer drives out (the filter with R1 and R3 shorted, about 82.5 pF) to vmid
-* with up to about 0.6 mA.
-*
-* Current chain: vbp (about 1.06 uA a fin, from hutil_bias) -> PMOS trim legs, 5 + code fins ->
-* NMOS reference (It = 10 uA at code 4) -> DN sources at 8x. An NMOS copy of It sets the PMOS
-* reference, and a replica loop (A3) trims the PMOS gate so that UP equals DN at the present
-* V(out). Every source is cascoded (wide-swing: each cascode gate sits one Vgs plus Ic*Rc above
-* the main device's gate, so the main device keeps 60-75 mV of Vds and the cascode the rest). Rc
-* is {rscale*R} and Ic comes from the bias, so Ic*Rc holds over the spread. NMOS sources at
-* 1.25 uA a fin, PMOS at 0.83 uA a fin (weak inversion), so a source and its switch need about
-* 0.15 V: the window ends.
-* Input loads on the PFD: up, upb, dn, dnb each drive one gate input (2 + 4 fins of lvt).
-*
 .subckt hutil_cp vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid out
 *
 * ================= control logic =================
-Nih_p holdb hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ holdb: drives three gates and the mux
+Nih_p holdb hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ holdb: two NANDs, Nbp_hs, Nho_p and the mux; moves only with hold
 Nih_n holdb hold vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nif_p fastb fast vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ fastb: static
 Nif_n fastb fast vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -52,8 +27,7 @@ Ngnd_p1 gdd dn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=
 Ngnd_p2 gdd holdb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Ngnd_n1 gdd dn gdd_x vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Ngnd_n2 gdd_x holdb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-* fast-only switch legs: their gates follow the four above through a gate and an inverter, and
-* sit still while not fast (out switches off, dummy switches on), so they kick out only in fast
+* fast legs' switch gates: still while not fast (out off, dummy on), kicking out only in fast gear
 * gpof = or(gpo, fastb): the fast UP->out switch (low = on)
 Ngpof1_p1 gpof_x gpo gpof_y vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ nor(gpo, fastb): series pair at 2x
 Ngpof1_p2 gpof_y fastb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
@@ -73,7 +47,7 @@ Ngnof1_p1 gnof_x gno vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15
 Ngnof1_p2 gnof_x fast vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Ngnof1_n1 gnof_x gno gnof_y vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Ngnof1_n2 gnof_y fast vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Ngnof_p gnof gnof_x vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07      $ 72-fin switch: fanout about 16
+Ngnof_p gnof gnof_x vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07      $ 72-fin switch: fanout about 14
 Ngnof_n gnof gnof_x vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
 * gddf = or(gdd, fastb): the fast dum->DN switch (high = on)
 Ngddf1_p1 gddf_x gdd gddf_y vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ nor(gdd, fastb)
@@ -84,8 +58,7 @@ Ngddf_p gddf gddf_x vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 ps
 Ngddf_n gddf gddf_x vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
 *
 * ================= references =================
-* trim legs: PMOS from vbp (1.12 uA a fin), pushing It into the NMOS reference; each leg's
-* series switch is scaled with it. Drains sit near 0.33 V, like the bias's own reference device.
+* trim legs: 5 + code PMOS fins on vbp (about 1.1 uA a fin) into the NMOS reference
 Ntl_b tlb vbp vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07         $ base 5 units (0.556)
 Nts_b vgn vss tlb vdd pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07        $ always on: same drop as the trimmed legs
 Ntl_0 tl0 vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ trim0: 1 unit
@@ -103,19 +76,14 @@ Nit2_n trim2b trim2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 ps
 * NMOS reference: diode through its cascode, It = 10 uA at code 4
 Nnr_c vgn vcn nrs vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ cascode, drain is the gate line vgn
 Nnr_m nrs vgn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1.25 uA a fin at code 4: weak inversion, low saturation voltage
-* PMOS reference: an NMOS copy of It pulls through a PMOS diode (through its cascode), so vgp
-* gives It too; A3 below trims it through rpd.
+* PMOS reference: an NMOS copy of It through a PMOS diode; A3 trims vgp through rpd
 Nnk_m nks vgn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ 1:1 copy of Nnr_m
 Nnk_c pd vcn nks vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Npr_c pd vcp prs vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ cascode, drain is the diode node pd
 Npr_m prs pd vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07          $ 0.83 uA a fin at code 4: PMOS wider than NMOS for the same headroom
 rpd vgp pd {rscale*10k}                             $ A3's current through it moves vgp away from pd: +-40 mV at most
-* Replica of one eighth of an UP and a DN source, switches included, meeting at rx. Amplifier
-* A3 compares rx with V(out) and pushes or pulls up to 4 uA into vgp, which sits on rpd above
-* the PMOS diode node pd: the PMOS sources give what the NMOS sources give at the present V(out),
-* so UP matches DN across the window. Loop gain near 90 (A3 80 uS x 15 k at vgp x about 70 at
-* rx); crx sets the dominant pole. A3's limited current keeps vgp within about 60 mV of pd when
-* out leaves the window, so the loop comes back in tens of ns.
+* replica: 1/8 of an UP and a DN source, switches included, meeting at rx; A3 holds rx at V(out),
+* so UP matches DN across the window
 Nrp_m rps vgp vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ 1/8 of Nup_m
 Nrp_c rpk vcp rps vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07         $ 1/8 of Nup_c
 Nrp_s rx vss rpk vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ 1/8 of the UP switch, always on
@@ -130,8 +98,8 @@ Nrpf_s rx fastb rpfk vdd pmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 p
 Nrpf_d dum fast rpfk vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07           $ the leg's leakage to the dummy while not fast, as the outputs'
 Nrnf_s rx fast rnfk vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07          $ 1/8 of the fast DN switch, on while fast
 Nrnf_d dum fastb rnfk vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-* A3: the buffer's topology at 4 uA tails and B = 1; + input rx, - input bin (out, or vmid while
-* hold: out then runs from 0 V or vdd, beyond the window, and vgp must not run to a rail), output vgp
+* A3: the buffer's topology at 4 uA tails and B = 1; + input rx, output vgp, - input bin: out, or
+* vmid while hold, since out may then start at a rail and vgp must not follow it
 Nan_t ant vbn vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07         $ tail 3.8 uA
 Nan_1 ana rx ant vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nan_2 anb bin ant vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -150,12 +118,12 @@ Nap_5 vgp apa vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Nap_6 apc apb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nap_7 apc apc vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nap_8 vgp apc vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-* cascode gate vcp = vdd - Vsg(2.2 uA in one fin) - 2.2 uA * 31.5 k
+* cascode gate vcp = vdd - Vsg(2 uA in 3 fins) - 2 uA x 31 k
 Ncp_d cpd cpd vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07         $ 0.66 uA a fin: about the density of the cascodes
 rcp cpd vcp {rscale*31k}                            $ 2 uA x 31 k = 62 mV: the main device's Vds
-Ncp_i vcp vbn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ 2.2 uA from vbn
-* cascode gate vcn = Vgs(2.5 uA in one fin) + 2.5 uA * 28 k
-Ncn_i vcn vbp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ 2.5 uA from vbp
+Ncp_i vcp vbn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ about 2 uA from vbn (0.95 uA a fin)
+* cascode gate vcn = Vgs(2.2 uA in 2 fins) + 2.2 uA x 33 k
+Ncn_i vcn vbp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ about 2.2 uA from vbp (1.1 uA a fin)
 rcn vcn cnd {rscale*33k}                            $ 2.2 uA x 33 k = 74 mV
 Ncn_d cnd cnd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ 1.1 uA a fin: about the density of the cascodes
 * bias line decoupling against the switching kicks
@@ -192,12 +160,10 @@ Nsdf_o out gnof knf vss nmos_slvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-14 psej
 Nsdf_d dum gddf knf vss nmos_slvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-14 psej=2.012e-06 pdej=2.012e-06
 *
 * ================= dummy / hold buffer =================
-* Unity-gain amplifier, two symmetrical OTA halves summed at dum in current (no stacking):
-* the NMOS-input half works above about 0.3 V, the PMOS-input half below about 0.4 V, so the
-* buffer follows out over the whole window. Output mirrors at B = 8. Every device is wide
-* enough that the hold current (40 uA tails, 300 uA an output device) stays near 2.5 uA a fin:
-* a mirror's diode Vgs plus the other type's Vsg must stay under vdd.
-* + input: out while hold is low, vmid while hold is high.
+* Unity-gain buffer: NMOS- and PMOS-input halves summed at dum, output mirrors at B = 8. Widths keep
+* the hold current (40 uA tails, 300 uA an output device) at most near 2.5 uA a fin, so a diode's Vgs
+* plus the other type's Vsg stays under vdd.
+* + input: out while hold is low, vmid while hold is high
 Nmx_on out holdb bin vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmx_op out hold bin vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmx_mn vmid hold bin vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -1,43 +1,8 @@
-* hutil_ilfd: tracking injection-locked divide-by-two. A replica of hutil_vco's three-stage
-* current-starved ring and 5-bit capacitor bank, on the same band bits, with every device of
-* hutil_vco that carries the ring's current [DS] (starvers and inverters) at half its nfin (same
-* instances, same L) and the starvers' gates on the VCO's own vbp and vbn, so that it free-runs at
-* f_vco/2 on every band and control voltage; injection of the VCO's buffered output (inj, at
-* f_vco) by an NMOS switch across ring nodes n1 and n2; own buffer to out (OUT2). No V-to-I of its
-* own: the VCO's sets both rings' current, so only the starvers and the rings' inverters (split
-* into parallel instances) can mismatch.
-*
-* Generated in part by tools/ilfd_from_vco.py from spice/hutil_vco.sp (md5 8838c3253f94150fbe2b9ed03cc616a6):
-* the VCO's body but its V-to-I and second buffer inverter, [DS] devices halved, a load dummy
-* beside each halved inverter side, the VCO's injection-device dummy n1-n2 made the switch.
-* Comments on copied lines are the VCO's; the reason of each size is there. Junction areas and
-* perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
-*
-* Why the inverters are halved too: with full-width inverters at half the current the copy's
-* inverters are relatively stronger and the ratio grew by 3 to 4 % over the window (and more at
-* high current); at one current density it is flat. The load dummy (source on drain, no current)
-* gives back the other half's gate and drain load; 4 fins, not 8, because its source junction
-* loads the node as well (8 fins read 0.89 to 0.95).
-* Injection: a switch across two ring nodes (n1-n2), closed twice per ring period by inj, pulls the
-* two nodes together at 2*f; a three-stage ring's shared supply node moves at 3*f and gives no
-* divide-by-two, so injection is across nodes. The VCO's nodes carry the same three switches, off.
-* Tracking, f_ilfd / (f_vco/2), injection off, nominal devices (ratio bench deck, tt, 25 C):
-*   band          0      4      6      16     20     31
-*   vctrl 0.15  1.023  0.998  0.994  0.994  0.994  0.995
-*   vctrl 0.35  1.026  0.998  0.993  0.992  0.993  0.994
-*   vctrl 0.55  1.029  0.998  0.993  0.992  0.992  0.993
-* Band 0 reads high: there the node carries least capacitance, so the dummies' share counts most.
-* Over the six corner runs (same deck; bands 0, 6, 16, 31, window ends) 0.985 to 1.043, band 0
-* highest (ff, 125 C); 0.985 to 1.010 without band 0.
-* Mismatch: 25 mV sigma delvtrand on every transistor of both cells, seeds 1 to 5, tt, band 16,
-* injection off (same deck, development run): ratio spread 3.5% (0.15 V) and 2.3% (0.55 V) sample
-* sigma, draws from -1.7% to +8.1% of the nominal ratio; five seeds only.
-* Switch size: 8 fins slvt. Lock must reach 5% + tracking error + the mismatch draw, with
-* 10% to spare. Bisection at tt, band 16, nominal devices (the divider with its own V-to-I, before
-* this form): lock held from -33% to beyond +48% of f_vco at vctrl 0.15 V.
-* Load on inj (the VCO's out): one 8-fin slvt gate plus its overlap to n1 and n2.
-* en = 0: the copied clamps hold n1 = 0, n2 = vdd, n3 = 0, and the VCO's clamps cut vbp and vbn;
-* the buffer rests.
+* hutil_ilfd: tracking injection-locked divide-by-two, hutil_vco's ring and bank at half its current.
+* Generated in part by tools/ilfd_from_vco.py from spice/hutil_vco.sp
+* (md5 0e6a829fc2c9ad039ace08c6d3115054): edit the VCO and rerun the tool;
+* only these lines and the own output buffer are written by hand.
+* Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
 *
 .subckt hutil_ilfd vdd vss en inj vbp vbn b0 b1 b2 b3 b4 out
 
@@ -47,21 +12,21 @@ Nenn enb en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 
 * ---------------- ring: three starved stages, n3 -> n1 -> n2 -> n3 ----------------
 * stage 1: in n3, out n1
-Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4; pull-up starver, 4 x 4 fins against 15 in the diode: ~190 uA
+Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4: pull-up starver
 Nsp1b p1 vbp vdd vdd pmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsp1c p1 vbp vdd vdd pmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsp1d p1 vbp vdd vdd pmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nip1a n1 n3 p1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4; inverter PMOS: 4 x 4 fins, ~3.5x the starver current, so the starver sets the edge (l=20n: speed)
+Nip1a n1 n3 p1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4: inverter PMOS
 Nip1b n1 n3 p1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nip1c n1 n3 p1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nip1d n1 n3 p1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nip1x n1 n3 n1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: the VCO's other half's gate and drain load
-Nin1a n1 n3 q1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4; inverter NMOS: 4 x 4 fins, same reason
+Nip1x n1 n3 n1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: 4 fins for the gate and drain load of the VCO's other half
+Nin1a n1 n3 q1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4: inverter NMOS
 Nin1b n1 n3 q1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin1c n1 n3 q1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin1d n1 n3 q1 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nin1x n1 n3 n1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: the VCO's other half's gate and drain load
-Nsn1a q1 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4; pull-down starver, 4 x 4 fins = 2 x its diode: ~190 uA
+Nin1x n1 n3 n1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: 4 fins for the gate and drain load of the VCO's other half
+Nsn1a q1 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4: pull-down starver
 Nsn1b q1 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn1c q1 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn1d q1 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
@@ -74,12 +39,12 @@ Nip2a n2 n1 p2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.2
 Nip2b n2 n1 p2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nip2c n2 n1 p2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nip2d n2 n1 p2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nip2x n2 n1 n2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: the VCO's other half's gate and drain load
+Nip2x n2 n1 n2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: 4 fins for the gate and drain load of the VCO's other half
 Nin2a n2 n1 q2 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin2b n2 n1 q2 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin2c n2 n1 q2 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin2d n2 n1 q2 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nin2x n2 n1 n2 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: the VCO's other half's gate and drain load
+Nin2x n2 n1 n2 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: 4 fins for the gate and drain load of the VCO's other half
 Nsn2a q2 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn2b q2 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn2c q2 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
@@ -93,20 +58,19 @@ Nip3a n3 n2 p3 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.2
 Nip3b n3 n2 p3 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nip3c n3 n2 p3 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nip3d n3 n2 p3 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nip3x n3 n2 n3 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: the VCO's other half's gate and drain load
+Nip3x n3 n2 n3 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: 4 fins for the gate and drain load of the VCO's other half
 Nin3a n3 n2 q3 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin3b n3 n2 q3 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin3c n3 n2 q3 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nin3d n3 n2 q3 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
-Nin3x n3 n2 n3 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: the VCO's other half's gate and drain load
+Nin3x n3 n2 n3 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ load dummy, no current: 4 fins for the gate and drain load of the VCO's other half
 Nsn3a q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn3b q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn3c q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ [DS] half of the VCO's 4
 
 * ---------------- node loads (not delay-setting; copied unchanged) ----------------
-* fixed capacitor: with the parasitics (~6.5 fF, junctions included) sets band 0; 0.55 fF puts
-* band 0 at 7.51 GHz at mid-window at ss, 125 C, 4% above the top target (bench vco)
+* fixed capacitor: 0.55 fF keeps the VCO's band 0 above 7.2 GHz at mid-window at ss, 125 C
 cf1 n1 vss {cscale*0.55f}
 cf2 n2 vss {cscale*0.55f}
 cf3 n3 vss {cscale*0.55f}
@@ -121,10 +85,9 @@ Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
 
 * ---------------- capacitor bank: bit k = {cscale*Cu*2^k} in series with an NMOS to vss ----------------
-* Cu = 0.90 fF: band 31 at 4.01 GHz at mid-window at ff, -40 C (bench vco), so the search's count
-* at a 4.0 GHz target misses by far less than CAL_TOL (0.85 fF: 4.7% high, bench model); switch
-* fins 2^(k+1) keep R_on*C at ~2.4 ps (LSB 2.7 kohm x 0.90 fF): at 4.5 ps the divider, twice as
-* slow, saw more of each capacitor than the VCO and read 3% low in bands 4 to 6
+* Cu = 0.90 fF: the VCO's band 31 reaches 4.0 GHz at mid-window at ff, -40 C. Switch fins 2^(k+1)
+* keep R_on*C near 2.4 ps (LSB 2.7 kohm x 0.90 fF), so the divider, at half the rate, sees each
+* capacitor as the VCO does.
 cb10 n1 s10 {cscale*0.9f}
 Nb10 s10 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 cb11 n1 s11 {cscale*1.8f}
@@ -204,7 +167,7 @@ cws34 s34 vss {cwire}
 * ---------------- own output buffer: o1 (VCO's first inverter) -> ob2 -> out ----------------
 Nop2 ob2 o1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ 2 fins, as the VCO's second inverter: o1 sees the VCO's o1 load
 Non2 ob2 o1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nop3 out ob2 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07    $ 4 fins: MMD TSPC clock gates and hutil_outbuf's 2-fin input, edges ~15 ps
+Nop3 out ob2 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07    $ 4 fins: the MMD's 2-fin clock buffer and hutil_outbuf's 2-fin input, edges ~15 ps
 Non3 out ob2 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 cwob2 ob2 vss {cwire}
 .ends hutil_ilfd

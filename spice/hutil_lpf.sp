@@ -1,32 +1,17 @@
 * hutil_lpf: passive third-order loop filter (ASAP7, 0.7 V), with precharge and fast-gear switches.
 * Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
-*
-* in --R1a--m1--R1b--n1--C1--vss      R1 = R1a + R1b = 3.3 k in series with C1 = 80 pF
-* in --C2--vss                        C2 = 2 pF
-* in --R3--out--C3--vss               R3 = 2 k, C3 = 0.5 pF
-* fast high shorts R1a (fast gear: R1/2 with Icp x4 keeps the phase margin).
-* pre high shorts R1 (in to n1) and R3 (in to out): C1 and C3 follow in, which the charge pump's
-* buffer drives to vmid.
-*
-* Each switch is a transmission gate whose gates and wells sit at the rails: NMOS gate at vss and
-* PMOS gate at vdd when off, NMOS bulk at vss and PMOS well at vdd always. A DN-heavy pulse train
-* in fast gear pulls in 0.3-0.5 V below n1 and m1; with the rails on gates and wells, neither side
-* of a switch can turn it on or forward-bias a well.
-* Measured (pfd_dev.py lpf, ss/tt/ff at -40 and 125 C, in at 0.15 V .. vdd-0.15 V): Ron of the fast
-* switch <= 8.5% of R1/2 (ss -40 C near 0.42 V), of the R1 precharge switch <= 8.5% of R1, of the R3
-* one <= 19% of R3; off, DC leakage out of all filter nodes <= 3.5 nA (ff 125 C); |Z(in)| within
-* 0.82% and 0.21 deg of the ideal network from 100 kHz to 1 GHz. The fast gear's resistance under a
-* DN-heavy pulse train is measured by bench model (lpf_zero_ohm).
 .subckt hutil_lpf vdd vss in out pre fast
 
 * passive network, every R {rscale*R}, every C {cscale*C}
-R1a in m1 {rscale*1.65k}      $ half of R1: shorted in fast gear
+R1a in m1 {rscale*1.65k}      $ half of R1: shorted in fast gear, R1/2 at Icp x4 keeps the margin
 R1b m1 n1 {rscale*1.65k}      $ other half of R1
 C1 n1 vss {cscale*80p}         $ integrating capacitor
 C2 in vss {cscale*2p}          $ first pole with R1
 R3 in out {rscale*2k}         $ third-order section
 C3 out vss {cscale*0.5p}
 
+* Every switch has its gates and wells on the rails: in fast gear a DN-heavy pulse train pulls in
+* 0.3-0.5 V below n1 and m1, and no switch may then turn on or forward-bias a well.
 * fast switch across R1a: 128 fins each side, Ron well under R1/2 over the window at every corner
 Nnsf in fast m1 vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06   $ lvt: carries the low half of the window
 Npsf in gpf m1 vdd pmos_rvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06    $ rvt: carries the top half; low leakage when off

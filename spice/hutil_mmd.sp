@@ -1,44 +1,10 @@
 * hutil_mmd: multi-modulus feedback divider, four 2/3 cells in TSPC logic, extended range 4..31.
 * Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
-* Ports: vdd vss rst_n clk m0 m1 m2 m3 m4 out
-*
-* Function. M = 16*m4 + 8*m3 + 4*m2 + 2*m1 + m0. Cells 0 and 1 always act; cell 2 acts when
-* m4|m3 (8..31), cell 3 when m4 (16..31). An idle cell is held statically in the state that every
-* acting cell has at the reload (q=0, mo=1), so it joins or leaves the chain at a reload with no
-* lost or extra count. Each cell, clocked by the rising edge of its input ci:
-*   q'  = en & ~q & ~(mo & p)      (toggle; one input period swallowed after the reload when p=1)
-*   mo' = ~en | (q & mi)           (cell 0: en & q & mi; mi of cell i is mo of cell i+1, cell 3: 1)
-* so every output cycle ends at the clk edge where mo0 rises (the reload) and lasts M clk periods.
-*
-* Retiming (review R11), in clk periods t after the reload t=0 (rising edge of out):
-*   R1, five static latches, open while s3 is high (t=3..4): s1..s3 is mo0 shifted by three clk
-*     flops, so the m pins are sampled 3 clk periods after the reload (600 ps at 5.0 GHz, 1.5 ns at
-*     2.0 GHz), clear of the window out+0..500 ps in which the modulator moves them.
-*   R2, five static latches, open while rclk = (q0 & mo1 & en) & ~clk is high: the last clk low
-*     phase before the next reload (t=M-0.5..M). Every use of the bits (extension enables, p0..p3,
-*     read from t=M-1 to t=M+8) sees one value; every bit changes together, once a cycle.
-*   Latency: the M that the modulator puts on the pins after out edge k governs the cycle from out
-*     edge k+1 to out edge k+2 (one cycle of latency). Needs M >= 4; at M = 4 R1 closes 0.5 clk
-*     before R2 opens.
-* Reset. rst_n low (asynchronous) forces every cell to its reload state with out low and loads
-*   R1 = R2 = 8. Release passes a two-flop synchroniser on clk (en): the first out rising edge comes
-*   on the 8th clk rising edge after the edge that releases en (en rises on the 2nd clk rising edge
-*   after rst_n rises, one more if rst_n rises within a setup time of an edge). The first two cycles
-*   are 8 (M = 8, what the band search asks); the pins are first sampled 3 clk after the first out
-*   edge and govern the third cycle.
-* out: mo0 through two inverters; one rising edge per cycle, high for one clk period (200 ps at
-*   5.0 GHz, 278 ps at 3.6 GHz, 500 ps at 2.0 GHz), rising about 25-35 ps (tt) after the clk edge.
-*
-* Flip-flops: 9-transistor TSPC (Yuan-Svensson) positive-edge flop plus an output inverter, so Q =
-* D at the rising edge; its dynamic output node is driven high or low statically by a force
-* transistor (and a series device that breaks the opposing path) while its cell is idle or in reset,
-* so no state rests on a floating node while a clock is stopped. The D logic also carries the
-* force term, so release is clean whatever the clock level.
-* Sizes: clk-rate devices (clock buffer, cell 0, s1..s3, synchroniser) 2 fins where they carry the
-* evaluate path, 1 fin elsewhere; all rvt at 20 nm.
 
 * ---------------------------------------------------------------------------------------------
-* TSPC flop, Q forced low while k is low (k active-high enable of the flop's state).
+* TSPC flop, Q forced low while k is low (k active-high enable of the flop's state): a static
+* force holds the dynamic output node while the cell is idle or in reset, so no state floats while
+* a clock is stopped.
 .subckt hutil_mmd_dffr vdd vss d ck k q
 Np1 a d vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ stage 1 pull-up, 1 fin: n1 only charges during clk low
 Np2 n1 ck a vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ stage 1 clock device, 1 fin
@@ -126,7 +92,7 @@ cw3 s vss {cwire}
 cw4 f vss {cwire}
 .ends hutil_mmd_lats
 
-* Inverter, n fins each side.
+* Inverters, 1 and 2 fins each side.
 .subckt hutil_mmd_inv1 vdd vss a y
 Nn1 y a vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ 1 fin: one or two gate loads
 Np1 y a vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -205,7 +171,7 @@ Xrs1 vdd vss rst_n rst hutil_mmd_inv1              $ rst, active high: sets R1, 
 Xrs2 vdd vss rst rsb hutil_mmd_inv1                $ rsb, active low: clears the other bits, flops
 Xsy1 vdd vss vdd ck rsb sy1 hutil_mmd_dffr
 Xsy2 vdd vss sy1 ck rsb en hutil_mmd_dffr
-Xenb vdd vss en enb hutil_mmd_inv2                 $ 2 fins: enb goes to four gates
+Xenb vdd vss en enb hutil_mmd_inv2                 $ 2 fins: enb goes to three gate inputs (9 fins)
 * enables of cells 2 and 3 from R2's extension bits
 Xe2 vdd vss r4 r3 en en2b hutil_mmd_oai21          $ en2b = ~((m4 | m3) & en)
 Xe2i vdd vss en2b en2 hutil_mmd_inv1
@@ -240,7 +206,8 @@ Xs1 vdd vss mo0 ck en s1 hutil_mmd_dffr
 Xs2 vdd vss s1 ck en s2 hutil_mmd_dffr
 Xs3 vdd vss s2 ck en s3 hutil_mmd_dffr
 Xs3i vdd vss s3 s3b hutil_mmd_inv2                 $ 2 fins: five latch gates
-* R1: the m pins, open t = 3..4 after the reload; reset to M = 8 (01000)
+* R1: the m pins, open t = 3..4 after the reload; reset to M = 8 (01000).
+* R1 and R2 need M >= 4: at M = 4 R1 closes half a clk period before R2 opens.
 Xa0 vdd vss m0 s3 s3b rsb a0 hutil_mmd_latr
 Xa1 vdd vss m1 s3 s3b rsb a1 hutil_mmd_latr
 Xa2 vdd vss m2 s3 s3b rsb a2 hutil_mmd_latr

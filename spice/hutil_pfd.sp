@@ -1,27 +1,10 @@
 * hutil_pfd: tri-state phase-frequency detector (ASAP7, 0.7 V), hand-written static CMOS.
 * Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
-* Ports: vdd vss ref fb rst_n up upb dn dnb
-*
-* Each side is a D=1 master-slave flip-flop made of two NAND set-reset latches:
-*   master a: set while the clock is low, cleared by rn;  slave q: set by clk & a, cleared by r.
-* up (dn) rises on the rising edge of ref (fb). When both q are high, rb = NAND(uq, dq) falls,
-* r = NAND(rb, rst_n) rises and clears both slaves directly (AOI pull-down), and rn = not r clears
-* the masters and blocks the set paths. The overlap pulse on up and dn is this three-gate loop,
-* 33 ps at tt (measured, development deck benches/pfd_dev.py): the charge pump's switches must turn
-* fully on within it, so there is no dead zone. Over the corners it runs 25.1 ps (ff -40 C) to
-* 45.6 ps (ss 125 C): process and supply give 1.5x and temperature 1.2x, more than the 1.6x of a
-* 25-40 ps window; the floor is held and ss 125 C lies above 40 ps.
-* rst_n low holds r high: both flip-flops held clear, up = dn = 0, upb = dnb = vdd.
-* Outputs: q -> inverter -> inverter -> up, and q -> always-on transmission gate -> inverter -> upb,
-* two matched stages each way (crossings within 2 ps at every corner). Each output drives one
-* steering gate of hutil_cp (about 4 fins).
-* Logic devices are lvt at minimum length (less spread of the reset pulse over the corners than
-* rvt: 1.8x against 1.9x); the two rb pull-down devices are rvt to set the pulse's floor.
 .subckt hutil_pfd vdd vss ref fb rst_n up upb dn dnb
 
 * ---------------- ref side (up) ----------------
 * ucb = not ref: master's set condition (clock low)
-Npuc  ucb ref vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ minimum: loads ref with 2 fins only
+Npuc  ucb ref vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ minimum: 2 of ref's 5 fins of load
 Nnuc  ucb ref vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * usa = NAND(ucb, rn): active-low set of the master, blocked while reset
 Npusa1 usa ucb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ minimum: off the critical edge
@@ -62,7 +45,7 @@ Nnuo1 uo1 uq vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 * output path, complement: uq -> always-on transmission gate -> uo2 -> upb
 Nnutg uq vdd uo2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ always on: a one-stage delay with no inversion
 Nputg uq vss uo2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-* output inverters: 3 fins drive a 4-fin steering gate plus wire with edges near 10 ps
+* output inverters: 3 fins drive a hutil_cp gate input (2 + 4 fins) and wire, edges near 10 ps
 Npuo up uo1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnuo up uo1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Npub upb uo2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07    $ equal to up's driver: matched edges
@@ -109,10 +92,12 @@ Npdb dnb do2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.
 Nndb dnb do2 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 
 * ---------------- reset path ----------------
+* The overlap pulse on up and dn is this loop's delay: keep it long enough for the pump's switches
+* to turn fully on, or the loop gets a dead zone.
 * rb = NAND(uq, dq): falls when both are high
 Nprb1 rb uq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nprb2 rb dq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nnrb1 rb uq xrb vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ one fin, rvt: its fall sets the overlap pulse's floor (25 ps at ff -40 C)
+Nnrb1 rb uq xrb vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08     $ one fin, rvt: its fall sets the overlap pulse's floor
 Nnrb2 xrb dq vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * r = NAND(rb, rst_n): high to clear; rst_n low holds it high
 Npr3a r rb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07      $ rising r is the reset edge; r drives 10 fins of AOI and the rn inverter

@@ -1,14 +1,5 @@
-* hutil_top: the analog part of HUTIL, wiring the leaf blocks (architecture section 1).
-* Not a leaf cell: decks .include it after the cells' netlist. The logic (MASH, band search,
-* sequencer) sits outside and reaches these ports through real inverters.
-*
-* Ports: vdd vss en ref pfd_rst_n mmd_rst_n hold pre fast trim0 trim1 trim2 b0 b1 b2 b3 b4
-*        m0 m1 m2 m3 m4 fb vctrl vco out2 clkout
-*   ref        250 MHz reference (through the bench's or the tile's own inverter)
-*   fb         feedback clock from the MMD (to the PFD here, and out to the MASH)
-*   vctrl      control voltage (observed by benches)
-*   vco, out2  VCO output and tracking-divider output (observed by benches)
-*   clkout     output buffer's drive into the tile clock tree
+* hutil_top: the analog part of HUTIL, wiring the leaf blocks.
+* Decks .include this after the leaf cells' netlists, whose subcircuits it instantiates.
 .subckt hutil_top vdd vss en ref pfd_rst_n mmd_rst_n hold pre fast trim0 trim1 trim2
 + b0 b1 b2 b3 b4 m0 m1 m2 m3 m4 fb vctrl vco out2 clkout
 Xbias vdd vss en vbn vbp vmid hutil_bias

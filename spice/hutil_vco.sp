@@ -1,38 +1,9 @@
 * hutil_vco: three-stage current-starved single-ended ring VCO with a 5-bit binary capacitor bank
-* on each ring node and a two-inverter buffer to out. f_vco 1.8 to 13.4 GHz at tt over bands
-* 0..31, VCTRL 0.15 V .. vdd-0.15 V and both temperatures; Kvco/f 0.55 to 0.66 /V, positive
-* (bench vco, tt). The range is wider than the 4.0-7.2 GHz served because at a fixed code the
-* ring's frequency at ff, -40 C is 2.14x (band 0) to 3.2x (band 31) of that at ss, 125 C (bench
-* vco): current, supply and the 20% capacitor spread. At mid-window band 0 runs 7.51 GHz at ss,
-* 125 C and band 31 4.01 GHz at ff, -40 C (bench vco).
-*
-* How it works
-*   V-to-I: the PMOS diode at vbp carries Iref = Ifix + In(vctrl) - Ip(vctrl). Ifix comes from an
-*   NMOS with its gate on en (strong inversion, Vgs = vdd); In and Ip come from a complementary
-*   long-channel pair whose gates are on vctrl: the NMOS adds and the PMOS removes current, so
-*   their transconductances add. Near 0.15 V the PMOS half acts alone, near vdd-0.15 V the
-*   NMOS half. Their sizes (7 NMOS fins, 6 PMOS) set each band's span (at 5 and 5, bands 1 and 2
-*   overlapped 9% at ss, 125 C) and keep Kvco/f within a factor 1.5 over the window at tt
-*   (bench model; with 7 PMOS fins against 5 it was 2, and the loop's bandwidth left 4-8 MHz).
-*   Ifix carries nearly all of Iref at mid-window, where the halves' currents nearly cancel.
-*   vbp sets the PMOS starvers (x16/15 of Iref); a PMOS mirror (x8/15) feeds the NMOS diode at
-*   vbn, which sets the NMOS starvers (x2 of that). Pull-up and pull-down are both starved, so each
-*   stage edge is a constant-current ramp on the node capacitance: f ~ I/(3*C*vdd).
-*   vbp and vbn leave the cell: the tracking divider's half-width starvers sit on them, so the
-*   V-to-I and mirrors are shared and only the starvers and the rings' inverters can mismatch.
-*   Bands: b_k = 1 connects {cscale*Cu*2^k} to vss through an NMOS switch: code 0 fastest.
-*   en = 0: Ifix and the vctrl NMOS are cut, vbp is pulled to vdd and vbn to vss (all starvers off,
-*   the divider's too), the ring is held at n1 = 0, n2 = vdd, n3 = 0: no static current, out = 0.
-*
-* The tracking divider hutil_ilfd is generated from this cell by tools/ilfd_from_vco.py: the ring,
-* clamps, bank, injection-device dummies and first buffer inverter are copied with every device
-* that carries the ring's current (marked [DS]: starvers and inverters) at half its nfin (same
-* count of parallel instances, same L), so that it free-runs at f_vco/2. Every [DS] device has an
-* even nfin. Starvers and inverters are split into parallel instances (each draws its own
-* threshold offset, so mismatch averages over the instances). The ring's nodes carry the
-* divider's injection switch and its two dummies, off, so that both rings' nodes are loaded alike.
-* Source and drain junction areas and perimeters (asej adej psej pdej) are written from nfin by
-* tools/junctions.py.
+* on each ring node and a two-inverter buffer to out.
+* Junction areas and perimeters (asej adej psej pdej) are written from nfin by tools/junctions.py.
+* hutil_ilfd is generated from this cell by tools/ilfd_from_vco.py, which copies each device tagged
+* [DS] at half its nfin: keep those nfin even, write their comments as "role; reason", and run the
+* tool after every edit here.
 *
 .subckt hutil_vco vdd vss en vctrl b0 b1 b2 b3 b4 out vbp vbn
 
@@ -49,7 +20,7 @@ Npd3 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.0
 Nfx1 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07     $ 2 x 4 fins set Ifix (nearly all of Iref at mid-window)
 Nfx2 vbp en vss vss nmos_rvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * vctrl-driven part, NMOS adds current as vctrl rises; source through the en switch
-Nvn1 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ l=100n: gm ~35 uA/V a fin pair; 2 + 2 + 2 + 1 fins carry the window's upper half (5 against the PMOS's 5: bands 1 and 2 overlapped 9% at ss, 125 C)
+Nvn1 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ l=100n: gm ~35 uA/V a fin pair; 2 + 2 + 2 + 1 fins carry the window's upper half
 Nvn2 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nvn3 vbp vctrl vsn vss nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nvn4 vbp vctrl vsn vss nmos_lvt l=100n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -71,19 +42,19 @@ Nbno vbn enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 
 * ---------------- ring: three starved stages, n3 -> n1 -> n2 -> n3 ----------------
 * stage 1: in n3, out n1
-Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] pull-up starver, 4 x 4 fins against 15 in the diode: ~190 uA
+Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] pull-up starver; 4 x 4 fins against 15 in the diode: ~190 uA
 Nsp1b p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nsp1c p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nsp1d p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
-Nip1a n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] inverter PMOS: 4 x 4 fins, ~3.5x the starver current, so the starver sets the edge (l=20n: speed)
+Nip1a n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] inverter PMOS; 4 x 4 fins, ~3.5x the starver current, so the starver sets the edge (l=20n: speed)
 Nip1b n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nip1c n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nip1d n1 n3 p1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
-Nin1a n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] inverter NMOS: 4 x 4 fins, same reason
+Nin1a n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] inverter NMOS; 4 x 4 fins, same reason
 Nin1b n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nin1c n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nin1d n1 n3 q1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
-Nsn1a q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] pull-down starver, 4 x 4 fins = 2 x its diode: ~190 uA
+Nsn1a q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS] pull-down starver; 4 x 4 fins = 2 x its diode: ~190 uA
 Nsn1b q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nsn1c q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 Nsn1d q1 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
@@ -123,8 +94,7 @@ Nsn3c q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1
 Nsn3d q3 vbn vss vss nmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ [DS]
 
 * ---------------- node loads (not delay-setting; copied unchanged) ----------------
-* fixed capacitor: with the parasitics (~6.5 fF, junctions included) sets band 0; 0.55 fF puts
-* band 0 at 7.51 GHz at mid-window at ss, 125 C, 4% above the top target (bench vco)
+* fixed capacitor: 0.55 fF keeps the VCO's band 0 above 7.2 GHz at mid-window at ss, 125 C
 cf1 n1 vss {cscale*0.55f}
 cf2 n2 vss {cscale*0.55f}
 cf3 n3 vss {cscale*0.55f}
@@ -139,10 +109,9 @@ Nof3 n3 enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nog3 n3 vdd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ load dummy, off
 
 * ---------------- capacitor bank: bit k = {cscale*Cu*2^k} in series with an NMOS to vss ----------------
-* Cu = 0.90 fF: band 31 at 4.01 GHz at mid-window at ff, -40 C (bench vco), so the search's count
-* at a 4.0 GHz target misses by far less than CAL_TOL (0.85 fF: 4.7% high, bench model); switch
-* fins 2^(k+1) keep R_on*C at ~2.4 ps (LSB 2.7 kohm x 0.90 fF): at 4.5 ps the divider, twice as
-* slow, saw more of each capacitor than the VCO and read 3% low in bands 4 to 6
+* Cu = 0.90 fF: the VCO's band 31 reaches 4.0 GHz at mid-window at ff, -40 C. Switch fins 2^(k+1)
+* keep R_on*C near 2.4 ps (LSB 2.7 kohm x 0.90 fF), so the divider, at half the rate, sees each
+* capacitor as the VCO does.
 cb10 n1 s10 {cscale*0.9f}
 Nb10 s10 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 cb11 n1 s11 {cscale*1.8f}

@@ -1,12 +1,4 @@
 // Self-checking bench of hutil_bandcal with hutil_edgecount (make logic-tb).
-//
-// FB is the VCO of a table (uniform capacitor steps: f = f0 / (1 + k band)) divided by 16 (the
-// tracking divider, then M = 8), following the band pins. Checked: the search's result is the band
-// nearest the target wherever the next nearest is over two counts farther (R5's case at N = 14.4
-// among them), and otherwise one of the two; the nearer-of-two choice taken both ways; the
-// 64-cycle count; the miss rule at both ends (R6 cases A and B) and against CAL_TOL's scale; the
-// search's length in REF cycles.
-// Measured cost: 1 s of one CPU on this machine (Icarus 13).
 `timescale 1ps / 1fs
 
 module hutil_bandcal_tb;
@@ -32,6 +24,7 @@ module hutil_bandcal_tb;
 
     always #(TREF / 2.0) ref_clk = ~ref_clk;
 
+    // FB: the band's VCO divided by 16 (the tracking divider, then M = 8)
     real f_vco[32];                  // GHz
     real f_fb;
     always begin
@@ -117,7 +110,7 @@ module hutil_bandcal_tb;
         #(3 * TREF) rst_n = 1'b1;
         #(4 * TREF);
 
-        // R5: band 4 at 7.56 GHz, band 5 at 7.18 GHz, target 7.2 GHz
+        // band 4 at 7.56 GHz, band 5 at 7.18 GHz, target 7.2 GHz
         check_nearest(14.4, "R5");
         check(band == 5'd5, $sformatf("R5: band %0d for N = 14.4 (band 5 expected)", band));
 
@@ -131,7 +124,7 @@ module hutil_bandcal_tb;
         check(nearer_first > 3 && nearer_other > 3,
               $sformatf("nearer of two taken both ways (%0d trial, %0d neighbour)", nearer_first, nearer_other));
 
-        // R6 A: N = 8.0, band 31 at 4.10 GHz (2.5 % high), reachable: no miss
+        // N = 8.0, band 31 at 4.10 GHz (2.5 % high), reachable: no miss
         table_uniform(9.6, (9.6 / 4.10 - 1.0) / 31.0);
         search(8.0, result, cycles, missed, counted);
         check(result == 31 && !missed, $sformatf("R6 A: band %0d, miss %0d", result, missed));
@@ -144,7 +137,7 @@ module hutil_bandcal_tb;
         end
         tolerance = 10'd41;
 
-        // R6 B: N = 14.4, band 0 5.1 % low: a miss
+        // N = 14.4, band 0 5.1 % low: a miss
         table_uniform(7.2 * 0.949, 0.06);
         search(14.4, result, cycles, missed, counted);
         check(result == 0 && missed, $sformatf("R6 B: band %0d, miss %0d", result, missed));

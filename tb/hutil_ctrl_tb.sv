@@ -1,13 +1,4 @@
 // Self-checking bench of hutil_ctrl around a behavioural plant (make logic-tb).
-//
-// Plant: VCO from a band table (uniform capacitor steps, a drift of whole bands settable), at
-// 2 N x 250 MHz exactly while the loop is closed on a band within reach of the target (an ideal
-// loop), else at the band's own frequency; OUT2 = VCO / 2 into the MMD's behaviour; a tri-state
-// PFD with a 30 ps reset path. Checked on every REF cycle: each pin against the sequencer's state
-// (one rule for mmd_rst_n), icp_trim = trim table [band], locked and cal_fail only in their states.
-// Checked per case: the order of states, FB running at M = 8 through the search, FB's first three
-// edges after each close, bands chosen, stored and shifted by the drift, time-outs and FAIL.
-// Measured cost: 2.5 s of one CPU on this machine (Icarus 13).
 `timescale 1ps / 1fs
 
 module hutil_ctrl_tb;
@@ -40,7 +31,7 @@ module hutil_ctrl_tb;
 
     always #(TREF / 2.0) ref_clk = ~ref_clk;
 
-    // ---- plant ----
+    // ---- plant: an ideal loop at 2 N x 250 MHz on a band within reach, else the band's own ----
     real f_band[32];                 // VCO at mid-window, GHz
     int  drift_bands = 0;            // the table seen shifted by this many codes
     real reach = 0.07;               // a band locks when within this of the target
@@ -412,7 +403,7 @@ module hutil_ctrl_tb;
         reach = 0.07;
         drift_bands = 0;
 
-        // R6 B: N = 14.4, band 0 9 % low, beyond its reach: FAIL after the search
+        // N = 14.4, band 0 9 % low, beyond its reach: FAIL after the search
         table_uniform(7.2 * 0.91, 0.06);
         set_n(14.39999);
         begin_path();
@@ -423,7 +414,7 @@ module hutil_ctrl_tb;
         read(4'hD, d);
         $display("R6 B: count %0d against 115.2 (band %0d)", d[7:0], band);
 
-        // R6 A: N = 8.0, band 31 at 4.10 GHz: locks
+        // N = 8.0, band 31 at 4.10 GHz: locks
         table_uniform(9.6, (9.6 / 4.10 - 1.0) / 31.0);
         cold_start(8.0, "R6 A", cycles);
         check(band == 5'd31, $sformatf("R6 A: band %0d", band));

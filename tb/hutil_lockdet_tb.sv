@@ -1,10 +1,4 @@
 // Self-checking bench of hutil_lockdet with hutil_edgecount (make logic-tb).
-//
-// FB at a set rate against REF, PFD pulses set by the bench. Checked: lock after exactly eight
-// good windows of 32 REF cycles; 31 and 33 edges a window good, 30 and 34 failing; a pulse still
-// high at a REF falling edge fails its window; one failing window keeps lock, two lose it, once;
-// relock after eight more; enable low clears at once.
-// Measured cost: 0.2 s of one CPU on this machine (Icarus 13).
 `timescale 1ps / 1fs
 
 module hutil_lockdet_tb;

@@ -1,16 +1,4 @@
-// The logic's bench (bench logic): hutil_ctrl, Verilated, closes its loops on the loop model
-// with the typical corner's parameters. Each case counts its failed checks; a case that fails
-// stays in and is listed. The calibration cases set the model's oscillator to the failing cases
-// of the review (R6): every band's tuning curve scaled so that band 31 reads 4.10 GHz at mid-
-// window (fast corner, N = 8.0, reachable: must not fail), or band 0 below 7.2 GHz at N = 14.4
-// (slow, cold): 5.1 % low, which this oscillator reaches inside its window (its bands reach
-// about 8 % either way), must lock; 9 % low, beyond its reach and inside one step, must fail.
-// Loss of lock comes from a step of the reference frequency.
-//
-// Measured cost on this machine: under 1 s to run; about 15 s to build once the Verilated logic
-// (mk/model.mk) is built.
-//
-//   hutil_logic_bench PARAMS
+// The logic's bench (bench logic): hutil_ctrl, Verilated, closes its loops on the loop model.
 #include "cases.h"
 #include "hutil_model.h"
 
@@ -225,7 +213,7 @@ int main(int argc, char** argv) {
                     loop.band(), (t_lost - t1) * 1e6);
     });
 
-    // Drift seen on the channel in use carried to a hop (plan case 3): both channels stored, then
+    // Drift seen on the channel in use carried to a hop: both channels stored, then
     // the reference 7 % slow (the oscillator seems 7 % fast), a search again at the channel in
     // use, and a hop that must take the stored band shifted by the drift, with no fallback.
     run_case("hop_after_drift", [&] {
@@ -261,7 +249,7 @@ int main(int argc, char** argv) {
                     stored_b, drift, loop.band());
     });
 
-    // R6 A: fast oscillator, N = 8.0, band 31 at 4.10 GHz mid-window: reachable, must lock.
+    // Fast oscillator, N = 8.0, band 31 at 4.10 GHz mid-window: reachable, must lock.
     run_case("calibration_end_low_reachable", [&] {
         Params q = scaled(p, 31, 4.10e9);
         Loop loop(q, std::make_unique<LogicControl>());
@@ -275,8 +263,8 @@ int main(int argc, char** argv) {
         std::printf("  band 31 count %d against 64\n", field(loop.read_reg(COUNT), 0, 8));
     });
 
-    // R6 B, as the review put it: band 0 5.1 % low mid-window, inside this oscillator's reach:
-    // must lock.
+    // Band 0 5.1 % low mid-window at N = 14.4, inside this oscillator's reach (its bands reach
+    // about 8 % either way): must lock.
     run_case("calibration_end_high_reachable", [&] {
         Params q = scaled(p, 0, 7.2e9 * 0.949);
         Loop loop(q, std::make_unique<LogicControl>());
@@ -290,7 +278,7 @@ int main(int argc, char** argv) {
         std::printf("  band 0 count %d against 115.2\n", field(loop.read_reg(COUNT), 0, 8));
     });
 
-    // R6 B beyond reach: band 0 9 % low mid-window, past the top of its window: must fail.
+    // Band 0 9 % low mid-window, past the top of its window and inside one step: must fail.
     run_case("calibration_end_high_fails", [&] {
         Params q = scaled(p, 0, 7.2e9 * 0.91);
         Loop loop(q, std::make_unique<LogicControl>());

@@ -1,19 +1,9 @@
 // hutil_loop_settle: the feedback divider's behaviour around the real modulator, as ngspice's
-// d_cosim sees it in the loop bench's settling run (benches/loop.py, run "settle").
-//
-// The settling run keeps the charge-pump path on transistors (bias, PFD, CP, filter) and
-// replaces the oscillator and dividers by behaviour fitted to their benches at the corner:
-// XSPICE d_osc gives OUT2 from VCTRL by the VCO bench's tuning curve of the band in use, divided
-// by two (the tracking divider, locked, as its bench shows), and this module counts OUT2 as
-// hutil_mmd does (its bench: one-cycle latency of M, and after reset two cycles of 8 before the
-// pins govern), around hutil_mash11 itself, clocked by the FB it makes.
-//
-// One input vector and one output vector (XSPICE lists the most significant bit first):
-//   d_in  [out2 rst_n n4 n3 n2 n1 n0 f15 .. f0] = din[22:0]
-//   d_out [fb m4 m3 m2 m1 m0]                   = dout[5:0]
-// The MMD's clock-to-out delay is the d_cosim model's delay, set per corner from the mmd bench.
+// d_cosim sees it in the loop bench's settling run.
 `timescale 1ps / 1ps
 
+// One vector each way, XSPICE lists most significant bit first. The MMD's clock-to-out delay is
+// the deck's d_cosim delay, set per corner.
 module hutil_loop_settle (
     input  wire  [22:0] din,    // {out2, rst_n, n_int[4:0], frac[15:0]}
     output logic [5:0]  dout    // {fb, m[4:0]}

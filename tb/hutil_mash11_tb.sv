@@ -1,11 +1,4 @@
 // Self-checking bench of hutil_mash11 in Icarus (make mash-tb).
-//
-// For each (n_int, frac) case: reset with the clock stopped (m must read n_int, no unknown bit),
-// then 2^17 FB cycles at 250 MHz, one full period of both accumulators for every frac.
-// Checked each cycle: m in 7 .. 16, y = m - n_int in -1 .. 2, and y equal to a reference written
-// straight from y[n] = c1[n] + c2[n] - c2[n-1] in integer arithmetic. Checked per case: the sum of
-// y over the period is exactly 2 * frac (mean n_int + frac / 65536), and an asynchronous reset
-// between clock edges returns m to n_int at once. Last line: "N passed, N failed".
 `timescale 1ps / 1ps
 
 module hutil_mash11_tb;

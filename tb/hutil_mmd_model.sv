@@ -1,10 +1,4 @@
 // Behaviour of hutil_mmd at its pins, for the logic's benches (not synthesised).
-//
-// While rst_n is low: out low, both retiming latches follow the pins. After rst_n rises: a two-flop
-// synchroniser on clk, then out rises on the M-th clk rising edge after the edge that releases it
-// and stays high for one clk period. The pins are sampled 3 clk periods after each out rising edge
-// and govern the cycle after next (one cycle of latency); the first two cycles use the pins held
-// at release.
 `timescale 1ps / 1ps
 
 module hutil_mmd_model (

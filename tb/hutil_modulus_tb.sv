@@ -1,11 +1,4 @@
 // Self-checking bench of hutil_modulus with the MMD's behaviour (make logic-tb).
-//
-// Each case releases mmd_rst_n on a REF edge with OUT2 at N x 250 MHz and a chosen phase, and
-// times FB's edges. Checked: cycle lengths (first: synchroniser + M1, then M1, M3, then
-// n_int + y with y from c1 + c2 - c2[n-1] of a modulator started on FB edge 2), edges 1 and 2
-// within 5/3 input periods of k x 4 ns, edge 3 within one, every later edge within three
-// (2000 cycles), and M = 8 throughout in search mode.
-// Measured cost: 3 s of one CPU on this machine (Icarus 13).
 `timescale 1ps / 1fs
 
 module hutil_modulus_tb;

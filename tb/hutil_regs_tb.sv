@@ -1,10 +1,4 @@
 // Self-checking bench of hutil_regs with hutil_bandtable (make logic-tb).
-//
-// Checked: every register's reset value; N_INT and FRAC written in either order taken as one
-// value only by START or HOP, across 14.0 both ways; a pair outside 8.0..14.4 refused with
-// RANGE_ERR and IRQ set and the N taken kept; START over HOP, STOP over both; IRQ set, enabled,
-// cleared by writing one, a set winning over a clear; band table and trim table access.
-// Measured cost: 0.1 s of one CPU on this machine (Icarus 13).
 `timescale 1ps / 1ps
 
 module hutil_regs_tb;

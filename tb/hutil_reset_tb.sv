@@ -1,10 +1,4 @@
 // Reset test of hutil_ctrl in Icarus (bench reset: make reset-test).
-//
-// REF runs throughout and FB never moves. rst_n is low for 20 REF cycles, then high; after 100
-// cycles a START is written, and the search runs on a silent FB to its end (FAIL). Every output
-// bit is read on every REF cycle from 1 ns after rst_n falls; the figure is the number of output
-// bits that were x or z at any of those reads.
-// Measured cost: 0.2 s of one CPU on this machine (Icarus 13).
 `timescale 1ps / 1ps
 
 module hutil_reset_tb;

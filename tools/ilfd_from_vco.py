@@ -1,19 +1,4 @@
-"""Regenerates the copied part of spice/hutil_ilfd.sp from spice/hutil_vco.sp.
-
-The tracking divider is the VCO's own stage and bank: every line of hutil_vco's body is copied
-but the V-to-I and mirrors (the divider's starvers sit on the VCO's vbp and vbn) and the VCO's
-second buffer inverter (the divider's own buffer follows the first). Each device marked [DS]
-(it carries the ring's current: starvers and inverters) is copied at half its nfin, so both rings
-run at one current density; each stage's inverter gets, per side, a load dummy (source on drain,
-so it carries no current) standing for the VCO's other half's gate and drain load. The VCO's
-injection-device dummy across n1-n2 becomes the injection switch, its gate on inj. Junction
-parameters are written for each copied nfin (tools/junctions.py). The divider's header (up to its
-.subckt line, with the VCO file's md5) and its own part (from its output buffer to .ends) are
-kept as written by hand.
-
-    python3 tools/ilfd_from_vco.py           rewrite spice/hutil_ilfd.sp
-    python3 tools/ilfd_from_vco.py --check   fail if the file differs from what it would write
-"""
+"""Regenerates the copied part of spice/hutil_ilfd.sp from spice/hutil_vco.sp."""
 import hashlib
 import os
 import re
@@ -31,8 +16,8 @@ OWN_PART = "\n* ---------------- own output buffer"
 SECTION = "* ----------------"
 SHARED = "* ---------------- V-to-I"           # not copied: the VCO's vbp and vbn are ports
 INVERTER = re.compile(r"^N(ip|in)(\d)d (\S+) (\S+) \S+ (\S+) (\S+) l=(\S+) ")
-# Load dummy of each inverter side: below half the VCO's side (8 fins) because its source, tied
-# to its drain, loads the node as well; sized on the free-running ratio (bench ilfd_ratio, tt).
+# Load dummy of each inverter side: under the 8 fins it stands for, since its source, tied to its
+# drain, loads the node as well.
 DUMMY_NFIN = 4
 DEVICE = re.compile(r"^(N\S+(?:\s+\S+){5}\s+l=\S+\s+)nfin=(\d+)((?:\s+(?:asej|adej|psej|pdej)=[-+.0-9eE]+)*)"
                     r"(\s*)(\$.*)?$")
@@ -55,8 +40,9 @@ def body_from_vco(src):
             n = int(m.group(2))
             if n % 2:
                 sys.exit(f"ilfd_from_vco: a delay-setting device with odd nfin: {line}")
-            rest = m.group(5)[m.group(5).index("[DS]") + 4:]
-            note = (";" + rest) if rest.strip() else ""
+            # the VCO's comment is "role; reason": the copy keeps the role, the reason is the VCO's
+            role = m.group(5)[m.group(5).index("[DS]") + 4:].split(";")[0].strip()
+            note = f": {role}" if role else ""
             line = f"{m.group(1)}nfin={n // 2}{m.group(4)}$ [DS] half of the VCO's {n}{note}"
         elif re.match(r"^N(bp2|bn2) out o1 ", line):
             continue                                  # the VCO's second buffer inverter
@@ -72,7 +58,8 @@ def body_from_vco(src):
             side, stage, node, gate, bulk, model, length = m.groups()
             out.append(junctions.device_line(
                 f"N{side}{stage}x {node} {gate} {node} {bulk} {model} l={length} nfin={DUMMY_NFIN}")
-                + "   $ load dummy, no current: the VCO's other half's gate and drain load")
+                + f"   $ load dummy, no current: {DUMMY_NFIN} fins for the gate and drain load of "
+                "the VCO's other half")
     text = "\n".join(out).rstrip("\n") + "\n"
     return re.sub(r"\n{3,}", "\n\n", text)
 

@@ -1,35 +1,20 @@
-"""Writes each transistor's source and drain junction areas and perimeters from its nfin.
-
-The rule, from the kit's ASAP7 design rule manual, tables 3.3.1 and 3.4.1:
-  fin pitch 27 nm (FIN.S.1), so a device's source or drain is nfin x 27 nm wide (ACTIVE.W.2: active
-  width in steps of 27 nm; the kit's cell netlists give W = nfin x 27 nm);
-  gate pitch 54 nm (GATE.S.1) less the 20 nm gate (GATE.W.1): 34 nm of source or drain between a
-  gate and the next one (GATE.S.2), for every device, whatever its l.
-  asej = adej = nfin x 27 nm x 34 nm
-  psej = pdej = nfin x 27 nm + 2 x 34 nm   (the edges away from the gate; BSIM-CMG counts the gate
-                                            edge apart, through CJSWGS, which the cards leave at 0)
-Each device line carries one finger; parallel instances each get their own regions.
-
-The kit's cards set bulkmod = 1 and no CJS or CJSWS, so BSIM-CMG's defaults act: 5e-4 F/m^2 and
-5e-10 F/m (0.26 fF on a 16-fin drain at zero bias, nearly all of it sidewall).
-
-    python3 tools/junctions.py           rewrite the device lines of every project file
-    python3 tools/junctions.py --check   fail if a transistor line lacks the four or differs
-"""
+"""Writes each transistor's source and drain junction areas and perimeters from its nfin."""
 import glob
 import os
 import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIN_PITCH = 27e-9
-SD_EXTENT = 54e-9 - 20e-9
+FIN_PITCH = 27e-9                 # FIN.S.1: a source or drain is nfin x 27 nm wide
+SD_EXTENT = 54e-9 - 20e-9         # gate pitch (GATE.S.1) less the 20 nm gate (GATE.W.1), whatever l
 PATTERNS = ("spice/*.sp", "benches/*.sp", "benches/*.py")
 TRANSISTOR = re.compile(r"\bN\w*(\s+\S+){4}\s+[np]mos_\w+\b")
 DEVICE = re.compile(r"(\bN\w*(?:\s+\S+){4}\s+[np]mos_\w+\s+l=\S+\s+nfin=(\d+))"
                     r"((?:\s+(?:asej|adej|psej|pdej)=[-+.0-9eE]+)*)")
 
 
+# Perimeters count the edges away from the gate: BSIM-CMG takes the gate edge apart, through
+# CJSWGS, which the kit's cards leave at 0.
 def params(nfin):
     width = nfin * FIN_PITCH
     area = width * SD_EXTENT
