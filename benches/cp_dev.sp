@@ -1,19 +1,7 @@
 * cp_dev: development deck of hutil_cp with hutil_bias (plain ngspice, not a signoff bench).
-*
-* Run from a folder holding the corner header as dev_header.spice (the project's development
-* header for tt: models, .temp, .param vdd rscale cscale cwire) and a .spiceinit with
-* `set num_threads=1` and the bsimcmg.osdi line:
-*     ngspice -b <repo>/benches/cp_dev.sp
-* The two cells are included by paths relative to this file's folder (../spice/).
-* Cost measured at tt on this machine: DC part a few seconds; the reset-pulse transient
-* (37 ns at 1 ps) about 3 minutes; the hold transient (250 ns at 5 ps) about 3 minutes.
-*
-* What it prints (tt):
-*   icp_up_*, icp_dn_*  UP and DN currents at code 4 with out at 0.15 V, vdd/2, vdd-0.15 V
-*   q_reset             charge into vout (the negative of what the pump left on out) over the
-*                       4 ns cycle holding one 30 ps pulse of up and dn together (C)
-*   i_cp                pump supply current with those pulses (A)
-*   t10, t1             time after hold rises for 82.5 pF to come from 0 V to within 10 mV, 1 mV of vmid (s)
+* Cost at tt: the DC part a few seconds, each transient about 3 minutes.
+* It runs in a folder that holds the corner header as dev_header.spice and a .spiceinit with
+* `set num_threads=1` and the osdi line; the cells come from ../spice/ beside this file.
 .include dev_header.spice
 .include ../spice/hutil_bias.sp
 .include ../spice/hutil_cp.sp

@@ -1,19 +1,6 @@
-"""The charge pump and the PFD under threshold mismatch, over fixed seeds, in two cheap runs.
+"""The charge pump and the PFD under threshold mismatch, over fixed seeds, for bench model.
 
-Each seed is one die: delvtrand from N(0, SIGMA) on every transistor line of a block, drawn in
-the block's line order from (seed, the block's number in BLOCKS), so a block's draws for a seed
-are the same in every bench and whatever else is drawn.
-  cp_seeds   DC: one nominal hutil_bias feeding two drawn copies of hutil_cp a seed (UP on in
-             one, DN on in the other), every output on its own ammeter from one swept source
-             over the window, normal gear, trim code 4;
-  pfd_seeds  transient: a drawn copy of hutil_pfd a seed, REF and FB together (zero lag) for
-             PFD_CYCLES cycles, each output loaded by the gates it drives in hutil_cp.
-Controls, REF and FB come through kit inverters: one shared, then one a copy.
-Bench model calls start(), finish() and emit(). worst_cp_seed() and drawn_netlist() put the
-worst seed on a copy of the cells; bench loop ran on such a die once (signoff/pending,
-design.spur_on_worst_die) and now runs the cells as drawn.
-Cost measured on this machine, eight seeds, one thread each: cp_seeds 129 s and pfd_seeds 97 s
-at tt with all cores busy, about 20 s and 63 s on a quieter machine.
+Cost: 129 s (cp_seeds) and 97 s (pfd_seeds) of CPU at tt for eight seeds, all cores busy.
 """
 import os
 import re

@@ -1,11 +1,4 @@
-"""Shared plumbing of HUTIL's command benches: decks, ngspice runs, waveform files, figures.
-
-A bench script builds plain ngspice decks that include the corner header and the cells' netlist
-that signoff writes ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), runs them one thread each in its run
-folder ($SIGNOFF_DIR), and prints figures as `name = number`. Any failed run stops the bench with a
-non-zero exit: a missing file, an ngspice error, or a run that did not reach its last line (ngspice
-can stop on ASAP7 with exit code 0, so every deck echoes an end marker that is checked here).
-"""
+"""Shared plumbing of the benches: decks, ngspice runs, waveform files and figures."""
 import os
 import re
 import subprocess
@@ -83,8 +76,8 @@ def kit_cell(name, kit_file=KIT_CELLS):
 
 def run(deck, name, folder=None):
     """Write deck as NAME.sp in the run folder and run ngspice on it, one thread. The deck's
-    control block must end with `echo HUTIL_END` (end_marker() gives the lines). Returns the log's
-    text. Raises BenchError on any failure."""
+    control block must end with `echo HUTIL_END` (end_marker() gives the lines): ngspice can stop
+    on ASAP7 with exit code 0. Returns the log's text. Raises BenchError on any failure."""
     folder = folder or run_dir()
     os.makedirs(folder, exist_ok=True)
     # written only when it differs, so that runs started side by side in one folder never

@@ -1,92 +1,6 @@
-"""Divider bench (ilfd): the tracking injection-locked divide-by-two under mismatch, every band the
-band search can select at this corner and temperature, both window ends (VCTRL 0.15 V and
-vdd - 0.15 V), injected by the real hutil_vco through its own buffer, its output loaded by
-hutil_mmd (running at M = 8) and hutil_outbuf with its 50 ohm, 2 x 50 fF pi and 10 fF load.
+"""Divider bench: the tracking divider's lock margin on every selectable band, under mismatch.
 
-Mismatch: delvtrand from N(0, 25 mV) on every transistor line of the cells' netlist, in file
-order, from one seed: signoff's (SIGNOFF_SEED, 1) in CI; ILFD_SEED in `make ilfd-sweep`, since
-signoff's --seed reaches only rows with samples. A subcircuit's draws are shared by its instances: the two hutil_vco below draw alike
-device for device, and so do the MMD's flip-flops.
-
-Method. The divider's starvers hang on the VCO's vbp and vbn, so a VCO pushed by its VCTRL would
-carry the divider's tuning with it. Here the divider takes vbp and vbn from a second hutil_vco,
-the replica, identical to the injecting one threshold for threshold and held at the operating
-point (VCTRL at the window end, the band under test): the divider sees the bias it has in the
-product, and only the injecting VCO moves. f0, the reference of every detuning, is the replica's
-frequency. The replica's ring runs at f0, so the bias lines carry its kicks at f0, not at the
-pushed frequency, and the injecting VCO's own vbp, vbn carry no divider starvers: both second
-order. The injecting VCO is pushed by VCTRL alone, beyond the rails where the window end leaves
-too little (-0.6 V to 1.3 V on the gates of its V-to-I pair). Near vdd VCTRL has only 3 to 7 %
-left upward (the V-to-I saturates), so there the injecting VCO runs one or more codes faster at
-the lower VCTRL that gives f0 (within about 1 %: the relock is judged there), the fewest codes
-that reach both aims; its out is the same full-swing wave. No bank gate is ever held between the rails.
-
-Runs (at this corner and temperature):
-  scan    the injecting VCO alone (same draws) over the candidate bands at mid-window, then one
-          band over VCTRL -0.6 .. 1.3 V (the law f(VCTRL) / f(window end), taken as the same on
-          every band: the V-to-I sets the current, the band only the capacitance);
-  lo, hi  the whole bench at VCTRL 0.15 V and vdd - 0.15 V, every selectable band in sequence,
-          the two side by side (one thread each);
-  *_relock_bB  only for a band not locked in the short relock window: entered alone from the
-          same band, judged 20 ns after the switch (the row's time).
-Selectable bands: the search counts at mid-window and keeps the nearer of two adjacent codes, so
-every band whose mid-window f_vco lies in 4.0..7.2 GHz, and each outer neighbour whose distance
-to the range's end is within one count (62.5 MHz of f_vco) of its inner neighbour's.
-
-Each band, in divider periods P (from the scan):
-  switch  from the band tested before it; the sequence alternates between the lower and upper
-          halves of the selectable codes, so each switch jumps about half the set (the first from
-          the farthest code, after 1 ns on it); bits of both VCOs and the divider together
-          through kit inverters with 20 ps edges;
-  relock  locked when both divider periods ending in the 2P after a 1P settle hold exactly two
-          VCO edges and the last drifts under 2 % (drift below); else the 20 ns run decides;
-  up      ramped over 1.25P (0.35 ns at least) to +(5 % + guard), aimed at 10.5 %, held 2P
-          (0.45 ns at least: the VCO's own bias lags a faster VCTRL);
-  down    ramped through f0 to -(5 % + guard) over 2.5P (0.7 ns at least), held 2P;
-          back over 0.3P;
-  edges   the lowest code is chirped on up after its up hold, the highest code on down after its
-          down hold, over 4P to VCTRL 1.3 V or -0.6 V: to their lock edges, or a lower bound
-          where the VCO's reach ends first (the log says which).
-Margin. For each divider period from a push's start to its hold's end: D, f_vco's detuning from
-f0 in the push's direction, and d, the divider's drift against the VCO: VCO cycles in the period
-(VCO phase interpolated between its rising edges) less two, over the VCO cycles. For a divider
-described by its phase, dphi/dt = 2 pi f_vco (D - h(phi)) with |h| <= E, the lock edge, every
-period has d >= D - E, so E >= D - d whether it holds or not. A side's figure is the greatest
-D - max(d, 0) over its periods (a divider settling back is credited no more than the detuning
-applied): the held push when the divider holds, else about the detuning where it was lost. A divider that stops (no edge within 1.5 of its periods of the window's end)
-reads 0. The guard, 3 %, covers the drift of a divider still settling in its hold and the push
-falling short of its aim; a divider whose edge lies within about 3 % beyond 5 % can read under 5
-(a false failure, never a false pass). margin_pct: the smaller side, one line per band and window
-end; relock_failures: one line.
-
-Step: trap with a 7 ps maximum, which every step takes. Against 5 ps (development decks of this
-bench, tt, 25 C, bands 5, 10, 11 at VCTRL 0.15 V): f0 within 0.35 %, each side's figure within
-0.16 %. At 8 ps a deck at ff, -40 C stopped 36 ps in.
-Convergence. ngspice 45 stops with "timestep too small" (the step cut to about 1e-23 s: Newton
-fails at every step size; the node it names is only the first unknown of the matrix). Seen:
-before the cells had junction areas, at 4 ps steps, on kit-inverter outputs and the VCO's enable
-inverter (tt); the same 6 ns deck ran through with igcmod = 0 in a copy of the card or ideal
-sources on those lines. With junction areas: at tt, 35 ns in, at a band switch where two PWL
-points lay 0.1 ps apart (a 10 ns deck of that switch stopped alike and ran through with the
-points 1 ps or more apart, as they are now); at ff, -40 C, 0.31 ns after the first band switch
-(31 to 14; the drains of the switches just opened swing to -0.3 V): the deck cut at 1.6 ns stops
-at the same instant, and runs through with gear, with a 6.5 ps step, or with igcmod = 0, but not
-with itl4 = 100. The stop follows the exact step sequence and BSIM-CMG's gate-tunnelling branch,
-not the circuit; whether ngspice's or the model's code is at fault is not shown. A deck that
-stops so is run again at 5 ps, then 6 ps (RETRY_STEPS), and the log says so: at ff, -40 C the
-hi deck stopped at 19 ns under 7 ps and at 63 ns (of 77) under 6 ps, and ran through at 5 ps
-(clean-clone CI run); Gear's method and chgtol = 1e-16 stopped too (9.6 and 66 ns). The
-earlier stop at ff, -40 C came from a bank gate held between the rails through 1 kohm: none is
-driven so here.
-
-Cost (ngspice 45, one thread, this machine, other benches running beside): the whole deck about
-26 ms a step, the MMD's 389 devices more than half of it; the VCO alone about a tenth. Measured,
-bench ilfd at seed 1 on the same cells (signoff sim, one corner at a time), ngspice CPU: tt -40 C
-597 s (11 bands), tt 125 C 389 s (10), ss -40 C 326 s (7), ss 125 C 319 s (7), ff -40 C 1620 s
-(19; two decks stopped and ran again, about 800 s without), ff 125 C 727 s (17): 66 CPU-minutes
-for the six runs, about 53 without the reruns, against the 35 asked of it. In the clean-clone CI
-run of 331ddcf (every bench beside it, load 7 to 15, a slower machine): tt 649 / 527 s, ss 373 /
-456 s, ff 1534 / 771 s at -40 / 125 C, 72 CPU-minutes.
+Cost: 72 CPU-minutes for the six runs of tt, ss and ff at both temperatures (373 to 1534 s each).
 """
 import json
 import os
@@ -477,7 +391,7 @@ class Plan:
 
 def run_plan(plan, net, name, folder):
     """Run a plan's deck; where ngspice stops with "timestep too small" (a Newton failure that
-    follows the exact step sequence, see the header) run it again at a smaller maximum step.
+    follows the exact step sequence) run it again at a smaller maximum step.
     Returns the edges of the injecting VCO, the divider and the replica."""
     for tmax in RETRY_STEPS:
         try:

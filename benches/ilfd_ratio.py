@@ -1,13 +1,6 @@
 """Free-running ratio of the tracking divider, f_ilfd / (f_vco/2) with injection off, at tt.
-Cost at tt on this machine: 9 s of wall time, two ngspice runs side by side, one thread each
-(17 s of CPU in all).
 
-hutil_vco and hutil_ilfd share one DC vctrl (the divider through the VCO's vbp and vbn) and band
-code, both enabled through kit inverters; the divider's inj is held low, the VCO's out carries a
-dummy of the divider's injection gate, and the divider's out drives hutil_outbuf into the
-clock-tree load of bench vco. One run a point: band 4 (3.6 GHz out at tt) at both window ends,
-bands 0 and 31 at mid-window. Prints ratio_bBAND_MV for each,
-then PASS or FAIL against the divider's lock range. Runs in build/ilfd_ratio/, no signoff needed.
+Cost: 17 CPU-seconds, 9 s of wall time with its two ngspice runs side by side.
 """
 import os
 import sys
@@ -22,8 +15,8 @@ import vco  # noqa: E402
 
 VDD = 0.7
 POINTS = [(4, 0.15), (4, VDD - 0.15), (0, VDD / 2), (31, VDD / 2)]
-# Lock range of the divider at tt, band 16, VCTRL 0.15 V, nominal devices: -33 % to beyond
-# +48 % of f_vco/2 (bench ilfd, tt, the divider with its own V-to-I; noted in spice/hutil_ilfd.sp).
+# the divider's lock range at tt, band 16, VCTRL 0.15 V, nominal devices: -33 % to beyond
+# +48 % of f_vco/2 (bench ilfd on the divider with its own V-to-I)
 LOCK_LO, LOCK_HI = 0.67, 1.48
 T_SKIP = 1e-9                 # rings settle
 DIV_PERIODS = 6               # divider periods measured, at the slow guess

@@ -1,47 +1,6 @@
-"""Loop bench: the HUTIL loop at one corner, in the specification's two-run form.
+"""Loop bench: the HUTIL loop at one corner in the specification's two-run form, settle and tr.
 
-The whole loop on transistors costs about 14 s of wall time per simulated ns at tt (measured:
-28 ns of the full deck, every block on transistors and the modulator by d_cosim, 393 s on one
-thread, 2 ps maximum step), so settling from a phase error and judging 32 REF cycles (about
-400 ns) would take about 95 minutes a corner, over the 30 that the specification allows. Two
-runs serve in its place, each figure naming its run:
-
-  run "settle" (figures settle_*): the charge-pump path on transistors (hutil_bias, hutil_pfd,
-    hutil_cp, hutil_lpf) with the oscillator and dividers as behaviour fitted to their benches
-    at this corner: XSPICE d_osc gives OUT2 from VCTRL by the band's tuning curve from the VCO
-    and divider on transistors (benches/vco.py's band run, divided by two), and
-    tb/hutil_loop_settle.sv counts OUT2 as hutil_mmd does around the real modulator
-    rtl/hutil_mash11.sv. It starts from the preset band and VCTRL with a REF phase error of
-    PHASE0_SETTLE and runs until settled; the last 32 REF cycles are judged
-    (measure.lock_verdict): mean OUT2 frequency within 1 MHz of 3.6 GHz and the FB-to-REF phase
-    error, less the modulator's own quantisation rebuilt from the counted FB intervals, within
-    +-PHASE_BAND. The mean raw phase error there is the loop's static phase offset.
-  run "tr" (figures tr_*): every block on transistors (spice/hutil_top.sp) with the modulator
-    acting through d_cosim into the MMD's pins (benches/mash_link.py), started in lock: VCTRL at
-    the preset, REF aligned with the third FB edge after the MMD's reset as the preset's
-    frequency places it (fb_edges_expected) plus PHASE0_TR, then ten REF cycles. It shows the
-    right count (each FB cycle counts the modulus asked, one cycle after it was put on the pins,
-    and OUT2 has exactly half the VCO's edges) and a correction of the right sign and size: in
-    each REF cycle whose phase error is SIGN_MIN or more, the filter's total charge moves the
-    way that cancels it, by 1/2 to 2 times Icp x (error - static offset). Power and, when the
-    run shows lock, the reference spur are read from this run.
-
-Every run starts from the operating point of its whole deck with the charge pump's output held
-at the preset VCTRL (start_lines), so the bias, the charge pump's replica loop and the filter
-start settled; the MMD leaves reset 5 ns after the start, and the PFD in the REF period before
-the first counted edge, with FB low and 1 ns or more from its edges.
-
-locked = 1 when run "settle" locks and run "tr" shows no count error, the divide-by-two and no
-correction of the wrong sign or size.
-
-Inputs come through kit inverters with real edges: REF (two inverters), resets (one each),
-static controls (one inverter for the pins at 1 and one for those at 0), FB into the logic
-and M out of it (benches/mash_link.py). The channel is N = 14.4 (3.6 GHz).
-
-Run "settle" runs on a thread of its own beside run "tr" (one ngspice thread each).
-Cost measured with junction areas, on a machine loaded by other runs: 24.8, 25.1 and 25.8
-CPU-minutes at tt, ss and ff, 13 to 14 minutes of wall time a corner; 20 to 23 minutes of wall
-time a corner in the clean-clone CI run of 331ddcf, every other bench beside it (load 7 to 15).
+Cost: 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff on a loaded machine (18 at tt unloaded).
 """
 import os
 import re
@@ -77,8 +36,8 @@ C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates 
 # nodes whose capacitors hold the filter's charge: C3 (and VCTRL's load), C2, C1, R1's midpoint
 CHARGE_NODES = ["vctrl", "xtop.cpout", "xtop.xlpf.n1", "xtop.xlpf.m1"]
 MAX_STEP_TR = 2e-12                 # the link's adc_bridge samples FB at time points
-MAX_STEP_SETTLE = 3e-12             # no oscillator waveform; at 5 ps ngspice stalled at the PFD's reset release (ff)
-MAX_STEP_SETTLE_RETRY = 3.5e-12     # after a stall; ran through at ff where 3 ps stopped
+MAX_STEP_SETTLE = 3e-12             # 5 ps stalls at the PFD's reset release (ff)
+MAX_STEP_SETTLE_RETRY = 3.5e-12     # after a stall at 3 ps
 T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 runs at f_vco/2
                                     # about 1.5 ns after the start (run tr, tt)
 PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)
@@ -204,6 +163,29 @@ def start_lines(c, vpre, rings=True):
     return ic + [".options method=trap noopiter rshunt=1e10"]
 
 
+def metered_top(path=None):
+    """hutil_top's text with a 0 V source vm_BLOCK between vdd and each block's supply pin, and
+    the blocks' names (their cells less hutil_), so that run tr reads each block's current."""
+    text = open(path or os.path.join(ROOT, "spice", "hutil_top.sp")).read()
+    m = re.search(r"^\.subckt\s+hutil_top\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not m:
+        raise hb.BenchError("no subcircuit hutil_top")
+    lines, blocks = [], []
+    for ln in m.group(0).splitlines():
+        f = ln.split()
+        if f and f[0][0].lower() == "x":
+            if len(f) < 3 or f[1] != "vdd" or not f[-1].startswith("hutil_"):
+                raise hb.BenchError(f"hutil_top instance {f[0]} has no supply pin to meter")
+            block = f[-1][len("hutil_"):]
+            blocks.append(block)
+            lines += [f"vm_{block} vdd vdd_{block} 0", " ".join([f[0], f"vdd_{block}"] + f[2:])]
+        else:
+            lines.append(ln)
+    if not blocks or len(set(blocks)) != len(blocks):
+        raise hb.BenchError(f"hutil_top's blocks {blocks} can't be metered one by one")
+    return "\n".join(lines) + "\n", blocks
+
+
 def filter_caps(c):
     """Capacitance to ground on each of CHARGE_NODES at this corner: hutil_lpf's capacitors (from
     the cells' netlist that is simulated), hutil_top's wire loads on cpout and vctrl, and VCTRL's
@@ -242,7 +224,7 @@ def icp(c, trim_code):
 
 def run_stalling(deck, name):
     """hb.run, once more at MAX_STEP_SETTLE_RETRY if ngspice stopped with 'timestep too small':
-    the stop follows the exact step sequence (doc/failures.md)."""
+    the stop follows the exact step sequence, so another step runs through."""
     try:
         hb.run(deck, name)
     except hb.BenchError:
@@ -352,9 +334,14 @@ def tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, name):
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
         " ".join(st[p] for p in ["hold", "pre", "fast", "trim0", "trim1", "trim2"])
     bn = " ".join(st[f"b{k}"] for k in range(5))
-    save = ["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
+    top, blocks = metered_top()
+    top_file = os.path.join(hb.run_dir(), "hutil_top_metered.sp")
+    with open(top_file, "w") as f:
+        f.write(top)
+    save = (["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
+            + [f"i(v.xtop.vm_{b})" for b in blocks])
     d = [f"* HUTIL loop bench, run {name}: every block on transistors, corner {c['name']}, band {band}",
-         hb.includes(), f".include {os.path.join(ROOT, 'spice/hutil_top.sp')}",
+         hb.includes(), f".include {top_file}",
          hb.kit_cells([INV1, INV2]),
          "* supplies: the IP alone on vip (its power), drivers and logic on vdd",
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}"]
@@ -373,9 +360,11 @@ def tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, name):
 
 
 def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
-    t, wv = hb.read_wrdata(os.path.join(folder, "tr.dat"), 10 + len(CHARGE_NODES))
+    blocks = re.findall(r"^vm_(\w+)\s", open(os.path.join(folder, "hutil_top_metered.sp")).read(),
+                        re.M)
+    t, wv = hb.read_wrdata(os.path.join(folder, "tr.dat"), 10 + len(CHARGE_NODES) + len(blocks))
     ref, fb, out2, vco_, m0, m1, m2, m3, m4, ivdd = wv[:10]
-    charge = sum(caps[n] * v for n, v in zip(CHARGE_NODES, wv[10:]))
+    charge = sum(caps[n] * v for n, v in zip(CHARGE_NODES, wv[10:10 + len(CHARGE_NODES)]))
     half = vdd / 2
     r = measure.crossings(t, ref, half, "rise")
     r = r[r > t_pfd]
@@ -399,11 +388,13 @@ def analyse_tr(folder, vdd, t_pfd, caps, icp, offset):
                                                              icp, offset)
     t_from, t_to = r[2], r[-1]
     power = measure.mean_power(t, -ivdd, vdd, t_from, t_to)
+    block_power = {b: measure.mean_power(t, i, vdd, t_from, t_to)
+                   for b, i in zip(blocks, wv[10 + len(CHARGE_NODES):])}
     spur = measure.ref_spur_dbc(o, F_REF, t_from, t_to)
     moduli = asked[(f >= t_from) & (f <= t_to)]
     return {"count_errors": count_errors, "cycles": cycles, "div2": int(div2),
             "sign_wrong": wrong, "size_wrong": size, "sign_judged": judged, "ratios": ratios,
-            "power": power, "spur": spur,
+            "power": power, "block_power": block_power, "spur": spur,
             "err": err, "moduli": moduli,
             "charge": {"t": t, "charge": charge, "cpout": wv[11], "ref": tr_, "err": err}}
 
@@ -486,6 +477,8 @@ def main():
         if cnt:
             hb.emit(f"tr_m_count_{k}", cnt)
     hb.emit("power_mw", a["power"] * 1e3)
+    for b, p in a["block_power"].items():
+        hb.emit(f"power_{b}_mw", p * 1e3)
     locked = int(sv["locked"] == 1 and a["count_errors"] == 0 and a["div2"] == 1
                  and a["sign_wrong"] == 0 and a["size_wrong"] == 0 and a["sign_judged"] > 0)
     # the spur is read only from a run that shows lock

@@ -1,11 +1,6 @@
 HUTIL development deck: the loop on behavioural blocks (not a sign-off bench)
-* Closes the loop of architecture section 4 before any transistor block exists: the filter is
-* the real R-C network of hutil_lpf (R1 3.3k, C1 80p, C2 2p, R3 2k, C3 0.5p), the charge pump an
-* 80 uA current steered by a tri-state PFD of XSPICE flip-flops with a 30 ps reset delay, and the
-* oscillator a phase integrator with Kvco/f = 0.4 /V around 7.2 GHz divided by 2N = 28.8 as an
-* ideal fractional divider (no MASH). Only the loop's dynamics are checked here: bandwidth,
-* settling from a preset VCTRL with a REF phase error, and the measurement chain of the loop
-* bench. Run: ngspice -b benches/loop_behavioural.sp (writes loop_behavioural.txt here).
+* Cost: 5 s of wall time (4.2 CPU-seconds). ngspice -b benches/loop_behavioural.sp writes
+* loop_behavioural.txt in the folder it runs in.
 
 .param fref=250e6 nfrac=14.4 fvco0=7.2e9 kvf=0.4 vlock=0.35 vpre=0.32
 .param icp=80u r1=3.3k c1=80p c2=2p r3=2k c3=0.5p
@@ -36,7 +31,7 @@ arst [up dn] rstd and1
 adac [up dn] [upa dna] dac1
 .model dac1 dac_bridge(out_low=0 out_high=1 t_rise=5e-12 t_fall=5e-12)
 
-* charge pump and the filter of architecture section 4
+* charge pump and filter
 bcp 0 cpout i = {icp}*(v(upa) - v(dna))
 rr1 cpout n1 {r1}
 cc1 n1 0 {c1}

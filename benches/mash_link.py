@@ -1,36 +1,6 @@
 """The MASH 1-1 modulator in transistor decks: ngspice d_cosim (Icarus) between kit inverters.
 
-link() returns the deck lines that wire the modulator into a deck (spice/hutil_mash_link.sp is
-the same block for the loop's channel, generated from it):
-
-    FB --INVx1--> adc_bridge --~--+
-    rst_n ------> adc_bridge -----+--> d_cosim (mash_cosim.vvp, tb/hutil_mash_cosim.sv)
-    n_int, frac: constant digital nets (d_pullup, d_pulldown)
-        --~--> dac_bridge (15 ps edges) --INVx2--> m0..m4 (the MMD's m pins)
-
-The kit INVx1 on FB is the logic's clock-pin gate, so FB carries a real load and the logic's
-clock arrives through a real gate; its inversion is undone in the digital domain (~), as is the
-inversion of the kit INVx2 that drives each m pin. The d_cosim delay is the logic's
-clock-to-output (a kit flip-flop's clock-to-q and the 5-bit add of hutil_mash11), 80 ps by
-default; the adc bridges add 1 ps. Bridge and logic delays are set in ps, never left at the
-1 ns default. adc_bridge samples its input at the simulator's time points, so an FB edge reaches
-the logic up to one time step late: loop decks keep the maximum step at 2 ps.
-
-Decks that use link() need the kit cells that cells() returns (kit inverters with their
-parasitic subcircuits, hutil_bench.kit_cells()), .param cwire, and the Icarus image build/mash_cosim.vvp
-(make build/mash_cosim.vvp) copied into the run folder under the name given to link().
-
-Run as a script:
-    python3 benches/mash_link.py write [--check]   regenerate tests/cases/mash_link.sp and
-                                                   spice/hutil_mash_link.sp (--check: fail if
-                                                   either changed)
-    python3 benches/mash_link.py run [--folder D] [--cycles N]
-        runs tests/cases/mash_link.sp's deck at tt (or at the corner signoff sets) and prints
-        the figures: 250 MHz FB through kit inverters, 1024 FB cycles at N = 14.4, M read on the
-        kit inverters' outputs and compared cycle by cycle with the modulator's equations.
-Measured cost, tt, one thread, this deck (13 kit inverters, the link among them): 0.18 s per simulated ns
-at a 5 ps maximum step (1024 cycles, 4.12 us: 743 s), 0.41 s/ns at 2 ps (64 cycles: 115 s).
-At a maximum step of 10 ps ngspice stopped with "timestep too small" just after an m change.
+Cost: 0.18 s per simulated ns at a 5 ps step, 0.41 s/ns at 2 ps (tt, one thread, the test deck).
 """
 import argparse
 import os
@@ -74,7 +44,9 @@ def link(fb="fb", rst_n="rst_n", m=("m0", "m1", "m2", "m3", "m4"), vdd="vdd", vs
     """Deck lines wiring hutil_mash11 (through tb/hutil_mash_cosim.sv) into a deck. fb and
     rst_n are analog nets of the deck (rst_n active low, a full-swing logic level); m lists
     the MMD's m0..m4 pins, which the link drives through kit inverters. n_int and frac are
-    constant digital nets. vdd_volts sets the bridges' threshold (half supply) and swing."""
+    constant digital nets. vdd_volts sets the bridges' threshold (half supply) and swing. The
+    deck needs cells(), .param cwire, and build/mash_cosim.vvp copied into its run folder as
+    vvp."""
     if not (8 <= n_int <= 14 and 0 <= frac <= 65535):
         raise ValueError(f"channel n_int {n_int} frac {frac} outside 8.0 .. 14.x")
     if len(m) != 5:

@@ -1,7 +1,4 @@
-"""Measurements on simulated waveforms: edge times, frequency, lock, reference spur, power.
-
-Product code: tests/test_measure.py feeds each one a signal with a known answer.
-"""
+"""Measurements on simulated waveforms."""
 import numpy as np
 
 
@@ -114,7 +111,7 @@ def edge_ratio_ok(fast_edges, slow_edges, ratio=2):
 
 def lock_verdict(ref_edges, fb_edges, out_edges, vco_edges, f_target, tref,
                  f_tol=1e6, window_cycles=32, phase_band=None):
-    """The loop's lock figures (architecture section 6): the mean output frequency over the last
+    """The loop's lock figures: the mean output frequency over the last
     window_cycles REF periods is within f_tol of f_target, the FB-to-REF phase error over that
     window stays within phase_band (default a tenth of a REF period) and the output has exactly
     half the VCO's edges there (vco_edges None: not judged here, divide_by_two None). Returns a

@@ -1,57 +1,6 @@
-"""mmd bench: hutil_mmd counts every modulus 7..16 and every change between them.
+"""MMD bench: hutil_mmd on transistors counts every modulus 7..16 and the changes between them.
 
-Transistor bench of the multi-modulus divider alone (cell hutil_mmd), one ngspice run at the corner
-signoff sets. The input runs at three frequencies in turn, each segment starting on an out edge:
-  5.0 GHz: the two reset cycles of 8, then every change that crosses a range boundary
-    (7 | 8..15 | 16) both ways, with 7->7 and 16->16 (boundary_cover(): 37 cycles, every modulus);
-  2.0 GHz: every modulus and each of the six changes between range classes (SHORT: 13 cycles);
-  3.6 GHz: four moduli of a MASH 1-1 near N = 14.4, for the power figure (the budget point).
-The whole de Bruijn order B(10, 2) over 7..16 (every ordered pair, repeats included: 100 changes,
-101 moduli) at both frequencies is `make mmd-full` (`python3 benches/mmd.py full`), a long run
-outside CI at every corner and both temperatures, recorded in the datasheet
-(`python3 benches/mmd.py table`).
-Drivers and loads: clk, rst_n and m0..m4 each come from a source with 25 ps ramps through a kit
-inverter (INVx2 for clk, as the tracking divider's buffer would; INVx1 for the others); out drives
-two kit INVx1 inputs (the PFD's fb input and the modulator's clock inverter), each loaded in turn
-by a kit INVx1. The divider has its own supply, so power_mw is the divider's alone, its out load
-included.
-
-Schedule. rst_n rises half a period after clk source edge K0; the divider's first out rising edge
-is expected on source edge K0 + 10 (synchroniser two edges, then 8 clk periods). The m pins take
-the next modulus 100 ps + lag after the clk source edge of each out rising edge, lag alternating
-100 and 330 ps, so that they move 30..400 ps after out as the modulator's contract says (checked
-against the simulated edges; a violation while the divider counts right is a bench error). The
-modulus put on the pins after out edge k governs the cycle from out edge k+1 to k+2 (one cycle of
-latency), and the first two cycles are 8.
-
-Count judge (count_check). Each out rising edge gets the index of the clk source edge it follows
-and an expected out edge: the k-th when there are as many as expected, else the nearest. A cycle
-is right when each of its two expected edges has exactly one out edge and their indices differ by
-the modulus that governs it; the first cycle after reset, when its out edge lands on the expected
-source edge. A missing or extra out edge makes the cycles on both sides of it wrong; a slip of
-one input period, only its own cycle.
-
-Figures: count_errors and cycles_checked (the 5.0 and 2.0 GHz cycles, the first after reset
-included), count_errors_3g6 and cycles_checked_3g6, sample_after_out_ps (least time from an out
-rising edge to the opening of the divider's pin latch, must exceed 500), sample_before_out_ps
-(least time from that latch closing to the next out edge), out_high_ps (least out pulse width),
-power_mw (3.6 GHz, the segment's last three cycles), max_step_ps and stepping (the attempt that
-finished: 1 under the cap, 2 and 3 the retries below).
-
-Step. ngspice's charge tolerance (1e-14 C) exceeds any node's charge here, so the cap sets every
-step; a step across a steep edge can fail Newton for good ("timestep too small", doc/failures.md):
-an 8 ps cap stopped at ff, -40 C (4.3 ns) and ss, -40 C (104 ns), a 4 ps cap at ff, -40 C
-(51 ns). The run goes under an 8 ps cap; if ngspice stops so, once more under the same cap
-with Gear's method (it ran ss, -40 C through in 381 s; at ff, -40 C it stopped at 2.6 ns), and
-then with chgtol = 1e-17 C, where truncation-error control sets the steps (1 to 2 ps on edges).
-
-Measured cost (ngspice CPU-seconds, one thread, this machine under a load average of 5 to 7,
-junction areas in the netlist): tt -40 C 375, tt 125 C 369, ss 125 C 423, ff 125 C 312 under
-the cap; ss -40 C 1201 (the cap stopped at 104 ns), ff -40 C 1057 (stopped at 4.3 ns; a 4 ps
-attempt since dropped took about 190 of it): 62 CPU-minutes for the six. The same deck under a
-4 ps cap took 527 s at tt, 25 C, against 257 s under 8 ps beside it. In the clean-clone CI run
-of 331ddcf (load 7 to 15, a slower machine): 483 to 491 s under the cap, ss -40 C 844 (the cap
-stopped, Gear's method ran through), ff -40 C 1407 (the cap and Gear's stopped): 70 for the six.
+Cost: 70 CPU-minutes for the six runs of tt, ss and ff at both temperatures (483 to 1407 s each).
 """
 import argparse
 import concurrent.futures
@@ -214,8 +163,7 @@ def build(plan, name, vdd, max_step, chgtol=None, method="trap"):
               "cwf2 fb2 0 {cwire}",
               "cwo out 0 {cwire}",
               "cwc clk 0 {cwire}",
-              # rshunt: 1e10 ohm from each node (70 pA): the kit drivers' extracted networks
-              # otherwise fail the operating point at ss/-40 C
+              # rshunt: the kit drivers' extracted networks otherwise can fail the operating point
               f".options method={method} rshunt=1e10" + (f" chgtol={chgtol:.0e}" if chgtol else ""),
               f".tran {max_step:.3e} {plan['tstop']:.6e} 0 {max_step:.3e}",
               ".save v(out) v(m0) v(m1) v(m2) v(m3) v(m4) v(xdut.s3) i(vdut)",
@@ -253,9 +201,12 @@ def edges_increasing(e, what):
 
 
 def cycle_verdicts(plan, out_edges):
-    """Each cycle's verdict (module docstring, count judge), the first after reset first: a list
-    of (segment, modulus asked, previous modulus, input periods counted or None, right). For the
-    first cycle the modulus asked is FIRST, the source edges from K0 to the first out edge."""
+    """Each cycle's verdict, the first after reset first: a list of (segment, modulus asked,
+    previous modulus, input periods counted or None, right). Each out edge gets the index of the
+    clk source edge it follows and an expected out edge (the k-th when there are as many as
+    expected, else the nearest); a cycle is right when each of its two expected edges has exactly
+    one out edge and their indices differ by the modulus that governs it. For the first cycle the
+    modulus asked is FIRST, the source edges from K0 to the first out edge."""
     out = edges_increasing(out_edges, "out edges")
     src = plan["src"]
     n = np.asarray(plan["n"])

@@ -1,48 +1,6 @@
-"""Model bench: the blocks of HUTIL measured at one corner, then the C++ loop model on them.
+"""Model bench: HUTIL's blocks measured at one corner, then the C++ loop model on them.
 
-Every figure is made here from this corner's netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); no
-result is shared with another bench. Two ngspice runs side by side, one thread each:
-  cp_dc     hutil_cp on hutil_bias: UP and DN output currents against out (0.1 V .. vdd-0.1 V),
-            every trim code, normal and fast gear, and the leakage (one nested DC sweep);
-  pulse     hutil_pfd into hutil_cp, out held at vdd/2: the reset pulse, and the charge per
-            REF cycle at FB lags of 0 and +-100 ps (the pump's offset and gain);
-  hold_*    hutil_bias, hutil_pfd, hutil_cp and hutil_lpf from every node at 0 V, C1 at 0 V (FB
-            at 450 MHz) or vdd (FB at 190 MHz): precharge, the search's hold with the PFD in
-            reset, then hold released: the pump's settling after en and after hold, the held
-            VCTRL's error, vmid after en, the hold buffer and the R1 precharge switch;
-  vco_bNN   hutil_vco on a band with the injected hutil_ilfd as its load, VCTRL at both window
-            ends and the middle +-50 mV; bands VCO_BANDS (31 only where the search can go above
-            16); the other bands from a fit (vco_fit), checked on bands left out of it; on bands
-            DIV_BANDS a second, free-running hutil_ilfd: its ratio at the window ends;
-  mmd       hutil_mmd at 5 GHz: clock-to-out delay and what its reset does;
-  bias_*    hutil_bias loaded by hutil_cp, from every node at 0 V, at this corner's process,
-            supply and passives at -40 and 125 C, and at the fast, hot, high-supply, low-R
-            crossing (ff, 125 C, 0.735 V, rscale 0.8): its settling, Iref's error against
-            (vdd/2)/R, and the start-up switch's current once latched;
-  lpf_hop   hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, DN
-            high 3 ns of each REF cycle: the zero's resistance (the model's fast switch) and the
-            current of the R1 precharge switch, which is off;
-  vco_bNN_driftK  the band serving 3.6 GHz at 0.735 V/-40 C, 0.665 V/125 C and each one's supply
-            at the other's temperature, and the bands serving 3.6 and 3.24 GHz at the two
-            extremes (one to three more runs); the other bands scaled by their ratio.
-It writes model.params in its run folder and runs the model (model/, built by make) on it:
-bandwidth and peaking at N = 8.0, 11.2 and 14.4 from REF phase modulation after a cold start,
-the cold start at 3.6 GHz, 10% hops with the stored band at both ends of the range, and the
-drift cases: calibrated and locked at 14.4 at one supply and temperature extreme, moved to the
-other (the supply as a 100 ns step, the temperature as a 4 us ramp), then hopped to 12.96.
-Stated, not measured: the R3 precharge switch of hutil_lpf (its development runs) and the
-divider's lock range (bench ilfd, tt). The drift cases keep the pump and filter at this
-corner's conditions, and measure the oscillator at other supplies on this corner's control levels.
-
-Cost, measured on this machine (8 cores) with other benches running beside it (load 6 to 8):
-2.9 to 5.5 CPU-minutes a corner (ff 2.9, tt 4.1, ss 5.5; hold_* 25-90 s each, cp_dc 25-45 s,
-mmd 17-34 s, pulse 10-25 s, each band 5-30 s), 1.8 to 4 minutes of wall time; 3.1 CPU-minutes
-at tt on a lightly loaded machine. The model's own cases take about 3 CPU-seconds.
-The bias, filter and drift runs add about 2.3 CPU-minutes at tt (load 5 to 16): bias_* 35 s in
-three runs, lpf_hop 25 s, the drift bands 80 s in eight runs. With them and the seed and noise
-runs, 10.5 CPU-minutes at tt and at ss. Four decks side by side and the ISF in three decks, in
-the clean-clone CI run of 331ddcf (every other bench beside it, load 7 to 15): 12.7, 12.4 and
-14.1 CPU-minutes at tt, ss and ff, 8 to 9 minutes of wall time a corner.
+Cost: 12.7, 12.4 and 14.1 CPU-minutes at tt, ss and ff, 8 to 9 minutes of wall time a corner.
 """
 import os
 import re
@@ -190,7 +148,7 @@ HOLD_STEP = 100e-12                   # maximum time step of the hold deck (200 
 HOLD_CASES = {"c1_low": (0.0, 450e6), "c1_high": (1.0, 190e6)}   # C1 from 0 V or vdd, FB
 SETTLE_NODES = ["vbn", "vbp", "xcp.vgn", "xcp.vgp"]
 # Every deck has rshunt=1e10 (30-70 pA from each node): without it the operating point of the
-# kit drivers' extracted networks fails at ff, -40 C (and bench mmd's at ss).
+# kit drivers' extracted networks can fail.
 C_VCTRL_LOAD = 2e-15                  # VCTRL's load beyond the filter: the VCO's V-to-I gates
 SETTLE_TOL = 1e-3                     # bias and gate lines within 1 mV of their final values
 REPLICA_TOL = 2e-3                    # replica node and dummy within 2 mV of out
@@ -381,8 +339,7 @@ VCO_SETTLE = 1.0                      # VCO periods after each VCTRL step
 VCO_MEASURE = 3                       # VCO periods measured (three at the slowest guess: three edges)
 DIV_MEASURE = 6                       # VCO periods measured in a divider run (three of the
                                       # free-running divider's)
-VCO_TSTEP_MAX = 5e-12                 # bench vco: above about 6 ps trap stalls on slow bands;
-                                      # 5.5 ps moved f by 0.1 % and Kvco/f by 0.7 % against 4 ps
+VCO_TSTEP_MAX = 5e-12                 # above about 6 ps trap stalls on slow bands
 DIV_BANDS = (0, 16)                   # bands whose run also holds a free-running divider
 DV_KVCO = 0.05
 
@@ -738,8 +695,8 @@ def vco_fit(codes, freqs, start=None, hold=()):
         step = np.zeros(4)
         step[free] = np.linalg.lstsq(jac, -r.ravel(), rcond=None)[0]
         w = w + step
-        # the difference Jacobian's noise floor: steps of 2e-9 to 5e-8 went on for ever on a
-        # weight that one band alone sets (tt, the check fit without band 15)
+        # the difference Jacobian's noise floor: a weight that one band alone sets never
+        # settles below it
         if np.max(np.abs(step / w)) < 1e-7:
             break
     else:
@@ -908,8 +865,8 @@ def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag=""):
 
 
 def run_bias(c, tag, conditions):
-    """One bias run and its figures; at half the time step if ngspice stops on its step (the kit
-    inverter's extracted nodes stopped it at 100 ps, ss -40 C, and ran at 50 and 200 ps)."""
+    """One bias run and its figures; at half the time step if ngspice stops on its step (on the
+    kit inverter's extracted nodes)."""
     inc = includes_at(tag, **conditions)
     vdd = conditions.get("vdd", c["vdd"])
     for step in (BIAS_STEP, BIAS_STEP / 2):
@@ -966,7 +923,7 @@ STALL_RERUNS = (("method=trap", "method=gear"), ("method=trap", "method=trap chg
 
 def run_stalling(deck, name):
     """hb.run; where ngspice stops with 'timestep too small' (a Newton failure that follows the
-    exact step sequence, doc/failures.md), the deck again with Gear's method, then under
+    exact step sequence), the deck again with Gear's method, then under
     truncation control, as bench mmd does."""
     for k in range(len(STALL_RERUNS) + 1):
         try:
@@ -1016,8 +973,7 @@ def characterise(c, pool):
     freqs = np.array([f_bands[b] for b in codes])
     fit = vco_fit(codes, freqs)
     # each check band predicted by a fit without it; a bit that one remaining band alone carries
-    # keeps the whole fit's weight: fitted, the fit without band 15 (bit 4 in band 16 alone) put
-    # w4 at -24 and band 15's period at or below zero (ss, bank unit 0.90 fF)
+    # keeps the whole fit's weight, since fitted on one band it runs away
     check_err = 0.0
     for b in VCO_CHECK:
         rest = [k for k in codes if k != b]
@@ -1292,14 +1248,6 @@ def main():
         raise ModelError(f"the loop model could not run every case (exit {rc})")
 
 
-if __name__ == "__main__":
-    try:
-        if sys.argv[1:2] == ["trim-codes"]:
-            print_trim_codes(sys.argv[2:])
-        else:
-            main()
-    except (hb.BenchError, measure.MeasureError, ModelError, OSError, ValueError) as e:
-        hb.fail(str(e))
 
 
 # ---------------------------------------------------------------- the loop bench's comparison
@@ -1444,3 +1392,13 @@ def charge_gap(dq_run, dq_model, err, icp):
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b)) and np.all(np.isfinite(e))):
         raise ModelError("charges or errors to compare are not finite")
     return float(np.max(np.abs(a - b)) / (icp * np.max(np.abs(e))) * 100)
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["trim-codes"]:
+            print_trim_codes(sys.argv[2:])
+        else:
+            main()
+    except (hb.BenchError, measure.MeasureError, ModelError, OSError, ValueError) as e:
+        hb.fail(str(e))

@@ -1,35 +1,6 @@
-"""Random jitter of HUTIL at 3.6 GHz out: an estimate from simulated sensitivities and device noise.
+"""Random jitter at 3.6 GHz out: an estimate from simulated sensitivities and device noise.
 
-ngspice's devices are silent in a transient, so no transient noise run stands in. At this corner:
-  isf      three transients of hutil_vco on the band and VCTRL that give 7.2 GHz, loaded by the
-           injected hutil_ilfd (locked, 3.6 GHz) and hutil_outbuf, side by side, each from uic
-           settled to T_START and then one section: small charge kicks across the starvers of one
-           stage of the oscillator, slow current pulses into the starvers' gate lines (their
-           frequency sensitivity), small charge kicks across the divider's starvers (the impulse
-           sensitivity function, each kick's shift read from the edges after it);
-  lines    .noise of the gate lines at the oscillator's operating point, read out through the
-           sensitivities: the V-to-I chain, the reference line and hutil_bias where hutil_top
-           wires it to the oscillator (R27);
-  devices  .noise of each kicked starver group on its own, at its bias in the cycle (gate line
-           mean, drain at the ring node's mid-swing);
-  pump     .noise of hutil_cp on hutil_bias, output held at the lock's VCTRL: both sources on, UP
-           alone, DN alone and off, weighted by their shares of a REF cycle in lock;
-  edges    .noise of the last stages of hutil_pfd (up, dn) and hutil_mmd (out) at mid-swing on
-           their next stages: voltage noise over the edge's slew (slew from bench model's pulse
-           and mmd runs);
-R1 and R3 as 4kTR. The loop (the model's parameters at this corner: Icp of the band's trim code,
-Kvco, R1, C1, C2, R3, C3, N = 14.4) shapes each source; rj_ps integrates 10 kHz to 100 MHz.
-The quantisation jitter of the modulator comes from a noiseless run of the C++ model and is
-printed apart (qj_ps), never as random jitter.
-The ASAP7 cards set no noise parameters: BSIM-CMG's default flicker coefficients act.
-Not counted: the rings' inverter devices (in series with the starvers), the buffers, the inner
-gates of the PFD and MMD, the reference (outside the IP).
-
-Cost, measured on this machine (8 cores, load 6 to 7) at tt on bench model's tt parameters, run
-standalone with bench model's pulse and mmd runs in place: 3.3 CPU-minutes and 1.3 minutes of
-wall time; the three isf runs 3.25 CPU-minutes of it side by side (vco 1.3, div 1.1, line 0.85
-minutes), the .noise decks about 3 s. The single isf run they replace took 2.4 minutes of wall
-time for 2.5 CPU-minutes. ff and ss not measured with the three runs.
+Cost: 3.3 CPU-minutes and 1.3 minutes of wall time at tt, on bench model's tt parameters.
 """
 import math
 import os
@@ -147,7 +118,7 @@ def top_links(top=os.path.join(hb.ROOT, "spice", "hutil_top.sp"), netlist=None):
 RING_GROUPS = (("p1", "vdd"), ("q1", "vss"))   # one stage's starvers: pull-up, pull-down
 RING_STAGES = 3
 LINES = ("vbp", "vbn")                # the starvers' gate lines (ports of both rings)
-ISF_STEPS = 120                       # time steps a VCO period (the shifts moved by under 2% from 200)
+ISF_STEPS = 120                       # time steps a VCO period
 KICK_Q = 0.2e-15                      # about 2.5% of a ring node's charge swing
 KICK_W = 3e-12
 VCO_PHASES = 10                       # kicks a starver group of the oscillator
@@ -157,7 +128,7 @@ DIV_GAP = 3                           # OUT2 periods from kick to kick
 LINE_PEAK = 2e-6                      # gate-line pulses: triangles 4 VCO periods wide, 2 of each
 LINE_WIDTH, LINE_GAP, LINE_PULSES = 4, 10, 2
 T_START = 2.5e-9                      # from uic: rings settled and the divider locked (from the
-                                      # operating point the period still drifted 0.2 ps a cycle at 2.5 ns)
+                                      # operating point the period still drifts here)
 RESID_MAX = 20e-15                    # the kick reading's fit: a worse one is not judged
 LINE_FIT_MAX = 0.05
 ISF_SECTIONS = ("vco", "line", "div")   # one run each, side by side
@@ -532,8 +503,8 @@ def last_stage(cell, net, tag, out_net):
 
 
 def bias_deck(c):
-    """hutil_bias alone, enabled: its ports' operating point (the quiet deck's nodesets; without
-    them each of its operating points took 5 to 15 s of gmin and source stepping)."""
+    """hutil_bias alone, enabled: its ports' operating point, the quiet deck's nodesets (without
+    them each operating point goes through seconds of gmin and source stepping)."""
     import vco
     ports = subckt("hutil_bias")[0]
     lines = [p for p in ports if p not in ("vdd", "vss", "en")]
@@ -550,7 +521,7 @@ def quiet_deck(c, vctrl, trim, bias_levels, states, mmd=False):
     output held at vctrl: .noise of each output current; and the last stages of hutil_pfd (up,
     dn) into a charge pump ("load") and of hutil_mmd (out) into hutil_pfd's fb and a kit
     inverter (mmd), each at mid-swing with its pull-up on: .noise of the output voltage; the
-    states asked only (one a deck: each operating point of a deck holding all of them took 15 s).
+    states asked only, since one deck holding all of them is slow to its operating points.
     bias_levels: hutil_bias's port voltages (nodesets)."""
     import vco
     bports, cports, pports = (subckt(x)[0] for x in ("hutil_bias", "hutil_cp", "hutil_pfd"))

@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-"""Development deck of hutil_pfd and hutil_lpf (not a signoff bench).
+"""Development decks of hutil_pfd and hutil_lpf (not a signoff bench).
 
-Usage: python3 benches/pfd_dev.py OUTDIR CORNER TEMP [dz] [pw] [freq] [rst] [lpf]
-  CORNER tt|ss|ff (supply, model card and passive scales as the signoff corners), TEMP in C.
-  dz    dead zone: one REF cycle per FB-REF offset, -100..+100 ps (21 offsets, 0 included);
-        up and dn widths, up-dn against offset, up/upb and dn/dnb crossing skew, supply power.
-  pw    reset pulse only: four cycles at zero offset.
-  freq  frequency detection: FB at 450 MHz and at 190 MHz against REF 250 MHz, up and dn duty.
-  rst   rst_n low with both clocks running, released 100 ps after a REF rising edge.
-  lpf   filter: switch on-resistances over 0.15 V..vdd-0.15 V, off-state DC leakage, impedance
-        from in (AC, switches off) against the ideal R-C network at both window ends and vmid.
-REF, FB and rst_n reach the PFD through kit inverters (INVx2) from 15 ps source edges; FB is a
-300 ps pulse as from the divider's output buffer. Each PFD output drives one 4-fin gate of a
-steering pair (tail 80 uA), as in hutil_cp. Runs one ngspice at a time, one thread each.
-Cost measured at tt on this machine: about 1.8 s of wall time per simulated ns of the PFD deck
-(1 ps steps): dz 85 ns in 150 s, freq 2 x 24 ns in 80 s, rst 24 ns in 33 s; lpf under 5 s.
+Cost at tt: about 1.8 s of wall time per simulated ns of the PFD decks; the filter's under 5 s.
 """
 import os
 import re
@@ -30,6 +17,9 @@ from measure import crossings  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7")
 CORNERS = {"tt": (0.7, 1.0, "TT"), "ss": (0.665, 1.2, "SS"), "ff": (0.735, 0.8, "FF")}
+USAGE = """usage: python3 benches/pfd_dev.py OUTDIR CORNER TEMP [dz] [pw] [freq] [rst] [lpf]
+  CORNER tt, ss or ff; TEMP in C; dz dead zone, pw reset pulse, freq frequency detection,
+  rst reset release, lpf filter switches and impedance (default: dz freq rst lpf)"""
 TR = 4e-9          # REF period
 EDGE = 15e-12      # source edge before the kit inverter
 
@@ -287,7 +277,7 @@ echo HUTIL_END
 
 def main():
     if len(sys.argv) < 4:
-        die(__doc__)
+        die(USAGE)
     dev = Dev(sys.argv[1], sys.argv[2], float(sys.argv[3]))
     tests = sys.argv[4:] or ["dz", "freq", "rst", "lpf"]
     print(f"corner {sys.argv[2]} {dev.temp:+.0f} C, vdd {dev.vdd} V, rscale=cscale {dev.rs}")

@@ -1,37 +1,6 @@
-"""Oscillator bench: hutil_vco tuning over every band and the control window.
+"""Oscillator bench: hutil_vco over every band and the control window, loaded by the divider.
 
-For each band code 0..31 one ngspice deck steps VCTRL through five levels of the window
-[0.15 V, vdd-0.15 V]: both ends, the middle, and the middle +-50 mV for Kvco/f. The VCO's out
-drives the tracking divider's injection switch (hutil_ilfd enabled on the VCO's vbp, vbn and the
-same band bits) and the divider's output drives hutil_outbuf into 50 ohm with a 2 x 50 fF pi and
-a 10 fF root input. en and the band bits come through kit inverters; every net between two blocks
-carries {cwire}. Each deck starts from its DC operating point with both rings held in a state
-they can't keep (.ic), so the bias lines start settled and the ring starts at once. f_vco is
-taken from the rising edges of out at vdd/2 in a window after each step has settled.
-Bands 0, 16 and 31 are run twice more: at mid-window (VCTRL = vdd/2 held to vss) with the VCO's
-supply at vdd - 35 mV, vdd and vdd + 35 mV, and at mid-window at the row's other temperature
-(-40 C against 125 C, the corner's header with its .temp changed).
-
-Prints (one line each, names as in signoff/hutil.limits.toml):
-  fout_low_ghz   lowest f_vco/2 reached (any band, window low end)
-  fout_high_ghz  highest f_vco/2 reached (any band, window high end)
-  overlap_pct    per adjacent pair of bands of which either spans part of 4.0..7.2 GHz:
-                 overlap of the two spans over the window, share of the narrower span
-  kvco_per_v     per band: Kvco/f_vco at mid-window, from the +-50 mV points
-  power_mw       VCO supply power at band 16, mid-window
-  dlnf_dvdd_min, dlnf_dvdd_max   least and greatest d ln f_vco / d vdd of bands 0, 16, 31 (1/V)
-  drift_pct      f_vco at -40 C against 125 C at mid-window, the greatest over bands 0, 16, 31
-and writes vco_curve.csv (band, vctrl, f_vco in GHz) in the run folder for the loop bench.
-
-Cost: the bands run one after another, each band's windows and step sized from the band before
-it (50 steps a cycle, at most 8 ps; 3 periods measured after half a period of settling); a window
-short of edges runs the band again with wider margins. Measured on this machine (ngspice 45, one
-thread a run, both temperatures of a corner side by side, other work loading the machine):
-tt 4.8, ss 10.3, ff 6.8 CPU-minutes for both temperatures, 21.8 for the six runs (2.5 to 5.8
-minutes of wall time a corner); the bench before this sizing took about 7 a run and agreed within
-0.17% (ss, 125 C, every band and level). Against runs with a full period of settling and 12%
-margins (tt, ss, ff, both temperatures) every f_vco agrees within 0.4% (band 0 worst) and Kvco/f,
-a difference of two points 100 mV apart, within 7%.
+Cost: 4.8, 10.3 and 6.8 CPU-minutes at tt, ss and ff for both temperatures, one thread a run.
 """
 import math
 import os
@@ -68,9 +37,8 @@ KIT_CDL = os.path.join(hb.PDK_ROOT, "asap7/netlist/asap7sc7p5t_28_R.cdl")
 
 def kit_driver(name):
     """A kit cell from the kit's CDL netlist (ports A VDD VSS Y for an inverter), renamed for the
-    OSDI models. The extracted cell (hb.kit_cell) carries milliohm resistors on 0.004 fF nodes
-    that stopped ngspice with 'timestep too small' inside the enable driver at tt, -40 C; these
-    drivers only set static levels and the enable edge, so the unextracted cell serves."""
+    OSDI models. The extracted cell's milliohm resistors on 0.004 fF nodes can stop ngspice
+    ('timestep too small'); these drivers only set static levels and the enable edge."""
     cell = hb.kit_cell(name, KIT_CDL)
     return re.sub(r"\sw=\S+", "", cell, flags=re.I)
 
@@ -85,8 +53,8 @@ def deck(code, plan, tstep, header=None, name=None):
     (level, settle, measure[, supply]) of plan in turn, 10 ps ramps between. Returns the deck and
     the measurement windows."""
     bits = [(code >> k) & 1 for k in range(5)]
-    # Every gap between breakpoints is a whole number of maximum steps plus 0.37 of one: a gap of
-    # an exact multiple left a last step of ~1e-23 s and stopped trap with 'timestep too small'.
+    # Each breakpoint gap is a whole number of steps plus 0.37 of one: an exact multiple leaves a
+    # last step of about 1e-23 s, which stops trap.
     def gap(d):
         return (math.floor(d / tstep) + 0.37) * tstep
     pts, sup, t, windows = [], [], 0.0, []
@@ -121,9 +89,7 @@ def deck(code, plan, tstep, header=None, name=None):
           "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f"]
     d += [f"cw{n} {n} 0 {{cwire}}" for n in ("en", "vbp", "vbn", "out", "out2",
                                               "b0", "b1", "b2", "b3", "b4")]
-    # The bias lines start settled: DC operating point with both rings held in a state they
-    # can't keep (n1 = 0, n2 = vdd, n3 = 0), released at t = 0, so each ring starts at once and
-    # the same way.
+    # operating point with both rings held where they can't stay
     d += [".ic " + " ".join(f"v(x{c}.n1)=0 v(x{c}.n2)={{vdd}} v(x{c}.n3)=0" for c in ("vco", "div")),
           ".options method=trap rshunt=1e12", ".control",
           f"tran {tstep:.2e} {tstop:.6e} 0 {tstep:.2e}",

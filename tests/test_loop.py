@@ -149,3 +149,22 @@ def test_run_stalling_retries_only_a_stalled_run(tmp_path, monkeypatch):
     with pytest.raises(loop.hb.BenchError):
         loop.run_stalling(deck, "settle")
     assert len(decks) == 1
+
+
+def test_metered_top_puts_a_meter_on_every_block_supply(tmp_path):
+    text, blocks = loop.metered_top()
+    assert blocks == ["bias", "pfd", "cp", "lpf", "vco", "ilfd", "mmd", "outbuf"]
+    lines = text.splitlines()
+    for b in blocks:
+        k = lines.index(f"vm_{b} vdd vdd_{b} 0")
+        assert lines[k + 1].split()[1] == f"vdd_{b}" and lines[k + 1].endswith(f"hutil_{b}")
+    assert not any(ln.split()[1:2] == ["vdd"] for ln in lines if ln[:1].lower() == "x")
+    assert lines[-1].startswith(".ends")
+    # a block whose first pin is not its supply, and a file without hutil_top, fail
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt hutil_top vdd vss a\nXvco vss vdd a hutil_vco\n.ends hutil_top\n")
+    with pytest.raises(hb.BenchError):
+        loop.metered_top(str(top))
+    top.write_text(".subckt hutil_other vdd vss a\nXvco vdd vss a hutil_vco\n.ends\n")
+    with pytest.raises(hb.BenchError):
+        loop.metered_top(str(top))

@@ -1,79 +1,555 @@
 # HUTIL datasheet (pre-layout, ASAP7 0.7 V)
 
-Fractional-N clock synthesiser IP for a tile clock: 2.0 to 3.6 GHz from a 250 MHz reference.
-Every figure below names the run that made it: a signoff bench (`signoff sim
+HUTIL is a fractional-N clock synthesiser IP for the per-tile clock of a many-tile inference
+accelerator. It makes 2.0 to 3.6 GHz from a 250 MHz reference, for voltage and frequency scaling,
+on the ASAP7 0.7 V FinFET predictive kit. A banded three-stage ring VCO runs at twice the output
+frequency, and a tracking injection-locked ring divider halves it: the divider is a copy of the
+VCO's stage and capacitor bank on the VCO's own control lines and band code, so that its
+free-running frequency, and with it its lock range, follows the oscillator across every band.
+The analog blocks are hand-written SPICE subcircuits; the logic around them is synthesisable
+SystemVerilog on the reference clock, with the modulator on the feedback clock.
+
+```
+ REF 250M -> PFD -UP/DN-> CP -> LPF (3rd order) -VCTRL-+-> VCO 4.0-7.2 GHz -VINJ-> ILFD /2 -OUT2-+-> OUTBUF -> tile clock tree
+             ^ rst          ^ hold, fast, trim  ^ pre,fast  +--------------------> (tracks)           |
+             |                                       BAND[4:0] ---------------> VCO + ILFD           |
+             +--FB <--------- MMD /M (7..16 in use, 4..31 possible) <---------------------------------+
+                               ^ M[4:0] from the MASH 1-1 modulator (clocked by FB)
+```
+
+The output frequency is f_out = N f_ref with N = 8.0 to 14.4; the VCO runs at f_vco = 2 f_out =
+4.0 to 7.2 GHz, and the MMD divides OUT2 by M = N_int + y, y = -1 to 2 from the modulator.
+
+Nothing is extracted: ASAP7 draws no analog layout, so every block is simulated as its schematic
+netlist with junction areas and an estimated wire load on every net (cwire, 0.15 fF at the
+corners). Every figure in this datasheet names the run that made it: a bench (`signoff sim
 signoff/hutil.toml BENCH --corner C`), its corner and temperature, and whether it comes from
-transistors (schematic netlists with estimated wire loads of 0.15 fF a net; nothing is
-extracted: ASAP7 draws no analog layout), from behaviour fitted to transistor benches, or from
-the loop model (model/, fed by its bench's block simulations at the corner).
+transistors, from behaviour fitted to transistor benches, or from the loop model. R1 to R30 and
+W1 to W9 name findings of the Design review.
 
-## Architecture
+## Blocks
 
-| block | file | function |
+| block | cell or module | function |
 |---|---|---|
-| bias | spice/hutil_bias.sp | reference current (vdd/2)/R with R = 41 k {rscale}, so Icp x R1 holds over the resistor spread; a start-up switch that is on only while Iref is short (R22); vmid = vdd/2 from a follower |
-| PFD | spice/hutil_pfd.sp | tri-state, static flip-flops of its own; the reset clears both directly (33 ps pulse at tt); held in reset by rst_n |
-| charge pump | spice/hutil_cp.sp | current steering, 80 uA x (5 + code)/9 (code 4 = 1.0), x4 in fast gear through fast-only switch legs (R21); dummy branch held at V(out) by a buffer; a replica loop trims UP to DN at the present V(out); hold steers both currents to the dummy and drives out to vmid |
-| filter | spice/hutil_lpf.sp | R1 3.3 k (two halves, fast shorts one) in series with C1 80 pF, C2 2 pF, R3 2 k, C3 0.5 pF; pre shorts R1 and R3; transmission-gate switches driven from the rails, wells at the rails (R23) |
-| VCO | spice/hutil_vco.sp | three-stage ring starved on both sides, inverters as four parallel instances, V-to-I with a fixed part and a complementary vctrl pair (Kvco/f 0.51 to 0.69 /V over tt, ss, ff and both temperatures, bench vco), 5-bit binary capacitor bank per node (32 bands, code 0 fastest); exports its starvers' gate lines vbp and vbn |
-| tracking divider | spice/hutil_ilfd.sp | the VCO's stage and bank (generated from it by tools/ilfd_from_vco.py) with its starvers and inverters at half width on the VCO's own vbp and vbn, and its band bits; injection by an NMOS switch across two ring nodes gated by the VCO's output |
-| MMD | spice/hutil_mmd.sp | four 2/3 cells in TSPC logic, extended range 4 to 31, M retimed at the reload (one cycle of latency) |
-| output buffer | spice/hutil_outbuf.sp | tapered inverter chain (2, 6, 18, 36 fins) into 50 ohm with a 2 x 50 fF pi and a 10 fF root input |
-| modulator | rtl/hutil_mash11.sv | MASH 1-1, 16-bit fraction, clocked by FB, M = N_int + y, y in -1..2 |
-| logic | rtl/hutil_ctrl.sv and its modules | band search (binary, nearer of two codes), band and band-to-trim tables, lock detect, sequencer, registers; REF domain, with the modulator on FB |
+| bias | hutil_bias | reference current that goes as 1/R, the bias lines, and the mid-supply vmid |
+| PFD | hutil_pfd | tri-state phase-frequency detector of static flip-flops, held in reset by rst_n |
+| charge pump | hutil_cp | steered current sources with a trim code and a fast gear, UP matched to DN by a replica loop; hold drives the filter to vmid |
+| filter | hutil_lpf | passive third-order filter with fast-gear and precharge switches |
+| VCO | hutil_vco | current-starved three-stage ring with a V-to-I and a binary capacitor bank of 32 bands |
+| tracking divider | hutil_ilfd | a half-width copy of the VCO's ring on the VCO's bias lines and band, injection-locked by the VCO |
+| MMD | hutil_mmd | divides OUT2 by the modulus on its pins, retimed once a cycle |
+| output buffer | hutil_outbuf | tapered inverter chain into the tile clock tree |
+| modulator | hutil_mash11 | MASH 1-1 with a 16-bit fraction, clocked by FB |
+| logic | hutil_ctrl and its modules | registers, sequencer, band search, band and trim tables and lock detector on REF; the modulus on FB |
 
-Every transistor carries source and drain junction areas and perimeters from its nfin
-(tools/junctions.py: nfin x 27 nm by 34 nm, the kit's fin pitch and gate pitch less gate
-length). The kit's cards set no junction capacitance parameters, so BSIM-CMG's defaults act
-(5e-4 F/m^2 and 5e-10 F/m).
+Design of the blocks gives each block's circuit, sizes and timing.
 
-Frequency plan: f_out = N f_ref with N = 8.0 to 14.4; f_vco = 2 f_out = 4.0 to 7.2 GHz; the
-MMD divides OUT2 by M = 7 to 16.
+## Ports and pins
 
-## What changed from the LC form, and why
+### Analog top (hutil_top)
 
-The tracking injection-locked divider comes from an LC WLAN synthesiser (Rategh, Samavati and
-Lee, IEEE JSSC, May 2000, sections III and IV-B). ASAP7 has no inductors, so:
+hutil_top wires the eight blocks and puts the estimated wire load on each net between them. The
+logic drives its control pins through real gates; the benches drive them through kit inverters.
 
-- **Tank to ring.** The LC divider's lock range grows with the tank's inductance and falls with
-  its Q; a ring has a Q near 1, so its lock range is wide and set by the injection strength
-  against the stage current, and the ring's own noise is suppressed only inside that range.
-- **Varactor tracking to a replica.** In the LC form one control voltage tunes both tanks'
-  varactors. Here the divider is a copy of the VCO's own stage and capacitor bank on the same
-  VCTRL and band bits with its delay-setting devices at half width, so that it free-runs at half
-  the VCO's frequency on every band, and its lock range moves with the oscillator.
-- **Tail injection to a switch across two ring nodes.** The LC divider injects at the tail node of
-  a differential pair, which moves at twice the output frequency. A three-stage ring's shared node
-  moves at three times its frequency, so injection there gives no divide-by-two; HUTIL injects by
-  an NMOS switch across two ring nodes, with dummy switches on the other pairs.
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdd, vss | supply | - | 0.7 V +-5 % and ground, for every block |
+| en | in | REF, static | 1 enables the bias, the VCO and the divider |
+| ref | in | REF | the 250 MHz reference, into the PFD |
+| pfd_rst_n | in | REF | 0 holds the PFD in reset: no UP or DN |
+| mmd_rst_n | in | REF | 0 holds the MMD in reset and FB low (reset and release: Design of the blocks, hutil_mmd) |
+| hold | in | REF | 1 steers both pump currents into the dummy branch and drives the filter's input to vmid |
+| pre | in | REF | 1 shorts R1 and R3, so that hold precharges C1 and C3 as well |
+| fast | in | REF | 1 is fast gear: four times the pump current, one half of R1 shorted |
+| trim0..trim2 | in | REF, static | the charge pump's current code |
+| b0..b4 | in | REF, static | band code of the VCO's and the divider's banks; 0 is the fastest band |
+| m0..m4 | in | FB | the MMD's modulus, taken with one cycle of latency (Design of the blocks, hutil_mmd) |
+| fb | out | FB | the MMD's output, OUT2 / M: into the PFD, and out to the logic's fb_clk |
+| vctrl | out | analog | the control voltage of the VCO and the divider, for observation |
+| vco | out | 4.0 to 7.2 GHz | the VCO's output, which injects the divider, for observation |
+| out2 | out | 2.0 to 3.6 GHz | the divider's output into the MMD and the output buffer, for observation |
+| clkout | out | 2.0 to 3.6 GHz | the output buffer's drive into the tile clock tree |
+
+### Logic top (hutil_ctrl)
+
+| port | width | direction | domain | function |
+|---|---|---|---|---|
+| ref_clk | 1 | in | REF | the reference: clocks the registers, sequencer, band search, band table and lock detector |
+| fb_clk | 1 | in | FB | FB: clocks the modulator and the FB edge counter |
+| rst_n | 1 | in | asynchronous | 0 resets all; the REF side leaves reset on the second REF edge after it rises |
+| reg_addr | 4 | in | REF | register address |
+| reg_wdata | 16 | in | REF | write data |
+| reg_we | 1 | in | REF | 1 for one REF cycle writes reg_wdata to reg_addr |
+| reg_rdata | 16 | out | REF | the register addressed one REF cycle before |
+| pfd_up, pfd_dn | 1 each | in | asynchronous | the PFD's UP and DN for the lock detector, taken at REF's falling edge and then through two REF flops; hutil_top has no pin for them |
+| band | 5 | out | REF | to b0..b4 |
+| icp_trim | 3 | out | REF | to trim0..trim2: the band-to-trim table's code for the band on the pins |
+| en, hold, pre, fast, pfd_rst_n, mmd_rst_n | 1 each | out | REF | to the pins of the same names, from the sequencer |
+| m | 5 | out | FB | to m0..m4: the modulus (column M of the sequencer's table) |
+| locked | 1 | out | REF | STATUS.LOCKED |
+| cal_fail | 1 | out | REF | STATUS.CAL_FAIL |
+| irq | 1 | out | REF | the IRQ flags enabled by CTRL.IRQ_EN, ORed and registered |
+
+In reset the outputs are en 0, hold 1, pre 0, fast 0, pfd_rst_n 0, mmd_rst_n 0, band 0, m 8 and
+icp_trim 4; from the first REF edge after the REF side leaves reset, icp_trim is band 0's code.
+
+## Registers
+
+Sixteen 16-bit registers on REF. A write takes effect on the REF edge that samples reg_we; a read
+returns the register one REF cycle after its address. Bits not listed read 0, and writes to
+read-only registers are ignored. Reset values are those of the RTL (hutil_regs, and hutil_bandtable
+for the band table and the trim codes).
+
+| addr | register | bits | field | access | reset | function |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | START | write 1 | - | take N_INT and FRAC and start with a band search |
+| | | 1 | HOP | write 1 | - | take N_INT and FRAC and hop on the stored band |
+| | | 2 | TABLE_CAL | read/write | 0 | with START, search every stored channel again before the channel taken |
+| | | 3 | RERUN | read/write | 0 | on loss of lock, search again at the N in use |
+| | | 4 | STOP | write 1 | - | return to IDLE; wins over START and HOP in the same write |
+| | | 11:8 | IRQ_EN | read/write | 0 | enables of the IRQ flags, bit for bit |
+| 0x1 | N_INT | 7:0 | N_INT | read/write | 8 | integer part of the next N |
+| 0x2 | FRAC | 15:0 | FRAC | read/write | 0 | fractional part of the next N, times 65536 |
+| 0x3 | BAND_OVR | 4:0 | BAND | read/write | 0 | band used in place of the search and the band table |
+| | | 15 | ENABLE | read/write | 0 | 1 uses BAND |
+| 0x4 | TABLE_IDX | 3:0 | ENTRY | read/write | 0 | band table entry on TABLE_DATA |
+| | | 4 | WORD | read/write | 0 | 0: VALID, BAND and N_INT; 1: FRAC |
+| 0x5 | TABLE_DATA | 15, 12:8, 4:0 | VALID, BAND, N_INT (word 0) | read/write | 0 (all 16 entries empty) | a stored channel and its band, referred to the conditions of its search |
+| | | 15:0 | FRAC (word 1) | read/write | 0 | the stored channel's fractional part |
+| 0x6 | CAL_TOL | 9:0 | CAL_TOL | read/write | 72 (7.0 %) | largest miss of the chosen band's count from the target, in 1/1024 of the target |
+| 0x7 | TRIM | 15 | WRITE | write | - | 1 stores CODE for BAND in the band-to-trim table |
+| | | 12:8 | BAND | read/write | 0 | band whose code is written, and read back on bits 2:0 |
+| | | 2:0 | CODE | read/write | bands 0 to 2: 2; bands 3 to 31: 1 | the charge pump's trim code on that band |
+| 0x8 | PRECHARGE | 7:0 | COLD | read/write | 96 | REF cycles of precharge before a search |
+| | | 15:8 | HOP | read/write | 16 | REF cycles of precharge in a hop |
+| 0x9 | CLOSE | 5:0 | WAIT | read/write | 16 | REF cycles of the close, with the MMD in reset (2 at least) |
+| | | 15:8 | FAST | read/write | 125 | REF cycles of fast gear after the close |
+| 0xA | STATUS | 0 | LOCKED | read | 0 | the sequencer is in LOCKED and the lock detector holds lock |
+| | | 1 | CAL_DONE | read | 0 | the last search found a band for the N in use |
+| | | 2 | CAL_FAIL | read | 0 | a search missed CAL_TOL, or lock failed after the retries |
+| | | 3 | RANGE_ERR | read | 0 | the last START or HOP was refused: N outside 8.0 to 14.4 |
+| | | 8:4 | BAND | read | 0 | band on the pins |
+| | | 12:9 | STATE | read | 0 | sequencer state (table below) |
+| | | 14:13 | ATTEMPTS | read | 0 | retries since the last START or HOP |
+| 0xB | IRQ | 0, 1, 2, 3 | LOCK, LOSS, FAIL, RANGE | read, write 1 to clear | 0 | events; an event in the cycle of a clear wins |
+| 0xC | DRIFT | 5:0 | DRIFT | read | 0 | band in use less the stored band of the channel in use, two's complement |
+| | | 12:8 | FOUND | read | 0 | band of the last search |
+| 0xD | COUNT | 7:0 | CHOSEN | read | 0 | FB edges in 64 REF cycles at M = 8 on the chosen band |
+| | | 15:8 | OTHER | read | 0 | the same on the other of the two nearest codes |
+| 0xE | N_TAKEN_INT | 7:0 | N_TAKEN_INT | read | 8 | integer part of the N in use |
+| 0xF | N_TAKEN_FRAC | 15:0 | N_TAKEN_FRAC | read | 0 | fractional part of the N in use |
+
+A write to CTRL also writes TABLE_CAL, RERUN and IRQ_EN, so a START or HOP carries them. START or
+HOP takes N_INT and FRAC as one value when N is 8.0 to 14.4 (N_INT 8 to 13, or 14 with FRAC up to
+26214); otherwise the request is refused, RANGE_ERR and the RANGE flag are set and the N in use is
+kept. A search at a new channel stores its band, less DRIFT, in the first empty entry, or in turn
+when all 16 are full.
+
+CAL_TOL is 7.0 % because the binary bank's mid-window steps reach 13.5 % at ss, so a reachable
+target can lie 6.8 % from the nearer band, which reaches 7.7 to 8.1 % either way (bench vco, ss,
+125 C). PRECHARGE.COLD covers the charge pump's settling after en and CLOSE.WAIT its settling after
+hold at every corner (cp_settle_en_ns and cp_settle_hold_ns, bench model). The trim codes are those
+that `make trim-codes` chose from bench model's parameter files: on each band, the code whose
+linear-loop bandwidth over the band's window lies nearest 6 MHz.
+
+## Sequencer
+
+The sequencer (hutil_seq) registers every pin from its next state, so each pin changes on a REF
+edge without glitches. M is 8 until the loop closes; from the close it is the loop's: first
+moduli that place FB's first edges near REF's, then the modulator at the N taken.
+
+| state (STATUS.STATE) | en | hold | pre | fast | pfd_rst_n | mmd_rst_n | M | exit |
+|---|---|---|---|---|---|---|---|---|
+| IDLE (0) | 0 | 1 | 0 | 0 | 0 | 0 | 8 | START or HOP: PRECHARGE |
+| PRECHARGE (1) | 1 | 1 | 1 | 0 | 0 | 1 | 8 | after PRECHARGE.COLD: SEARCH, or CLOSE on BAND_OVR.BAND when BAND_OVR.ENABLE is set |
+| SEARCH (2) | 1 | 1 | 0 | 0 | 0 | 1 | 8 | search done within CAL_TOL: CLOSE, the band stored; beyond CAL_TOL: FAIL |
+| CLOSE (3) | 1 | 0 | 0 | 0 | 0 | 0 | loop's | after CLOSE.WAIT: FAST |
+| FAST (4) | 1 | 0 | 0 | 1 | 1 | 1 | loop's | after CLOSE.FAST: ACQUIRE |
+| ACQUIRE (5) | 1 | 0 | 0 | 0 | 1 | 1 | loop's | lock: LOCKED; no lock 999 REF cycles (4 us) after FAST began: REARM, ATTEMPTS + 1, or FAIL after two retries |
+| LOCKED (6) | 1 | 0 | 0 | 0 | 1 | 1 | loop's | loss of lock: the LOSS flag, then REARM when RERUN is set, else LOCKED until lock returns |
+| HOP (7) | 1 | 1 | 1 | 0 | 0 | 1 | the last channel's | after PRECHARGE.HOP: CLOSE |
+| REARM (8) | 1 | 1 | 0 | 0 | 0 | 0 | 8 | after 2 REF cycles: PRECHARGE |
+| FAIL (9) | 0 | 1 | 0 | 0 | 0 | 0 | 8 | START or HOP: PRECHARGE |
+
+A request acts in every state: STOP goes to IDLE; START goes to PRECHARGE from IDLE, FAIL,
+PRECHARGE or SEARCH, and through REARM from the others; HOP with the loop closed (FAST, ACQUIRE,
+LOCKED) goes to HOP when BAND_OVR.ENABLE is set or the channel is in the band table, and through
+REARM to a search otherwise; HOP with the loop open acts as START. mmd_rst_n and pfd_rst_n rise on
+one REF edge, at the end of CLOSE.
+
+The band search counts FB at M = 8 with the loop held. It is binary from the most significant
+bit: a trial code keeps its bit while the count is above the target (a higher code is a lower
+frequency), over 32 REF cycles for bits 4 and 3 and 64 for the others, each after 6 REF cycles of
+settling. One more 64-cycle window on the neighbouring code toward the target follows, and the
+nearer of the two codes is chosen, the first on a tie. The lock detector counts FB over windows
+of 32 REF cycles from FAST on: a window is good when it holds 31 to 33 FB edges and UP or DN is
+high at none of its REF falling edges. Eight good windows in a row give lock, and two failing
+windows in a row lose it.
+
+## Modes
+
+**Normal operation.** Software writes N_INT and FRAC, then START. The sequencer enables the
+analog part and precharges the filter to vmid with the pump held, searches the band by counting
+FB with the loop held, stores the band for the channel, closes the loop with the MMD and the PFD
+leaving reset together, runs fast gear, and waits for lock. The charge pump runs at the
+band-to-trim code of the band on the pins.
+
+**Fast gear.** For CLOSE.FAST REF cycles after each close, fast raises the pump current four
+times and shorts one half of R1, so the loop pulls in from the precharged VCTRL on a wider
+bandwidth; normal gear then holds the loop's specified bandwidth.
+
+**Hop.** HOP with a new N while the loop is closed precharges VCTRL to vmid for PRECHARGE.HOP REF
+cycles on the channel's stored band plus DRIFT, and closes the loop again without a search; a
+channel with no stored band gets a full search. Every search at a stored channel updates DRIFT,
+so the stored bands stay referred to the conditions of their own searches, and a hop follows the
+supply and temperature since. START with TABLE_CAL set searches every stored channel again first.
+
+**Band override.** With BAND_OVR.ENABLE set, START closes the loop on BAND_OVR.BAND after the
+precharge, with no search, and HOP uses that band in place of the band table.
+
+**Loss of lock.** Two failing lock windows set the LOSS flag. With RERUN set the sequencer searches
+again at the N in use; otherwise it stays in LOCKED, and STATUS.LOCKED returns with lock.
+
+## Design of the blocks
+
+This chapter gives each block's circuit, sizes and timing. Device sizes, currents and component
+values are the netlists'; every measured figure names its run.
+
+### Junctions
+
+tools/junctions.py writes every transistor's junctions from its nfin by the kit's design rules: a
+27 nm fin pitch, and 34 nm of source or drain beside each gate (the 54 nm gate pitch less the 20 nm
+gate, whatever the device's length). So ASEJ = ADEJ = nfin x 27 nm x 34 nm and PSEJ = PDEJ = nfin
+x 27 nm + 2 x 34 nm, the edges away from the gate, whose own edge BSIM-CMG counts through CJSWGS,
+left at 0. Each device line is one finger with its own regions. The kit's cards set no CJS or CJSWS,
+so BSIM-CMG's defaults act: 5e-4 F/m^2 and 5e-10 F/m, or 0.26 fF on a 16-fin drain at zero bias,
+nearly all sidewall. With `--check`, the tool fails on a line that breaks the rule.
+
+### Bias (hutil_bias)
+
+Iref = (vdd/2) / R with R = 41 k {rscale}: an amplifier (A1) holds the top of R at vdd/2, from a
+resistor ratio, by moving vbp, the reference PMOS's gate line. The charge pump mirrors Iref and the
+filter's resistors scale with the same {rscale}, so Icp x R1 holds over the resistor spread. The
+outputs are vbp (8.5 uA in 8 fins of pmos_lvt), vbn (an NMOS diode, 8.5 uA in 9 fins) and vmid =
+vdd/2 from a follower (A2, 2 pF on the line) for the charge pump's hold buffer. With en low, vbp
+goes to vdd, vbn and vmid to vss, and only leakage flows. At start-up a one-fin switch shares vbp's
+charge with vbn, which turns on A1's tail, until a copy of Iref lifts node ok over a copy of vbn's
+current; then the switch's gate sits a vbn below its source and it takes no current. A bias that
+collapses starts again.
+
+### Phase-frequency detector (hutil_pfd)
+
+Each side is a D = 1 master-slave flip-flop of two NAND set-reset latches: the master a is set while
+the clock is low and cleared by rn; the slave q is set by the clock and a, and cleared by r. When
+both q are high, rb = NAND(uq, dq) falls, r = NAND(rb, rst_n) rises and clears both slaves directly
+(an AOI pull-down), and rn = not r clears the masters and blocks the set paths; rst_n low holds r
+high, so up = dn = 0. The overlap pulse of up and dn is this three-gate loop's delay (pfd_reset_ps,
+bench model), within which the charge pump's switches must turn fully on, so that there is no dead
+zone. The logic is lvt at minimum length, which spreads the pulse less over the corners than rvt;
+the two rb pull-down devices are rvt and set the pulse's floor, at ff, -40 C. Each q reaches up
+through two inverters and upb through an always-on transmission gate and an inverter, matched
+stages; each output drives one gate input of hutil_cp (2 + 4 fins of lvt).
+
+### Charge pump (hutil_cp)
+
+Icp = 80 uA x (5 + code) / 9 with code = 4 trim2 + 2 trim1 + trim0; code 4 is nominal. vbp drives
+PMOS trim legs of 5 + code fins into an NMOS reference (10 uA at code 4) that the DN sources copy
+eight times. Every source is a wide-swing cascode biased by Ic x {rscale*R}, so the main device
+keeps 60 to 75 mV over the resistor spread; the sources run in weak inversion, so a source and its
+switch need about 0.15 V, which sets the window, 0.15 V to vdd - 0.15 V. Fast gear adds on each side
+a leg of three times the current with switches of its own, which rest outside fast gear, so that no
+switch carries more than its leg and the sources keep their headroom; its current lies within 0.2 %
+of four times normal gear at both window ends at tt, ss and ff (bench model, the pump's DC sweep).
+
+The up input steers the UP current (PMOS) into out and dn the DN current (NMOS) out of it; otherwise
+each flows into a dummy node that a unity-gain buffer (NMOS- and PMOS-input OTA halves summed in
+current, so that it follows out over the window) holds at V(out). With hold high both currents go to
+the dummy, the buffer's input moves to vmid, its bias rises tenfold and a transmission gate ties the
+dummy to out, so the buffer drives out (about 82.5 pF with R1 and R3 shorted) to vmid with up to
+about 0.6 mA. A replica of one eighth of an UP and a DN source meets at rx, and amplifier A3 (loop
+gain about 90, output limited to 4 uA) trims the PMOS sources' gate until rx equals V(out), or vmid
+while hold: UP equals DN at the present V(out).
+
+### Loop filter (hutil_lpf)
+
+```
+in --R1a--m1--R1b--n1--C1--vss    R1 = R1a + R1b = 3.3 k, C1 = 80 pF
+in --C2--vss                      C2 = 2 pF
+in --R3--out--C3--vss             R3 = 2 k, C3 = 0.5 pF      (every R x rscale, every C x cscale)
+```
+
+In fast gear a switch shorts R1a, so R1/2 with four times the current keeps the phase margin; pre
+shorts R1 (in to n1) and R3 (in to out), so that C1 and C3 follow in, which the pump drives to vmid.
+Each switch is a transmission gate whose gates are driven from the rails, with its NMOS bulk at vss
+and PMOS well at vdd: a DN-heavy pulse train in fast gear pulls in below n1 and m1 (lpf_drop_max_v,
+bench model), and neither side can then turn a switch on or forward-bias a well. benches/pfd_dev.py
+(lpf; tt, ss, ff, -40 and 125 C, in over the window) reads on-resistances of at most 8.5 % of R1/2
+(fast), 8.5 % of R1 and 19 % of R3 (precharge), at most 3.5 nA of leakage off (ff, 125 C), and
+|Z(in)| within 0.82 % and 0.21 degrees of the ideal network from 100 kHz to 1 GHz.
+
+### VCO (hutil_vco)
+
+The V-to-I's PMOS diode at vbp carries I = Ifix + In(vctrl) - Ip(vctrl). Ifix, from an NMOS with its
+gate on en, carries nearly all of I at mid-window; In and Ip come from a complementary long-channel
+pair on vctrl (7 NMOS fins, 6 PMOS) whose transconductances add, the PMOS half acting alone near
+0.15 V and the NMOS half near vdd - 0.15 V. The pair keeps Kvco/f within a factor 1.5 over the
+window at tt (bench model). vbp sets the PMOS starvers and, through a mirror, vbn the NMOS starvers,
+each side at 16/15 of I; with both sides starved each edge is a constant-current ramp, f ~ I / (3 C
+vdd). Starvers and inverters are split into parallel instances, so that their threshold offsets
+average. vbp and vbn leave the cell for the tracking divider.
+
+Band bit b_k switches {cscale*Cu*2^k} per node to vss through an NMOS of 2^(k+1) fins, Cu = 0.90 fF;
+code 0 is the fastest. The switches keep R_on C near 2.4 ps, so the divider, twice as slow, sees the
+same share of each capacitor. A fixed 0.55 fF per node and about 6.5 fF of parasitics set band 0. At
+mid-window band 0 runs at 7.51 GHz at ss, 125 C, 4 % above the range, and band 31 at 4.01 GHz at ff,
+-40 C, so the search's count at 4.0 GHz misses by far less than CAL_TOL (bench vco). The bank spans
+much more than 4.0 to 7.2 GHz (out_low, out_high) because at one code the ring at ff, -40 C runs
+2.14 (band 0) to 3.2 times (band 31) as fast as at ss, 125 C (bench vco): current, supply and the
+20 % capacitor spread. With en = 0 every starver (the divider's too) is off and clamps hold n1 = 0,
+n2 = vdd, n3 = 0. Each node pair carries a switch like the divider's injection switch, off, so both
+rings are loaded alike.
+
+### Tracking divider (hutil_ilfd)
+
+The divider is hutil_vco's ring, clamps, bank, switch dummies and first buffer inverter on the same
+band bits, with its starvers on the VCO's vbp and vbn and no V-to-I of its own, so only starvers and
+inverters can mismatch. Every device that carries the ring's current (tagged [DS] in hutil_vco, each
+of even nfin) is copied at half its nfin with the same instances and length, so both rings run at
+one current density and f_ilfd / (f_vco/2) stays flat over the window. Each stage's inverter gets on
+each side a load dummy (source on drain) for the load of the VCO's other half, of 4 fins since its
+source junction loads the node too (set on `make ilfd-ratio`, tt). The VCO's switch dummy across n1
+and n2 becomes the injection switch, 8 fins of slvt gated by inj, the VCO's buffered output, which
+pulls the two nodes together twice a divider period (why across two nodes: What changed from the LC
+form); it is sized for a lock edge beyond 5 % plus the tracking error and the mismatch draw (row
+divider_margin). The divider drives OUT2 through its own buffer. `python3 tools/ilfd_from_vco.py`
+writes the body from hutil_vco's, with junctions for each copied nfin; the header (with the VCO
+file's md5) and the output buffer are written by hand, and `--check` fails when the file differs
+from what it writes.
+
+### Multi-modulus divider (hutil_mmd)
+
+M = 16 m4 + 8 m3 + 4 m2 + 2 m1 + m0. Cells 0 and 1 always act; cell 2 acts when m4 or m3 is set (8
+to 31), cell 3 when m4 is (16 to 31). An idle cell is held statically in the state that every acting
+cell has at the reload (q = 0, mo = 1), so it joins or leaves the chain at a reload with no lost or
+extra count. Cell i, clocked by the rising edge of its input (clk for cell 0, q of cell i - 1
+otherwise), with p its bit of the retimed modulus:
+
+```
+q'  = en & ~q & ~(mo & p)      toggle; one input period swallowed after the reload when p = 1
+mo' = ~en | (q & mi)           cell 0: en & q & mi; mi of cell i is mo of cell i+1, cell 3's is 1
+```
+
+Every output cycle ends at the clk edge where mo0 rises (the reload) and lasts M clk periods. The
+pins pass two banks of five static latches; in clk periods t after the reload (out's rising edge):
+
+- Bank R1 is open while s3 is high, t = 3 to 4 (s1 to s3 shift mo0 through three clk flops): the
+  pins are sampled 3 clk periods after the reload, after the modulator has moved them
+  (sample_after_out_ps, bench mmd).
+- Bank R2 is open while rclk = (q0 & mo1 & en) & ~clk is high: the last clk low phase before the
+  next reload, t = M - 0.5 to M. Every use of the bits (the extension enables and p0 to p3, read
+  from t = M - 1 to t = M + 8) sees one value; all bits change together, once a cycle.
+- Latency: the M put on the pins after out edge k governs the cycle from out edge k+1 to k+2. The
+  divider needs M >= 4.
+
+An asynchronous low on rst_n forces every cell to its reload state with out low and sets banks R1
+and R2 to 8. The release passes a two-flop synchroniser on clk: en rises on the 2nd clk rising edge
+after rst_n rises (the 3rd if rst_n rises within a setup time of an edge), and the first out rising
+edge comes on the 8th clk rising edge after the one that releases en. The first two cycles are 8,
+the search's modulus; the pins sampled after the first out edge govern the third. The output out is
+mo0 through two inverters: one rising edge a cycle, high for one clk period.
+
+Each flip-flop is a 9-transistor TSPC (Yuan-Svensson) positive-edge flop with an output inverter.
+While its cell is idle or in reset, a force transistor drives its dynamic output node statically, so
+no state floats while a clock is stopped; the D logic carries the force term too, so the release is
+clean at either clock level. Devices are rvt at 20 nm, 1 or 2 fins (2 on the clk-rate evaluate
+paths), with 4-fin stages driving the clock tree and out.
+
+### Output buffer and top (hutil_outbuf, hutil_top)
+
+The buffer is four inverters of 2, 6, 18 and 36 fins, a taper of about 3 a stage (an even count
+keeps it non-inverting), so the first loads the divider's buffer with about 0.2 fF and the last
+drives the clock-tree load that the benches model: 50 ohm with a 2 x 50 fF pi into a 10 fF root
+input, about 110 fF in all. hutil_top is not a leaf cell: a deck .includes it after the cells'
+netlist.
+
+### Logic (hutil_ctrl and its modules)
+
+The REF domain holds hutil_regs, hutil_seq, hutil_bandcal, hutil_bandtable and hutil_lockdet
+(Registers, Sequencer). The FB domain holds hutil_modulus, with hutil_mash11 inside, and the FB edge
+counter hutil_edgecount, both reset by mmd_rst_n, which also holds FB low. The sequencer drives
+mmd_rst_n low only in IDLE, FAIL, REARM and CLOSE, and changes the FB side's mode (M = 8 for the
+search, or the loop) and N only on entry to those states, so they cross to FB while it is held;
+after mmd_rst_n rises the MMD gives no FB edge for M + 1 input periods, so no synchroniser is
+needed. A search count over W REF cycles at M = 8 holds N W / 8 FB edges at the target, so
+hutil_bandcal compares count x 2^13 (W = 64) or count x 2^14 (W = 32) with N x 65536 = {n_int,
+frac}.
+
+**Modulator (hutil_mash11).** Two 16-bit accumulators on the rising edge of fb_clk:
+
+```
+stage 1:  {c1, e1} = e1[n-1] + frac        e1: stage 1's residue
+stage 2:  {c2, e2} = e2[n-1] + e1[n]       fed with this cycle's residue
+y[n]   = c1[n] + c2[n] - c2[n-1]           in {-1, 0, 1, 2}
+M[n]   = n_int + y[n]                      7 .. 16 for n_int 8 .. 14
+```
+
+Over 2^17 FB cycles the sum of y is exactly 2 frac (the c1 carries sum to frac every 2^16 cycles,
+and c2[n] - c2[n-1] telescopes), so the mean of M is n_int + frac / 65536. The value y + 1 is held
+in a two-bit register reset to 1, and m is n_int - 1 plus that register: m changes only just after
+an FB edge (clock-to-q and a 5-bit add) and reads n_int through the asynchronous active-low reset,
+which clears every other register. n_int and frac must hold still while fb_clk runs.
+
+**First moduli (hutil_modulus).** In search mode m is 8. After a close, with N = n + f, m is M1
+until FB edge 1, M3 until FB edge 2, then the modulator's, whose first step is on FB edge 2 (its
+fraction is 0 before), so that its phase wander starts from zero:
+
+```
+M1 = n - 1   if f < 1/3 (frac < 21846),                   else n
+M3 = n + 1   if f < 1/3 or f >= 2/3 (frac >= 43691),      else n
+```
+
+They assume an MMD that loads its pins while rst_n is low and divides by them for its first two
+cycles, as the logic benches' MMD model (tb/hutil_mmd_model.sv) does: FB edge 1 then lands phi + 1 +
+M1 input periods after the release, edge 2 M1 and edge 3 M3 later, with phi in (0, 1] from the
+synchroniser, which keeps edges 1 and 2 within 5/3 input periods of REF's and edge 3 within one.
+hutil_mmd loads 8 at reset instead, so on transistors the first moduli do nothing (What was not run
+or not met); in all else the MMD model times out like hutil_mmd.
+
+**Unit benches.** `make mash-tb` and `make logic-tb` run a self-checking Icarus bench of each module
+with the MMD model, each ending on the line "N passed, N failed": the modulator over 2^17 FB cycles
+a case against an integer reference of y[n], the first moduli's cycle lengths and edge windows, the
+search's choice and miss rule, the lock detector's windows, the registers, and hutil_ctrl around a
+behavioural plant, every pin against the sequencer's state on every REF cycle.
+
+### Modulator in the transistor decks
+
+tb/hutil_mash_cosim.sv is hutil_mash11 as ngspice's d_cosim sees it (Icarus, simulation="ivlng").
+tb/hutil_loop_settle.sv is the feedback divider for bench loop's run settle: it counts OUT2 as
+hutil_mmd does, around hutil_mash11 itself, clocked by the FB that it makes. Each has one input and
+one output vector, so the XSPICE port lists map alike under Icarus and Verilator; XSPICE lists a
+vector's most significant bit first:
+
+```
+hutil_mash_cosim    d_in  [fb rst_n n4 n3 n2 n1 n0 f15 .. f0]    = din[22:0]
+                    d_out [m4 m3 m2 m1 m0]                       = dout[4:0]
+hutil_loop_settle   d_in  [out2 rst_n n4 n3 n2 n1 n0 f15 .. f0]  = din[22:0]
+                    d_out [fb m4 m3 m2 m1 m0]                    = dout[5:0]
+```
+
+The time unit, 1 ps (the bridge delays' unit), must stay set, since ivlng steps Icarus in it. The
+modules add no delay: d_cosim's delay is the logic's clock-to-output in the link (Closed loop), and
+in run settle hutil_mmd's clock-to-out at tt, 54 ps (mmd_delay_ps, bench model), at every corner.
+
+### Loop model (model/)
+
+The model is C++, event-driven, around the Verilated logic; bench model measures its parameters:
+
+- PFD and charge pump: UP from a REF edge and DN from an FB edge, both cleared t_rst after the
+  later; while on, I_up(v_in) flows into the filter and I_dn(v_in) out of it, for the gear and
+  trim code, with the pump's leakage and a charge q_sw at each reset.
+- Filter, with v_in on C2, v_1 on C1 and v_ctrl on C3; R1 = R1a + R1b (fast: R1b + R1a || R_fast;
+  pre: || R_pre1), R3 (pre: || R_pre3), and i_hold = clamp((v_mid(t - t_en) + e_hold - v_in) /
+  R_hold, +-I_hold) while hold and en:
+
+  ```
+  C2 dv_in/dt   = i_cp - (v_in - v_1)/R1 - (v_in - v_ctrl)/R3 + i_hold
+  C1 dv_1/dt    = (v_in - v_1)/R1
+  C3 dv_ctrl/dt = (v_in - v_ctrl)/R3
+  ```
+
+- VCO: f_vco(band, v_ctrl) from the corner's tuning curves, which move with time in the drift
+  cases. OUT2 = f_vco/2 while the divider's free-running frequency, f_vco/2 x ratio(band, v_ctrl),
+  lies within its lock range of f_vco/2; otherwise OUT2 runs free (an unlock).
+- MMD: a counter of OUT2's rising edges, whose first edge after reset comes sync + M_first edges
+  after the release (M_first is 8, or the pins if its reset loads them); the pins, sampled `sample`
+  edges after each reload, govern the cycle after next; FB rises `delay` after the reload edge and
+  stays high for one OUT2 period.
+- Logic: hutil_ctrl on REF and FB edges, or pins set directly with hutil_mash11 giving M.
+
+`hutil_model PARAMS figures` prints the channels, cold start and hops, with bandwidth and peaking
+from 30 ps phase tones over six base periods; `settle CASE OUT` runs bench loop's run settle, and
+`charge EDGES OUT` gives the pump's charge per REF cycle. The unit tests check the linear loop on
+the filters worked by hand in the Design review, row R1 (9.2 MHz, 2.1 dB and 5.8 MHz, 1.0 dB).
+
+### Make targets
+
+| target | what it runs | in `make test` |
+|---|---|---|
+| `test` | `unit`, `logic`, `model-test` (the loop model's unit tests), then `signoff run` | - |
+| `unit` | `tools/junctions.py --check`, `tools/ilfd_from_vco.py --check`, pytest on tests/, `ilfd-ratio` (Tracking divider, bench ilfd) | yes |
+| `logic` | mash-tb, logic-tb, reset-check (the reset test on a stand-in with three unknown bits), logic-synth (yosys: no error, latch or loop), logic-lint (Verilator -Wall, no waiver), the d_cosim image, the link decks up to date, the logic bench's program | yes |
+| `loop`, `vco`, `ilfd`, `mmd` | that bench at tt | no |
+| `reset-test`, `logic-bench` | bench reset, bench logic | in `signoff run` |
+| `mash-link`, `trim-codes`, `ilfd-sweep`, `mmd-full`, `wire2`, `crossings`, `plots` | as Closed loop, Registers, Tracking divider, Whole order, Margins and Plots describe them | no |
+| `mmd-full-table`, `wire2-table`, `crossings-table` | those tables again from the last runs (the runs write them too, a failed run as missing) | no |
 
 ## Results
 
-Each bench's table names its runs: `signoff sim signoff/hutil.toml BENCH --corner C` on this
-revision's cells, schematic netlists with junction areas and estimated wire loads; the
-clean-clone CI run of this revision (`signoff run`) printed the same figures for vco, ilfd, mmd,
-model, loop, logic and reset. A figure printed several times per run is shown as
-least..greatest with the count. Corners: tt 0.7 V; ss 0.665 V with R and C x1.2; ff 0.735 V
-with R and C x0.8; benches whose rows ask for both temperatures run at -40 and 125 C at each
-corner.
+Corners: tt 0.7 V, 25 C, R and C x1.0; ss 0.665 V, 125 C, R and C x1.2; ff 0.735 V, -40 C, R and
+C x0.8; cwire 0.15 fF at all three. Benches whose rows ask for both temperatures run at -40 and
+125 C at each corner's process, supply and passives. Unless a table says otherwise, the figures
+come from the clean-clone CI run of 331ddcf (`signoff run`), whose cells are those of this
+revision; the benches' tables were generated from it by `python3 doc/results.py`. A figure printed
+several times in a run is shown as least..greatest with the count.
+
+### Rows of the specification
+
+Each row's worst figure at each corner, over both temperatures where the row asks for them (the
+same reading as the margin tables below).
+
+| row | bound | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lock_typical | >= 1 | 1 | | | bench loop: runs settle and tr |
+| lock | >= 1 | 1 | 1 | 1 | bench loop: runs settle and tr |
+| ref_spur | <= -35 dBc | -52.15 | -45.68 | -54.59 | bench loop, run tr (transistors) |
+| power | <= 45 mW | 0.736 | | | bench loop, run tr (transistors) |
+| model_agreement | <= 20 % | 3.399 | 17.51 | 2.995 | bench loop: the loop model against runs settle and tr |
+| divider_margin | >= 5 % | 9.21 | 6.746 | 8.642 | bench ilfd (transistors, seed 1, -40 and 125 C) |
+| divider_relock | <= 0 | 0 | 0 | 0 | bench ilfd (the same runs) |
+| mmd_count | <= 0 | 0 | 0 | 0 | bench mmd (transistors, -40 and 125 C) |
+| bandwidth | 4 to 8 MHz | 6.604 | 4.952 | 7.203 | bench model (loop model) |
+| peaking | <= 2 dB | 0.9355 | 0.8377 | 1.171 | bench model (loop model) |
+| cold_start | <= 3 us | 2.454 | 2.406 | 2.546 | bench model (loop model around the logic's RTL) |
+| hop | <= 1 us | 0.684 | 0.764 | 0.776 | bench model (the same) |
+| hop_divider | <= 0 | 0 | 0 | 0 | bench model (the same) |
+| jitter | <= 12 ps | 4.377 | 6.486 | 3.043 | bench model: an estimate from simulated sensitivities and device noise |
+| jitter_stretch (stretch) | <= 10 ps | the jitter row's figures | | | the same |
+| setup_slow, hold_slow, setup_fast, hold_fast | >= 0 ns | not run | | | the logic's flow script is not built |
+| route_violations | <= 0 | not run | | | the same |
+| out_low | <= 2.0 GHz | 1.032 | 0.6388 | 1.671 | bench vco (transistors, -40 and 125 C) |
+| out_high | >= 3.6 GHz | 5.473 | 4.096 | 7.148 | bench vco (the same) |
+| band_overlap | >= 20 % | 49.87 | 30.39 | 66.38 | bench vco (the same) |
+| logic_bench | <= 0 | 0 | | | bench logic (the logic's RTL, Verilated, around the loop model) |
+| logic_cases | >= 6 | 9 | | | bench logic |
+| reset_test | <= 0 | 0 | | | bench reset (the logic's RTL in Icarus) |
+
+Every row that was run is met at every corner.
 
 ### Oscillator (bench vco)
 
-Every band 0..31, VCTRL stepped over the window 0.15 V to vdd - 0.15 V (both ends, the middle and
-the middle +-50 mV), the VCO loaded by the tracking divider (enabled on the same VCTRL and band)
-and its buffer, the divider's output by the output buffer and its load. fout is f_vco / 2.
-overlap_pct is printed per adjacent pair of bands serving f_vco 4.0 to 7.2 GHz, as a share of
-the narrower band's span. power_mw is the VCO's supply at band 16, mid-window. Each band deck
-starts from its operating point with the rings held by .ic (an en edge read the window's low end
-before the V-to-I had settled, W1), and every net between blocks carries the wire load. Bands 0,
-16 and 31 run again with the VCO's supply at vdd +-35 mV (VCTRL held at vdd/2): dlnf_dvdd_* is
-d ln f_vco/d vdd (1/V); and at the row's other temperature: drift_pct is f_vco at -40 C against
-125 C at mid-window, the greatest of the three bands. Both are far from the plan's +-0.5 /V and a
-drift that the window could hold (R20, not mended; signoff/pending).
+Each band 0..31 runs in a deck of its own, with VCTRL held at five levels of the window 0.15 V to
+vdd - 0.15 V: both ends, the middle, and the middle +-50 mV for Kvco/f. The VCO's output injects the
+tracking divider, enabled on the same VCTRL, vbp, vbn and band, and the divider drives hutil_outbuf
+into the clock-tree load. en and the band bits come through kit inverters, and every net between two
+blocks carries cwire. fout is f_vco / 2, from the VCO's rising edges in a window after each step has
+settled. overlap_pct is printed for each adjacent pair of bands of which either serves part of f_vco
+4.0 to 7.2 GHz, as a share of the narrower band's span. power_mw is the VCO's own supply at band 16,
+mid-window. Bands 0, 16 and 31 run again with the VCO's supply at vdd +-35 mV and VCTRL at vdd/2
+(dlnf_dvdd_* is d ln f_vco / d vdd), and at the row's other temperature (drift_pct is f_vco at -40 C
+against 125 C at mid-window, the greatest of the three bands). Both are far from the plan's +-0.5 /V
+and from a drift that the window could hold (R20, not mended).
 
-Bench `vco` at tt, ss and ff, both temperatures (transistors; schematic netlists with junction
-areas; the clean-clone CI run of 331ddcf, whose cells and bench are this revision's, generated
-by `python3 doc/results.py`):
+Each deck starts from its DC operating point with both rings held by .ic in a state that they
+can't keep, so that the bias lines start settled and the rings start at once; a start from an en
+edge read the window's low end before the V-to-I had settled (W1). The drivers are the kit's
+unextracted inverter: the extracted cell's milliohm resistors on 0.004 fF nodes stopped ngspice
+at tt, -40 C, and these drivers only set static levels. Each band's windows and time step are
+sized from the band before it (50 steps a cycle, at most 8 ps; three periods measured after half
+a period of settling), and a window short of edges runs the band again with wider margins.
+Against development runs with a full period of settling and 12 % margins (tt, ss, ff, both
+temperatures), every f_vco agrees within 0.4 % (band 0 worst) and Kvco/f within 7 %.
+
+Bench `vco` at tt, ss and ff, both temperatures (transistors):
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -86,35 +562,65 @@ by `python3 doc/results.py`):
 | dlnf_dvdd_max | 0.9297 | 0.6717 | 1.075 | 0.743 | 0.7927 | 0.5957 |
 | drift_pct | 18.75 | 22.11 | 16.14 | 20.07 | 21.29 | 23.25 |
 
-![Tuning curves](img/tuning_tt.png)
+The VCO's range per band at tt is printed by `python3 doc/results.py BUILD --bands` from the
+bench's vco_curve.csv, which bench loop also reads for its preset.
 
 ### Tracking divider (bench ilfd)
 
-Every band the band search can select at each corner and temperature, at both window ends
-(VCTRL 0.15 V and vdd - 0.15 V), with 25 mV sigma threshold offsets (delvtrand, the run's seed:
-seed 1 in CI) on every transistor. The divider is injected by the real VCO through its buffer and
-loaded by the running MMD and the output buffer with its 50 ohm, 2 x 50 fF pi and 10 fF load; its
-starvers take vbp and vbn from a second, identical VCO held at the operating point, so that only
-the injecting VCO moves (benches/ilfd.py says why and how). Selectable bands: those whose
-mid-window f_vco lies in 4.0..7.2 GHz, and an outer neighbour when the search's nearer-of-two
-rule can keep it (within one count). In one run per window end, each band is switched in from a
-band about half the set away (relock: locked within 20 ns, judged two divider periods after a
-one-period settle, a 20 ns run deciding any band not locked there), then f_vco is ramped to
-+(5 % + 3 %) and held (aimed at 10.5 %), then through f0 to -(5 % + 3 %) and held. A side's
-figure is the greatest detuning less the divider's drift against f_vco/2 over its divider
-periods, which bounds the lock edge from below whether the divider holds or not (the held push
-when it holds); margin_pct is the smaller side, one line per band and window end. The bands of
-lowest and highest code are then chirped outward to their lock edges, or to the VCO's reach.
-Near vdd the VCO's V-to-I saturates, so at the upper window end the injecting VCO runs one or
-more codes faster at a lower VCTRL; band 0 has no faster code, so where it is selectable (ss,
-125 C) its upward push there reaches only about +6 %: that figure is a held push short of the
-guard. Ramps and holds are floored at 0.35 and 0.45 ns, since the VCO's own bias lags a faster
-VCTRL.
+The bench runs every band that the band search can select at the corner and temperature, at both
+window ends (VCTRL 0.15 V and vdd - 0.15 V), with 25 mV sigma threshold offsets (delvtrand) on
+every transistor line of the cells' netlist, drawn in file order from one seed: seed 1 in CI, and
+ILFD_SEED in `make ilfd-sweep`, since signoff's seed reaches only rows with samples. A
+subcircuit's draws are shared by its instances, so the two VCOs below match device for device, as
+do the MMD's flip-flops. The real VCO injects the divider through its buffer, and the divider is
+loaded by the running MMD (M = 8) and the output buffer with its clock-tree load.
 
-Bench `ilfd` (transistors, schematic netlists with junction areas, seed 1: the CI
-configuration), as CI runs it; at ff, -40 C the hi deck stopped ("timestep too small") under
-7 ps and ran again at 5 ps (doc/failures.md). The ngspice CPU of each run is the bench's own
-`# cost` line, on a machine running every other bench beside it.
+The divider's starvers hang on the VCO's vbp and vbn, so a VCO pushed by its VCTRL would carry
+the divider's tuning with it. The divider therefore takes vbp and vbn from a second, identical
+VCO, the replica, held at the operating point, and only the injecting VCO moves; f0, the
+reference of every detuning, is the replica's frequency. The injecting VCO is pushed by VCTRL
+alone, beyond the rails where the window end leaves too little (-0.6 to 1.3 V on its V-to-I
+pair's gates). Near vdd the V-to-I saturates and leaves only 3 to 7 % upward, so at the upper
+window end the injecting VCO runs one or more codes faster at the lower VCTRL that gives f0
+(within about 1 %). Band 0 has no faster code, so where it is selectable (ss, 125 C) its upward
+push reaches only about +6 %, a held push short of the guard. No bank gate is ever held between
+the rails. A scan of the injecting VCO alone gives each candidate band's mid-window frequency and
+one band's law f(VCTRL), taken as the same on every band, since the V-to-I sets the current and
+the band only the capacitance.
+
+Selectable bands are those whose mid-window f_vco lies in 4.0 to 7.2 GHz, and each outer
+neighbour whose distance to the range's end is within one count of the search (62.5 MHz of
+f_vco) of its inner neighbour's. In one run per window end each band is switched in from a band
+about half the set away, with the band bits of both VCOs and the divider switched together
+through kit inverters. It has relocked when the two divider periods after a one-period settle
+hold two VCO edges each and the last drifts under 2 %; otherwise a 20 ns run of that band alone
+decides (the row's time). Then f_vco is ramped to +(5 % + 3 %), aimed at 10.5 %, and held, then
+through f0 to -(5 % + 3 %) and held; ramps and holds are floored at 0.35 and 0.45 ns, since the
+VCO's own bias lags a faster VCTRL. The bands of lowest and highest code are then chirped outward
+to their lock edges, or to the VCO's reach.
+
+For each divider period of a push, D is f_vco's detuning from f0 in the push's direction and d
+the divider's drift against f_vco / 2. A divider described by its phase, with a locking term
+bounded by E, has d >= D - E in every period, so the lock edge E is at least D - d whether the
+divider holds or not. A side's figure is the greatest D - max(d, 0) over its periods: the held
+push when the divider holds, else about the detuning where it was lost; a divider that stops
+reads 0. The 3 % guard covers the drift of a divider still settling in its hold and a push short
+of its aim, so a divider whose edge lies within about 3 % beyond 5 % can read under 5: a false
+failure, never a false pass. margin_pct is the smaller side, one line per band and window end.
+
+The time step is 7 ps (trap), which every step takes; against 5 ps (development decks at tt,
+25 C) f0 moves by 0.35 % at most and each side's figure by 0.16 %. ngspice 45 sometimes stops
+with "timestep too small": Newton fails at every step size, the step is cut to about 1e-23 s, and
+the node named is only the first unknown of the matrix. The stop follows the exact step sequence
+and BSIM-CMG's gate-tunnelling branch rather than the circuit: a deck that stopped ran through
+with Gear's method, with a 6.5 ps step, or with igcmod = 0, and two PWL points 0.1 ps apart caused
+one such stop, so the bench keeps them 1 ps or more apart. Whether ngspice's or the model's code
+is at fault is not shown. A deck that stops is run again at 5 ps, then at 6 ps, and the log says
+so.
+
+Bench `ilfd` (transistors, seed 1) as CI ran it; at ff, -40 C the hi deck stopped under 7 ps and
+ran again at 5 ps. The ngspice CPU of each run is the bench's own `# cost` line, on a machine
+running every other bench beside it.
 
 <!-- ilfd-ci table begin -->
 Generated by `python3 benches/ilfd.py table build/signoff/hutil --ci` on the clean-clone CI run of 331ddcf (bench ilfd, transistors, seed 1). margin_pct per band: the smaller side; chirps: the lock edge, or the VCO's reach where the divider still held.
@@ -135,40 +641,54 @@ Generated by `python3 benches/ilfd.py table build/signoff/hutil --ci` on the cle
 | ff_temp_125 | 0.585 | 8..23 (16) | 8.99 (19) | 10.58 | 0 | 8 up: held to +12.08 %; 23 down: lock edge -26.72 % | 771 s |
 <!-- ilfd-ci table end -->
 
-`make ilfd-sweep` (seeds 1 to 5, every corner and temperature, outside CI; the table below is
-rewritten by it):
+`make ilfd-sweep` (seeds 1 to 5, every corner and temperature, outside CI) rewrites the table
+below:
 
 <!-- ilfd-sweep table begin -->
 Not run on this revision (about 5 x 60 CPU-minutes, one bench run at a time).
 <!-- ilfd-sweep table end -->
 
-Free-running ratio f_ilfd / (f_vco / 2), injection off, nominal devices (benches/ilfd_ratio.py's
-four points: band 4 at VCTRL 0.15 V and vdd - 0.15 V, bands 0 and 31 at mid-window): 0.994 to
-1.027 at tt (`make ilfd-ratio`, part of `make test`), 0.983 to 1.042 over the six corner and
-temperature runs (development runs of the same decks); band 0 reads highest, where the divider's
-injection dummies are the largest share of the node load (plan: +-2 %). The check fails when a
-ratio leaves the divider's lock range (0.67 to 1.48), which catches the planted full-width
-divider (1.59 to 1.71). Under 25 mV sigma threshold offsets on every transistor of both cells
-(five seeds, tt, band 16, development runs) the ratio's sigma is 3.5 % at VCTRL 0.15 V and
-2.3 % at 0.55 V.
+The free-running ratio f_ilfd / (f_vco / 2) is read with injection off and nominal devices
+(`make ilfd-ratio`, part of `make test`): the VCO and the divider share one DC VCTRL and band
+code, the VCO's output carries a dummy of the divider's injection gate, and the divider drives
+the output buffer into the clock-tree load. Its four points are band 4 (3.6 GHz out at tt) at
+both window ends and bands 0 and 31 at mid-window. It reads 0.994 to 1.027 at tt, and 0.983 to
+1.042 over the six corner and temperature runs (development runs of the same decks); band 0 reads
+highest, where the divider's injection dummies are the largest share of the node load (plan
++-2 %). The check fails when a ratio leaves the divider's lock range (0.67 to 1.48), which catches
+the planted full-width divider (1.59 to 1.71). Under 25 mV sigma threshold offsets on every
+transistor of both cells (five seeds, tt, band 16, development runs), the ratio's sigma is 3.5 %
+at VCTRL 0.15 V and 2.3 % at 0.55 V.
 
 ### Multi-modulus divider (bench mmd)
 
-One transistor run a corner and temperature (benches/mmd.py): clock, reset and m pins through kit
-inverters; out loaded by two kit inverters (the PFD's fb input and the modulator's clock
-inverter), each with a kit inverter as its own next stage. The input runs at 5.0 GHz through the
-reset and every modulus change that crosses a range boundary (7 | 8..15 | 16) both ways, with
-7->7 and 16->16 (39 cycles with the two of the reset, every modulus); then at 2.0 GHz through
-every modulus and each of the six changes between range classes (13 cycles); then at 3.6 GHz
-through four moduli of a MASH sequence, power_mw over the last three. The other changes are in
-the whole order below. sample_after_out_ps is when the MMD takes M after its output edge (the
-modulator's M settles within about 110 ps of it). stepping 1: an 8 ps step cap; 2: ngspice
-stopped under the cap ("timestep too small", doc/failures.md) and the run was made again with
-Gear's method under the same cap; 3: that stopped too, and the run was made again with
-truncation-error control (chgtol 1e-17 C).
+One transistor run per corner and temperature drives hutil_mmd alone on its own supply, so that
+power_mw is the divider's, its output load included. clk, rst_n and m0..m4 come from sources with
+25 ps ramps through kit inverters (INVx2 for clk, as the divider's buffer would drive it; INVx1
+for the others); out drives two kit inverters (the PFD's fb input and the modulator's clock
+inverter), each loaded in turn by a kit inverter. The input runs at 5.0 GHz through the reset and
+every modulus change that crosses a range boundary (7 | 8..15 | 16) both ways, with 7->7 and
+16->16 (39 cycles with the two of the reset, every modulus); then at 2.0 GHz through every modulus
+and each of the six changes between range classes (13 cycles); then at 3.6 GHz through four
+moduli of a MASH sequence near N = 14.4, with power_mw over the last three. The other changes
+are in the whole order below.
 
-Bench `mmd` at tt, ss and ff, both temperatures (transistors, junction areas in the netlist; the
-clean-clone CI run of 331ddcf, generated by `python3 doc/results.py`).
+The m pins take each modulus 30 to 400 ps after out's rising edge, as the modulator's timing
+allows (lags alternating 100 and 330 ps after the clock edge), and each cycle is expected to
+count the modulus that the MMD's latency and reset give it (Design of the blocks, hutil_mmd).
+Each out edge is matched to the clock edge that it follows and to an expected out edge; a cycle
+is right when each of its two expected edges has exactly one out edge and their clock counts
+differ by the modulus asked. A missing or extra edge fails the cycles on both sides of it, and a
+slip of one input period only its own. sample_after_out_ps is when the MMD's pin latch opens after
+its output edge, against the modulator's moduli settling within about 110 ps of that edge;
+sample_before_out_ps is the time from the latch closing to the next out edge.
+
+ngspice's charge tolerance (1e-14 C) exceeds any node's charge here, so the step cap sets every
+step, and a step across a steep edge can fail Newton for good. The run goes under an 8 ps cap
+(stepping 1); if ngspice stops, once more under the same cap with Gear's method (2), then with
+chgtol = 1e-17 C, where truncation-error control sets the steps (3).
+
+Bench `mmd` at tt, ss and ff, both temperatures (transistors):
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -185,14 +705,14 @@ clean-clone CI run of 331ddcf, generated by `python3 doc/results.py`).
 
 ngspice CPU in that run (every other bench running beside it, load 7 to 15): 483 to 491 s for
 the runs under the cap, 844 s at ss, -40 C (the stopped run and Gear's), 1407 s at ff, -40 C (all
-three attempts); 70 CPU-minutes for the six, against the 25 CI's budget allots this bench.
+three attempts); 70 CPU-minutes for the six, against the 25 that CI's budget allots this bench.
 
 #### Whole order (`make mmd-full`)
 
 Every ordered pair of moduli 7..16, repeats included (de Bruijn order B(10, 2), 101 cycles after
-the two of the reset), one run a corner, temperature and input frequency, outside CI, with the
-bench's drivers, loads and stepping: all twelve runs made, 0 wrong cycles of 103 in each
-(`make mmd-full` on the present hutil_mmd).
+the two of the reset), one run per corner, temperature and input frequency, outside CI, with the
+bench's drivers, loads and stepping: all twelve runs made on the present hutil_mmd, no wrong
+cycle in any.
 
 <!-- mmd-full table: generated by `python3 benches/mmd.py table`; do not edit -->
 
@@ -213,34 +733,49 @@ temperature and frequency; 225 CPU-minutes in all.
 ### Closed loop (bench loop)
 
 The whole loop on transistors costs about 14 s of wall time per simulated ns at tt (28 ns of the
-full deck in 393 s on one thread), so settling and 32 judged REF cycles (about 400 ns) would take
-about 95 minutes a corner. The bench therefore uses the specification's two-run form
-(benches/loop.py), each figure naming its run:
+full deck in 393 s on one thread at a 2 ps maximum step), so settling and 32 judged REF cycles
+(about 400 ns) would take about 95 minutes a corner. The bench therefore uses the
+specification's two-run form, each figure naming its run:
 
 - **run settle** (figures settle_*): bias, PFD, charge pump and filter on transistors; the
   oscillator and dividers as behaviour fitted at that corner (XSPICE d_osc on the band's tuning
   curve from the VCO and divider on transistors, halved; the MMD's counting, latency and reset
-  behaviour around the real modulator rtl/hutil_mash11.sv in d_cosim; FB through two kit
-  inverters into the PFD and the logic's clock-pin gate, as in run tr). N = 14.4 (3.6 GHz), preset
-  band and VCTRL from this corner's VCO curve, REF about 160 ps off FB at the start; 400 ns after
-  the PFD starts, the last 32 REF cycles judged: mean output frequency within 1 MHz and the
-  FB-to-REF phase error, less the modulator's own quantisation, within +-100 ps.
-- **run tr** (figures tr_*, power_mw, ref_spur_dbc): every block on transistors with the
-  modulator acting through d_cosim into the MMD's pins by kit inverters, started in lock (VCTRL
-  at the preset, REF aligned with the third FB edge after the MMD's reset as the preset's
-  frequency places it, within half an OUT2 period) plus a small phase error, ten REF cycles: every FB
-  cycle counts the modulus asked (one cycle after it was put on the pins), OUT2 has exactly half
-  the VCO's edges, and in every REF cycle whose phase error is 25 ps or more the filter's total
-  charge (C1, C2, C3, their wire loads and VCTRL's load) moves the way that cancels it, by 1/2
-  to 2 times Icp x (error - static phase offset of run settle), read from 0.5 ns before the
-  earlier edge to 1 ns after the later. Power is the IP's supply over the last seven cycles;
-  the reference spur is read from OUT2's edge times there (phase-modulation line at 250 MHz,
-  Hann window), and only when run tr shows lock.
+  behaviour around the real modulator hutil_mash11 in d_cosim; FB through two kit inverters into
+  the PFD and the logic's clock-pin gate, as in run tr). N = 14.4 (3.6 GHz), preset band and
+  VCTRL from this corner's VCO curve, REF about 160 ps off FB at the start; 400 ns after the PFD
+  starts, the last 32 REF cycles judged: mean output frequency within 1 MHz and the FB-to-REF
+  phase error, less the modulator's own quantisation rebuilt from the counted FB intervals,
+  within +-100 ps. The mean raw phase error there is the loop's static phase offset.
+- **run tr** (figures tr_*, power_*, ref_spur_dbc): every block on transistors (hutil_top) with
+  the modulator acting through d_cosim into the MMD's pins by kit inverters, started in lock
+  (VCTRL at the preset, REF aligned with the third FB edge after the MMD's reset as the preset's
+  frequency places it, within half an OUT2 period) plus a small phase error, ten REF cycles:
+  every FB cycle counts the modulus asked (one cycle after it was put on the pins), OUT2 has
+  exactly half the VCO's edges, and in every REF cycle whose phase error is 25 ps or more the
+  filter's total charge (C1, C2, C3, their wire loads and VCTRL's load) moves the way that
+  cancels it, by 1/2 to 2 times Icp x (error - static phase offset of run settle), read from
+  0.5 ns before the earlier edge to 1 ns after the later. Power is the IP's supply over the last
+  seven cycles, and each block's from a 0 V source on its supply pin in the same run; the
+  reference spur is read from OUT2's edge times there (phase-modulation line at 250 MHz, Hann
+  window), and only when run tr shows lock.
 
 Every run starts from the operating point of its whole deck with the charge pump's output held
 at the preset VCTRL, so the bias, the charge pump's replica loop and the filter start settled;
 the MMD leaves reset 5 ns after the start, and the PFD in the REF period before the first
-counted edge, with FB low and 1 ns or more from its edges.
+counted edge, with FB low and 1 ns or more from its edges. REF comes through two kit inverters,
+each reset and the static controls through one. Run tr's maximum step is 2 ps, because the
+modulator link's adc_bridge samples FB at the simulator's time points; run settle's is 3 ps
+(at 5 ps ngspice stalled at the PFD's reset release at ff), and a run settle that stops is run
+again at 3.5 ps. The two runs go side by side, one ngspice thread each.
+
+The modulator reaches the transistors through a link: FB passes a kit inverter (the logic's
+clock-pin gate, so that FB carries a real load) into an adc_bridge and d_cosim running
+hutil_mash11 in Icarus, whose moduli leave through dac_bridges with 15 ps edges and kit inverters
+onto m0..m4; both inversions are undone in the digital domain. The d_cosim delay is the logic's
+clock-to-output (a kit flip-flop's clock-to-q and the 5-bit add), 80 ps, and every bridge delay
+is set in ps, never left at the 1 ns default. `make mash-link` runs the link alone: 1024 FB
+cycles at N = 14.4, M read on the kit inverters' outputs and compared cycle by cycle with the
+modulator's equations.
 
 locked = 1 when run settle locks and run tr shows no count error, the divide-by-two and no
 correction of the wrong sign or size. The charge pump runs at the logic's trim code for the
@@ -250,8 +785,7 @@ against run tr's, each as a share of the run's initial step.
 
 Bench `loop` at tt, ss and ff (settle_*: run settle; tr_*, power_mw, ref_spur_dbc: run tr on
 transistors; preset_*: band runs of the VCO and divider on transistors; trim_code: the logic's
-band-to-trim code for the preset band; model_error_*: the loop model from each run's start;
-generated by `python3 doc/results.py`; the clean-clone CI run of 331ddcf):
+band-to-trim code for the preset band; model_error_*: the loop model from each run's start):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -285,43 +819,58 @@ generated by `python3 doc/results.py`; the clean-clone CI run of 331ddcf):
 | model_error_tr_pct | 3.399 | 17.51 | 2.995 |
 | model_error_pct | 3.399 | 17.51 | 2.995 |
 
-Rows lock_typical, lock, ref_spur, power and model_agreement are met at tt, ss and ff. Run tr's
-REF is placed by arithmetic, so its initial phase error ranges from -118 ps (tt) to -296 ps
-(ff); the spur is read over the last seven cycles of run tr, where at ff the loop is still
-correcting that start.
-
-![Lock transient](img/lock_settle_tt.png)
+Run tr's REF is placed by arithmetic within half an OUT2 period, so its initial phase error
+(tr_initial_phase_error_ps) differs from corner to corner; the spur is read over the last seven
+cycles of run tr, where at ff the loop is still correcting that start.
 
 ### Loop model (bench model)
 
-The model (model/, C++, event-driven) reads like the loop's equations: the PFD and charge pump
-as charge per REF cycle, UP from the REF edge and DN from the FB edge, both cleared a measured
-reset pulse after the later, with the measured UP and DN currents against V(out) in each gear
-and trim code, leakage and the switches' charge; the filter as its three state equations (R1
-halved in fast gear, pre's switches across R1 and R3, the charge pump's buffer driving vmid while
-held); the VCO as f(band, VCTRL) from tuning curves measured at the corner (nine or ten bands at
-four control voltages, the rest from a fit in the bank's bit-weighted capacitance, checked on
-bands left out); the divider's lock range around its free-running frequency; the MMD as a counter
-with its measured delay and its reset behaviour; the logic as hutil_ctrl Verilated. Bench model
-measures the blocks on transistors at its corner, writes the parameters into its run folder and
-runs the model: bandwidth and peaking on the channels 8.0, 11.2 and 14.4 from the model's
-response to a small reference phase modulation (checked against the linear loop formula:
-bandwidth_linear_mhz), cold start to 3.6 GHz with the search from C1 at 0 V, 10 % hops up and
-down at both ends of the range from both window ends with the stored band, and the divider's
-lock through each hop.
+Bench model measures the blocks on transistors at its corner, four ngspice decks side by side,
+one thread each, and writes the loop model's parameters (Design of the blocks, Loop model) into
+its run folder:
 
-Besides, on transistors at the corner: hutil_bias alone at both temperatures and at the crossing
-ff, 125 C, 0.735 V, rscale 0.8 (bias_*: settling from every node at 0 V, Iref's error against
-(vdd/2)/R, the start-up switch's current once started); hutil_lpf alone under ten 3 ns DN pulses
-in fast gear (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an
-off switch carries, the input's drop below C1); the charge pump's and PFD's seeds (cp_mismatch_*,
-pfd_*: 25 mV on every transistor line, seeds 1 to 8, eight drawn copies of each in one deck); and
-the VCO on the bands that serve 3.6 and 3.24 GHz at 0.735 V, -40 C and 0.665 V, 125 C (drift_*:
-the loop model calibrates at one, the oscillator's curve moves to the other while locked, then
-a 10 % hop; drift_lock_held 0 says lock was lost). The jitter estimate follows below.
+- the charge pump on hutil_bias: UP and DN output currents against out (0.1 V to vdd - 0.1 V),
+  every trim code in both gears, and the leakage, in one nested DC sweep;
+- hutil_pfd into hutil_cp with out held at vdd/2: the reset pulse and the charge per REF cycle at
+  FB lags of 0 and +-100 ps (the pump's offset and gain);
+- bias, PFD, pump and filter from every node at 0 V, C1 at 0 V (FB at 450 MHz) or at vdd (FB at
+  190 MHz): precharge, the search's hold with the PFD in reset, then hold released, for the
+  pump's settling after en and after hold, the held VCTRL's error, vmid after en, the hold buffer
+  and the R1 precharge switch;
+- the VCO on nine or ten bands with the injected divider as its load, VCTRL at both window ends
+  and the middle +-50 mV (band 31 only where the search can go above band 16); the other bands
+  from a fit of the period in the bank's bit-weighted capacitance, checked on bands left out of
+  it; on bands 0 and 16 a second, free-running divider gives its ratio at the window's ends;
+- hutil_mmd at 5 GHz: its clock-to-out delay and what its reset does;
+- hutil_bias loaded by hutil_cp from every node at 0 V, at both temperatures and at the crossing
+  ff, 125 C, 0.735 V, rscale 0.8 (bias_*: settling, Iref's error against (vdd/2)/R, the start-up
+  switch's current once started);
+- hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, under ten 3 ns
+  DN pulses (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an off
+  precharge switch carries, the input's drop below C1);
+- the charge pump's and PFD's seeds (cp_mismatch_*, pfd_*): each seed is one die, with 25 mV
+  sigma offsets on every transistor line of a block drawn in the block's line order from the
+  seed and the block, so that a seed's draws are the same in every bench. One nominal hutil_bias
+  feeds two drawn copies of hutil_cp a seed (UP on in one, DN in the other) in one DC sweep over
+  the window at code 4, and a drawn hutil_pfd a seed sees REF and FB together for two cycles,
+  each output loaded by the gates that it drives in hutil_cp;
+- the VCO on the bands that serve 3.6 and 3.24 GHz at 0.735 V, -40 C and 0.665 V, 125 C, and on
+  the band of 3.6 GHz at each supply at the other's temperature, the other bands scaled by their
+  ratio (drift_*).
 
-Bench `model` at tt, ss and ff (block figures on transistors, the rest from the model,
-generated by `python3 doc/results.py`; the clean-clone CI run of 331ddcf):
+The model then gives bandwidth and peaking on the channels 8.0, 11.2 and 14.4 from its response to a
+small reference phase modulation after a cold start (checked against the linear loop formula:
+bandwidth_linear_mhz), the cold start to 3.6 GHz with the search from C1 at 0 V, 10 % hops up and
+down at both ends of the range from both window ends with the stored band, and the divider's lock
+through each hop. In the drift cases the model calibrates and locks at 14.4 at one supply and
+temperature extreme, the oscillator's curve moves to the other's while locked (the supply as a 100
+ns step, the temperature as a 4 us ramp), then it hops to 12.96; drift_lock_held 0 says that lock
+was lost. The drift cases keep the pump and filter at the corner's conditions. The R3 precharge
+switch and the divider's lock range (-33 % / +48 %) are stated, not measured by this bench (the
+filter's development runs; bench ilfd at tt, band 16, on the former divider). The jitter estimate
+follows below.
+
+Bench `model` at tt, ss and ff (block figures on transistors, the rest from the model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -398,32 +947,29 @@ generated by `python3 doc/results.py`; the clean-clone CI run of 331ddcf):
 | line_fit_error_pct | 0.105 | 0.09842 | 0.4965 |
 | divider_relock_ps | 5000 | 819.7 | 166.7 |
 
-Rows bandwidth, peaking, cold_start, hop and hop_divider are met at tt, ss and ff. The divider's lock
-range in the model is stated (-33 % / +48 %, from the former divider at tt), not measured by the
-bench; run again with it narrowed to -20 % / +10 % on the same parameter files, the model still
-counts no divider unlock in any hop at tt, ss or ff (signoff/pending, model.divider_lock_range). The hop from
-14.4 to 12.96 at ss takes 0.988 us against 1 us: at ss the binary bank's mid-window steps reach
-13.5 %, so the stored band can leave VCTRL far from its settled value (signoff/pending,
-design.band_steps).
+Rows bandwidth, peaking, cold_start, hop and hop_divider are met at tt, ss and ff. Run again with
+the divider's lock range narrowed to -20 % / +10 % on the same parameter files, the model still
+counts no divider unlock in any hop at tt, ss or ff. At ss the binary bank's mid-window steps
+leave the stored band's VCTRL far from its settled value on some hops, which sets the hop row's
+margin there.
 
 ### Random jitter (bench model's estimate)
 
 An estimate from simulated sensitivities and device noise, not a measurement: ngspice's devices
 are silent in a transient, so no transient noise run stands in. The ASAP7 cards set no noise
-parameters, so BSIM-CMG's default flicker coefficients act. At each corner bench model
-(benches/noise.py) finds the band and VCTRL that give 7.2 GHz and takes:
+parameters, so BSIM-CMG's default flicker coefficients act. At each corner bench model finds the
+band and VCTRL that give 7.2 GHz and takes:
 
 - the VCO's impulse sensitivity from 20 small charge kicks across one stage's starvers (10
   across the divider's, locked with injection on), each kick's phase shift read from the edges
   after it, and the sensitivity to its gate lines vbp and vbn from slow current pulses; the
-  three sets are three transients, each warmed up alike (splitting the one transient of
-  earlier runs moved rj_ps by 0.02 % at tt and the divider's share by 7.5 %, a share that does
-  not repeat within about 16 % either way, doc/failures.md);
+  three sets are three transients of the VCO loaded by the injected divider and the output
+  buffer, each warmed up alike;
 - device noise from .noise: the starver groups at their bias in the cycle, the gate lines at the
-  oscillator's operating point (the V-to-I chain, and hutil_bias where it reaches the VCO), the
-  charge pump on hutil_bias in its four states (both on, UP, DN, off) weighted by their shares
-  of a REF cycle in lock, R1 and R3 as 4kTR, and the last stages of the PFD and MMD as voltage
-  noise over their edges' slew;
+  oscillator's operating point (the V-to-I chain, and hutil_bias where it reaches the VCO, R27),
+  the charge pump on hutil_bias in its four states (both on, UP, DN, off) weighted by their
+  shares of a REF cycle in lock, R1 and R3 as 4kTR, and the last stages of the PFD and MMD as
+  voltage noise over their edges' slew;
 - the loop's transfer functions at the corner (Icp at the band's trim code, Kvco, R1, C1, C2, R3,
   C3, N = 14.4), integrated from 10 kHz to 100 MHz at 3.6 GHz.
 
@@ -450,50 +996,36 @@ alone):
 The VCO alone is above the plan's 2.5 ps share at every corner (its gate lines as much as its
 starvers); the rows are met with margin.
 
-![Phase noise by source, tt](img/phase_noise_tt.png)
-
 ### Logic (benches logic and reset)
 
-hutil_ctrl's registers (16 bits, REF domain, reads one cycle late):
-
-| addr | register | fields, reset value |
-|---|---|---|
-| 0x0 | CTRL | START, HOP, STOP (write 1); TABLE_CAL, RERUN; IRQ_EN[11:8]; 0 |
-| 0x1, 0x2 | N_INT, FRAC | shadow N, taken as one value by START or HOP; 8, 0 |
-| 0x3 | BAND_OVR | BAND[4:0], ENABLE[15]; 0 |
-| 0x4, 0x5 | TABLE_IDX, TABLE_DATA | band table entry (VALID, BAND, N_INT; FRAC); empty |
-| 0x6 | CAL_TOL | largest miss of the chosen band's count, in 1/1024; 72 (7.0 %) |
-| 0x7 | TRIM | band-to-trim table; band 0 at 4, bands 1 to 10 at 3, bands 11 to 31 at 2 |
-| 0x8 | PRECHARGE | COLD[7:0] 96, HOP[15:8] 16 REF cycles |
-| 0x9 | CLOSE | WAIT[5:0] 16, FAST[15:8] 125 REF cycles |
-| 0xA | STATUS | LOCKED, CAL_DONE, CAL_FAIL, RANGE_ERR, BAND, STATE, ATTEMPTS |
-| 0xB | IRQ | LOCK, LOSS, FAIL, RANGE (write 1 to clear) |
-| 0xC | DRIFT | band in use less the stored band of the channel in use; band of the last search |
-| 0xD | COUNT | FB edges in 64 REF cycles on the chosen band and on the other of the two nearest |
-| 0xE, 0xF | N_TAKEN_INT, N_TAKEN_FRAC | N in use |
-
-An N outside 8.0 to 14.4 is refused: RANGE_ERR is set and the old N kept. The sequencer runs
-IDLE, PRECHARGE (pre and hold, 96 REF cycles, above the charge pump's 309 ns settling at ss),
-SEARCH (binary from the MSB with M fixed at 8 and FB running, 32 REF cycles for the upper two
-bits and 64 for the others, then one more window on the next code keeping the nearer), CLOSE
-(the MMD pulsed in reset; ``mmd_rst_n`` and ``pfd_rst_n`` rise on one REF edge), FAST (fast gear
-for 500 ns), ACQUIRE and LOCKED; HOP takes the target's stored band plus the drift seen; FAIL
-when the chosen band misses by more than CAL_TOL or ACQUIRE times out after 4 us and two
-retries. Lock: the FB count over 32 REF cycles within 1 of 32 and no UP or DN high at REF's
-falling edge, 8 windows in a row; loss: 2 failing windows.
-
-Bench `logic` (the logic's RTL, Verilated, around the loop model at tt):
+Bench logic runs hutil_ctrl, Verilated, around the loop model on the typical corner's parameters:
+cold start at both ends of the range, a hop, loss and return of lock (from a step of the reference
+frequency), bad register input and calibration are among its cases. The calibration cases scale
+every band's tuning curve so that band 31 reads 4.10 GHz at mid-window at N = 8.0, which must not
+fail, or band 0 5.1 % below 7.2 GHz at N = 14.4, inside its reach, which must lock, or 9 % below,
+beyond it, which must fail. Bench reset runs the logic's RTL in Icarus with REF running and FB
+stopped: rst_n is low for 20 REF cycles, a START follows 100 cycles later and the search runs to
+FAIL; the figure counts the output bits that are x or z on any REF cycle from 1 ns after rst_n
+falls.
 
 | figure | tt |
 |---|---|
-| cases | 9 |
-| failures | 0 |
+| logic.cases | 9 |
+| logic.failures | 0 |
+| reset.unknown_outputs | 0 |
 
-Bench `reset` (the logic's RTL in Icarus):
+### Development decks
 
-| figure | tt |
-|---|---|
-| unknown_outputs | 0 |
+Three decks serve design work and are not sign-off benches. benches/cp_dev.sp runs hutil_cp on
+hutil_bias at tt: UP and DN currents at code 4 across the window, the charge that a 30 ps pulse
+of UP and DN together leaves each 4 ns cycle, and the hold's settling of 82.5 pF from 0 V to
+vmid. benches/pfd_dev.py runs hutil_pfd for its dead zone (FB-to-REF offsets of -100 to +100 ps),
+its reset pulse, frequency detection (FB at 450 and 190 MHz) and its reset release, and hutil_lpf
+for its switches' on-resistance, off-state leakage and impedance against the ideal R-C network.
+benches/loop_behavioural.sp closed the loop on behavioural blocks before any transistor block
+existed: the filter's R-C network, an 80 uA pump steered by a tri-state PFD of XSPICE flip-flops
+with a 30 ps reset delay, and a phase-integrator oscillator (Kvco/f 0.4 /V around 7.2 GHz)
+divided ideally by 28.8, to check the loop's dynamics and the loop bench's measurements.
 
 ## Margins
 
@@ -510,9 +1042,9 @@ benches simulate no circuit, so they have no 0.3 fF run ("missing").
 One row fails at 0.3 fF: hop at ss, 1.05 to 1.13 us on four of the hops (row 1 us). The doubled
 loads slow the VCO so that 3.6 GHz falls in band 0, the slowest band, near its window's top
 (out_high at ss keeps 0.084 GHz, 2 %), where the V-to-I saturates and Kvco falls; the channel's
-neighbours are reached from there slowly. Not mended (signoff/pending): the VCO needs a faster
-top band at ss, 125 C, or a window that reaches further. Bandwidth moves by up to 2.5 MHz because
-the channel's band and trim code change with the VCO's curves; it stays within 4 to 8 MHz.
+neighbours are reached from there slowly. Not mended: the VCO needs a faster top band at ss,
+125 C, or a window that reaches further. Bandwidth moves by up to 2.5 MHz because the channel's
+band and trim code change with the VCO's curves; it stays within 4 to 8 MHz.
 
 <!-- margins.py wire2: begin -->
 | row | limit | unit | corner | 0.15 fF | 0.3 fF | margin at 0.3 fF | moved |
@@ -577,10 +1109,10 @@ the channel's band and trim code change with the VCO's curves; it stays within 4
 The shortest bench of each block (vco, ilfd, mmd, model) once at each crossing that the
 specification's ranges allow beyond its three corners: `make crossings` on 331ddcf, with the
 bench mmd run at ff_hot_low made again on the next revision (the first stopped on the runs'
-singular-matrix check, doc/failures.md). Each row's worst figure at the crossing and its margin
-to the row's bound. Generated by doc/margins.py. One row is missed: bandwidth at ff devices with
-R and C x1.2, 7.84 to 8.27 MHz against 8 (the filter's time constants are 2.25 times those of
-the ff corner, whose R and C are x0.8; signoff/pending). The hop at ss_cold keeps 32 ns.
+singular-matrix check, Design failures, section hutil_mmd). Each row's worst figure at the crossing
+and its margin to the row's bound. Generated by doc/margins.py. One row is missed: bandwidth at
+ff devices with R and C x1.2, 7.84 to 8.27 MHz against 8 (the filter's time constants are 2.25
+times those of the ff corner, whose R and C are x0.8). The hop at ss_cold keeps 32 ns.
 
 <!-- margins.py crossings: begin -->
 | row | limit | unit | crossing | figure | margin |
@@ -633,13 +1165,145 @@ the ff corner, whose R and C are x0.8; signoff/pending). The hop at ss_cold keep
 | jitter_stretch (stretch) | <= 10 | ps | ff_rc_high: ff devices and supply, R and C x1.2 | 3.594 | +6.406 |
 <!-- margins.py crossings: end -->
 
-## What was not run
+## Power by block
 
-- The VCO's supply and temperature repair (R20) is not built: bench vco prints d ln f/d vdd and
-  the fixed-band drift over temperature, and bench model's drift cases lose lock (signoff/pending).
-- The charge pump under the specification's mismatch misses its design aim (bench model's
-  cp_seeds, signoff/pending); the MMD under mismatch was not run.
-- The logic's OpenROAD flow: not built yet (signoff/pending).
-- `make ilfd-sweep` (every band at five seeds): built, not run.
-- Bench loop at the crossings (each block's shortest bench ran there; the loop's rows were run at
-  the three corners and at 0.3 fF only).
+Each analog block's supply power in lock at 3.6 GHz, tt: bench loop, run tr (every block on
+transistors, mean over the last seven REF cycles), read from a 0 V source on each block's supply
+pin in hutil_top, in one run of `signoff sim signoff/hutil.toml loop --corner tt` on this
+revision. The blocks add up to the IP's supply, power_mw of the same run. The meters add unknowns
+that move ngspice's time steps, so run tr's other figures moved in the fourth digit against the
+CI run (ref_spur_dbc -52.17 dBc, model_error_pct 3.397 %); run settle's are unchanged.
+
+| block | power (mW) | share |
+|---|---|---|
+| VCO | 0.3037 | 41 % |
+| output buffer, into the clock-tree load | 0.2107 | 29 % |
+| charge pump | 0.1049 | 14 % |
+| tracking divider | 0.06854 | 9 % |
+| bias | 0.02291 | 3 % |
+| MMD | 0.02274 | 3 % |
+| PFD | 0.002499 | 0.3 % |
+| filter (switch leakage) | 7.555e-07 | under 0.001 % |
+| the IP (power_mw of the same run) | 0.736 | 100 % |
+| logic (flow estimate): see bench flow | | |
+
+## What changed from the LC form, and why
+
+The tracking injection-locked divider comes from an LC WLAN synthesiser (Rategh, Samavati and
+Lee, IEEE JSSC, May 2000, sections III and IV-B). ASAP7 has no inductors, so:
+
+- **Tank to ring.** The LC divider's lock range grows with the tank's inductance and falls with
+  its Q; a ring has a Q near 1, so its lock range is wide and set by the injection strength
+  against the stage current, and the ring's own noise is suppressed only inside that range.
+- **Varactor tracking to a replica.** In the LC form one control voltage tunes both tanks'
+  varactors. Here the divider is a copy of the VCO's own stage and capacitor bank on the same
+  VCTRL and band bits with its delay-setting devices at half width, so that it free-runs at half
+  the VCO's frequency on every band, and its lock range moves with the oscillator.
+- **Tail injection to a switch across two ring nodes.** The LC divider injects at the tail node of
+  a differential pair, which moves at twice the output frequency. A three-stage ring's shared node
+  moves at three times its frequency, so injection there gives no divide-by-two; HUTIL injects by
+  an NMOS switch across two ring nodes, with dummy switches on the other pairs.
+
+## Plots
+
+doc/plots.py makes the plots from the run folders that signoff leaves (`make plots`). The tuning
+curves and the phase noise were made on 09cba1a, whose cells are this revision's; the phase-noise
+estimate then took its impulse sensitivities from one transient, and splitting it into three
+moved rj_ps by 0.02 % at tt and the divider's share by 7.5 %. The lock transient was made from
+bench loop's run at tt on this revision (Power by block).
+
+### Tuning curves
+
+Every band's OUT2 = f_vco / 2 against VCTRL at tt, -40 and 125 C (bench vco, transistors).
+
+![Tuning curves](img/tuning_tt.png)
+
+### Lock transient
+
+The FB-to-REF phase error, less the modulator's steps, and VCTRL from the PFD's start at tt (bench
+loop, run settle: the charge-pump path on transistors, oscillator and dividers fitted). Run settle
+printed the same figures there as in the CI run of 331ddcf.
+
+![Lock transient](img/lock_settle_tt.png)
+
+### Phase noise by source
+
+Phase noise at 3.6 GHz by source and in total at tt (bench model's estimate: ISF and .noise, the
+kit's default BSIM-CMG flicker coefficients).
+
+![Phase noise by source, tt](img/phase_noise_tt.png)
+
+### Logic layout
+
+doc/img/layout_logic.png: the routed logic (bench flow)
+
+## What was not run or not met
+
+Not run:
+
+- The logic's OpenROAD flow script is not built, so the rows setup_slow, hold_slow, setup_fast,
+  hold_fast and route_violations, the bench flow and the fault that drops the flow's hold margin
+  at the fast corner (fault 4) are not run.
+- `make ilfd-sweep` (every band at five seeds, about 5 x 60 CPU-minutes) is built and not run
+  (R29).
+- Bench loop at the crossings: each block's shortest bench ran there; the loop's rows ran at the
+  three corners and at 0.3 fF only.
+- The MMD was not run under the specification's mismatch.
+- The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
+  chirps measure the present divider's lock edges).
+
+Not met:
+
+- **Supply pushing and drift of the VCO (R20).** Not mended: d ln f / d vdd and the fixed-band
+  drift from -40 to 125 C at the same supply (bench vco's dlnf_dvdd_* and drift_pct) are far from
+  what the window can hold. Five attempts (vdd/R, a vbp amplifier, a self-biased reference, an
+  ideal fixed line, threshold-difference and beta-multiplier references; Design failures,
+  section hutil_vco) show that the current must be nearly independent of vdd, free of resistors
+  and must track the process; the structure that they point to is not built. In bench model's
+  drift cases (drift_*), lock is lost both ways at tt, ss and ff, since the fixed band moves by
+  vco_drift_pct against a window of about +-10 %; a new search recovers it.
+- **Charge pump under mismatch.** With 25 mV on every transistor line (seeds 1 to 8, code 4), the
+  UP/DN mismatch reaches cp_mismatch_pct_worst. One attempt (every current-setting device split
+  into lines, 576 lines) reached 64, 44 and 79 % at tt, ss and ff and was not kept; the fixes that
+  scale (UP balanced against DN on the real outputs, or the pump's reference from a resistor
+  inside it) are not built. The UP/DN mismatch at the window's edges at 125 C is 3.4 to 4.9 %
+  against a design aim of 3 % (the pump's development benches); it was not attempted again.
+- **The loop on the worst die.** Bench loop's rows on the worst seed's pump and PFD (cp_seeds'
+  worst of seeds 1 to 8, the clean-clone CI run of ff7c926) locked at tt, ss and ff with spurs of
+  -53.3, -39.1 and -53.3 dBc, but on that die the loop model's charge per cycle differed from run
+  tr's by 26.5 % of the initial error's charge at ss (row model_agreement, 20 %): the model takes
+  one reset pulse for UP and DN, against a die's pump mismatch of 76 to 124 %. Bench loop runs the
+  cells as drawn until the pump's mismatch or the model's PFD is mended.
+- **The MMD's first moduli (R30).** hutil_mmd loads M = 8 at reset, so the logic's first moduli
+  after the close do nothing: FB's first three edges land -1.28, -3.01 and -2.78 ns from REF's at
+  N = 14.4 (bench model, tt), against 0.5 ns. A reset that loads the pins (+0.38, +0.21 and
+  +0.03 ns in the model) and a second modulus before the first edge are not built.
+- **Lock detector inputs.** hutil_ctrl's lock detector takes the PFD's UP and DN, and hutil_top
+  has no pins for them; the loop model feeds them, no transistor run does.
+- **Design targets.** The divider's free-running ratio over the six corner and temperature runs
+  is outside the plan's +-2 % on band 0 (tracking divider, above). The PFD's reset pulse
+  (pfd_reset_ps) is outside the plan's 25 to 40 ps at tt and ss. The band overlap at ss is under
+  the design target of 40 %. The bank's mid-window steps at ss exceed the plan's 6 to 7 %, so
+  CAL_TOL is 7 % (plan 4 %) and the hops' margin to 1 us comes from fast gear; a finer bank or a
+  VCO whose frequency spreads less over the corners would widen it. The divider's least margin
+  (ss, 125 C, band 0) is under the design target of 10 %. Bench model's VCO decks start from an
+  en edge and read the window's low end about 2 to 3 % low (band 0 at ss, 125 C: 6.72 GHz in bench
+  model against 6.93 in bench vco); a start from the operating point broke the jitter estimate's
+  line deck and run settle at ff, and was reverted.
+- **Numerics.** Bench ilfd at ff, -40 C stops on the hi deck under 7 ps (19 ns in) and 6 ps (63 ns
+  of 77), and under Gear's method and chgtol = 1e-16 (9.6 and 66 ns); the bench reruns it at 5 ps,
+  then 6 ps (about 13 CPU-minutes of reruns), and the cause (ngspice or the model's code) is not
+  shown. The divider's share of the random jitter does not repeat within about 16 % either way
+  (Design failures, section Jitter estimate): the same kicks read 0.0180, 0.0193 and 0.0208 ps
+  (one ISF deck, three decks, three with the one deck's phases; tt); its shifts of about 10 fs sit
+  at the fit's residual, and it is 0.002 % of rj squared.
+- **Margins.** Row hop at ss with doubled wire loads, and row bandwidth at ff devices with R and C
+  x1.2 (Margins, above).
+- **CI time (R25).** The clean clone of 994b4eb took 2625 s of wall time on 8 cores (within the
+  45 minutes allowed: 2019 s for the rows, 507 s for the planted faults) and 270 CPU-minutes, above
+  the 180 that a 2-core machine would need to finish within CI's 120 minutes. The largest costs
+  are the loop's three corners (15 to 16 minutes each, run settle beside run tr), bench mmd, bench
+  ilfd, bench model and the bandwidth fault's rerun of it.
+
+Apart from the lock detector's inputs, these items stand on the sign-off's pending list; no
+release is cut while one does.
