@@ -3,6 +3,7 @@
 #   make loop   the closed loop on transistors at the typical corner, printing its figures
 #   make vco    the oscillator bench at the typical corner (likewise mmd, ilfd)
 #   make ilfd-ratio  the divider's free-running ratio at tt, PASS or FAIL (part of make test)
+#   make flow   the logic through the stock OpenROAD flow, its slacks and violations
 #   make plots  doc/img/*.png from the run folders of the last `signoff run` (needs matplotlib)
 SHELL := /bin/bash
 export TMPDIR := /tmp

@@ -3,9 +3,9 @@ Design review
 
 This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
 of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
-loop and of its changes, and W1 to W9 from the runs of the margins work. Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it with its
-state.
+loop and of its changes, W1 to W9 from the runs of the margins work, and W10 and W11 from the
+logic's flow. Each row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it with its state.
 
 Severity is high where a binding row or lock fails (or is read as met without ground), medium
 where a design target or budget fails, and low otherwise. The failing cases of R1 to R12, plan
@@ -482,6 +482,21 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Met on the runs made again (bench model at ff with 0.3 fF: the MMD deck ran under
        truncation control; bench mmd at the crossing: 0 wrong of 52); tests/test_model.py,
        tests/test_measure.py; run settle's reruns ran through in ``make wire2``.
+   * - W10: the modulus output missed setup at the slow corner
+     - Bench flow's first run: m[4] reached the MMD 580.6 ps after FB's edge at the slow Liberty
+       with the 5 % derate, against the 600 ps asked (the MMD's sampling at 5.0 GHz, where the
+       search holds m at 8): -10.6 ps.
+     - high
+     - The SDC asks what the MMD needs while the modulator moves m: three input periods after
+       the reload at 3.6 GHz, 833 ps.
+     - Met: bench flow, rows setup_slow and setup_fast (CI).
+   * - W11: the flow's hold margin guarded nothing
+     - Timing repaired after the clock tree on placement's estimates over-fixed hold by about
+       18 ps once routed: without HOLD_SLACK_MARGIN the fast corner still read +4.7 ps with the
+       derate, so fault 4 (the flow without its hold margin) was not caught.
+     - medium
+     - Timing repaired once after global routing on its parasitics (SKIP_CTS_REPAIR_TIMING).
+     - Met: bench flow, row hold_fast; fault flow_no_hold_margin (CI: ``signoff run``).
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

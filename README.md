@@ -22,8 +22,10 @@ search, band and trim tables, lock detect, sequencer, registers, around the modu
 `hutil_mash11`, which also acts in the transistor runs through ngspice's d_cosim). The loop model
 (`model/`, C++, event-driven around the Verilated logic) takes its parameters from block
 simulations at each corner (bench model). Benches are in
-`benches/`, the documents in `doc/`: datasheet, design failures, and the review table (R1 to R30, W1 to W9
-and the cases of the second review of the plan, doc/design_review.rst).
+`benches/`, the logic's OpenROAD flow in `flow/`, the documents in `doc/`: the datasheet (the reference
+manual: ports, registers, sequencer, modes, design of the blocks, results), design failures, and the
+review table (R1 to R30, W1 to W11 and the cases of the second review of the plan,
+doc/design_review.rst).
 
 ## Results
 
@@ -64,11 +66,13 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | every row at the four crossings of the specification's ranges | all held but bandwidth at ff devices with R and C x1.2: 8.27 MHz (not met: signoff/pending) | make crossings on 331ddcf; datasheet, margins |
 | logic's self-checking bench | 9 cases, 0 failures | bench logic (RTL around the loop model) |
 | outputs unknown after reset with FB stopped | 0 | bench reset (RTL, Icarus) |
+| logic routed by the stock OpenROAD flow: setup / hold slack, slow and fast Liberty, 5 % derate | 87.7 / 58.7 ps (slow), 508 / 18.6 ps (fast); 0 routing violations | bench flow (routed logic, OpenRCX parasitics) |
+| logic's power, typical Liberty, in lock | 1.14 mW (plan 1 mW: not met, signoff/pending) | bench flow (OpenSTA's default activity) |
 
 Rows lock_typical and lock are met: run settle locks at tt, ss and ff, and run tr, started from
 the operating point with the charge pump and filter settled at the preset, counts every modulus
 right, divides by two and corrects every judged cycle with the right sign and size at all three
-corners. The VCO's range per band is in doc/datasheet.md.
+corners. `python3 doc/results.py --bands BUILD` prints the VCO's range per band from a signoff run.
 
 ## Commands
 
@@ -77,6 +81,8 @@ corners. The VCO's range per band is in doc/datasheet.md.
                  `signoff run signoff/hutil.toml`
     make loop    the loop bench at the typical corner, printing its figures
     make vco     (likewise ilfd, mmd) one bench at the typical corner
+    make flow    the logic through the kit's stock OpenROAD flow (bench flow), in build/flow_run;
+                 make layout-png then draws doc/img/layout_logic.png from it with KLayout
     make ilfd-ratio  the divider's free-running ratio f_ilfd/(f_vco/2) at tt, four points
                  (part of make test; the planted full-width divider fails it)
     make ilfd-sweep  bench ilfd at every corner and temperature for five seeds (outside CI;

@@ -25,7 +25,7 @@ netlist with junction areas and an estimated wire load on every net (cwire, 0.15
 corners). Every figure in this datasheet names the run that made it: a bench (`signoff sim
 signoff/hutil.toml BENCH --corner C`), its corner and temperature, and whether it comes from
 transistors, from behaviour fitted to transistor benches, or from the loop model. R1 to R30 and
-W1 to W9 name findings of the Design review.
+W1 to W11 name findings of the Design review.
 
 ## Blocks
 
@@ -514,8 +514,11 @@ same reading as the margin tables below).
 | hop_divider | <= 0 | 0 | 0 | 0 | bench model (the same) |
 | jitter | <= 12 ps | 4.377 | 6.486 | 3.043 | bench model: an estimate from simulated sensitivities and device noise |
 | jitter_stretch (stretch) | <= 10 ps | the jitter row's figures | | | the same |
-| setup_slow, hold_slow, setup_fast, hold_fast | >= 0 ns | not run | | | the logic's flow script is not built |
-| route_violations | <= 0 | not run | | | the same |
+| setup_slow | >= 0 ns | 0.0877 | | | bench flow (routed logic, slow Liberty, 5 % derate) |
+| hold_slow | >= 0 ns | 0.0587 | | | bench flow (the same) |
+| setup_fast | >= 0 ns | 0.5082 | | | bench flow (routed logic, fast Liberty, 5 % derate) |
+| hold_fast | >= 0 ns | 0.0186 | | | bench flow (the same) |
+| route_violations | <= 0 | 0 | | | bench flow (detailed router) |
 | out_low | <= 2.0 GHz | 1.032 | 0.6388 | 1.671 | bench vco (transistors, -40 and 125 C) |
 | out_high | >= 3.6 GHz | 5.473 | 4.096 | 7.148 | bench vco (the same) |
 | band_overlap | >= 20 % | 49.87 | 30.39 | 66.38 | bench vco (the same) |
@@ -1014,6 +1017,47 @@ falls.
 | logic.failures | 0 |
 | reset.unknown_outputs | 0 |
 
+### Logic's flow (bench flow)
+
+flow/flow.py takes hutil_ctrl through the kit's stock OpenROAD flow (ORFS, platform asap7, RVT
+cells, flow/config.mk): synthesis by yosys with the slang front end at the slow Liberty, a core
+at 35 % utilisation, placement, clock-tree synthesis and routing on M2 to M7, with timing
+repaired once after global routing at the slow and fast Liberty together, 25 ps of hold margin
+and 50 ps of setup margin. It then times the routed block on OpenRCX's parasitics at the slow
+and at the fast Liberty alone, clocks propagated, with a 5 % derate early and late on every cell
+and net (flow/sta.tcl), and reads the detailed router's violation count. The router runs on 8
+threads whatever the machine, since its result depends on its thread count.
+
+The constraints (flow/hutil_ctrl.sdc) are those of the pins' neighbours:
+
+| clock or pins | constraint | why |
+|---|---|---|
+| ref_clk | 4.0 ns | the reference |
+| fb_clk | 1.6 ns | FB at its fastest: 5.0 GHz / 8 in the search |
+| REF and FB | asynchronous; each way a bound of one period of the launching clock, no hold | the Gray count crosses FB to REF one bit a sample; the channel, loop mode and mmd_rst_n change only while mmd_rst_n holds FB low |
+| reg_addr, reg_wdata, reg_we | input delay 0 to 1.0 ns from REF | the host launches at REF's edge at the pin, with no delay guaranteed |
+| reg_rdata and the analog controls | output delay 0 to 1.0 ns from REF | settled within a quarter of REF |
+| m[4:0] | settled 833 ps after FB's edge, no hold asked | the MMD samples m three input periods after its reload: 833 ps at 3.6 GHz, the fastest input while the modulator moves m |
+| pfd_up, pfd_dn, rst_n | 1.0 ns bound, no hold | asynchronous, each taken by a synchroniser |
+
+Figures of bench flow's run on this revision (`make flow`, 10 minutes of wall time and 40
+CPU-minutes on 8 cores, 25 of them detailed routing):
+
+| figure | value |
+|---|---|
+| cells after synthesis | about 9100 |
+| core | 3326 um^2, about 58 x 58 um |
+| setup slack, slow / fast Liberty, 5 % derate | 0.0877 / 0.5082 ns |
+| hold slack, slow / fast Liberty, 5 % derate | 0.0587 / 0.0186 ns |
+| detailed-routing violations | 0 |
+| power at the typical Liberty in lock (REF and FB at 250 MHz, OpenSTA's default activity of 0.1) | 1.14 mW |
+
+The worst setup path is m[4] through the modulator's adders at the slow Liberty; the worst hold
+paths are the register bus's inputs, whose capture flops sit behind a clock tree of about 135 ps
+at the fast Liberty. Without its hold margin the flow leaves -2.5 ps of hold slack at the fast
+Liberty with the derate (the planted fault flow_no_hold_margin). The power estimate is above the
+plan's 1 mW for the logic; the band table's 16 entries hold most of its registers.
+
 ### Development decks
 
 Three decks serve design work and are not sign-off benches. benches/cp_dev.sp runs hutil_cp on
@@ -1185,7 +1229,7 @@ CI run (ref_spur_dbc -52.17 dBc, model_error_pct 3.397 %); run settle's are unch
 | PFD | 0.002499 | 0.3 % |
 | filter (switch leakage) | 7.555e-07 | under 0.001 % |
 | the IP (power_mw of the same run) | 0.736 | 100 % |
-| logic (flow estimate): see bench flow | | |
+| logic, hutil_ctrl (bench flow: routed, typical Liberty, default activity) | 1.14 | beside the IP |
 
 ## What changed from the LC form, and why
 
@@ -1235,15 +1279,16 @@ kit's default BSIM-CMG flicker coefficients).
 
 ### Logic layout
 
-doc/img/layout_logic.png: the routed logic (bench flow)
+The routed logic, hutil_ctrl, from bench flow's run (flow/layout_png.py on its 6_final.gds:
+M3 blue, M4 red, M5 green, M6 orange, M7 purple; the power grid's M5 and M6 stripes are the
+wide ones).
+
+![Routed logic](img/layout_logic.png)
 
 ## What was not run or not met
 
 Not run:
 
-- The logic's OpenROAD flow script is not built, so the rows setup_slow, hold_slow, setup_fast,
-  hold_fast and route_violations, the bench flow and the fault that drops the flow's hold margin
-  at the fast corner (fault 4) are not run.
 - `make ilfd-sweep` (every band at five seeds, about 5 x 60 CPU-minutes) is built and not run
   (R29).
 - Bench loop at the crossings: each block's shortest bench ran there; the loop's rows ran at the

@@ -445,6 +445,27 @@ deck and corner that showed them.
   the loop still slewed. Fix: CLOSE.FAST resets to 125 REF cycles (500 ns): hops 0.31 to 0.78 us
   and cold start 2.41 to 2.55 us at tt, ss and ff on the same parameter files (90 and 100
   cycles: 0.96 and 0.92 us at ss).
+## Logic's flow
+
+- **m missed setup at the slow corner.** The first SDC asked m to settle 600 ps after FB's edge,
+  the MMD's sampling instant at 5.0 GHz, where the search holds m at 8. The routed logic read
+  -10.6 ps at the slow Liberty with the 5 % derate (m[4], through the modulator's adders; bench
+  flow's first run). Cause: the constraint, not the logic: while the modulator moves m, the MMD's
+  input runs at 3.6 GHz at most, and it samples m three input periods (833 ps) after its reload.
+  Fix: the SDC states that requirement (m's output delay 1600 - 833 ps); 88 ps of setup slack at
+  the slow corner since.
+- **Hold over-fixed, and the hold margin then idle.** With the flow's timing repaired after the
+  clock tree on placement's parasitic estimates, the register bus's inputs (their hold paths sit
+  behind a clock tree of about 135 ps at the fast Liberty) came out about 18 ps over-fixed once
+  routed: without HOLD_SLACK_MARGIN the routed logic still read +4.7 ps of hold slack at the fast
+  Liberty with the derate, so the margin guarded nothing and the fault that drops it was not
+  caught. Fix: timing repaired once, after global routing, on its parasitics
+  (SKIP_CTS_REPAIR_TIMING): with the 25 ps margin hold reads 18.6 ps at fast, without it -2.5 ps
+  (development runs of the flow on this revision).
+- **Detailed routing is most of the flow's cost.** At 45 % utilisation and a placement density of
+  0.60 the router started from 2617 violations and took 31 CPU-minutes; at 35 % and 0.50, 2432 and
+  25 CPU-minutes (about 9100 cells). Not reduced further.
+
 ## Margins
 
 - **A hop at ss over 1 us with doubled wire loads (open).** `make wire2` on 331ddcf: four hops
