@@ -84,9 +84,9 @@ module hutil_regs (
     // 7.0 %: the bank's mid-window steps reach 13.5 % at ss, so a reachable target can lie 6.8 %
     // from the nearer band; a band reaches 7.7 to 8.1 % either way at ss, 125 C
     localparam logic [9:0]  RESET_CAL_TOL   = 10'd72;
-    localparam logic [7:0]  RESET_PRE_COLD  = 8'd96;     // 384 ns after en: the pump settles in 309 ns at ss
+    localparam logic [7:0]  RESET_PRE_COLD  = 8'd96;     // 384 ns after en: the pump settles in 339 ns at ss
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
-    localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 48 ns at ss
+    localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 43 ns at ss
     localparam logic [7:0]  RESET_FAST      = 8'd125;    // 500 ns: shorter lengthens the hops at ss
 
     // legal N: 8.0 .. 14.4 (14 + 26214 / 65536)

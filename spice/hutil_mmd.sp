@@ -207,7 +207,7 @@ Xs2 vdd vss s1 ck en s2 hutil_mmd_dffr
 Xs3 vdd vss s2 ck en s3 hutil_mmd_dffr
 Xs3i vdd vss s3 s3b hutil_mmd_inv2                 $ 2 fins: five latch gates
 * R1: the m pins, open t = 3..4 after the reload; reset to M = 8 (01000).
-* R1 and R2 need M >= 4: at M = 4 R1 closes half a clk period before R2 opens.
+* R1 and R2 are open together at M = 4 (t = 3.5 to 4): moduli from 5 keep them apart.
 Xa0 vdd vss m0 s3 s3b rsb a0 hutil_mmd_latr
 Xa1 vdd vss m1 s3 s3b rsb a1 hutil_mmd_latr
 Xa2 vdd vss m2 s3 s3b rsb a2 hutil_mmd_latr

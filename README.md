@@ -32,7 +32,7 @@ doc/design_review.rst).
 Typical corner (tt, 0.7 V, 25 C unless a temperature is given), schematic netlists with junction
 areas and 0.15 fF estimated wire load a net; each figure names its bench and run and whether it
 comes from transistors, fitted behaviour or the loop model. Every figure is from the
-clean-clone CI run of 331ddcf unless the row says otherwise. doc/datasheet.md has every corner's
+clean-clone CI run of 0b3f5b2 (SIGNOFF PASS) unless the row says otherwise. doc/datasheet.md has every corner's
 figures; what is not met or not built yet is listed in signoff/pending.
 
 | figure | value at tt | run |
@@ -44,8 +44,8 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | modulus counts, ten REF cycles started in lock | 0 errors in 9 cycles | bench loop, run tr (transistors) |
 | divider dividing by two (OUT2 against VCO edges) | 1 | bench loop, run tr |
 | corrections of the wrong sign or size | 0 of 8 judged; filter charge 0.91 to 1.11 times Icp x error | bench loop, run tr |
-| power, whole IP in lock at 3.6 GHz | 0.74 mW | bench loop, run tr |
-| reference spur | -52.1 dBc (ss -45.7, ff -54.6) | bench loop, run tr (locked) |
+| power, whole IP in lock at 3.6 GHz | 0.74 mW (VCO 0.30, output buffer 0.21, charge pump 0.10, divider 0.07) | bench loop, run tr, a meter on each block's supply |
+| reference spur | -52.2 dBc (ss -45.7, ff -54.5) | bench loop, run tr (locked) |
 | model against transistors, phase-step response | 3.4 % (ss 17.5, ff 3.0) | bench loop: loop model against runs settle and tr |
 | closed-loop bandwidth, channels 8.0, 11.2, 14.4 | 6.33 to 6.60 MHz | bench model (loop model) |
 | peaking | 0.87 to 0.94 dB | bench model (same run) |
@@ -62,12 +62,13 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | supply pushing d ln f/d vdd at mid-window (bands 0, 16, 31); fixed-band drift -40 to 125 C | +0.55 to +0.93 /V (-40 C), +0.24 to +0.67 /V (125 C); 18.8 and 22.1 % (not met: R20, signoff/pending) | bench vco, transistors |
 | divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1) | 9.2 % least (-40 C), 9.3 % least (125 C) | bench ilfd, transistors |
 | MMD count errors, boundary-crossing modulus changes at 5.0 GHz and every modulus at 2.0 GHz | 0 of 52 cycles (both temperatures) | bench mmd, transistors |
-| every row at doubled wire loads (cwire 0.3 fF), tt, ss, ff | all held but hop at ss: 1.13 us (not met: signoff/pending) | make wire2 on 331ddcf, against the CI run; datasheet, margins |
+| every row at doubled wire loads (cwire 0.3 fF), tt, ss, ff | all held but hop at ss: 1.13 us (not met: signoff/pending) | make wire2 on 331ddcf, against 331ddcf's CI run; datasheet, margins |
 | every row at the four crossings of the specification's ranges | all held but bandwidth at ff devices with R and C x1.2: 8.27 MHz (not met: signoff/pending) | make crossings on 331ddcf; datasheet, margins |
 | logic's self-checking bench | 9 cases, 0 failures | bench logic (RTL around the loop model) |
 | outputs unknown after reset with FB stopped | 0 | bench reset (RTL, Icarus) |
 | logic routed by the stock OpenROAD flow: setup / hold slack, slow and fast Liberty, 5 % derate | 87.7 / 58.7 ps (slow), 508 / 18.6 ps (fast); 0 routing violations | bench flow (routed logic, OpenRCX parasitics) |
 | logic's power, typical Liberty, in lock | 1.14 mW (plan 1 mW: not met, signoff/pending) | bench flow (OpenSTA's default activity) |
+| planted faults caught | 4 of 4 (pump mirrors doubled, divider starvers at full width, modulator without its delay, flow without its hold margin: hold -2.5 ps at fast) | `signoff run`, faults |
 
 Rows lock_typical and lock are met: run settle locks at tt, ss and ff, and run tr, started from
 the operating point with the charge pump and filter settled at the preset, counts every modulus
@@ -99,16 +100,17 @@ it runs the benches at every corner of `signoff/hutil.limits.toml` (the specific
 corners and rows) and judges every figure. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the list of what is not met
 yet, `signoff/pending`, which CI prints. It also needs ngspice 45 with the BSIM-CMG OSDI model
-of ASAP7, Icarus Verilog, Verilator, yosys, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and
-fails on what is missing).
+of ASAP7, Icarus Verilog, Verilator, yosys, OpenROAD with the stock flow (ORFS) and its asap7
+platform, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and fails on
+what is missing).
 
-CI time: the clean clone of 994b4eb took 2625 s of wall time on 8 cores (within the 45 minutes
-allowed: 2019 s for the rows, 507 s for the planted faults, the rest tests and builds) and 270
-CPU-minutes as counted, above the 180 that a 2-core machine would need to finish within CI's 120
-minutes (not met: review.R25_ci_time in signoff/pending). The same benches took 3420 s in the
-clean clone of 331ddcf, when the machine ran about a third slower (bench mmd at tt 491
-CPU-seconds against 371). signoff starts the benches in the order of the locked rows, so the
-loop's three corners (15 to 16 minutes each, run settle beside run tr) start 13 to 18 minutes in
-and end the rows' part; the longest single run is bench mmd at ff, -40 C (21 minutes: ngspice
-stopped under the cap and under Gear's method, then ran under truncation control); the
-bandwidth fault reruns bench model at three corners, two at a time (8 minutes).
+CI time: the clean clone of 0b3f5b2 took 2373 s of wall time on 8 cores (1667 s for the rows,
+633 s for the four planted faults, the rest tests and builds) and 270 CPU-minutes as counted:
+within the 45 minutes allowed, above the 30 aimed at, and above the 180 CPU-minutes that a 2-core
+machine would need to finish within CI's 120 minutes (not met: review.R25_ci_time in
+signoff/pending). signoff starts the runs in the order of the locked rows, the loop's first: its
+three corners (14 to 16 minutes each, run settle beside run tr) end 15 to 17 minutes in. The
+other long runs are bench mmd at ff, -40 C (14 minutes), bench ilfd at ff, -40 C (12 minutes)
+and bench flow (12 minutes, about 40 CPU-minutes, 25 of them detailed routing), which starts
+17 minutes in and ends the rows' part at 28. Of the faults' part, the flow's fault reruns bench
+flow and the pump's fault reruns bench model at three corners.

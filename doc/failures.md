@@ -502,3 +502,11 @@ deck and corner that showed them.
   model at three corners two at a time. The clean clone of 994b4eb, the same benches on a machine
   running at its earlier speed, took 2625 s (rows 2019 s, faults 507 s) and 270 CPU-minutes:
   within 45 minutes with little margin; above 180 CPU-minutes, not fixed.
+- **Bench flow at the end of the rows.** The clean clone of 0b3f5b2 took 2373 s (rows 1667 s,
+  faults 633 s) and 270 CPU-minutes. With the limits file's rows now starting the loop first,
+  the loop's corners end 15 to 17 minutes in; bench flow starts 17 minutes in and ends the rows'
+  part at 28, and its planted fault reruns it in the faults' part. signoff gives each run one
+  core, and the router's single-thread result differed from its 8-thread one (2518 against 2432
+  violations after its first pass), so the flow routes on 8 threads in every run: 12 minutes of
+  wall time in CI, where one thread would take about 30 (the router's first pass took 8.9
+  minutes on one thread against 1.5 on eight).
