@@ -35,6 +35,14 @@ def figure(text, name):
     return float(found[0])
 
 
+def slack_s(text, name):
+    """A worst slack in seconds; the timer's 1e30 for a check with no path fails."""
+    value = figure(text, name)
+    if abs(value) >= 1e-6:
+        raise ValueError(f"{name} = {value}: no constrained path")
+    return value
+
+
 def route_violations(metrics_file):
     """Violations left by the detailed router, from its stage metrics."""
     data = json.loads(Path(metrics_file).read_text())
@@ -55,6 +63,7 @@ def total_power_mw(text):
 def main():
     out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work = out / "orfs"
+    work.mkdir(parents=True, exist_ok=True)
     # The router's result depends on its thread count: fixed, so that every run routes alike.
     make = ["make", "-C", os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
             f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
@@ -79,8 +88,8 @@ def main():
         if corner == "typical":
             print(f"logic_power_mw = {total_power_mw(run.stdout):.4f}")
         else:
-            print(f"setup_slack_{corner}_ns = {figure(run.stdout, 'setup_slack_s') * 1e9:.4f}")
-            print(f"hold_slack_{corner}_ns = {figure(run.stdout, 'hold_slack_s') * 1e9:.4f}")
+            print(f"setup_slack_{corner}_ns = {slack_s(run.stdout, 'setup_slack_s') * 1e9:.4f}")
+            print(f"hold_slack_{corner}_ns = {slack_s(run.stdout, 'hold_slack_s') * 1e9:.4f}")
     print(f"route_violations = {route_violations(logs / '5_2_route.json')}")
 
 

@@ -32,6 +32,14 @@ def test_figure_missing_repeated_or_garbled_fails(text):
         flow.figure(text, "setup_slack_s")
 
 
+def test_slack_in_seconds_and_unconstrained_fails():
+    assert flow.slack_s("hold_slack_s = 1.86e-11\n", "hold_slack_s") == pytest.approx(18.6e-12)
+    assert flow.slack_s("hold_slack_s = -2.5e-12\n", "hold_slack_s") == pytest.approx(-2.5e-12)
+    for text in ["hold_slack_s = 1e+30\n", "hold_slack_s = -1e+30\n"]:
+        with pytest.raises(ValueError):
+            flow.slack_s(text, "hold_slack_s")
+
+
 def test_route_violations_known_count(tmp_path):
     f = tmp_path / "5_2_route.json"
     f.write_text(json.dumps({"detailedroute__route__drc_errors": 3, "other": 0}))
