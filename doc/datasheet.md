@@ -1053,8 +1053,9 @@ The constraints (flow/hutil_ctrl.sdc) are those of the pins' neighbours:
 | m[4:0] | settled 833 ps after FB's edge, no hold asked | the MMD samples m three input periods after its reload: 833 ps at 3.6 GHz, the fastest input while the modulator moves m |
 | pfd_up, pfd_dn, rst_n | 1.0 ns bound, no hold | asynchronous, each taken by a synchroniser |
 
-Figures of bench flow's run on this revision (`make flow`, 10 minutes of wall time and 40
-CPU-minutes on 8 cores, 25 of them detailed routing):
+Figures of bench flow in the clean-clone CI run of 0b3f5b2 (the same, to the last digit, as
+`make flow` run alone on this revision: 10 minutes of wall time and 40 CPU-minutes on 8 cores, 25
+of them detailed routing):
 
 | figure | value |
 |---|---|
@@ -1068,7 +1069,7 @@ CPU-minutes on 8 cores, 25 of them detailed routing):
 The worst setup path is m[4] through the modulator's adders at the slow Liberty; the worst hold
 paths are the register bus's inputs, whose capture flops sit behind a clock tree of about 135 ps
 at the fast Liberty. Without its hold margin the flow leaves -2.5 ps of hold slack at the fast
-Liberty with the derate (the planted fault flow_no_hold_margin). The power estimate is above the
+Liberty with the derate (the planted fault flow_no_hold_margin, caught in the same CI run). The power estimate is above the
 plan's 1 mW for the logic; the band table's 16 entries hold most of its registers.
 
 ### Development decks
