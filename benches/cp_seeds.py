@@ -16,7 +16,7 @@ import junctions  # noqa: E402
 
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
-BLOCKS = {"hutil_cp": 1, "hutil_pfd": 2}
+BLOCKS = {"hutil_cp": 1, "hutil_pfd": 2, "hutil_bias": 3}
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
 CP_STEP = 0.025                       # out step of the DC sweep

@@ -1,6 +1,12 @@
 """Divider bench: the tracking divider's lock margin on every selectable band, under mismatch.
 
-Cost: 72 CPU-minutes for the six runs of tt, ss and ff at both temperatures (373 to 1534 s each).
+CI draws seed 1 (CI_SEED), the worst die of `make ilfd-sweep` (seeds 1 to 5, every corner and
+temperature, the three-line injection switch): least margin 6.14 % at ff, -40 C, VCTRL 0.585 V,
+band 28, against 6.60 to 6.97 % least on seeds 2 to 5.
+
+Cost: 48 to 59 CPU-minutes for the six runs of tt, ss and ff at both temperatures on that sweep
+(ngspice CPU of each run 234 to 269 s at ss, 394 to 698 s at tt, 531 to 1197 s at ff, with the
+reruns at ff, -40 C where ngspice stops at 7 ps).
 """
 import json
 import os
@@ -16,6 +22,7 @@ import hutil_bench as hb  # noqa: E402
 from measure import crossings, frequency, MeasureError  # noqa: E402
 
 SIGMA = 0.025               # V, threshold offset sigma on every transistor
+CI_SEED = 1                 # the worst die of the recorded sweep (see above)
 F_LO, F_HI = 4.0e9, 7.2e9   # f_vco the band plan serves
 COUNT_RES = 62.5e6          # f_vco of one count of the band search (64 REF cycles, M = 8)
 GUARD = 3.0                 # %, beyond the 5 % row
@@ -23,7 +30,8 @@ AIM = 10.5                  # %, where a push is aimed (5 % + guard + 2.5 % for 
 DRIFT_TOL = 0.02            # drift of a settling divider in the relock window
 TMAX = 7e-12                # maximum step
 EDGE = 20e-12               # source edges into the kit inverters
-P_SETTLE = 1.0              # divider periods after a band switch, before the relock window
+P_SETTLE = 4.0              # divider periods after a band switch, before the relock window: the
+                            # three-line switch settles the phase in 3 to 4 periods
 P_RELOCK, P_RAMP, P_HOLD, P_THROUGH, P_RET = 2.0, 1.25, 2.0, 2.5, 0.3   # divider periods
 P_CHIRP = 4.0               # divider periods of an end band's chirp to its lock edge
 RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep too small"
@@ -173,9 +181,9 @@ def order(bands):
 # ---------------------------------------------------------------- decks
 
 def corner():
-    """The corner, and the seed of the draws: ILFD_SEED (make ilfd-sweep) or else signoff's."""
+    """The corner, and the seed of the draws: ILFD_SEED (make ilfd-sweep), else CI's worst die."""
     c = hb.corner()
-    c["seed"] = int(os.environ.get("ILFD_SEED") or os.environ.get("SIGNOFF_SEED") or 1)
+    c["seed"] = int(os.environ.get("ILFD_SEED") or CI_SEED)
     return c
 
 

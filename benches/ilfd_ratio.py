@@ -15,9 +15,9 @@ import vco  # noqa: E402
 
 VDD = 0.7
 POINTS = [(4, 0.15), (4, VDD - 0.15), (0, VDD / 2), (31, VDD / 2)]
-# the divider's lock range at tt, band 16, VCTRL 0.15 V, nominal devices: -33 % to beyond
-# +48 % of f_vco/2 (bench ilfd on the divider with its own V-to-I)
-LOCK_LO, LOCK_HI = 0.67, 1.48
+# the divider's lock range at tt, 25 C, band 16, VCTRL 0.15 V, nominal devices: -24.1 % to beyond
+# +34.7 % of f_vco/2, where the VCO's reach ends (bench ilfd's plan with chirps on that band alone)
+LOCK_LO, LOCK_HI = 0.759, 1.347
 T_SKIP = 1e-9                 # rings settle
 DIV_PERIODS = 6               # divider periods measured, at the slow guess
 STEPS_PER_CYCLE = 50
@@ -53,7 +53,7 @@ def deck(band, vctrl, tstep, tstop, dat):
           "Xvco vdd 0 en vctrl b0 b1 b2 b3 b4 out vbp vbn hutil_vco",
           "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}", "cwo out 0 {cwire}", "cwd div 0 {cwire}",
           "cwe en 0 {cwire}", "cwi inj 0 {cwire}"] + [f"cwb{k} b{k} 0 {{cwire}}" for k in range(5)] + [
-          "Nld 0 out 0 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07",   # the divider's injection gate
+          "Nld 0 out 0 0 nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07",   # the divider's injection gates (three 1-fin lines)
           "Xdiv vdd 0 en inj vbp vbn b0 b1 b2 b3 b4 div hutil_ilfd",
           "Xob vdd 0 div clk hutil_outbuf",
           "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f",

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bias_seeds  # noqa: E402
 import cp_seeds  # noqa: E402
 import hutil_bench as hb  # noqa: E402
 import measure  # noqa: E402
@@ -777,8 +778,9 @@ def write_params(path, p):
 R_FAST_STATED = 169.0    # hutil_lpf's fast switch, worst over the corners (its development runs)
 R_PRE3_STATED = 451.0    # hutil_lpf's R3 precharge switch, likewise
 R_PRE1_STATED = 338.0    # and its R1 precharge switch (the bench measures it where it holds)
-ILFD_LOCK = (-0.33, 0.48)  # the divider's lock range off its free-running frequency: bench ilfd,
-                           # tt, band 16, VCTRL 0.15 V (spice/hutil_ilfd.sp)
+ILFD_LOCK = (-0.23, 0.36)  # the divider's lock range off its free-running frequency (ratio 0.99):
+                           # bench ilfd's plan, tt, 25 C, band 16, VCTRL 0.15 V, nominal devices,
+                           # -24.1 % and beyond +34.7 % of f_vco/2 (the upper edge the VCO's reach)
 
 
 def filter_values(c, netlist=None):
@@ -949,7 +951,7 @@ def characterise(c, pool):
     fv = filter_values(c)
     bias_jobs = {tag: pool.submit(run_bias, c, tag, cond) for tag, cond in bias_runs(c)}
     hop_job = pool.submit(run_lpf_hop, c, fv)
-    seeds = cp_seeds.start(c, pool)
+    seeds, bias_dies = cp_seeds.start(c, pool), bias_seeds.start(c, pool)
 
     # oscillator bands, each guessed from those measured before it
     measured, f_bands = {}, {}
@@ -1007,7 +1009,7 @@ def characterise(c, pool):
         holds[case] = hold_figures(t, dict(zip(names, waves)), fv["c1"], fv["c2"] + fv["c3"])
     t, (clk, rst, o) = hb.read_wrdata(os.path.join(folder, "mmd.dat"), 3)
     mmd = mmd_figures(t, clk, rst, o, vdd)
-    out["seeds"] = cp_seeds.finish(seeds)
+    out["seeds"], out["bias_seeds"] = cp_seeds.finish(seeds), bias_seeds.finish(bias_dies)
     out.update(bias={tag: j.result() for tag, j in bias_jobs.items()}, lpf_hop=hop_job.result(),
                drift=drift)
     out.update(t_rst=t_rst, q=q, holds=holds, mmd=mmd, filter=fv, vco_table=table,
@@ -1087,6 +1089,7 @@ def emit_blocks(c, m):
     hb.emit("pfd_reset_ps", m["t_rst"] * 1e12)
     hb.emit("cp_offset_fc", m["q"][0] * 1e15)
     cp_seeds.emit(m["seeds"])
+    bias_seeds.emit(m["bias_seeds"])
     mid = c["vdd"] / 2
     for k, side in ((1, "up"), (2, "dn")):
         ask = np.interp(mid, v_cp, cur[(side, 0, 4)]) * abs(PULSE_CYCLES[k])

@@ -4,8 +4,9 @@ Design review
 This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
 of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
 loop and of its changes, W1 to W9 from the runs of the margins work, and W10 and W11 from the
-logic's flow. Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it with its state.
+logic's flow, and R36 and R51 from the runs of the review of the landed design. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it with
+its state.
 
 Severity is high where a binding row or lock fails (or is read as met without ground), medium
 where a design target or budget fails, and low otherwise. The failing cases of R1 to R12, plan
@@ -288,9 +289,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Its PMOS stack (about 0.44 V of gate drive) carries microamps; at ff, 125 C, 0.735 V with
        R x0.8 it can sink more from ``vbp`` than A1 replaces, moving Iref off (vdd/2)/R.
      - medium
-     - The start-up is a 1-fin switch from vbp to vbn, on only while a copy of Iref loses to a
-       1/9 copy of the vbn diode's current; while Iref flows its gate sits at 0 V, below its source,
-       so it takes nothing from vbp; 100 fF on its enable holds it against hot leakage.
+     - The start-up is a 1-fin switch from vbp to vbn, on only until a timer has run from the
+       bias's first current (R36); while Iref flows its gate sits at 0 V, below its source, so it
+       takes nothing from vbp.
      - Done. Bench model's bias runs (both temperatures, and the crossing ff, 125 C, 0.735 V,
        rscale 0.8): start-up current 0.008 nA at the crossing, Iref within 0.5 % of (vdd/2)/R at every
        run, starts from every node at 0 V in 78 to 175 ns; tests/test_model.py (the bias figures).
@@ -362,8 +363,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        to 5 % plus a 3 % guard above and below lock and held, while the divider is biased by a
        second VCO with the same threshold draws held at the operating point; the figure is a
        lower bound on the lock edge; the end bands are chirped on outward.
-     - Met. Bench ilfd: margins 6.05 to 10.71 %; the up chirps held to their ends (+14 to +30 %),
-       the down chirps lost lock at -24.2 to -38.4 %. tests/test_ilfd.py (held, slipped,
+     - Met. ``make ilfd-sweep`` on the three-line switch (seeds 1 to 5): margins 6.14 to 10.9 %;
+       the up chirps held to the VCO's reach or lost lock beyond +32.9 %, the down chirps at -10.3
+       to -34.6 %. tests/test_ilfd.py (held, slipped,
        stopped short, cut-short waveform, both directions, worst in both orders, garbled input).
        At ss, 125 C, band 0's upper push reaches only +6.0 %: no faster band exists.
    * - R29: the divider bench alone would overrun CI
@@ -372,9 +374,10 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - medium
      - Bands in sequence in one run a window end, both ends side by side, a 7 ps step, timing in
        divider periods, the 20 ns relock run only where needed; seeds in ``make ilfd-sweep``.
-     - Not met (pending). Bench ilfd costs 66 CPU-minutes over its six runs (53 without the
-       reruns at ff, -40 C, where ngspice stops at 7 ps and the bench reruns at 6 and 5 ps),
-       against the 35 it was sized for.
+     - Not met (pending). ``make ilfd-sweep`` is run and recorded (seeds 1 to 5, every corner
+       and temperature, five seeds side by side: 270 CPU-minutes, 51 minutes on 8 cores). Bench
+       ilfd costs 48 to 59 CPU-minutes a seed over its six runs (ngspice stops at 7 ps at ff,
+       -40 C and the bench reruns at 5 ps), against the 35 it was sized for.
    * - R30: the loop closes 3 ns out of phase after the MMD's reset
      - At N = 14.4, FB comes at 2.8, 5.0 and about 9.0 ns against REF at 4, 8 and 12 ns;
        acquisition from 100 MHz low grows from 348 to 670 ns in an averaged loop model, and the
@@ -388,6 +391,40 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        FB's first three edges land -1.28, -3.01 and -2.78 ns from REF's; cold start still meets
        its row (2.29 to 2.61 us).
 
+   * - R36: the bias start-up does not end on some dies
+     - Node ok rose only if Nok_p (about Iref/2) beat Nok_n (Iref/9): single lines compared at
+       4.5:1. Bench bias_seeds on that bias (tt, seeds 1 to 16 at -40 and 125 C): su at vdd
+       300 ns after en on 6 of 32 dies (Nsw carrying 0.37 to 1.04 of Iref, vbp within 26 to
+       205 mV of vbn); and once clamped, the bias stayed dead at both temperatures (ok stayed
+       high).
+     - high
+     - Start-up decided by time: su = NOR(tq, enb), tq from a timer (260 k into 100 fF) run from
+       the bias's first current; the timer held reset while 16 one-fin copies of vbn's diode
+       carry under 1/40 of their share of Iref, with 2:1 hysteresis through the timer's slow
+       node (no fast edge in the bias); the reference PMOS, its copy and vbn's diode split into
+       one-fin lines (least detector margin 34 over 32 dies, from 4.1).
+     - Met. Bench model's bias_seeds at every corner (hutil_bias alone, 25 mV on every line,
+       seeds 1 to 16 at -40 and 125 C): ``bias_startup_failures`` 0 and ``bias_restart_failures``
+       0 at tt, ss and ff (project rows bias_startup and bias_restart in signoff/hutil.toml);
+       tests/test_bias_seeds.py (readings, thresholds from both sides, restart verdicts,
+       garbled and missing input).
+   * - R51: the divider row fails on two of five mismatch dies, at the window's low end
+     - Bench ilfd with seeds 2 to 5 (8-fin injection switch): seed 3 at ss, -40 C, VCTRL 0.15 V
+       lost the up push on bands 4 and 5 (3.75 %); seed 5 at 0.15 V did not relock at tt and ss,
+       -40 C (11 and 8 failures), about 33 % off f_vco / 2, and held -1.3 to 1.3 % upward at
+       125 C.
+     - high
+     - Cause found: not the ratio (free-running 0.955 to 1.018 over seeds 1 to 8 at 0.15 V), but
+       the injection switch's strength against the least stage current: closed, it pulled the
+       starved ring's swing down to the buffer's trip point, and the divider slipped or locked at
+       divide-by-three. Fix: the switch as three one-fin lines (3/8) with a 5-fin off device for
+       the VCO's node load; bench ilfd waits four divider periods before its relock window. A
+       switch whose current follows the stage's (R49) was tried and lost the down range.
+     - Met for the row: ``make ilfd-sweep`` (seeds 1 to 5, every corner and temperature) least
+       6.14 % (seed 1, ff, -40 C, VCTRL 0.585 V), every band relocked; CI draws seed 1, the worst
+       die. Design target 10 % not met (pending, ``design.divider_margin_target``): the pushes
+       read 6.1 to 10.9 % against their 10.5 % aim. ``make ilfd-ratio`` judges the new lock range
+       (-24.1 % to beyond +34.7 %) and still catches the full-width divider.
    * - W1: the oscillator bench read the window's low end before the V-to-I had settled
      - Bench vco measured VCTRL = 0.15 V about 100 ps after en rose; started from its operating
        point it reads band 0 at ss, 125 C at 7.07 GHz, not 6.85, and band_overlap there falls

@@ -18,27 +18,75 @@ Na1_l a1d a1d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Na1_o vbp a1d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ mirror output; vbp follows ra: negative loop through Npr
 cvbp vbp vdd {cscale*1p}                            $ dominant pole of the Iref loop (about 40 MHz crossover)
 * --- reference branch: Iref = vref / Rref ---
-Npr ra vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07            $ 8.5 uA, about 1 uA a fin (weak-moderate inversion)
+Npr1 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ 8 one-fin lines, 8.5 uA: about 1 uA a fin (weak-moderate inversion);
+Npr2 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ split with Npc and Nnd, since vbn's current per fin
+Npr3 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ follows their three draws (the start-up's detector
+Npr4 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ and the pump's mirrors read it)
+Npr5 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npr6 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npr7 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npr8 ra vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 rref ra vss {rscale*41k}                            $ the one resistor: 0.35 V / 41 k = 8.5 uA at tt (sets Icp = 80 uA at code 4)
 * --- vbn: a copy of Iref into an NMOS diode ---
-Npc vbn vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07           $ copy of Npr, drain near 0.3 V
-Nnd vbn vbn vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07           $ 9 fins: 0.95 uA a fin for the charge pump's NMOS mirrors
+Npc1 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ copy of Npr, 8 one-fin lines, drain near 0.3 V
+Npc2 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npc3 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npc4 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npc5 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npc6 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npc7 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npc8 vbn vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd1 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ 9 one-fin lines: 0.95 uA a fin for the charge pump's NMOS mirrors
+Nnd2 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd3 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd4 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd5 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd6 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd7 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd8 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nnd9 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cvbn vbn vss {cscale*1p}                            $ holds vbn against gate kicks in the charge pump
-* --- start-up: vbp shorted to vbn after en rises, until the bias carries its own current ---
+* --- start-up: Nsw shares vbp's charge with vbn from en's rise until a timer ends, some 17 ns
+*     after vbn's copies first carry current; the timer stays reset while they carry less than
+*     1/40 of their share of Iref, so that a bias that collapses starts again ---
 Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ start-up switch: vbp's charge into vbn, both near
 *                                                   their levels in 10 ns; off, its gate at 0 V sits a vbn
 *                                                   below its source; 1 fin: wider, it leaves the charge
 *                                                   pump's DC sweep without a solution
-* su = nor(ok, enb)
-Nsg_p1 sgx ok vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* su = nor(tq, enb)
+Nsg_p1 sgx tq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_p2 su enb sgx vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nsg_n1 su ok vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsg_n1 su tq vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n2 su enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nok_p1 okp vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07        $ stacked copy of Npc: about Iref/2, and a tenth of one
-Nok_p2 ok vbp okp vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07         $ device's leakage while vbp sits at vdd (125 C)
-Nok_n ok vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ 1/9 of vbn's diode: ok rises once Iref's copy carries vbn
-cok ok vss {cscale*100f}                           $ holds ok low against leakage (125 C), and Nsw on some 20 ns: vbp undershoots, A2 slews vmid faster
-Nok_r ok enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ en low: ok low, ready for the next rise of en
+* timer: tq = nor(enb, dk) with rt in its pull-up, into ct
+Ntm_p1 tmx enb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ switch in series with rt: 2 fins, the two together
+Ntm_p2 tmy dk tmx vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ 3 % of rt (7 k at tt, 11 k at ss, 125 C)
+rt tmy tq {rscale*260k}                             $ rt ct = 26 ns: su falls 17 ns after dk at tt (11 at ff, 25 at ss)
+ct tq vss {cscale*100f}                             $ far above tq's gate and wire load: rt ct sets the time
+Ntm_n1 tq enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08          $ en low: ct emptied (1 fin: 5 k, 0.5 ns), ready for the next rise of en
+Ntm_n2 tq dk vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ dk high: ct emptied (1 fin: 5 k, 0.5 ns), the start-up runs again
+* dead-bias detector: dk is high while vbn's copies carry less than rdk's current, vdd/rdk =
+* Iref/22 (both scale with 1/rscale), 1/40 of the copies' 16/9 Iref; while tq is low rdh joins
+* rdk, so that they must carry twice as much to end a start-up as to begin one (hysteresis)
+rdk vdd dk {rscale*1.8meg}                          $ 1.8 M against Rref's 41 k: Iref/22
+Ndh dkh tq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08             $ switch for rdh: 1 fin, nothing beside 1.8 M
+rdh dkh dk {rscale*1.8meg}                          $ equal to rdk: twice the current while tq is low
+Ndk1 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ 16 one-fin copies of vbn's diode, 16/9 Iref: one draw
+Ndk2 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ a line, so their sum spreads a quarter as much as one
+Ndk3 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk4 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk5 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk6 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk7 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk8 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk9 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk10 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk11 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk12 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk13 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk14 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk15 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk16 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * --- shutdown clamps ---
 Nsd_p vbp en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ en low: vbp to vdd
 Nsd_n vbn enb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ en low: vbn to vss
@@ -58,10 +106,13 @@ cw4 dvb vss {cwire}
 cw5 a1t vss {cwire}
 cw6 a1d vss {cwire}
 cw7 ra vss {cwire}
-cw8 ok vss {cwire}
+cw8 tq vss {cwire}
 cw14 su vss {cwire}
 cw17 sgx vss {cwire}
-cw16 okp vss {cwire}
+cw16 dk vss {cwire}
+cw18 tmx vss {cwire}
+cw19 tmy vss {cwire}
+cw20 dkh vss {cwire}
 cw11 a2t vss {cwire}
 cw12 a2d vss {cwire}
 .ends hutil_bias

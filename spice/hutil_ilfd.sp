@@ -120,7 +120,10 @@ cb34 n3 s34 {cscale*14.4f}
 Nb34 s34 b4 vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 
 * ---------------- injection-device dummies: the divider's switch n1-n2 and its two dummies ----------------
-Ninj n1 inj n2 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ injection switch n1-n2, gated by the VCO's out at f_vco: 8 fins for lock range
+Ninja n1 inj n2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ injection switch n1-n2 on the VCO's out: three 1-fin lines; 8 fins pull the starved ring's swing down to the buffer's trip point where the stage current is least
+Ninjb n1 inj n2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninjc n1 inj n2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninjx n1 vss n2 vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07   $ off: with the switch, the 8 fins of the VCO's dummy on n1 and n2
 Ndj2 n2 vss n3 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ off
 Ndj3 n3 vss n1 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ off
 

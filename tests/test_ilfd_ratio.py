@@ -31,9 +31,9 @@ def test_bad_waveforms_raise(div):
 
 
 def test_verdict_inside_outside_and_edges():
-    assert r.verdict({"a": 1.0, "b": 0.67, "c": 1.48})[0]
-    assert r.verdict({"a": 1.0, "b": 0.669})[0] is False
-    assert r.verdict({"a": 1.0, "b": 1.481}) == (False, "b")
+    assert r.verdict({"a": 1.0, "b": 0.759, "c": 1.347})[0]
+    assert r.verdict({"a": 1.0, "b": 0.758})[0] is False
+    assert r.verdict({"a": 1.0, "b": 1.348}) == (False, "b")
     assert r.verdict({"lo": 0.6, "hi": 1.95}) == (False, "hi")
     assert r.verdict({"hi": 1.95, "lo": 0.6}) == (False, "hi")
     assert r.verdict({"lo": 0.2, "hi": 1.5}) == (False, "lo")

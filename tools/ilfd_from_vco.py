@@ -19,6 +19,8 @@ INVERTER = re.compile(r"^N(ip|in)(\d)d (\S+) (\S+) \S+ (\S+) (\S+) l=(\S+) ")
 # Load dummy of each inverter side: under the 8 fins it stands for, since its source, tied to its
 # drain, loads the node as well.
 DUMMY_NFIN = 4
+# The injection switch: lines of one fin each, the rest of the VCO's dummy left off.
+INJ_LINES = 3
 DEVICE = re.compile(r"^(N\S+(?:\s+\S+){5}\s+l=\S+\s+)nfin=(\d+)((?:\s+(?:asej|adej|psej|pdej)=[-+.0-9eE]+)*)"
                     r"(\s*)(\$.*)?$")
 
@@ -47,8 +49,20 @@ def body_from_vco(src):
         elif re.match(r"^N(bp2|bn2) out o1 ", line):
             continue                                  # the VCO's second buffer inverter
         elif line.startswith("Ndj1 n1 vss n2 "):
-            line = re.sub(r"\$.*", "$ injection switch n1-n2, gated by the VCO's out at f_vco: 8 fins "
-                          "for lock range", line.replace("Ndj1 n1 vss n2 ", "Ninj n1 inj n2 "))
+            # the VCO's 8-fin dummy becomes the switch (INJ_LINES lines of one fin on inj) and an
+            # off device of the rest, so that n1 and n2 keep the VCO's gate and junction area
+            dev = DEVICE.match(line)
+            total = int(dev.group(2))
+            for k in range(INJ_LINES):
+                out.append(junctions.device_line(
+                    f"Ninj{'abcdefgh'[k]} n1 inj n2 vss nmos_slvt l=20n nfin=1")
+                    + ("   $ injection switch n1-n2 on the VCO's out: three 1-fin lines; 8 fins pull "
+                       "the starved ring's swing down to the buffer's trip point where the stage "
+                       "current is least" if k == 0 else ""))
+            out.append(junctions.device_line(
+                f"Ninjx n1 vss n2 vss nmos_slvt l=20n nfin={total - INJ_LINES}")
+                + f"   $ off: with the switch, the {total} fins of the VCO's dummy on n1 and n2")
+            continue
         elif line.startswith("Nbp1 o1 n1 "):
             line = ("Nbp1 o1 n1 vdd vdd pmos_lvt l=20n nfin=1      $ first inverter: the VCO's, "
                     "so n1 carries the VCO's n1 load")

@@ -1,0 +1,214 @@
+"""Tests of the bias start-up bench's decks, readings and verdicts."""
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import bias_seeds as bs  # noqa: E402
+import cp_seeds  # noqa: E402
+import hutil_bench as hb  # noqa: E402
+
+VDD = 0.7
+RREF = 41e3
+CELLS = open(os.path.join(HERE, "cases", "bias_seeds_cells.sp")).read()
+C_TT = {"name": "tt", "vdd": VDD, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16}
+
+
+def waves(t, ra=0.35, su=0.0, isw=1e-12, vbn=0.26, vbp=0.43):
+    """Constant waveforms in the order the decks write them: vbn, vbp, ra, su, I(Nsw)."""
+    return [np.full(t.size, x, dtype=float) for x in (vbn, vbp, ra, su, isw)]
+
+
+def started(**kw):
+    r = {"ra": 0.35, "iref": 0.35 / RREF, "su": 0.0, "vbn": 0.26, "vbp": 0.43, "isw": 1e-12}
+    r.update(kw)
+    return r
+
+
+# ---------------------------------------------------------------- readings
+def test_readings_are_means_over_the_last_span_and_iref_is_ra_over_rref():
+    t = np.linspace(0, 301e-9, 3011)
+    w = waves(t)
+    w[2] = np.where(t < 293e-9, 0.10, 0.36)          # ra: only the last 5 ns count
+    w[4] = np.where(t < 293e-9, 5e-6, -2e-9)         # Nsw: the largest magnitude in the span
+    r = bs.readings(t, w, 301e-9, VDD, RREF, span=5e-9)
+    assert r["ra"] == pytest.approx(0.36, abs=1e-9)
+    assert r["iref"] == pytest.approx(0.36 / RREF, rel=1e-9)
+    assert r["isw"] == pytest.approx(2e-9, rel=1e-9)
+    assert r["vbn"] == pytest.approx(0.26) and r["vbp"] == pytest.approx(0.43)
+
+
+def test_readings_fail_on_a_short_missing_or_garbled_run():
+    t = np.linspace(0, 301e-9, 3011)
+    with pytest.raises(bs.BiasSeedError):
+        bs.readings(t, waves(t), 400e-9, VDD, RREF)             # stops before the judging time
+    with pytest.raises(bs.BiasSeedError):
+        bs.readings(t, waves(t)[:4], 301e-9, VDD, RREF)         # a waveform missing
+    bad = waves(t)
+    bad[2][100] = np.nan
+    with pytest.raises(bs.BiasSeedError):
+        bs.readings(t, bad, 301e-9, VDD, RREF)
+    with pytest.raises(bs.BiasSeedError):
+        bs.readings(t, [x[:-1] for x in waves(t)], 301e-9, VDD, RREF)
+    with pytest.raises(bs.BiasSeedError):
+        bs.readings(t, waves(t), 301e-9, VDD, 0.0)
+
+
+# ---------------------------------------------------------------- a die's verdict
+def test_a_started_die_has_no_fault():
+    assert bs.faults(started(), VDD) == []
+    assert bs.faults(started(ra=0.7 * 0.35, iref=0.7 * 0.35 / RREF), VDD) == []
+    assert bs.faults(started(ra=1.25 * 0.35, iref=1.25 * 0.35 / RREF), VDD) == []
+
+
+def test_iref_is_judged_against_half_the_supply_in_both_directions():
+    assert "Iref absent" in bs.faults(started(ra=0.0, iref=0.0), VDD)[0]
+    assert "Iref absent" in bs.faults(started(ra=0.45 * 0.35), VDD)[0]
+    assert "Iref absent" in bs.faults(started(ra=1.6 * 0.35), VDD)[0]
+    # the band follows vdd/2: 0.35 V is low at a 1.4 V supply
+    assert bs.faults(started(ra=0.35), 2 * VDD * 1.05) != []
+
+
+def test_su_and_the_switch_current_are_judged():
+    assert bs.faults(started(su=0.9 * bs.SU_LOW * VDD), VDD) == []
+    assert "su high" in bs.faults(started(su=2 * bs.SU_LOW * VDD), VDD)[0]
+    iref = 0.35 / RREF
+    assert bs.faults(started(isw=0.7 * bs.ISW_FRACTION * iref), VDD) == []
+    assert "Nsw carries" in bs.faults(started(isw=1.5 * bs.ISW_FRACTION * iref), VDD)[0]
+    # a stuck switch: su high and a switch current of a tenth of Iref, two faults
+    assert len(bs.faults(started(su=0.7, isw=0.1 * iref), VDD)) == 2
+
+
+def test_the_thresholds_are_the_stated_ones():
+    assert bs.IREF_BAND == (0.5, 1.5)
+    assert bs.SU_LOW == pytest.approx(0.1)
+    assert bs.ISW_FRACTION == pytest.approx(1e-3)
+    assert bs.T_JUDGE == pytest.approx(300e-9)
+
+
+# ---------------------------------------------------------------- restart
+def restart_waves(collapse=True, restart=True, end_ok=True):
+    t_on, t_off, t_stop = bs.restart_times()
+    t = np.linspace(0, t_stop, 20001)
+    ra = np.full(t.size, 0.35)
+    su = np.zeros(t.size)
+    if collapse:
+        ra[(t > t_on + 2e-9) & (t < t_off + 10e-9)] = 0.0
+    if restart:
+        su[(t > t_on + 2e-9) & (t < t_off + 30e-9)] = VDD
+    if not end_ok:
+        ra[t > t_off] = 0.0
+    return t, [np.full(t.size, 0.26), np.full(t.size, 0.43), ra, su, np.full(t.size, 1e-12)]
+
+
+def test_a_restart_that_collapses_starts_and_ends_passes():
+    f, end = bs.restart_faults(*restart_waves(), VDD, RREF)
+    assert f == [] and end["ra"] == pytest.approx(0.35)
+
+
+def test_a_restart_fails_if_it_never_collapsed_never_restarted_or_ends_dead():
+    f, _ = bs.restart_faults(*restart_waves(collapse=False), VDD, RREF)
+    assert len(f) == 1 and "not collapsed" in f[0]
+    f, _ = bs.restart_faults(*restart_waves(restart=False), VDD, RREF)
+    assert len(f) == 1 and "did not rise" in f[0]
+    f, _ = bs.restart_faults(*restart_waves(end_ok=False), VDD, RREF)
+    assert any("at the end: Iref absent" in x for x in f)
+
+
+# ---------------------------------------------------------------- decks
+def test_rref_is_read_from_the_cell_at_the_corner():
+    assert bs.rref(CELLS, C_TT) == pytest.approx(41e3)
+    assert bs.rref(CELLS, dict(C_TT, rscale=1.2)) == pytest.approx(49.2e3)
+    with pytest.raises(bs.BiasSeedError):
+        bs.rref(CELLS.replace("rref ra vss", "rx ra vss"), C_TT)
+
+
+def test_the_header_is_written_at_the_temperature_and_a_bad_one_refused(tmp_path, monkeypatch):
+    h = tmp_path / "header.spice"
+    h.write_text("* tt\n.include x.pm\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(h))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    inc = bs.header_at(-40, "m40", str(tmp_path))
+    text = (tmp_path / "header_m40.spice").read_text()
+    assert ".temp -40\n" in text and ".temp 25" not in text and ".param vdd=0.7" in text
+    assert inc.splitlines()[0] == f".include {tmp_path / 'header_m40.spice'}"
+    for bad in ("* tt\n.param vdd=0.7\n", "* tt\n.temp 25\n.temp 27\n"):
+        h.write_text(bad)
+        with pytest.raises(bs.BiasSeedError):
+            bs.header_at(125, "p125", str(tmp_path))
+
+
+def test_seed_deck_draws_every_bias_line_and_loads_it_with_a_nominal_pump(monkeypatch):
+    monkeypatch.setattr(hb, "kit_cells", lambda names: "")
+    d = bs.seed_deck(C_TT, CELLS, ".include h\n", 3, -40)
+    cell = re.search(r"^\.subckt hutil_bias_s3 .*?^\.ends hutil_bias_s3", d, re.M | re.S).group(0)
+    n_bias = len([x for x in cp_seeds.subckt(CELLS, "hutil_bias").splitlines()
+                  if cp_seeds.TRANSISTOR.match(x)])
+    assert len(re.findall(r"delvtrand=", cell)) == n_bias == 5
+    assert len(re.findall(r"delvtrand=", d)) == n_bias            # the pump is nominal
+    assert re.search(r"^Xbias vdd_ip 0 en vbn vbp vmid hutil_bias_s3$", d, re.M)
+    assert re.search(r"^xs_en 0 vdd si_en en INVx2_ASAP7_75t_R$", d, re.M)
+    assert re.search(r"^Xcp vdd_ip 0 stlo sthi stlo sthi sthi stlo stlo stlo sthi vbn vbp vmid "
+                     r"cpout hutil_cp$", d, re.M)
+    assert f"tran 1p {bs.T_EN + bs.T_JUDGE:.6e} 0 {bs.STEP:g} uic" in d
+    assert "@n.xbias.nsw[ids]" in d and d.rstrip().endswith(".end")
+    # the same seed draws the same die; another seed another
+    assert d == bs.seed_deck(C_TT, CELLS, ".include h\n", 3, -40)
+    assert re.findall(r"delvtrand=\S+", d) != re.findall(
+        r"delvtrand=\S+", bs.seed_deck(C_TT, CELLS, ".include h\n", 4, -40))
+
+
+def test_restart_deck_is_nominal_and_clamps_both_lines_through_kit_inverters(monkeypatch):
+    monkeypatch.setattr(hb, "kit_cells", lambda names: "")
+    d = bs.restart_deck(C_TT, CELLS, ".include h\n", 125)
+    assert "delvtrand" not in d
+    assert re.search(r"^Xbias vdd_ip 0 en vbn vbp vmid hutil_bias$", d, re.M)
+    assert re.search(r"^Ncl_p vbp clp vdd vdd pmos_lvt ", d, re.M)
+    assert re.search(r"^Ncl_n vbn cln 0 0 nmos_lvt ", d, re.M)
+    assert re.search(r"^xcl1 0 vdd si_cl clp INVx2_ASAP7_75t_R$", d, re.M)
+    assert re.search(r"^xcl2 0 vdd clp cln INVx2_ASAP7_75t_R$", d, re.M)
+    t_on, t_off, t_stop = bs.restart_times()
+    assert t_off - t_on == pytest.approx(bs.CLAMP_NS)
+    assert t_stop - t_off == pytest.approx(bs.T_JUDGE)
+    assert f"tran 1p {t_stop:.6e}" in d
+
+
+def test_a_pump_or_bias_port_left_unwired_is_refused(monkeypatch):
+    monkeypatch.setattr(hb, "kit_cells", lambda names: "")
+    with pytest.raises(bs.BiasSeedError):
+        bs.seed_deck(C_TT, CELLS.replace("trim2 vbn vbp", "trim2 trim3 vbn vbp"), "", 1, 25)
+    with pytest.raises(bs.BiasSeedError):
+        bs.restart_deck(C_TT, CELLS.replace("en vbn vbp vmid", "en vbn vbp vmid vtrk"), "", 25)
+
+
+
+# ---------------------------------------------------------------- figures
+def test_emit_counts_failed_dies_over_both_temperatures_and_lists_each(capsys):
+    iref = 0.35 / RREF
+    r = {"vdd": VDD,
+         "seeds": {(1, -40): started(), (1, 125): started(),
+                   (2, -40): started(su=0.7, isw=0.4 * iref), (2, 125): started(ra=0.0, iref=0.0)},
+         "restart": {-40: ([], started()), 125: (["su did not rise after the collapse"], started())}}
+    bs.emit(r)
+    out = capsys.readouterr().out
+    assert re.search(r"^bias_startup_failures = 2$", out, re.M)
+    assert re.search(r"^bias_restart_failures = 1$", out, re.M)
+    lines = [x for x in out.splitlines() if x.startswith("#")]
+    assert len(lines) == 3
+    assert "seed 2, -40 C" in lines[0] and "su high" in lines[0]
+    assert "seed 2, 125 C" in lines[1] and "Iref absent" in lines[1]
+    assert "125 C" in lines[2] and "did not rise" in lines[2]
+    assert all("=" not in x for x in lines)       # no line that signoff could read as a figure
+
+
+def test_emit_prints_zero_when_every_die_passes(capsys):
+    r = {"vdd": VDD, "seeds": {(s, T): started() for s in bs.SEEDS for T in bs.TEMPS},
+         "restart": {T: ([], started()) for T in bs.TEMPS}}
+    bs.emit(r)
+    out = capsys.readouterr().out
+    assert "bias_startup_failures = 0\n" in out and "bias_restart_failures = 0\n" in out
+    assert "#" not in out

@@ -233,9 +233,18 @@ filter's resistors scale with the same {rscale}, so Icp x R1 holds over the resi
 outputs are vbp (8.5 uA in 8 fins of pmos_lvt), vbn (an NMOS diode, 8.5 uA in 9 fins) and vmid =
 vdd/2 from a follower (A2, 2 pF on the line) for the charge pump's hold buffer. With en low, vbp
 goes to vdd, vbn and vmid to vss, and only leakage flows. At start-up a one-fin switch shares vbp's
-charge with vbn, which turns on A1's tail, until a copy of Iref lifts node ok over a copy of vbn's
-current; then the switch's gate sits a vbn below its source and it takes no current. A bias that
-collapses starts again.
+charge with vbn, which turns on A1's tail. The start-up ends by time: su = NOR(tq, enb), and tq
+rises once a timer (260 k {rscale} into 100 fF {cscale}) has run from the bias's first current,
+about 22 ns after en at tt (15 at ff, 30 at ss); then the switch's gate sits a vbn below its
+source and it takes no current. The timer is held reset while 16 one-fin copies of vbn's diode
+carry less than 1/40 of their share of Iref (1.8 M from vdd against them); a second 1.8 M joins
+while the timer is reset, so a start-up ends only at twice the current that starts one. So a bias
+that collapses with en high starts again. The reference PMOS, its copy and vbn's diode are one-fin
+lines, so that the detector's margin holds on every die. No edge inside the bias is fast: every
+node of the start-up moves at the timer's pace. Bench model runs hutil_bias alone under 25 mV on
+every line, seeds 1 to 16 at -40 and 125 C, at every corner (benches/bias_seeds.py): Iref present
+and the switch off 300 ns after en on every die, and a clamped bias restarting on nominal devices
+(figures bias_startup_failures and bias_restart_failures).
 
 ### Phase-frequency detector (hutil_pfd)
 
@@ -318,10 +327,15 @@ of even nfin) is copied at half its nfin with the same instances and length, so 
 one current density and f_ilfd / (f_vco/2) stays flat over the window. Each stage's inverter gets on
 each side a load dummy (source on drain) for the load of the VCO's other half, of 4 fins since its
 source junction loads the node too (set on `make ilfd-ratio`, tt). The VCO's switch dummy across n1
-and n2 becomes the injection switch, 8 fins of slvt gated by inj, the VCO's buffered output, which
-pulls the two nodes together twice a divider period (why across two nodes: What changed from the LC
-form); it is sized for a lock edge beyond 5 % plus the tracking error and the mismatch draw (row
-divider_margin). The divider drives OUT2 through its own buffer. `python3 tools/ilfd_from_vco.py`
+and n2 becomes the injection switch, three one-fin lines of slvt gated by inj, the VCO's buffered
+output, and an off device of the dummy's other five fins, so that n1 and n2 keep the VCO's load.
+The switch pulls the two nodes together twice a divider period (why across two nodes: What changed
+from the LC form). Its strength is bounded from both sides: at the window's low end and -40 C,
+where the stage current is least, the former 8-fin switch pulled the starved ring's swing down to
+the buffer's trip point when closed, and the divider slipped or locked at divide-by-three on some
+dies (doc/failures.md); three fins leave a lock range of -24.1 % to beyond +34.7 % of f_vco/2 at
+tt, 25 C, band 16, VCTRL 0.15 V (nominal devices), for the 5 % row plus the tracking error and
+the mismatch draw. It settles its phase in 3 to 4 divider periods after a band switch. The divider drives OUT2 through its own buffer. `python3 tools/ilfd_from_vco.py`
 writes the body from hutil_vco's, with junctions for each copied nfin; the header (with the VCO
 file's md5) and the output buffer are written by hand, and `--check` fails when the file differs
 from what it writes.
@@ -573,7 +587,8 @@ bench's vco_curve.csv, which bench loop also reads for its preset.
 
 The bench runs every band that the band search can select at the corner and temperature, at both
 window ends (VCTRL 0.15 V and vdd - 0.15 V), with 25 mV sigma threshold offsets (delvtrand) on
-every transistor line of the cells' netlist, drawn in file order from one seed: seed 1 in CI, and
+every transistor line of the cells' netlist, drawn in file order from one seed: in CI seed 1, the
+worst die of the recorded sweep below (6.14 % least, against 6.60 to 6.97 % on seeds 2 to 5), and
 ILFD_SEED in `make ilfd-sweep`, since signoff's seed reaches only rows with samples. A
 subcircuit's draws are shared by its instances, so the two VCOs below match device for device, as
 do the MMD's flip-flops. The real VCO injects the divider through its buffer, and the divider is
@@ -596,7 +611,7 @@ Selectable bands are those whose mid-window f_vco lies in 4.0 to 7.2 GHz, and ea
 neighbour whose distance to the range's end is within one count of the search (62.5 MHz of
 f_vco) of its inner neighbour's. In one run per window end each band is switched in from a band
 about half the set away, with the band bits of both VCOs and the divider switched together
-through kit inverters. It has relocked when the two divider periods after a one-period settle
+through kit inverters. It has relocked when the two divider periods after a four-period settle
 hold two VCO edges each and the last drifts under 2 %; otherwise a 20 ns run of that band alone
 decides (the row's time). Then f_vco is ramped to +(5 % + 3 %), aimed at 10.5 %, and held, then
 through f0 to -(5 % + 3 %) and held; ramps and holds are floored at 0.35 and 0.45 ns, since the
@@ -649,10 +664,38 @@ Generated by `python3 benches/ilfd.py table build/signoff/hutil --ci` on the cle
 <!-- ilfd-ci table end -->
 
 `make ilfd-sweep` (seeds 1 to 5, every corner and temperature, outside CI) rewrites the table
-below:
+below. It was run on the three-line injection switch (the divider of this revision), five seeds
+side by side (`ILFD_PAR=5`): 270 CPU-minutes of ngspice (48 to 59 a seed) and 51 minutes of wall
+time on 8 cores. Every band held at least 6.14 % (seed 1, ff, -40 C, VCTRL 0.585 V, band 28) and
+every band relocked within the short window; the row's 5 % is met on every die, the design
+target of 10 % on none as read: the held pushes read 6.1 to 10.9 %, short of their 10.5 % aim by
+the drift of a divider still settling its phase in the hold (up to 3.4 %) or, for band 0 at ss,
+125 C, by the VCO's reach (+6.9 to +7.5 %). The end bands' chirps: upward the VCO's reach (+6.9 to
++43.8 %) or lock edges of +32.9 % and more; downward lock edges of -10.3 to -13.1 % at the upper
+window end at -40 C (-14.2 to -34.6 % elsewhere), where the stage current is greatest and the
+three-line switch weakest; on seed 3 the down chirp at the upper end at tt and ff, -40 C reads 0:
+the divider, out of lock and running free at the chirp's end, had a last gap over 1.5 of its
+last period, which the bench's stop test reads as stopped (it ran on; the chirps gate nothing).
 
 <!-- ilfd-sweep table begin -->
-Not run on this revision (about 5 x 60 CPU-minutes, one bench run at a time).
+Generated by `python3 benches/ilfd.py table build/ilfd_sweep` from `make ilfd-sweep` (bench ilfd, transistors, seeds 1, 2, 3, 4, 5). Each cell: the least margin_pct over the selectable bands at that window end (its band), and the run's relock failures.
+
+| run | VCTRL | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
+|---|---|---|---|---|---|---|
+| tt_temp_-40 | 0.15 | 9.33 (12), relock 0 | 8.57 (9), relock 0 | 9.91 (15), relock 0 | 8.96 (6), relock 0 | 8.19 (8), relock 0 |
+| tt_temp_-40 | 0.55 | 7.69 (10), relock 0 | 8.04 (7), relock 0 | 8.48 (10), relock 0 | 8.15 (9), relock 0 | 8.37 (11), relock 0 |
+| tt_temp_125 | 0.15 | 9.02 (4), relock 0 | 9.29 (6), relock 0 | 9.62 (4), relock 0 | 9.36 (5), relock 0 | 8.43 (6), relock 0 |
+| tt_temp_125 | 0.55 | 7.68 (9), relock 0 | 7.82 (8), relock 0 | 8.64 (11), relock 0 | 8.46 (6), relock 0 | 6.61 (11), relock 0 |
+| ss_temp_-40 | 0.15 | 8.26 (3), relock 0 | 8.21 (7), relock 0 | 9.01 (3), relock 0 | 8.18 (2), relock 0 | 9.92 (2), relock 0 |
+| ss_temp_-40 | 0.515 | 7.85 (1), relock 0 | 7.67 (3), relock 0 | 8.08 (2), relock 0 | 8.39 (4), relock 0 | 8.79 (3), relock 0 |
+| ss_temp_125 | 0.15 | 8.69 (1), relock 0 | 8.95 (4), relock 0 | 9.22 (3), relock 0 | 9.02 (0), relock 0 | 9.28 (2), relock 0 |
+| ss_temp_125 | 0.515 | 7.18 (0), relock 0 | 8.10 (1), relock 0 | 7.31 (0), relock 0 | 6.84 (0), relock 0 | 7.96 (1), relock 0 |
+| ff_temp_-40 | 0.15 | 9.32 (14), relock 0 | 8.55 (16), relock 0 | 9.74 (26), relock 0 | 8.94 (13), relock 0 | 9.44 (15), relock 0 |
+| ff_temp_-40 | 0.585 | 6.14 (28), relock 0 | 6.85 (16), relock 0 | 6.97 (28), relock 0 | 6.60 (22), relock 0 | 7.66 (20), relock 0 |
+| ff_temp_125 | 0.15 | 9.31 (9), relock 0 | 9.04 (12), relock 0 | 9.25 (10), relock 0 | 9.32 (14), relock 0 | 9.00 (15), relock 0 |
+| ff_temp_125 | 0.585 | 8.54 (22), relock 0 | 7.35 (20), relock 0 | 8.36 (18), relock 0 | 7.46 (16), relock 0 | 8.08 (20), relock 0 |
+
+Bands under 5 %: none.
 <!-- ilfd-sweep table end -->
 
 The free-running ratio f_ilfd / (f_vco / 2) is read with injection off and nominal devices
@@ -663,7 +706,9 @@ both window ends and bands 0 and 31 at mid-window. It reads 0.993 to 1.027 at tt
 CI run of 0b3f5b2), and 0.983 to 1.042 over the six corner and temperature runs (development runs
 of the same decks); band 0 reads highest, where the divider's injection dummies are the largest
 share of the node load (plan +-2 %). The check fails when a ratio leaves the divider's lock range
-(0.67 to 1.48), which catches the planted full-width divider (1.58 to 1.72 in the same CI run). Under 25 mV sigma threshold offsets on every
+(0.759 to 1.347 since the injection switch became three lines; 0.67 to 1.48 before), which
+catches the planted full-width divider (1.58 to 1.72 in the same CI run; 1.64 to 1.71 on the
+three-line switch, a patched copy). Under 25 mV sigma threshold offsets on every
 transistor of both cells (five seeds, tt, band 16, development runs), the ratio's sigma is 3.5 %
 at VCTRL 0.15 V and 2.3 % at 0.55 V.
 

@@ -122,6 +122,39 @@ deck and corner that showed them.
   outside +-2% (it carries the least capacitance, where the dummies' share counts most).
 - **Load dummy at the removed half's size read 0.89 to 0.95** (8 fins, tt). Cause: its source,
   tied to its drain, adds its own junction to the node. Fix: 4 fins.
+- **Lock lost at the window's low end on two of five dies (seeds 3 and 5).** Bench ilfd with
+  seeds 2 to 5 (every corner and temperature, 8-fin injection switch): seed 3 at ss, -40 C,
+  VCTRL 0.15 V lost the upward push on bands 4 and 5 (3.75 %); seed 5 at 0.15 V did not relock on
+  any band at tt and ss, -40 C (11 and 8 failures), about 33 % off f_vco / 2, and held -1.3 to
+  1.3 % upward at 125 C. The suspects named first were not the cause: the free-running ratio
+  (injection off) over seeds 1 to 8 at VCTRL 0.15 V read 0.955 to 1.018 (ss, -40 C and tt,
+  125 C, bands 5 and 15; 0.980 to 0.991 on seed 5 at tt, -40 C; development ratio decks). Cause:
+  the injection switch. Seed 5's divider at tt, -40 C, VCTRL 0.15 V ran three VCO cycles a
+  divider period after every band switch and up push (a divide-by-three lock: the 33 %); at ss,
+  -40 C, where the stage current is least, the nodes' waveforms (a deck saving n1 to n3) show the
+  closed switch pulling n1 and n2 together and the ring's swing down to 0.0 to 0.55 V of 0.665,
+  around the buffer's trip point, so the divider slips or counts three or four. Bisecting the
+  draws (ss, -40 C, seed 5) needs both cells' draws: the VCO's alone or the divider's alone held
+  to +29.5 and +35.6 % upward, both together +11.8 %. Attempts (development decks of bench ilfd's
+  plan on chosen bands, seeds and corners; each line "least push figure, chirps"):
+  (1) 4 fins (two 2-fin lines and a 4-fin off device): seed 5 at tt, -40 C held every push but
+  slipped into divide-by-three at +20.9 % up; at ss, -40 C it read 0.00 on band 6 (a slip).
+  (2) 6 fins: divide-by-three on most bands (seed 5, tt, -40 C). So the strength is too high,
+  not too low: at tt, 125 C the up chirp held +25.8 % at 3 and 4 fins, +10.7 % at 6, +12.6 % at 8.
+  (3) A switch whose current follows the stage's (R49): the switch in series with an NMOS on vbn
+  (4 to 32 fins, about 0.5 to 4 times a stage's NMOS starver), with and without a PMOS path on vbp
+  and an inverted inj: the rings no longer collapse, but such a path cannot slow the ring: down
+  edges 2 to 16 %, and at ss, -40 C seeds 1, 3 and 4 read -0.6 to -2.4 % (4 x 4-fin switch,
+  4 x 8-fin limiter); a 3-fin switch in series with the 32-fin limiter read -3.7 to 6.9 %.
+  Fix: three 1-fin lines (3/8 of the switch's strength) and a 5-fin off device, so that n1 and n2
+  keep the VCO's 8-fin dummy's area: seeds 1 to 8 at ss, -40 C, VCTRL 0.15 V (lowest, middle and
+  highest selectable band) 8.1 to 10.3 % with up edges 12 to 39 % and down edges 13 to 30 %; at
+  the upper window end at ff, 125 C 7.6 to 9.9 %, at ss, 125 C 5.1 to 8.5 % (band 0's up push
+  limited by the VCO's reach). The weaker switch settles the phase in 3 to 4 divider periods
+  after a band switch (1 to 2 before), so bench ilfd waits 4 periods before its relock window
+  (seed 5, tt, -40 C: 5 of 11 bands short of lock in the old window, 0 of 11 in the new, no 20 ns
+  reruns). The lock range at tt, 25 C, band 16, VCTRL 0.15 V, nominal devices is -24.1 % to
+  beyond +34.7 % (was -33 % to beyond +48 %); `make ilfd-ratio` judges against it.
 - **Bench counted a false slip.** A divider period spanning the VCO's own band step was counted as
   lost lock. Fix: each stair is judged from 0.5 ns after its step, whole periods only.
 
@@ -200,6 +233,30 @@ deck and corner that showed them.
 - **The replica amplifier railed** with out outside the window, took 0.5 us to recover and left
   15 mV of hold error. Fix: its reference is vmid during hold, and its reach on the gate is
   limited.
+- **Bias start-up did not end on some dies, and a collapsed bias stayed dead.** The start-up
+  switch ended when node ok, Nok_p (a stacked copy of Iref, about Iref/2) against Nok_n (1 fin
+  on vbn, Iref/9), rose: single lines compared at 4.5:1. Bench bias_seeds (hutil_bias alone,
+  25 mV on every line, seeds 1 to 16 at -40 and 125 C, tt) on that bias: 6 of 32 dies kept su at
+  vdd 300 ns after en (seeds 2, 12, 13, 14 at -40 C; 2 and 14 at 125 C), Iref present but Nsw
+  carrying 0.37 to 1.04 of Iref and vbp within 26 to 205 mV of vbn; and its restart case failed
+  at both temperatures: once vbp and vbn were clamped, ok stayed high (nothing pulled it down
+  while en was high), so su never rose. Attempts (scratch decks and bench bias_seeds):
+  (1) A one-shot timer (rt into ct) ending the start-up, re-armed by a dead-bias detector (16
+  one-fin copies of vbn's diode against a resistor, 26:1): 0 of 32 dies failed at tt, but with
+  vbp alone held at vdd for 150 ns at 125 C the detector sat at its threshold, the timer and su at
+  middle levels for hundreds of ns, and Iref came back only 0.55 to 1.75 us after the release: no
+  hysteresis. (2) A Schmitt trigger on the detector: bench model's bias deck stopped with
+  "timestep too small" at its 100 ps step at tt, ss and ff, on a kit inverter's extracted node;
+  any fast edge inside the bias did so (even an unloaded Schmitt on the node). Fix: hysteresis
+  through the timer's slow node (a second resistor joins the detector's while the timer is
+  reset: 2:1 in current). (3) The detector's margin was set by three single lines (Npr, Npc,
+  Nnd: vbn's current a fin follows their draws, about x2.7 a sigma at -40 C in weak inversion):
+  least margin 4.1 over 16 dies at -40 C, a spread of 100. Fix: Npr, Npc and Nnd split into
+  one-fin lines (least margin 34 over 32 dies), and the detector's resistor at 1.8 M, 1/40 of
+  the copies' current. (4) With rt 200 k the pump's settling after en (bench model's hold deck)
+  grew 2 ns; rt 260 k gives 218.2 ns at tt (was 219.9). Result: bench bias_seeds 0 of 32 dies and
+  restart 0 of 2 at tt, ss and ff; steady-state vbn, vbp, vmid and Iref on nominal devices within
+  0.01 mV of before at each corner.
 - **UP/DN mismatch above 3% at 125 C at the window edges (open).** 3.4 to 4.9% (ff/125 C, codes 4
   and 7; DC runs). Not fixed: needs more headroom at the low end.
 
@@ -386,6 +443,13 @@ deck and corner that showed them.
   1.6 GHz at tt, -40 C) and the bench stopped ("2 edges: too few for a frequency") at five of its
   six runs (clean-clone CI run of ff7c926). Fix: a law level too slow for three edges is left out
   of the law, and the pushes are clipped to the levels the law holds (tests/test_ilfd.py).
+- **A chirp read 0 on a divider that ran on (open).** Seed 3's down chirps at the upper window end
+  at tt and ff, -40 C (make ilfd-sweep) read 0: at the chirp's end the divider, out of lock, ran
+  free with uneven periods (0.33, 0.23, then 0.64 ns, band 15 at tt), and the stop test (no edge
+  within 1.5 of the last period) read it as stopped, so the lock edge passed before was not
+  reported. The pushes, which gate the row, are not affected (a divider that stops there reads 0
+  as it should). Not fixed: the chirp's figure should fall back to the edge before the end.
+
 ## Jitter estimate
 
 - **The kick reading left a 176 fs residual.** Cause: the divider loads alternate VCO cycles
