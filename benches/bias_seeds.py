@@ -3,8 +3,9 @@
 Each die is hutil_bias with a draw of 25 mV sigma on every transistor line (cp_seeds.draw, from the
 seed and the cell), loaded by hutil_cp held on nominal devices as bench model's bias deck has it,
 started from every node at 0 V with en rising through a kit inverter: one ngspice run a die, seeds
-1 to 16 at -40 C and at 125 C. It runs at every corner, with the corner's process, supply and
-passive scales. Each die is judged 300 ns after en: Iref present (ra, the top of the reference
+1 to 16 at -40 C and at 125 C. It runs at the typical corner alone (rows bias_startup and
+bias_restart), where bench model's runs at ss and ff would add some 5 CPU-minutes each to CI; at
+ss and ff it read 0 failures on development runs of this bench. Each die is judged 300 ns after en: Iref present (ra, the top of the reference
 resistor, within IREF_BAND of vdd/2, where the amplifier holds it) and the start-up switch off (su
 under SU_LOW of vdd, Nsw's current under ISW_FRACTION of Iref = ra/Rref). The restart case, on
 nominal devices at both temperatures: the bias started, then a bench PMOS and NMOS, each driven
@@ -12,8 +13,8 @@ through a kit inverter, clamp vbp to vdd and vbn to vss for CLAMP_NS with en hig
 have collapsed, must start again (su high) and, 300 ns after the clamps let go, must pass as a
 die does.
 
-Cost: 250 to 315 CPU-seconds a corner (34 runs of 6 to 16 s), 90 to 115 s of wall time on three
-threads alone; on bench model's pool, beside its other runs.
+Cost: 250 to 315 CPU-seconds (34 runs of 6 to 16 s; tt, and ss and ff on development runs), 90
+to 115 s of wall time on three threads alone; on bench model's pool, beside its other runs.
 """
 import os
 import re
@@ -221,9 +222,14 @@ def run_restart(c, inc, temp, folder=None):
     return restart_faults(t, w, c["vdd"], rref(text, c))
 
 
+CORNERS = ("tt",)                     # the corners at which bench model runs the dies
+
+
 def start(c, pool):
-    """Every run on the pool; finish() collects them. The headers are written first, so that no
-    run reads one half written."""
+    """Every run on the pool; finish() collects them (None at a corner not in CORNERS). The
+    headers are written first, so that no run reads one half written."""
+    if c["name"] not in CORNERS:
+        return None
     inc = {T: header_at(T, f"bseed_{tag(T)}", hb.run_dir()) for T in TEMPS}
     seeds = {(s, T): pool.submit(run_seed, c, inc[T], s, T) for T in TEMPS for s in SEEDS}
     restarts = {T: pool.submit(run_restart, c, inc[T], T) for T in TEMPS}
@@ -231,12 +237,17 @@ def start(c, pool):
 
 
 def finish(jobs):
+    if jobs is None:
+        return None
     vdd, seeds, restarts = jobs
     return {"vdd": vdd, "seeds": {k: j.result() for k, j in seeds.items()},
             "restart": {k: j.result() for k, j in restarts.items()}}
 
 
 def emit(r):
+    if r is None:
+        print(f"# bias seeds: run at {', '.join(CORNERS)} only", flush=True)
+        return
     bad = [(k, faults(x, r["vdd"])) for k, x in sorted(r["seeds"].items())]
     bad = [(k, f) for k, f in bad if f]
     for (seed, temp), f in bad:

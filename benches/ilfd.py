@@ -30,11 +30,16 @@ AIM = 10.5                  # %, where a push is aimed (5 % + guard + 2.5 % for 
 DRIFT_TOL = 0.02            # drift of a settling divider in the relock window
 TMAX = 7e-12                # maximum step
 EDGE = 20e-12               # source edges into the kit inverters
-P_SETTLE = 4.0              # divider periods after a band switch, before the relock window: the
-                            # three-line switch settles the phase in 3 to 4 periods
+P_SETTLE = 3.0              # divider periods after a band switch, before the relock window: the
+                            # three-line switch meets the relock test 1.4 to 5.2 periods after the
+                            # switch (CI's seed: 3.2 at most); a band later than the window's end
+                            # gets the 20 ns run
 P_RELOCK, P_RAMP, P_HOLD, P_THROUGH, P_RET = 2.0, 1.25, 2.0, 2.5, 0.3   # divider periods
 P_CHIRP = 4.0               # divider periods of an end band's chirp to its lock edge
 RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep too small"
+# at ff the decks stopped under 7 ps on every seed of the recorded sweep, some near their end: 5 ps
+# first there
+RETRY_STEPS_BY_PROCESS = {"ff": (5e-12, 6e-12, TMAX)}
 T_MIN_RAMP, T_MIN_HOLD = 0.35e-9, 0.45e-9  # floors: the VCO's own bias lags a faster VCTRL
 RELOCK_LONG = 20e-9         # the row's relock time, for a band not locked in the short window
 VC_MIN, VC_MAX = -0.6, 1.3  # VCTRL reach of the pushes
@@ -325,6 +330,7 @@ class Plan:
 
     def __init__(self, c, vw, seq, start, pushes, period, chirp_up, chirp_dn, relock_wait=None):
         self.vdd = c["vdd"]
+        self.steps = RETRY_STEPS_BY_PROCESS.get(c["process"], RETRY_STEPS)
         self.vw = vw
         self.vc = Pwl(vw)
         self.vco_codes = [(0.0, start)]
@@ -401,7 +407,7 @@ def run_plan(plan, net, name, folder):
     """Run a plan's deck; where ngspice stops with "timestep too small" (a Newton failure that
     follows the exact step sequence) run it again at a smaller maximum step.
     Returns the edges of the injecting VCO, the divider and the replica."""
-    for tmax in RETRY_STEPS:
+    for tmax in plan.steps:
         try:
             hb.run(plan.deck(net, tmax), name, folder)
             break
@@ -409,7 +415,7 @@ def run_plan(plan, net, name, folder):
             path = os.path.join(folder, f"{name}.log")
             log = open(path, errors="replace").read() if os.path.isfile(path) else ""
             at = re.search(r"Timestep too small; time = (\S+),", log)
-            if at is None or tmax == RETRY_STEPS[-1]:
+            if at is None or tmax == plan.steps[-1]:
                 raise
             print(f"# {name}: ngspice stopped, timestep too small at "
                   f"{float(at.group(1)) * 1e9:.3f} ns with a "

@@ -36,8 +36,9 @@ C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates 
 # nodes whose capacitors hold the filter's charge: C3 (and VCTRL's load), C2, C1, R1's midpoint
 CHARGE_NODES = ["vctrl", "xtop.cpout", "xtop.xlpf.n1", "xtop.xlpf.m1"]
 MAX_STEP_TR = 2e-12                 # the link's adc_bridge samples FB at time points
-MAX_STEP_SETTLE = 3e-12             # 5 ps stalls at the PFD's reset release (ff)
-MAX_STEP_SETTLE_RETRY = 3.5e-12     # after a stall at 3 ps
+MAX_STEP_SETTLE = 3.5e-12           # 5 ps stalls at the PFD's reset release (ff); 3 ps stalled at
+                                    # tt, 265 ns in, with the timer-ended bias
+MAX_STEP_SETTLE_RETRY = 3e-12       # after a stall at 3.5 ps
 T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 runs at f_vco/2
                                     # about 1.5 ns after the start (run tr, tt)
 PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)

@@ -403,11 +403,12 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        carry under 1/40 of their share of Iref, with 2:1 hysteresis through the timer's slow
        node (no fast edge in the bias); the reference PMOS, its copy and vbn's diode split into
        one-fin lines (least detector margin 34 over 32 dies, from 4.1).
-     - Met. Bench model's bias_seeds at every corner (hutil_bias alone, 25 mV on every line,
-       seeds 1 to 16 at -40 and 125 C): ``bias_startup_failures`` 0 and ``bias_restart_failures``
-       0 at tt, ss and ff (project rows bias_startup and bias_restart in signoff/hutil.toml);
-       tests/test_bias_seeds.py (readings, thresholds from both sides, restart verdicts,
-       garbled and missing input).
+     - Met. Bench model's bias_seeds (hutil_bias alone, 25 mV on every line, seeds 1 to 16 at
+       -40 and 125 C): ``bias_startup_failures`` 0 and ``bias_restart_failures`` 0 at tt, ss and
+       ff (the clean-clone CI run of 71fc456, which ran it at every corner); CI runs it at tt
+       since (project rows bias_startup and bias_restart in signoff/hutil.toml);
+       tests/test_bias_seeds.py (readings, thresholds from both sides, restart verdicts, garbled
+       and missing input).
    * - R51: the divider row fails on two of five mismatch dies, at the window's low end
      - Bench ilfd with seeds 2 to 5 (8-fin injection switch): seed 3 at ss, -40 C, VCTRL 0.15 V
        lost the up push on bands 4 and 5 (3.75 %); seed 5 at 0.15 V did not relock at tt and ss,
@@ -418,7 +419,7 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        the injection switch's strength against the least stage current: closed, it pulled the
        starved ring's swing down to the buffer's trip point, and the divider slipped or locked at
        divide-by-three. Fix: the switch as three one-fin lines (3/8) with a 5-fin off device for
-       the VCO's node load; bench ilfd waits four divider periods before its relock window. A
+       the VCO's node load; bench ilfd waits three divider periods before its relock window. A
        switch whose current follows the stage's (R49) was tried and lost the down range.
      - Met for the row: ``make ilfd-sweep`` (seeds 1 to 5, every corner and temperature) least
        6.14 % (seed 1, ff, -40 C, VCTRL 0.585 V), every band relocked; CI draws seed 1, the worst

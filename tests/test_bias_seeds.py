@@ -212,3 +212,16 @@ def test_emit_prints_zero_when_every_die_passes(capsys):
     out = capsys.readouterr().out
     assert "bias_startup_failures = 0\n" in out and "bias_restart_failures = 0\n" in out
     assert "#" not in out
+
+
+def test_other_corners_run_nothing_and_print_no_figure(capsys):
+    # bench model runs the dies at tt alone: at ss no run is started and no figure is printed
+    class NoPool:
+        def submit(self, *a, **k):
+            raise AssertionError("a run was started at ss")
+    assert bs.start({"name": "ss", "vdd": 0.665}, NoPool()) is None
+    assert bs.finish(None) is None
+    bs.emit(None)
+    out = capsys.readouterr().out
+    assert "bias_startup_failures" not in out and "bias_restart_failures" not in out
+    assert "tt only" in out

@@ -130,7 +130,7 @@ def test_filter_caps_find_ground_by_its_port_name(tmp_path, monkeypatch):
 
 def test_run_stalling_retries_only_a_stalled_run(tmp_path, monkeypatch):
     decks = []
-    deck = "* x\n.options method=trap noopiter rshunt=1e10\ntran 1p 4.1e-07 0 3.000e-12\n.end\n"
+    deck = "* x\n.options method=trap noopiter rshunt=1e10\ntran 1p 4.1e-07 0 3.500e-12\n.end\n"
 
     def fake_run(text, name, *a):
         decks.append(text)
@@ -141,8 +141,8 @@ def test_run_stalling_retries_only_a_stalled_run(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.hb, "run_dir", lambda: str(tmp_path))
     log_text = "doAnalyses: TRAN:  Timestep too small; time = 3.2e-07"
     loop.run_stalling(deck, "settle")
-    assert len(decks) == 2 and "tran 1p 4.1e-07 0 3.000e-12\n" in decks[0]
-    assert "tran 1p 4.1e-07 0 3.500e-12\n" in decks[1]
+    assert len(decks) == 2 and "tran 1p 4.1e-07 0 3.500e-12\n" in decks[0]
+    assert "tran 1p 4.1e-07 0 3.000e-12\n" in decks[1]
     assert (tmp_path / "settle.stalled.log").is_file()
     decks.clear()
     log_text = "Error: singular matrix"
