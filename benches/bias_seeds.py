@@ -4,17 +4,17 @@ Each die is hutil_bias with a draw of 25 mV sigma on every transistor line (cp_s
 seed and the cell), loaded by hutil_cp held on nominal devices as bench model's bias deck has it,
 started from every node at 0 V with en rising through a kit inverter: one ngspice run a die, seeds
 1 to 16 at -40 C and at 125 C. It runs at the typical corner alone (rows bias_startup and
-bias_restart), where bench model's runs at ss and ff would add some 5 CPU-minutes each to CI; at
-ss and ff it read 0 failures on development runs of this bench. Each die is judged 300 ns after en: Iref present (ra, the top of the reference
-resistor, within IREF_BAND of vdd/2, where the amplifier holds it) and the start-up switch off (su
-under SU_LOW of vdd, Nsw's current under ISW_FRACTION of Iref = ra/Rref). The restart case, on
-nominal devices at both temperatures: the bias started, then a bench PMOS and NMOS, each driven
-through a kit inverter, clamp vbp to vdd and vbn to vss for CLAMP_NS with en high; the bias must
-have collapsed, must start again (su high) and, 300 ns after the clamps let go, must pass as a
-die does.
+bias_restart), where bench model's runs at ss and ff would add some 5 CPU-minutes each to CI; at ss
+and ff it read 0 failures in the clean-clone CI run of 71fc456. Each die is judged 300 ns after en:
+Iref present (ra, the top of the reference resistor, within IREF_BAND of vdd/2, where the amplifier
+holds it) and the start-up switch off (su under SU_LOW of vdd, Nsw's current under ISW_FRACTION of
+Iref = ra/Rref). The restart case, on nominal devices at both temperatures: the bias started, then
+a bench PMOS and NMOS, each driven through a kit inverter, clamp vbp to vdd and vbn to vss for
+CLAMP_NS with en high; the bias must have collapsed, must start again (su high) and, 300 ns after
+the clamps let go, must pass as a die does.
 
-Cost: 250 to 315 CPU-seconds (34 runs of 6 to 16 s; tt, and ss and ff on development runs), 90
-to 115 s of wall time on three threads alone; on bench model's pool, beside its other runs.
+Cost: 250 to 315 CPU-seconds a corner (34 runs of 6 to 16 s), 90 to 115 s of wall time on three
+threads alone; on bench model's pool, beside its other runs.
 """
 import os
 import re

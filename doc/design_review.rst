@@ -334,7 +334,11 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        clean clone of 331ddcf took 3420 s (rows 2768 s, faults 542 s), 362 CPU-minutes as
        counted on a machine running about a third slower than before; the clean clone of
        994b4eb took 2625 s (within 45 minutes; rows 2019 s, faults 507 s) and 270 CPU-minutes:
-       the wall time is met with little margin, the CPU budget is not.
+       the wall time is met with little margin, the CPU budget is not. With the three-line
+       divider and the timer-ended bias the clean clone of 71fc456 took 3139 s and 373
+       CPU-minutes; after run settle at 3.5 ps first, bench ilfd's three-period settle and 5 ps
+       first at ff, and the bias's seeds at tt alone, the clean clone of 5c78b43 took 2838 s
+       (rows 2005 s, faults 766 s) and 331 CPU-minutes: 2.3 minutes over the 45 (not met).
    * - R26: the divider's ratio sigma counted one ring
      - Starvers at 10 uA a fin (gm/Id 5.7 and 8.0 /V) in both rings and twelve single-instance
        inverters give a ratio sigma near 6.5 %; 3 sigma needs a lock half-width near 35 %,
@@ -423,7 +427,7 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        switch whose current follows the stage's (R49) was tried and lost the down range.
      - Met for the row: ``make ilfd-sweep`` (seeds 1 to 5, every corner and temperature) least
        6.14 % (seed 1, ff, -40 C, VCTRL 0.585 V), every band relocked; CI draws seed 1, the worst
-       die. Design target 10 % not met (pending, ``design.divider_margin_target``): the pushes
+       die (6.80 % least in the clean-clone CI run of 5c78b43, every band relocked). Design target 10 % not met (pending, ``design.divider_margin_target``): the pushes
        read 6.1 to 10.9 % against their 10.5 % aim. ``make ilfd-ratio`` judges the new lock range
        (-24.1 % to beyond +34.7 %) and still catches the full-width divider.
    * - W1: the oscillator bench read the window's low end before the V-to-I had settled

@@ -32,35 +32,37 @@ doc/design_review.rst).
 Typical corner (tt, 0.7 V, 25 C unless a temperature is given), schematic netlists with junction
 areas and 0.15 fF estimated wire load a net; each figure names its bench and run and whether it
 comes from transistors, fitted behaviour or the loop model. Every figure is from the
-clean-clone CI run of 0b3f5b2 (SIGNOFF PASS) unless the row says otherwise. doc/datasheet.md has every corner's
+clean-clone CI run of 5c78b43 (SIGNOFF PASS) unless the row says otherwise. doc/datasheet.md has every corner's
 figures; what is not met or not built yet is listed in signoff/pending.
 
 | figure | value at tt | run |
 |---|---|---|
 | locked (row lock_typical) | 1 (also at ss and ff) | bench loop: run settle and run tr |
 | lock time from the PFD's start, 32-cycle mean frequency within 1 MHz | 184 ns | bench loop, run settle (CP path on transistors, fitted oscillator and dividers) |
-| frequency error, mean over the last 32 REF cycles | 35.6 kHz | bench loop, run settle |
-| residual phase error, last 32 REF cycles (worst) | 7.6 ps | bench loop, run settle |
+| frequency error, mean over the last 32 REF cycles | 35.9 kHz | bench loop, run settle |
+| residual phase error, last 32 REF cycles (worst) | 7.4 ps | bench loop, run settle |
 | modulus counts, ten REF cycles started in lock | 0 errors in 9 cycles | bench loop, run tr (transistors) |
 | divider dividing by two (OUT2 against VCO edges) | 1 | bench loop, run tr |
-| corrections of the wrong sign or size | 0 of 8 judged; filter charge 0.91 to 1.11 times Icp x error | bench loop, run tr |
-| power, whole IP in lock at 3.6 GHz | 0.74 mW (VCO 0.30, output buffer 0.21, charge pump 0.10, divider 0.07) | bench loop, run tr, a meter on each block's supply |
-| reference spur | -52.2 dBc (ss -45.7, ff -54.5) | bench loop, run tr (locked) |
-| model against transistors, phase-step response | 3.4 % (ss 17.5, ff 3.0) | bench loop: loop model against runs settle and tr |
+| corrections of the wrong sign or size | 0 of 10 judged; filter charge 0.86 to 1.22 times Icp x error | bench loop, run tr |
+| power, whole IP in lock at 3.6 GHz | 0.73 mW (VCO 0.30, output buffer 0.21, charge pump 0.10, divider 0.07) | bench loop, run tr, a meter on each block's supply |
+| reference spur | -63.5 dBc (ss -44.4, ff -54.3) | bench loop, run tr (locked) |
+| model against transistors, phase-step response | 6.3 % (ss 18.6, ff 3.0) | bench loop: loop model against runs settle and tr |
 | closed-loop bandwidth, channels 8.0, 11.2, 14.4 | 6.33 to 6.60 MHz | bench model (loop model) |
 | peaking | 0.87 to 0.94 dB | bench model (same run) |
 | cold start to within 1 MHz of 3.6 GHz, search included | 2.45 us | loop model around the present logic's RTL on bench model's tt parameters |
-| 10 % hops with the stored band, to within 1 MHz | 0.31 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.76 and 0.78 us at most) |
-| charge pump settling after en (sequencer waits 384 ns) | 220 ns | bench model (transistors) |
+| 10 % hops with the stored band, to within 1 MHz | 0.37 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.84 and 0.78 us at most) |
+| charge pump settling after en (sequencer waits 384 ns) | 218 ns | bench model (transistors) |
 | charge pump in fast gear at both window ends (4 x normal) | 303 to 322 uA | bench model (transistors) |
 | charge pump UP/DN mismatch under 25 mV per transistor, seeds 1 to 8 (worst) | 91 % (not met: signoff/pending) | bench model (transistors, eight drawn copies) |
-| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.38 ps (ss 6.49, ff 3.04) | bench model: ISF and .noise by source through the loop model |
+| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.37 ps (ss 6.46, ff 3.04) | bench model: ISF and .noise by source through the loop model |
 | modulator quantisation jitter (deterministic, apart) | 4.21 ps | bench model: noiseless loop model run (same run) |
-| output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.68 GHz (-40 C), 0.89 to 5.47 GHz (125 C) | bench vco, transistors |
-| adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 57 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
-| Kvco/f at mid-window, per band | 0.56 to 0.66 /V (-40 C), 0.55 to 0.64 /V (125 C) | bench vco, transistors |
-| supply pushing d ln f/d vdd at mid-window (bands 0, 16, 31); fixed-band drift -40 to 125 C | +0.55 to +0.93 /V (-40 C), +0.24 to +0.67 /V (125 C); 18.8 and 22.1 % (not met: R20, signoff/pending) | bench vco, transistors |
-| divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1) | 9.2 % least (-40 C), 9.3 % least (125 C) | bench ilfd, transistors |
+| output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.69 GHz (-40 C), 0.89 to 5.49 GHz (125 C) | bench vco, transistors |
+| adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 65 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
+| Kvco/f at mid-window, per band | 0.56 to 0.66 /V (-40 C), 0.54 to 0.64 /V (125 C) | bench vco, transistors |
+| supply pushing d ln f/d vdd at mid-window (bands 0, 16, 31); fixed-band drift -40 to 125 C | +0.56 to +0.93 /V (-40 C), +0.22 to +0.67 /V (125 C); 18.7 and 21.8 % (not met: R20, signoff/pending) | bench vco, transistors |
+| divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1, the worst die of five) | 7.8 % least (-40 C), 7.9 % least (125 C); 6.8 % least at ff | bench ilfd, transistors |
+| divider lock margin over five dies (seeds 1 to 5), every corner and temperature | 6.14 % least (seed 1, ff, -40 C), every band relocked; design target 10 % not met (signoff/pending) | `make ilfd-sweep` on the three-line switch |
+| bias start-up under 25 mV per transistor line, seeds 1 to 16 at -40 and 125 C; restart of a clamped bias | 0 of 32 dies failed; 0 of 2 restarts failed | bench model (transistors, hutil_bias alone) |
 | MMD count errors, boundary-crossing modulus changes at 5.0 GHz and every modulus at 2.0 GHz | 0 of 52 cycles (both temperatures) | bench mmd, transistors |
 | every row at doubled wire loads (cwire 0.3 fF), tt, ss, ff | all held but hop at ss: 1.13 us (not met: signoff/pending) | make wire2 on 331ddcf, against 331ddcf's CI run; datasheet, margins |
 | every row at the four crossings of the specification's ranges | all held but bandwidth at ff devices with R and C x1.2: 8.27 MHz (not met: signoff/pending) | make crossings on 331ddcf; datasheet, margins |
@@ -100,19 +102,20 @@ it runs the benches at every corner of `signoff/hutil.limits.toml` (the specific
 corners and rows) and judges every figure. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the list of what is not met
 yet, `signoff/pending`, which CI prints. `signoff run signoff/hutil.toml --release` on 4f48696 ended
-`SIGNOFF PASS` (spec 25 of 25 rows, faults 4 of 4); the project's own items in signoff/pending
-(design targets and parts of the plan not built yet) still stand, so no release is cut. It also needs ngspice 45 with the BSIM-CMG OSDI model
+`SIGNOFF PASS` (spec 25 of 25 rows, faults 4 of 4); it was not run on this revision, and the
+project's own items in signoff/pending (design targets and parts of the plan not built yet)
+still stand, so no release is cut. It also needs ngspice 45 with the BSIM-CMG OSDI model
 of ASAP7, Icarus Verilog, Verilator, yosys, OpenROAD with the stock flow (ORFS) and its asap7
 platform, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and fails on
 what is missing).
 
-CI time: the clean clone of 0b3f5b2 took 2373 s of wall time on 8 cores (1667 s for the rows,
-633 s for the four planted faults, the rest tests and builds) and 270 CPU-minutes as counted:
-within the 45 minutes allowed, above the 30 aimed at, and above the 180 CPU-minutes that a 2-core
-machine would need to finish within CI's 120 minutes (not met: review.R25_ci_time in
-signoff/pending). signoff starts the runs in the order of the locked rows, the loop's first: its
-three corners (14 to 16 minutes each, run settle beside run tr) end 15 to 17 minutes in. The
-other long runs are bench mmd at ff, -40 C (14 minutes), bench ilfd at ff, -40 C (12 minutes)
-and bench flow (12 minutes, about 40 CPU-minutes, 25 of them detailed routing), which starts
-17 minutes in and ends the rows' part at 28. Of the faults' part, the flow's fault reruns bench
-flow and the pump's fault reruns bench model at three corners.
+CI time: the clean clone of 5c78b43 ended SIGNOFF PASS (spec 27 of 27 rows, faults 4 of 4) in
+2838 s of wall time on 8 cores (2005 s for the rows, 766 s for the four planted faults, the rest
+tests and builds) and 331 CPU-minutes as counted: over the 45 minutes allowed by 2.3 minutes,
+and over the 180 CPU-minutes that a 2-core machine would need to finish within CI's 120 minutes
+(both not met: review.R25_ci_time in signoff/pending). The clean clone of 71fc456, before the
+cuts that 5c78b43 made (doc/failures.md, CI), took 3139 s and 373 CPU-minutes. signoff starts the
+runs in the order of the locked rows: the loop's three corners and bench ilfd's six runs first,
+bench mmd, bench model, then bench flow, 19th, some 19 minutes in; the flow (about 14 minutes
+beside the other runs) ends the rows' part, and its planted fault reruns it in the faults' part
+(about 12 minutes).

@@ -33,7 +33,7 @@ W1 to W11 name findings of the Design review.
 |---|---|---|
 | bias | hutil_bias | reference current that goes as 1/R, the bias lines, and the mid-supply vmid |
 | PFD | hutil_pfd | tri-state phase-frequency detector of static flip-flops, held in reset by rst_n |
-| charge pump | hutil_cp | steered current sources with a trim code and a fast gear, UP matched to DN by a replica loop; hold drives the filter to vmid |
+| charge pump | 0.1034 | 0.09503 | 0.1435 | 14, 18, 14 % |
 | filter | hutil_lpf | passive third-order filter with fast-gear and precharge switches |
 | VCO | hutil_vco | current-starved three-stage ring with a V-to-I and a binary capacitor bank of 32 bands |
 | tracking divider | hutil_ilfd | a half-width copy of the VCO's ring on the VCO's bias lines and band, injection-locked by the VCO |
@@ -503,7 +503,7 @@ the filters worked by hand in the Design review, row R1 (9.2 MHz, 2.1 dB and 5.8
 Corners: tt 0.7 V, 25 C, R and C x1.0; ss 0.665 V, 125 C, R and C x1.2; ff 0.735 V, -40 C, R and
 C x0.8; cwire 0.15 fF at all three. Benches whose rows ask for both temperatures run at -40 and
 125 C at each corner's process, supply and passives. Unless a table says otherwise, the figures
-come from the clean-clone CI run of 0b3f5b2 (`signoff run`), whose cells are those of this
+come from the clean-clone CI run of 5c78b43 (`signoff run`), whose cells are those of this
 revision; the benches' tables were generated from it by `python3 doc/results.py`. A figure printed
 several times in a run is shown as least..greatest with the count.
 
@@ -516,27 +516,27 @@ same reading as the margin tables below).
 |---|---|---|---|---|---|
 | lock_typical | >= 1 | 1 | | | bench loop: runs settle and tr |
 | lock | >= 1 | 1 | 1 | 1 | bench loop: runs settle and tr |
-| ref_spur | <= -35 dBc | -52.17 | -45.68 | -54.49 | bench loop, run tr (transistors) |
-| power | <= 45 mW | 0.736 | | | bench loop, run tr (transistors) |
-| model_agreement | <= 20 % | 3.397 | 17.51 | 2.995 | bench loop: the loop model against runs settle and tr |
-| divider_margin | >= 5 % | 9.21 | 6.746 | 8.642 | bench ilfd (transistors, seed 1, -40 and 125 C) |
+| ref_spur | <= -35 dBc | -63.54 | -44.42 | -54.33 | bench loop, run tr (transistors) |
+| power | <= 45 mW | 0.7287 | | | bench loop, run tr (transistors) |
+| model_agreement | <= 20 % | 6.268 | 18.6 | 2.969 | bench loop: the loop model against runs settle and tr |
+| divider_margin | >= 5 % | 7.766 | 7.313 | 6.804 | bench ilfd (transistors, seed 1, -40 and 125 C) |
 | divider_relock | <= 0 | 0 | 0 | 0 | bench ilfd (the same runs) |
 | mmd_count | <= 0 | 0 | 0 | 0 | bench mmd (transistors, -40 and 125 C) |
-| bandwidth | 4 to 8 MHz | 6.604 | 4.952 | 7.203 | bench model (loop model) |
-| peaking | <= 2 dB | 0.9355 | 0.8377 | 1.171 | bench model (loop model) |
+| bandwidth | 4 to 8 MHz | 6.582 | 4.942 | 7.176 | bench model (loop model) |
+| peaking | <= 2 dB | 0.9392 | 0.8388 | 1.173 | bench model (loop model) |
 | cold_start | <= 3 us | 2.454 | 2.406 | 2.546 | bench model (loop model around the logic's RTL) |
-| hop | <= 1 us | 0.684 | 0.764 | 0.776 | bench model (the same) |
+| hop | <= 1 us | 0.684 | 0.836 | 0.776 | bench model (the same) |
 | hop_divider | <= 0 | 0 | 0 | 0 | bench model (the same) |
-| jitter | <= 12 ps | 4.377 | 6.486 | 3.043 | bench model: an estimate from simulated sensitivities and device noise |
+| jitter | <= 12 ps | 4.372 | 6.464 | 3.039 | bench model: an estimate from simulated sensitivities and device noise |
 | jitter_stretch (stretch) | <= 10 ps | the jitter row's figures | | | the same |
 | setup_slow | >= 0 ns | 0.0877 | | | bench flow (routed logic, slow Liberty, 5 % derate) |
 | hold_slow | >= 0 ns | 0.0587 | | | bench flow (the same) |
 | setup_fast | >= 0 ns | 0.5082 | | | bench flow (routed logic, fast Liberty, 5 % derate) |
 | hold_fast | >= 0 ns | 0.0186 | | | bench flow (the same) |
 | route_violations | <= 0 | 0 | | | bench flow (detailed router) |
-| out_low | <= 2.0 GHz | 1.032 | 0.6388 | 1.671 | bench vco (transistors, -40 and 125 C) |
-| out_high | >= 3.6 GHz | 5.473 | 4.096 | 7.148 | bench vco (the same) |
-| band_overlap | >= 20 % | 49.87 | 30.39 | 66.38 | bench vco (the same) |
+| out_low | <= 2.0 GHz | 1.032 | 0.6388 | 1.672 | bench vco (transistors, -40 and 125 C) |
+| out_high | >= 3.6 GHz | 5.485 | 4.105 | 7.151 | bench vco (the same) |
+| band_overlap | >= 20 % | 49.64 | 31.27 | 66.56 | bench vco (the same) |
 | logic_bench | <= 0 | 0 | | | bench logic (the logic's RTL, Verilated, around the loop model) |
 | logic_cases | >= 6 | 9 | | | bench logic |
 | reset_test | <= 0 | 0 | | | bench reset (the logic's RTL in Icarus) |
@@ -571,14 +571,14 @@ Bench `vco` at tt, ss and ff, both temperatures (transistors):
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| fout_low_ghz | 1.032 | 0.89 | 0.6388 | 0.558 | 1.671 | 1.428 |
-| fout_high_ghz | 6.675 | 5.473 | 4.902 | 4.096 | 8.885 | 7.148 |
-| overlap_pct | 56.98..88.48 (16) | 49.87..83.7 (13) | 38.45..75.73 (9) | 30.39..67 (8) | 78.77..93.72 (22) | 66.38..91.66 (22) |
-| kvco_per_v | 0.5614..0.6572 (32) | 0.5453..0.6362 (32) | 0.5139..0.6099 (32) | 0.5378..0.6457 (32) | 0.6024..0.6941 (32) | 0.5577..0.639 (32) |
-| power_mw | 0.3328 | 0.2988 | 0.2136 | 0.1943 | 0.5113 | 0.4519 |
-| dlnf_dvdd_min | 0.5547 | 0.2361 | 0.66 | 0.2406 | 0.5407 | 0.2488 |
-| dlnf_dvdd_max | 0.9297 | 0.6717 | 1.075 | 0.743 | 0.7927 | 0.5957 |
-| drift_pct | 18.75 | 22.11 | 16.14 | 20.07 | 21.29 | 23.25 |
+| fout_low_ghz | 1.032 | 0.8899 | 0.6388 | 0.558 | 1.672 | 1.428 |
+| fout_high_ghz | 6.694 | 5.485 | 4.901 | 4.105 | 8.851 | 7.151 |
+| overlap_pct | 64.87..88.48 (15) | 49.64..83.71 (13) | 38.25..75.74 (9) | 31.27..66.97 (8) | 78.66..93.89 (22) | 66.56..91.64 (22) |
+| kvco_per_v | 0.5648..0.6595 (32) | 0.5389..0.6359 (32) | 0.508..0.6123 (32) | 0.5327..0.6447 (32) | 0.6012..0.6947 (32) | 0.5758..0.6381 (32) |
+| power_mw | 0.3325 | 0.2986 | 0.2135 | 0.1942 | 0.5106 | 0.4515 |
+| dlnf_dvdd_min | 0.5634 | 0.2205 | 0.6748 | 0.2249 | 0.5377 | 0.269 |
+| dlnf_dvdd_max | 0.9312 | 0.6725 | 1.077 | 0.7468 | 0.7855 | 0.5907 |
+| drift_pct | 18.74 | 21.83 | 16.15 | 19.84 | 21.38 | 23.51 |
 
 The VCO's range per band at tt is printed by `python3 doc/results.py BUILD --bands` from the
 bench's vco_curve.csv, which bench loop also reads for its preset.
@@ -638,30 +638,30 @@ is at fault is not shown. A deck that stops is run again at 5 ps, then at 6 ps, 
 so. At ff the decks stopped under 7 ps on every seed of the recorded sweep, some near their end,
 so there the bench runs 5 ps first, then 6 and 7 ps.
 
-Bench `ilfd` (transistors, seed 1) as the clean-clone CI run of 331ddcf ran it; at ff, -40 C the
-hi deck stopped under 7 ps and ran again at 5 ps. The ngspice CPU of each run is the bench's own
-`# cost` line, on a machine running every other bench beside it. The clean-clone CI run of
-0b3f5b2 printed the same table but for the ngspice CPU: 340 and 277 s at tt, 206 and 254 s at ss,
-786 and 413 s at ff (-40, then 125 C), 38 CPU-minutes in all; its hi deck at ff, -40 C stopped
-under 7 ps as well.
+Bench `ilfd` (transistors, seed 1) as the clean-clone CI run of 5c78b43 ran it, the three-line
+switch with a three-period settle and 5 ps first at ff; no deck stopped. The ngspice CPU of each
+run is the bench's own `# cost` line, on a machine running every other bench beside it (49
+CPU-minutes in all). Seed 1 reads 6.80 % least here (ff, -40 C, band 22) against 6.14 % (band 28)
+in the recorded sweep's four-period settle: the settle moves where each push starts in the
+divider's phase.
 
 <!-- ilfd-ci table begin -->
-Generated by `python3 benches/ilfd.py table build/signoff/hutil --ci` on the clean-clone CI run of 331ddcf (bench ilfd, transistors, seed 1). margin_pct per band: the smaller side; chirps: the lock edge, or the VCO's reach where the divider still held.
+Generated by `python3 benches/ilfd.py table build/signoff/hutil --ci` on the clean-clone CI run of 5c78b43 (bench ilfd, transistors, seed 1). margin_pct per band: the smaller side; chirps: the lock edge, or the VCO's reach where the divider still held.
 
 | run | VCTRL | bands | margin_pct least (band) | greatest | relock failures | chirps | ngspice CPU |
 |---|---|---|---|---|---|---|---|
-| tt_temp_-40 | 0.15 | 5..15 (11) | 10.11 (7) | 10.62 | 0 | 5 up: held to +40.81 %; 15 down: lock edge -43.30 % | 649 s |
-| tt_temp_-40 | 0.55 | 5..15 (11) | 9.21 (8) | 10.31 | 0 | 5 up: held to +13.50 %; 15 down: lock edge -34.50 % | 649 s |
-| tt_temp_125 | 0.15 | 3..12 (10) | 9.39 (3) | 10.28 | 0 | 3 up: held to +32.85 %; 12 down: lock edge -28.33 % | 527 s |
-| tt_temp_125 | 0.55 | 3..12 (10) | 9.34 (3) | 10.91 | 0 | 3 up: held to +12.79 %; 12 down: lock edge -33.32 % | 527 s |
-| ss_temp_-40 | 0.15 | 1..7 (7) | 9.44 (3) | 10.32 | 0 | 1 up: held to +38.99 %; 7 down: lock edge -35.64 % | 373 s |
-| ss_temp_-40 | 0.515 | 1..7 (7) | 8.33 (1) | 10.16 | 0 | 1 up: held to +20.07 %; 7 down: lock edge -45.43 % | 373 s |
-| ss_temp_125 | 0.15 | 0..6 (7) | 8.94 (0) | 10.47 | 0 | 0 up: held to +31.50 %; 6 down: lock edge -35.93 % | 456 s |
-| ss_temp_125 | 0.515 | 0..6 (7) | 6.75 (0) | 10.66 | 0 | 0 up: held to +6.92 %; 6 down: lock edge -27.06 % | 456 s |
-| ff_temp_-40 | 0.15 | 12..30 (19) | 10.32 (18) | 10.77 | 0 | 12 up: lock edge +42.08 %; 30 down: lock edge -40.95 % | 1534 s |
-| ff_temp_-40 | 0.585 | 12..30 (19) | 8.64 (16) | 10.56 | 0 | 12 up: held to +11.11 %; 30 down: lock edge -44.76 % | 1534 s |
-| ff_temp_125 | 0.15 | 8..23 (16) | 9.54 (8) | 10.31 | 0 | 8 up: held to +33.83 %; 23 down: lock edge -32.81 % | 771 s |
-| ff_temp_125 | 0.585 | 8..23 (16) | 8.99 (19) | 10.58 | 0 | 8 up: held to +12.08 %; 23 down: lock edge -26.72 % | 771 s |
+| tt_temp_-40 | 0.15 | 5..15 (11) | 9.29 (15) | 10.46 | 0 | 5 up: held to +41.98 %; 15 down: lock edge -17.82 % | 655 s |
+| tt_temp_-40 | 0.55 | 5..15 (11) | 7.77 (10) | 10.26 | 0 | 5 up: held to +13.63 %; 15 down: lock edge -10.79 % | 655 s |
+| tt_temp_125 | 0.15 | 3..12 (10) | 9.08 (4) | 10.28 | 0 | 3 up: held to +33.59 %; 12 down: lock edge -23.75 % | 329 s |
+| tt_temp_125 | 0.55 | 3..12 (10) | 7.93 (9) | 10.67 | 0 | 3 up: held to +13.54 %; 12 down: lock edge -22.31 % | 329 s |
+| ss_temp_-40 | 0.15 | 1..7 (7) | 8.18 (3) | 10.21 | 0 | 1 up: held to +39.69 %; 7 down: lock edge -14.25 % | 241 s |
+| ss_temp_-40 | 0.515 | 1..7 (7) | 7.86 (1) | 9.70 | 0 | 1 up: held to +20.57 %; 7 down: lock edge -10.69 % | 241 s |
+| ss_temp_125 | 0.15 | 0..6 (7) | 8.76 (1) | 10.39 | 0 | 0 up: held to +31.89 %; 6 down: lock edge -31.30 % | 287 s |
+| ss_temp_125 | 0.515 | 0..6 (7) | 7.31 (0) | 10.72 | 0 | 0 up: held to +7.14 %; 6 down: lock edge -19.25 % | 287 s |
+| ff_temp_-40 | 0.15 | 12..30 (19) | 9.36 (14) | 10.72 | 0 | 12 up: held to +43.75 %; 30 down: lock edge -18.06 % | 820 s |
+| ff_temp_-40 | 0.585 | 12..30 (19) | 6.80 (22) | 10.29 | 0 | 12 up: held to +11.29 %; 30 down: lock edge -10.20 % | 820 s |
+| ff_temp_125 | 0.15 | 8..23 (16) | 9.31 (9) | 10.33 | 0 | 8 up: held to +35.05 %; 23 down: lock edge -23.48 % | 609 s |
+| ff_temp_125 | 0.585 | 8..23 (16) | 7.87 (14) | 10.57 | 0 | 8 up: held to +13.11 %; 23 down: lock edge -18.31 % | 609 s |
 <!-- ilfd-ci table end -->
 
 `make ilfd-sweep` (seeds 1 to 5, every corner and temperature, outside CI) rewrites the table
@@ -705,9 +705,9 @@ The free-running ratio f_ilfd / (f_vco / 2) is read with injection off and nomin
 (`make ilfd-ratio`, part of `make test`): the VCO and the divider share one DC VCTRL and band
 code, the VCO's output carries a dummy of the divider's injection gate, and the divider drives
 the output buffer into the clock-tree load. Its four points are band 4 (3.6 GHz out at tt) at
-both window ends and bands 0 and 31 at mid-window. It reads 0.993 to 1.027 at tt (the clean-clone
-CI run of 0b3f5b2), and 0.983 to 1.042 over the six corner and temperature runs (development runs
-of the same decks); band 0 reads highest, where the divider's injection dummies are the largest
+both window ends and bands 0 and 31 at mid-window. It reads 0.988 to 1.017 at tt (the clean-clone
+CI run of 5c78b43; 0.993 to 1.027 on the 8-fin switch), and 0.983 to 1.042 over the six corner and
+temperature runs on the 8-fin switch (development runs of the same decks, not rerun); band 0 reads highest, where the divider's injection dummies are the largest
 share of the node load (plan +-2 %). The check fails when a ratio leaves the divider's lock range
 (0.759 to 1.347 since the injection switch became three lines; 0.67 to 1.48 before), which
 catches the planted full-width divider (1.58 to 1.72 in the same CI run; 1.64 to 1.71 on the
@@ -758,10 +758,10 @@ Bench `mmd` at tt, ss and ff, both temperatures (transistors):
 | max_step_ps | 8 | 8 | 8 | 8 | 8 | 8 |
 | stepping | 1 | 1 | 2 | 1 | 3 | 1 |
 
-ngspice CPU in the clean-clone CI run of 0b3f5b2 (every other bench running beside it): 228 to
-245 s for the runs under the cap, 405 s at ss, -40 C (the stopped run and Gear's), 628 s at ff,
--40 C (all three attempts); 33 CPU-minutes for the six, against the 25 that CI's budget allots
-this bench.
+ngspice CPU in the clean-clone CI run of 5c78b43 (every other bench running beside it): 245 to
+298 s for the runs under the cap, 477 s at ss, -40 C (the stopped run and Gear's), 778 s at ff,
+-40 C (all three attempts); 39 CPU-minutes for the six, against the 25 that CI's budget allots
+this bench (33 in the clean-clone CI run of 0b3f5b2, the same decks on a less loaded machine).
 
 #### Whole order (`make mmd-full`)
 
@@ -846,42 +846,42 @@ band-to-trim code for the preset band; model_error_*: the loop model from each r
 | figure | tt | ss | ff |
 |---|---|---|---|
 | preset_band | 4 | 0 | 12 |
-| preset_vctrl_mv | 270.2 | 238.6 | 298.2 |
+| preset_vctrl_mv | 270 | 240.9 | 298.2 |
 | trim_code | 1 | 2 | 1 |
-| settle_initial_phase_error_ps | -160.9 | -160.7 | -160.7 |
-| settle_phase_error_ps | 7.644 | 4.634 | 12.66 |
-| settle_freq_error_khz | 35.55 | 100.4 | -195.2 |
+| settle_initial_phase_error_ps | -160.6 | -161.1 | -160.9 |
+| settle_phase_error_ps | 7.413 | 4.307 | 12.9 |
+| settle_freq_error_khz | 35.86 | 96.58 | -185.4 |
 | settle_lock_time_ns | 183.9 | 203.9 | 163.9 |
-| settle_static_phase_offset_ps | 4.978 | 7.585 | -1.132 |
-| settle_vctrl_mv | 270.3 | 238.7 | 298.2 |
+| settle_static_phase_offset_ps | 4.868 | 7.949 | -0.7508 |
+| settle_vctrl_mv | 270 | 241 | 298.2 |
 | settle_locked | 1 | 1 | 1 |
 | settle_m_count_14 | 18 | 18 | 18 |
 | settle_m_count_15 | 13 | 13 | 13 |
-| tr_initial_phase_error_ps | -86.61 | -3.444 | -294.1 |
+| tr_initial_phase_error_ps | -224.2 | 117.7 | -294.6 |
 | tr_count_errors | 0 | 0 | 0 |
 | tr_cycles_counted | 9 | 9 | 9 |
 | tr_divide_by_two | 1 | 1 | 1 |
-| tr_corrections_judged | 8 | 9 | 9 |
+| tr_corrections_judged | 10 | 10 | 9 |
 | tr_correction_sign_errors | 0 | 0 | 0 |
 | tr_correction_size_errors | 0 | 0 | 0 |
-| tr_correction_ratio_min | 0.9108 | 1.036 | 0.9729 |
-| tr_correction_ratio_max | 1.106 | 1.224 | 1.132 |
+| tr_correction_ratio_min | 0.8577 | 1.034 | 0.9711 |
+| tr_correction_ratio_max | 1.22 | 1.264 | 1.119 |
 | tr_m_count_14 | 3 | 4 | 3 |
 | tr_m_count_15 | 3 | 3 | 4 |
-| power_mw | 0.736 | 0.5396 | 1.044 |
-| power_bias_mw | 0.02291 | 0.01729 | 0.03186 |
-| power_pfd_mw | 0.002499 | 0.002383 | 0.002922 |
-| power_cp_mw | 0.1049 | 0.0939 | 0.1435 |
-| power_lpf_mw | 7.555e-07 | 3.314e-06 | -3.947e-07 |
-| power_vco_mw | 0.3037 | 0.1906 | 0.4915 |
-| power_ilfd_mw | 0.06854 | 0.0469 | 0.107 |
-| power_mmd_mw | 0.02274 | 0.01997 | 0.02688 |
-| power_outbuf_mw | 0.2107 | 0.1685 | 0.2404 |
-| ref_spur_dbc | -52.17 | -45.68 | -54.49 |
+| power_mw | 0.7287 | 0.5392 | 1.038 |
+| power_bias_mw | 0.02233 | 0.01687 | 0.03099 |
+| power_pfd_mw | 0.00243 | 0.002384 | 0.002922 |
+| power_cp_mw | 0.1034 | 0.09503 | 0.1435 |
+| power_lpf_mw | 4.336e-07 | 3.181e-06 | -3.778e-07 |
+| power_vco_mw | 0.3026 | 0.1906 | 0.4908 |
+| power_ilfd_mw | 0.06551 | 0.0449 | 0.1026 |
+| power_mmd_mw | 0.02266 | 0.02005 | 0.02689 |
+| power_outbuf_mw | 0.2098 | 0.1694 | 0.2404 |
+| ref_spur_dbc | -63.54 | -44.42 | -54.33 |
 | locked | 1 | 1 | 1 |
-| model_error_settle_pct | 1.81 | 1.458 | 2.23 |
-| model_error_tr_pct | 3.397 | 17.51 | 2.995 |
-| model_error_pct | 3.397 | 17.51 | 2.995 |
+| model_error_settle_pct | 1.975 | 1.204 | 1.441 |
+| model_error_tr_pct | 6.268 | 18.6 | 2.969 |
+| model_error_pct | 6.268 | 18.6 | 2.969 |
 
 Run tr's REF is placed by arithmetic within half an OUT2 period, so its initial phase error
 (tr_initial_phase_error_ps) differs from corner to corner; the spur is read over the last seven
@@ -948,75 +948,77 @@ Bench `model` at tt, ss and ff (block figures on transistors, the rest from the 
 | icp_ua | 75.75..80.55 (4) | 58.23..63.97 (4) | 102.4..107.3 (4) |
 | icp_fast_ua | 303..322.2 (4) | 233..256.3 (4) | 409.4..429.3 (4) |
 | pfd_reset_ps | 42.42 | 58.77 | 31.51 |
-| cp_offset_fc | -0.08776 | -0.07953 | -0.2553 |
-| cp_mismatch_pct | -47.29..91.01 (8) | -26.56..74.15 (8) | -77.79..119.9 (8) |
+| cp_offset_fc | -0.08777 | -0.07953 | -0.2553 |
+| cp_mismatch_pct | -47.28..91.01 (8) | -26.55..74.15 (8) | -77.79..119.9 (8) |
 | cp_mismatch_pct_worst | 91.01 | 74.15 | 119.9 |
 | cp_mismatch_seed_worst | 7 | 5 | 7 |
 | pfd_reset_ps_min | 39.58 | 55.11 | 29.73 |
 | pfd_reset_ps_max | 44.67 | 62.22 | 33.36 |
 | pfd_updn_width_ps_worst | 6.141 | 9.196 | 4.298 |
+| bias_startup_failures | 0 |  |  |
+| bias_restart_failures | 0 |  |  |
 | cp_charge_ratio | 1.007..1.008 (2) | 1.009..1.01 (2) | 0.9959..1.015 (2) |
-| hold_error_mv | 1.283..1.373 (2) | 4.533..5.127 (2) | 1.86..1.86 (2) |
-| cp_settle_en_ns | 219.9 | 339.2 | 118.8 |
-| cp_settle_hold_ns | 0 | 43.44 | 0 |
-| cp_settle_ns | 219.9 | 339.2 | 118.8 |
-| kvco_per_v | 0.5857..0.6655 (32) | 0.5952..0.715 (32) | 0.6187..0.693 (32) |
-| vco_fit_error_pct | 0.1343 | 0.1504 | 0.3016 |
-| vco_check_error_pct | 0.1595 | 0.2633 | 1.392 |
-| divider_ratio | 0.9902..1.032 (4) | 0.9875..1.025 (4) | 0.9967..1.044 (4) |
+| hold_error_mv | 1.283..1.37 (2) | 3.744..4.339 (2) | 1.86..1.86 (2) |
+| cp_settle_en_ns | 218.3 | 338.5 | 117.6 |
+| cp_settle_hold_ns | 0 | 42.25 | 0 |
+| cp_settle_ns | 218.3 | 338.5 | 117.6 |
+| kvco_per_v | 0.5817..0.6647 (32) | 0.5939..0.711 (32) | 0.6098..0.6941 (32) |
+| vco_fit_error_pct | 0.1099 | 0.1399 | 0.3031 |
+| vco_check_error_pct | 0.168 | 0.2445 | 1.404 |
+| divider_ratio | 0.9864..1.021 (4) | 0.9845..1.015 (4) | 0.9926..1.034 (4) |
 | bias_settle_ns | 121.3..124.5 (2) | 170.6..175.4 (2) | 78.16 |
 | iref_error_pct | -0.3085..-0.2293 (2) | -0.4947..-0.3216 (2) | -0.1773 |
-| bias_startup_na | 7.749e-07..0.005209 (2) | 7.704e-07..0.002604 (2) | 7.458e-07 |
-| bias_settle_ns_crossing | 80.07 | 80.07 | 80.07 |
+| bias_startup_na | 7.749e-07..0.005203 (2) | 7.704e-07..0.002602 (2) | 7.458e-07 |
+| bias_settle_ns_crossing | 80.06 | 80.06 | 80.06 |
 | iref_error_pct_crossing | -0.1771 | -0.1771 | -0.1771 |
-| bias_startup_na_crossing | 0.008076 | 0.008076 | 0.008076 |
+| bias_startup_na_crossing | 0.008065 | 0.008065 | 0.008065 |
 | lpf_zero_ohm | 1699 | 2052 | 1354 |
 | lpf_fast_switch_ohm | 50.47 | 74.95 | 35.32 |
-| lpf_pre_switch_pct | 3.052e-05 | 0.00151 | 1.099e-06 |
+| lpf_pre_switch_pct | 3.053e-05 | 0.00151 | 1.099e-06 |
 | lpf_drop_max_v | 0.4061 | 0.3667 | 0.4494 |
-| vco_drift_pct | 35.89 | 36.74 | 35.52 |
+| vco_drift_pct | 35.87 | 36.73 | 35.56 |
 | mmd_delay_ps | 54.38 | 74.41 | 41.01 |
 | mmd_first_edge | 10 | 10 | 10 |
 | mmd_reset_loads_pins | 0 | 0 | 0 |
-| bandwidth_mhz | 6.33..6.604 (3) | 4.952..6.6 (3) | 7.012..7.203 (3) |
-| peaking_db | 0.8728..0.9355 (3) | 0.7035..0.8377 (3) | 1.127..1.171 (3) |
-| bandwidth_linear_mhz | 6.256..6.579 (3) | 4.992..6.577 (3) | 7.08..7.146 (3) |
-| peaking_linear_db | 0.8913..0.9208 (3) | 0.7098..0.8421 (3) | 1.137..1.144 (3) |
+| bandwidth_mhz | 6.333..6.582 (3) | 4.942..6.58 (3) | 7.035..7.176 (3) |
+| peaking_db | 0.8742..0.9392 (3) | 0.7056..0.8388 (3) | 1.128..1.173 (3) |
+| bandwidth_linear_mhz | 6.259..6.556 (3) | 4.98..6.549 (3) | 7.071..7.128 (3) |
+| peaking_linear_db | 0.8933..0.9206 (3) | 0.7116..0.8434 (3) | 1.139..1.145 (3) |
 | channel_band | 5..14 (3) | 0..6 (3) | 13..31 (3) |
 | channel_trim | 1..1 (3) | 1..2 (3) | 1..1 (3) |
-| channel_vctrl_mv | 342..379.9 (3) | 266.1..397.6 (3) | 348.2..369.4 (3) |
+| channel_vctrl_mv | 342..379.8 (3) | 265.9..398 (3) | 348..369.3 (3) |
 | cold_start_us | 2.454 | 2.406 | 2.546 |
 | sequence_errors | 0 | 0 | 0 |
-| hop_settle_us | 0.308..0.684 (8) | 0.312..0.764 (8) | 0.392..0.776 (8) |
+| hop_settle_us | 0.368..0.684 (8) | 0.312..0.836 (8) | 0.392..0.776 (8) |
 | hop_divider_unlocks | 0 | 0 | 0 |
 | hop_sequence_errors | 0 | 0 | 0 |
 | drift_lock_held | 0..0 (2) | 0..0 (2) | 0..0 (2) |
-| drift_vctrl_min_v | 0.1197..0.1532 (2) | 0.08381..0.1628 (2) | 0.09257..0.1021 (2) |
-| drift_vctrl_max_v | 0.3593..0.7528 (2) | 0.3773..0.7382 (2) | 0.3693..0.7614 (2) |
-| drift_hop_us | 0.676..0.888 (2) | 1.068..1.096 (2) | 0.684..0.744 (2) |
-| rj_ps | 4.377 | 6.486 | 3.043 |
-| rj_vco_starvers_ps | 2.915 | 4.445 | 1.892 |
-| rj_share_vco_starvers_pct | 44.34 | 46.97 | 38.64 |
-| rj_vco_lines_ps | 3.035 | 4.51 | 2.168 |
-| rj_share_vco_lines_pct | 48.06 | 48.36 | 50.77 |
-| rj_divider_ps | 0.01932 | 0.008926 | 0.01233 |
-| rj_share_divider_pct | 0.001947 | 0.0001894 | 0.001642 |
-| rj_pump_ps | 1.053 | 1.227 | 0.8738 |
-| rj_share_pump_pct | 5.791 | 3.578 | 8.246 |
-| rj_r1_ps | 0.4439 | 0.5068 | 0.3552 |
-| rj_share_r1_pct | 1.029 | 0.6106 | 1.363 |
-| rj_r3_ps | 0.3748 | 0.4387 | 0.295 |
-| rj_share_r3_pct | 0.7333 | 0.4575 | 0.9398 |
-| rj_pfd_ps | 0.01162 | 0.01789 | 0.00744 |
-| rj_share_pfd_pct | 0.000705 | 0.0007607 | 0.0005979 |
-| rj_mmd_ps | 0.01013 | 0.02085 | 0.006715 |
-| rj_share_mmd_pct | 0.0005354 | 0.001034 | 0.0004869 |
-| qj_ps | 4.21 | 3.812 | 5.55 |
+| drift_vctrl_min_v | 0.1294..0.1553 (2) | 0.08095..0.1569 (2) | 0.08914..0.112 (2) |
+| drift_vctrl_max_v | 0.3591..0.7524 (2) | 0.3776..0.7363 (2) | 0.3693..0.7627 (2) |
+| drift_hop_us | 0.676..0.888 (2) | 1.072..1.096 (2) | 0.684..0.744 (2) |
+| rj_ps | 4.372 | 6.464 | 3.039 |
+| rj_vco_starvers_ps | 2.916 | 4.428 | 1.893 |
+| rj_share_vco_starvers_pct | 44.47 | 46.93 | 38.78 |
+| rj_vco_lines_ps | 3.026 | 4.493 | 2.161 |
+| rj_share_vco_lines_pct | 47.91 | 48.31 | 50.59 |
+| rj_divider_ps | 0.01673 | 0.01936 | 0.007683 |
+| rj_share_divider_pct | 0.001463 | 0.000897 | 0.0006392 |
+| rj_pump_ps | 1.054 | 1.233 | 0.8743 |
+| rj_share_pump_pct | 5.807 | 3.638 | 8.277 |
+| rj_r1_ps | 0.444 | 0.5088 | 0.3554 |
+| rj_share_r1_pct | 1.031 | 0.6198 | 1.368 |
+| rj_r3_ps | 0.3749 | 0.4407 | 0.2952 |
+| rj_share_r3_pct | 0.7352 | 0.4649 | 0.9432 |
+| rj_pfd_ps | 0.01162 | 0.01795 | 0.007443 |
+| rj_share_pfd_pct | 0.0007068 | 0.0007711 | 0.0005998 |
+| rj_mmd_ps | 0.01013 | 0.02092 | 0.006717 |
+| rj_share_mmd_pct | 0.0005368 | 0.001048 | 0.0004885 |
+| qj_ps | 4.211 | 3.841 | 5.555 |
 | noise_band | 5 | 0 | 13 |
-| noise_vctrl_v | 0.3803 | 0.2667 | 0.3503 |
-| isf_fit_residual_fs | 2.294 | 2.323 | 3.273 |
-| line_fit_error_pct | 0.105 | 0.09842 | 0.4965 |
-| divider_relock_ps | 5000 | 819.7 | 166.7 |
+| noise_vctrl_v | 0.3801 | 0.2664 | 0.35 |
+| isf_fit_residual_fs | 2.305 | 1.867 | 6.098 |
+| line_fit_error_pct | 0.1359 | 0.1927 | 0.1023 |
+| divider_relock_ps | 5000 | 5000 | 377.7 |
 
 Rows bandwidth, peaking, cold_start, hop and hop_divider are met at tt, ss and ff. Run again with
 the divider's lock range narrowed to -20 % / +10 % on the same parameter files, the model still
@@ -1049,20 +1051,20 @@ gates of the PFD and MMD, and the reference (outside the IP). The modulator's qu
 jitter (qj_ps) comes from a noiseless run of the loop model and is deterministic; it is printed
 apart and is not random jitter.
 
-Clean-clone CI run of 0b3f5b2, bench model (ps rms, 10 kHz to 100 MHz at 3.6 GHz; each source
+Clean-clone CI run of 5c78b43, bench model (ps rms, 10 kHz to 100 MHz at 3.6 GHz; each source
 alone):
 
 | source | tt | ss | ff |
 |---|---|---|---|
 | band, VCTRL | 5, 0.380 V | 0, 0.267 V | 13, 0.350 V |
-| VCO starvers | 2.91 | 4.45 | 1.89 |
-| VCO gate lines (V-to-I, bias) | 3.03 | 4.51 | 2.17 |
+| VCO starvers | 2.92 | 4.43 | 1.89 |
+| VCO gate lines (V-to-I, bias) | 3.03 | 4.49 | 2.16 |
 | charge pump | 1.05 | 1.23 | 0.87 |
 | R1 / R3 | 0.44 / 0.37 | 0.51 / 0.44 | 0.36 / 0.30 |
-| divider | 0.019 | 0.009 | 0.012 |
+| divider | 0.017 | 0.019 | 0.008 |
 | PFD / MMD edges | 0.012 / 0.010 | 0.018 / 0.021 | 0.007 / 0.007 |
-| **rj_ps, all sources** (row jitter <= 12, stretch <= 10) | **4.38** | **6.49** | **3.04** |
-| qj_ps, modulator (deterministic, apart) | 4.21 | 3.81 | 5.55 |
+| **rj_ps, all sources** (row jitter <= 12, stretch <= 10) | **4.37** | **6.46** | **3.04** |
+| qj_ps, modulator (deterministic, apart) | 4.21 | 3.84 | 5.56 |
 
 The VCO alone is above the plan's 2.5 ps share at every corner (its gate lines as much as its
 starvers); the rows are met with margin.
@@ -1108,9 +1110,9 @@ The constraints (flow/hutil_ctrl.sdc) are those of the pins' neighbours:
 | m[4:0] | settled 833 ps after FB's edge, no hold asked | the MMD samples m three input periods after its reload: 833 ps at 3.6 GHz, the fastest input while the modulator moves m |
 | pfd_up, pfd_dn, rst_n | 1.0 ns bound, no hold | asynchronous, each taken by a synchroniser |
 
-Figures of bench flow in the clean-clone CI run of 0b3f5b2 (the same, to the last digit, as
-`make flow` run alone on this revision: 10 minutes of wall time and 40 CPU-minutes on 8 cores, 25
-of them detailed routing):
+Figures of bench flow in the clean-clone CI run of 0b3f5b2, the same to the last digit in those
+of 71fc456 and 5c78b43 and in `make flow` run alone on 0b3f5b2's logic (10 minutes of wall time
+and 40 CPU-minutes on 8 cores, 25 of them detailed routing):
 
 | figure | value |
 |---|---|
@@ -1282,28 +1284,25 @@ times those of the ff corner, whose R and C are x0.8). The hop at ss_cold keeps 
 
 Each analog block's supply power in lock at 3.6 GHz at tt, ss and ff: bench loop, run tr (every
 block on transistors, mean over the last seven REF cycles), read from a 0 V source on each block's
-supply pin in hutil_top, in the clean-clone CI run of 0b3f5b2. The blocks add up to the IP's
-supply, power_mw of the same run, at each corner. At tt one run of `signoff sim
-signoff/hutil.toml loop --corner tt` on this revision printed the same figures; the lock transient
-is plotted from it (Plots). Against the clean-clone CI run of 331ddcf, whose run tr had no meters,
-run tr's figures at tt moved in the fourth digit (ref_spur_dbc -52.17 against -52.15 dBc,
-model_error_pct 3.397 against 3.399 %), and the spur at ff by 0.1 dB (-54.49 against -54.59 dBc);
-run settle's are unchanged.
+supply pin in hutil_top, in the clean-clone CI run of 5c78b43. The blocks add up to the IP's
+supply, power_mw of the same run, at each corner. Against the clean-clone CI run of 0b3f5b2 (the
+8-fin injection switch and the comparator-ended bias), the divider draws 3 to 4 % less and the
+IP 1 % less. The lock transient (Plots) is plotted from a run on the former divider.
 
 | block | tt (mW) | ss (mW) | ff (mW) | share at tt, ss, ff |
 |---|---|---|---|---|
-| VCO | 0.3037 | 0.1906 | 0.4915 | 41, 35, 47 % |
-| output buffer, into the clock-tree load | 0.2107 | 0.1685 | 0.2404 | 29, 31, 23 % |
+| VCO | 0.3026 | 0.1906 | 0.4908 | 42, 35, 47 % |
+| output buffer, into the clock-tree load | 0.2098 | 0.1694 | 0.2404 | 29, 31, 23 % |
 | charge pump | 0.1049 | 0.0939 | 0.1435 | 14, 17, 14 % |
-| tracking divider | 0.06854 | 0.0469 | 0.107 | 9, 9, 10 % |
-| bias | 0.02291 | 0.01729 | 0.03186 | 3, 3, 3 % |
-| MMD | 0.02274 | 0.01997 | 0.02688 | 3, 4, 3 % |
-| PFD | 0.002499 | 0.002383 | 0.002922 | 0.3, 0.4, 0.3 % |
-| filter (switch leakage) | 7.555e-07 | 3.314e-06 | under 1 nW | under 0.001 % |
-| the IP (power_mw of the same run) | 0.736 | 0.5396 | 1.044 | 100 % |
+| tracking divider | 0.06551 | 0.0449 | 0.1026 | 9, 8, 10 % |
+| bias | 0.02233 | 0.01687 | 0.03099 | 3, 3, 3 % |
+| MMD | 0.02266 | 0.02005 | 0.02689 | 3, 4, 3 % |
+| PFD | 0.00243 | 0.002384 | 0.002922 | 0.3, 0.4, 0.3 % |
+| filter (switch leakage) | 4.336e-07 | 3.181e-06 | under 1 nW | under 0.001 % |
+| the IP (power_mw of the same run) | 0.7287 | 0.5392 | 1.038 | 100 % |
 | logic, hutil_ctrl (bench flow: routed, typical Liberty, default activity) | 1.14 | | | beside the IP |
 
-At ff the filter's meter printed -3.947e-07 mW (power_lpf_mw), a leakage under 1 nW whichever
+At ff the filter's meter printed -3.778e-07 mW (power_lpf_mw), a leakage under 1 nW whichever
 way it flows.
 
 ## What changed from the LC form, and why
@@ -1341,7 +1340,9 @@ Every band's OUT2 = f_vco / 2 against VCTRL at tt, -40 and 125 C (bench vco, tra
 
 The FB-to-REF phase error, less the modulator's steps, and VCTRL from the PFD's start at tt (bench
 loop, run settle: the charge-pump path on transistors, oscillator and dividers fitted). Run settle
-printed the same figures there as in the clean-clone CI run of 0b3f5b2.
+printed the same figures there as in the clean-clone CI run of 0b3f5b2, which the plot shows;
+in the clean-clone CI run of 5c78b43 it locked in 183.9 ns (184 before), 35.9 kHz and 7.4 ps off
+over the last 32 REF cycles.
 
 ![Lock transient](img/lock_settle_tt.png)
 
@@ -1369,6 +1370,8 @@ Not run:
 - Bench bias_seeds' restart case clamps vbp and vbn together; a slow collapse (vbp held at vdd,
   vbn left to fall through its diode) was run only as scratch decks at 125 C, where Iref came back
   75 to 581 ns after the release (ff to ss).
+- `make wire2` and `make crossings` (Margins) ran on 331ddcf and were not run again on the
+  three-line injection switch or the timer-ended bias; the plots were not made again either.
 - Bench loop at the crossings: each block's shortest bench ran there; the loop's rows ran at the
   three corners and at 0.3 fF only.
 - The MMD was not run under the specification's mismatch.
@@ -1424,21 +1427,19 @@ Not met:
   at the fit's residual, and it is 0.002 % of rj squared.
 - **Margins.** Row hop at ss with doubled wire loads, and row bandwidth at ff devices with R and C
   x1.2 (Margins, above).
-- **CI time (R25).** The clean clone of 0b3f5b2 took 2373 s of wall time on 8 cores (1667 s for
-  the rows, 633 s for the four planted faults, the rest tests and builds) and 270 CPU-minutes (265
-  user, 5 system): within the 45 minutes allowed and above the 30 aimed at, and above the 180
-  CPU-minutes that a 2-core machine would need to finish within CI's 120 minutes. The largest
-  costs that the run states are bench ilfd (38 CPU-minutes of ngspice for its six runs; at ff,
-  -40 C, with the hi deck's rerun, 786 CPU-seconds and 732 s of wall time), bench mmd (33
-  CPU-minutes; 628 CPU-seconds at ff, -40 C, under all three steppings), the flow fault's rerun of
-  bench flow (632 s of wall time, which sets the faults' 633 s), the bandwidth fault's rerun of
-  bench model at three corners (20.0 CPU-minutes, 323 s of wall time) and bench model (19.1
-  CPU-minutes for its three corners). Benches loop, vco and flow print no time of their own; read
-  from the run folders' times, the loop's three corners took 14 to 16 minutes each and ended 15 to
-  17 minutes in, and bench flow (about 40 CPU-minutes in the development runs, 25 of them detailed
-  routing) started 17 minutes in and ended the rows' part at 28.
+- **CI time (R25).** The clean clone of 5c78b43 took 2838 s of wall time on 8 cores (2005 s for
+  the rows, 766 s for the four planted faults, the rest tests and builds) and 331 CPU-minutes:
+  2.3 minutes over the 45 allowed, and over the 180 CPU-minutes that a 2-core machine would need
+  to finish within CI's 120 minutes. The costs that the run states: bench ilfd 49 CPU-minutes of
+  ngspice for its six runs (ff, -40 C 820 CPU-seconds), bench mmd's six runs (ff, -40 C under all
+  three steppings), bench model at three corners in the rows and in the pump fault's reruns. Read
+  from the run folders' times: the loop's corners took 14 to 16 minutes, bench flow started 19th
+  by the limits file's row order, 19 minutes in, and ended the rows' part at 33, and its fault's
+  rerun took 12.5 minutes of the faults' 12.8. The clean clone of 71fc456 took 3139 s (rows
+  2313 s, faults 746 s) and 373 CPU-minutes; the cuts between the two are in Design failures,
+  section CI. The clean clone of 0b3f5b2, on the former divider and bias, took 2373 s.
 
 These items stand on the sign-off's pending list; no release is cut while one does.
 `signoff run signoff/hutil.toml --release` on 4f48696 ended SIGNOFF PASS (spec 25 of 25 rows,
 faults 4 of 4): every pending item is a design target or a part of the plan, not a sign-off
-item.
+item. It was not run on this revision.

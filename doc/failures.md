@@ -575,3 +575,13 @@ deck and corner that showed them.
   violations after its first pass), so the flow routes on 8 threads in every run: 12 minutes of
   wall time in CI, where one thread would take about 30 (the router's first pass took 8.9
   minutes on one thread against 1.5 on eight).
+- **CI over 45 minutes with the three-line divider and the timer-ended bias.** The clean clone
+  of 71fc456 ended SIGNOFF PASS but took 3139 s (rows 2313 s, faults 746 s) and 373 CPU-minutes.
+  Causes: run settle at tt stalled at 3 ps, 265 ns in, and its rerun at 3.5 ps held the loop's tt
+  slot 16 minutes longer; bench ilfd's four-period settle before each relock window and its 7 ps
+  decks that stopped near their end at ff (125 C, lo: 106 ns in) took it from 38 to 66
+  CPU-minutes; bench model's bias seeds at three corners, in the rows and in the pump fault's
+  reruns, added about 27; and bench flow, the 19th run by the limits file's order, started 25
+  minutes in. Fix: run settle at 3.5 ps first (ss and ff ran through at 3.5 ps on the CI run's own
+  decks), bench ilfd settling three periods (seed 1 relocks within 3.2 everywhere) and at 5 ps
+  first at ff, the bias seeds at tt alone.
