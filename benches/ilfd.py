@@ -2,11 +2,12 @@
 
 CI draws seed 1 (CI_SEED), the worst die of `make ilfd-sweep` (seeds 1 to 5, every corner and
 temperature, the three-line injection switch): least margin 6.14 % at ff, -40 C, VCTRL 0.585 V,
-band 28, against 6.60 to 6.97 % least on seeds 2 to 5.
+band 28, against 6.60 to 6.97 % least on seeds 2 to 5 (the sweep's four-period settle; 6.80 % on
+seed 1 with the present three-period settle, clean-clone CI run of 5c78b43).
 
-Cost: 48 to 59 CPU-minutes for the six runs of tt, ss and ff at both temperatures on that sweep
-(ngspice CPU of each run 234 to 269 s at ss, 394 to 698 s at tt, 531 to 1197 s at ff, with the
-reruns at ff, -40 C where ngspice stops at 7 ps).
+Cost: 49 CPU-minutes of ngspice for the six runs of tt, ss and ff at both temperatures in the
+clean-clone CI run of 5c78b43 (241 to 287 s a run at ss, 329 to 655 s at tt, 609 to 820 s at ff,
+the lo deck at tt, -40 C stopped at 7 ps, 68 ns in, and ran again); 48 to 59 a seed on the sweep.
 """
 import json
 import os
