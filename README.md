@@ -114,7 +114,8 @@ CI time: the clean clone of 5c78b43 ended SIGNOFF PASS (spec 27 of 27 rows, faul
 tests and builds) and 331 CPU-minutes as counted: over the 45 minutes allowed by 2.3 minutes,
 and over the 180 CPU-minutes that a 2-core machine would need to finish within CI's 120 minutes
 (both not met: review.R25_ci_time in signoff/pending). The clean clone of 71fc456, before the
-cuts that 5c78b43 made (doc/failures.md, CI), took 3139 s and 373 CPU-minutes. signoff starts the
+cuts that 5c78b43 made (doc/failures.md, CI), took 3139 s and 373 CPU-minutes; the clean clone of 3d6aabb, the same benches, took 3378 s
+(SIGNOFF PASS) with every run some 30 % slower. signoff starts the
 runs in the order of the locked rows: the loop's three corners and bench ilfd's six runs first,
 bench mmd, bench model, then bench flow, 19th, some 19 minutes in; the flow (about 14 minutes
 beside the other runs) ends the rows' part, and its planted fault reruns it in the faults' part
