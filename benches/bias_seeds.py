@@ -1,7 +1,7 @@
 """hutil_bias's start-up under threshold mismatch, over fixed seeds, for bench model.
 
-Each die is hutil_bias with a draw of 25 mV sigma on every transistor line (cp_seeds.draw, from the
-seed and the cell), loaded by hutil_cp held on nominal devices as bench model's bias deck has it,
+Each die is hutil_bias with a draw of 25 mV sigma on every transistor line (cp_seeds.draw, each line
+from the seed, the cell and its instance name), loaded by hutil_cp held on nominal devices as bench model's bias deck has it,
 started from every node at 0 V with en rising through a kit inverter: one ngspice run a die, seeds
 1 to 16 at -40 C and at 125 C. It runs at the typical corner alone (rows bias_startup and
 bias_restart), where bench model's runs at ss and ff would add some 5 CPU-minutes each to CI; at ss

@@ -2,6 +2,7 @@
 
 Cost: 129 s (cp_seeds) and 97 s (pfd_seeds) of CPU at tt for eight seeds, all cores busy.
 """
+import hashlib
 import os
 import re
 import sys
@@ -16,7 +17,7 @@ import junctions  # noqa: E402
 
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
-BLOCKS = {"hutil_cp": 1, "hutil_pfd": 2, "hutil_bias": 3}
+BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
 CP_STEP = 0.025                       # out step of the DC sweep
@@ -44,22 +45,31 @@ def subckt(text, cell):
     return m.group(0)
 
 
+def line_draw(seed, cell, instance, sigma=SIGMA):
+    """The threshold offset of one transistor line, from (seed, cell, instance name) alone, so
+    that an edit elsewhere in the cell leaves this line's draw, and the die, unchanged."""
+    key = hashlib.sha256(f"{seed}/{cell}/{instance.lower()}".encode()).digest()
+    return float(np.random.RandomState(np.frombuffer(key[:16], dtype=np.uint32)).normal(0.0, sigma))
+
+
 def draw(body, cell, seed, sigma=SIGMA):
-    """body (a subcircuit of cell) with delvtrand on each transistor line, from (seed, cell)."""
+    """body (a subcircuit of cell) with delvtrand on each transistor line, each from line_draw."""
     if cell not in BLOCKS:
         raise SeedError(f"no draws are defined for {cell}")
-    rng = np.random.RandomState([seed, BLOCKS[cell]])
-    out, n = [], 0
+    out, seen = [], set()
     for line in body.splitlines():
         if TRANSISTOR.match(line):
             if "delvtrand" in line.lower():
                 raise SeedError(f"{cell} already carries delvtrand")
+            instance = line.split()[0]
+            if instance.lower() in seen:
+                raise SeedError(f"{cell} has two lines named {instance}")
+            seen.add(instance.lower())
             code, sep, comment = line.partition("$")
-            line = f"{code.rstrip()} delvtrand={rng.normal(0.0, sigma):.5f}" + \
+            line = f"{code.rstrip()} delvtrand={line_draw(seed, cell, instance, sigma):.5f}" + \
                    (f" ${comment}" if sep else "")
-            n += 1
         out.append(line)
-    if n == 0:
+    if not seen:
         raise SeedError(f"no transistor lines in {cell}")
     return "\n".join(out)
 

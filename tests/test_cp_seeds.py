@@ -1,5 +1,6 @@
 """Tests of the charge pump's and PFD's mismatch measures and of the seeds' draws."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -7,6 +8,10 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import cp_seeds as cs  # noqa: E402
+
+# line_draw(1, "hutil_cp", "Nup_m"): sha256 of "1/hutil_cp/nup_m", its first four words seeding
+# numpy's MT19937, one normal draw at 25 mV
+KNOWN_NUP_M_SEED1 = 0.004105464977926616
 
 CELLS = """* two cells
 .subckt hutil_cp vdd vss up upb dn dnb hold out
@@ -140,6 +145,22 @@ def test_draws_have_the_stated_sigma():
     assert abs(np.mean(x)) < 3 * cs.SIGMA / np.sqrt(x.size)
 
 
+def test_a_line_keeps_its_draw_when_the_cell_is_edited_around_it():
+    body = cs.subckt(CELLS, "hutil_cp")
+    before = dict(zip(re.findall(r"^(N\S+)", body, re.M), draws(cs.draw(body, "hutil_cp", 5))))
+    first, rest = body.split("\n", 1)
+    edited = first + "\nNnew q a vss vss nmos_lvt l=20n nfin=2\n" + "\n".join(reversed(rest.split("\n")[:-1])) \
+        + "\n" + rest.split("\n")[-1]
+    after = dict(zip(re.findall(r"^(N\S+)", edited, re.M), draws(cs.draw(edited, "hutil_cp", 5))))
+    assert set(after) == set(before) | {"Nnew"}
+    assert all(after[k] == before[k] for k in before)
+    # the same instance name in another cell, or another seed, is another draw
+    assert cs.line_draw(5, "hutil_cp", "Nnew") != cs.line_draw(5, "hutil_pfd", "Nnew")
+    assert cs.line_draw(5, "hutil_cp", "Nnew") != cs.line_draw(6, "hutil_cp", "Nnew")
+    # a known answer: the rule's draw for one line, typed in once
+    assert cs.line_draw(1, "hutil_cp", "Nup_m") == pytest.approx(KNOWN_NUP_M_SEED1, abs=1e-12)
+
+
 def test_draws_refuse_an_unknown_cell_a_drawn_line_or_no_transistor():
     with pytest.raises(cs.SeedError):
         cs.drawn_copy(CELLS, "hutil_vco", 1)
@@ -148,6 +169,9 @@ def test_draws_refuse_an_unknown_cell_a_drawn_line_or_no_transistor():
                 "hutil_cp", 1)
     with pytest.raises(cs.SeedError):
         cs.draw(".subckt hutil_cp a\nr1 a 0 1k\n.ends hutil_cp", "hutil_cp", 1)
+    with pytest.raises(cs.SeedError):
+        cs.draw(".subckt hutil_cp a\nN1 a a a a nmos_lvt nfin=1\nn1 a a a a nmos_lvt nfin=1\n"
+                ".ends hutil_cp", "hutil_cp", 1)
 
 
 def test_pin_load_copies_the_gates_on_that_pin():
