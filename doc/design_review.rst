@@ -430,6 +430,20 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        die (6.80 % least in the clean-clone CI run of 5c78b43, every band relocked). Design target 10 % not met (pending, ``design.divider_margin_target``): the pushes
        read 6.1 to 10.9 % against their 10.5 % aim. ``make ilfd-ratio`` judges the new lock range
        (-24.1 % to beyond +34.7 %) and still catches the full-width divider.
+   * - R54: a mismatch seed is not the same die after an edit
+     - benches/ilfd.py's and cp seeds' draws ran one random stream over the transistor lines in
+       file order: adding, removing or reordering a line in a drawn cell gave every later line a
+       new draw, so seed 1 silently became another die (the tracking code will add lines to
+       hutil_vco).
+     - medium
+     - Each line's draw comes from (seed, cell, instance name) alone: the SHA-256 of the three
+       seeds numpy's generator for that line's one normal draw (cp_seeds.line_draw), used by cp
+       seeds, bias seeds and bench cmp; two lines of one name in a cell are refused. Bench ilfd
+       moves to the same rule with the divider's re-run sweep, which re-ranks its dies.
+     - Met for cp seeds, bias seeds and bench cmp: tests/test_cp_seeds.py (a line added and the
+       others reordered leave every other line's draw unchanged; another cell or seed draws
+       another value; a typed-in known draw; a repeated name fails). Bench ilfd: pending
+       (``review.R54_ilfd_draws``).
    * - W1: the oscillator bench read the window's low end before the V-to-I had settled
      - Bench vco measured VCTRL = 0.15 V about 100 ps after en rose; started from its operating
        point it reads band 0 at ss, 125 C at 7.07 GHz, not 6.85, and band_overlap there falls

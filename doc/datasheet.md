@@ -706,9 +706,11 @@ The free-running ratio f_ilfd / (f_vco / 2) is read with injection off and nomin
 code, the VCO's output carries a dummy of the divider's injection gate, and the divider drives
 the output buffer into the clock-tree load. Its four points are band 4 (3.6 GHz out at tt) at
 both window ends and bands 0 and 31 at mid-window. It reads 0.988 to 1.017 at tt (the clean-clone
-CI run of 5c78b43; 0.993 to 1.027 on the 8-fin switch), and 0.983 to 1.042 over the six corner and
-temperature runs on the 8-fin switch (development runs of the same decks, not rerun); band 0 reads highest, where the divider's injection dummies are the largest
-share of the node load (plan +-2 %). The check fails when a ratio leaves the divider's lock range
+CI run of 5c78b43; 0.993 to 1.027 on the 8-fin switch), and 0.976 to 1.032 over the six corner and
+temperature runs (development runs of the same four decks at tt, ss and ff, -40 and 125 C, on
+d34dfc6); band 0 at mid-window reads highest (+0.6 to +3.2 %), where the divider's injection
+dummies are the largest share of the node load, and band 4 at ss, -40 C lowest (-2.4 %) (plan
++-2 %: not met, signoff/pending). The check fails when a ratio leaves the divider's lock range
 (0.759 to 1.347 since the injection switch became three lines; 0.67 to 1.48 before), which
 catches the planted full-width divider (1.58 to 1.72 in the same CI run; 1.64 to 1.71 on the
 three-line switch, a patched copy). Under 25 mV sigma threshold offsets on every
