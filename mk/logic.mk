@@ -6,9 +6,9 @@ PYTHON   ?= python3
 
 MASH_RTL := rtl/hutil_mash11.sv
 LOGIC_RTL := $(MASH_RTL) rtl/hutil_modulus.sv rtl/hutil_edgecount.sv rtl/hutil_bandcal.sv \
-             rtl/hutil_bandtable.sv rtl/hutil_lockdet.sv rtl/hutil_regs.sv rtl/hutil_seq.sv \
+             rtl/hutil_bandtable.sv rtl/hutil_lockdet.sv rtl/hutil_regs.sv rtl/hutil_seq.sv rtl/hutil_cpcal.sv \
              rtl/hutil_ctrl.sv
-LOGIC_BENCHES := modulus bandcal lockdet regs ctrl
+LOGIC_BENCHES := modulus bandcal lockdet regs cpcal ctrl
 RESET_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/reset)
 LOGIC_BENCH := build/logic/hutil_logic_bench
 LOGIC_PARAMS := tests/cases/model_tt.params

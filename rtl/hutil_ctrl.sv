@@ -22,7 +22,11 @@ module hutil_ctrl (
     output logic        en,
     output logic        locked,
     output logic        cal_fail,
-    output logic        irq
+    output logic        irq,
+    input  logic        icmp,
+    output logic [5:0]  icp_cal,
+    output logic        cal_en,
+    output logic        cal_clk
 );
 
     // REF reset: asserted at once, released by two REF flops
@@ -50,6 +54,8 @@ module hutil_ctrl (
     logic        trim_write;
     logic [4:0]  trim_write_band, trim_select;
     logic [2:0]  trim_write_code, trim_selected;
+    logic        pump_override;
+    logic [5:0]  pump_override_code, pump_settle;
 
     // sequencer, search, table, lock
     logic        search_start, search_done, search_miss;
@@ -69,10 +75,11 @@ module hutil_ctrl (
     logic [2:0]  trim_next;
     logic        loop_mode;
     logic [20:0] loop_channel;
-    logic        cal_done;
+    logic        cal_done, search_fail;
+    logic        search_next, pump_busy, pump_unit_trim, pump_fail, pump_event_fail;
     logic [3:0]  state;
     logic [1:0]  attempts;
-    logic        event_lock, event_loss, event_fail;
+    logic        event_lock, event_loss, event_fail, search_event_fail;
     logic [7:0]  fb_count;
 
     hutil_regs u_regs (
@@ -96,6 +103,9 @@ module hutil_ctrl (
         .precharge_hop      (precharge_hop),
         .close_wait         (close_wait),
         .fast_length        (fast_length),
+        .pump_override      (pump_override),
+        .pump_override_code (pump_override_code),
+        .pump_settle        (pump_settle),
         .table_entry        (table_entry),
         .table_word         (table_word),
         .table_write        (table_write),
@@ -108,6 +118,8 @@ module hutil_ctrl (
         .locked             (locked),
         .cal_done           (cal_done),
         .cal_fail           (cal_fail),
+        .pump_fail          (pump_fail),
+        .pump_code          (icp_cal),
         .band               (band),
         .state              (state),
         .attempts           (attempts),
@@ -141,6 +153,9 @@ module hutil_ctrl (
         .search_done        (search_done),
         .search_miss        (search_miss),
         .search_band        (search_band),
+        .search_next        (search_next),
+        .pump_busy          (pump_busy),
+        .pump_unit_trim     (pump_unit_trim),
         .table_hit          (table_hit),
         .table_band         (table_band),
         .table_valid        (table_valid),
@@ -167,13 +182,36 @@ module hutil_ctrl (
         .loop_channel       (loop_channel),
         .locked             (locked),
         .cal_done           (cal_done),
-        .cal_fail           (cal_fail),
+        .cal_fail           (search_fail),
         .state              (state),
         .attempts           (attempts),
         .event_lock         (event_lock),
         .event_loss         (event_loss),
-        .event_fail         (event_fail)
+        .event_fail         (search_event_fail)
     );
+
+    // the charge pump's magnitude code, found beside the band search
+    hutil_cpcal u_cpcal (
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .start_take    (start_take),
+        .search        (search_next),
+        .settle        (pump_settle),
+        .override      (pump_override),
+        .override_code (pump_override_code),
+        .icmp          (icmp),
+        .icp_cal       (icp_cal),
+        .cal_en        (cal_en),
+        .cal_clk       (cal_clk),
+        .running_next  (pump_unit_trim),
+        .busy          (pump_busy),
+        .fail          (pump_fail),
+        .event_fail    (pump_event_fail)
+    );
+
+    // CAL_FAIL: a failed search or lock, or a pump code out of reach (the loop still closes on it)
+    assign cal_fail   = search_fail | pump_fail;
+    assign event_fail = search_event_fail | pump_event_fail;
 
     hutil_bandcal u_bandcal (
         .clk          (ref_clk),

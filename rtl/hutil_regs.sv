@@ -24,6 +24,9 @@ module hutil_regs (
     output logic [7:0]  precharge_hop,
     output logic [5:0]  close_wait,
     output logic [7:0]  fast_length,
+    output logic        pump_override,
+    output logic [5:0]  pump_override_code,
+    output logic [5:0]  pump_settle,
 
     // band table and trim table
     output logic [3:0]  table_entry,
@@ -40,6 +43,8 @@ module hutil_regs (
     input  logic        locked,
     input  logic        cal_done,
     input  logic        cal_fail,
+    input  logic        pump_fail,
+    input  logic [5:0]  pump_code,
     input  logic [4:0]  band,
     input  logic [3:0]  state,
     input  logic [1:0]  attempts,
@@ -88,6 +93,8 @@ module hutil_regs (
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
     localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 43 ns at ss
     localparam logic [7:0]  RESET_FAST      = 8'd125;    // 500 ns: shorter lengthens the hops at ss
+    localparam logic [5:0]  RESET_PUMP_CODE   = 6'd32;   // mid-scale
+    localparam logic [5:0]  RESET_PUMP_SETTLE = 6'd32;   // 128 ns a step
 
     // legal N: 8.0 .. 14.4 (14 + 26214 / 65536)
     localparam logic [15:0] FRAC_LIMIT_14 = 16'd26214;
@@ -133,6 +140,9 @@ module hutil_regs (
             frac               <= RESET_FRAC;
             band_override      <= 1'b0;
             band_override_code <= '0;
+            pump_override      <= 1'b0;
+            pump_override_code <= RESET_PUMP_CODE;
+            pump_settle        <= RESET_PUMP_SETTLE;
             table_entry_q      <= '0;
             cal_tol            <= RESET_CAL_TOL;
             trim_select        <= '0;
@@ -166,10 +176,15 @@ module hutil_regs (
                     ADDR_FRAC:      shadow_frac_q <= wdata;
                     ADDR_BAND_OVR: begin
                         band_override      <= wdata[15];
+                        pump_override      <= wdata[14];
+                        pump_override_code <= wdata[13:8];
                         band_override_code <= wdata[4:0];
                     end
                     ADDR_TABLE_IDX: table_entry_q <= wdata[4:0];
-                    ADDR_CAL_TOL:   cal_tol <= wdata[9:0];
+                    ADDR_CAL_TOL: begin
+                        pump_settle <= wdata[15:10];
+                        cal_tol     <= wdata[9:0];
+                    end
                     ADDR_TRIM:      trim_select <= wdata[12:8];
                     ADDR_PRECHARGE: begin
                         precharge_cold <= wdata[7:0];
@@ -191,18 +206,18 @@ module hutil_regs (
                 ADDR_CTRL:         rdata <= {4'd0, irq_enable_q, 4'd0, rerun, table_cal, 2'd0};
                 ADDR_N_INT:        rdata <= {8'd0, shadow_int_q};
                 ADDR_FRAC:         rdata <= shadow_frac_q;
-                ADDR_BAND_OVR:     rdata <= {band_override, 10'd0, band_override_code};
+                ADDR_BAND_OVR:     rdata <= {band_override, pump_override, pump_override_code, 3'd0, band_override_code};
                 ADDR_TABLE_IDX:    rdata <= {11'd0, table_entry_q};
                 ADDR_TABLE_DATA:   rdata <= table_rdata;
-                ADDR_CAL_TOL:      rdata <= {6'd0, cal_tol};
+                ADDR_CAL_TOL:      rdata <= {pump_settle, cal_tol};
                 ADDR_TRIM:         rdata <= {3'd0, trim_select, 5'd0, trim_selected};
                 ADDR_PRECHARGE:    rdata <= {precharge_hop, precharge_cold};
                 ADDR_CLOSE:        rdata <= {fast_length, 2'd0, close_wait};
-                ADDR_STATUS:       rdata <= {1'b0, attempts, state, band, range_err_q, cal_fail, cal_done, locked};
+                ADDR_STATUS:       rdata <= {pump_fail, attempts, state, band, range_err_q, cal_fail, cal_done, locked};
                 ADDR_IRQ:          rdata <= {12'd0, irq_flags_q};
                 ADDR_DRIFT:        rdata <= {3'd0, found, 2'd0, drift};
                 ADDR_COUNT:        rdata <= {count_other, count_chosen};
-                ADDR_N_TAKEN_INT:  rdata <= {8'd0, taken_int_q};
+                ADDR_N_TAKEN_INT:  rdata <= {2'd0, pump_code, taken_int_q};
                 ADDR_N_TAKEN_FRAC: rdata <= frac;
                 default:           rdata <= '0;
             endcase

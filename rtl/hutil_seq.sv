@@ -26,6 +26,11 @@ module hutil_seq (
     input  logic        search_miss,
     input  logic [4:0]  search_band,
 
+    // the charge pump's calibration
+    output logic        search_next,      // SEARCH from this edge on
+    input  logic        pump_busy,        // the calibration runs: SEARCH waits for its end
+    input  logic        pump_unit_trim,   // icp_trim at its unit code while the calibration runs
+
     // band table
     input  logic        table_hit,
     input  logic [4:0]  table_band,
@@ -85,6 +90,7 @@ module hutil_seq (
     localparam logic [9:0] ACQUIRE_LIMIT = 10'd999;   // 4 us from the close
     localparam logic [1:0] RETRIES       = 2'd2;
     localparam logic [7:0] REARM_CYCLES  = 8'd2;
+    localparam logic [2:0] UNIT_TRIM     = 3'd4;      // 80 uA
 
     logic [3:0]  state_q, state_d;
     logic [7:0]  timer_q, timer_d;
@@ -99,6 +105,7 @@ module hutil_seq (
     logic        cal_done_q, cal_done_d;
     logic        cal_fail_q, cal_fail_d;
     logic        search_start_q, search_start_d;
+    logic        search_held_q, search_held_d;   // the band search ended; the pump's calibration runs
     logic        store_d, store_scan_d, clear_drift_d;
     logic        event_loss_d, event_fail_d;
     logic        loop_closed, search_mode;
@@ -142,6 +149,7 @@ module hutil_seq (
         cal_done_d     = cal_done_q;
         cal_fail_d     = cal_fail_q;
         search_start_d = 1'b0;
+        search_held_d  = 1'b0;
         store_d        = 1'b0;
         store_scan_d   = 1'b0;
         clear_drift_d  = 1'b0;
@@ -204,7 +212,7 @@ module hutil_seq (
                     end
                 end
 
-                SEARCH: if (search_done) begin
+                SEARCH: if (search_done || search_held_q) begin
                     if (scanning_q) begin
                         store_scan_d   = 1'b1;
                         search_start_d = 1'b1;
@@ -218,6 +226,8 @@ module hutil_seq (
                         state_d      = FAIL;
                         cal_fail_d   = 1'b1;
                         event_fail_d = 1'b1;
+                    end else if (pump_busy) begin
+                        search_held_d = 1'b1;
                     end else begin
                         store_d        = 1'b1;
                         band_use_d     = search_band;
@@ -280,7 +290,8 @@ module hutil_seq (
         end
     end
 
-    assign band_next = (state_d == SEARCH) ? search_band : band_use_d;
+    assign band_next   = (state_d == SEARCH) ? search_band : band_use_d;
+    assign search_next = (state_d == SEARCH);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -297,6 +308,7 @@ module hutil_seq (
             cal_done_q     <= 1'b0;
             cal_fail_q     <= 1'b0;
             search_start_q <= 1'b0;
+            search_held_q  <= 1'b0;
             event_loss     <= 1'b0;
             event_fail     <= 1'b0;
             event_lock     <= 1'b0;
@@ -324,6 +336,7 @@ module hutil_seq (
             cal_done_q     <= cal_done_d;
             cal_fail_q     <= cal_fail_d;
             search_start_q <= search_start_d;
+            search_held_q  <= search_held_d;
             event_loss     <= event_loss_d;
             event_fail     <= event_fail_d;
 
@@ -337,7 +350,7 @@ module hutil_seq (
             pfd_rst_n <= (state_d == FAST) || (state_d == ACQUIRE) || (state_d == LOCKED);
             mmd_rst_n <= !(state_d == IDLE || state_d == FAIL || state_d == REARM || state_d == CLOSE);
             band      <= band_next;
-            icp_trim  <= trim_next;
+            icp_trim  <= pump_unit_trim ? UNIT_TRIM : trim_next;
             lock_enable <= (state_d == FAST) || (state_d == ACQUIRE) || (state_d == LOCKED);
             locked      <= (state_d == LOCKED) && lock_good;
             event_lock  <= !locked && (state_d == LOCKED) && lock_good;

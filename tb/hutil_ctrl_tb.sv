@@ -20,12 +20,16 @@ module hutil_ctrl_tb;
     logic        hold, pre, fast, pfd_rst_n, mmd_rst_n, en, locked, cal_fail, irq;
     logic        out2 = 1'b0;
     logic        fb;
+    logic        icmp = 1'b0;
+    logic [5:0]  icp_cal;
+    logic        cal_en, cal_clk;
 
     hutil_ctrl dut (
         .ref_clk(ref_clk), .fb_clk(fb), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .pfd_up(pfd_up), .pfd_dn(pfd_dn), .band(band),
         .m(m), .icp_trim(icp_trim), .hold(hold), .pre(pre), .fast(fast), .pfd_rst_n(pfd_rst_n),
-        .mmd_rst_n(mmd_rst_n), .en(en), .locked(locked), .cal_fail(cal_fail), .irq(irq));
+        .mmd_rst_n(mmd_rst_n), .en(en), .locked(locked), .cal_fail(cal_fail), .irq(irq),
+        .icmp(icmp), .icp_cal(icp_cal), .cal_en(cal_en), .cal_clk(cal_clk));
 
     hutil_mmd_model mmd (.clk(out2), .rst_n(mmd_rst_n), .m(m), .out(fb));
 
@@ -65,6 +69,15 @@ module hutil_ctrl_tb;
         out2 = ~out2;
     end
 
+    // the pump's calibration comparator: this die's current at the code against the target
+    real pump_gain = 1.25;           // code 22 with 2 % a step
+    int  pump_decisions = 0;
+    always @(posedge cal_clk) begin
+        pump_decisions++;
+        icmp <= #150 (cal_en === 1'b1 && hold === 1'b1)
+                     ? (pump_gain * (1.0 + 0.02 * ($itor(icp_cal) - 32.0)) > 1.0) : 1'bx;
+    end
+
     // tri-state PFD, 30 ps reset path
     logic up_q = 1'b0, dn_q = 1'b0, pfd_clear;
     assign #30 pfd_clear = (up_q & dn_q) | (pfd_rst_n !== 1'b1);
@@ -89,6 +102,7 @@ module hutil_ctrl_tb;
     int cycle = 0;
     int bad_en = 0, bad_hold = 0, bad_pre = 0, bad_fast = 0, bad_pfd = 0, bad_mmd = 0;
     int bad_trim = 0, bad_locked = 0, bad_cal_fail = 0, bad_release = 0, bad_unknown = 0;
+    int bad_cal_en = 0, bad_cal_clk = 0, cal_en_cycles = 0;
     bit monitor = 1'b0;
     logic [3:0] state, state_before = IDLE;
     logic mmd_before = 1'b0, pfd_before = 1'b0;
@@ -100,7 +114,7 @@ module hutil_ctrl_tb;
         if (monitor) begin
             // a reduction: Icarus' $isunknown misreads this 38-bit concatenation
             if ((^{band, m, icp_trim, hold, pre, fast, pfd_rst_n, mmd_rst_n, en, locked, cal_fail, irq,
-                   reg_rdata}) === 1'bx) begin
+                   reg_rdata, icp_cal, cal_en, cal_clk}) === 1'bx) begin
                 if (bad_unknown == 0)
                     $display("  unknown: band %b m %b trim %b rdata %b pins %b %b %b %b %b %b %b %b %b", band, m, icp_trim, reg_rdata,
                              hold, pre, fast, pfd_rst_n, mmd_rst_n, en, locked, cal_fail, irq);
@@ -112,9 +126,13 @@ module hutil_ctrl_tb;
             if (fast !== (state == FAST)) bad_fast++;
             if (pfd_rst_n !== (state == FAST || state == ACQUIRE || state == LOCKED)) bad_pfd++;
             if (mmd_rst_n !== !(state == IDLE || state == FAIL || state == REARM || state == CLOSE)) bad_mmd++;
-            if (icp_trim !== trim_table[band]) bad_trim++;
+            // the unit code while the pump calibrates
+            if (icp_trim !== (cal_en ? 3'd4 : trim_table[band])) bad_trim++;
+            if (cal_en === 1'b1 && !(state == SEARCH && hold === 1'b1 && en === 1'b1)) bad_cal_en++;
+            if (cal_clk === 1'b1 && cal_en !== 1'b1) bad_cal_clk++;
+            if (cal_en === 1'b1) cal_en_cycles++;
             if (locked === 1'b1 && state != LOCKED) bad_locked++;
-            if (cal_fail !== (state == FAIL)) bad_cal_fail++;
+            if (cal_fail !== (state == FAIL || dut.u_cpcal.fail)) bad_cal_fail++;
             // the loop closes with both resets leaving on one edge, and only so
             if ((pfd_rst_n && !pfd_before) != (mmd_rst_n && !mmd_before && state_before == CLOSE)) bad_release++;
         end
@@ -305,6 +323,8 @@ module hutil_ctrl_tb;
                      entered[2] - entered[1], entered[3] - entered[2], entered[4] - entered[3],
                      entered[5] - entered[4], entered[6] - entered[5], entered[6] - entered[0]);
         check(band == 5'd5, $sformatf("R5 case: band %0d at 14.4, 5 expected", band));
+        check(icp_cal == 6'd22 && pump_decisions == 6,
+              $sformatf("pump calibrated beside the search: code %0d (22), %0d decisions", icp_cal, pump_decisions));
         read(4'hB, d);
         check(d[0] && irq, "IRQ.LOCK and irq");
         write(4'hB, 16'h000F);
@@ -323,6 +343,8 @@ module hutil_ctrl_tb;
         expected = '{LOCKED, REARM, PRECHARGE, SEARCH, CLOSE, FAST, ACQUIRE, LOCKED};
         expect_path("hop to an N not stored");
         stored_13 = band;
+        check(pump_decisions == 12 && icp_cal == 6'd22,
+              $sformatf("a hop's search keeps the pump's code: %0d decisions after two STARTs", pump_decisions));
 
         // hops across 14.0 with stored bands: 13.0 -> 14.4 -> 13.0
         set_n(14.39999);
@@ -349,7 +371,7 @@ module hutil_ctrl_tb;
         read(4'hA, d);
         check(d[3] && d[0], $sformatf("refused hop: STATUS %h", d));
         read(4'hE, d);
-        check(d == 16'd13, "refused hop: N taken kept");
+        check(d == {2'd0, 6'd22, 8'd13}, $sformatf("refused hop: N taken kept, pump code 22 (%h)", d));
 
         // drift of two codes, loss of lock, rerun: the search finds two codes up
         drift_bands = 2;
@@ -454,6 +476,21 @@ module hutil_ctrl_tb;
         check(d[5:0] == 6'd0, $sformatf("table cal: drift %0d", $signed(d[5:0])));
         drift_bands = 0;
 
+        // the pump's steps at 63 REF cycles: SEARCH waits for the calibration's end
+        write(4'h6, {6'd63, 10'd72});
+        pump_gain = 0.8;                 // code 44
+        set_n(12.0);
+        begin_path();
+        command(16'h0F09);
+        wait_state(LOCKED, 4000, cycles);
+        expected = '{LOCKED, REARM, PRECHARGE, SEARCH, CLOSE, FAST, ACQUIRE, LOCKED};
+        expect_path("pump steps of 63 cycles");
+        if (path.size() == 8)
+            check(entered[4] - entered[3] >= 6 * 67 && entered[4] - entered[3] <= 6 * 67 + 1,
+                  $sformatf("SEARCH %0d REF cycles with the pump's steps at 63 (6 x 67, and the edge after)", entered[4] - entered[3]));
+        check(icp_cal == 6'd44, $sformatf("pump code %0d at gain 0.8 (44)", icp_cal));
+        write(4'h6, {6'd32, 10'd72});
+
         // STOP
         write(4'h0, 16'h0010);
         repeat (4) @(negedge ref_clk);
@@ -471,6 +508,9 @@ module hutil_ctrl_tb;
         check(bad_trim == 0, $sformatf("icp_trim against the trim table: %0d cycles", bad_trim));
         check(bad_locked == 0, $sformatf("locked outside LOCKED: %0d cycles", bad_locked));
         check(bad_cal_fail == 0, $sformatf("cal_fail against FAIL: %0d cycles", bad_cal_fail));
+        check(bad_cal_en == 0 && cal_en_cycles > 0,
+              $sformatf("cal_en outside SEARCH with hold and en: %0d of %0d cycles", bad_cal_en, cal_en_cycles));
+        check(bad_cal_clk == 0, $sformatf("cal_clk without cal_en: %0d cycles", bad_cal_clk));
         check(search_bad_spacing == 0 && search_edges > 1000,
               $sformatf("FB at M = 8 in the search: %0d edges, %0d wrong", search_edges, search_bad_spacing));
         check(closes >= 10 && bad_first == 0, $sformatf("first FB edges after %0d closes: %0d outside", closes, bad_first));

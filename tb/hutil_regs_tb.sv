@@ -33,6 +33,10 @@ module hutil_regs_tb;
     logic [15:0] valid;
     logic [20:0] scan_channel;
     logic [5:0]  drift;
+    logic        pump_override;
+    logic [5:0]  pump_override_code, pump_settle;
+    logic        pump_fail = 1'b0;
+    logic [5:0]  pump_code = 6'd41;
 
     hutil_regs dut (
         .clk(clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
@@ -40,11 +44,12 @@ module hutil_regs_tb;
         .rerun(rerun), .n_int(n_int), .frac(frac), .band_override(band_override),
         .band_override_code(band_override_code), .cal_tol(cal_tol),
         .precharge_cold(precharge_cold), .precharge_hop(precharge_hop), .close_wait(close_wait),
-        .fast_length(fast_length), .table_entry(table_entry), .table_word(table_word),
+        .fast_length(fast_length), .pump_override(pump_override),
+        .pump_override_code(pump_override_code), .pump_settle(pump_settle), .table_entry(table_entry), .table_word(table_word),
         .table_write(table_write), .table_rdata(table_rdata), .trim_write(trim_write),
         .trim_write_band(trim_write_band), .trim_write_code(trim_write_code),
         .trim_select(trim_select), .trim_selected(trim_selected),
-        .locked(1'b0), .cal_done(1'b1), .cal_fail(1'b0), .band(5'd21), .state(4'd6),
+        .locked(1'b0), .cal_done(1'b1), .cal_fail(1'b0), .pump_fail(pump_fail), .pump_code(pump_code), .band(5'd21), .state(4'd6),
         .attempts(2'd1), .drift(drift), .found(5'd9), .count_chosen(8'd115), .count_other(8'd108),
         .event_lock(event_lock), .event_loss(event_loss), .event_fail(event_fail), .irq(irq));
 
@@ -101,7 +106,7 @@ module hutil_regs_tb;
     endtask
 
     task automatic expect_taken(input int ni, input int fr, input string name);
-        expect_reg(4'hE, 16'(ni), {name, ": N_TAKEN_INT"});
+        expect_reg(4'hE, {2'd0, pump_code, 8'(ni)}, {name, ": N_TAKEN_INT"});
         expect_reg(4'hF, 16'(fr), {name, ": N_TAKEN_FRAC"});
         check(n_int == 5'(ni) && frac == 16'(fr), {name, ": N to the sequencer"});
     endtask
@@ -129,10 +134,10 @@ module hutil_regs_tb;
         expect_reg(4'h0, 16'h0000, "CTRL");
         expect_reg(4'h1, 16'd8, "N_INT");
         expect_reg(4'h2, 16'd0, "FRAC");
-        expect_reg(4'h3, 16'h0000, "BAND_OVR");
+        expect_reg(4'h3, 16'h2000, "BAND_OVR");
         expect_reg(4'h4, 16'h0000, "TABLE_IDX");
         expect_reg(4'h5, 16'h0000, "TABLE_DATA");
-        expect_reg(4'h6, 16'd72, "CAL_TOL");
+        expect_reg(4'h6, {6'd32, 10'd72}, "CAL_TOL");
         expect_reg(4'h7, 16'd2, "TRIM");
         expect_reg(4'h8, {8'd16, 8'd96}, "PRECHARGE");
         expect_reg(4'h9, {8'd125, 8'd16}, "CLOSE");
@@ -142,6 +147,22 @@ module hutil_regs_tb;
         expect_reg(4'hD, {8'd108, 8'd115}, "COUNT");
         expect_taken(8, 0, "reset");
         check(irq === 1'b0 && start_take === 1'b0 && hop_take === 1'b0 && stop === 1'b0, "pulses low after reset");
+        check(!pump_override && pump_override_code == 6'd32 && pump_settle == 6'd32, "pump fields after reset");
+
+        // the pump's fields beside the band's override and the search's tolerance
+        write(4'h3, {1'b1, 1'b1, 6'd45, 3'd0, 5'd19});
+        expect_reg(4'h3, {1'b1, 1'b1, 6'd45, 3'd0, 5'd19}, "BAND_OVR with the pump's override");
+        check(band_override && band_override_code == 5'd19 && pump_override && pump_override_code == 6'd45,
+              "overrides to the sequencer and the pump");
+        write(4'h3, 16'h2000);
+        check(!band_override && !pump_override && pump_override_code == 6'd32, "overrides off");
+        write(4'h6, {6'd47, 10'd100});
+        expect_reg(4'h6, {6'd47, 10'd100}, "CAL_TOL with PUMP_SETTLE");
+        check(pump_settle == 6'd47 && cal_tol == 10'd100, "PUMP_SETTLE and CAL_TOL out");
+        write(4'h6, {6'd32, 10'd72});
+        pump_fail = 1'b1;
+        expect_reg(4'hA, {1'b1, 2'd1, 4'd6, 5'd21, 4'b0010}, "STATUS.PUMP_FAIL");
+        pump_fail = 1'b0;
 
         // 13.9, then 14.2 writing N_INT first (14.9 on the way), then back writing FRAC first
         write(4'h1, 16'd13);

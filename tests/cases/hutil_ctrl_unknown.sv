@@ -23,7 +23,11 @@ module hutil_ctrl (
     output logic        en,
     output logic        locked,
     output logic        cal_fail,
-    output logic        irq
+    output logic        irq,
+    input  logic        icmp,
+    output logic [5:0]  icp_cal,
+    output logic        cal_en,
+    output logic        cal_clk
 );
     assign reg_rdata = 16'h1234;
     assign band = 5'bx0z01;
@@ -31,4 +35,6 @@ module hutil_ctrl (
     assign icp_trim = 3'd4;
     assign {hold, pre, fast, pfd_rst_n, mmd_rst_n, en, locked, cal_fail} = 8'b1000_0000;
     assign irq = 1'bx;
+    assign icp_cal = 6'd32;
+    assign {cal_en, cal_clk} = 2'b00;
 endmodule
