@@ -37,6 +37,15 @@ struct Params {
     double cp_settle_en = 0;            // charge pump settled this long after en rises
     double cp_settle_hold = 0;          // and after hold falls
 
+    // the pump's magnitude code c (icp_cal) and its calibration (optional keys; these defaults):
+    // I(c) = I_curves x die_gain x (1 + cal_step (c - cal_nominal)); the comparator answers 1
+    // while cal_en and hold are high and the unit trim's I(c) exceeds I_curves x (1 + cal_offset)
+    double cp_die_gain = 1;             // this die's pump current against the curves'
+    double cp_cal_step = 0.02;          // a code step, share of the current at cal_nominal
+    int cp_cal_nominal = 32;
+    double cp_cal_offset = 0;           // the comparator's threshold off target, share
+    double cp_cal_settle = 0;           // sense node settled this long after a code change
+
     // filter
     double r1a = 1.65e3, r1b = 1.65e3, c1 = 80e-12, c2 = 2e-12, r3 = 2e3, c3 = 0.5e-12;
     double r_fast = 100, r_pre1 = 200, r_pre3 = 300;
@@ -65,6 +74,8 @@ struct Params {
     double ilfd_ratio_at(int band, double v) const;
     const Curve& icp_up(bool fast, int trim) const { return cp_up[fast][trim]; }
     const Curve& icp_dn(bool fast, int trim) const { return cp_dn[fast][trim]; }
+    // the pump's current at code c against the curves'
+    double cp_scale(int code) const { return cp_die_gain * (1 + cp_cal_step * (code - cp_cal_nominal)); }
 
     // reads "key value ..." lines (# comments); throws std::runtime_error on a missing or
     // garbled entry
@@ -77,6 +88,8 @@ struct Pins {
     bool pfd_rst_n = false, mmd_rst_n = false;
     int band = 0, trim = 4, m = 8;
     bool locked = false;
+    int cal = 32;                       // the pump's magnitude code
+    bool cal_en = false, cal_clk = false;
 };
 
 // What drives the pins: the logic, or a bench.
@@ -86,6 +99,8 @@ public:
     virtual void ref_edge(bool rising, bool up, bool dn) = 0;
     virtual void fb_edge(bool rising) = 0;
     virtual Pins pins() const = 0;
+    // the pump's calibration comparator, decided at cal_clk's rise and held
+    virtual void comparator(bool) {}
 };
 
 // hutil_ctrl, Verilated.
@@ -96,6 +111,7 @@ public:
     void ref_edge(bool rising, bool up, bool dn) override;
     void fb_edge(bool rising) override;
     Pins pins() const override;
+    void comparator(bool icmp) override;
     void set_reset(bool rst_n);
     // bus inputs, sampled by the logic at the next REF rising edge
     void bus(int addr, uint16_t wdata, bool we);
@@ -173,6 +189,8 @@ public:
     const Pins& pins() const { return pins_; }
     int divider_unlocks() const { return unlocks_; }
     int sequence_errors() const { return sequence_errors_; }
+    // comparator decisions taken within cp_cal_settle of a code change
+    int calibration_errors() const { return calibration_errors_; }
     double pump_charge() const { return q_pump_; }
     const std::vector<RefRecord>& records() const { return records_; }
     Control& control() { return *control_; }
@@ -217,6 +235,9 @@ private:
     double t_fb_rise_ = 1e99, t_fb_fall_ = 1e99;
     bool fb_ = false;
     int sequence_errors_ = 0;
+    // the pump's calibration
+    double t_cal_code_ = -1;
+    int calibration_errors_ = 0;
     std::vector<RefRecord> records_;
     std::map<int, Discrete> cache_;
     double cache_step_ = 0;

@@ -21,6 +21,7 @@ LogicControl::LogicControl() : impl_(std::make_unique<Impl>()) {
     t.reg_wdata = 0;
     t.pfd_up = 0;
     t.pfd_dn = 0;
+    t.icmp = 0;
     t.eval();
 }
 
@@ -36,6 +37,11 @@ void LogicControl::ref_edge(bool rising, bool up, bool dn) {
 
 void LogicControl::fb_edge(bool rising) {
     impl_->top.fb_clk = rising;
+    impl_->top.eval();
+}
+
+void LogicControl::comparator(bool icmp) {
+    impl_->top.icmp = icmp;
     impl_->top.eval();
 }
 
@@ -67,6 +73,9 @@ Pins LogicControl::pins() const {
     p.trim = t.icp_trim;
     p.m = t.m;
     p.locked = t.locked;
+    p.cal = t.icp_cal;
+    p.cal_en = t.cal_en;
+    p.cal_clk = t.cal_clk;
     return p;
 }
 

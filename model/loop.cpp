@@ -117,9 +117,9 @@ void Loop::preset(double v, double phi) {
 
 double Loop::pump_current(double v) const {
     if (!pins_.en || pins_.hold) return 0;
-    double i = p_.cp_off.at(v);
-    if (up_) i += p_.icp_up(pins_.fast, pins_.trim).at(v);
-    if (dn_) i -= p_.icp_dn(pins_.fast, pins_.trim).at(v);
+    double i = p_.cp_off.at(v), scale = p_.cp_scale(pins_.cal);
+    if (up_) i += scale * p_.icp_up(pins_.fast, pins_.trim).at(v);
+    if (dn_) i -= scale * p_.icp_dn(pins_.fast, pins_.trim).at(v);
     return i;
 }
 
@@ -168,6 +168,12 @@ void Loop::apply_pins() {
         bool en_ok = t_en_ >= 0 && t_ - t_en_ >= p_.cp_settle_en;
         bool hold_ok = t_hold_fall_ < 0 || t_ - t_hold_fall_ >= p_.cp_settle_hold;
         if (!en_ok || !hold_ok) ++sequence_errors_;
+    }
+    if (pins_.cal != old.cal || (pins_.cal_en && !old.cal_en)) t_cal_code_ = t_;
+    if (pins_.cal_clk && !old.cal_clk && pins_.cal_en && pins_.hold && pins_.en) {
+        // the pump's current at the unit trim, through the calibration resistor, against target
+        if (t_ - t_cal_code_ < p_.cp_cal_settle) ++calibration_errors_;
+        control_->comparator(p_.cp_scale(pins_.cal) > 1 + p_.cp_cal_offset);
     }
     if (pins_.mmd_rst_n && !old.mmd_rst_n) mmd_release();
     if (!pins_.mmd_rst_n) {

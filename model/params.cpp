@@ -93,6 +93,12 @@ Params Params::read(const std::string& path) {
         p.cp_settle_en = scalar(e, "cp_settle_en");
         p.cp_settle_hold = scalar(e, "cp_settle_hold");
     }
+    // the pump's magnitude code: a file from before the code leaves these out
+    if (e.count("cp_die_gain")) p.cp_die_gain = scalar(e, "cp_die_gain");
+    if (e.count("cp_cal_step")) p.cp_cal_step = scalar(e, "cp_cal_step");
+    if (e.count("cp_cal_nominal")) p.cp_cal_nominal = int(scalar(e, "cp_cal_nominal"));
+    if (e.count("cp_cal_offset")) p.cp_cal_offset = scalar(e, "cp_cal_offset");
+    if (e.count("cp_cal_settle")) p.cp_cal_settle = scalar(e, "cp_cal_settle");
     p.r1a = scalar(e, "r1a");
     p.r1b = scalar(e, "r1b");
     p.c1 = scalar(e, "c1");
@@ -139,6 +145,9 @@ Params Params::read(const std::string& path) {
                      p.r_fast, p.r_pre1, p.r_pre3})
         if (!(v > 0)) throw std::runtime_error("a parameter that must be positive is not");
     if (p.mmd_sample < 1 || p.mmd_sync < 0) throw std::runtime_error("mmd_sync or mmd_sample out of range");
+    if (!(p.cp_die_gain > 0) || !(p.cp_cal_step > 0) || p.cp_cal_nominal < 0 || p.cp_cal_nominal > 63 ||
+        p.cp_cal_settle < 0 || p.cp_scale(0) < 0)
+        throw std::runtime_error("the pump's code parameters out of range");
     return p;
 }
 

@@ -268,11 +268,94 @@ static void parameter_file_errors() {
     std::remove(path);
 }
 
+// The pump's magnitude code: its law, the event model's charge at a code, the comparator.
+static void pump_code() {
+    Params p = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 0, 14);
+    p.cp_die_gain = 1.25;
+    check(near(p.cp_scale(32), 1.25, 1e-12) && near(p.cp_scale(42), 1.5, 1e-12) &&
+              near(p.cp_scale(0), 0.45, 1e-12), "pump code: 1.25 x (1 + 0.02 (c - 32)) at 32, 42, 0");
+
+    // the open loop's charge per cycle at code 42 on this die: 1.5 x Icp x the FB lag
+    {
+        auto pins = std::make_unique<PinControl>(14, 0);
+        pins->set.en = true;
+        pins->set.hold = false;
+        pins->set.pfd_rst_n = pins->set.mmd_rst_n = true;
+        pins->set.cal = 42;
+        Loop loop(p, std::move(pins));
+        loop.preset(0.35);
+        std::vector<double> fb;
+        loop.on_fb = [&](double t) { fb.push_back(t); };
+        std::vector<RefRecord> refs;
+        loop.on_ref = [&](const RefRecord& r) { refs.push_back(r); };
+        loop.run(200e-9);
+        double lag = std::remainder(fb.back() - refs.back().t, 4e-9);
+        check(near(refs.back().charge, 1.5 * 80e-6 * lag, 0.03e-15), "pump code: charge per cycle x 1.5 at code 42");
+    }
+
+    // the comparator: decided at cal_clk's rise with cal_en, hold and en high, and only then
+    struct Recorder : PinControl {
+        Recorder() : PinControl(8, 0) {}
+        void comparator(bool icmp) override { answers.push_back(icmp); }
+        std::vector<int> answers;
+    };
+    auto owned = std::make_unique<Recorder>();
+    Recorder& r = *owned;
+    p.cp_cal_settle = 100e-9;
+    Loop loop(p, std::move(owned));
+    r.set.en = r.set.hold = r.set.cal_en = true;
+    loop.update();
+    for (int code : {23, 21}) {
+        r.set.cal = code;
+        loop.update();
+        loop.run(130e-9);
+        r.set.cal_clk = true;
+        loop.update();
+        loop.run(8e-9);
+        r.set.cal_clk = false;
+        loop.update();
+    }
+    r.set.cal = 30;                        // clocked 10 ns after the change: early
+    loop.update();
+    loop.run(10e-9);
+    r.set.cal_clk = true;
+    loop.update();
+    r.set.cal_clk = false;
+    r.set.cal_en = false;
+    loop.update();
+    r.set.cal_clk = true;                  // without cal_en: no decision
+    loop.update();
+    check(r.answers == std::vector<int>({1, 0, 1}), "pump code: 1.025 too large, 0.975 not, no decision without cal_en");
+    check(loop.calibration_errors() == 1, "pump code: a decision 10 ns after a code change counted early");
+
+    const char* path = "/tmp/hutil_model_test_pump.params";
+    std::ifstream in("tests/cases/model_tt.params");
+    std::string line, text;
+    while (std::getline(in, line)) text += line + "\n";
+    auto reads = [&](const std::string& extra, double* gain) {
+        std::ofstream(path) << text + extra;
+        try {
+            *gain = Params::read(path).cp_scale(40);
+        } catch (const std::runtime_error&) {
+            return false;
+        }
+        return true;
+    };
+    double g = 0;
+    check(reads("", &g) && near(g, 1.16, 1e-12), "pump code: defaults 1, 0.02, 32 when the file leaves them out");
+    check(reads("cp_die_gain 0.5\ncp_cal_step 0.025\ncp_cal_nominal 24\n", &g) && near(g, 0.7, 1e-12),
+          "pump code: keys read");
+    check(!reads("cp_cal_step 0\n", &g), "pump code: a step of 0 fails");
+    check(!reads("cp_cal_step 0.04\n", &g), "pump code: a negative current at code 0 fails");
+    check(!reads("cp_die_gain 1 2\n", &g), "pump code: two values fail");
+    std::remove(path);
+}
+
 int main() {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     for (auto test : {linear_loop_on_the_review_values, charge_per_cycle, mmd_counts,
                       parameter_file_errors, event_model_against_the_linear_loop,
-                      cold_start_around_the_logic, drift_cases}) {
+                      cold_start_around_the_logic, drift_cases, pump_code}) {
         try {
             test();
         } catch (const std::exception& e) {

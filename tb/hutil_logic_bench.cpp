@@ -49,6 +49,17 @@ int field(uint16_t r, int lsb, int bits) { return (r >> lsb) & ((1 << bits) - 1)
 
 double mean_frequency(const Loop& loop) { return loop.f_out_mean(WINDOW / loop.params().f_ref); }
 
+// the pump's code on icp_cal (N_TAKEN_INT bits 13:8), and the code its law gives: the largest
+// whose current is not above target
+int pump_code(Loop& loop) { return field(loop.read_reg(N_TAKEN_INT), 8, 6); }
+
+int expected_pump_code(const Params& p) {
+    int c = 0;
+    for (int k = 0; k < 64; ++k)
+        if (p.cp_scale(k) <= 1 + p.cp_cal_offset) c = k;
+    return c;
+}
+
 void set_shadow(Loop& loop, Channel c, bool int_first) {
     if (int_first) {
         loop.write_reg(N_INT, c.n_int);
@@ -106,8 +117,12 @@ void cold_case(const Params& p, double n) {
     check(loop.sequence_errors() == 0, "the PFD left reset before the pump settled (" +
           std::to_string(loop.sequence_errors()) + ")");
     double ts = settle_time(loop.records(), t0, c.n() * p.f_ref, TOL, WINDOW);
-    std::printf("  N %.4f: band %d, VCTRL %.0f mV, within 1 MHz %.2f us after the reset\n", n,
-                loop.band(), loop.vctrl() * 1e3, ts * 1e6);
+    int code = pump_code(loop);
+    check(std::abs(code - p.cp_cal_nominal) <= 2 && code == expected_pump_code(p),
+          "pump code " + std::to_string(code) + " on the nominal die");
+    check(loop.calibration_errors() == 0, "pump code decided before its sense node settled");
+    std::printf("  N %.4f: band %d, VCTRL %.0f mV, within 1 MHz %.2f us after the reset, pump code %d\n",
+                n, loop.band(), loop.vctrl() * 1e3, ts * 1e6, code);
 }
 
 }  // namespace
@@ -159,7 +174,7 @@ int main(int argc, char** argv) {
                 check(field(loop.read_reg(STATUS), 9, 4) == HOP_STATE, what + ": no HOP state (a search?)");
                 check(run_to_lock(loop, 4e-6), what + ": no lock");
                 expect_locked_at(loop, to, p.f_ref, what);
-                check(loop.read_reg(N_TAKEN_INT) == to.n_int && loop.read_reg(N_TAKEN_FRAC) == to.frac,
+                check(field(loop.read_reg(N_TAKEN_INT), 0, 8) == to.n_int && loop.read_reg(N_TAKEN_FRAC) == to.frac,
                       what + ": N taken");
                 double ts = settle_time(loop.records(), t_hop, to.n() * p.f_ref, TOL, WINDOW);
                 std::printf("  %s: within 1 MHz %.2f us after HOP, divider unlocks %d\n", what.c_str(),
@@ -176,7 +191,7 @@ int main(int argc, char** argv) {
             uint16_t s = loop.read_reg(STATUS);
             check(field(s, 3, 1), "RANGE_ERR not set");
             check(field(loop.read_reg(IRQ), 3, 1), "IRQ.RANGE not set");
-            check(loop.read_reg(N_TAKEN_INT) == 13 && loop.read_reg(N_TAKEN_FRAC) == Channel::of(13.9).frac,
+            check(field(loop.read_reg(N_TAKEN_INT), 0, 8) == 13 && loop.read_reg(N_TAKEN_FRAC) == Channel::of(13.9).frac,
                   "the N taken moved");
             expect_locked_at(loop, Channel::of(13.9), p.f_ref, "after the refusal");
         });
@@ -292,6 +307,54 @@ int main(int argc, char** argv) {
         check(field(loop.read_reg(IRQ), 2, 1), "IRQ.FAIL not set");
         check(!loop.pins().en && !loop.locked(), "en or locked high in FAIL");
         std::printf("  band 0 count %d against 115.2\n", field(loop.read_reg(COUNT), 0, 8));
+    });
+
+    // Dies whose pump runs 0.70x and 1.45x of nominal: the code brings them within a step.
+    run_case("pump_code_dies", [&] {
+        for (double gain : {0.70, 1.45}) {
+            Params q = p;
+            q.cp_die_gain = gain;
+            Loop loop(q, std::make_unique<LogicControl>());
+            bool locked;
+            cold_start(loop, Channel::of(11.0), 0, 8e-6, &locked);
+            std::string what = "die gain " + std::to_string(gain);
+            check(locked, what + ": no lock");
+            if (locked) expect_locked_at(loop, Channel::of(11.0), q.f_ref, what);
+            uint16_t s = loop.read_reg(STATUS);
+            int code = pump_code(loop);
+            double current = q.cp_scale(code);
+            check(code == expected_pump_code(q) && !field(s, 15, 1),
+                  what + ": pump code " + std::to_string(code) + ", PUMP_FAIL " + std::to_string(field(s, 15, 1)));
+            check(current > 1 - 1.5 * q.cp_cal_step * gain && current <= 1,
+                  what + ": pump current " + std::to_string(current) + " of nominal");
+            std::printf("  %s: pump code %d, current %.3f of nominal\n", what.c_str(), code, current);
+        }
+    });
+
+    // Dies beyond the code's reach (0.55x: 63 too small; 3.0x: 0 too large): CAL_FAIL and
+    // PUMP_FAIL with the FAIL flag, and the loop closes on the end code.
+    run_case("pump_code_out_of_reach", [&] {
+        for (double gain : {0.55, 3.0}) {
+            Params q = p;
+            q.cp_die_gain = gain;
+            Loop loop(q, std::make_unique<LogicControl>());
+            std::string what = "die gain " + std::to_string(gain);
+            logic_start(loop, Channel::of(11.0));
+            loop.write_reg(IRQ, 0xF);
+            loop.write_reg(CTRL, START | 0x0400);     // IRQ_EN: FAIL
+            bool locked = run_to_lock(loop, 8e-6);
+            uint16_t s = loop.read_reg(STATUS);
+            int code = pump_code(loop), end = gain < 1 ? 63 : 0;
+            check(code == end, what + ": pump code " + std::to_string(code) + ", " + std::to_string(end) + " expected");
+            check(field(s, 15, 1) && field(s, 2, 1), what + ": PUMP_FAIL " + std::to_string(field(s, 15, 1)) +
+                  ", CAL_FAIL " + std::to_string(field(s, 2, 1)));
+            check(field(loop.read_reg(IRQ), 2, 1), what + ": IRQ.FAIL not set");
+            check(locked && field(s, 9, 4) == LOCKED, what + ": the loop does not lock on the end code");
+            double f = mean_frequency(loop), target = 11.0 * q.f_ref;
+            check(std::abs(f - target) < TOL, what + ": mean output " + std::to_string(f / 1e9) + " GHz");
+            std::printf("  %s: pump code %d, current %.3f of nominal, PUMP_FAIL %d, CAL_FAIL %d, locked %d\n",
+                        what.c_str(), code, q.cp_scale(code), field(s, 15, 1), field(s, 2, 1), int(locked));
+        }
     });
 
     std::printf("cases = %d\n", cases);
