@@ -16,8 +16,9 @@ set_input_delay -clock ref_clk -min 0 $bus_in
 set_output_delay -clock ref_clk -max 1000 [get_ports {reg_rdata[*]}]
 set_output_delay -clock ref_clk -min 0 [get_ports {reg_rdata[*]}]
 
-# controls of the analog blocks, which settle within a quarter of REF
-set analog_out [get_ports {band[*] icp_trim[*] hold pre fast pfd_rst_n mmd_rst_n en locked cal_fail irq}]
+# controls of the analog blocks, which settle within a quarter of REF; cal_clk clocks the
+# pump's calibration comparator and is one of them
+set analog_out [get_ports {band[*] icp_trim[*] icp_cal[*] hold pre fast pfd_rst_n mmd_rst_n en locked cal_fail irq cal_en cal_clk}]
 set_output_delay -clock ref_clk -max 1000 $analog_out
 set_output_delay -clock ref_clk -min 0 $analog_out
 
@@ -26,8 +27,9 @@ set_output_delay -clock ref_clk -min 0 $analog_out
 set_output_delay -clock fb_clk -max [expr {$fb_period - 833}] [get_ports {m[*]}]
 set_output_delay -clock fb_clk -min 0 [get_ports {m[*]}]
 
-# Asynchronous inputs: PFD pulses and the reset, each taken by a synchroniser. Bounded, no hold.
-set async_in [get_ports {pfd_up pfd_dn rst_n}]
+# Asynchronous inputs: PFD pulses, the pump's comparator and the reset, each taken by a
+# synchroniser. Bounded, no hold.
+set async_in [get_ports {pfd_up pfd_dn icmp rst_n}]
 set_max_delay 1000 -from $async_in
 set_false_path -hold -from $async_in
 
