@@ -33,14 +33,14 @@ W1 to W11 name findings of the Design review.
 |---|---|---|
 | bias | hutil_bias | reference current that goes as 1/R, the bias lines, and the mid-supply vmid |
 | PFD | hutil_pfd | tri-state phase-frequency detector of static flip-flops, held in reset by rst_n |
-| charge pump | 0.1034 | 0.09503 | 0.1435 | 14, 18, 14 % |
+| charge pump | hutil_cp | steered current sources with a trim code and a fast gear, UP matched to DN by a replica loop; hold drives the filter to vmid |
 | filter | hutil_lpf | passive third-order filter with fast-gear and precharge switches |
 | VCO | hutil_vco | current-starved three-stage ring with a V-to-I and a binary capacitor bank of 32 bands |
 | tracking divider | hutil_ilfd | a half-width copy of the VCO's ring on the VCO's bias lines and band, injection-locked by the VCO |
 | MMD | hutil_mmd | divides OUT2 by the modulus on its pins, retimed once a cycle |
 | output buffer | hutil_outbuf | tapered inverter chain into the tile clock tree |
 | modulator | hutil_mash11 | MASH 1-1 with a 16-bit fraction, clocked by FB |
-| logic | hutil_ctrl and its modules | registers, sequencer, band search, band and trim tables and lock detector on REF; the modulus on FB |
+| logic | hutil_ctrl and its modules | registers, sequencer, band search, band and trim tables, lock detector and the charge pump's calibration on REF; the modulus on FB |
 
 Design of the blocks gives each block's circuit, sizes and timing.
 
@@ -89,9 +89,16 @@ logic drives its control pins through real gates; the benches drive them through
 | locked | 1 | out | REF | STATUS.LOCKED |
 | cal_fail | 1 | out | REF | STATUS.CAL_FAIL |
 | irq | 1 | out | REF | the IRQ flags enabled by CTRL.IRQ_EN, ORed and registered |
+| icmp | 1 | in | asynchronous | the charge pump's calibration comparator (hutil_cmp), decided at cal_clk's rise and held for its period: 1 when the pump's current is too large; taken through two REF flops |
+| icp_cal | 6 | out | REF | the charge pump's magnitude code, which multiplies icp_trim's current; larger is more current (Sequencer, the pump's calibration) |
+| cal_en | 1 | out | REF | 1 while the pump's calibration runs: only in SEARCH, with hold high; icp_trim is then 4 |
+| cal_clk | 1 | out | REF | the calibration comparator's clock: one rise a step, high two REF cycles, low when idle (a flop's output) |
 
-In reset the outputs are en 0, hold 1, pre 0, fast 0, pfd_rst_n 0, mmd_rst_n 0, band 0, m 8 and
-icp_trim 4; from the first REF edge after the REF side leaves reset, icp_trim is band 0's code.
+In reset the outputs are en 0, hold 1, pre 0, fast 0, pfd_rst_n 0, mmd_rst_n 0, band 0, m 8,
+icp_trim 4, icp_cal 32, cal_en 0 and cal_clk 0; from the first REF edge after the REF side leaves
+reset, icp_trim is band 0's code. hutil_top has no pins yet for icmp, icp_cal, cal_en and cal_clk
+(the charge pump that takes the code and its comparator are not on this revision); the loop model
+feeds icmp.
 
 ## Registers
 
@@ -111,12 +118,15 @@ for the band table and the trim codes).
 | 0x1 | N_INT | 7:0 | N_INT | read/write | 8 | integer part of the next N |
 | 0x2 | FRAC | 15:0 | FRAC | read/write | 0 | fractional part of the next N, times 65536 |
 | 0x3 | BAND_OVR | 4:0 | BAND | read/write | 0 | band used in place of the search and the band table |
+| | | 13:8 | PUMP | read/write | 32 | the charge pump's code used in place of its calibration |
+| | | 14 | PUMP_ENABLE | read/write | 0 | 1 puts PUMP on icp_cal at once and skips the pump's calibration |
 | | | 15 | ENABLE | read/write | 0 | 1 uses BAND |
 | 0x4 | TABLE_IDX | 3:0 | ENTRY | read/write | 0 | band table entry on TABLE_DATA |
 | | | 4 | WORD | read/write | 0 | 0: VALID, BAND and N_INT; 1: FRAC |
 | 0x5 | TABLE_DATA | 15, 12:8, 4:0 | VALID, BAND, N_INT (word 0) | read/write | 0 (all 16 entries empty) | a stored channel and its band, referred to the conditions of its search |
 | | | 15:0 | FRAC (word 1) | read/write | 0 | the stored channel's fractional part |
 | 0x6 | CAL_TOL | 9:0 | CAL_TOL | read/write | 72 (7.0 %) | largest miss of the chosen band's count from the target, in 1/1024 of the target |
+| | | 15:10 | PUMP_SETTLE | read/write | 32 (128 ns) | REF cycles from a change of the pump's code to the comparator's clock, each step of its calibration; 0 acts as 1 |
 | 0x7 | TRIM | 15 | WRITE | write | - | 1 stores CODE for BAND in the band-to-trim table |
 | | | 12:8 | BAND | read/write | 0 | band whose code is written, and read back on bits 2:0 |
 | | | 2:0 | CODE | read/write | bands 0 to 2: 2; bands 3 to 31: 1 | the charge pump's trim code on that band |
@@ -126,17 +136,19 @@ for the band table and the trim codes).
 | | | 15:8 | FAST | read/write | 125 | REF cycles of fast gear after the close |
 | 0xA | STATUS | 0 | LOCKED | read | 0 | the sequencer is in LOCKED and the lock detector holds lock |
 | | | 1 | CAL_DONE | read | 0 | the last search found a band for the N in use |
-| | | 2 | CAL_FAIL | read | 0 | a search missed CAL_TOL, or lock failed after the retries |
+| | | 2 | CAL_FAIL | read | 0 | a search missed CAL_TOL, lock failed after the retries, or PUMP_FAIL |
 | | | 3 | RANGE_ERR | read | 0 | the last START or HOP was refused: N outside 8.0 to 14.4 |
 | | | 8:4 | BAND | read | 0 | band on the pins |
 | | | 12:9 | STATE | read | 0 | sequencer state (table below) |
 | | | 14:13 | ATTEMPTS | read | 0 | retries since the last START or HOP |
-| 0xB | IRQ | 0, 1, 2, 3 | LOCK, LOSS, FAIL, RANGE | read, write 1 to clear | 0 | events; an event in the cycle of a clear wins |
+| | | 15 | PUMP_FAIL | read | 0 | the last calibration of the pump ended out of the code's reach (63 still too small, or 0 still too large); cleared by START |
+| 0xB | IRQ | 0, 1, 2, 3 | LOCK, LOSS, FAIL, RANGE | read, write 1 to clear | 0 | events; an event in the cycle of a clear wins; FAIL on entry to FAIL and when PUMP_FAIL is set |
 | 0xC | DRIFT | 5:0 | DRIFT | read | 0 | band in use less the stored band of the channel in use, two's complement |
 | | | 12:8 | FOUND | read | 0 | band of the last search |
 | 0xD | COUNT | 7:0 | CHOSEN | read | 0 | FB edges in 64 REF cycles at M = 8 on the chosen band |
 | | | 15:8 | OTHER | read | 0 | the same on the other of the two nearest codes |
 | 0xE | N_TAKEN_INT | 7:0 | N_TAKEN_INT | read | 8 | integer part of the N in use |
+| | | 13:8 | PUMP_CODE | read | 32 | the charge pump's code on icp_cal: the last calibration's result, a trial code while it runs, or BAND_OVR.PUMP |
 | 0xF | N_TAKEN_FRAC | 15:0 | N_TAKEN_FRAC | read | 0 | fractional part of the N in use |
 
 A write to CTRL also writes TABLE_CAL, RERUN and IRQ_EN, so a START or HOP carries them. START or
@@ -152,6 +164,12 @@ hold at every corner (cp_settle_en_ns and cp_settle_hold_ns, bench model). The t
 that `make trim-codes` chose from bench model's parameter files: on each band, the code whose
 linear-loop bandwidth over the band's window lies nearest 6 MHz.
 
+All sixteen addresses were in use when the charge pump's magnitude code came, so its fields took
+spare bits of the registers nearest in purpose: its override beside the band's (BAND_OVR), its
+step time beside the search's tolerance (CAL_TOL), its failure in STATUS and the code in use beside
+the N in use (N_TAKEN_INT). Bits 13:8 of N_TAKEN_INT read 0 before; software that compares that
+register whole must take bits 7:0.
+
 ## Sequencer
 
 The sequencer (hutil_seq) registers every pin from its next state, so each pin changes on a REF
@@ -162,7 +180,7 @@ moduli that place FB's first edges near REF's, then the modulator at the N taken
 |---|---|---|---|---|---|---|---|---|
 | IDLE (0) | 0 | 1 | 0 | 0 | 0 | 0 | 8 | START or HOP: PRECHARGE |
 | PRECHARGE (1) | 1 | 1 | 1 | 0 | 0 | 1 | 8 | after PRECHARGE.COLD: SEARCH, or CLOSE on BAND_OVR.BAND when BAND_OVR.ENABLE is set |
-| SEARCH (2) | 1 | 1 | 0 | 0 | 0 | 1 | 8 | search done within CAL_TOL: CLOSE, the band stored; beyond CAL_TOL: FAIL |
+| SEARCH (2) | 1 | 1 | 0 | 0 | 0 | 1 | 8 | search done within CAL_TOL and the pump's calibration ended: CLOSE, the band stored; beyond CAL_TOL: FAIL |
 | CLOSE (3) | 1 | 0 | 0 | 0 | 0 | 0 | loop's | after CLOSE.WAIT: FAST |
 | FAST (4) | 1 | 0 | 0 | 1 | 1 | 1 | loop's | after CLOSE.FAST: ACQUIRE |
 | ACQUIRE (5) | 1 | 0 | 0 | 0 | 1 | 1 | loop's | lock: LOCKED; no lock 999 REF cycles (4 us) after FAST began: REARM, ATTEMPTS + 1, or FAIL after two retries |
@@ -186,13 +204,42 @@ of 32 REF cycles from FAST on: a window is good when it holds 31 to 33 FB edges 
 high at none of its REF falling edges. Eight good windows in a row give lock, and two failing
 windows in a row lose it.
 
+**The pump's calibration** (hutil_cpcal) runs beside the band search, in the first SEARCH after
+each START (and after reset), so that it costs no start-up time. With hold high, cal_en high and
+icp_trim at 4 (80 uA), the pump's current flows through the calibration resistor into the
+comparator, and a successive approximation finds icp_cal from the most significant bit: each step
+sets its bit, waits CAL_TOL.PUMP_SETTLE REF cycles (32, 128 ns), raises cal_clk for two REF cycles,
+reads icmp two REF edges after that through two flops, and keeps the bit when icmp is 0 (the
+current not too large). The result is the largest code whose current is not above target, one step
+below it at most. A step takes PUMP_SETTLE + 4 REF cycles and there are six, 216 REF cycles
+(0.86 us) at the reset value, and a seventh at code 0, whose own decision the six do not make (1.01 us).
+The band search holds SEARCH for 360 REF cycles (1.44 us; the cold start at 14.4 in
+tb/hutil_ctrl_tb.sv), so at the reset value the calibration ends first and the cold starts of bench
+logic take as long as before it (2.23 and 2.45 us at N = 8.0 and 14.4). SEARCH waits for the
+calibration's end when PUMP_SETTLE is larger: at 63 it lasted 403 REF cycles (the same bench). The
+result holds until the next START: a HOP, a HOP's search, a retry after ACQUIRE's time-out and a
+search again after loss of lock keep it. A STOP, START or HOP that ends SEARCH early aborts it on
+that REF edge: cal_en and cal_clk fall, icp_cal returns to the last result (32 after reset), and
+the next SEARCH calibrates again. BAND_OVR.PUMP_ENABLE puts BAND_OVR.PUMP on icp_cal at once and
+skips the calibration; with BAND_OVR.ENABLE there is no SEARCH, so the pump runs on the last
+result.
+
+A die beyond the code's reach is not clamped silently: when the code ends at 63 with icmp still 0,
+or at 0 with icmp still 1 on code 0's own decision, STATUS.PUMP_FAIL and with it STATUS.CAL_FAIL
+and the cal_fail pin are set, and the IRQ flag FAIL rises. The loop still closes on the end code:
+its current is the nearest the code can give, so the loop runs at the channel with its bandwidth
+off by what the code could not correct, and ACQUIRE and the lock detector judge it as on any die.
+locked and cal_fail can then be high together; PUMP_FAIL holds, with the code, until the next
+START.
+
 ## Modes
 
-**Normal operation.** Software writes N_INT and FRAC, then START. The sequencer enables the
-analog part and precharges the filter to vmid with the pump held, searches the band by counting
-FB with the loop held, stores the band for the channel, closes the loop with the MMD and the PFD
-leaving reset together, runs fast gear, and waits for lock. The charge pump runs at the
-band-to-trim code of the band on the pins.
+**Normal operation.** Software writes N_INT and FRAC, then START. The sequencer enables the analog
+part and precharges the filter to vmid with the pump held, searches the band by counting FB with
+the loop held while the pump's magnitude code is calibrated, stores the band for the channel,
+closes the loop with the MMD and the PFD leaving reset together, runs fast gear, and waits for
+lock. The charge pump runs at the band-to-trim code of the band on the pins, times its calibrated
+magnitude code.
 
 **Fast gear.** For CLOSE.FAST REF cycles after each close, fast raises the pump current four
 times and shorts one half of R1, so the loop pulls in from the precharged VCTRL on a wider
@@ -206,6 +253,9 @@ supply and temperature since. START with TABLE_CAL set searches every stored cha
 
 **Band override.** With BAND_OVR.ENABLE set, START closes the loop on BAND_OVR.BAND after the
 precharge, with no search, and HOP uses that band in place of the band table.
+
+**Pump override.** With BAND_OVR.PUMP_ENABLE set, icp_cal is BAND_OVR.PUMP from the next REF edge
+and no calibration runs; clearing it returns icp_cal to the last calibration's result.
 
 **Loss of lock.** Two failing lock windows set the LOSS flag. With RERUN set the sequencer searches
 again at the N in use; otherwise it stays in LOCKED, and STATUS.LOCKED returns with lock.
@@ -389,15 +439,15 @@ netlist.
 
 ### Logic (hutil_ctrl and its modules)
 
-The REF domain holds hutil_regs, hutil_seq, hutil_bandcal, hutil_bandtable and hutil_lockdet
-(Registers, Sequencer). The FB domain holds hutil_modulus, with hutil_mash11 inside, and the FB edge
-counter hutil_edgecount, both reset by mmd_rst_n, which also holds FB low. The sequencer drives
-mmd_rst_n low only in IDLE, FAIL, REARM and CLOSE, and changes the FB side's mode (M = 8 for the
-search, or the loop) and N only on entry to those states, so they cross to FB while it is held;
-after mmd_rst_n rises the MMD gives no FB edge for M + 1 input periods, so no synchroniser is
-needed. A search count over W REF cycles at M = 8 holds N W / 8 FB edges at the target, so
-hutil_bandcal compares count x 2^13 (W = 64) or count x 2^14 (W = 32) with N x 65536 = {n_int,
-frac}.
+The REF domain holds hutil_regs, hutil_seq, hutil_bandcal, hutil_bandtable, hutil_lockdet and
+hutil_cpcal (Registers, Sequencer). The FB domain holds hutil_modulus, with hutil_mash11 inside,
+and the FB edge counter hutil_edgecount, both reset by mmd_rst_n, which also holds FB low. The
+sequencer drives mmd_rst_n low only in IDLE, FAIL, REARM and CLOSE, and changes the FB side's mode
+(M = 8 for the search, or the loop) and N only on entry to those states, so they cross to FB while
+it is held; after mmd_rst_n rises the MMD gives no FB edge for M + 1 input periods, so no
+synchroniser is needed. A search count over W REF cycles at M = 8 holds N W / 8 FB edges at the
+target, so hutil_bandcal compares count x 2^13 (W = 64) or count x 2^14 (W = 32) with N x 65536 =
+{n_int, frac}.
 
 **Modulator (hutil_mash11).** Two 16-bit accumulators on the rising edge of fb_clk:
 
@@ -430,11 +480,17 @@ synchroniser, which keeps edges 1 and 2 within 5/3 input periods of REF's and ed
 hutil_mmd loads 8 at reset instead, so on transistors the first moduli do nothing (What was not run
 or not met); in all else the MMD model times out like hutil_mmd.
 
-**Unit benches.** `make mash-tb` and `make logic-tb` run a self-checking Icarus bench of each module
-with the MMD model, each ending on the line "N passed, N failed": the modulator over 2^17 FB cycles
-a case against an integer reference of y[n], the first moduli's cycle lengths and edge windows, the
-search's choice and miss rule, the lock detector's windows, the registers, and hutil_ctrl around a
-behavioural plant, every pin against the sequencer's state on every REF cycle.
+**Unit benches.** `make mash-tb` and `make logic-tb` run a self-checking Icarus bench of each
+module with the MMD model, each ending on the line "N passed, N failed": the modulator over 2^17 FB
+cycles a case against an integer reference of y[n], the first moduli's cycle lengths and edge
+windows, the search's choice and miss rule, the lock detector's windows, the registers, the pump's
+calibration with the registers around a comparator on a die's pump gain (the code found against the
+law on twelve calibrations of dies 0.55 to 3.0 times nominal, both ends of the code beyond reach, a
+search interrupted, no calibration without START, the override and its read-back, a die whose sense
+node needs 200 ns, with the code to cal_clk timed on every step), and hutil_ctrl around a
+behavioural plant, every pin against the sequencer's state on every REF cycle (icp_trim at 4 and
+cal_en only in SEARCH while the pump calibrates, the code found beside the search, kept over a
+hop's search, and SEARCH waiting for a calibration of 63-cycle steps).
 
 ### Modulator in the transistor decks
 
@@ -479,6 +535,12 @@ The model is C++, event-driven, around the Verilated logic; bench model measures
   after the release (M_first is 8, or the pins if its reset loads them); the pins, sampled `sample`
   edges after each reload, govern the cycle after next; FB rises `delay` after the reload edge and
   stays high for one OUT2 period.
+- Charge pump's magnitude code c (icp_cal): both currents times g (1 + s (c - c0)), with the
+  die's gain g, the step s and the nominal code c0 from the parameter file (cp_die_gain,
+  cp_cal_step, cp_cal_nominal; 1, 0.02 and 32 where the file leaves them out, as bench model's
+  files do). At cal_clk's rise with cal_en, hold and en high the comparator answers
+  g (1 + s (c - c0)) > 1 + e (cp_cal_offset e, 0 by default) and holds it; a rise within
+  cp_cal_settle of a code change is counted as an early decision.
 - Logic: hutil_ctrl on REF and FB edges, or pins set directly with hutil_mash11 giving M.
 
 `hutil_model PARAMS figures` prints the channels, cold start and hops, with bandwidth and peaking
@@ -1073,19 +1135,26 @@ starvers); the rows are met with margin.
 
 Bench logic runs hutil_ctrl, Verilated, around the loop model on the typical corner's parameters:
 cold start at both ends of the range, a hop, loss and return of lock (from a step of the reference
-frequency), bad register input and calibration are among its cases. The calibration cases scale
-every band's tuning curve so that band 31 reads 4.10 GHz at mid-window at N = 8.0, which must not
-fail, or band 0 5.1 % below 7.2 GHz at N = 14.4, inside its reach, which must lock, or 9 % below,
-beyond it, which must fail. Bench reset runs the logic's RTL in Icarus with REF running and FB
-stopped: rst_n is low for 20 REF cycles, a START follows 100 cycles later and the search runs to
-FAIL; the figure counts the output bits that are x or z on any REF cycle from 1 ns after rst_n
-falls.
+frequency), bad register input and calibration are among its cases. The pump's code acts in all of
+them: on the nominal die it lands on 32 at both cold starts. Case pump_code_dies runs dies whose
+pump gives 0.70 and 1.45 times nominal, which land on codes 53 and 16 (0.994 and 0.986 of nominal)
+and lock at N = 11.0; case pump_code_out_of_reach runs 0.55 and 3.0 times, which end on 63 and 0
+with PUMP_FAIL, CAL_FAIL and the FAIL flag set, and lock on the end code (0.891 and 1.080 of
+nominal). The calibration cases scale every band's tuning curve so that band 31 reads 4.10 GHz at
+mid-window at N = 8.0, which must not fail, or band 0 5.1 % below 7.2 GHz at N = 14.4, inside its
+reach, which must lock, or 9 % below, beyond it, which must fail. Bench reset runs the logic's RTL
+in Icarus with REF running and FB stopped and icmp at 0: rst_n is low for 20 REF cycles, a START
+follows 100 cycles later and the search runs to FAIL, the pump's code to 63; the figure counts the
+output bits that are x or z on any REF cycle from 1 ns after rst_n falls.
 
 | figure | tt |
 |---|---|
-| logic.cases | 9 |
+| logic.cases | 11 |
 | logic.failures | 0 |
 | reset.unknown_outputs | 0 |
+
+Figures of `signoff sim signoff/hutil.toml logic` and `... reset` on the revision that added the
+pump's calibration (its cases and the reset test's 46 output bits included).
 
 ### Logic's flow (bench flow)
 
@@ -1106,9 +1175,9 @@ The constraints (flow/hutil_ctrl.sdc) are those of the pins' neighbours:
 | fb_clk | 1.6 ns | FB at its fastest: 5.0 GHz / 8 in the search |
 | REF and FB | asynchronous; each way a bound of one period of the launching clock, no hold | the Gray count crosses FB to REF one bit a sample; the channel, loop mode and mmd_rst_n change only while mmd_rst_n holds FB low |
 | reg_addr, reg_wdata, reg_we | input delay 0 to 1.0 ns from REF | the host launches at REF's edge at the pin, with no delay guaranteed |
-| reg_rdata and the analog controls | output delay 0 to 1.0 ns from REF | settled within a quarter of REF |
+| reg_rdata and the analog controls (icp_cal, cal_en and the comparator's clock cal_clk among them) | output delay 0 to 1.0 ns from REF | settled within a quarter of REF |
 | m[4:0] | settled 833 ps after FB's edge, no hold asked | the MMD samples m three input periods after its reload: 833 ps at 3.6 GHz, the fastest input while the modulator moves m |
-| pfd_up, pfd_dn, rst_n | 1.0 ns bound, no hold | asynchronous, each taken by a synchroniser |
+| pfd_up, pfd_dn, icmp, rst_n | 1.0 ns bound, no hold | asynchronous, each taken by a synchroniser |
 
 Figures of bench flow in the clean-clone CI run of 0b3f5b2, the same to the last digit in those
 of 71fc456 and 5c78b43 and in `make flow` run alone on 0b3f5b2's logic (10 minutes of wall time
@@ -1377,6 +1446,13 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
+- The charge pump's calibration ran in the logic's benches and the loop model only: the pump cell
+  that takes icp_cal and cal_en and its comparator are not on this revision, and hutil_top has no
+  pins for them. The model's law (2 % a code step about code 32) and the comparator's threshold at
+  target are its defaults, not measured; the sense node's settling after a code change, which
+  PUMP_SETTLE must cover, was not measured here. Bench model runs the nominal die only, on which
+  the code lands on 32 and changes nothing; its linear-loop bandwidth figures take the pump's
+  curves as measured and do not scale them by a die's code.
 
 Not met:
 

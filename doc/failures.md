@@ -490,6 +490,15 @@ deck and corner that showed them.
   Fix: reset values 96 and 16 REF cycles (hutil_regs); 0 sequence errors at every corner.
 - **Icarus's $isunknown reported unknown on some fully known concatenations.** The reset test
   reads the output bits one at a time.
+- **Whole-register reads of N_TAKEN_INT broke when the pump's code took its spare bits.** Bench
+  logic's hop and refusal cases compared the register with N's integer part and failed once bits
+  13:8 carried icp_cal (32 on the nominal die). Cause: all sixteen addresses are in use, and bits
+  that read 0 are part of what software sees. Fix: the benches take bits 7:0, and the datasheet's
+  register section says that a whole-register compare must.
+- **The pump's unit bench read 32 to 59 REF cycles from a code change to cal_clk with 32 set.** It
+  counted from the last change of icp_cal, and on a nominal die the first trial (32) equals the
+  code before it, so no change marked the step's start. Fix: counted from cal_en's rise as well;
+  32 on every step since.
 
 ## Loop model
 
