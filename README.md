@@ -18,7 +18,8 @@ half the current on the VCO's control voltage and band code, so that its free-ru
 The analog blocks are hand-written SPICE subcircuits, one a file in `spice/`: `hutil_bias`,
 `hutil_pfd`, `hutil_cp`, `hutil_lpf`, `hutil_vco`, `hutil_ilfd`, `hutil_mmd`, `hutil_outbuf`
 (`spice/hutil_top.sp` wires them). The logic is SystemVerilog in `rtl/` (top `hutil_ctrl`: band
-search, band and trim tables, lock detect, sequencer, registers, around the modulator
+search, band and trim tables, lock detect, the charge pump's magnitude calibration, sequencer,
+registers, around the modulator
 `hutil_mash11`, which also acts in the transistor runs through ngspice's d_cosim). The loop model
 (`model/`, C++, event-driven around the Verilated logic) takes its parameters from block
 simulations at each corner (bench model). Benches are in
