@@ -1195,8 +1195,27 @@ and 40 CPU-minutes on 8 cores, 25 of them detailed routing):
 The worst setup path is m[4] through the modulator's adders at the slow Liberty; the worst hold
 paths are the register bus's inputs, whose capture flops sit behind a clock tree of about 135 ps
 at the fast Liberty. Without its hold margin the flow leaves -2.5 ps of hold slack at the fast
-Liberty with the derate (the planted fault flow_no_hold_margin, caught in the same CI run). The power estimate is above the
-plan's 1 mW for the logic; the band table's 16 entries hold most of its registers.
+Liberty with the derate (the planted fault flow_no_hold_margin, caught in the same CI run). The
+power estimate is above the plan's 1 mW for the logic; the band table's 16 entries hold most of its
+registers.
+
+On the revision that added the pump's calibration (hutil_cpcal and its register fields), bench
+flow ran once (`make flow`, on a machine shared with other runs; 1268 s in the flow's stage log):
+
+| figure | with the pump's calibration |
+|---|---|
+| cells in the flow's synthesis statistics | 8765 |
+| core | 3314 um^2 |
+| setup slack, slow / fast Liberty, 5 % derate | 0.0906 / 0.5203 ns |
+| hold slack, slow / fast Liberty, 5 % derate | 0.0556 / 0.0191 ns |
+| detailed-routing violations | 0 |
+| power at the typical Liberty in lock (as above) | 1.06 mW |
+
+Its worst setup path ends at the modulator's y register at the slow Liberty; its worst hold path
+at the fast Liberty ends at the FB count's REF-side register (19.1 ps), the IRQ flags' register
+2.2 ps behind. The calibration's flops keep 40 ps or more of hold slack on their reset's release
+at the fast Liberty, and the path from icmp to its first synchroniser flop 1.10 ns of setup slack
+at the slow. The planted fault flow_no_hold_margin was not run on this logic.
 
 ### Development decks
 
