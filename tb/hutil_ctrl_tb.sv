@@ -295,7 +295,7 @@ module hutil_ctrl_tb;
     endtask
 
     initial begin
-        int cycles, stored_14, stored_13;
+        int cycles, stored_14, stored_13, decisions_before;
         logic [15:0] d;
 
         cold_path = '{IDLE, PRECHARGE, SEARCH, CLOSE, FAST, ACQUIRE, LOCKED};
@@ -490,6 +490,32 @@ module hutil_ctrl_tb;
                   $sformatf("SEARCH %0d REF cycles with the pump's steps at 63 (6 x 67, and the edge after)", entered[4] - entered[3]));
         check(icp_cal == 6'd44, $sformatf("pump code %0d at gain 0.8 (44)", icp_cal));
         write(4'h6, {6'd32, 10'd72});
+
+        // R37: a HOP 100 REF cycles into SEARCH aborts the calibration with the search; the last
+        // code returns at once, and the search that follows calibrates in full
+        pump_gain = 1.1;                 // code 27
+        set_n(13.0);
+        command(16'h0F09);
+        wait_state(SEARCH, 400, cycles);
+        repeat (100) @(negedge ref_clk);
+        check(cal_en === 1'b1 && dut.u_seq.state_q == SEARCH, "R37: calibrating 100 cycles into SEARCH");
+        command(16'h0F0A);
+        check(cal_en === 1'b0 && icp_cal == 6'd44 && dut.u_seq.state_q == PRECHARGE,
+              $sformatf("R37: HOP in SEARCH: cal_en %b, code %0d (44 kept), state %0d", cal_en, icp_cal, dut.u_seq.state_q));
+        decisions_before = pump_decisions;
+        wait_state(LOCKED, 4000, cycles);
+        check(icp_cal == 6'd27 && pump_decisions - decisions_before == 6,
+              $sformatf("R37: the next search calibrates: code %0d (27), %0d decisions", icp_cal,
+                        pump_decisions - decisions_before));
+
+        // STOP in SEARCH: the calibration stops on the same edge; the code is kept
+        pump_gain = 0.9;
+        command(16'h0F09);
+        wait_state(SEARCH, 400, cycles);
+        repeat (50) @(negedge ref_clk);
+        command(16'h0F10);
+        check(dut.u_seq.state_q == IDLE && cal_en === 1'b0 && cal_clk === 1'b0 && icp_cal == 6'd27,
+              $sformatf("STOP in SEARCH: IDLE, cal_en %b, code %0d (27 kept)", cal_en, icp_cal));
 
         // STOP
         write(4'h0, 16'h0010);

@@ -490,7 +490,8 @@ search interrupted, no calibration without START, the override and its read-back
 node needs 200 ns, with the code to cal_clk timed on every step), and hutil_ctrl around a
 behavioural plant, every pin against the sequencer's state on every REF cycle (icp_trim at 4 and
 cal_en only in SEARCH while the pump calibrates, the code found beside the search, kept over a
-hop's search, and SEARCH waiting for a calibration of 63-cycle steps).
+hop's search, SEARCH waiting for a calibration of 63-cycle steps, and a HOP and a STOP 100 and 50
+REF cycles into SEARCH stopping it on that edge with the last code kept).
 
 ### Modulator in the transistor decks
 
