@@ -342,18 +342,39 @@ DIV_MEASURE = 6                       # VCO periods measured in a divider run (t
                                       # free-running divider's)
 VCO_TSTEP_MAX = 5e-12                 # above about 6 ps trap stalls on slow bands
 DIV_BANDS = (0, 16)                   # bands whose run also holds a free-running divider
-DV_KVCO = 0.05
+VCO_POINTS = 9                        # tuning-curve points a band, the window's ends included:
+                                      # 50 mV apart at 0.7 V, so that a bend in Kvco shows
+                                      # between the channels (R32)
+MID = VCO_POINTS // 2                 # the window's middle, vdd/2
+DRIFT_POINTS = (0, MID - 1, MID + 1, VCO_POINTS - 1)   # the drift decks' levels: the ends and
+                                      # the middle +-1 step; the rest from the corner's shape
 
 
 def vco_levels(vdd):
-    """The window's ends and the middle +-50 mV (Kvco/f as bench vco reads it); the middle's
-    frequency is the mean of its neighbours'."""
-    mid = vdd / 2
-    return [WINDOW_MARGIN, mid - DV_KVCO, mid + DV_KVCO, vdd - WINDOW_MARGIN]
+    """VCO_POINTS control levels evenly across the window, its middle (vdd/2) one of them."""
+    return list(np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, VCO_POINTS))
 
 
-def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
-    """hutil_vco on one band, VCTRL stepped through vco_levels(), its out injecting the tracking
+def mid_frequency(f):
+    """f_vco at the window's middle from a curve on vco_levels()."""
+    return float(f[MID])
+
+
+def kvco_f_mid(levels, f):
+    """Kvco/f at the window's middle: the slope between the levels either side of it (the
+    middle's neighbours), over the middle's frequency (interpolated where no level sits there)."""
+    v, f = np.asarray(levels, dtype=float), np.asarray(f, dtype=float)
+    mid = 0.5 * (v[0] + v[-1])
+    lo = np.nonzero(v < mid - 1e-9)[0]
+    hi = np.nonzero(v > mid + 1e-9)[0]
+    if v.size != f.size or lo.size == 0 or hi.size == 0:
+        raise ModelError("a tuning curve needs levels either side of the window's middle")
+    a, b = lo[-1], hi[0]
+    return float((f[b] - f[a]) / (v[b] - v[a]) / np.interp(mid, v, f))
+
+
+def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag="", levels=None):
+    """hutil_vco on one band, VCTRL stepped through levels (default vco_levels()), its out injecting the tracking
     divider (its load in the loop, locked, into hutil_outbuf and the clock-tree load). With
     divider, a second hutil_ilfd on the same band runs free (inj held low, out on its next
     stage's input capacitance), for the divider's free-running ratio, read at the window's ends
@@ -368,7 +389,7 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
 
     def gap(d):                       # see bench vco: no breakpoint gap a whole number of steps
         return (np.floor(d / tstep) + 0.37) * tstep
-    levels = vco_levels(vdd)
+    levels = vco_levels(vdd) if levels is None else levels
     t, pts, windows = 0.0, [], []
     for i, v in enumerate(levels):
         settle = (2 if i == 0 else 1) * VCO_SETTLE / f_slow + (0.3e-9 if i == 0 else 0.03e-9)
@@ -628,20 +649,36 @@ def band_serving(table, levels, f):
             if best_d is None or d < best_d:
                 best, best_d = b, d
     if best is None:
-        best = int(np.argmin(np.abs(np.log(np.mean(table[:, 1:3], axis=1) / f))))
+        middle = [np.interp(mid, levels, row) for row in table]
+        best = int(np.argmin(np.abs(np.log(np.asarray(middle) / f))))
     return best
 
 
-def scaled_table(table, measured):
+def scaled_table(table, measured, levels=None, at=None):
     """Every band's curve at other conditions: table times the mean ratio, level by level, of
-    the bands measured there (measured: band -> curve), with the measured bands as measured."""
+    the bands measured there (measured: band -> curve), with the measured bands as measured.
+    With at (indices into levels), the measured curves hold only those levels: each band's
+    ratio is interpolated in the control voltage between them, so that a measured band keeps
+    its measured points and takes the table's shape between them."""
     table = _finite(table, "tuning curves")
     if not measured:
         raise ModelError("no band measured at the other conditions")
-    ratio = np.mean([_finite(f, "measured curve") / table[b] for b, f in measured.items()], axis=0)
-    out = table * ratio
-    for b, f in measured.items():
-        out[b] = f
+    cols = list(range(table.shape[1])) if at is None else list(at)
+    if levels is not None and len(levels) != table.shape[1]:
+        raise ModelError("levels and tuning curves differ in length")
+    if at is not None and (levels is None or cols != sorted(set(cols)) or len(cols) < 2):
+        raise ModelError("measured levels must be rising indices into levels")
+
+    def full(b, f):
+        f = _finite(f, "measured curve")
+        if f.shape != (len(cols),):
+            raise ModelError(f"band {b}'s measured curve has {f.size} points, {len(cols)} expected")
+        r = f / table[b][cols]
+        return r if at is None else np.interp(levels, np.asarray(levels)[cols], r)
+    ratios = {b: full(b, f) for b, f in measured.items()}
+    out = table * np.mean(list(ratios.values()), axis=0)
+    for b, r in ratios.items():
+        out[b] = table[b] * r
     return out
 
 
@@ -842,10 +879,10 @@ def band_guess(measured, band, c):
     return 1 / max(periods[b] + slope * (band - codes[b]), 0.3 * periods[b]), 1.35
 
 
-def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag=""):
+def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag="", levels=None):
     """One band's run; once more with wider windows if a window held too few edges."""
     for attempt in (spread, 1.8):
-        text, windows, name = vco_deck(c, band, f_guess, attempt, divider, inc, tag)
+        text, windows, name = vco_deck(c, band, f_guess, attempt, divider, inc, tag, levels)
         hb.run(text, name)
         t, waves = hb.read_wrdata(os.path.join(hb.run_dir(), name + ".dat"), 3 if divider else 2)
         try:
@@ -907,16 +944,17 @@ def drift_tables(c, pool, table, levels):
     incs = [includes_at(f"drift{k}", vdd=v, temp=t) for k, (v, t) in enumerate(DRIFT_CONDITIONS)]
 
     def submit(k, b):
-        return pool.submit(run_vco_band, c, b, float(np.mean(table[b][1:3])), 1.5, False,
-                           incs[k], f"drift{k}")
+        return pool.submit(run_vco_band, c, b, mid_frequency(table[b]), 1.5, False,
+                           incs[k], f"drift{k}", [levels[j] for j in DRIFT_POINTS])
     runs = {k: {ref: submit(k, ref)} for k in range(len(DRIFT_CONDITIONS))}
     measured = {k: {ref: r[ref].result()[0]} for k, r in runs.items()}
     for k in (0, 1):
-        guess = scaled_table(table, measured[k])
+        guess = scaled_table(table, measured[k], levels, DRIFT_POINTS)
         more = {band_serving(guess, levels, f) for f in f_ch} - {ref}
         extra = {b: submit(k, b) for b in sorted(more)}
         measured[k].update({b: r.result()[0] for b, r in extra.items()})
-    tables = [scaled_table(table, measured[k]) for k in range(len(DRIFT_CONDITIONS))]
+    tables = [scaled_table(table, measured[k], levels, DRIFT_POINTS)
+              for k in range(len(DRIFT_CONDITIONS))]
     return tables, {k: sorted(m) for k, m in measured.items()}, ref
 
 
@@ -963,7 +1001,7 @@ def characterise(c, pool):
                 for b in bands}
         for b, r in runs.items():
             f_bands[b], free = r.result()
-            measured[b] = float(np.mean(f_bands[b][1:3]))
+            measured[b] = mid_frequency(f_bands[b])
             if free is not None:
                 ratios[b] = free
     # each pair guessed from the bands measured before it, the nearest first
@@ -1104,7 +1142,7 @@ def emit_blocks(c, m):
     table = m["vco_table"]
     for b in range(32):
         f = table[b]
-        hb.emit("kvco_per_v", (f[2] - f[1]) / (2 * DV_KVCO) / np.mean(f[1:3]))
+        hb.emit("kvco_per_v", kvco_f_mid(m["levels"], f))
     hb.emit("vco_fit_error_pct", m["vco_fit_err"])
     hb.emit("vco_check_error_pct", m["vco_check_err"])
     for b, r in sorted(m["ratios"].items()):
@@ -1122,7 +1160,7 @@ def emit_blocks(c, m):
     hb.emit("lpf_pre_switch_pct", h["pre_pct"])
     hb.emit("lpf_drop_max_v", h["drop_max"])
     tables, measured, ref = m["drift"]
-    f_cold, f_hot = (np.mean(tables[k][ref][1:3]) for k in (0, 1))
+    f_cold, f_hot = (mid_frequency(tables[k][ref]) for k in (0, 1))
     hb.emit("vco_drift_pct", (f_cold / f_hot - 1) * 100)
     hb.emit("mmd_delay_ps", m["mmd"]["delay"] * 1e12)
     hb.emit("mmd_first_edge", m["mmd"]["first"])
@@ -1143,28 +1181,24 @@ def read_params(path):
 
 
 def kvco_per_band(params):
-    """Kvco/f at mid-window of every band, from a parameter file's tuning curves (their middle
-    two points are the middle +-50 mV)."""
-    k = []
-    for b in range(32):
-        f = params[f"vco_band_{b}"]
-        k.append((f[2] - f[1]) / (params["vco_v"][2] - params["vco_v"][1]) / np.mean(f[1:3]))
-    return np.array(k)
+    """Kvco/f at mid-window of every band, from a parameter file's tuning curves
+    (kvco_f_mid)."""
+    return np.array([kvco_f_mid(params["vco_v"], params[f"vco_band_{b}"]) for b in range(32)])
 
 
 F_SERVED = (4.0e9, 7.2e9)     # f_vco the bands must serve
 
 
 def kvco_spans(params):
-    """Kvco/f of every band on each segment of its tuning curve (low end to middle-50 mV, the
-    middle, middle+50 mV to the high end), NaN on bands that serve no part of F_SERVED."""
+    """Kvco/f of every band on each segment of its tuning curve (one row a segment, low end
+    first), NaN on bands that serve no part of F_SERVED."""
     v = params["vco_v"]
-    out = np.full((3, 32), np.nan)
+    out = np.full((len(v) - 1, 32), np.nan)
     for b in range(32):
         f = params[f"vco_band_{b}"]
         if f[-1] < F_SERVED[0] or f[0] > F_SERVED[1]:
             continue
-        for j in range(3):
+        for j in range(len(v) - 1):
             out[j, b] = (f[j + 1] - f[j]) / (v[j + 1] - v[j]) / (0.5 * (f[j] + f[j + 1]))
     return out
 

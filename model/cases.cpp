@@ -114,7 +114,86 @@ std::pair<int, int> end_bands(const Params& p, double f_vco) {
     return {lo_band, hi_band};
 }
 
+// The time-domain model's response at channel n: a cold start through the logic, lock, then
+// 30 ps tones on REF over six base periods (the modulator's noise averages out of each to a
+// few tenths of a percent). Returns false where it does not lock within 10 us; pins and vctrl
+// as the tones start.
+bool event_response(const Params& p, double n, Response& r, Pins& pins, double& vctrl) {
+    Channel c = Channel::of(n);
+    Loop loop(p, std::make_unique<LogicControl>());
+    cold_start(loop, c, 4e-6);
+    if (!run_to_lock(loop, 6e-6)) return false;
+    loop.run(1e-6);
+    pins = loop.pins();
+    vctrl = loop.vctrl();
+    std::vector<int> tones;
+    for (int k = 2; k <= 48; k += 2) tones.push_back(k);
+    for (int k : {56, 64, 80}) tones.push_back(k);
+    r = measure_response(loop, c.n(), tones, p.f_ref / 1000, 30e-12, 2e-6, 6);
+    return true;
+}
+
 }  // namespace
+
+std::vector<double> sweep_channels() {
+    std::vector<double> n;
+    for (int k = 80; k <= 144; ++k) n.push_back(k / 10.0);
+    return n;
+}
+
+ChannelPoint channel_point(const Params& p, double n, int band, int trim, int die) {
+    ChannelPoint x;
+    x.n = n;
+    x.band = band;
+    x.trim = trim;
+    x.die = die;
+    double f = 2 * n * p.f_ref;
+    x.vctrl = vctrl_for(p, band, f, 0);
+    if (x.vctrl < 0)
+        throw std::runtime_error("band " + std::to_string(band) + " does not reach N = " +
+                                 std::to_string(n).substr(0, 5) + " between 0 and vdd");
+    // in lock f_vco = 2 N f_ref, so Kvco/(2N) = Kvco/f_vco x f_ref
+    x.kvco_f = p.kvco(band, x.vctrl) / f;
+    x.icp = 0.5 * (p.icp_up(false, trim).at(x.vctrl) + p.icp_dn(false, trim).at(x.vctrl));
+    LinearLoop lin{x.icp, x.kvco_f * p.f_ref, p.r1a + p.r1b, p.c1, p.c2, p.r3, p.c3};
+    x.bandwidth = lin.bandwidth();
+    x.peaking_db = lin.peaking_db();
+    return x;
+}
+
+bool logic_pick(const Params& p, double n, int& band, int& trim, double& vctrl) {
+    Loop loop(p, std::make_unique<LogicControl>());
+    logic_start(loop, Channel::of(n));
+    loop.write_reg(CTRL, START);
+    if (!run_to_lock(loop, 10e-6)) return false;
+    loop.run(0.5e-6);
+    band = loop.band();
+    trim = loop.pins().trim;
+    // VCTRL's mean over the last 32 REF cycles (the modulator moves it each cycle)
+    const auto& r = loop.records();
+    double sum = 0;
+    for (size_t k = r.size() - 32; k < r.size(); ++k) sum += r[k].vctrl;
+    vctrl = sum / 32;
+    return true;
+}
+
+size_t worst_bandwidth(const std::vector<ChannelPoint>& points, double centre) {
+    if (points.empty()) throw std::runtime_error("no channel to rank");
+    size_t w = 0;
+    for (size_t k = 1; k < points.size(); ++k)
+        if (std::abs(std::log(points[k].bandwidth / centre)) >
+            std::abs(std::log(points[w].bandwidth / centre)))
+            w = k;
+    return w;
+}
+
+size_t worst_peaking(const std::vector<ChannelPoint>& points) {
+    if (points.empty()) throw std::runtime_error("no channel to rank");
+    size_t w = 0;
+    for (size_t k = 1; k < points.size(); ++k)
+        if (points[k].peaking_db > points[w].peaking_db) w = k;
+    return w;
+}
 
 double drift_blend(const Params& p, int a, int b, double w, int band, double v) {
     w = std::clamp(w, 0.0, 1.0);
@@ -197,35 +276,83 @@ int figures(const Params& p) {
     const double t_ref = 1 / p.f_ref;
     int failures = 0;
 
-    // bandwidth and peaking at three channels, from a cold start through the logic
-    for (double n : {8.0, 11.2, 14.4}) {
-        Channel c = Channel::of(n);
-        Loop loop(p, std::make_unique<LogicControl>());
-        cold_start(loop, c, 4e-6);
-        if (!run_to_lock(loop, 6e-6)) {
+    // bandwidth and peaking at every channel (R32): the linear loop on the band and trim code
+    // the logic picks, at the VCTRL of lock, on every pump die; the time-domain model at the
+    // worst channels, whose figures then stand for their linear ones
+    std::vector<Params> pumps{p};
+    for (size_t k = 0; k < p.pump_dies.size(); ++k) pumps.push_back(p.on_die(k));
+    if (p.pump_dies.empty())
+        note("bandwidth and peaking on the nominal pump alone: the parameters hold no calibrated pump die");
+    std::vector<std::vector<ChannelPoint>> sweep;   // [channel][pump]
+    for (double n : sweep_channels()) {
+        int band, trim;
+        double v_loop;
+        if (!logic_pick(p, n, band, trim, v_loop)) {
             note("N = " + std::to_string(n).substr(0, 5) + ": no lock in 10 us, no bandwidth");
             ++failures;
             continue;
         }
-        loop.run(1e-6);
-        std::vector<int> tones;
-        for (int k = 2; k <= 48; k += 2) tones.push_back(k);
-        for (int k : {56, 64, 80}) tones.push_back(k);
-        // 30 ps tones over six base periods: the modulator's noise averages out of each to a
-        // few tenths of a percent
-        Response r = measure_response(loop, c.n(), tones, p.f_ref / 1000, 30e-12, 2e-6, 6);
-        emit("bandwidth_mhz", r.bandwidth() / 1e6);
-        emit("peaking_db", r.peaking_db());
-        const Pins& s = loop.pins();
-        double v = loop.v_in();
-        LinearLoop lin{0.5 * (p.icp_up(false, s.trim).at(v) + p.icp_dn(false, s.trim).at(v)),
-                       p.kvco(s.band, loop.vctrl()) / (2 * c.n()),
-                       p.r1a + p.r1b, p.c1, p.c2, p.r3, p.c3};
-        emit("bandwidth_linear_mhz", lin.bandwidth() / 1e6);
-        emit("peaking_linear_db", lin.peaking_db());
-        emit("channel_band", s.band);
-        emit("channel_trim", s.trim);
-        emit("channel_vctrl_mv", loop.vctrl() * 1e3);
+        std::vector<ChannelPoint> at;
+        for (size_t k = 0; k < pumps.size(); ++k)
+            at.push_back(channel_point(pumps[k], n, band, trim, k ? p.pump_dies[k - 1].seed : 0));
+        char line[200];
+        std::snprintf(line, sizeof line,
+                      "channel %.1f: band %d, trim %d, VCTRL %.0f mV (loop %.0f mV), Kvco/f %.3f /V, "
+                      "Icp %.1f uA: %.2f MHz, %.2f dB (linear, nominal pump)",
+                      n, band, trim, at[0].vctrl * 1e3, v_loop * 1e3, at[0].kvco_f,
+                      at[0].icp * 1e6, at[0].bandwidth / 1e6, at[0].peaking_db);
+        note(line);
+        sweep.push_back(at);
+    }
+    if (!sweep.empty()) {
+        std::vector<ChannelPoint> all;
+        for (const auto& at : sweep) all.insert(all.end(), at.begin(), at.end());
+        size_t wb = worst_bandwidth(all, BANDWIDTH_CENTRE), wp = worst_peaking(all);
+        // the time domain at the lowest and the highest bandwidth (one of them the worst) and
+        // at the highest peaking
+        size_t lo = 0, hi = 0;
+        for (size_t k = 1; k < all.size(); ++k) {
+            if (all[k].bandwidth < all[lo].bandwidth) lo = k;
+            if (all[k].bandwidth > all[hi].bandwidth) hi = k;
+        }
+        std::vector<size_t> runs{lo};
+        for (size_t w : {hi, wp})
+            if (std::find(runs.begin(), runs.end(), w) == runs.end()) runs.push_back(w);
+        const size_t per = pumps.size();
+        for (size_t w : runs) {
+            ChannelPoint& x = sweep[w / per][w % per];
+            Response r;
+            Pins pins;
+            double v;
+            if (!event_response(pumps[w % per], x.n, r, pins, v)) {
+                note("N = " + std::to_string(x.n).substr(0, 5) + ": no lock in the time-domain run");
+                ++failures;
+                continue;
+            }
+            emit("bandwidth_linear_mhz", x.bandwidth / 1e6);
+            emit("peaking_linear_db", x.peaking_db);
+            emit("channel_band", pins.band);
+            emit("channel_trim", pins.trim);
+            emit("channel_vctrl_mv", v * 1e3);
+            emit("channel_kvco_per_v", x.kvco_f);
+            emit("channel_icp_ua", x.icp * 1e6);
+            x.bandwidth = r.bandwidth();
+            x.peaking_db = r.peaking_db();
+            char line[160];
+            std::snprintf(line, sizeof line, "channel %.1f (pump %d): time domain %.2f MHz, %.2f dB",
+                          x.n, x.die, x.bandwidth / 1e6, x.peaking_db);
+            note(line);
+        }
+        // each channel's worst over the pumps, once
+        for (const auto& at : sweep) {
+            const ChannelPoint& b = at[worst_bandwidth(at, BANDWIDTH_CENTRE)];
+            emit("bandwidth_mhz", b.bandwidth / 1e6);
+            emit("peaking_db", at[worst_peaking(at)].peaking_db);
+        }
+        emit("bandwidth_worst_n", all[wb].n);
+        emit("peaking_worst_n", all[wp].n);
+        emit("bandwidth_worst_die", all[wb].die);
+        emit("peaking_worst_die", all[wp].die);
     }
 
     // cold start at 3.6 GHz

@@ -56,6 +56,31 @@ Drift drift_case(const Params& p, int from, int step, int to, double n_from, dou
 // f_vco of condition table a moving to b, weight w in 0..1
 double drift_blend(const Params& p, int a, int b, double w, int band, double v);
 
+// The every-channel sweep (R32). One channel on one pump die: the band and trim code the logic
+// settles on in a cold start, the control voltage of lock on that band's curve,
+// f_vco(band, vctrl) = 2 N f_ref, and there Kvco/f and the pump's current (UP + DN)/2 at the
+// trim code; the linear loop's bandwidth and peaking on them.
+struct ChannelPoint {
+    double n = 0;
+    int band = -1, trim = -1;
+    int die = 0;                        // the pump die's seed; 0 the nominal pump
+    double vctrl = 0, kvco_f = 0, icp = 0;
+    double bandwidth = 0, peaking_db = 0;
+};
+// N = 8.0, 8.1, ... 14.4: the channels from 2.0 to 3.6 GHz in steps of 25 MHz
+std::vector<double> sweep_channels();
+// The linear loop at channel n on band and trim, on p's pump (Params::on_die for a die)
+ChannelPoint channel_point(const Params& p, double n, int band, int trim, int die = 0);
+// The band and trim code the logic holds once locked after a cold start at channel n, and
+// the mean control voltage then; false where it does not lock within 10 us
+bool logic_pick(const Params& p, double n, int& band, int& trim, double& vctrl);
+// The worst of points: the bandwidth farthest from `centre` by ratio, the highest peaking (the
+// first of equals)
+size_t worst_bandwidth(const std::vector<ChannelPoint>& points, double centre);
+size_t worst_peaking(const std::vector<ChannelPoint>& points);
+// The specification's bandwidth, 4 to 8 MHz: its middle by ratio ranks the channels
+constexpr double BANDWIDTH_CENTRE = 5.657e6;
+
 int figures(const Params& p);
 int settle(const Params& p, const std::string& case_file, const std::string& out_file);
 int charges(const Params& p, const std::string& edge_file, const std::string& out_file);

@@ -54,6 +54,14 @@ struct Params {
     std::vector<Curve> ilfd_ratio;
     double ilfd_lock_low = -0.3, ilfd_lock_high = 0.4;
 
+    // drawn charge pump dies after the pump's calibration (optional): each die's UP and DN
+    // magnitudes at each trim code in normal gear; without them the nominal pump stands alone
+    struct PumpDie {
+        int seed;
+        std::array<Curve, 8> up, dn;
+    };
+    std::vector<PumpDie> pump_dies;
+
     // multi-modulus divider
     double mmd_delay = 50e-12;
     int mmd_sync = 2;
@@ -65,6 +73,8 @@ struct Params {
     double ilfd_ratio_at(int band, double v) const;
     const Curve& icp_up(bool fast, int trim) const { return cp_up[fast][trim]; }
     const Curve& icp_dn(bool fast, int trim) const { return cp_dn[fast][trim]; }
+    // these parameters with pump die k's normal-gear currents (fast gear kept nominal)
+    Params on_die(size_t k) const;
 
     // reads "key value ..." lines (# comments); throws std::runtime_error on a missing or
     // garbled entry

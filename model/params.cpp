@@ -129,6 +129,22 @@ Params Params::read(const std::string& path) {
         p.ilfd_bands.push_back(int(b));
         p.ilfd_ratio.push_back(curve(e, ilfd_v, "ilfd_ratio_" + std::to_string(int(b))));
     }
+    if (e.count("pump_dies")) {
+        for (double s : get(e, "pump_dies")) {
+            if (s != std::floor(s) || s < 1) throw std::runtime_error("pump_dies must be seed numbers");
+            std::string die = "pump_die_" + std::to_string(int(s));
+            Params::PumpDie d{int(s), {}, {}};
+            const auto& v = get(e, die + "_v");
+            for (int code = 0; code < 8; ++code) {
+                d.up[code] = curve(e, v, die + "_up_" + std::to_string(code));
+                d.dn[code] = curve(e, v, die + "_dn_" + std::to_string(code));
+                for (const Curve* c : {&d.up[code], &d.dn[code]})
+                    for (double i : c->y)
+                        if (!(i > 0)) throw std::runtime_error(die + ": a current is not positive");
+            }
+            p.pump_dies.push_back(d);
+        }
+    }
     p.ilfd_lock_low = scalar(e, "ilfd_lock_low");
     p.ilfd_lock_high = scalar(e, "ilfd_lock_high");
     p.mmd_delay = scalar(e, "mmd_delay");
@@ -140,6 +156,14 @@ Params Params::read(const std::string& path) {
         if (!(v > 0)) throw std::runtime_error("a parameter that must be positive is not");
     if (p.mmd_sample < 1 || p.mmd_sync < 0) throw std::runtime_error("mmd_sync or mmd_sample out of range");
     return p;
+}
+
+Params Params::on_die(size_t k) const {
+    Params q = *this;
+    const PumpDie& d = pump_dies.at(k);
+    q.cp_up[0] = d.up;
+    q.cp_dn[0] = d.dn;
+    return q;
 }
 
 }  // namespace hutil

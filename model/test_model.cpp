@@ -268,11 +268,170 @@ static void parameter_file_errors() {
     std::remove(path);
 }
 
+// 32 bands 3 % apart (7.6 to 3.9 GHz at mid-window), each f_b exp(k (v - 0.35)) on 41 points over 0..0.7 V (Kvco/f = k at
+// every control voltage, to the chords' 0.4 %), k_high above v_bend on band `bent` (or none);
+// the pump 80 uA at every code, so that the loop gain follows Kvco/f alone.
+static Params banded(double k, int bent = -1, double v_bend = 0.7, double k_high = 0) {
+    Params p = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 100e6, 14.4);
+    for (int b = 0; b < 32; ++b) {
+        double f_mid = 7.6e9 / (1 + 0.03 * b);
+        Curve c;
+        for (int j = 0; j <= 40; ++j) {
+            double v = 0.7 * j / 40;
+            double f = f_mid * std::exp(k * (v - 0.35));
+            if (b == bent && v > v_bend)
+                f = f_mid * std::exp(k * (v_bend - 0.35) + k_high * (v - v_bend));
+            c.x.push_back(v);
+            c.y.push_back(f);
+        }
+        p.vco[b] = c;
+    }
+    return p;
+}
+
+static void every_channel() {
+    std::vector<double> ns = sweep_channels();
+    check(ns.size() == 65 && near(ns.front(), 8.0, 1e-12) && near(ns.back(), 14.4, 1e-12) &&
+              near(ns[36], 11.6, 1e-12),
+          "sweep: N = 8.0 to 14.4 in 65 steps of 0.1");
+
+    // the linear loop at a channel: Kvco/f 0.4 /V x 250 MHz = 100 MHz/V, 80 uA: the plan's 5.8 MHz
+    Params flat_k = banded(0.4);
+    ChannelPoint x = channel_point(flat_k, 11.6, 10, 4);
+    check(near(flat_k.f_vco(10, x.vctrl), 2 * 11.6 * 250e6, 1e3), "sweep: VCTRL of lock on the band's curve");
+    check(near(x.kvco_f, 0.4, 0.004) && near(x.icp, 80e-6, 1e-12), "sweep: Kvco/f and Icp at the lock");
+    check(near(x.bandwidth, 5.85e6, 0.06e6) && near(x.peaking_db, 1.0, 0.1),
+          "sweep: Kvco/f 0.4 /V, 80 uA: 5.85 MHz, 1.0 dB");
+    // half the pump at the code: a lower bandwidth (the code's current is taken)
+    flat_k.cp_up[0][2] = flat(40e-6);
+    flat_k.cp_dn[0][2] = flat(40e-6);
+    check(channel_point(flat_k, 11.6, 10, 2).bandwidth < 0.7 * x.bandwidth,
+          "sweep: the trim code's current sets the loop gain");
+    bool threw = false;
+    try {
+        channel_point(flat_k, 14.4, 31, 4);                  // band 31 is far too slow
+    } catch (const std::runtime_error&) {
+        threw = true;
+    }
+    check(threw, "sweep: a band that can't reach the channel fails");
+
+    // through the logic at every channel: a flat Kvco/f gives the same bandwidth everywhere
+    Params p = banded(0.4);
+    double lo = 1e99, hi = 0;
+    int locked = 0;
+    for (double n : ns) {
+        int band, trim;
+        double v;
+        if (!logic_pick(p, n, band, trim, v)) {
+            std::printf("  N = %.1f: no lock\n", n);
+            continue;
+        }
+        ++locked;
+        ChannelPoint c = channel_point(p, n, band, trim);
+        check(near(c.vctrl, v, 0.01) || n != 11.6, "sweep: the loop rests at the VCTRL of lock (N = 11.6)");
+        lo = std::min(lo, c.bandwidth);
+        hi = std::max(hi, c.bandwidth);
+    }
+    std::printf("  flat Kvco/f: %d of 65 locked, %.3f..%.3f MHz\n", locked, lo / 1e6, hi / 1e6);
+    check(locked == 65, "sweep: every channel locks");
+    check(hi / lo < 1.01 && near(lo, 5.85e6, 0.06e6), "sweep: flat Kvco/f, the same bandwidth at every channel");
+
+    // a bend: band 10 at 0.25 /V above 0.36 V; N = 11.8 locks there (band 10's middle is
+    // N = 11.69, band 9's 11.97) and has the least bandwidth
+    Params q = banded(0.4, 10, 0.36, 0.25);
+    std::vector<ChannelPoint> pts;
+    for (double n : ns) {
+        int band, trim;
+        double v;
+        if (logic_pick(q, n, band, trim, v)) pts.push_back(channel_point(q, n, band, trim));
+    }
+    size_t w = worst_bandwidth(pts, BANDWIDTH_CENTRE);
+    std::printf("  bend on band 10 above 0.36 V: least %.2f MHz at N = %.1f, band %d, VCTRL %.0f mV\n",
+                pts[w].bandwidth / 1e6, pts[w].n, pts[w].band, pts[w].vctrl * 1e3);
+    check(pts.size() == 65 && pts[w].band == 10 && near(pts[w].n, 11.8, 1e-9) && pts[w].vctrl > 0.36,
+          "sweep: the least bandwidth is at the bend's channel");
+    LinearLoop bent{80e-6, 0.25 * 250e6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12};
+    check(near(pts[w].bandwidth / bent.bandwidth(), 1, 0.01), "sweep: there, the loop of Kvco/f 0.25 /V");
+}
+
+static void worst_of_channels() {
+    auto pt = [](double n, double bw, double pk) {
+        ChannelPoint x;
+        x.n = n;
+        x.bandwidth = bw;
+        x.peaking_db = pk;
+        return x;
+    };
+    // 4.5 MHz is farther from 5.66 than 6.9 by ratio; 7.3 farther than 4.5
+    std::vector<ChannelPoint> a{pt(8.0, 6.9e6, 0.9), pt(11.6, 4.5e6, 1.3), pt(14.4, 6.0e6, 1.1)};
+    std::vector<ChannelPoint> b(a.rbegin(), a.rend());
+    check(a[worst_bandwidth(a, BANDWIDTH_CENTRE)].n == 11.6 &&
+              b[worst_bandwidth(b, BANDWIDTH_CENTRE)].n == 11.6,
+          "worst: the lowest bandwidth, in both orders");
+    a[0].bandwidth = b[2].bandwidth = 7.3e6;
+    check(a[worst_bandwidth(a, BANDWIDTH_CENTRE)].n == 8.0 &&
+              b[worst_bandwidth(b, BANDWIDTH_CENTRE)].n == 8.0,
+          "worst: the highest bandwidth where it is farther, in both orders");
+    check(a[worst_peaking(a)].n == 11.6 && b[worst_peaking(b)].n == 11.6,
+          "worst: the highest peaking, in both orders");
+    bool threw = false;
+    try {
+        worst_peaking({});
+    } catch (const std::runtime_error&) {
+        threw = true;
+    }
+    check(threw, "worst: no channel fails");
+}
+
+static void pump_die_entries() {
+    const char* path = "/tmp/hutil_model_dies.params";
+    std::ifstream in("tests/cases/model_tt.params");
+    std::string line, base;
+    while (std::getline(in, line)) base += line + "\n";
+    auto die = [](int seed, double scale, bool whole = true) {
+        std::string t = "pump_die_" + std::to_string(seed) + "_v 0.15 0.35 0.55\n";
+        for (int c = 0; c < (whole ? 8 : 7); ++c)
+            for (const char* s : {"up", "dn"}) {
+                char buf[120];
+                double i = scale * 80e-6 * (5 + c) / 9;
+                std::snprintf(buf, sizeof buf, "pump_die_%d_%s_%d %g %g %g\n", seed, s, c, i, i, i);
+                t += buf;
+            }
+        return t;
+    };
+    auto reads = [&](const std::string& text, Params* out = nullptr) {
+        std::ofstream(path) << text;
+        try {
+            Params p = Params::read(path);
+            if (out) *out = p;
+        } catch (const std::runtime_error&) {
+            return false;
+        }
+        return true;
+    };
+    Params p;
+    check(reads(base + "pump_dies 3 5\n" + die(3, 0.9) + die(5, 1.1), &p) && p.pump_dies.size() == 2 &&
+              p.pump_dies[1].seed == 5,
+          "pump dies: two whole dies read");
+    if (p.pump_dies.size() == 2) {
+        Params q = p.on_die(1);
+        check(near(q.icp_up(false, 4).at(0.35), 1.1 * 80e-6, 1e-12) &&
+                  near(q.icp_up(true, 4).at(0.35), p.icp_up(true, 4).at(0.35), 1e-15),
+              "pump dies: a die's normal gear replaces the nominal, fast gear kept");
+    }
+    check(!reads(base + "pump_dies 3 5\n" + die(3, 0.9)), "pump dies: a die listed and missing fails");
+    check(!reads(base + "pump_dies 3\n" + die(3, 0.9, false)), "pump dies: a die short of a code fails");
+    check(!reads(base + "pump_dies 3.5\n" + die(3, 0.9)), "pump dies: a seed that is not a whole number fails");
+    check(!reads(base + "pump_dies 3\n" + die(3, -0.9)), "pump dies: a current that is not positive fails");
+    std::remove(path);
+}
+
 int main() {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     for (auto test : {linear_loop_on_the_review_values, charge_per_cycle, mmd_counts,
                       parameter_file_errors, event_model_against_the_linear_loop,
-                      cold_start_around_the_logic, drift_cases}) {
+                      cold_start_around_the_logic, drift_cases, every_channel, worst_of_channels,
+                      pump_die_entries}) {
         try {
             test();
         } catch (const std::exception& e) {
