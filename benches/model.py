@@ -336,7 +336,10 @@ F_SEARCH_ABOVE_16 = 3.9e9             # band 31 is measured only where band 16 r
                                       # 16 (the lowest channel is 4.0 GHz, less a count of 64),
                                       # and the bands above it are extended from 15 and 16
 VCO_STEPS = 40                        # time steps a VCO period
-VCO_SETTLE = 1.0                      # VCO periods after each VCTRL step
+VCO_START = 2.0                       # VCO periods (and 0.3 ns) from the enable to the first level
+VCO_SETTLE = 0.5                      # VCO periods after each 50 mV VCTRL step: the level's
+                                      # frequency within 0.02 % of a whole period's settling
+                                      # (band 4, tt), as bench vco settles
 VCO_MEASURE = 3                       # VCO periods measured (three at the slowest guess: three edges)
 DIV_MEASURE = 6                       # VCO periods measured in a divider run (three of the
                                       # free-running divider's)
@@ -346,8 +349,8 @@ VCO_POINTS = 9                        # tuning-curve points a band, the window's
                                       # 50 mV apart at 0.7 V, so that a bend in Kvco shows
                                       # between the channels (R32)
 MID = VCO_POINTS // 2                 # the window's middle, vdd/2
-DRIFT_POINTS = (0, MID - 1, MID + 1, VCO_POINTS - 1)   # the drift decks' levels: the ends and
-                                      # the middle +-1 step; the rest from the corner's shape
+DRIFT_POINTS = (0, MID, VCO_POINTS - 1)   # the drift decks' levels: the window's ends and its
+                                      # middle; between them each band takes the corner's shape
 
 
 def vco_levels(vdd):
@@ -392,7 +395,7 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag="", leve
     levels = vco_levels(vdd) if levels is None else levels
     t, pts, windows = 0.0, [], []
     for i, v in enumerate(levels):
-        settle = (2 if i == 0 else 1) * VCO_SETTLE / f_slow + (0.3e-9 if i == 0 else 0.03e-9)
+        settle = (VCO_START / f_slow + 0.3e-9) if i == 0 else (VCO_SETTLE / f_slow + 0.03e-9)
         end = i in (0, len(levels) - 1)
         meas = (DIV_MEASURE if divider and end else VCO_MEASURE) / f_slow
         if i:
@@ -683,9 +686,15 @@ def scaled_table(table, measured, levels=None, at=None):
 
 
 def window_frequencies(t, v, windows, vdd):
-    """Mean frequency from v's rising edges at vdd/2 inside each window."""
+    """Mean frequency from v's rising edges at vdd/2 inside each window, over an even number of
+    periods: the injected divider loads alternate VCO edges, so that its periods alternate
+    (about 0.4 % at tt), and an odd count would bias each level by up to half of that."""
     e = measure.crossings(t, v, vdd / 2, "rise")
-    return np.array([measure.frequency(e, a, b) for a, b in windows])
+    out = []
+    for a, b in windows:
+        w = measure.inside(e, a, b)
+        out.append(measure.frequency(w[:w.size - 1 + w.size % 2]))
+    return np.array(out)
 
 
 def _bits(codes):
@@ -1093,6 +1102,34 @@ def model_params(c, m):
     mm = m["mmd"]
     p.update(mmd_delay=mm["delay"], mmd_sync=mm["sync"], mmd_sample=3,
              mmd_reset_loads_pins=mm["loads_pins"])
+    p.update(pump_die_params(m["seeds"]))
+    return p
+
+
+def pump_die_params(seeds):
+    """The model's pump-die entries from cp_seeds.finish()'s result: its "calibrated" entry,
+    where there is one, maps each seed to (v, up, dn), the calibrated pump's UP and DN
+    magnitudes (A) against its output voltage v, one row per trim code 0..7 in normal gear.
+    {} where there is none: uncalibrated, the dies' pumps run 0.16x to 3.4x of nominal, no loop
+    to judge, and the sweep runs on the nominal pump alone."""
+    cal = seeds.get("calibrated") if isinstance(seeds, dict) else None
+    if not cal:
+        return {}
+    p = {"pump_dies": sorted(cal)}
+    for s in sorted(cal):
+        if int(s) != s or s < 1:
+            raise ModelError(f"pump die {s!r} is not a seed number")
+        v, up, dn = (_finite(x, f"pump die {s}") for x in cal[s])
+        if v.ndim != 1 or v.size < 2 or np.any(np.diff(v) <= 0):
+            raise ModelError(f"pump die {s}: its output voltages do not rise")
+        if up.shape != (8, v.size) or dn.shape != (8, v.size):
+            raise ModelError(f"pump die {s}: UP and DN must be 8 codes by {v.size} points")
+        if np.any(up <= 0) or np.any(dn <= 0):
+            raise ModelError(f"pump die {s}: a current is not positive")
+        p[f"pump_die_{s}_v"] = v
+        for code in range(8):
+            p[f"pump_die_{s}_up_{code}"] = up[code]
+            p[f"pump_die_{s}_dn_{code}"] = dn[code]
     return p
 
 

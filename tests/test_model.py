@@ -614,3 +614,77 @@ def test_run_stalling_reruns_a_stalled_deck_with_gear_then_truncation_control(tm
     with pytest.raises(model.hb.BenchError):
         model.run_stalling(deck, "mmd")
     assert len(decks) == 1
+
+
+# ---------------------------------------------------------------- tuning curves of nine levels
+def test_vco_levels_span_the_window_with_its_middle():
+    v = model.vco_levels(0.7)
+    assert len(v) == model.VCO_POINTS >= 8
+    assert v[0] == pytest.approx(0.15) and v[-1] == pytest.approx(0.55)
+    assert v[model.MID] == pytest.approx(0.35) and np.allclose(np.diff(v), 0.05)
+    assert model.vco_levels(0.665)[model.MID] == pytest.approx(0.3325)
+
+
+def test_kvco_f_mid_from_nine_or_four_levels():
+    v9 = model.vco_levels(0.7)
+    f9 = [5e9 * (1 + 0.5 * (x - 0.35)) for x in v9]
+    assert model.kvco_f_mid(v9, f9) == pytest.approx(0.5, rel=1e-9)
+    # a bend above the middle's upper neighbour does not move it; one inside does
+    bent = list(f9)
+    bent[-1] *= 0.98
+    assert model.kvco_f_mid(v9, bent) == pytest.approx(0.5, rel=1e-9)
+    bent[model.MID + 1] *= 0.99
+    assert model.kvco_f_mid(v9, bent) < 0.45
+    v4 = [0.15, 0.30, 0.40, 0.55]
+    assert model.kvco_f_mid(v4, [5e9 * (1 + 0.5 * (x - 0.35)) for x in v4]) == \
+        pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.kvco_f_mid([0.35], [1e9])                               # nothing either side
+    with pytest.raises(model.ModelError):
+        model.kvco_f_mid(v9, f9[:-1])
+
+
+def test_window_frequencies_take_an_even_count_of_alternating_periods():
+    # periods alternate 100 and 102 ps (mean 101 ps); windows holding 3 and 4 edges
+    edges = np.cumsum([0.0] + [100e-12, 102e-12] * 20)
+    t = np.linspace(0, edges[-1] + 50e-12, 40001)
+    phase = np.interp(t, edges, np.arange(edges.size))
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    w3 = (edges[2] - 10e-12, edges[4] + 10e-12)                     # 3 edges: 2 periods
+    w4 = (edges[5] - 10e-12, edges[8] + 10e-12)                     # 4 edges: 2 periods of 3
+    f = model.window_frequencies(t, v, [w3, w4], 0.7)
+    assert f == pytest.approx([1 / 101e-12] * 2, rel=2e-5)     # three periods: 0.7 % off
+    with pytest.raises(Exception):
+        model.window_frequencies(t, v, [(edges[2] - 10e-12, edges[3] + 10e-12)], 0.7)
+
+
+def test_scaled_table_from_measured_points_keeps_them_and_the_shape_between():
+    lv = np.array(model.vco_levels(0.7))
+    table = np.array([[6e9 / (1 + 0.05 * b) * (1 + 0.6 * (x - 0.35) - 2 * (x - 0.35) ** 2)
+                       for x in lv] for b in range(32)])
+    at = model.DRIFT_POINTS
+    hot = {5: table[5][list(at)] * np.array([0.80, 0.82, 0.84])}
+    out = model.scaled_table(table, hot, lv, at)
+    assert np.allclose(out[5][list(at)], hot[5][:])                    # measured as measured
+    # between: the corner's shape times a ratio straight in VCTRL (0.81 halfway to the middle)
+    k = (at[0] + at[1]) // 2
+    assert out[5][k] == pytest.approx(table[5][k] * np.interp(lv[k], lv[list(at)], [0.80, 0.82, 0.84]))
+    assert np.allclose(out[9] / table[9], out[5] / table[5])
+    with pytest.raises(model.ModelError):
+        model.scaled_table(table, {5: table[5][:2]}, lv, at)          # short of a point
+    with pytest.raises(model.ModelError):
+        model.scaled_table(table, hot, lv, (0, 8, 4))                 # not rising
+
+
+def test_pump_die_params_from_calibrated_seeds():
+    v = np.array([0.15, 0.35, 0.55])
+    up = np.array([[80e-6 * (5 + c) / 9] * 3 for c in range(8)])
+    assert model.pump_die_params({"cp": [1.0]}) == {}                 # none calibrated yet
+    p = model.pump_die_params({"calibrated": {3: (v, up * 1.1, up * 0.9), 1: (v, up, up)}})
+    assert list(p["pump_dies"]) == [1, 3]
+    assert p["pump_die_3_up_4"] == pytest.approx(up[4] * 1.1)
+    assert p["pump_die_3_dn_0"] == pytest.approx(up[0] * 0.9)
+    for bad in ({3: (v, up[:7], up)}, {3: (v[::-1], up, up)}, {3: (v, -up, up)},
+                {3: (v, up * np.nan, up)}, {2.5: (v, up, up)}):
+        with pytest.raises(model.ModelError):
+            model.pump_die_params({"calibrated": bad})
