@@ -254,17 +254,18 @@ BIAS_FINAL = 20e-9                    # final values: mean over the run's last 2
 START_DEVICE = "n.xbias.nsw"          # hutil_bias's start-up switch
 
 
+def at_bias_crossing(c):
+    """Whether the corner's 125 C bias run is the fast, hot, high-supply, low-R crossing (ff):
+    the crossing is then read from it, and the other corners do not run the same deck again."""
+    return (c["process"].lower() == BIAS_CROSSING["process"] and
+            abs(c["vdd"] - BIAS_CROSSING["vdd"]) < 1e-6 and
+            abs(c["rscale"] - BIAS_CROSSING["rscale"]) < 1e-6 and
+            abs(c["cscale"] - BIAS_CROSSING["cscale"]) < 1e-6)
+
+
 def bias_runs(c):
-    """(tag, conditions) of the bias runs: the corner at both temperatures, and the fast, hot,
-    high-supply, low-R crossing unless one of those is it."""
-    runs = [(f"t{t:+d}".replace("+", "p").replace("-", "m"), {"temp": t}) for t in BIAS_TEMPS]
-    at_crossing = (c["process"].lower() == BIAS_CROSSING["process"] and
-                   abs(c["vdd"] - BIAS_CROSSING["vdd"]) < 1e-6 and
-                   abs(c["rscale"] - BIAS_CROSSING["rscale"]) < 1e-6 and
-                   abs(c["cscale"] - BIAS_CROSSING["cscale"]) < 1e-6)
-    if not at_crossing:
-        runs.append(("crossing", dict(BIAS_CROSSING)))
-    return runs
+    """(tag, conditions) of the bias runs: the corner at both temperatures."""
+    return [(f"t{t:+d}".replace("+", "p").replace("-", "m"), {"temp": t}) for t in BIAS_TEMPS]
 
 
 def bias_deck(c, tag, inc, step=BIAS_STEP):
@@ -335,7 +336,8 @@ F_SEARCH_ABOVE_16 = 3.9e9             # band 31 is measured only where band 16 r
                                       # this at mid-window: slower, the search never goes above
                                       # 16 (the lowest channel is 4.0 GHz, less a count of 64),
                                       # and the bands above it are extended from 15 and 16
-VCO_STEPS = 40                        # time steps a VCO period
+VCO_STEPS = 30                        # time steps a VCO period at the fast guess: frequencies
+                                      # 0.1 % below 40 steps' (band 4, tt), Kvco/f within 2 %
 VCO_START = 2.0                       # VCO periods (and 0.3 ns) from the enable to the first level
 VCO_SETTLE = 0.5                      # VCO periods after each 50 mV VCTRL step: the level's
                                       # frequency within 0.02 % of a whole period's settling
@@ -864,7 +866,7 @@ def filter_values(c, netlist=None):
 
 
 # ---------------------------------------------------------------- runs
-JOBS = 4                              # ngspice runs side by side, one thread each
+JOBS = int(os.environ.get("HUTIL_JOBS", "4"))   # ngspice runs side by side, one thread each
 MODEL_BIN = os.path.join(hb.ROOT, "build", "model", "hutil_model")
 
 
@@ -874,14 +876,15 @@ def band_guess(measured, band, c):
     bands nearest either side."""
     import vco
     if not measured:
-        return vco.CORNER_SPEED.get(c["process"], 1.0) * vco.F0_TT / (1 + vco.ALPHA * band), 1.7
+        return vco.CORNER_SPEED.get(c["process"], 1.0) * vco.F0_TT / (1 + vco.ALPHA * band), 1.45
     codes = sorted(measured)
     periods = [1 / measured[b] for b in codes]
     if len(codes) == 1:
         return measured[codes[0]] * (1 + vco.ALPHA * codes[0]) / (1 + vco.ALPHA * band), 1.5
     if codes[0] <= band <= codes[-1]:
         gap = min(abs(band - b) for b in codes)
-        return 1 / np.interp(band, codes, periods), 1.2 if gap <= 2 else 1.35
+        # the period runs nearly straight in the code between measured bands
+        return 1 / np.interp(band, codes, periods), 1.2 if gap <= 2 else 1.25
     # outside: the period extended along the nearest two bands measured
     a, b = (0, 1) if band < codes[0] else (-2, -1)
     slope = (periods[b] - periods[a]) / (codes[b] - codes[a])
@@ -952,15 +955,18 @@ def drift_tables(c, pool, table, levels):
     ref = band_serving(table, levels, f_ch[0])
     incs = [includes_at(f"drift{k}", vdd=v, temp=t) for k, (v, t) in enumerate(DRIFT_CONDITIONS)]
 
-    def submit(k, b):
-        return pool.submit(run_vco_band, c, b, mid_frequency(table[b]), 1.5, False,
+    def submit(k, b, f_guess, spread):
+        return pool.submit(run_vco_band, c, b, f_guess, spread, False,
                            incs[k], f"drift{k}", [levels[j] for j in DRIFT_POINTS])
-    runs = {k: {ref: submit(k, ref)} for k in range(len(DRIFT_CONDITIONS))}
+    # the reference band within the conditions' spread of the corner's curve (about +-20 %)
+    runs = {k: {ref: submit(k, ref, mid_frequency(table[ref]), 1.5)}
+            for k in range(len(DRIFT_CONDITIONS))}
     measured = {k: {ref: r[ref].result()[0]} for k, r in runs.items()}
     for k in (0, 1):
         guess = scaled_table(table, measured[k], levels, DRIFT_POINTS)
         more = {band_serving(guess, levels, f) for f in f_ch} - {ref}
-        extra = {b: submit(k, b) for b in sorted(more)}
+        # the others a band or two away, guessed from the reference band's ratio
+        extra = {b: submit(k, b, mid_frequency(guess[b]), 1.2) for b in sorted(more)}
         measured[k].update({b: r.result()[0] for b, r in extra.items()})
     tables = [scaled_table(table, measured[k], levels, DRIFT_POINTS)
               for k in range(len(DRIFT_CONDITIONS))]
@@ -1186,7 +1192,7 @@ def emit_blocks(c, m):
         for x in r:
             hb.emit("divider_ratio", x)
     for tag, f in m["bias"].items():
-        crossing = tag == "crossing" or (tag == "tp125" and "crossing" not in m["bias"])
+        crossing = tag == "tp125" and at_bias_crossing(c)
         suffix = "_crossing" if crossing else ""
         hb.emit("bias_settle_ns" + suffix, f["settle"] * 1e9)
         hb.emit("iref_error_pct" + suffix, f["iref_error_pct"])
@@ -1308,7 +1314,11 @@ def main():
         m = characterise(c, pool)
     emit_blocks(c, m)
     params_file = os.path.join(hb.run_dir(), "model.params")
-    write_params(params_file, model_params(c, m))
+    params = model_params(c, m)
+    if "pump_dies" not in params:
+        print("note: bandwidth and peaking on the nominal pump alone: cp seeds give no calibrated "
+              "die (uncalibrated dies are not judged)", file=sys.stderr)
+    write_params(params_file, params)
     figures, rc = run_model(params_file, "figures")
     for name, value in figures:
         hb.emit(name, value)
