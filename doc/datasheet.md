@@ -481,10 +481,25 @@ The model is C++, event-driven, around the Verilated logic; bench model measures
   stays high for one OUT2 period.
 - Logic: hutil_ctrl on REF and FB edges, or pins set directly with hutil_mash11 giving M.
 
-`hutil_model PARAMS figures` prints the channels, cold start and hops, with bandwidth and peaking
-from 30 ps phase tones over six base periods; `settle CASE OUT` runs bench loop's run settle, and
+`hutil_model PARAMS figures` prints bandwidth and peaking at every channel, the cold start and
+hops, and the drift cases. Every channel N = 8.0 to 14.4 in steps of 0.1 takes the band and trim
+code that the logic holds once locked after a cold start, and the linear loop (below) there with
+Kvco/f the tuning curve's slope at the VCTRL of lock, f_vco(band, VCTRL) = 2 N f_ref, and Icp the
+mean of UP and DN at that VCTRL and trim code; on each calibrated pump die where the parameters
+hold them (bandwidth and peaking then each channel's worst over the dies: the bandwidth farthest
+from 5.66 MHz by ratio, the highest peaking). At the channels of the lowest and the highest
+bandwidth and of the highest peaking, the time-domain model's response to 30 ps phase tones over
+six base periods stands for the linear figure; `settle CASE OUT` runs bench loop's run settle, and
 `charge EDGES OUT` gives the pump's charge per REF cycle. The unit tests check the linear loop on
-the filters worked by hand in the Design review, row R1 (9.2 MHz, 2.1 dB and 5.8 MHz, 1.0 dB).
+the filters worked by hand in the Design review, row R1 (9.2 MHz, 2.1 dB and 5.8 MHz, 1.0 dB), and
+the channel sweep on banded oscillators: a flat Kvco/f gives 5.85 MHz at all 65 channels, and a
+bend on one band gives the least bandwidth at the one channel that locks beyond it.
+
+```
+G(s) = Icp Kvco/(2N) Z(s)/s,   Kvco/(2N) = (Kvco/f_vco) f_ref in lock
+Z(s) = 1 / (s C2 + 1/(R1 + 1/(s C1)) + 1/(R3 + 1/(s C3))) / (1 + s R3 C3)
+bandwidth: the highest f with |G/(1+G)| = 1/sqrt(2); peaking: max |G/(1+G)| in dB
+```
 
 ### Make targets
 
@@ -901,10 +916,13 @@ its run folder:
   190 MHz): precharge, the search's hold with the PFD in reset, then hold released, for the
   pump's settling after en and after hold, the held VCTRL's error, vmid after en, the hold buffer
   and the R1 precharge switch;
-- the VCO on nine or ten bands with the injected divider as its load, VCTRL at both window ends
-  and the middle +-50 mV (band 31 only where the search can go above band 16); the other bands
-  from a fit of the period in the bank's bit-weighted capacitance, checked on bands left out of
-  it; on bands 0 and 16 a second, free-running divider gives its ratio at the window's ends;
+- the VCO on nine or ten bands with the injected divider as its load, VCTRL stepped through nine
+  levels evenly across the window (0.15 V to vdd - 0.15 V, 50 mV apart at 0.7 V, the middle one
+  vdd/2), each level read over an even count of periods (the injected divider makes the VCO's
+  periods alternate by about 0.4 %) half a period after its step (band 31 only where the search
+  can go above band 16); the other bands from a fit of the period in the bank's bit-weighted
+  capacitance, checked on bands left out of it; on bands 0 and 16 a second, free-running divider
+  gives its ratio at the window's ends;
 - hutil_mmd at 5 GHz: its clock-to-out delay and what its reset does;
 - hutil_bias loaded by hutil_cp from every node at 0 V, at both temperatures and at the crossing
   ff, 125 C, 0.735 V, rscale 0.8 (bias_*: settling, Iref's error against (vdd/2)/R, the start-up
@@ -919,8 +937,9 @@ its run folder:
   the window at code 4, and a drawn hutil_pfd a seed sees REF and FB together for two cycles,
   each output loaded by the gates that it drives in hutil_cp;
 - the VCO on the bands that serve 3.6 and 3.24 GHz at 0.735 V, -40 C and 0.665 V, 125 C, and on
-  the band of 3.6 GHz at each supply at the other's temperature, the other bands scaled by their
-  ratio (drift_*);
+  the band of 3.6 GHz at each supply at the other's temperature, at the window's ends and middle,
+  each band's nine levels taking the corner's curve times the measured ratio (straight in VCTRL
+  between those three levels), the other bands scaled by the mean ratio (drift_*);
 - at tt, hutil_bias alone under the same draws, seeds 1 to 16 at -40 and 125 C, loaded by a nominal
   hutil_cp held, en through a kit inverter, each die judged 300 ns after en: Iref present (the
   reference resistor's top within 0.5 to 1.5 of vdd/2) and the start-up switch off (su under
