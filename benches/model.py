@@ -1108,14 +1108,16 @@ def model_params(c, m):
     mm = m["mmd"]
     p.update(mmd_delay=mm["delay"], mmd_sync=mm["sync"], mmd_sample=3,
              mmd_reset_loads_pins=mm["loads_pins"])
-    p.update(pump_die_params(m["seeds"]))
+    p.update(pump_die_params(m["seeds"], m["cp"]))
     return p
 
 
-def pump_die_params(seeds):
+def pump_die_params(seeds, nominal=None):
     """The model's pump-die entries from cp_seeds.finish()'s result: its "calibrated" entry,
     where there is one, maps each seed to (v, up, dn), the calibrated pump's UP and DN
-    magnitudes (A) against its output voltage v, one row per trim code 0..7 in normal gear.
+    magnitudes (A) against its output voltage v, one row per trim code 0..7 in normal gear; or
+    one row alone, at code 4, which the other codes then take times the nominal pump's ratio of
+    code c to code 4 at each v (nominal: (v_cp, {(side, 0, code): current}) of cp_curves).
     {} where there is none: uncalibrated, the dies' pumps run 0.16x to 3.4x of nominal, no loop
     to judge, and the sweep runs on the nominal pump alone."""
     cal = seeds.get("calibrated") if isinstance(seeds, dict) else None
@@ -1128,6 +1130,13 @@ def pump_die_params(seeds):
         v, up, dn = (_finite(x, f"pump die {s}") for x in cal[s])
         if v.ndim != 1 or v.size < 2 or np.any(np.diff(v) <= 0):
             raise ModelError(f"pump die {s}: its output voltages do not rise")
+        if up.shape == dn.shape == (v.size,):
+            if nominal is None:
+                raise ModelError(f"pump die {s}: code 4 alone and no nominal pump to scale it by")
+            v_n, cur = nominal
+            up, dn = (np.array([x * np.interp(v, v_n, cur[(side, 0, code)]) /
+                                np.interp(v, v_n, cur[(side, 0, 4)]) for code in range(8)])
+                      for x, side in ((up, "up"), (dn, "dn")))
         if up.shape != (8, v.size) or dn.shape != (8, v.size):
             raise ModelError(f"pump die {s}: UP and DN must be 8 codes by {v.size} points")
         if np.any(up <= 0) or np.any(dn <= 0):

@@ -684,6 +684,13 @@ def test_pump_die_params_from_calibrated_seeds():
     assert list(p["pump_dies"]) == [1, 3]
     assert p["pump_die_3_up_4"] == pytest.approx(up[4] * 1.1)
     assert p["pump_die_3_dn_0"] == pytest.approx(up[0] * 0.9)
+    # code 4 alone: the other codes by the nominal pump's ratio, here (5 + c)/9 at each v
+    nominal = (v, {(side, 0, c): up[c] for side in ("up", "dn") for c in range(8)})
+    q = model.pump_die_params({"calibrated": {2: (v, up[4] * 1.2, up[4] * 0.8)}}, nominal)
+    assert q["pump_die_2_up_0"] == pytest.approx(up[0] * 1.2)
+    assert q["pump_die_2_dn_7"] == pytest.approx(up[7] * 0.8)
+    with pytest.raises(model.ModelError):
+        model.pump_die_params({"calibrated": {2: (v, up[4], up[4])}})   # nothing to scale by
     for bad in ({3: (v, up[:7], up)}, {3: (v[::-1], up, up)}, {3: (v, -up, up)},
                 {3: (v, up * np.nan, up)}, {2.5: (v, up, up)}):
         with pytest.raises(model.ModelError):
