@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <tuple>
@@ -255,15 +256,22 @@ static void parameter_file_errors() {
     // a drift table short of a band (the file otherwise complete)
     {
         std::ifstream in("tests/cases/model_tt.params");
-        std::string line, text;
-        while (std::getline(in, line))
+        std::string line, text, curve;
+        while (std::getline(in, line)) {
             if (line.rfind("vco_at_", 0) != 0) text += line + "\n";
-        if (text.empty()) check(false, "parameters: tests/cases/model_tt.params is readable");
+            if (line.rfind("vco_v ", 0) == 0) {   // a rising curve on as many levels
+                std::istringstream levels(line.substr(6));
+                double v;
+                for (int k = 1; levels >> v; ++k) curve += " " + std::to_string(k);
+            }
+        }
+        if (text.empty() || curve.empty()) check(false, "parameters: tests/cases/model_tt.params is readable");
         text += "vco_at_vdd 0.735\nvco_at_temp -40\n";
         for (int b = 0; b < 31; ++b)
-            text += "vco_at_0_band_" + std::to_string(b) + " 1 2 3 4\n";
+            text += "vco_at_0_band_" + std::to_string(b) + curve + "\n";
         check(fails(text), "parameters: a drift table short of a band fails");
-        check(!fails(text + "vco_at_0_band_31 1 2 3 4\n"), "parameters: a whole drift table reads");
+        check(!fails(text + "vco_at_0_band_31" + curve + "\n"), "parameters: a whole drift table reads");
+        check(fails(text + "vco_at_0_band_31 1 2 3\n"), "parameters: a curve short of a level fails");
     }
     std::remove(path);
 }
