@@ -1271,7 +1271,7 @@ def linear_bandwidth(icp, kvco_per_2n, r1, c1, c2, r3, c3):
     return float(np.exp(np.log(f[k]) + u * np.log(f[k + 1] / f[k])))
 
 
-BANDWIDTH_TARGET = 6e6        # the middle of 4 to 8 MHz, by ratio
+BANDWIDTH_TARGET = 5.657e6    # the middle of 4 to 8 MHz, by ratio
 
 
 def print_trim_codes(paths):
@@ -1312,6 +1312,51 @@ def print_trim_codes(paths):
     print(f"linear-loop bandwidth with them: {lo / 1e6:.2f} .. {hi / 1e6:.2f} MHz over the "
           "bands, window segments and runs")
     return codes
+
+
+SWEEP_NOTE = re.compile(r"^note: channel (\d+\.\d): band (\d+), trim \d, VCTRL (\d+) mV .*?"
+                        r"Kvco/f ([\d.]+) /V")
+
+
+def sweep_points(log):
+    """[(N, band, VCTRL, Kvco/f)] of the every-channel sweep from a model run's notes (its
+    command.log or the model's stderr): 65 channels or the input fails."""
+    pts = []
+    for line in open(log, errors="replace"):
+        m = SWEEP_NOTE.match(line.strip())
+        if m:
+            pts.append((float(m.group(1)), int(m.group(2)), int(m.group(3)) * 1e-3,
+                        float(m.group(4))))
+    if sorted(n for n, *_ in pts) != [k / 10 for k in range(80, 145)]:
+        raise ModelError(f"{log}: the sweep's channels are not N = 8.0 to 14.4 once each")
+    return pts
+
+
+def sweep_trim_codes(runs, fallback):
+    """Band-to-trim codes from the every-channel sweep: runs is [(params, sweep_points)], one a
+    corner run; each band takes the code whose linear loop, at every channel locked on that band
+    in every run (its VCTRL and Kvco/f, the code's Icp there), lies nearest BANDWIDTH_TARGET by
+    ratio in the worst case; a band on which no channel locks keeps fallback[band]. Returns
+    (codes, {band: (least, greatest bandwidth) with its code})."""
+    by_band = {}
+    for r, pts in runs:
+        for n, band, v, k in pts:
+            by_band.setdefault(band, []).append((r, v, k))
+    codes, spans = list(fallback), {}
+    for band, at in sorted(by_band.items()):
+        best = None
+        for code in range(8):
+            bw = []
+            for r, v, k in at:
+                icp = 0.5 * sum(np.interp(v, r["cp_v"], r[f"cp_{s}_normal_{code}"]) for s in ("up", "dn"))
+                bw.append(linear_bandwidth(icp, k * r["f_ref"][0], r["r1a"][0] + r["r1b"][0],
+                                           r["c1"][0], r["c2"][0], r["r3"][0], r["c3"][0]))
+            err = max(abs(np.log(x / BANDWIDTH_TARGET)) for x in bw)
+            if best is None or err < best[0]:
+                best = (err, code, min(bw), max(bw))
+        codes[band] = best[1]
+        spans[band] = best[2:]
+    return codes, spans
 
 
 def main():
@@ -1491,6 +1536,18 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["trim-codes"]:
             print_trim_codes(sys.argv[2:])
+        elif sys.argv[1:2] == ["trim-codes-sweep"]:
+            # RUN_FOLDER ...: each bench model run's model.params and command.log
+            folders = sys.argv[2:]
+            if not folders:
+                raise ModelError("trim-codes-sweep needs bench model's run folders")
+            runs = [(read_params(os.path.join(f, "model.params")),
+                     sweep_points(os.path.join(f, "command.log"))) for f in folders]
+            codes, spans = sweep_trim_codes(runs, print_trim_codes([os.path.join(f, "model.params")
+                                                                    for f in folders]))
+            print("trim codes from the every-channel sweep, band 0..31: " + " ".join(map(str, codes)))
+            for band, (lo, hi) in sorted(spans.items()):
+                print(f"band {band}: code {codes[band]}, {lo / 1e6:.2f} .. {hi / 1e6:.2f} MHz")
         else:
             main()
     except (hb.BenchError, measure.MeasureError, ModelError, OSError, ValueError) as e:

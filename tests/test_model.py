@@ -695,3 +695,47 @@ def test_pump_die_params_from_calibrated_seeds():
                 {3: (v, up * np.nan, up)}, {2.5: (v, up, up)}):
         with pytest.raises(model.ModelError):
             model.pump_die_params({"calibrated": bad})
+
+
+# ---------------------------------------------------------------- trim codes from the sweep
+def sweep_params(icp4=80e-6):
+    v = np.array([0.1, 0.35, 0.6])
+    p = {"cp_v": v, "f_ref": np.array([250e6]), "r1a": np.array([1650.0]),
+         "r1b": np.array([1650.0]), "c1": np.array([80e-12]), "c2": np.array([2e-12]),
+         "r3": np.array([2e3]), "c3": np.array([0.5e-12])}
+    for c in range(8):
+        for s in ("up", "dn"):
+            p[f"cp_{s}_normal_{c}"] = np.full(3, icp4 * (5 + c) / 9)
+    return p
+
+
+def test_sweep_trim_codes_centre_each_band_over_its_channels_in_either_order():
+    # band 3 locks at Kvco/f 0.4 (code 4, 5.85 MHz nearest 5.66); band 5 at 0.6 and 0.72, whose
+    # loop gains at code 0 (Icp 0.56 x) are 0.83 and 1.0 of band 3's (about 4.9 and 5.85 MHz),
+    # at code 1 1.0 and 1.2 (5.85 and 7.0 MHz): code 0; band 9 has no channel and keeps its
+    # fallback
+    a = (sweep_params(), [(8.0, 3, 0.35, 0.4), (8.1, 5, 0.30, 0.72)])
+    b = (sweep_params(), [(8.2, 5, 0.40, 0.60)])
+    fallback = [7] * 32
+    for runs in ([a, b], [b, a]):
+        codes, spans = model.sweep_trim_codes(runs, fallback)
+        assert codes[3] == 4 and codes[9] == 7
+        assert codes[5] == 0
+        lo, hi = spans[5]
+        assert lo < hi and 4e6 < lo and hi < 8e6
+    assert model.sweep_trim_codes([a, b], fallback)[0] == model.sweep_trim_codes([b, a], fallback)[0]
+
+
+def test_sweep_points_need_every_channel_once(tmp_path):
+    lines = [f"note: channel {k / 10:.1f}: band 5, trim 1, VCTRL 350 mV (loop 350 mV), Kvco/f "
+             "0.650 /V, Icp 53.7 uA: 6.40 MHz, 0.90 dB (linear, nominal pump)" for k in range(80, 145)]
+    p = tmp_path / "command.log"
+    p.write_text("\n".join(lines) + "\n")
+    pts = model.sweep_points(str(p))
+    assert len(pts) == 65 and pts[0] == pytest.approx((8.0, 5, 0.35, 0.65))
+    p.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.sweep_points(str(p))
+    p.write_text("\n".join(lines + lines[:1]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.sweep_points(str(p))

@@ -503,6 +503,22 @@ deck and corner that showed them.
   every deck of bench model.
 - **VCO windows of two periods held only two edges** when the frequency guess was off. Fix: three
   periods at the slowest guess, with one wider retry.
+- **The bandwidth row was sampled where it passed (R32).** The model judged N = 8.0, 11.2 and
+  14.4 only, all locked at VCTRL 0.34 to 0.38 V, on tuning curves of four points (the window's
+  ends and the middle +-50 mV); every channel in steps of 0.1 on the same curves reads 4.79 MHz
+  at N = 11.7 (band 8, 436 mV; tests/cases/model_tt.params of the clean-clone CI run of 71fc456)
+  against 6.33 to 6.58 at the three. Cause: three channels, and a chord from 0.40 to 0.55 V that
+  averages the curve's bend above 0.5 V into the channels locked just above 0.40 V. Fix: the
+  model sweeps every channel (the logic's band and trim, the VCTRL of lock, the pump there) and
+  runs its time domain at the extremes; bench model's curves have nine levels, 50 mV apart at
+  0.7 V (the channels' least bandwidth then 5.47 MHz at tt, time domain at N = 11.8, band 8,
+  445 mV: bench model at tt on this revision).
+- **Nine-level curves read Kvco/f with +-7 % of noise.** Adjacent 50 mV levels of one band differ
+  by about 3 % in frequency, and each level's frequency moved by up to +-0.2 % with the window:
+  the injected divider loads alternate VCO edges, so the VCO's periods alternate by about 0.4 %
+  (band 4, tt: 151.3 and 151.9 ps), and a window of an odd count of periods is biased by up to
+  half of that. Fix: each level read over an even count of periods (segment Kvco/f then within
+  0.5 % between decks settled half a period and a whole period after each step).
 
 - **A hop at ss over 1 us.** With the model's VCO curves read settled at the window's low end,
   the hop 12.96 to 14.40 from band 2 at the window's top took 1.016 us at ss (bench model's
