@@ -12,7 +12,7 @@ VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VERILATED_FLAGS = -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd \
                   -isystem $(MODEL_DIR)/ctrl -isystem $(MODEL_DIR)/mash
 
-.PHONY: model model-test trim-codes
+.PHONY: model model-test trim-codes trim-codes-sweep
 TEST_PARTS += model-test
 
 model: $(MODEL_DIR)/hutil_model $(MODEL_DIR)/test_model
@@ -47,3 +47,7 @@ model-test: $(MODEL_DIR)/test_model
 # logic's TRIM table as its reset values)
 trim-codes:
 	$(PYTHON) benches/model.py trim-codes $(foreach c,tt ss ff,build/signoff/hutil/spec/model/$(c)/model.params)
+
+# The same from the every-channel sweep: each band centred over the channels that lock on it
+trim-codes-sweep:
+	$(PYTHON) benches/model.py trim-codes-sweep $(foreach c,tt ss ff,build/signoff/hutil/spec/model/$(c))
