@@ -537,8 +537,8 @@ same reading as the margin tables below).
 | divider_margin | >= 5 % | 7.766 | 7.313 | 6.804 | bench ilfd (transistors, seed 1, -40 and 125 C) |
 | divider_relock | <= 0 | 0 | 0 | 0 | bench ilfd (the same runs) |
 | mmd_count | <= 0 | 0 | 0 | 0 | bench mmd (transistors, -40 and 125 C) |
-| bandwidth | 4 to 8 MHz | 6.582 | 4.942 | 7.176 | bench model (loop model) |
-| peaking | <= 2 dB | 0.9392 | 0.8388 | 1.173 | bench model (loop model) |
+| bandwidth | 4 to 8 MHz | 5.51..6.894 (65) | 5.026..7.709 (65) | 6.607..7.599 (65) | bench model (loop model, every channel, nominal pump), `signoff sim` on 441abbd |
+| peaking | <= 2 dB | 0.9923 | 0.8454 | 1.201 | bench model (the same runs) |
 | cold_start | <= 3 us | 2.454 | 2.406 | 2.546 | bench model (loop model around the logic's RTL) |
 | hop | <= 1 us | 0.684 | 0.836 | 0.776 | bench model (the same) |
 | hop_divider | <= 0 | 0 | 0 | 0 | bench model (the same) |
@@ -924,9 +924,10 @@ its run folder:
   capacitance, checked on bands left out of it; on bands 0 and 16 a second, free-running divider
   gives its ratio at the window's ends;
 - hutil_mmd at 5 GHz: its clock-to-out delay and what its reset does;
-- hutil_bias loaded by hutil_cp from every node at 0 V, at both temperatures and at the crossing
-  ff, 125 C, 0.735 V, rscale 0.8 (bias_*: settling, Iref's error against (vdd/2)/R, the start-up
-  switch's current once started);
+- hutil_bias loaded by hutil_cp from every node at 0 V, at both temperatures (bias_*: settling,
+  Iref's error against (vdd/2)/R, the start-up switch's current once started); the crossing ff,
+  125 C, 0.735 V, rscale 0.8 (bias_*_crossing) is the ff corner's 125 C run, and is printed
+  there alone (tt and ss ran the same deck again before 441abbd);
 - hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, under ten 3 ns
   DN pulses (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an off
   precharge switch carries, the input's drop below C1);
@@ -947,9 +948,11 @@ its run folder:
   clamped dead for 20 ns with en high (bench transistors through kit inverters), which must start
   again and pass as a die does (bias_startup_failures, bias_restart_failures: benches/bias_seeds.py).
 
-The model then gives bandwidth and peaking on the channels 8.0, 11.2 and 14.4 from its response to a
-small reference phase modulation after a cold start (checked against the linear loop formula:
-bandwidth_linear_mhz), the cold start to 3.6 GHz with the search from C1 at 0 V, 10 % hops up and
+The model then gives bandwidth and peaking at every channel, N = 8.0 to 14.4 in steps of 0.1 (the
+linear loop on the band and trim code that the logic picks and the VCTRL of lock; the time
+domain's response to a small reference phase modulation after a cold start at the channels of
+the lowest and highest bandwidth and highest peaking, whose linear figures it replaces: Design of
+the blocks, Loop model), the cold start to 3.6 GHz with the search from C1 at 0 V, 10 % hops up and
 down at both ends of the range from both window ends with the stored band, and the divider's lock
 through each hop. In the drift cases the model calibrates and locks at 14.4 at one supply and
 temperature extreme, the oscillator's curve moves to the other's while locked (the supply as a 100
@@ -1038,6 +1041,106 @@ Bench `model` at tt, ss and ff (block figures on transistors, the rest from the 
 | isf_fit_residual_fs | 2.305 | 1.867 | 6.098 |
 | line_fit_error_pct | 0.1359 | 0.1927 | 0.1023 |
 | divider_relock_ps | 5000 | 5000 | 377.7 |
+
+The table above is the CI run of 5c78b43, before the every-channel sweep: its bandwidth and
+peaking (and bandwidth_linear_mhz, channel_*) are the three channels 8.0, 11.2 and 14.4 on
+four-level tuning curves. The sweep's figures follow.
+
+#### Every channel (R32)
+
+Bench model at tt, ss and ff on 441abbd (`signoff sim signoff/hutil.toml model`, one corner a
+run; the pump nominal: the pump dies are not calibrated yet, so none is in the parameters and
+none is judged). Each channel's band and trim code are those the logic holds once locked after
+a cold start; VCTRL is the lock's on that band's nine-level curve, Kvco/f the curve's slope
+there; bandwidth and peaking are the linear loop's, or the time domain's where marked.
+
+| corner | bandwidth, 65 channels | least at | greatest at | peaking, greatest at | VCTRL of lock, bands |
+|---|---|---|---|---|---|
+| tt | 5.51 to 6.89 MHz | N 11.7, band 8, 433 mV, Kvco/f 0.563 /V (time domain; linear 5.54) | N 11.9, band 7, 308 mV, 0.694 /V (time domain) | 0.99 dB, N 11.6 (band 8, 418 mV) | 296 to 433 mV, bands 5 to 14 |
+| ss | 5.03 to 7.71 MHz | N 10.1, band 4, 433 mV, 0.514 /V (time domain; linear 5.07) | N 11.9, band 2, 341 mV, 0.653 /V, trim 2 (time domain; linear 7.61) | 0.85 dB, N 10.1 | 246 to 438 mV, bands 0 to 6 |
+| ff | 6.61 to 7.60 MHz | N 12.8, band 16, 396 mV, 0.642 /V | N 13.0, band 15, 318 mV, 0.731 /V (time domain; linear 7.53) | 1.20 dB, N 12.8 (band 16, 396 mV) | 318 to 410 mV, bands 13 to 31 |
+
+bandwidth_worst_n (the channel farthest from 5.66 MHz by ratio): 11.9 at tt and ss, 13.0 at ff;
+peaking_worst_n (the highest peaking of the linear sweep, where the time domain then ran) 11.7,
+10.1 and 12.9. The least margin is at ss, N = 11.9 (band 2, trim code 2):
+7.71 MHz against 8. On the three-channel sampling of the four-level curves the least was 4.79
+MHz (tt, N = 11.7): the chord from 0.40 to 0.55 V took in the curve's bend above 0.5 V (band 8
+at tt: Kvco/f 0.56 /V from 0.40 to 0.45 V, 0.49 from 0.45 to 0.50, 0.40 from 0.50 to 0.55 V),
+where no channel locks. The piecewise-linear curve makes Kvco/f step at each level, so the
+linear figure steps by up to 8 % between neighbouring channels (tt, N = 12.2 to 12.3); the time
+domain, whose VCTRL wanders over the step with the modulator, read 2.7 % under the linear figure
+at a channel 5 mV from a level (tt, N = 11.8, on a run of 1bda803).
+
+Per channel (`python3 doc/results.py --channels` on the three run folders):
+
+| N | tt: band, VCTRL mV, Kvco/f /V | tt: MHz, dB | ss: band, VCTRL mV, Kvco/f /V | ss: MHz, dB | ff: band, VCTRL mV, Kvco/f /V | ff: MHz, dB |
+|---|---|---|---|---|---|---|
+| 8.0 | 14, 341, 0.653 | 6.47, 0.90 | 6, 332, 0.642 | 6.41, 0.72 | 31, 365, 0.710 | 7.32, 1.12 |
+| 8.1 | 14, 360, 0.645 | 6.39, 0.91 | 6, 351, 0.650 | 6.51, 0.71 | 31, 384, 0.654 | 6.73, 1.19 |
+| 8.2 | 14, 379, 0.638 | 6.31, 0.92 | 6, 370, 0.642 | 6.43, 0.72 | 30, 373, 0.658 | 6.78, 1.18 |
+| 8.3 | 13, 322, 0.666 | 6.60, 0.89 | 6, 390, 0.596 | 5.94, 0.75 | 29, 354, 0.713 | 7.35, 1.12 |
+| 8.4 | 13, 340, 0.658 | 6.52, 0.90 | 6, 410, 0.589 | 5.88, 0.76 | 29, 371, 0.659 | 6.78, 1.18 |
+| 8.5 | 13, 358, 0.647 | 6.41, 0.91 | 5, 285, 0.642 | 6.38, 0.72 | 28, 359, 0.710 | 7.32, 1.12 |
+| 8.6 | 13, 376, 0.639 | 6.33, 0.91 | 5, 303, 0.648 | 6.46, 0.72 | 28, 376, 0.657 | 6.77, 1.18 |
+| 8.7 | 12, 329, 0.666 | 6.60, 0.89 | 5, 321, 0.640 | 6.39, 0.72 | 28, 394, 0.650 | 6.69, 1.19 |
+| 8.8 | 12, 346, 0.658 | 6.53, 0.90 | 5, 338, 0.657 | 6.59, 0.71 | 27, 360, 0.708 | 7.30, 1.12 |
+| 8.9 | 12, 363, 0.645 | 6.39, 0.91 | 5, 356, 0.650 | 6.52, 0.71 | 27, 376, 0.657 | 6.76, 1.18 |
+| 9.0 | 12, 381, 0.638 | 6.32, 0.91 | 5, 373, 0.643 | 6.45, 0.72 | 26, 360, 0.707 | 7.29, 1.12 |
+| 9.1 | 12, 398, 0.631 | 6.25, 0.92 | 5, 391, 0.592 | 5.91, 0.76 | 26, 376, 0.657 | 6.76, 1.18 |
+| 9.2 | 11, 313, 0.676 | 6.71, 0.88 | 4, 282, 0.638 | 6.34, 0.73 | 25, 351, 0.711 | 7.33, 1.12 |
+| 9.3 | 11, 329, 0.669 | 6.64, 0.89 | 4, 298, 0.648 | 6.46, 0.72 | 25, 366, 0.703 | 7.25, 1.13 |
+| 9.4 | 11, 345, 0.662 | 6.57, 0.89 | 4, 315, 0.641 | 6.40, 0.72 | 25, 382, 0.655 | 6.74, 1.18 |
+| 9.5 | 11, 361, 0.646 | 6.40, 0.91 | 4, 332, 0.634 | 6.33, 0.73 | 24, 363, 0.705 | 7.26, 1.12 |
+| 9.6 | 11, 377, 0.640 | 6.34, 0.91 | 4, 348, 0.653 | 6.54, 0.71 | 24, 378, 0.656 | 6.76, 1.18 |
+| 9.7 | 10, 319, 0.675 | 6.69, 0.88 | 4, 364, 0.646 | 6.48, 0.72 | 24, 394, 0.650 | 6.69, 1.19 |
+| 9.8 | 10, 335, 0.668 | 6.62, 0.89 | 4, 380, 0.578 | 5.74, 0.77 | 24, 410, 0.643 | 6.63, 1.20 |
+| 9.9 | 10, 350, 0.651 | 6.44, 0.90 | 4, 397, 0.572 | 5.69, 0.78 | 23, 356, 0.708 | 7.29, 1.12 |
+| 10.0 | 10, 366, 0.644 | 6.38, 0.91 | 4, 415, 0.566 | 5.63, 0.78 | 23, 370, 0.660 | 6.79, 1.18 |
+| 10.1 | 10, 381, 0.638 | 6.32, 0.92 | 4, 433, 0.514 | 5.03, 0.85 (time domain) | 23, 385, 0.654 | 6.73, 1.19 |
+| 10.2 | 9, 301, 0.684 | 6.78, 0.87 | 3, 250, 0.659 | 6.53, 0.71 | 22, 362, 0.705 | 7.26, 1.12 |
+| 10.3 | 9, 316, 0.677 | 6.72, 0.88 | 3, 265, 0.652 | 6.47, 0.72 | 22, 376, 0.657 | 6.77, 1.18 |
+| 10.4 | 9, 330, 0.671 | 6.65, 0.88 | 3, 280, 0.646 | 6.42, 0.72 | 22, 391, 0.651 | 6.71, 1.19 |
+| 10.5 | 9, 344, 0.664 | 6.59, 0.89 | 3, 295, 0.627 | 6.22, 0.73 | 21, 356, 0.708 | 7.29, 1.12 |
+| 10.6 | 9, 359, 0.646 | 6.40, 0.91 | 3, 310, 0.621 | 6.17, 0.74 | 21, 369, 0.660 | 6.80, 1.18 |
+| 10.7 | 9, 373, 0.640 | 6.34, 0.91 | 3, 326, 0.615 | 6.12, 0.74 | 21, 384, 0.654 | 6.73, 1.19 |
+| 10.8 | 9, 388, 0.634 | 6.28, 0.92 | 3, 340, 0.645 | 6.45, 0.72 | 20, 357, 0.707 | 7.29, 1.12 |
+| 10.9 | 8, 319, 0.670 | 6.65, 0.89 | 3, 355, 0.639 | 6.40, 0.72 | 20, 370, 0.660 | 6.79, 1.18 |
+| 11.0 | 8, 333, 0.664 | 6.59, 0.89 | 3, 369, 0.633 | 6.34, 0.73 | 20, 384, 0.654 | 6.73, 1.19 |
+| 11.1 | 8, 346, 0.658 | 6.53, 0.90 | 3, 384, 0.600 | 5.98, 0.75 | 20, 398, 0.648 | 6.67, 1.19 |
+| 11.2 | 8, 360, 0.639 | 6.32, 0.91 | 3, 399, 0.595 | 5.93, 0.76 | 19, 345, 0.714 | 7.35, 1.11 |
+| 11.3 | 8, 374, 0.633 | 6.27, 0.92 | 3, 414, 0.589 | 5.88, 0.76 | 19, 357, 0.707 | 7.29, 1.12 |
+| 11.4 | 8, 388, 0.628 | 6.21, 0.93 | 2, 272, 0.625 | 7.20, 0.67 | 19, 370, 0.660 | 6.79, 1.18 |
+| 11.5 | 8, 402, 0.573 | 5.63, 0.99 | 2, 286, 0.620 | 7.15, 0.68 | 19, 383, 0.654 | 6.73, 1.19 |
+| 11.6 | 8, 418, 0.568 | 5.59, 0.99 | 2, 300, 0.618 | 7.15, 0.68 | 19, 397, 0.648 | 6.68, 1.19 |
+| 11.7 | 8, 433, 0.563 | 5.51, 0.97 (time domain) | 2, 313, 0.613 | 7.10, 0.68 | 18, 365, 0.704 | 7.25, 1.13 |
+| 11.8 | 7, 296, 0.640 | 6.30, 0.92 | 2, 327, 0.608 | 7.04, 0.68 | 18, 378, 0.656 | 6.76, 1.18 |
+| 11.9 | 7, 308, 0.694 | 6.89, 0.87 (time domain) | 2, 341, 0.653 | 7.71, 0.66 (time domain) | 18, 391, 0.651 | 6.70, 1.19 |
+| 12.0 | 7, 320, 0.688 | 6.84, 0.87 | 2, 354, 0.647 | 7.56, 0.65 | 17, 347, 0.713 | 7.35, 1.12 |
+| 12.1 | 7, 333, 0.683 | 6.78, 0.87 | 2, 366, 0.642 | 7.50, 0.66 | 17, 359, 0.707 | 7.29, 1.12 |
+| 12.2 | 7, 345, 0.677 | 6.73, 0.88 | 2, 379, 0.566 | 6.56, 0.71 | 17, 370, 0.659 | 6.78, 1.18 |
+| 12.3 | 7, 357, 0.634 | 6.26, 0.92 | 2, 394, 0.562 | 6.51, 0.71 | 17, 383, 0.654 | 6.73, 1.19 |
+| 12.4 | 7, 370, 0.629 | 6.21, 0.92 | 2, 408, 0.557 | 6.46, 0.72 | 16, 349, 0.716 | 7.38, 1.11 |
+| 12.5 | 7, 383, 0.624 | 6.16, 0.93 | 2, 423, 0.553 | 6.41, 0.72 | 16, 360, 0.710 | 7.32, 1.12 |
+| 12.6 | 7, 396, 0.619 | 6.12, 0.93 | 2, 438, 0.508 | 5.85, 0.76 | 16, 371, 0.652 | 6.71, 1.19 |
+| 12.7 | 6, 313, 0.673 | 6.67, 0.88 | 1, 246, 0.626 | 7.17, 0.67 | 16, 384, 0.647 | 6.66, 1.20 |
+| 12.8 | 6, 324, 0.668 | 6.62, 0.89 | 1, 258, 0.621 | 7.13, 0.68 | 16, 396, 0.642 | 6.61, 1.20 |
+| 12.9 | 6, 336, 0.663 | 6.57, 0.89 | 1, 271, 0.616 | 7.09, 0.68 | 16, 408, 0.637 | 6.66, 1.20 (time domain) |
+| 13.0 | 6, 348, 0.658 | 6.52, 0.90 | 1, 283, 0.611 | 7.04, 0.68 | 15, 318, 0.731 | 7.60, 1.11 (time domain) |
+| 13.1 | 6, 360, 0.639 | 6.32, 0.91 | 1, 296, 0.614 | 7.09, 0.68 | 15, 329, 0.726 | 7.48, 1.10 |
+| 13.2 | 6, 372, 0.634 | 6.27, 0.92 | 1, 308, 0.609 | 7.04, 0.68 | 15, 339, 0.720 | 7.42, 1.11 |
+| 13.3 | 6, 384, 0.629 | 6.23, 0.92 | 1, 321, 0.605 | 7.00, 0.68 | 15, 350, 0.715 | 7.37, 1.11 |
+| 13.4 | 6, 396, 0.625 | 6.18, 0.93 | 1, 333, 0.621 | 7.21, 0.67 | 15, 361, 0.709 | 7.31, 1.12 |
+| 13.5 | 6, 408, 0.579 | 5.70, 0.98 | 1, 345, 0.616 | 7.16, 0.67 | 15, 371, 0.665 | 6.85, 1.17 |
+| 13.6 | 6, 421, 0.575 | 5.66, 0.98 | 1, 357, 0.612 | 7.12, 0.68 | 15, 382, 0.660 | 6.80, 1.18 |
+| 13.7 | 5, 306, 0.672 | 6.65, 0.88 | 1, 369, 0.607 | 7.07, 0.68 | 15, 394, 0.655 | 6.75, 1.18 |
+| 13.8 | 5, 317, 0.667 | 6.60, 0.89 | 1, 381, 0.584 | 6.79, 0.70 | 14, 354, 0.711 | 7.32, 1.12 |
+| 13.9 | 5, 328, 0.662 | 6.56, 0.89 | 1, 394, 0.580 | 6.74, 0.70 | 14, 365, 0.706 | 7.27, 1.12 |
+| 14.0 | 5, 338, 0.657 | 6.51, 0.90 | 1, 406, 0.576 | 6.70, 0.70 | 14, 375, 0.655 | 6.74, 1.18 |
+| 14.1 | 5, 349, 0.653 | 6.46, 0.90 | 1, 419, 0.572 | 6.65, 0.70 | 14, 386, 0.650 | 6.70, 1.19 |
+| 14.2 | 5, 360, 0.634 | 6.27, 0.92 | 1, 432, 0.472 | 5.39, 0.80 | 14, 397, 0.646 | 6.65, 1.20 |
+| 14.3 | 5, 371, 0.629 | 6.22, 0.92 | 0, 257, 0.596 | 6.82, 0.69 | 13, 341, 0.718 | 7.39, 1.11 |
+| 14.4 | 5, 383, 0.625 | 6.18, 0.93 | 0, 268, 0.591 | 6.78, 0.70 | 13, 351, 0.713 | 7.34, 1.12 |
+
 
 Rows bandwidth, peaking, cold_start, hop and hop_divider are met at tt, ss and ff. Run again with
 the divider's lock range narrowed to -20 % / +10 % on the same parameter files, the model still
@@ -1396,6 +1499,10 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
+- Bandwidth and peaking over the charge pump's dies: the model sweeps every channel on each
+  calibrated pump die that its parameters hold (pump_dies), but the pump's calibration is not
+  built, so bench model gives it none and the rows judge the nominal pump alone; uncalibrated,
+  the dies' pumps run 0.16x to 3.4x of nominal, which no loop filter can hold.
 
 Not met:
 
