@@ -511,8 +511,9 @@ deck and corner that showed them.
   averages the curve's bend above 0.5 V into the channels locked just above 0.40 V. Fix: the
   model sweeps every channel (the logic's band and trim, the VCTRL of lock, the pump there) and
   runs its time domain at the extremes; bench model's curves have nine levels, 50 mV apart at
-  0.7 V (the channels' least bandwidth then 5.47 MHz at tt, time domain at N = 11.8, band 8,
-  445 mV: bench model at tt on this revision).
+  0.7 V: every channel then reads 5.51 to 6.89 MHz at tt (least at N = 11.7, band 8, 433 mV,
+  time domain), 5.03 to 7.71 at ss and 6.61 to 7.60 at ff, peaking 1.20 dB at most (bench model
+  at tt, ss and ff on 441abbd, nominal pump).
 - **Nine-level curves read Kvco/f with +-7 % of noise.** Adjacent 50 mV levels of one band differ
   by about 3 % in frequency, and each level's frequency moved by up to +-0.2 % with the window:
   the injected divider loads alternate VCO edges, so the VCO's periods alternate by about 0.4 %
