@@ -2,9 +2,9 @@
 
 Cost: 11.8, 6.4 and 6.9 CPU-minutes at tt, ss and ff (the bias's seeds run at tt alone), each
 run one deck at a time beside the bench as it was before the nine-level tuning curves
-(d34dfc6) run the same way, which took 11.9, 6.3 and 6.9 (CI's clean clone of 71fc456, with the
-bias's seeds at every corner: 12.7, 12.4 and 14.1 CPU-minutes, 8 to 9 minutes of wall time a
-corner). The nine levels a band cost about 22 s more in the band decks at tt; paid for by 30
+(d34dfc6) run the same way, which took 11.9, 6.3 and 6.9 (this header's earlier figures, from
+a clean-clone CI run while the bias's seeds ran at every corner: 12.7, 12.4 and 14.1
+CPU-minutes, 8 to 9 minutes of wall time a corner). The nine levels a band cost about 22 s more in the band decks at tt; paid for by 30
 steps a VCO period (from 40), windows sized to a tighter guess, drift decks at three levels
 (from four, 32 s less) and the bias crossing read at ff alone (7 s less at tt and at ss). The
 model's every-channel sweep adds about 3 s.
