@@ -1,6 +1,13 @@
 """Model bench: HUTIL's blocks measured at one corner, then the C++ loop model on them.
 
-Cost: 12.7, 12.4 and 14.1 CPU-minutes at tt, ss and ff, 8 to 9 minutes of wall time a corner.
+Cost: 11.8, 6.4 and 6.9 CPU-minutes at tt, ss and ff (the bias's seeds run at tt alone), each
+run one deck at a time beside the bench as it was before the nine-level tuning curves
+(d34dfc6) run the same way, which took 11.9, 6.3 and 6.9 (this header's earlier figures, from
+a clean-clone CI run while the bias's seeds ran at every corner: 12.7, 12.4 and 14.1
+CPU-minutes, 8 to 9 minutes of wall time a corner). The nine levels a band cost about 22 s more in the band decks at tt; paid for by 30
+steps a VCO period (from 40), windows sized to a tighter guess, drift decks at three levels
+(from four, 32 s less) and the bias crossing read at ff alone (7 s less at tt and at ss). The
+model's every-channel sweep adds about 3 s.
 """
 import os
 import re
@@ -254,17 +261,18 @@ BIAS_FINAL = 20e-9                    # final values: mean over the run's last 2
 START_DEVICE = "n.xbias.nsw"          # hutil_bias's start-up switch
 
 
+def at_bias_crossing(c):
+    """Whether the corner's 125 C bias run is the fast, hot, high-supply, low-R crossing (ff):
+    the crossing is then read from it, and the other corners do not run the same deck again."""
+    return (c["process"].lower() == BIAS_CROSSING["process"] and
+            abs(c["vdd"] - BIAS_CROSSING["vdd"]) < 1e-6 and
+            abs(c["rscale"] - BIAS_CROSSING["rscale"]) < 1e-6 and
+            abs(c["cscale"] - BIAS_CROSSING["cscale"]) < 1e-6)
+
+
 def bias_runs(c):
-    """(tag, conditions) of the bias runs: the corner at both temperatures, and the fast, hot,
-    high-supply, low-R crossing unless one of those is it."""
-    runs = [(f"t{t:+d}".replace("+", "p").replace("-", "m"), {"temp": t}) for t in BIAS_TEMPS]
-    at_crossing = (c["process"].lower() == BIAS_CROSSING["process"] and
-                   abs(c["vdd"] - BIAS_CROSSING["vdd"]) < 1e-6 and
-                   abs(c["rscale"] - BIAS_CROSSING["rscale"]) < 1e-6 and
-                   abs(c["cscale"] - BIAS_CROSSING["cscale"]) < 1e-6)
-    if not at_crossing:
-        runs.append(("crossing", dict(BIAS_CROSSING)))
-    return runs
+    """(tag, conditions) of the bias runs: the corner at both temperatures."""
+    return [(f"t{t:+d}".replace("+", "p").replace("-", "m"), {"temp": t}) for t in BIAS_TEMPS]
 
 
 def bias_deck(c, tag, inc, step=BIAS_STEP):
@@ -335,25 +343,50 @@ F_SEARCH_ABOVE_16 = 3.9e9             # band 31 is measured only where band 16 r
                                       # this at mid-window: slower, the search never goes above
                                       # 16 (the lowest channel is 4.0 GHz, less a count of 64),
                                       # and the bands above it are extended from 15 and 16
-VCO_STEPS = 40                        # time steps a VCO period
-VCO_SETTLE = 1.0                      # VCO periods after each VCTRL step
+VCO_STEPS = 30                        # time steps a VCO period at the fast guess: frequencies
+                                      # 0.1 % below 40 steps' (band 4, tt), Kvco/f within 2 %
+VCO_START = 2.0                       # VCO periods (and 0.3 ns) from the enable to the first level
+VCO_SETTLE = 0.5                      # VCO periods after each 50 mV VCTRL step: the level's
+                                      # frequency within 0.02 % of a whole period's settling
+                                      # (band 4, tt), as bench vco settles
 VCO_MEASURE = 3                       # VCO periods measured (three at the slowest guess: three edges)
 DIV_MEASURE = 6                       # VCO periods measured in a divider run (three of the
                                       # free-running divider's)
 VCO_TSTEP_MAX = 5e-12                 # above about 6 ps trap stalls on slow bands
 DIV_BANDS = (0, 16)                   # bands whose run also holds a free-running divider
-DV_KVCO = 0.05
+VCO_POINTS = 9                        # tuning-curve points a band, the window's ends included:
+                                      # 50 mV apart at 0.7 V, so that a bend in Kvco shows
+                                      # between the channels (R32)
+MID = VCO_POINTS // 2                 # the window's middle, vdd/2
+DRIFT_POINTS = (0, MID, VCO_POINTS - 1)   # the drift decks' levels: the window's ends and its
+                                      # middle; between them each band takes the corner's shape
 
 
 def vco_levels(vdd):
-    """The window's ends and the middle +-50 mV (Kvco/f as bench vco reads it); the middle's
-    frequency is the mean of its neighbours'."""
-    mid = vdd / 2
-    return [WINDOW_MARGIN, mid - DV_KVCO, mid + DV_KVCO, vdd - WINDOW_MARGIN]
+    """VCO_POINTS control levels evenly across the window, its middle (vdd/2) one of them."""
+    return list(np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, VCO_POINTS))
 
 
-def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
-    """hutil_vco on one band, VCTRL stepped through vco_levels(), its out injecting the tracking
+def mid_frequency(f):
+    """f_vco at the window's middle from a curve on vco_levels()."""
+    return float(f[MID])
+
+
+def kvco_f_mid(levels, f):
+    """Kvco/f at the window's middle: the slope between the levels either side of it (the
+    middle's neighbours), over the middle's frequency (interpolated where no level sits there)."""
+    v, f = np.asarray(levels, dtype=float), np.asarray(f, dtype=float)
+    mid = 0.5 * (v[0] + v[-1])
+    lo = np.nonzero(v < mid - 1e-9)[0]
+    hi = np.nonzero(v > mid + 1e-9)[0]
+    if v.size != f.size or lo.size == 0 or hi.size == 0:
+        raise ModelError("a tuning curve needs levels either side of the window's middle")
+    a, b = lo[-1], hi[0]
+    return float((f[b] - f[a]) / (v[b] - v[a]) / np.interp(mid, v, f))
+
+
+def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag="", levels=None):
+    """hutil_vco on one band, VCTRL stepped through levels (default vco_levels()), its out injecting the tracking
     divider (its load in the loop, locked, into hutil_outbuf and the clock-tree load). With
     divider, a second hutil_ilfd on the same band runs free (inj held low, out on its next
     stage's input capacitance), for the divider's free-running ratio, read at the window's ends
@@ -368,10 +401,10 @@ def vco_deck(c, band, f_guess, spread=1.3, divider=False, inc=None, tag=""):
 
     def gap(d):                       # see bench vco: no breakpoint gap a whole number of steps
         return (np.floor(d / tstep) + 0.37) * tstep
-    levels = vco_levels(vdd)
+    levels = vco_levels(vdd) if levels is None else levels
     t, pts, windows = 0.0, [], []
     for i, v in enumerate(levels):
-        settle = (2 if i == 0 else 1) * VCO_SETTLE / f_slow + (0.3e-9 if i == 0 else 0.03e-9)
+        settle = (VCO_START / f_slow + 0.3e-9) if i == 0 else (VCO_SETTLE / f_slow + 0.03e-9)
         end = i in (0, len(levels) - 1)
         meas = (DIV_MEASURE if divider and end else VCO_MEASURE) / f_slow
         if i:
@@ -628,27 +661,49 @@ def band_serving(table, levels, f):
             if best_d is None or d < best_d:
                 best, best_d = b, d
     if best is None:
-        best = int(np.argmin(np.abs(np.log(np.mean(table[:, 1:3], axis=1) / f))))
+        middle = [np.interp(mid, levels, row) for row in table]
+        best = int(np.argmin(np.abs(np.log(np.asarray(middle) / f))))
     return best
 
 
-def scaled_table(table, measured):
+def scaled_table(table, measured, levels=None, at=None):
     """Every band's curve at other conditions: table times the mean ratio, level by level, of
-    the bands measured there (measured: band -> curve), with the measured bands as measured."""
+    the bands measured there (measured: band -> curve), with the measured bands as measured.
+    With at (indices into levels), the measured curves hold only those levels: each band's
+    ratio is interpolated in the control voltage between them, so that a measured band keeps
+    its measured points and takes the table's shape between them."""
     table = _finite(table, "tuning curves")
     if not measured:
         raise ModelError("no band measured at the other conditions")
-    ratio = np.mean([_finite(f, "measured curve") / table[b] for b, f in measured.items()], axis=0)
-    out = table * ratio
-    for b, f in measured.items():
-        out[b] = f
+    cols = list(range(table.shape[1])) if at is None else list(at)
+    if levels is not None and len(levels) != table.shape[1]:
+        raise ModelError("levels and tuning curves differ in length")
+    if at is not None and (levels is None or cols != sorted(set(cols)) or len(cols) < 2):
+        raise ModelError("measured levels must be rising indices into levels")
+
+    def full(b, f):
+        f = _finite(f, "measured curve")
+        if f.shape != (len(cols),):
+            raise ModelError(f"band {b}'s measured curve has {f.size} points, {len(cols)} expected")
+        r = f / table[b][cols]
+        return r if at is None else np.interp(levels, np.asarray(levels)[cols], r)
+    ratios = {b: full(b, f) for b, f in measured.items()}
+    out = table * np.mean(list(ratios.values()), axis=0)
+    for b, r in ratios.items():
+        out[b] = table[b] * r
     return out
 
 
 def window_frequencies(t, v, windows, vdd):
-    """Mean frequency from v's rising edges at vdd/2 inside each window."""
+    """Mean frequency from v's rising edges at vdd/2 inside each window, over an even number of
+    periods: the injected divider loads alternate VCO edges, so that its periods alternate
+    (about 0.4 % at tt), and an odd count would bias each level by up to half of that."""
     e = measure.crossings(t, v, vdd / 2, "rise")
-    return np.array([measure.frequency(e, a, b) for a, b in windows])
+    out = []
+    for a, b in windows:
+        w = measure.inside(e, a, b)
+        out.append(measure.frequency(w[:w.size - 1 + w.size % 2]))
+    return np.array(out)
 
 
 def _bits(codes):
@@ -818,7 +873,7 @@ def filter_values(c, netlist=None):
 
 
 # ---------------------------------------------------------------- runs
-JOBS = 4                              # ngspice runs side by side, one thread each
+JOBS = int(os.environ.get("HUTIL_JOBS", "4"))   # ngspice runs side by side, one thread each
 MODEL_BIN = os.path.join(hb.ROOT, "build", "model", "hutil_model")
 
 
@@ -828,24 +883,25 @@ def band_guess(measured, band, c):
     bands nearest either side."""
     import vco
     if not measured:
-        return vco.CORNER_SPEED.get(c["process"], 1.0) * vco.F0_TT / (1 + vco.ALPHA * band), 1.7
+        return vco.CORNER_SPEED.get(c["process"], 1.0) * vco.F0_TT / (1 + vco.ALPHA * band), 1.45
     codes = sorted(measured)
     periods = [1 / measured[b] for b in codes]
     if len(codes) == 1:
         return measured[codes[0]] * (1 + vco.ALPHA * codes[0]) / (1 + vco.ALPHA * band), 1.5
     if codes[0] <= band <= codes[-1]:
         gap = min(abs(band - b) for b in codes)
-        return 1 / np.interp(band, codes, periods), 1.2 if gap <= 2 else 1.35
+        # the period runs nearly straight in the code between measured bands
+        return 1 / np.interp(band, codes, periods), 1.2 if gap <= 2 else 1.25
     # outside: the period extended along the nearest two bands measured
     a, b = (0, 1) if band < codes[0] else (-2, -1)
     slope = (periods[b] - periods[a]) / (codes[b] - codes[a])
     return 1 / max(periods[b] + slope * (band - codes[b]), 0.3 * periods[b]), 1.35
 
 
-def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag=""):
+def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag="", levels=None):
     """One band's run; once more with wider windows if a window held too few edges."""
     for attempt in (spread, 1.8):
-        text, windows, name = vco_deck(c, band, f_guess, attempt, divider, inc, tag)
+        text, windows, name = vco_deck(c, band, f_guess, attempt, divider, inc, tag, levels)
         hb.run(text, name)
         t, waves = hb.read_wrdata(os.path.join(hb.run_dir(), name + ".dat"), 3 if divider else 2)
         try:
@@ -906,17 +962,21 @@ def drift_tables(c, pool, table, levels):
     ref = band_serving(table, levels, f_ch[0])
     incs = [includes_at(f"drift{k}", vdd=v, temp=t) for k, (v, t) in enumerate(DRIFT_CONDITIONS)]
 
-    def submit(k, b):
-        return pool.submit(run_vco_band, c, b, float(np.mean(table[b][1:3])), 1.5, False,
-                           incs[k], f"drift{k}")
-    runs = {k: {ref: submit(k, ref)} for k in range(len(DRIFT_CONDITIONS))}
+    def submit(k, b, f_guess, spread):
+        return pool.submit(run_vco_band, c, b, f_guess, spread, False,
+                           incs[k], f"drift{k}", [levels[j] for j in DRIFT_POINTS])
+    # the reference band within the conditions' spread of the corner's curve (about +-20 %)
+    runs = {k: {ref: submit(k, ref, mid_frequency(table[ref]), 1.5)}
+            for k in range(len(DRIFT_CONDITIONS))}
     measured = {k: {ref: r[ref].result()[0]} for k, r in runs.items()}
     for k in (0, 1):
-        guess = scaled_table(table, measured[k])
+        guess = scaled_table(table, measured[k], levels, DRIFT_POINTS)
         more = {band_serving(guess, levels, f) for f in f_ch} - {ref}
-        extra = {b: submit(k, b) for b in sorted(more)}
+        # the others a band or two away, guessed from the reference band's ratio
+        extra = {b: submit(k, b, mid_frequency(guess[b]), 1.2) for b in sorted(more)}
         measured[k].update({b: r.result()[0] for b, r in extra.items()})
-    tables = [scaled_table(table, measured[k]) for k in range(len(DRIFT_CONDITIONS))]
+    tables = [scaled_table(table, measured[k], levels, DRIFT_POINTS)
+              for k in range(len(DRIFT_CONDITIONS))]
     return tables, {k: sorted(m) for k, m in measured.items()}, ref
 
 
@@ -963,7 +1023,7 @@ def characterise(c, pool):
                 for b in bands}
         for b, r in runs.items():
             f_bands[b], free = r.result()
-            measured[b] = float(np.mean(f_bands[b][1:3]))
+            measured[b] = mid_frequency(f_bands[b])
             if free is not None:
                 ratios[b] = free
     # each pair guessed from the bands measured before it, the nearest first
@@ -1055,6 +1115,43 @@ def model_params(c, m):
     mm = m["mmd"]
     p.update(mmd_delay=mm["delay"], mmd_sync=mm["sync"], mmd_sample=3,
              mmd_reset_loads_pins=mm["loads_pins"])
+    p.update(pump_die_params(m["seeds"], m["cp"]))
+    return p
+
+
+def pump_die_params(seeds, nominal=None):
+    """The model's pump-die entries from cp_seeds.finish()'s result: its "calibrated" entry,
+    where there is one, maps each seed to (v, up, dn), the calibrated pump's UP and DN
+    magnitudes (A) against its output voltage v, one row per trim code 0..7 in normal gear; or
+    one row alone, at code 4, which the other codes then take times the nominal pump's ratio of
+    code c to code 4 at each v (nominal: (v_cp, {(side, 0, code): current}) of cp_curves).
+    {} where there is none: uncalibrated, the dies' pumps run 0.16x to 3.4x of nominal, no loop
+    to judge, and the sweep runs on the nominal pump alone."""
+    cal = seeds.get("calibrated") if isinstance(seeds, dict) else None
+    if not cal:
+        return {}
+    p = {"pump_dies": sorted(cal)}
+    for s in sorted(cal):
+        if int(s) != s or s < 1:
+            raise ModelError(f"pump die {s!r} is not a seed number")
+        v, up, dn = (_finite(x, f"pump die {s}") for x in cal[s])
+        if v.ndim != 1 or v.size < 2 or np.any(np.diff(v) <= 0):
+            raise ModelError(f"pump die {s}: its output voltages do not rise")
+        if up.shape == dn.shape == (v.size,):
+            if nominal is None:
+                raise ModelError(f"pump die {s}: code 4 alone and no nominal pump to scale it by")
+            v_n, cur = nominal
+            up, dn = (np.array([x * np.interp(v, v_n, cur[(side, 0, code)]) /
+                                np.interp(v, v_n, cur[(side, 0, 4)]) for code in range(8)])
+                      for x, side in ((up, "up"), (dn, "dn")))
+        if up.shape != (8, v.size) or dn.shape != (8, v.size):
+            raise ModelError(f"pump die {s}: UP and DN must be 8 codes by {v.size} points")
+        if np.any(up <= 0) or np.any(dn <= 0):
+            raise ModelError(f"pump die {s}: a current is not positive")
+        p[f"pump_die_{s}_v"] = v
+        for code in range(8):
+            p[f"pump_die_{s}_up_{code}"] = up[code]
+            p[f"pump_die_{s}_dn_{code}"] = dn[code]
     return p
 
 
@@ -1104,14 +1201,14 @@ def emit_blocks(c, m):
     table = m["vco_table"]
     for b in range(32):
         f = table[b]
-        hb.emit("kvco_per_v", (f[2] - f[1]) / (2 * DV_KVCO) / np.mean(f[1:3]))
+        hb.emit("kvco_per_v", kvco_f_mid(m["levels"], f))
     hb.emit("vco_fit_error_pct", m["vco_fit_err"])
     hb.emit("vco_check_error_pct", m["vco_check_err"])
     for b, r in sorted(m["ratios"].items()):
         for x in r:
             hb.emit("divider_ratio", x)
     for tag, f in m["bias"].items():
-        crossing = tag == "crossing" or (tag == "tp125" and "crossing" not in m["bias"])
+        crossing = tag == "tp125" and at_bias_crossing(c)
         suffix = "_crossing" if crossing else ""
         hb.emit("bias_settle_ns" + suffix, f["settle"] * 1e9)
         hb.emit("iref_error_pct" + suffix, f["iref_error_pct"])
@@ -1122,7 +1219,7 @@ def emit_blocks(c, m):
     hb.emit("lpf_pre_switch_pct", h["pre_pct"])
     hb.emit("lpf_drop_max_v", h["drop_max"])
     tables, measured, ref = m["drift"]
-    f_cold, f_hot = (np.mean(tables[k][ref][1:3]) for k in (0, 1))
+    f_cold, f_hot = (mid_frequency(tables[k][ref]) for k in (0, 1))
     hb.emit("vco_drift_pct", (f_cold / f_hot - 1) * 100)
     hb.emit("mmd_delay_ps", m["mmd"]["delay"] * 1e12)
     hb.emit("mmd_first_edge", m["mmd"]["first"])
@@ -1143,28 +1240,24 @@ def read_params(path):
 
 
 def kvco_per_band(params):
-    """Kvco/f at mid-window of every band, from a parameter file's tuning curves (their middle
-    two points are the middle +-50 mV)."""
-    k = []
-    for b in range(32):
-        f = params[f"vco_band_{b}"]
-        k.append((f[2] - f[1]) / (params["vco_v"][2] - params["vco_v"][1]) / np.mean(f[1:3]))
-    return np.array(k)
+    """Kvco/f at mid-window of every band, from a parameter file's tuning curves
+    (kvco_f_mid)."""
+    return np.array([kvco_f_mid(params["vco_v"], params[f"vco_band_{b}"]) for b in range(32)])
 
 
 F_SERVED = (4.0e9, 7.2e9)     # f_vco the bands must serve
 
 
 def kvco_spans(params):
-    """Kvco/f of every band on each segment of its tuning curve (low end to middle-50 mV, the
-    middle, middle+50 mV to the high end), NaN on bands that serve no part of F_SERVED."""
+    """Kvco/f of every band on each segment of its tuning curve (one row a segment, low end
+    first), NaN on bands that serve no part of F_SERVED."""
     v = params["vco_v"]
-    out = np.full((3, 32), np.nan)
+    out = np.full((len(v) - 1, 32), np.nan)
     for b in range(32):
         f = params[f"vco_band_{b}"]
         if f[-1] < F_SERVED[0] or f[0] > F_SERVED[1]:
             continue
-        for j in range(3):
+        for j in range(len(v) - 1):
             out[j, b] = (f[j + 1] - f[j]) / (v[j + 1] - v[j]) / (0.5 * (f[j] + f[j + 1]))
     return out
 
@@ -1185,7 +1278,7 @@ def linear_bandwidth(icp, kvco_per_2n, r1, c1, c2, r3, c3):
     return float(np.exp(np.log(f[k]) + u * np.log(f[k + 1] / f[k])))
 
 
-BANDWIDTH_TARGET = 6e6        # the middle of 4 to 8 MHz, by ratio
+BANDWIDTH_TARGET = 5.657e6    # the middle of 4 to 8 MHz, by ratio
 
 
 def print_trim_codes(paths):
@@ -1228,6 +1321,51 @@ def print_trim_codes(paths):
     return codes
 
 
+SWEEP_NOTE = re.compile(r"^note: channel (\d+\.\d): band (\d+), trim \d, VCTRL (\d+) mV .*?"
+                        r"Kvco/f ([\d.]+) /V")
+
+
+def sweep_points(log):
+    """[(N, band, VCTRL, Kvco/f)] of the every-channel sweep from a model run's notes (its
+    command.log or the model's stderr): 65 channels or the input fails."""
+    pts = []
+    for line in open(log, errors="replace"):
+        m = SWEEP_NOTE.match(line.strip())
+        if m:
+            pts.append((float(m.group(1)), int(m.group(2)), int(m.group(3)) * 1e-3,
+                        float(m.group(4))))
+    if sorted(n for n, *_ in pts) != [k / 10 for k in range(80, 145)]:
+        raise ModelError(f"{log}: the sweep's channels are not N = 8.0 to 14.4 once each")
+    return pts
+
+
+def sweep_trim_codes(runs, fallback):
+    """Band-to-trim codes from the every-channel sweep: runs is [(params, sweep_points)], one a
+    corner run; each band takes the code whose linear loop, at every channel locked on that band
+    in every run (its VCTRL and Kvco/f, the code's Icp there), lies nearest BANDWIDTH_TARGET by
+    ratio in the worst case; a band on which no channel locks keeps fallback[band]. Returns
+    (codes, {band: (least, greatest bandwidth) with its code})."""
+    by_band = {}
+    for r, pts in runs:
+        for n, band, v, k in pts:
+            by_band.setdefault(band, []).append((r, v, k))
+    codes, spans = list(fallback), {}
+    for band, at in sorted(by_band.items()):
+        best = None
+        for code in range(8):
+            bw = []
+            for r, v, k in at:
+                icp = 0.5 * sum(np.interp(v, r["cp_v"], r[f"cp_{s}_normal_{code}"]) for s in ("up", "dn"))
+                bw.append(linear_bandwidth(icp, k * r["f_ref"][0], r["r1a"][0] + r["r1b"][0],
+                                           r["c1"][0], r["c2"][0], r["r3"][0], r["c3"][0]))
+            err = max(abs(np.log(x / BANDWIDTH_TARGET)) for x in bw)
+            if best is None or err < best[0]:
+                best = (err, code, min(bw), max(bw))
+        codes[band] = best[1]
+        spans[band] = best[2:]
+    return codes, spans
+
+
 def main():
     import resource
     from concurrent.futures import ThreadPoolExecutor
@@ -1237,7 +1375,11 @@ def main():
         m = characterise(c, pool)
     emit_blocks(c, m)
     params_file = os.path.join(hb.run_dir(), "model.params")
-    write_params(params_file, model_params(c, m))
+    params = model_params(c, m)
+    if "pump_dies" not in params:
+        print("note: bandwidth and peaking on the nominal pump alone: cp seeds give no calibrated "
+              "die (uncalibrated dies are not judged)", file=sys.stderr)
+    write_params(params_file, params)
     figures, rc = run_model(params_file, "figures")
     for name, value in figures:
         hb.emit(name, value)
@@ -1401,6 +1543,18 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["trim-codes"]:
             print_trim_codes(sys.argv[2:])
+        elif sys.argv[1:2] == ["trim-codes-sweep"]:
+            # RUN_FOLDER ...: each bench model run's model.params and command.log
+            folders = sys.argv[2:]
+            if not folders:
+                raise ModelError("trim-codes-sweep needs bench model's run folders")
+            runs = [(read_params(os.path.join(f, "model.params")),
+                     sweep_points(os.path.join(f, "command.log"))) for f in folders]
+            codes, spans = sweep_trim_codes(runs, print_trim_codes([os.path.join(f, "model.params")
+                                                                    for f in folders]))
+            print("trim codes from the every-channel sweep, band 0..31: " + " ".join(map(str, codes)))
+            for band, (lo, hi) in sorted(spans.items()):
+                print(f"band {band}: code {codes[band]}, {lo / 1e6:.2f} .. {hi / 1e6:.2f} MHz")
         else:
             main()
     except (hb.BenchError, measure.MeasureError, ModelError, OSError, ValueError) as e:

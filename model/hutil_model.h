@@ -63,6 +63,14 @@ struct Params {
     std::vector<Curve> ilfd_ratio;
     double ilfd_lock_low = -0.3, ilfd_lock_high = 0.4;
 
+    // drawn charge pump dies after the pump's calibration (optional): each die's UP and DN
+    // magnitudes at each trim code in normal gear; without them the nominal pump stands alone
+    struct PumpDie {
+        int seed;
+        std::array<Curve, 8> up, dn;
+    };
+    std::vector<PumpDie> pump_dies;
+
     // multi-modulus divider
     double mmd_delay = 50e-12;
     int mmd_sync = 2;
@@ -76,6 +84,8 @@ struct Params {
     const Curve& icp_dn(bool fast, int trim) const { return cp_dn[fast][trim]; }
     // the pump's current at code c against the curves'
     double cp_scale(int code) const { return cp_die_gain * (1 + cp_cal_step * (code - cp_cal_nominal)); }
+    // these parameters with pump die k's normal-gear currents (fast gear kept nominal)
+    Params on_die(size_t k) const;
 
     // reads "key value ..." lines (# comments); throws std::runtime_error on a missing or
     // garbled entry
