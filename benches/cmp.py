@@ -39,8 +39,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 OFFSET_DECK = os.path.join(HERE, "cmp_offset.sp")
 TIMING_DECK = os.path.join(HERE, "cmp_timing.sp")
 RSRC = 10e3                           # ohm: each input's driving node (timing deck)
-RSRC_OFFSET = 2e3                     # ohm: the same in the offset deck, whose 1.2 ns clock leaves
-                                      # the inputs 0.45 ns to settle between decisions
+RSRC_OFFSET = 200                     # ohm: the same in the offset deck: through 2 k the pins
+                                      # (about 75 fF with the pair on) still moved by up to 0.7 mV
+                                      # at the decision after the precharge's kick (ss, 125 C), and
+                                      # the 1.2 ns clock leaves them 0.45 ns to settle
 EDGE = 20e-12                         # source edges, before the kit inverters
 # offset deck
 PERIOD = 1.2e-9                       # the decision and the precharge need under a third of it

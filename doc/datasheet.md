@@ -379,6 +379,44 @@ no state floats while a clock is stopped; the D logic carries the force term too
 clean at either clock level. Devices are rvt at 20 nm, 1 or 2 fins (2 on the clk-rate evaluate
 paths), with 4-fin stages driving the clock tree and out.
 
+### Clocked comparator (hutil_cmp)
+
+A StrongARM latch, an inverter on each of its outputs and a NOR SR latch: out = 1 when
+V(inp) > V(inn) at clk's rising edge, held until the next rising edge. With clk low, dp, dn, op
+and on are precharged to vdd and the tail is off; with clk high the input pair discharges dp and
+dn at rates set by inp and inn, the cross-coupled NMOS and PMOS regenerate, and one of op and on
+falls to vss. Its inverter sets or resets the SR latch, which holds through the next precharge,
+when op and on are both high. The inverters keep the SR latch's state off op and on, where it
+pulled the next decision toward the last one (Design failures, hutil_cmp). out is q through two
+inverters (2 fins at the end); a dummy inverter loads qb as the buffer loads q.
+
+| port | direction | what it is |
+|---|---|---|
+| vdd, vss | supply | 0.7 V |
+| clk | in | decides on the rising edge; precharges while low. 125 MHz (REF/2) in the plan's uses |
+| inp, inn | in | the compared levels, about vdd/2 in common mode; one of them may sit anywhere in the control window (0.15 V to vdd - 0.15 V) while the other is at vdd/2 |
+| out | out | 1 when inp was above inn at clk's last rising edge, held for the whole period |
+
+Devices: the input pair is nmos_slvt (the stack of tail, pair, latch NMOS and PMOS works at
+0.35 V common mode on 0.665 V), everything else lvt, all at 20 nm. Under the specification's
+mismatch (25 mV on every transistor line), the devices whose draws reach the input are split into
+one-fin lines: 256 a side in the input pair, 48 a side in the cross-coupled NMOS, 8 a side in
+the cross-coupled PMOS; the tail is one 32-fin line (its draw moves both sides alike). On the
+nominal cell at tt, 25 C (a development deck through bench cmp's offset deck, the first cell of
+96, 16 and 8 lines a side), 10 mV on every line of one group moved the switching point by
+-1.0 times that for the pair, -0.33 for the latch NMOS and +0.03 for the PMOS, and alternate
++-25 mV on the pair's inp side moved it by -7 mV: in the pair's weak inversion a line's current
+goes as exp(-dVt/43 mV), so a side's strength spreads as about 32 mV/sqrt(lines) rather than
+25. The split gives a sigma of about 2.8 mV from the pair and 2 mV from the latch NMOS, about
+3.5 mV in all. The first cell's offsets over seeds 1-8 at tt, both temperatures, matched this
+model within 0.3 mV rms at -40 C and 0.9 mV at 125 C.
+
+Kickback: the tail's turn-on and dp and dn's fall pull both inputs down through the pair's gate
+capacitance at every decision and give the charge back at the precharge; the two inputs draw
+nearly the same charge (kick_fc and kick_diff_fc, bench cmp, Results). In the plan's uses the
+comparator reads VCTRL (the filter's C2 and C3) against vmid: the charge per decision, at a
+sub-rate of REF, is what the spur and jitter budgets must carry (R50).
+
 ### Output buffer and top (hutil_outbuf, hutil_top)
 
 The buffer is four inverters of 2, 6, 18 and 36 fins, a taper of about 3 a stage (an even count

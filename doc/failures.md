@@ -195,6 +195,38 @@ deck and corner that showed them.
   completes (hutil_bench.run, tests/test_measure.py); a singular matrix with no completed
   stepping after it still fails.
 
+## hutil_cmp
+
+- **The SR latch held its last decision.** A first cell read op and on straight into a NAND SR
+  latch: against +-1 mV alternating at 125 MHz (scratch deck, tt, 8 input lines a side, inputs
+  through 10 k and 100 fF) out never changed, and +-5 mV resolved. Cause: op and on both fall
+  half-way before the latch regenerates, the NAND on the losing side begins to switch, and its
+  output's swing couples back through its input devices into that side of the latch, toward the
+  last decision. Fix: an inverter on each of op and on, into a NOR SR latch; +-1 mV then resolved
+  both ways (58 and 74 ps on that cell).
+- **Offset of the first split: 9.6 mV on eight dies at tt, about 6 mV sigma.** 96 one-fin lines a
+  side in the input pair, 16 in the cross-coupled NMOS, 8 in the PMOS, a 16-fin tail: bench cmp
+  at tt read -8.1 to 6.9 mV at -40 C and -9.6 to 5.9 mV at 125 C (seed 4 the worst), inside
+  10 mV by 0.4 mV. Cause: on the nominal cell (bench cmp's offset deck with +10 mV on every line
+  of one group, tt, 25 C) the latch NMOS's draws reach the input at a third (they turn on while
+  the pair's gain is still low), and in the pair's weak inversion a side's strength spreads as
+  about 32 mV/sqrt(lines), not 25: a sigma of about 6 mV, for which a worst of eight near 2 sigma,
+  12 mV, is the expected case. Tried on the nominal cell without effect on the latch's share:
+  latch NMOS in rvt (0.325, unchanged) and a 48-fin tail (0.375). Fix: 256 lines a side in the
+  pair and 48 in the latch NMOS, a 32-fin tail (about 3.5 mV sigma). Cost: 647 devices a cell
+  against 263, and bench cmp's decks as much slower.
+- **Bench cmp stopped or misread.** The eight drawn dies' operating point failed at -40 C, and
+  the transient stopped ('timestep too small' at the first clock inverter's internal node) under
+  10 and 20 ps step caps, as the kit inverter's extracted nodes did in bench vco. Fix: the decks
+  start from 0 V (uic) with the supplies rising over 0.2 ns, under a 5 ps cap. With the pins
+  driven through 2 k, they still moved by up to 0.7 mV at the decision after the precharge's
+  kick (about 75 fF with the pair on; ss, 125 C), so the search's steps came out uneven and one
+  die's switching point was bracketed only within 0.97 mV. Fix: the offset deck drives the pins
+  through 200 ohm; the kickback is read through 10 k in the timing deck.
+- **Bench cmp's cost (open).** 530 CPU-seconds at tt (three runs, two at a time), against a
+  target of 2 CPU-minutes a corner: 2 x 8 drawn cells of 647 devices under a 5 ps cap, and the
+  nominal cell over 56 ns at 125 MHz. Not fixed.
+
 ## hutil_pfd
 
 - **Reset pulse 72 ps.** The reset went through latch gates plus two delay inverters. Fix: the
