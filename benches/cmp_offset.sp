@@ -2,7 +2,8 @@
 * Filled by benches/cmp.py: its fields, and the die block repeated once a seed.
 @INCLUDES@
 @KIT@
-* supplies: the comparators', and the bench drivers'
+* supplies: the comparators', and the bench drivers'; every node starts at 0 V (uic: the eight
+* drawn dies' operating point fails at -40 C) and the supplies rise before the first clk edge
 vip vdd_ip 0 pwl(0 0 @RAMP@ {vdd})
 vdrv vdd 0 pwl(0 0 @RAMP@ {vdd})
 * clock: a source with @EDGE@ edges into a kit inverter, which drives one kit inverter a die, so
@@ -14,7 +15,7 @@ cwck ckb 0 {cwire}
 vcm cm 0 {vdd/2}
 * servo: in each clock-low half the gate's unit pulse (area @TG@ s) moves each die's vd by
 * +-step, up after a decision out = 0 (inp below its switching point), down after out = 1;
-* step halves from decision to decision (a successive approximation), then dithers
+* step halves from decision to decision (a successive approximation)
 vstep step 0 pwl(@STEPS@)
 vgate gate 0 pulse(0 1 @TG0@ @EDGE@ @EDGE@ @GW@ @PERIOD@)
 @DRAWN@

@@ -2,7 +2,8 @@
 * Filled by benches/cmp.py. Nominal devices, the corner's temperature.
 @INCLUDES@
 @KIT@
-* supplies: the comparator's, and the bench drivers'
+* supplies: the comparator's, and the bench drivers'; every node starts at 0 V (uic) and the
+* supplies rise before the first clk edge
 vip vdd_ip 0 pwl(0 0 @RAMP@ {vdd})
 vdrv vdd 0 pwl(0 0 @RAMP@ {vdd})
 * clock at @PERIOD@ s: a source with @EDGE@ edges through two kit inverters; vmc reads the

@@ -824,6 +824,80 @@ temperature and frequency; 225 CPU-minutes in all.
 
 <!-- mmd-full table end -->
 
+### Clocked comparator (bench cmp)
+
+Bench cmp (benches/cmp.py, its decks benches/cmp_offset.sp and benches/cmp_timing.sp) runs
+hutil_cmp on transistors, three runs a corner. Offset: the eight drawn dies (seeds 1 to 8, 25 mV
+on every transistor line, each line's draw from the seed, the cell and its instance name) in one
+deck a temperature, -40 and 125 C on the corner's process, supply and passives. Each die's clk
+comes from a kit inverter, out drives a kit inverter, and each pin is driven through 200 ohm from
+a level about vdd/2 that a servo in the bench moves between decisions: 16 mV, then halving steps
+to 0.25 mV, a successive approximation over +-31.75 mV in 8 decisions at a 1.2 ns clock. The
+switching point (inp - inn, read at the pins just before each clk edge) lies midway between the
+highest input decided 0 and the lowest decided 1, bracketed within 0.6 mV or the run fails.
+Timing: the nominal cell at the corner's own temperature at 125 MHz (REF/2), clk through two kit
+inverters, each input through 10 k from its level: out set low by a -20 mV decision, then +1 mV
+and -1 mV, each of which must toggle out (decision_ps: clk 50 % to out 50 %, the slower of the
+two edges), then one input at 0.15 V and at vdd - 0.15 V against vdd/2 on the other, both ways
+(decision_errors counts the wrong ones of all seven). kick_fc is the largest charge either input
+draws through its 10 k in the evaluation half of a 1 mV decision, kick_diff_fc the largest
+difference between the two inputs', kick_net_fc the largest left after the precharge (a window
+from 0.2 of a period before the clk edge to 0.7 after it). power_uw is the cell's supply over the
+two 1 mV periods, clk_power_uw the charge that its clk pin takes from its driver times vdd and
+the clock rate, power_total_uw their sum.
+
+Bench `cmp` (`signoff sim signoff/hutil.toml cmp --corner X`, transistors, on the cell of this
+section), offsets in mV, inp - inn at the switching point:
+
+| seed | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| 1 | -3.87 | -4.87 | -3.87 | -5.37 | -4.12 | -5.12 |
+| 2 | -2.87 | -2.62 | -2.87 | -2.61 | -2.87 | -2.37 |
+| 3 | -2.88 | -2.38 | -2.90 | -2.12 | -2.88 | -2.38 |
+| 4 | 0.12 | -0.63 | 0.37 | 0.08 | 0.12 | -0.88 |
+| 5 | -0.12 | -1.63 | -0.10 | -2.34 | -0.38 | -1.87 |
+| 6 | -0.63 | -2.12 | -0.62 | -2.35 | -0.88 | -2.12 |
+| 7 | 2.12 | 1.88 | 2.12 | 1.38 | 2.12 | 1.88 |
+| 8 | -0.12 | -0.62 | -0.12 | -1.36 | -0.12 | -0.37 |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset_mv_worst | 4.8741 | 5.37477 | 5.12432 |
+| offset_seed_worst | 1 | 1 | 1 |
+| offset_temp_worst | 125 | 125 | 125 |
+| decision_ps | 168.292 | 186.717 | 159.302 |
+| decision_rise_ps | 168.292 | 186.717 | 159.302 |
+| decision_fall_ps | 151.871 | 164.647 | 147.709 |
+| decision_errors | 0 | 0 | 0 |
+| kick_fc | 4.41101 | 3.96782 | 5.31203 |
+| kick_diff_fc | 0.00837028 | 0.00653322 | 0.0116376 |
+| kick_net_fc | 0.00800151 | 0.0295272 | 0.0116882 |
+| power_uw | 3.96893 | 3.76953 | 4.5786 |
+| clk_power_uw | 0.370805 | 0.210665 | 0.285183 |
+| power_total_uw | 4.33974 | 3.98019 | 4.86378 |
+| offset_stepping_m40 | 1 | 1 | 2 |
+| offset_stepping_p125 | 1 | 1 | 1 |
+| timing_stepping | 1 | 1 | 1 |
+| ngspice CPU-seconds | 452 | 517 | 653 |
+
+Every row of the comparator (cmp_offset, cmp_decision, cmp_decisions, cmp_power) is met at tt, ss
+and ff in these runs. Seed 1 is the worst die at every corner, at 125 C. The dies' mean offset is
+-1.0 to -1.6 mV; on the nominal cell, the timing deck's +-1 mV decisions came out right at each
+corner's own temperature. The pins' drive moved the offsets: through 2 k in place of 200 ohm
+(bench cmp at tt, the same cell) the worst was 6.62 mV (seed 1, 125 C), the pins still moving at
+the decisions (Design failures, hutil_cmp). The stepping figures give the attempt that ran (1:
+a 5 ps cap; 2: the same with chgtol = 1e-17 C, after a stop).
+
+Common mode (development deck through bench cmp's timing deck, nominal cell, tt, 25 C): +-1 mV
+about 0.15 V resolved in 511 and 495 ps (rising and falling out), about 0.55 V in 112 and 97 ps.
+The offset at those common modes was not run.
+
+Kickback: both inputs draw 4.0 to 5.3 fC through 10 k at each decision (the tail's turn-on and
+dp and dn's fall, through the pair's gate capacitance), within 0.012 fC of each other, and the
+precharge gives it back to within 0.03 fC. On the filter's C2 (2 pF) alone, 4.4 fC would be a
+2.2 mV step of VCTRL at each decision, returned half a clock period later. The spur with the
+comparator acting on VCTRL (R50) was not run: hutil_top does not wire the comparator yet.
+
 ### Closed loop (bench loop)
 
 The whole loop on transistors costs about 14 s of wall time per simulated ns at tt (28 ns of the
@@ -1415,9 +1489,15 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
+- The comparator (hutil_cmp) is not wired in hutil_top, so no transistor run of the loop has it
+  acting: the spur of run tr with its kickback on VCTRL (R50) was not run, nor the pump's
+  calibration through it. Its offset was read at a vdd/2 common mode only (bench cmp); about
+  0.15 V and 0.55 V only +-1 mV decisions on the nominal cell at tt, 25 C were run.
 
 Not met:
 
+- **Bench cmp's cost.** 452, 517 and 653 CPU-seconds at tt, ss and ff (Clocked comparator, bench
+  cmp), against a target of 2 CPU-minutes a corner.
 - **Supply pushing and drift of the VCO (R20).** Not mended: d ln f / d vdd and the fixed-band
   drift from -40 to 125 C at the same supply (bench vco's dlnf_dvdd_* and drift_pct) are far from
   what the window can hold. Five attempts (vdd/R, a vbp amplifier, a self-biased reference, an
