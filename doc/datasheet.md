@@ -531,7 +531,7 @@ the filters worked by hand in the Design review, row R1 (9.2 MHz, 2.1 dB and 5.8
 | `test` | `unit`, `logic`, `model-test` (the loop model's unit tests), then `signoff run` | - |
 | `unit` | `tools/junctions.py --check`, `tools/ilfd_from_vco.py --check`, pytest on tests/, `ilfd-ratio` (Tracking divider, bench ilfd) | yes |
 | `logic` | mash-tb, logic-tb, reset-check (the reset test on a stand-in with three unknown bits), logic-synth (yosys: no error, latch or loop), logic-lint (Verilator -Wall, no waiver), the d_cosim image, the link decks up to date, the logic bench's program | yes |
-| `loop`, `vco`, `ilfd`, `mmd` | that bench at tt | no |
+| `loop`, `vco`, `ilfd`, `mmd`, `cmp` | that bench at tt | no |
 | `reset-test`, `logic-bench` | bench reset, bench logic | in `signoff run` |
 | `mash-link`, `trim-codes`, `ilfd-sweep`, `mmd-full`, `wire2`, `crossings`, `plots` | as Closed loop, Registers, Tracking divider, Whole order, Margins and Plots describe them | no |
 | `mmd-full-table`, `wire2-table`, `crossings-table` | those tables again from the last runs (the runs write them too, a failed run as missing) | no |
