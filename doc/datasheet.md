@@ -39,6 +39,7 @@ W1 to W11 name findings of the Design review.
 | tracking divider | hutil_ilfd | a half-width copy of the VCO's ring on the VCO's bias lines and band, injection-locked by the VCO |
 | MMD | hutil_mmd | divides OUT2 by the modulus on its pins, retimed once a cycle |
 | output buffer | hutil_outbuf | tapered inverter chain into the tile clock tree |
+| comparator | hutil_cmp | clocked comparator (StrongARM latch and SR latch) for VCTRL against vmid and the pump's calibration; not yet wired in hutil_top |
 | modulator | hutil_mash11 | MASH 1-1 with a 16-bit fraction, clocked by FB |
 | logic | hutil_ctrl and its modules | registers, sequencer, band search, band and trim tables and lock detector on REF; the modulus on FB |
 
