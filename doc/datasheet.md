@@ -883,7 +883,10 @@ section), offsets in mV, inp - inn at the switching point:
 
 Every row of the comparator (cmp_offset, cmp_decision, cmp_decisions, cmp_power) is met at tt, ss
 and ff in these runs. Seed 1 is the worst die at every corner, at 125 C. The dies' mean offset is
--1.0 to -1.6 mV; on the nominal cell, the timing deck's +-1 mV decisions came out right at each
+-1.0 to -1.6 mV, about one standard error of eight dies from the nominal cell's: -0.02 mV at -40
+and at 125 C, tt (a development deck: bench cmp's offset deck with the nominal cell alone, its
+servo started 0.1 mV off balance, since the symmetric cell at exactly zero input stays balanced in
+the simulator). The timing deck's +-1 mV decisions came out right on the nominal cell at each
 corner's own temperature. The pins' drive moved the offsets: through 2 k in place of 200 ohm
 (bench cmp at tt, the same cell) the worst was 6.62 mV (seed 1, 125 C), the pins still moving at
 the decisions (Design failures, hutil_cmp). The stepping figures give the attempt that ran (1:
