@@ -55,7 +55,6 @@ GATE_W = 0.1                          # rises, for this share: after clk's fall,
                                       # then have 0.38 of a period to settle
 STEPS = (16e-3, 8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3, 0.25e-3)
 DECISIONS = len(STEPS) + 1            # a decision before each step and after the last
-RANGE = sum(STEPS)                    # the search reaches +-31.75 mV
 RES_MAX = 0.6e-3                      # a switching point bracketed wider than this fails
 SETTLE = 20e-12                       # the inputs are read this long before clk's source edge
 # (maximum step, extra options) of each attempt, the next after a stall
@@ -140,7 +139,8 @@ def offset_deck(c, text, inc, temp, step, options, seeds=SEEDS):
                   EDGE=f"{EDGE:g}", T0=f"{T0:.6e}", HIGH=f"{PERIOD / 2 - EDGE:.6e}",
                   PERIOD=f"{PERIOD:.6e}", TG=f"{tg:.6e}",
                   TG0=f"{T0 + GATE_AT * PERIOD:.6e}", GW=f"{GATE_W * PERIOD:.6e}",
-                  STEPS=step_pwl(), RAMP=f"{RAMP:g}", DRAWN="\n".join(drawn), RSRC=f"{RSRC_OFFSET:g}",
+                  STEPS=step_pwl(), RAMP=f"{RAMP:g}", DRAWN="\n".join(drawn),
+                  RSRC=f"{RSRC_OFFSET:g}",
                   SAVE=save, TSTOP=f"{offset_stop():.6e}", STEP=f"{step:g}", OPTIONS=options,
                   DATA=f"cmp_{tag(temp)}.dat")
     return fill(die_block(open(OFFSET_DECK).read(), seeds), fields, OFFSET_DECK)
