@@ -47,8 +47,10 @@ Nnd8 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 Nnd9 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cvbn vbn vss {cscale*1p}                            $ holds vbn against gate kicks in the charge pump
 * --- start-up: Nsw shares vbp's charge with vbn from en's rise until a timer ends, some 17 ns
-*     after vbn's copies first carry current; the timer stays reset while they carry less than
-*     1/40 of their share of Iref, so that a bias that collapses starts again ---
+*     after the detector lets go: the timer stays reset while vbn's copies carry less than 1/40
+*     of their share of Iref or vbp's copies less than about 1/15 of theirs, so that a bias that
+*     collapses, slowly or at once, starts again; each detection, however short, gives the
+*     timer's whole period ---
 Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ start-up switch: vbp's charge into vbn, both near
 *                                                   their levels in 10 ns; off, its gate at 0 V sits a vbn
 *                                                   below its source; 1 fin: wider, it leaves the charge
@@ -58,35 +60,58 @@ Nsg_p1 sgx tq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5
 Nsg_p2 su enb sgx vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n1 su tq vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n2 su enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-* timer: tq = nor(enb, dk) with rt in its pull-up, into ct
+* timer: tq = nor(enb, lq) with rt in its pull-up, into ct
 Ntm_p1 tmx enb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ switch in series with rt: 2 fins, the two together
-Ntm_p2 tmy dk tmx vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ 3 % of rt (7 k at tt, 11 k at ss, 125 C)
-rt tmy tq {rscale*260k}                             $ rt ct = 26 ns: su falls 17 ns after dk at tt (11 at ff, 25 at ss)
+Ntm_p2 tmy lq tmx vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ 4 % of rt (7 k at tt, 11 k at ss, 125 C)
+rt tmy tq {rscale*185k}                             $ rt ct = 18.5 ns: with lq's 5 ns, su falls 17 ns after dk at tt
 ct tq vss {cscale*100f}                             $ far above tq's gate and wire load: rt ct sets the time
 Ntm_n1 tq enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08          $ en low: ct emptied (1 fin: 5 k, 0.5 ns), ready for the next rise of en
-Ntm_n2 tq dk vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ dk high: ct emptied (1 fin: 5 k, 0.5 ns), the start-up runs again
+Ntm_n2 tq lq vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ lq high: ct emptied (1 fin: 5 k, 0.5 ns, well inside lq's 5 ns), the start-up runs again
+* trigger: lq = not lqb rises as soon as dk does and stays high about 5 ns after dk falls (lqb
+* refills through rtr), so that a detection, however short, empties ct before the timer runs: Nsw's
+* own charge into vbn lets dk fall within a few ns of su's rise, before ct would be empty; no
+* feedback, so no fast edge
+Ntr_n lqb dk vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ dk past 0.3 V: empties ctr in a few ns (microamps against rtr's 2.8 at most)
+rtr vdd lqb {rscale*250k}                           $ rtr ctr = 7.5 ns: lq falls about 5 ns after dk
+ctr lqb vss {cscale*30f}                            $ far above lq's gates and wire load: rtr ctr sets the hold
+Ntr_p lq lqb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ inverter: drives two gates only
+Ntr_m lq lqb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * dead-bias detector: dk is high while vbn's copies carry less than rdk's current, vdd/rdk =
 * Iref/22 (both scale with 1/rscale), 1/40 of the copies' 16/9 Iref; while tq is low rdh joins
-* rdk, so that they must carry twice as much to end a start-up as to begin one (hysteresis)
+* rdk, so that they must carry twice as much to end a start-up as to begin one (hysteresis).
+* dk is high also while vbp's copies carry under about Iref/15 (pk under Nds's threshold): vbn
+* decays for hundreds of ns after vbp is lost, and Nsw's charge into vbn would let dk fall while
+* vbp is still dead; vbp's copies see its loss at once
 rdk vdd dk {rscale*1.8meg}                          $ 1.8 M against Rref's 41 k: Iref/22
 Ndh dkh tq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08             $ switch for rdh: 1 fin, nothing beside 1.8 M
 rdh dkh dk {rscale*1.8meg}                          $ equal to rdk: twice the current while tq is low
-Ndk1 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ 16 one-fin copies of vbn's diode, 16/9 Iref: one draw
-Ndk2 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ a line, so their sum spreads a quarter as much as one
-Ndk3 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk4 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk5 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk6 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk7 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk8 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk9 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk10 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk11 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk12 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk13 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk14 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk15 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ndk16 dk vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npk1 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ 8 one-fin copies of Npr, Iref: their sum
+Npk2 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ spreads a third as much as one line's
+Npk3 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npk4 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npk5 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npk6 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npk7 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npk8 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+rpk pk vss {rscale*400k}                            $ 400 k: pk at Nds's 0.25 V at about Iref/14; vbp dead,
+*                                                   the copies' leakage holds pk at 50 to 60 mV at 125 C (tt, ff)
+Nds dks pk vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07           $ under vbn's copies: 4 fins, some mV at their 15 uA
+Ndk1 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ 16 one-fin copies of vbn's diode, 16/9 Iref: one draw
+Ndk2 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ a line, so their sum spreads a quarter as much as one
+Ndk3 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk4 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk5 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk6 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk7 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk8 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk9 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk10 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk11 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk12 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk13 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk14 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk15 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndk16 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * --- shutdown clamps ---
 Nsd_p vbp en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ en low: vbp to vdd
 Nsd_n vbn enb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ en low: vbn to vss
@@ -113,6 +138,10 @@ cw16 dk vss {cwire}
 cw18 tmx vss {cwire}
 cw19 tmy vss {cwire}
 cw20 dkh vss {cwire}
+cw21 lqb vss {cwire}
+cw22 lq vss {cwire}
+cw23 pk vss {cwire}
+cw24 dks vss {cwire}
 cw11 a2t vss {cwire}
 cw12 a2d vss {cwire}
 .ends hutil_bias
