@@ -1,4 +1,4 @@
-"""hutil_bias's start-up under threshold mismatch, over fixed seeds, for bench model.
+"""hutil_bias's start-up and restart under threshold mismatch, over fixed seeds, for bench model.
 
 Each die is hutil_bias with a draw of 25 mV sigma on every transistor line (cp_seeds.draw, each line
 from the seed, the cell and its instance name), loaded by hutil_cp held on nominal devices as bench model's bias deck has it,
@@ -8,13 +8,22 @@ bias_restart), where bench model's runs at ss and ff would add some 5 CPU-minute
 and ff it read 0 failures in the clean-clone CI run of 71fc456. Each die is judged 300 ns after en:
 Iref present (ra, the top of the reference resistor, within IREF_BAND of vdd/2, where the amplifier
 holds it) and the start-up switch off (su under SU_LOW of vdd, Nsw's current under ISW_FRACTION of
-Iref = ra/Rref). The restart case, on nominal devices at both temperatures: the bias started, then
-a bench PMOS and NMOS, each driven through a kit inverter, clamp vbp to vdd and vbn to vss for
-CLAMP_NS with en high; the bias must have collapsed, must start again (su high) and, 300 ns after
-the clamps let go, must pass as a die does.
+Iref = ra/Rref). The same run then gives the die a slow collapse: a bench PMOS (8 fins), driven
+through a kit inverter, holds vbp at vdd for HOLD_NS with en high and vbn left free, and the run
+goes on T_AFTER past the release. Judged (figure bias_slow_restart_failures): exactly one start-up
+pulse (su above vdd/2) from the hold's start to the end, and it full: su stays high, after the
+detector's (dk's) last fall inside it, FULL_SHARE or more of the timer's own period at en in the
+same run (su's fall less dk's last fall before it); and Iref back (ra within BACK_TOL of its value
+before the hold, from then to the end, T_STAY or more before the end). Iref's return after the
+release, worst over the dies, is the figure bias_slow_restart_ns (a die not back counts as
+T_AFTER); BACK_TARGET_NS is its design target. The restart case, on nominal devices at both
+temperatures: the bias started, then a bench PMOS and NMOS, each driven through a kit inverter,
+clamp vbp to vdd and vbn to vss for CLAMP_NS with en high; the bias must have collapsed, must start
+again (su high) and, 300 ns after the clamps let go, must pass as a die does.
 
-Cost: 250 to 315 CPU-seconds a corner (34 runs of 6 to 16 s), 90 to 115 s of wall time on three
-threads alone; on bench model's pool, beside its other runs.
+Cost: 326 CPU-seconds at tt (34 runs of 7 to 13 s at a 200 ps step, of which the slow collapses
+about a third), 174 s of wall time two at a time on a loaded machine; on bench model's pool,
+beside its other runs.
 """
 import os
 import re
@@ -34,7 +43,10 @@ T_EN = 1e-9                           # en's inverter input falls: en rises
 EDGE = 20e-12                         # source edges, before the kit inverters
 T_JUDGE = 300e-9                      # after en: the start-up must have ended
 T_MEAN = 5e-9                         # readings: means over this long, ending at the judging time
-STEP = 100e-12                        # maximum time step (bench model's bias deck's)
+STEP = 200e-12                        # maximum time step: against 100 ps (bench model's bias
+                                      # deck's), the 32 dies at tt read ra and vbp within 0.1 mV,
+                                      # the timer within 0.1 ns and Iref's return within 0.2 ns,
+                                      # at 0.7 of the cost; a run stopped on it goes again at half
 IREF_BAND = (0.5, 1.5)                # ra over vdd/2 on a started die: the amplifier's offset
                                       # under the draws moves it 0.72 to 1.21; a dead bias reads 0
 SU_LOW = 0.1                          # su below this share of vdd: the switch's gate is off
@@ -43,9 +55,20 @@ ISW_FRACTION = 1e-3                   # Nsw's current below this share of Iref: 
 T_CLAMP = 200e-9                      # restart case: the clamp closes this long after en
 CLAMP_NS = 20e-9                      # and holds vbp at vdd and vbn at vss this long
 DEAD = 0.1                            # collapsed: ra under this share of vdd/2 at release
+T_HOLD = 5e-9                         # slow collapse: vbp held at vdd this long after the judging
+HOLD_NS = 100e-9                      # time, this long, vbn left free (the bias is dead within
+                                      # 10 ns; vbn's copies alone would see it only 170 to 270 ns
+                                      # after the collapse)
+T_AFTER = 150e-9                      # and the run goes on this long after the release
+FULL_SHARE = 0.8                      # a full pulse: su stays high, after the detector's last
+                                      # fall in it, this share of the timer's period at en or more
+BACK_TOL = 0.01                       # Iref back: ra within this share of its value before the
+                                      # hold, from then to the end of the run
+T_STAY = 20e-9                        # and the run goes on this long after that or more
+BACK_TARGET_NS = 100                  # design target: Iref back within this long of the release
 CP_HELD = {"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
            "trim0": 0, "trim1": 0, "trim2": 1}
-NETS = ("vbn", "vbp", "xbias.ra", "xbias.su")
+NETS = ("vbn", "vbp", "xbias.ra", "xbias.su", "xbias.dk")
 ISW = "@n.xbias.nsw[ids]"
 
 
@@ -102,11 +125,26 @@ def tail(name, t_stop, step):
             hb.end_marker().strip(), ".endc", ".end", ""]
 
 
+def hold_times():
+    """The slow collapse: vbp held from t_on to t_off; the run stops at t_stop."""
+    t_on = T_EN + T_JUDGE + T_HOLD
+    t_off = t_on + HOLD_NS
+    return t_on, t_off, t_off + T_AFTER
+
+
 def seed_deck(c, text, inc, seed, temp, step=STEP):
-    """One drawn die from cold, judged T_JUDGE after en."""
+    """One drawn die from cold, judged T_JUDGE after en; then its slow collapse: a bench PMOS,
+    driven through a kit inverter, holds vbp at vdd for HOLD_NS with vbn free."""
     body, cell = cp_seeds.drawn_copy(text, CELL, seed)
-    d = common(f"* {CELL} start-up, seed {seed}, {temp:g} C, corner {c['name']}", inc, text, cell)
-    return "\n".join(d + [body] + tail(f"bias_s{seed}_{tag(temp)}", T_EN + T_JUDGE, step))
+    d = common(f"* {CELL} start-up and slow collapse, seed {seed}, {temp:g} C, corner {c['name']}",
+               inc, text, cell)
+    t_on, t_off, t_stop = hold_times()
+    d += [f"vs_ho si_ho 0 pwl(0 0 {t_on:.6e} 0 {t_on + EDGE:.6e} {{vdd}} {t_off:.6e} {{vdd}} "
+          f"{t_off + EDGE:.6e} 0)",
+          f"xho 0 vdd si_ho hop {INV2}", "cwhop hop 0 {cwire}",
+          # 8 fins: outpulls the amplifier's output (2 fins) and the start-up switch (1 fin)
+          "Nho_p vbp hop vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07"]
+    return "\n".join(d + [body] + tail(f"bias_s{seed}_{tag(temp)}", t_stop, step))
 
 
 def restart_times():
@@ -137,7 +175,7 @@ def tag(temp):
 # ---------------------------------------------------------------- measures
 def readings(t, waves, t_at, vdd, r_ref, span=T_MEAN):
     """Means over [t_at - span, t_at] of ra, su, vbn and vbp, the largest |I(Nsw)| there, and
-    Iref = ra / Rref."""
+    Iref = ra / Rref. waves: vbn, vbp, ra, su, dk, I(Nsw), as the decks write them."""
     t = np.asarray(t, dtype=float)
     w = [np.asarray(x, dtype=float) for x in waves]
     if len(w) != len(NETS) + 1 or any(x.shape != t.shape for x in w):
@@ -149,9 +187,9 @@ def readings(t, waves, t_at, vdd, r_ref, span=T_MEAN):
     inside = (t >= t_at - span) & (t <= t_at + 1e-15)
     if np.count_nonzero(inside) < 3 or t[-1] < t_at * (1 - 1e-9):
         raise BiasSeedError(f"the run does not cover {t_at * 1e9:.1f} ns")
-    vbn, vbp, ra, su, isw = (float(np.mean(x[inside])) for x in w)
+    vbn, vbp, ra, su = (float(np.mean(x[inside])) for x in w[:4])
     return {"ra": ra, "iref": ra / r_ref, "su": su, "vbn": vbn, "vbp": vbp,
-            "isw": float(np.max(np.abs(w[4][inside])))}
+            "isw": float(np.max(np.abs(w[5][inside])))}
 
 
 def faults(r, vdd):
@@ -190,6 +228,102 @@ def restart_faults(t, waves, vdd, r_ref):
     return out, end
 
 
+def crossings(t, x, level):
+    """Times at which x crosses level upwards and downwards (linear between samples)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    a, b = x[:-1] - level, x[1:] - level
+    at = lambda i: float(t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i]))
+    return ([at(i) for i in np.where((a < 0) & (b >= 0))[0]],
+            [at(i) for i in np.where((a >= 0) & (b < 0))[0]])
+
+
+def pulses(t, su, level, t_from, t_to):
+    """su's pulses above level that rise in [t_from, t_to]: (rise, fall) pairs, fall None for a
+    pulse still high at the end of the run. A pulse high at t_from counts from t_from."""
+    t = np.asarray(t, dtype=float)
+    su = np.asarray(su, dtype=float)
+    ups, downs = crossings(t, su, level)
+    ups = [u for u in ups if t_from <= u <= t_to]
+    if np.interp(t_from, t, su) > level:
+        ups = [t_from] + ups
+    out = []
+    for u in ups:
+        d = [x for x in downs if x > u]
+        out.append((u, d[0] if d else None))
+    return out
+
+
+def timer_run(t, su, dk, vdd, rise, fall):
+    """How long su stayed high after the detector (dk) last fell, or after the pulse rose if dk
+    did not fall inside it: the timer's own run in a pulse from rise to fall."""
+    _, dk_falls = crossings(t, dk, vdd / 2)
+    inside = [x for x in dk_falls if rise <= x <= fall]
+    return fall - (inside[-1] if inside else rise)
+
+
+def slow_restart(t, waves, vdd):
+    """The slow collapse of a die's run: the timer's period at en (su's first fall after en less
+    dk's last fall before it), su's pulses from the hold's start to the run's end, each pulse's
+    timer run, and when Iref came back (ra within BACK_TOL of its mean over T_MEAN before the hold
+    and so to the end, T_STAY or more before it). Raises on a run that cannot be read."""
+    t = np.asarray(t, dtype=float)
+    w = [np.asarray(x, dtype=float) for x in waves]
+    if len(w) != len(NETS) + 1 or any(x.shape != t.shape for x in w):
+        raise BiasSeedError("a bias run's waveforms are missing or of unequal length")
+    if not (np.all(np.isfinite(t)) and all(np.all(np.isfinite(x)) for x in w)):
+        raise BiasSeedError("a bias run's waveforms are not finite")
+    if not vdd > 0:
+        raise BiasSeedError("vdd must be positive")
+    t_on, t_off, t_stop = hold_times()
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise BiasSeedError(f"the run does not reach {t_stop * 1e9:.1f} ns")
+    ra, su, dk = w[2], w[3], w[4]
+    first = pulses(t, su, vdd / 2, T_EN, T_EN + T_JUDGE)
+    if not first or first[0][1] is None or first[0][1] > T_EN + T_JUDGE:
+        raise BiasSeedError("no start-up pulse after en that ends before the judging time")
+    period = timer_run(t, su, dk, vdd, *first[0])
+    if not period > 0:
+        raise BiasSeedError("the timer's period at en is not positive")
+    before = (t >= t_on - T_MEAN) & (t <= t_on)
+    if np.count_nonzero(before) < 3:
+        raise BiasSeedError("too few points before the hold")
+    ra0 = float(np.mean(ra[before]))
+    runs = []
+    for rise, fall in pulses(t, su, vdd / 2, t_on, t_stop):
+        runs.append(None if fall is None else timer_run(t, su, dk, vdd, rise, fall))
+    off = np.abs(ra / ra0 - 1) > BACK_TOL if ra0 > 0 else np.ones(t.size, bool)
+    late = np.where(off & (t >= t_off))[0]
+    t_back = t_off if not late.size else float(t[min(late[-1] + 1, t.size - 1)])
+    back = ra0 > 0 and not off[-1] and t_stop - t_back >= T_STAY
+    return {"period": period, "pulses": runs, "ra0": ra0,
+            "back_ns": (t_back - t_off) * 1e9 if back else None}
+
+
+def slow_faults(r):
+    """The slow collapse's reasons, empty if none: exactly one pulse, full, and Iref back."""
+    out = []
+    n = len(r["pulses"])
+    if n != 1:
+        out.append(f"{n} start-up pulses after the collapse")
+    for x in r["pulses"]:
+        if x is None:
+            out.append("su still high at the end")
+        elif x < FULL_SHARE * r["period"]:
+            out.append(f"a pulse of {x * 1e9:.1f} ns against the timer's {r['period'] * 1e9:.1f} "
+                       f"at en")
+    if r["back_ns"] is None:
+        out.append("Iref not back by the end of the run")
+    return out
+
+
+def describe_slow(r):
+    back = "not back" if r["back_ns"] is None else f"back {r['back_ns']:.1f} ns after release"
+    runs = ", ".join("unended" if x is None else f"{x * 1e9:.1f}" for x in r["pulses"])
+    return (f"timer {r['period'] * 1e9:.1f} ns at en, pulses' timer runs [{runs}] ns, "
+            f"Iref {back}")
+
+
 # ---------------------------------------------------------------- runs
 def run_deck(make, name, folder):
     """A deck at STEP, again at half of it if ngspice stops on its step (the kit inverters'
@@ -207,11 +341,13 @@ def run_deck(make, name, folder):
 
 
 def run_seed(c, inc, seed, temp, folder=None):
+    """A die's run: its start-up readings and its slow collapse."""
     folder = folder or hb.run_dir()
     text = open(hb.env("SIGNOFF_NETLIST")).read()
     t, w = run_deck(lambda s: seed_deck(c, text, inc, seed, temp, s),
                     f"bias_s{seed}_{tag(temp)}", folder)
-    return readings(t, w, T_EN + T_JUDGE, c["vdd"], rref(text, c))
+    return (readings(t, w, T_EN + T_JUDGE, c["vdd"], rref(text, c)),
+            slow_restart(t, w, c["vdd"]))
 
 
 def run_restart(c, inc, temp, folder=None):
@@ -248,12 +384,21 @@ def emit(r):
     if r is None:
         print(f"# bias seeds: run at {', '.join(CORNERS)} only", flush=True)
         return
-    bad = [(k, faults(x, r["vdd"])) for k, x in sorted(r["seeds"].items())]
+    bad = [(k, faults(x[0], r["vdd"])) for k, x in sorted(r["seeds"].items())]
     bad = [(k, f) for k, f in bad if f]
     for (seed, temp), f in bad:
         print(f"# bias start-up failed: seed {seed}, {temp:g} C: {'; '.join(f)}; "
-              f"{describe(r['seeds'][(seed, temp)])}", flush=True)
+              f"{describe(r['seeds'][(seed, temp)][0])}", flush=True)
     hb.emit("bias_startup_failures", len(bad))
+    slow = [(k, slow_faults(x[1])) for k, x in sorted(r["seeds"].items())]
+    for (seed, temp), f in slow:
+        if f:
+            print(f"# bias slow restart failed: seed {seed}, {temp:g} C: {'; '.join(f)}; "
+                  f"{describe_slow(r['seeds'][(seed, temp)][1])}", flush=True)
+    hb.emit("bias_slow_restart_failures", sum(1 for _, f in slow if f))
+    # a die not back by the end counts as the whole window after the release
+    backs = [x[1]["back_ns"] for x in r["seeds"].values()]
+    hb.emit("bias_slow_restart_ns", max(T_AFTER * 1e9 if b is None else b for b in backs))
     n = 0
     for temp, (f, end) in sorted(r["restart"].items()):
         if f:
