@@ -142,8 +142,12 @@ def seed_deck(c, text, inc, seed, temp, step=STEP):
     d += [f"vs_ho si_ho 0 pwl(0 0 {t_on:.6e} 0 {t_on + EDGE:.6e} {{vdd}} {t_off:.6e} {{vdd}} "
           f"{t_off + EDGE:.6e} 0)",
           f"xho 0 vdd si_ho hop {INV2}", "cwhop hop 0 {cwire}",
+          # the inverter loaded by 20 fF, as by a gate, and the holder's gate behind 100 k and
+          # 50 fF (5 ns): vbp rises over some ns, as in a slow disturbance; with the inverter's
+          # own edge on the gate, or the inverter unloaded, ngspice stopped at ff, -40 C
+          "cld hop 0 20f", "rho hop hog 100k", "cho hog 0 50f",
           # 8 fins: outpulls the amplifier's output (2 fins) and the start-up switch (1 fin)
-          "Nho_p vbp hop vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07"]
+          "Nho_p vbp hog vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07"]
     return "\n".join(d + [body] + tail(f"bias_s{seed}_{tag(temp)}", t_stop, step))
 
 
@@ -325,18 +329,24 @@ def describe_slow(r):
 
 
 # ---------------------------------------------------------------- runs
+STEPS = (1, 1 / 2, 1 / 4)              # a run stopped on its step goes again at these shares
+                                      # of STEP (at ss and ff, -40 C, a few dies stop at 200 ps
+                                      # on the en driver's extracted node)
+
+
 def run_deck(make, name, folder):
-    """A deck at STEP, again at half of it if ngspice stops on its step (the kit inverters'
-    extracted nodes, as in bench model's bias runs). Returns (t, waves)."""
-    for step in (STEP, STEP / 2):
+    """A deck at STEP, again at half and a quarter of it if ngspice stops on its step (the kit
+    inverters' extracted nodes, as in bench model's bias runs). Returns (t, waves)."""
+    for k, share in enumerate(STEPS):
         try:
-            hb.run(make(step), name, folder)
+            hb.run(make(STEP * share), name, folder)
             break
         except hb.BenchError:
             log = os.path.join(folder, f"{name}.log")
-            if step != STEP or "Timestep too small" not in open(log, errors="replace").read():
+            text = open(log, errors="replace").read() if os.path.isfile(log) else ""
+            if k == len(STEPS) - 1 or "Timestep too small" not in text:
                 raise
-            os.replace(log, os.path.join(folder, f"{name}.stalled.log"))
+            os.replace(log, os.path.join(folder, f"{name}.stalled{k + 1}.log"))
     return hb.read_wrdata(os.path.join(folder, f"{name}.dat"), len(NETS) + 1)
 
 

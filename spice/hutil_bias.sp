@@ -95,7 +95,8 @@ Npk7 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Npk8 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 rpk pk vss {rscale*400k}                            $ 400 k: pk at Nds's 0.25 V at about Iref/14; vbp dead,
 *                                                   the copies' leakage holds pk at 50 to 60 mV at 125 C (tt, ff)
-Nds dks pk vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07           $ under vbn's copies: 4 fins, some mV at their 15 uA
+Nds dks pk vss vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07           $ under vbn's copies: 4 fins, some mV at their 15 uA; rvt: held dead,
+*                                                   pk (50 to 90 mV hot) leaves it far below rdk's current
 Ndk1 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ 16 one-fin copies of vbn's diode, 16/9 Iref: one draw
 Ndk2 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ a line, so their sum spreads a quarter as much as one
 Ndk3 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

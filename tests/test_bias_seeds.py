@@ -323,7 +323,9 @@ def test_seed_deck_holds_vbp_through_a_kit_inverter_after_the_judging_time(monke
     t_on, t_off, t_stop = bs.hold_times()
     assert t_on > bs.T_EN + bs.T_JUDGE and t_off - t_on == pytest.approx(bs.HOLD_NS)
     assert re.search(r"^xho 0 vdd si_ho hop INVx2_ASAP7_75t_R$", d, re.M)
-    assert re.search(r"^Nho_p vbp hop vdd vdd pmos_lvt l=20n nfin=8 ", d, re.M)
+    assert re.search(r"^Nho_p vbp hog vdd vdd pmos_lvt l=20n nfin=8 ", d, re.M)
+    assert re.search(r"^rho hop hog 100k$", d, re.M) and re.search(r"^cho hog 0 50f$", d, re.M)
+    assert re.search(r"^cld hop 0 20f$", d, re.M)
     assert f"pwl(0 0 {t_on:.6e} 0 " in d and f" {t_off:.6e} {{vdd}} " in d
     assert f"tran 1p {t_stop:.6e} 0 {bs.STEP:g} uic" in d
     assert "v(xbias.dk)" in d and not re.search(r"^N\w* vbn \S+ 0 0 ", d, re.M)   # vbn free
@@ -400,3 +402,30 @@ def test_other_corners_run_nothing_and_print_no_figure(capsys):
     assert "bias_startup_failures" not in out and "bias_restart_failures" not in out
     assert "bias_slow" not in out
     assert "tt only" in out
+
+
+# ---------------------------------------------------------------- runs
+def test_a_run_stopped_on_its_step_goes_again_at_half_and_a_quarter_then_fails(tmp_path,
+                                                                                monkeypatch):
+    steps = []
+
+    def stalls(deck, name, folder):
+        steps.append(float(deck))
+        (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3e-7")
+        raise hb.BenchError("stopped")
+    monkeypatch.setattr(hb, "run", stalls)
+    with pytest.raises(hb.BenchError):
+        bs.run_deck(lambda s: repr(s), "d", str(tmp_path))
+    assert steps == pytest.approx([bs.STEP, bs.STEP / 2, bs.STEP / 4])
+    assert (tmp_path / "d.stalled1.log").is_file() and (tmp_path / "d.stalled2.log").is_file()
+    # any other failure is not run again
+    steps.clear()
+
+    def breaks(deck, name, folder):
+        steps.append(float(deck))
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt")
+        raise hb.BenchError("error")
+    monkeypatch.setattr(hb, "run", breaks)
+    with pytest.raises(hb.BenchError):
+        bs.run_deck(lambda s: repr(s), "e", str(tmp_path))
+    assert steps == [bs.STEP]
