@@ -3,9 +3,12 @@
 Each die is hutil_bias with a draw of 25 mV sigma on every transistor line (cp_seeds.draw, each line
 from the seed, the cell and its instance name), loaded by hutil_cp held on nominal devices as bench model's bias deck has it,
 started from every node at 0 V with en rising through a kit inverter: one ngspice run a die, seeds
-1 to 16 at -40 C and at 125 C. It runs at the typical corner alone (rows bias_startup and
-bias_restart), where bench model's runs at ss and ff would add some 5 CPU-minutes each to CI; at ss
-and ff it read 0 failures in the clean-clone CI run of 71fc456. Each die is judged 300 ns after en:
+1 to 16 at -40 C and at 125 C. It runs at the typical corner alone (rows bias_startup,
+bias_slow_restart, bias_slow_restart_time and bias_restart), where bench model's runs at ss and ff
+would add some 5 CPU-minutes each to CI; at ss and ff it read 0 failures in the clean-clone CI run
+of 71fc456 (on the bias before the slow collapse's fix) and in development runs on the present
+one, where Iref's return after the slow collapse read 128 ns at ss and 49 at ff. Each die is judged
+300 ns after en:
 Iref present (ra, the top of the reference resistor, within IREF_BAND of vdd/2, where the amplifier
 holds it) and the start-up switch off (su under SU_LOW of vdd, Nsw's current under ISW_FRACTION of
 Iref = ra/Rref). The same run then gives the die a slow collapse: a bench PMOS (8 fins), driven
@@ -21,9 +24,10 @@ temperatures: the bias started, then a bench PMOS and NMOS, each driven through 
 clamp vbp to vdd and vbn to vss for CLAMP_NS with en high; the bias must have collapsed, must start
 again (su high) and, 300 ns after the clamps let go, must pass as a die does.
 
-Cost: 326 CPU-seconds at tt (34 runs of 7 to 13 s at a 200 ps step, of which the slow collapses
-about a third), 174 s of wall time two at a time on a loaded machine; on bench model's pool,
-beside its other runs.
+Cost: 256 CPU-seconds at tt (34 runs at a 200 ps step, none stopped; about 1.5 times that at 100 ps),
+161 s of wall time two at a time on a loaded machine; on bench model's pool, beside its other
+runs. At ss and ff (development runs: 278 and 290 CPU-seconds) no run stopped at ss and 4 of 16
+at ff, -40 C, each run again at 100 ps.
 """
 import os
 import re
@@ -330,8 +334,8 @@ def describe_slow(r):
 
 # ---------------------------------------------------------------- runs
 STEPS = (1, 1 / 2, 1 / 4)              # a run stopped on its step goes again at these shares
-                                      # of STEP (at ss and ff, -40 C, a few dies stop at 200 ps
-                                      # on the en driver's extracted node)
+                                      # of STEP (at ff, -40 C, a few dies stop at 200 ps on the
+                                      # en driver's extracted node)
 
 
 def run_deck(make, name, folder):
@@ -408,7 +412,11 @@ def emit(r):
     hb.emit("bias_slow_restart_failures", sum(1 for _, f in slow if f))
     # a die not back by the end counts as the whole window after the release
     backs = [x[1]["back_ns"] for x in r["seeds"].values()]
-    hb.emit("bias_slow_restart_ns", max(T_AFTER * 1e9 if b is None else b for b in backs))
+    worst = max(T_AFTER * 1e9 if b is None else b for b in backs)
+    if worst > BACK_TARGET_NS:
+        print(f"# bias slow restart: Iref back {worst:.1f} ns after the release, over the "
+              f"{BACK_TARGET_NS} ns target", flush=True)
+    hb.emit("bias_slow_restart_ns", worst)
     n = 0
     for temp, (f, end) in sorted(r["restart"].items()):
         if f:

@@ -48,7 +48,7 @@ Nnd9 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 cvbn vbn vss {cscale*1p}                            $ holds vbn against gate kicks in the charge pump
 * --- start-up: Nsw shares vbp's charge with vbn from en's rise until a timer ends, some 17 ns
 *     after the detector lets go: the timer stays reset while vbn's copies carry less than 1/40
-*     of their share of Iref or vbp's copies less than about 1/15 of theirs, so that a bias that
+*     of their share of Iref or vbp's copies less than about 1/10 of theirs, so that a bias that
 *     collapses, slowly or at once, starts again; each detection, however short, gives the
 *     timer's whole period ---
 Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ start-up switch: vbp's charge into vbn, both near
@@ -60,6 +60,7 @@ Nsg_p1 sgx tq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5
 Nsg_p2 su enb sgx vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n1 su tq vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n2 su enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+csu su vss {cscale*20f}                             $ su's edges over about 1 ns: unloaded, they reach 3 V/ns
 * timer: tq = nor(enb, lq) with rt in its pull-up, into ct
 Ntm_p1 tmx enb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ switch in series with rt: 2 fins, the two together
 Ntm_p2 tmy lq tmx vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ 4 % of rt (7 k at tt, 11 k at ss, 125 C)
@@ -76,10 +77,11 @@ rtr vdd lqb {rscale*250k}                           $ rtr ctr = 7.5 ns: lq falls
 ctr lqb vss {cscale*30f}                            $ far above lq's gates and wire load: rtr ctr sets the hold
 Ntr_p lq lqb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ inverter: drives two gates only
 Ntr_m lq lqb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+clq lq vss {cscale*10f}                             $ lq's edges over about 0.5 ns, as su's
 * dead-bias detector: dk is high while vbn's copies carry less than rdk's current, vdd/rdk =
 * Iref/22 (both scale with 1/rscale), 1/40 of the copies' 16/9 Iref; while tq is low rdh joins
 * rdk, so that they must carry twice as much to end a start-up as to begin one (hysteresis).
-* dk is high also while vbp's copies carry under about Iref/15 (pk under Nds's threshold): vbn
+* dk is high also while vbp's copies carry under about Iref/10 (pk under Nds's threshold): vbn
 * decays for hundreds of ns after vbp is lost, and Nsw's charge into vbn would let dk fall while
 * vbp is still dead; vbp's copies see its loss at once
 rdk vdd dk {rscale*1.8meg}                          $ 1.8 M against Rref's 41 k: Iref/22
@@ -93,10 +95,10 @@ Npk5 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Npk6 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Npk7 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Npk8 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-rpk pk vss {rscale*400k}                            $ 400 k: pk at Nds's 0.25 V at about Iref/14; vbp dead,
-*                                                   the copies' leakage holds pk at 50 to 60 mV at 125 C (tt, ff)
-Nds dks pk vss vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07           $ under vbn's copies: 4 fins, some mV at their 15 uA; rvt: held dead,
-*                                                   pk (50 to 90 mV hot) leaves it far below rdk's current
+rpk pk vss {rscale*300k}                            $ 300 k: pk at Nds's 0.25 V at about Iref/10; vbp dead,
+*                                                   the copies' leakage holds pk near 40 mV at 125 C
+Nds dks pk vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07           $ under vbn's copies: 2 fins, about 10 mV at their 15 uA;
+*                                                   held dead, pk near 40 mV leaves it under half rdk's current
 Ndk1 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ 16 one-fin copies of vbn's diode, 16/9 Iref: one draw
 Ndk2 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ a line, so their sum spreads a quarter as much as one
 Ndk3 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

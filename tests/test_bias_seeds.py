@@ -351,6 +351,9 @@ def test_emit_gives_the_slow_collapse_failures_and_the_worst_return(capsys):
     out = capsys.readouterr().out
     assert re.search(r"^bias_slow_restart_failures = 1$", out, re.M)
     assert re.search(rf"^bias_slow_restart_ns = {bs.T_AFTER * 1e9:g}$", out, re.M)
+    assert re.search(r"^# bias slow restart: Iref back 150.0 ns after the release, over the 100 ns "
+                     r"target$", out, re.M)
+    assert all("=" not in x for x in out.splitlines() if x.startswith("#"))
 
 
 def test_the_slow_collapse_thresholds_are_the_stated_ones():

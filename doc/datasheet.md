@@ -234,17 +234,42 @@ outputs are vbp (8.5 uA in 8 fins of pmos_lvt), vbn (an NMOS diode, 8.5 uA in 9 
 vdd/2 from a follower (A2, 2 pF on the line) for the charge pump's hold buffer. With en low, vbp
 goes to vdd, vbn and vmid to vss, and only leakage flows. At start-up a one-fin switch shares vbp's
 charge with vbn, which turns on A1's tail. The start-up ends by time: su = NOR(tq, enb), and tq
-rises once a timer (260 k {rscale} into 100 fF {cscale}) has run from the bias's first current,
-about 22 ns after en at tt (15 at ff, 30 at ss); then the switch's gate sits a vbn below its
-source and it takes no current. The timer is held reset while 16 one-fin copies of vbn's diode
-carry less than 1/40 of their share of Iref (1.8 M from vdd against them); a second 1.8 M joins
-while the timer is reset, so a start-up ends only at twice the current that starts one. So a bias
-that collapses with en high starts again. The reference PMOS, its copy and vbn's diode are one-fin
-lines, so that the detector's margin holds on every die. No edge inside the bias is fast: every
-node of the start-up moves at the timer's pace. Bench model runs hutil_bias alone under 25 mV on
-every line, seeds 1 to 16 at -40 and 125 C, at tt (benches/bias_seeds.py): Iref present
-and the switch off 300 ns after en on every die, and a clamped bias restarting on nominal devices
-(figures bias_startup_failures and bias_restart_failures).
+rises once a timer (185 k {rscale} into 100 fF {cscale}) has run from the bias's first current;
+then the switch's gate sits a vbn below its source and it takes no current. The timer is held
+reset while a dead-bias detector (node dk) is high, and for about 5 ns after it falls (node lq: a
+node emptied by dk and refilled through 250 k {rscale} into 30 fF {cscale}, then an inverter), so
+that every detection, however short, empties the timer and is followed by its whole period. The
+detector is high while 16 one-fin copies of vbn's diode carry less than 1/40 of their share of Iref
+(1.8 M from vdd against them; a second 1.8 M joins while the timer is reset, so a start-up ends
+only at twice the current that starts one), or while 8 one-fin copies of the reference PMOS carry
+less than about Iref/10 (into 300 k {rscale}; their node gates a 2-fin switch under vbn's copies). These see
+a lost vbp at once, where vbn falls through its diode for hundreds of ns. So a bias that collapses
+with en high, at once or slowly, gets one start-up pulse that lasts while it is dead and the
+timer's whole period after, and starts again. The reference PMOS, its copy and vbn's diode are
+one-fin lines, so that the detector's margin holds on every die. No edge inside the bias is fast:
+su and lq carry 20 and 10 fF, so their edges take 0.5 to 1 ns, and the rest move at the timers'
+pace. Bench model runs hutil_bias alone under 25 mV on every line, seeds 1 to 16 at -40 and 125 C,
+at tt (benches/bias_seeds.py): Iref present and the switch off 300 ns after en on every die; then
+in the same run vbp held at vdd for 100 ns with vbn free (a slow collapse), after which each die
+must give exactly one full start-up pulse (the timer's period at en or more after the detector
+lets go) and Iref back within 1 % of its value before; and a clamped bias restarting on nominal
+devices (figures bias_startup_failures, bias_slow_restart_failures, bias_slow_restart_ns and
+bias_restart_failures).
+
+Development runs of bench bias_seeds (benches/bias_seeds.py through its start, finish and emit,
+on the netlist signoff writes, two runs at a time) on the bias of this section:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bias_startup_failures (of 32) | 0 | 0 | FF_SU |
+| bias_slow_restart_failures (of 32) | 0 | 0 | FF_SR |
+| bias_slow_restart_ns (worst; target 100) | 82.1 | 128.2 | FF_NS |
+| bias_restart_failures (of 2) | 0 | 0 | FF_RS |
+| timer's period at en, ns (32 dies) | 17.6 to 21.9 | 26.1 to 33.1 | FF_TM |
+| Iref's return after the slow collapse, ns, -40 C / 125 C | 35.1 to 82.1 / 32.2 to 76.8 | 57.0 to 128.2 / 48.0 to 125.6 | FF_BK |
+
+At ss the return passes 100 ns on 6 of the 32 dies (104 to 128 ns): the timer's RC is 1.44 times
+the typical one there, and Iref overshoots 1.3 to 1.6 times while the start-up switch stays on.
 
 ### Phase-frequency detector (hutil_pfd)
 
@@ -924,9 +949,14 @@ its run folder:
 - at tt, hutil_bias alone under the same draws, seeds 1 to 16 at -40 and 125 C, loaded by a nominal
   hutil_cp held, en through a kit inverter, each die judged 300 ns after en: Iref present (the
   reference resistor's top within 0.5 to 1.5 of vdd/2) and the start-up switch off (su under
-  0.1 vdd, its current under 1e-3 of Iref); and on nominal devices at both temperatures the bias
-  clamped dead for 20 ns with en high (bench transistors through kit inverters), which must start
-  again and pass as a die does (bias_startup_failures, bias_restart_failures: benches/bias_seeds.py).
+  0.1 vdd, its current under 1e-3 of Iref); then, in the same run, vbp held at vdd for 100 ns by
+  a bench PMOS through a kit inverter with vbn free, after which the die must give exactly one
+  start-up pulse, full (su high, after the detector's last fall in it, 0.8 or more of the timer's
+  period at en in the same run), and Iref back within 1 % of its value before the hold by 150 ns
+  after the release (bias_slow_restart_failures; the worst return is bias_slow_restart_ns, design
+  target 100 ns); and on nominal devices at both temperatures the bias clamped dead for 20 ns with
+  en high (bench transistors through kit inverters), which must start again and pass as a die does
+  (bias_startup_failures, bias_restart_failures: benches/bias_seeds.py).
 
 The model then gives bandwidth and peaking on the channels 8.0, 11.2 and 14.4 from its response to a
 small reference phase modulation after a cold start (checked against the linear loop formula:
@@ -1367,9 +1397,9 @@ Not run:
 
 - `make ilfd-sweep` ran once, on the three-line injection switch (Tracking divider, above); the
   divider under more than five seeds was not run.
-- Bench bias_seeds' restart case clamps vbp and vbn together; a slow collapse (vbp held at vdd,
-  vbn left to fall through its diode) was run only as scratch decks at 125 C, where Iref came back
-  75 to 581 ns after the release (ff to ss).
+- Bench bias_seeds' slow collapse runs at tt in CI; at ss and ff it ran only as development runs
+  (Bias, above), where at ss Iref came back up to 128 ns after the release, over the 100 ns
+  target on 6 of 32 dies.
 - `make wire2` and `make crossings` (Margins) ran on 331ddcf and were not run again on the
   three-line injection switch or the timer-ended bias; the plots were not made again either.
 - Bench loop at the crossings: each block's shortest bench ran there; the loop's rows ran at the

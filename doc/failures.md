@@ -258,6 +258,41 @@ deck and corner that showed them.
   grew 2 ns; rt 260 k gives 218.2 ns at tt (was 219.9). Result: bench bias_seeds 0 of 32 dies and
   restart 0 of 2 at tt, ss and ff; steady-state vbn, vbp, vmid and Iref on nominal devices within
   0.01 mV of before at each corner.
+- **A slow collapse restarted late, with short pulses (R52).** hutil_bias alone on nominal
+  devices, tt, -40 C, 0.5 pF on vbp and vbn, en high, an 8-fin PMOS holding vbp at vdd from 200 to
+  900 ns with vbn free (a development deck): the detector fired 269 ns after the collapse (vbn's
+  copies see a lost vbp only as vbn decays through its diode); dk peaked at 0.44 V and ct emptied
+  only to 0.18 V, so each start-up pulse lasted 11.2 ns against 25.0 ns at en (9.9 ns after dk
+  fell, against the timer's 17.4), repeated every 277 to 307 ns; the pulse 125 ns after the
+  release did not restart the bias, and Iref was back within 1 % 478 ns after the release. Cause:
+  Nsw's own charge into vbn made the detector's copies conduct, so dk fell a few ns after su rose,
+  before ct was empty, and the timer ran again from 0.18 V; the 2:1 hysteresis never acted. Bench
+  bias_seeds' restart case clamped vbn to vss, which held dk high: it could not see this.
+  Attempts (development decks, then bench bias_seeds): (1) lq, which holds ct empty until about
+  5 ns after dk falls (a node emptied by dk and refilled through 250 k into 30 fF, then an
+  inverter; no feedback): every pulse full (17.0 ns after dk's fall), but repeated every 295 ns
+  while vbp was held, the detection 170 ns after the release and Iref back 369 ns after it; a
+  longer timer (300 k, 400 k) brought Iref back 50 ns after a detection, no sooner after the
+  release. (2) 8 one-fin copies of the reference PMOS into 1.8 M, gating vbn's copies from below:
+  at 125 C their leakage held pk near 0.2 V and the detector let go 2 ns into each pulse (pulses
+  every 25 ns). (3) Into 400 k, with a 4-fin lvt switch under vbn's copies: one die of 32 at ff,
+  125 C (seed 8) still gave 7 pulses during the hold; with an rvt switch, bench model's cp_dc sweep
+  (the pump's DC currents on the bias) stopped without a solution at tt and ff ("timestep too
+  small" at vout 0.1 V, cases 31 and 17). (4) With su and lq unloaded, their edges reached
+  3 V/ns at the detection, and bench bias_seeds' runs at a 200 ps step stopped ("timestep too
+  small", on the en driver's extracted node) on 3 of 32 dies at tt and 7 of 16 at ss, -40 C; the
+  holder's gate driven by the kit inverter's own edge, or by the inverter unloaded, stopped runs at
+  ff, -40 C even at 50 ps. Fix: (1), and copies of the reference PMOS into 300 k over a 2-fin lvt
+  switch (Nds) under vbn's copies, so that dk stays high while vbp is dead (pk near 40 mV hot on
+  nominal devices); rt 185 k, so su falls at en about when it did; 20 fF on su and 10 fF on lq
+  (edges over 0.5 to 1 ns); in the bench, the holder's inverter loaded by 20 fF and its gate behind
+  100 k and 50 fF. Result: the development deck gives one pulse, from some ns after the collapse to
+  17 ns after dk's fall after the release, and Iref back within 1 % 45 ns after the release at
+  -40 C and 38 ns at 125 C; bench bias_seeds' slow collapse (100 ns, seeds 1 to 16 at -40 and
+  125 C): no failure at tt, ss or ff, Iref back within 82 ns at tt, 47 ns at ff, but 124 ns at ss
+  (open: over the 100 ns target on 4 of 32 dies there; the timer is 1.44 times longer and Iref
+  overshoots 1.3 to 1.6 times while Nsw stays on); steady-state vbn, vbp, vmid and Iref on nominal
+  devices within 0.0001 mV of before at tt, ss and ff at both temperatures.
 - **UP/DN mismatch above 3% at 125 C at the window edges (open).** 3.4 to 4.9% (ff/125 C, codes 4
   and 7; DC runs). Not fixed: needs more headroom at the low end.
 
