@@ -7,7 +7,7 @@ started from every node at 0 V with en rising through a kit inverter: one ngspic
 bias_slow_restart, bias_slow_restart_time and bias_restart), where bench model's runs at ss and ff
 would add some 5 CPU-minutes each to CI; at ss and ff it read 0 failures in the clean-clone CI run
 of 71fc456 (on the bias before the slow collapse's fix) and in development runs on the present
-one, where Iref's return after the slow collapse read 128 ns at ss and 49 at ff. Each die is judged
+one, where Iref's return after the slow collapse read 129 ns at ss and 49 at ff. Each die is judged
 300 ns after en:
 Iref present (ra, the top of the reference resistor, within IREF_BAND of vdd/2, where the amplifier
 holds it) and the start-up switch off (su under SU_LOW of vdd, Nsw's current under ISW_FRACTION of
@@ -24,10 +24,10 @@ temperatures: the bias started, then a bench PMOS and NMOS, each driven through 
 clamp vbp to vdd and vbn to vss for CLAMP_NS with en high; the bias must have collapsed, must start
 again (su high) and, 300 ns after the clamps let go, must pass as a die does.
 
-Cost: 256 CPU-seconds at tt (34 runs at a 200 ps step, none stopped; about 1.5 times that at 100 ps),
-161 s of wall time two at a time on a loaded machine; on bench model's pool, beside its other
-runs. At ss and ff (development runs: 278 and 290 CPU-seconds) no run stopped at ss and 4 of 16
-at ff, -40 C, each run again at 100 ps.
+Cost: 241 CPU-seconds at tt (34 runs at a 200 ps step, none stopped; about 1.5 times that at
+100 ps), 125 s of wall time two at a time on a loaded machine; on bench model's pool, beside its
+other runs. At ss and ff (development runs: 261 and 258 CPU-seconds) no run stopped at ss, and
+1 of 34 at ff stopped at 200 ps and went again at 100 ps.
 """
 import os
 import re

@@ -4,9 +4,9 @@ Design review
 This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
 of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
 loop and of its changes, W1 to W9 from the runs of the margins work, and W10 and W11 from the
-logic's flow, and R36 and R51 from the runs of the review of the landed design. Each row gives the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it with
-its state.
+logic's flow, and R36, R51 and R52 from the runs of the review of the landed design. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it with its state.
 
 Severity is high where a binding row or lock fails (or is read as met without ground), medium
 where a design target or budget fails, and low otherwise. The failing cases of R1 to R12, plan
@@ -539,6 +539,29 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - medium
      - Timing repaired once after global routing on its parasitics (SKIP_CTS_REPAIR_TIMING).
      - Met: bench flow, row hold_fast; fault flow_no_hold_margin (CI: ``signoff run``).
+   * - R52: the bias restarts a slow collapse late, with short pulses
+     - hutil_bias alone on nominal devices, tt, -40 C, 0.5 pF on vbp and vbn, en high, vbp held at
+       vdd by an 8-fin PMOS from 200 to 900 ns with vbn free (a development deck): the detector
+       fired 269 ns after the collapse, ct emptied only to 0.18 V, so each start-up pulse lasted
+       11.2 ns against 25.0 at en, repeated every 277 to 307 ns; Iref was back within 1 % 478 ns
+       after the release. Nsw's charge into vbn let the detector fall mid-pulse; bench
+       bias_seeds' restart case (vbn clamped) could not see it.
+     - medium
+     - The timer is held empty until about 5 ns after the detector lets go (node lq, an RC and an
+       inverter, no feedback), so each detection gives its whole period; 8 one-fin copies of the
+       reference PMOS into 300 k, over a 2-fin switch under vbn's copies, hold the detector high
+       while vbp is dead (they see its loss at once); rt 185 k; 20 fF on su and 10 fF on lq.
+       Steady-state vbn, vbp, vmid and Iref within 0.0001 mV of before (tt, ss, ff, -40 and
+       125 C).
+     - Met at tt and ff; the return time not at ss (pending, ``design.bias_slow_restart_ss``). The
+       development deck: one pulse, Iref back 46 ns (-40 C) and 41 ns (125 C) after the release.
+       Bench model's bias_seeds gives each die (seeds 1 to 16, -40 and 125 C) a 100 ns slow
+       collapse in its own run: ``bias_slow_restart_failures`` 0 and ``bias_slow_restart_ns``
+       82.3 at tt (rows bias_slow_restart and bias_slow_restart_time); development runs: 0 and
+       48.6 at ff, 0 and 128.6 at ss, over the 100 ns target on 6 of 32 dies there;
+       tests/test_bias_seeds.py (pulse pairing, the timer's run against its period at en, Iref's
+       return, both orders for the worst, garbled and missing input). Bench model's hold and bias
+       decks and its cp_dc sweep at tt read as before (settling after en 214.9 ns, was 218.3).
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

@@ -261,15 +261,25 @@ on the netlist signoff writes, two runs at a time) on the bias of this section:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bias_startup_failures (of 32) | 0 | 0 | FF_SU |
-| bias_slow_restart_failures (of 32) | 0 | 0 | FF_SR |
-| bias_slow_restart_ns (worst; target 100) | 82.1 | 128.2 | FF_NS |
-| bias_restart_failures (of 2) | 0 | 0 | FF_RS |
-| timer's period at en, ns (32 dies) | 17.6 to 21.9 | 26.1 to 33.1 | FF_TM |
-| Iref's return after the slow collapse, ns, -40 C / 125 C | 35.1 to 82.1 / 32.2 to 76.8 | 57.0 to 128.2 / 48.0 to 125.6 | FF_BK |
+| bias_startup_failures (of 32) | 0 | 0 | 0 |
+| bias_slow_restart_failures (of 32) | 0 | 0 | 0 |
+| bias_slow_restart_ns (worst; target 100) | 82.29 | 128.6 | 48.65 |
+| bias_restart_failures (of 2) | 0 | 0 | 0 |
+| timer's period at en, ns (32 dies) | 17.6 to 21.8 | 26.1 to 33.1 | 11.2 to 13.6 |
+| Iref's return after the slow collapse, ns, -40 C / 125 C | 35.1 to 82.3 / 32.0 to 77.0 | 57.0 to 128.6 / 47.8 to 125.8 | 22.0 to 48.6 / 20.3 to 45.5 |
 
-At ss the return passes 100 ns on 6 of the 32 dies (104 to 128 ns): the timer's RC is 1.44 times
-the typical one there, and Iref overshoots 1.3 to 1.6 times while the start-up switch stays on.
+At ss the return passes 100 ns on 6 of the 32 dies (105 to 129 ns): the timer's RC is 1.44 times
+the typical one there, and Iref overshoots up to 1.6 times while the start-up switch stays on.
+The bias before this start-up fails the slow collapse in the same bench (seed 1, tt: at -40 C one
+pulse of 9.1 ns after the detector against its timer's 16.7 at en, at 125 C none, and Iref not back
+at either). Bench model's own decks on this bias (development runs of its hold and bias decks and
+its cp_dc sweep, against the bias before on the same machine): the pump's settling after en
+214.9 ns at tt (was 218.2), 336.9 at ss (338.5), 115.3 at ff (117.6); held VCTRL's error
+1.28 to 1.36 mV at tt (1.28 to 1.37), 2.72 to 3.25 at ss (3.74 to 4.34), 1.86 at ff (1.86); the
+bias's settling, Iref's error and the start-up switch's current within 0.1 ns, 0.0003 % and
+0.0003 pA of before; settling after hold at ss 39.9 ns (42.3); the pump's DC currents within
+2.3 nA at tt. The bias's supply current grows by pk's 0.7 V / 300 k, about 2.3 uA (1.6 uW at tt),
+not yet in the power table below.
 
 ### Phase-frequency detector (hutil_pfd)
 
@@ -1398,7 +1408,7 @@ Not run:
 - `make ilfd-sweep` ran once, on the three-line injection switch (Tracking divider, above); the
   divider under more than five seeds was not run.
 - Bench bias_seeds' slow collapse runs at tt in CI; at ss and ff it ran only as development runs
-  (Bias, above), where at ss Iref came back up to 128 ns after the release, over the 100 ns
+  (Bias, above), where at ss Iref came back up to 129 ns after the release, over the 100 ns
   target on 6 of 32 dies.
 - `make wire2` and `make crossings` (Margins) ran on 331ddcf and were not run again on the
   three-line injection switch or the timer-ended bias; the plots were not made again either.

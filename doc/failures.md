@@ -286,13 +286,15 @@ deck and corner that showed them.
   switch (Nds) under vbn's copies, so that dk stays high while vbp is dead (pk near 40 mV hot on
   nominal devices); rt 185 k, so su falls at en about when it did; 20 fF on su and 10 fF on lq
   (edges over 0.5 to 1 ns); in the bench, the holder's inverter loaded by 20 fF and its gate behind
-  100 k and 50 fF. Result: the development deck gives one pulse, from some ns after the collapse to
-  17 ns after dk's fall after the release, and Iref back within 1 % 45 ns after the release at
-  -40 C and 38 ns at 125 C; bench bias_seeds' slow collapse (100 ns, seeds 1 to 16 at -40 and
-  125 C): no failure at tt, ss or ff, Iref back within 82 ns at tt, 47 ns at ff, but 124 ns at ss
-  (open: over the 100 ns target on 4 of 32 dies there; the timer is 1.44 times longer and Iref
-  overshoots 1.3 to 1.6 times while Nsw stays on); steady-state vbn, vbp, vmid and Iref on nominal
-  devices within 0.0001 mV of before at tt, ss and ff at both temperatures.
+  100 k and 50 fF. Result: the development deck gives one pulse, from 6 to 7 ns after the collapse
+  to 20 ns after dk's fall after the release (19.8 at en), and Iref back within 1 % 46 ns after
+  the release at -40 C and 41 ns at 125 C; bench bias_seeds' slow collapse (100 ns, seeds 1 to 16
+  at -40 and 125 C): no failure at tt, ss or ff, Iref back within 82 ns at tt, 49 ns at ff, but
+  129 ns at ss (open: over the 100 ns target on 6 of 32 dies there; the timer is 1.44 times longer
+  and Iref overshoots up to 1.6 times while Nsw stays on); steady-state vbn, vbp, vmid and Iref on
+  nominal devices within 0.0001 mV of before at tt, ss and ff at both temperatures; bench model's
+  hold and bias decks and cp_dc sweep at tt read as before (the pump's settling after en 214.9 ns,
+  was 218.2; cp_dc currents within 2.3 nA).
 - **UP/DN mismatch above 3% at 125 C at the window edges (open).** 3.4 to 4.9% (ff/125 C, codes 4
   and 7; DC runs). Not fixed: needs more headroom at the low end.
 
