@@ -46,7 +46,7 @@ Nnd7 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 Nnd8 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nnd9 vbn vbn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 cvbn vbn vss {cscale*1p}                            $ holds vbn against gate kicks in the charge pump
-* --- start-up: Nsw shares vbp's charge with vbn from en's rise until a timer ends, some 17 ns
+* --- start-up: Nsw shares vbp's charge with vbn from en's rise until a timer ends, some 20 ns
 *     after the detector lets go: the timer stays reset while vbn's copies carry less than 1/40
 *     of their share of Iref or vbp's copies less than about 1/10 of theirs, so that a bias that
 *     collapses, slowly or at once, starts again; each detection, however short, gives the
@@ -60,11 +60,11 @@ Nsg_p1 sgx tq vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5
 Nsg_p2 su enb sgx vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n1 su tq vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nsg_n2 su enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-csu su vss {cscale*20f}                             $ su's edges over about 1 ns: unloaded, they reach 3 V/ns
+csu su vss {cscale*20f}                             $ su rises over about 1 ns: unloaded, 3 V/ns
 * timer: tq = nor(enb, lq) with rt in its pull-up, into ct
 Ntm_p1 tmx enb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07         $ switch in series with rt: 2 fins, the two together
 Ntm_p2 tmy lq tmx vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07          $ 4 % of rt (7 k at tt, 11 k at ss, 125 C)
-rt tmy tq {rscale*185k}                             $ rt ct = 18.5 ns: with lq's 5 ns, su falls 17 ns after dk at tt
+rt tmy tq {rscale*185k}                             $ rt ct = 18.5 ns: with lq's 5 ns, su falls about 20 ns after dk at tt
 ct tq vss {cscale*100f}                             $ far above tq's gate and wire load: rt ct sets the time
 Ntm_n1 tq enb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08          $ en low: ct emptied (1 fin: 5 k, 0.5 ns), ready for the next rise of en
 Ntm_n2 tq lq vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08           $ lq high: ct emptied (1 fin: 5 k, 0.5 ns, well inside lq's 5 ns), the start-up runs again
@@ -77,7 +77,7 @@ rtr vdd lqb {rscale*250k}                           $ rtr ctr = 7.5 ns: lq falls
 ctr lqb vss {cscale*30f}                            $ far above lq's gates and wire load: rtr ctr sets the hold
 Ntr_p lq lqb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ inverter: drives two gates only
 Ntr_m lq lqb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-clq lq vss {cscale*10f}                             $ lq's edges over about 0.5 ns, as su's
+clq lq vss {cscale*10f}                             $ lq rises over 0.2 to 0.4 ns: unloaded, 3 V/ns
 * dead-bias detector: dk is high while vbn's copies carry less than rdk's current, vdd/rdk =
 * Iref/22 (both scale with 1/rscale), 1/40 of the copies' 16/9 Iref; while tq is low rdh joins
 * rdk, so that they must carry twice as much to end a start-up as to begin one (hysteresis).
@@ -97,8 +97,8 @@ Npk7 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Npk8 pk vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 rpk pk vss {rscale*300k}                            $ 300 k: pk at Nds's 0.25 V at about Iref/10; vbp dead,
 *                                                   the copies' leakage holds pk near 40 mV at 125 C
-Nds dks pk vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07           $ under vbn's copies: 2 fins, about 10 mV at their 15 uA;
-*                                                   held dead, pk near 40 mV leaves it under half rdk's current
+Nds dks pk vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07           $ under vbn's copies: 2 fins, tens of mV at their 15 uA;
+*                                                   vbp dead, pk near 40 mV leaves it off (4 fins leaked at ff, 125 C)
 Ndk1 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ 16 one-fin copies of vbn's diode, 16/9 Iref: one draw
 Ndk2 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08            $ a line, so their sum spreads a quarter as much as one
 Ndk3 dk vbn dks vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -247,7 +247,7 @@ a lost vbp at once, where vbn falls through its diode for hundreds of ns. So a b
 with en high, at once or slowly, gets one start-up pulse that lasts while it is dead and the
 timer's whole period after, and starts again. The reference PMOS, its copy and vbn's diode are
 one-fin lines, so that the detector's margin holds on every die. No edge inside the bias is fast:
-su and lq carry 20 and 10 fF, so their edges take 0.5 to 1 ns, and the rest move at the timers'
+su and lq carry 20 and 10 fF, so that they rise over 1 and 0.2 to 0.4 ns, and the rest move at the timers'
 pace. Bench model runs hutil_bias alone under 25 mV on every line, seeds 1 to 16 at -40 and 125 C,
 at tt (benches/bias_seeds.py): Iref present and the switch off 300 ns after en on every die; then
 in the same run vbp held at vdd for 100 ns with vbn free (a slow collapse), after which each die

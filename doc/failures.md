@@ -285,7 +285,7 @@ deck and corner that showed them.
   ff, -40 C even at 50 ps. Fix: (1), and copies of the reference PMOS into 300 k over a 2-fin lvt
   switch (Nds) under vbn's copies, so that dk stays high while vbp is dead (pk near 40 mV hot on
   nominal devices); rt 185 k, so su falls at en about when it did; 20 fF on su and 10 fF on lq
-  (edges over 0.5 to 1 ns); in the bench, the holder's inverter loaded by 20 fF and its gate behind
+  (rises over 0.2 to 1 ns); in the bench, the holder's inverter loaded by 20 fF and its gate behind
   100 k and 50 fF. Result: the development deck gives one pulse, from 6 to 7 ns after the collapse
   to 20 ns after dk's fall after the release (19.8 at en), and Iref back within 1 % 46 ns after
   the release at -40 C and 41 ns at 125 C; bench bias_seeds' slow collapse (100 ns, seeds 1 to 16
