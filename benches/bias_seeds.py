@@ -43,8 +43,11 @@ ISW_FRACTION = 1e-3                   # Nsw's current below this share of Iref: 
 T_CLAMP = 200e-9                      # restart case: the clamp closes this long after en
 CLAMP_NS = 20e-9                      # and holds vbp at vdd and vbn at vss this long
 DEAD = 0.1                            # collapsed: ra under this share of vdd/2 at release
+CP_LOAD_CODE = 24                     # the pump's calibration code: the nominal die's at tt (its
+                                      # loads on vbn and vbp do not depend on it)
 CP_HELD = {"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
-           "trim0": 0, "trim1": 0, "trim2": 1}
+           "trim0": 0, "trim1": 0, "trim2": 1, "calen": 0,
+           **{f"cal{k}": (CP_LOAD_CODE >> k) & 1 for k in range(6)}}
 NETS = ("vbn", "vbp", "xbias.ra", "xbias.su")
 ISW = "@n.xbias.nsw[ids]"
 
@@ -78,7 +81,7 @@ def common(title, inc, text, cell):
     """The deck's head: models, kit inverter, supplies, en through a kit inverter, the bias (cell)
     and its load, hutil_cp held, its controls from two static kit inverters."""
     nets = {"vdd": "vdd_ip", "vss": "0", "en": "en", "vbn": "vbn", "vbp": "vbp", "vmid": "vmid",
-            "out": "cpout"}
+            "out": "cpout", "csense": "csense", "cref": "cref"}
     nets.update({p: ("sthi" if v else "stlo") for p, v in CP_HELD.items()})
     pins = {x: cp_seeds.ports(text, x) for x in (CELL, "hutil_cp")}
     for x, ports in pins.items():
@@ -91,7 +94,8 @@ def common(title, inc, text, cell):
             f"xhi 0 vdd 0 sthi {INV2}", f"xlo 0 vdd vdd stlo {INV2}",
             "Xbias " + " ".join(nets[p] for p in pins[CELL]) + f" {cell}",
             "Xcp " + " ".join(nets[p] for p in pins["hutil_cp"]) + " hutil_cp",
-            "ccp cpout 0 {cscale*2p}", "cwcp cpout 0 {cwire}"]
+            "ccp cpout 0 {cscale*2p}", "cwcp cpout 0 {cwire}", "cwcs csense 0 {cwire}",
+            "cwcr cref 0 {cwire}"]
 
 
 def tail(name, t_stop, step):

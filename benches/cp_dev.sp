@@ -11,8 +11,9 @@ vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 ven en 0 {vdd}
 Xb vdd 0 en vbn vbp vmid hutil_bias
-Xc vddc 0 up upb dn dnb hold 0 0 0 t2 vbn vbp vmid out hutil_cp
+Xc vddc 0 up upb dn dnb hold 0 0 0 t2 0 0 0 t2 t2 0 0 vbn vbp vmid out csense cref hutil_cp
 vt2 t2 0 {vdd}
+* trim code 4, calibration code 24 (the nominal die's at tt), calen low
 * drivers: two inverters a line (rvt, 3 and 6 fins, like the kit's x1 and x2 cells); junctions by tools/junctions.py
 .subckt drv a y vdd vss
 Nn1 m a vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
@@ -38,15 +39,8 @@ vctl ctl 0 dc 1 pwl(0 1 29.9n 1 29.91n {1-vrel})
 Ssrc out vsrc ctl 0 swsrc
 .model swsrc sw vt=0.5 vh=0.05 ron=1m roff=1e13
 .control
-* --- Icp: UP with up high, DN with dn high, out swept ---
-alterparam vup=1
-reset
-dc vout 0.15 0.55 0.01
-let iup = i(vout)
-meas dc icp_up_lo find iup at=0.15
-meas dc icp_up_mid find iup at=0.35
-meas dc icp_up_hi find iup at=0.55
-alterparam vup=0
+* --- Icp: DN with dn high, then UP - DN with both high (UP alone has no operating point: its
+* balance, starved of DN at the dummy node, runs UP's gate to a rail), out swept ---
 alterparam vdn=1
 reset
 dc vout 0.15 0.55 0.01
@@ -54,6 +48,14 @@ let idn = -i(vout)
 meas dc icp_dn_lo find idn at=0.15
 meas dc icp_dn_mid find idn at=0.35
 meas dc icp_dn_hi find idn at=0.55
+alterparam vup=1
+reset
+dc vout 0.15 0.55 0.01
+let iud = i(vout)
+meas dc updn_lo find iud at=0.15
+meas dc updn_mid find iud at=0.35
+meas dc updn_hi find iud at=0.55
+alterparam vup=0
 * --- reset pulse: charge into out over one 4 ns cycle, out held at vdd/2 ---
 alterparam vdn=0
 alterparam vpulse=1

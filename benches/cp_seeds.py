@@ -20,7 +20,6 @@ SEEDS = tuple(range(1, 9))
 BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
-CP_STEP = 0.025                       # out step of the DC sweep
 CP_CODE = 4                           # trim code (1.0 x 80 uA)
 PFD_PERIOD = 2e-9                     # REF and FB period: the master latches need half of it
 PFD_CYCLES = 2                        # cycles measured
@@ -97,52 +96,15 @@ def ports(text, cell):
     return first.split()[2:]
 
 
-# ---------------------------------------------------------------- charge pump: DC
-def cp_deck(c, text, seeds=SEEDS, code=CP_CODE):
-    vdd = c["vdd"]
-    lo, hi = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    pins = ports(text, "hutil_cp")
-    d = [f"* hutil_cp under mismatch, seeds {seeds[0]}..{seeds[-1]}, trim code {code}, "
-         f"corner {c['name']}",
-         hb.includes(), hb.kit_cells([INV2]), "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
-         "* static levels: one kit inverter for the pins at 1, one for those at 0",
-         f"xhi 0 vdd 0 sthi {INV2}", f"xlo 0 vdd vdd stlo {INV2}",
-         "Xbias vdd_ip 0 sthi vbn vbp vmid hutil_bias",
-         "vsw sw 0 {vdd/2}"]
-    trims = {f"trim{k}": (code >> k) & 1 for k in range(3)}
-    for s in seeds:
-        cell, name = drawn_copy(text, "hutil_cp", s)
-        d.append(cell)
-        for side in ("up", "dn"):
-            lv = {"up": side == "up", "dn": side == "dn", "hold": 0, "fast": 0, **trims}
-            lv["upb"], lv["dnb"] = not lv["up"], not lv["dn"]
-            nets = {"vdd": "vdd_ip", "vss": "0", "vbn": "vbn", "vbp": "vbp", "vmid": "vmid",
-                    "out": f"o_{side}{s}"}
-            nets.update({p: ("sthi" if v else "stlo") for p, v in lv.items()})
-            missing = [p for p in pins if p not in nets]
-            if missing:
-                raise SeedError(f"hutil_cp ports {missing} have no connection in the seeds deck")
-            d += [f"X{side}{s} " + " ".join(nets[p] for p in pins) + f" {name}",
-                  f"vm_{side}{s} sw o_{side}{s} 0"]
-    save = " ".join(f"i(vm_{side}{s})" for s in seeds for side in ("up", "dn"))
-    d += [".options rshunt=1e10", ".control",
-          f"dc vsw {lo:.4f} {hi + 1e-6:.6f} {CP_STEP}",
-          f"wrdata cp_seeds.dat {save}",
-          hb.end_marker().strip(), ".endc", ".end", ""]
-    return "\n".join(d)
-
-
-def cp_currents(path, seeds=SEEDS):
-    """(v, up[seed, v], dn[seed, v]) from the DC run: each ammeter's current runs from sw into
-    the copy's out, so UP (pushed into out) reads negative and DN positive."""
-    a = np.loadtxt(path, ndmin=2) if os.path.isfile(path) else None
-    if a is None:
-        raise SeedError(f"missing {path}")
-    if a.shape[1] != 4 * len(seeds) or a.shape[0] < 3 or not np.all(np.isfinite(a)):
-        raise SeedError(f"{path}: shape {a.shape}, {4 * len(seeds)} columns expected")
-    v = a[:, 0]
-    cur = a[:, 1::2]
-    return v, -cur[:, 0::2].T, cur[:, 1::2].T
+# ---------------------------------------------------------------- charge pump: calibration
+CAL_BITS = 6
+CAL_CODES = 1 << CAL_BITS
+CMP_OFFSET = 0.0                      # V, the comparator's offset taken as 0 (bench cmp measures it)
+MM_T_ON = 1.0e-9                      # UP and DN (copy a) or DN alone (copy b) turn on
+MM_T_READ = (2.5e-9, 3.5e-9)          # currents read as the mean over this interval
+MM_STEP = 5e-12
+R1_NOMINAL = 3.3e3                    # the filter's R1 at rscale 1
+ICP_NOMINAL = 80e-6                   # Icp at trim code 4
 
 
 def mismatch_pct(up, dn):
@@ -166,12 +128,246 @@ def worst(values):
     return k, float(x[k])
 
 
-def cp_worst_by_seed(v, up, dn, vdd):
-    """Each seed's mismatch of greatest magnitude over the window (signed, %)."""
-    inside = (v >= WINDOW_MARGIN - 1e-9) & (v <= vdd - WINDOW_MARGIN + 1e-9)
-    if np.count_nonzero(inside) < 3:
-        raise SeedError("fewer than three sweep points inside the window")
-    return np.array([worst(mismatch_pct(u[inside], d[inside]))[1] for u, d in zip(up, dn)])
+def cal_bits(code):
+    if not 0 <= code < CAL_CODES:
+        raise SeedError(f"calibration code {code} outside 0..{CAL_CODES - 1}")
+    return {f"cal{k}": (code >> k) & 1 for k in range(CAL_BITS)}
+
+
+def sar(too_large, bits=CAL_BITS):
+    """The calibration's rule, as the logic runs it: MSB first, each bit tried set and kept when
+    the comparator does not find the current too large. too_large(code) -> bool. Returns (code,
+    saturated): saturated when the search ends at 0 still too large or at the top still not."""
+    code = 0
+    for k in reversed(range(bits)):
+        trial = code | (1 << k)
+        d = too_large(trial)
+        if not isinstance(d, (bool, np.bool_)):
+            raise SeedError(f"a decision at code {trial} is not a bool")
+        if not d:
+            code = trial
+    top = (1 << bits) - 1
+    saturated = (code == 0 and bool(too_large(0))) or (code == top and not bool(too_large(top)))
+    return code, saturated
+
+
+def die_cells(text, seed):
+    """The netlist text of one die: hutil_bias and hutil_cp drawn for seed (None: nominal).
+    Returns (text, bias cell name, pump cell name)."""
+    if seed is None:
+        return "", "hutil_bias", "hutil_cp"
+    bias, bname = drawn_copy(text, "hutil_bias", seed)
+    cp, cname = drawn_copy(text, "hutil_cp", seed)
+    return bias + "\n" + cp, bname, cname
+
+
+def _pin_net(level):
+    return "sthi" if level else "stlo"
+
+
+CAL_DWELL = 12e-9                     # each code held this long in the calibration deck: csense
+                                      # settles within 0.5 mV (1/12 of a step) in under 9 ns at tt
+CAL_READ = 1e-9                       # csense and cref read as the mean over a dwell's last ns
+CAL_STEP = 50e-12                     # maximum time step of the calibration deck
+
+
+def cal_deck(c, text, seed, codes, trim=CP_CODE):
+    """One die's calibration: hutil_bias and hutil_cp drawn, hold and calen high, trim code trim,
+    the calibration code stepped through codes (each held CAL_DWELL, each bit through its own
+    kit inverter, as the logic's outputs), from the operating point at the first code; csense and
+    cref written."""
+    pins = ports(text, "hutil_cp")
+    cells, bname, cname = die_cells(text, seed)
+    if not codes:
+        raise SeedError("no codes for the calibration deck")
+    for code in codes:
+        cal_bits(code)
+    t_stop = len(codes) * CAL_DWELL
+    d = [f"* hutil_cp calibration, die {seed if seed is not None else 'nominal'}, trim code {trim}, "
+         f"codes {' '.join(map(str, codes))}, corner {c['name']}", hb.includes(),
+         hb.kit_cells([INV2]), cells, "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
+         "* static levels: one kit inverter for the pins at 1, one for those at 0",
+         f"xhi 0 vdd 0 sthi {INV2}", f"xlo 0 vdd vdd stlo {INV2}"]
+    for k in range(CAL_BITS):
+        lv = [(code >> k) & 1 for code in codes]
+        pts = [f"0 {{{1 - lv[0]}*vdd}}"]                  # the inverter's input: the complement
+        for j in range(1, len(codes)):
+            if lv[j] != lv[j - 1]:
+                t = j * CAL_DWELL
+                pts += [f"{t:.4e} {{{1 - lv[j - 1]}*vdd}}", f"{t + EDGE:.4e} {{{1 - lv[j]}*vdd}}"]
+        d += [f"vs_cal{k} si_cal{k} 0 pwl({' '.join(pts)})",
+              f"xs_cal{k} 0 vdd si_cal{k} cal{k} {INV2}", f"cwc{k} cal{k} 0 {{cwire}}"]
+    lv = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 1, "fast": 0, "calen": 1,
+          **{f"trim{k}": (trim >> k) & 1 for k in range(3)}}
+    nets = {"vdd": "vdd_ip", "vss": "0", "vbn": "vbn", "vbp": "vbp", "vmid": "vmid", "out": "out",
+            "csense": "csense", "cref": "cref", **{f"cal{k}": f"cal{k}" for k in range(CAL_BITS)}}
+    nets.update({p: _pin_net(v) for p, v in lv.items()})
+    missing = [p for p in pins if p not in nets]
+    if missing:
+        raise SeedError(f"hutil_cp ports {missing} have no connection in the calibration deck")
+    d += [f"Xbias vdd_ip 0 sthi vbn vbp vmid {bname}",
+          "Xcp " + " ".join(nets[p] for p in pins) + f" {cname}",
+          "cout out 0 {cscale*2p}", "cwo out 0 {cwire}", "cws csense 0 {cwire}",
+          "cwr cref 0 {cwire}",
+          ".options method=trap rshunt=1e10", ".control", "save csense cref",
+          f"tran 1p {t_stop:.4e} 0 {CAL_STEP:g}",
+          "wrdata cal.dat v(csense) v(cref)",
+          hb.end_marker().strip(), ".endc", ".end", ""]
+    return "\n".join(d)
+
+
+def cal_reads(path, n):
+    """(csense, cref) at the end of each of the n dwells of a calibration deck's run."""
+    try:
+        t, (cs, cr) = hb.read_wrdata(path, 2)
+    except hb.BenchError as e:
+        raise SeedError(str(e))
+    out = []
+    for j in range(n):
+        s = (t >= (j + 1) * CAL_DWELL - CAL_READ) & (t <= (j + 1) * CAL_DWELL)
+        if np.count_nonzero(s) < 2:
+            raise SeedError(f"{path}: no samples at the end of dwell {j}")
+        out.append((float(np.mean(cs[s])), float(np.mean(cr[s]))))
+    a = np.array(out)
+    if not np.all(np.isfinite(a)):
+        raise SeedError(f"{path}: csense or cref not finite")
+    return a[:, 0], a[:, 1]
+
+
+def sar_path(too_large, bits=CAL_BITS):
+    """The codes the successive approximation tries, in order, under the decisions too_large."""
+    path, code = [], 0
+    for k in reversed(range(bits)):
+        trial = code | (1 << k)
+        path.append(trial)
+        if not too_large(trial):
+            code = trial
+    return path
+
+
+def calibrate_die(measure_codes, bits=CAL_BITS, rounds=None):
+    """The successive approximation on a die whose comparator margin (cref - csense less the
+    comparator's offset, V; > 0: the current is too large) measure_codes(codes) -> margins reads,
+    a run a call. Codes 0 and the top are read first; the path is predicted by a straight line
+    between them and read in one run, and read again where a decision differs from the
+    prediction. Returns (code, saturated, {code: margin} as read)."""
+    top = (1 << bits) - 1
+    rounds = rounds or bits + 1
+    known = {}
+
+    def read(codes):
+        got = list(measure_codes(list(codes)))
+        if len(got) != len(codes) or not all(np.isfinite(got)):
+            raise SeedError(f"margins {got} for codes {list(codes)}")
+        known.update(zip(codes, (float(x) for x in got)))
+    read([0, top])
+    for _ in range(rounds):
+        m0, m1 = known[0], known[top]
+
+        def guess(k):
+            return known[k] if k in known else m0 + (m1 - m0) * k / top
+        todo = [k for k in sar_path(lambda k: guess(k) > 0, bits) if k not in known]
+        if not todo:
+            code, saturated = sar(lambda k: bool(known[k] > 0), bits)
+            return code, saturated, known
+        read(todo)
+    raise SeedError("the calibration's decisions did not settle in its rounds")
+
+
+def mm_deck(c, text, seed, code, trim=CP_CODE):
+    """One die at calibration code code, hold and calen low, out held at vdd/2 by an ammeter
+    source; from the operating point at rest (both currents in dum, balanced), copy a turns UP and
+    DN on together (the ammeter reads UP - DN, dum left alone) and copy b DN alone, through kit
+    inverters at MM_T_ON."""
+    pins = ports(text, "hutil_cp")
+    cells, bname, cname = die_cells(text, seed)
+    t_stop = MM_T_READ[1]
+    on = f"pwl(0 {{vdd}} {MM_T_ON:.4e} {{vdd}} {MM_T_ON + EDGE:.4e} 0)"       # complement
+    off = f"pwl(0 0 {MM_T_ON:.4e} 0 {MM_T_ON + EDGE:.4e} {{vdd}})"
+    d = [f"* hutil_cp UP and DN at mid-window, die {seed if seed is not None else 'nominal'}, "
+         f"code {code}, trim code {trim}, corner {c['name']}", hb.includes(), hb.kit_cells([INV2]),
+         cells, "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
+         f"xhi 0 vdd 0 sthi {INV2}", f"xlo 0 vdd vdd stlo {INV2}",
+         f"vson son 0 {on}", f"xon 0 vdd son pon {INV2}",
+         f"vsof sof 0 {off}", f"xof 0 vdd sof pof {INV2}", "cwpon pon 0 {cwire}", "cwpof pof 0 {cwire}",
+         "vsw sw 0 {vdd/2}",
+         f"Xbias vdd_ip 0 sthi vbn vbp vmid {bname}"]
+    st = {"hold": 0, "fast": 0, "calen": 0, **{f"trim{k}": (trim >> k) & 1 for k in range(3)},
+          **cal_bits(code)}
+    for cp, (up, upb) in (("a", ("pon", "pof")), ("b", ("stlo", "sthi"))):
+        nets = {"vdd": "vdd_ip", "vss": "0", "vbn": "vbn", "vbp": "vbp", "vmid": "vmid",
+                "out": f"o_{cp}", "csense": f"cs_{cp}", "cref": f"cr_{cp}",
+                "up": up, "upb": upb, "dn": "pon", "dnb": "pof"}
+        nets.update({p: _pin_net(v) for p, v in st.items()})
+        missing = [p for p in pins if p not in nets]
+        if missing:
+            raise SeedError(f"hutil_cp ports {missing} have no connection in the mismatch deck")
+        d += [f"X{cp} " + " ".join(nets[p] for p in pins) + f" {cname}", f"vm_{cp} sw o_{cp} 0",
+              f"cws{cp} cs_{cp} 0 {{cwire}}", f"cwr{cp} cr_{cp} 0 {{cwire}}"]
+    d += [".options method=trap rshunt=1e10", ".control", "save i(vm_a) i(vm_b)",
+          f"tran 1p {t_stop:.4e} 0 {MM_STEP:g}",
+          "wrdata mm.dat i(vm_a) i(vm_b)",
+          hb.end_marker().strip(), ".endc", ".end", ""]
+    return "\n".join(d)
+
+
+def mm_currents(path, read=MM_T_READ):
+    """(UP, DN) at mid-window from a mismatch deck: copy a's ammeter reads DN - UP (UP pushed
+    into out reads negative), copy b's DN; each the mean over the read interval."""
+    t, (ia, ib) = hb.read_wrdata(path, 2)
+    s = (t >= read[0]) & (t <= read[1])
+    if np.count_nonzero(s) < 3:
+        raise SeedError(f"{path}: too few samples in the read interval")
+    dn = float(np.mean(ib[s]))
+    up = dn - float(np.mean(ia[s]))
+    if not (np.isfinite(up) and np.isfinite(dn)):
+        raise SeedError(f"{path}: currents not finite")
+    return up, dn
+
+
+def icp_r1_pct(up, dn, rscale):
+    """Icp x R1 against nominal (80 uA x 3.3 k at trim code 4), in %: Icp the mean of UP and DN,
+    R1 = rscale x 3.3 k."""
+    if not (up > 0 and dn > 0 and rscale > 0):
+        raise SeedError("UP, DN or rscale not positive")
+    return ((up + dn) / 2 * rscale / ICP_NOMINAL - 1) * 100
+
+
+def die_margins(c, text, seed, folder):
+    """measure_codes for calibrate_die: each call one calibration deck run in its own folder."""
+    count = [0]
+
+    def measure_codes(codes):
+        count[0] += 1
+        sub = os.path.join(folder, f"cal{count[0]}")
+        hb.run(cal_deck(c, text, seed, list(codes)), "cal", sub)
+        cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes))
+        return list(cr - cs - CMP_OFFSET)
+    return measure_codes
+
+
+def run_die(c, seed, folder=None):
+    """One die: calibration, then UP and DN at mid-window at the code found. Returns a dict."""
+    folder = folder or hb.run_dir()
+    text = open(hb.env("SIGNOFF_NETLIST")).read()
+    sub = os.path.join(folder, f"cp_s{seed}" if seed is not None else "cp_nom")
+    code, saturated, known = calibrate_die(die_margins(c, text, seed, sub))
+    hb.run(mm_deck(c, text, seed, code), "mm", sub)
+    up, dn = mm_currents(os.path.join(sub, "mm.dat"))
+    return {"seed": seed, "code": code, "saturated": saturated, "up": up, "dn": dn,
+            "margins": known, "mismatch": float(mismatch_pct([up], [dn])[0]),
+            "icp_r1": icp_r1_pct(up, dn, c["rscale"])}
+
+
+def nominal_code(c, folder=None):
+    """(code, saturated): the code the calibration finds on the nominal die at this corner
+    (trim code 4), and whether its search ended at an end of the code still on the wrong side."""
+    folder = folder or hb.run_dir()
+    text = open(hb.env("SIGNOFF_NETLIST")).read()
+    code, saturated, _ = calibrate_die(die_margins(c, text, None, os.path.join(folder, "cp_nomcal")))
+    if saturated:
+        print(f"note: the nominal die's calibration saturates at code {code}", file=sys.stderr)
+    return code, saturated
 
 
 # ---------------------------------------------------------------- PFD: reset pulse
@@ -246,16 +442,6 @@ def pulse_widths(t, up, dn, vdd, t0=PFD_T0, period=PFD_PERIOD, cycles=PFD_CYCLES
 
 
 # ---------------------------------------------------------------- runs
-def run_cp(c, folder=None, code=CP_CODE, currents=False):
-    """Each seed's worst mismatch over the window (%); with currents, also (v, up, dn)."""
-    folder = folder or hb.run_dir()
-    text = open(hb.env("SIGNOFF_NETLIST")).read()
-    hb.run(cp_deck(c, text, code=code), "cp_seeds", folder)
-    v, up, dn = cp_currents(os.path.join(folder, "cp_seeds.dat"))
-    mm = cp_worst_by_seed(v, up, dn, c["vdd"])
-    return (mm, (v, up, dn)) if currents else mm
-
-
 def run_pfd(c, folder=None):
     folder = folder or hb.run_dir()
     text = open(hb.env("SIGNOFF_NETLIST")).read()
@@ -269,29 +455,59 @@ def run_pfd(c, folder=None):
 
 
 def start(c, pool):
-    """Both runs on the pool; finish() collects them."""
-    return pool.submit(run_cp, c), pool.submit(run_pfd, c)
+    """Each die's run and the PFD's on the pool; finish() collects them."""
+    return [pool.submit(run_die, c, s) for s in SEEDS], pool.submit(run_pfd, c)
 
 
 def finish(jobs):
-    cp, pfd = (j.result() for j in jobs)
-    return {"cp": cp, "pfd": pfd}
+    dies, pfd = jobs
+    return {"cp": [j.result() for j in dies], "pfd": pfd.result()}
 
 
 def emit(r):
-    for s, x in zip(SEEDS, r["cp"]):
-        hb.emit("cp_mismatch_pct", x)
-    k, x = worst(r["cp"])
+    for d in r["cp"]:
+        hb.emit("cp_mismatch_pct", d["mismatch"])
+        hb.emit("cp_icp_r1_pct", d["icp_r1"])
+        hb.emit("cp_cal_code", d["code"])
+    k, x = worst([d["mismatch"] for d in r["cp"]])
     hb.emit("cp_mismatch_pct_worst", abs(x))
     hb.emit("cp_mismatch_seed_worst", SEEDS[k])
+    k, x = worst([d["icp_r1"] for d in r["cp"]])
+    hb.emit("cp_icp_r1_pct_worst", x)
+    hb.emit("cp_icp_r1_seed_worst", SEEDS[k])
+    hb.emit("cp_cal_saturated", sum(bool(d["saturated"]) for d in r["cp"]))
     hb.emit("pfd_reset_ps_min", np.min(r["pfd"][:, 0]) * 1e12)
     hb.emit("pfd_reset_ps_max", np.max(r["pfd"][:, 0]) * 1e12)
     hb.emit("pfd_updn_width_ps_worst", np.max(r["pfd"][:, 1]) * 1e12)
 
 
-def worst_cp_seed(c, folder, code, v_at):
-    """The seed whose charge pump mismatches most over the window at trim code code: (seed, its
-    mismatch in %, its UP and DN currents at out = v_at)."""
-    mm, (v, up, dn) = run_cp(c, folder, code, currents=True)
-    k, x = worst(mm)
-    return SEEDS[k], x, float(np.interp(v_at, v, up[k])), float(np.interp(v_at, v, dn[k]))
+def worst_cp_seed(dies):
+    """The die whose UP/DN mismatch after calibration is the largest: (seed, mismatch %, UP, DN)."""
+    k, x = worst([d["mismatch"] for d in dies])
+    return dies[k]["seed"], x, dies[k]["up"], dies[k]["dn"]
+
+
+def main(argv):
+    """Standalone: the dies of the given seeds (all of SEEDS by default) at the corner signoff's
+    variables give, one deck a die, three at a time; a table per die and the worst."""
+    from concurrent.futures import ThreadPoolExecutor
+    c = hb.corner()
+    seeds = [int(a) for a in argv] or list(SEEDS)
+    with ThreadPoolExecutor(3) as pool:
+        jobs = {s: pool.submit(run_die, c, s) for s in seeds}
+        nom = pool.submit(run_die, c, None)
+        rows = [(s, j.result()) for s, j in jobs.items()]
+        rows.append(("nominal", nom.result()))
+    print(f"corner {c['name']}: die code saturated UP_uA DN_uA mismatch_pct icp_r1_pct")
+    for s, d in rows:
+        print(f"{s} {d['code']} {int(d['saturated'])} {d['up'] * 1e6:.2f} {d['dn'] * 1e6:.2f} "
+              f"{d['mismatch']:+.2f} {d['icp_r1']:+.2f}")
+    dies = [d for s, d in rows if s != "nominal"]
+    print(f"worst mismatch {max(abs(d['mismatch']) for d in dies):.2f} %, Icp x R1 "
+          f"{min(d['icp_r1'] for d in dies):+.2f} .. {max(d['icp_r1'] for d in dies):+.2f} %, codes "
+          f"{min(d['code'] for d in dies)} .. {max(d['code'] for d in dies)}, saturated "
+          f"{sum(bool(d['saturated']) for d in dies)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cp_seeds  # noqa: E402
 import hutil_bench as hb  # noqa: E402
 import mash_link  # noqa: E402
 import measure  # noqa: E402
@@ -86,13 +87,19 @@ def trim_table(path=None):
     return codes[::-1]
 
 
-def statics(band, pins_used, trim_code):
-    """Pin -> net for the static controls: 'sthi' or 'stlo', each from one kit inverter."""
+CAL_PINS = [f"cal{k}" for k in range(6)] + ["calen"]
+
+
+def statics(band, pins_used, trim_code, cal_code):
+    """Pin -> net for the static controls: 'sthi' or 'stlo', each from one kit inverter. The
+    pump's calibration code is the one the calibration finds on the nominal die at the corner,
+    calen low."""
     bits = [(band >> k) & 1 for k in range(5)]
     trim = [(trim_code >> k) & 1 for k in range(3)]
-    level = {"en": 1, "hold": 0, "pre": 0, "fast": 0}
+    level = {"en": 1, "hold": 0, "pre": 0, "fast": 0, "calen": 0}
     level.update({f"b{k}": bits[k] for k in range(5)})
     level.update({f"trim{k}": trim[k] for k in range(3)})
+    level.update({f"cal{k}": (cal_code >> k) & 1 for k in range(6)})
     return {p: ("sthi" if level[p] else "stlo") for p in pins_used}
 
 
@@ -251,8 +258,8 @@ def build_vvp(folder, top, sources, out_name):
 
 
 # ---------------------------------------------------------------- run "settle"
-def settle_deck(c, band, trim, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
-    st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"], trim)
+def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
+    st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"] + CAL_PINS, trim, cal)
     cntl = " ".join(f"{v:.5f}" for v in levels)
     freq = " ".join(f"{f / 2:.6e}" for f in f_vco)
     bits = []
@@ -269,7 +276,9 @@ def settle_deck(c, band, trim, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
     d += ["Xbias vdd_ip 0 {en} vbn vbp vmid hutil_bias".format(en=st["en"]),
           "Xpfd vdd_ip 0 ref fb pfd_rst_n up upb dn dnb hutil_pfd",
           f"Xcp vdd_ip 0 up upb dn dnb {st['hold']} {st['fast']} {st['trim0']} {st['trim1']}"
-          f" {st['trim2']} vbn vbp vmid cpout hutil_cp",
+          f" {st['trim2']} " + " ".join(st[p] for p in CAL_PINS) + " vbn vbp vmid cpout csense cref"
+          " hutil_cp",
+          "cwcs csense 0 {cwire}", "cwcr cref 0 {cwire}",
           f"Xlpf vdd_ip 0 cpout vctrl {st['pre']} {st['fast']} hutil_lpf",
           "cwup up 0 {cwire}", "cwupb upb 0 {cwire}", "cwdn dn 0 {cwire}", "cwdnb dnb 0 {cwire}",
           "cwcp cpout 0 {cwire}", "cwvc vctrl 0 {cwire}",
@@ -327,11 +336,11 @@ def analyse_settle(folder, vdd, t_pfd):
 
 
 # ---------------------------------------------------------------- run "tr"
-def tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, name):
+def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
     """Every block on transistors (spice/hutil_top.sp) with the modulator by d_cosim, started at
     the operating point with the filter at vpre."""
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2",
-                        "b0", "b1", "b2", "b3", "b4"], trim)
+                        "b0", "b1", "b2", "b3", "b4"] + CAL_PINS, trim, cal)
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
         " ".join(st[p] for p in ["hold", "pre", "fast", "trim0", "trim1", "trim2"])
     bn = " ".join(st[f"b{k}"] for k in range(5))
@@ -348,7 +357,9 @@ def tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, name):
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}"]
     d += drivers(ref_td, t_pfd, T_MMD_RELEASE)
     d += [f"Xtop vdd_ip 0 {pins}",
-          f"+ {bn} m0 m1 m2 m3 m4 fb vctrl vco out2 clkout hutil_top",
+          f"+ {bn} m0 m1 m2 m3 m4 fb vctrl vco out2 clkout "
+          + " ".join(st[p] for p in CAL_PINS) + " stlo icmp hutil_top",
+          "* calclk low (no calibration in this run); icmp's load is the comparator's, inside",
           "* tile clock tree root: 50 ohm with a 2 x 50 fF pi into a 10 fF buffer input",
           "cl1 clkout 0 50f", "rl clkout root 50", "cl2 root 0 50f", "cl3 root 0 10f",
           mash_link.link(fb="fb", rst_n="mmd_rst_n", vdd_volts=c["vdd"], n_int=N_INT, frac=FRAC)]
@@ -410,6 +421,9 @@ def main():
     hb.emit("preset_vctrl_mv", vpre * 1e3)
     trim = trim_table()[band]
     hb.emit("trim_code", trim)
+    # the pump's calibration code: the one its calibration finds on the nominal die here
+    cal = cp_seeds.nominal_code(c)[0]
+    hb.emit("cal_code", cal)
 
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
               mash_link.VVP_NAME)
@@ -426,7 +440,7 @@ def main():
     t_align_settle = first_out2 + (8 + 8 + 14 - 1) * t2 + MMD_CLK2OUT_PS * 1e-12 + 70e-12
     t_first_settle = t_align_settle + PHASE0_SETTLE   # first counted REF edge: REF late
     t_pfd_settle = t_first_settle - T_REF + 0.1e-9
-    deck = settle_deck(c, band, trim, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
+    deck = settle_deck(c, band, trim, cal, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
                        t_pfd_settle + SETTLE_NS * 1e-9)
     with ThreadPoolExecutor(max_workers=1) as pool:
         settle_run = pool.submit(run_stalling, deck, "settle")
@@ -441,7 +455,7 @@ def main():
         t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
                             guard=PFD_GUARD + 0.5 / f_out2)
         t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-        hb.run(tr_deck(c, band, trim, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
+        hb.run(tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
         settle_run.result()
 
     s = analyse_settle(folder, vdd, t_pfd_settle)
@@ -493,7 +507,7 @@ def main():
     import model as loop_model
     settle = dict(zip(("ref", "fb", "out2"), s["edges"]), vpre=vpre, t_mmd=T_MMD_RELEASE,
                   t_pfd=t_pfd_settle, t_stop=t_pfd_settle + SETTLE_NS * 1e-9)
-    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, N_INT, FRAC, settle,
+    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, cal, N_INT, FRAC, settle,
                                      a["charge"])
     hb.emit("model_error_settle_pct", gaps[0])
     hb.emit("model_error_tr_pct", gaps[1])

@@ -55,10 +55,20 @@ def trim_bits(code):
     return {f"trim{k}": (code >> k) & 1 for k in range(3)}
 
 
+def cal_levels(cal):
+    """The pump's calibration pins outside a calibration: calen low, the code cal (the one the
+    calibration finds on the nominal die at the corner) on static levels."""
+    return {"calen": 0, **cp_seeds.cal_bits(cal)}
+
+
+CAL_SENSE = {"csense": "csense", "cref": "cref"}
+CAL_SENSE_LOADS = ["cwcs csense 0 {cwire}", "cwcr cref 0 {cwire}"]
+
+
 # ---------------------------------------------------------------- charge pump currents
 def cp_runs():
-    """(side, gear, code) of each charge pump copy in the DC deck: the output's leakage with both
-    switches off, then UP and DN for every trim code in normal and fast gear."""
+    """(side, gear, code) of each charge pump curve: the output's leakage with both sources at
+    rest, then UP and DN for every trim code in normal and fast gear."""
     runs = [("off", 0, 4)]
     for gear in (0, 1):
         for code in TRIM_CODES:
@@ -66,31 +76,41 @@ def cp_runs():
     return runs
 
 
-def cp_dc_deck(c):
-    """UP and DN output currents of hutil_cp against its output voltage: a nested DC sweep, out
-    inside and the case (cp_runs()) outside, with hutil_bias feeding the pump and every control
-    through a kit inverter. Each inverter's input is a step function of the case source, so
-    that each sweep starts from the last solution."""
+def cp_cases():
+    """(gear, trim code) of each case of the DC deck, in order."""
+    return [(gear, code) for gear in (0, 1) for code in TRIM_CODES]
+
+
+CP_SOURCE_SWITCHES = ("n.xcp.nsu_d", "n.xcp.nsuf_d", "n.xcp.nsd_d", "n.xcp.nsdf_d")
+CP_ALIVE = 1e-6                       # A: a source carrying less is off (the pump runs 44 uA and up)
+
+
+def cp_dc_deck(c, cal):
+    """UP and DN currents of hutil_cp against its output voltage: a nested DC sweep, out inside
+    and the case (cp_cases()) outside, with hutil_bias feeding the pump at calibration code cal
+    and every control through a kit inverter. At rest both sources flow into the dummy node,
+    where the balance holds UP equal to DN with dum at out: the currents are read in the
+    sources' dummy-side switches (normal and fast legs), and the leakage into out by its ammeter.
+    Each inverter's input is a step function of the case source, so that each sweep starts from
+    the last solution."""
     vdd = c["vdd"]
     lo, hi = 0.1, vdd - 0.1
-    runs = cp_runs()
-    pins = ["up", "upb", "dn", "dnb", "fast", "trim0", "trim1", "trim2"]
+    cases = cp_cases()
     d = [f"* hutil_cp output currents, corner {c['name']}", hb.includes(), hb.kit_cells([INV2]),
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}", "vcase case 0 0"]
-    d += static_pins({"en": 1, "hold": 0})
-    for p in pins:
+    d += static_pins({"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **cal_levels(cal)})
+    for p in ["fast", "trim0", "trim1", "trim2"]:
         pts = []
-        for k, (side, gear, code) in enumerate(runs):
-            lv = {"up": side == "up", "dn": side == "dn", "fast": gear, **trim_bits(code)}
-            lv["upb"], lv["dnb"] = not lv["up"], not lv["dn"]
+        for k, (gear, code) in enumerate(cases):
+            lv = {"fast": gear, **trim_bits(code)}
             v = 0 if lv[p] else vdd               # the inverter's input: the complement
             pts += [f"{k - 0.3:g},{v:g}", f"{k + 0.3:g},{v:g}"]
         d += [f"bs_{p} si_{p} 0 v=pwl(v(case),{','.join(pts)})", f"xs_{p} 0 vdd si_{p} {p} {INV2}"]
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
-          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", **CAL_SENSE}), *CAL_SENSE_LOADS,
           "vout out 0 {vdd/2}", ".options rshunt=1e10", ".control",
-          f"dc vout {lo:.4f} {hi:.4f} {CP_SWEEP_STEP} vcase 0 {len(runs) - 1} 1",
-          "wrdata cp_dc.dat i(vout)",
+          f"dc vout {lo:.4f} {hi:.4f} {CP_SWEEP_STEP} vcase 0 {len(cases) - 1} 1",
+          "wrdata cp_dc.dat i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
@@ -102,7 +122,7 @@ PULSE_CYCLES = (0.0, 100e-12, -100e-12)   # FB lag behind REF in the charge deck
 PULSE_T0 = 2.5e-9                     # first REF edge at the sources; the PFD leaves reset 2 ns before
 
 
-def pulse_deck(c, code=4):
+def pulse_deck(c, cal, code=4):
     """hutil_pfd into hutil_cp at trim code code with the pump's output held at vdd/2 by an
     ammeter source: three REF cycles with FB at each lag of PULSE_CYCLES. REF and FB come from equal chains of two kit
     inverters; the PFD leaves reset half a period before the first edge. Starts from the
@@ -126,10 +146,10 @@ def pulse_deck(c, code=4):
          "cwr refn 0 {cwire}", "cwf fbn 0 {cwire}",
          f"vrp rpin 0 pwl(0 {{vdd}} {t_rel:.6e} {{vdd}} {t_rel + EDGE:.6e} 0)",
          f"xrp 0 vdd rpin rst_n {INV2}"]
-    d += static_pins({"en": 1, "hold": 0, "fast": 0, **trim_bits(code)})
+    d += static_pins({"en": 1, "hold": 0, "fast": 0, **trim_bits(code), **cal_levels(cal)})
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
           instance("Xpfd", "hutil_pfd", {"vdd": "vdd_ip", "vss": "0"}),
-          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", **CAL_SENSE}), *CAL_SENSE_LOADS,
           "cwup up 0 {cwire}", "cwupb upb 0 {cwire}", "cwdn dn 0 {cwire}", "cwdnb dnb 0 {cwire}",
           "vout out 0 {vdd/2}",
           ".options method=trap rshunt=1e10", ".control", "save ref fb up dn i(vout)",
@@ -152,7 +172,7 @@ SETTLE_NODES = ["vbn", "vbp", "xcp.vgn", "xcp.vgp"]
 # kit drivers' extracted networks can fail.
 C_VCTRL_LOAD = 2e-15                  # VCTRL's load beyond the filter: the VCO's V-to-I gates
 SETTLE_TOL = 1e-3                     # bias and gate lines within 1 mV of their final values
-REPLICA_TOL = 2e-3                    # replica node and dummy within 2 mV of out
+REPLICA_TOL = 2e-3                    # the balance's state (vz) and the dummy node within 2 mV
 
 
 def levels_pwl(v0, changes):
@@ -175,7 +195,7 @@ def hold_times():
     return t_pre_end, t_hold_end, t_hold_end + T_AFTER
 
 
-def hold_deck(c, case):
+def hold_deck(c, case, cal):
     """Cold start of the charge-pump path (hutil_bias, hutil_pfd, hutil_cp, hutil_lpf) from every
     node at 0 V, C1 at 0 V or vdd: en rises at T_EN with pre and hold high (PRECHARGE), pre falls
     at T_PRE (the search: hold alone), hold falls T_SEARCH later, and the run goes on T_AFTER
@@ -197,20 +217,21 @@ def hold_deck(c, case):
          f"vs_pre si_pre 0 {levels_pwl(0, [(t_pre_end, 1)])}", f"xs_pre 0 vdd si_pre pre {INV2}",
          f"vs_hold si_hold 0 {levels_pwl(0, [(t_hold_end, 1)])}",
          f"xs_hold 0 vdd si_hold hold {INV2}"]
-    d += static_pins({"rst_n": 0, "fast": 0, **trim_bits(4)})
+    d += static_pins({"rst_n": 0, "fast": 0, **trim_bits(4), **cal_levels(cal)})
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
           instance("Xpfd", "hutil_pfd", {"vdd": "vdd_ip", "vss": "0"}),
-          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout", **CAL_SENSE}),
+          *CAL_SENSE_LOADS,
           instance("Xlpf", "hutil_lpf", {"vdd": "vdd_ip", "vss": "0", "in": "cpout",
                                          "out": "vctrl"}),
           "cwup up 0 {cwire}", "cwupb upb 0 {cwire}", "cwdn dn 0 {cwire}", "cwdnb dnb 0 {cwire}",
           "cwcp cpout 0 {cwire}", "cwvc vctrl 0 {cwire}", f"cvl vctrl 0 {C_VCTRL_LOAD:g}",
           f".ic v(xlpf.n1)={c1_level * c['vdd']:g}",
           ".options method=trap rshunt=1e10", ".control",
-          "save " + " ".join(["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.rx", "xcp.dum"] + SETTLE_NODES),
+          "save " + " ".join(["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.vz", "xcp.dum"] + SETTLE_NODES),
           f"tran 1p {t_stop:.6e} 0 {HOLD_STEP:g} uic",
           f"wrdata hold_{case}.dat " + " ".join(f"v({n})" for n in
-                                             ["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.rx",
+                                             ["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.vz",
                                               "xcp.dum"] + SETTLE_NODES),
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
@@ -267,16 +288,18 @@ def bias_runs(c):
     return runs
 
 
-def bias_deck(c, tag, inc, step=BIAS_STEP):
+def bias_deck(c, tag, inc, cal, step=BIAS_STEP):
     """hutil_bias from every node at 0 V, en rising at T_EN through a kit inverter, loaded by
     hutil_cp held (out on C2's worth of capacitance): start-up, Iref and the start-up device's
     current once latched."""
     d = [f"* hutil_bias start-up ({tag}), corner {c['name']}", inc, hb.kit_cells([INV2]),
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
          f"vs_en si_en 0 {levels_pwl(1, [(T_EN, 0)])}", f"xs_en 0 vdd si_en en {INV2}"]
-    d += static_pins({"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **trim_bits(4)})
+    d += static_pins({"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **trim_bits(4),
+                      **cal_levels(cal)})
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
-          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout", **CAL_SENSE}),
+          *CAL_SENSE_LOADS,
           "ccp cpout 0 {cscale*2p}", "cwcp cpout 0 {cwire}",
           ".options method=trap rshunt=1e10", ".control",
           f"save vbn vbp vmid xbias.ra @{START_DEVICE}[ids]",
@@ -299,7 +322,7 @@ def hop_times():
     return HOP_T0, t_end
 
 
-def lpf_hop_deck(c):
+def lpf_hop_deck(c, cal):
     """hutil_lpf in fast gear behind hutil_cp on hutil_bias, every filter node at the window's
     top, driven by a DN-heavy pulse train (DN high HOP_DN of each REF cycle, UP low) through kit
     inverters: the zero's resistance and the current of the R1 precharge switch, which is off."""
@@ -313,9 +336,11 @@ def lpf_hop_deck(c):
          hb.kit_cells([INV2]), "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
          f"vs_dn si_dn 0 {dn_in}", f"xs_dn 0 vdd si_dn dn {INV2}",
          f"vs_dnb si_dnb 0 {dnb_in}", f"xs_dnb 0 vdd si_dnb dnb {INV2}"]
-    d += static_pins({"en": 1, "hold": 0, "pre": 0, "fast": 1, "up": 0, "upb": 1, **trim_bits(4)})
+    d += static_pins({"en": 1, "hold": 0, "pre": 0, "fast": 1, "up": 0, "upb": 1, **trim_bits(4),
+                      **cal_levels(cal)})
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
-          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout"}),
+          instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", "out": "cpout", **CAL_SENSE}),
+          *CAL_SENSE_LOADS,
           instance("Xlpf", "hutil_lpf", {"vdd": "vdd_ip", "vss": "0", "in": "cpout",
                                          "out": "vctrl"}),
           "cwcp cpout 0 {cwire}", "cwvc vctrl 0 {cwire}", f"cvl vctrl 0 {C_VCTRL_LOAD:g}",
@@ -454,29 +479,34 @@ def _finite(a, what):
     return a
 
 
-def cp_curves(data, runs, vdd):
-    """Charge pump currents from the nested DC sweep: data rows (v_out, i into out) with the
-    cases of runs in order, each over the same out points. Returns (v, {(side, gear, code):
-    current}) with UP as the current into out and DN as the current out of it (both positive),
-    and "off" as the leakage into out."""
+def cp_curves(data, cases, vdd):
+    """Charge pump currents from the nested DC sweep: data rows (v_out, i into out, then the
+    drain currents of Nsu_d, Nsuf_d, Nsd_d and Nsdf_d as wrdata pairs) with the cases (gear,
+    trim code) in order, each over the same out points. Returns (v, {(side, gear, code):
+    current}) with UP and DN as the magnitudes of the sources' currents at rest (normal and fast
+    legs), and ("off", 0, 4) as the leakage into out at rest at code 4."""
     a = _finite(data, "charge pump sweep")
-    if a.ndim != 2 or a.shape[1] != 2 or a.shape[0] % len(runs):
-        raise ModelError(f"charge pump sweep has shape {a.shape}, {len(runs)} cases expected")
-    a = a.reshape(len(runs), -1, 2)
+    cols = 2 * (1 + len(CP_SOURCE_SWITCHES))
+    if a.ndim != 2 or a.shape[1] != cols or a.shape[0] % len(cases):
+        raise ModelError(f"charge pump sweep has shape {a.shape}, {len(cases)} cases of "
+                         f"{cols} columns expected")
+    a = a.reshape(len(cases), -1, cols)
     v = a[0, :, 0]
-    if v.size < 3 or np.any(np.diff(v) <= 0) or np.any(np.abs(a[:, :, 0] - v) > 1e-9):
+    if v.size < 3 or np.any(np.diff(v) <= 0) or np.any(np.abs(a[:, :, 0::2] - v[:, None]) > 1e-9):
         raise ModelError("charge pump sweeps do not share rising out points")
+    inside = (v >= WINDOW_MARGIN - 1e-9) & (v <= vdd - WINDOW_MARGIN + 1e-9)
     cur = {}
-    for k, (side, gear, code) in enumerate(runs):
-        i = a[k, :, 1]
-        if side == "dn":
-            i = -i
-        if side != "off":
-            inside = (v >= WINDOW_MARGIN - 1e-9) & (v <= vdd - WINDOW_MARGIN + 1e-9)
-            if np.any(i[inside] <= 0):
+    for k, (gear, code) in enumerate(cases):
+        i = np.abs(a[k, :, 3::2])
+        for side, legs in (("up", i[:, 0] + i[:, 1]), ("dn", i[:, 2] + i[:, 3])):
+            if np.any(legs[inside] < CP_ALIVE):
                 raise ModelError(f"{side} current of code {code} ({'fast' if gear else 'normal'}) "
-                                 "has the wrong sign inside the window")
-        cur[(side, gear, code)] = i
+                                 "is under 1 uA inside the window: the source is off")
+            cur[(side, gear, code)] = legs
+        if (gear, code) == (0, 4):
+            cur[("off", 0, 4)] = a[k, :, 1]
+    if ("off", 0, 4) not in cur:
+        raise ModelError("no case of normal gear at code 4 for the leakage")
     return v, cur
 
 
@@ -533,7 +563,7 @@ def hold_figures(t, w, c1, c_in):
     the pump's output besides C1), and the R1 precharge switch (c1: C1)."""
     t_pre_end, t_hold_end, t_stop = hold_times()
     tols = {n: SETTLE_TOL for n in SETTLE_NODES}
-    tols.update({"xcp.rx": REPLICA_TOL, "xcp.dum": REPLICA_TOL})
+    tols.update({"xcp.vz": REPLICA_TOL, "xcp.dum": REPLICA_TOL})
     settle_en = max(settle_after(t, w[n], T_EN, t_hold_end - 10e-9, t_hold_end, tol)
                     for n, tol in tols.items())
     settle_hold = max(settle_after(t, w[n], t_hold_end, t_stop - 10e-9, t_stop, tol)
@@ -866,14 +896,14 @@ def run_vco_band(c, band, f_guess, spread, divider=False, inc=None, tag=""):
     return f_vco, free
 
 
-def run_bias(c, tag, conditions):
+def run_bias(c, tag, conditions, cal):
     """One bias run and its figures; at half the time step if ngspice stops on its step (on the
     kit inverter's extracted nodes)."""
     inc = includes_at(tag, **conditions)
     vdd = conditions.get("vdd", c["vdd"])
     for step in (BIAS_STEP, BIAS_STEP / 2):
         try:
-            hb.run(bias_deck(c, tag, inc, step), f"bias_{tag}")
+            hb.run(bias_deck(c, tag, inc, cal, step), f"bias_{tag}")
             break
         except hb.BenchError as e:
             if step != BIAS_STEP or "Timestep too small" not in open(
@@ -885,8 +915,8 @@ def run_bias(c, tag, conditions):
     return bias_figures(t, vbn, ra, i_start, vdd)
 
 
-def run_lpf_hop(c, fv):
-    hb.run(lpf_hop_deck(c), "lpf_hop")
+def run_lpf_hop(c, fv, cal):
+    hb.run(lpf_hop_deck(c, cal), "lpf_hop")
     t, (v_in, v_n1, i_n, i_p) = hb.read_wrdata(os.path.join(hb.run_dir(), "lpf_hop.dat"), 4)
     return lpf_hop_figures(t, v_in, v_n1, (i_n, i_p), fv["c1"], fv["r1a"], fv["r1b"],
                            *hop_times())
@@ -945,12 +975,16 @@ def characterise(c, pool):
     """Every block at this corner; returns the measured figures and the model's parameters."""
     folder = hb.run_dir()
     vdd = c["vdd"]
+    # the code the calibration finds on the nominal die at this corner: every deck runs the pump
+    # at it, and the model takes the currents measured there
+    cal, cal_saturated = cp_seeds.nominal_code(c)
     jobs = {name: pool.submit(run_stalling, deck, name) for name, deck in
-            (("hold_c1_low", hold_deck(c, "c1_low")), ("hold_c1_high", hold_deck(c, "c1_high")),
-             ("cp_dc", cp_dc_deck(c)), ("pulse", pulse_deck(c)), ("mmd", mmd_deck(c)))}
+            (("hold_c1_low", hold_deck(c, "c1_low", cal)),
+             ("hold_c1_high", hold_deck(c, "c1_high", cal)),
+             ("cp_dc", cp_dc_deck(c, cal)), ("pulse", pulse_deck(c, cal)), ("mmd", mmd_deck(c)))}
     fv = filter_values(c)
-    bias_jobs = {tag: pool.submit(run_bias, c, tag, cond) for tag, cond in bias_runs(c)}
-    hop_job = pool.submit(run_lpf_hop, c, fv)
+    bias_jobs = {tag: pool.submit(run_bias, c, tag, cond, cal) for tag, cond in bias_runs(c)}
+    hop_job = pool.submit(run_lpf_hop, c, fv, cal)
     seeds, bias_dies = cp_seeds.start(c, pool), bias_seeds.start(c, pool)
 
     # oscillator bands, each guessed from those measured before it
@@ -998,11 +1032,12 @@ def characterise(c, pool):
     for j in jobs.values():
         j.result()
     out = {}
-    v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_runs(), vdd)
+    v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_cases(), vdd)
     out["cp"] = (v_cp, cur)
+    out["cal"], out["cal_saturated"] = cal, cal_saturated
     t, (ref, fb, up, dn, i_out) = hb.read_wrdata(os.path.join(folder, "pulse.dat"), 5)
     t_rst, q = pulse_figures(t, ref, fb, up, dn, i_out, vdd)
-    names = ["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.rx", "xcp.dum"] + SETTLE_NODES
+    names = ["cpout", "vctrl", "vmid", "xlpf.n1", "xcp.vz", "xcp.dum"] + SETTLE_NODES
     holds = {}
     for case in HOLD_CASES:
         t, waves = hb.read_wrdata(os.path.join(folder, f"hold_{case}.dat"), len(names))
@@ -1024,7 +1059,7 @@ def model_params(c, m):
     mid = c["vdd"] / 2
     i_up = np.interp(mid, v_cp, cur[("up", 0, 4)])
     i_dn = np.interp(mid, v_cp, cur[("dn", 0, 4)])
-    p = {"f_ref": 1 / T_REF, "vdd": c["vdd"], "t_rst": m["t_rst"],
+    p = {"f_ref": 1 / T_REF, "vdd": c["vdd"], "t_rst": m["t_rst"], "cp_cal_code": m["cal"],
          # the charge at zero lag less what the reset pulse's overlap of UP and DN gives
          "q_sw": m["q"][0] - (i_up - i_dn) * m["t_rst"] - np.interp(mid, v_cp, cur[("off", 0, 4)]) * T_REF,
          "cp_v": v_cp, "cp_off": cur[("off", 0, 4)]}
@@ -1088,6 +1123,8 @@ def emit_blocks(c, m):
                 hb.emit(name, np.interp(v, v_cp, cur[(side, gear, 4)]) * 1e6)
     hb.emit("pfd_reset_ps", m["t_rst"] * 1e12)
     hb.emit("cp_offset_fc", m["q"][0] * 1e15)
+    hb.emit("cp_cal_code_nominal", m["cal"])
+    hb.emit("cp_cal_saturated_nominal", int(m["cal_saturated"]))
     cp_seeds.emit(m["seeds"])
     bias_seeds.emit(m["bias_seeds"])
     mid = c["vdd"] / 2
@@ -1254,7 +1291,7 @@ def main():
 
 
 # ---------------------------------------------------------------- the loop bench's comparison
-def loop_agreement(c, band, levels, f_vco, trim, n_int, frac, settle, tr):
+def loop_agreement(c, band, levels, f_vco, trim, cal, n_int, frac, settle, tr):
     """The model against the loop bench's two runs (row model_agreement), on this corner's
     pump and PFD (measured here) and the band in use (its curve from the loop bench):
       settle: dict of the run settle's REF, FB and OUT2 rising edges ("ref", "fb", "out2"), its
@@ -1274,13 +1311,13 @@ def loop_agreement(c, band, levels, f_vco, trim, n_int, frac, settle, tr):
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         # the pulse deck at the loop's trim code: on a drawn die the switches' charge left over
         # from the reset pulse (q_sw) depends on the code's UP and DN currents
-        runs = [pool.submit(hb.run, cp_dc_deck(c), "cp_dc"),
-                pool.submit(hb.run, pulse_deck(c, trim), "pulse")]
+        runs = [pool.submit(hb.run, cp_dc_deck(c, cal), "cp_dc"),
+                pool.submit(hb.run, pulse_deck(c, cal, trim), "pulse")]
         for r in runs:
             r.result()
     build_model()
     vdd = c["vdd"]
-    v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_runs(), vdd)
+    v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_cases(), vdd)
     t, (ref, fb, up, dn, i_out) = hb.read_wrdata(os.path.join(folder, "pulse.dat"), 5)
     t_rst, q = pulse_figures(t, ref, fb, up, dn, i_out, vdd)
 

@@ -475,6 +475,19 @@ def devices_deck(c, bias):
 
 
 PUMP_STATES = {"both": (1, 1), "up": (1, 0), "dn": (0, 1), "off": (0, 0)}
+# The states run as decks. UP alone has no operating point of its own: its balance, starved of
+# DN at the dummy node, drives UP's gate to its rail, where in lock it holds its last value
+# through the short interval. Its noise is that of both sources less DN's (up_alone).
+PUMP_DECKS = ("both", "dn", "off")
+
+
+def up_alone(s_both, s_dn):
+    """UP's current noise alone (A^2/Hz) from both sources' and DN's: their difference, not
+    below zero (the two sources' noise adds: they are separate devices)."""
+    s_both, s_dn = np.asarray(s_both, dtype=float), np.asarray(s_dn, dtype=float)
+    if s_both.shape != s_dn.shape or not (np.all(np.isfinite(s_both)) and np.all(np.isfinite(s_dn))):
+        raise NoiseError("the pump's noise spectra are missing or unequal")
+    return np.maximum(s_both - s_dn, 0.0)
 
 
 def static_pins(levels):
@@ -516,7 +529,7 @@ def bias_deck(c):
     return "\n".join(d), lines
 
 
-def quiet_deck(c, vctrl, trim, bias_levels, states, mmd=False):
+def quiet_deck(c, vctrl, trim, cal, bias_levels, states, mmd=False):
     """hutil_cp on hutil_bias in its four states (both sources on, UP alone, DN alone, off), its
     output held at vctrl: .noise of each output current; and the last stages of hutil_pfd (up,
     dn) into a charge pump ("load") and of hutil_mmd (out) into hutil_pfd's fb and a kit
@@ -532,7 +545,7 @@ def quiet_deck(c, vctrl, trim, bias_levels, states, mmd=False):
     for st, (up, dn) in [(k, v) for k, v in list(PUMP_STATES.items()) + [("load", (0, 0))]
                          if k in states]:
         pins = {"en": 1, "hold": 0, "fast": 0, **trims, "up": up, "upb": 1 - up, "dn": dn,
-                "dnb": 1 - dn}
+                "dnb": 1 - dn, "calen": 0, **{f"cal{k}": (cal >> k) & 1 for k in range(6)}}
         if st == "load":
             pins = {k: v for k, v in pins.items() if k not in ("up", "dn")}
         nets = {p: f"{p}_{st}" for p in cports + bports if p not in ("vdd", "vss")}
@@ -752,9 +765,11 @@ def estimate(c, params_file, folder=None):
     bl = dict(zip(bias_lines, levels))
     decks = [(f"isf_{sec}", isf_decks[sec][0]) for sec in ISF_SECTIONS]     # the long ones first
     decks.append(("lines", lines_deck(c, band, vctrl, links)))
-    decks += [(f"quiet_{k}", quiet_deck(c, vctrl, trim, bl, [k])) for k in list(PUMP_STATES) + ["load"]]
-    decks.append(("quiet_mmd", quiet_deck(c, vctrl, trim, bl, [], mmd=True)))
-    for name, make in (("pulse", model.pulse_deck), ("mmd", model.mmd_deck)):
+    cal = int(round(float(p["cp_cal_code"][0])))
+    decks += [(f"quiet_{k}", quiet_deck(c, vctrl, trim, cal, bl, [k]))
+              for k in list(PUMP_STATES) + ["load"] if k in PUMP_DECKS + ("load",)]
+    decks.append(("quiet_mmd", quiet_deck(c, vctrl, trim, cal, bl, [], mmd=True)))
+    for name, make in (("pulse", lambda c: model.pulse_deck(c, cal)), ("mmd", model.mmd_deck)):
         if not os.path.isfile(os.path.join(folder, f"{name}.dat")):
             decks.append((name, make(c)))
     with ThreadPoolExecutor(max_workers=model.JOBS) as pool:
@@ -790,7 +805,9 @@ def estimate(c, params_file, folder=None):
     t_rst = float(p["t_rst"][0])
     share = {"both": t_rst * f_ref, "up": t_up * f_ref, "dn": t_dn * f_ref}
     share["off"] = 1 - sum(share.values())
-    s_cp = sum(share[k] * read_noise(os.path.join(folder, f"pump_{k}.dat"))[2] ** 2 for k in share)
+    s_state = {k: read_noise(os.path.join(folder, f"pump_{k}.dat"))[2] ** 2 for k in PUMP_DECKS}
+    s_state["up"] = up_alone(s_state["both"], s_state["dn"])
+    s_cp = sum(share[k] * s_state[k] for k in share)
     icp = 0.5 * sum(np.interp(vctrl, p["cp_v"], p[f"cp_{s}_normal_{trim}"]) for s in ("up", "dn"))
     src["pump"] = ("ref", s_cp / (icp * f_ref) ** 2)
     # filter resistors

@@ -152,8 +152,10 @@ def test_seed_deck_draws_every_bias_line_and_loads_it_with_a_nominal_pump(monkey
     assert len(re.findall(r"delvtrand=", d)) == n_bias            # the pump is nominal
     assert re.search(r"^Xbias vdd_ip 0 en vbn vbp vmid hutil_bias_s3$", d, re.M)
     assert re.search(r"^xs_en 0 vdd si_en en INVx2_ASAP7_75t_R$", d, re.M)
-    assert re.search(r"^Xcp vdd_ip 0 stlo sthi stlo sthi sthi stlo stlo stlo sthi vbn vbp vmid "
-                     r"cpout hutil_cp$", d, re.M)
+    # held, trim code 4, calibration code 24 (0b011000), calen low
+    assert re.search(r"^Xcp vdd_ip 0 stlo sthi stlo sthi sthi stlo stlo stlo sthi "
+                     r"stlo stlo stlo sthi sthi stlo stlo vbn vbp vmid cpout csense cref hutil_cp$",
+                     d, re.M)
     assert f"tran 1p {bs.T_EN + bs.T_JUDGE:.6e} 0 {bs.STEP:g} uic" in d
     assert "@n.xbias.nsw[ids]" in d and d.rstrip().endswith(".end")
     # the same seed draws the same die; another seed another
@@ -180,7 +182,7 @@ def test_restart_deck_is_nominal_and_clamps_both_lines_through_kit_inverters(mon
 def test_a_pump_or_bias_port_left_unwired_is_refused(monkeypatch):
     monkeypatch.setattr(hb, "kit_cells", lambda names: "")
     with pytest.raises(bs.BiasSeedError):
-        bs.seed_deck(C_TT, CELLS.replace("trim2 vbn vbp", "trim2 trim3 vbn vbp"), "", 1, 25)
+        bs.seed_deck(C_TT, CELLS.replace("calen vbn vbp", "calen trim3 vbn vbp"), "", 1, 25)
     with pytest.raises(bs.BiasSeedError):
         bs.restart_deck(C_TT, CELLS.replace("en vbn vbp vmid", "en vbn vbp vmid vtrk"), "", 25)
 

@@ -50,37 +50,137 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
             cs.worst(bad)
 
 
-def test_worst_by_seed_looks_inside_the_window_only():
-    vdd = 0.7
-    v = np.arange(0.1, 0.6 + 1e-9, 0.025)
-    up = np.full((2, v.size), 80e-6)
-    dn = np.full((2, v.size), 80e-6)
-    up[0, v < 0.14] = 40e-6                      # outside the window: not counted
-    up[0, np.isclose(v, 0.15)] = 82.4e-6         # +3 % at the low end
-    dn[1, np.isclose(v, 0.55)] = 84e-6           # DN 5 % high at the top end
-    got = cs.cp_worst_by_seed(v, up, dn, vdd)
-    assert got[0] == pytest.approx(200 * 2.4 / 162.4, rel=1e-6)
-    assert got[1] == pytest.approx(-200 * 4 / 164, rel=1e-6)
+# ---------------------------------------------------------------- calibration
+def line_margins(cross, slope=6.3e-3, bits=6):
+    """A die's comparator margin by code, cref - csense: csense falls slope a code (DN rises)
+    and meets cref = 0.35 V at code cross (fractional)."""
+    codes = np.arange(1 << bits)
+    csense = 0.35 + slope * (cross - codes)
+    return 0.35 - csense
 
 
-def test_currents_read_the_ammeters_sign_and_fail_on_a_bad_file(tmp_path):
-    seeds = (1, 2)
-    v = np.array([0.15, 0.3, 0.45])
-    cols = []
-    for s in seeds:                              # wrdata's pairs; UP reads negative, DN positive
-        for i in (-80e-6 * s, 79e-6 * s):
-            cols += [v, np.full(v.size, i)]
-    good = tmp_path / "cp.dat"
-    np.savetxt(good, np.column_stack(cols))
-    vv, up, dn = cs.cp_currents(str(good), seeds)
-    assert np.allclose(vv, v)
-    assert np.allclose(up[1], 160e-6) and np.allclose(dn[0], 79e-6)
+def reader(margins, log=None):
+    def measure_codes(codes):
+        if log is not None:
+            log.append(list(codes))
+        return [margins[k] for k in codes]
+    return measure_codes
+
+
+def test_sar_keeps_a_bit_when_the_current_is_not_too_large():
+    # too large from code 24 up: the search tries 32 (no), 16 (keep), 24 (no), 20, 22, 23
+    tried = []
+
+    def too_large(k):
+        tried.append(k)
+        return k >= 24
+    assert cs.sar(too_large) == (23, False)
+    assert tried[:6] == [32, 16, 24, 20, 22, 23]
+    assert cs.sar_path(lambda k: k >= 24) == [32, 16, 24, 20, 22, 23]
+    assert cs.sar(lambda k: k >= 1) == (0, False)              # 0 is not too large: no saturation
+    assert cs.sar(lambda k: k >= 63) == (62, False)
     with pytest.raises(cs.SeedError):
-        cs.cp_currents(str(tmp_path / "none.dat"), seeds)
-    short = tmp_path / "short.dat"
-    np.savetxt(short, np.loadtxt(good)[:, :7])
+        cs.sar(lambda k: 1)                                    # a decision that is not a bool
+
+
+def test_a_die_beyond_reach_saturates_and_is_flagged():
+    assert cs.sar(lambda k: True) == (0, True)                 # too large even at code 0
+    assert cs.sar(lambda k: False) == (63, True)               # still too small at the top
+    code, sat, _ = cs.calibrate_die(reader(line_margins(-5.0)))
+    assert (code, sat) == (0, True)
+    code, sat, _ = cs.calibrate_die(reader(line_margins(70.0)))
+    assert (code, sat) == (63, True)
+
+
+def test_calibration_finds_the_crossing_of_a_monotone_curve():
+    for cross, want in ((23.4, 23), (40.9, 40), (0.5, 0), (62.2, 62), (31.99, 31), (32.01, 32)):
+        log = []
+        code, sat, known = cs.calibrate_die(reader(line_margins(cross), log))
+        assert (code, sat) == (want, False), cross
+        assert log[0] == [0, 63] and len(log) == 2             # a straight line: one more run
+    # a bent curve: the prediction misses, the decisions read again where it did
+    m = line_margins(23.4)
+    m[:20] -= 0.05                                             # low codes read much lower current
+    code, sat, known = cs.calibrate_die(reader(m))
+    assert (code, sat) == (23, False)
+    assert cs.sar(lambda k: bool(m[k] > 0)) == (23, False)
+
+
+def test_calibration_sign_and_scale_are_not_swapped_or_doubled():
+    m = line_margins(23.4)
+    # the margin's sign swapped (csense - cref) lands elsewhere
+    assert cs.calibrate_die(reader(-m))[0] != 23
+    # csense's slope doubled moves nothing but the crossing, which is what the code follows
+    assert cs.calibrate_die(reader(line_margins(23.4, slope=12.6e-3)))[0] == 23
+    assert cs.calibrate_die(reader(line_margins(46.8)))[0] == 46
+
+
+def test_calibration_fails_on_garbled_reads():
+    m = line_margins(23.4)
     with pytest.raises(cs.SeedError):
-        cs.cp_currents(str(short), seeds)
+        cs.calibrate_die(lambda codes: [m[k] for k in codes][:-1])       # one short
+    with pytest.raises(cs.SeedError):
+        cs.calibrate_die(lambda codes: [np.nan for k in codes])
+    with pytest.raises(cs.SeedError):
+        cs.cal_bits(64)
+    with pytest.raises(cs.SeedError):
+        cs.cal_bits(-1)
+    assert cs.cal_bits(37) == {"cal0": 1, "cal1": 0, "cal2": 1, "cal3": 0, "cal4": 0, "cal5": 1}
+
+
+def test_cal_reads_take_the_end_of_each_dwell(tmp_path):
+    dwell = cs.CAL_DWELL
+    t = np.arange(0, 3 * dwell + 1e-15, 10e-12)
+    k = np.clip(((t - 20e-12) / dwell).astype(int), 0, 2)      # each change just after its dwell
+    csense = np.array([0.50, 0.30, 0.40])[k] + 0.05 * np.exp(-(t - k * dwell) / 1e-9)
+    cref = np.full_like(t, 0.35)
+    path = tmp_path / "cal.dat"
+    np.savetxt(path, np.column_stack([t, csense, t, cref]))
+    (tmp_path / "cal.sp").write_text(f"tran 1p {3 * dwell:.4e} 0 50p\nwrdata cal.dat v(csense) v(cref)\n")
+    got_cs, got_cr = cs.cal_reads(str(path), 3)
+    assert got_cs == pytest.approx([0.50, 0.30, 0.40], abs=1e-4)
+    assert got_cr == pytest.approx([0.35] * 3)
+    with pytest.raises(cs.SeedError):
+        cs.cal_reads(str(tmp_path / "none.dat"), 3)
+    np.savetxt(path, np.column_stack([t, csense]))
+    with pytest.raises(cs.SeedError):
+        cs.cal_reads(str(path), 3)
+
+
+def test_mismatch_deck_currents_read_the_ammeters_sign(tmp_path):
+    t = np.arange(0, cs.MM_T_READ[1] + 1e-15, 5e-12)
+    on = t > cs.MM_T_ON
+    ia = np.where(on, 79e-6 - 81e-6, 0.0)          # copy a: DN - UP with UP pushed in (negative)
+    ib = np.where(on, 79e-6, 0.0)                  # copy b: DN drawn out of out (positive)
+    path = tmp_path / "mm.dat"
+    np.savetxt(path, np.column_stack([t, ia, t, ib]))
+    (tmp_path / "mm.sp").write_text(f"tran 1p {cs.MM_T_READ[1]:.4e} 0 5p\nwrdata mm.dat i(vm_a) i(vm_b)\n")
+    up, dn = cs.mm_currents(str(path))
+    assert up == pytest.approx(81e-6) and dn == pytest.approx(79e-6)
+    assert cs.mismatch_pct([up], [dn])[0] == pytest.approx(200 * 2 / 160)
+
+
+def test_icp_r1_against_nominal():
+    assert cs.icp_r1_pct(80e-6, 80e-6, 1.0) == pytest.approx(0.0)
+    assert cs.icp_r1_pct(72e-6, 68e-6, 1.0) == pytest.approx(-12.5)
+    assert cs.icp_r1_pct(80e-6, 80e-6, 1.2) == pytest.approx(20.0)   # R1 scales with rscale
+    assert cs.icp_r1_pct(40e-6, 40e-6, 1.0) == pytest.approx(-50.0)
+    with pytest.raises(cs.SeedError):
+        cs.icp_r1_pct(-80e-6, 80e-6, 1.0)
+
+
+def test_emit_prints_each_die_and_the_worst_in_either_order(capsys):
+    def die(seed, mm, icp, code, sat=False):
+        return {"seed": seed, "mismatch": mm, "icp_r1": icp, "code": code, "saturated": sat,
+                "up": 80e-6, "dn": 80e-6}
+    pfd = np.array([[40e-12, 1e-12]] * 8)
+    for order in (1, -1):
+        dies = [die(s, 0.1 * s * order, -1.0 - 0.5 * s, 20 + s, s == 5) for s in cs.SEEDS]
+        cs.emit({"cp": dies[::order], "pfd": pfd})
+        out = capsys.readouterr().out
+        assert "cp_mismatch_pct_worst = 0.8" in out
+        assert "cp_icp_r1_pct_worst = -5" in out
+        assert "cp_cal_saturated = 1" in out
 
 
 # ---------------------------------------------------------------- reset pulse

@@ -14,46 +14,52 @@ C_SS = {"rscale": 1.2, "cscale": 1.2, "cwire": 1.5e-16}
 
 
 # ---------------------------------------------------------------- charge pump sweeps
-def sweep(currents):
-    """Rows as the nested DC sweep writes them: every case over the same out points."""
+def sweep(cases, leak=1e-9, fast_up=0.0):
+    """Rows as the nested DC sweep writes them: every case over the same out points, each row
+    wrdata's pairs (v, i(vout)), (v, Nsu_d), (v, Nsuf_d), (v, Nsd_d), (v, Nsdf_d); a PMOS
+    switch's drain current reads negative, an NMOS's positive."""
     v = np.arange(0.1, VDD - 0.1 + 1e-9, 0.05)
-    rows = [np.column_stack([v, np.full_like(v, i) if np.isscalar(i) else i]) for i in currents]
+    rows = []
+    for gear, code in cases:
+        i = 80e-6 * (5 + code) / 9
+        legs = [leak, -i, -(3 * i if gear else 1e-12) - fast_up, i, 3 * i if gear else 1e-12]
+        rows.append(np.column_stack([x for y in legs for x in (v, np.full_like(v, y))]))
     return v, np.vstack(rows)
 
 
-def cases_and_currents():
-    runs = model.cp_runs()
-    cur = []
-    for side, gear, code in runs:
-        i = 80e-6 * (5 + code) / 9 * (4 if gear else 1)
-        cur.append(0.0 if side == "off" else (i if side == "up" else -i))
-    return runs, cur
-
-
 def test_cp_curves_give_magnitudes_of_up_and_dn():
-    runs, cur = cases_and_currents()
-    v, data = sweep(cur)
-    vv, got = model.cp_curves(data, runs, VDD)
+    cases = model.cp_cases()
+    v, data = sweep(cases)
+    vv, got = model.cp_curves(data, cases, VDD)
     assert np.allclose(vv, v)
     assert np.allclose(got[("up", 0, 4)], 80e-6)
     assert np.allclose(got[("dn", 0, 4)], 80e-6)                  # DN as a positive current
-    assert np.allclose(got[("up", 1, 4)], 320e-6)                 # fast: four times
+    assert np.allclose(got[("up", 1, 4)], 320e-6)                 # fast: both legs, four times
+    assert np.allclose(got[("dn", 1, 4)], 320e-6)
     assert np.allclose(got[("dn", 0, 0)], 80e-6 * 5 / 9)
+    assert np.allclose(got[("off", 0, 4)], 1e-9)
+    # UP's fast leg counted in UP, not DN
+    _, data = sweep(cases, fast_up=10e-6)
+    _, got = model.cp_curves(data, cases, VDD)
+    assert np.allclose(got[("up", 1, 4)], 330e-6) and np.allclose(got[("dn", 1, 4)], 320e-6)
 
 
-def test_cp_curves_fail_on_a_wrong_sign_or_garbled_sweep():
-    runs, cur = cases_and_currents()
-    k = runs.index(("dn", 0, 3))
-    bad = list(cur)
-    bad[k] = -bad[k]                                              # DN pushing into out
+def test_cp_curves_fail_on_a_dead_source_or_garbled_sweep():
+    cases = model.cp_cases()
+    v, data = sweep(cases)
+    n = v.size
+    k = cases.index((0, 3))
+    dead = data.copy()
+    dead[k * n:(k + 1) * n, 7] = 0.0                              # DN off
     with pytest.raises(model.ModelError):
-        model.cp_curves(sweep(bad)[1], runs, VDD)
-    _, data = sweep(cur)
+        model.cp_curves(dead, cases, VDD)
     with pytest.raises(model.ModelError):
-        model.cp_curves(data[:-1], runs, VDD)                     # a point short
-    data[5, 1] = np.nan
+        model.cp_curves(data[:-1], cases, VDD)                    # a point short
     with pytest.raises(model.ModelError):
-        model.cp_curves(data, runs, VDD)
+        model.cp_curves(data[:, :8], cases, VDD)                  # a leg missing
+    data[5, 3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.cp_curves(data, cases, VDD)
 
 
 # ---------------------------------------------------------------- reset pulse and charge
@@ -137,7 +143,7 @@ def hold_waves(slow_node=None, tau_slow=30e-9, step=0.0, r_hold=200.0, r_pre1=25
         out[k] = out[k - 1] + dt * (i_buf - i_c1) / c_in
         n1[k] = n1[k - 1] + dt * i_c1 / c1
     w = {"cpout": out, "vctrl": out.copy(), "vmid": vmid, "xlpf.n1": n1}
-    for n in ["xcp.rx", "xcp.dum"] + model.SETTLE_NODES:
+    for n in ["xcp.vz", "xcp.dum"] + model.SETTLE_NODES:
         tau = tau_slow if n == slow_node else 10e-9
         v = 0.35 * (1 - np.exp(-after / tau))
         w[n] = v + step * (t > t_hold) * np.exp(-np.clip(t - t_hold, 0, None) / 5e-9)
@@ -163,7 +169,7 @@ def test_hold_figures_settling_in_both_orders_of_the_nodes():
     want = 30e-9 * np.log(0.35 / model.SETTLE_TOL)
     assert a["settle_en"] == pytest.approx(want, rel=0.02)
     assert b["settle_en"] == pytest.approx(want, rel=0.02)
-    t, w = hold_waves(slow_node="xcp.rx", step=0.02)
+    t, w = hold_waves(slow_node="xcp.vz", step=0.02)
     c = model.hold_figures(t, w, 80e-12, 2.5e-12)
     assert c["settle_en"] == pytest.approx(30e-9 * np.log(0.35 / model.REPLICA_TOL), rel=0.02)
     assert c["settle_hold"] == pytest.approx(5e-9 * np.log(0.02 / model.SETTLE_TOL), rel=0.05)

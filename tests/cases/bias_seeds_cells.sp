@@ -9,6 +9,6 @@ Nsw vbp su vbn vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 Nnd vbn vbn vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07
 cvbn vbn vss {cscale*1p}
 .ends hutil_bias
-.subckt hutil_cp vdd vss up upb dn dnb hold fast trim0 trim1 trim2 vbn vbp vmid out
+.subckt hutil_cp vdd vss up upb dn dnb hold fast trim0 trim1 trim2 cal0 cal1 cal2 cal3 cal4 cal5 calen vbn vbp vmid out csense cref
 Na out up vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 .ends hutil_cp
