@@ -43,7 +43,7 @@ ISW_FRACTION = 1e-3                   # Nsw's current below this share of Iref: 
 T_CLAMP = 200e-9                      # restart case: the clamp closes this long after en
 CLAMP_NS = 20e-9                      # and holds vbp at vdd and vbn at vss this long
 DEAD = 0.1                            # collapsed: ra under this share of vdd/2 at release
-CP_LOAD_CODE = 24                     # the pump's calibration code: the nominal die's at tt (its
+CP_LOAD_CODE = 20                     # the pump's calibration code: the nominal die's at tt (its
                                       # loads on vbn and vbp do not depend on it)
 CP_HELD = {"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
            "trim0": 0, "trim1": 0, "trim2": 1, "calen": 0,

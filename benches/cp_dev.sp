@@ -11,9 +11,9 @@ vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 ven en 0 {vdd}
 Xb vdd 0 en vbn vbp vmid hutil_bias
-Xc vddc 0 up upb dn dnb hold 0 0 0 t2 0 0 0 t2 t2 0 0 vbn vbp vmid out csense cref hutil_cp
+Xc vddc 0 up upb dn dnb hold 0 0 0 t2 0 0 t2 0 t2 0 0 vbn vbp vmid out csense cref hutil_cp
 vt2 t2 0 {vdd}
-* trim code 4, calibration code 24 (the nominal die's at tt), calen low
+* trim code 4, calibration code 20 (the nominal die's at tt), calen low
 * drivers: two inverters a line (rvt, 3 and 6 fins, like the kit's x1 and x2 cells); junctions by tools/junctions.py
 .subckt drv a y vdd vss
 Nn1 m a vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07

@@ -102,7 +102,7 @@ CAL_CODES = 1 << CAL_BITS
 CMP_OFFSET = 0.0                      # V, the comparator's offset taken as 0 (bench cmp measures it)
 MM_T_ON = 1.0e-9                      # UP and DN (copy a) or DN alone (copy b) turn on
 MM_T_READ = (2.5e-9, 3.5e-9)          # currents read as the mean over this interval
-MM_STEP = 5e-12
+MM_STEP = 20e-12                      # the currents read are steady: the step matters only for edges
 R1_NOMINAL = 3.3e3                    # the filter's R1 at rscale 1
 ICP_NOMINAL = 80e-6                   # Icp at trim code 4
 
@@ -169,20 +169,23 @@ CAL_DWELL = 12e-9                     # each code held this long in the calibrat
                                       # settles within 0.5 mV (1/12 of a step) in under 9 ns at tt
 CAL_READ = 1e-9                       # csense and cref read as the mean over a dwell's last ns
 CAL_STEP = 50e-12                     # maximum time step of the calibration deck
+COLD_START = 400e-9                   # a die with no operating point starts from 0 V (uic): the
+                                      # bias's start-up and the balance settle in this long first
 
 
-def cal_deck(c, text, seed, codes, trim=CP_CODE):
+def cal_deck(c, text, seed, codes, trim=CP_CODE, start=0.0):
     """One die's calibration: hutil_bias and hutil_cp drawn, hold and calen high, trim code trim,
     the calibration code stepped through codes (each held CAL_DWELL, each bit through its own
-    kit inverter, as the logic's outputs), from the operating point at the first code; csense and
-    cref written."""
+    kit inverter, as the logic's outputs), from the operating point at the first code, or with
+    start > 0 from every node at 0 V with the first code held start longer; csense and cref
+    written."""
     pins = ports(text, "hutil_cp")
     cells, bname, cname = die_cells(text, seed)
     if not codes:
         raise SeedError("no codes for the calibration deck")
     for code in codes:
         cal_bits(code)
-    t_stop = len(codes) * CAL_DWELL
+    t_stop = start + len(codes) * CAL_DWELL
     d = [f"* hutil_cp calibration, die {seed if seed is not None else 'nominal'}, trim code {trim}, "
          f"codes {' '.join(map(str, codes))}, corner {c['name']}", hb.includes(),
          hb.kit_cells([INV2]), cells, "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
@@ -193,7 +196,7 @@ def cal_deck(c, text, seed, codes, trim=CP_CODE):
         pts = [f"0 {{{1 - lv[0]}*vdd}}"]                  # the inverter's input: the complement
         for j in range(1, len(codes)):
             if lv[j] != lv[j - 1]:
-                t = j * CAL_DWELL
+                t = start + j * CAL_DWELL
                 pts += [f"{t:.4e} {{{1 - lv[j - 1]}*vdd}}", f"{t + EDGE:.4e} {{{1 - lv[j]}*vdd}}"]
         d += [f"vs_cal{k} si_cal{k} 0 pwl({' '.join(pts)})",
               f"xs_cal{k} 0 vdd si_cal{k} cal{k} {INV2}", f"cwc{k} cal{k} 0 {{cwire}}"]
@@ -210,13 +213,13 @@ def cal_deck(c, text, seed, codes, trim=CP_CODE):
           "cout out 0 {cscale*2p}", "cwo out 0 {cwire}", "cws csense 0 {cwire}",
           "cwr cref 0 {cwire}",
           ".options method=trap rshunt=1e10", ".control", "save csense cref",
-          f"tran 1p {t_stop:.4e} 0 {CAL_STEP:g}",
+          f"tran 1p {t_stop:.4e} 0 {CAL_STEP:g}" + (" uic" if start > 0 else ""),
           "wrdata cal.dat v(csense) v(cref)",
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 
-def cal_reads(path, n):
+def cal_reads(path, n, start=0.0):
     """(csense, cref) at the end of each of the n dwells of a calibration deck's run."""
     try:
         t, (cs, cr) = hb.read_wrdata(path, 2)
@@ -224,7 +227,7 @@ def cal_reads(path, n):
         raise SeedError(str(e))
     out = []
     for j in range(n):
-        s = (t >= (j + 1) * CAL_DWELL - CAL_READ) & (t <= (j + 1) * CAL_DWELL)
+        s = (t >= start + (j + 1) * CAL_DWELL - CAL_READ) & (t <= start + (j + 1) * CAL_DWELL)
         if np.count_nonzero(s) < 2:
             raise SeedError(f"{path}: no samples at the end of dwell {j}")
         out.append((float(np.mean(cs[s])), float(np.mean(cr[s]))))
@@ -274,16 +277,17 @@ def calibrate_die(measure_codes, bits=CAL_BITS, rounds=None):
     raise SeedError("the calibration's decisions did not settle in its rounds")
 
 
-def mm_deck(c, text, seed, code, trim=CP_CODE):
+def mm_deck(c, text, seed, code, trim=CP_CODE, start=0.0):
     """One die at calibration code code, hold and calen low, out held at vdd/2 by an ammeter
     source; from the operating point at rest (both currents in dum, balanced), copy a turns UP and
     DN on together (the ammeter reads UP - DN, dum left alone) and copy b DN alone, through kit
-    inverters at MM_T_ON."""
+    inverters at MM_T_ON; with start > 0 from every node at 0 V, all times start later."""
     pins = ports(text, "hutil_cp")
     cells, bname, cname = die_cells(text, seed)
-    t_stop = MM_T_READ[1]
-    on = f"pwl(0 {{vdd}} {MM_T_ON:.4e} {{vdd}} {MM_T_ON + EDGE:.4e} 0)"       # complement
-    off = f"pwl(0 0 {MM_T_ON:.4e} 0 {MM_T_ON + EDGE:.4e} {{vdd}})"
+    t_stop = start + MM_T_READ[1]
+    t_on = start + MM_T_ON
+    on = f"pwl(0 {{vdd}} {t_on:.4e} {{vdd}} {t_on + EDGE:.4e} 0)"       # complement
+    off = f"pwl(0 0 {t_on:.4e} 0 {t_on + EDGE:.4e} {{vdd}})"
     d = [f"* hutil_cp UP and DN at mid-window, die {seed if seed is not None else 'nominal'}, "
          f"code {code}, trim code {trim}, corner {c['name']}", hb.includes(), hb.kit_cells([INV2]),
          cells, "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
@@ -305,17 +309,17 @@ def mm_deck(c, text, seed, code, trim=CP_CODE):
         d += [f"X{cp} " + " ".join(nets[p] for p in pins) + f" {cname}", f"vm_{cp} sw o_{cp} 0",
               f"cws{cp} cs_{cp} 0 {{cwire}}", f"cwr{cp} cr_{cp} 0 {{cwire}}"]
     d += [".options method=trap rshunt=1e10", ".control", "save i(vm_a) i(vm_b)",
-          f"tran 1p {t_stop:.4e} 0 {MM_STEP:g}",
+          f"tran 1p {t_stop:.4e} 0 {MM_STEP:g}" + (" uic" if start > 0 else ""),
           "wrdata mm.dat i(vm_a) i(vm_b)",
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 
-def mm_currents(path, read=MM_T_READ):
+def mm_currents(path, read=MM_T_READ, start=0.0):
     """(UP, DN) at mid-window from a mismatch deck: copy a's ammeter reads DN - UP (UP pushed
     into out reads negative), copy b's DN; each the mean over the read interval."""
     t, (ia, ib) = hb.read_wrdata(path, 2)
-    s = (t >= read[0]) & (t <= read[1])
+    s = (t >= start + read[0]) & (t <= start + read[1])
     if np.count_nonzero(s) < 3:
         raise SeedError(f"{path}: too few samples in the read interval")
     dn = float(np.mean(ib[s]))
@@ -333,6 +337,23 @@ def icp_r1_pct(up, dn, rscale):
     return ((up + dn) / 2 * rscale / ICP_NOMINAL - 1) * 100
 
 
+def run_started(make, name, folder):
+    """Runs make(start) from the operating point (start 0); if ngspice finds none (a drawn bias
+    with a drawn pump, known-traps), again from 0 V with COLD_START first. Returns the start."""
+    try:
+        hb.run(make(0.0), name, folder)
+        return 0.0
+    except hb.BenchError:
+        log = os.path.join(folder, f"{name}.log")
+        text = open(log, errors="replace").read() if os.path.isfile(log) else ""
+        if "initial timepoint" not in text and "Timestep too small" not in text:
+            raise
+        os.replace(log, os.path.join(folder, f"{name}.no_op.log"))
+        print(f"note: {folder}/{name}: no operating point; run again from 0 V", file=sys.stderr)
+        hb.run(make(COLD_START), name, folder)
+        return COLD_START
+
+
 def die_margins(c, text, seed, folder):
     """measure_codes for calibrate_die: each call one calibration deck run in its own folder."""
     count = [0]
@@ -340,8 +361,8 @@ def die_margins(c, text, seed, folder):
     def measure_codes(codes):
         count[0] += 1
         sub = os.path.join(folder, f"cal{count[0]}")
-        hb.run(cal_deck(c, text, seed, list(codes)), "cal", sub)
-        cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes))
+        start = run_started(lambda st: cal_deck(c, text, seed, list(codes), start=st), "cal", sub)
+        cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes), start)
         return list(cr - cs - CMP_OFFSET)
     return measure_codes
 
@@ -352,8 +373,8 @@ def run_die(c, seed, folder=None):
     text = open(hb.env("SIGNOFF_NETLIST")).read()
     sub = os.path.join(folder, f"cp_s{seed}" if seed is not None else "cp_nom")
     code, saturated, known = calibrate_die(die_margins(c, text, seed, sub))
-    hb.run(mm_deck(c, text, seed, code), "mm", sub)
-    up, dn = mm_currents(os.path.join(sub, "mm.dat"))
+    start = run_started(lambda st: mm_deck(c, text, seed, code, start=st), "mm", sub)
+    up, dn = mm_currents(os.path.join(sub, "mm.dat"), start=start)
     return {"seed": seed, "code": code, "saturated": saturated, "up": up, "dn": dn,
             "margins": known, "mismatch": float(mismatch_pct([up], [dn])[0]),
             "icp_r1": icp_r1_pct(up, dn, c["rscale"])}

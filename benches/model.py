@@ -848,7 +848,7 @@ def filter_values(c, netlist=None):
 
 
 # ---------------------------------------------------------------- runs
-JOBS = 4                              # ngspice runs side by side, one thread each
+JOBS = int(os.environ.get("HUTIL_JOBS", "4"))   # ngspice runs side by side, one thread each
 MODEL_BIN = os.path.join(hb.ROOT, "build", "model", "hutil_model")
 
 

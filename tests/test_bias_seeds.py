@@ -152,9 +152,9 @@ def test_seed_deck_draws_every_bias_line_and_loads_it_with_a_nominal_pump(monkey
     assert len(re.findall(r"delvtrand=", d)) == n_bias            # the pump is nominal
     assert re.search(r"^Xbias vdd_ip 0 en vbn vbp vmid hutil_bias_s3$", d, re.M)
     assert re.search(r"^xs_en 0 vdd si_en en INVx2_ASAP7_75t_R$", d, re.M)
-    # held, trim code 4, calibration code 24 (0b011000), calen low
+    # held, trim code 4, calibration code 20 (0b010100), calen low
     assert re.search(r"^Xcp vdd_ip 0 stlo sthi stlo sthi sthi stlo stlo stlo sthi "
-                     r"stlo stlo stlo sthi sthi stlo stlo vbn vbp vmid cpout csense cref hutil_cp$",
+                     r"stlo stlo sthi stlo sthi stlo stlo vbn vbp vmid cpout csense cref hutil_cp$",
                      d, re.M)
     assert f"tran 1p {bs.T_EN + bs.T_JUDGE:.6e} 0 {bs.STEP:g} uic" in d
     assert "@n.xbias.nsw[ids]" in d and d.rstrip().endswith(".end")

@@ -281,6 +281,27 @@ deck and corner that showed them.
   outputs (the dummy's buffer carries UP - DN when neither is steered), or make the pump's
   reference current from a resistor inside the pump, leaving only an amplifier's offset.
   Listed in signoff/pending (design.mismatch_seeds).
+- **UP against DN balanced at rest, magnitude calibrated: first cells.** (a) The first calibration
+  deck was a DC sweep of the code (64 points, calen high): every point met ngspice's gmin and
+  source stepping, 14 s a point, and one die's point fell to a transient operating point. Cause:
+  with DN on csense and UP on out the dummy node floated and A3's output hung at full gain; and a
+  code step flips the kit inverters and a whole bank at once, which Newton does not cross. Fix: a
+  100 M resistor from dum to out (0.1 nA against 80 uA in use, 600 us with cdum while calen), and
+  the calibration read from a transient ladder of codes (12 ns a code, 2.6 s of CPU a code at tt),
+  the search's path predicted from codes 0 and 63 and read in one more run. (b) Seeds 1 and 2 at tt
+  (bias drawn) ran 0.28x to 0.31x at code 63 and saturated: the cascode gate vcn came from one
+  two-fin line on vbp into one two-fin diode, so a die moved it tens of mV and the reference's
+  cascode starved (vgn at 0.60 V). Fix attempt: the cascode generators and the cascodes split into
+  lines (8 to 48): seeds 1 to 5, 7, 8 then calibrated with UP/DN within 4.4 %, but seed 6 read UP
+  53 uA against DN 81 uA (-41.7 %): vcp 91 mV above nominal, because the generator's current came
+  from vbn and the bias's draws moved it and the diode's Vsg together; the UP cascode could not
+  carry 80 uA, the balance ran vgp to 0 V with dum at 74 mV. Fix: both cascode gates from the
+  calibrated reference (vcp = pd - 10 uA x 8 k with pd at the UP sources' density; vcn = a diode at
+  the DN sources' density + 10 uA x 8 k, its current a copy of pd), so the main devices' Vds is a
+  calibrated current times a resistor on every die.
+- **A drawn die with no operating point (known trap).** Seeds 5 and 6 at tt stopped at the first
+  time point of the calibration deck ('trouble with node xhi.n_m0_d'). Fix: such a deck runs
+  again from 0 V (uic) with the bias's start-up and the balance given 400 ns first.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
