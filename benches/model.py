@@ -109,6 +109,7 @@ def cp_dc_deck(c, cal):
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
           instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", **CAL_SENSE}), *CAL_SENSE_LOADS,
           "vout out 0 {vdd/2}", ".options rshunt=1e10", ".control",
+          "save i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
           f"dc vout {lo:.4f} {hi:.4f} {CP_SWEEP_STEP} vcase 0 {len(cases) - 1} 1",
           "wrdata cp_dc.dat i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
           hb.end_marker().strip(), ".endc", ".end", ""]

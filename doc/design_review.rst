@@ -139,9 +139,9 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        inside 4 to 8 MHz.
      - medium
      - The fault doubles both output mirrors.
-     - Built: tests/faults/cp_output_mirrors_doubled.patch (both output mirrors at twice their
-       nfin) with ``fails = "spec:bandwidth"``; on a patched copy at tt the model's bandwidth is
-       13.3 to 15.9 MHz. Caught by ``signoff run``'s fault check in CI.
+     - Built: tests/faults/cp_cal_resistor_doubled.patch (the pump's calibration resistor at twice
+       its value; the calibration now absorbs doubled output mirrors) with
+       ``fails = "spec:bandwidth"``; the patched copy is not yet run.
    * - Plan case 1: feedback divider held in reset during the search
      - ``mmd_rst_n`` low while ``hold`` is high keeps FB low, so every search window counts zero
        and the search runs to one end of the bank.

@@ -62,6 +62,10 @@ logic drives its control pins through real gates; the benches drive them through
 | pre | in | REF | 1 shorts R1 and R3, so that hold precharges C1 and C3 as well |
 | fast | in | REF | 1 is fast gear: four times the pump current, one half of R1 shorted |
 | trim0..trim2 | in | REF, static | the charge pump's current code |
+| cal0..cal5 | in | REF, static | the charge pump's calibration code, multiplying the trim; larger is more current |
+| calen | in | REF | with hold high, 1 draws the pump's DN current through its calibration resistor into csense |
+| calclk | in | REF | the calibration comparator's clock: it decides at calclk's rise |
+| icmp | out | REF | the calibration comparator's decision: 1 when the pump's current is too large |
 | b0..b4 | in | REF, static | band code of the VCO's and the divider's banks; 0 is the fastest band |
 | m0..m4 | in | FB | the MMD's modulus, taken with one cycle of latency (Design of the blocks, hutil_mmd) |
 | fb | out | FB | the MMD's output, OUT2 / M: into the PFD, and out to the logic's fb_clk |
@@ -261,23 +265,44 @@ stages; each output drives one gate input of hutil_cp (2 + 4 fins of lvt).
 
 ### Charge pump (hutil_cp)
 
-Icp = 80 uA x (5 + code) / 9 with code = 4 trim2 + 2 trim1 + trim0; code 4 is nominal. vbp drives
-PMOS trim legs of 5 + code fins into an NMOS reference (10 uA at code 4) that the DN sources copy
-eight times. Every source is a wide-swing cascode biased by Ic x {rscale*R}, so the main device
-keeps 60 to 75 mV over the resistor spread; the sources run in weak inversion, so a source and its
-switch need about 0.15 V, which sets the window, 0.15 V to vdd - 0.15 V. Fast gear adds on each side
-a leg of three times the current with switches of its own, which rest outside fast gear, so that no
-switch carries more than its leg and the sources keep their headroom; its current lies within 0.2 %
-of four times normal gear at both window ends at tt, ss and ff (bench model, the pump's DC sweep).
+Icp = 80 uA x (5 + trim) / 9 after calibration, with trim = 4 trim2 + 2 trim1 + trim0 (4 is
+nominal) and the calibration code cal = 32 cal5 + ... + cal0 found at start-up.
 
-The up input steers the UP current (PMOS) into out and dn the DN current (NMOS) out of it; otherwise
-each flows into a dummy node that a unity-gain buffer (NMOS- and PMOS-input OTA halves summed in
-current, so that it follows out over the window) holds at V(out). With hold high both currents go to
-the dummy, the buffer's input moves to vmid, its bias rises tenfold and a transmission gate ties the
-dummy to out, so the buffer drives out (about 82.5 pF with R1 and R3 shorted) to vmid with up to
-about 0.6 mA. A replica of one eighth of an UP and a DN source meets at rx, and amplifier A3 (loop
-gain about 90, output limited to 4 uA) trims the PMOS sources' gate until rx equals V(out), or vmid
-while hold: UP equals DN at the present V(out).
+DN's magnitude. Nine one-fin PMOS copies of the bias's vbp give about 10 uA into an NMOS diode A;
+a trim bank of NMOS units on A (5 + trim of them) feeds a PMOS diode B; a calibration bank of PMOS
+units on B (24 + cal of them) feeds the NMOS reference diode vgn, which the DN sources copy eight
+times. Every unit and diode line of A, the trim bank, B and the calibration bank is one fin, and
+each group has a source resistor that drops 0.1 V, so that a line's 25 mV of mismatch moves its
+current by about 15 % rather than the 36 % of a bare line in weak inversion, and averages over the
+group's lines. The two banks set ratios in two mirror stages, so trim and code multiply:
+Icp = Iref x 9/8 x (5 + trim)/18 x (24 + cal)/22 x 8 nominally, 80 uA at trim 4, cal 20. Codes
+0 to 63 give 0.55 to 1.98 times the current at code 20; a step is 1/(24 + cal), 4.2 % at code 0,
+2.3 % at 20, 1.1 % at 63.
+
+UP balanced against DN. At rest both sources flow into a dummy node dum, which has no other DC
+path (100 Mohm to out), so it integrates UP - DN on 6 pF. Amplifier A3 (NMOS- and PMOS-input
+halves, 4 uA tails, + input dum, - input out) drives the UP sources' gate vgp through rz (4 k) and
+cc (8 pF) from pd, a PMOS diode carrying a copy of the reference at the UP sources' density: at DC
+UP equals DN on the real output devices, with dum at out less A3's offset, which enters only
+through the sources' output conductance; a change of trim or code moves pd, and UP with it, at
+once. The loop crosses near 15 MHz in normal gear (about 60 in fast gear, where the fast legs join
+both sides at rest). The cascode gates come from the same calibrated reference: vcp = pd less
+10 uA x 8 k, and vcn = an NMOS diode at the DN sources' density plus 10 uA x 8 k, so the main
+devices keep 80 mV whatever the bias's draws. Fast gear adds on each side a leg of three times the
+current with switches of its own.
+
+Hold. With hold high both currents go to dum and the buffer (NMOS- and PMOS-input OTA halves
+summed in current, output bo) drives out from vmid through a transmission gate, about 82.5 pF with
+R1 and R3 shorted, with up to about 0.6 mA; the balance keeps running against the held out. With
+hold low bo follows out and its gate to out is off.
+
+Calibration (SEARCH, hold high). calen steers DN's rest current from dum to csense, drawn from
+vdd through rcal = {rscale*4.375k}, and UP's from dum to out, which the buffer holds; dum then
+carries nothing and the balance holds its state. cref = vdd/2 from two equal resistors
+(200 k each). The comparator (hutil_cmp, in hutil_top) decides csense against cref, so the
+calibration sets Idn x rcal = vdd/2 and Icp x R1 = (vdd/2) x R1/rcal on every die, free of any
+amplifier's offset but the comparator's. The logic runs a successive approximation, MSB first,
+keeping a bit when icmp is 0, with trim 4 during it.
 
 ### Loop filter (hutil_lpf)
 
