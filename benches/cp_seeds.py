@@ -251,10 +251,12 @@ def sar_path(too_large, bits=CAL_BITS):
 def calibrate_die(measure_codes, bits=CAL_BITS, rounds=None):
     """The successive approximation on a die whose comparator margin (cref - csense less the
     comparator's offset, V; > 0: the current is too large) measure_codes(codes) -> margins reads,
-    a run a call. Codes 0 and the top are read first; the path is predicted by a straight line
-    between them and read in one run, and read again where a decision differs from the
-    prediction. Returns (code, saturated, {code: margin} as read)."""
+    a run a call. Codes 0, the middle and the top are read first; the path is predicted by a
+    straight line through the first two (near the top, csense can run out of the sources'
+    headroom) and read in one run, and read again where a decision differs from the prediction.
+    Returns (code, saturated, {code: margin} as read)."""
     top = (1 << bits) - 1
+    mid = top // 2
     rounds = rounds or bits + 1
     known = {}
 
@@ -263,12 +265,12 @@ def calibrate_die(measure_codes, bits=CAL_BITS, rounds=None):
         if len(got) != len(codes) or not all(np.isfinite(got)):
             raise SeedError(f"margins {got} for codes {list(codes)}")
         known.update(zip(codes, (float(x) for x in got)))
-    read([0, top])
+    read([0, mid, top])
     for _ in range(rounds):
-        m0, m1 = known[0], known[top]
+        m0, m1 = known[0], known[mid]
 
         def guess(k):
-            return known[k] if k in known else m0 + (m1 - m0) * k / top
+            return known[k] if k in known else m0 + (m1 - m0) * k / mid
         todo = [k for k in sar_path(lambda k: guess(k) > 0, bits) if k not in known]
         if not todo:
             code, saturated = sar(lambda k: bool(known[k] > 0), bits)

@@ -157,7 +157,7 @@ def fb_edges_expected(f_out2, t_release=T_MMD_RELEASE, clk2out=MMD_CLK2OUT_PS * 
 def start_lines(c, vpre, rings=True):
     """The start of every run: the operating point of the whole deck with the charge pump's
     output held at the preset vpre, so that C1, C2 and C3 start there and the bias and the charge
-    pump's replica loop start settled at it (R13), and, with rings, each ring held at the state
+    pump's balance start settled at it (R13), and, with rings, each ring held at the state
     its enable clamps give (n1 = 0, n2 = vdd, n3 = 0), which it can't keep, so both rings start
     at once and the same way in every run. The PFD and the MMD are in reset through the
     operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a

@@ -127,7 +127,7 @@ def pulse_deck(c, cal, code=4):
     """hutil_pfd into hutil_cp at trim code code with the pump's output held at vdd/2 by an
     ammeter source: three REF cycles with FB at each lag of PULSE_CYCLES. REF and FB come from equal chains of two kit
     inverters; the PFD leaves reset half a period before the first edge. Starts from the
-    operating point, so the bias and the replica loop are settled."""
+    operating point, so the bias and the balance are settled."""
     n = len(PULSE_CYCLES)
     t_stop = PULSE_T0 + n * T_REF
     ref = [(PULSE_T0 + k * T_REF) for k in range(n)]
@@ -173,7 +173,7 @@ SETTLE_NODES = ["vbn", "vbp", "xcp.vgn", "xcp.vgp"]
 # kit drivers' extracted networks can fail.
 C_VCTRL_LOAD = 2e-15                  # VCTRL's load beyond the filter: the VCO's V-to-I gates
 SETTLE_TOL = 1e-3                     # bias and gate lines within 1 mV of their final values
-REPLICA_TOL = 2e-3                    # the balance's state (vz) and the dummy node within 2 mV
+BALANCE_TOL = 2e-3                    # the balance's state (vz) and the dummy node within 2 mV
 
 
 def levels_pwl(v0, changes):
@@ -564,7 +564,7 @@ def hold_figures(t, w, c1, c_in):
     the pump's output besides C1), and the R1 precharge switch (c1: C1)."""
     t_pre_end, t_hold_end, t_stop = hold_times()
     tols = {n: SETTLE_TOL for n in SETTLE_NODES}
-    tols.update({"xcp.vz": REPLICA_TOL, "xcp.dum": REPLICA_TOL})
+    tols.update({"xcp.vz": BALANCE_TOL, "xcp.dum": BALANCE_TOL})
     settle_en = max(settle_after(t, w[n], T_EN, t_hold_end - 10e-9, t_hold_end, tol)
                     for n, tol in tols.items())
     settle_hold = max(settle_after(t, w[n], t_hold_end, t_stop - 10e-9, t_stop, tol)

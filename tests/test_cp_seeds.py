@@ -97,7 +97,11 @@ def test_calibration_finds_the_crossing_of_a_monotone_curve():
         log = []
         code, sat, known = cs.calibrate_die(reader(line_margins(cross), log))
         assert (code, sat) == (want, False), cross
-        assert log[0] == [0, 63] and len(log) == 2             # a straight line: one more run
+        assert log[0] == [0, 31, 63] and len(log) <= 2         # a straight line: one more run
+    # the top out of headroom: csense stops falling there, the line through 0 and 31 still holds
+    m = line_margins(23.4)
+    m[48:] = m[48]
+    assert cs.calibrate_die(reader(m))[:2] == (23, False)
     # a bent curve: the prediction misses, the decisions read again where it did
     m = line_margins(23.4)
     m[:20] -= 0.05                                             # low codes read much lower current

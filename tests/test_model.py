@@ -171,7 +171,7 @@ def test_hold_figures_settling_in_both_orders_of_the_nodes():
     assert b["settle_en"] == pytest.approx(want, rel=0.02)
     t, w = hold_waves(slow_node="xcp.vz", step=0.02)
     c = model.hold_figures(t, w, 80e-12, 2.5e-12)
-    assert c["settle_en"] == pytest.approx(30e-9 * np.log(0.35 / model.REPLICA_TOL), rel=0.02)
+    assert c["settle_en"] == pytest.approx(30e-9 * np.log(0.35 / model.BALANCE_TOL), rel=0.02)
     assert c["settle_hold"] == pytest.approx(5e-9 * np.log(0.02 / model.SETTLE_TOL), rel=0.05)
     assert c["hold_error"] == pytest.approx(0, abs=0.3e-3)
     assert c["vmid_v"][-1] == pytest.approx(0.35, abs=1e-4)

@@ -841,7 +841,7 @@ specification's two-run form, each figure naming its run:
   window), and only when run tr shows lock.
 
 Every run starts from the operating point of its whole deck with the charge pump's output held
-at the preset VCTRL, so the bias, the charge pump's replica loop and the filter start settled;
+at the preset VCTRL, so the bias, the charge pump's balance and the filter start settled;
 the MMD leaves reset 5 ns after the start, and the PFD in the REF period before the first
 counted edge, with FB low and 1 ns or more from its edges. REF comes through two kit inverters,
 each reset and the static controls through one. Run tr's maximum step is 2 ps, because the
@@ -918,8 +918,12 @@ Bench model measures the blocks on transistors at its corner, four ngspice decks
 one thread each, and writes the loop model's parameters (Design of the blocks, Loop model) into
 its run folder:
 
-- the charge pump on hutil_bias: UP and DN output currents against out (0.1 V to vdd - 0.1 V),
-  every trim code in both gears, and the leakage, in one nested DC sweep;
+- first, the calibration on the nominal die at the corner (cp_cal_code_nominal): every deck below
+  runs the pump at that code, and the model's parameters carry it;
+- the charge pump on hutil_bias: UP and DN currents against out (0.1 V to vdd - 0.1 V), every trim
+  code in both gears, and the leakage, in one nested DC sweep; at rest, where both sources flow
+  into the dummy node held at out by the balance, read in the sources' dummy-side switches (so UP
+  equals DN there by construction; their difference at out on drawn dies is the seeds' figure);
 - hutil_pfd into hutil_cp with out held at vdd/2: the reset pulse and the charge per REF cycle at
   FB lags of 0 and +-100 ps (the pump's offset and gain);
 - bias, PFD, pump and filter from every node at 0 V, C1 at 0 V (FB at 450 MHz) or at vdd (FB at
@@ -937,12 +941,19 @@ its run folder:
 - hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, under ten 3 ns
   DN pulses (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an off
   precharge switch carries, the input's drop below C1);
-- the charge pump's and PFD's seeds (cp_mismatch_*, pfd_*): each seed is one die, with 25 mV
-  sigma offsets on every transistor line of a block drawn in the block's line order from the
-  seed and the block, so that a seed's draws are the same in every bench. One nominal hutil_bias
-  feeds two drawn copies of hutil_cp a seed (UP on in one, DN in the other) in one DC sweep over
-  the window at code 4, and a drawn hutil_pfd a seed sees REF and FB together for two cycles,
-  each output loaded by the gates that it drives in hutil_cp;
+- the charge pump's and PFD's seeds (cp_mismatch_*, cp_icp_r1_*, cp_cal_*, pfd_*): each seed is
+  one die, with 25 mV sigma offsets on every transistor line, each line's draw from the seed, the
+  cell and its instance name, so that a seed's draws are the same in every bench. A die of the
+  pump is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck (benches/cp_seeds.py): the
+  calibration runs as the logic runs it (a successive approximation, MSB first, keeping a bit when
+  csense is not below cref, the comparator's offset taken as 0, trim code 4), its decisions read
+  at the end of 12 ns dwells of a transient ladder of codes (codes 0, 31 and 63 first, then the
+  search's path as a straight line through the first two predicts it, read again where a decision
+  differs); then at the code found, hold and calen low, out held at vdd/2, one copy turns UP and DN
+  on together from rest (its ammeter reads UP - DN) and one DN alone, both read 1.5 to 2.5 ns
+  after the edge. A die with no operating point runs from 0 V with 400 ns first. A drawn hutil_pfd
+  a seed sees REF and FB together for two cycles, each output loaded by the gates that it drives in
+  hutil_cp;
 - the VCO on the bands that serve 3.6 and 3.24 GHz at 0.735 V, -40 C and 0.665 V, 125 C, and on
   the band of 3.6 GHz at each supply at the other's temperature, the other bands scaled by their
   ratio (drift_*);
