@@ -1,6 +1,7 @@
 """Model bench: HUTIL's blocks measured at one corner, then the C++ loop model on them.
 
-Cost: 12.7, 12.4 and 14.1 CPU-minutes at tt, ss and ff, 8 to 9 minutes of wall time a corner.
+Cost: 37.1 CPU-minutes at tt (13 minutes of wall time, three decks side by side); ss and ff not run
+since the pump's balance and calibration (12.4 and 14.1 before them).
 """
 import os
 import re

@@ -912,6 +912,38 @@ Run tr's REF is placed by arithmetic within half an OUT2 period, so its initial 
 (tr_initial_phase_error_ps) differs from corner to corner; the spur is read over the last seven
 cycles of run tr, where at ff the loop is still correcting that start.
 
+### Charge pump over dies (cp seeds)
+
+Each die: a drawn hutil_bias feeding a drawn hutil_cp, 25 mV on every transistor line, the
+calibration run by the logic's rule (comparator offset 0, trim code 4), then UP and DN at
+mid-window at the code found (Design of the blocks, Loop model (bench model)). Icp x R1 is against
+80 uA x 3.3 k with R1 = rscale x 3.3 k.
+
+| corner | UP/DN mismatch, worst of seeds 1-8 | Icp x R1 against nominal | codes found | saturated | nominal die's code | run |
+|---|---|---|---|---|---|---|
+| tt | 1.52 % (seed 4) | -2.57 to -0.03 % | 10 to 57 | 0 of 8 | 20 | `signoff sim ... model --corner tt` on e3bc0de |
+| ss | 5.23 % (seed 4; nominal die -1.58 %) | -9.65 to -5.71 % | 10 to 57 | 0 of 8 | 21 | benches/cp_seeds.py standalone at ss on 9cbf73d |
+CP_FF_ROW
+
+Per die at tt (same run), seeds 1 to 8: mismatch -0.28, +0.12, -0.59, -1.52, +0.44, +0.17, -0.57,
+-0.04 %; Icp x R1 -1.52, -0.03, -0.94, -1.75, -0.16, -1.73, -0.44, -2.57 %; codes 35, 47, 26, 35,
+21, 57, 26, 10. Seed 6 found no operating point and ran from 0 V.
+
+The same run's rows at tt on the nominal die at code 20: bandwidth 6.50 to 6.74 MHz, peaking 0.86
+to 0.93 dB, cold start 2.454 us, hops 0.352 to 0.684 us (divider never out of lock), jitter
+4.26 ps; the pump's settling after en 188.8 ns (sequencer waits 384 ns), after hold 0 ns; held
+VCTRL's error 1.39 to 1.48 mV; Icp 76.3 to 79.9 uA at the window's ends, fast gear 305 to 319 uA;
+bias start-up and restart 0 failures. Bench model used 37.1 CPU-minutes at tt (12.7 before the
+balance and the calibration): the pump has 628 transistor lines, and each die of the seeds takes
+three to four calibration runs and one at its code, a die without an operating point some
+4 CPU-minutes more.
+
+Calibration step: csense settles after a code change within 10.1 ns to 0.5 mV (a step is 7.8 mV
+at code 27), within 8.3 ns to 2 mV, for the search's largest change (32 to 16) on the nominal die
+at tt (the same run's ladder 32, 16, 24, 28, 26, 27); the smaller changes settle in 4.9 to 9.2 ns.
+The logic can give each step four REF cycles (16 ns). The range: code 0 to 63 give 0.55 to 1.98
+times the current at code 20, a step of 1/(24 + code): 4.2 % at code 0, 2.3 % at 20, 1.1 % at 63.
+
 ### Loop model (bench model)
 
 Bench model measures the blocks on transistors at its corner, four ngspice decks side by side,
@@ -1424,12 +1456,12 @@ Not met:
   and must track the process; the structure that they point to is not built. In bench model's
   drift cases (drift_*), lock is lost both ways at tt, ss and ff, since the fixed band moves by
   vco_drift_pct against a window of about +-10 %; a new search recovers it.
-- **Charge pump under mismatch.** With 25 mV on every transistor line (seeds 1 to 8, code 4), the
-  UP/DN mismatch reaches cp_mismatch_pct_worst. One attempt (every current-setting device split
-  into lines, 576 lines) reached 64, 44 and 79 % at tt, ss and ff and was not kept; the fixes that
-  scale (UP balanced against DN on the real outputs, or the pump's reference from a resistor
-  inside it) are not built. The UP/DN mismatch at the window's edges at 125 C is 3.4 to 4.9 %
-  against a design aim of 3 % (the pump's development benches); it was not attempted again.
+- **Charge pump under mismatch.** The table's cp_mismatch rows are the pump before its balance and
+  calibration (clean-clone CI run). The balanced and calibrated pump's figures over dies are in
+  Results, Charge pump over dies; they come from runs at one corner each, not yet from a
+  clean-clone CI run. The calibration's comparator (hutil_cmp) is not in the library yet, so the
+  figures take its offset as 0. The UP/DN mismatch at the window's edges at 125 C was 3.4 to 4.9 %
+  against a design aim of 3 % before the balance (the pump's development benches); not run since.
 - **The loop on the worst die.** Bench loop's rows on the worst seed's pump and PFD (cp_seeds'
   worst of seeds 1 to 8, the clean-clone CI run of ff7c926) locked at tt, ss and ff with spurs of
   -53.3, -39.1 and -53.3 dBc, but on that die the loop model's charge per cycle differed from run

@@ -299,6 +299,16 @@ deck and corner that showed them.
   calibrated reference (vcp = pd - 10 uA x 8 k with pd at the UP sources' density; vcn = a diode at
   the DN sources' density + 10 uA x 8 k, its current a copy of pd), so the main devices' Vds is a
   calibrated current times a resistor on every die.
+- **UP/DN over 5 % on one die at ss (open).** After calibration, cp seeds at ss (125 C) read
+  -5.23 % on seed 4 and -1.2 to -3.9 % on the others, -1.58 % on the nominal die (UP low at out,
+  steady over the read; tt: 1.52 % worst, nominal -0.02 %). Cause, not yet shown: the balance holds
+  UP = DN at dum, which sits at out plus A3's offset, systematic and drawn (A3's input pairs are
+  single two-fin lines), and the sources' output conductance at 125 C turns that into current.
+  Fix proposed, not run: A3's input pairs split into lines, and its systematic offset read on the
+  nominal die at ss.
+- **Dies without an operating point cost most of the seeds' time at ff.** At ff (-40 C) most
+  dies' decks found no operating point and ran from 0 V, some 4 CPU-minutes a deck. Not mended: a
+  .nodeset from the nominal die's operating point, or a shorter cold start, would cut it.
 - **A drawn die with no operating point (known trap).** Seeds 5 and 6 at tt stopped at the first
   time point of the calibration deck ('trouble with node xhi.n_m0_d'). Fix: such a deck runs
   again from 0 V (uic) with the bias's start-up and the balance given 400 ns first.
