@@ -1,6 +1,12 @@
 """The charge pump and the PFD under threshold mismatch, over fixed seeds, for bench model.
 
-Cost: 129 s (cp_seeds) and 97 s (pfd_seeds) of CPU at tt for eight seeds, all cores busy.
+A pump die is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck: its calibration run by
+the logic's rule from transient ladders of codes, then UP and DN at mid-window at the code found.
+Standalone (python3 benches/cp_seeds.py [SEEDS], signoff's corner variables set) it prints a table.
+
+Cost: the pump's eight dies and the nominal die about 20 CPU-minutes at ss (7 minutes on three
+cores); a deck without an operating point runs again from 0 V, about 4 CPU-minutes more (most
+dies at ff, -40 C). pfd_seeds: 97 s of CPU at tt.
 """
 import hashlib
 import os
