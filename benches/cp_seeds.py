@@ -358,7 +358,19 @@ def run_started(make, name, folder):
             raise
         os.replace(log, os.path.join(folder, f"{name}.no_op.log"))
         print(f"note: {folder}/{name}: no operating point; run again from 0 V", file=sys.stderr)
-        hb.run(make(COLD_START), name, folder)
+        deck = make(COLD_START)
+        try:
+            hb.run(deck, name, folder)
+        except hb.BenchError:
+            # from 0 V at ff, -40 C the kit inverters' extracted nodes stalled the trapezoidal
+            # rule at a code's edge: once more under Gear's method
+            text = open(log, errors="replace").read() if os.path.isfile(log) else ""
+            if "Timestep too small" not in text or "method=trap" not in deck:
+                raise
+            os.replace(log, os.path.join(folder, f"{name}.stalled.log"))
+            print(f"note: {folder}/{name}: stalled from 0 V; run again under Gear's method",
+                  file=sys.stderr)
+            hb.run(deck.replace("method=trap", "method=gear"), name, folder)
         return COLD_START
 
 

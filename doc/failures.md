@@ -306,6 +306,16 @@ deck and corner that showed them.
   single two-fin lines), and the sources' output conductance at 125 C turns that into current.
   Fix proposed, not run: A3's input pairs split into lines, and its systematic offset read on the
   nominal die at ss.
+- **The code's range short at ff (open).** cp seeds at ff (-40 C): seeds 2 and 6 end the search at
+  63 still too small; seed 6 reads Icp x R1 -15.5 % (row -15 %), seed 2 -1.1 % (ff's target sits
+  5 % above nominal, vdd/2 over rcal at 0.735 V). At tt the same dies took codes 47 and 57. Cause:
+  the uncalibrated current spreads more cold, since a line's draw moves a weak-inversion current by
+  25 mV/(n UT) and UT is 20 mV at -40 C; the chain's undegenerated links (the bias's Iref with
+  A1's offset and its 8 Npr lines, the pump's 9 legs on vbp, the vgn diode against the DN
+  sources) carry it; seed 6 needs about 2.5x the current at code 20. Fix proposed, not run: a
+  seventh bit at the same law (0.55x to 3.4x, the same steps), or the six bits' base lowered with
+  the nominal die's code (base 16, nominal at 12: 0.57x to 2.8x, 6 % steps at code 0); and the cause
+  cut by a degenerated input stage in the pump.
 - **Dies without an operating point cost most of the seeds' time at ff.** At ff (-40 C) most
   dies' decks found no operating point and ran from 0 V, some 4 CPU-minutes a deck. Not mended: a
   .nodeset from the nominal die's operating point, or a shorter cold start, would cut it.
