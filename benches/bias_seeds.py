@@ -70,8 +70,11 @@ BACK_TOL = 0.01                       # Iref back: ra within this share of its v
                                       # hold, from then to the end of the run
 T_STAY = 20e-9                        # and the run goes on this long after that or more
 BACK_TARGET_NS = 100                  # design target: Iref back within this long of the release
+CP_LOAD_CODE = 20                     # the pump's calibration code: the nominal die's at tt (its
+                                      # loads on vbn and vbp do not depend on it)
 CP_HELD = {"hold": 1, "fast": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
-           "trim0": 0, "trim1": 0, "trim2": 1}
+           "trim0": 0, "trim1": 0, "trim2": 1, "calen": 0,
+           **{f"cal{k}": (CP_LOAD_CODE >> k) & 1 for k in range(6)}}
 NETS = ("vbn", "vbp", "xbias.ra", "xbias.su", "xbias.dk")
 ISW = "@n.xbias.nsw[ids]"
 
@@ -105,7 +108,7 @@ def common(title, inc, text, cell):
     """The deck's head: models, kit inverter, supplies, en through a kit inverter, the bias (cell)
     and its load, hutil_cp held, its controls from two static kit inverters."""
     nets = {"vdd": "vdd_ip", "vss": "0", "en": "en", "vbn": "vbn", "vbp": "vbp", "vmid": "vmid",
-            "out": "cpout"}
+            "out": "cpout", "csense": "csense", "cref": "cref"}
     nets.update({p: ("sthi" if v else "stlo") for p, v in CP_HELD.items()})
     pins = {x: cp_seeds.ports(text, x) for x in (CELL, "hutil_cp")}
     for x, ports in pins.items():
@@ -118,7 +121,8 @@ def common(title, inc, text, cell):
             f"xhi 0 vdd 0 sthi {INV2}", f"xlo 0 vdd vdd stlo {INV2}",
             "Xbias " + " ".join(nets[p] for p in pins[CELL]) + f" {cell}",
             "Xcp " + " ".join(nets[p] for p in pins["hutil_cp"]) + " hutil_cp",
-            "ccp cpout 0 {cscale*2p}", "cwcp cpout 0 {cwire}"]
+            "ccp cpout 0 {cscale*2p}", "cwcp cpout 0 {cwire}", "cwcs csense 0 {cwire}",
+            "cwcr cref 0 {cwire}"]
 
 
 def tail(name, t_stop, step):

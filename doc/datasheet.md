@@ -63,6 +63,10 @@ logic drives its control pins through real gates; the benches drive them through
 | pre | in | REF | 1 shorts R1 and R3, so that hold precharges C1 and C3 as well |
 | fast | in | REF | 1 is fast gear: four times the pump current, one half of R1 shorted |
 | trim0..trim2 | in | REF, static | the charge pump's current code |
+| cal0..cal5 | in | REF, static | the charge pump's calibration code, multiplying the trim; larger is more current |
+| calen | in | REF | with hold high, 1 draws the pump's DN current through its calibration resistor into csense |
+| calclk | in | REF | the calibration comparator's clock: it decides at calclk's rise |
+| icmp | out | REF | the calibration comparator's decision: 1 when the pump's current is too large |
 | b0..b4 | in | REF, static | band code of the VCO's and the divider's banks; 0 is the fastest band |
 | m0..m4 | in | FB | the MMD's modulus, taken with one cycle of latency (Design of the blocks, hutil_mmd) |
 | fb | out | FB | the MMD's output, OUT2 / M: into the PFD, and out to the logic's fb_clk |
@@ -347,23 +351,44 @@ stages; each output drives one gate input of hutil_cp (2 + 4 fins of lvt).
 
 ### Charge pump (hutil_cp)
 
-Icp = 80 uA x (5 + code) / 9 with code = 4 trim2 + 2 trim1 + trim0; code 4 is nominal. vbp drives
-PMOS trim legs of 5 + code fins into an NMOS reference (10 uA at code 4) that the DN sources copy
-eight times. Every source is a wide-swing cascode biased by Ic x {rscale*R}, so the main device
-keeps 60 to 75 mV over the resistor spread; the sources run in weak inversion, so a source and its
-switch need about 0.15 V, which sets the window, 0.15 V to vdd - 0.15 V. Fast gear adds on each side
-a leg of three times the current with switches of its own, which rest outside fast gear, so that no
-switch carries more than its leg and the sources keep their headroom; its current lies within 0.2 %
-of four times normal gear at both window ends at tt, ss and ff (bench model, the pump's DC sweep).
+Icp = 80 uA x (5 + trim) / 9 after calibration, with trim = 4 trim2 + 2 trim1 + trim0 (4 is
+nominal) and the calibration code cal = 32 cal5 + ... + cal0 found at start-up.
 
-The up input steers the UP current (PMOS) into out and dn the DN current (NMOS) out of it; otherwise
-each flows into a dummy node that a unity-gain buffer (NMOS- and PMOS-input OTA halves summed in
-current, so that it follows out over the window) holds at V(out). With hold high both currents go to
-the dummy, the buffer's input moves to vmid, its bias rises tenfold and a transmission gate ties the
-dummy to out, so the buffer drives out (about 82.5 pF with R1 and R3 shorted) to vmid with up to
-about 0.6 mA. A replica of one eighth of an UP and a DN source meets at rx, and amplifier A3 (loop
-gain about 90, output limited to 4 uA) trims the PMOS sources' gate until rx equals V(out), or vmid
-while hold: UP equals DN at the present V(out).
+DN's magnitude. Nine one-fin PMOS copies of the bias's vbp give about 10 uA into an NMOS diode A;
+a trim bank of NMOS units on A (5 + trim of them) feeds a PMOS diode B; a calibration bank of PMOS
+units on B (24 + cal of them) feeds the NMOS reference diode vgn, which the DN sources copy eight
+times. Every unit and diode line of A, the trim bank, B and the calibration bank is one fin, and
+each group has a source resistor that drops 0.1 V, so that a line's 25 mV of mismatch moves its
+current by about 15 % rather than the 36 % of a bare line in weak inversion, and averages over the
+group's lines. The two banks set ratios in two mirror stages, so trim and code multiply:
+Icp = Iref x 9/8 x (5 + trim)/18 x (24 + cal)/22 x 8 nominally, 80 uA at trim 4, cal 20. Codes
+0 to 63 give 0.55 to 1.98 times the current at code 20; a step is 1/(24 + cal), 4.2 % at code 0,
+2.3 % at 20, 1.1 % at 63.
+
+UP balanced against DN. At rest both sources flow into a dummy node dum, which has no other DC
+path (100 Mohm to out), so it integrates UP - DN on 6 pF. Amplifier A3 (NMOS- and PMOS-input
+halves, 4 uA tails, + input dum, - input out) drives the UP sources' gate vgp through rz (4 k) and
+cc (8 pF) from pd, a PMOS diode carrying a copy of the reference at the UP sources' density: at DC
+UP equals DN on the real output devices, with dum at out less A3's offset, which enters only
+through the sources' output conductance; a change of trim or code moves pd, and UP with it, at
+once. The loop crosses near 15 MHz in normal gear (about 60 in fast gear, where the fast legs join
+both sides at rest). The cascode gates come from the same calibrated reference: vcp = pd less
+10 uA x 8 k, and vcn = an NMOS diode at the DN sources' density plus 10 uA x 8 k, so the main
+devices keep 80 mV whatever the bias's draws. Fast gear adds on each side a leg of three times the
+current with switches of its own.
+
+Hold. With hold high both currents go to dum and the buffer (NMOS- and PMOS-input OTA halves
+summed in current, output bo) drives out from vmid through a transmission gate, about 82.5 pF with
+R1 and R3 shorted, with up to about 0.6 mA; the balance keeps running against the held out. With
+hold low bo follows out and its gate to out is off.
+
+Calibration (SEARCH, hold high). calen steers DN's rest current from dum to csense, drawn from
+vdd through rcal = {rscale*4.375k}, and UP's from dum to out, which the buffer holds; dum then
+carries nothing and the balance holds its state. cref = vdd/2 from two equal resistors
+(200 k each). The comparator (hutil_cmp, in hutil_top) decides csense against cref, so the
+calibration sets Idn x rcal = vdd/2 and Icp x R1 = (vdd/2) x R1/rcal on every die, free of any
+amplifier's offset but the comparator's. The logic runs a successive approximation, MSB first,
+keeping a bit when icmp is 0, with trim 4 during it.
 
 ### Loop filter (hutil_lpf)
 
@@ -1047,7 +1072,7 @@ specification's two-run form, each figure naming its run:
   window), and only when run tr shows lock.
 
 Every run starts from the operating point of its whole deck with the charge pump's output held
-at the preset VCTRL, so the bias, the charge pump's replica loop and the filter start settled;
+at the preset VCTRL, so the bias, the charge pump's balance and the filter start settled;
 the MMD leaves reset 5 ns after the start, and the PFD in the REF period before the first
 counted edge, with FB low and 1 ns or more from its edges. REF comes through two kit inverters,
 each reset and the static controls through one. Run tr's maximum step is 2 ps, because the
@@ -1118,14 +1143,50 @@ Run tr's REF is placed by arithmetic within half an OUT2 period, so its initial 
 (tr_initial_phase_error_ps) differs from corner to corner; the spur is read over the last seven
 cycles of run tr, where at ff the loop is still correcting that start.
 
+### Charge pump over dies (cp seeds)
+
+Each die: a drawn hutil_bias feeding a drawn hutil_cp, 25 mV on every transistor line, the
+calibration run by the logic's rule (comparator offset 0, trim code 4), then UP and DN at
+mid-window at the code found (Design of the blocks, Loop model (bench model)). Icp x R1 is against
+80 uA x 3.3 k with R1 = rscale x 3.3 k.
+
+| corner | UP/DN mismatch, worst of seeds 1-8 | Icp x R1 against nominal | codes found | saturated | nominal die's code | run |
+|---|---|---|---|---|---|---|
+| tt | 1.52 % (seed 4) | -2.57 to -0.03 % | 10 to 57 | 0 of 8 | 20 | `signoff sim ... model --corner tt` on e3bc0de |
+| ss | 5.23 % (seed 4; nominal die -1.58 %) | -9.65 to -5.71 % | 10 to 57 | 0 of 8 | 21 | benches/cp_seeds.py standalone at ss on 9cbf73d |
+CP_FF_ROW
+
+Per die at tt (same run), seeds 1 to 8: mismatch -0.28, +0.12, -0.59, -1.52, +0.44, +0.17, -0.57,
+-0.04 %; Icp x R1 -1.52, -0.03, -0.94, -1.75, -0.16, -1.73, -0.44, -2.57 %; codes 35, 47, 26, 35,
+21, 57, 26, 10. Seed 6 found no operating point and ran from 0 V.
+
+The same run's rows at tt on the nominal die at code 20: bandwidth 6.50 to 6.74 MHz, peaking 0.86
+to 0.93 dB, cold start 2.454 us, hops 0.352 to 0.684 us (divider never out of lock), jitter
+4.26 ps; the pump's settling after en 188.8 ns (sequencer waits 384 ns), after hold 0 ns; held
+VCTRL's error 1.39 to 1.48 mV; Icp 76.3 to 79.9 uA at the window's ends, fast gear 305 to 319 uA;
+bias start-up and restart 0 failures. Bench model used 37.1 CPU-minutes at tt (12.7 before the
+balance and the calibration): the pump has 628 transistor lines, and each die of the seeds takes
+three to four calibration runs and one at its code, a die without an operating point some
+4 CPU-minutes more.
+
+Calibration step: csense settles after a code change within 10.1 ns to 0.5 mV (a step is 7.8 mV
+at code 27), within 8.3 ns to 2 mV, for the search's largest change (32 to 16) on the nominal die
+at tt (the same run's ladder 32, 16, 24, 28, 26, 27); the smaller changes settle in 4.9 to 9.2 ns.
+The logic can give each step four REF cycles (16 ns). The range: code 0 to 63 give 0.55 to 1.98
+times the current at code 20, a step of 1/(24 + code): 4.2 % at code 0, 2.3 % at 20, 1.1 % at 63.
+
 ### Loop model (bench model)
 
 Bench model measures the blocks on transistors at its corner, four ngspice decks side by side,
 one thread each, and writes the loop model's parameters (Design of the blocks, Loop model) into
 its run folder:
 
-- the charge pump on hutil_bias: UP and DN output currents against out (0.1 V to vdd - 0.1 V),
-  every trim code in both gears, and the leakage, in one nested DC sweep;
+- first, the calibration on the nominal die at the corner (cp_cal_code_nominal): every deck below
+  runs the pump at that code, and the model's parameters carry it;
+- the charge pump on hutil_bias: UP and DN currents against out (0.1 V to vdd - 0.1 V), every trim
+  code in both gears, and the leakage, in one nested DC sweep; at rest, where both sources flow
+  into the dummy node held at out by the balance, read in the sources' dummy-side switches (so UP
+  equals DN there by construction; their difference at out on drawn dies is the seeds' figure);
 - hutil_pfd into hutil_cp with out held at vdd/2: the reset pulse and the charge per REF cycle at
   FB lags of 0 and +-100 ps (the pump's offset and gain);
 - bias, PFD, pump and filter from every node at 0 V, C1 at 0 V (FB at 450 MHz) or at vdd (FB at
@@ -1147,12 +1208,19 @@ its run folder:
 - hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, under ten 3 ns
   DN pulses (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an off
   precharge switch carries, the input's drop below C1);
-- the charge pump's and PFD's seeds (cp_mismatch_*, pfd_*): each seed is one die, with 25 mV
-  sigma offsets on every transistor line of a block drawn in the block's line order from the
-  seed and the block, so that a seed's draws are the same in every bench. One nominal hutil_bias
-  feeds two drawn copies of hutil_cp a seed (UP on in one, DN in the other) in one DC sweep over
-  the window at code 4, and a drawn hutil_pfd a seed sees REF and FB together for two cycles,
-  each output loaded by the gates that it drives in hutil_cp;
+- the charge pump's and PFD's seeds (cp_mismatch_*, cp_icp_r1_*, cp_cal_*, pfd_*): each seed is
+  one die, with 25 mV sigma offsets on every transistor line, each line's draw from the seed, the
+  cell and its instance name, so that a seed's draws are the same in every bench. A die of the
+  pump is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck (benches/cp_seeds.py): the
+  calibration runs as the logic runs it (a successive approximation, MSB first, keeping a bit when
+  csense is not below cref, the comparator's offset taken as 0, trim code 4), its decisions read
+  at the end of 12 ns dwells of a transient ladder of codes (codes 0, 31 and 63 first, then the
+  search's path as a straight line through the first two predicts it, read again where a decision
+  differs); then at the code found, hold and calen low, out held at vdd/2, one copy turns UP and DN
+  on together from rest (its ammeter reads UP - DN) and one DN alone, both read 1.5 to 2.5 ns
+  after the edge. A die with no operating point runs from 0 V with 400 ns first. A drawn hutil_pfd
+  a seed sees REF and FB together for two cycles, each output loaded by the gates that it drives in
+  hutil_cp;
 - the VCO on the bands that serve 3.6 and 3.24 GHz at 0.735 V, -40 C and 0.665 V, 125 C, and on
   the band of 3.6 GHz at each supply at the other's temperature, at the window's ends and middle,
   each band's nine levels taking the corner's curve times the measured ratio (straight in VCTRL
@@ -1774,12 +1842,12 @@ Not met:
   and must track the process; the structure that they point to is not built. In bench model's
   drift cases (drift_*), lock is lost both ways at tt, ss and ff, since the fixed band moves by
   vco_drift_pct against a window of about +-10 %; a new search recovers it.
-- **Charge pump under mismatch.** With 25 mV on every transistor line (seeds 1 to 8, code 4), the
-  UP/DN mismatch reaches cp_mismatch_pct_worst. One attempt (every current-setting device split
-  into lines, 576 lines) reached 64, 44 and 79 % at tt, ss and ff and was not kept; the fixes that
-  scale (UP balanced against DN on the real outputs, or the pump's reference from a resistor
-  inside it) are not built. The UP/DN mismatch at the window's edges at 125 C is 3.4 to 4.9 %
-  against a design aim of 3 % (the pump's development benches); it was not attempted again.
+- **Charge pump under mismatch.** The table's cp_mismatch rows are the pump before its balance and
+  calibration (clean-clone CI run). The balanced and calibrated pump's figures over dies are in
+  Results, Charge pump over dies; they come from runs at one corner each, not yet from a
+  clean-clone CI run. The calibration's comparator (hutil_cmp) is not in the library yet, so the
+  figures take its offset as 0. The UP/DN mismatch at the window's edges at 125 C was 3.4 to 4.9 %
+  against a design aim of 3 % before the balance (the pump's development benches); not run since.
 - **The loop on the worst die.** Bench loop's rows on the worst seed's pump and PFD (cp_seeds'
   worst of seeds 1 to 8, the clean-clone CI run of ff7c926) locked at tt, ss and ff with spurs of
   -53.3, -39.1 and -53.3 dBc, but on that die the loop model's charge per cycle differed from run

@@ -350,6 +350,47 @@ deck and corner that showed them.
   outputs (the dummy's buffer carries UP - DN when neither is steered), or make the pump's
   reference current from a resistor inside the pump, leaving only an amplifier's offset.
   Listed in signoff/pending (design.mismatch_seeds).
+- **UP against DN balanced at rest, magnitude calibrated: first cells.** (a) The first calibration
+  deck was a DC sweep of the code (64 points, calen high): every point met ngspice's gmin and
+  source stepping, 14 s a point, and one die's point fell to a transient operating point. Cause:
+  with DN on csense and UP on out the dummy node floated and A3's output hung at full gain; and a
+  code step flips the kit inverters and a whole bank at once, which Newton does not cross. Fix: a
+  100 M resistor from dum to out (0.1 nA against 80 uA in use, 600 us with cdum while calen), and
+  the calibration read from a transient ladder of codes (12 ns a code, 2.6 s of CPU a code at tt),
+  the search's path predicted from codes 0 and 63 and read in one more run. (b) Seeds 1 and 2 at tt
+  (bias drawn) ran 0.28x to 0.31x at code 63 and saturated: the cascode gate vcn came from one
+  two-fin line on vbp into one two-fin diode, so a die moved it tens of mV and the reference's
+  cascode starved (vgn at 0.60 V). Fix attempt: the cascode generators and the cascodes split into
+  lines (8 to 48): seeds 1 to 5, 7, 8 then calibrated with UP/DN within 4.4 %, but seed 6 read UP
+  53 uA against DN 81 uA (-41.7 %): vcp 91 mV above nominal, because the generator's current came
+  from vbn and the bias's draws moved it and the diode's Vsg together; the UP cascode could not
+  carry 80 uA, the balance ran vgp to 0 V with dum at 74 mV. Fix: both cascode gates from the
+  calibrated reference (vcp = pd - 10 uA x 8 k with pd at the UP sources' density; vcn = a diode at
+  the DN sources' density + 10 uA x 8 k, its current a copy of pd), so the main devices' Vds is a
+  calibrated current times a resistor on every die.
+- **UP/DN over 5 % on one die at ss (open).** After calibration, cp seeds at ss (125 C) read
+  -5.23 % on seed 4 and -1.2 to -3.9 % on the others, -1.58 % on the nominal die (UP low at out,
+  steady over the read; tt: 1.52 % worst, nominal -0.02 %). Cause, not yet shown: the balance holds
+  UP = DN at dum, which sits at out plus A3's offset, systematic and drawn (A3's input pairs are
+  single two-fin lines), and the sources' output conductance at 125 C turns that into current.
+  Fix proposed, not run: A3's input pairs split into lines, and its systematic offset read on the
+  nominal die at ss.
+- **The code's range short at ff (open).** cp seeds at ff (-40 C): seeds 2 and 6 end the search at
+  63 still too small; seed 6 reads Icp x R1 -15.5 % (row -15 %), seed 2 -1.1 % (ff's target sits
+  5 % above nominal, vdd/2 over rcal at 0.735 V). At tt the same dies took codes 47 and 57. Cause:
+  the uncalibrated current spreads more cold, since a line's draw moves a weak-inversion current by
+  25 mV/(n UT) and UT is 20 mV at -40 C; the chain's undegenerated links (the bias's Iref with
+  A1's offset and its 8 Npr lines, the pump's 9 legs on vbp, the vgn diode against the DN
+  sources) carry it; seed 6 needs about 2.5x the current at code 20. Fix proposed, not run: a
+  seventh bit at the same law (0.55x to 3.4x, the same steps), or the six bits' base lowered with
+  the nominal die's code (base 16, nominal at 12: 0.57x to 2.8x, 6 % steps at code 0); and the cause
+  cut by a degenerated input stage in the pump.
+- **Dies without an operating point cost most of the seeds' time at ff.** At ff (-40 C) most
+  dies' decks found no operating point and ran from 0 V, some 4 CPU-minutes a deck. Not mended: a
+  .nodeset from the nominal die's operating point, or a shorter cold start, would cut it.
+- **A drawn die with no operating point (known trap).** Seeds 5 and 6 at tt stopped at the first
+  time point of the calibration deck ('trouble with node xhi.n_m0_d'). Fix: such a deck runs
+  again from 0 V (uic) with the bias's start-up and the balance given 400 ns first.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
