@@ -923,7 +923,16 @@ mid-window at the code found (Design of the blocks, Loop model (bench model)). I
 |---|---|---|---|---|---|---|
 | tt | 1.52 % (seed 4) | -2.57 to -0.03 % | 10 to 57 | 0 of 8 | 20 | `signoff sim ... model --corner tt` on e3bc0de |
 | ss | 5.23 % (seed 4; nominal die -1.58 %) | -9.65 to -5.71 % | 10 to 57 | 0 of 8 | 21 | benches/cp_seeds.py standalone at ss on 9cbf73d |
-CP_FF_ROW
+| ff | 0.89 % (seed 4) over seeds 2 to 7 | -15.54 % (seed 6, saturated) to +4.20 % | 26 to 63 | 2 of 6 run (seeds 2 and 6) | not read | benches/cp_seeds.py standalone at ff on 9cbf73d (seeds 2, 3, 5, 6) and be37caf (4, 7) |
+
+At ff (-40 C) seed 1's calibration deck stopped ('timestep too small' on a kit inverter's node at
+a code's edge, from 0 V under both the trapezoidal rule and Gear's method), so that die was not
+judged; seeds 8 and the nominal die were still running at this writing. Per die at ff, seeds 2 to 7:
+mismatch +0.14, -0.34, -0.89, +0.37, +0.29, -0.24 %; Icp x R1 -1.06 (saturated at 63), +3.95,
++4.12, +4.20, -15.54 (saturated at 63), +3.91 %; codes 63, 30, 44, 26, 63, 32. Per die at ss,
+seeds 1 to 8: mismatch -2.97, -1.22, -3.49, -5.23, -1.67, -1.74, -3.87, -1.66 %; Icp x R1 -7.74,
+-5.71, -7.16, -9.65, -6.90, -6.77, -7.36, -6.78 %; codes 33, 44, 29, 39, 23, 57, 28, 10; the
+nominal die -1.58 %, code 21. ss and ff's Icp x R1 follow vdd/2 (0.665 and 0.735 V against 0.7).
 
 Per die at tt (same run), seeds 1 to 8: mismatch -0.28, +0.12, -0.59, -1.52, +0.44, +0.17, -0.57,
 -0.04 %; Icp x R1 -1.52, -0.03, -0.94, -1.75, -0.16, -1.73, -0.44, -2.57 %; codes 35, 47, 26, 35,
