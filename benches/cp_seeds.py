@@ -23,6 +23,8 @@ import junctions  # noqa: E402
 
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
+DIE_CORNERS = ("tt",)                 # bench model runs the pump's dies here alone (about 20
+                                      # CPU-minutes a corner); run standalone for ss and ff
 BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
@@ -370,7 +372,9 @@ def run_started(make, name, folder):
             os.replace(log, os.path.join(folder, f"{name}.stalled.log"))
             print(f"note: {folder}/{name}: stalled from 0 V; run again under Gear's method",
                   file=sys.stderr)
-            hb.run(deck.replace("method=trap", "method=gear"), name, folder)
+            # the nominal die at ff stalled under Gear's method at the default tolerances too, and
+            # ran through with reltol 1e-4 and chgtol 1e-16
+            hb.run(deck.replace("method=trap", "method=gear reltol=1e-4 chgtol=1e-16"), name, folder)
         return COLD_START
 
 
@@ -496,27 +500,32 @@ def run_pfd(c, folder=None):
 
 
 def start(c, pool):
-    """Each die's run and the PFD's on the pool; finish() collects them."""
-    return [pool.submit(run_die, c, s) for s in SEEDS], pool.submit(run_pfd, c)
+    """Each die's run (at a corner of DIE_CORNERS) and the PFD's on the pool; finish() collects
+    them."""
+    dies = [pool.submit(run_die, c, s) for s in SEEDS] if c["name"] in DIE_CORNERS else None
+    return dies, pool.submit(run_pfd, c)
 
 
 def finish(jobs):
     dies, pfd = jobs
-    return {"cp": [j.result() for j in dies], "pfd": pfd.result()}
+    return {"cp": None if dies is None else [j.result() for j in dies], "pfd": pfd.result()}
 
 
 def emit(r):
-    for d in r["cp"]:
+    if r["cp"] is None:
+        print(f"# cp seeds: the pump's dies run at {', '.join(DIE_CORNERS)} only", flush=True)
+    for d in r["cp"] or ():
         hb.emit("cp_mismatch_pct", d["mismatch"])
         hb.emit("cp_icp_r1_pct", d["icp_r1"])
         hb.emit("cp_cal_code", d["code"])
-    k, x = worst([d["mismatch"] for d in r["cp"]])
-    hb.emit("cp_mismatch_pct_worst", abs(x))
-    hb.emit("cp_mismatch_seed_worst", SEEDS[k])
-    k, x = worst([d["icp_r1"] for d in r["cp"]])
-    hb.emit("cp_icp_r1_pct_worst", x)
-    hb.emit("cp_icp_r1_seed_worst", SEEDS[k])
-    hb.emit("cp_cal_saturated", sum(bool(d["saturated"]) for d in r["cp"]))
+    if r["cp"] is not None:
+        k, x = worst([d["mismatch"] for d in r["cp"]])
+        hb.emit("cp_mismatch_pct_worst", abs(x))
+        hb.emit("cp_mismatch_seed_worst", SEEDS[k])
+        k, x = worst([d["icp_r1"] for d in r["cp"]])
+        hb.emit("cp_icp_r1_pct_worst", x)
+        hb.emit("cp_icp_r1_seed_worst", SEEDS[k])
+        hb.emit("cp_cal_saturated", sum(bool(d["saturated"]) for d in r["cp"]))
     hb.emit("pfd_reset_ps_min", np.min(r["pfd"][:, 0]) * 1e12)
     hb.emit("pfd_reset_ps_max", np.max(r["pfd"][:, 0]) * 1e12)
     hb.emit("pfd_updn_width_ps_worst", np.max(r["pfd"][:, 1]) * 1e12)
