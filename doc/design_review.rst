@@ -4,7 +4,8 @@ Design review
 This table holds every finding against HUTIL's design: R1 to R12 from the design review of the plan
 of record, the four cases of the second review of the plan, R13 to R30 from the review of the first
 loop and of its changes, W1 to W9 from the runs of the margins work, and W10 and W11 from the
-logic's flow, and R36, R51 and R52 from the runs of the review of the landed design. Each row
+logic's flow, R36, R51 and R52 from the runs of the review of the landed design, and R32, R35,
+R48, R50 and R54 from its readings. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with its state.
 
@@ -576,6 +577,65 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        tests/test_bias_seeds.py (pulse pairing, the timer's run against its period at en, Iref's
        return, both orders for the worst, garbled and missing input). Bench model's hold and bias
        decks and its cp_dc sweep at tt read as before (settling after en 214.9 ns, was 218.3).
+   * - R32: the bandwidth row is sampled where it passes
+     - The model ran N = 8.0, 11.2 and 14.4 only, locked at 0.34 to 0.38 V, on four-point tuning
+       curves: the closed form gave 4.80 MHz at tt (N 11.6, band 8, 0.416 V) and 4.86 MHz at ss
+       (N 10.1) against 6.2 to 6.4 MHz at the channels sampled.
+     - medium
+     - Every channel N = 8.0 to 14.4 by 0.1: the band and trim the logic holds after a cold
+       start, the VCTRL where the loop locks on that band, Kvco/f and the pump's current there;
+       the linear loop at each, the time domain at the lowest, highest and most peaked; tuning
+       curves of nine levels a band, each read over an even count of periods (the injected
+       divider makes the VCO's periods alternate). The model takes calibrated pump dies
+       (pump_dies) and then judges the worst over channels and dies. VCTRL at vmid in lock (R31)
+       is not built.
+     - Met on the nominal pump: bench model on 441abbd (development runs), 5.51 to 6.89 MHz at
+       tt, 5.03 to 7.71 MHz at ss, 6.61 to 7.60 MHz at ff, peaking 1.20 dB at most; the model's
+       tests (a flat Kvco/f gives one bandwidth at all 65 channels, a bent curve its least at the
+       bend, the worst in both orders). Over the pump's dies: pending
+       (``review.R32_every_channel``).
+   * - R35: the loop gain scatters tenfold over dies
+     - Every current-setting device of the pump and bias one line at l = 20 nm near 1 uA a fin:
+       the pump's mean current 0.26x to 2.48x of nominal over seeds 1 to 8 at tt, UP/DN up to
+       83 %, so 1.8 to 16 MHz and up to 2.4 dB at N = 14.4 (closed form).
+     - high
+     - UP balanced against DN at rest on the real sources: both flow into dum, which integrates
+       UP - DN, and A3 in PI form sets the UP gate; DN's magnitude from a chain of one-fin lines
+       with 0.1 V source resistors, on a 6-bit code that multiplies the trim, calibrated against a
+       resistor during SEARCH (R48); hutil_bias drawn in the seeds.
+     - Met at tt: cp seeds in bench model (UP/DN 1.52 % worst, Icp x R1 -2.6 to 0 %; bandwidth
+       and peaking on the nominal die as before). Not met at ss (UP/DN 5.23 % on one die) and ff
+       (two dies beyond the code's reach), cp seeds run standalone: pending
+       (``design.mismatch_seeds``).
+   * - R48: the pump's matching cannot be reached by splitting lines, and its calibration had no
+       code or time
+     - The 3-bit trim (11 % steps) cannot absorb 0.16x to 3.4x, and calibrating at the pump's
+       settling time would cost 0.4 us of a cold start.
+     - high
+     - A 6-bit code icp_cal, (24 + code)/22 of the current at code 20 (0.55x to 1.98x), found by
+       hutil_cpcal's successive approximation beside the band search at trim code 4 (216 to 252
+       REF cycles inside SEARCH's 360: no start-up time); with calen the DN current flows from
+       vdd through rcal into csense, decided against cref = vdd/2 of two equal resistors, so
+       Icp x R1 = (vdd/2) R1/rcal on every die with no amplifier offset in the reference; a code
+       that ends out of reach sets PUMP_FAIL and CAL_FAIL and the loop closes on the end code;
+       an interrupted search stops the calibration (R37). csense settles within 0.5 mV in
+       10.1 ns after the largest step (tt).
+     - Logic met: make logic-tb (hutil_cpcal_tb, hutil_ctrl_tb), bench logic's cases
+       pump_code_dies and pump_code_out_of_reach, bench reset, bench flow. Circuit: met at tt; the
+       range is short at ff, -40 C, and hutil_top does not instantiate the comparator (pending,
+       ``design.mismatch_seeds``, ``logic.pump_calibration``).
+   * - R50: a clocked comparator on VCTRL kicks charge into the filter at its clock rate
+     - Not worked to a number in the review: a kick of a fraction of a femtocoulomb on C2 every
+       REF cycle is a spur source at REF or at the comparator's own rate.
+     - medium
+     - hutil_cmp built (a StrongARM latch, a NOR SR output latch, its input pair 256 one-fin
+       lines a side). Bench cmp measures the charge each input draws through a 10 k driving
+       node: 4.0 to 5.3 fC at each decision (tt, ss, ff), the two inputs within 0.012 fC of each
+       other, given back at the precharge within 0.03 fC. On C2 alone that is a 2.2 mV step of
+       VCTRL at each decision, returned half a period later, so the tracking comparator must
+       read VCTRL through an isolating RC and at a sub-rate of REF; neither is built.
+     - Kickback measured (bench cmp's kick_fc, kick_diff_fc, kick_net_fc at tt, ss, ff); the spur
+       of run tr with the comparator acting is not run (pending, ``review.R50_cmp_kickback``).
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

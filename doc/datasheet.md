@@ -1158,7 +1158,9 @@ mid-window at the code found (Design of the blocks, Loop model (bench model)). I
 
 At ff (-40 C) seed 1's calibration deck stopped ('timestep too small' on a kit inverter's node at
 a code's edge, from 0 V under both the trapezoidal rule and Gear's method), so that die was not
-judged; seeds 8 and the nominal die were still running at this writing. Per die at ff, seeds 2 to 7:
+judged; seed 8 and the nominal die were not read in that run. With a stalled deck's Gear retry at
+reltol 1e-4 and chgtol 1e-16 the nominal die at ff calibrates to code 20 (bench model at ff,
+development run on the merged revision). Per die at ff, seeds 2 to 7:
 mismatch +0.14, -0.34, -0.89, +0.37, +0.29, -0.24 %; Icp x R1 -1.06 (saturated at 63), +3.95,
 +4.12, +4.20, -15.54 (saturated at 63), +3.91 %; codes 63, 30, 44, 26, 63, 32. Per die at ss,
 seeds 1 to 8: mismatch -2.97, -1.22, -3.49, -5.23, -1.67, -1.74, -3.87, -1.66 %; Icp x R1 -7.74,
@@ -1217,8 +1219,9 @@ its run folder:
 - hutil_lpf in fast gear behind hutil_cp, every filter node at the window's top, under ten 3 ns
   DN pulses (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an off
   precharge switch carries, the input's drop below C1);
-- the charge pump's and PFD's seeds (cp_mismatch_*, cp_icp_r1_*, cp_cal_*, pfd_*): each seed is
-  one die, with 25 mV sigma offsets on every transistor line, each line's draw from the seed, the
+- the charge pump's and PFD's seeds (cp_mismatch_*, cp_icp_r1_*, cp_cal_*, pfd_*; the pump's
+  dies at tt alone, about 20 CPU-minutes a corner, and at ss and ff by benches/cp_seeds.py run
+  standalone, recorded below): each seed is one die, with 25 mV sigma offsets on every transistor line, each line's draw from the seed, the
   cell and its instance name, so that a seed's draws are the same in every bench. A die of the
   pump is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck (benches/cp_seeds.py): the
   calibration runs as the logic runs it (a successive approximation, MSB first, keeping a bit when

@@ -391,6 +391,15 @@ deck and corner that showed them.
 - **A drawn die with no operating point (known trap).** Seeds 5 and 6 at tt stopped at the first
   time point of the calibration deck ('trouble with node xhi.n_m0_d'). Fix: such a deck runs
   again from 0 V (uic) with the bias's start-up and the balance given 400 ns first.
+- **The nominal die's calibration at ff stopped in bench loop and bench model.** Its ladder deck
+  found no operating point, then stalled from 0 V under the trapezoidal rule and again under
+  Gear's method ('timestep too small' on the static-level kit inverter's node xhi.n_m0_d, 412 ns
+  in), so bench loop at ff gave no figure. Fix: the Gear retry runs with reltol 1e-4 and chgtol
+  1e-16; the same deck then ran through (code 20), and bench model at ff met its rows on it.
+- **The pump's dies cost bench model about 20 CPU-minutes a corner** (37 CPU-minutes at tt in all,
+  from 12): 628 transistor lines a pump, each die three or four calibration decks. Fix for CI's
+  budget: bench model runs the dies at tt alone; ss and ff come from benches/cp_seeds.py run
+  standalone, recorded in the datasheet (design.mismatch_seeds).
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
