@@ -64,10 +64,12 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1, the worst die of five) | 7.8 % least (-40 C), 7.9 % least (125 C); 6.8 % least at ff | bench ilfd, transistors |
 | divider lock margin over five dies (seeds 1 to 5), every corner and temperature | 6.14 % least (seed 1, ff, -40 C), every band relocked; design target 10 % not met (signoff/pending) | `make ilfd-sweep` on the three-line switch |
 | bias start-up under 25 mV per transistor line, seeds 1 to 16 at -40 and 125 C; restart of a clamped bias | 0 of 32 dies failed; 0 of 2 restarts failed | bench model (transistors, hutil_bias alone) |
+| bias restart after a slow collapse (vbp held 100 ns, vbn free), the same dies | 0 of 32 failed; Iref back within 82.3 ns at tt (ss 128.6 ns: over the 100 ns target, signoff/pending; ff 48.6) | bench model's bias seeds, development runs on the mended bias |
+| comparator offset under 25 mV per transistor line, seeds 1 to 8 at -40 and 125 C (worst) | 4.87 mV (ss 5.37, ff 5.12); decision at 1 mV in 168 ps | bench cmp (transistors), development runs |
 | MMD count errors, boundary-crossing modulus changes at 5.0 GHz and every modulus at 2.0 GHz | 0 of 52 cycles (both temperatures) | bench mmd, transistors |
 | every row at doubled wire loads (cwire 0.3 fF), tt, ss, ff | all held but hop at ss: 1.13 us (not met: signoff/pending) | make wire2 on 331ddcf, against 331ddcf's CI run; datasheet, margins |
 | every row at the four crossings of the specification's ranges | all held but bandwidth at ff devices with R and C x1.2: 8.27 MHz (not met: signoff/pending) | make crossings on 331ddcf; datasheet, margins |
-| logic's self-checking bench | 9 cases, 0 failures | bench logic (RTL around the loop model) |
+| logic's self-checking bench | 11 cases, 0 failures (the pump's calibration on dies within and beyond the code's reach among them) | bench logic (RTL around the loop model), development run on the calibration logic |
 | outputs unknown after reset with FB stopped | 0 | bench reset (RTL, Icarus) |
 | logic routed by the stock OpenROAD flow: setup / hold slack, slow and fast Liberty, 5 % derate | 87.7 / 58.7 ps (slow), 508 / 18.6 ps (fast); 0 routing violations | bench flow (routed logic, OpenRCX parasitics) |
 | logic's power, typical Liberty, in lock | 1.14 mW (plan 1 mW: not met, signoff/pending) | bench flow (OpenSTA's default activity) |
