@@ -347,11 +347,62 @@ def icp_r1_pct(up, dn, rscale):
     return ((up + dn) / 2 * rscale / ICP_NOMINAL - 1) * 100
 
 
-def run_started(make, name, folder):
-    """Runs make(start) from the operating point (start 0); if ngspice finds none (a drawn bias
-    with a drawn pump, known-traps), again from 0 V with COLD_START first. Returns the start."""
+NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def op_nodesets(deck, name, folder):
+    """.nodeset lines for every node from the operating point of deck (the nominal die's deck of
+    the same form): its control block replaced by an operating point and a print of every node."""
+    op = re.sub(r"^\.control$.*?^\.endc$", f".control\nop\nprint all > {name}.op\n"
+                + hb.end_marker() + ".endc", deck, count=1, flags=re.M | re.S)
+    if op == deck:
+        raise SeedError(f"{name}: the deck has no control block to replace")
+    hb.run(op, name, folder)
+    return nodeset_lines(os.path.join(folder, f"{name}.op"))
+
+
+def nodeset_lines(path):
+    """.nodeset lines from an operating point's `print all` (NAME = VALUE a line): node voltages
+    only, branch currents left out. Raises on a file with none."""
+    lines = []
+    for ln in open(path, errors="replace"):
+        if not ln.strip():
+            continue
+        m = NODE_LINE.match(ln.strip())
+        if not m:
+            raise SeedError(f"{path}: line {ln.strip()!r} not understood")
+        if "#" in m.group(1) or m.group(1).startswith("i("):
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise SeedError(f"{path}: value in {ln.strip()!r} not a number")
+        lines.append(f".nodeset v({m.group(1)})={v:.6g}")
+    if not lines:
+        raise SeedError(f"{path}: no node voltages in the nominal die's operating point")
+    return lines
+
+
+def with_nodesets(deck, lines):
+    """deck with the .nodeset lines placed before its control block."""
+    if not re.search(r"^\.control$", deck, re.M):
+        raise SeedError("the deck has no control block")
+    return re.sub(r"^\.control$", lambda m: "\n".join(lines) + "\n.control", deck, count=1,
+                  flags=re.M)
+
+
+def run_started(make, name, folder, nominal=None):
+    """Runs make(start) from the operating point (start 0). With nominal (the same deck on the
+    nominal die), the drawn die's operating point starts from the nominal one's nodes (.nodeset):
+    a drawn bias with a drawn pump meets no operating point from ngspice's own start on some dies
+    (known-traps; 5 CPU-minutes of gmin and source stepping lost at tt), and from the nominal
+    die's nodes converges in under a second. If ngspice still finds none, again from 0 V with
+    COLD_START first. Returns the start."""
+    deck = make(0.0)
+    if nominal is not None:
+        deck = with_nodesets(deck, op_nodesets(nominal(0.0), f"{name}_nominal_op", folder))
     try:
-        hb.run(make(0.0), name, folder)
+        hb.run(deck, name, folder)
         return 0.0
     except hb.BenchError:
         log = os.path.join(folder, f"{name}.log")
@@ -385,7 +436,9 @@ def die_margins(c, text, seed, folder):
     def measure_codes(codes):
         count[0] += 1
         sub = os.path.join(folder, f"cal{count[0]}")
-        start = run_started(lambda st: cal_deck(c, text, seed, list(codes), start=st), "cal", sub)
+        start = run_started(lambda st: cal_deck(c, text, seed, list(codes), start=st), "cal", sub,
+                            None if seed is None else
+                            lambda st: cal_deck(c, text, None, list(codes), start=st))
         cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes), start)
         return list(cr - cs - CMP_OFFSET)
     return measure_codes
@@ -397,7 +450,8 @@ def run_die(c, seed, folder=None):
     text = open(hb.env("SIGNOFF_NETLIST")).read()
     sub = os.path.join(folder, f"cp_s{seed}" if seed is not None else "cp_nom")
     code, saturated, known = calibrate_die(die_margins(c, text, seed, sub))
-    start = run_started(lambda st: mm_deck(c, text, seed, code, start=st), "mm", sub)
+    start = run_started(lambda st: mm_deck(c, text, seed, code, start=st), "mm", sub,
+                        None if seed is None else lambda st: mm_deck(c, text, None, code, start=st))
     up, dn = mm_currents(os.path.join(sub, "mm.dat"), start=start)
     return {"seed": seed, "code": code, "saturated": saturated, "up": up, "dn": dn,
             "margins": known, "mismatch": float(mismatch_pct([up], [dn])[0]),

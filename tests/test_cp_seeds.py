@@ -283,3 +283,28 @@ def test_pin_load_copies_the_gates_on_that_pin():
     assert cs.cp_input_load(CELLS, "dn") == [("nmos_slvt", 3)]
     with pytest.raises(cs.SeedError):
         cs.cp_input_load(CELLS, "hold")
+
+
+def test_nodesets_take_node_voltages_and_leave_currents(tmp_path):
+    op = tmp_path / "x.op"
+    op.write_text("vbn = 2.500000000000e-01\nxcp.dum = 3.879375149178e-01\n"
+                  "vip#branch = -2.058e-04\ni(vm_a) = 1.0e-06\n")
+    assert cs.nodeset_lines(str(op)) == [".nodeset v(vbn)=0.25", ".nodeset v(xcp.dum)=0.387938"]
+
+
+def test_nodesets_fail_on_an_empty_or_garbled_operating_point(tmp_path):
+    for text in ("", "vip#branch = 1e-3\n", "vbn is 0.25\n", "vbn = 0.25\nvbp = 0.4 V\n",
+                 "vbn = 0.25\nvbp = x\n"):
+        op = tmp_path / "x.op"
+        op.write_text(text)
+        with pytest.raises(cs.SeedError):
+            cs.nodeset_lines(str(op))
+
+
+def test_nodesets_go_before_the_control_block_and_need_one():
+    deck = "* t\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    out = cs.with_nodesets(deck, [".nodeset v(a)=0.1"])
+    assert out.index(".nodeset v(a)=0.1") < out.index(".control")
+    assert out.count(".control") == 1
+    with pytest.raises(cs.SeedError):
+        cs.with_nodesets("* t\nr1 a 0 1k\n.end\n", [".nodeset v(a)=0.1"])
