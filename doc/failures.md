@@ -350,6 +350,20 @@ deck and corner that showed them.
   outputs (the dummy's buffer carries UP - DN when neither is steered), or make the pump's
   reference current from a resistor inside the pump, leaving only an amplifier's offset.
   Listed in signoff/pending (design.mismatch_seeds).
+- **A pump balanced on its real outputs and calibrated, not kept on this revision.** Built and
+  run: at rest both sources flow into the dummy node, which integrates UP - DN, and the replica
+  amplifier in PI form sets the UP gate from it; DN's magnitude from one-fin lines with 0.1 V
+  source resistors on a 6-bit code, (24 + code)/22 of the current at code 20 (0.55x to 1.98x),
+  found against a resistor into csense and vdd/2 from two equal resistors during SEARCH; 628
+  transistor lines. cp seeds with the bias drawn (comparator offset 0): tt UP/DN 1.52 % worst,
+  Icp x R1 -2.6 to 0 %; ss 5.23 % on one die (the amplifier's single-line input pairs, suspected);
+  ff (-40 C) two dies beyond the code's reach (-15.5 %). Bench loop at ss and ff and bench model at
+  ss and ff met their rows on the nominal die, and the calibration resistor doubled was caught at
+  ss (bandwidth 3.06 MHz). Not kept: in the clean-clone CI run, with the machine loaded to 15, run
+  settle at tt stopped at a 3.5 ps and a 3 ps step ('timestep too small' on the supply's branch,
+  229 ns in), and bench model at tt, 37 CPU-minutes with the pump's dies, passed its 30-minute
+  bound. Next: run settle's stop at tt, the dies' cost (a .nodeset from the nominal die), a seventh
+  code bit for ff, the amplifier's input pairs split into lines.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
