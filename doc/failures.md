@@ -400,6 +400,16 @@ deck and corner that showed them.
   from 12): 628 transistor lines a pump, each die three or four calibration decks. Fix for CI's
   budget: bench model runs the dies at tt alone; ss and ff come from benches/cp_seeds.py run
   standalone, recorded in the datasheet (design.mismatch_seeds).
+- **The balanced, calibrated pump failed its first clean-clone CI run.** With the machine loaded
+  to 15, run settle at tt stopped at its 3.5 ps and its 3 ps maximum step ('timestep too small' on
+  the supply's branch, 47.5 and 229.5 ns in, both at REF's edges), and bench model at tt, 37
+  CPU-minutes with the pump's dies, passed its 30-minute bound; the pump was taken off main until
+  both were mended. Cause of the stops: at REF's edges the step fell to 1e-21 s, where the ideal
+  supply's branch current (checked to 1e-3 of itself) no longer converges, since every capacitor
+  on the supply turns sub-microvolt residues into milliamperes; the same deck under Gear's method
+  stopped at the same edge. Cause of the cost: most drawn dies found no operating point from
+  ngspice's own start (5 CPU-minutes of gmin and source stepping lost a deck at tt) and ran again
+  from 0 V (3 to 11 CPU-minutes). Fixes: see the next two entries.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
