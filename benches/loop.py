@@ -258,6 +258,16 @@ def build_vvp(folder, top, sources, out_name):
 
 
 # ---------------------------------------------------------------- run "settle"
+# Run settle reads no supply current, so its supplies are vdd behind 1 mOhm in Norton form (1 uV
+# at 1 mA). With ideal sources the run stopped at some of REF's edges, where the step fell to about
+# 1e-21 s and the sources' branch currents, which Newton's test holds to 1e-3 of themselves, did not
+# converge ('timestep too small' on vip#branch at tt, 47.5 and 229.5 ns in; under Gear's method too);
+# in Norton form the same deck takes those steps and runs through.
+SETTLE_SUPPLIES = ["* supplies: vdd behind 1 mOhm, the IP's (vdd_ip) and the drivers' and logic's (vdd)",
+                   "isip 0 vdd_ip {vdd/1m}", "rsip vdd_ip 0 1m",
+                   "isdrv 0 vdd {vdd/1m}", "rsdrv vdd 0 1m"]
+
+
 def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"] + CAL_PINS, trim, cal)
     cntl = " ".join(f"{v:.5f}" for v in levels)
@@ -271,7 +281,7 @@ def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
     d = ["* HUTIL loop bench, run settle: charge-pump path on transistors, oscillator and",
          f"* dividers as behaviour fitted at corner {c['name']} (band {band}), modulator by d_cosim",
          hb.includes(), hb.kit_cells([INV1, INV2]),
-         "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}"]
+         *SETTLE_SUPPLIES]
     d += drivers(ref_td, t_pfd, T_MMD_RELEASE)
     d += ["Xbias vdd_ip 0 {en} vbn vbp vmid hutil_bias".format(en=st["en"]),
           "Xpfd vdd_ip 0 ref fb pfd_rst_n up upb dn dnb hutil_pfd",
@@ -303,7 +313,7 @@ def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
           "* FB's other load, as in run tr: the logic's clock-pin gate",
           f"xfck 0 vdd fb fbck {INV1}", "cwfck fbck 0 {cwire}",
           *start_lines(c, vpre, rings=False), ".control",
-          "save ref fb vctrl i(vip)",
+          "save ref fb vctrl",
           f"tran 1p {t_stop:.6e} 0 {MAX_STEP_SETTLE:.3e}",
           "wrdata settle.dat v(ref) v(fb) v(vctrl)",
           "eprvcd out2d fbd md0 md1 md2 md3 md4 > settle.vcd",
