@@ -1148,8 +1148,31 @@ def model_params(c, m):
     mm = m["mmd"]
     p.update(mmd_delay=mm["delay"], mmd_sync=mm["sync"], mmd_sample=3,
              mmd_reset_loads_pins=mm["loads_pins"])
-    p.update(pump_die_params(m["seeds"], m["cp"]))
+    dies = m["seeds"].get("cp") if isinstance(m["seeds"], dict) else None
+    if dies:
+        p.update(pump_die_params({"calibrated": calibrated_dies(dies, m["cp"], c["vdd"])}, m["cp"]))
     return p
+
+
+def calibrated_dies(dies, nominal, vdd):
+    """seed -> (v, up, dn) at trim code 4 for the model: each die's UP and DN as the nominal pump's
+    curves (nominal: (v, {(side, gear, code): current}) of cp_curves) times the die's UP and DN at
+    mid-window after its calibration (cp seeds) over the nominal curves' there. The die's draws
+    act on the magnitudes; over the window its curves take the nominal pump's shape."""
+    v_n, cur = nominal
+    ref = {side: float(np.interp(vdd / 2, v_n, cur[(side, 0, 4)])) for side in ("up", "dn")}
+    if not all(np.isfinite(x) and x > 0 for x in ref.values()):
+        raise ModelError("the nominal pump's mid-window currents are not positive")
+    out = {}
+    for d in dies:
+        s, up, dn = d.get("seed"), d.get("up"), d.get("dn")
+        if s is None or s in out:
+            raise ModelError(f"pump die {s!r} missing or listed twice")
+        if not all(isinstance(x, float) and np.isfinite(x) and x > 0 for x in (up, dn)):
+            raise ModelError(f"pump die {s}: UP {up!r} or DN {dn!r} not a positive current")
+        out[s] = (np.asarray(v_n, dtype=float), np.asarray(cur[("up", 0, 4)]) * up / ref["up"],
+                  np.asarray(cur[("dn", 0, 4)]) * dn / ref["dn"])
+    return out
 
 
 def pump_die_params(seeds, nominal=None):

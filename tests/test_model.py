@@ -703,6 +703,26 @@ def test_pump_die_params_from_calibrated_seeds():
             model.pump_die_params({"calibrated": bad})
 
 
+def test_calibrated_dies_scale_the_nominal_curves_by_each_side():
+    v = np.array([0.15, 0.35, 0.55])
+    nominal = (v, {("up", 0, 4): np.array([90e-6, 80e-6, 70e-6]),
+                   ("dn", 0, 4): np.array([70e-6, 80e-6, 90e-6])})
+    dies = [{"seed": 5, "up": 88e-6, "dn": 72e-6}, {"seed": 2, "up": 80e-6, "dn": 80e-6}]
+    out = model.calibrated_dies(dies, nominal, 0.7)
+    vv, up, dn = out[5]
+    assert up == pytest.approx([99e-6, 88e-6, 77e-6])                  # UP x 1.1, not DN's 0.9
+    assert dn == pytest.approx([63e-6, 72e-6, 81e-6])
+    assert out[2][1] == pytest.approx(nominal[1][("up", 0, 4)])
+    p = model.pump_die_params({"calibrated": out}, (v, {(side, 0, c): nominal[1][(side, 0, 4)]
+                                                        for side in ("up", "dn") for c in range(8)}))
+    assert list(p["pump_dies"]) == [2, 5]
+    for bad in ([{"seed": 5, "up": 88e-6}], [{"seed": 5, "up": -1e-6, "dn": 72e-6}],
+                [{"seed": 5, "up": float("nan"), "dn": 72e-6}], dies + [dies[0]],
+                [{"up": 80e-6, "dn": 80e-6}]):
+        with pytest.raises(model.ModelError):
+            model.calibrated_dies(bad, nominal, 0.7)
+
+
 # ---------------------------------------------------------------- trim codes from the sweep
 def sweep_params(icp4=80e-6):
     v = np.array([0.1, 0.35, 0.6])
