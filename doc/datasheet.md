@@ -1078,7 +1078,12 @@ counted edge, with FB low and 1 ns or more from its edges. REF comes through two
 each reset and the static controls through one. Run tr's maximum step is 2 ps, because the
 modulator link's adc_bridge samples FB at the simulator's time points; run settle's is 3.5 ps
 (at 5 ps ngspice stalled at the PFD's reset release at ff; at 3 ps it stalled at tt, 265 ns in,
-once the bias's start-up was ended by a timer), and a run settle that stops is run again at 3 ps. The two runs go side by side, one ngspice thread each.
+once the bias's start-up was ended by a timer), and a run settle that stops is run again at 3 ps.
+Run settle reads no supply current, so its supplies are vdd behind 1 mOhm in Norton form: with
+ideal sources the balanced pump's deck stopped at some of REF's edges, where the step fell to
+about 1e-21 s and the sources' branch currents did not converge (doc/failures.md); run tr keeps
+ideal sources, since it reads the IP's power from them. The two runs go side by side, one ngspice
+thread each.
 
 The modulator reaches the transistors through a link: FB passes a kit inverter (the logic's
 clock-pin gate, so that FB carries a real load) into an adc_bridge and d_cosim running

@@ -410,6 +410,19 @@ deck and corner that showed them.
   stopped at the same edge. Cause of the cost: most drawn dies found no operating point from
   ngspice's own start (5 CPU-minutes of gmin and source stepping lost a deck at tt) and ran again
   from 0 V (3 to 11 CPU-minutes). Fixes: see the next two entries.
+- **Run settle stopped at REF's edges with the balanced pump.** The CI's tt deck, cut to 48 ns
+  under Gear's method, stopped at the same REF edge (47.518 ns) every time ('trouble with node
+  vdrv#branch'); the trapezoidal rule took steps down to 1.5e-21 s there and sometimes came
+  through. With the former pump (158 lines) the same deck took no step under 10 fs. Fix: run
+  settle, which reads no supply current, has its supplies as vdd behind 1 mOhm in Norton form;
+  the Gear deck then runs through (steps still fall to 1e-21 s at that edge and recover). A
+  10 ps maximum step still stops (29.7 ns in, 'cause unrecorded'), so the step stays 3.5 ps.
+- **A drawn die's decks spent minutes finding no operating point.** Fix: each drawn die's deck
+  starts from the nominal die's operating point of the same deck (.nodeset on every node, from an
+  `op` run of the nominal deck, about 4 s): seed 4's first calibration deck at tt then converges
+  in 0.35 s against 5 minutes of failed gmin and source stepping; seeds 4 and 6 and the nominal
+  die took 2.7 CPU-minutes in all (benches/cp_seeds.py standalone, tt), with the same codes
+  and currents as from 0 V (seed 4: code 35, UP/DN -1.50 % against -1.52 %).
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
