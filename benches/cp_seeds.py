@@ -177,23 +177,30 @@ CAL_DWELL = 12e-9                     # each code held this long in the calibrat
                                       # settles within 0.5 mV (1/12 of a step) in under 9 ns at tt
 CAL_READ = 1e-9                       # csense and cref read as the mean over a dwell's last ns
 CAL_STEP = 50e-12                     # maximum time step of the calibration deck
+CALEN_AT = 0.5e-9                     # calen rises this long after the deck's start, from the pump
+                                      # at rest (its balance closed), as the logic raises it
+CALEN_LEAD = 2e-9                     # and the codes' dwells begin this long after the start
 COLD_START = 400e-9                   # a die with no operating point starts from 0 V (uic): the
                                       # bias's start-up and the balance settle in this long first
 
 
 def cal_deck(c, text, seed, codes, trim=CP_CODE, start=0.0):
-    """One die's calibration: hutil_bias and hutil_cp drawn, hold and calen high, trim code trim,
-    the calibration code stepped through codes (each held CAL_DWELL, each bit through its own
-    kit inverter, as the logic's outputs), from the operating point at the first code, or with
-    start > 0 from every node at 0 V with the first code held start longer; csense and cref
-    written."""
+    """One die's calibration: hutil_bias and hutil_cp drawn, hold high, trim code trim; from the
+    pump at rest (calen low, both sources on dum, the balance closed) calen rises CALEN_AT after
+    the start, and from CALEN_LEAD the calibration code steps through codes (each held
+    CAL_DWELL, each bit and calen through its own kit inverter, as the logic's outputs); from the
+    operating point at the first code, or with start > 0 from every node at 0 V with the first
+    code held start longer; csense and cref written. The dwells begin at start + CALEN_LEAD.
+    At calen's operating point the balance's amplifier runs open (dum has no current), which at
+    ff, -40 C met no operating point on most drawn dies."""
     pins = ports(text, "hutil_cp")
     cells, bname, cname = die_cells(text, seed)
     if not codes:
         raise SeedError("no codes for the calibration deck")
     for code in codes:
         cal_bits(code)
-    t_stop = start + len(codes) * CAL_DWELL
+    t0 = start + CALEN_LEAD
+    t_stop = t0 + len(codes) * CAL_DWELL
     d = [f"* hutil_cp calibration, die {seed if seed is not None else 'nominal'}, trim code {trim}, "
          f"codes {' '.join(map(str, codes))}, corner {c['name']}", hb.includes(),
          hb.kit_cells([INV2]), cells, "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}",
@@ -204,14 +211,18 @@ def cal_deck(c, text, seed, codes, trim=CP_CODE, start=0.0):
         pts = [f"0 {{{1 - lv[0]}*vdd}}"]                  # the inverter's input: the complement
         for j in range(1, len(codes)):
             if lv[j] != lv[j - 1]:
-                t = start + j * CAL_DWELL
+                t = t0 + j * CAL_DWELL
                 pts += [f"{t:.4e} {{{1 - lv[j - 1]}*vdd}}", f"{t + EDGE:.4e} {{{1 - lv[j]}*vdd}}"]
         d += [f"vs_cal{k} si_cal{k} 0 pwl({' '.join(pts)})",
               f"xs_cal{k} 0 vdd si_cal{k} cal{k} {INV2}", f"cwc{k} cal{k} 0 {{cwire}}"]
-    lv = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 1, "fast": 0, "calen": 1,
+    t_en = start + CALEN_AT
+    d += [f"vs_calen si_calen 0 pwl(0 {{vdd}} {t_en:.4e} {{vdd}} {t_en + EDGE:.4e} 0)",
+          f"xs_calen 0 vdd si_calen calen {INV2}", "cwcen calen 0 {cwire}"]
+    lv = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 1, "fast": 0,
           **{f"trim{k}": (trim >> k) & 1 for k in range(3)}}
     nets = {"vdd": "vdd_ip", "vss": "0", "vbn": "vbn", "vbp": "vbp", "vmid": "vmid", "out": "out",
-            "csense": "csense", "cref": "cref", **{f"cal{k}": f"cal{k}" for k in range(CAL_BITS)}}
+            "csense": "csense", "cref": "cref", "calen": "calen",
+            **{f"cal{k}": f"cal{k}" for k in range(CAL_BITS)}}
     nets.update({p: _pin_net(v) for p, v in lv.items()})
     missing = [p for p in pins if p not in nets]
     if missing:
@@ -220,7 +231,10 @@ def cal_deck(c, text, seed, codes, trim=CP_CODE, start=0.0):
           "Xcp " + " ".join(nets[p] for p in pins) + f" {cname}",
           "cout out 0 {cscale*2p}", "cwo out 0 {cwire}", "cws csense 0 {cwire}",
           "cwr cref 0 {cwire}",
-          ".options method=trap rshunt=1e10", ".control", "save csense cref",
+          # Gear's method: under the trapezoidal rule the static-level kit inverter's extracted
+          # node (xhi.n_m0_d) stopped the run at calen's and the codes' edges on most drawn dies
+          # at ff, -40 C; the dwells' reads are quasi-static
+          ".options method=gear rshunt=1e10", ".control", "save csense cref",
           f"tran 1p {t_stop:.4e} 0 {CAL_STEP:g}" + (" uic" if start > 0 else ""),
           "wrdata cal.dat v(csense) v(cref)",
           hb.end_marker().strip(), ".endc", ".end", ""]
@@ -416,16 +430,18 @@ def run_started(make, name, folder, nominal=None):
             hb.run(deck, name, folder)
         except hb.BenchError:
             # from 0 V at ff, -40 C the kit inverters' extracted nodes stalled the trapezoidal
-            # rule at a code's edge: once more under Gear's method
+            # rule at a code's edge, and the nominal die under Gear's method at the default
+            # tolerances too: once more under Gear's method at reltol 1e-4 and chgtol 1e-16,
+            # with which it ran through
             text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-            if "Timestep too small" not in text or "method=trap" not in deck:
+            opts = re.search(r"^\.options method=(trap|gear)\b", deck, re.M)
+            if "Timestep too small" not in text or not opts:
                 raise
             os.replace(log, os.path.join(folder, f"{name}.stalled.log"))
-            print(f"note: {folder}/{name}: stalled from 0 V; run again under Gear's method",
-                  file=sys.stderr)
-            # the nominal die at ff stalled under Gear's method at the default tolerances too, and
-            # ran through with reltol 1e-4 and chgtol 1e-16
-            hb.run(deck.replace("method=trap", "method=gear reltol=1e-4 chgtol=1e-16"), name, folder)
+            print(f"note: {folder}/{name}: stalled from 0 V; run again under Gear's method at "
+                  "reltol 1e-4", file=sys.stderr)
+            hb.run(deck[:opts.start()] + ".options method=gear reltol=1e-4 chgtol=1e-16"
+                   + deck[opts.end():], name, folder)
         return COLD_START
 
 
@@ -439,7 +455,7 @@ def die_margins(c, text, seed, folder):
         start = run_started(lambda st: cal_deck(c, text, seed, list(codes), start=st), "cal", sub,
                             None if seed is None else
                             lambda st: cal_deck(c, text, None, list(codes), start=st))
-        cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes), start)
+        cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes), start + CALEN_LEAD)
         return list(cr - cs - CMP_OFFSET)
     return measure_codes
 
