@@ -107,6 +107,8 @@ def ports(text, cell):
 # ---------------------------------------------------------------- charge pump: calibration
 CAL_BITS = 6
 CAL_CODES = 1 << CAL_BITS
+CAL_BASE = 16                         # the pump's law: DN at code c is (CAL_BASE + c) units of B's
+                                      # current, always-on base included (hutil_cp's calibration bank)
 CMP_OFFSET = 0.0                      # V, the comparator's offset taken as 0 (bench cmp measures it)
 MM_T_ON = 1.0e-9                      # UP and DN (copy a) or DN alone (copy b) turn on
 MM_T_READ = (2.5e-9, 3.5e-9)          # currents read as the mean over this interval
@@ -174,7 +176,8 @@ def _pin_net(level):
 
 
 CAL_DWELL = 12e-9                     # each code held this long in the calibration deck: csense
-                                      # settles within 0.5 mV (1/12 of a step) in under 9 ns at tt
+                                      # settles within 0.5 mV (under 1/8 of a step at any code)
+                                      # in under 9 ns at tt
 CAL_READ = 1e-9                       # csense and cref read as the mean over a dwell's last ns
 CAL_STEP = 50e-12                     # maximum time step of the calibration deck
 COLD_START = 400e-9                   # a die with no operating point starts from 0 V (uic): the

@@ -1111,6 +1111,15 @@ def characterise(c, pool):
     return out
 
 
+def pump_law_params(cal):
+    """The model's code law from the pump's, (CAL_BASE + c)/(CAL_BASE + c0) of the current at the
+    nominal die's code c0 = cal, at which every deck measures the pump: written as the model's
+    1 + s (c - c0) with s = 1/(CAL_BASE + c0), which is the same law."""
+    if not (isinstance(cal, (int, np.integer)) and 0 <= cal < cp_seeds.CAL_CODES):
+        raise ModelError(f"the nominal die's code {cal!r} is not a code")
+    return {"cp_cal_nominal": int(cal), "cp_cal_step": 1.0 / (cp_seeds.CAL_BASE + int(cal))}
+
+
 def model_params(c, m):
     """The model's parameter file entries from characterise()'s results."""
     v_cp, cur = m["cp"]
@@ -1120,7 +1129,7 @@ def model_params(c, m):
     p = {"f_ref": 1 / T_REF, "vdd": c["vdd"], "t_rst": m["t_rst"], "cp_cal_code": m["cal"],
          # the charge at zero lag less what the reset pulse's overlap of UP and DN gives
          "q_sw": m["q"][0] - (i_up - i_dn) * m["t_rst"] - np.interp(mid, v_cp, cur[("off", 0, 4)]) * T_REF,
-         "cp_v": v_cp, "cp_off": cur[("off", 0, 4)]}
+         "cp_v": v_cp, "cp_off": cur[("off", 0, 4)], **pump_law_params(m["cal"])}
     for (side, gear, code), i in cur.items():
         if side != "off":
             p[f"cp_{side}_{'fast' if gear else 'normal'}_{code}"] = i

@@ -682,6 +682,18 @@ def test_scaled_table_from_measured_points_keeps_them_and_the_shape_between():
         model.scaled_table(table, hot, lv, (0, 8, 4))                 # not rising
 
 
+def test_pump_law_params_give_the_pumps_law():
+    # nominal die at code 12: (16 + c)/28 of the current at 12, as 1 + s (c - 12)
+    p = model.pump_law_params(12)
+    assert p["cp_cal_nominal"] == 12 and p["cp_cal_step"] == pytest.approx(1 / 28)
+    law = [1 + p["cp_cal_step"] * (c - 12) for c in (0, 12, 63)]
+    assert law == pytest.approx([16 / 28, 1.0, 79 / 28])
+    assert model.pump_law_params(20)["cp_cal_step"] == pytest.approx(1 / 36)     # not 1/28
+    for bad in (-1, 64, 12.5, None):
+        with pytest.raises(model.ModelError):
+            model.pump_law_params(bad)
+
+
 def test_pump_die_params_from_calibrated_seeds():
     v = np.array([0.15, 0.35, 0.55])
     up = np.array([[80e-6 * (5 + c) / 9] * 3 for c in range(8)])
