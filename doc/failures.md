@@ -368,23 +368,38 @@ deck and corner that showed them.
   calibrated reference (vcp = pd - 10 uA x 8 k with pd at the UP sources' density; vcn = a diode at
   the DN sources' density + 10 uA x 8 k, its current a copy of pd), so the main devices' Vds is a
   calibrated current times a resistor on every die.
-- **UP/DN over 5 % on one die at ss (open).** After calibration, cp seeds at ss (125 C) read
-  -5.23 % on seed 4 and -1.2 to -3.9 % on the others, -1.58 % on the nominal die (UP low at out,
-  steady over the read; tt: 1.52 % worst, nominal -0.02 %). Cause, not yet shown: the balance holds
-  UP = DN at dum, which sits at out plus A3's offset, systematic and drawn (A3's input pairs are
-  single two-fin lines), and the sources' output conductance at 125 C turns that into current.
-  Fix proposed, not run: A3's input pairs split into lines, and its systematic offset read on the
-  nominal die at ss.
-- **The code's range short at ff (open).** cp seeds at ff (-40 C): seeds 2 and 6 end the search at
-  63 still too small; seed 6 reads Icp x R1 -15.5 % (row -15 %), seed 2 -1.1 % (ff's target sits
-  5 % above nominal, vdd/2 over rcal at 0.735 V). At tt the same dies took codes 47 and 57. Cause:
-  the uncalibrated current spreads more cold, since a line's draw moves a weak-inversion current by
-  25 mV/(n UT) and UT is 20 mV at -40 C; the chain's undegenerated links (the bias's Iref with
-  A1's offset and its 8 Npr lines, the pump's 9 legs on vbp, the vgn diode against the DN
-  sources) carry it; seed 6 needs about 2.5x the current at code 20. Fix proposed, not run: a
-  seventh bit at the same law (0.55x to 3.4x, the same steps), or the six bits' base lowered with
-  the nominal die's code (base 16, nominal at 12: 0.57x to 2.8x, 6 % steps at code 0); and the cause
-  cut by a degenerated input stage in the pump.
+- **UP/DN over 5 % on one die at ss.** After calibration, cp seeds at ss (125 C) read -5.23 % on
+  seed 4 and -1.2 to -3.9 % on the others, -1.58 % on the nominal die (UP low at out; tt 1.52 %
+  worst). Cause, shown on operating points at rest (out held at vdd/2): dum sat 91 mV below out on
+  seed 4 (+7 mV on the nominal die), A3's offset; the balance holds UP = DN at dum, and the
+  sources' output conductance turns dum's distance from out into current (0.04 to 0.06 % a mV at
+  ss over the dies). A3's inputs, loads and mirrors were single two-fin lines, and in weak
+  inversion a load's or mirror's draw counts at the input as much as an input's. (a) Attempt: each of them split into four two-fin lines:
+  dum's offset over seeds 1 to 8 at ss still 37 mV rms (-61 to +51 mV); with draws on a subset
+  alone, the loads and mirrors gave 28 mV rms and the inputs 15, the rest of the pump under 2.
+  (b) Fix: the loads and mirrors on 40 k source resistors (76 to 84 mV, gm R about 2.3 at tt, so a
+  load's draw reaches the input 3.3 times smaller) and the inputs in eight lines a side: 17 mV rms
+  (-29 to +16 mV). cp seeds then read UP/DN 3.23 % worst at ss, 0.42 % at tt, 0.21 % at ff.
+- **UP low at out by about 1.7 % at ss on every die (open, inside the 5 % target).** After the fix
+  above, ss reads -1.40 to -3.23 % over seeds 1 to 8 and -1.72 % on the nominal die, whose dum sits
+  2 mV from out. Cause, shown: the fast legs, off while not fast, leak into dum through their
+  switches, which stay on the dummy side (UP's 288 off cascode fins more than DN's 192 at 125 C),
+  and the balance takes the leak as current: the nominal die at ss, code 10, with the fast legs
+  removed reads 0.00 % (standalone mismatch deck). tt and ff read -0.06 and +0.02 % on the nominal
+  die. Not mended: the fast legs' main gates could be pulled off while not fast (two off devices
+  in series), or the fast switches could follow the normal ones (their kicks then land on out in
+  normal gear); either changes fast gear, which only bench loop and bench model judge.
+- **The code's range short at ff.** cp seeds at ff (-40 C): seeds 2 and 6 ended the search at 63
+  still too small; seed 6 read Icp x R1 -15.5 % (row -15 %) and needed about 2.5x the current at
+  code 20. Cause: the uncalibrated current spreads more cold, since a line's draw moves a
+  weak-inversion current by 25 mV/(n UT) and UT is 20 mV at -40 C; the chain's undegenerated links
+  (the bias's Iref with A1's offset and its 8 Npr lines, the pump's 9 legs on vbp, the vgn diode
+  against the DN sources) carry it. Fix: the law's base lowered from 24 to 16 units and B from 22
+  to 14 lines, (16 + code)/14 of B's current, so that the nominal die sits at code 12 (80 uA at
+  trim 4) and the code reaches 0.57x to 2.82x of it (steps 6.3 % at code 0, 3.6 % at 12, 1.3 % at
+  63). cp seeds: codes 6 to 43 at ff (code 63 gives 34 % more than seed 6 takes), 6 to 37 at tt,
+  5 to 30 at ss, none saturated; the nominal die at 12 (tt, ff) and 10 (ss). The cause is not cut:
+  a degenerated input stage in place of the 9 legs on vbp would narrow the spread further.
 - **Dies without an operating point cost most of the seeds' time at ff.** At ff (-40 C) most
   dies' decks found no operating point and ran from 0 V, some 4 CPU-minutes a deck. Not mended: a
   .nodeset from the nominal die's operating point, or a shorter cold start, would cut it.
