@@ -4,9 +4,10 @@ A pump die is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck: its c
 the logic's rule from transient ladders of codes, then UP and DN at mid-window at the code found.
 Standalone (python3 benches/cp_seeds.py [SEEDS], signoff's corner variables set) it prints a table.
 
-Cost: the pump's eight dies and the nominal die about 20 CPU-minutes at ss (7 minutes on three
-cores); a deck without an operating point runs again from 0 V, about 4 CPU-minutes more (most
-dies at ff, -40 C). pfd_seeds: 97 s of CPU at tt.
+Cost: the pump's eight dies and the nominal die 574 CPU-seconds at tt (3.5 minutes on three
+threads, machine shared; 676 transistor lines a pump); a deck that stalls at a code's edge runs
+again from 0 V, about 4 CPU-minutes more (six of nine dies at ff, -40 C). pfd_seeds: 97 s of CPU
+at tt.
 """
 import hashlib
 import os
@@ -23,8 +24,8 @@ import junctions  # noqa: E402
 
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
-DIE_CORNERS = ("tt",)                 # bench model runs the pump's dies here alone (about 20
-                                      # CPU-minutes a corner); run standalone for ss and ff
+DIE_CORNERS = ("tt",)                 # bench model runs the pump's dies here alone (about 10
+                                      # CPU-minutes at tt, more at ff); run standalone for ss and ff
 BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
@@ -177,7 +178,7 @@ def _pin_net(level):
 
 CAL_DWELL = 12e-9                     # each code held this long in the calibration deck: csense
                                       # settles within 0.5 mV (under 1/8 of a step at any code)
-                                      # in under 9 ns at tt
+                                      # in under 10 ns at tt, within 2 mV in under 11 ns at ss
 CAL_READ = 1e-9                       # csense and cref read as the mean over a dwell's last ns
 CAL_STEP = 50e-12                     # maximum time step of the calibration deck
 COLD_START = 400e-9                   # a die with no operating point starts from 0 V (uic): the

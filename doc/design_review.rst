@@ -612,7 +612,7 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - The 3-bit trim (11 % steps) cannot absorb 0.16x to 3.4x, and calibrating at the pump's
        settling time would cost 0.4 us of a cold start.
      - high
-     - A 6-bit code icp_cal, (24 + code)/22 of the current at code 20 (0.55x to 1.98x), found by
+     - A 6-bit code icp_cal, (16 + code)/28 of the current at code 12 (0.57x to 2.82x), found by
        hutil_cpcal's successive approximation beside the band search at trim code 4 (216 to 252
        REF cycles inside SEARCH's 360: no start-up time); with calen the DN current flows from
        vdd through rcal into csense, decided against cref = vdd/2 of two equal resistors, so

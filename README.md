@@ -54,7 +54,7 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | 10 % hops with the stored band, to within 1 MHz | 0.37 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.84 and 0.78 us at most) |
 | charge pump settling after en (sequencer waits 384 ns) | 218 ns | bench model (transistors) |
 | charge pump in fast gear at both window ends (4 x normal) | 303 to 322 uA | bench model (transistors) |
-| charge pump UP/DN mismatch under 25 mV per transistor, bias drawn too, seeds 1 to 8, after calibration (worst) | 1.52 % at tt; Icp x R1 -2.57 to -0.03 % of nominal; ss and ff: datasheet | bench model at tt on e3bc0de (transistors, one drawn bias and pump a die); cp seeds at ss and ff |
+| charge pump UP/DN mismatch under 25 mV per transistor, bias drawn too, seeds 1 to 8, after calibration (worst) | 0.42 % at tt, 3.23 % at ss, 0.21 % at ff; Icp x R1 -4.96 to -0.83 % of nominal at tt (ss -8.75 to -6.68, ff -1.06 to +4.93); codes 5 to 43, none at an end | benches/cp_seeds.py standalone at tt, ss and ff on the pump of 6ee6e92 (transistors, one drawn bias and pump a die) |
 | random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.37 ps (ss 6.46, ff 3.04) | bench model: ISF and .noise by source through the loop model |
 | modulator quantisation jitter (deterministic, apart) | 4.21 ps | bench model: noiseless loop model run (same run) |
 | output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.69 GHz (-40 C), 0.89 to 5.49 GHz (125 C) | bench vco, transistors |

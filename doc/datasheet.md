@@ -356,21 +356,27 @@ nominal) and the calibration code cal = 32 cal5 + ... + cal0 found at start-up.
 
 DN's magnitude. Nine one-fin PMOS copies of the bias's vbp give about 10 uA into an NMOS diode A;
 a trim bank of NMOS units on A (5 + trim of them) feeds a PMOS diode B; a calibration bank of PMOS
-units on B (24 + cal of them) feeds the NMOS reference diode vgn, which the DN sources copy eight
-times. Every unit and diode line of A, the trim bank, B and the calibration bank is one fin, and
+units on B (16 + cal of them, B itself 14 lines) feeds the NMOS reference diode vgn, which the DN
+sources copy eight times. Every unit and diode line of A, the trim bank, B and the calibration bank is one fin, and
 each group has a source resistor that drops 0.1 V, so that a line's 25 mV of mismatch moves its
 current by about 15 % rather than the 36 % of a bare line in weak inversion, and averages over the
 group's lines. The two banks set ratios in two mirror stages, so trim and code multiply:
-Icp = Iref x 9/8 x (5 + trim)/18 x (24 + cal)/22 x 8 nominally, 80 uA at trim 4, cal 20. Codes
-0 to 63 give 0.55 to 1.98 times the current at code 20; a step is 1/(24 + cal), 4.2 % at code 0,
-2.3 % at 20, 1.1 % at 63.
+Icp = Iref x 9/8 x (5 + trim)/18 x (16 + cal)/14 x 8 nominally, 80 uA at trim 4, cal 12. Codes
+0 to 63 give 0.57 to 2.82 times the current at code 12; a step is 1/(16 + cal), 6.3 % at code 0,
+3.6 % at 12, 1.3 % at 63. The base of 16 units, not 24, puts the nominal die low in the code, so
+that the dies whose uncalibrated current falls furthest (at ff, -40 C, where a line's draw moves a
+weak-inversion current most) still reach it.
 
 UP balanced against DN. At rest both sources flow into a dummy node dum, which has no other DC
 path (100 Mohm to out), so it integrates UP - DN on 6 pF. Amplifier A3 (NMOS- and PMOS-input
 halves, 4 uA tails, + input dum, - input out) drives the UP sources' gate vgp through rz (4 k) and
 cc (8 pF) from pd, a PMOS diode carrying a copy of the reference at the UP sources' density: at DC
 UP equals DN on the real output devices, with dum at out less A3's offset, which enters only
-through the sources' output conductance; a change of trim or code moves pd, and UP with it, at
+through the sources' output conductance. A3's input pairs are eight two-fin lines a side, and its
+loads and mirrors four lines each on 40 k source resistors (76 to 84 mV at tt, about 2.3 times a
+line's 1/gm), so that a load's draw reaches the input 3.3 times smaller: dum's offset from out at
+ss over seeds 1 to 8 fell from about 37 mV rms (four-line inputs, bare loads) to 17 mV rms
+(operating points at code 12, development runs); a change of trim or code moves pd, and UP with it, at
 once. The loop crosses near 15 MHz in normal gear (about 60 in fast gear, where the fast legs join
 both sides at rest). The cascode gates come from the same calibrated reference: vcp = pd less
 10 uA x 8 k, and vcn = an NMOS diode at the DN sources' density plus 10 uA x 8 k, so the main
@@ -637,8 +643,9 @@ The model is C++, event-driven, around the Verilated logic; bench model measures
   stays high for one OUT2 period.
 - Charge pump's magnitude code c (icp_cal): both currents times g (1 + s (c - c0)), with the
   die's gain g, the step s and the nominal code c0 from the parameter file (cp_die_gain,
-  cp_cal_step, cp_cal_nominal; 1, 0.02 and 32 where the file leaves them out, as bench model's
-  files do). At cal_clk's rise with cal_en, hold and en high the comparator answers
+  cp_cal_step, cp_cal_nominal; 1, 0.02 and 32 where the file leaves them out, as the logic
+  bench's stored file does). Bench model writes c0 as the nominal die's code at the corner and
+  s = 1/(16 + c0): the pump's own law, (16 + c)/(16 + c0) of the current at c0. At cal_clk's rise with cal_en, hold and en high the comparator answers
   g (1 + s (c - c0)) > 1 + e (cp_cal_offset e, 0 by default) and holds it; a rise within
   cp_cal_settle of a code change is counted as an early decision.
 - Logic: hutil_ctrl on REF and FB edges, or pins set directly with hutil_mash11 giving M.
@@ -1152,26 +1159,38 @@ mid-window at the code found (Design of the blocks, Loop model (bench model)). I
 
 | corner | UP/DN mismatch, worst of seeds 1-8 | Icp x R1 against nominal | codes found | saturated | nominal die's code | run |
 |---|---|---|---|---|---|---|
-| tt | 1.52 % (seed 4) | -2.57 to -0.03 % | 10 to 57 | 0 of 8 | 20 | `signoff sim ... model --corner tt` on e3bc0de |
-| ss | 5.23 % (seed 4; nominal die -1.58 %) | -9.65 to -5.71 % | 10 to 57 | 0 of 8 | 21 | benches/cp_seeds.py standalone at ss on 9cbf73d |
-| ff | 0.89 % (seed 4) over seeds 2 to 7 | -15.54 % (seed 6, saturated) to +4.20 % | 26 to 63 | 2 of 6 run (seeds 2 and 6) | not read | benches/cp_seeds.py standalone at ff on 9cbf73d (seeds 2, 3, 5, 6) and be37caf (4, 7) |
+| tt (25 C) | 0.42 % (seed 4; nominal die -0.06 %) | -4.96 to -0.83 % | 6 to 37 | 0 of 8 | 12 | benches/cp_seeds.py standalone at tt on bbf9ce5 |
+| ss (125 C) | 3.23 % (seed 1; nominal die -1.72 %) | -8.75 to -6.68 % | 5 to 30 | 0 of 8 | 10 | benches/cp_seeds.py standalone at ss on 6ee6e92 |
+| ff (-40 C) | 0.21 % (seed 4; nominal die +0.02 %) | -1.06 to +4.93 % | 6 to 43 | 0 of 8 | 12 | benches/cp_seeds.py standalone at ff on bbf9ce5 |
 
-At ff (-40 C) seed 1's calibration deck stopped ('timestep too small' on a kit inverter's node at
-a code's edge, from 0 V under both the trapezoidal rule and Gear's method), so that die was not
-judged; seed 8 and the nominal die were not read in that run. With a stalled deck's Gear retry at
-reltol 1e-4 and chgtol 1e-16 the nominal die at ff calibrates to code 20 (bench model at ff,
-development run on the merged revision). Per die at ff, seeds 2 to 7:
-mismatch +0.14, -0.34, -0.89, +0.37, +0.29, -0.24 %; Icp x R1 -1.06 (saturated at 63), +3.95,
-+4.12, +4.20, -15.54 (saturated at 63), +3.91 %; codes 63, 30, 44, 26, 63, 32. Per die at ss,
-seeds 1 to 8: mismatch -2.97, -1.22, -3.49, -5.23, -1.67, -1.74, -3.87, -1.66 %; Icp x R1 -7.74,
--5.71, -7.16, -9.65, -6.90, -6.77, -7.36, -6.78 %; codes 33, 44, 29, 39, 23, 57, 28, 10; the
-nominal die -1.58 %, code 21. ss and ff's Icp x R1 follow vdd/2 (0.665 and 0.735 V against 0.7).
+The pump is that of 6ee6e92 in all three runs (bbf9ce5 changes only a planted fault's patch):
+the law (16 + code)/14 and A3's inputs in eight lines a side, its loads and mirrors degenerated
+(Charge pump (hutil_cp)). Per die, seeds 1 to 8:
 
-Per die at tt (same run), seeds 1 to 8: mismatch -0.28, +0.12, -0.59, -1.52, +0.44, +0.17, -0.57,
--0.04 %; Icp x R1 -1.52, -0.03, -0.94, -1.75, -0.16, -1.73, -0.44, -2.57 %; codes 35, 47, 26, 35,
-21, 57, 26, 10. Seed 6 found no operating point and ran from 0 V.
+| corner | mismatch % | Icp x R1 % | code |
+|---|---|---|---|
+| tt | -0.38, +0.11, -0.12, -0.42, -0.06, -0.34, -0.10, -0.01 | -3.20, -1.12, -2.41, -1.58, -0.95, -0.83, -4.96, -1.48 | 21, 29, 15, 20, 14, 37, 15, 6 |
+| ss | -3.23, -1.40, -2.62, -3.17, -2.59, -2.73, -2.86, -1.49 | -8.27, -8.75, -7.92, -7.19, -6.68, -7.37, -7.12, -7.26 | 17, 23, 14, 19, 12, 30, 15, 5 |
+| ff | -0.20, +0.20, -0.02, -0.21, -0.02, -0.12, +0.08, -0.05 | +1.20, +4.93, +3.23, +2.59, +3.10, +4.47, -1.06, +3.79 | 25, 34, 15, 20, 14, 43, 15, 6 |
 
-The same run's rows at tt on the nominal die at code 20: bandwidth 6.50 to 6.74 MHz, peaking 0.86
+Nominal die: tt -0.06 %, -1.35 %, code 12; ss -1.72 %, -8.33 %, code 10; ff +0.02 %, +2.01 %,
+code 12. Every die's code lies inside the range with room: the highest, seed 6 at ff (code 43),
+takes 0.75 of code 63's current, the lowest, seed 8 (code 6), 1.38 of code 0's. ss and ff's
+Icp x R1 follow vdd/2 (0.665 and 0.735 V against 0.7); the search keeps the largest code not too
+large, so a die sits up to a step (3 to 6 % at these codes) below its target, besides what the
+nominal die reads (-1.35 % at tt). ss's UP/DN leans
+negative on every die by about 1.7 %: the fast legs' leakage into dum at 125 C, which the balance
+takes as current (the nominal die at ss with the fast legs removed reads 0.00 %; not mended,
+inside the 5 % target). At ff, six of the nine dies' ladder decks stalled at a code's edge and
+ran again from 0 V under Gear's method (the known trap). Cost: the tt run took 9.6 CPU-minutes
+for the eight dies and the nominal one (3.5 minutes on three threads, machine shared); the pump
+now has 676 transistor lines.
+
+Before this law and A3 (the law (24 + code)/22, A3's devices single lines; bench model at tt on
+e3bc0de, cp seeds standalone at ss on 9cbf73d and at ff on 9cbf73d and be37caf): UP/DN 1.52 % at
+tt, 5.23 % at ss (seed 4), at ff seeds 2 and 6 at code 63 still short (seed 6 Icp x R1 -15.54 %).
+
+Bench model at tt on e3bc0de (the law and A3 before these), on the nominal die at code 20: bandwidth 6.50 to 6.74 MHz, peaking 0.86
 to 0.93 dB, cold start 2.454 us, hops 0.352 to 0.684 us (divider never out of lock), jitter
 4.26 ps; the pump's settling after en 188.8 ns (sequencer waits 384 ns), after hold 0 ns; held
 VCTRL's error 1.39 to 1.48 mV; Icp 76.3 to 79.9 uA at the window's ends, fast gear 305 to 319 uA;
@@ -1180,11 +1199,14 @@ balance and the calibration): the pump has 628 transistor lines, and each die of
 three to four calibration runs and one at its code, a die without an operating point some
 4 CPU-minutes more.
 
-Calibration step: csense settles after a code change within 10.1 ns to 0.5 mV (a step is 7.8 mV
-at code 27), within 8.3 ns to 2 mV, for the search's largest change (32 to 16) on the nominal die
-at tt (the same run's ladder 32, 16, 24, 28, 26, 27); the smaller changes settle in 4.9 to 9.2 ns.
-The logic can give each step four REF cycles (16 ns). The range: code 0 to 63 give 0.55 to 1.98
-times the current at code 20, a step of 1/(24 + code): 4.2 % at code 0, 2.3 % at 20, 1.1 % at 63.
+Calibration step: on the nominal die at tt (cp seeds standalone on bbf9ce5, its ladder 32, 16,
+8, 12, 14, 13 at 12 ns a code) csense comes within 0.5 mV of its value at the code's end in 9.6 ns
+and within 2 mV in 7.9 ns after the search's largest change (32 to 16, 148 mV; a step is 12.6 mV
+at code 13), the smaller changes within 0.5 mV in 7.1 to 9.9 ns; at ss (on 6ee6e92) within 2 mV
+in 10.4 ns (32 to 16, 112 mV), at ff within 0.5 mV in 8.6 ns. Under the earlier law (bench model
+at tt on e3bc0de) 32 to 16 took 10.1 ns to 0.5 mV.
+The logic can give each step four REF cycles (16 ns). The range: code 0 to 63 give 0.57 to 2.82
+times the current at code 12, a step of 1/(16 + code): 6.3 % at code 0, 3.6 % at 12, 1.3 % at 63.
 
 ### Loop model (bench model)
 
