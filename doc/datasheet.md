@@ -1186,6 +1186,15 @@ ran again from 0 V under Gear's method (the known trap). Cost: the tt run took 9
 for the eight dies and the nominal one (3.5 minutes on three threads, machine shared); the pump
 now has 676 transistor lines.
 
+At the corners' other temperature ends (development runs of benches/cp_seeds.py standalone on the
+same pump): ss at -40 C, codes 6 to 47 (nominal die 14), UP/DN 0.34 % worst, Icp x R1 -7.94 to
+-5.25 %; ff at 125 C, codes 4 to 26 (nominal die 9), UP/DN -1.09 to -3.42 % (the same leakage),
+Icp x R1 +0.93 to +3.78 %; none saturated. The nominal die's hold deck (bench model's form, run
+alone at the nominal die's code, C1 from 0 V): the pump settles 185 ns after en at tt, 303 ns at
+ss and 108 ns at ff (sequencer waits 384 ns), 40 ns after hold at ss and 0 at tt and ff, the held
+VCTRL's error 1.46, 9.40 and 1.87 mV; the pump before these changes read 308 ns, 41 ns and
+9.40 mV at ss in the same deck.
+
 Before this law and A3 (the law (24 + code)/22, A3's devices single lines; bench model at tt on
 e3bc0de, cp seeds standalone at ss on 9cbf73d and at ff on 9cbf73d and be37caf): UP/DN 1.52 % at
 tt, 5.23 % at ss (seed 4), at ff seeds 2 and 6 at code 63 still short (seed 6 Icp x R1 -15.54 %).

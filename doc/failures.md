@@ -386,7 +386,7 @@ deck and corner that showed them.
   switches, which stay on the dummy side (UP's 288 off cascode fins more than DN's 192 at 125 C),
   and the balance takes the leak as current: the nominal die at ss, code 10, with the fast legs
   removed reads 0.00 % (standalone mismatch deck). tt and ff read -0.06 and +0.02 % on the nominal
-  die. Not mended: the fast legs' main gates could be pulled off while not fast (two off devices
+  die; ff at 125 C (development run) reads -1.09 to -3.42 % over the dies. Not mended: the fast legs' main gates could be pulled off while not fast (two off devices
   in series), or the fast switches could follow the normal ones (their kicks then land on out in
   normal gear); either changes fast gear, which only bench loop and bench model judge.
 - **The code's range short at ff.** cp seeds at ff (-40 C): seeds 2 and 6 ended the search at 63
