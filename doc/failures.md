@@ -379,16 +379,24 @@ deck and corner that showed them.
   alone, the loads and mirrors gave 28 mV rms and the inputs 15, the rest of the pump under 2.
   (b) Fix: the loads and mirrors on 40 k source resistors (76 to 84 mV, gm R about 2.3 at tt, so a
   load's draw reaches the input 3.3 times smaller) and the inputs in eight lines a side: 17 mV rms
-  (-29 to +16 mV). cp seeds then read UP/DN 3.23 % worst at ss, 0.42 % at tt, 0.21 % at ff.
+  (-29 to +16 mV). cp seeds then read UP/DN 3.23 % worst at ss, 0.42 % at tt, 0.21 % at ff (the
+  pump of 6ee6e92).
 - **UP low at out by about 1.7 % at ss on every die (open, inside the 5 % target).** After the fix
   above, ss reads -1.40 to -3.23 % over seeds 1 to 8 and -1.72 % on the nominal die, whose dum sits
-  2 mV from out. Cause, shown: the fast legs, off while not fast, leak into dum through their
-  switches, which stay on the dummy side (UP's 288 off cascode fins more than DN's 192 at 125 C),
-  and the balance takes the leak as current: the nominal die at ss, code 10, with the fast legs
-  removed reads 0.00 % (standalone mismatch deck). tt and ff read -0.06 and +0.02 % on the nominal
-  die; ff at 125 C (development run) reads -1.09 to -3.42 % over the dies. Not mended: the fast legs' main gates could be pulled off while not fast (two off devices
-  in series), or the fast switches could follow the normal ones (their kicks then land on out in
-  normal gear); either changes fast gear, which only bench loop and bench model judge.
+  2 mV from out (ff at 125 C, a development run: -1.09 to -3.42 %). Cause, shown: the fast legs,
+  off while not fast, leak into dum through their dummy-side switches, which stay on (UP's 288 off
+  cascode fins more than DN's 192 at 125 C), and the balance takes the leak as current: the
+  nominal die at ss, code 10, with the fast legs removed reads 0.00 % (standalone mismatch deck).
+  Attempt: while not fast both fast switches off and a 2-fin switch a side holding the leg on bo,
+  the hold buffer's copy of out. cp seeds then read -0.67 to +0.23 % at ss (nominal 0.00 %), 0.38 %
+  worst at tt, 0.20 % at ff and 0.49 % at ff, 125 C (codes as before but one die at tt and one at
+  ff a step up); fast gear 303 to 317 uA
+  at tt and the settling after en and hold unchanged. Not kept: bench model's DC deck (run alone
+  at ff, code 12) found no operating point where the sweep enters fast gear at out = 0.1 V
+  ('timestep too small' on a kit inverter's node, case 8), which the pump without the switches
+  passes; reverted. Still open: the same parking with a deck that converges there, or the fast
+  legs' main gates pulled off while not fast (two off devices in series); either changes fast
+  gear, which bench loop and bench model judge.
 - **The code's range short at ff.** cp seeds at ff (-40 C): seeds 2 and 6 ended the search at 63
   still too small; seed 6 read Icp x R1 -15.5 % (row -15 %) and needed about 2.5x the current at
   code 20. Cause: the uncalibrated current spreads more cold, since a line's draw moves a
