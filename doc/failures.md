@@ -390,13 +390,12 @@ deck and corner that showed them.
   Attempt: while not fast both fast switches off and a 2-fin switch a side holding the leg on bo,
   the hold buffer's copy of out. cp seeds then read -0.67 to +0.23 % at ss (nominal 0.00 %), 0.38 %
   worst at tt, 0.20 % at ff and 0.49 % at ff, 125 C (codes as before but one die at tt and one at
-  ff a step up); fast gear 303 to 317 uA
-  at tt and the settling after en and hold unchanged. Not kept: bench model's DC deck (run alone
-  at ff, code 12) found no operating point where the sweep enters fast gear at out = 0.1 V
-  ('timestep too small' on a kit inverter's node, case 8), which the pump without the switches
-  passes; reverted. Still open: the same parking with a deck that converges there, or the fast
-  legs' main gates pulled off while not fast (two off devices in series); either changes fast
-  gear, which bench loop and bench model judge.
+  ff a step up); fast gear 303 to 317 uA at tt and the settling after en and hold unchanged. Not
+  kept: bench model's DC deck (run alone at ff, code 12) found no operating point where the sweep
+  enters fast gear at out = 0.1 V ('timestep too small' on a kit inverter's node, case 8), which
+  the pump without the switches passes; reverted. Still open: the same parking with a deck that
+  converges there, or the fast legs' main gates pulled off while not fast (two off devices in
+  series); either changes fast gear, which bench loop and bench model judge.
 - **The code's range short at ff.** cp seeds at ff (-40 C): seeds 2 and 6 ended the search at 63
   still too small; seed 6 read Icp x R1 -15.5 % (row -15 %) and needed about 2.5x the current at
   code 20. Cause: the uncalibrated current spreads more cold, since a line's draw moves a
