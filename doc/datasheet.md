@@ -1181,7 +1181,9 @@ large, so a die sits up to a step (3 to 6 % at these codes) below its target, be
 nominal die reads (-1.35 % at tt). ss's UP/DN leans
 negative on every die by about 1.7 %: the fast legs' leakage into dum at 125 C, which the balance
 takes as current (the nominal die at ss with the fast legs removed reads 0.00 %; not mended,
-inside the 5 % target). At ff, six of the nine dies' ladder decks stalled at a code's edge and
+inside the 5 % target: parking the legs on bo while not fast read -0.67 to +0.23 % at ss, but
+bench model's DC deck at ff then found no operating point entering fast gear, so it was taken
+back; Design failures, hutil_cp and hutil_bias). At ff, six of the nine dies' ladder decks stalled at a code's edge and
 ran again from 0 V under Gear's method (the known trap). Cost: the tt run took 9.6 CPU-minutes
 for the eight dies and the nominal one (3.5 minutes on three threads, machine shared); the pump
 now has 676 transistor lines.
@@ -1193,7 +1195,10 @@ Icp x R1 +0.93 to +3.78 %; none saturated. The nominal die's hold deck (bench mo
 alone at the nominal die's code, C1 from 0 V): the pump settles 185 ns after en at tt, 303 ns at
 ss and 108 ns at ff (sequencer waits 384 ns), 40 ns after hold at ss and 0 at tt and ff, the held
 VCTRL's error 1.46, 9.40 and 1.87 mV; the pump before these changes read 308 ns, 41 ns and
-9.40 mV at ss in the same deck.
+9.40 mV at ss in the same deck. Bench model's DC deck run alone on the nominal die (trim 4): Icp
+75.8 to 79.3 uA at the window's ends at tt, fast gear 303 to 317 uA; 58.0 to 62.5 and 231 to
+248 uA at ss; 99.4 to 102.7 and 398 to 411 uA at ff. Its PFD and pump deck at tt: reset pulse
+42.0 ps, charge at zero lag -0.077 fC, +-100 ps of lag +7.92 and -8.01 fC.
 
 Before this law and A3 (the law (24 + code)/22, A3's devices single lines; bench model at tt on
 e3bc0de, cp seeds standalone at ss on 9cbf73d and at ff on 9cbf73d and be37caf): UP/DN 1.52 % at
