@@ -24,8 +24,9 @@ import junctions  # noqa: E402
 
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
-DIE_CORNERS = ("tt",)                 # bench model runs the pump's dies here alone (about 10
-                                      # CPU-minutes at tt, more at ff); run standalone for ss and ff
+DIE_CORNERS = ("tt", "ss")           # bench model runs the pump's dies here (about 10 CPU-minutes
+                                      # a corner); at ff, -40 C most dies' decks stall at a code's
+                                      # edge and run again: run standalone there
 BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
@@ -409,44 +410,74 @@ def with_nodesets(deck, lines):
                   flags=re.M)
 
 
+TIGHT = "method=gear reltol=1e-4 chgtol=1e-16"   # a stalled deck's method and tolerances
+
+
+def tightened(deck):
+    """deck under Gear's method at reltol 1e-4 and chgtol 1e-16 in place of its own method."""
+    opts = re.search(r"^\.options method=(trap|gear)\b", deck, re.M)
+    if not opts:
+        raise SeedError("the deck states no integration method to tighten")
+    return deck[:opts.start()] + ".options " + TIGHT + deck[opts.end():]
+
+
+def stalled_in_run(log_text):
+    """True when ngspice stopped with 'timestep too small' after the first time point (the
+    operating point was found), False when it stopped at or before it."""
+    if "Timestep too small" not in log_text:
+        return False
+    return not ("initial timepoint" in log_text or "op failed" in log_text.lower()
+                or "Transient op" in log_text)
+
+
 def run_started(make, name, folder, nominal=None):
     """Runs make(start) from the operating point (start 0). With nominal (the same deck on the
     nominal die), the drawn die's operating point starts from the nominal one's nodes (.nodeset):
     a drawn bias with a drawn pump meets no operating point from ngspice's own start on some dies
     (known-traps; 5 CPU-minutes of gmin and source stepping lost at tt), and from the nominal
-    die's nodes converges in under a second. If ngspice still finds none, again from 0 V with
-    COLD_START first. Returns the start."""
+    die's nodes converges in under a second. A deck that stops after its first time point runs
+    again from the same start under Gear's method at reltol 1e-4 and chgtol 1e-16 (the static-
+    level kit inverter's extracted node stopped it at a code's edge on most dies at ff, -40 C;
+    so tightened, seed 3's deck ran through in 27 s). If ngspice finds no operating point, again
+    from 0 V with COLD_START first, tightened if that stops too. Returns the start."""
     deck = make(0.0)
     if nominal is not None:
         deck = with_nodesets(deck, op_nodesets(nominal(0.0), f"{name}_nominal_op", folder))
+    log = os.path.join(folder, f"{name}.log")
+
+    def log_text():
+        return open(log, errors="replace").read() if os.path.isfile(log) else ""
     try:
         hb.run(deck, name, folder)
         return 0.0
     except hb.BenchError:
-        log = os.path.join(folder, f"{name}.log")
-        text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-        if "initial timepoint" not in text and "Timestep too small" not in text:
+        text = log_text()
+        if "Timestep too small" not in text:
             raise
-        os.replace(log, os.path.join(folder, f"{name}.no_op.log"))
-        print(f"note: {folder}/{name}: no operating point; run again from 0 V", file=sys.stderr)
-        deck = make(COLD_START)
-        try:
-            hb.run(deck, name, folder)
-        except hb.BenchError:
-            # from 0 V at ff, -40 C the kit inverters' extracted nodes stalled the trapezoidal
-            # rule at a code's edge, and the nominal die under Gear's method at the default
-            # tolerances too: once more under Gear's method at reltol 1e-4 and chgtol 1e-16,
-            # with which it ran through
-            text = open(log, errors="replace").read() if os.path.isfile(log) else ""
-            opts = re.search(r"^\.options method=(trap|gear)\b", deck, re.M)
-            if "Timestep too small" not in text or not opts:
-                raise
+        if stalled_in_run(text):
             os.replace(log, os.path.join(folder, f"{name}.stalled.log"))
-            print(f"note: {folder}/{name}: stalled from 0 V; run again under Gear's method at "
-                  "reltol 1e-4", file=sys.stderr)
-            hb.run(deck[:opts.start()] + ".options method=gear reltol=1e-4 chgtol=1e-16"
-                   + deck[opts.end():], name, folder)
-        return COLD_START
+            print(f"note: {folder}/{name}: stalled; run again under Gear's method at reltol 1e-4",
+                  file=sys.stderr)
+            try:
+                hb.run(tightened(deck), name, folder)
+                return 0.0
+            except hb.BenchError:
+                if "Timestep too small" not in log_text():
+                    raise
+        os.replace(log, os.path.join(folder, f"{name}.no_op.log"))
+        print(f"note: {folder}/{name}: no operating point or stalled; run again from 0 V",
+              file=sys.stderr)
+    deck = make(COLD_START)
+    try:
+        hb.run(deck, name, folder)
+    except hb.BenchError:
+        if "Timestep too small" not in log_text():
+            raise
+        os.replace(log, os.path.join(folder, f"{name}.cold_stalled.log"))
+        print(f"note: {folder}/{name}: stalled from 0 V; run again under Gear's method at "
+              "reltol 1e-4", file=sys.stderr)
+        hb.run(tightened(deck), name, folder)
+    return COLD_START
 
 
 def die_margins(c, text, seed, folder):

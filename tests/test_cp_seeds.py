@@ -308,3 +308,22 @@ def test_nodesets_go_before_the_control_block_and_need_one():
     assert out.count(".control") == 1
     with pytest.raises(cs.SeedError):
         cs.with_nodesets("* t\nr1 a 0 1k\n.end\n", [".nodeset v(a)=0.1"])
+
+
+def test_a_stall_after_the_first_point_is_told_from_no_operating_point():
+    mid = 'doAnalyses: TRAN:  Timestep too small; time = 5.0014e-08, timestep = 6.25e-23: trouble'
+    first = 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vdd_ip"'
+    assert cs.stalled_in_run(mid)
+    assert not cs.stalled_in_run(first)
+    assert not cs.stalled_in_run("Note: Transient op failed\n" + mid)
+    assert not cs.stalled_in_run("HUTIL_END\n")
+
+
+def test_tightened_replaces_the_method_and_needs_one():
+    deck = "* t\n.options method=trap rshunt=1e10\n.control\n.endc\n"
+    out = cs.tightened(deck)
+    assert ".options method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e10" in out
+    assert "method=trap" not in out
+    assert cs.tightened(deck.replace("trap", "gear")) == out
+    with pytest.raises(cs.SeedError):
+        cs.tightened("* t\n.options rshunt=1e10\n")
