@@ -5,9 +5,10 @@ the logic's rule from transient ladders of codes, then UP and DN at mid-window a
 Standalone (python3 benches/cp_seeds.py [SEEDS], signoff's corner variables set) it prints a table.
 
 Cost: the pump's eight dies and the nominal die 574 CPU-seconds at tt (3.5 minutes on three
-threads, machine shared; 676 transistor lines a pump); a deck that stalls at a code's edge runs
-again from 0 V, about 4 CPU-minutes more (six of nine dies at ff, -40 C). pfd_seeds: 97 s of CPU
-at tt.
+threads, machine shared; 676 transistor lines a pump), 15.2 CPU-minutes at ff (-40 C), where five
+of the nine dies' second calibration deck stalls at a code's edge and runs again from its
+operating point under Gear's method at reltol 1e-4 (one of them from 0 V). pfd_seeds: 97 s of
+CPU at tt.
 """
 import hashlib
 import os
@@ -24,9 +25,9 @@ import junctions  # noqa: E402
 
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
-DIE_CORNERS = ("tt", "ss")           # bench model runs the pump's dies here (about 10 CPU-minutes
-                                      # a corner); at ff, -40 C most dies' decks stall at a code's
-                                      # edge and run again: run standalone there
+DIE_CORNERS = ("tt", "ss", "ff")     # bench model runs the pump's dies at every corner: about
+                                      # 10 CPU-minutes at tt, 15 at ff (-40 C), where most dies'
+                                      # decks stall at a code's edge and run again tightened
 BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
