@@ -589,11 +589,15 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        divider makes the VCO's periods alternate). The model takes calibrated pump dies
        (pump_dies) and then judges the worst over channels and dies. VCTRL at vmid in lock (R31)
        is not built.
-     - Met on the nominal pump: bench model on 441abbd (development runs), 5.51 to 6.89 MHz at
-       tt, 5.03 to 7.71 MHz at ss, 6.61 to 7.60 MHz at ff, peaking 1.20 dB at most; the model's
-       tests (a flat Kvco/f gives one bandwidth at all 65 channels, a bent curve its least at the
-       bend, the worst in both orders). Over the pump's dies: pending
-       (``review.R32_every_channel``).
+     - Met over the pump's dies: bench model passes cp seeds' eight calibrated dies to the model
+       at every corner (each die's UP and DN at mid-window scaling the nominal pump's curves), and
+       the rows print each channel's worst over the nominal pump and the dies: 5.48 to 7.04 MHz
+       and 1.00 dB at most at tt, 4.89 to 7.67 MHz and 0.85 dB at ss (bench model on 44249f3,
+       development runs); on the nominal pump alone 5.51 to 6.89 / 5.03 to 7.71 / 6.61 to
+       7.60 MHz (441abbd). Tests: the model's (a flat Kvco/f gives one bandwidth at all 65
+       channels, a bent curve its least at the bend, the worst in both orders) and
+       tests/test_model.py's (a die's curves scale by its own UP and DN, not swapped; a missing,
+       repeated or non-positive die fails).
    * - R35: the loop gain scatters tenfold over dies
      - Every current-setting device of the pump and bias one line at l = 20 nm near 1 uA a fin:
        the pump's mean current 0.26x to 2.48x of nominal over seeds 1 to 8 at tt, UP/DN up to
@@ -603,10 +607,12 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        UP - DN, and A3 in PI form sets the UP gate; DN's magnitude from a chain of one-fin lines
        with 0.1 V source resistors, on a 6-bit code that multiplies the trim, calibrated against a
        resistor during SEARCH (R48); hutil_bias drawn in the seeds.
-     - Met at tt: cp seeds in bench model (UP/DN 1.52 % worst, Icp x R1 -2.6 to 0 %; bandwidth
-       and peaking on the nominal die as before). Not met at ss (UP/DN 5.23 % on one die) and ff
-       (two dies beyond the code's reach), cp seeds run standalone: pending
-       (``design.mismatch_seeds``).
+     - Met at tt, ss and ff: UP/DN 0.42 / 3.23 / 0.21 % worst, Icp x R1 -4.96 to -0.83 /
+       -8.75 to -6.68 / -1.06 to +4.93 % after calibration, none at an end of the code
+       (benches/cp_seeds.py standalone on 6ee6e92; bench model's cp seeds at ss on 44249f3 read
+       the same dies); bandwidth and peaking over the dies at every channel (R32). The spur and
+       the model's agreement on the worst die are not rerun: pending
+       (``design.spur_on_worst_die``, ``design.mismatch_seeds``).
    * - R48: the pump's matching cannot be reached by splitting lines, and its calibration had no
        code or time
      - The 3-bit trim (11 % steps) cannot absorb 0.16x to 3.4x, and calibrating at the pump's
@@ -621,9 +627,10 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        an interrupted search stops the calibration (R37). csense settles within 0.5 mV in
        10.1 ns after the largest step (tt).
      - Logic met: make logic-tb (hutil_cpcal_tb, hutil_ctrl_tb), bench logic's cases
-       pump_code_dies and pump_code_out_of_reach, bench reset, bench flow. Circuit: met at tt; the
-       range is short at ff, -40 C, and hutil_top does not instantiate the comparator (pending,
-       ``design.mismatch_seeds``, ``logic.pump_calibration``).
+       pump_code_dies and pump_code_out_of_reach, bench reset, bench flow. Circuit: the code
+       reaches every die of seeds 1 to 8 at tt, ss and ff (codes 5 to 43; ss at -40 C 6 to 47, ff
+       at 125 C 4 to 26; cp seeds standalone on 6ee6e92). hutil_top does not instantiate the
+       comparator: pending (``logic.pump_calibration``).
    * - R50: a clocked comparator on VCTRL kicks charge into the filter at its clock rate
      - Not worked to a number in the review: a kick of a fraction of a femtocoulomb on C2 every
        REF cycle is a spur source at REF or at the comparator's own rate.

@@ -445,6 +445,16 @@ deck and corner that showed them.
   in 0.35 s against 5 minutes of failed gmin and source stepping; seeds 4 and 6 and the nominal
   die took 2.7 CPU-minutes in all (benches/cp_seeds.py standalone, tt), with the same codes
   and currents as from 0 V (seed 4: code 35, UP/DN -1.50 % against -1.52 %).
+- **The calibration decks at ff, -40 C found no operating point or stopped at a code's edge.**
+  With calen high at the operating point the balance's amplifier runs open (dum carries no
+  current), and gmin stepping failed on most drawn dies even from the nominal die's nodes; from 0 V
+  the trapezoidal rule then stopped at a code's edge on the static-level kit inverter's node
+  (xhi.n_m0_d). Fix: the deck starts from the pump at rest and raises calen 0.5 ns in, under
+  Gear's method (seed 3's deck: the same margins as from 0 V within 0.3 mV, in 20 s against
+  minutes); a deck that still stops after its first time point runs again from its operating
+  point under Gear's method at reltol 1e-4 and chgtol 1e-16 (27 s for seed 3), and from 0 V only
+  when that stops too. cp seeds at ff then took 15.2 CPU-minutes for the eight dies and the
+  nominal one (five second decks rerun, one of them from 0 V).
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
