@@ -1,6 +1,8 @@
 """Loop bench: the HUTIL loop at one corner in the specification's two-run form, settle and tr.
 
-Cost: 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff on a loaded machine (18 at tt unloaded).
+Cost: with the balanced pump (676 transistor lines) run settle alone takes 21.4 CPU-minutes at tt
+and sets the bench's time: 27 minutes of wall time at tt beside bench model (machine loaded to
+about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff for both runs.
 """
 import os
 import re

@@ -1,7 +1,8 @@
 """Model bench: HUTIL's blocks measured at one corner, then the C++ loop model on them.
 
-Cost: 37.1 CPU-minutes at tt with the pump's balance and calibration (13 minutes of wall time,
-three decks side by side; 11.8 before them), ss and ff not yet measured on it. The nine levels a
+Cost: 44.8 CPU-minutes at tt and 22.1 at ss with the pump's eight dies and the balanced pump
+(development runs on a machine loaded to 7 to 13; 17 minutes of wall time at tt beside bench
+loop); ff not yet measured on it (its cp seeds 15.2 CPU-minutes standalone). The nine levels a
 band cost about 22 s more in the band decks at tt; paid for by 30 steps a VCO period (from 40),
 windows sized to a tighter guess, drift decks at three levels (from four, 32 s less) and the bias
 crossing read at ff alone (7 s less at tt and at ss). The model's every-channel sweep adds about 3 s.

@@ -48,8 +48,8 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | power, whole IP in lock at 3.6 GHz | 0.73 mW (VCO 0.30, output buffer 0.21, charge pump 0.10, divider 0.07) | bench loop, run tr, a meter on each block's supply |
 | reference spur | -63.5 dBc (ss -44.4, ff -54.3) | bench loop, run tr (locked) |
 | model against transistors, phase-step response | 6.3 % (ss 18.6, ff 3.0) | bench loop: loop model against runs settle and tr |
-| closed-loop bandwidth, every channel N = 8.0 to 14.4 in steps of 0.1, nominal pump | 5.51 to 6.89 MHz (ss 5.03 to 7.71, ff 6.61 to 7.60); least at N = 11.7, band 8, VCTRL 433 mV | bench model (loop model on nine-level tuning curves), `signoff sim` on 441abbd at tt, ss, ff |
-| peaking, every channel | 0.99 dB at most (ss 0.85, ff 1.20) | bench model (same runs) |
+| closed-loop bandwidth, every channel N = 8.0 to 14.4 in steps of 0.1, worst of the nominal pump and eight calibrated dies | 5.48 to 7.04 MHz (ss 4.89 to 7.67) | bench model (loop model on nine-level tuning curves, the dies from cp seeds), development runs on 44249f3 at tt and ss; on the nominal pump alone at ff 6.61 to 7.60 (441abbd) |
+| peaking, every channel | 1.00 dB at most (ss 0.85; ff on the nominal pump 1.20) | bench model (same runs) |
 | cold start to within 1 MHz of 3.6 GHz, search included | 2.45 us | loop model around the present logic's RTL on bench model's tt parameters |
 | 10 % hops with the stored band, to within 1 MHz | 0.37 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.84 and 0.78 us at most) |
 | charge pump settling after en (sequencer waits 384 ns) | 218 ns | bench model (transistors) |

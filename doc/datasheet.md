@@ -1205,6 +1205,16 @@ VCTRL's error 1.46, 9.40 and 1.87 mV; the pump before these changes read 308 ns,
 248 uA at ss; 99.4 to 102.7 and 398 to 411 uA at ff. Its PFD and pump deck at tt: reset pulse
 42.0 ps, charge at zero lag -0.077 fC, +-100 ps of lag +7.92 and -8.01 fC.
 
+Bench model on the merged revision with the dies passed to the model (development runs on
+44249f3, machine loaded to 7 to 13): at tt bandwidth 5.48 to 7.04 MHz and peaking 1.00 dB at most
+over the 65 channels, each the worst over the nominal pump and the eight dies; cold start
+2.454 us, hops 0.352 to 0.684 us, jitter 4.27 ps; 44.8 CPU-minutes. At ss 4.89 to 7.67 MHz and
+0.85 dB at most, cold start 2.406 us, hops 0.32 to 0.86 us, jitter 6.34 ps, its cp seeds the same
+dies as the standalone run above; 22.1 CPU-minutes. ff was not run there (its cp seeds standalone,
+above). Bench loop on 8a42ccb (the law and A3 before these, run settle's supplies in Norton form):
+tt locked, lock time 183.9 ns, spur -62.1 dBc, power 0.748 mW, model against transistors 2.0 %;
+ss locked, spur -44.3 dBc, power 0.554 mW, model 14.8 %.
+
 Before this law and A3 (the law (24 + code)/22, A3's devices single lines; bench model at tt on
 e3bc0de, cp seeds standalone at ss on 9cbf73d and at ff on 9cbf73d and be37caf): UP/DN 1.52 % at
 tt, 5.23 % at ss (seed 4), at ff seeds 2 and 6 at code 63 still short (seed 6 Icp x R1 -15.54 %).
@@ -1261,8 +1271,10 @@ its run folder:
   DN pulses (lpf_*: the zero's resistance, the fast switch, the share of C1's charge that an off
   precharge switch carries, the input's drop below C1);
 - the charge pump's and PFD's seeds (cp_mismatch_*, cp_icp_r1_*, cp_cal_*, pfd_*; the pump's
-  dies at tt alone, about 20 CPU-minutes a corner, and at ss and ff by benches/cp_seeds.py run
-  standalone, recorded below): each seed is one die, with 25 mV sigma offsets on every transistor line, each line's draw from the seed, the
+  dies at every corner, about 10 CPU-minutes at tt and 15 at ff, where most dies' second
+  calibration deck stalls at a code's edge and runs again from its operating point under Gear's
+  method at reltol 1e-4; each drawn die's deck starts from the nominal die's operating point of
+  the same deck, and the calibration deck from the pump at rest with calen raised 0.5 ns in): each seed is one die, with 25 mV sigma offsets on every transistor line, each line's draw from the seed, the
   cell and its instance name, so that a seed's draws are the same in every bench. A die of the
   pump is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck (benches/cp_seeds.py): the
   calibration runs as the logic runs it (a successive approximation, MSB first, keeping a bit when
