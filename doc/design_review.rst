@@ -592,8 +592,8 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Met over the pump's dies: bench model passes cp seeds' eight calibrated dies to the model
        at every corner (each die's UP and DN at mid-window scaling the nominal pump's curves), and
        the rows print each channel's worst over the nominal pump and the dies: 5.48 to 7.04 MHz
-       and 1.00 dB at most at tt, 4.89 to 7.67 MHz and 0.85 dB at ss (bench model on 44249f3,
-       development runs); on the nominal pump alone 5.51 to 6.89 / 5.03 to 7.71 / 6.61 to
+       and 1.00 dB at most at tt, 4.89 to 7.67 MHz and 0.85 dB at ss, 6.64 to 7.72 MHz and
+       1.22 dB at ff (clean-clone CI run of 1632d81); on the nominal pump alone 5.51 to 6.89 / 5.03 to 7.71 / 6.61 to
        7.60 MHz (441abbd). Tests: the model's (a flat Kvco/f gives one bandwidth at all 65
        channels, a bent curve its least at the bend, the worst in both orders) and
        tests/test_model.py's (a die's curves scale by its own UP and DN, not swapped; a missing,
@@ -609,8 +609,8 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        resistor during SEARCH (R48); hutil_bias drawn in the seeds.
      - Met at tt, ss and ff: UP/DN 0.42 / 3.23 / 0.21 % worst, Icp x R1 -4.96 to -0.83 /
        -8.75 to -6.68 / -1.06 to +4.93 % after calibration, none at an end of the code
-       (benches/cp_seeds.py standalone on 6ee6e92; bench model's cp seeds at ss on 44249f3 read
-       the same dies); bandwidth and peaking over the dies at every channel (R32). The spur and
+       (benches/cp_seeds.py standalone on 6ee6e92; bench model's cp seeds at tt, ss and ff in the
+       clean-clone CI run of 1632d81 read the same dies); bandwidth and peaking over the dies at every channel (R32). The spur and
        the model's agreement on the worst die are not rerun: pending
        (``design.spur_on_worst_die``, ``design.mismatch_seeds``).
    * - R48: the pump's matching cannot be reached by splitting lines, and its calibration had no

@@ -39,24 +39,24 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | figure | value at tt | run |
 |---|---|---|
 | locked (row lock_typical) | 1 (also at ss and ff) | bench loop: run settle and run tr |
-| lock time from the PFD's start, 32-cycle mean frequency within 1 MHz | 184 ns | bench loop, run settle (CP path on transistors, fitted oscillator and dividers) |
-| frequency error, mean over the last 32 REF cycles | 35.9 kHz | bench loop, run settle |
-| residual phase error, last 32 REF cycles (worst) | 7.4 ps | bench loop, run settle |
+| lock time from the PFD's start, 32-cycle mean frequency within 1 MHz | 184 ns (ss 204, ff 164) | bench loop, run settle (CP path on transistors, fitted oscillator and dividers), clean-clone CI run of 1632d81 |
+| frequency error, mean over the last 32 REF cycles | 26.2 kHz | bench loop, run settle, clean-clone CI run of 1632d81 |
+| residual phase error, last 32 REF cycles (worst) | 7.4 ps | bench loop, run settle, clean-clone CI run of 1632d81 |
 | modulus counts, ten REF cycles started in lock | 0 errors in 9 cycles | bench loop, run tr (transistors) |
 | divider dividing by two (OUT2 against VCO edges) | 1 | bench loop, run tr |
-| corrections of the wrong sign or size | 0 of 10 judged; filter charge 0.86 to 1.22 times Icp x error | bench loop, run tr |
-| power, whole IP in lock at 3.6 GHz | 0.73 mW (VCO 0.30, output buffer 0.21, charge pump 0.10, divider 0.07) | bench loop, run tr, a meter on each block's supply |
-| reference spur | -63.5 dBc (ss -44.4, ff -54.3) | bench loop, run tr (locked) |
-| model against transistors, phase-step response | 6.3 % (ss 18.6, ff 3.0) | bench loop: loop model against runs settle and tr |
-| closed-loop bandwidth, every channel N = 8.0 to 14.4 in steps of 0.1, worst of the nominal pump and eight calibrated dies | 5.48 to 7.04 MHz (ss 4.89 to 7.67) | bench model (loop model on nine-level tuning curves, the dies from cp seeds), development runs on 44249f3 at tt and ss; on the nominal pump alone at ff 6.61 to 7.60 (441abbd) |
-| peaking, every channel | 1.00 dB at most (ss 0.85; ff on the nominal pump 1.20) | bench model (same runs) |
-| cold start to within 1 MHz of 3.6 GHz, search included | 2.45 us | loop model around the present logic's RTL on bench model's tt parameters |
-| 10 % hops with the stored band, to within 1 MHz | 0.37 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.84 and 0.78 us at most) |
-| charge pump settling after en (sequencer waits 384 ns) | 218 ns | bench model (transistors) |
-| charge pump in fast gear at both window ends (4 x normal) | 303 to 322 uA | bench model (transistors) |
-| charge pump UP/DN mismatch under 25 mV per transistor, bias drawn too, seeds 1 to 8, after calibration (worst) | 0.42 % at tt, 3.23 % at ss, 0.21 % at ff; Icp x R1 -4.96 to -0.83 % of nominal at tt (ss -8.75 to -6.68, ff -1.06 to +4.93); codes 5 to 43, none at an end | benches/cp_seeds.py standalone at tt, ss and ff on the pump of 6ee6e92 (transistors, one drawn bias and pump a die) |
-| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.37 ps (ss 6.46, ff 3.04) | bench model: ISF and .noise by source through the loop model |
-| modulator quantisation jitter (deterministic, apart) | 4.21 ps | bench model: noiseless loop model run (same run) |
+| corrections of the wrong sign or size | 0 of 10 judged; filter charge 0.91 to 1.17 times Icp x error | bench loop, run tr, clean-clone CI run of 1632d81 |
+| power, whole IP in lock at 3.6 GHz | 0.75 mW (VCO 0.30, output buffer 0.21, charge pump 0.12, divider 0.07) | bench loop, run tr, a meter on each block's supply, clean-clone CI run of 1632d81 |
+| reference spur | -62.1 dBc (ss -44.4, ff -53.3) | bench loop, run tr (locked), clean-clone CI run of 1632d81 |
+| model against transistors, phase-step response | 2.9 % (ss 15.1, ff 2.1) | bench loop: loop model against runs settle and tr, clean-clone CI run of 1632d81 |
+| closed-loop bandwidth, every channel N = 8.0 to 14.4 in steps of 0.1, worst of the nominal pump and eight calibrated dies | 5.48 to 7.04 MHz (ss 4.89 to 7.67, ff 6.64 to 7.72) | bench model (loop model on nine-level tuning curves, the dies from cp seeds), clean-clone CI run of 1632d81 |
+| peaking, every channel | 1.00 dB at most (ss 0.85, ff 1.22) | bench model, clean-clone CI run of 1632d81 |
+| cold start to within 1 MHz of 3.6 GHz, search included | 2.45 us (ss 2.41, ff 2.55) | loop model around the present logic's RTL on bench model's parameters, clean-clone CI run of 1632d81 |
+| 10 % hops with the stored band, to within 1 MHz | 0.35 to 0.68 us; divider never out of lock | the same (at ss and ff: 0.86 and 0.78 us at most), clean-clone CI run of 1632d81 |
+| charge pump settling after en (sequencer waits 384 ns) | 185 ns (ss 303, ff 108) | bench model (transistors, nominal die), clean-clone CI run of 1632d81 |
+| charge pump in fast gear at both window ends (4 x normal) | 303 to 317 uA | bench model (transistors), clean-clone CI run of 1632d81 |
+| charge pump UP/DN mismatch under 25 mV per transistor, bias drawn too, seeds 1 to 8, after calibration (worst) | 0.42 % at tt, 3.23 % at ss, 0.21 % at ff; Icp x R1 -4.96 to -0.83 % of nominal at tt (ss -8.75 to -6.68, ff -1.06 to +4.93); codes 5 to 43, none at an end | bench model's cp seeds at tt, ss and ff (transistors, one drawn bias and pump a die), clean-clone CI run of 1632d81 |
+| random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.27 ps (ss 6.34, ff 4.18) | bench model: ISF and .noise by source through the loop model, clean-clone CI run of 1632d81 |
+| modulator quantisation jitter (deterministic, apart) | 4.26 ps at the nominal die's code (bench model on 8a42ccb); the clean-clone CI run of 1632d81 read 6.80 ps with the model's noiseless run holding the pump at code 32, 1.7 times nominal under the pump's law (not met: signoff/pending) | bench model: noiseless loop model run |
 | output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.69 GHz (-40 C), 0.89 to 5.49 GHz (125 C) | bench vco, transistors |
 | adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 65 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
 | Kvco/f at mid-window, per band | 0.56 to 0.66 /V (-40 C), 0.54 to 0.64 /V (125 C) | bench vco, transistors |
@@ -71,9 +71,9 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | every row at the four crossings of the specification's ranges | all held but bandwidth at ff devices with R and C x1.2: 8.27 MHz (not met: signoff/pending) | make crossings on 331ddcf; datasheet, margins |
 | logic's self-checking bench | 11 cases, 0 failures (the pump's calibration on dies within and beyond the code's reach among them) | bench logic (RTL around the loop model), development run on the calibration logic |
 | outputs unknown after reset with FB stopped | 0 | bench reset (RTL, Icarus) |
-| logic routed by the stock OpenROAD flow: setup / hold slack, slow and fast Liberty, 5 % derate | 87.7 / 58.7 ps (slow), 508 / 18.6 ps (fast); 0 routing violations | bench flow (routed logic, OpenRCX parasitics) |
+| logic routed by the stock OpenROAD flow: setup / hold slack, slow and fast Liberty, 5 % derate | 90.6 / 55.6 ps (slow), 520 / 19.1 ps (fast); 0 routing violations | bench flow (routed logic, OpenRCX parasitics), clean-clone CI run of 1632d81 |
 | logic's power, typical Liberty, in lock | 1.14 mW (plan 1 mW: not met, signoff/pending) | bench flow (OpenSTA's default activity) |
-| planted faults caught | 4 of 4 (pump mirrors doubled, divider starvers at full width, modulator without its delay, flow without its hold margin: hold -2.5 ps at fast) | `signoff run`, faults |
+| planted faults caught | 4 of 4 (the pump's calibration resistor doubled: bandwidth 2.34 to 3.65 MHz; divider starvers at full width, modulator without its delay, flow without its hold margin: hold -3.1 ps at fast) | `signoff run`, faults, clean-clone CI run of 1632d81 |
 
 Rows lock_typical and lock are met: run settle locks at tt, ss and ff, and run tr, started from
 the operating point with the charge pump and filter settled at the preset, counts every modulus
@@ -112,11 +112,14 @@ of ASAP7, Icarus Verilog, Verilator, yosys, OpenROAD with the stock flow (ORFS) 
 platform, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and fails on
 what is missing).
 
-CI time: the clean clone of 5c78b43 ended SIGNOFF PASS (spec 27 of 27 rows, faults 4 of 4) in
-2838 s of wall time on 8 cores (2005 s for the rows, 766 s for the four planted faults, the rest
-tests and builds) and 331 CPU-minutes as counted: over the 45 minutes allowed by 2.3 minutes,
-and over the 180 CPU-minutes that a 2-core machine would need to finish within CI's 120 minutes
-(both not met: review.R25_ci_time in signoff/pending). The clean clone of 71fc456, before the
+CI time: the clean clone of 1632d81, the balanced and calibrated pump, ended SIGNOFF PASS (spec 33 of
+33 rows in 3133 s, faults 4 of 4 in 1173 s) in 4392 s of wall time on 8 cores and 527 CPU-minutes
+as counted; the clean clone of 2f5d112, on the former pump, took 3872 s and 350 CPU-minutes with
+development runs beside it. Both are over the 45 minutes allowed and over the 180 CPU-minutes that
+a 2-core machine would need to finish within CI's 120 minutes (not met: review.R25_ci_time in
+signoff/pending): the pump's 676 transistor lines about double every deck that holds it, and
+bench model runs the pump's eight dies at every corner, again in the pump's fault. The clean
+clone of 5c78b43 took 2838 s and 331 CPU-minutes; the clean clone of 71fc456, before the
 cuts that 5c78b43 made (doc/failures.md, CI), took 3139 s and 373 CPU-minutes; the clean clone of 3d6aabb, the same benches, took 3378 s
 (SIGNOFF PASS) with every run some 30 % slower. signoff starts the
 runs in the order of the locked rows: the loop's three corners and bench ilfd's six runs first,

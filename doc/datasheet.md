@@ -1211,9 +1211,15 @@ over the 65 channels, each the worst over the nominal pump and the eight dies; c
 2.454 us, hops 0.352 to 0.684 us, jitter 4.27 ps; 44.8 CPU-minutes. At ss 4.89 to 7.67 MHz and
 0.85 dB at most, cold start 2.406 us, hops 0.32 to 0.86 us, jitter 6.34 ps, its cp seeds the same
 dies as the standalone run above; 22.1 CPU-minutes. ff was not run there (its cp seeds standalone,
-above). Bench loop on 8a42ccb (the law and A3 before these, run settle's supplies in Norton form):
+above). The clean-clone CI run of 1632d81 (SIGNOFF PASS) read the same dies at tt, ss and ff in
+bench model, and over them bandwidth 5.48 to 7.04 / 4.89 to 7.67 / 6.64 to 7.72 MHz and peaking
+1.00 / 0.85 / 1.22 dB at most at tt / ss / ff; bench model took 36.6 / 18.6 / 24.5 CPU-minutes;
+bench loop locked at every corner (lock time 183.9 / 203.9 / 163.9 ns, spur -62.1 / -44.4 /
+-53.3 dBc, model against transistors 2.9 / 15.1 / 2.1 %); the pump's fault (rcal doubled) read
+2.34 to 3.65 MHz. Bench loop on 8a42ccb (the law and A3 before these, run settle's supplies in Norton form):
 tt locked, lock time 183.9 ns, spur -62.1 dBc, power 0.748 mW, model against transistors 2.0 %;
-ss locked, spur -44.3 dBc, power 0.554 mW, model 14.8 %.
+ss locked, spur -44.3 dBc, power 0.554 mW, model 14.8 %; ff locked, lock time 163.9 ns, spur
+-53.6 dBc, power 1.061 mW, model 2.0 %.
 
 Before this law and A3 (the law (24 + code)/22, A3's devices single lines; bench model at tt on
 e3bc0de, cp seeds standalone at ss on 9cbf73d and at ff on 9cbf73d and be37caf): UP/DN 1.52 % at
