@@ -498,6 +498,7 @@ int settle(const Params& p, const std::string& case_file, const std::string& out
     ctl.set.hold = ctl.set.pre = ctl.set.fast = false;
     ctl.set.band = int(need(m, "band"));
     ctl.set.trim = int(need(m, "trim"));
+    ctl.set.cal = p.cp_cal_nominal;     // the pump at the code its curves were measured at
     ctl.set.pfd_rst_n = ctl.set.mmd_rst_n = false;
     Loop loop(p, std::move(pins));
     loop.max_step = 10e-12;

@@ -515,6 +515,35 @@ static void pump_code() {
     check(!reads("cp_cal_step 0.04\n", &g), "pump code: a negative current at code 0 fails");
     check(!reads("cp_die_gain 1 2\n", &g), "pump code: two values fail");
     std::remove(path);
+
+    // a run from a preset (settle) holds the pump at the code its curves were measured at: the
+    // same trace under the default law about 32 and under (16 + c)/(16 + 12) about 12
+    {
+        Params a = ideal(80e-6, 3.3e3, 80e-12, 2e-12, 2e3, 0.5e-12, 100e6, 14);
+        Params b = a;
+        b.cp_cal_nominal = 12;
+        b.cp_cal_step = 1.0 / 28;
+        const std::string c = "test_model_settle.case", ta = "test_model_a.trace", tb = "test_model_b.trace";
+        std::ofstream(c) << "band 0\ntrim 4\nvpre 0.33\nphi0 0\nn_int 14\nfrac 0\nt_mmd 1e-9\n"
+                            "t_pfd 2.5e-9\nt_ref 2e-9\nt_stop 300e-9\n";
+        settle(a, c, ta);
+        settle(b, c, tb);
+        auto slurp = [](const std::string& f) {
+            std::ifstream in(f);
+            std::stringstream ss;
+            ss << in.rdbuf();
+            return ss.str();
+        };
+        std::string sa = slurp(ta), sb = slurp(tb);
+        check(!sa.empty() && sa == sb, "pump code: a run from a preset holds the nominal code under either law");
+        Params d = b;
+        d.cp_die_gain = 1.0 + 20.0 / 28;       // the pump at code 32 under that law: 1.71x
+        settle(d, c, tb);
+        check(slurp(tb) != sa, "pump code: a pump at 1.71x gives another trace (the test can fail)");
+        std::remove(c.c_str());
+        std::remove(ta.c_str());
+        std::remove(tb.c_str());
+    }
 }
 
 int main() {
