@@ -56,7 +56,7 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | charge pump in fast gear at both window ends (4 x normal) | 303 to 317 uA | bench model (transistors), clean-clone CI run of 1632d81 |
 | charge pump UP/DN mismatch under 25 mV per transistor, bias drawn too, seeds 1 to 8, after calibration (worst) | 0.42 % at tt, 3.23 % at ss, 0.21 % at ff; Icp x R1 -4.96 to -0.83 % of nominal at tt (ss -8.75 to -6.68, ff -1.06 to +4.93); codes 5 to 43, none at an end | bench model's cp seeds at tt, ss and ff (transistors, one drawn bias and pump a die), clean-clone CI run of 1632d81 |
 | random jitter, 10 kHz to 100 MHz at 3.6 GHz (an estimate from simulated sensitivities and device noise) | 4.27 ps (ss 6.34, ff 4.18) | bench model: ISF and .noise by source through the loop model, clean-clone CI run of 1632d81 |
-| modulator quantisation jitter (deterministic, apart) | 4.26 ps at the nominal die's code (bench model on 8a42ccb); the clean-clone CI run of 1632d81 read 6.80 ps with the model's noiseless run holding the pump at code 32, 1.7 times nominal under the pump's law (not met: signoff/pending) | bench model: noiseless loop model run |
+| modulator quantisation jitter (deterministic, apart) | 4.23 ps (ss 3.97, ff 5.66) | bench model: noiseless loop model run, the pump at the nominal die's code, clean-clone CI run of 70892bb |
 | output range, all bands, window 0.15 V to vdd - 0.15 V | 1.03 to 6.69 GHz (-40 C), 0.89 to 5.49 GHz (125 C) | bench vco, transistors |
 | adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 65 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
 | Kvco/f at mid-window, per band | 0.56 to 0.66 /V (-40 C), 0.54 to 0.64 /V (125 C) | bench vco, transistors |
@@ -112,7 +112,8 @@ of ASAP7, Icarus Verilog, Verilator, yosys, OpenROAD with the stock flow (ORFS) 
 platform, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and fails on
 what is missing).
 
-CI time: the clean clone of 1632d81, the balanced and calibrated pump, ended SIGNOFF PASS (spec 33 of
+CI time: the clean clone of 70892bb ended SIGNOFF PASS (spec 33 of 33 in 2850 s, faults 4 of 4 in
+1100 s) in 4036 s of wall time on 8 cores; the clean clone of 1632d81, the balanced and calibrated pump, ended SIGNOFF PASS (spec 33 of
 33 rows in 3133 s, faults 4 of 4 in 1173 s) in 4392 s of wall time on 8 cores and 527 CPU-minutes
 as counted; the clean clone of 2f5d112, on the former pump, took 3872 s and 350 CPU-minutes with
 development runs beside it. Both are over the 45 minutes allowed and over the 180 CPU-minutes that

@@ -455,6 +455,14 @@ deck and corner that showed them.
   point under Gear's method at reltol 1e-4 and chgtol 1e-16 (27 s for seed 3), and from 0 V only
   when that stops too. cp seeds at ff then took 15.2 CPU-minutes for the eight dies and the
   nominal one (five second decks rerun, one of them from 0 V).
+- **The model's run from a preset ran the pump at 1.7 times its current.** Once bench model
+  wrote the pump's law into the model's parameters (16 + c)/(16 + c0) with c0 = 12, the model's
+  settle mode, which holds the pins, kept the pins' reset code 32: the noiseless quantisation run
+  read qj 6.80 / 6.77 / 9.19 ps at tt / ss / ff in the clean-clone CI run of 1632d81 against
+  4.26 ps at tt before. Fix: the settle mode holds the pump at cp_cal_nominal, the code its curves
+  were measured at; the model's test runs a preset under the default law and under the pump's and
+  needs the same trace (it fails on the former code). The clean-clone CI run of 70892bb then read
+  qj 4.23 / 3.97 / 5.66 ps at tt / ss / ff.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
 
