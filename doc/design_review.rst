@@ -139,10 +139,11 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Doubling the UP mirror alone raises the loop gain only 1.33 to 1.5 times, which can stay
        inside 4 to 8 MHz.
      - medium
-     - The fault doubles both output mirrors.
-     - Built: tests/faults/cp_cal_resistor_doubled.patch (the pump's calibration resistor at twice
-       its value; the calibration now absorbs doubled output mirrors) with
-       ``fails = "spec:bandwidth"``; the patched copy is not yet run.
+     - The fault doubles the pump's calibration resistor (the calibration absorbs doubled output
+       mirrors), so every die's code ends at 0, about 0.57 of nominal.
+     - Met: tests/faults/cp_cal_resistor_doubled.patch with ``fails = "spec:bandwidth"``; the
+       patched copy read 2.34 to 3.65 MHz in the clean-clone CI run of 1632d81, and was caught
+       again in that of 70892bb.
    * - Plan case 1: feedback divider held in reset during the search
      - ``mmd_rst_n`` low while ``hold`` is high keeps FB low, so every search window counts zero
        and the search runs to one end of the bank.
