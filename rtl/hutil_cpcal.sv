@@ -2,7 +2,9 @@
 // calibration comparator while the sequencer searches the band.
 `timescale 1ps / 1ps
 
-module hutil_cpcal (
+module hutil_cpcal #(
+    parameter logic [5:0] NOMINAL             // icp_cal after reset (hutil_ctrl's PUMP_NOMINAL)
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start_take,     // START taken: a calibration is due
@@ -20,7 +22,7 @@ module hutil_cpcal (
     output logic       event_fail      // one cycle, when it ends so
 );
 
-    localparam logic [5:0] MID = 6'd32;
+    localparam logic [5:0] MID = 6'd32;   // the search's first trial
 
     localparam logic [1:0] WAIT  = 2'd0;   // the code settles
     localparam logic [1:0] CLOCK = 2'd1;   // cal_clk high, two REF cycles
@@ -33,7 +35,7 @@ module hutil_cpcal (
     logic [2:0] bit_q, bit_d;              // bit on trial
     logic       at_zero_q, at_zero_d;      // the extra decision on code 0 itself
     logic [5:0] trial_q, trial_d;
-    logic [5:0] result_q, result_d;        // last complete calibration; MID after reset
+    logic [5:0] result_q, result_d;        // last complete calibration; NOMINAL after reset
     logic       fail_q, fail_d;
     logic       cal_clk_d, event_fail_d;
     logic [5:0] icp_cal_d;
@@ -126,9 +128,9 @@ module hutil_cpcal (
             bit_q        <= 3'd5;
             at_zero_q    <= 1'b0;
             trial_q      <= MID;
-            result_q     <= MID;
+            result_q     <= NOMINAL;
             fail_q       <= 1'b0;
-            icp_cal      <= MID;
+            icp_cal      <= NOMINAL;
             cal_en       <= 1'b0;
             cal_clk      <= 1'b0;
             event_fail   <= 1'b0;

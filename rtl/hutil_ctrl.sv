@@ -29,6 +29,11 @@ module hutil_ctrl (
     output logic        cal_clk
 );
 
+    // The pump's code after reset, on icp_cal and in BAND_OVR.PUMP: the code the nominal die
+    // calibrates to at tt, so that the pump runs its nominal current before a calibration and
+    // under an override written without a code (the pump's current goes as 16 + code)
+    localparam logic [5:0] PUMP_NOMINAL = 6'd12;
+
     // REF reset: asserted at once, released by two REF flops
     logic [1:0] ref_reset_q;
     logic       ref_rst_n;
@@ -82,7 +87,7 @@ module hutil_ctrl (
     logic        event_lock, event_loss, event_fail, search_event_fail;
     logic [7:0]  fb_count;
 
-    hutil_regs u_regs (
+    hutil_regs #(.RESET_PUMP_CODE(PUMP_NOMINAL)) u_regs (
         .clk                (ref_clk),
         .rst_n              (ref_rst_n),
         .addr               (reg_addr),
@@ -191,7 +196,7 @@ module hutil_ctrl (
     );
 
     // the charge pump's magnitude code, found beside the band search
-    hutil_cpcal u_cpcal (
+    hutil_cpcal #(.NOMINAL(PUMP_NOMINAL)) u_cpcal (
         .clk           (ref_clk),
         .rst_n         (ref_rst_n),
         .start_take    (start_take),

@@ -1,7 +1,9 @@
 // hutil_regs: register block on the REF clock.
 `timescale 1ps / 1ps
 
-module hutil_regs (
+module hutil_regs #(
+    parameter logic [5:0] RESET_PUMP_CODE     // BAND_OVR.PUMP after reset (hutil_ctrl's PUMP_NOMINAL)
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  addr,
@@ -93,7 +95,6 @@ module hutil_regs (
     localparam logic [7:0]  RESET_PRE_HOP   = 8'd16;
     localparam logic [5:0]  RESET_CLOSE     = 6'd16;     // 64 ns after hold: 43 ns at ss
     localparam logic [7:0]  RESET_FAST      = 8'd125;    // 500 ns: shorter lengthens the hops at ss
-    localparam logic [5:0]  RESET_PUMP_CODE   = 6'd32;   // mid-scale
     localparam logic [5:0]  RESET_PUMP_SETTLE = 6'd32;   // 128 ns a step
 
     // legal N: 8.0 .. 14.4 (14 + 26214 / 65536)

@@ -5,7 +5,10 @@
 module hutil_cpcal_tb;
 
     localparam int  TREF = 4000;
-    localparam real STEP = 0.02;      // pump current per code step, share of the code-32 current
+    // the pump's law: its current goes as BASE + code; the nominal die calibrates to NOMINAL at tt,
+    // the code after reset (hutil_ctrl's PUMP_NOMINAL)
+    localparam real BASE    = 16.0;
+    localparam int  NOMINAL = 12;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -35,7 +38,7 @@ module hutil_cpcal_tb;
     logic [5:0]  icp_cal;
     logic        cal_en, cal_clk, running_next, busy, fail, event_fail;
 
-    hutil_regs regs (
+    hutil_regs #(.RESET_PUMP_CODE(6'(NOMINAL))) regs (
         .clk(clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .start_take(start_take), .hop_take(hop_take), .stop(stop), .table_cal(table_cal),
         .rerun(rerun), .n_int(n_int), .frac(frac), .band_override(band_override),
@@ -51,7 +54,7 @@ module hutil_cpcal_tb;
         .count_chosen(8'd0), .count_other(8'd0), .event_lock(1'b0), .event_loss(1'b0),
         .event_fail(event_fail), .irq(irq));
 
-    hutil_cpcal dut (
+    hutil_cpcal #(.NOMINAL(6'(NOMINAL))) dut (
         .clk(clk), .rst_n(rst_n), .start_take(start_take), .search(search),
         .settle(pump_settle), .override(pump_override), .override_code(pump_override_code),
         .icmp(icmp), .icp_cal(icp_cal), .cal_en(cal_en), .cal_clk(cal_clk),
@@ -59,17 +62,18 @@ module hutil_cpcal_tb;
 
     always #(TREF / 2) clk = ~clk;
 
-    // ---- the die: the pump's current at the code against the target, through a sense node
+    // ---- the die: the pump's current at the code against the target (gain: its current at
+    // NOMINAL, share of the target), through a sense node
     // that needs die_settle to follow a code change; the comparator decides 150 ps after
     // cal_clk rises and holds its answer ----
     real         gain = 1.0;
     real         die_settle = 100000.0;        // ps
-    logic [5:0]  code_before = 6'd32, code_now = 6'd32;
+    logic [5:0]  code_before = 6'(NOMINAL), code_now = 6'(NOMINAL);
     realtime     t_code = 0;
     int          decisions = 0, clocks_unheld = 0;
 
     function automatic real current(input logic [5:0] c);
-        return gain * (1.0 + STEP * ($itor(c) - 32.0));
+        return gain * (BASE + $itor(c)) / (BASE + NOMINAL);
     endfunction
 
     always @(icp_cal) begin
@@ -90,12 +94,12 @@ module hutil_cpcal_tb;
     function automatic int expected_code(input real g);
         int c;
         c = 0;
-        for (int k = 0; k < 64; k++) if (g * (1.0 + STEP * (k - 32.0)) <= 1.0) c = k;
+        for (int k = 0; k < 64; k++) if (g * (BASE + k) / (BASE + NOMINAL) <= 1.0) c = k;
         return c;
     endfunction
 
     function automatic bit expected_fail(input real g);
-        return (g * (1.0 + STEP * 31.0) <= 1.0) || (g * (1.0 - STEP * 32.0) > 1.0);
+        return (g * (BASE + 63.0) / (BASE + NOMINAL) <= 1.0) || (g * BASE / (BASE + NOMINAL) > 1.0);
     endfunction
 
     // ---- checks ----
@@ -221,25 +225,26 @@ module hutil_cpcal_tb;
         #(3 * TREF) rst_n = 1'b1;
         repeat (2) @(negedge clk);
 
-        // reset: mid-scale, nothing running; the fields' reset values
-        expect_code(32, 1'b0, "reset");
+        // reset: the nominal die's code, nothing running; the fields' reset values
+        expect_code(NOMINAL, 1'b0, "reset");
         check(cal_en === 1'b0 && cal_clk === 1'b0 && busy === 1'b0, "reset: cal_en, cal_clk, busy low");
         read(4'h3, d);
-        check(d == 16'h2000, $sformatf("BAND_OVR reads %h: PUMP 32, PUMP_ENABLE 0", d));
+        check(d == {2'b00, 6'(NOMINAL), 8'd0}, $sformatf("BAND_OVR reads %h: PUMP %0d, PUMP_ENABLE 0", d, NOMINAL));
         read(4'h6, d);
         check(d == {6'd32, 10'd72}, $sformatf("CAL_TOL reads %h: PUMP_SETTLE 32, CAL_TOL 72", d));
 
         // dies across the code; both ends reached on their own decision
         die(1.0, "nominal");
+        check(icp_cal == 6'(NOMINAL), $sformatf("the nominal die's code %0d, %0d after reset", icp_cal, NOMINAL));
         check(settle_seen_min == 32 && settle_seen_max == 32,
               $sformatf("code to cal_clk: %0d to %0d REF cycles, 32 set", settle_seen_min, settle_seen_max));
         check(high_min >= 1 && low_min >= 1, $sformatf("cal_clk high %0d, low %0d REF cycles at least", high_min, low_min));
         die(0.70, "weak die");
         die(1.45, "strong die");
-        die(0.63, "weak die near code 63");
-        die(2.70, "strong die at code 0");
-        die(0.55, "weak die beyond code 63");
-        die(3.00, "strong die beyond code 0");
+        die(0.36, "weak die near code 63");
+        die(1.70, "strong die at code 0");
+        die(0.33, "weak die beyond code 63");
+        die(2.00, "strong die beyond code 0");
 
         // a good calibration clears CAL_FAIL
         die(1.2, "after the saturation");

@@ -70,12 +70,13 @@ module hutil_ctrl_tb;
     end
 
     // the pump's calibration comparator: this die's current at the code against the target
-    real pump_gain = 1.25;           // code 22 with 2 % a step
+    // the pump's law: current as 16 + code, the nominal die (gain 1) at code 12
+    real pump_gain = 1.25;           // code 6
     int  pump_decisions = 0;
     always @(posedge cal_clk) begin
         pump_decisions++;
         icmp <= #150 (cal_en === 1'b1 && hold === 1'b1)
-                     ? (pump_gain * (1.0 + 0.02 * ($itor(icp_cal) - 32.0)) > 1.0) : 1'bx;
+                     ? (pump_gain * (16.0 + $itor(icp_cal)) / 28.0 > 1.0) : 1'bx;
     end
 
     // tri-state PFD, 30 ps reset path
@@ -304,6 +305,9 @@ module hutil_ctrl_tb;
         #1 rst_n = 1'b0;
         #(5 * TREF) rst_n = 1'b1;
         #(4 * TREF);
+        read(4'h3, d);
+        check(icp_cal == 6'd12 && d == 16'h0C00,
+              $sformatf("after reset: icp_cal %0d, BAND_OVR %h (the nominal die's code 12 on both)", icp_cal, d));
 
         // trim table: codes that differ band to band
         for (int b = 0; b < 32; b++) begin
@@ -323,8 +327,8 @@ module hutil_ctrl_tb;
                      entered[2] - entered[1], entered[3] - entered[2], entered[4] - entered[3],
                      entered[5] - entered[4], entered[6] - entered[5], entered[6] - entered[0]);
         check(band == 5'd5, $sformatf("R5 case: band %0d at 14.4, 5 expected", band));
-        check(icp_cal == 6'd22 && pump_decisions == 6,
-              $sformatf("pump calibrated beside the search: code %0d (22), %0d decisions", icp_cal, pump_decisions));
+        check(icp_cal == 6'd6 && pump_decisions == 6,
+              $sformatf("pump calibrated beside the search: code %0d (6), %0d decisions", icp_cal, pump_decisions));
         read(4'hB, d);
         check(d[0] && irq, "IRQ.LOCK and irq");
         write(4'hB, 16'h000F);
@@ -343,7 +347,7 @@ module hutil_ctrl_tb;
         expected = '{LOCKED, REARM, PRECHARGE, SEARCH, CLOSE, FAST, ACQUIRE, LOCKED};
         expect_path("hop to an N not stored");
         stored_13 = band;
-        check(pump_decisions == 12 && icp_cal == 6'd22,
+        check(pump_decisions == 12 && icp_cal == 6'd6,
               $sformatf("a hop's search keeps the pump's code: %0d decisions after two STARTs", pump_decisions));
 
         // hops across 14.0 with stored bands: 13.0 -> 14.4 -> 13.0
@@ -371,7 +375,7 @@ module hutil_ctrl_tb;
         read(4'hA, d);
         check(d[3] && d[0], $sformatf("refused hop: STATUS %h", d));
         read(4'hE, d);
-        check(d == {2'd0, 6'd22, 8'd13}, $sformatf("refused hop: N taken kept, pump code 22 (%h)", d));
+        check(d == {2'd0, 6'd6, 8'd13}, $sformatf("refused hop: N taken kept, pump code 6 (%h)", d));
 
         // drift of two codes, loss of lock, rerun: the search finds two codes up
         drift_bands = 2;
@@ -478,7 +482,7 @@ module hutil_ctrl_tb;
 
         // the pump's steps at 63 REF cycles: SEARCH waits for the calibration's end
         write(4'h6, {6'd63, 10'd72});
-        pump_gain = 0.8;                 // code 44
+        pump_gain = 0.8;                 // code 19
         set_n(12.0);
         begin_path();
         command(16'h0F09);
@@ -488,24 +492,24 @@ module hutil_ctrl_tb;
         if (path.size() == 8)
             check(entered[4] - entered[3] >= 6 * 67 && entered[4] - entered[3] <= 6 * 67 + 1,
                   $sformatf("SEARCH %0d REF cycles with the pump's steps at 63 (6 x 67, and the edge after)", entered[4] - entered[3]));
-        check(icp_cal == 6'd44, $sformatf("pump code %0d at gain 0.8 (44)", icp_cal));
+        check(icp_cal == 6'd19, $sformatf("pump code %0d at gain 0.8 (19)", icp_cal));
         write(4'h6, {6'd32, 10'd72});
 
         // R37: a HOP 100 REF cycles into SEARCH aborts the calibration with the search; the last
         // code returns at once, and the search that follows calibrates in full
-        pump_gain = 1.1;                 // code 27
+        pump_gain = 1.1;                 // code 9
         set_n(13.0);
         command(16'h0F09);
         wait_state(SEARCH, 400, cycles);
         repeat (100) @(negedge ref_clk);
         check(cal_en === 1'b1 && dut.u_seq.state_q == SEARCH, "R37: calibrating 100 cycles into SEARCH");
         command(16'h0F0A);
-        check(cal_en === 1'b0 && icp_cal == 6'd44 && dut.u_seq.state_q == PRECHARGE,
-              $sformatf("R37: HOP in SEARCH: cal_en %b, code %0d (44 kept), state %0d", cal_en, icp_cal, dut.u_seq.state_q));
+        check(cal_en === 1'b0 && icp_cal == 6'd19 && dut.u_seq.state_q == PRECHARGE,
+              $sformatf("R37: HOP in SEARCH: cal_en %b, code %0d (19 kept), state %0d", cal_en, icp_cal, dut.u_seq.state_q));
         decisions_before = pump_decisions;
         wait_state(LOCKED, 4000, cycles);
-        check(icp_cal == 6'd27 && pump_decisions - decisions_before == 6,
-              $sformatf("R37: the next search calibrates: code %0d (27), %0d decisions", icp_cal,
+        check(icp_cal == 6'd9 && pump_decisions - decisions_before == 6,
+              $sformatf("R37: the next search calibrates: code %0d (9), %0d decisions", icp_cal,
                         pump_decisions - decisions_before));
 
         // STOP in SEARCH: the calibration stops on the same edge; the code is kept
@@ -514,8 +518,8 @@ module hutil_ctrl_tb;
         wait_state(SEARCH, 400, cycles);
         repeat (50) @(negedge ref_clk);
         command(16'h0F10);
-        check(dut.u_seq.state_q == IDLE && cal_en === 1'b0 && cal_clk === 1'b0 && icp_cal == 6'd27,
-              $sformatf("STOP in SEARCH: IDLE, cal_en %b, code %0d (27 kept)", cal_en, icp_cal));
+        check(dut.u_seq.state_q == IDLE && cal_en === 1'b0 && cal_clk === 1'b0 && icp_cal == 6'd9,
+              $sformatf("STOP in SEARCH: IDLE, cal_en %b, code %0d (9 kept)", cal_en, icp_cal));
 
         // STOP
         write(4'h0, 16'h0010);

@@ -4,6 +4,7 @@
 module hutil_regs_tb;
 
     localparam int TREF = 4000;
+    localparam logic [5:0] NOMINAL = 6'd12;   // the pump's code after reset (hutil_ctrl's PUMP_NOMINAL)
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -38,7 +39,7 @@ module hutil_regs_tb;
     logic        pump_fail = 1'b0;
     logic [5:0]  pump_code = 6'd41;
 
-    hutil_regs dut (
+    hutil_regs #(.RESET_PUMP_CODE(NOMINAL)) dut (
         .clk(clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .start_take(start_take), .hop_take(hop_take), .stop(stop), .table_cal(table_cal),
         .rerun(rerun), .n_int(n_int), .frac(frac), .band_override(band_override),
@@ -134,7 +135,7 @@ module hutil_regs_tb;
         expect_reg(4'h0, 16'h0000, "CTRL");
         expect_reg(4'h1, 16'd8, "N_INT");
         expect_reg(4'h2, 16'd0, "FRAC");
-        expect_reg(4'h3, 16'h2000, "BAND_OVR");
+        expect_reg(4'h3, {2'b00, NOMINAL, 8'd0}, "BAND_OVR");
         expect_reg(4'h4, 16'h0000, "TABLE_IDX");
         expect_reg(4'h5, 16'h0000, "TABLE_DATA");
         expect_reg(4'h6, {6'd32, 10'd72}, "CAL_TOL");
@@ -147,15 +148,15 @@ module hutil_regs_tb;
         expect_reg(4'hD, {8'd108, 8'd115}, "COUNT");
         expect_taken(8, 0, "reset");
         check(irq === 1'b0 && start_take === 1'b0 && hop_take === 1'b0 && stop === 1'b0, "pulses low after reset");
-        check(!pump_override && pump_override_code == 6'd32 && pump_settle == 6'd32, "pump fields after reset");
+        check(!pump_override && pump_override_code == NOMINAL && pump_settle == 6'd32, "pump fields after reset");
 
         // the pump's fields beside the band's override and the search's tolerance
         write(4'h3, {1'b1, 1'b1, 6'd45, 3'd0, 5'd19});
         expect_reg(4'h3, {1'b1, 1'b1, 6'd45, 3'd0, 5'd19}, "BAND_OVR with the pump's override");
         check(band_override && band_override_code == 5'd19 && pump_override && pump_override_code == 6'd45,
               "overrides to the sequencer and the pump");
-        write(4'h3, 16'h2000);
-        check(!band_override && !pump_override && pump_override_code == 6'd32, "overrides off");
+        write(4'h3, {2'b00, NOMINAL, 8'd0});
+        check(!band_override && !pump_override && pump_override_code == NOMINAL, "overrides off");
         write(4'h6, {6'd47, 10'd100});
         expect_reg(4'h6, {6'd47, 10'd100}, "CAL_TOL with PUMP_SETTLE");
         check(pump_settle == 6'd47 && cal_tol == 10'd100, "PUMP_SETTLE and CAL_TOL out");
