@@ -7,6 +7,7 @@
 #include <functional>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace hutil;
@@ -331,11 +332,14 @@ int main(int argc, char** argv) {
         }
     });
 
-    // Dies beyond the code's reach (0.55x: 63 too small; 3.0x: 0 too large): CAL_FAIL and
-    // PUMP_FAIL with the FAIL flag, and the loop closes on the end code.
+    // Dies beyond the code's reach, by the pump's law in the parameters: one whose current at
+    // code 63 is 0.89 of nominal (63 too small), one whose current at code 0 is 1.08 (0 too
+    // large). CAL_FAIL and PUMP_FAIL with the FAIL flag, and the loop closes on the end code.
     run_case("pump_code_out_of_reach", [&] {
-        for (double gain : {0.55, 3.0}) {
+        for (auto [end_code, end_current] : {std::pair{63, 0.89}, std::pair{0, 1.08}}) {
             Params q = p;
+            q.cp_die_gain = 1;
+            double gain = end_current / q.cp_scale(end_code);
             q.cp_die_gain = gain;
             Loop loop(q, std::make_unique<LogicControl>());
             std::string what = "die gain " + std::to_string(gain);
@@ -344,8 +348,8 @@ int main(int argc, char** argv) {
             loop.write_reg(CTRL, START | 0x0400);     // IRQ_EN: FAIL
             bool locked = run_to_lock(loop, 8e-6);
             uint16_t s = loop.read_reg(STATUS);
-            int code = pump_code(loop), end = gain < 1 ? 63 : 0;
-            check(code == end, what + ": pump code " + std::to_string(code) + ", " + std::to_string(end) + " expected");
+            int code = pump_code(loop);
+            check(code == end_code, what + ": pump code " + std::to_string(code) + ", " + std::to_string(end_code) + " expected");
             check(field(s, 15, 1) && field(s, 2, 1), what + ": PUMP_FAIL " + std::to_string(field(s, 15, 1)) +
                   ", CAL_FAIL " + std::to_string(field(s, 2, 1)));
             check(field(loop.read_reg(IRQ), 2, 1), what + ": IRQ.FAIL not set");
