@@ -109,8 +109,8 @@ feeds icmp.
 
 Sixteen 16-bit registers on REF. A write takes effect on the REF edge that samples reg_we; a read
 returns the register one REF cycle after its address. Bits not listed read 0, and writes to
-read-only registers are ignored. Reset values are those of the RTL (hutil_regs, and hutil_bandtable
-for the band table and the trim codes).
+read-only registers are ignored. Reset values are those of the RTL (hutil_regs, hutil_bandtable
+for the band table and the trim codes, and hutil_ctrl for the pump's code).
 
 | addr | register | bits | field | access | reset | function |
 |---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ for the band table and the trim codes).
 | 0x1 | N_INT | 7:0 | N_INT | read/write | 8 | integer part of the next N |
 | 0x2 | FRAC | 15:0 | FRAC | read/write | 0 | fractional part of the next N, times 65536 |
 | 0x3 | BAND_OVR | 4:0 | BAND | read/write | 0 | band used in place of the search and the band table |
-| | | 13:8 | PUMP | read/write | 32 | the charge pump's code used in place of its calibration |
+| | | 13:8 | PUMP | read/write | 12 (the nominal die's code at tt) | the charge pump's code used in place of its calibration; at reset the code the nominal die calibrates to (bench model at tt), so an override written without a code runs the pump at its nominal current (at 32 it ran 48/28 = 1.71 times it: the current goes as 16 + code) |
 | | | 14 | PUMP_ENABLE | read/write | 0 | 1 puts PUMP on icp_cal at once and skips the pump's calibration |
 | | | 15 | ENABLE | read/write | 0 | 1 uses BAND |
 | 0x4 | TABLE_IDX | 3:0 | ENTRY | read/write | 0 | band table entry on TABLE_DATA |
@@ -153,7 +153,7 @@ for the band table and the trim codes).
 | 0xD | COUNT | 7:0 | CHOSEN | read | 0 | FB edges in 64 REF cycles at M = 8 on the chosen band |
 | | | 15:8 | OTHER | read | 0 | the same on the other of the two nearest codes |
 | 0xE | N_TAKEN_INT | 7:0 | N_TAKEN_INT | read | 8 | integer part of the N in use |
-| | | 13:8 | PUMP_CODE | read | 32 | the charge pump's code on icp_cal: the last calibration's result, a trial code while it runs, or BAND_OVR.PUMP |
+| | | 13:8 | PUMP_CODE | read | 12 (the nominal die's code at tt) | the charge pump's code on icp_cal: the last calibration's result, a trial code while it runs, or BAND_OVR.PUMP; before the first calibration the nominal die's code, so the pump runs its nominal current (the search's first trial is still 32) |
 | 0xF | N_TAKEN_FRAC | 15:0 | N_TAKEN_FRAC | read | 0 | fractional part of the N in use |
 
 A write to CTRL also writes TABLE_CAL, RERUN and IRQ_EN, so a START or HOP carries them. START or
@@ -224,7 +224,7 @@ logic take as long as before it (2.23 and 2.45 us at N = 8.0 and 14.4). SEARCH w
 calibration's end when PUMP_SETTLE is larger: at 63 it lasted 403 REF cycles (the same bench). The
 result holds until the next START: a HOP, a HOP's search, a retry after ACQUIRE's time-out and a
 search again after loss of lock keep it. A STOP, START or HOP that ends SEARCH early aborts it on
-that REF edge: cal_en and cal_clk fall, icp_cal returns to the last result (32 after reset), and
+that REF edge: cal_en and cal_clk fall, icp_cal returns to the last result (12, the nominal die's code at tt, after reset), and
 the next SEARCH calibrates again. BAND_OVR.PUMP_ENABLE puts BAND_OVR.PUMP on icp_cal at once and
 skips the calibration; with BAND_OVR.ENABLE there is no SEARCH, so the pump runs on the last
 result.
