@@ -395,7 +395,8 @@ static void pump_die_entries() {
     const char* path = "/tmp/hutil_model_dies.params";
     std::ifstream in("tests/cases/model_tt.params");
     std::string line, base;
-    while (std::getline(in, line)) base += line + "\n";
+    while (std::getline(in, line))          // the stored file less its own dies
+        if (line.rfind("pump_die", 0) != 0) base += line + "\n";
     auto die = [](int seed, double scale, bool whole = true) {
         std::string t = "pump_die_" + std::to_string(seed) + "_v 0.15 0.35 0.55\n";
         for (int c = 0; c < (whole ? 8 : 7); ++c)
@@ -497,7 +498,10 @@ static void pump_code() {
     const char* path = "/tmp/hutil_model_test_pump.params";
     std::ifstream in("tests/cases/model_tt.params");
     std::string line, text;
-    while (std::getline(in, line)) text += line + "\n";
+    while (std::getline(in, line)) {
+        // the stored file less its pump law: the defaults and the keys' own reading below
+        if (line.rfind("cp_cal_", 0) != 0 && line.rfind("cp_die_gain", 0) != 0) text += line + "\n";
+    }
     auto reads = [&](const std::string& extra, double* gain) {
         std::ofstream(path) << text + extra;
         try {
@@ -515,6 +519,13 @@ static void pump_code() {
     check(!reads("cp_cal_step 0.04\n", &g), "pump code: a negative current at code 0 fails");
     check(!reads("cp_die_gain 1 2\n", &g), "pump code: two values fail");
     std::remove(path);
+    // the stored tt parameters carry the pump's law, (16 + c)/(16 + 12) about the nominal die's
+    // code 12, which is also the logic's code after reset (hutil_ctrl's PUMP_NOMINAL)
+    {
+        Params t = Params::read("tests/cases/model_tt.params");
+        check(t.cp_cal_nominal == 12 && near(t.cp_scale(40), 2.0, 1e-6) && near(t.cp_scale(0), 16.0 / 28, 1e-6),
+              "pump code: the stored tt parameters' law, code 12 nominal, 2.0 at 40, 0.571 at 0");
+    }
 
     // a run from a preset (settle) holds the pump at the code its curves were measured at: the
     // same trace under the default law about 32 and under (16 + c)/(16 + 12) about 12
