@@ -1553,14 +1553,16 @@ starvers); the rows are met with margin.
 
 ### Logic (benches logic and reset)
 
-Bench logic runs hutil_ctrl, Verilated, around the loop model on the typical corner's parameters:
-cold start at both ends of the range, a hop, loss and return of lock (from a step of the reference
-frequency), bad register input and calibration are among its cases. The pump's code acts in all of
-them: on the nominal die it lands on 32 at both cold starts. Case pump_code_dies runs dies whose
-pump gives 0.70 and 1.45 times nominal, which land on codes 53 and 16 (0.994 and 0.986 of nominal)
-and lock at N = 11.0; case pump_code_out_of_reach runs 0.55 and 3.0 times, which end on 63 and 0
-with PUMP_FAIL, CAL_FAIL and the FAIL flag set, and lock on the end code (0.891 and 1.080 of
-nominal). The calibration cases scale every band's tuning curve so that band 31 reads 4.10 GHz at
+Bench logic runs hutil_ctrl, Verilated, around the loop model on the typical corner's parameters
+(bench model's at tt on b9c32a6, with the pump's law (16 + c)/(16 + 12) about the nominal die's
+code 12): cold start at both ends of the range, a hop, loss and return of lock (from a step of the
+reference frequency), bad register input and calibration are among its cases. The pump's code acts
+in all of them: it starts at 12 after reset, and on the nominal die the calibration lands on 12 at
+both cold starts. Case pump_code_dies runs dies whose pump gives 0.70 and 1.45 times nominal, which
+land on codes 24 and 3 (1.000 and 0.984 of nominal) and lock at N = 11.0; case
+pump_code_out_of_reach runs the dies whose current is 0.89 of nominal at code 63 and 1.08 at code
+0 (0.315 and 1.89 times nominal under that law), which end on 63 and 0 with PUMP_FAIL, CAL_FAIL and
+the FAIL flag set, and lock on the end code. The calibration cases scale every band's tuning curve so that band 31 reads 4.10 GHz at
 mid-window at N = 8.0, which must not fail, or band 0 5.1 % below 7.2 GHz at N = 14.4, inside its
 reach, which must lock, or 9 % below, beyond it, which must fail. Bench reset runs the logic's RTL
 in Icarus with REF running and FB stopped and icmp at 0: rst_n is low for 20 REF cycles, a START
@@ -1885,17 +1887,16 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
-- The charge pump's calibration ran in the logic's benches and the loop model only: the pump cell
-  that takes icp_cal and cal_en and its comparator are not on this revision, and hutil_top has no
-  pins for them. The model's law (2 % a code step about code 32) and the comparator's threshold at
-  target are its defaults, not measured; the sense node's settling after a code change, which
-  PUMP_SETTLE must cover, was not measured here. Bench model runs the nominal die only, on which
-  the code lands on 32 and changes nothing; its linear-loop bandwidth figures take the pump's
-  curves as measured and do not scale them by a die's code.
-- Bandwidth and peaking over the charge pump's dies: the model sweeps every channel on each
-  calibrated pump die that its parameters hold (pump_dies), but the pump's calibration is not
-  built, so bench model gives it none and the rows judge the nominal pump alone; uncalibrated,
-  the dies' pumps run 0.16x to 3.4x of nominal, which no loop filter can hold.
+- The logic's calibration of the charge pump (hutil_cpcal) ran in the logic's benches and the
+  loop model only: the comparator is not wired in hutil_top (below), so no transistor run has the
+  logic's search acting. The model's law is the pump's, (16 + c)/(16 + 12) about the nominal
+  die's code 12 (bench model at tt on b9c32a6, the parameters of bench logic); the comparator's
+  threshold at target is the model's default, not measured, and the sense node's settling after a
+  code change, which PUMP_SETTLE must cover, was not measured here.
+- Bandwidth and peaking over the charge pump's dies: bench model judges each channel on the
+  nominal pump and on the eight dies at their calibrated codes (at tt on b9c32a6: codes 6 to 37;
+  5.48 to 7.04 MHz, the highest on die 6 at N = 11.9, and 1.00 dB at most, die 7 at N = 11.6);
+  uncalibrated dies are not judged.
 - The comparator (hutil_cmp) is not wired in hutil_top, so no transistor run of the loop has it
   acting: the spur of run tr with its kickback on VCTRL (R50) was not run, nor the pump's
   calibration through it. Its offset was read at a vdd/2 common mode only (bench cmp); about

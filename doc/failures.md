@@ -681,6 +681,15 @@ deck and corner that showed them.
   counted from the last change of icp_cal, and on a nominal die the first trial (32) equals the
   code before it, so no change marked the step's start. Fix: counted from cal_en's rise as well;
   32 on every step since.
+- **The pump's code reset to mid-scale 32, 1.71 times the nominal die's current.** BAND_OVR.PUMP
+  and icp_cal (STATUS PUMP_CODE) reset to 32, chosen as the middle of the code before the pump had
+  its law; under that law (current as 16 + code, the nominal die at code 12 at tt, bench model)
+  32 runs the pump at 48/28 of its nominal current, so a PUMP_ENABLE override written without a
+  code, and the pump before its first calibration, ran it hot. Fix: both reset to the nominal
+  die's code at tt, 12 (hutil_ctrl's PUMP_NOMINAL); the search's first trial stays 32. The unit
+  benches' dies follow the pump's law, and bench logic's out-of-reach dies are taken from the
+  parameters' law (0.55 was beyond code 63 only under the model's default law, 2 % a code about
+  32; under the pump's it calibrates to 34).
 
 ## Loop model
 
