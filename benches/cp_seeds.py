@@ -112,7 +112,9 @@ CAL_BITS = 6
 CAL_CODES = 1 << CAL_BITS
 CAL_BASE = 16                         # the pump's law: DN at code c is (CAL_BASE + c) units of B's
                                       # current, always-on base included (hutil_cp's calibration bank)
-CMP_OFFSET = 0.0                      # V, the comparator's offset taken as 0 (bench cmp measures it)
+NOMINAL_CMP_OFFSET = 0.0              # V, the nominal comparator's offset: its halves are drawn
+                                      # alike, so its switching point is at 0 (each drawn die's
+                                      # is measured: cmp_offsets)
 MM_T_ON = 1.0e-9                      # UP and DN (copy a) or DN alone (copy b) turn on
 MM_T_READ = (2.5e-9, 3.5e-9)          # currents read as the mean over this interval
 MM_STEP = 20e-12                      # the currents read are steady: the step matters only for edges
@@ -481,9 +483,13 @@ def run_started(make, name, folder, nominal=None):
     return COLD_START
 
 
-def die_margins(c, text, seed, folder):
-    """measure_codes for calibrate_die: each call one calibration deck run in its own folder."""
+def die_margins(c, text, seed, folder, cmp_offset=NOMINAL_CMP_OFFSET):
+    """measure_codes for calibrate_die: each call one calibration deck run in its own folder.
+    A margin is cref - csense less the die's comparator offset (V): its comparator (inp cref, inn
+    csense) finds the current too large where the margin is above 0."""
     count = [0]
+    if not np.isfinite(cmp_offset):
+        raise SeedError(f"the comparator's offset {cmp_offset} is not finite")
 
     def measure_codes(codes):
         count[0] += 1
@@ -492,21 +498,51 @@ def die_margins(c, text, seed, folder):
                             None if seed is None else
                             lambda st: cal_deck(c, text, None, list(codes), start=st))
         cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes), start + CALEN_LEAD)
-        return list(cr - cs - CMP_OFFSET)
+        return list(cmp_margins(cs, cr, cmp_offset))
     return measure_codes
 
 
-def run_die(c, seed, folder=None):
-    """One die: calibration, then UP and DN at mid-window at the code found. Returns a dict."""
+def cmp_margins(csense, cref, cmp_offset):
+    """The calibration comparator's margins (V) at each read: inp = cref, inn = csense, so that
+    its decision is 1 (the current too large: csense pulled below cref) where cref - csense is
+    above its switching point cmp_offset."""
+    cs, cr = np.asarray(csense, dtype=float), np.asarray(cref, dtype=float)
+    if cs.shape != cr.shape or cs.size == 0 or not np.all(np.isfinite(cs)) or \
+            not np.all(np.isfinite(cr)) or not np.isfinite(cmp_offset):
+        raise SeedError("csense, cref or the comparator's offset missing or not finite")
+    return cr - cs - cmp_offset
+
+
+def cmp_offsets(c, folder=None):
+    """{seed: V}: each die's comparator switching point (inp - inn at which its decision changes)
+    at the corner's temperature, from bench cmp's offset deck on the same draws (hutil_cmp drawn
+    for each of SEEDS, cmp.run_offset)."""
+    import cmp as cmp_bench
+    if tuple(cmp_bench.SEEDS) != tuple(SEEDS):
+        raise SeedError(f"bench cmp's seeds {cmp_bench.SEEDS} are not the pump's {SEEDS}")
+    folder = os.path.join(folder or hb.run_dir(), "cmp_offset")
+    os.makedirs(folder, exist_ok=True)
+    off, _ = cmp_bench.run_offset(c, c["temp"], folder)
+    off = np.asarray(off, dtype=float)
+    if off.shape != (len(SEEDS),) or not np.all(np.isfinite(off)):
+        raise SeedError(f"comparator offsets {off} for seeds {SEEDS}")
+    return dict(zip(SEEDS, (float(x) for x in off)))
+
+
+def run_die(c, seed, folder=None, cmp_offset=NOMINAL_CMP_OFFSET):
+    """One die: calibration through a comparator of offset cmp_offset (V), then UP and DN at
+    mid-window at the code found. Returns a dict."""
     folder = folder or hb.run_dir()
     text = open(hb.env("SIGNOFF_NETLIST")).read()
     sub = os.path.join(folder, f"cp_s{seed}" if seed is not None else "cp_nom")
-    code, saturated, known = calibrate_die(die_margins(c, text, seed, sub))
+    if callable(cmp_offset):
+        cmp_offset = cmp_offset(seed)
+    code, saturated, known = calibrate_die(die_margins(c, text, seed, sub, cmp_offset))
     start = run_started(lambda st: mm_deck(c, text, seed, code, start=st), "mm", sub,
                         None if seed is None else lambda st: mm_deck(c, text, None, code, start=st))
     up, dn = mm_currents(os.path.join(sub, "mm.dat"), start=start)
     return {"seed": seed, "code": code, "saturated": saturated, "up": up, "dn": dn,
-            "margins": known, "mismatch": float(mismatch_pct([up], [dn])[0]),
+            "margins": known, "cmp_offset": cmp_offset, "mismatch": float(mismatch_pct([up], [dn])[0]),
             "icp_r1": icp_r1_pct(up, dn, c["rscale"])}
 
 
@@ -608,7 +644,12 @@ def run_pfd(c, folder=None):
 def start(c, pool):
     """Each die's run (at a corner of DIE_CORNERS) and the PFD's on the pool; finish() collects
     them."""
-    dies = [pool.submit(run_die, c, s) for s in SEEDS] if c["name"] in DIE_CORNERS else None
+    if c["name"] not in DIE_CORNERS:
+        return None, pool.submit(run_pfd, c)
+    # the comparators' offsets first: each die's job waits for them, and the job submitted first
+    # runs first, so that no die holds a worker the offsets need
+    offsets = pool.submit(cmp_offsets, c)
+    dies = [pool.submit(run_die, c, s, None, lambda s_: offsets.result()[s_]) for s in SEEDS]
     return dies, pool.submit(run_pfd, c)
 
 
@@ -624,6 +665,7 @@ def emit(r):
         hb.emit("cp_mismatch_pct", d["mismatch"])
         hb.emit("cp_icp_r1_pct", d["icp_r1"])
         hb.emit("cp_cal_code", d["code"])
+        hb.emit("cp_cmp_offset_mv", d["cmp_offset"] * 1e3)
     if r["cp"] is not None:
         k, x = worst([d["mismatch"] for d in r["cp"]])
         hb.emit("cp_mismatch_pct_worst", abs(x))
@@ -650,14 +692,17 @@ def main(argv):
     c = hb.corner()
     seeds = [int(a) for a in argv] or list(SEEDS)
     with ThreadPoolExecutor(3) as pool:
-        jobs = {s: pool.submit(run_die, c, s) for s in seeds}
+        offsets = pool.submit(cmp_offsets, c)
+        jobs = {s: pool.submit(run_die, c, s, None, lambda s_: offsets.result()[s_])
+                for s in seeds}
         nom = pool.submit(run_die, c, None)
         rows = [(s, j.result()) for s, j in jobs.items()]
         rows.append(("nominal", nom.result()))
-    print(f"corner {c['name']}: die code saturated UP_uA DN_uA mismatch_pct icp_r1_pct")
+    print(f"corner {c['name']}: die code saturated UP_uA DN_uA mismatch_pct icp_r1_pct "
+          "cmp_offset_mV")
     for s, d in rows:
         print(f"{s} {d['code']} {int(d['saturated'])} {d['up'] * 1e6:.2f} {d['dn'] * 1e6:.2f} "
-              f"{d['mismatch']:+.2f} {d['icp_r1']:+.2f}")
+              f"{d['mismatch']:+.2f} {d['icp_r1']:+.2f} {d['cmp_offset'] * 1e3:+.2f}")
     dies = [d for s, d in rows if s != "nominal"]
     print(f"worst mismatch {max(abs(d['mismatch']) for d in dies):.2f} %, Icp x R1 "
           f"{min(d['icp_r1'] for d in dies):+.2f} .. {max(d['icp_r1'] for d in dies):+.2f} %, codes "

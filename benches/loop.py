@@ -371,7 +371,9 @@ def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
     d += [f"Xtop vdd_ip 0 {pins}",
           f"+ {bn} m0 m1 m2 m3 m4 fb vctrl vco out2 clkout "
           + " ".join(st[p] for p in CAL_PINS) + " stlo icmp hutil_top",
-          "* calclk low (no calibration in this run); icmp carries hutil_top's wire load",
+          "* calclk low (no calibration in this run): the comparator rests precharged;",
+          "* icmp into the logic's synchroniser, a kit gate's input",
+          f"xicl 0 vdd icmp icmpn {INV1}", "cwicl icmpn 0 {cwire}",
           "* tile clock tree root: 50 ohm with a 2 x 50 fF pi into a 10 fF buffer input",
           "cl1 clkout 0 50f", "rl clkout root 50", "cl2 root 0 50f", "cl3 root 0 10f",
           mash_link.link(fb="fb", rst_n="mmd_rst_n", vdd_volts=c["vdd"], n_int=N_INT, frac=FRAC)]

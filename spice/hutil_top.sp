@@ -5,9 +5,9 @@
 Xbias vdd vss en vbn vbp vmid hutil_bias
 Xpfd  vdd vss ref fb pfd_rst_n up upb dn dnb hutil_pfd
 Xcp   vdd vss up upb dn dnb hold fast trim0 trim1 trim2 cal0 cal1 cal2 cal3 cal4 cal5 calen vbn vbp vmid cpout csense cref hutil_cp
-* calclk and icmp are the calibration comparator's pins (hutil_cmp: inp cref, inn csense, so that
-* icmp = 1 when the pump's current is too large); its 647 devices are not instantiated here yet,
-* and the decks find the calibration code by the logic's rule from csense against cref
+* the pump's calibration comparator: inp cref, inn csense, so that icmp = 1 when the pump's current
+* is too large (csense below vdd/2); clocked by the logic's calclk, which is low outside SEARCH
+Xcmp  vdd vss calclk cref csense icmp hutil_cmp
 Xlpf  vdd vss cpout vctrl pre fast hutil_lpf
 Xvco  vdd vss en vctrl b0 b1 b2 b3 b4 vco vcobp vcobn hutil_vco
 Xilfd vdd vss en vco vcobp vcobn b0 b1 b2 b3 b4 out2 hutil_ilfd

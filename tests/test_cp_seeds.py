@@ -176,7 +176,7 @@ def test_icp_r1_against_nominal():
 def test_emit_prints_each_die_and_the_worst_in_either_order(capsys):
     def die(seed, mm, icp, code, sat=False):
         return {"seed": seed, "mismatch": mm, "icp_r1": icp, "code": code, "saturated": sat,
-                "up": 80e-6, "dn": 80e-6}
+                "up": 80e-6, "dn": 80e-6, "cmp_offset": -1e-3 * seed}
     pfd = np.array([[40e-12, 1e-12]] * 8)
     for order in (1, -1):
         dies = [die(s, 0.1 * s * order, -1.0 - 0.5 * s, 20 + s, s == 5) for s in cs.SEEDS]
@@ -185,6 +185,26 @@ def test_emit_prints_each_die_and_the_worst_in_either_order(capsys):
         assert "cp_mismatch_pct_worst = 0.8" in out
         assert "cp_icp_r1_pct_worst = -5" in out
         assert "cp_cal_saturated = 1" in out
+        assert "cp_cmp_offset_mv = -3" in out
+
+
+def test_comparator_margin_takes_its_offset_with_the_right_sign():
+    # csense 10 mV below cref: too large for a comparator switching at +5 mV, not at +15 mV,
+    # and too large at -5 mV by 15 mV
+    m = cs.cmp_margins([0.340, 0.340, 0.340], [0.350, 0.350, 0.350], 0.0)
+    assert m == pytest.approx([0.010] * 3)
+    assert cs.cmp_margins([0.340], [0.350], 5e-3)[0] == pytest.approx(5e-3)
+    assert cs.cmp_margins([0.340], [0.350], 15e-3)[0] == pytest.approx(-5e-3)
+    assert cs.cmp_margins([0.340], [0.350], -5e-3)[0] == pytest.approx(15e-3)
+    # csense above cref: not too large
+    assert cs.cmp_margins([0.360], [0.350], 0.0)[0] < 0
+
+
+def test_comparator_margin_fails_on_missing_or_garbled_reads():
+    for a, b, off in (([], [], 0.0), ([0.3], [0.3, 0.3], 0.0), ([np.nan], [0.3], 0.0),
+                      ([0.3], [0.3], np.nan)):
+        with pytest.raises(cs.SeedError):
+            cs.cmp_margins(a, b, off)
 
 
 # ---------------------------------------------------------------- reset pulse
