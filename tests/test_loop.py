@@ -153,7 +153,7 @@ def test_run_stalling_retries_only_a_stalled_run(tmp_path, monkeypatch):
 
 def test_metered_top_puts_a_meter_on_every_block_supply(tmp_path):
     text, blocks = loop.metered_top()
-    assert blocks == ["bias", "pfd", "cp", "lpf", "vco", "ilfd", "mmd", "outbuf"]
+    assert blocks == ["bias", "pfd", "cp", "cmp", "lpf", "vco", "ilfd", "mmd", "outbuf"]
     lines = text.splitlines()
     for b in blocks:
         k = lines.index(f"vm_{b} vdd vdd_{b} 0")
