@@ -161,8 +161,11 @@ def start_lines(c, vpre, rings=True):
     output held at the preset vpre, so that C1, C2 and C3 start there and the bias and the charge
     pump's balance start settled at it (R13), and, with rings, each ring held at the state
     its enable clamps give (n1 = 0, n2 = vdd, n3 = 0), which it can't keep, so both rings start
-    at once and the same way in every run. The PFD and the MMD are in reset through the
-    operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a
+    at once and the same way in every run. With the rings, the calibration comparator (its clk
+    low) starts precharged (op, on, dp, dn at vdd) with its SR latch holding icmp = 0: the
+    latch's two states are equally valid, and the operating point met no solution (a singular
+    matrix through gmin and source stepping) until one was chosen. The PFD and the MMD are in
+    reset through the operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a
     DC path; on the filter it is 0.4 fs of static phase. noopiter goes straight to gmin
     stepping, since the plain Newton start meets a singular matrix."""
     top = "xtop." if rings else ""
@@ -170,6 +173,8 @@ def start_lines(c, vpre, rings=True):
     if rings:
         ic += [f".ic v(xtop.{ring}.n1)=0 v(xtop.{ring}.n2)={c['vdd']:g} v(xtop.{ring}.n3)=0"
                for ring in ("xvco", "xilfd")]
+        ic += [f".ic v(xtop.xcmp.q)=0 v(xtop.xcmp.qb)={c['vdd']:g} "
+               + " ".join(f"v(xtop.xcmp.{n})={c['vdd']:g}" for n in ("op", "on", "dp", "dn"))]
     return ic + [".options method=trap noopiter rshunt=1e10"]
 
 

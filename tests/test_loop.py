@@ -168,3 +168,15 @@ def test_metered_top_puts_a_meter_on_every_block_supply(tmp_path):
     top.write_text(".subckt hutil_other vdd vss a\nXvco vdd vss a hutil_vco\n.ends\n")
     with pytest.raises(hb.BenchError):
         loop.metered_top(str(top))
+
+
+def test_the_top_starts_with_its_comparator_latch_chosen():
+    c = {"vdd": 0.7}
+    lines = loop.start_lines(c, 0.27)
+    cmp_ic = [ln for ln in lines if "xtop.xcmp" in ln]
+    assert len(cmp_ic) == 1
+    assert "v(xtop.xcmp.q)=0 " in cmp_ic[0] and "v(xtop.xcmp.qb)=0.7" in cmp_ic[0]
+    for n in ("op", "on", "dp", "dn"):
+        assert f"v(xtop.xcmp.{n})=0.7" in cmp_ic[0]
+    # run settle's deck has no top and no comparator
+    assert not any("xcmp" in ln for ln in loop.start_lines(c, 0.27, rings=False))

@@ -33,13 +33,13 @@ W1 to W11 name findings of the Design review.
 |---|---|---|
 | bias | hutil_bias | reference current that goes as 1/R, the bias lines, and the mid-supply vmid |
 | PFD | hutil_pfd | tri-state phase-frequency detector of static flip-flops, held in reset by rst_n |
-| charge pump | hutil_cp | steered current sources with a trim code and a fast gear, UP matched to DN by a replica loop; hold drives the filter to vmid |
+| charge pump | hutil_cp | steered current sources with a trim code, a 6-bit calibration code and a fast gear, UP balanced against DN on the real sources; hold drives the filter to vmid |
 | filter | hutil_lpf | passive third-order filter with fast-gear and precharge switches |
 | VCO | hutil_vco | current-starved three-stage ring with a V-to-I and a binary capacitor bank of 32 bands |
 | tracking divider | hutil_ilfd | a half-width copy of the VCO's ring on the VCO's bias lines and band, injection-locked by the VCO |
 | MMD | hutil_mmd | divides OUT2 by the modulus on its pins, retimed once a cycle |
 | output buffer | hutil_outbuf | tapered inverter chain into the tile clock tree |
-| comparator | hutil_cmp | clocked comparator (StrongARM latch and SR latch) for VCTRL against vmid and the pump's calibration; not yet wired in hutil_top |
+| comparator | hutil_cmp | clocked comparator (StrongARM latch and SR latch); in hutil_top it decides the pump's calibration (cref against csense); the second, for VCTRL against vmid, comes with background tracking |
 | modulator | hutil_mash11 | MASH 1-1 with a 16-bit fraction, clocked by FB |
 | logic | hutil_ctrl and its modules | registers, sequencer, band search, band and trim tables, lock detector and the charge pump's calibration on REF; the modulus on FB |
 
@@ -1284,7 +1284,9 @@ its run folder:
   cell and its instance name, so that a seed's draws are the same in every bench. A die of the
   pump is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck (benches/cp_seeds.py): the
   calibration runs as the logic runs it (a successive approximation, MSB first, keeping a bit when
-  csense is not below cref, the comparator's offset taken as 0, trim code 4), its decisions read
+  cref - csense is not above the die's own comparator's switching point, trim code 4; each die's
+  hutil_cmp, drawn for the same seed, has its switching point measured at the corner's
+  temperature by bench cmp's offset deck, run here on the eight dies in one deck), its decisions read
   at the end of 12 ns dwells of a transient ladder of codes (codes 0, 31 and 63 first, then the
   search's path as a straight line through the first two predicts it, read again where a decision
   differs); then at the code found, hold and calen low, out held at vdd/2, one copy turns UP and DN
