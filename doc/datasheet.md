@@ -1887,21 +1887,17 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
-- The charge pump's calibration ran in the logic's benches and the loop model only: the pump cell
-  that takes icp_cal and cal_en and its comparator are not on this revision, and hutil_top has no
-  pins for them. The model's law (2 % a code step about code 32) and the comparator's threshold at
-  target are its defaults, not measured; the sense node's settling after a code change, which
-  PUMP_SETTLE must cover, was not measured here. Bench model runs the nominal die only, on which
-  the code lands on 32 and changes nothing; its linear-loop bandwidth figures take the pump's
-  curves as measured and do not scale them by a die's code.
-- Bandwidth and peaking over the charge pump's dies: the model sweeps every channel on each
-  calibrated pump die that its parameters hold (pump_dies), but the pump's calibration is not
-  built, so bench model gives it none and the rows judge the nominal pump alone; uncalibrated,
-  the dies' pumps run 0.16x to 3.4x of nominal, which no loop filter can hold.
-- The comparator (hutil_cmp) is not wired in hutil_top, so no transistor run of the loop has it
-  acting: the spur of run tr with its kickback on VCTRL (R50) was not run, nor the pump's
-  calibration through it. Its offset was read at a vdd/2 common mode only (bench cmp); about
-  0.15 V and 0.55 V only +-1 mV decisions on the nominal cell at tt, 25 C were run.
+- The charge pump's calibration on transistors runs by the logic's rule, not by the logic: cp
+  seeds (bench model, every die) and bench cp (the nominal die) read csense and cref in transient
+  ladders of codes and take each decision as the successive approximation of hutil_cpcal does,
+  each die's threshold its own comparator's switching point measured at the corner's temperature
+  (bench cmp's offset deck on the same draws). No transistor run has the logic's search clocking
+  the comparator in hutil_top: run tr holds calclk low, so the comparator rests there, precharged,
+  and its supply is in the IP's power; the comparator's kickback on csense and cref during a
+  decision is not in the calibration's figures.
+- The tracking comparator on VCTRL (R50) is not built, so the spur with its kickback was not run.
+  hutil_cmp's offset was read at a vdd/2 common mode only (bench cmp); about 0.15 V and 0.55 V only
+  +-1 mV decisions on the nominal cell at tt, 25 C were run.
 
 Not met:
 
