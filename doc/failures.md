@@ -575,6 +575,15 @@ deck and corner that showed them.
   a run that stops so is run again under a 3.5 ps cap (loop.run_stalling, tests/test_loop.py).
   Bench loop at ff on 331ddcf then ran through under 3 ps: locked 1, ref spur -54.6 dBc, model
   gap 3.0 % (development run).
+- **Run tr found no operating point with the comparator in hutil_top.** With hutil_cmp wired
+  on cref and csense (calclk low), run tr's operating point failed at tt ('Timestep too small;
+  initial timepoint', every node nan; dynamic gmin, true gmin and source stepping all failed, the
+  singular matrix reported at the comparator's and the rings' nodes; bench loop at tt, development
+  run). Cause: the comparator's NOR SR latch, with both its inputs low while clk is low, has two
+  stable states and a symmetric third, and the solver met none of them from its start. Fix: run
+  tr's start holds the latch at icmp = 0 and the precharged nodes at vdd (.ic, with the rings';
+  loop.start_lines, tests/test_loop.py); the same deck then found its operating point under
+  dynamic gmin stepping.
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
