@@ -11,8 +11,8 @@ plan's design targets on the calibrated pump (Icp x R1 within -15 % / +10 %, UP/
 It is the short bench that carries the pump's calibration: the planted calibration-resistor slip
 (tests/faults/cp_cal_resistor_doubled.patch) is aimed at its rows, not at bench model's.
 
-Cost: one calibration of two or three decks and one mid-window deck, about 1 to 2 CPU-minutes a
-corner (ff, -40 C with a deck's rerun under Gear's method the most).
+Cost: one calibration of two decks and one mid-window deck: 67, 43 and 60 CPU-seconds of ngspice
+at tt, ss and ff (signoff sim, development runs, machine loaded to about 6).
 """
 import os
 import resource
