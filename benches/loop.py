@@ -3,6 +3,9 @@
 Cost: with the balanced pump (676 transistor lines) run settle alone takes 21.4 CPU-minutes at tt
 and sets the bench's time: 27 minutes of wall time at tt beside bench model (machine loaded to
 about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff for both runs.
+With the calibration comparator in hutil_top (647 lines more in run tr) run tr took 21.3 minutes
+and run settle 23.6 beside it, the bench 26 minutes of wall time at tt (development run, machine
+loaded to about 7): run settle still sets the bench's time.
 """
 import os
 import re
