@@ -3,6 +3,9 @@
 Cost: with the balanced pump (676 transistor lines) run settle alone takes 21.4 CPU-minutes at tt
 and sets the bench's time: 27 minutes of wall time at tt beside bench model (machine loaded to
 about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff for both runs.
+With the calibration comparator in hutil_top (647 lines more in run tr) run tr took 21.3 minutes
+and run settle 23.6 beside it, the bench 26 minutes of wall time at tt (development run, machine
+loaded to about 7): run settle still sets the bench's time.
 """
 import os
 import re
@@ -161,8 +164,11 @@ def start_lines(c, vpre, rings=True):
     output held at the preset vpre, so that C1, C2 and C3 start there and the bias and the charge
     pump's balance start settled at it (R13), and, with rings, each ring held at the state
     its enable clamps give (n1 = 0, n2 = vdd, n3 = 0), which it can't keep, so both rings start
-    at once and the same way in every run. The PFD and the MMD are in reset through the
-    operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a
+    at once and the same way in every run. With the rings, the calibration comparator (its clk
+    low) starts precharged (op, on, dp, dn at vdd) with its SR latch holding icmp = 0: the
+    latch's two states are equally valid, and the operating point met no solution (a singular
+    matrix through gmin and source stepping) until one was chosen. The PFD and the MMD are in
+    reset through the operating point. rshunt (1e10 ohm from every node, 30-70 pA) gives the MMD's dynamic nodes a
     DC path; on the filter it is 0.4 fs of static phase. noopiter goes straight to gmin
     stepping, since the plain Newton start meets a singular matrix."""
     top = "xtop." if rings else ""
@@ -170,6 +176,8 @@ def start_lines(c, vpre, rings=True):
     if rings:
         ic += [f".ic v(xtop.{ring}.n1)=0 v(xtop.{ring}.n2)={c['vdd']:g} v(xtop.{ring}.n3)=0"
                for ring in ("xvco", "xilfd")]
+        ic += [f".ic v(xtop.xcmp.q)=0 v(xtop.xcmp.qb)={c['vdd']:g} "
+               + " ".join(f"v(xtop.xcmp.{n})={c['vdd']:g}" for n in ("op", "on", "dp", "dn"))]
     return ic + [".options method=trap noopiter rshunt=1e10"]
 
 
@@ -371,7 +379,9 @@ def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
     d += [f"Xtop vdd_ip 0 {pins}",
           f"+ {bn} m0 m1 m2 m3 m4 fb vctrl vco out2 clkout "
           + " ".join(st[p] for p in CAL_PINS) + " stlo icmp hutil_top",
-          "* calclk low (no calibration in this run); icmp carries hutil_top's wire load",
+          "* calclk low (no calibration in this run): the comparator rests precharged;",
+          "* icmp into the logic's synchroniser, a kit gate's input",
+          f"xicl 0 vdd icmp icmpn {INV1}", "cwicl icmpn 0 {cwire}",
           "* tile clock tree root: 50 ohm with a 2 x 50 fF pi into a 10 fF buffer input",
           "cl1 clkout 0 50f", "rl clkout root 50", "cl2 root 0 50f", "cl3 root 0 10f",
           mash_link.link(fb="fb", rst_n="mmd_rst_n", vdd_volts=c["vdd"], n_int=N_INT, frac=FRAC)]

@@ -33,13 +33,13 @@ W1 to W11 name findings of the Design review.
 |---|---|---|
 | bias | hutil_bias | reference current that goes as 1/R, the bias lines, and the mid-supply vmid |
 | PFD | hutil_pfd | tri-state phase-frequency detector of static flip-flops, held in reset by rst_n |
-| charge pump | hutil_cp | steered current sources with a trim code and a fast gear, UP matched to DN by a replica loop; hold drives the filter to vmid |
+| charge pump | hutil_cp | steered current sources with a trim code, a 6-bit calibration code and a fast gear, UP balanced against DN on the real sources; hold drives the filter to vmid |
 | filter | hutil_lpf | passive third-order filter with fast-gear and precharge switches |
 | VCO | hutil_vco | current-starved three-stage ring with a V-to-I and a binary capacitor bank of 32 bands |
 | tracking divider | hutil_ilfd | a half-width copy of the VCO's ring on the VCO's bias lines and band, injection-locked by the VCO |
 | MMD | hutil_mmd | divides OUT2 by the modulus on its pins, retimed once a cycle |
 | output buffer | hutil_outbuf | tapered inverter chain into the tile clock tree |
-| comparator | hutil_cmp | clocked comparator (StrongARM latch and SR latch) for VCTRL against vmid and the pump's calibration; not yet wired in hutil_top |
+| comparator | hutil_cmp | clocked comparator (StrongARM latch and SR latch); in hutil_top it decides the pump's calibration (cref against csense); the second, for VCTRL against vmid, comes with background tracking |
 | modulator | hutil_mash11 | MASH 1-1 with a 16-bit fraction, clocked by FB |
 | logic | hutil_ctrl and its modules | registers, sequencer, band search, band and trim tables, lock detector and the charge pump's calibration on REF; the modulus on FB |
 
@@ -1284,7 +1284,9 @@ its run folder:
   cell and its instance name, so that a seed's draws are the same in every bench. A die of the
   pump is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck (benches/cp_seeds.py): the
   calibration runs as the logic runs it (a successive approximation, MSB first, keeping a bit when
-  csense is not below cref, the comparator's offset taken as 0, trim code 4), its decisions read
+  cref - csense is not above the die's own comparator's switching point, trim code 4; each die's
+  hutil_cmp, drawn for the same seed, has its switching point measured at the corner's
+  temperature by bench cmp's offset deck, run here on the eight dies in one deck), its decisions read
   at the end of 12 ns dwells of a transient ladder of codes (codes 0, 31 and 63 first, then the
   search's path as a straight line through the first two predicts it, read again where a decision
   differs); then at the code found, hold and calen low, out held at vdd/2, one copy turns UP and DN
@@ -1887,20 +1889,25 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
-- The logic's calibration of the charge pump (hutil_cpcal) ran in the logic's benches and the
-  loop model only: the comparator is not wired in hutil_top (below), so no transistor run has the
-  logic's search acting. The model's law is the pump's, (16 + c)/(16 + 12) about the nominal
-  die's code 12 (bench model at tt on b9c32a6, the parameters of bench logic); the comparator's
-  threshold at target is the model's default, not measured, and the sense node's settling after a
-  code change, which PUMP_SETTLE must cover, was not measured here.
+- The charge pump's calibration on transistors runs by the logic's rule, not by the logic: cp
+  seeds (bench model, every die) and bench cp (the nominal die) read csense and cref in transient
+  ladders of codes and take each decision as the successive approximation of hutil_cpcal does,
+  each die's threshold its own comparator's switching point measured at the corner's temperature
+  (bench cmp's offset deck on the same draws). No transistor run has the logic's search clocking
+  the comparator in hutil_top: run tr holds calclk low, so the comparator rests there, precharged,
+  and its supply is in the IP's power; the comparator's kickback on csense and cref during a
+  decision is not in the calibration's figures.
+- The tracking comparator on VCTRL (R50) is not built, so the spur with its kickback was not run.
+  hutil_cmp's offset was read at a vdd/2 common mode only (bench cmp); about 0.15 V and 0.55 V only
+  +-1 mV decisions on the nominal cell at tt, 25 C were run.
+- The loop model's law of the pump's code is the pump's, (16 + c)/(16 + 12) about the nominal
+  die's code 12 (bench model at tt on b9c32a6, the parameters of bench logic); in the logic's
+  bench the comparator's threshold at target is the model's default, and the sense node's
+  settling after a code change, which PUMP_SETTLE must cover, is not taken from a transistor run.
 - Bandwidth and peaking over the charge pump's dies: bench model judges each channel on the
   nominal pump and on the eight dies at their calibrated codes (at tt on b9c32a6: codes 6 to 37;
   5.48 to 7.04 MHz, the highest on die 6 at N = 11.9, and 1.00 dB at most, die 7 at N = 11.6);
   uncalibrated dies are not judged.
-- The comparator (hutil_cmp) is not wired in hutil_top, so no transistor run of the loop has it
-  acting: the spur of run tr with its kickback on VCTRL (R50) was not run, nor the pump's
-  calibration through it. Its offset was read at a vdd/2 common mode only (bench cmp); about
-  0.15 V and 0.55 V only +-1 mV decisions on the nominal cell at tt, 25 C were run.
 
 Not met:
 
