@@ -1158,9 +1158,14 @@ cycles of run tr, where at ff the loop is still correcting that start.
 ### Charge pump over dies (cp seeds)
 
 Each die: a drawn hutil_bias feeding a drawn hutil_cp, 25 mV on every transistor line, the
-calibration run by the logic's rule (comparator offset 0, trim code 4), then UP and DN at
-mid-window at the code found (Design of the blocks, Loop model (bench model)). Icp x R1 is against
-80 uA x 3.3 k with R1 = rscale x 3.3 k.
+calibration run by the logic's rule (trim code 4), then UP and DN at mid-window at the code found
+(Design of the blocks, Loop model (bench model)). Icp x R1 is against 80 uA x 3.3 k with
+R1 = rscale x 3.3 k. The tables below took the comparator's offset as 0. cp seeds now decides
+each die against its own comparator's switching point (hutil_cmp drawn for the same seed,
+measured at the corner's temperature by bench cmp's offset deck); at ss, 125 C those read -5.37,
+-2.61, -2.12, +0.08, -2.34, -2.35, +1.38 and -1.36 mV for seeds 1 to 8 (about a third of a code
+step at most), and every die's code and figures came out as in the table (benches/cp_seeds.py
+standalone at ss on c144309, development run).
 
 | corner | UP/DN mismatch, worst of seeds 1-8 | Icp x R1 against nominal | codes found | saturated | nominal die's code | run |
 |---|---|---|---|---|---|---|
