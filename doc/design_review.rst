@@ -140,10 +140,14 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        inside 4 to 8 MHz.
      - medium
      - The fault doubles the pump's calibration resistor (the calibration absorbs doubled output
-       mirrors), so every die's code ends at 0, about 0.57 of nominal.
-     - Met: tests/faults/cp_cal_resistor_doubled.patch with ``fails = "spec:bandwidth"``; the
-       patched copy read 2.34 to 3.65 MHz in the clean-clone CI run of 1632d81, and was caught
-       again in that of 70892bb.
+       mirrors), so every die's code ends at 0, about 0.57 of nominal. It is aimed at bench cp
+       (the nominal die's calibration, about a CPU-minute a corner), whose rows on the calibrated
+       pump it moves, in place of bench model's bandwidth row (bench model at three corners, some
+       33 minutes of the faults' part in CI).
+     - Met: tests/faults/cp_cal_resistor_doubled.patch with ``fails = "spec:cp_calibrated_icp_r1"``:
+       the patched copy's bench cp at tt read code 0, saturated, Icp x R1 -43.3 % (development
+       run). Before, with ``fails = "spec:bandwidth"``, it read 2.34 to 3.65 MHz in the
+       clean-clone CI runs of 1632d81 and 70892bb.
    * - Plan case 1: feedback divider held in reset during the search
      - ``mmd_rst_n`` low while ``hold`` is high keeps FB low, so every search window counts zero
        and the search runs to one end of the bank.
