@@ -12,7 +12,10 @@ when busy falls and its fail are read from the logic's own outputs; then UP and 
 mid-window at that code (cp_seeds.mm_deck) give Icp x R1.
 
 Standalone: python3 benches/cp_cal_tr.py [SEED] (nominal die without a seed), signoff's corner
-variables set; it prints the figures and each step's decision.
+variables set, prints one die's figures and each step's decision; python3 benches/cp_cal_tr.py
+--make [CORNER:DIE ...] (make cp-cal-tr) writes each corner's header and the cells' netlist as
+signoff does from signoff/hutil.toml and its limits, runs each die in build/cp_cal_tr/, three at
+a time, and prints a table.
 
 Cost (ngspice CPU, one thread): see doc/datasheet.md, The pump's calibration on transistors.
 """
@@ -345,7 +348,101 @@ def report(d):
     return lines
 
 
+MAKE_RUNS = ("tt:nominal", "ss:nominal", "ff:nominal", "ss:1")
+MAKE_DIR = os.path.join(hb.ROOT, "build", "cp_cal_tr")
+FIGURES = ("cal_code", "cal_fail", "cal_steps", "cal_ref_cycles", "icp_r1_pct",
+           "updn_mismatch_pct", "cpu_s_cal", "cpu_s_mm")
+
+
+def corner_env(name, folder):
+    """signoff's variables for corner name of the lock (signoff/hutil.limits.toml), with its
+    header and the cells' netlist (signoff/hutil.toml's cells) written into folder."""
+    import tomllib
+    lim = tomllib.load(open(os.path.join(hb.ROOT, "signoff", "hutil.limits.toml"), "rb"))
+    cfg = tomllib.load(open(os.path.join(hb.ROOT, "signoff", "hutil.toml"), "rb"))
+    cs = [c for c in lim.get("corner", []) if c["name"] == name]
+    if len(cs) != 1:
+        raise CalTrError(f"corner {name} is not in the lock")
+    c = cs[0]
+    p = {"rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16, **c.get("params", {})}
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as f:
+        f.write(f"* {name}\n.include {hb.PDK_ROOT}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm\n"
+                f".option seed=1\n.temp {c['temp']:g}\n.param vdd={c['vdd']:g}\n"
+                f".param rscale={p['rscale']:g}\n.param cscale={p['cscale']:g}\n"
+                f".param cwire={p['cwire']:g}\n")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as f:
+        for cell in cfg["library"]["cells"]:
+            f.write(open(os.path.join(hb.ROOT, "spice", f"{cell}.sp")).read() + "\n")
+    return {"SIGNOFF_DIR": os.path.join(folder, "run"), "SIGNOFF_CORNER": name,
+            "SIGNOFF_PROCESS": c["process"], "SIGNOFF_VDD": f"{c['vdd']:g}",
+            "SIGNOFF_TEMP": f"{c['temp']:g}", "SIGNOFF_RSCALE": f"{p['rscale']:g}",
+            "SIGNOFF_CSCALE": f"{p['cscale']:g}", "SIGNOFF_CWIRE": f"{p['cwire']:g}",
+            "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "TMPDIR": "/tmp"}
+
+
+def figures(text):
+    """{name: value} of the `name = number` lines of a run's output; a garbled line fails."""
+    out = {}
+    for ln in text.splitlines():
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        m = re.fullmatch(r"(\w+) = (\S+)", ln.strip())
+        if not m:
+            raise CalTrError(f"line {ln!r} not understood")
+        out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def make(runs):
+    """Each CORNER:DIE of runs (DIE nominal or a seed) in its own process and folder under
+    MAKE_DIR, three at a time; a table of their figures. Returns the number that failed."""
+    import subprocess
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(run):
+        corner, die = run.split(":")
+        folder = os.path.join(MAKE_DIR, f"{corner}_{die}")
+        env = {**os.environ, **corner_env(corner, folder)}
+        args = [sys.executable, os.path.abspath(__file__)] + ([] if die == "nominal" else [die])
+        t0 = time.time()
+        with open(os.path.join(folder, "out.txt"), "w") as out, \
+                open(os.path.join(folder, "err.txt"), "w") as err:
+            p = subprocess.Popen(args, stdout=out, stderr=err, env=env, cwd=hb.ROOT)
+            _, status, ru = os.wait4(p.pid, 0)
+        cpu_s = ru.ru_utime + ru.ru_stime
+        text = open(os.path.join(folder, "out.txt")).read()
+        ok = os.waitstatus_to_exitcode(status) == 0
+        return run, ok, text, cpu_s, time.time() - t0
+    with ThreadPoolExecutor(3) as pool:
+        results = list(pool.map(one, runs))
+    bad = 0
+    print("corner die code fail steps REF_cycles Icp_x_R1_pct UP/DN_pct CPU_s(cal+mm, all) wall_s")
+    for run, ok, text, cpu_s, wall in results:
+        try:
+            if not ok:
+                raise CalTrError("the run failed")
+            f = figures(text)
+            print(f"{run.replace(':', ' ')} {f['cal_code']:.0f} {f['cal_fail']:.0f} "
+                  f"{f['cal_steps']:.0f} {f['cal_ref_cycles']:.0f} {f['icp_r1_pct']:+.2f} "
+                  f"{f['updn_mismatch_pct']:+.2f} {f['cpu_s_cal']:.0f}+{f['cpu_s_mm']:.0f} "
+                  f"{cpu_s:.0f} {wall:.0f}")
+            for ln in text.splitlines():
+                if ln.startswith("# "):
+                    print("   " + ln[2:])
+        except (CalTrError, KeyError) as e:
+            bad += 1
+            c, d = run.split(":")
+            print(f"FAIL: {run}: {e}; see {os.path.join(MAKE_DIR, f'{c}_{d}')}")
+    return bad
+
+
 def main(argv):
+    if argv and argv[0] == "--make":
+        sys.exit(1 if make(argv[1:] or list(MAKE_RUNS)) else 0)
     try:
         c = hb.corner()
         seed = int(argv[0]) if argv else None

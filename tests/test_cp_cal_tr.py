@@ -179,3 +179,39 @@ def test_the_rule_on_the_logic_path():
     assert ct.rule_code(m, path) == 23
     assert ct.rule_code([-x for x in m], path) is None         # the other path: not on record
     assert ct.rule_code([-0.05, -0.04, 0.001, -0.02, -0.01, -0.002], path) is None
+
+
+def test_each_decision_reads_the_margin_before_the_clock_and_icmp_held(tmp_path):
+    # two comparator clocks at 10 and 30 ns; cref 0.35 V, csense 0.352 V (margin -2 mV) before
+    # the first, 0.345 V (+5 mV) before the second; icmp 0 after the first, 1 after the second;
+    # csense kicked by 3 mV for 0.5 ns after the first clock
+    t = np.arange(0, 40e-9 + 1e-12, 10e-12)
+    cs = np.where(t < 20e-9, 0.352, 0.345) + np.where((t > 10e-9) & (t < 10.5e-9), 0.003, 0.0)
+    cr = np.full_like(t, 0.35)
+    ck = np.where(((t > 10e-9) & (t < 18e-9)) | ((t > 30e-9) & (t < 38e-9)), 0.7, 0.0)
+    ic = np.where(t > 30.2e-9, 0.7, 0.0)
+    a = np.column_stack([t, cs, t, cr, t, ck, t, ic])
+    np.savetxt(tmp_path / "cal_tr.dat", a)
+    (tmp_path / "cal_tr.sp").write_text("* d\n.control\ntran 1p 40e-9 0 1e-10\n"
+                                        "wrdata cal_tr.dat v(csense) v(cref) v(calclk) v(icmp)\n")
+    d = ct.decisions(str(tmp_path / "cal_tr.dat"), [10e-9, 30e-9], 0.7)
+    assert [x["icmp"] for x in d] == [0, 1]
+    assert d[0]["margin"] == pytest.approx(-2e-3, abs=1e-6)
+    assert d[1]["margin"] == pytest.approx(5e-3, abs=1e-6)
+    assert d[0]["kick_cs"] == pytest.approx(3e-3, abs=1e-6) and d[0]["kick_cr"] == 0
+    with pytest.raises(ct.CalTrError):                        # three clocks asked, two seen
+        ct.decisions(str(tmp_path / "cal_tr.dat"), [10e-9, 30e-9, 35e-9], 0.7)
+    a[:, 7] = np.where(t > 30.2e-9, 0.35, 0.0)                 # icmp between the rails
+    np.savetxt(tmp_path / "cal_tr.dat", a)
+    with pytest.raises(ct.CalTrError):
+        ct.decisions(str(tmp_path / "cal_tr.dat"), [10e-9, 30e-9], 0.7)
+    np.savetxt(tmp_path / "cal_tr.dat", a[: a.shape[0] // 2])   # cut short
+    with pytest.raises(ct.hb.BenchError):
+        ct.decisions(str(tmp_path / "cal_tr.dat"), [10e-9, 30e-9], 0.7)
+
+
+def test_the_make_table_reads_figures_and_fails_on_garbled_lines():
+    assert ct.figures("cal_code = 12\n# step 1: code 32\n\nicp_r1_pct = -1.5\n") == \
+        {"cal_code": 12.0, "icp_r1_pct": -1.5}
+    with pytest.raises(ct.CalTrError):
+        ct.figures("cal_code = 12\nbench error: stopped\n")
