@@ -6,8 +6,8 @@ and hutil_cpcal by d_cosim (Icarus) on a 250 MHz REF through two kit inverters, 
 cal_en and cal_clk through dac bridges and kit inverters onto cal0..cal5, calen and the
 comparator's clk, icmp back through a kit inverter's input and an adc bridge. From reset and a
 cold start's START and SEARCH the logic searches as in the product (PUMP_SETTLE 32: 36 REF cycles
-a step); the run ends 2.5 REF cycles after the sixth step's end, and again with a seventh step's
-room if the logic is still busy (the search's extra decision on code 0). The code the logic holds
+a step); the run ends 2.5 REF cycles after a seventh step's room (the search's own decision on
+code 0, which a die whose code 1 is too large takes). The code the logic holds
 when busy falls and its fail are read from the logic's own outputs; then UP and DN at
 mid-window at that code (cp_seeds.mm_deck) give Icp x R1.
 
@@ -97,7 +97,7 @@ def stop_time(steps, start=0.0):
     return start + REF_TD + (FIRST_STEP_EDGE + steps * STEP_CYCLES + 2.5) * T_REF
 
 
-def deck(c, text, seed, steps=BITS, start=0.0, max_step=MAX_STEP):
+def deck(c, text, seed, steps=BITS + 1, start=0.0, max_step=MAX_STEP):
     """The calibration deck of one die (seed None: nominal) at corner c, run over steps steps;
     with start > 0 from every node at 0 V (uic), the bias's start-up given start first and every
     time of the bench's stimulus later by it. The logic's image VVP must be in the run folder."""
@@ -308,18 +308,11 @@ def run_die(c, seed=None, folder=None):
     os.makedirs(sub, exist_ok=True)
     build_vvp(sub)
     nominal = None
-    r, step = None, None
+    if seed is not None:
+        nominal = lambda ms: deck(c, text, None, max_step=ms)     # noqa: E731
     t0 = cpu()
-    for steps in (BITS, BITS + 1):
-        if seed is not None:
-            nominal = lambda ms, n=steps: deck(c, text, None, n, max_step=ms)     # noqa: E731
-        step = run_stepped(lambda ms, n=steps: deck(c, text, seed, n, max_step=ms), "cal_tr", sub,
-                           nominal)
-        r = logic_result(os.path.join(sub, VCD), stop_time(steps))
-        if r["ended"]:
-            break
-        print(f"note: {sub}: the logic still busy after {steps} steps; run again with room for "
-              f"{steps + 1}", file=sys.stderr)
+    step = run_stepped(lambda ms: deck(c, text, seed, max_step=ms), "cal_tr", sub, nominal)
+    r = logic_result(os.path.join(sub, VCD), stop_time(BITS + 1))
     if not r["ended"]:
         raise CalTrError(f"{sub}: the calibration did not end in {BITS + 1} steps")
     cost_cal = cpu() - t0
