@@ -8,6 +8,13 @@ bench model's dies). Prints the code, whether the search ended at an end of the 
 wrong side, UP/DN and Icp x R1 against nominal (80 uA x 10 k at the corner's rscale), for the
 plan's design targets on the calibrated pump (Icp x R1 within -15 % / +10 %, UP/DN within 5 %).
 
+The rule stands in for the logic and the comparator: the same calibration with hutil_cpcal (by
+d_cosim) clocking hutil_cmp on cref and csense on transistors is `make cp-cal-tr`
+(benches/cp_cal_tr.py), outside CI for its cost (about 7.5 CPU-minutes at tt against this bench's
+one), and it ends near code 0 where this bench finds 12 at tt: the comparator's kickback on
+csense (Design failures, hutil_cp and hutil_bias). Bench model's eight dies keep the rule too
+(cp seeds).
+
 It is the short bench that carries the pump's calibration: the planted calibration-resistor slip
 (tests/faults/cp_cal_resistor_doubled.patch) is aimed at its rows, not at bench model's.
 

@@ -17,7 +17,8 @@ variables set, prints one die's figures and each step's decision; python3 benche
 signoff does from signoff/hutil.toml and its limits, runs each die in build/cp_cal_tr/, three at
 a time, and prints a table.
 
-Cost (ngspice CPU, one thread): see doc/datasheet.md, The pump's calibration on transistors.
+Cost (ngspice CPU, one thread): about 7.5 CPU-minutes a die at tt (datasheet, Results, The
+pump's calibration with the logic in the loop).
 """
 import os
 import re

@@ -465,6 +465,34 @@ deck and corner that showed them.
   qj 4.23 / 3.97 / 5.66 ps at tt / ss / ff.
 - **A sensitivity sweep with one deck copy per transistor line (about 80,000 devices) did not
   finish.** Fix: sweep only the current chain.
+- **The calibration, run by the logic through the comparator, ends near code 0 (open).** With
+  hutil_cpcal clocking hutil_cmp on cref and csense (benches/cp_cal_tr.py, make cp-cal-tr) the
+  nominal die at tt ends at code 1 and at ff at code 2, where the rule on the same deck's csense
+  and cref gives 12 (bench cp): Icp x R1 -39.8 % and -34.2 % against the row's -15 %. The
+  decisions read csense 53 mV above cref at code 8 (tt) as too large, and every one down to code 2
+  (-126 mV); only code 1 (-138 mV) came out not too large. Cause: the comparator's kickback. At
+  clk's rise the tail's turn-on and dp and dn's fall pull both inputs down through the 256-line
+  pair's gate capacitance by about the same charge (bench cmp: 4.0 to 5.3 fC an input). cref
+  carries 0.2 pF (ccr) and falls about 21 mV at tt; csense has only its wire, the switch's drain
+  and the pair's gates (about 30 fF, from its 0.1 ns recovery through rcal) and fell 54 to 178 mV
+  at tt, the more the higher it sat (code 8: from 401 to 270 mV in 50 ps, against cref 350 to
+  334 mV), so the pair decides with csense below cref whatever it was before; csense recovers
+  some 300 ps later. Neither csense's settling (within
+  0.02 mV over the 20 ns before each clock, PUMP_SETTLE 128 ns) nor the synchroniser is the
+  cause: icmp is held a whole step and read through two flops as the logic asks. Check: the
+  same deck with 0.2 pF on csense too (a development run at tt, not a cell change) ends at code
+  12 by the path 32, 16, 8, 12, 14, 13, each decision on the sign of cref - csense before the
+  clock (-4.4 mV at code 12 not too large, +7.8 mV at 13 too large), both kicks 11 to 21 mV.
+  Proposed fix (not made: hutil_cp's cell): csense gets the capacitor cref has, ccs csense vss
+  {cscale*0.2p} beside rcal (0.9 ns with rcal, far inside PUMP_SETTLE), or both a larger equal
+  pair; bench cp then to run the calibration through the comparator.
+- **The calibration deck with the logic in the loop stopped at a 200 ps step.** 'timestep too
+  small' with no node named, at REF's edge 73 ns in at tt under Gear's method and the trapezoidal
+  rule (and under a 1 ns cap), and at ngspice's 1e-14 C charge tolerance at calen's first edge
+  (xhi.n_m0_d). Fix: chgtol 1e-16 and a 100 ps cap, the deck run again under 50 ps and then
+  20 ps when it stops after its first time point (ss stopped at 149 ns under 100 ps and ran
+  through under 50 ps); ngspice's trtol, which it holds at 1 in a deck with XSPICE devices, set
+  back to 7 (set xtrtol=7), the other decks' value.
 
 - **Start-up leg not weak (R22): attempts.** A latch whose keeper was gated by the start signal
   set itself as en rose; a charge pulled from vbp stopped early and start took about 200 ns; a
