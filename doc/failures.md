@@ -482,7 +482,8 @@ deck and corner that showed them.
   cause: icmp is held a whole step and read through two flops as the logic asks. Check: the
   same deck with 0.2 pF on csense too (a development run at tt, not a cell change) ends at code
   12 by the path 32, 16, 8, 12, 14, 13, each decision on the sign of cref - csense before the
-  clock (-4.4 mV at code 12 not too large, +7.8 mV at 13 too large), both kicks 11 to 21 mV.
+  clock (-4.4 mV at code 12 not too large, +7.8 mV at 13 too large), both kicks 11 to 21 mV;
+  at ss it ends at 10, the rule's (+2.6 mV at code 11 too large).
   Proposed fix (not made: hutil_cp's cell): csense gets the capacitor cref has, ccs csense vss
   {cscale*0.2p} beside rcal (0.9 ns with rcal, far inside PUMP_SETTLE), or both a larger equal
   pair; bench cp then to run the calibration through the comparator.
