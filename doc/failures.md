@@ -491,8 +491,10 @@ deck and corner that showed them.
   small' with no node named, at REF's edge 73 ns in at tt under Gear's method and the trapezoidal
   rule (and under a 1 ns cap), and at ngspice's 1e-14 C charge tolerance at calen's first edge
   (xhi.n_m0_d). Fix: chgtol 1e-16 and a 100 ps cap, the deck run again under 50 ps and then
-  20 ps when it stops after its first time point (ss stopped at 149 ns under 100 ps and ran
-  through under 50 ps); ngspice's trtol, which it holds at 1 in a deck with XSPICE devices, set
+  20 ps when it stops after its first time point (ss stopped at 149 ns under 100 ps, as the
+  comparator's clk fell after the first decision, and ran through under 50 ps; the development
+  check with 0.2 pF on csense at ff stopped under 100 ps at 437 ns and under 50 ps at 149 ns);
+  ngspice's trtol, which it holds at 1 in a deck with XSPICE devices, set
   back to 7 (set xtrtol=7), the other decks' value.
 
 - **Start-up leg not weak (R22): attempts.** A latch whose keeper was gated by the start signal
