@@ -237,6 +237,11 @@ off by what the code could not correct, and ACQUIRE and the lock detector judge 
 locked and cal_fail can then be high together; PUMP_FAIL holds, with the code, until the next
 START.
 
+On transistors with hutil_cmp deciding (`make cp-cal-tr`) the search runs as described (six
+steps in 216 REF cycles, seven in 252 when code 1 is too large) but ends near code 0: the
+comparator's kickback on csense biases every decision toward too large (not met; Results, The
+pump's calibration with the logic in the loop).
+
 ## Modes
 
 **Normal operation.** Software writes N_INT and FRAC, then START. The sequencer enables the analog
@@ -680,6 +685,7 @@ bandwidth: the highest f with |G/(1+G)| = 1/sqrt(2); peaking: max |G/(1+G)| in d
 | `loop`, `vco`, `ilfd`, `mmd`, `cmp` | that bench at tt | no |
 | `reset-test`, `logic-bench` | bench reset, bench logic | in `signoff run` |
 | `mash-link`, `trim-codes`, `ilfd-sweep`, `mmd-full`, `wire2`, `crossings`, `plots` | as Closed loop, Registers, Tracking divider, Whole order, Margins and Plots describe them | no |
+| `cp-cal-tr` | the pump's calibration with the logic and the comparator in the loop on transistors, the nominal die at tt, ss and ff and drawn die 1 at ss (Results, The pump's calibration with the logic in the loop) | no |
 | `mmd-full-table`, `wire2-table`, `crossings-table` | those tables again from the last runs (the runs write them too, a failed run as missing) | no |
 
 ## Results
@@ -1242,6 +1248,68 @@ in 10.4 ns (32 to 16, 112 mV), at ff within 0.5 mV in 8.6 ns. Under the earlier 
 at tt on e3bc0de) 32 to 16 took 10.1 ns to 0.5 mV.
 The logic can give each step four REF cycles (16 ns). The range: code 0 to 63 give 0.57 to 2.82
 times the current at code 12, a step of 1/(16 + code): 6.3 % at code 0, 3.6 % at 12, 1.3 % at 63.
+
+### The pump's calibration with the logic in the loop (`make cp-cal-tr`)
+
+The product's calibration on transistors, the logic and the comparator acting: hutil_bias,
+hutil_cp and hutil_cmp on transistors wired as hutil_top wires them (cref on the comparator's
+inp, csense on its inn, hutil_top's wire loads), hold high, trim code 4, out held by the pump's
+buffer on 2 pF, and hutil_cpcal by d_cosim under Icarus on a 250 MHz REF through two kit
+inverters and its clock-pin gate; icp_cal, cal_en and cal_clk reach cal0..cal5, calen and the
+comparator's clk through dac bridges and kit inverters, and icmp comes back through a kit
+inverter's input and an adc bridge into the logic's two flops (benches/cp_cal_tr.sp, filled by
+benches/cp_cal_tr.py; tb/hutil_cpcal_cosim.sv). The bench gives reset, start_take and search as
+a cold start does, PRECHARGE cut to one REF cycle (the deck starts at the operating point of
+PRECHARGE's state: code 32, calen low), PUMP_SETTLE at its reset value 32. The code and fail are
+read from the logic's outputs once busy has fallen, and UP and DN at mid-window at that code
+from the mismatch deck of cp seeds give Icp x R1. The rule's code is bench cp's (the nominal
+die, comparator offset 0) and, for die 1, cp seeds' run_die with that die's comparator offset
+(-5.37 mV at ss, 125 C).
+
+| corner | die | code by the logic on transistors | code by the rule | steps | calibration, REF cycles (cal_en to busy's fall) | Icp x R1, logic's code (rule's) | runs |
+|---|---|---|---|---|---|---|---|
+| tt | nominal | 1 | 12 | 6 | 216 | -39.76 % (-1.35 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
+| ss | nominal | 0 (code 0's own decision: not too large, no PUMP_FAIL) | 10 | 7 | 252 | -42.15 % (-8.33 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
+| ff | nominal | 2 | 12 | 6 | 216 | -34.24 % (+2.01 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
+| ss | drawn die 1 | 2 | 17 | 6 | 216 | -45.54 % (-8.27 %) | make cp-cal-tr on 1100ae6; rule: cp_seeds.run_die at ss on 64a8959 |
+
+Finding (Design failures, hutil_cp and hutil_bias): the logic's code lies 10 to 12 steps below
+the rule's, far outside the row cp_calibrated_icp_r1 (-15 %). The decisions put the
+comparator's switching point where csense sits 114 to 138 mV above cref (between the last code
+decided too large and the first not, on each run): at tt code 8 (csense 53 mV above cref just
+before the clock) and every code down to 2 (126 mV above) decided 1, code 1 (138 mV) 0; at ss
+codes down to 1 (114 mV) decided 1 and code 0 (126 mV) 0; at ff code 3 (123 mV) 1 and code 2
+(136 mV) 0. The comparator's kickback: at clk's rise both inputs are pulled down through
+the input pair's gate capacitance by about the same charge (4.0 to 5.3 fC, bench cmp), and cref
+carries 0.2 pF where csense has about 30 fF behind rcal: csense fell 54 to 178 mV within 50 ps
+at tt (44 to 159 mV at ss), cref about 21 mV (16 mV at ss), so the pair decided with csense below
+cref. csense had settled (within 0.04 mV over the 20 ns before each clock on the nominal die,
+0.7 mV on die 1, with PUMP_SETTLE's 128 ns), and icmp is held a whole step and read through two flops: neither is the cause. The
+same deck at tt with 0.2 pF on csense as well (a development run, not a change of hutil_cp) ends
+at code 12, the rule's, by the path 32, 16, 8, 12, 14, 13, each decision on the sign of
+cref - csense before the clock (code 12 at -4.4 mV not too large, 13 at +7.8 mV too large), both
+inputs' kicks 11 to 21 mV; at ss at code 10, the rule's, by 32, 16, 8, 12, 10, 11 (code 11 at
++2.6 mV too large), kicks 10 to 16 mV (ff's run of that check stopped under 100 and 50 ps caps
+and was not run again). Drawn die 1 at ss reads csense 14 mV above cref at code 16 as too
+large, and 124 mV at code 3; its UP/DN at code 2 is -4.89 % (5 % target). UP/DN at the nominal
+die's codes: -0.05 % at tt, -2.65 % at ss, +0.10 % at ff.
+
+Each run's decisions and figures match those of the deck's standalone runs (benches/cp_cal_tr.py
+on 30b4063 for the nominal dies, 64a8959 for die 1) to the printed digit. Cost (ngspice CPU, one
+thread, machine shared, make cp-cal-tr on 1100ae6): the calibration deck 546, 802 and 604
+CPU-seconds for the nominal die at tt, ss and ff (ss's including a run stopped under 100 ps,
+149 ns in, before its run under 50 ps) and 565 for die 1 at ss, the mid-window deck 11 to 13
+more: 43 CPU-minutes for the four, 23 minutes of wall time three at a time. Bench cp's rule took
+59, 47 and 72 CPU-seconds at tt, ss and ff (signoff sim cp on 64a8959). The deck's cost is the
+transistors' evaluation at every REF edge: 1,040 ns of a 250 MHz REF through kit inverters, some
+3.5 Newton iterations a time point at about 10 ms each (hutil_cmp's 647 lines and hutil_cp's
+676, through OSDI). A step cap of 200 ps or 1 ns stopped
+the deck at a REF edge 73 ns in at tt ('timestep too small', no node named); the deck runs under
+100 ps and again under 50 and 20 ps if it stops (ss stopped at 149 ns under 100 ps), Gear's method
+at a 1e-16 C charge tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE
+devices). That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is
+`make cp-cal-tr`, outside `make test`, and bench cp and cp seeds keep the rule (csense and cref
+read in ladders of codes, each decision taken in Python on the die's comparator offset).
 
 ### Loop model (bench model)
 
@@ -1887,20 +1955,27 @@ Not run:
 - The MMD was not run under the specification's mismatch.
 - The divider's lock range in the loop model is stated, not measured by bench model (bench ilfd's
   chirps measure the present divider's lock edges).
-- The charge pump's calibration on transistors runs by the logic's rule, not by the logic: cp
-  seeds (bench model, every die) and bench cp (the nominal die) read csense and cref in transient
+- The charge pump's calibration in CI runs by the logic's rule, not by the logic: cp seeds
+  (bench model, every die) and bench cp (the nominal die) read csense and cref in transient
   ladders of codes and take each decision as the successive approximation of hutil_cpcal does,
   each die's threshold its own comparator's switching point measured at the corner's temperature
-  (bench cmp's offset deck on the same draws). No transistor run has the logic's search clocking
-  the comparator in hutil_top: run tr holds calclk low, so the comparator rests there, precharged,
-  and its supply is in the IP's power; the comparator's kickback on csense and cref during a
-  decision is not in the calibration's figures.
+  (bench cmp's offset deck on the same draws); run tr holds calclk low. The logic's search
+  clocking the comparator on transistors runs in `make cp-cal-tr` only (the nominal die at tt, ss
+  and ff, drawn die 1 at ss), outside CI for its cost, and there it ends near code 0 (not met,
+  below).
 - The tracking comparator on VCTRL (R50) is not built, so the spur with its kickback was not run.
   hutil_cmp's offset was read at a vdd/2 common mode only (bench cmp); about 0.15 V and 0.55 V only
   +-1 mV decisions on the nominal cell at tt, 25 C were run.
 
 Not met:
 
+- **The pump's calibration through the comparator.** With the logic and hutil_cmp in the loop
+  (`make cp-cal-tr`) the nominal die ends at code 1 / 0 / 2 at tt / ss / ff against the rule's 12 /
+  10 / 12, Icp x R1 -39.8 / -42.1 / -34.2 % (row cp_calibrated_icp_r1: -15 %): the comparator's
+  kickback pulls csense, which has no capacitor, 54 to 178 mV down at each decision, against
+  about 21 mV on cref's 0.2 pF (Results, The pump's calibration with the logic in the loop). With
+  0.2 pF on csense too the deck finds 12 at tt; hutil_cp is not changed yet, and bench cp's rows,
+  which run the rule, do not see it.
 - **Bench cmp's cost.** 452, 517 and 653 CPU-seconds at tt, ss and ff (Clocked comparator, bench
   cmp), against a target of 2 CPU-minutes a corner.
 - **Supply pushing and drift of the VCO (R20).** Not mended: d ln f / d vdd and the fixed-band
