@@ -10,7 +10,7 @@ plan's design targets on the calibrated pump (Icp x R1 within -15 % / +10 %, UP/
 
 The rule stands in for the logic and the comparator: the same calibration with hutil_cpcal (by
 d_cosim) clocking hutil_cmp on cref and csense on transistors is `make cp-cal-tr`
-(benches/cp_cal_tr.py), outside CI for its cost (about 7.5 CPU-minutes at tt against this bench's
+(benches/cp_cal_tr.py), outside CI for its cost (9.3 CPU-minutes at tt against this bench's
 one), and it ends near code 0 where this bench finds 12 at tt: the comparator's kickback on
 csense (Design failures, hutil_cp and hutil_bias). Bench model's eight dies keep the rule too
 (cp seeds).

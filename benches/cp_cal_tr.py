@@ -17,8 +17,10 @@ variables set, prints one die's figures and each step's decision; python3 benche
 signoff does from signoff/hutil.toml and its limits, runs each die in build/cp_cal_tr/, three at
 a time, and prints a table.
 
-Cost (ngspice CPU, one thread): about 7.5 CPU-minutes a die at tt (datasheet, Results, The
-pump's calibration with the logic in the loop).
+Cost (ngspice CPU, one thread, make cp-cal-tr): 559 CPU-seconds at tt for the nominal die (546
+the calibration deck, 13 the mid-window deck), 813 at ss (a run stopped under 100 ps and run
+again under 50 ps) and 616 at ff, 576 for die 1 at ss (datasheet, Results, The pump's
+calibration with the logic in the loop).
 """
 import os
 import re

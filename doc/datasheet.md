@@ -1301,7 +1301,7 @@ CPU-seconds for the nominal die at tt, ss and ff (ss's including a run stopped u
 149 ns in, before its run under 50 ps) and 565 for die 1 at ss, the mid-window deck 11 to 13
 more: 43 CPU-minutes for the four, 23 minutes of wall time three at a time. Bench cp's rule took
 59, 47 and 72 CPU-seconds at tt, ss and ff (signoff sim cp on 64a8959). The deck's cost is the
-transistors' evaluation at every REF edge: 1,040 ns of a 250 MHz REF through kit inverters, some
+transistors' evaluation at every REF edge: 1,031 ns of a 250 MHz REF through kit inverters, some
 3.5 Newton iterations a time point at about 10 ms each (hutil_cmp's 647 lines and hutil_cp's
 676, through OSDI). A step cap of 200 ps or 1 ns stopped
 the deck at a REF edge 73 ns in at tt ('timestep too small', no node named); the deck runs under
