@@ -9,4 +9,4 @@ CP_CAL_TR_RUNS ?= tt:nominal ss:nominal ff:nominal ss:1
 .PHONY: cp-cal-tr
 cp-cal-tr:
 	mkdir -p build/cp_cal_tr
-	$(PYTHON) benches/cp_cal_tr.py --make $(CP_CAL_TR_RUNS) | tee build/cp_cal_tr/table.txt
+	set -o pipefail; $(PYTHON) benches/cp_cal_tr.py --make $(CP_CAL_TR_RUNS) | tee build/cp_cal_tr/table.txt
