@@ -1273,7 +1273,7 @@ die, comparator offset 0) and, for die 1, cp seeds' run_die with that die's comp
 | ff | nominal | 2 | 12 | 6 | 216 | -34.24 % (+2.01 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
 | ss | drawn die 1 | 2 | 17 | 6 | 216 | -45.54 % (-8.27 %) | make cp-cal-tr on 1100ae6; rule: cp_seeds.run_die at ss on 64a8959 |
 
-Finding (Design failures, hutil_cp and hutil_bias): the logic's code lies 10 to 12 steps below
+Finding (Design failures, hutil_cp and hutil_bias): the logic's code lies 10 to 15 codes below
 the rule's, far outside the row cp_calibrated_icp_r1 (-15 %). The decisions put the
 comparator's switching point where csense sits 114 to 138 mV above cref (between the last code
 decided too large and the first not, on each run): at tt code 8 (csense 53 mV above cref just
@@ -1303,11 +1303,10 @@ more: 43 CPU-minutes for the four, 23 minutes of wall time three at a time. Benc
 59, 47 and 72 CPU-seconds at tt, ss and ff (signoff sim cp on 64a8959). The deck's cost is the
 transistors' evaluation at every REF edge: 1,031 ns of a 250 MHz REF through kit inverters, some
 3.5 Newton iterations a time point at about 10 ms each (hutil_cmp's 647 lines and hutil_cp's
-676, through OSDI). A step cap of 200 ps or 1 ns stopped
-the deck at a REF edge 73 ns in at tt ('timestep too small', no node named); the deck runs under
-100 ps and again under 50 and 20 ps if it stops (ss stopped at 149 ns under 100 ps), Gear's method
-at a 1e-16 C charge tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE
-devices). That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is
+676, through OSDI). A step cap of 200 ps or 1 ns stopped the deck at a REF edge 73 ns in at
+tt ('timestep too small', no node named); the deck runs under 100 ps and again under 50 and
+20 ps if it stops (ss stopped at 149 ns under 100 ps), Gear's method at a 1e-16 C charge
+tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE devices). That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is
 `make cp-cal-tr`, outside `make test`, and bench cp and cp seeds keep the rule (csense and cref
 read in ladders of codes, each decision taken in Python on the die's comparator offset).
 

@@ -467,8 +467,9 @@ deck and corner that showed them.
   finish.** Fix: sweep only the current chain.
 - **The calibration, run by the logic through the comparator, ends near code 0 (open).** With
   hutil_cpcal clocking hutil_cmp on cref and csense (benches/cp_cal_tr.py, make cp-cal-tr) the
-  nominal die at tt ends at code 1 and at ff at code 2, where the rule on the same deck's csense
-  and cref gives 12 (bench cp): Icp x R1 -39.8 % and -34.2 % against the row's -15 %. The
+  nominal die ends at code 1 / 0 / 2 at tt / ss / ff, where the rule on csense and cref gives
+  12 / 10 / 12 (bench cp), and drawn die 1 at ss at 2 against 17: Icp x R1 -39.8 / -42.1 /
+  -34.2 % and -45.5 % against the row's -15 %. The
   decisions read csense 53 mV above cref at code 8 (tt) as too large, and every one down to code 2
   (-126 mV); only code 1 (-138 mV) came out not too large. Cause: the comparator's kickback. At
   clk's rise the tail's turn-on and dp and dn's fall pull both inputs down through the 256-line
