@@ -1306,7 +1306,9 @@ transistors' evaluation at every REF edge: 1,031 ns of a 250 MHz REF through kit
 676, through OSDI). A step cap of 200 ps or 1 ns stopped the deck at a REF edge 73 ns in at
 tt ('timestep too small', no node named); the deck runs under 100 ps and again under 50 and
 20 ps if it stops (ss stopped at 149 ns under 100 ps), Gear's method at a 1e-16 C charge
-tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE devices). That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is
+tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE devices). The tt
+deck run again under a 50 ps cap (development run on 1100ae6's deck, 762 CPU-seconds) gave the
+same path and code, cref - csense before each clock within 0.01 mV and the kicks within 0.3 mV. That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is
 `make cp-cal-tr`, outside `make test`, and bench cp and cp seeds keep the rule (csense and cref
 read in ladders of codes, each decision taken in Python on the die's comparator offset).
 
