@@ -1289,8 +1289,9 @@ same deck at tt with 0.2 pF on csense as well (a development run, not a change o
 at code 12, the rule's, by the path 32, 16, 8, 12, 14, 13, each decision on the sign of
 cref - csense before the clock (code 12 at -4.4 mV not too large, 13 at +7.8 mV too large), both
 inputs' kicks 11 to 21 mV; at ss at code 10, the rule's, by 32, 16, 8, 12, 10, 11 (code 11 at
-+2.6 mV too large), kicks 10 to 16 mV (ff's run of that check stopped under 100 and 50 ps caps
-and was not run again). Drawn die 1 at ss reads csense 14 mV above cref at code 16 as too
++2.6 mV too large), kicks 10 to 16 mV; at ff the check stopped under 100, 50 and 20 ps caps
+(the last 725 ns in) after five decisions, each on the sign of cref - csense (32, 16, 8, 12, 14:
+code 12 at -8.9 mV not too large, 14 at +16.5 mV too large). Drawn die 1 at ss reads csense 14 mV above cref at code 16 as too
 large, and 124 mV at code 3; its UP/DN at code 2 is -4.89 % (5 % target). UP/DN at the nominal
 die's codes: -0.05 % at tt, -2.65 % at ss, +0.10 % at ff.
 
@@ -1305,7 +1306,8 @@ transistors' evaluation at every REF edge: 1,031 ns of a 250 MHz REF through kit
 3.5 Newton iterations a time point at about 10 ms each (hutil_cmp's 647 lines and hutil_cp's
 676, through OSDI). A step cap of 200 ps or 1 ns stopped the deck at a REF edge 73 ns in at
 tt ('timestep too small', no node named); the deck runs under 100 ps and again under 50 and
-20 ps if it stops (ss stopped at 149 ns under 100 ps), Gear's method at a 1e-16 C charge
+20 ps if it stops (ss stopped at 149 ns under 100 ps; the stops came as the comparator's clk
+fell after a decision, and one development run stopped under all three), Gear's method at a 1e-16 C charge
 tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE devices). The tt
 deck run again under a 50 ps cap (development run on 1100ae6's deck, 762 CPU-seconds) gave the
 same path and code, cref - csense before each clock within 0.01 mV and the kicks within 0.3 mV. That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is

@@ -484,7 +484,8 @@ deck and corner that showed them.
   same deck with 0.2 pF on csense too (a development run at tt, not a cell change) ends at code
   12 by the path 32, 16, 8, 12, 14, 13, each decision on the sign of cref - csense before the
   clock (-4.4 mV at code 12 not too large, +7.8 mV at 13 too large), both kicks 11 to 21 mV;
-  at ss it ends at 10, the rule's (+2.6 mV at code 11 too large).
+  at ss it ends at 10, the rule's (+2.6 mV at code 11 too large); at ff it stopped after five
+  decisions, each on the sign of cref - csense (32, 16, 8, 12, 14).
   Proposed fix (not made: hutil_cp's cell): csense gets the capacitor cref has, ccs csense vss
   {cscale*0.2p} beside rcal (0.9 ns with rcal, far inside PUMP_SETTLE), or both a larger equal
   pair; bench cp then to run the calibration through the comparator.
@@ -494,7 +495,9 @@ deck and corner that showed them.
   (xhi.n_m0_d). Fix: chgtol 1e-16 and a 100 ps cap, the deck run again under 50 ps and then
   20 ps when it stops after its first time point (ss stopped at 149 ns under 100 ps, as the
   comparator's clk fell after the first decision, and ran through under 50 ps; the development
-  check with 0.2 pF on csense at ff stopped under 100 ps at 437 ns and under 50 ps at 149 ns);
+  check with 0.2 pF on csense at ff stopped under 100 ps at 437 ns, under 50 ps at 149 ns and
+  under 20 ps at 725 ns, each stop as the comparator's clk fell after a decision: open, a run
+  can still stop under all three caps);
   ngspice's trtol, which it holds at 1 in a deck with XSPICE devices, set
   back to 7 (set xtrtol=7), the other decks' value.
 
