@@ -168,8 +168,12 @@ def falls(events):
     return np.array(out)
 
 
-ICP = [f"licp{k}" for k in range(BITS - 1)] + ["licp5x"]   # icp_cal, least significant first
-ICP_XOR = 1 << (BITS - 1)             # licp5x is icp_cal[5]'s complement (tb/hutil_cpcal_cosim.sv)
+RESET_CODE = 12                       # icp_cal after reset: hutil_ctrl's PUMP_NOMINAL, the RESET of
+                                      # tb/hutil_cpcal_cosim.sv, whose outputs each XOR it
+# icp_cal, least significant first: a bit whose reset value is 1 is logged as its complement
+# (an x after its name), as the wrapper gives it
+ICP = [f"licp{k}" + ("x" if (RESET_CODE >> k) & 1 else "") for k in range(BITS)]
+ICP_XOR = RESET_CODE
 
 
 def word(ev, names, t, xor=0):

@@ -62,16 +62,16 @@ vsearch searchs 0 pwl(0 0 @T_SEARCH@ 0 @T_SEARCH_E@ {vdd})
 alink_adc [lckn icmpn rsts starts searchs] [lclkn licmpn lrst_n lstart lsearch] link_adc
 .model link_adc adc_bridge in_low=@VTH@ in_high=@VTH@ rise_delay=1p fall_delay=1p   $ half supply, 1 ps
 * d_in [clk rst_n start_take search icmp], d_out [busy fail cal_clk cal_en icp_cal5..0], each
-* output XOR its reset value (tb/hutil_cpcal_cosim.sv, most significant bit first): licp5x is
-* icp_cal[5]'s complement, so that the operating point, before the logic's first evaluation,
-* sees the reset state (code 32, calen and clk low)
+* output XOR its reset value (tb/hutil_cpcal_cosim.sv, most significant bit first): licp3x and
+* licp2x are icp_cal[3] and [2]'s complements, so that the operating point, before the logic's
+* first evaluation, sees the reset state (code 12, calen and clk low)
 acpcal [~lclkn lrst_n lstart lsearch ~licmpn]
-+ [lbusy lfail lcal_clk lcal_en licp5x licp4 licp3 licp2 licp1 licp0] cpcal_cosim
++ [lbusy lfail lcal_clk lcal_en licp5 licp4 licp3x licp2x licp1 licp0] cpcal_cosim
 .model cpcal_cosim d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=@T_LOGIC@   $ the logic's clock-to-output
 * the logic's output stage: a dac bridge (a kit gate's edge) into one kit INVx2 a pin; the
-* inversion is taken before the bridge (~; licp5x is already icp_cal[5]'s complement), and the
+* inversion is taken before the bridge (~; licp3x and licp2x are already complements), and the
 * kit inverter gives it back
-alink_dac [~licp0 ~licp1 ~licp2 ~licp3 ~licp4 licp5x ~lcal_en ~lcal_clk]
+alink_dac [~licp0 ~licp1 licp2x licp3x ~licp4 ~licp5 ~lcal_en ~lcal_clk]
 + [la0 la1 la2 la3 la4 la5 laen laclk] link_dac
 .model link_dac dac_bridge out_low=0 out_high=@VDD@ out_undef=@VTH@ t_rise=15p t_fall=15p   $ a kit gate's edge
 xo0 0 vdd la0 cal0 INVx2_ASAP7_75t_R
@@ -114,7 +114,7 @@ set xtrtol=7
 save csense cref calclk icmp
 tran 1p @TSTOP@ 0 @STEP@@UIC@
 wrdata @DATA@ v(csense) v(cref) v(calclk) v(icmp)
-eprvcd lclkn lrst_n lsearch lbusy lfail lcal_clk lcal_en licp0 licp1 licp2 licp3 licp4 licp5x licmpn > @VCD@
+eprvcd lclkn lrst_n lsearch lbusy lfail lcal_clk lcal_en licp0 licp1 licp2x licp3x licp4 licp5 licmpn > @VCD@
 echo HUTIL_END
 .endc
 .end

@@ -91,7 +91,7 @@ def test_steps_and_times():
 def vcd(code_path, final, fail=0, busy_falls=True, garble=False, unknown_end=False):
     """A log as the deck writes it: REF's clock (lclkn falling at each rising edge), busy and
     cal_en from edge 3, one step of 36 REF cycles a trial code (cal_clk high at 32..34 in each),
-    busy falling after the last; icp_cal5 logged complemented (licp5x)."""
+    busy falling after the last; icp_cal's bits set at reset logged complemented (ct.ICP)."""
     names = ["lclkn", "lbusy", "lfail", "lcal_clk", "lcal_en"] + ct.ICP
     ids = {n: chr(33 + k) for k, n in enumerate(names)}
     ev = []                                   # (ps, name, value)
@@ -101,15 +101,12 @@ def vcd(code_path, final, fail=0, busy_falls=True, garble=False, unknown_end=Fal
         ev += [(edge(k), "lclkn", "0"), (edge(k) + 2000, "lclkn", "1")]
     d = 80
     ev += [(0, n, "0") for n in names if n != "lclkn"] + [(0, "lclkn", "1")]
-    ev.append((0, "licp5x", "0"))
 
     def put(t, c):
         for b in range(6):
-            v = (c >> b) & 1
-            if b == 5:
-                v ^= 1
+            v = ((c >> b) & 1) ^ ((ct.RESET_CODE >> b) & 1)
             ev.append((t, ct.ICP[b], str(v)))
-    put(d, 32)
+    put(d, ct.RESET_CODE)
     ev += [(edge(3) + d, "lbusy", "1"), (edge(3) + d, "lcal_en", "1")]
     for j, c in enumerate(code_path):
         e0 = 3 + 36 * j
@@ -121,7 +118,7 @@ def vcd(code_path, final, fail=0, busy_falls=True, garble=False, unknown_end=Fal
         put(edge(e_end) + d + 1, final)
         ev.append((edge(e_end) + d, "lfail", str(fail)))
     if unknown_end:
-        ev.append((edge(e_end) + d + 5, "licp2", "x"))
+        ev.append((edge(e_end) + d + 5, ct.ICP[1], "x"))
     text = "$timescale 1 ps $end\n" + "".join(f"$var wire 1 {ids[n]} {n} $end\n" for n in names)
     text += "$enddefinitions $end\n"
     for t in sorted(set(x[0] for x in ev)):
@@ -215,3 +212,19 @@ def test_the_make_table_reads_figures_and_fails_on_garbled_lines():
         {"cal_code": 12.0, "icp_r1_pct": -1.5}
     with pytest.raises(ct.CalTrError):
         ct.figures("cal_code = 12\nbench error: stopped\n")
+
+
+def test_the_reset_code_is_the_logic_s_and_the_deck_logs_it_complemented():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    ctrl = open(os.path.join(root, "rtl", "hutil_ctrl.sv")).read()
+    wrap = open(os.path.join(root, "tb", "hutil_cpcal_cosim.sv")).read()
+    m = re.search(r"PUMP_NOMINAL\s*=\s*6'd(\d+)", ctrl)
+    w = re.search(r"NOMINAL\s*=\s*6'd(\d+)", wrap)
+    assert m and w and int(m.group(1)) == int(w.group(1)) == ct.RESET_CODE
+    deck = open(os.path.join(root, "benches", "cp_cal_tr.sp")).read()
+    outs = re.search(r"^\+ \[lbusy lfail lcal_clk lcal_en (.*?)\] cpcal_cosim", deck, re.M)
+    assert outs and outs.group(1).split() == ct.ICP[::-1]
+    dac = re.search(r"^alink_dac \[(.*?)\]", deck, re.M).group(1).split()[:6]
+    for b, name in enumerate(dac):
+        complemented = (ct.RESET_CODE >> b) & 1
+        assert name == (ct.ICP[b] if complemented else "~" + ct.ICP[b])
