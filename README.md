@@ -86,7 +86,10 @@ corners. `python3 doc/results.py --bands BUILD` prints the VCO's range per band 
                  benches in Icarus, yosys and Verilator, the loop model's tests, then
                  `signoff run signoff/hutil.toml`
     make loop    the loop bench at the typical corner, printing its figures
-    make vco     (likewise ilfd, mmd) one bench at the typical corner
+    make vco     (likewise ilfd, mmd, cmp, cp) one bench at the typical corner
+    make cp-cal-tr   the pump's calibration with the logic (hutil_cpcal by d_cosim) clocking
+                 the comparator on transistors, nominal die at tt, ss, ff and die 1 at ss
+                 (outside CI: 9 to 14 CPU-minutes a die)
     make flow    the logic through the kit's stock OpenROAD flow (bench flow), in build/flow_run;
                  make layout-png then draws doc/img/layout_logic.png from it with KLayout
     make ilfd-ratio  the divider's free-running ratio f_ilfd/(f_vco/2) at tt, four points
