@@ -47,9 +47,10 @@ def corner():
     }
 
 
-def includes():
-    """The lines that bring in the corner's models and parameters and the cells' netlist."""
-    h, n = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+def includes(netlist=None):
+    """The lines that bring in the corner's models and parameters and the cells' netlist (or
+    netlist, a copy of it such as a drawn die's)."""
+    h, n = env("SIGNOFF_HEADER"), netlist or env("SIGNOFF_NETLIST")
     for p in (h, n):
         if not os.path.isfile(p):
             raise BenchError(f"missing {p}")

@@ -56,6 +56,42 @@ MMD_CLK2OUT_PS = 54                 # hutil_mmd clk-to-out at tt (mmd bench), fo
 INV1, INV2 = "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"
 ROOT = hb.ROOT
 SETTLE_VVP = "loop_settle.vvp"
+DIE_ENV = "HUTIL_DIE_SEED"          # a drawn die's seed; absent: the cells as drawn (nominal)
+DIE_CELLS = ("hutil_cp", "hutil_pfd", "hutil_bias")   # the cells a die's draws fall on
+
+
+# ---------------------------------------------------------------- the die
+def die_seed():
+    """The seed of the die to run from HUTIL_DIE_SEED (a whole number from 1), or None when the
+    variable is absent: the nominal cells. Anything else set there fails."""
+    v = os.environ.get(DIE_ENV)
+    if v is None:
+        return None
+    if not re.fullmatch(r"[1-9][0-9]*", v.strip()):
+        raise hb.BenchError(f"{DIE_ENV}={v!r} is not a seed (a whole number from 1)")
+    return int(v)
+
+
+def die_netlist(seed, folder):
+    """The cells' netlist the loop's runs include: the one signoff writes for the nominal die
+    (seed None), or a copy in folder with seed's draws on hutil_cp's, hutil_pfd's and
+    hutil_bias's transistor lines (cp_seeds.drawn_netlist: the draws cp seeds gives the die)."""
+    src = hb.env("SIGNOFF_NETLIST")
+    if seed is None:
+        return src
+    dst = os.path.join(folder, f"cells_s{seed}.spice")
+    cp_seeds.drawn_netlist(src, dst, seed, DIE_CELLS)
+    return dst
+
+
+def die_icp(die, trim_code):
+    """A drawn die's pump current at trim code trim_code: the mean of its UP and DN at
+    mid-window at the code its calibration found (cp_seeds.run_die, trim code 4), times the trim
+    law (5 + code)/9 of icp()."""
+    up, dn = die["up"], die["dn"]
+    if not (up > 0 and dn > 0):
+        raise hb.BenchError(f"die {die.get('seed')}: UP {up!r} or DN {dn!r} not positive")
+    return (up + dn) / 2 * (5 + trim_code) / 9
 
 
 # ---------------------------------------------------------------- preset
@@ -270,7 +306,7 @@ SETTLE_SUPPLIES = ["* supplies: vdd behind 1 mOhm, the IP's (vdd_ip) and the dri
                    "isdrv 0 vdd {vdd/1m}", "rsdrv vdd 0 1m"]
 
 
-def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
+def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop, netlist=None):
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"] + CAL_PINS, trim, cal)
     cntl = " ".join(f"{v:.5f}" for v in levels)
     freq = " ".join(f"{f / 2:.6e}" for f in f_vco)
@@ -282,7 +318,7 @@ def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
     vth = c["vdd"] / 2
     d = ["* HUTIL loop bench, run settle: charge-pump path on transistors, oscillator and",
          f"* dividers as behaviour fitted at corner {c['name']} (band {band}), modulator by d_cosim",
-         hb.includes(), hb.kit_cells([INV1, INV2]),
+         hb.includes(netlist), hb.kit_cells([INV1, INV2]),
          *SETTLE_SUPPLIES]
     d += drivers(ref_td, t_pfd, T_MMD_RELEASE)
     d += ["Xbias vdd_ip 0 {en} vbn vbp vmid hutil_bias".format(en=st["en"]),
@@ -348,9 +384,9 @@ def analyse_settle(folder, vdd, t_pfd):
 
 
 # ---------------------------------------------------------------- run "tr"
-def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
+def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name, netlist=None):
     """Every block on transistors (spice/hutil_top.sp) with the modulator by d_cosim, started at
-    the operating point with the filter at vpre."""
+    the operating point with the filter at vpre; the cells from netlist (default signoff's)."""
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2",
                         "b0", "b1", "b2", "b3", "b4"] + CAL_PINS, trim, cal)
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
@@ -363,7 +399,7 @@ def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
     save = (["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
             + [f"i(v.xtop.vm_{b})" for b in blocks])
     d = [f"* HUTIL loop bench, run {name}: every block on transistors, corner {c['name']}, band {band}",
-         hb.includes(), f".include {top_file}",
+         hb.includes(netlist), f".include {top_file}",
          hb.kit_cells([INV1, INV2]),
          "* supplies: the IP alone on vip (its power), drivers and logic on vdd",
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}"]
@@ -433,8 +469,28 @@ def main():
     hb.emit("preset_vctrl_mv", vpre * 1e3)
     trim = trim_table()[band]
     hb.emit("trim_code", trim)
-    # the pump's calibration code: the one its calibration finds on the nominal die here
-    cal = cp_seeds.nominal_code(c)[0]
+    # the pump's calibration code: the one its calibration finds on the die here (cp seeds'
+    # calibration, by the logic's rule), the nominal die's beside a drawn one's for the model
+    seed = die_seed()
+    netlist = die_netlist(seed, folder)
+    if seed is None:
+        die = None
+        cal_nominal = cal = cp_seeds.nominal_code(c)[0]
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            nominal_run = pool.submit(cp_seeds.nominal_code, c)
+            die = cp_seeds.run_die(c, seed, folder)
+            cal_nominal = nominal_run.result()[0]
+        if die["saturated"]:
+            raise hb.BenchError(f"die {seed}: its calibration ends at code {die['code']} on the "
+                                "wrong side")
+        cal = die["code"]
+        print(f"# bench loop on die {seed} (hutil_cp, hutil_pfd and hutil_bias drawn), "
+              f"calibration code {cal}", flush=True)
+        hb.emit("die_seed", seed)
+        hb.emit("die_cp_mismatch_pct", die["mismatch"])
+        hb.emit("die_cp_icp_r1_pct", die["icp_r1"])
+        hb.emit("cal_code_nominal", cal_nominal)
     hb.emit("cal_code", cal)
 
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
@@ -453,7 +509,7 @@ def main():
     t_first_settle = t_align_settle + PHASE0_SETTLE   # first counted REF edge: REF late
     t_pfd_settle = t_first_settle - T_REF + 0.1e-9
     deck = settle_deck(c, band, trim, cal, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
-                       t_pfd_settle + SETTLE_NS * 1e-9)
+                       t_pfd_settle + SETTLE_NS * 1e-9, netlist)
     with ThreadPoolExecutor(max_workers=1) as pool:
         settle_run = pool.submit(run_stalling, deck, "settle")
 
@@ -467,7 +523,7 @@ def main():
         t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
                             guard=PFD_GUARD + 0.5 / f_out2)
         t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-        hb.run(tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
+        hb.run(tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr", netlist), "tr")
         settle_run.result()
 
     s = analyse_settle(folder, vdd, t_pfd_settle)
@@ -488,7 +544,10 @@ def main():
         if cnt:
             hb.emit(f"settle_m_count_{k}", cnt)
 
-    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c, trim), s["offset"])
+    # a correction's size judged against the die's pump current (measured on a drawn die, the
+    # stated one on the nominal)
+    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c),
+                   icp(c, trim) if die is None else die_icp(die, trim), s["offset"])
     hb.emit("tr_initial_phase_error_ps", a["err"][0] * 1e12)
     hb.emit("tr_count_errors", a["count_errors"])
     hb.emit("tr_cycles_counted", a["cycles"])
@@ -519,8 +578,8 @@ def main():
     import model as loop_model
     settle = dict(zip(("ref", "fb", "out2"), s["edges"]), vpre=vpre, t_mmd=T_MMD_RELEASE,
                   t_pfd=t_pfd_settle, t_stop=t_pfd_settle + SETTLE_NS * 1e-9)
-    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, cal, N_INT, FRAC, settle,
-                                     a["charge"])
+    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, cal_nominal, N_INT, FRAC,
+                                     settle, a["charge"], die)
     hb.emit("model_error_settle_pct", gaps[0])
     hb.emit("model_error_tr_pct", gaps[1])
     hb.emit("model_error_pct", max(gaps))

@@ -1464,9 +1464,29 @@ def main():
 
 
 # ---------------------------------------------------------------- the loop bench's comparison
-def loop_agreement(c, band, levels, f_vco, trim, cal, n_int, frac, settle, tr):
+def die_curves(die, v_cp, cur, vdd):
+    """The pump curves cur (cp_curves' {(side, gear, code): current} against v_cp, the nominal
+    pump at its calibrated code) with normal gear's UP and DN at every trim code replaced by a
+    drawn die's, scaled as bench model scales its dies (calibrated_dies, pump_die_params): the
+    nominal shape times the die's UP and DN at mid-window after its calibration (die: a
+    cp_seeds.run_die result) over the nominal's there. Fast gear and the leakage stay nominal
+    (the model's Params::on_die)."""
+    cal = calibrated_dies([die], (v_cp, cur), vdd)
+    p = pump_die_params({"calibrated": cal}, (v_cp, cur))
+    s = die["seed"]
+    out = dict(cur)
+    for code in TRIM_CODES:
+        out[("up", 0, code)] = p[f"pump_die_{s}_up_{code}"]
+        out[("dn", 0, code)] = p[f"pump_die_{s}_dn_{code}"]
+    return out
+
+
+def loop_agreement(c, band, levels, f_vco, trim, cal, n_int, frac, settle, tr, die=None):
     """The model against the loop bench's two runs (row model_agreement), on this corner's
-    pump and PFD (measured here) and the band in use (its curve from the loop bench):
+    pump and PFD (measured here on the nominal cells at calibration code cal, the nominal die's)
+    and the band in use (its curve from the loop bench); with die (a cp_seeds.run_die result,
+    the loop run on that drawn die), the model's pump is that die's (die_curves), the switches'
+    charge and the reset pulse the nominal PFD's and pump's:
       settle: dict of the run settle's REF, FB and OUT2 rising edges ("ref", "fb", "out2"), its
         preset VCTRL, MMD and PFD releases and stop time ("vpre", "t_mmd", "t_pfd", "t_stop");
         the model runs from the same start (OUT2's phase and the FB delay read from the run's
@@ -1493,6 +1513,12 @@ def loop_agreement(c, band, levels, f_vco, trim, cal, n_int, frac, settle, tr):
     v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_cases(), vdd)
     t, (ref, fb, up, dn, i_out) = hb.read_wrdata(os.path.join(folder, "pulse.dat"), 5)
     t_rst, q = pulse_figures(t, ref, fb, up, dn, i_out, vdd)
+    # the switches' charge from the nominal pump's own currents, the die's currents after it
+    q_sw = (q[0] - (np.interp(vdd / 2, v_cp, cur[("up", 0, trim)]) -
+                    np.interp(vdd / 2, v_cp, cur[("dn", 0, trim)])) * t_rst
+            - np.interp(vdd / 2, v_cp, cur[("off", 0, 4)]) * T_REF)
+    if die is not None:
+        cur = die_curves(die, v_cp, cur, vdd)
 
     r, f, o = (np.asarray(settle[k], dtype=float) for k in ("ref", "fb", "out2"))
     f_out2 = np.interp(settle["vpre"], levels, f_vco) / 2
@@ -1504,10 +1530,7 @@ def loop_agreement(c, band, levels, f_vco, trim, cal, n_int, frac, settle, tr):
     if not 0 < delay < 1 / f_out2:
         raise ModelError("run settle's first FB edge does not follow its 8th OUT2 edge")
     fv = filter_values(c)
-    p = {"f_ref": 1 / T_REF, "vdd": vdd, "t_rst": t_rst,
-         "q_sw": q[0] - (np.interp(vdd / 2, v_cp, cur[("up", 0, trim)]) -
-                         np.interp(vdd / 2, v_cp, cur[("dn", 0, trim)])) * t_rst
-                 - np.interp(vdd / 2, v_cp, cur[("off", 0, 4)]) * T_REF,
+    p = {"f_ref": 1 / T_REF, "vdd": vdd, "t_rst": t_rst, "q_sw": q_sw,
          "cp_v": v_cp, "cp_off": cur[("off", 0, 4)]}
     for (side, gear, code), i in cur.items():
         if side != "off":

@@ -168,3 +168,78 @@ def test_metered_top_puts_a_meter_on_every_block_supply(tmp_path):
     top.write_text(".subckt hutil_other vdd vss a\nXvco vdd vss a hutil_vco\n.ends\n")
     with pytest.raises(hb.BenchError):
         loop.metered_top(str(top))
+
+
+# ---------------------------------------------------------------- a drawn die (HUTIL_DIE_SEED)
+# cp_seeds.line_draw(3, cell, instance): the draws cp seeds gives die 3
+KNOWN_S3_CP_NUP_M1 = 0.00022747101346287988
+KNOWN_S3_PFD_NPUC = 0.029799957449940375
+CELL_FILES = ["hutil_bias", "hutil_pfd", "hutil_cp", "hutil_lpf"]
+
+
+def cells_netlist(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join(open(os.path.join(hb.ROOT, "spice", f"{c}.sp")).read()
+                             for c in CELL_FILES))
+    return net
+
+
+def line_of(text, cell, instance):
+    body = loop.cp_seeds.subckt(text, cell)
+    return next(ln for ln in body.splitlines() if ln.split()[:1] == [instance])
+
+
+def test_die_seed_reads_the_variable_and_fails_on_a_garbled_one(monkeypatch):
+    monkeypatch.delenv(loop.DIE_ENV, raising=False)
+    assert loop.die_seed() is None
+    monkeypatch.setenv(loop.DIE_ENV, "3")
+    assert loop.die_seed() == 3
+    monkeypatch.setenv(loop.DIE_ENV, "12")
+    assert loop.die_seed() == 12
+    for bad in ("", "0", "-1", "1.5", "3x", "three", "3 4", "03"):
+        monkeypatch.setenv(loop.DIE_ENV, bad)
+        with pytest.raises(hb.BenchError):
+            loop.die_seed()
+
+
+def test_die_netlist_carries_cp_seeds_draws_of_that_seed(tmp_path, monkeypatch):
+    net = cells_netlist(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    path = loop.die_netlist(3, str(tmp_path))
+    assert path != str(net)
+    text = open(path).read()
+    cp = line_of(text, "hutil_cp", "Nup_m1")
+    assert f"delvtrand={KNOWN_S3_CP_NUP_M1:.5f}" in cp
+    assert cp.split("$")[0].rstrip().endswith("delvtrand=0.00023")
+    assert f"delvtrand={KNOWN_S3_PFD_NPUC:.5f}" in line_of(text, "hutil_pfd", "Npuc")
+    # every transistor line of the three cells drawn, each as cp seeds draws it; the filter not
+    for cell in loop.DIE_CELLS:
+        lines = [ln for ln in loop.cp_seeds.subckt(text, cell).splitlines()
+                 if loop.cp_seeds.TRANSISTOR.match(ln)]
+        assert lines and all(
+            f"delvtrand={loop.cp_seeds.line_draw(3, cell, ln.split()[0]):.5f}" in ln for ln in lines)
+    assert "delvtrand" not in loop.cp_seeds.subckt(text, "hutil_lpf")
+    # another seed is another die
+    other = open(loop.die_netlist(4, str(tmp_path))).read()
+    assert line_of(other, "hutil_cp", "Nup_m1") != cp
+
+
+def test_nominal_run_includes_the_cells_undrawn(tmp_path, monkeypatch):
+    net = cells_netlist(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(net))
+    monkeypatch.delenv(loop.DIE_ENV, raising=False)
+    path = loop.die_netlist(loop.die_seed(), str(tmp_path))
+    assert path == str(net) and "delvtrand" not in open(path).read()
+    assert hb.includes() == f".include {net}\n.include {net}\n"
+    drawn = loop.die_netlist(3, str(tmp_path))
+    assert hb.includes(drawn).endswith(f".include {drawn}\n")
+
+
+def test_die_icp_is_the_dies_mean_current_under_the_trim_law():
+    die = {"seed": 2, "up": 84e-6, "dn": 76e-6}
+    assert loop.die_icp(die, 4) == pytest.approx(80e-6)
+    assert loop.die_icp(die, 7) == pytest.approx(80e-6 * 12 / 9)
+    assert loop.die_icp(die, 0) == pytest.approx(80e-6 * 5 / 9)
+    with pytest.raises(hb.BenchError):
+        loop.die_icp({"seed": 2, "up": 84e-6, "dn": -1e-6}, 4)

@@ -777,3 +777,23 @@ def test_sweep_points_need_every_channel_once(tmp_path):
     p.write_text("\n".join(lines + lines[:1]) + "\n")
     with pytest.raises(model.ModelError):
         model.sweep_points(str(p))
+
+
+def test_die_curves_replace_normal_gear_by_the_dies_scaled_sides():
+    v = np.array([0.15, 0.35, 0.55])
+    cur = {("off", 0, 4): np.array([1e-9, 2e-9, 3e-9])}
+    for gear in (0, 1):
+        for c in range(8):
+            k = (5 + c) / 9 * (4 if gear else 1)
+            cur[("up", gear, c)] = np.array([90e-6, 80e-6, 70e-6]) * k
+            cur[("dn", gear, c)] = np.array([70e-6, 80e-6, 90e-6]) * k
+    out = model.die_curves({"seed": 5, "up": 88e-6, "dn": 72e-6}, v, cur, 0.7)
+    assert out[("up", 0, 4)] == pytest.approx([99e-6, 88e-6, 77e-6])   # UP x 1.1
+    assert out[("dn", 0, 4)] == pytest.approx([63e-6, 72e-6, 81e-6])   # DN x 0.9
+    assert out[("up", 0, 7)] == pytest.approx(cur[("up", 0, 7)] * 1.1)
+    assert out[("dn", 0, 0)] == pytest.approx(cur[("dn", 0, 0)] * 0.9)
+    for key in (("up", 1, 4), ("dn", 1, 2), ("off", 0, 4)):       # fast gear, leakage kept
+        assert out[key] is cur[key]
+    assert cur[("up", 0, 4)] == pytest.approx([90e-6, 80e-6, 70e-6])  # the nominal untouched
+    with pytest.raises(model.ModelError):
+        model.die_curves({"seed": 5, "up": 88e-6, "dn": 0.0}, v, cur, 0.7)
