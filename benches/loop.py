@@ -84,6 +84,57 @@ def die_netlist(seed, folder):
     return dst
 
 
+def raw_nodesets(path, skip=()):
+    """.nodeset lines for every node voltage at the first point (the operating point) of an
+    ngspice ASCII raw file, nodes with '#' in their name and those in skip left out. Raises on a
+    missing or garbled file or one with no node voltage."""
+    if not os.path.isfile(path):
+        raise hb.BenchError(f"missing {path}")
+    lines = open(path, errors="replace").read().splitlines()
+    try:
+        k = lines.index("Variables:")
+        n = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        names = []
+        for ln in lines[k + 1:k + 1 + n]:
+            f = ln.split()
+            names.append((f[1], f[2]))
+        v = lines.index("Values:")
+        first = lines[v + 1].split()
+        if int(first[0]) != 0:
+            raise ValueError("no point 0")
+        values = [float(first[1])] + [float(ln.strip()) for ln in lines[v + 2:v + 1 + n]]
+    except (ValueError, StopIteration, IndexError) as e:
+        raise hb.BenchError(f"{path}: not an ASCII raw file of one analysis ({e})")
+    if len(values) != n or not all(np.isfinite(values)):
+        raise hb.BenchError(f"{path}: the first point is short or not finite")
+    out = []
+    for (name, kind), x in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and "#" not in node and node not in skip:
+            out.append(f".nodeset v({node})={x:.6g}")
+    if not out:
+        raise hb.BenchError(f"{path}: no node voltage at its first point")
+    return out
+
+
+def from_nominal_op(die_deck, nominal_deck, name, folder):
+    """A drawn die's deck started from the nominal die's operating point: .nodeset lines for
+    every node (those held by .ic left to it) from nominal_deck (the same deck on the cells as
+    drawn) run to its first time point, and the plain Newton start tried first (noopiter off).
+    From ngspice's own start the drawn die's whole deck met no operating point (gmin and source
+    stepping and the transient start failed; die 4 at tt), as cp seeds' drawn bias and pump do."""
+    op = re.sub(r"^\.control$.*?^\.endc$", f".control\ntran 1p 1p\nset filetype=ascii\n"
+                f"write {name}.raw\n" + hb.end_marker() + ".endc", nominal_deck, count=1,
+                flags=re.M | re.S)
+    if op == nominal_deck:
+        raise hb.BenchError(f"{name}: the deck has no control block to replace")
+    hb.run(op, name, folder)
+    held = set(re.findall(r"v\(([^)]+)\)=", "\n".join(ln for ln in nominal_deck.splitlines()
+                                                     if ln.startswith(".ic "))))
+    lines = raw_nodesets(os.path.join(folder, f"{name}.raw"), held)
+    return cp_seeds.with_nodesets(die_deck.replace(" noopiter ", " "), lines)
+
+
 def die_icp(die, trim_code):
     """A drawn die's pump current at trim code trim_code: the mean of its UP and DN at
     mid-window at the code its calibration found (cp_seeds.run_die, trim code 4), times the trim
@@ -508,10 +559,16 @@ def main():
     t_align_settle = first_out2 + (8 + 8 + 14 - 1) * t2 + MMD_CLK2OUT_PS * 1e-12 + 70e-12
     t_first_settle = t_align_settle + PHASE0_SETTLE   # first counted REF edge: REF late
     t_pfd_settle = t_first_settle - T_REF + 0.1e-9
-    deck = settle_deck(c, band, trim, cal, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
-                       t_pfd_settle + SETTLE_NS * 1e-9, netlist)
+    settle_args = (c, band, trim, cal, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
+                   t_pfd_settle + SETTLE_NS * 1e-9)
+    deck = settle_deck(*settle_args, netlist)
+    def settle_job():
+        # a drawn die's deck from the nominal's operating point, found beside run tr's
+        d = deck if seed is None else from_nominal_op(deck, settle_deck(*settle_args),
+                                                      "settle_op", folder)
+        run_stalling(d, "settle")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settle_run = pool.submit(run_stalling, deck, "settle")
+        settle_run = pool.submit(settle_job)
 
         # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
         # REF period before the first counted edge, with FB low and 1 ns or more from its edges
@@ -523,7 +580,11 @@ def main():
         t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
                             guard=PFD_GUARD + 0.5 / f_out2)
         t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-        hb.run(tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr", netlist), "tr")
+        deck_tr = tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr", netlist)
+        if seed is not None:
+            deck_tr = from_nominal_op(deck_tr, tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd,
+                                                       t_stop, "tr"), "tr_op", folder)
+        hb.run(deck_tr, "tr")
         settle_run.result()
 
     s = analyse_settle(folder, vdd, t_pfd_settle)
@@ -583,6 +644,10 @@ def main():
     hb.emit("model_error_settle_pct", gaps[0])
     hb.emit("model_error_tr_pct", gaps[1])
     hb.emit("model_error_pct", max(gaps))
+    import resource
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: bench loop used {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

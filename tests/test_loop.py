@@ -243,3 +243,45 @@ def test_die_icp_is_the_dies_mean_current_under_the_trim_law():
     assert loop.die_icp(die, 0) == pytest.approx(80e-6 * 5 / 9)
     with pytest.raises(hb.BenchError):
         loop.die_icp({"seed": 2, "up": 84e-6, "dn": -1e-6}, 4)
+
+
+RAW = """Title: test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(xtop.cpout)	voltage
+	2	xtop.xvco.n1	voltage
+	3	v(n.xtop.xcp.nm1#t)	voltage
+	4	i(vip)	current
+Values:
+ 0	0.000000000000000e+00
+	3.500000000000000e-01
+	1.250000000000000e-01
+	2.000000000000000e-01
+	-5.000000000000000e-04
+
+ 1	1.000000000000000e-16
+	3.600000000000000e-01
+	1.300000000000000e-01
+	2.000000000000000e-01
+	-5.000000000000000e-04
+"""
+
+
+def test_raw_nodesets_take_the_first_point_node_voltages_only(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text(RAW)
+    assert loop.raw_nodesets(str(raw)) == [".nodeset v(xtop.cpout)=0.35",
+                                           ".nodeset v(xtop.xvco.n1)=0.125"]
+    assert loop.raw_nodesets(str(raw), {"xtop.cpout"}) == [".nodeset v(xtop.xvco.n1)=0.125"]
+    for bad in (RAW.replace("Values:", "Valuez:"), RAW.replace(" 0\t0.000", " 1\t0.000"),
+                RAW.replace("\t1.250000000000000e-01\n", "\tnan\n", 1),
+                RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t0.35\n"):
+        raw.write_text(bad)
+        with pytest.raises(hb.BenchError):
+            loop.raw_nodesets(str(raw))
+    with pytest.raises(hb.BenchError):
+        loop.raw_nodesets(str(tmp_path / "missing.raw"))
