@@ -3,6 +3,17 @@
 Cost: with the balanced pump (676 transistor lines) run settle alone takes 21.4 CPU-minutes at tt
 and sets the bench's time: 27 minutes of wall time at tt beside bench model (machine loaded to
 about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff for both runs.
+
+A drawn die: HUTIL_DIE_SEED=N runs both runs with hutil_cp, hutil_pfd and hutil_bias carrying
+seed N's draws (cp seeds' draws, so cp seeds' die N), at the calibration code cp seeds'
+calibration finds on that die at the corner, from the nominal die's operating point; a
+correction's size is judged against the die's own pump current and the loop model runs on the
+die's pump, scaled as bench model scales its dies. Absent, the cells run as drawn (nominal), as
+CI runs them. A die run costs 41.0 and 40.2 CPU-minutes at tt, 39.2 at ss and 41.1 at ff (make
+loop-dies' runs, machine loaded to about 5 to 8; 25 to 27 minutes of wall time each, run settle
+23 to 25 of them): run settle and run tr as on the nominal cells, besides them the die's and
+the nominal die's calibrations (about a minute side by side) and the nominal decks' operating
+points (seconds).
 """
 import os
 import re

@@ -680,6 +680,7 @@ bandwidth: the highest f with |G/(1+G)| = 1/sqrt(2); peaking: max |G/(1+G)| in d
 | `loop`, `vco`, `ilfd`, `mmd`, `cmp` | that bench at tt | no |
 | `reset-test`, `logic-bench` | bench reset, bench logic | in `signoff run` |
 | `mash-link`, `trim-codes`, `ilfd-sweep`, `mmd-full`, `wire2`, `crossings`, `plots` | as Closed loop, Registers, Tracking divider, Whole order, Margins and Plots describe them | no |
+| `loop-dies` | bench loop on the charge pump's worst dies at ss, tt and ff (HUTIL_DIE_SEED; Closed loop, Bench loop on the pump's worst die); `LOOP_DIES_JOBS=2` runs two at a time | no |
 | `mmd-full-table`, `wire2-table`, `crossings-table` | those tables again from the last runs (the runs write them too, a failed run as missing) | no |
 
 ## Results
@@ -1154,6 +1155,49 @@ band-to-trim code for the preset band; model_error_*: the loop model from each r
 Run tr's REF is placed by arithmetic within half an OUT2 period, so its initial phase error
 (tr_initial_phase_error_ps) differs from corner to corner; the spur is read over the last seven
 cycles of run tr, where at ff the loop is still correcting that start.
+
+#### Bench loop on the pump's worst die
+
+`make loop-dies` runs bench loop with HUTIL_DIE_SEED set (not in `make test`, nor in CI):
+hutil_cp, hutil_pfd and hutil_bias carry that seed's draws, cp seeds' own (25 mV on every
+transistor line, each from seed, cell and instance name), so the die is cp seeds' die of that
+seed; the pump runs at the code cp seeds' calibration finds on it at the corner; both runs start
+from the nominal die's operating point (.nodeset); run tr judges a correction's size against
+the die's pump current (the mean of its UP and DN at mid-window after calibration, under the
+trim law); and the loop model runs on the die's pump, the nominal pump's curves times the die's
+UP and DN at mid-window over the nominal's there (as bench model passes its dies), with the
+nominal PFD's reset pulse and switch charge. The dies are each corner's worst of seeds 1 to 8 by
+cp seeds standalone at that corner on the cells of 47b70bd (Charge pump over dies): the largest
+|UP/DN mismatch| at mid-window after calibration, and the largest |Icp x R1| error where another
+seed has it. At ff seeds 1, 2 and 4 read -0.20, +0.20 and -0.21 %, so the UP/DN pick there is a
+near tie. Runs: bench loop on the die, the runs make loop-dies makes, development runs on 47b70bd
+(ss; the decks started from ngspice's own operating point) and e46ad0a (tt and ff, from the
+nominal's), machine loaded to about 5 to 8.
+
+| corner | seed | worst by | code (nominal die's) | UP/DN | Icp x R1 | locked | ref spur | model agreement (settle / tr) | lock time | static phase offset | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1 | UP/DN | 17 (10) | -3.23 % | -8.27 % | 1 | -45.09 dBc | 9.86 % (2.09 / 9.86) | 207.9 ns | 15.19 ps | not read |
+| ss | 2 | Icp x R1 | 23 (10) | -1.40 % | -8.75 % | 1 | -44.68 dBc | 15.34 % (3.23 / 15.34) | 203.9 ns | 6.41 ps | 39.2 min |
+| tt | 4 | UP/DN | 20 (12) | -0.42 % | -1.58 % | 1 | -64.36 dBc | 6.92 % (3.67 / 6.92) | 183.9 ns | 7.61 ps | 41.0 min |
+| tt | 7 | Icp x R1 | 15 (12) | -0.10 % | -4.96 % | 1 | -62.62 dBc | 4.75 % (4.20 / 4.75) | 183.9 ns | 4.72 ps | 40.2 min |
+| ff | 4 | UP/DN | 20 (12) | -0.21 % | +2.59 % | 1 | -52.72 dBc | 3.59 % (1.66 / 3.59) | 163.9 ns | 1.47 ps | 41.1 min |
+| ff | 2 | Icp x R1 | FF2_ROW |
+
+Rows ref_spur (at most -35 dBc) and model_agreement (at most 20 %) hold on every die run. The
+nominal die in the clean-clone CI run of 1632d81 read -62.1 / -44.4 / -53.3 dBc and 2.9 / 15.1 /
+2.1 % at tt / ss / ff, lock times 183.9 / 203.9 / 163.9 ns: the dies move the spur by at most
+2.3 dB and the agreement by at most 5.3 points (ss's Icp x R1 die 0.2 points over the nominal).
+UP/DN, Icp x R1 and the code are the bench's own calibration of the die (die_cp_mismatch_pct,
+die_cp_icp_r1_pct, cal_code), the same as cp seeds' standalone runs. The static phase offset
+(run settle's mean raw error) moves more than the pump's mismatch gives: ss's die 1 reads 15.19
+ps and die 2 6.41 ps, where 1.8 % of mismatch between them over a reset pulse of about 60 ps
+gives about 1 ps; the drawn PFDs' UP and DN widths differ by +3.5 ps on seed 1 and -3.9 ps on
+seed 2 at ss (cp seeds' PFD deck on seeds 1 to 8, each PFD loaded by the pump's gates as
+inverters; development run), which the model does not take (one reset pulse for UP and DN); the
+share of each is not shown. A die run costs about as much
+as a nominal corner plus the two calibrations (the die's and the nominal die's, about a minute
+side by side) and two operating points of the nominal decks (seconds): 25 to 27 minutes of wall
+time each, two at a time (four ngspice runs).
 
 ### Charge pump over dies (cp seeds)
 

@@ -575,6 +575,17 @@ deck and corner that showed them.
   a run that stops so is run again under a 3.5 ps cap (loop.run_stalling, tests/test_loop.py).
   Bench loop at ff on 331ddcf then ran through under 3 ps: locked 1, ref spur -54.6 dBc, model
   gap 3.0 % (development run).
+- **A drawn die's loop decks met no operating point.** Bench loop on the pump's die 4 at tt
+  (HUTIL_DIE_SEED=4: hutil_cp, hutil_pfd and hutil_bias drawn; development run on 47b70bd): run
+  tr's operating point failed through dynamic and true gmin stepping, source stepping and the
+  transient start ('timestep too small' at the initial time point, the static-level kit
+  inverter's node xhi.n_m0_d), run settle's likewise, and the bench stopped; dies 1 and 2 at ss
+  had started. Cause: ngspice's own start on a drawn bias feeding a drawn pump, which cp seeds'
+  decks meet on some dies too. Fix: a die's two decks start from the nominal die's operating
+  point: the same deck on the cells as drawn runs to its first time point (under 10 s of wall
+  time each at tt) and every node's voltage there, those held by .ic excepted, becomes a
+  .nodeset, the plain Newton start tried first (loop.from_nominal_op, loop.raw_nodesets,
+  tests/test_loop.py). Die 4's decks at tt then started at once (development run on e46ad0a).
 ## Divider bench
 
 - **Zero margins at ss** (three of eight values, first bench form). Cause: its first stair jumped
