@@ -285,3 +285,28 @@ def test_raw_nodesets_take_the_first_point_node_voltages_only(tmp_path):
             loop.raw_nodesets(str(raw))
     with pytest.raises(hb.BenchError):
         loop.raw_nodesets(str(tmp_path / "missing.raw"))
+
+
+def test_from_nominal_op_starts_the_die_deck_at_the_nominal_nodes(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run(deck, name, folder=None):
+        ran.append(deck)
+        (tmp_path / f"{name}.raw").write_text(RAW)
+        return "HUTIL_END\n"
+    monkeypatch.setattr(loop.hb, "run", fake_run)
+    body = [".ic v(xtop.cpout)=0.3000", ".options method=trap noopiter rshunt=1e10", ".control",
+            "tran 1p 10n 0 2e-12", "wrdata tr.dat v(ref)", "echo HUTIL_END", ".endc", ".end"]
+    nominal = "\n".join(["* nominal", ".include cells.spice"] + body) + "\n"
+    die = "\n".join(["* die", ".include cells_s4.spice"] + body) + "\n"
+    out = loop.from_nominal_op(die, nominal, "tr_op", str(tmp_path))
+    # the nominal deck ran to its first time point and wrote its raw file, nothing else
+    assert len(ran) == 1 and "cells.spice" in ran[0] and "wrdata" not in ran[0]
+    assert "tran 1p 1p" in ran[0] and "write tr_op.raw" in ran[0]
+    # the die's deck: its own cells, the nodes as nodesets before .control, cpout left to .ic
+    assert "cells_s4.spice" in out and "noopiter" not in out
+    assert ".nodeset v(xtop.xvco.n1)=0.125\n.control" in out
+    assert ".nodeset v(xtop.cpout)" not in out and ".ic v(xtop.cpout)=0.3000" in out
+    assert "tran 1p 10n 0 2e-12" in out
+    with pytest.raises(hb.BenchError):
+        loop.from_nominal_op(die, nominal.replace(".control", ".kontrol"), "tr_op", str(tmp_path))
