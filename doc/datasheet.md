@@ -1181,12 +1181,14 @@ nominal's), machine loaded to about 5 to 8.
 | tt | 4 | UP/DN | 20 (12) | -0.42 % | -1.58 % | 1 | -64.36 dBc | 6.92 % (3.67 / 6.92) | 183.9 ns | 7.61 ps | 41.0 min |
 | tt | 7 | Icp x R1 | 15 (12) | -0.10 % | -4.96 % | 1 | -62.62 dBc | 4.75 % (4.20 / 4.75) | 183.9 ns | 4.72 ps | 40.2 min |
 | ff | 4 | UP/DN | 20 (12) | -0.21 % | +2.59 % | 1 | -52.72 dBc | 3.59 % (1.66 / 3.59) | 163.9 ns | 1.47 ps | 41.1 min |
-| ff | 2 | Icp x R1 | FF2_ROW |
+| ff | 2 | Icp x R1 | 34 (12) | +0.20 % | +4.93 % | 1 | -53.71 dBc | 3.51 % (3.02 / 3.51) | 163.9 ns | -1.46 ps | 45.4 min |
 
 Rows ref_spur (at most -35 dBc) and model_agreement (at most 20 %) hold on every die run. The
 nominal die in the clean-clone CI run of 1632d81 read -62.1 / -44.4 / -53.3 dBc and 2.9 / 15.1 /
 2.1 % at tt / ss / ff, lock times 183.9 / 203.9 / 163.9 ns: the dies move the spur by at most
-2.3 dB and the agreement by at most 5.3 points (ss's Icp x R1 die 0.2 points over the nominal).
+2.3 dB (the worst, ff's die 4, 0.6 dB above the nominal) and the agreement by at most 5.2
+points (the largest, ss's die 2, 0.2 points over the nominal's 15.1 %); the lock times are the
+nominal's within 4 ns.
 UP/DN, Icp x R1 and the code are the bench's own calibration of the die (die_cp_mismatch_pct,
 die_cp_icp_r1_pct, cal_code), the same as cp seeds' standalone runs. The static phase offset
 (run settle's mean raw error) moves more than the pump's mismatch gives: ss's die 1 reads 15.19
@@ -1196,7 +1198,7 @@ seed 2 at ss (cp seeds' PFD deck on seeds 1 to 8, each PFD loaded by the pump's 
 inverters; development run), which the model does not take (one reset pulse for UP and DN); the
 share of each is not shown. A die run costs about as much
 as a nominal corner plus the two calibrations (the die's and the nominal die's, about a minute
-side by side) and two operating points of the nominal decks (seconds): 25 to 27 minutes of wall
+side by side) and two operating points of the nominal decks (seconds): 25 to 31 minutes of wall
 time each, two at a time (four ngspice runs).
 
 ### Charge pump over dies (cp seeds)
@@ -1963,12 +1965,17 @@ Not met:
   clean-clone CI run. The calibration's comparator (hutil_cmp) is not in the library yet, so the
   figures take its offset as 0. The UP/DN mismatch at the window's edges at 125 C was 3.4 to 4.9 %
   against a design aim of 3 % before the balance (the pump's development benches); not run since.
-- **The loop on the worst die.** Bench loop's rows on the worst seed's pump and PFD (cp_seeds'
-  worst of seeds 1 to 8, the clean-clone CI run of ff7c926) locked at tt, ss and ff with spurs of
-  -53.3, -39.1 and -53.3 dBc, but on that die the loop model's charge per cycle differed from run
-  tr's by 26.5 % of the initial error's charge at ss (row model_agreement, 20 %): the model takes
-  one reset pulse for UP and DN, against a die's pump mismatch of 76 to 124 %. Bench loop runs the
-  cells as drawn until the pump's mismatch or the model's PFD is mended.
+- **The loop on the worst die.** On the balanced, calibrated pump, bench loop on each corner's
+  worst dies of seeds 1 to 8 (`make loop-dies`: by UP/DN and by Icp x R1, hutil_cp, hutil_pfd and
+  hutil_bias drawn; Closed loop, Bench loop on the pump's worst die) locked at tt, ss and ff with
+  spurs of -62.6 to -64.4, -44.7 to -45.1 and -52.7 to -53.7 dBc and the loop model within 4.7 to
+  6.9, 9.9 to 15.3 and 3.5 to 3.6 % of the transistor runs (rows -35 dBc and 20 %); these are
+  development runs, and CI runs bench loop on the cells as drawn. The model still takes one reset
+  pulse for UP and DN, where a drawn PFD's differ by up to 9.3 ps at ss (seeds 1 to 8, cp seeds' PFD deck, development
+  run), and the
+  comparator's offset is taken as 0 in the calibration the runs use. On the former pump (a die's
+  mismatch of 76 to 124 %, the clean-clone CI run of ff7c926) the model's charge per cycle had
+  differed from run tr's by 26.5 % at ss.
 - **The MMD's first moduli (R30).** hutil_mmd loads M = 8 at reset, so the logic's first moduli
   after the close do nothing: FB's first three edges land -1.28, -3.01 and -2.78 ns from REF's at
   N = 14.4 (bench model, tt), against 0.5 ns. A reset that loads the pins (+0.38, +0.21 and
