@@ -3,7 +3,7 @@
 #   make loop-dies                 the dies below, one run at a time
 #   make loop-dies LOOP_DIES_JOBS=2   two runs side by side (4 ngspice runs at once)
 # A corner's worst dies over seeds 1-8 after calibration (benches/cp_seeds.py standalone at
-# each corner, on the cells of the commit that added this file): the seed of the largest
+# each corner on 47b70bd, development runs; written here, not computed): the seed of the largest
 # |UP/DN mismatch| at mid-window, then, where another seed has it, that of the largest
 # |Icp x R1| error.
 #   ss: mismatch seed 1 (-3.23 %), Icp x R1 seed 2 (-8.75 %)
