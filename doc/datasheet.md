@@ -1172,11 +1172,13 @@ cp seeds standalone at that corner on the cells of 47b70bd (Charge pump over die
 seed has it. At ff seeds 1, 2 and 4 read -0.20, +0.20 and -0.21 %, so the UP/DN pick there is a
 near tie. Runs: bench loop on the die, the runs make loop-dies makes, development runs on 47b70bd
 (ss; the decks started from ngspice's own operating point) and e46ad0a (tt and ff, from the
-nominal's), machine loaded to about 5 to 8.
+nominal's), machine loaded to about 5 to 8; ss's die 1 again on c84eda6 (bench code as
+e46ad0a's, from the nominal's operating point) read the same figures within 0.001 dB and
+0.001 %, and its CPU.
 
 | corner | seed | worst by | code (nominal die's) | UP/DN | Icp x R1 | locked | ref spur | model agreement (settle / tr) | lock time | static phase offset | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | 1 | UP/DN | 17 (10) | -3.23 % | -8.27 % | 1 | -45.09 dBc | 9.86 % (2.09 / 9.86) | 207.9 ns | 15.19 ps | not read |
+| ss | 1 | UP/DN | 17 (10) | -3.23 % | -8.27 % | 1 | -45.09 dBc | 9.86 % (2.09 / 9.86) | 207.9 ns | 15.19 ps | 46.1 min |
 | ss | 2 | Icp x R1 | 23 (10) | -1.40 % | -8.75 % | 1 | -44.68 dBc | 15.34 % (3.23 / 15.34) | 203.9 ns | 6.41 ps | 39.2 min |
 | tt | 4 | UP/DN | 20 (12) | -0.42 % | -1.58 % | 1 | -64.36 dBc | 6.92 % (3.67 / 6.92) | 183.9 ns | 7.61 ps | 41.0 min |
 | tt | 7 | Icp x R1 | 15 (12) | -0.10 % | -4.96 % | 1 | -62.62 dBc | 4.75 % (4.20 / 4.75) | 183.9 ns | 4.72 ps | 40.2 min |
@@ -1198,7 +1200,7 @@ seed 2 at ss (cp seeds' PFD deck on seeds 1 to 8, each PFD loaded by the pump's 
 inverters; development run), which the model does not take (one reset pulse for UP and DN); the
 share of each is not shown. A die run costs about as much
 as a nominal corner plus the two calibrations (the die's and the nominal die's, about a minute
-side by side) and two operating points of the nominal decks (seconds): 25 to 31 minutes of wall
+side by side) and two operating points of the nominal decks (seconds): 25 to 33 minutes of wall
 time each, two at a time (four ngspice runs).
 
 ### Charge pump over dies (cp seeds)
