@@ -11,9 +11,9 @@ correction's size is judged against the die's own pump current and the loop mode
 die's pump, scaled as bench model scales its dies. Absent, the cells run as drawn (nominal), as
 CI runs them. A die run costs 41.0 and 40.2 CPU-minutes at tt, 39.2 and 46.1 at ss and 41.1 and
 45.4 at ff (make loop-dies' runs, machine loaded to about 5 to 8; 25 to 33 minutes of wall time
-each, run settle 23 to 28 of them): run settle and run tr as on the nominal cells, besides them the die's and
-the nominal die's calibrations (about a minute side by side) and the nominal decks' operating
-points (seconds).
+each, run settle 23 to 28 of them): run settle and run tr as on the nominal cells, besides
+them the die's and the nominal die's calibrations (about a minute side by side) and the nominal
+decks' operating points (seconds).
 """
 import os
 import re
