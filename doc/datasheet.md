@@ -1199,7 +1199,8 @@ gives about 1 ps; the drawn PFDs' UP and DN widths differ by +3.5 ps on seed 1 a
 seed 2 at ss (cp seeds' PFD deck on seeds 1 to 8, each PFD loaded by the pump's gates as
 inverters; development run), which the model does not take (one reset pulse for UP and DN); the
 share of each is not shown. A die run costs about as much
-as a nominal corner plus the two calibrations (the die's and the nominal die's, about a minute
+as a nominal corner (bench loop on the cells as drawn at tt on e92e66f, beside the die runs:
+40.4 CPU-minutes, spur -62.10 dBc, agreement 2.89 %, as CI's) plus the two calibrations (the die's and the nominal die's, about a minute
 side by side) and two operating points of the nominal decks (seconds): 25 to 33 minutes of wall
 time each, two at a time (four ngspice runs).
 
