@@ -6,6 +6,17 @@ about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff 
 With the calibration comparator in hutil_top (647 lines more in run tr) run tr took 21.3 minutes
 and run settle 23.6 beside it, the bench 26 minutes of wall time at tt (development run, machine
 loaded to about 7): run settle still sets the bench's time.
+
+A drawn die: HUTIL_DIE_SEED=N runs both runs with hutil_cp, hutil_pfd, hutil_bias and hutil_cmp
+carrying seed N's draws (cp seeds' draws, so cp seeds' die N), at the calibration code cp seeds'
+calibration finds on that die at the corner against its comparator's measured switching point, from the nominal die's operating point; a
+correction's size is judged against the die's own pump current and the loop model runs on the
+die's pump, scaled as bench model scales its dies. Absent, the cells run as drawn (nominal), as
+CI runs them. A die run costs 41.0 and 40.2 CPU-minutes at tt, 39.2 and 46.1 at ss and 41.1 and
+45.4 at ff (make loop-dies' runs, machine loaded to about 5 to 8; 25 to 33 minutes of wall time
+each, run settle 23 to 28 of them): run settle and run tr as on the nominal cells, besides
+them the die's and the nominal die's calibrations (about a minute side by side) and the nominal
+decks' operating points (seconds).
 """
 import os
 import re
@@ -59,6 +70,94 @@ MMD_CLK2OUT_PS = 54                 # hutil_mmd clk-to-out at tt (mmd bench), fo
 INV1, INV2 = "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"
 ROOT = hb.ROOT
 SETTLE_VVP = "loop_settle.vvp"
+DIE_ENV = "HUTIL_DIE_SEED"          # a drawn die's seed; absent: the cells as drawn (nominal)
+DIE_CELLS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # the cells a die's draws
+                                    # fall on: the pump's path and its calibration comparator
+
+
+# ---------------------------------------------------------------- the die
+def die_seed():
+    """The seed of the die to run from HUTIL_DIE_SEED (a whole number from 1), or None when the
+    variable is absent: the nominal cells. Anything else set there fails."""
+    v = os.environ.get(DIE_ENV)
+    if v is None:
+        return None
+    if not re.fullmatch(r"[1-9][0-9]*", v.strip()):
+        raise hb.BenchError(f"{DIE_ENV}={v!r} is not a seed (a whole number from 1)")
+    return int(v)
+
+
+def die_netlist(seed, folder):
+    """The cells' netlist the loop's runs include: the one signoff writes for the nominal die
+    (seed None), or a copy in folder with seed's draws on hutil_cp's, hutil_pfd's and
+    hutil_bias's transistor lines (cp_seeds.drawn_netlist: the draws cp seeds gives the die)."""
+    src = hb.env("SIGNOFF_NETLIST")
+    if seed is None:
+        return src
+    dst = os.path.join(folder, f"cells_s{seed}.spice")
+    cp_seeds.drawn_netlist(src, dst, seed, DIE_CELLS)
+    return dst
+
+
+def raw_nodesets(path, skip=()):
+    """.nodeset lines for every node voltage at the first point (the operating point) of an
+    ngspice ASCII raw file, nodes with '#' in their name and those in skip left out. Raises on a
+    missing or garbled file or one with no node voltage."""
+    if not os.path.isfile(path):
+        raise hb.BenchError(f"missing {path}")
+    lines = open(path, errors="replace").read().splitlines()
+    try:
+        k = lines.index("Variables:")
+        n = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        names = []
+        for ln in lines[k + 1:k + 1 + n]:
+            f = ln.split()
+            names.append((f[1], f[2]))
+        v = lines.index("Values:")
+        first = lines[v + 1].split()
+        if int(first[0]) != 0:
+            raise ValueError("no point 0")
+        values = [float(first[1])] + [float(ln.strip()) for ln in lines[v + 2:v + 1 + n]]
+    except (ValueError, StopIteration, IndexError) as e:
+        raise hb.BenchError(f"{path}: not an ASCII raw file of one analysis ({e})")
+    if len(values) != n or not all(np.isfinite(values)):
+        raise hb.BenchError(f"{path}: the first point is short or not finite")
+    out = []
+    for (name, kind), x in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and "#" not in node and node not in skip:
+            out.append(f".nodeset v({node})={x:.6g}")
+    if not out:
+        raise hb.BenchError(f"{path}: no node voltage at its first point")
+    return out
+
+
+def from_nominal_op(die_deck, nominal_deck, name, folder):
+    """A drawn die's deck started from the nominal die's operating point: .nodeset lines for
+    every node (those held by .ic left to it) from nominal_deck (the same deck on the cells as
+    drawn) run to its first time point, and the plain Newton start tried first (noopiter off).
+    From ngspice's own start the drawn die's whole deck met no operating point (gmin and source
+    stepping and the transient start failed; die 4 at tt), as cp seeds' drawn bias and pump do."""
+    op = re.sub(r"^\.control$.*?^\.endc$", f".control\ntran 1p 1p\nset filetype=ascii\n"
+                f"write {name}.raw\n" + hb.end_marker() + ".endc", nominal_deck, count=1,
+                flags=re.M | re.S)
+    if op == nominal_deck:
+        raise hb.BenchError(f"{name}: the deck has no control block to replace")
+    hb.run(op, name, folder)
+    held = set(re.findall(r"v\(([^)]+)\)=", "\n".join(ln for ln in nominal_deck.splitlines()
+                                                     if ln.startswith(".ic "))))
+    lines = raw_nodesets(os.path.join(folder, f"{name}.raw"), held)
+    return cp_seeds.with_nodesets(die_deck.replace(" noopiter ", " "), lines)
+
+
+def die_icp(die, trim_code):
+    """A drawn die's pump current at trim code trim_code: the mean of its UP and DN at
+    mid-window at the code its calibration found (cp_seeds.run_die, trim code 4), times the trim
+    law (5 + code)/9 of icp()."""
+    up, dn = die["up"], die["dn"]
+    if not (up > 0 and dn > 0):
+        raise hb.BenchError(f"die {die.get('seed')}: UP {up!r} or DN {dn!r} not positive")
+    return (up + dn) / 2 * (5 + trim_code) / 9
 
 
 # ---------------------------------------------------------------- preset
@@ -278,7 +377,7 @@ SETTLE_SUPPLIES = ["* supplies: vdd behind 1 mOhm, the IP's (vdd_ip) and the dri
                    "isdrv 0 vdd {vdd/1m}", "rsdrv vdd 0 1m"]
 
 
-def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
+def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop, netlist=None):
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2"] + CAL_PINS, trim, cal)
     cntl = " ".join(f"{v:.5f}" for v in levels)
     freq = " ".join(f"{f / 2:.6e}" for f in f_vco)
@@ -290,7 +389,7 @@ def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop):
     vth = c["vdd"] / 2
     d = ["* HUTIL loop bench, run settle: charge-pump path on transistors, oscillator and",
          f"* dividers as behaviour fitted at corner {c['name']} (band {band}), modulator by d_cosim",
-         hb.includes(), hb.kit_cells([INV1, INV2]),
+         hb.includes(netlist), hb.kit_cells([INV1, INV2]),
          *SETTLE_SUPPLIES]
     d += drivers(ref_td, t_pfd, T_MMD_RELEASE)
     d += ["Xbias vdd_ip 0 {en} vbn vbp vmid hutil_bias".format(en=st["en"]),
@@ -356,9 +455,9 @@ def analyse_settle(folder, vdd, t_pfd):
 
 
 # ---------------------------------------------------------------- run "tr"
-def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
+def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name, netlist=None):
     """Every block on transistors (spice/hutil_top.sp) with the modulator by d_cosim, started at
-    the operating point with the filter at vpre."""
+    the operating point with the filter at vpre; the cells from netlist (default signoff's)."""
     st = statics(band, ["en", "hold", "pre", "fast", "trim0", "trim1", "trim2",
                         "b0", "b1", "b2", "b3", "b4"] + CAL_PINS, trim, cal)
     pins = " ".join(st[p] for p in ["en"]) + " ref pfd_rst_n mmd_rst_n " + \
@@ -371,7 +470,7 @@ def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name):
     save = (["ref", "fb", "out2", "vco", "m0", "m1", "m2", "m3", "m4", "i(vip)"] + CHARGE_NODES
             + [f"i(v.xtop.vm_{b})" for b in blocks])
     d = [f"* HUTIL loop bench, run {name}: every block on transistors, corner {c['name']}, band {band}",
-         hb.includes(), f".include {top_file}",
+         hb.includes(netlist), f".include {top_file}",
          hb.kit_cells([INV1, INV2]),
          "* supplies: the IP alone on vip (its power), drivers and logic on vdd",
          "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}"]
@@ -443,8 +542,30 @@ def main():
     hb.emit("preset_vctrl_mv", vpre * 1e3)
     trim = trim_table()[band]
     hb.emit("trim_code", trim)
-    # the pump's calibration code: the one its calibration finds on the nominal die here
-    cal = cp_seeds.nominal_code(c)[0]
+    # the pump's calibration code: the one its calibration finds on the die here (cp seeds'
+    # calibration, by the logic's rule), the nominal die's beside a drawn one's for the model
+    seed = die_seed()
+    netlist = die_netlist(seed, folder)
+    if seed is None:
+        die = None
+        cal_nominal = cal = cp_seeds.nominal_code(c)[0]
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            nominal_run = pool.submit(cp_seeds.nominal_code, c)
+            offsets = cp_seeds.cmp_offsets(c, folder)       # the die's comparator decides
+            die = cp_seeds.run_die(c, seed, folder, offsets[seed])
+            cal_nominal = nominal_run.result()[0]
+        if die["saturated"]:
+            raise hb.BenchError(f"die {seed}: its calibration ends at code {die['code']} on the "
+                                "wrong side")
+        cal = die["code"]
+        print(f"# bench loop on die {seed} ({', '.join(DIE_CELLS)} drawn), "
+              f"calibration code {cal}", flush=True)
+        hb.emit("die_cmp_offset_mv", die["cmp_offset"] * 1e3)
+        hb.emit("die_seed", seed)
+        hb.emit("die_cp_mismatch_pct", die["mismatch"])
+        hb.emit("die_cp_icp_r1_pct", die["icp_r1"])
+        hb.emit("cal_code_nominal", cal_nominal)
     hb.emit("cal_code", cal)
 
     build_vvp(folder, "hutil_mash_cosim", ["rtl/hutil_mash11.sv", "tb/hutil_mash_cosim.sv"],
@@ -462,10 +583,16 @@ def main():
     t_align_settle = first_out2 + (8 + 8 + 14 - 1) * t2 + MMD_CLK2OUT_PS * 1e-12 + 70e-12
     t_first_settle = t_align_settle + PHASE0_SETTLE   # first counted REF edge: REF late
     t_pfd_settle = t_first_settle - T_REF + 0.1e-9
-    deck = settle_deck(c, band, trim, cal, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
-                       t_pfd_settle + SETTLE_NS * 1e-9)
+    settle_args = (c, band, trim, cal, vpre, levels, f_vco, t_first_settle - 2 * T_REF, t_pfd_settle,
+                   t_pfd_settle + SETTLE_NS * 1e-9)
+    deck = settle_deck(*settle_args, netlist)
+    def settle_job():
+        # a drawn die's deck from the nominal's operating point, found beside run tr's
+        d = deck if seed is None else from_nominal_op(deck, settle_deck(*settle_args),
+                                                      "settle_op", folder)
+        run_stalling(d, "settle")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settle_run = pool.submit(run_stalling, deck, "settle")
+        settle_run = pool.submit(settle_job)
 
         # run "tr": ten REF cycles on transistors, started in lock; the PFD leaves reset in the
         # REF period before the first counted edge, with FB low and 1 ns or more from its edges
@@ -477,7 +604,11 @@ def main():
         t_pfd = pfd_release(t_first - T_REF + REF_GUARD, t_first - REF_GUARD, fb_edges, True,
                             guard=PFD_GUARD + 0.5 / f_out2)
         t_stop = t_first + (TR_CYCLES - 0.5) * T_REF
-        hb.run(tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr"), "tr")
+        deck_tr = tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, "tr", netlist)
+        if seed is not None:
+            deck_tr = from_nominal_op(deck_tr, tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd,
+                                                       t_stop, "tr"), "tr_op", folder)
+        hb.run(deck_tr, "tr")
         settle_run.result()
 
     s = analyse_settle(folder, vdd, t_pfd_settle)
@@ -498,7 +629,10 @@ def main():
         if cnt:
             hb.emit(f"settle_m_count_{k}", cnt)
 
-    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c), icp(c, trim), s["offset"])
+    # a correction's size judged against the die's pump current (measured on a drawn die, the
+    # stated one on the nominal)
+    a = analyse_tr(folder, vdd, t_pfd, filter_caps(c),
+                   icp(c, trim) if die is None else die_icp(die, trim), s["offset"])
     hb.emit("tr_initial_phase_error_ps", a["err"][0] * 1e12)
     hb.emit("tr_count_errors", a["count_errors"])
     hb.emit("tr_cycles_counted", a["cycles"])
@@ -529,11 +663,15 @@ def main():
     import model as loop_model
     settle = dict(zip(("ref", "fb", "out2"), s["edges"]), vpre=vpre, t_mmd=T_MMD_RELEASE,
                   t_pfd=t_pfd_settle, t_stop=t_pfd_settle + SETTLE_NS * 1e-9)
-    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, cal, N_INT, FRAC, settle,
-                                     a["charge"])
+    gaps = loop_model.loop_agreement(c, band, levels, f_vco, trim, cal_nominal, N_INT, FRAC,
+                                     settle, a["charge"], die)
     hb.emit("model_error_settle_pct", gaps[0])
     hb.emit("model_error_tr_pct", gaps[1])
     hb.emit("model_error_pct", max(gaps))
+    import resource
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: bench loop used {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

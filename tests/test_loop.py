@@ -180,3 +180,145 @@ def test_the_top_starts_with_its_comparator_latch_chosen():
         assert f"v(xtop.xcmp.{n})=0.7" in cmp_ic[0]
     # run settle's deck has no top and no comparator
     assert not any("xcmp" in ln for ln in loop.start_lines(c, 0.27, rings=False))
+
+
+# ---------------------------------------------------------------- a drawn die (HUTIL_DIE_SEED)
+# cp_seeds.line_draw(3, cell, instance): the draws cp seeds gives die 3
+KNOWN_S3_CP_NUP_M1 = 0.00022747101346287988
+KNOWN_S3_PFD_NPUC = 0.029799957449940375
+CELL_FILES = ["hutil_bias", "hutil_pfd", "hutil_cp", "hutil_lpf", "hutil_cmp"]
+
+
+def cells_netlist(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join(open(os.path.join(hb.ROOT, "spice", f"{c}.sp")).read()
+                             for c in CELL_FILES))
+    return net
+
+
+def line_of(text, cell, instance):
+    body = loop.cp_seeds.subckt(text, cell)
+    return next(ln for ln in body.splitlines() if ln.split()[:1] == [instance])
+
+
+def test_die_seed_reads_the_variable_and_fails_on_a_garbled_one(monkeypatch):
+    monkeypatch.delenv(loop.DIE_ENV, raising=False)
+    assert loop.die_seed() is None
+    monkeypatch.setenv(loop.DIE_ENV, "3")
+    assert loop.die_seed() == 3
+    monkeypatch.setenv(loop.DIE_ENV, "12")
+    assert loop.die_seed() == 12
+    for bad in ("", "0", "-1", "1.5", "3x", "three", "3 4", "03"):
+        monkeypatch.setenv(loop.DIE_ENV, bad)
+        with pytest.raises(hb.BenchError):
+            loop.die_seed()
+
+
+def test_die_netlist_carries_cp_seeds_draws_of_that_seed(tmp_path, monkeypatch):
+    net = cells_netlist(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    path = loop.die_netlist(3, str(tmp_path))
+    assert path != str(net)
+    text = open(path).read()
+    cp = line_of(text, "hutil_cp", "Nup_m1")
+    assert f"delvtrand={KNOWN_S3_CP_NUP_M1:.5f}" in cp
+    assert cp.split("$")[0].rstrip().endswith("delvtrand=0.00023")
+    assert f"delvtrand={KNOWN_S3_PFD_NPUC:.5f}" in line_of(text, "hutil_pfd", "Npuc")
+    # every transistor line of the three cells drawn, each as cp seeds draws it; the filter not
+    for cell in loop.DIE_CELLS:
+        lines = [ln for ln in loop.cp_seeds.subckt(text, cell).splitlines()
+                 if loop.cp_seeds.TRANSISTOR.match(ln)]
+        assert lines and all(
+            f"delvtrand={loop.cp_seeds.line_draw(3, cell, ln.split()[0]):.5f}" in ln for ln in lines)
+    assert "delvtrand" not in loop.cp_seeds.subckt(text, "hutil_lpf")
+    # another seed is another die
+    other = open(loop.die_netlist(4, str(tmp_path))).read()
+    assert line_of(other, "hutil_cp", "Nup_m1") != cp
+
+
+def test_nominal_run_includes_the_cells_undrawn(tmp_path, monkeypatch):
+    net = cells_netlist(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(net))
+    monkeypatch.delenv(loop.DIE_ENV, raising=False)
+    path = loop.die_netlist(loop.die_seed(), str(tmp_path))
+    assert path == str(net) and "delvtrand" not in open(path).read()
+    assert hb.includes() == f".include {net}\n.include {net}\n"
+    drawn = loop.die_netlist(3, str(tmp_path))
+    assert hb.includes(drawn).endswith(f".include {drawn}\n")
+
+
+def test_die_icp_is_the_dies_mean_current_under_the_trim_law():
+    die = {"seed": 2, "up": 84e-6, "dn": 76e-6}
+    assert loop.die_icp(die, 4) == pytest.approx(80e-6)
+    assert loop.die_icp(die, 7) == pytest.approx(80e-6 * 12 / 9)
+    assert loop.die_icp(die, 0) == pytest.approx(80e-6 * 5 / 9)
+    with pytest.raises(hb.BenchError):
+        loop.die_icp({"seed": 2, "up": 84e-6, "dn": -1e-6}, 4)
+
+
+RAW = """Title: test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(xtop.cpout)	voltage
+	2	xtop.xvco.n1	voltage
+	3	v(n.xtop.xcp.nm1#t)	voltage
+	4	i(vip)	current
+Values:
+ 0	0.000000000000000e+00
+	3.500000000000000e-01
+	1.250000000000000e-01
+	2.000000000000000e-01
+	-5.000000000000000e-04
+
+ 1	1.000000000000000e-16
+	3.600000000000000e-01
+	1.300000000000000e-01
+	2.000000000000000e-01
+	-5.000000000000000e-04
+"""
+
+
+def test_raw_nodesets_take_the_first_point_node_voltages_only(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text(RAW)
+    assert loop.raw_nodesets(str(raw)) == [".nodeset v(xtop.cpout)=0.35",
+                                           ".nodeset v(xtop.xvco.n1)=0.125"]
+    assert loop.raw_nodesets(str(raw), {"xtop.cpout"}) == [".nodeset v(xtop.xvco.n1)=0.125"]
+    for bad in (RAW.replace("Values:", "Valuez:"), RAW.replace(" 0\t0.000", " 1\t0.000"),
+                RAW.replace("\t1.250000000000000e-01\n", "\tnan\n", 1),
+                RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t0.35\n"):
+        raw.write_text(bad)
+        with pytest.raises(hb.BenchError):
+            loop.raw_nodesets(str(raw))
+    with pytest.raises(hb.BenchError):
+        loop.raw_nodesets(str(tmp_path / "missing.raw"))
+
+
+def test_from_nominal_op_starts_the_die_deck_at_the_nominal_nodes(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run(deck, name, folder=None):
+        ran.append(deck)
+        (tmp_path / f"{name}.raw").write_text(RAW)
+        return "HUTIL_END\n"
+    monkeypatch.setattr(loop.hb, "run", fake_run)
+    body = [".ic v(xtop.cpout)=0.3000", ".options method=trap noopiter rshunt=1e10", ".control",
+            "tran 1p 10n 0 2e-12", "wrdata tr.dat v(ref)", "echo HUTIL_END", ".endc", ".end"]
+    nominal = "\n".join(["* nominal", ".include cells.spice"] + body) + "\n"
+    die = "\n".join(["* die", ".include cells_s4.spice"] + body) + "\n"
+    out = loop.from_nominal_op(die, nominal, "tr_op", str(tmp_path))
+    # the nominal deck ran to its first time point and wrote its raw file, nothing else
+    assert len(ran) == 1 and "cells.spice" in ran[0] and "wrdata" not in ran[0]
+    assert "tran 1p 1p" in ran[0] and "write tr_op.raw" in ran[0]
+    # the die's deck: its own cells, the nodes as nodesets before .control, cpout left to .ic
+    assert "cells_s4.spice" in out and "noopiter" not in out
+    assert ".nodeset v(xtop.xvco.n1)=0.125\n.control" in out
+    assert ".nodeset v(xtop.cpout)" not in out and ".ic v(xtop.cpout)=0.3000" in out
+    assert "tran 1p 10n 0 2e-12" in out
+    with pytest.raises(hb.BenchError):
+        loop.from_nominal_op(die, nominal.replace(".control", ".kontrol"), "tr_op", str(tmp_path))
