@@ -615,9 +615,13 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
      - Met at tt, ss and ff: UP/DN 0.42 / 3.23 / 0.21 % worst, Icp x R1 -4.96 to -0.83 /
        -8.75 to -6.68 / -1.06 to +4.93 % after calibration, none at an end of the code
        (benches/cp_seeds.py standalone on 6ee6e92; bench model's cp seeds at tt, ss and ff in the
-       clean-clone CI run of 1632d81 read the same dies); bandwidth and peaking over the dies at every channel (R32). The spur and
-       the model's agreement on the worst die are not rerun: pending
-       (``design.spur_on_worst_die``, ``design.mismatch_seeds``).
+       clean-clone CI run of 1632d81 read the same dies); bandwidth and peaking over the dies at every channel (R32).
+       Bench loop on each corner's worst dies by UP/DN and by Icp x R1 (``make loop-dies``,
+       HUTIL_DIE_SEED; seeds 4, 7 at tt, 1, 2 at ss, 4, 2 at ff; development runs on 47b70bd and
+       e46ad0a): locked at tt, ss and ff, ref spur -62.6 to -64.4 / -44.7 to -45.1 / -52.7 to
+       -53.7 dBc, model agreement 4.7 to 6.9 / 9.9 to 15.3 / 3.5 to 3.6 % (rows -35 dBc, 20 %).
+       CI runs bench loop on the nominal cells. The MMD under mismatch is not run (pending,
+       ``design.mismatch_seeds``).
    * - R48: the pump's matching cannot be reached by splitting lines, and its calibration had no
        code or time
      - The 3-bit trim (11 % steps) cannot absorb 0.16x to 3.4x, and calibrating at the pump's
@@ -630,12 +634,19 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        Icp x R1 = (vdd/2) R1/rcal on every die with no amplifier offset in the reference; a code
        that ends out of reach sets PUMP_FAIL and CAL_FAIL and the loop closes on the end code;
        an interrupted search stops the calibration (R37). csense settles within 0.5 mV in
-       10.1 ns after the largest step (tt).
+       10.1 ns after the largest step (tt). After reset icp_cal and BAND_OVR.PUMP hold code 12,
+       the nominal die's code at tt (mid-scale 32 ran the pump at 1.71 times its nominal
+       current); the search's first trial is still 32. The comparator is hutil_top's Xcmp (inp
+       cref, inn csense).
      - Logic met: make logic-tb (hutil_cpcal_tb, hutil_ctrl_tb), bench logic's cases
        pump_code_dies and pump_code_out_of_reach, bench reset, bench flow. Circuit: the code
        reaches every die of seeds 1 to 8 at tt, ss and ff (codes 5 to 43; ss at -40 C 6 to 47, ff
-       at 125 C 4 to 26; cp seeds standalone on 6ee6e92). hutil_top does not instantiate the
-       comparator: pending (``logic.pump_calibration``).
+       at 125 C 4 to 26; cp seeds standalone on 6ee6e92), each die's decisions taken against its
+       own comparator's measured switching point (bench model's cp seeds; bench cp on the nominal
+       die at every corner, rows cp_calibrated_icp_r1, cp_calibrated_updn, cp_cal_saturated).
+       The logic clocking the comparator on transistors (``make cp-cal-tr`` on 1d32baa, hutil_cpcal
+       by d_cosim): codes 12 / 10 / 12 on the nominal die at tt / ss / ff, the rule's, and 16 on
+       die 1 at ss against the ladder's 17 (Icp x R1 -10.48 %); outside CI for its cost.
    * - R50: a clocked comparator on VCTRL kicks charge into the filter at its clock rate
      - Not worked to a number in the review: a kick of a fraction of a femtocoulomb on C2 every
        REF cycle is a spur source at REF or at the comparator's own rate.
@@ -648,6 +659,19 @@ signoff/hutil.toml BENCH``) or a make target; "pending" means listed in signoff/
        read VCTRL through an isolating RC and at a sub-rate of REF; neither is built.
      - Kickback measured (bench cmp's kick_fc, kick_diff_fc, kick_net_fc at tt, ss, ff); the spur
        of run tr with the comparator acting is not run (pending, ``review.R50_cmp_kickback``).
+
+   * - Calibration comparator's kickback on csense (found by ``make cp-cal-tr``)
+     - With the logic clocking hutil_cmp on cref and csense, the nominal die's calibration ended
+       at code 1 / 0 / 2 at tt / ss / ff against the rule's 12 / 10 / 12 (Icp x R1 -39.8 / -42.1 /
+       -34.2 %; make cp-cal-tr on 1100ae6): the comparator's kick (4 to 5 fC an input) pulled
+       csense, about 30 fF behind rcal, 54 to 178 mV down at each decision, cref (0.2 pF) 21 mV.
+     - high
+     - csense carries cref's 0.2 pF (hutil_cp's ccs), so that the kick, alike on both inputs,
+       moves both alike; 0.9 ns with rcal, inside PUMP_SETTLE's 128 ns.
+     - Met: make cp-cal-tr on 1d32baa ends on the rule's code on the nominal die at tt, ss and ff
+       and one step below cp seeds' code on die 1 at ss (datasheet, The pump's calibration with
+       the logic in the loop); tests/test_cp_cal_tr.py checks the deck's wiring (a swapped cref
+       and csense fails). Outside CI: 11 to 33 CPU-minutes a die.
 
 The four cases of the second review of the plan follow, each with the rule it puts on the design.
 The logic (rtl/) and the loop model (model/) carry them; the table above gives the test of each.

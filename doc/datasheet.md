@@ -238,9 +238,9 @@ locked and cal_fail can then be high together; PUMP_FAIL holds, with the code, u
 START.
 
 On transistors with hutil_cmp deciding (`make cp-cal-tr`) the search runs as described (six
-steps in 216 REF cycles, seven in 252 when code 1 is too large) but ends near code 0: the
-comparator's kickback on csense biases every decision toward too large (not met; Results, The
-pump's calibration with the logic in the loop).
+steps in 216 REF cycles) and ends on the code the rule finds on the nominal die at tt, ss and
+ff (12, 10, 12), on drawn die 1 at ss one step below the code cp seeds' ladder gives it (16
+against 17; Results, The pump's calibration with the logic in the loop).
 
 ## Modes
 
@@ -1320,53 +1320,47 @@ from the mismatch deck of cp seeds give Icp x R1. The rule's code is bench cp's 
 die, comparator offset 0) and, for die 1, cp seeds' run_die with that die's comparator offset
 (-5.37 mV at ss, 125 C).
 
-| corner | die | code by the logic on transistors | code by the rule | steps | calibration, REF cycles (cal_en to busy's fall) | Icp x R1, logic's code (rule's) | runs |
-|---|---|---|---|---|---|---|---|
-| tt | nominal | 1 | 12 | 6 | 216 | -39.76 % (-1.35 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
-| ss | nominal | 0 (code 0's own decision: not too large, no PUMP_FAIL) | 10 | 7 | 252 | -42.15 % (-8.33 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
-| ff | nominal | 2 | 12 | 6 | 216 | -34.24 % (+2.01 %) | make cp-cal-tr on 1100ae6; rule: signoff sim cp on 64a8959 |
-| ss | drawn die 1 | 2 | 17 | 6 | 216 | -45.54 % (-8.27 %) | make cp-cal-tr on 1100ae6; rule: cp_seeds.run_die at ss on 64a8959 |
+| corner | die | code by the logic on transistors | code by the rule | steps | calibration, REF cycles (cal_en to busy's fall) | Icp x R1, logic's code (rule's) | UP/DN | runs |
+|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 12 | 12 | 6 | 216 | -1.35 % (-1.35 %) | -0.06 % | make cp-cal-tr on 1d32baa; rule: signoff sim cp on c144309 |
+| ss | nominal | 10 | 10 | 6 | 216 | -8.33 % (-8.33 %) | -1.72 % | make cp-cal-tr on 1d32baa; rule: signoff sim cp on c144309 |
+| ff | nominal | 12 | 12 | 6 | 216 | +2.01 % (+2.01 %) | +0.02 % | make cp-cal-tr on 1d32baa; rule: signoff sim cp on c144309 |
+| ss | drawn die 1 | 16 | 17 | 6 | 216 | -10.48 % (-8.27 %) | -3.28 % | make cp-cal-tr on 1d32baa; rule: cp seeds standalone at ss on c144309 |
 
-Finding (Design failures, hutil_cp and hutil_bias): the logic's code lies 10 to 15 codes below
-the rule's, far outside the row cp_calibrated_icp_r1 (-15 %). The decisions put the
-comparator's switching point where csense sits 114 to 138 mV above cref (between the last code
-decided too large and the first not, on each run): at tt code 8 (csense 53 mV above cref just
-before the clock) and every code down to 2 (126 mV above) decided 1, code 1 (138 mV) 0; at ss
-codes down to 1 (114 mV) decided 1 and code 0 (126 mV) 0; at ff code 3 (123 mV) 1 and code 2
-(136 mV) 0. The comparator's kickback: at clk's rise both inputs are pulled down through
-the input pair's gate capacitance by about the same charge (4.0 to 5.3 fC, bench cmp), and cref
-carries 0.2 pF where csense has about 30 fF behind rcal: csense fell 54 to 178 mV within 50 ps
-at tt (44 to 159 mV at ss), cref about 21 mV (16 mV at ss), so the pair decided with csense below
-cref. csense had settled (within 0.04 mV over the 20 ns before each clock on the nominal die,
-0.7 mV on die 1, with PUMP_SETTLE's 128 ns), and icmp is held a whole step and read through two flops: neither is the cause. The
-same deck at tt with 0.2 pF on csense as well (a development run, not a change of hutil_cp) ends
-at code 12, the rule's, by the path 32, 16, 8, 12, 14, 13, each decision on the sign of
-cref - csense before the clock (code 12 at -4.4 mV not too large, 13 at +7.8 mV too large), both
-inputs' kicks 11 to 21 mV; at ss at code 10, the rule's, by 32, 16, 8, 12, 10, 11 (code 11 at
-+2.6 mV too large), kicks 10 to 16 mV; at ff the check stopped under 100, 50 and 20 ps caps
-(the last 725 ns in) after five decisions, each on the sign of cref - csense (32, 16, 8, 12, 14:
-code 12 at -8.9 mV not too large, 14 at +16.5 mV too large). Drawn die 1 at ss reads csense 14 mV above cref at code 16 as too
-large, and 124 mV at code 3; its UP/DN at code 2 is -4.89 % (5 % target). UP/DN at the nominal
-die's codes: -0.05 % at tt, -2.65 % at ss, +0.10 % at ff.
+hutil_cp carries 0.2 pF on csense (ccs), as on cref. Each decision follows the sign of cref -
+csense just before the comparator's clock, less the die's comparator offset: at tt the path 32,
+16, 8, 12, 14, 13 (code 12 at -4.36 mV not too large, 13 at +7.83 mV too large), at ss 32, 16,
+8, 12, 10, 11 (11 at +2.56 mV too large); the comparator's kick moves csense 10 to 21 mV and cref
+16 to 21 mV at each decision, and csense moves under 0.13 mV (nominal) and 0.74 mV (die 1) over
+the 20 ns before each clock. Die 1 at ss: at code 17 cref - csense reads -2.89 mV after the
+logic's 128 ns of settling, against -9.14 mV at the end of cp seeds' 12 ns dwell on the same die
+(on c144309, before ccs), so its comparator (switching at -5.37 mV) finds code 17 too large and
+the logic keeps 16, one step (3 %) below the ladder's code; csense still moved 0.2 to 0.7 mV over
+the 20 ns before each of that die's clocks, so its current settles more slowly than the
+nominal die's; the cause was not worked further. Icp x R1 -10.48 % is inside the target.
 
-Each run's decisions and figures match those of the deck's standalone runs (benches/cp_cal_tr.py
-on 30b4063 for the nominal dies, 64a8959 for die 1) to the printed digit. Cost (ngspice CPU, one
-thread, machine shared, make cp-cal-tr on 1100ae6): the calibration deck 546, 802 and 604
-CPU-seconds for the nominal die at tt, ss and ff (ss's including a run stopped under 100 ps,
-149 ns in, before its run under 50 ps) and 565 for die 1 at ss, the mid-window deck 11 to 13
-more: 43 CPU-minutes for the four, 23 minutes of wall time three at a time. Bench cp's rule took
-59, 47 and 72 CPU-seconds at tt, ss and ff (signoff sim cp on 64a8959). The deck's cost is the
-transistors' evaluation at every REF edge: 1,031 ns of a 250 MHz REF through kit inverters, some
-3.5 Newton iterations a time point at about 10 ms each (hutil_cmp's 647 lines and hutil_cp's
-676, through OSDI). A step cap of 200 ps or 1 ns stopped the deck at a REF edge 73 ns in at
-tt ('timestep too small', no node named); the deck runs under 100 ps and again under 50 and
-20 ps if it stops (ss stopped at 149 ns under 100 ps; the stops came as the comparator's clk
-fell after a decision, and one development run stopped under all three), Gear's method at a 1e-16 C charge
-tolerance, KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE devices). The tt
-deck run again under a 50 ps cap (development run on 1100ae6's deck, 762 CPU-seconds) gave the
-same path and code, cref - csense before each clock within 0.01 mV and the kicks within 0.3 mV. That is over the 4 CPU-minutes a corner that bench cp could add to CI, so the deck is
-`make cp-cal-tr`, outside `make test`, and bench cp and cp seeds keep the rule (csense and cref
-read in ladders of codes, each decision taken in Python on the die's comparator offset).
+Before ccs (make cp-cal-tr on 1100ae6) the logic's code ended at 1 / 0 / 2 at tt / ss / ff and 2
+on die 1 at ss (Icp x R1 -39.8 / -42.1 / -34.2 / -45.5 %): with about 30 fF on csense against
+cref's 0.2 pF, the comparator's kickback (4.0 to 5.3 fC an input, alike on both) pulled csense
+54 to 178 mV down at each decision against cref's 21 mV, so every decision saw csense below
+cref, and the switching point sat where csense was 114 to 138 mV above cref (Design failures,
+hutil_cp and hutil_bias).
+
+Cost (ngspice CPU, one thread, machine shared, make cp-cal-tr on 1d32baa): the calibration
+deck and the mid-window deck 655 + 14, 1256 + 8 and 1948 + 14 CPU-seconds for the nominal die at
+tt, ss and ff and 591 + 9 for die 1 at ss: ss's deck stopped under its 100 ps cap and ran under
+50 ps, ff's stopped under 100 and 50 ps and ran under 20 ps (the stops come as the comparator's
+clk falls after a decision; 'timestep too small', no node named). Bench cp's rule took 67, 43 and
+60 CPU-seconds at tt, ss and ff. The deck's cost is the transistors' evaluation at every REF
+edge: 1,031 ns of a 250 MHz REF through kit inverters, some 3.5 Newton iterations a time point
+(hutil_cmp's 647 lines and hutil_cp's 676, through OSDI). A step cap of 200 ps or 1 ns stopped
+the deck at a REF edge 73 ns in at tt; the deck runs Gear's method at a 1e-16 C charge tolerance,
+KLU, and ngspice's trtol back at 7 (it holds it at 1 with XSPICE devices). The tt deck under a
+50 ps cap (development run on 1100ae6's deck) gave the same path and code, cref - csense before
+each clock within 0.01 mV. At 11 to 33 CPU-minutes a die the deck is over the few CPU-minutes a
+corner that bench cp could add to CI, so it is `make cp-cal-tr`, outside `make test`, and bench cp
+and cp seeds keep the rule (csense and cref read in ladders of codes, each decision taken in
+Python on the die's comparator offset).
 
 ### Loop model (bench model)
 
@@ -2020,8 +2014,9 @@ Not run:
   each die's threshold its own comparator's switching point measured at the corner's temperature
   (bench cmp's offset deck on the same draws); run tr holds calclk low. The logic's search
   clocking the comparator on transistors runs in `make cp-cal-tr` only (the nominal die at tt, ss
-  and ff, drawn die 1 at ss), outside CI for its cost, and there it ends near code 0 (not met,
-  below).
+  and ff, drawn die 1 at ss), outside CI for its cost: it ends on the rule's code on the nominal
+  die and one step below cp seeds' code on die 1 at ss (Results, The pump's calibration with the
+  logic in the loop).
 - The tracking comparator on VCTRL (R50) is not built, so the spur with its kickback was not run.
   hutil_cmp's offset was read at a vdd/2 common mode only (bench cmp); about 0.15 V and 0.55 V only
   +-1 mV decisions on the nominal cell at tt, 25 C were run.
@@ -2036,13 +2031,6 @@ Not run:
 
 Not met:
 
-- **The pump's calibration through the comparator.** With the logic and hutil_cmp in the loop
-  (`make cp-cal-tr`) the nominal die ends at code 1 / 0 / 2 at tt / ss / ff against the rule's 12 /
-  10 / 12, Icp x R1 -39.8 / -42.1 / -34.2 % (row cp_calibrated_icp_r1: -15 %): the comparator's
-  kickback pulls csense, which has no capacitor, 54 to 178 mV down at each decision, against
-  about 21 mV on cref's 0.2 pF (Results, The pump's calibration with the logic in the loop). With
-  0.2 pF on csense too the deck finds 12 at tt; hutil_cp is not changed yet, and bench cp's rows,
-  which run the rule, do not see it.
 - **Bench cmp's cost.** 452, 517 and 653 CPU-seconds at tt, ss and ff (Clocked comparator, bench
   cmp), against a target of 2 CPU-minutes a corner.
 - **Supply pushing and drift of the VCO (R20).** Not mended: d ln f / d vdd and the fixed-band
