@@ -1,6 +1,10 @@
 """MMD bench: hutil_mmd on transistors counts every modulus 7..16 and the changes between them.
 
-Cost: 70 CPU-minutes for the six runs of tt, ss and ff at both temperatures (483 to 1407 s each).
+Cost: 25 CPU-minutes for the six runs of tt, ss and ff at both temperatures, 209 to 428 s each
+(ngspice's CPU; development runs on 956b121 with this file's stepping, the machine loaded to about
+10 on 8 cores); ff at -40 C, under truncation control, is the 428. The former stepping took 30
+there (its stopped attempts at ss and ff, -40 C rerun alone), and 70 in the CI run that its header
+quoted, where a run under the cap took 483 s.
 """
 import argparse
 import concurrent.futures
@@ -24,9 +28,18 @@ RAMP = 25e-12      # source ramps
 LAGS = (100e-12, 330e-12)  # pin change after (clk source edge + 100 ps), alternating
 LAG_MIN, LAG_MAX = 30e-12, 400e-12   # the modulator's contract, at the m pins, after out rises
 # (step cap, charge tolerance, method) of each attempt, the next after a stall; None keeps
-# ngspice's 1e-14 C, which no node of this process reaches, so that the cap sets every step
-STEPPING = ((8e-12, None, "trap"), (8e-12, None, "gear"), (8e-12, 1e-17, "trap"))
+# ngspice's 1e-14 C, which no node of this process reaches, so that the cap sets every step.
+# A stall is a Newton solve that fails again at each eighth of the step down to ngspice's least
+# step. 3e-17 C lets truncation-error control set the steps on edges at about 70 % of the cost
+# of 1e-17, which stays as the last resort.
+STEPPING = ((8e-12, None, "trap"), (8e-12, None, "gear"), (8e-12, 3e-17, "trap"),
+            (8e-12, 1e-17, "trap"))
+# The stepping each (corner, temperature) starts at; the others start at the first. ss at -40 C
+# stops under the trapezoidal cap at 104 ns and finishes under Gear's; ff at -40 C stops under
+# every fixed cap tried (4, 5, 6 and 8 ps trapezoidal, 6 and 8 ps Gear's) within 52 ns.
+START = {("ss", -40): 1, ("ff", -40): 2}
 STALL = "Timestep too small"
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "mmd.sp")
 
 
 def de_bruijn(k, n):
@@ -125,8 +138,19 @@ def schedule(segments):
                 names=[s[0] for s in segments], freq=freq)
 
 
-def build(plan, name, vdd, max_step, chgtol=None, method="trap"):
-    """The run's deck: divider in reset for K0 edges, then the moduli of the plan."""
+def fill(text, fields, what):
+    """The template text with each @NAME@ replaced; a field left unfilled fails."""
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = sorted(set(re.findall(r"@[A-Z0-9]+@", text)))
+    if left:
+        raise hb.BenchError(f"{what}: fields {left} not filled")
+    return text
+
+
+def build(plan, name, vdd, max_step, chgtol=None, method="trap", template=DECK):
+    """The run's deck (benches/mmd.sp filled): divider in reset for K0 edges, then the moduli
+    of the plan."""
     src, per = plan["src"], plan["period"]
     clk = [(0.0, vdd)]
     for t, p in zip(src, per):
@@ -135,52 +159,38 @@ def build(plan, name, vdd, max_step, chgtol=None, method="trap"):
         clk += [(t - RAMP / 2, vdd), (t + RAMP / 2, 0.0),
                 (t + p / 2 - RAMP / 2, 0.0), (t + p / 2 + RAMP / 2, vdd)]
     t_rel = plan["t_rel"]
-    lines = [f"* hutil_mmd count bench, {', '.join(plan['names'])}",
-             hb.includes(),
-             hb.kit_cells(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]),
-             "vdut vdut 0 {vdd}",
-             "vdrv vdrv 0 {vdd}",
-             # clk source: falling edges on src, so the divider's clk rises there
-             f"vcks cks 0 {pwl(clk)}",
-             "rcks cks cksr 100",
-             "xckd 0 vdrv cksr clk INVx2_ASAP7_75t_R",
-             f"vrss rss 0 {pwl([(0, vdd), (t_rel - RAMP / 2, vdd), (t_rel + RAMP / 2, 0)])}",
-             "rrss rss rssr 100",
-             "xrsd 0 vdrv rssr rst_n INVx1_ASAP7_75t_R"]
+    fields = {"TITLE": ", ".join(plan["names"]),
+              "INCLUDES": hb.includes().rstrip("\n"),
+              "KIT": hb.kit_cells(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]).rstrip("\n"),
+              "CLK": pwl(clk),
+              "RST": pwl([(0, vdd), (t_rel - RAMP / 2, vdd), (t_rel + RAMP / 2, 0)]),
+              "METHOD": method,
+              "CHGTOL": f" chgtol={chgtol:.0e}" if chgtol else "",
+              "STEP": f"{max_step:.3e}",
+              "TSTOP": f"{plan['tstop']:.6e}",
+              "DATA": f"{name}.dat"}
     for b in range(5):
         lv = [vdd * (1 - ((m >> b) & 1)) for m in plan["pins"]]
         v0 = vdd * (1 - ((8 >> b) & 1))
-        lines.append(f"vms{b} ms{b} 0 {level_pwl(plan['t_pin'], lv, v0)}")
-        lines.append(f"rms{b} ms{b} ms{b}r 100")
-        lines.append(f"xmd{b} 0 vdrv ms{b}r m{b} INVx1_ASAP7_75t_R")
-    lines += ["xdut vdut 0 rst_n clk m0 m1 m2 m3 m4 out hutil_mmd",
-              "xl1 0 vdrv out fb1 INVx1_ASAP7_75t_R",
-              "xl2 0 vdrv out fb2 INVx1_ASAP7_75t_R",
-              # the loads' own next stages: a bare kit output switches in about a picosecond
-              "xf1 0 vdrv fb1 fo1 INVx1_ASAP7_75t_R",
-              "xf2 0 vdrv fb2 fo2 INVx1_ASAP7_75t_R",
-              "cwf1 fb1 0 {cwire}",
-              "cwf2 fb2 0 {cwire}",
-              "cwo out 0 {cwire}",
-              "cwc clk 0 {cwire}",
-              # rshunt: the kit drivers' extracted networks otherwise can fail the operating point
-              f".options method={method} rshunt=1e10" + (f" chgtol={chgtol:.0e}" if chgtol else ""),
-              f".tran {max_step:.3e} {plan['tstop']:.6e} 0 {max_step:.3e}",
-              ".save v(out) v(m0) v(m1) v(m2) v(m3) v(m4) v(xdut.s3) i(vdut)",
-              ".control",
-              "run",
-              f"wrdata {name}.dat v(out) v(m0) v(m1) v(m2) v(m3) v(m4) v(xdut.s3) i(vdut)",
-              hb.end_marker().strip(),
-              ".endc",
-              ".end", ""]
-    return "\n".join(lines)
+        fields[f"M{b}"] = level_pwl(plan["t_pin"], lv, v0)
+    with open(template) as f:
+        return fill(f.read(), fields, template)
 
 
-def run_deck(plan, name, vdd, folder=None):
-    """Run the deck with each STEPPING in turn until ngspice does not stall. Returns the
-    STEPPING entry of the run that finished; any other failure is raised at once."""
+def start_stepping(corner, temp):
+    """Index of the STEPPING entry that a run at this corner and temperature starts at."""
+    return START.get((corner, round(float(temp))), 0)
+
+
+def run_deck(plan, name, vdd, folder=None, start=0):
+    """Run the deck with each STEPPING from index start in turn until ngspice does not stall.
+    Returns the STEPPING entry of the run that finished; any other failure is raised at once."""
     folder = folder or hb.run_dir()
+    if not 0 <= start < len(STEPPING):
+        raise hb.BenchError(f"no stepping {start + 1}: {len(STEPPING)} are defined")
     for k, (step, chgtol, method) in enumerate(STEPPING):
+        if k < start:
+            continue
         try:
             hb.run(build(plan, name, vdd, step, chgtol, method), name, folder)
             return step, chgtol, method
@@ -308,7 +318,8 @@ def main_bench():
     try:
         c = hb.corner()
         plan = schedule(ci_segments())
-        step, chgtol, method = run_deck(plan, "mmd", c["vdd"])
+        step, chgtol, method = run_deck(plan, "mmd", c["vdd"],
+                                        start=start_stepping(c["name"], c["temp"]))
         r = judge(plan, "mmd", c["vdd"])
         bad = sum(r["errors"].values())
         if bad == 0 and r["lag_bad"]:
@@ -377,7 +388,7 @@ def full_job(job):
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         plan = schedule([(name, freq, order())])
-        step, chgtol, method = run_deck(plan, "mmd", vdd, folder)
+        step, chgtol, method = run_deck(plan, "mmd", vdd, folder, start_stepping(corner, temp))
         res["step_ps"] = step * 1e12
         res["stepping"] = (f"chgtol {chgtol:.0e}" if chgtol else
                            "cap" if method == "trap" else f"cap, {method}")

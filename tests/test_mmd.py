@@ -215,6 +215,57 @@ def test_stall_moves_to_the_next_stepping(tmp_path, monkeypatch, plan):
         mmd.run_deck(plan, "x", 0.7, str(tmp_path))
 
 
+def test_run_starts_at_its_corner_and_temperature_stepping(tmp_path, monkeypatch, plan):
+    assert mmd.start_stepping("ff", -40.0) == mmd.START[("ff", -40)] == 2
+    assert mmd.start_stepping("ss", "-40") == 1
+    assert mmd.start_stepping("ff", 125.0) == mmd.start_stepping("tt", -40) == 0
+    decks = []
+
+    def fake_run(deck, name, folder=None):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text(log_text.pop(0))
+        if "ok" not in open(tmp_path / f"{name}.log").read():
+            raise hb.BenchError("ngspice exit 1")
+        return ""
+    monkeypatch.setattr(hb, "run", fake_run)
+    monkeypatch.setattr(hb, "includes", lambda: "")
+    monkeypatch.setattr(hb, "kit_cells", lambda names: "")
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
+    log_text = ["ok"]
+    assert mmd.run_deck(plan, "x", 0.7, str(tmp_path), start=2) == mmd.STEPPING[2]
+    assert len(decks) == 1 and "chgtol=3e-17" in decks[0] and "method=trap" in decks[0]
+    # a stall there goes on to the last resort, and a stall on that fails
+    decks.clear()
+    log_text = [stall, "ok"]
+    assert mmd.run_deck(plan, "x", 0.7, str(tmp_path), start=2) == mmd.STEPPING[3]
+    assert "chgtol=1e-17" in decks[1]
+    log_text = [stall, stall]
+    with pytest.raises(hb.BenchError):
+        mmd.run_deck(plan, "x", 0.7, str(tmp_path), start=2)
+    for bad in (-1, len(mmd.STEPPING)):
+        with pytest.raises(hb.BenchError):
+            mmd.run_deck(plan, "x", 0.7, str(tmp_path), start=bad)
+
+
+def test_deck_fills_every_field_of_its_template(tmp_path, monkeypatch, plan):
+    monkeypatch.setattr(hb, "includes", lambda: ".include h\n.include n\n")
+    monkeypatch.setattr(hb, "kit_cells", lambda names: "* kit\n")
+    deck = mmd.build(plan, "mmd", 0.7, 8e-12, None, "gear")
+    assert "@" not in deck
+    assert ".tran 8.000e-12 " in deck and "method=gear rshunt=1e10\n" in deck
+    assert f" {plan['tstop']:.6e} 0 8.000e-12" in deck and "wrdata mmd.dat " in deck
+    # every pin source moves: each bit of 7..16 changes somewhere in the order
+    for b in range(5):
+        pwl = deck.split(f"vms{b} ms{b} 0 ")[1].split(")")[0]
+        assert pwl.count(" 0.7") >= 2 and pwl.count(" 0 ") >= 1
+    assert "chgtol=3e-17" in mmd.build(plan, "mmd", 0.7, 8e-12, 3e-17)
+    # a field the template holds and the bench does not fill fails
+    t = tmp_path / "t.sp"
+    t.write_text(open(mmd.DECK).read() + "* @EXTRA@\n")
+    with pytest.raises(hb.BenchError):
+        mmd.build(plan, "mmd", 0.7, 8e-12, template=str(t))
+
+
 def test_waveform_missing_cut_short_or_garbled_fails(tmp_path, plan):
     with pytest.raises(hb.BenchError):
         mmd.judge(plan, "none", 0.7, str(tmp_path))

@@ -932,9 +932,13 @@ its output edge, against the modulator's moduli settling within about 110 ps of 
 sample_before_out_ps is the time from the latch closing to the next out edge.
 
 ngspice's charge tolerance (1e-14 C) exceeds any node's charge here, so the step cap sets every
-step, and a step across a steep edge can fail Newton for good. The run goes under an 8 ps cap
-(stepping 1); if ngspice stops, once more under the same cap with Gear's method (2), then with
-chgtol = 1e-17 C, where truncation-error control sets the steps (3).
+step, and a step across a steep edge can fail Newton for good. The steppings, each the next
+after ngspice stops: an 8 ps cap (stepping 1), the same cap with Gear's method (2), then
+chgtol = 3e-17 C (3) and 1e-17 C (4), where truncation-error control sets the steps. ss at
+-40 C starts at 2 and ff at -40 C at 3: stepping 1 stops there (ss at 104 ns; ff, like every
+fixed cap tried, within 52 ns). The table's ff, -40 C column was made under 1e-17 C; under
+3e-17 C the same deck reads 587.9, 607.5 and 202.1 ps and the same counts and power
+(development runs on 956b121).
 
 Bench `mmd` at tt, ss and ff, both temperatures (transistors):
 
@@ -955,6 +959,9 @@ ngspice CPU in the clean-clone CI run of 5c78b43 (every other bench running besi
 298 s for the runs under the cap, 477 s at ss, -40 C (the stopped run and Gear's), 778 s at ff,
 -40 C (all three attempts); 39 CPU-minutes for the six, against the 25 that CI's budget allots
 this bench (33 in the clean-clone CI run of 0b3f5b2, the same decks on a less loaded machine).
+With each run starting at the stepping that finishes it, the six took 25 CPU-minutes (209 to
+428 s a run, ff at -40 C the most) in development runs on 956b121 on a machine loaded to about
+10 on 8 cores, where the former order of attempts takes about 30.
 
 #### Whole order (`make mmd-full`)
 

@@ -188,6 +188,18 @@ deck and corner that showed them.
   of 331ddcf: stepping 2); at ff, -40 C it stopped at 2.6 ns, and so did chgtol = 1e-16 at 47 ns
   (Gear with chgtol = 1e-16 ran through in 996 s). Fix: Gear's method is the first retry, before
   truncation control (mmd.STEPPING, tests/test_mmd.py).
+- **Bench mmd at -40 C: attempts lost and a costly last resort.** ss at -40 C stopped under
+  the trapezoidal cap at 104 ns (146 CPU-seconds lost) before Gear's method ran it through; ff at
+  -40 C stopped under 4, 5, 6 and 8 ps trapezoidal caps and 6 and 8 ps Gear's caps within 52 ns,
+  and ran only under truncation control at chgtol = 1e-17 C (562 s). Cause: in the stopped logs
+  examined, one failed Newton solve fails again at each eighth of the step down to ngspice's
+  least step; at ff, -40 C no setting tried avoids it (50 ps source ramps, extra breakpoints after
+  each clk edge, xmu = 0.3, gmin = 1e-10; a clk source without breakpoints stopped at tt, -40 C
+  too). Fix: those two runs start at the stepping that finishes them (mmd.START), and
+  chgtol = 3e-17 C comes before 1e-17 (428 s; figures within 0.31 ps of 1e-17's): 30 to 25
+  CPU-minutes for the six on the same machine (development runs on 956b121). Not taken: a 12 ps
+  cap (stopped at tt, -40 C), truncation control at 2.0 GHz (1.5 to 2 times the cap's cost),
+  reltol = 1e-2 (6 % fewer iterations, in 12 ns at tt).
 - **Bench mmd at ff, 125 C, 0.665 V (a crossing) failed as 'singular matrix'.** The operating
   point met a singular matrix (node xdut.xsy2.n2) in true gmin stepping, which failed; source
   stepping then completed, and the transient ran. The runs' check took a singular matrix as
