@@ -1,25 +1,27 @@
 """Bench cmp: hutil_cmp's offset under mismatch, decision time, kickback and power.
 
-Offset: the eight drawn dies (seeds 1-8, 25 mV on every transistor line, cp_seeds.drawn_copy) in
-one deck a temperature (-40 and 125 C on the corner's process, supply and passives; the corner's
-header rewritten with the temperature, as bench model's bias seeds do). Each die's pins come from
-its own level vd through RSRC_OFFSET each side, about vdd/2. A servo in the bench, outside the IP
-(a behavioural integrator reading out through a kit inverter), moves vd in each clock-low half by
-16 mV, then by halving steps to 0.25 mV, down after out = 1 and up after out = 0: a successive
-approximation over +-31.75 mV in DECISIONS decisions at a 1.2 ns clock. The pins' difference is
-read just before each clk edge, and the switching point lies midway between the highest
-difference decided 0 and the lowest decided 1, which must lie within RES_MAX of each other.
+Offset: the eight drawn dies (seeds 1-8, 25 mV on every transistor line, cp_seeds.drawn_copy), one
+deck a die and a temperature (-40 and 125 C on the corner's process, supply and passives; the
+corner's header rewritten with the temperature, as bench model's bias seeds do). The die's pins
+come from its own level vd through RSRC_OFFSET each side, about vdd/2. A servo in the bench,
+outside the IP (a behavioural integrator reading out through a kit inverter), moves vd in each
+clock-low half by 16 mV, then by halving steps to 0.25 mV, down after out = 1 and up after
+out = 0: a successive approximation over +-31.75 mV in DECISIONS decisions at a 1.2 ns clock. The
+pins' difference is read just before each clk edge, and the switching point lies midway between
+the highest difference decided 0 and the lowest decided 1, which must lie within RES_MAX of each
+other.
 Timing: the nominal cell at the corner's temperature at 125 MHz (REF/2): out set low by a
 -20 mV decision, then +1 mV and -1 mV (each toggles out: clk 50 % to out 50 %),
 then four decisions with one input at vdd/2 and the other at a window end (0.15 V, vdd - 0.15 V),
 which must come out right; kickback as the charge each input draws through its RSRC in the
 evaluation half of the 1 mV decisions; power over those two periods, the cell's supply and the
-charge its clk pin takes from its driver.
+charge its clk pin takes from its driver at each rising edge.
 
-Cost: 452 CPU-seconds of ngspice at tt (517 at ss, 653 at ff with one rerun at -40 C): three
-runs two at a time, about 4.5 minutes of wall time a corner on an otherwise idle machine; the
-two offset decks (8 drawn cells of 647 devices under a 5 ps cap) take some 200 s each. Over the
-target of 2 CPU-minutes a corner.
+Cost: 240, 226 and 308 CPU-seconds of ngspice at tt, ss and ff (seventeen runs two at a time,
+about 2 to 3 minutes of wall time a corner on a machine loaded to about 9; development runs of
+this revision): the timing deck about 26 s, a die's deck about 12 s, and each die's deck that
+stopped under 7 ps run again at 5 ps (2, 0 and 3 of the sixteen). The eight dies in one deck a
+temperature under a 5 ps cap took 462, 459 and 605. Over the target of 3 CPU-minutes a corner.
 """
 import concurrent.futures
 import os
@@ -44,25 +46,40 @@ TIMING_DECK = os.path.join(HERE, "cmp_timing.sp")
 RSRC = 10e3                           # ohm: each input's driving node (timing deck)
 RSRC_OFFSET = 200                     # ohm: the same in the offset deck: through 2 k the pins
                                       # (about 75 fF with the pair on) still moved by up to 0.7 mV
-                                      # at the decision after the precharge's kick (ss, 125 C), and
-                                      # the 1.2 ns clock leaves them 0.45 ns to settle
+                                      # at the decision after the precharge's kick (ss, 125 C); the
+                                      # clock leaves them 0.45 ns (30 time constants)
 EDGE = 20e-12                         # source edges, before the kit inverters
 # offset deck
-PERIOD = 1.2e-9                       # the decision and the precharge need under a third of it
-T0 = 0.6e-9                           # first clk source edge
+PERIOD = 1.2e-9                       # a 1 mV decision takes under 0.2 ns of its 0.6 ns high
+                                      # half; at 0.8 ns the offsets at 125 C moved by up to
+                                      # -1.7 mV (the last decision's memory, tt)
+T0 = 1.2e-9                           # first clk source edge: a period after the supplies' rise
+                                      # (from 0 V, the first decision after 0.4 ns came out wrong
+                                      # on a die near balance: seed 8, ss, 125 C)
 GATE_AT = 0.52                        # the servo's gate opens this share of a period after clk
 GATE_W = 0.1                          # rises, for this share: after clk's fall, and the inputs
                                       # then have 0.38 of a period to settle
+READ_AT = 0.45                        # out is read this share of a period after each clk edge
 STEPS = (16e-3, 8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3, 0.25e-3)
 DECISIONS = len(STEPS) + 1            # a decision before each step and after the last
 RES_MAX = 0.6e-3                      # a switching point bracketed wider than this fails
 SETTLE = 20e-12                       # the inputs are read this long before clk's source edge
-# (maximum step, extra options) of each attempt, the next after a stall
-STEPPING = ((5e-12, ""), (5e-12, " chgtol=1e-17"), (2e-12, ""))
+# (maximum step, extra options) of each attempt, the next after a stall: under a 10 ps cap six of
+# the sixteen dies at tt stopped ('timestep too small') at clk edges and decisions, under 7 ps
+# two, none and three at tt, ss and ff
+STEPPING = ((7e-12, ""), (5e-12, ""), (5e-12, " chgtol=1e-17"), (2e-12, ""))
 RAMP = 0.2e-9                         # the supplies rise from 0 V (uic) over this long
 STALL = "Timestep too small"
 # timing deck
 T_PERIOD = 8e-9                       # 125 MHz, REF/2
+# (maximum step, extra options) of each attempt: the step held near the events by breakpoints,
+# the quiet stretches between at the first (under a uniform 20 ps or more it stopped)
+T_STEPPING = ((50e-12, ""), (10e-12, ""), (5e-12, ""), (5e-12, " chgtol=1e-17"))
+BK_GAP = 30e-12                       # breakpoints this far apart near the events (steps <= 13 ps)
+BK_RISE = (-60e-12, 600e-12)          # around each clk source rise: the decision (0.5 ns at
+                                      # +-1 mV near a window end, 0.2 ns at vdd/2) and out
+BK_FALL = (-60e-12, 400e-12)          # around each fall: the precharge
+BK_LEVEL = (-60e-12, 200e-12)         # around each level change
 T_T0 = 2e-9
 VD_SMALL = 1e-3                       # the smallest input the comparator must resolve
 SMALL = 2                             # decisions at +-VD_SMALL: out rises, then falls
@@ -125,16 +142,22 @@ def step_pwl():
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in pts)
 
 
-def offset_deck(c, text, inc, temp, step, options, seeds=SEEDS):
+def die_name(temp, seed):
+    return f"cmp_{tag(temp)}_s{seed}"
+
+
+def offset_deck(c, text, inc, temp, step, options, seeds=SEEDS, name=None):
+    """The offset deck of the dies of seeds at temp (one die a deck in the bench: a die's events
+    then set only its own time steps, and a stall costs one die's rerun); it writes NAME.dat."""
     drawn = []
     for s in seeds:
-        body, name = cp_seeds.drawn_copy(text, CELL, s)
-        if name != f"{CELL}_s{s}":
-            raise CmpError(f"drawn copy named {name}")
+        body, sub = cp_seeds.drawn_copy(text, CELL, s)
+        if sub != f"{CELL}_s{s}":
+            raise CmpError(f"drawn copy named {sub}")
         drawn.append(body)
     save = " ".join(f"v(inp{s}) v(inn{s}) v(out{s})" for s in seeds)
     tg = GATE_W * PERIOD + EDGE
-    fields = dict(TITLE=f"seeds {seeds[0]}..{seeds[-1]}, {temp:g} C, corner {c['name']}",
+    fields = dict(TITLE=f"seeds {','.join(map(str, seeds))}, {temp:g} C, corner {c['name']}",
                   INCLUDES=inc.strip(), KIT=hb.kit_cells([INV2]).strip(),
                   EDGE=f"{EDGE:g}", T0=f"{T0:.6e}", HIGH=f"{PERIOD / 2 - EDGE:.6e}",
                   PERIOD=f"{PERIOD:.6e}", TG=f"{tg:.6e}",
@@ -142,12 +165,13 @@ def offset_deck(c, text, inc, temp, step, options, seeds=SEEDS):
                   STEPS=step_pwl(), RAMP=f"{RAMP:g}", DRAWN="\n".join(drawn),
                   RSRC=f"{RSRC_OFFSET:g}",
                   SAVE=save, TSTOP=f"{offset_stop():.6e}", STEP=f"{step:g}", OPTIONS=options,
-                  DATA=f"cmp_{tag(temp)}.dat")
+                  DATA=f"{name or 'cmp_' + tag(temp)}.dat")
     return fill(die_block(open(OFFSET_DECK).read(), seeds), fields, OFFSET_DECK)
 
 
 def offset_stop():
-    return T0 + DECISIONS * PERIOD
+    """The offset deck's stop: just after out's read at the last decision."""
+    return T0 + (DECISIONS - 1 + READ_AT + 0.05) * PERIOD
 
 
 # ---------------------------------------------------------------- measures
@@ -200,7 +224,7 @@ def offsets(t, waves, vdd, seeds=SEEDS):
     out = []
     for k in range(len(seeds)):
         vd = sample(t, waves[3 * k], edges - SETTLE) - sample(t, waves[3 * k + 1], edges - SETTLE)
-        dec = decisions(sample(t, waves[3 * k + 2], edges + 0.45 * PERIOD), vdd)
+        dec = decisions(sample(t, waves[3 * k + 2], edges + READ_AT * PERIOD), vdd)
         out.append(switching_point(vd, dec))
     return np.array(out)
 
@@ -234,6 +258,17 @@ def charge(t, i, a, b):
     tt = np.concatenate(([a], t[inside], [b]))
     ii = np.concatenate(([np.interp(a, t, i)], i[inside], [np.interp(b, t, i)]))
     return float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2)
+
+
+def clk_charge(t, iclk, rises, period):
+    """The mean charge the clk pin takes from its driver at a rising edge: the pin current's
+    integral from a quarter period before each edge to a quarter period after it (trapezoids on
+    the simulator's points, which under the trapezoidal rule give the charge exactly, while the
+    current itself rings from point to point where nothing moves). Each must be positive."""
+    q = np.array([charge(t, iclk, r - period / 4, r + period / 4) for r in rises])
+    if q.size == 0 or not np.all(q > 0):
+        raise CmpError(f"the clk pin's charge at its rising edges {q} is not positive")
+    return float(np.mean(q))
 
 
 def decision_delays(t, clk, out, rises, expect, vdd, period):
@@ -279,6 +314,31 @@ def level_pwl(values, t0, period):
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in pts)
 
 
+def breaks(spans, t_stop, gap=None):
+    """A PWL source's points (all 0 V) every gap (BK_GAP) over each span (a, b), merged, within
+    (0, t_stop): breakpoints alone."""
+    gap = gap or BK_GAP
+    ts = set()
+    for a, b in spans:
+        n = int(np.floor((b - a) / gap + 1e-9))
+        ts.update(round(a + k * gap, 15) for k in range(n + 1))
+    ts = sorted(x for x in ts if 0 < x < t_stop)
+    if not ts:
+        raise CmpError("no breakpoints inside the run")
+    return " ".join(f"{t:.6e} 0" for t in [0.0] + ts)
+
+
+def timing_breaks(n):
+    """The timing deck's breakpoints: around each clk source edge and each level change."""
+    rises = T_T0 + T_PERIOD * np.arange(n)
+    spans = [(0.0, 2 * RAMP)]                                   # the supplies' rise
+    spans += [(r + BK_RISE[0], r + BK_RISE[1]) for r in rises]
+    spans += [(r + T_PERIOD / 2 + BK_FALL[0], r + T_PERIOD / 2 + BK_FALL[1]) for r in rises]
+    spans += [(r - 0.25 * T_PERIOD + BK_LEVEL[0], r - 0.25 * T_PERIOD + BK_LEVEL[1])
+              for r in rises[1:]]
+    return breaks(spans, timing_stop())
+
+
 def timing_deck(c, inc, step, options):
     pairs, _ = timing_plan(c["vdd"])
     save = "v(clk) v(out) i(vip) i(vmc) i(vmp) i(vmn)"
@@ -288,6 +348,7 @@ def timing_deck(c, inc, step, options):
                   VP=level_pwl([p for p, _ in pairs], T_T0, T_PERIOD),
                   VN=level_pwl([n for _, n in pairs], T_T0, T_PERIOD),
                   RSRC=f"{RSRC:g}", SAVE=save, TSTOP=f"{timing_stop():.6e}",
+                  BKGAP=f"{BK_GAP:g}", BREAKS=timing_breaks(len(pairs)),
                   STEP=f"{step:g}", OPTIONS=options, DATA="cmp_timing.dat")
     return fill(open(TIMING_DECK).read(), fields, TIMING_DECK)
 
@@ -324,43 +385,51 @@ def timing_figures(t, w, vdd):
     # power over the periods of the 1 mV decisions
     a, b = rises[1], rises[1 + SMALL]
     r["power_uw"] = -ms.mean_power(t, iip, vdd, a, b) * 1e6
-    tt = np.linspace(a, b, 20001)
-    ic = np.interp(tt, t, iclk)
-    qclk = float(np.sum(np.clip(ic, 0, None)) * (tt[1] - tt[0]))     # into the pin
-    r["clk_power_uw"] = qclk / (b - a) * vdd * 1e6
+    r["clk_power_uw"] = clk_charge(t, iclk, rises[small], T_PERIOD) * vdd / T_PERIOD * 1e6
     r["power_total_uw"] = r["power_uw"] + r["clk_power_uw"]
     return r
 
 
 # ---------------------------------------------------------------- runs
-def run_stepping(make, name, folder):
-    """Run the deck make(step, options) gives with each STEPPING in turn until ngspice does not
-    stall; any other failure is raised at once. Returns the attempt's number (1 = first)."""
-    for k, (step, options) in enumerate(STEPPING):
+def run_stepping(make, name, folder, stepping=STEPPING):
+    """Run the deck make(step, options) gives with each of stepping in turn until ngspice does
+    not stall; any other failure is raised at once. Returns the attempt's number (1 = first)."""
+    for k, (step, options) in enumerate(stepping):
         try:
             hb.run(make(step, options), name, folder)
             return k + 1
         except hb.BenchError:
             log = os.path.join(folder, f"{name}.log")
-            if k == len(STEPPING) - 1 or not os.path.isfile(log) or \
+            if k == len(stepping) - 1 or not os.path.isfile(log) or \
                     STALL not in open(log, errors="replace").read():
                 raise
             os.replace(log, os.path.join(folder, f"{name}.stalled{k + 1}.log"))
     raise AssertionError("unreachable")
 
 
-def run_offset(c, temp, folder):
+def run_die(c, text, inc, temp, seed, folder):
+    """One die's switching point at temp (V) and the attempt that ran (1 = first), the corner's
+    header at temp already written (inc: its include lines)."""
+    name = die_name(temp, seed)
+    n = run_stepping(lambda st, op: offset_deck(c, text, inc, temp, st, op, (seed,), name),
+                     name, folder)
+    t, w = hb.read_wrdata(os.path.join(folder, f"{name}.dat"), 3)
+    return float(offsets(t, w, c["vdd"], (seed,))[0]), n
+
+
+def run_offset(c, temp, folder, seeds=SEEDS):
+    """The switching points of the dies of seeds at temp, one deck a die in turn (bench model's
+    cp seeds call this): (array in the order of seeds, the greatest attempt that ran)."""
     text = open(hb.env("SIGNOFF_NETLIST")).read()
     inc = header_at(temp, tag(temp), folder)
-    name = f"cmp_{tag(temp)}"
-    n = run_stepping(lambda st, op: offset_deck(c, text, inc, temp, st, op), name, folder)
-    t, w = hb.read_wrdata(os.path.join(folder, f"{name}.dat"), 3 * len(SEEDS))
-    return offsets(t, w, c["vdd"]), n
+    res = [run_die(c, text, inc, temp, s, folder) for s in seeds]
+    return np.array([x for x, _ in res]), max(n for _, n in res)
 
 
 def run_timing(c, folder):
     inc = hb.includes()
-    n = run_stepping(lambda st, op: timing_deck(c, inc, st, op), "cmp_timing", folder)
+    n = run_stepping(lambda st, op: timing_deck(c, inc, st, op), "cmp_timing", folder,
+                     T_STEPPING)
     t, w = hb.read_wrdata(os.path.join(folder, "cmp_timing.dat"), 6)
     r = timing_figures(t, w, c["vdd"])
     r["timing_stepping"] = n
@@ -371,11 +440,17 @@ def main():
     try:
         c = hb.corner()
         folder = hb.run_dir()
+        text = open(hb.env("SIGNOFF_NETLIST")).read()
+        inc = {temp: header_at(temp, tag(temp), folder) for temp in TEMPS}
+        # two runs at a time: the timing deck first, then one deck a die and a temperature
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {temp: pool.submit(run_offset, c, temp, folder) for temp in TEMPS}
             timing = pool.submit(run_timing, c, folder)
-            res = {temp: j.result() for temp, j in jobs.items()}
+            jobs = {(temp, s): pool.submit(run_die, c, text, inc[temp], temp, s, folder)
+                    for temp in TEMPS for s in SEEDS}
+            dies = {k: j.result() for k, j in jobs.items()}
             r = timing.result()
+        res = {temp: (np.array([dies[temp, s][0] for s in SEEDS]),
+                      max(dies[temp, s][1] for s in SEEDS)) for temp in TEMPS}
         off = {temp: x[0] for temp, x in res.items()}
         for temp in TEMPS:
             for x in off[temp]:

@@ -23,6 +23,12 @@ vmn sn snm 0
 rp spm inp @RSRC@
 rn snm inn @RSRC@
 X1 vdd_ip 0 clk inp inn out hutil_cmp
+* time steps: breakpoints alone, on a node of their own, every @BKGAP@ s around each clk edge
+* and level change hold the step there to about a third of that (longer steps stopped ngspice
+* at the kit inverters' extracted nodes and in the decisions); between them the quiet stretches
+* run at the deck's maximum step
+vbk bk 0 pwl(@BREAKS@)
+rbk bk 0 1k
 * out's load: a kit inverter and its wire
 xo 0 vdd out ol INVx2_ASAP7_75t_R
 cwo ol 0 {cwire}

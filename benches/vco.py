@@ -1,6 +1,10 @@
 """Oscillator bench: hutil_vco over every band and the control window, loaded by the divider.
 
-Cost: 4.8, 10.3 and 6.8 CPU-minutes at tt, ss and ff for both temperatures, one thread a run.
+Cost: 317, 311 and 311 CPU-seconds (5.3, 5.2 and 5.2 CPU-minutes) at tt, ss and ff for both
+temperatures, one thread a run, the two runs side by side (development runs of this revision on a
+machine loaded to about 9; 323, 344 and 316 before the 16 ps cap and noopiter). Over the target of
+4 CPU-minutes a corner: every deck runs at its step cap throughout, at about 3.6 Newton
+iterations a point (Design failures, hutil_vco).
 """
 import math
 import os
@@ -29,7 +33,11 @@ PUSH_BANDS = (0, 16, 31)                  # bands pushed by the supply and run a
 SPREAD_LAW = 1.4                          # trust in the band law's guess (first band, band_for)
 SPREAD_NEXT = 1.08                        # trust in a guess from the band before
 STEPS_PER_CYCLE = 50
-TSTEP_MAX = 8e-12
+TSTEP_MAX = 16e-12                        # 50 steps a cycle down to 1.25 GHz: at 8 ps the slow bands
+                                          # of ss ran up to 84 (16 ps moved f_vco by 0.1 %, bands 24
+                                          # and 31 at ss, 125 C)
+TSTEP_STALL = 8e-12                       # a deck that stops under a longer step runs again at this
+                                          # (push_b31 at ss, -40 C stopped under 12.7 ps)
 
 
 KIT_CDL = os.path.join(hb.PDK_ROOT, "asap7/netlist/asap7sc7p5t_28_R.cdl")
@@ -91,7 +99,9 @@ def deck(code, plan, tstep, header=None, name=None):
                                               "b0", "b1", "b2", "b3", "b4")]
     # operating point with both rings held where they can't stay
     d += [".ic " + " ".join(f"v(x{c}.n1)=0 v(x{c}.n2)={{vdd}} v(x{c}.n3)=0" for c in ("vco", "div")),
-          ".options method=trap rshunt=1e12", ".control",
+          # noopiter: straight to gmin stepping, where the held rings' operating point always
+          # ended (the same point, about 100 Newton iterations fewer)
+          ".options method=trap rshunt=1e12 noopiter", ".control",
           f"tran {tstep:.2e} {tstop:.6e} 0 {tstep:.2e}",
           f"wrdata {name or 'vco_b%02d' % code}.dat v(out) i(vvco)",
           hb.end_marker().strip(), ".endc", ".end", ""]
@@ -122,7 +132,18 @@ def run_steps(code, c, steps, guess, spread, name, header=None):
             plan.append((v, settle, PERIODS_MEAS / f, vs))
         tstep = round(min(1 / (STEPS_PER_CYCLE * f_fast), TSTEP_MAX), 14)   # 0.01 ps grid
         text, windows = deck(code, plan, tstep, header, name)
-        hb.run(text, name)
+        try:
+            hb.run(text, name)
+        except hb.BenchError:
+            log = os.path.join(hb.run_dir(), f"{name}.log")
+            if tstep <= TSTEP_STALL or "Timestep too small" not in open(log, errors="replace").read():
+                raise
+            os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled.log"))
+            print(f"note: {name} stopped under a {tstep * 1e12:.2f} ps step, run again at "
+                  f"{TSTEP_STALL * 1e12:g} ps", file=sys.stderr)
+            tstep = TSTEP_STALL
+            text, windows = deck(code, plan, tstep, header, name)
+            hb.run(text, name)
         t, (vout, ivdd) = hb.read_wrdata(os.path.join(hb.run_dir(), f"{name}.dat"), 2)
         edges = measure.crossings(t, vout, vdd / 2, "rise")
         counts = [measure.inside(edges, a, b).size for a, b in windows]

@@ -231,3 +231,28 @@ def test_the_header_is_rewritten_at_each_temperature(tmp_path, monkeypatch):
     h.write_text("* tt\n.temp 25\n.temp 27\n")
     with pytest.raises(cb.CmpError):
         cb.header_at(125, "p125", str(tmp_path))
+
+
+def test_the_clk_charge_is_each_rising_edge_s_and_ignores_point_to_point_ringing():
+    t, w = timing_waves(q_clk=1.6e-15)
+    rises = cb.clk_times(cb.T_T0, cb.T_PERIOD, 3)[1:]
+    assert cb.clk_charge(t, w[3], rises, cb.T_PERIOD) == pytest.approx(1.6e-15, rel=0.02)
+    # the trapezoidal rule's ringing where nothing moves: +-4 uA from point to point, which a
+    # clipped (into-the-pin only) integral would read as about 1 fC a period
+    ring = np.where(np.arange(t.size) % 2 == 0, 4e-6, -4e-6)
+    q = cb.clk_charge(t, w[3] + ring, rises, cb.T_PERIOD)
+    assert q == pytest.approx(1.6e-15, rel=0.02)
+    r = cb.timing_figures(t, [w[0], w[1], w[2], w[3] + ring, w[4], w[5]], VDD)
+    assert r["clk_power_uw"] == pytest.approx(1.6e-15 * VDD / cb.T_PERIOD * 1e6, rel=0.02)
+    with pytest.raises(cb.CmpError):                # the pin's current with its sign swapped
+        cb.clk_charge(t, -w[3], rises, cb.T_PERIOD)
+    with pytest.raises(cb.CmpError):                # a window outside the waveform
+        cb.clk_charge(t[: t.size // 4], w[3][: t.size // 4], rises, cb.T_PERIOD)
+
+
+def test_the_offset_deck_stops_just_after_the_last_read_and_runs_one_die():
+    assert cb.offset_stop() > cb.T0 + (cb.DECISIONS - 1 + cb.READ_AT) * cb.PERIOD
+    assert cb.offset_stop() < cb.T0 + cb.DECISIONS * cb.PERIOD
+    text = cb.die_block(open(cb.OFFSET_DECK).read(), (3,))
+    assert "hutil_cmp_s3" in text and "@S@" not in text
+    assert cb.die_name(-40, 3) == "cmp_m40_s3" and cb.die_name(125, 8) == "cmp_p125_s8"

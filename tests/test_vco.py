@@ -138,3 +138,37 @@ def test_other_temperature_header(tmp_path, monkeypatch):
     head.write_text("* no temperature\n")
     with pytest.raises(vco.hb.BenchError):
         vco.other_temperature_header({"temp": 25.0})
+
+
+def test_a_band_that_stops_under_a_long_step_runs_again_at_the_stall_step(tmp_path, monkeypatch):
+    import re
+    import numpy as np
+    import hutil_bench as hb
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    (tmp_path / "h.spice").write_text(".temp 25\n")
+    (tmp_path / "n.spice").write_text("\n")
+    f_true, steps = 1.2e9, []
+
+    def fake_run(deck, name, folder=None):
+        (tmp_path / f"{name}.sp").write_text(deck)
+        tstep, tstop = (float(x) for x in re.search(r"^tran (\S+) (\S+)", deck, re.M).groups())
+        steps.append(tstep)
+        if len(steps) == 1:
+            (tmp_path / f"{name}.log").write_text("Timestep too small; time = 1e-9\n")
+            raise hb.BenchError("stopped")
+        t = np.arange(0, tstop + tstep, tstep / 4)
+        v = np.where(np.mod(t * f_true, 1.0) < 0.5, 0.7, 0.0)
+        np.savetxt(tmp_path / f"{name}.dat", np.column_stack([t, v, t, -1e-4 + 0 * t]))
+        return ""
+    monkeypatch.setattr(hb, "run", fake_run)
+    c = {"vdd": 0.7, "process": "ss"}
+    f, _ = vco.run_steps(31, c, [(0.35, None)], [f_true], vco.SPREAD_NEXT, "b31")
+    assert steps[0] > vco.TSTEP_STALL and steps[1] == vco.TSTEP_STALL
+    assert f[0] == pytest.approx(f_true, rel=2e-3)
+    assert (tmp_path / "b31.stalled.log").exists()
+    steps.clear()                                # a stop under the stall step itself fails
+    monkeypatch.setattr(vco, "TSTEP_STALL", 20e-12)
+    with pytest.raises(hb.BenchError):
+        vco.run_steps(31, c, [(0.35, None)], [f_true], vco.SPREAD_NEXT, "b31")

@@ -725,7 +725,7 @@ same reading as the margin tables below).
 | setup_fast | >= 0 ns | 0.5082 | | | bench flow (routed logic, fast Liberty, 5 % derate) |
 | hold_fast | >= 0 ns | 0.0186 | | | bench flow (the same) |
 | route_violations | <= 0 | 0 | | | bench flow (detailed router) |
-| out_low | <= 2.0 GHz | 1.032 | 0.6388 | 1.672 | bench vco (transistors, -40 and 125 C) |
+| out_low | <= 2.0 GHz | 1.032 | 0.6389 | 1.672 | bench vco (transistors, -40 and 125 C) |
 | out_high | >= 3.6 GHz | 5.485 | 4.105 | 7.151 | bench vco (the same) |
 | band_overlap | >= 20 % | 49.64 | 31.27 | 66.56 | bench vco (the same) |
 | logic_bench | <= 0 | 0 | | | bench logic (the logic's RTL, Verilated, around the loop model) |
@@ -753,23 +753,26 @@ can't keep, so that the bias lines start settled and the rings start at once; a 
 edge read the window's low end before the V-to-I had settled (W1). The drivers are the kit's
 unextracted inverter: the extracted cell's milliohm resistors on 0.004 fF nodes stopped ngspice
 at tt, -40 C, and these drivers only set static levels. Each band's windows and time step are
-sized from the band before it (50 steps a cycle, at most 8 ps; three periods measured after half
+sized from the band before it (50 steps a cycle, at most 16 ps; three periods measured after half
 a period of settling), and a window short of edges runs the band again with wider margins.
 Against development runs with a full period of settling and 12 % margins (tt, ss, ff, both
 temperatures), every f_vco agrees within 0.4 % (band 0 worst) and Kvco/f within 7 %.
 
-Bench `vco` at tt, ss and ff, both temperatures (transistors):
+Bench `vco` at tt, ss and ff, both temperatures (transistors; development runs of this revision,
+one corner at a time, the 16 ps cap: against the 8 ps cap every f_vco agrees within 0.02 % at tt
+and ff and 0.11 % at ss, where the slow bands now run at 50 steps a cycle as the fast ones do;
+dlnf_dvdd_max at ss, 125 C 0.7321 against 0.7468, Kvco/f within 1.3 %):
 
 | figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| fout_low_ghz | 1.032 | 0.8899 | 0.6388 | 0.558 | 1.672 | 1.428 |
+| fout_low_ghz | 1.032 | 0.8898 | 0.6389 | 0.5579 | 1.672 | 1.428 |
 | fout_high_ghz | 6.694 | 5.485 | 4.901 | 4.105 | 8.851 | 7.151 |
 | overlap_pct | 64.87..88.48 (15) | 49.64..83.71 (13) | 38.25..75.74 (9) | 31.27..66.97 (8) | 78.66..93.89 (22) | 66.56..91.64 (22) |
-| kvco_per_v | 0.5648..0.6595 (32) | 0.5389..0.6359 (32) | 0.508..0.6123 (32) | 0.5327..0.6447 (32) | 0.6012..0.6947 (32) | 0.5758..0.6381 (32) |
+| kvco_per_v | 0.5648..0.6595 (32) | 0.5389..0.6359 (32) | 0.508..0.6103 (32) | 0.5327..0.6434 (32) | 0.6012..0.6947 (32) | 0.5758..0.6381 (32) |
 | power_mw | 0.3325 | 0.2986 | 0.2135 | 0.1942 | 0.5106 | 0.4515 |
 | dlnf_dvdd_min | 0.5634 | 0.2205 | 0.6748 | 0.2249 | 0.5377 | 0.269 |
-| dlnf_dvdd_max | 0.9312 | 0.6725 | 1.077 | 0.7468 | 0.7855 | 0.5907 |
-| drift_pct | 18.74 | 21.83 | 16.15 | 19.84 | 21.38 | 23.51 |
+| dlnf_dvdd_max | 0.9312 | 0.6706 | 1.077 | 0.7321 | 0.7855 | 0.5907 |
+| drift_pct | 18.74 | 21.83 | 16.09 | 19.84 | 21.38 | 23.51 |
 
 The VCO's range per band at tt is printed by `python3 doc/results.py BUILD --bands` from the
 bench's vco_curve.csv, which bench loop also reads for its preset.
@@ -982,9 +985,10 @@ temperature and frequency; 225 CPU-minutes in all.
 ### Clocked comparator (bench cmp)
 
 Bench cmp (benches/cmp.py, its decks benches/cmp_offset.sp and benches/cmp_timing.sp) runs
-hutil_cmp on transistors, three runs a corner. Offset: the eight drawn dies (seeds 1 to 8, 25 mV
-on every transistor line, each line's draw from the seed, the cell and its instance name) in one
-deck a temperature, -40 and 125 C on the corner's process, supply and passives. Each die's clk
+hutil_cmp on transistors, seventeen runs a corner, two at a time. Offset: the eight drawn dies
+(seeds 1 to 8, 25 mV on every transistor line, each line's draw from the seed, the cell and its
+instance name), one deck a die and a temperature, -40 and 125 C on the corner's process, supply
+and passives. Each die's clk
 comes from a kit inverter, out drives a kit inverter, and each pin is driven through 200 ohm from
 a level about vdd/2 that a servo in the bench moves between decisions: 16 mV, then halving steps
 to 0.25 mV, a successive approximation over +-31.75 mV in 8 decisions at a 1.2 ns clock. The
@@ -998,53 +1002,73 @@ two edges), then one input at 0.15 V and at vdd - 0.15 V against vdd/2 on the ot
 draws through its 10 k in the evaluation half of a 1 mV decision, kick_diff_fc the largest
 difference between the two inputs', kick_net_fc the largest left after the precharge (a window
 from 0.2 of a period before the clk edge to 0.7 after it). power_uw is the cell's supply over the
-two 1 mV periods, clk_power_uw the charge that its clk pin takes from its driver times vdd and
-the clock rate, power_total_uw their sum.
+two 1 mV periods, clk_power_uw the charge that its clk pin takes from its driver at a rising
+edge (the net charge over a quarter period either side) times vdd and the clock rate,
+power_total_uw their sum. The offset decks run under a 7 ps cap and stop just after the last
+decision's read; the timing deck's steps are held to about 10 ps around its clk edges and level
+changes by breakpoints (a source on a node of its own), 50 ps between.
 
 Bench `cmp` (`signoff sim signoff/hutil.toml cmp --corner X`, transistors, on the cell of this
-section), offsets in mV, inp - inn at the switching point:
+section; development runs of the bench as committed with this table, one corner at a time on a
+machine loaded to about 9), offsets in mV, inp - inn at the switching point:
 
 | seed | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| 1 | -3.87 | -4.87 | -3.87 | -5.37 | -4.12 | -5.12 |
-| 2 | -2.87 | -2.62 | -2.87 | -2.61 | -2.87 | -2.37 |
-| 3 | -2.88 | -2.38 | -2.90 | -2.12 | -2.88 | -2.38 |
-| 4 | 0.12 | -0.63 | 0.37 | 0.08 | 0.12 | -0.88 |
-| 5 | -0.12 | -1.63 | -0.10 | -2.34 | -0.38 | -1.87 |
-| 6 | -0.63 | -2.12 | -0.62 | -2.35 | -0.88 | -2.12 |
-| 7 | 2.12 | 1.88 | 2.12 | 1.38 | 2.12 | 1.88 |
-| 8 | -0.12 | -0.62 | -0.12 | -1.36 | -0.12 | -0.37 |
+| 1 | -3.87 | -5.12 | -3.87 | -5.37 | -4.12 | -5.12 |
+| 2 | -2.87 | -2.62 | -2.87 | -2.61 | -2.62 | -2.37 |
+| 3 | -2.88 | -2.38 | -2.89 | -2.12 | -2.87 | -2.38 |
+| 4 | 0.12 | -0.63 | 0.37 | -0.63 | 0.12 | -0.88 |
+| 5 | -0.12 | -1.62 | 0.13 | -2.35 | -0.38 | -1.87 |
+| 6 | -0.88 | -2.12 | -0.62 | -2.36 | -0.88 | -2.12 |
+| 7 | 2.12 | 1.88 | 2.12 | 1.38 | 1.87 | 1.88 |
+| 8 | -0.12 | -0.37 | -0.12 | -1.09 | -0.12 | -0.37 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| offset_mv_worst | 4.8741 | 5.37477 | 5.12432 |
+| offset_mv_worst | 5.11986 | 5.37375 | 5.12455 |
 | offset_seed_worst | 1 | 1 | 1 |
 | offset_temp_worst | 125 | 125 | 125 |
-| decision_ps | 168.292 | 186.717 | 159.302 |
-| decision_rise_ps | 168.292 | 186.717 | 159.302 |
-| decision_fall_ps | 151.871 | 164.647 | 147.709 |
+| decision_ps | 167.18 | 185.303 | 157.593 |
+| decision_rise_ps | 167.18 | 185.303 | 157.593 |
+| decision_fall_ps | 152.345 | 163.893 | 145.496 |
 | decision_errors | 0 | 0 | 0 |
-| kick_fc | 4.41101 | 3.96782 | 5.31203 |
-| kick_diff_fc | 0.00837028 | 0.00653322 | 0.0116376 |
-| kick_net_fc | 0.00800151 | 0.0295272 | 0.0116882 |
-| power_uw | 3.96893 | 3.76953 | 4.5786 |
-| clk_power_uw | 0.370805 | 0.210665 | 0.285183 |
-| power_total_uw | 4.33974 | 3.98019 | 4.86378 |
-| offset_stepping_m40 | 1 | 1 | 2 |
-| offset_stepping_p125 | 1 | 1 | 1 |
+| kick_fc | 4.41818 | 3.97029 | 5.32353 |
+| kick_diff_fc | 0.00855881 | 0.00660822 | 0.0120663 |
+| kick_net_fc | 0.0139755 | 0.0320806 | 0.00694923 |
+| power_uw | 3.9692 | 3.76006 | 4.57571 |
+| clk_power_uw | 0.138326 | 0.111926 | 0.181671 |
+| power_total_uw | 4.10753 | 3.87199 | 4.75738 |
+| offset_stepping_m40 | 2 | 1 | 2 |
+| offset_stepping_p125 | 1 | 1 | 2 |
 | timing_stepping | 1 | 1 | 1 |
-| ngspice CPU-seconds | 452 | 517 | 653 |
+| ngspice CPU-seconds | 240 | 226 | 308 |
 
 Every row of the comparator (cmp_offset, cmp_decision, cmp_decisions, cmp_power) is met at tt, ss
 and ff in these runs. Seed 1 is the worst die at every corner, at 125 C. The dies' mean offset is
--1.0 to -1.6 mV, about one standard error of eight dies from the nominal cell's: -0.02 mV at -40
+-1.0 to -1.9 mV, about one standard error of eight dies from the nominal cell's: -0.02 mV at -40
 and at 125 C, tt (a development deck: bench cmp's offset deck with the nominal cell alone, its
 servo started 0.1 mV off balance, since the symmetric cell at exactly zero input stays balanced in
 the simulator). The timing deck's +-1 mV decisions came out right on the nominal cell at each
 corner's own temperature. The pins' drive moved the offsets: through 2 k in place of 200 ohm
 (bench cmp at tt, the same cell) the worst was 6.62 mV (seed 1, 125 C), the pins still moving at
-the decisions (Design failures, hutil_cmp). The stepping figures give the attempt that ran (1:
-a 5 ps cap; 2: the same with chgtol = 1e-17 C, after a stop).
+the decisions (Design failures, hutil_cmp). The stepping figures give the attempt that ran, the
+greatest of a temperature's eight dies (offset: 1 a 7 ps cap, 2 a 5 ps cap, 3 the same with
+chgtol = 1e-17 C, 4 a 2 ps cap, each after a stop; timing: 1 the breakpoints with 50 ps between,
+then uniform 10 and 5 ps caps).
+
+Against the previous runs (the eight dies in one deck a temperature under a 5 ps cap, first clk
+edge 0.4 ns after the supplies' rise: 462, 459 and 605 CPU-seconds when run again here), 40 of
+the 48 offsets agree within 0.01 mV. Seven moved by one step of the search (0.23 to 0.27 mV: tt
+-40 C seed 6, 125 C seeds 1 and 8, ss -40 C seed 5, 125 C seed 8, ff -40 C seeds 2 and 7); in
+each the two records bracket the switching point from either side, within 0.01 mV of a level
+both searches tried, where the steps' rounding decides that decision. The worst at tt is now 5.12 mV (4.87 before).
+ss, 125 C seed 4 moved from 0.08 to -0.63 mV: the previous run's first decision, at 0.4 ns of
+precharge after the start from 0 V, came out against two later decisions of the new run
+(Design failures, hutil_cmp). The decision times moved by -1.1 to -1.7 ps (steps near the edge
+moved them by up to +-1.6 ps between development runs at tt), kick_fc by under 0.3 %, power_uw
+by under 0.3 %. clk_power_uw fell from 0.37, 0.21, 0.29 uW to 0.14, 0.11, 0.18: the previous
+figure integrated the trapezoidal rule's point-to-point ringing of the pin's current (Design
+failures, hutil_cmp); power_total_uw with it.
 
 Common mode (development deck through bench cmp's timing deck, nominal cell, tt, 25 C): +-1 mV
 about 0.15 V resolved in 511 and 495 ps (rising and falling out), about 0.55 V in 112 and 97 ps.
@@ -2031,8 +2055,8 @@ Not run:
 
 Not met:
 
-- **Bench cmp's cost.** 452, 517 and 653 CPU-seconds at tt, ss and ff (Clocked comparator, bench
-  cmp), against a target of 2 CPU-minutes a corner.
+- **Bench cmp's cost.** 240, 226 and 308 CPU-seconds at tt, ss and ff (Clocked comparator, bench
+  cmp; 462, 459 and 605 before), against a target of 3 CPU-minutes a corner.
 - **Supply pushing and drift of the VCO (R20).** Not mended: d ln f / d vdd and the fixed-band
   drift from -40 to 125 C at the same supply (bench vco's dlnf_dvdd_* and drift_pct) are far from
   what the window can hold. Five attempts (vdd/R, a vbp amplifier, a self-biased reference, an

@@ -45,6 +45,20 @@ deck and corner that showed them.
   measured after 1 of settling, step cap 8 ps (the 0.37-step breakpoint gaps keep trap going);
   a window short of edges reruns the band with wider margins. Figures within 0.17% of the old
   bench on the same cells (ss/125 C, all bands).
+- **Bench vco's cost (open).** 323, 344 and 316 CPU-seconds at tt, ss and ff (both
+  temperatures), against a target of 4 CPU-minutes a corner. Where it goes (ngspice's rusage,
+  band 16, tt, -40 C): 1281 points, every one at the step cap (50 steps a cycle at the band's
+  fastest level times its margin: about 59 a cycle over the five levels), 3.6 Newton iterations
+  a point; the operating point 378 of 4995 iterations, about 100 of them a direct attempt that
+  always fails before gmin stepping. Fix: gmin stepping at once (noopiter, the same operating
+  point) and a 16 ps cap in place of 8 ps (the slow bands at ss ran up to 84 steps a cycle; a
+  deck that stops under a step above 8 ps runs again at 8 ps, as push_b31 at ss, -40 C did under
+  12.7 ps): 317, 311 and 311, every f_vco within 0.02 % at tt and ff and 0.11 % at ss. Tried and
+  dropped: windows of 2.5 periods read from both edges of out (269 at tt, but the first window
+  of each deck, nearest the start, moved f_vco by up to 1.2 % and dlnf_dvdd_min at 125 C from
+  0.22 to 0.11 /V; the later windows by up to 0.24 %), and a quarter period of settling or none
+  in place of half (9 and 13 % less a band, f_vco moved by up to 0.19 %, bands 16 and 31 at tt,
+  -40 C). Not fixed.
 - **Band 31 too fast at ff, -40 C; band 0 short of margin at ss, 125 C.** Bench model, ff: the
   table calibration at N = 8.0 (4.0 GHz) took band 31 with a mid-window count of 67 against 64,
   4.7% off, over CAL_TOL (4%): cal_fail on a band that reaches 4.0 GHz inside the window. Bench
@@ -223,9 +237,37 @@ deck and corner that showed them.
   kick (about 75 fF with the pair on; ss, 125 C), so the search's steps came out uneven and one
   die's switching point was bracketed only within 0.97 mV. Fix: the offset deck drives the pins
   through 200 ohm; the kickback is read through 10 k in the timing deck.
-- **Bench cmp's cost (open).** 530 CPU-seconds at tt (three runs, two at a time), against a
-  target of 2 CPU-minutes a corner: 2 x 8 drawn cells of 647 devices under a 5 ps cap, and the
-  nominal cell over 56 ns at 125 MHz. Not fixed.
+- **Bench cmp's cost (open).** 452 to 605 CPU-seconds a corner (tt, ss, ff; three runs, two at
+  a time), against a target of 2, later 3 CPU-minutes a corner. Where it went (ngspice's
+  rusage): every deck ran at its 5 ps cap nearly throughout (2299 points in the 10.2 ns offset
+  deck, 11742 in the 58 ns timing deck), at about 8 ms a point for each 647-device cell; the
+  eight dies in one deck cost 184 s against 8 x 17.5 s for one die a deck. Fix: one deck a die
+  (a die's events set only its own steps, a stall costs one die), the offset deck stopped just
+  after its last read and run under a 7 ps cap, and the timing deck's steps held to about 10 ps
+  only around its clk edges and level changes by a train of breakpoints (a source on a node of
+  its own), 50 ps between: 240, 226 and 308 CPU-seconds at tt, ss and ff (2, 0 and 3 dies
+  stopped under 7 ps and ran again at 5 ps). Tried and dropped: a uniform 10 ps cap (6 of
+  16 dies at tt stopped, 'timestep too small' at the first clock inverter's extracted node),
+  20 ps and more (every deck stopped), the kit's unextracted inverter as the clock's first stage
+  (the stops moved to its output), breakpoint trains in the offset deck too (4 of 16 dies at tt
+  stopped with breakpoints 24 ps apart, 3 with 16 ps: 280 CPU-seconds against 240), and a
+  0.8 ns clock (the offsets at 125 C moved by up to -1.7 mV: the shorter precharge carries
+  the last decision into the next). Still above 3 CPU-minutes a corner.
+- **Bench cmp's first decision came out wrong on a die near balance.** Seed 8 at ss, 125 C read
+  +0.11 mV in its own deck under the 7 ps cap, against -1.36 mV in the eight-die deck: its first
+  decision (the pins at -0.03 mV, 0.4 ns of precharge after the supplies' rise from 0 V) came
+  out 0, and every later decision lay above it, so the bracket check passed; under the eight-die
+  deck's 5 ps steps the same first decision had come out 1. Cause: the precharged nodes not yet
+  settled from the 0 V start at the first clk edge (0.6 ns). Fix: the first edge at 1.2 ns, a
+  full period after the supplies' rise: -1.09 mV in the same deck (its record and the eight-die
+  deck's bracket the switching point at -1.21 mV from either side).
+- **Bench cmp's clk power read the simulator's ringing.** clk_power_uw integrated the clk pin's
+  current clipped to its positive part on a resampled grid. Under the trapezoidal rule the
+  current rings from point to point where nothing moves (+-4 uA under the 5 ps cap at tt, +-7.5
+  under 10 ps), and the clipped integral read 0.371 uW at 5 ps and 0.613 uW at 10 ps on the same
+  cell. Fix: the net charge from a quarter period before each rising edge to a quarter after,
+  trapezoids on the simulator's own points (the charge exactly under that rule): 1.59 fC an edge
+  and 0.139 uW on both runs (tests/test_cmp.py).
 
 ## hutil_pfd
 
