@@ -20,6 +20,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hutil_bench as hb  # noqa: E402
+import cp_seeds  # noqa: E402
 from measure import crossings, frequency, MeasureError  # noqa: E402
 
 SIGMA = 0.025               # V, threshold offset sigma on every transistor
@@ -35,7 +36,20 @@ P_SETTLE = 3.0              # divider periods after a band switch, before the re
                             # three-line switch meets the relock test 1.4 to 5.2 periods after the
                             # switch (CI's seed: 3.2 at most); a band later than the window's end
                             # gets the 20 ns run
-P_RELOCK, P_RAMP, P_HOLD, P_THROUGH, P_RET = 2.0, 1.25, 2.0, 2.5, 0.3   # divider periods
+P_RELOCK, P_RAMP, P_THROUGH, P_RET = 2.0, 1.25, 2.5, 0.3   # divider periods
+# A push's hold, in divider periods: lock is judged by the divider's phase against the VCO's over
+# it, and a phase that moves half a VCO cycle (SLIP) is a slip. Near its lock edge a divider's
+# phase moves as Adler's law has it, d(theta)/d(period) = 2 (delta - delta_L sin(2 pi theta)) in VCO
+# cycles, delta the detuning and delta_L the edge: from its lock point a divider 1 % of f beyond a
+# 10 % edge moves half a cycle in 9.4 periods (1.5 % beyond: 7.4; 0.5 %: 14), so over 10 periods
+# a held push proves the edge lies within about 1 % of the held detuning, inside the row's 3 %
+# guard; inside the edge the phase settles to a point within a quarter cycle of zero detuning's
+# and never moves half a cycle. The two-period hold it replaces read a phase still settling as
+# drift. It adds 16 divider periods a band to the 13 of settle, relock, pushes and return.
+P_HOLD = 10.0
+SLIP = 0.5                  # VCO cycles of the divider's phase that read as a slip
+STOP_GAP = 3.0              # a divider with no edge for this many of its median periods stopped
+                            # (see stopped())
 P_CHIRP = 4.0               # divider periods of an end band's chirp to its lock edge
 RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep too small"
 # at ff the decks stopped under 7 ps on every seed of the recorded sweep, some near their end: 5 ps
@@ -43,6 +57,7 @@ RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep 
 RETRY_STEPS_BY_PROCESS = {"ff": (5e-12, 6e-12, TMAX)}
 T_MIN_RAMP, T_MIN_HOLD = 0.35e-9, 0.45e-9  # floors: the VCO's own bias lags a faster VCTRL
 RELOCK_LONG = 20e-9         # the row's relock time, for a band not locked in the short window
+JOBS = int(os.environ.get("HUTIL_JOBS", "2"))   # ngspice runs side by side (the window ends)
 VC_MIN, VC_MAX = -0.6, 1.3  # VCTRL reach of the pushes
 F0_TT, ALPHA = 12.4e9, 0.143
 SPEED = {("tt", 25): 1.0, ("tt", -40): 1.05, ("tt", 125): 0.88, ("ss", -40): 0.62,
@@ -82,22 +97,69 @@ def windows(ev, ed, t0, t1):
 
 
 def stopped(ev, ed, t1):
-    """True when the divider has no rising edge within 1.5 of its last period before t1 while the
-    VCO runs to t1; the VCO's edges not reaching t1 is a cut waveform, not a verdict."""
+    """True when the divider has had no rising edge for STOP_GAP of its median period (over its
+    last eight periods before t1) while the VCO runs to t1; the VCO's edges not reaching t1 is a
+    cut waveform, not a verdict. A divider out of lock at a chirp's end runs on with uneven
+    periods (0.33 and 0.23 ns, then no edge for 0.64 ns on one die, whose next edge came later),
+    which its last period alone read as stopped; a gap of three median periods is beyond that
+    run-on (2.3 times the median of the two periods before it)."""
     ev, ed = _edges(ev, "VCO"), _edges(ed, "divider")
     if ev.size < 2 or ev[-1] < t1 - 2 * np.median(np.diff(ev[-8:])):
         raise MeasureError("the VCO's edges stop before the window's end: waveform cut short")
     e = ed[ed <= t1]
     if e.size < 2:
         return True
-    return t1 - e[-1] > 1.5 * (e[-1] - e[-2])
+    return t1 - e[-1] > STOP_GAP * float(np.median(np.diff(e[-9:])))
 
 
-def side_margin(ev, ed, f0, t0, t1, sign):
-    """A push's figure, in percent: the greatest D - max(d, 0) over the divider periods ending in
-    [t0, t1] (D: f_vco's detuning from f0 in the push's direction, sign +1 up, -1 down; d: the
-    divider's drift against f_vco/2 in that direction). 0 when the divider stopped. Also returns
-    D and d of the last period (the hold's)."""
+def divider_phase(ev, ed, t0, t1):
+    """The divider's phase against the VCO's at each divider edge in [t0, t1], in VCO cycles:
+    the VCO's cycle count at the edge less two a divider period (constant while locked, a step of
+    one per slip). Where the divider's next edge is late at t1 (stopped or slipping), the phase it
+    has lost by t1 is added as a last point."""
+    ev, ed = _edges(ev, "VCO"), _edges(ed, "divider")
+    e = ed[(ed >= t0) & (ed <= t1)]
+    if e.size < 3:
+        raise MeasureError(f"fewer than three divider edges in {t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns")
+    x = vco_cycles(ev, np.append(e, t1))
+    theta = x[:-1] - 2.0 * np.arange(e.size)
+    late = x[-1] - x[-2] - 2.0
+    return np.append(theta, theta[-1] + late) if late > 0 else theta
+
+
+def hold_margin(ev, ed, f0, th, t1, sign, slip=SLIP):
+    """A push's figure, in percent: D, f_vco's detuning from f0 over the hold [th, t1] in the
+    push's direction (sign +1 up, -1 down), when the divider holds its phase against the VCO's
+    over the hold (it moves less than slip VCO cycles); 0 when it slips or stops there. Also
+    returns D and the phase's span over the hold (VCO cycles). A phase moving less than half a
+    cycle reads held whether it settles or drifts on steadily: it has not passed the point where
+    lock is lost, and the hold's length bounds how near its edge a slowly drifting divider lies."""
+    if not (f0 > 0 and np.isfinite(f0)) or sign not in (1, -1) or not t1 > th:
+        raise MeasureError("bad reference frequency, direction or window")
+    n = vco_cycles(ev, [th, t1])
+    D = 100.0 * sign * ((n[1] - n[0]) / (t1 - th) / f0 - 1.0)
+    if stopped(ev, ed, t1):
+        return 0.0, float(D), float("nan")
+    theta = divider_phase(ev, ed, th, t1)
+    span = float(np.max(theta) - np.min(theta))
+    return (float(D) if span < slip else 0.0), float(D), span
+
+
+def hold_note(fig):
+    """The log's words for a push's figure (hold_margin's three values)."""
+    f, D, span = fig
+    if not np.isfinite(span):
+        return f"the divider stopped in the hold at {D:.2f} %"
+    return (f"held {D:.2f} %, phase span {span:.2f} VCO cycle" if span < SLIP else
+            f"slipped in the hold at {D:.2f} %, phase span {span:.2f} VCO cycle")
+
+
+def chirp_edge(ev, ed, f0, t0, t1, sign):
+    """A chirp's lock edge, in percent: the greatest D - max(d, 0) over the divider periods ending
+    in [t0, t1] (D: f_vco's detuning from f0 in the chirp's direction, sign +1 up, -1 down; d: the
+    divider's drift against f_vco/2 in that direction); past the edge a pulled divider's least
+    drift is its detuning beyond the edge, so its periods read near the edge too. 0 when the
+    divider stopped. Also returns D and d of the last period."""
     if not (f0 > 0 and np.isfinite(f0)) or sign not in (1, -1) or not t1 > t0:
         raise MeasureError("bad reference frequency, direction or window")
     a, b, n = windows(ev, ed, t0, t1)
@@ -194,15 +256,35 @@ def corner():
 
 
 def mismatch_netlist(src, dst, seed, sigma=SIGMA):
-    """Copy the cells' netlist with delvtrand = N(0, sigma) on every transistor line (one draw per
-    line, in file order, from seed). Returns the number of lines drawn."""
-    rng = np.random.RandomState(seed)
-    out, n = [], 0
+    """Copy the cells' netlist with delvtrand = N(0, sigma) on every transistor line, each line's
+    draw from (seed, the subcircuit it lies in, its instance name) by cp_seeds.line_draw, so that
+    adding, removing or moving a line leaves every other line's draw, and the die, unchanged. A
+    line in a subcircuit instanced several times (the MMD's gates) carries one draw for all its
+    instances. Returns the number of lines drawn; a line that can't be keyed fails."""
+    cell, seen, out, n = None, set(), [], 0
     for line in open(src).read().splitlines():
-        if re.match(r"^\s*N\S*\s.*\bnfin\s*=", line, re.I) and "delvtrand" not in line.lower():
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            if cell is not None or len(line.split()) < 2:
+                raise hb.BenchError(f"{src}: a .subckt inside {cell} or without a name")
+            cell, seen = line.split()[1], set()
+        elif head == ".ends":
+            cell = None
+        elif cp_seeds.TRANSISTOR.match(line):
+            instance = line.split()[0]
+            if cell is None:
+                raise hb.BenchError(f"{src}: transistor {instance} outside any subcircuit")
+            if "delvtrand" in line.lower():
+                raise hb.BenchError(f"{src}: {cell}'s {instance} already carries delvtrand")
+            if instance.lower() in seen:
+                raise hb.BenchError(f"{src}: {cell} has two lines named {instance}")
+            seen.add(instance.lower())
             body, sep, comment = line.partition("$")
-            line = f"{body.rstrip()} delvtrand={rng.normal(0.0, sigma):.5f}" + (f" ${comment}" if sep else "")
+            line = (f"{body.rstrip()} delvtrand={cp_seeds.line_draw(seed, cell, instance, sigma):.5f}"
+                    + (f" ${comment}" if sep else ""))
             n += 1
+        elif head.startswith("n"):
+            raise hb.BenchError(f"{src}: device line {line.split()[0]} without nfin: no draw")
         out.append(line)
     if n == 0:
         raise hb.BenchError(f"no transistor found in {src}")
@@ -357,6 +439,7 @@ class Plan:
             rec["up"] = t
             self.vc.at(t, v0)
             self.vc.at(t + ramp, v_up)
+            rec["up_hold"] = t + ramp
             t += ramp + hold
             rec["up_end"] = t
             if b == chirp_up:
@@ -370,6 +453,7 @@ class Plan:
                 t += ramp
             self.vc.at(t + through, v_dn)
             rec["down"] = t + 0.5 * through
+            rec["down_hold"] = t + through
             t += through + hold
             rec["down_end"] = t
             if b == chirp_dn:
@@ -426,8 +510,8 @@ def run_plan(plan, net, name, folder):
 
 
 def judge(plan, ev, ed, er):
-    """Per band: relocked, f0 (the replica's f_vco in the relock window), each side's figure (and
-    its hold's D and drift), the chirp's figure."""
+    """Per band: relocked, f0 (the replica's f_vco in the relock window), each push's figure (and
+    its hold's D and the phase's span), the chirp's edge and whether the divider stopped in it."""
     out = []
     for r in plan.bands:
         ok = locked(ev, ed, *r["relock"])
@@ -435,12 +519,12 @@ def judge(plan, ev, ed, er):
         if "up" not in r:
             out.append(dict(band=r["band"], relocked=ok, f0=f0))
             continue
-        up = side_margin(ev, ed, f0, r["up"], r["up_end"], 1)
-        dn = side_margin(ev, ed, f0, r["down"], r["down_end"], -1)
+        up = hold_margin(ev, ed, f0, r["up_hold"], r["up_end"], 1)
+        dn = hold_margin(ev, ed, f0, r["down_hold"], r["down_end"], -1)
         ch = None
         if "chirp" in r:
             s, a, b = r["chirp"]
-            ch = (s, side_margin(ev, ed, f0, a, b, s))
+            ch = (s, chirp_edge(ev, ed, f0, a, b, s), stopped(ev, ed, b))
         out.append(dict(band=r["band"], relocked=ok, f0=f0, up=up, down=dn, chirp=ch))
     return out
 
@@ -543,7 +627,7 @@ def main():
             json.dump(plans[tag].bands, f, indent=0)
         return judge(plans[tag], *run_plan(plans[tag], net, tag, sub))
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         results = dict(zip(ends, pool.map(run_end, ends)))
     # a band not locked in the short window: alone, entered from the same band, for 20 ns
     redo = [(tag, r["band"]) for tag in ends for r in results[tag] if not r["relocked"]]
@@ -559,7 +643,7 @@ def main():
         sub = os.path.join(folder, name)
         return item, judge(plan, *run_plan(plan, net, name, sub))[0]["relocked"]
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         long_ok = dict(pool.map(run_long, redo))
     flags = []
     for tag, vw in ends.items():
@@ -571,17 +655,18 @@ def main():
             note = "" if r["relocked"] else (", relocked only in the 20 ns run" if ok else
                                              ", NOT relocked within 20 ns")
             print(f"# band {r['band']} vctrl {vw:.3f}: f0 {r['f0'] / 1e9:.3f} GHz{note}; "
-                  f"up {up[0]:.2f} % (hold D {up[1]:.2f} %, drift {up[2]:.3f} %), "
-                  f"down {dn[0]:.2f} % (hold D {dn[1]:.2f} %, drift {dn[2]:.3f} %)", flush=True)
+                  f"up {up[0]:.2f} % ({hold_note(up)}), down {dn[0]:.2f} % ({hold_note(dn)})",
+                  flush=True)
             for side, fig in (("up", up), ("down", dn)):
                 if fig[1] < 5.0 + GUARD:
                     print(f"# band {r['band']} vctrl {vw:.3f}: the {side} push held at "
                           f"{fig[1]:.2f} %, short of 5 % + guard")
             if r["chirp"]:
-                s, (e, d_end, drift) = r["chirp"]
-                held = abs(drift) < 1.0 and e >= d_end - 1.0
+                s, (e, d_end, drift), halted = r["chirp"]
+                held = not halted and abs(drift) < 1.0 and e >= d_end - 1.0
                 print(f"# band {r['band']} vctrl {vw:.3f}: chirped {'up' if s > 0 else 'down'}: "
-                      + (f"held to the chirp's end, {'+' if s > 0 else '-'}{d_end:.2f} % (the "
+                      + ("the divider stopped by the chirp's end (no edge read)" if halted else
+                         f"held to the chirp's end, {'+' if s > 0 else '-'}{d_end:.2f} % (the "
                          f"VCO's reach; the lock edge lies beyond)" if held else
                          f"lock edge {'+' if s > 0 else '-'}{e:.2f} %"))
             hb.emit("margin_pct", m)

@@ -15,13 +15,20 @@ import vco  # noqa: E402
 
 VDD = 0.7
 POINTS = [(4, 0.15), (4, VDD - 0.15), (0, VDD / 2), (31, VDD / 2)]
-# the divider's lock range at tt, 25 C, band 16, VCTRL 0.15 V, nominal devices: -24.1 % to beyond
-# +34.7 % of f_vco/2, where the VCO's reach ends (bench ilfd's plan with chirps on that band alone)
-LOCK_LO, LOCK_HI = 0.759, 1.347
+# The divider's lock edges at tt, 25 C, nominal devices, band 16, at each VCTRL the points use:
+# (down edge, up edge, free-running ratio there), the edges as f_vco's detuning from the VCO on
+# the divider's own code, read by bench ilfd's chirps with that band's plan alone, the ratio by
+# this bench's deck (one development run on the cells of 956b121). Every up chirp held to the
+# VCO's reach, so the up edges lie beyond the figures, and judging against them is the stricter.
+# At 0.15 V the same as the run behind bench model's ILFD_LOCK (-24.1 %, beyond +34.7 %, 0.99);
+# the down edge narrows toward the window's upper end, where the stage current is largest.
+LOCK_EDGES = {0.15: (-0.2418, 0.3499, 0.9893),
+              0.35: (-0.1554, 0.1757, 0.9877),
+              0.55: (-0.1140, 0.1371, 0.9867)}
 T_SKIP = 1e-9                 # rings settle
 DIV_PERIODS = 6               # divider periods measured, at the slow guess
 STEPS_PER_CYCLE = 50
-JOBS = 2                      # ngspice runs side by side
+JOBS = int(os.environ.get("HUTIL_JOBS", "2"))   # ngspice runs side by side
 FOLDER = os.path.join(hb.ROOT, "build", "ilfd_ratio")
 
 HEADER = f"""* tt
@@ -71,16 +78,49 @@ def ratio(t, v_vco, v_div, vdd=VDD, t_from=T_SKIP):
     return f_div / (f_vco / 2)
 
 
-def verdict(ratios, lo=LOCK_LO, hi=LOCK_HI):
-    """(passed, worst name): passed when every ratio lies in [lo, hi]; the worst is the one
-    farthest outside, or nearest an edge when all are inside."""
+def lock_range(d_down, d_up, r):
+    """The loop model's lock range (ilfd_lock_low, ilfd_lock_high: off = half/free - 1, half =
+    f_vco/2, free = half x ratio) from edges read as f_vco's detuning from f0, the VCO on the
+    divider's own code, where the divider free-runs at r x f0/2: off = (1 + d)/r - 1."""
+    if not (r > 0 and -1 < d_down < 0 < d_up) or not np.isfinite(r + d_down + d_up):
+        raise measure.MeasureError("lock edges must straddle 0 and the ratio be positive")
+    return (1 + d_down) / r - 1, (1 + d_up) / r - 1
+
+
+def bounds(low, high):
+    """The free-running ratios the model locks at: it locks while low <= 1/ratio - 1 <= high
+    (model/loop.cpp, Loop::out2_frequency), so ratio in [1/(1 + high), 1/(1 + low)]."""
+    if not -1 < low < 0 < high:
+        raise measure.MeasureError("a lock range must straddle 0 above -100 %")
+    return 1 / (1 + high), 1 / (1 + low)
+
+
+def point_bounds(vctrl, edges=None):
+    """A point's bounds, from the lock range measured at its own VCTRL; none measured fails."""
+    edges = LOCK_EDGES if edges is None else edges
+    key = round(vctrl, 3)
+    if key not in edges:
+        raise measure.MeasureError(f"no lock range measured at VCTRL {key} V")
+    return bounds(*lock_range(*edges[key]))
+
+
+def verdict(ratios, limits):
+    """(passed, worst name): ratios {name: ratio}, limits {name: (lo, hi)} each point's own
+    bounds; passed when every ratio lies in its bounds; the worst is the one farthest outside,
+    or nearest an edge when all are inside."""
     if not ratios:
         raise measure.MeasureError("no ratios to judge")
     for k, r in ratios.items():
         if not np.isfinite(r):
             raise measure.MeasureError(f"{k} is not finite")
-    worst = max(ratios, key=lambda k: max(lo - ratios[k], ratios[k] - hi))
-    return all(lo <= r <= hi for r in ratios.values()), worst
+        if k not in limits:
+            raise measure.MeasureError(f"{k} has no lock range")
+
+    def out(k):
+        lo, hi = limits[k]
+        return max(lo - ratios[k], ratios[k] - hi)
+    worst = max(ratios, key=out)
+    return all(out(k) <= 0 for k in ratios), worst
 
 
 def point(band, vctrl):
@@ -97,17 +137,19 @@ def point(band, vctrl):
 
 def main():
     os.makedirs(FOLDER, exist_ok=True)
+    limits = {name(*p): point_bounds(p[1]) for p in POINTS}
     with ThreadPoolExecutor(JOBS) as pool:
         found = list(pool.map(lambda p: point(*p), POINTS))
     ratios = {name(*p): r for p, r in zip(POINTS, found)}
     for k, r in ratios.items():
         hb.emit(k, r)
-    ok, worst = verdict(ratios)
-    where = f"{worst} = {ratios[worst]:.4g}, lock range {LOCK_LO} .. {LOCK_HI}"
+    ok, worst = verdict(ratios, limits)
+    lo, hi = limits[worst]
+    where = f"{worst} = {ratios[worst]:.4g}, lock range {lo:.3f} .. {hi:.3f} at its VCTRL"
     if not ok:
         print(f"FAIL: divider free-runs outside its lock range: {where}")
         sys.exit(1)
-    print(f"PASS: every ratio inside the lock range; worst {where}")
+    print(f"PASS: every ratio inside the lock range at its VCTRL; worst {where}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,15 @@
-"""Tests of the divider bench's measurements: margins and relock on synthetic edge lists with known
-answers, worst-picks in both orders, band selection, and garbled input, which must fail."""
+"""Tests of the divider bench's measurements: the pushes' holds, the chirps' edges and stop test,
+relock on synthetic edge lists with known answers, worst-picks in both orders, band selection, the
+draws, and garbled input, which must fail."""
 import os
+import re
 import sys
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import cp_seeds  # noqa: E402
 import ilfd  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -37,10 +40,10 @@ def divider_locked_until(ev, t_slip, f_free):
 T_A, T_B, T_END = 1e-9, 3e-9, 4e-9
 
 
-def test_held_push_reads_the_push():
+def test_chirp_held_reads_its_detuning():
     ev = vco_edges(T_END + 0.5e-9, ramp(0.08, T_A, T_B))
     ed = ev[1::2]
-    fig, d_hold, drift = ilfd.side_margin(ev, ed, F0, T_A, T_END, 1)
+    fig, d_hold, drift = ilfd.chirp_edge(ev, ed, F0, T_A, T_END, 1)
     assert fig == pytest.approx(8.0, abs=0.1)
     assert d_hold == pytest.approx(8.0, abs=0.1)
     assert abs(drift) < 1e-6
@@ -51,17 +54,17 @@ def test_divider_settling_back_is_credited_no_more_than_the_push():
     ed = ev[1::2].copy()
     late = ed > T_B
     ed[late] -= 0.5e-12 * np.arange(np.count_nonzero(late))     # its phase drawn back in the hold
-    fig, d_hold, drift = ilfd.side_margin(ev, ed, F0, T_A, T_END, 1)
+    fig, d_hold, drift = ilfd.chirp_edge(ev, ed, F0, T_A, T_END, 1)
     assert drift < 0
     assert fig == pytest.approx(8.0, abs=0.02)
 
 
-def test_slip_at_known_time_reads_the_detuning_there():
+def test_chirp_slip_at_known_time_reads_the_detuning_there():
     ev = vco_edges(T_END + 0.5e-9, ramp(0.08, T_A, T_B))
     t_slip = T_A + 0.5 * (T_B - T_A)                  # f_vco 4 % up there
     ed = divider_locked_until(ev, t_slip, F0 / 2)      # then no pull at all
     ed = ed[ed < T_END + 0.5e-9]
-    fig, _, _ = ilfd.side_margin(ev, ed, F0, T_A, T_END, 1)
+    fig, _, _ = ilfd.chirp_edge(ev, ed, F0, T_A, T_END, 1)
     # the last whole divider period before the slip: its mean detuning, read at its middle
     last = ed[ed < t_slip][-2:]
     expected = 8.0 * ((last[0] + last[1]) / 2 - T_A) / (T_B - T_A)
@@ -69,19 +72,19 @@ def test_slip_at_known_time_reads_the_detuning_there():
     assert 2.0 < fig < 4.0
 
 
-def test_down_push_and_its_sign():
+def test_down_chirp_and_its_sign():
     ev = vco_edges(T_END + 0.5e-9, ramp(-0.08, T_A, T_B))
     ed = ev[1::2]
-    assert ilfd.side_margin(ev, ed, F0, T_A, T_END, -1)[0] == pytest.approx(8.0, abs=0.1)
+    assert ilfd.chirp_edge(ev, ed, F0, T_A, T_END, -1)[0] == pytest.approx(8.0, abs=0.1)
     # read in the wrong direction the same push is a negative detuning, never a margin
-    assert ilfd.side_margin(ev, ed, F0, T_A, T_END, 1)[0] < 0.5
+    assert ilfd.chirp_edge(ev, ed, F0, T_A, T_END, 1)[0] < 0.5
 
 
 def test_divider_that_stops_short_fails():
     ev = vco_edges(T_END + 0.5e-9, ramp(0.08, T_A, T_B))
     ed = ev[1::2]
-    ed = ed[ed < T_END - 1.0e-9]                      # the divider's edges end 1 ns early
-    assert ilfd.side_margin(ev, ed, F0, T_A, T_END, 1)[0] == 0.0
+    ed = ed[ed < T_END - 1.6e-9]                      # no edge for four of its 0.4 ns periods
+    assert ilfd.chirp_edge(ev, ed, F0, T_A, T_END, 1)[0] == 0.0
     assert ilfd.stopped(ev, ed, T_END)
 
 
@@ -90,13 +93,13 @@ def test_cut_waveform_is_an_error_not_a_verdict():
     ed = ev[1::2]
     cut = T_END - 0.5e-9
     with pytest.raises(MeasureError):
-        ilfd.side_margin(ev[ev < cut], ed[ed < cut], F0, T_A, T_END, 1)
+        ilfd.chirp_edge(ev[ev < cut], ed[ed < cut], F0, T_A, T_END, 1)
 
 
-def test_divider_free_running_off_by_ten_percent_gives_a_low_figure():
+def test_chirp_of_a_divider_free_running_ten_percent_off_reads_low():
     ev = vco_edges(T_END + 0.5e-9, ramp(0.08, T_A, T_B))
     ed = np.arange(1, 40) / (F0 / 2 * 0.9)            # never locked
-    fig, _, drift = ilfd.side_margin(ev, ed, F0, T_A, T_END, 1)
+    fig, _, drift = ilfd.chirp_edge(ev, ed, F0, T_A, T_END, 1)
     assert fig < 0.0
     assert drift > 10.0
 
@@ -115,7 +118,137 @@ def test_garbled_input_fails(bad):
     else:
         f0 = 0.0
     with pytest.raises(MeasureError):
-        ilfd.side_margin(ev, ed, f0, T_A, T_END, 1)
+        ilfd.chirp_edge(ev, ed, f0, T_A, T_END, 1)
+
+
+# ---------------------------------------------------------------- a push's hold: phase against the VCO
+
+def hold_trains(theta, d=0.08, f=F0, t_end=6e-9):
+    """A VCO at f (1 + d) from 0 to t_end, and a divider's rising edges whose phase against it is
+    theta[k] VCO cycles at its k-th edge (0: on every second VCO edge)."""
+    ev = np.arange(1, int(t_end * f * (1 + d))) / (f * (1 + d))
+    idx = 1 + 2 * np.arange(len(theta)) + np.asarray(theta, dtype=float)
+    return ev, np.interp(idx, np.arange(ev.size), ev)
+
+
+HOLD_T0, HOLD_T1 = 0.2e-9, 4.6e-9       # eleven divider periods of 0.4 ns at 5.4 GHz
+
+
+def test_hold_with_one_slip_reads_unlocked():
+    k = np.arange(14)
+    theta = 0.1 + np.clip((k - 5) / 2, 0, 1)          # one full slip, over two periods mid-hold
+    ev, ed = hold_trains(theta)
+    fig, D, span = ilfd.hold_margin(ev, ed, F0, HOLD_T0, HOLD_T1, 1)
+    assert D == pytest.approx(8.0, abs=0.05)
+    assert span == pytest.approx(1.0, abs=0.01) and fig == 0.0
+
+
+def test_hold_settling_without_a_slip_reads_locked():
+    k = np.arange(14)
+    theta = 0.3 * (1 - np.exp(-k / 2.5))              # a quarter cycle and more, settling
+    ev, ed = hold_trains(theta)
+    fig, D, span = ilfd.hold_margin(ev, ed, F0, HOLD_T0, HOLD_T1, 1)
+    assert 0.25 < span < 0.3
+    assert fig == pytest.approx(8.0, abs=0.05) and fig == D
+    # the two-period hold it replaces read this as 0.3 x (1 - e^-0.4) / 2 = 4.9 % of drift in the
+    # first period and credited the push with D less it; the hold reads the detuning held
+    # the same train read downward is a detuning the wrong way: a figure under zero, never a margin
+    assert ilfd.hold_margin(ev, ed, F0, HOLD_T0, HOLD_T1, -1)[0] == pytest.approx(-8.0, abs=0.05)
+
+
+def test_hold_drifting_steadily_reads_by_half_a_cycle():
+    """A phase drifting at a steady rate with no full slip yet: under half a VCO cycle over the
+    hold it reads held (it has not passed where lock is lost, and the hold's ten periods bound how
+    near its edge such a divider lies, within about 1 % at a 10 % edge); past half a cycle it has
+    passed every lock point a settling phase can reach (a quarter cycle from zero detuning's)
+    and reads slipped."""
+    k = np.arange(14)
+    ev, ed = hold_trains(0.035 * k)                   # 0.39 cycle over the hold's eleven periods
+    fig, D, span = ilfd.hold_margin(ev, ed, F0, HOLD_T0, HOLD_T1, 1)
+    assert span == pytest.approx(0.035 * 11, abs=0.01) and fig == pytest.approx(8.0, abs=0.05)
+    ev, ed = hold_trains(0.06 * k)                    # 0.66 cycle: no full slip, past half one
+    fig, D, span = ilfd.hold_margin(ev, ed, F0, HOLD_T0, HOLD_T1, 1)
+    assert span == pytest.approx(0.06 * 11, abs=0.01) and fig == 0.0
+
+
+def test_hold_sees_a_divider_that_stops_late_in_it():
+    ev, ed = hold_trains(np.zeros(14))
+    late = ed[ed < HOLD_T1 - 0.6e-9]                  # no edge for the hold's last 1.6 periods
+    fig, D, span = ilfd.hold_margin(ev, late, F0, HOLD_T0, HOLD_T1, 1)
+    assert fig == 0.0 and span > 1.0 and not ilfd.stopped(ev, late, HOLD_T1)
+    early = ed[ed < HOLD_T1 - 2.0e-9]                 # five periods without an edge: stopped
+    fig, D, span = ilfd.hold_margin(ev, early, F0, HOLD_T0, HOLD_T1, 1)
+    assert fig == 0.0 and np.isnan(span) and D == pytest.approx(8.0, abs=0.05)
+    assert ilfd.hold_margin(ev, ed, F0, HOLD_T0, HOLD_T1, 1)[0] == pytest.approx(8.0, abs=0.05)
+
+
+@pytest.mark.parametrize("bad", ["nan", "backwards", "f0", "window", "few_edges", "cut"])
+def test_hold_garbled_input_fails(bad):
+    ev, ed = hold_trains(np.zeros(14))
+    f0, t0, t1 = F0, HOLD_T0, HOLD_T1
+    if bad == "nan":
+        ed[5] = np.nan
+    elif bad == "backwards":
+        ed[5], ed[6] = ed[6], ed[5]
+    elif bad == "f0":
+        f0 = float("nan")
+    elif bad == "window":
+        t0, t1 = t1, t0
+    elif bad == "few_edges":
+        t0, t1 = 2.05e-9, 2.5e-9                      # one divider edge in it, the divider running
+    else:
+        ev = ev[ev < 3e-9]
+    with pytest.raises(MeasureError):
+        ilfd.hold_margin(ev, ed, f0, t0, t1, 1)
+
+
+def test_hold_is_long_enough_to_see_a_divider_beyond_its_edge_slip():
+    """Adler's law for the divider's phase (VCO cycles a divider period): a divider 1.2 % beyond
+    a 10 % edge, entering the hold at its former lock point, moves half a cycle within P_HOLD;
+    one 0.2 % inside the edge settles within a quarter cycle."""
+    def span(delta, dl=0.10, n=ilfd.P_HOLD, h=1e-3):
+        th, out = 0.0, [0.0]
+        for _ in range(int(n / h)):
+            th += h * 2 * (delta - dl * np.sin(2 * np.pi * th))
+            out.append(th)
+        return max(out) - min(out)
+    assert span(0.112) >= ilfd.SLIP
+    assert span(0.098) < 0.25
+
+
+# ---------------------------------------------------------------- the chirps' stop test
+
+def test_chirp_reads_its_edge_when_the_divider_runs_on_unevenly():
+    """A down chirp: locked until f_vco is 12 % down, then the divider runs on out of lock with
+    uneven periods, 0.33 and 0.23 ns, and no edge for the last 0.64 ns (one die's chirp end).
+    The former stop test (no edge within 1.5 of the last period) read it as stopped and the
+    chirp as 0; it reads the edge."""
+    t_a, t_b = 0.5e-9, 4.5e-9
+    f = lambda t: F0 * (1 - 0.30 * np.clip((t - t_a) / (t_b - t_a), 0, 1))
+    ev = vco_edges(t_b + 3e-9, f)
+    t_edge = t_a + 0.4 * (t_b - t_a)                  # f_vco 12 % down there
+    ed = ev[1::2]
+    ed = ed[ed < t_edge]
+    ed = np.concatenate((ed, ed[-1] + 1e-9 * np.cumsum(np.tile([0.36, 0.30, 0.42, 0.33, 0.23], 2))))
+    t1 = ed[-1] + 0.64e-9
+    ed = ed[ed <= t1]
+    assert t1 - ed[-1] > 1.5 * (ed[-1] - ed[-2])      # what the former test read as stopped
+    assert not ilfd.stopped(ev, ed, t1)
+    fig, _, drift = ilfd.chirp_edge(ev, ed, F0, t_a, t1, -1)
+    last = ev[1::2][ev[1::2] < t_edge][-2:]          # the last locked period, read at its middle
+    assert fig == pytest.approx(30.0 * ((last[0] + last[1]) / 2 - t_a) / (t_b - t_a), abs=0.3)
+    assert 10.0 < fig < 12.0 and drift > 20.0
+
+
+def test_a_truly_stopped_divider_still_reads_stopped():
+    ev = np.arange(1, 60) / F0
+    ed = ev[1::2]
+    t1 = 10e-9
+    assert not ilfd.stopped(ev, ed, t1)
+    halted = ed[ed < t1 - 1.3e-9]                     # no edge for over three of its 0.4 ns periods
+    assert ilfd.stopped(ev, halted, t1)
+    assert ilfd.chirp_edge(ev, halted, F0, 2e-9, t1, 1)[0] == 0.0
+    assert ilfd.stopped(ev, ed[:1], t1)               # one edge only: no period, stopped
 
 
 def test_relock_known_answers():
@@ -249,3 +382,67 @@ def test_run_vco_alone_drops_only_stalled_law_segments(tmp_path, monkeypatch):
     band = [("band", 16, 0.35, 2.2e-9, 3.8e-9)]
     with pytest.raises(ilfd.MeasureError):
         ilfd.run_vco_alone("x", "", band, str(tmp_path), 3)
+
+
+# ---------------------------------------------------------------- the draws
+
+CELLS = """* two cells
+.subckt hutil_ilfd vdd vss en inj out
+Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=2 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7   $ a comment
+Nin1a n1 n3 q1 vss nmos_slvt l=20n nfin=2 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7
+Cw n1 0 {cwire}
+Ninj n1 inj n2 vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7
+.ends hutil_ilfd
+.subckt hutil_vco vdd vss out
+Nsp1a p1 vbp vdd vdd pmos_slvt l=40n nfin=4 asej=1e-15 adej=1e-15 psej=1e-7 pdej=1e-7
+.ends hutil_vco
+"""
+
+
+def drawn(text, tmp_path, seed=3):
+    """{(cell, instance): delvtrand} of mismatch_netlist's copy of text."""
+    src, dst = tmp_path / "cells.sp", tmp_path / "drawn.sp"
+    src.write_text(text)
+    n = ilfd.mismatch_netlist(str(src), str(dst), seed)
+    out, cell = {}, None
+    for line in dst.read_text().splitlines():
+        if line.startswith(".subckt"):
+            cell = line.split()[1]
+        m = re.search(r"delvtrand=(\S+)", line)
+        if m:
+            out[(cell, line.split()[0])] = float(m.group(1))
+    assert n == len(out)
+    return out, dst.read_text()
+
+
+def test_draws_are_keyed_by_seed_cell_and_instance(tmp_path):
+    before, text = drawn(CELLS, tmp_path)
+    assert len(before) == 4 and "$ a comment" in text and "Cw n1 0 {cwire}" in text
+    # each line's draw is cp seeds' rule for (seed, cell, instance name)
+    for (cell, inst), v in before.items():
+        assert v == round(cp_seeds.line_draw(3, cell, inst), 5)
+    # the same instance name in another cell is another draw, and so is another seed
+    assert before[("hutil_ilfd", "Nsp1a")] != before[("hutil_vco", "Nsp1a")]
+    assert drawn(CELLS, tmp_path, seed=4)[0] != before
+
+
+def test_adding_a_line_leaves_every_other_lines_draw_unchanged(tmp_path):
+    before, _ = drawn(CELLS, tmp_path)
+    lines = CELLS.splitlines()
+    edited = "\n".join(lines[:2] + ["Nnew x en vss vss nmos_slvt l=20n nfin=2"]
+                       + list(reversed(lines[2:6])) + lines[6:]) + "\n"
+    after, _ = drawn(edited, tmp_path)
+    assert set(after) == set(before) | {("hutil_ilfd", "Nnew")}
+    assert all(after[k] == before[k] for k in before)
+
+
+@pytest.mark.parametrize("bad", ["drawn", "twice", "outside", "no_nfin", "none"])
+def test_draws_refuse_lines_they_cannot_key(tmp_path, bad):
+    text = {"drawn": CELLS.replace("nfin=1 ", "nfin=1 delvtrand=0.01 "),
+            "twice": CELLS.replace("Ninj ", "Nin1a "),
+            "outside": CELLS + "Nx a b c d nmos_slvt l=20n nfin=1\n",
+            "no_nfin": CELLS.replace("Ninj n1 inj n2 vss nmos_slvt l=20n nfin=1",
+                                     "Ninj n1 inj n2 vss nmos_slvt l=20n"),
+            "none": ".subckt hutil_ilfd a\nr1 a 0 1k\n.ends hutil_ilfd\n"}[bad]
+    with pytest.raises(ilfd.hb.BenchError):
+        drawn(text, tmp_path)
