@@ -1,13 +1,18 @@
 """Divider bench: the tracking divider's lock margin on every selectable band, under mismatch.
 
-CI draws seed 1 (CI_SEED), the worst die of `make ilfd-sweep` (seeds 1 to 5, every corner and
-temperature, the three-line injection switch): least margin 6.14 % at ff, -40 C, VCTRL 0.585 V,
-band 28, against 6.60 to 6.97 % least on seeds 2 to 5 (the sweep's four-period settle; 6.80 % on
-seed 1 with the present three-period settle, clean-clone CI run of 5c78b43).
+The stimulus and loads are benches/ilfd_scan.sp (the VCO alone: band frequencies and its VCTRL
+law) and benches/ilfd_plan.sp (a window end's run), filled here. Each push is held P_HOLD = 10
+divider periods and judged by the divider's phase against the VCO's: a divider 1 % beyond a
+10 % lock edge slips half a VCO cycle within it (see P_HOLD).
 
-Cost: 49 CPU-minutes of ngspice for the six runs of tt, ss and ff at both temperatures in the
-clean-clone CI run of 5c78b43 (241 to 287 s a run at ss, 329 to 655 s at tt, 609 to 820 s at ff,
-the lo deck at tt, -40 C stopped at 7 ps, 68 ns in, and ran again); 48 to 59 a seed on the sweep.
+CI draws seed 1 (CI_SEED). The draws are new: each transistor line's from (seed, cell, instance
+name) by cp_seeds.line_draw, where they ran one stream over the lines in file order before, so
+seed 1 is another die than the recorded sweep's, and its ranking (seed 1 the worst: least
+margin 6.14 % at ff, -40 C, VCTRL 0.585 V, band 28, against 6.60 to 6.97 % on seeds 2 to 5) is
+the former draws' and the former two-period hold's. `make ilfd-sweep` (seeds 1 to 5) must be
+run again on these draws to rank the dies and choose CI's.
+
+Cost: @COST@
 """
 import json
 import os
@@ -323,15 +328,25 @@ class Pwl:
         return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in self.pts) + ")"
 
 
-def head(net, title):
-    return [f"* {title}", f".include {hb.env('SIGNOFF_HEADER')}", f".include {net}",
-            kit_inverter(), "Vdd vdd 0 {vdd}",
-            "Ven ein 0 pwl(0 {vdd} 23.7p {vdd} 43.9p 0)", f"Xen ein vdd 0 en {INV}"]
+SCAN_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ilfd_scan.sp")
+PLAN_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ilfd_plan.sp")
 
 
-def tail(tstop, dat, vecs, tmax=TMAX):
-    return [".options method=trap", ".control", f"tran 1p {tstop:.7g} 0 {tmax:.3g} uic",
-            f"wrdata {dat} {vecs}", hb.end_marker().strip(), ".endc", ".end", ""]
+def fill(path, **fields):
+    """The deck template at path with each @NAME@ replaced; a field left unfilled fails."""
+    text = open(path).read()
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise hb.BenchError(f"{path}: fields {left} not filled")
+    return text
+
+
+def deck_fields(net, title, tstop, data, tmax):
+    return dict(TITLE=title, HEADER=hb.env("SIGNOFF_HEADER"), NETLIST=net,
+                KIT=kit_inverter().rstrip("\n"), TSTOP=f"{tstop:.7g}", TMAX=f"{tmax:.3g}",
+                DATA=data)
 
 
 def bit_inputs(codes_at, name, vdd):
@@ -367,13 +382,9 @@ def scan_deck(c, net, bands, law_band, name):
         vc.at(t + 0.01e-9, v)
         segs.append(("law", law_band, v, t + 0.12e-9, t + T))
         t += T
-    d = head(net, f"ilfd scan, bands {bands[0]}..{bands[-1]}") + bit_inputs(codes, "b", vdd)
-    d += [f"Xb{k} bi{k} vdd 0 b{k} {INV}" for k in range(5)]
-    d += [f"Vc vcs 0 {vc.text()}", "Rc vcs vc 100",
-          "Xv vdd 0 en vc b0 b1 b2 b3 b4 vout vbp vbn hutil_vco",
-          "Cwo vout 0 {cwire}", "Cwp vbp 0 {cwire}", "Cwn vbn 0 {cwire}", "Cwe en 0 {cwire}"]
-    d += [f"Cwb{k} b{k} 0 {{cwire}}" for k in range(5)]
-    return "\n".join(d + tail(t, f"{name}.dat", "v(vout)")), segs
+    return fill(SCAN_DECK, **deck_fields(net, f"ilfd scan, bands {bands[0]}..{bands[-1]}", t,
+                                         f"{name}.dat", TMAX),
+                BITS="\n".join(bit_inputs(codes, "b", vdd)), VCTRL=vc.text()), segs
 
 
 def law_levels(vdd):
@@ -469,23 +480,11 @@ class Plan:
 
     def deck(self, net, tmax=TMAX):
         vdd = self.vdd
-        d = head(net, f"ilfd window end {self.vw:.3f} V")
-        d += bit_inputs(self.vco_codes, "bv", vdd) + bit_inputs(self.div_codes, "bd", vdd)
-        d += [f"Xv{k} bvi{k} vdd 0 bv{k} {INV}" for k in range(5)]        # injecting VCO's bits
-        d += [f"Xd{k} bdi{k} vdd 0 bd{k} {INV}" for k in range(5)]        # replica's and divider's
-        d += [f"Vcv vcvs 0 {self.vc.text()}", "Rcv vcvs vcv 100",
-              f"Vcr vcrs 0 {self.vw:.4f}", "Rcr vcrs vcr 100",
-              "Xv vdd 0 en vcv bv0 bv1 bv2 bv3 bv4 vout vbpv vbnv hutil_vco",
-              "Xr vdd 0 en vcr bd0 bd1 bd2 bd3 bd4 rout vbp vbn hutil_vco",
-              "Xd vdd 0 en vout vbp vbn bd0 bd1 bd2 bd3 bd4 dout hutil_ilfd",
-              f"Xrst ein vdd 0 rstn {INV}",
-              "Xm vdd 0 rstn dout 0 0 0 vdd 0 fb hutil_mmd",
-              "Xo vdd 0 dout ck hutil_outbuf",
-              "Rl ck pi {rscale*50}", "Cp1 ck 0 {cscale*50f}", "Cp2 pi 0 {cscale*50f}", "Cr pi 0 10f"]
-        d += [f"Cw{n} {n} 0 {{cwire}}" for n in ("vout", "dout", "vbp", "vbn", "vbpv", "vbnv",
-                                                 "rout", "fb", "ck", "en", "rstn")
-              + tuple(f"b{s}{k}" for s in "vd" for k in range(5))]
-        return "\n".join(d + tail(self.t_end, "wave.dat", "v(vout) v(dout) v(rout)", tmax))
+        return fill(PLAN_DECK, **deck_fields(net, f"ilfd window end {self.vw:.3f} V", self.t_end,
+                                             "wave.dat", tmax),
+                    BITS="\n".join(bit_inputs(self.vco_codes, "bv", vdd)
+                                   + bit_inputs(self.div_codes, "bd", vdd)),
+                    VCTRL=self.vc.text(), VW=f"{self.vw:.4f}")
 
 
 def run_plan(plan, net, name, folder):

@@ -1,8 +1,13 @@
 """Free-running ratio of the tracking divider, f_ilfd / (f_vco/2) with injection off, at tt.
 
-Cost: 17 CPU-seconds, 9 s of wall time with its two ngspice runs side by side.
+The deck is benches/ilfd_ratio.sp, filled here. Each point is judged against the lock range at its
+own VCTRL, converted as the loop model converts it (lock_range, bounds).
+
+Cost: 17 CPU-seconds, 9 s of wall time with its two ngspice runs side by side; 25 CPU-seconds one
+run at a time on a loaded machine (development run on 0aa8530).
 """
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -31,11 +36,7 @@ STEPS_PER_CYCLE = 50
 JOBS = int(os.environ.get("HUTIL_JOBS", "2"))   # ngspice runs side by side
 FOLDER = os.path.join(hb.ROOT, "build", "ilfd_ratio")
 
-HEADER = f"""* tt
-.include {hb.PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd={VDD} rscale=1.0 cscale=1.0 cwire=1.5e-16
-"""
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ilfd_ratio.sp")
 
 
 def name(band, vctrl):
@@ -43,32 +44,20 @@ def name(band, vctrl):
 
 
 def deck(band, vctrl, tstep, tstop, dat):
-    inv = "INVx2_ASAP7_75t_R"
-    d = [f"* hutil_ilfd free-running ratio, band {band}, vctrl {vctrl:.3f}", HEADER]
-    d += [f".include {os.path.join(hb.ROOT, 'spice', c + '.sp')}"
-          for c in ("hutil_vco", "hutil_ilfd", "hutil_outbuf")]
-    d += [vco.kit_driver(inv),
-          "vdd vdd 0 {vdd}",
-          "ven ein 0 pwl(0 {vdd} 50p {vdd} 65p 0)",
-          f"Xen ein vdd 0 en {inv}",
-          "vinj iin 0 {vdd}",                 # inj low: injection off
-          f"Xinj iin vdd 0 inj {inv}"]
-    for k in range(5):
-        d.append(f"vbi{k} bi{k} 0 {0 if (band >> k) & 1 else '{vdd}'}")
-        d.append(f"Xb{k} bi{k} vdd 0 b{k} {inv}")
-    d += [f"vc vctrl 0 {vctrl:.4f}",
-          "Xvco vdd 0 en vctrl b0 b1 b2 b3 b4 out vbp vbn hutil_vco",
-          "cwbp vbp 0 {cwire}", "cwbn vbn 0 {cwire}", "cwo out 0 {cwire}", "cwd div 0 {cwire}",
-          "cwe en 0 {cwire}", "cwi inj 0 {cwire}"] + [f"cwb{k} b{k} 0 {{cwire}}" for k in range(5)] + [
-          "Nld 0 out 0 0 nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07",   # the divider's injection gates (three 1-fin lines)
-          "Xdiv vdd 0 en inj vbp vbn b0 b1 b2 b3 b4 div hutil_ilfd",
-          "Xob vdd 0 div clk hutil_outbuf",
-          "cl1 clk 0 50f", "rl clk root 50", "cl2 root 0 50f", "cl3 root 0 10f",
-          ".options method=trap rshunt=1e12", ".control",
-          f"tran {tstep:.2e} {tstop:.4e} 0 {tstep:.2e} uic",
-          f"wrdata {dat} v(out) v(div)",
-          hb.end_marker().strip(), ".endc", ".end", ""]
-    return "\n".join(d)
+    """benches/ilfd_ratio.sp filled for one point; a field left unfilled fails."""
+    fields = dict(BAND=band, VCTRL_TEXT=f"{vctrl:.3f}", VCTRL=f"{vctrl:.4f}", VDD=VDD,
+                  MODELS=f"{hb.PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm",
+                  SPICE=os.path.join(hb.ROOT, "spice"),
+                  KIT=vco.kit_driver("INVx2_ASAP7_75t_R").rstrip("\n"),
+                  TSTEP=f"{tstep:.2e}", TSTOP=f"{tstop:.4e}", DATA=dat,
+                  **{f"BI{k}": 0 if (band >> k) & 1 else "{vdd}" for k in range(5)})
+    text = open(DECK).read()
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise hb.BenchError(f"{DECK}: fields {left} not filled")
+    return text
 
 
 def ratio(t, v_vco, v_div, vdd=VDD, t_from=T_SKIP):
