@@ -12,7 +12,12 @@ margin 6.14 % at ff, -40 C, VCTRL 0.585 V, band 28, against 6.60 to 6.97 % on se
 the former draws' and the former two-period hold's. `make ilfd-sweep` (seeds 1 to 5) must be
 run again on these draws to rank the dies and choose CI's.
 
-Cost: @COST@
+Cost: at tt 653 s (-40 C) and 501 s (125 C) of ngspice CPU, 19 CPU-minutes, one ngspice run at a
+time (HUTIL_JOBS=1) on a machine busy with other work (`signoff sim ... ilfd --corner tt` on
+0aa8530, seed 1 on the keyed draws). The two-period hold's runs took 655 and 329 s (clean-clone CI
+run of 5c78b43, the -40 C lo deck run twice after a stop at 7 ps), 49 CPU-minutes for the six runs
+of tt, ss and ff and 48 to 59 a seed on the sweep. The ten-period holds add 16 divider periods a
+band to the 13 of the rest of a band's plan (125 C: +52 % CPU); ss and ff not yet run with them.
 """
 import json
 import os
@@ -285,8 +290,8 @@ def mismatch_netlist(src, dst, seed, sigma=SIGMA):
                 raise hb.BenchError(f"{src}: {cell} has two lines named {instance}")
             seen.add(instance.lower())
             body, sep, comment = line.partition("$")
-            line = (f"{body.rstrip()} delvtrand={cp_seeds.line_draw(seed, cell, instance, sigma):.5f}"
-                    + (f" ${comment}" if sep else ""))
+            dv = cp_seeds.line_draw(seed, cell, instance, sigma)
+            line = f"{body.rstrip()} delvtrand={dv:.5f}" + (f" ${comment}" if sep else "")
             n += 1
         elif head.startswith("n"):
             raise hb.BenchError(f"{src}: device line {line.split()[0]} without nfin: no draw")

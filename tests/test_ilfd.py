@@ -121,7 +121,7 @@ def test_garbled_input_fails(bad):
         ilfd.chirp_edge(ev, ed, f0, T_A, T_END, 1)
 
 
-# ---------------------------------------------------------------- a push's hold: phase against the VCO
+# ---------------------------------------------------------------- a push's hold: phase vs the VCO's
 
 def hold_trains(theta, d=0.08, f=F0, t_end=6e-9):
     """A VCO at f (1 + d) from 0 to t_end, and a divider's rising edges whose phase against it is

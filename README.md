@@ -61,8 +61,8 @@ figures; what is not met or not built yet is listed in signoff/pending.
 | adjacent-band overlap, bands serving 4.0 to 7.2 GHz | 65 % least (-40 C), 50 % least (125 C) | bench vco, transistors |
 | Kvco/f at mid-window, per band | 0.56 to 0.66 /V (-40 C), 0.54 to 0.64 /V (125 C) | bench vco, transistors |
 | supply pushing d ln f/d vdd at mid-window (bands 0, 16, 31); fixed-band drift -40 to 125 C | +0.56 to +0.93 /V (-40 C), +0.22 to +0.67 /V (125 C); 18.7 and 21.8 % (not met: R20, signoff/pending) | bench vco, transistors |
-| divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1, the worst die of five) | 7.8 % least (-40 C), 7.9 % least (125 C); 6.8 % least at ff | bench ilfd, transistors |
-| divider lock margin over five dies (seeds 1 to 5), every corner and temperature | 6.14 % least (seed 1, ff, -40 C), every band relocked; design target 10 % not met (signoff/pending) | `make ilfd-sweep` on the three-line switch |
+| divider lock margin, every selectable band, both window ends, 25 mV mismatch (seed 1) | 9.0 % least (-40 C), 8.7 % least (125 C) at tt on the keyed draws and ten-period holds; before, on the former draws and two-period hold, 7.8 and 7.9 % at tt, 6.8 % at ff | bench ilfd, transistors |
+| divider lock margin over five dies (seeds 1 to 5), every corner and temperature | 6.14 % least (seed 1, ff, -40 C), every band relocked; design target 10 % not met (signoff/pending); on the former draws and hold, to be run again on the keyed draws | `make ilfd-sweep` on the three-line switch |
 | bias start-up under 25 mV per transistor line, seeds 1 to 16 at -40 and 125 C; restart of a clamped bias | 0 of 32 dies failed; 0 of 2 restarts failed | bench model (transistors, hutil_bias alone) |
 | bias restart after a slow collapse (vbp held 100 ns, vbn free), the same dies | 0 of 32 failed; Iref back within 82.3 ns at tt (ss 128.6 ns: over the 100 ns target, signoff/pending; ff 48.6) | bench model's bias seeds, development runs on the mended bias |
 | comparator offset under 25 mV per transistor line, seeds 1 to 8 at -40 and 125 C (worst) | 4.87 mV (ss 5.37, ff 5.12); decision at 1 mV in 168 ps | bench cmp (transistors), development runs |

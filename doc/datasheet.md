@@ -777,13 +777,16 @@ bench's vco_curve.csv, which bench loop also reads for its preset.
 ### Tracking divider (bench ilfd)
 
 The bench runs every band that the band search can select at the corner and temperature, at both
-window ends (VCTRL 0.15 V and vdd - 0.15 V), with 25 mV sigma threshold offsets (delvtrand) on
-every transistor line of the cells' netlist, drawn in file order from one seed: in CI seed 1, the
-worst die of the recorded sweep below (6.14 % least, against 6.60 to 6.97 % on seeds 2 to 5), and
-ILFD_SEED in `make ilfd-sweep`, since signoff's seed reaches only rows with samples. A
-subcircuit's draws are shared by its instances, so the two VCOs below match device for device, as
-do the MMD's flip-flops. The real VCO injects the divider through its buffer, and the divider is
-loaded by the running MMD (M = 8) and the output buffer with its clock-tree load.
+window ends (VCTRL 0.15 V and vdd - 0.15 V), with 25 mV sigma threshold offsets (delvtrand) on every
+transistor line of the cells' netlist, each line's draw from (seed, cell, instance name) by the rule
+of cp seeds (`cp_seeds.line_draw`), so that adding, removing or moving a line leaves every other
+line's draw unchanged: in CI seed 1, and ILFD_SEED in `make ilfd-sweep`, since signoff's seed
+reaches only rows with samples. Seed 1 was the worst die of the recorded sweep below (6.14 % least,
+against 6.60 to 6.97 % on seeds 2 to 5) on the former draws, one stream over the lines in file
+order; on the keyed draws each seed is another die, and the sweep must be run again to rank them and
+choose CI's. A subcircuit's draws are shared by its instances, so the two VCOs below match device
+for device, as do the MMD's flip-flops. The real VCO injects the divider through its buffer, and the
+divider is loaded by the running MMD (M = 8) and the output buffer with its clock-tree load.
 
 The divider's starvers hang on the VCO's vbp and vbn, so a VCO pushed by its VCTRL would carry
 the divider's tuning with it. The divider therefore takes vbp and vbn from a second, identical
@@ -798,25 +801,38 @@ the rails. A scan of the injecting VCO alone gives each candidate band's mid-win
 one band's law f(VCTRL), taken as the same on every band, since the V-to-I sets the current and
 the band only the capacitance.
 
-Selectable bands are those whose mid-window f_vco lies in 4.0 to 7.2 GHz, and each outer
-neighbour whose distance to the range's end is within one count of the search (62.5 MHz of
-f_vco) of its inner neighbour's. In one run per window end each band is switched in from a band
-about half the set away, with the band bits of both VCOs and the divider switched together
-through kit inverters. It has relocked when the two divider periods after a three-period settle
-hold two VCO edges each and the last drifts under 2 %; otherwise a 20 ns run of that band alone
-decides (the row's time). Then f_vco is ramped to +(5 % + 3 %), aimed at 10.5 %, and held, then
-through f0 to -(5 % + 3 %) and held; ramps and holds are floored at 0.35 and 0.45 ns, since the
-VCO's own bias lags a faster VCTRL. The bands of lowest and highest code are then chirped outward
-to their lock edges, or to the VCO's reach.
+Selectable bands are those whose mid-window f_vco lies in 4.0 to 7.2 GHz, and each outer neighbour
+whose distance to the range's end is within one count of the search (62.5 MHz of f_vco) of its inner
+neighbour's. In one run per window end each band is switched in from a band about half the set away,
+with the band bits of both VCOs and the divider switched together through kit inverters. It has
+relocked when the two divider periods after a three-period settle hold two VCO edges each and the
+last drifts under 2 %; otherwise a 20 ns run of that band alone decides (the row's time). Then f_vco
+is ramped to +(5 % + 3 %), aimed at 10.5 %, and held ten divider periods, then through f0 to -(5 % +
+3 %) and held ten periods; ramps and holds are floored at 0.35 and 0.45 ns, since the VCO's own bias
+lags a faster VCTRL. The bands of lowest and highest code are then chirped outward to their lock
+edges, or to the VCO's reach.
 
-For each divider period of a push, D is f_vco's detuning from f0 in the push's direction and d
-the divider's drift against f_vco / 2. A divider described by its phase, with a locking term
-bounded by E, has d >= D - E in every period, so the lock edge E is at least D - d whether the
-divider holds or not. A side's figure is the greatest D - max(d, 0) over its periods: the held
-push when the divider holds, else about the detuning where it was lost; a divider that stops
-reads 0. The 3 % guard covers the drift of a divider still settling in its hold and a push short
-of its aim, so a divider whose edge lies within about 3 % beyond 5 % can read under 5: a false
-failure, never a false pass. margin_pct is the smaller side, one line per band and window end.
+A push's figure is D, f_vco's detuning from f0 over its hold in the push's direction, when the
+divider holds its phase against the VCO's over the hold: the VCO's cycle count at each divider
+edge, less two a divider period, moves by less than half a VCO cycle (where the divider's next
+edge is late at the hold's end, the phase lost by then counts). A slip or a stop reads 0. Inside
+its lock range a divider's phase settles to a point within a quarter cycle of zero detuning's and
+never moves half a cycle; beyond it the phase slips, and by Adler's law a divider 1 % beyond a
+10 % edge moves half a cycle in 9.4 periods from its lock point (0.5 % beyond: 14), so a held push
+shows the edge within about 1 % of D, inside the 3 % guard; a divider drifting more slowly reads
+held. The two-period hold this replaces credited D less the last period's drift, and so read a
+phase still settling near the edge as lost margin (R55). margin_pct is the smaller side, one
+line per band and window end.
+
+The chirps read the lock edge. For each divider period D is f_vco's detuning from f0 in the
+chirp's direction and d the divider's drift against f_vco / 2; a divider described by its phase,
+with a locking term bounded by E, has d >= D - E in every period, so the edge E is at least
+D - d whether the divider holds or not, and the chirp reads the greatest D - max(d, 0). It reads
+0 only where the divider stopped: no edge for three of its median periods (over its last eight).
+The former stop test, no edge within 1.5 of its last period, read a divider running on out of
+lock with uneven periods as stopped and lost the edge passed before (seed 3's down chirps at the
+upper window end at tt and ff, -40 C in the sweep below: periods of 0.33 and 0.23 ns, then 0.64 ns
+without an edge).
 
 The time step is 7 ps (trap; 5 ps at ff), which every step takes; against 5 ps (development decks at tt,
 25 C) f0 moves by 0.35 % at most and each side's figure by 0.16 %. ngspice 45 sometimes stops
@@ -835,6 +851,17 @@ ns in, and ran again at 5 ps. The ngspice CPU of each run is the bench's own `# 
 machine running every other bench beside it (49 CPU-minutes in all). Seed 1 reads 6.80 % least here
 (ff, -40 C, band 22) against 6.14 % (band 28) in the recorded sweep's four-period settle: the settle
 moves where each push starts in the divider's phase.
+
+That run, the table below it and the sweep's are of the former bench: the two-period hold, the
+former stop test and the draws in file order. The present bench at tt (`signoff sim
+signoff/hutil.toml ilfd --corner tt` on 0aa8530, seed 1 on the keyed draws, so another die than the
+tables'): divider_margin 8.99 % least at -40 C (band 4, VCTRL 0.55 V, the down push) and 8.71 % at
+125 C (band 9, 0.55 V, the up push, which held where it landed, short of its 10.5 % aim); every push
+held, its phase moving at most 0.05 VCO cycle over the hold; relock failures 0 at both. Chirps at
+-40 C: down -16.12 % (band 14, 0.15 V) and -10.25 % (band 14, 0.55 V, whose down push held 10.16 %,
+0.09 % inside that edge), up held to the VCO's reach (+47.16 %, +19.77 %); at 125 C: down -27.13 and
+-29.79 % (band 11), up held to +38.20 and +14.90 % (band 3). ngspice CPU 653 and 501 s, one run at a
+time. ss and ff were not run on this revision, nor the sweep on the keyed draws.
 
 <!-- ilfd-ci table begin -->
 Generated by `python3 benches/ilfd.py table build/signoff/hutil --ci` on the clean-clone CI run of 5c78b43 (bench ilfd, transistors, seed 1). margin_pct per band: the smaller side; chirps: the lock edge, or the VCO's reach where the divider still held.
@@ -892,21 +919,25 @@ Generated by `python3 benches/ilfd.py table build/ilfd_sweep` from `make ilfd-sw
 Bands under 5 %: none.
 <!-- ilfd-sweep table end -->
 
-The free-running ratio f_ilfd / (f_vco / 2) is read with injection off and nominal devices
-(`make ilfd-ratio`, part of `make test`): the VCO and the divider share one DC VCTRL and band
-code, the VCO's output carries a dummy of the divider's injection gate, and the divider drives
-the output buffer into the clock-tree load. Its four points are band 4 (3.6 GHz out at tt) at
-both window ends and bands 0 and 31 at mid-window. It reads 0.988 to 1.017 at tt (the clean-clone
-CI run of 5c78b43; 0.993 to 1.027 on the 8-fin switch), and 0.976 to 1.032 over the six corner and
-temperature runs (development runs of the same four decks at tt, ss and ff, -40 and 125 C, on
-d34dfc6); band 0 at mid-window reads highest (+0.6 to +3.2 %), where the divider's injection
-dummies are the largest share of the node load, and band 4 at ss, -40 C lowest (-2.4 %) (plan
-+-2 %: not met, signoff/pending). The check fails when a ratio leaves the divider's lock range
-(0.759 to 1.347 since the injection switch became three lines; 0.67 to 1.48 before), which
-catches the planted full-width divider (1.58 to 1.72 in the same CI run; 1.64 to 1.71 on the
-three-line switch, a patched copy). Under 25 mV sigma threshold offsets on every
-transistor of both cells (five seeds, tt, band 16, development runs), the ratio's sigma is 3.5 %
-at VCTRL 0.15 V and 2.3 % at 0.55 V.
+The free-running ratio f_ilfd / (f_vco / 2) is read with injection off and nominal devices (`make
+ilfd-ratio`, part of `make test`): the VCO and the divider share one DC VCTRL and band code, the
+VCO's output carries a dummy of the divider's injection gate, and the divider drives the output
+buffer into the clock-tree load. Its four points are band 4 (3.6 GHz out at tt) at both window ends
+and bands 0 and 31 at mid-window. It reads 0.988 to 1.017 at tt (the clean-clone CI run of 5c78b43;
+0.993 to 1.027 on the 8-fin switch), and 0.976 to 1.032 over the six corner and temperature runs
+(development runs of the same four decks at tt, ss and ff, -40 and 125 C, on d34dfc6); band 0 at
+mid-window reads highest (+0.6 to +3.2 %), where the divider's injection dummies are the largest
+share of the node load, and band 4 at ss, -40 C lowest (-2.4 %) (plan +-2 %: not met,
+signoff/pending). The check fails when a ratio leaves the lock range at its own VCTRL, converted as
+the loop model converts it (the model locks while low <= 1/ratio - 1 <= high, so ratio in [1/(1 +
+high), 1/(1 + low)]): 0.733 to 1.305 at 0.15 V, 0.840 to 1.169 at mid-window and 0.868 to 1.114 at
+0.55 V, from the chirps of bench ilfd's plan on band 16 at tt, 25 C, nominal devices (development
+run on the cells of 0aa8530: down edges -24.2, -15.5 and -11.4 %, every up chirp held to the VCO's
+reach, +35.0, +17.6 and +13.7 %; free-running ratio 0.989, 0.988, 0.987). Before, every point was
+judged against 0.759 to 1.347, one plus the low end's edges (R53). It catches the planted full-width
+divider (1.566 to 1.709 in a patched copy of 46ab927; 1.58 to 1.72 in the clean-clone CI run of
+5c78b43). Under 25 mV sigma threshold offsets on every transistor of both cells (five seeds, tt,
+band 16, development runs), the ratio's sigma is 3.5 % at VCTRL 0.15 V and 2.3 % at 0.55 V.
 
 ### Multi-modulus divider (bench mmd)
 
