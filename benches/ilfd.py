@@ -302,6 +302,54 @@ def mismatch_netlist(src, dst, seed, sigma=SIGMA):
     return n
 
 
+# hutil_mmd's clock input as the divider's output sees it: the inverter on its clk pin, the clock
+# driver that inverter drives, and the wire loads of the two nets between them. The whole MMD's
+# 389 transistor lines cost 1.5 times the rest of a plan's deck (1782 circuit equations against
+# 801; the deck ran 2.0 times faster without them); its flops, latches and gates lie behind the
+# driver, four inverting stages from the divider's ring. Against the whole MMD, the divider's
+# phase against the VCO's moved by 0.013 VCO cycle at most with the clock input alone and 0.009
+# with no MMD, as much as a 6.9 ps in place of the 7 ps step moved it (0.008; tt, -40 C, seed 1,
+# the lower window end's first 12 ns).
+MMD_INPUT = ("Xck1", "Nnck", "Npck", "cw1", "cw2")
+MMD_INPUT_NETS = {"ckb", "ck"}
+
+
+def mmd_clock_input(text):
+    """hutil_mmd's clock input (MMD_INPUT), cut with its draws from the drawn netlist text, as
+    `.subckt hutil_mmd_clock_input vdd vss clk`. Fails when hutil_mmd, one of the lines, or a draw
+    is missing, or when a line reaches a net beyond its supply pins, clk and ckb/ck."""
+    m = re.search(r"^\.subckt\s+hutil_mmd\s+(.*?)$(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        raise hb.BenchError("hutil_mmd not found in the drawn netlist")
+    ports = m.group(1).split()
+    if len(ports) < 4:
+        raise hb.BenchError(f"hutil_mmd's ports {ports}: no clk pin")
+    vdd, vss, clk = ports[0], ports[1], ports[3]
+    lines = {ln.split()[0]: ln for ln in m.group(2).splitlines() if ln.split()}
+    allowed = {vdd.lower(), vss.lower(), clk.lower()} | MMD_INPUT_NETS
+    out = []
+    for name in MMD_INPUT:
+        ln = lines.get(name)
+        if ln is None:
+            raise hb.BenchError(f"hutil_mmd has no line {name} (its clock input)")
+        tok = ln.split("$")[0].split()
+        if name[0].lower() == "n":
+            nets = tok[1:5]
+            if not any(t.lower().startswith("delvtrand=") for t in tok):
+                raise hb.BenchError(f"hutil_mmd's {name} carries no draw")
+        elif name[0].lower() == "x":
+            nets = [t for t in tok[1:-1] if "=" not in t]
+        else:
+            nets = tok[1:3]
+        if not {n.lower() for n in nets} <= allowed:
+            raise hb.BenchError(f"hutil_mmd's {name} reaches {nets}, beyond its clock input")
+        out.append(ln)
+    if not any(clk.lower() in [t.lower() for t in ln.split("$")[0].split()[1:]] for ln in out):
+        raise hb.BenchError("no line of hutil_mmd's clock input is on its clk pin")
+    return "\n".join([f".subckt hutil_mmd_clock_input {vdd} {vss} {clk}"] + out
+                     + [".ends hutil_mmd_clock_input"])
+
+
 def kit_inverter():
     """The kit's inverter from its unextracted netlist (ports A VDD VSS Y), renamed for the OSDI
     models: it drives en, the band bits and the ramped bank gate."""
@@ -439,7 +487,7 @@ class Plan:
         for b in seq:
             P = period[b]
             code, v0, v_up, v_dn = pushes[b]
-            rec = {"band": b, "vco_code": code}
+            rec = {"band": b, "vco_code": code, "switch": t}
             self.vc.at(t, self.vc.pts[-1][1])
             self.vc.at(t + EDGE, v0)
             self.vco_codes.append((t, code))
@@ -447,8 +495,9 @@ class Plan:
             t += (P_SETTLE * P if relock_wait is None else relock_wait) + P_RELOCK * P
             rec["relock"] = (t - P_RELOCK * P, t)
             if relock_wait is not None:           # the row's relock time alone, no pushes
-                self.bands.append(rec)
                 t += P
+                rec["end"] = t
+                self.bands.append(rec)
                 continue
             ramp, hold = max(P_RAMP * P, T_MIN_RAMP), max(P_HOLD * P, T_MIN_HOLD)
             through = max(P_THROUGH * P, 2 * T_MIN_RAMP)
@@ -480,6 +529,7 @@ class Plan:
             self.vc.at(t, self.vc.pts[-1][1])
             self.vc.at(t + P_RET * P, v0)
             t += P_RET * P
+            rec["end"] = t
             self.bands.append(rec)
         self.t_end = t + max(0.1e-9, 0.5 * max(period[b] for b in seq))
 
@@ -489,7 +539,74 @@ class Plan:
                                              "wave.dat", tmax),
                     BITS="\n".join(bit_inputs(self.vco_codes, "bv", vdd)
                                    + bit_inputs(self.div_codes, "bd", vdd)),
-                    VCTRL=self.vc.text(), VW=f"{self.vw:.4f}")
+                    VCTRL=self.vc.text(), VW=f"{self.vw:.4f}",
+                    MMD_INPUT=mmd_clock_input(open(net).read()))
+
+
+PHASES = ("start", "settle", "relock", "ramps", "holds", "chirps", "transits", "end")
+
+
+def phases(bands, t_end):
+    """Simulated time of a plan by phase, in seconds: the start band before the first switch, the
+    settle after each switch, the relock windows, the pushes' ramps to their holds (the up ramp,
+    and the through ramp's half past f0), the holds, the chirps, the transits (the through ramp's
+    first half, the ramp back from a chirp and the return to f0), and the end after the last
+    band. Fails when the bands' times are missing or out of order."""
+    out = dict.fromkeys(PHASES, 0.0)
+    t = 0.0
+    for r in bands:
+        try:
+            s, (a, b), e = r["switch"], r["relock"], r["end"]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError("a band without its switch, relock window or end")
+        marks = [t, s, a, b] + ([r["up"], r["up_hold"], r["up_end"], r["down"], r["down_hold"],
+                                 r["down_end"]] if "up" in r else []) + [e]
+        if any(not np.isfinite(x) for x in marks) or np.any(np.diff(marks) < 0):
+            raise MeasureError(f"band {r.get('band')}: times out of order")
+        out["start" if t == 0.0 else "transits"] += s - t
+        out["settle"] += a - s
+        out["relock"] += b - a
+        if "up" in r:
+            chirp = (r["chirp"][2] - (r["up_end"] if r["chirp"][0] > 0 else r["down_end"])
+                     if r.get("chirp") else 0.0)
+            out["ramps"] += (r["up_hold"] - r["up"]) + (r["down_hold"] - r["down"])
+            out["holds"] += (r["up_end"] - r["up_hold"]) + (r["down_end"] - r["down_hold"])
+            out["chirps"] += chirp
+        t = e
+    if not bands or t_end < t:
+        raise MeasureError("no bands, or the plan ends before its last band")
+    out["end"] = t_end - t
+    spans = sum(r["end"] - r["switch"] for r in bands)
+    out["transits"] += spans - sum(out[k] for k in ("settle", "relock", "ramps", "holds",
+                                                    "chirps"))
+    return out
+
+
+COST_LINES = {"points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)",
+              "seconds": r"Transient analysis time = ([-+.0-9eE]+)"}
+
+
+def deck_cost(log):
+    """A plan deck's transient cost from the lines `rusage tranpoints traniter trantime` prints:
+    time points, Newton iterations and CPU seconds. A missing or garbled line fails."""
+    out = {}
+    for k, pat in COST_LINES.items():
+        m = re.findall(pat, log)
+        if len(m) != 1:
+            raise MeasureError(f"the deck's log has {len(m)} lines for {k}, not one")
+        out[k] = float(m[0])
+    if out["points"] < 1 or out["iterations"] < out["points"] or out["seconds"] < 0:
+        raise MeasureError("garbled transient cost: fewer iterations than time points")
+    return out
+
+
+def cost_note(name, plan, cost, tmax):
+    """The log's line on where a deck's time went."""
+    ph = phases(plan.bands, plan.t_end)
+    return (f"# {name}: {plan.t_end * 1e9:.1f} ns simulated (" + ", ".join(
+        f"{k} {v * 1e9:.1f}" for k, v in ph.items()) + f" ns); {cost['points']:.0f} time points "
+        f"at a {tmax * 1e12:.1f} ps maximum step, {cost['iterations'] / cost['points']:.1f} Newton "
+        f"iterations each; {cost['seconds']:.0f} s of ngspice CPU")
 
 
 def run_plan(plan, net, name, folder):
@@ -498,7 +615,8 @@ def run_plan(plan, net, name, folder):
     Returns the edges of the injecting VCO, the divider and the replica."""
     for tmax in plan.steps:
         try:
-            hb.run(plan.deck(net, tmax), name, folder)
+            log = hb.run(plan.deck(net, tmax), name, folder)
+            print(cost_note(name, plan, deck_cost(log), tmax), flush=True)
             break
         except hb.BenchError:
             path = os.path.join(folder, f"{name}.log")
@@ -506,9 +624,12 @@ def run_plan(plan, net, name, folder):
             at = re.search(r"Timestep too small; time = (\S+),", log)
             if at is None or tmax == plan.steps[-1]:
                 raise
+            spent = re.findall(COST_LINES["seconds"], log)
             print(f"# {name}: ngspice stopped, timestep too small at "
                   f"{float(at.group(1)) * 1e9:.3f} ns with a "
-                  f"{tmax * 1e12:.1f} ps maximum step; run again", flush=True)
+                  f"{tmax * 1e12:.1f} ps maximum step"
+                  + (f" after {float(spent[0]):.0f} s of CPU" if len(spent) == 1 else "")
+                  + "; run again", flush=True)
     t, vs = hb.read_wrdata(os.path.join(folder, "wave.dat"), 3)
     return [crossings(t, v, plan.vdd / 2, "rise") for v in vs]
 

@@ -2,8 +2,8 @@
 * Filled by benches/ilfd.py (a window end's plan). The injecting VCO (Xv) on its own band code
 * and a VCTRL stepped and ramped through each band's relock, pushes, chirps and return; a replica
 * VCO (Xr) on the divider's code at the window end's VCTRL, whose starvers' gate lines bias the
-* divider as in hutil_top; the divider (Xd) injected by Xv, driving the MMD and the output buffer
-* into the clock tree's load.
+* divider as in hutil_top; the divider (Xd) injected by Xv, driving the MMD's clock input and the
+* output buffer into the clock tree's load.
 .include @HEADER@
 .include @NETLIST@
 @KIT@
@@ -32,9 +32,12 @@ Rcr vcrs vcr 100
 Xv vdd 0 en vcv bv0 bv1 bv2 bv3 bv4 vout vbpv vbnv hutil_vco
 Xr vdd 0 en vcr bd0 bd1 bd2 bd3 bd4 rout vbp vbn hutil_vco
 Xd vdd 0 en vout vbp vbn bd0 bd1 bd2 bd3 bd4 dout hutil_ilfd
-* the MMD on the divider's output (a load as in hutil_top), modulus pins at 8, released with en
-Xrst ein vdd 0 rstn INVx2_ASAP7_75t_R
-Xm vdd 0 rstn dout 0 0 0 vdd 0 fb hutil_mmd
+* the MMD's load on the divider's output, as in hutil_top: its clock input, cut from the drawn
+* hutil_mmd with the lines' draws (the inverter Xck1 on its clk pin, the clock driver Nnck/Npck
+* that it drives, and the wire loads of ckb and ck). The rest of the MMD lies behind that driver,
+* four inverting stages from the divider's ring, and is not simulated (see benches/ilfd.py)
+@MMD_INPUT@
+Xm vdd 0 dout hutil_mmd_clock_input
 * the output buffer into the clock tree: 50 ohm, 2 x 50 fF pi to a 10 fF root buffer input
 Xo vdd 0 dout ck hutil_outbuf
 Rl ck pi {rscale*50}
@@ -49,10 +52,8 @@ Cwvbn vbn 0 {cwire}
 Cwvbpv vbpv 0 {cwire}
 Cwvbnv vbnv 0 {cwire}
 Cwrout rout 0 {cwire}
-Cwfb fb 0 {cwire}
 Cwck ck 0 {cwire}
 Cwen en 0 {cwire}
-Cwrstn rstn 0 {cwire}
 Cwbv0 bv0 0 {cwire}
 Cwbv1 bv1 0 {cwire}
 Cwbv2 bv2 0 {cwire}
@@ -67,6 +68,7 @@ Cwbd4 bd4 0 {cwire}
 .control
 tran 1p @TSTOP@ 0 @TMAX@ uic
 wrdata @DATA@ v(vout) v(dout) v(rout)
+rusage tranpoints traniter trantime
 echo HUTIL_END
 .endc
 .end

@@ -446,3 +446,95 @@ def test_draws_refuse_lines_they_cannot_key(tmp_path, bad):
             "none": ".subckt hutil_ilfd a\nr1 a 0 1k\n.ends hutil_ilfd\n"}[bad]
     with pytest.raises(ilfd.hb.BenchError):
         drawn(text, tmp_path)
+
+
+MMD = """.subckt hutil_mmd_inv2 vdd vss a y
+Nn1 y a vss vss nmos_rvt l=20n nfin=2 delvtrand=0.01108
+.ends hutil_mmd_inv2
+.subckt hutil_mmd vdd vss rst_n clk m0 m1 m2 m3 m4 out
+Xck1 vdd vss clk ckb hutil_mmd_inv2                $ 2 fins
+Nnck ck ckb vss vss nmos_rvt l=20n nfin=4 delvtrand=0.03577          $ 4 fins
+Npck ck ckb vdd vdd pmos_rvt l=20n nfin=4 delvtrand=0.02329
+Xsy1 vdd vss vdd ck rsb sy1 hutil_mmd_dffr
+cw1 ckb vss {cwire}
+cw2 ck vss {cwire}
+cw3 rst vss {cwire}
+.ends hutil_mmd
+"""
+
+
+def test_mmd_clock_input_is_cut_with_its_draws():
+    sub = ilfd.mmd_clock_input(MMD).splitlines()
+    assert sub[0] == ".subckt hutil_mmd_clock_input vdd vss clk"
+    assert sub[-1] == ".ends hutil_mmd_clock_input"
+    assert [x.split()[0] for x in sub[1:-1]] == ["Xck1", "Nnck", "Npck", "cw1", "cw2"]
+    assert "delvtrand=0.03577" in sub[2] and "delvtrand=0.02329" in sub[3]
+    assert not any("Xsy1" in x or "cw3" in x for x in sub)
+
+
+@pytest.mark.parametrize("bad", ["no_mmd", "no_line", "no_draw", "rewired", "off_clk"])
+def test_mmd_clock_input_refuses_what_it_cannot_cut(bad):
+    text = {"no_mmd": MMD.replace("hutil_mmd vdd", "hutil_mmx vdd"),
+            "no_line": MMD.replace("Npck ck", "Npck2 ck"),
+            "no_draw": MMD.replace(" delvtrand=0.03577", ""),
+            "rewired": MMD.replace("Nnck ck ckb vss", "Nnck ck rst vss"),
+            "off_clk": MMD.replace("Xck1 vdd vss clk ckb", "Xck1 vdd vss ck ckb")}[bad]
+    with pytest.raises(ilfd.hb.BenchError):
+        ilfd.mmd_clock_input(text)
+
+
+def small_plan(relock_wait=None):
+    bands = [4, 10, 5, 11]
+    return ilfd.Plan({"vdd": 0.7, "process": "tt", "temp": -40}, 0.15, bands, 11,
+                     {b: (b, 0.15, 0.25, 0.07) for b in bands},
+                     {b: 0.3e-9 + 0.01e-9 * b for b in bands}, 4, 11, relock_wait=relock_wait)
+
+
+def test_phases_of_a_plan_add_up_and_read_their_periods():
+    p = small_plan()
+    ph = ilfd.phases(p.bands, p.t_end)
+    assert set(ph) == set(ilfd.PHASES)
+    assert sum(ph.values()) == pytest.approx(p.t_end, rel=1e-12)
+    periods = sum(0.3e-9 + 0.01e-9 * b for b in (4, 10, 5, 11))
+    assert ph["start"] == pytest.approx(1e-9)
+    assert ph["holds"] == pytest.approx(2 * ilfd.P_HOLD * periods)
+    assert ph["settle"] == pytest.approx(ilfd.P_SETTLE * periods)
+    assert ph["relock"] == pytest.approx(ilfd.P_RELOCK * periods)
+    assert ph["chirps"] == pytest.approx(ilfd.P_CHIRP * (0.34e-9 + 0.41e-9))
+    assert min(ph.values()) > 0
+    long = small_plan(relock_wait=ilfd.RELOCK_LONG)
+    ph = ilfd.phases(long.bands, long.t_end)
+    assert ph["settle"] == pytest.approx(4 * ilfd.RELOCK_LONG) and ph["holds"] == 0
+
+
+def test_phases_refuse_garbled_plans():
+    p = small_plan()
+    swapped = [dict(r) for r in p.bands]
+    swapped[1]["up_hold"], swapped[1]["up_end"] = swapped[1]["up_end"], swapped[1]["up_hold"]
+    missing = [dict(r) for r in p.bands]
+    del missing[2]["switch"]
+    for bands, t_end in ((swapped, p.t_end), (missing, p.t_end), (p.bands, 1e-9), ([], 1.0)):
+        with pytest.raises(MeasureError):
+            ilfd.phases(bands, t_end)
+
+
+COST_LOG = """Transient iterations = 9367
+Transient timepoints = 1770
+Transient analysis time = 33.6584
+HUTIL_END
+"""
+
+
+def test_deck_cost_reads_rusage():
+    c = ilfd.deck_cost("stuff\n" + COST_LOG)
+    assert c == {"points": 1770, "iterations": 9367, "seconds": pytest.approx(33.6584)}
+    note = ilfd.cost_note("lo", small_plan(), c, 7e-12)
+    assert "1770 time points at a 7.0 ps maximum step, 5.3 Newton iterations each; 34 s" in note
+
+
+@pytest.mark.parametrize("log", ["", COST_LOG.replace("timepoints = 1770", "timepoints = x"),
+                                 COST_LOG + COST_LOG,
+                                 COST_LOG.replace("iterations = 9367", "iterations = 17")])
+def test_deck_cost_refuses_missing_or_garbled_lines(log):
+    with pytest.raises(MeasureError):
+        ilfd.deck_cost(log)
