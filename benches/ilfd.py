@@ -582,20 +582,21 @@ def phases(bands, t_end):
     return out
 
 
-COST_LINES = {"points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)",
-              "seconds": r"Transient analysis time = ([-+.0-9eE]+)"}
+# ngspice's "Transient analysis time" is wall time, which a loaded machine stretches: a deck's cost
+# is read as its time points and Newton iterations, each iteration one evaluation of every device
+COST_LINES = {"points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)"}
 
 
 def deck_cost(log):
-    """A plan deck's transient cost from the lines `rusage tranpoints traniter trantime` prints:
-    time points, Newton iterations and CPU seconds. A missing or garbled line fails."""
+    """A plan deck's transient cost from the lines `rusage tranpoints traniter` prints: time
+    points and Newton iterations. A missing or garbled line fails."""
     out = {}
     for k, pat in COST_LINES.items():
         m = re.findall(pat, log)
         if len(m) != 1:
             raise MeasureError(f"the deck's log has {len(m)} lines for {k}, not one")
         out[k] = float(m[0])
-    if out["points"] < 1 or out["iterations"] < out["points"] or out["seconds"] < 0:
+    if out["points"] < 1 or out["iterations"] < out["points"]:
         raise MeasureError("garbled transient cost: fewer iterations than time points")
     return out
 
@@ -606,7 +607,7 @@ def cost_note(name, plan, cost, tmax):
     return (f"# {name}: {plan.t_end * 1e9:.1f} ns simulated (" + ", ".join(
         f"{k} {v * 1e9:.1f}" for k, v in ph.items()) + f" ns); {cost['points']:.0f} time points "
         f"at a {tmax * 1e12:.1f} ps maximum step, {cost['iterations'] / cost['points']:.1f} Newton "
-        f"iterations each; {cost['seconds']:.0f} s of ngspice CPU")
+        f"iterations each")
 
 
 def run_plan(plan, net, name, folder):
@@ -624,12 +625,9 @@ def run_plan(plan, net, name, folder):
             at = re.search(r"Timestep too small; time = (\S+),", log)
             if at is None or tmax == plan.steps[-1]:
                 raise
-            spent = re.findall(COST_LINES["seconds"], log)
             print(f"# {name}: ngspice stopped, timestep too small at "
                   f"{float(at.group(1)) * 1e9:.3f} ns with a "
-                  f"{tmax * 1e12:.1f} ps maximum step"
-                  + (f" after {float(spent[0]):.0f} s of CPU" if len(spent) == 1 else "")
-                  + "; run again", flush=True)
+                  f"{tmax * 1e12:.1f} ps maximum step; run again", flush=True)
     t, vs = hb.read_wrdata(os.path.join(folder, "wave.dat"), 3)
     return [crossings(t, v, plan.vdd / 2, "rise") for v in vs]
 

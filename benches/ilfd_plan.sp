@@ -68,7 +68,7 @@ Cwbd4 bd4 0 {cwire}
 .control
 tran 1p @TSTOP@ 0 @TMAX@ uic
 wrdata @DATA@ v(vout) v(dout) v(rout)
-rusage tranpoints traniter trantime
+rusage tranpoints traniter
 echo HUTIL_END
 .endc
 .end

@@ -527,9 +527,9 @@ HUTIL_END
 
 def test_deck_cost_reads_rusage():
     c = ilfd.deck_cost("stuff\n" + COST_LOG)
-    assert c == {"points": 1770, "iterations": 9367, "seconds": pytest.approx(33.6584)}
+    assert c == {"points": 1770, "iterations": 9367}
     note = ilfd.cost_note("lo", small_plan(), c, 7e-12)
-    assert "1770 time points at a 7.0 ps maximum step, 5.3 Newton iterations each; 34 s" in note
+    assert note.endswith("1770 time points at a 7.0 ps maximum step, 5.3 Newton iterations each")
 
 
 @pytest.mark.parametrize("log", ["", COST_LOG.replace("timepoints = 1770", "timepoints = x"),
