@@ -12,12 +12,34 @@ margin 6.14 % at ff, -40 C, VCTRL 0.585 V, band 28, against 6.60 to 6.97 % on se
 the former draws' and the former two-period hold's. `make ilfd-sweep` (seeds 1 to 5) must be
 run again on these draws to rank the dies and choose CI's.
 
-Cost: at tt 653 s (-40 C) and 501 s (125 C) of ngspice CPU, 19 CPU-minutes, one ngspice run at a
-time (HUTIL_JOBS=1) on a machine busy with other work (`signoff sim ... ilfd --corner tt` on
-0aa8530, seed 1 on the keyed draws). The two-period hold's runs took 655 and 329 s (clean-clone CI
-run of 5c78b43, the -40 C lo deck run twice after a stop at 7 ps), 49 CPU-minutes for the six runs
-of tt, ss and ff and 48 to 59 a seed on the sweep. The ten-period holds add 16 divider periods a
-band to the 13 of the rest of a band's plan (125 C: +52 % CPU); ss and ff not yet run with them.
+Cost: 1834 s of ngspice CPU for the six runs, 31 CPU-minutes: tt 290 s (-40 C) and 195 s
+(125 C), ss 199 and 129 s, ff 580 and 441 s, one ngspice run at a time (HUTIL_JOBS=1) on a machine
+loaded to 9 to 12 on 8 cores (`signoff sim ... ilfd --corner tt|ss|ff`, seed 1, development runs
+on 3abdc38 and d294ce5, which differ in the log's cost line only). With the whole MMD as the
+divider's load the same runs took 653 and 501 s at tt (0aa8530) and 1305 s at ff, -40 C (c60bf5c);
+ss and ff, 125 C were not run so. The two-period hold's six runs took 49 CPU-minutes (clean-clone
+CI run of 5c78b43).
+
+Where it goes (each plan deck's log line): a deck's cost is its time points, its simulated time
+over the step cap, times 4.0 to 5.7 Newton iterations each, and every iteration evaluates every
+device; the MMD's 389 transistor lines were 60 % of that (MMD_INPUT). The holds are two thirds of
+the simulated time (ff, -40 C, lower window end: holds 176 of 261 ns, settle and relock 44, ramps
+and transits 36, chirps 4, the start 1; no operating point, uic). The caps sit near the fewest
+iterations a simulated ns: at tt, -40 C 5 ps cost 13 % more than 7 ps and 10 ps stopped; at ff,
+-40 C 4, 6 and 7 ps cost 16, 4 and over 100 % more than 5 ps (7 ps: 12.5 iterations a point, a
+stop 90 ns in); at ff, 125 C 7 ps cost 21 % less than 5 ps over a whole lower-end deck and ran
+through, once (development runs on these runs' decks; at tt on 0aa8530's, with the MMD).
+
+The stops ('timestep too small') name the nets that the kit inverters hold at a rail (en, bd0,
+bd1). With the kit's card copied with igcmod = 0 (no gate-to-channel current) a tt, -40 C deck at
+10 ps that stopped 1.3 ns in ran through (at ff, -40 C and 7 ps, in as many iterations as with
+it): the model's gate-current code sets the stops, and a smaller step only moves them; junction
+areas on the kit inverters did not.
+
+f0, read over the two-period relock window, limits margin_pct's repeatability to about 0.3 %:
+across the change of the MMD's load it moved by up to 0.32 % (tt, -40 C, band 7 at 0.15 V) and
+0.21 % (ff, -40 C), the pushes' figures with it (up to 0.28 and 0.18 %), while the replica's
+frequency over the whole band moved by 0.014 % at most.
 """
 import json
 import os

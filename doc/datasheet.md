@@ -785,8 +785,12 @@ reaches only rows with samples. Seed 1 was the worst die of the recorded sweep b
 against 6.60 to 6.97 % on seeds 2 to 5) on the former draws, one stream over the lines in file
 order; on the keyed draws each seed is another die, and the sweep must be run again to rank them and
 choose CI's. A subcircuit's draws are shared by its instances, so the two VCOs below match device
-for device, as do the MMD's flip-flops. The real VCO injects the divider through its buffer, and the
-divider is loaded by the running MMD (M = 8) and the output buffer with its clock-tree load.
+for device. The real VCO injects the divider through its buffer, and the divider is loaded by
+the MMD's clock input (its input inverter and the clock driver behind it, cut from the drawn
+hutil_mmd with their draws) and the output buffer with its clock-tree load. The rest of the MMD
+is not simulated there: against the whole running MMD (M = 8) the divider's phase moved by
+0.013 VCO cycle at most, as much as a 6.9 ps in place of the 7 ps step moved it (development
+run, tt, -40 C, the lower window end's first 12 ns), and the deck runs twice as fast.
 
 The divider's starvers hang on the VCO's vbp and vbn, so a VCO pushed by its VCTRL would carry
 the divider's tuning with it. The divider therefore takes vbp and vbn from a second, identical
