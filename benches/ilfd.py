@@ -25,10 +25,12 @@ over the step cap, times 4.0 to 5.7 Newton iterations each, and every iteration 
 device; the MMD's 389 transistor lines were 60 % of that (MMD_INPUT). The holds are two thirds of
 the simulated time (ff, -40 C, lower window end: holds 176 of 261 ns, settle and relock 44, ramps
 and transits 36, chirps 4, the start 1; no operating point, uic). The caps sit near the fewest
-iterations a simulated ns: at tt, -40 C 5 ps cost 13 % more than 7 ps and 10 ps stopped; at ff,
+iterations a simulated ns: at tt, -40 C 5 and 8 ps cost 13 and 9 % more than 7 ps and 10 ps
+stopped; at tt, 125 C 8 and 9 ps cost 8 and 15 % less, at ss, -40 C 4 and 3 % less; at ff,
 -40 C 4, 6 and 7 ps cost 16, 4 and over 100 % more than 5 ps (7 ps: 12.5 iterations a point, a
 stop 90 ns in); at ff, 125 C 7 ps cost 21 % less than 5 ps over a whole lower-end deck and ran
-through, once (development runs on these runs' decks; at tt on 0aa8530's, with the MMD).
+through, once (development runs over these runs' decks' first 30 ns, or a whole deck where
+said; tt, -40 C at 5 ps over the first 12 ns of 0aa8530's deck, with the MMD).
 
 The stops ('timestep too small') name the nets that the kit inverters hold at a rail (en, bd0,
 bd1). With the kit's card copied with igcmod = 0 (no gate-to-channel current) a tt, -40 C deck at
