@@ -1,13 +1,47 @@
 """Divider bench: the tracking divider's lock margin on every selectable band, under mismatch.
 
-CI draws seed 1 (CI_SEED), the worst die of `make ilfd-sweep` (seeds 1 to 5, every corner and
-temperature, the three-line injection switch): least margin 6.14 % at ff, -40 C, VCTRL 0.585 V,
-band 28, against 6.60 to 6.97 % least on seeds 2 to 5 (the sweep's four-period settle; 6.80 % on
-seed 1 with the present three-period settle, clean-clone CI run of 5c78b43).
+The stimulus and loads are benches/ilfd_scan.sp (the VCO alone: band frequencies and its VCTRL
+law) and benches/ilfd_plan.sp (a window end's run), filled here. Each push is held P_HOLD = 10
+divider periods and judged by the divider's phase against the VCO's: a divider 1 % beyond a
+10 % lock edge slips half a VCO cycle within it (see P_HOLD).
 
-Cost: 49 CPU-minutes of ngspice for the six runs of tt, ss and ff at both temperatures in the
-clean-clone CI run of 5c78b43 (241 to 287 s a run at ss, 329 to 655 s at tt, 609 to 820 s at ff,
-the lo deck at tt, -40 C stopped at 7 ps, 68 ns in, and ran again); 48 to 59 a seed on the sweep.
+CI draws seed 1 (CI_SEED). The draws are new: each transistor line's from (seed, cell, instance
+name) by cp_seeds.line_draw, where they ran one stream over the lines in file order before, so
+seed 1 is another die than the recorded sweep's, and its ranking (seed 1 the worst: least
+margin 6.14 % at ff, -40 C, VCTRL 0.585 V, band 28, against 6.60 to 6.97 % on seeds 2 to 5) is
+the former draws' and the former two-period hold's. `make ilfd-sweep` (seeds 1 to 5) must be
+run again on these draws to rank the dies and choose CI's.
+
+Cost: 1834 s of ngspice CPU for the six runs, 31 CPU-minutes: tt 290 s (-40 C) and 195 s
+(125 C), ss 199 and 129 s, ff 580 and 441 s, one ngspice run at a time (HUTIL_JOBS=1) on a machine
+loaded to 9 to 12 on 8 cores (`signoff sim ... ilfd --corner tt|ss|ff`, seed 1, development runs
+on 3abdc38 and d294ce5, which differ in the log's cost line only). With the whole MMD as the
+divider's load the same runs took 653 and 501 s at tt (0aa8530) and 1305 s at ff, -40 C (c60bf5c);
+ss and ff, 125 C were not run so. The two-period hold's six runs took 49 CPU-minutes (clean-clone
+CI run of 5c78b43).
+
+Where it goes (each plan deck's log line): a deck's cost is its time points, its simulated time
+over the step cap, times 4.0 to 5.7 Newton iterations each, and every iteration evaluates every
+device; the MMD's 389 transistor lines were 60 % of that (MMD_INPUT). The holds are two thirds of
+the simulated time (ff, -40 C, lower window end: holds 176 of 261 ns, settle and relock 44, ramps
+and transits 36, chirps 4, the start 1; no operating point, uic). The caps sit near the fewest
+iterations a simulated ns: at tt, -40 C 5 and 8 ps cost 13 and 9 % more than 7 ps and 10 ps
+stopped; at tt, 125 C 8 and 9 ps cost 8 and 15 % less, at ss, -40 C 4 and 3 % less; at ff,
+-40 C 4, 6 and 7 ps cost 16, 4 and over 100 % more than 5 ps (7 ps: 12.5 iterations a point, a
+stop 90 ns in); at ff, 125 C 7 ps cost 21 % less than 5 ps over a whole lower-end deck and ran
+through, once (development runs over these runs' decks' first 30 ns, or a whole deck where
+said; tt, -40 C at 5 ps over the first 12 ns of 0aa8530's deck, with the MMD).
+
+The stops ('timestep too small') name the nets that the kit inverters hold at a rail (en, bd0,
+bd1). With the kit's card copied with igcmod = 0 (no gate-to-channel current) a tt, -40 C deck at
+10 ps that stopped 1.3 ns in ran through (at ff, -40 C and 7 ps, in as many iterations as with
+it): the model's gate-current code sets the stops, and a smaller step only moves them; junction
+areas on the kit inverters did not.
+
+f0, read over the two-period relock window, limits margin_pct's repeatability to about 0.3 %:
+across the change of the MMD's load it moved by up to 0.32 % (tt, -40 C, band 7 at 0.15 V) and
+0.21 % (ff, -40 C), the pushes' figures with it (up to 0.28 and 0.18 %), while the replica's
+frequency over the whole band moved by 0.014 % at most.
 """
 import json
 import os
@@ -20,6 +54,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hutil_bench as hb  # noqa: E402
+import cp_seeds  # noqa: E402
 from measure import crossings, frequency, MeasureError  # noqa: E402
 
 SIGMA = 0.025               # V, threshold offset sigma on every transistor
@@ -35,7 +70,20 @@ P_SETTLE = 3.0              # divider periods after a band switch, before the re
                             # three-line switch meets the relock test 1.4 to 5.2 periods after the
                             # switch (CI's seed: 3.2 at most); a band later than the window's end
                             # gets the 20 ns run
-P_RELOCK, P_RAMP, P_HOLD, P_THROUGH, P_RET = 2.0, 1.25, 2.0, 2.5, 0.3   # divider periods
+P_RELOCK, P_RAMP, P_THROUGH, P_RET = 2.0, 1.25, 2.5, 0.3   # divider periods
+# A push's hold, in divider periods: lock is judged by the divider's phase against the VCO's over
+# it, and a phase that moves half a VCO cycle (SLIP) is a slip. Near its lock edge a divider's
+# phase moves as Adler's law has it, d(theta)/d(period) = 2 (delta - delta_L sin(2 pi theta)) in VCO
+# cycles, delta the detuning and delta_L the edge: from its lock point a divider 1 % of f beyond a
+# 10 % edge moves half a cycle in 9.4 periods (1.5 % beyond: 7.4; 0.5 %: 14), so over 10 periods
+# a held push proves the edge lies within about 1 % of the held detuning, inside the row's 3 %
+# guard; inside the edge the phase settles to a point within a quarter cycle of zero detuning's
+# and never moves half a cycle. The two-period hold it replaces read a phase still settling as
+# drift. It adds 16 divider periods a band to the 13 of settle, relock, pushes and return.
+P_HOLD = 10.0
+SLIP = 0.5                  # VCO cycles of the divider's phase that read as a slip
+STOP_GAP = 3.0              # a divider with no edge for this many of its median periods stopped
+                            # (see stopped())
 P_CHIRP = 4.0               # divider periods of an end band's chirp to its lock edge
 RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep too small"
 # at ff the decks stopped under 7 ps on every seed of the recorded sweep, some near their end: 5 ps
@@ -43,6 +91,7 @@ RETRY_STEPS = (TMAX, 5e-12, 6e-12)   # maximum steps tried in turn on "timestep 
 RETRY_STEPS_BY_PROCESS = {"ff": (5e-12, 6e-12, TMAX)}
 T_MIN_RAMP, T_MIN_HOLD = 0.35e-9, 0.45e-9  # floors: the VCO's own bias lags a faster VCTRL
 RELOCK_LONG = 20e-9         # the row's relock time, for a band not locked in the short window
+JOBS = int(os.environ.get("HUTIL_JOBS", "2"))   # ngspice runs side by side (the window ends)
 VC_MIN, VC_MAX = -0.6, 1.3  # VCTRL reach of the pushes
 F0_TT, ALPHA = 12.4e9, 0.143
 SPEED = {("tt", 25): 1.0, ("tt", -40): 1.05, ("tt", 125): 0.88, ("ss", -40): 0.62,
@@ -82,22 +131,69 @@ def windows(ev, ed, t0, t1):
 
 
 def stopped(ev, ed, t1):
-    """True when the divider has no rising edge within 1.5 of its last period before t1 while the
-    VCO runs to t1; the VCO's edges not reaching t1 is a cut waveform, not a verdict."""
+    """True when the divider has had no rising edge for STOP_GAP of its median period (over its
+    last eight periods before t1) while the VCO runs to t1; the VCO's edges not reaching t1 is a
+    cut waveform, not a verdict. A divider out of lock at a chirp's end runs on with uneven
+    periods (0.33 and 0.23 ns, then no edge for 0.64 ns on one die, whose next edge came later),
+    which its last period alone read as stopped; a gap of three median periods is beyond that
+    run-on (2.3 times the median of the two periods before it)."""
     ev, ed = _edges(ev, "VCO"), _edges(ed, "divider")
     if ev.size < 2 or ev[-1] < t1 - 2 * np.median(np.diff(ev[-8:])):
         raise MeasureError("the VCO's edges stop before the window's end: waveform cut short")
     e = ed[ed <= t1]
     if e.size < 2:
         return True
-    return t1 - e[-1] > 1.5 * (e[-1] - e[-2])
+    return t1 - e[-1] > STOP_GAP * float(np.median(np.diff(e[-9:])))
 
 
-def side_margin(ev, ed, f0, t0, t1, sign):
-    """A push's figure, in percent: the greatest D - max(d, 0) over the divider periods ending in
-    [t0, t1] (D: f_vco's detuning from f0 in the push's direction, sign +1 up, -1 down; d: the
-    divider's drift against f_vco/2 in that direction). 0 when the divider stopped. Also returns
-    D and d of the last period (the hold's)."""
+def divider_phase(ev, ed, t0, t1):
+    """The divider's phase against the VCO's at each divider edge in [t0, t1], in VCO cycles:
+    the VCO's cycle count at the edge less two a divider period (constant while locked, a step of
+    one per slip). Where the divider's next edge is late at t1 (stopped or slipping), the phase it
+    has lost by t1 is added as a last point."""
+    ev, ed = _edges(ev, "VCO"), _edges(ed, "divider")
+    e = ed[(ed >= t0) & (ed <= t1)]
+    if e.size < 3:
+        raise MeasureError(f"fewer than three divider edges in {t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns")
+    x = vco_cycles(ev, np.append(e, t1))
+    theta = x[:-1] - 2.0 * np.arange(e.size)
+    late = x[-1] - x[-2] - 2.0
+    return np.append(theta, theta[-1] + late) if late > 0 else theta
+
+
+def hold_margin(ev, ed, f0, th, t1, sign, slip=SLIP):
+    """A push's figure, in percent: D, f_vco's detuning from f0 over the hold [th, t1] in the
+    push's direction (sign +1 up, -1 down), when the divider holds its phase against the VCO's
+    over the hold (it moves less than slip VCO cycles); 0 when it slips or stops there. Also
+    returns D and the phase's span over the hold (VCO cycles). A phase moving less than half a
+    cycle reads held whether it settles or drifts on steadily: it has not passed the point where
+    lock is lost, and the hold's length bounds how near its edge a slowly drifting divider lies."""
+    if not (f0 > 0 and np.isfinite(f0)) or sign not in (1, -1) or not t1 > th:
+        raise MeasureError("bad reference frequency, direction or window")
+    n = vco_cycles(ev, [th, t1])
+    D = 100.0 * sign * ((n[1] - n[0]) / (t1 - th) / f0 - 1.0)
+    if stopped(ev, ed, t1):
+        return 0.0, float(D), float("nan")
+    theta = divider_phase(ev, ed, th, t1)
+    span = float(np.max(theta) - np.min(theta))
+    return (float(D) if span < slip else 0.0), float(D), span
+
+
+def hold_note(fig):
+    """The log's words for a push's figure (hold_margin's three values)."""
+    f, D, span = fig
+    if not np.isfinite(span):
+        return f"the divider stopped in the hold at {D:.2f} %"
+    return (f"held {D:.2f} %, phase span {span:.2f} VCO cycle" if span < SLIP else
+            f"slipped in the hold at {D:.2f} %, phase span {span:.2f} VCO cycle")
+
+
+def chirp_edge(ev, ed, f0, t0, t1, sign):
+    """A chirp's lock edge, in percent: the greatest D - max(d, 0) over the divider periods ending
+    in [t0, t1] (D: f_vco's detuning from f0 in the chirp's direction, sign +1 up, -1 down; d: the
+    divider's drift against f_vco/2 in that direction); past the edge a pulled divider's least
+    drift is its detuning beyond the edge, so its periods read near the edge too. 0 when the
+    divider stopped. Also returns D and d of the last period."""
     if not (f0 > 0 and np.isfinite(f0)) or sign not in (1, -1) or not t1 > t0:
         raise MeasureError("bad reference frequency, direction or window")
     a, b, n = windows(ev, ed, t0, t1)
@@ -194,20 +290,88 @@ def corner():
 
 
 def mismatch_netlist(src, dst, seed, sigma=SIGMA):
-    """Copy the cells' netlist with delvtrand = N(0, sigma) on every transistor line (one draw per
-    line, in file order, from seed). Returns the number of lines drawn."""
-    rng = np.random.RandomState(seed)
-    out, n = [], 0
+    """Copy the cells' netlist with delvtrand = N(0, sigma) on every transistor line, each line's
+    draw from (seed, the subcircuit it lies in, its instance name) by cp_seeds.line_draw, so that
+    adding, removing or moving a line leaves every other line's draw, and the die, unchanged. A
+    line in a subcircuit instanced several times (the MMD's gates) carries one draw for all its
+    instances. Returns the number of lines drawn; a line that can't be keyed fails."""
+    cell, seen, out, n = None, set(), [], 0
     for line in open(src).read().splitlines():
-        if re.match(r"^\s*N\S*\s.*\bnfin\s*=", line, re.I) and "delvtrand" not in line.lower():
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            if cell is not None or len(line.split()) < 2:
+                raise hb.BenchError(f"{src}: a .subckt inside {cell} or without a name")
+            cell, seen = line.split()[1], set()
+        elif head == ".ends":
+            cell = None
+        elif cp_seeds.TRANSISTOR.match(line):
+            instance = line.split()[0]
+            if cell is None:
+                raise hb.BenchError(f"{src}: transistor {instance} outside any subcircuit")
+            if "delvtrand" in line.lower():
+                raise hb.BenchError(f"{src}: {cell}'s {instance} already carries delvtrand")
+            if instance.lower() in seen:
+                raise hb.BenchError(f"{src}: {cell} has two lines named {instance}")
+            seen.add(instance.lower())
             body, sep, comment = line.partition("$")
-            line = f"{body.rstrip()} delvtrand={rng.normal(0.0, sigma):.5f}" + (f" ${comment}" if sep else "")
+            dv = cp_seeds.line_draw(seed, cell, instance, sigma)
+            line = f"{body.rstrip()} delvtrand={dv:.5f}" + (f" ${comment}" if sep else "")
             n += 1
+        elif head.startswith("n"):
+            raise hb.BenchError(f"{src}: device line {line.split()[0]} without nfin: no draw")
         out.append(line)
     if n == 0:
         raise hb.BenchError(f"no transistor found in {src}")
     open(dst, "w").write("\n".join(out) + "\n")
     return n
+
+
+# hutil_mmd's clock input as the divider's output sees it: the inverter on its clk pin, the clock
+# driver that inverter drives, and the wire loads of the two nets between them. The whole MMD's
+# 389 transistor lines cost 1.5 times the rest of a plan's deck (1782 circuit equations against
+# 801; the deck ran 2.0 times faster without them); its flops, latches and gates lie behind the
+# driver, four inverting stages from the divider's ring. Against the whole MMD, the divider's
+# phase against the VCO's moved by 0.013 VCO cycle at most with the clock input alone and 0.009
+# with no MMD, as much as a 6.9 ps in place of the 7 ps step moved it (0.008; tt, -40 C, seed 1,
+# the lower window end's first 12 ns).
+MMD_INPUT = ("Xck1", "Nnck", "Npck", "cw1", "cw2")
+MMD_INPUT_NETS = {"ckb", "ck"}
+
+
+def mmd_clock_input(text):
+    """hutil_mmd's clock input (MMD_INPUT), cut with its draws from the drawn netlist text, as
+    `.subckt hutil_mmd_clock_input vdd vss clk`. Fails when hutil_mmd, one of the lines, or a draw
+    is missing, or when a line reaches a net beyond its supply pins, clk and ckb/ck."""
+    m = re.search(r"^\.subckt\s+hutil_mmd\s+(.*?)$(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        raise hb.BenchError("hutil_mmd not found in the drawn netlist")
+    ports = m.group(1).split()
+    if len(ports) < 4:
+        raise hb.BenchError(f"hutil_mmd's ports {ports}: no clk pin")
+    vdd, vss, clk = ports[0], ports[1], ports[3]
+    lines = {ln.split()[0]: ln for ln in m.group(2).splitlines() if ln.split()}
+    allowed = {vdd.lower(), vss.lower(), clk.lower()} | MMD_INPUT_NETS
+    out = []
+    for name in MMD_INPUT:
+        ln = lines.get(name)
+        if ln is None:
+            raise hb.BenchError(f"hutil_mmd has no line {name} (its clock input)")
+        tok = ln.split("$")[0].split()
+        if name[0].lower() == "n":
+            nets = tok[1:5]
+            if not any(t.lower().startswith("delvtrand=") for t in tok):
+                raise hb.BenchError(f"hutil_mmd's {name} carries no draw")
+        elif name[0].lower() == "x":
+            nets = [t for t in tok[1:-1] if "=" not in t]
+        else:
+            nets = tok[1:3]
+        if not {n.lower() for n in nets} <= allowed:
+            raise hb.BenchError(f"hutil_mmd's {name} reaches {nets}, beyond its clock input")
+        out.append(ln)
+    if not any(clk.lower() in [t.lower() for t in ln.split("$")[0].split()[1:]] for ln in out):
+        raise hb.BenchError("no line of hutil_mmd's clock input is on its clk pin")
+    return "\n".join([f".subckt hutil_mmd_clock_input {vdd} {vss} {clk}"] + out
+                     + [".ends hutil_mmd_clock_input"])
 
 
 def kit_inverter():
@@ -241,15 +405,25 @@ class Pwl:
         return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in self.pts) + ")"
 
 
-def head(net, title):
-    return [f"* {title}", f".include {hb.env('SIGNOFF_HEADER')}", f".include {net}",
-            kit_inverter(), "Vdd vdd 0 {vdd}",
-            "Ven ein 0 pwl(0 {vdd} 23.7p {vdd} 43.9p 0)", f"Xen ein vdd 0 en {INV}"]
+SCAN_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ilfd_scan.sp")
+PLAN_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ilfd_plan.sp")
 
 
-def tail(tstop, dat, vecs, tmax=TMAX):
-    return [".options method=trap", ".control", f"tran 1p {tstop:.7g} 0 {tmax:.3g} uic",
-            f"wrdata {dat} {vecs}", hb.end_marker().strip(), ".endc", ".end", ""]
+def fill(path, **fields):
+    """The deck template at path with each @NAME@ replaced; a field left unfilled fails."""
+    text = open(path).read()
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise hb.BenchError(f"{path}: fields {left} not filled")
+    return text
+
+
+def deck_fields(net, title, tstop, data, tmax):
+    return dict(TITLE=title, HEADER=hb.env("SIGNOFF_HEADER"), NETLIST=net,
+                KIT=kit_inverter().rstrip("\n"), TSTOP=f"{tstop:.7g}", TMAX=f"{tmax:.3g}",
+                DATA=data)
 
 
 def bit_inputs(codes_at, name, vdd):
@@ -285,13 +459,9 @@ def scan_deck(c, net, bands, law_band, name):
         vc.at(t + 0.01e-9, v)
         segs.append(("law", law_band, v, t + 0.12e-9, t + T))
         t += T
-    d = head(net, f"ilfd scan, bands {bands[0]}..{bands[-1]}") + bit_inputs(codes, "b", vdd)
-    d += [f"Xb{k} bi{k} vdd 0 b{k} {INV}" for k in range(5)]
-    d += [f"Vc vcs 0 {vc.text()}", "Rc vcs vc 100",
-          "Xv vdd 0 en vc b0 b1 b2 b3 b4 vout vbp vbn hutil_vco",
-          "Cwo vout 0 {cwire}", "Cwp vbp 0 {cwire}", "Cwn vbn 0 {cwire}", "Cwe en 0 {cwire}"]
-    d += [f"Cwb{k} b{k} 0 {{cwire}}" for k in range(5)]
-    return "\n".join(d + tail(t, f"{name}.dat", "v(vout)")), segs
+    return fill(SCAN_DECK, **deck_fields(net, f"ilfd scan, bands {bands[0]}..{bands[-1]}", t,
+                                         f"{name}.dat", TMAX),
+                BITS="\n".join(bit_inputs(codes, "b", vdd)), VCTRL=vc.text()), segs
 
 
 def law_levels(vdd):
@@ -341,7 +511,7 @@ class Plan:
         for b in seq:
             P = period[b]
             code, v0, v_up, v_dn = pushes[b]
-            rec = {"band": b, "vco_code": code}
+            rec = {"band": b, "vco_code": code, "switch": t}
             self.vc.at(t, self.vc.pts[-1][1])
             self.vc.at(t + EDGE, v0)
             self.vco_codes.append((t, code))
@@ -349,14 +519,16 @@ class Plan:
             t += (P_SETTLE * P if relock_wait is None else relock_wait) + P_RELOCK * P
             rec["relock"] = (t - P_RELOCK * P, t)
             if relock_wait is not None:           # the row's relock time alone, no pushes
-                self.bands.append(rec)
                 t += P
+                rec["end"] = t
+                self.bands.append(rec)
                 continue
             ramp, hold = max(P_RAMP * P, T_MIN_RAMP), max(P_HOLD * P, T_MIN_HOLD)
             through = max(P_THROUGH * P, 2 * T_MIN_RAMP)
             rec["up"] = t
             self.vc.at(t, v0)
             self.vc.at(t + ramp, v_up)
+            rec["up_hold"] = t + ramp
             t += ramp + hold
             rec["up_end"] = t
             if b == chirp_up:
@@ -370,6 +542,7 @@ class Plan:
                 t += ramp
             self.vc.at(t + through, v_dn)
             rec["down"] = t + 0.5 * through
+            rec["down_hold"] = t + through
             t += through + hold
             rec["down_end"] = t
             if b == chirp_dn:
@@ -380,28 +553,85 @@ class Plan:
             self.vc.at(t, self.vc.pts[-1][1])
             self.vc.at(t + P_RET * P, v0)
             t += P_RET * P
+            rec["end"] = t
             self.bands.append(rec)
         self.t_end = t + max(0.1e-9, 0.5 * max(period[b] for b in seq))
 
     def deck(self, net, tmax=TMAX):
         vdd = self.vdd
-        d = head(net, f"ilfd window end {self.vw:.3f} V")
-        d += bit_inputs(self.vco_codes, "bv", vdd) + bit_inputs(self.div_codes, "bd", vdd)
-        d += [f"Xv{k} bvi{k} vdd 0 bv{k} {INV}" for k in range(5)]        # injecting VCO's bits
-        d += [f"Xd{k} bdi{k} vdd 0 bd{k} {INV}" for k in range(5)]        # replica's and divider's
-        d += [f"Vcv vcvs 0 {self.vc.text()}", "Rcv vcvs vcv 100",
-              f"Vcr vcrs 0 {self.vw:.4f}", "Rcr vcrs vcr 100",
-              "Xv vdd 0 en vcv bv0 bv1 bv2 bv3 bv4 vout vbpv vbnv hutil_vco",
-              "Xr vdd 0 en vcr bd0 bd1 bd2 bd3 bd4 rout vbp vbn hutil_vco",
-              "Xd vdd 0 en vout vbp vbn bd0 bd1 bd2 bd3 bd4 dout hutil_ilfd",
-              f"Xrst ein vdd 0 rstn {INV}",
-              "Xm vdd 0 rstn dout 0 0 0 vdd 0 fb hutil_mmd",
-              "Xo vdd 0 dout ck hutil_outbuf",
-              "Rl ck pi {rscale*50}", "Cp1 ck 0 {cscale*50f}", "Cp2 pi 0 {cscale*50f}", "Cr pi 0 10f"]
-        d += [f"Cw{n} {n} 0 {{cwire}}" for n in ("vout", "dout", "vbp", "vbn", "vbpv", "vbnv",
-                                                 "rout", "fb", "ck", "en", "rstn")
-              + tuple(f"b{s}{k}" for s in "vd" for k in range(5))]
-        return "\n".join(d + tail(self.t_end, "wave.dat", "v(vout) v(dout) v(rout)", tmax))
+        return fill(PLAN_DECK, **deck_fields(net, f"ilfd window end {self.vw:.3f} V", self.t_end,
+                                             "wave.dat", tmax),
+                    BITS="\n".join(bit_inputs(self.vco_codes, "bv", vdd)
+                                   + bit_inputs(self.div_codes, "bd", vdd)),
+                    VCTRL=self.vc.text(), VW=f"{self.vw:.4f}",
+                    MMD_INPUT=mmd_clock_input(open(net).read()))
+
+
+PHASES = ("start", "settle", "relock", "ramps", "holds", "chirps", "transits", "end")
+
+
+def phases(bands, t_end):
+    """Simulated time of a plan by phase, in seconds: the start band before the first switch, the
+    settle after each switch, the relock windows, the pushes' ramps to their holds (the up ramp,
+    and the through ramp's half past f0), the holds, the chirps, the transits (the through ramp's
+    first half, the ramp back from a chirp and the return to f0), and the end after the last
+    band. Fails when the bands' times are missing or out of order."""
+    out = dict.fromkeys(PHASES, 0.0)
+    t = 0.0
+    for r in bands:
+        try:
+            s, (a, b), e = r["switch"], r["relock"], r["end"]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError("a band without its switch, relock window or end")
+        marks = [t, s, a, b] + ([r["up"], r["up_hold"], r["up_end"], r["down"], r["down_hold"],
+                                 r["down_end"]] if "up" in r else []) + [e]
+        if any(not np.isfinite(x) for x in marks) or np.any(np.diff(marks) < 0):
+            raise MeasureError(f"band {r.get('band')}: times out of order")
+        out["start" if t == 0.0 else "transits"] += s - t
+        out["settle"] += a - s
+        out["relock"] += b - a
+        if "up" in r:
+            chirp = (r["chirp"][2] - (r["up_end"] if r["chirp"][0] > 0 else r["down_end"])
+                     if r.get("chirp") else 0.0)
+            out["ramps"] += (r["up_hold"] - r["up"]) + (r["down_hold"] - r["down"])
+            out["holds"] += (r["up_end"] - r["up_hold"]) + (r["down_end"] - r["down_hold"])
+            out["chirps"] += chirp
+        t = e
+    if not bands or t_end < t:
+        raise MeasureError("no bands, or the plan ends before its last band")
+    out["end"] = t_end - t
+    spans = sum(r["end"] - r["switch"] for r in bands)
+    out["transits"] += spans - sum(out[k] for k in ("settle", "relock", "ramps", "holds",
+                                                    "chirps"))
+    return out
+
+
+# ngspice's "Transient analysis time" is wall time, which a loaded machine stretches: a deck's cost
+# is read as its time points and Newton iterations, each iteration one evaluation of every device
+COST_LINES = {"points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)"}
+
+
+def deck_cost(log):
+    """A plan deck's transient cost from the lines `rusage tranpoints traniter` prints: time
+    points and Newton iterations. A missing or garbled line fails."""
+    out = {}
+    for k, pat in COST_LINES.items():
+        m = re.findall(pat, log)
+        if len(m) != 1:
+            raise MeasureError(f"the deck's log has {len(m)} lines for {k}, not one")
+        out[k] = float(m[0])
+    if out["points"] < 1 or out["iterations"] < out["points"]:
+        raise MeasureError("garbled transient cost: fewer iterations than time points")
+    return out
+
+
+def cost_note(name, plan, cost, tmax):
+    """The log's line on where a deck's time went."""
+    ph = phases(plan.bands, plan.t_end)
+    return (f"# {name}: {plan.t_end * 1e9:.1f} ns simulated (" + ", ".join(
+        f"{k} {v * 1e9:.1f}" for k, v in ph.items()) + f" ns); {cost['points']:.0f} time points "
+        f"at a {tmax * 1e12:.1f} ps maximum step, {cost['iterations'] / cost['points']:.1f} Newton "
+        f"iterations each")
 
 
 def run_plan(plan, net, name, folder):
@@ -410,7 +640,8 @@ def run_plan(plan, net, name, folder):
     Returns the edges of the injecting VCO, the divider and the replica."""
     for tmax in plan.steps:
         try:
-            hb.run(plan.deck(net, tmax), name, folder)
+            log = hb.run(plan.deck(net, tmax), name, folder)
+            print(cost_note(name, plan, deck_cost(log), tmax), flush=True)
             break
         except hb.BenchError:
             path = os.path.join(folder, f"{name}.log")
@@ -426,8 +657,8 @@ def run_plan(plan, net, name, folder):
 
 
 def judge(plan, ev, ed, er):
-    """Per band: relocked, f0 (the replica's f_vco in the relock window), each side's figure (and
-    its hold's D and drift), the chirp's figure."""
+    """Per band: relocked, f0 (the replica's f_vco in the relock window), each push's figure (and
+    its hold's D and the phase's span), the chirp's edge and whether the divider stopped in it."""
     out = []
     for r in plan.bands:
         ok = locked(ev, ed, *r["relock"])
@@ -435,12 +666,12 @@ def judge(plan, ev, ed, er):
         if "up" not in r:
             out.append(dict(band=r["band"], relocked=ok, f0=f0))
             continue
-        up = side_margin(ev, ed, f0, r["up"], r["up_end"], 1)
-        dn = side_margin(ev, ed, f0, r["down"], r["down_end"], -1)
+        up = hold_margin(ev, ed, f0, r["up_hold"], r["up_end"], 1)
+        dn = hold_margin(ev, ed, f0, r["down_hold"], r["down_end"], -1)
         ch = None
         if "chirp" in r:
             s, a, b = r["chirp"]
-            ch = (s, side_margin(ev, ed, f0, a, b, s))
+            ch = (s, chirp_edge(ev, ed, f0, a, b, s), stopped(ev, ed, b))
         out.append(dict(band=r["band"], relocked=ok, f0=f0, up=up, down=dn, chirp=ch))
     return out
 
@@ -543,7 +774,7 @@ def main():
             json.dump(plans[tag].bands, f, indent=0)
         return judge(plans[tag], *run_plan(plans[tag], net, tag, sub))
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         results = dict(zip(ends, pool.map(run_end, ends)))
     # a band not locked in the short window: alone, entered from the same band, for 20 ns
     redo = [(tag, r["band"]) for tag in ends for r in results[tag] if not r["relocked"]]
@@ -559,7 +790,7 @@ def main():
         sub = os.path.join(folder, name)
         return item, judge(plan, *run_plan(plan, net, name, sub))[0]["relocked"]
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         long_ok = dict(pool.map(run_long, redo))
     flags = []
     for tag, vw in ends.items():
@@ -571,17 +802,18 @@ def main():
             note = "" if r["relocked"] else (", relocked only in the 20 ns run" if ok else
                                              ", NOT relocked within 20 ns")
             print(f"# band {r['band']} vctrl {vw:.3f}: f0 {r['f0'] / 1e9:.3f} GHz{note}; "
-                  f"up {up[0]:.2f} % (hold D {up[1]:.2f} %, drift {up[2]:.3f} %), "
-                  f"down {dn[0]:.2f} % (hold D {dn[1]:.2f} %, drift {dn[2]:.3f} %)", flush=True)
+                  f"up {up[0]:.2f} % ({hold_note(up)}), down {dn[0]:.2f} % ({hold_note(dn)})",
+                  flush=True)
             for side, fig in (("up", up), ("down", dn)):
                 if fig[1] < 5.0 + GUARD:
                     print(f"# band {r['band']} vctrl {vw:.3f}: the {side} push held at "
                           f"{fig[1]:.2f} %, short of 5 % + guard")
             if r["chirp"]:
-                s, (e, d_end, drift) = r["chirp"]
-                held = abs(drift) < 1.0 and e >= d_end - 1.0
+                s, (e, d_end, drift), halted = r["chirp"]
+                held = not halted and abs(drift) < 1.0 and e >= d_end - 1.0
                 print(f"# band {r['band']} vctrl {vw:.3f}: chirped {'up' if s > 0 else 'down'}: "
-                      + (f"held to the chirp's end, {'+' if s > 0 else '-'}{d_end:.2f} % (the "
+                      + ("the divider stopped by the chirp's end (no edge read)" if halted else
+                         f"held to the chirp's end, {'+' if s > 0 else '-'}{d_end:.2f} % (the "
                          f"VCO's reach; the lock edge lies beyond)" if held else
                          f"lock edge {'+' if s > 0 else '-'}{e:.2f} %"))
             hb.emit("margin_pct", m)
