@@ -24,10 +24,11 @@ temperatures: the bias started, then a bench PMOS and NMOS, each driven through 
 clamp vbp to vdd and vbn to vss for CLAMP_NS with en high; the bias must have collapsed, must start
 again (su high) and, 300 ns after the clamps let go, must pass as a die does.
 
-Cost: 241 CPU-seconds at tt (34 runs at a 200 ps step, none stopped; about 1.5 times that at
-100 ps), 125 s of wall time two at a time on a loaded machine; on bench model's pool, beside its
-other runs. At ss and ff (development runs: 261 and 258 CPU-seconds) no run stopped at ss, and
-1 of 34 at ff stopped at 200 ps and went again at 100 ps.
+Cost: 440 CPU-seconds at tt in bench model's development run on branch cost-model (34 runs at a
+500 ps step, none stopped; 792 s at 200 ps in the run before it, on the same decks), on bench
+model's pool, two ngspice runs at a time on a shared machine. At ss and ff (development runs at
+200 ps, before the slow collapse was added: 261 and 258 CPU-seconds) no run stopped at ss, and 1 of
+34 at ff stopped at 200 ps and went again at 100 ps.
 """
 import os
 import re
@@ -47,10 +48,12 @@ T_EN = 1e-9                           # en's inverter input falls: en rises
 EDGE = 20e-12                         # source edges, before the kit inverters
 T_JUDGE = 300e-9                      # after en: the start-up must have ended
 T_MEAN = 5e-9                         # readings: means over this long, ending at the judging time
-STEP = 200e-12                        # maximum time step: against 100 ps (bench model's bias
-                                      # deck's), the 32 dies at tt read ra and vbp within 0.1 mV,
-                                      # the timer within 0.1 ns and Iref's return within 0.2 ns,
-                                      # at 0.7 of the cost; a run stopped on it goes again at half
+STEP = 500e-12                        # maximum time step: against 200 ps, the 32 dies at tt read
+                                      # ra, vbp and vbn within 0.1 mV, the timer within 0.1 ns and
+                                      # Iref's return within 0.33 ns (its reading's own grain is a
+                                      # step), at 0.56 of the cost; at 1 ns some dies stop on the
+                                      # step and the return moves 0.8 ns. A run stopped on it goes
+                                      # again at half
 IREF_BAND = (0.5, 1.5)                # ra over vdd/2 on a started die: the amplifier's offset
                                       # under the draws moves it 0.72 to 1.21; a dead bias reads 0
 SU_LOW = 0.1                          # su below this share of vdd: the switch's gate is off

@@ -4,16 +4,20 @@ A pump die is a drawn hutil_bias feeding a drawn hutil_cp, one die a deck: its c
 the logic's rule from transient ladders of codes, then UP and DN at mid-window at the code found.
 Standalone (python3 benches/cp_seeds.py [SEEDS], signoff's corner variables set) it prints a table.
 
-Cost: the pump's eight dies and the nominal die 574 CPU-seconds at tt (3.5 minutes on three
-threads, machine shared; 676 transistor lines a pump), 15.2 CPU-minutes at ff (-40 C), where five
-of the nine dies' second calibration deck stalls at a code's edge and runs again from its
-operating point under Gear's method at reltol 1e-4 (one of them from 0 V). pfd_seeds: 97 s of
-CPU at tt.
+Cost, in bench model's development runs on branch cost-model (two ngspice runs at a time, machine
+shared; 676 transistor lines a pump): the pump's eight dies and the nominal die 225 CPU-seconds at
+tt, 204 at ss and 240 at ff (-40 C), no calibration deck stalled; the comparators' offsets (bench
+cmp's offset deck) 165, 181 and 314 more. In the run before, at a 50 ps step, under the default
+chgtol and with the nominal die's operating point run once a die and round, the dies took 446 s at
+tt and 555 at ff, where five of nine second calibration decks stalled where two code bits flip at
+once and ran again tightened (one from 0 V). pfd_seeds: 21 s of CPU at tt.
 """
+import concurrent.futures
 import hashlib
 import os
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -26,8 +30,8 @@ import junctions  # noqa: E402
 SIGMA = 0.025                         # V, threshold offset sigma on every transistor line
 SEEDS = tuple(range(1, 9))
 DIE_CORNERS = ("tt", "ss", "ff")     # bench model runs the pump's dies at every corner: about
-                                      # 10 CPU-minutes at tt, 15 at ff (-40 C), where most dies'
-                                      # decks stall at a code's edge and run again tightened
+                                      # 4 CPU-minutes each, and 3 to 5 more for their comparators'
+                                      # offsets
 BLOCKS = ("hutil_cp", "hutil_pfd", "hutil_bias", "hutil_cmp")   # cells drawn by these benches
 INV2 = "INVx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15                  # the control window: 0.15 V .. vdd - 0.15 V
@@ -184,7 +188,9 @@ CAL_DWELL = 12e-9                     # each code held this long in the calibrat
                                       # settles within 0.5 mV (under 1/8 of a step at any code)
                                       # in under 10 ns at tt, within 2 mV in under 11 ns at ss
 CAL_READ = 1e-9                       # csense and cref read as the mean over a dwell's last ns
-CAL_STEP = 50e-12                     # maximum time step of the calibration deck
+CAL_STEP = 100e-12                    # maximum time step of the calibration deck: against 50 ps
+                                      # the nominal die's margins at tt within 0.01 mV, at 0.7 of
+                                      # the cost
 CALEN_AT = 0.5e-9                     # calen rises this long after the deck's start, from the pump
                                       # at rest (its balance closed), as the logic raises it
 CALEN_LEAD = 2e-9                     # and the codes' dwells begin this long after the start
@@ -241,8 +247,10 @@ def cal_deck(c, text, seed, codes, trim=CP_CODE, start=0.0):
           "cwr cref 0 {cwire}",
           # Gear's method: under the trapezoidal rule the static-level kit inverter's extracted
           # node (xhi.n_m0_d) stopped the run at calen's and the codes' edges on most drawn dies
-          # at ff, -40 C; the dwells' reads are quasi-static
-          ".options method=gear rshunt=1e10", ".control", "save csense cref",
+          # at ff, -40 C; the dwells' reads are quasi-static. chgtol 1e-16: at the default the
+          # same node still stopped it where two code bits flip at once (the nominal die and
+          # three of eight at tt), and the rerun tightened cost twice the deck
+          ".options method=gear chgtol=1e-16 rshunt=1e10", ".control", "save csense cref",
           f"tran 1p {t_stop:.4e} 0 {CAL_STEP:g}" + (" uic" if start > 0 else ""),
           "wrdata cal.dat v(csense) v(cref)",
           hb.end_marker().strip(), ".endc", ".end", ""]
@@ -372,15 +380,32 @@ def icp_r1_pct(up, dn, rscale):
 NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
+_OPS = {}                             # op deck text -> Future of its .nodeset lines
+_OPS_LOCK = threading.Lock()
+
+
 def op_nodesets(deck, name, folder):
     """.nodeset lines for every node from the operating point of deck (the nominal die's deck of
-    the same form): its control block replaced by an operating point and a print of every node."""
+    the same form): its control block replaced by an operating point and a print of every node.
+    Within one bench run an op deck of the same text is run once, and the dies that ask for it
+    again (the first calibration deck of every die, the second's first code, a code two dies
+    found) take its lines: at tt 28 operating points of the nominal die took 128 CPU-seconds."""
     op = re.sub(r"^\.control$.*?^\.endc$", f".control\nop\nprint all > {name}.op\n"
                 + hb.end_marker() + ".endc", deck, count=1, flags=re.M | re.S)
     if op == deck:
         raise SeedError(f"{name}: the deck has no control block to replace")
-    hb.run(op, name, folder)
-    return nodeset_lines(os.path.join(folder, f"{name}.op"))
+    with _OPS_LOCK:
+        job = _OPS.get(op)
+        first = job is None
+        if first:
+            job = _OPS[op] = concurrent.futures.Future()
+    if first:
+        try:
+            hb.run(op, name, folder)
+            job.set_result(nodeset_lines(os.path.join(folder, f"{name}.op")))
+        except BaseException as e:
+            job.set_exception(e)
+    return job.result()
 
 
 def nodeset_lines(path):
@@ -494,9 +519,11 @@ def die_margins(c, text, seed, folder, cmp_offset=NOMINAL_CMP_OFFSET):
     def measure_codes(codes):
         count[0] += 1
         sub = os.path.join(folder, f"cal{count[0]}")
+        # the nominal die's operating point at the first code: the deck's sources hold their
+        # first levels there, so that a one-code deck has the same one
         start = run_started(lambda st: cal_deck(c, text, seed, list(codes), start=st), "cal", sub,
                             None if seed is None else
-                            lambda st: cal_deck(c, text, None, list(codes), start=st))
+                            lambda st: cal_deck(c, text, None, [codes[0]], start=st))
         cs, cr = cal_reads(os.path.join(sub, "cal.dat"), len(codes), start + CALEN_LEAD)
         return list(cmp_margins(cs, cr, cmp_offset))
     return measure_codes

@@ -1,11 +1,18 @@
 """Model bench: HUTIL's blocks measured at one corner, then the C++ loop model on them.
 
-Cost: 44.8 CPU-minutes at tt and 22.1 at ss with the pump's eight dies and the balanced pump
-(development runs on a machine loaded to 7 to 13; 17 minutes of wall time at tt beside bench
-loop); ff not yet measured on it (its cp seeds 15.2 CPU-minutes standalone). The nine levels a
-band cost about 22 s more in the band decks at tt; paid for by 30 steps a VCO period (from 40),
-windows sized to a tighter guess, drift decks at three levels (from four, 32 s less) and the bias
-crossing read at ff alone (7 s less at tt and at ss). The model's every-channel sweep adds about 3 s.
+Cost (development runs on branch cost-model, two ngspice runs at a time on a machine shared with
+other runs): 22.8 CPU-minutes at tt (15 minutes of wall time), 15.3 at ss and 20.3 at ff. At tt
+the bias's 34 seed runs (tt alone) take 7.3 of them, the pump's nine dies 3.7 and their
+comparators' offsets (bench cmp's offset deck) 2.7, the two hold decks 3.0, the jitter estimate
+1.6, the VCO's bands and drift decks 1.7; at ff the comparators' offsets take 5.2 and the dies
+4.0. The run before on the same decks took 34.6 at tt and 24.4 at ff, every printed figure within
+0.05 % of it but the precharge switch's charge share (2.64e-5 to 2.67e-5 %): since then the
+bias seeds run at a 500 ps step (from 200), the calibration decks under chgtol 1e-16 from the start
+(four of nine dies stalled at tt and ran again tightened, one at ff from 0 V) at a 100 ps step
+(from 50), the nominal die's operating point once for each deck text (from once a die and round),
+the pump's currents in one sweep whose cases no longer start from gmin stepping (15 CPU-seconds at
+tt from 75), and the filter's hop at 50 ps (from 10; at 10 again where ngspice stops on it, as at
+ff). The model's every-channel sweep adds about 3 s.
 """
 import os
 import re
@@ -90,35 +97,99 @@ CP_SOURCE_SWITCHES = ("n.xcp.nsu_d", "n.xcp.nsuf_d", "n.xcp.nsd_d", "n.xcp.nsdf_
 CP_ALIVE = 1e-6                       # A: a source carrying less is off (the pump runs 44 uA and up)
 
 
-def cp_dc_deck(c, cal):
-    """UP and DN currents of hutil_cp against its output voltage: a nested DC sweep, out inside
-    and the case (cp_cases()) outside, with hutil_bias feeding the pump at calibration code cal
-    and every control through a kit inverter. At rest both sources flow into the dummy node,
-    where the balance holds UP equal to DN with dum at out: the currents are read in the
-    sources' dummy-side switches (normal and fast legs), and the leakage into out by its ammeter.
-    Each inverter's input is a step function of the case source, so that each sweep starts from
-    the last solution."""
-    vdd = c["vdd"]
+CP_RAMP = (0.3, 0.4, 0.44, 0.47, 0.49, 0.5, 0.51, 0.53, 0.56, 0.6, 0.7)
+# sweep points between two cases: the share of the way from a case's control levels to the next
+# case's at each, close about the kit inverters' switching point, so that each point starts
+# from a near solution
+
+
+def cp_sweep(vdd):
+    """The one DC sweep of the pump deck, by index s = 0, 1, ...: in each case of cp_cases(), in
+    order, out rises from 0.1 V to vdd - 0.1 V in CP_SWEEP_STEP (the recorded points); between
+    cases it falls back to 0.1 V and there the control inverters' inputs ramp through CP_RAMP to
+    the next case's levels. In a sweep nested over the cases, each case began with gmin
+    stepping from out at the top and new controls (64 of the deck's 75 CPU-seconds at tt).
+    Returns (out [(s, V)], {pin: [(s, inverter input V)]}, recorded s in order)."""
     lo, hi = 0.1, vdd - 0.1
+    n_out = int(np.floor((hi - lo) / CP_SWEEP_STEP + 1e-6)) + 1   # as ngspice's dc steps
+    outs = [lo + j * CP_SWEEP_STEP for j in range(n_out)]
     cases = cp_cases()
+
+    def inputs(case):
+        lv = {"fast": case[0], **trim_bits(case[1])}
+        return {p: 0.0 if lv[p] else vdd for p in ("fast", "trim0", "trim1", "trim2")}
+    out, ctl, rec, s = [], {p: [] for p in ("fast", "trim0", "trim1", "trim2")}, [], 0
+    for k, case in enumerate(cases):
+        now = inputs(case)
+        for p, v in now.items():
+            ctl[p].append((s, v))
+        for v in outs:
+            out.append((s, v))
+            rec.append(s)
+            s += 1
+        if k + 1 == len(cases):
+            for p, v in now.items():
+                ctl[p].append((s - 1, v))
+            break
+        for v in outs[-2::-1]:
+            out.append((s, v))
+            s += 1
+        nxt = inputs(cases[k + 1])
+        for p, v in now.items():
+            ctl[p].append((s - 1, v))
+        for f in CP_RAMP:
+            out.append((s, lo))
+            for p, v in now.items():
+                ctl[p].append((s, v + f * (nxt[p] - v)))
+            s += 1
+    return out, ctl, rec
+
+
+def _pwl_of_sweep(pts):
+    return "pwl(v(sw)," + ",".join(f"{s:d},{v:.4f}" for s, v in pts) + ")"
+
+
+def cp_dc_deck(c, cal):
+    """UP and DN currents of hutil_cp against its output voltage: one DC sweep (cp_sweep) through
+    the cases (cp_cases()) and, in each, out over the window and beyond, with hutil_bias feeding
+    the pump at calibration code cal and every control through a kit inverter. At rest both
+    sources flow into the dummy node, where the balance holds UP equal to DN with dum at out:
+    the currents are read in the sources' dummy-side switches (normal and fast legs), and the
+    leakage into out by its ammeter (vout, in series with the sweep's level)."""
+    out, ctl, _ = cp_sweep(c["vdd"])
     d = [f"* hutil_cp output currents, corner {c['name']}", hb.includes(), hb.kit_cells([INV2]),
-         "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}", "vcase case 0 0"]
+         "vip vdd_ip 0 {vdd}", "vdrv vdd 0 {vdd}", "vsw sw 0 0"]
     d += static_pins({"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **cal_levels(cal)})
-    for p in ["fast", "trim0", "trim1", "trim2"]:
-        pts = []
-        for k, (gear, code) in enumerate(cases):
-            lv = {"fast": gear, **trim_bits(code)}
-            v = 0 if lv[p] else vdd               # the inverter's input: the complement
-            pts += [f"{k - 0.3:g},{v:g}", f"{k + 0.3:g},{v:g}"]
-        d += [f"bs_{p} si_{p} 0 v=pwl(v(case),{','.join(pts)})", f"xs_{p} 0 vdd si_{p} {p} {INV2}"]
+    for p, pts in ctl.items():
+        # the inverter's input: the complement of the pin's level
+        d += [f"bs_{p} si_{p} 0 v={_pwl_of_sweep(pts)}", f"xs_{p} 0 vdd si_{p} {p} {INV2}"]
     d += [instance("Xbias", "hutil_bias", {"vdd": "vdd_ip", "vss": "0"}),
           instance("Xcp", "hutil_cp", {"vdd": "vdd_ip", "vss": "0", **CAL_SENSE}), *CAL_SENSE_LOADS,
-          "vout out 0 {vdd/2}", ".options rshunt=1e10", ".control",
-          "save i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
-          f"dc vout {lo:.4f} {hi:.4f} {CP_SWEEP_STEP} vcase 0 {len(cases) - 1} 1",
-          "wrdata cp_dc.dat i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
+          f"bout vo 0 v={_pwl_of_sweep(out)}", "vout out vo 0", ".options rshunt=1e10", ".control",
+          "save v(out) i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
+          f"dc vsw 0 {out[-1][0]} 1",
+          "wrdata cp_dc.dat v(out) i(vout) " + " ".join(f"@{x}[ids]" for x in CP_SOURCE_SWITCHES),
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
+
+
+def cp_dc_rows(data, vdd):
+    """The recorded points of the pump deck's sweep (cp_sweep) from its wrdata rows (the index,
+    then v(out), i(vout) and the four switches' currents, each as a pair), as cp_curves reads
+    them: out, then each current with out beside it, cases in order and out rising in each."""
+    a = _finite(data, "charge pump sweep")
+    out, _, rec = cp_sweep(vdd)
+    cols = 2 * (2 + len(CP_SOURCE_SWITCHES))
+    if a.ndim != 2 or a.shape != (len(out), cols):
+        raise ModelError(f"charge pump sweep has shape {a.shape}, {(len(out), cols)} expected")
+    if np.any(np.abs(a[:, 0::2] - np.arange(len(out))[:, None]) > 1e-6):
+        raise ModelError("charge pump sweep's index is not 0, 1, 2, ... on every row")
+    if np.any(np.abs(a[:, 1] - np.array([v for _, v in out])) > 1e-6):
+        raise ModelError("charge pump sweep's out does not follow its plan")
+    b = a[rec]
+    return np.column_stack([b[:, 1], b[:, 3]] +
+                           [x for j in range(2, 2 + len(CP_SOURCE_SWITCHES))
+                            for x in (b[:, 1], b[:, 2 * j + 1])])
 
 
 # ---------------------------------------------------------------- PFD reset pulse and charge
@@ -321,7 +392,11 @@ HOP_CYCLES = 10
 HOP_DN = 3.0e-9                       # DN's width each REF cycle: FB 3 ns early, the first cycles
                                       # of a 10 % hop down from the top of the window
 HOP_T0 = 1e-9                         # first DN edge at the source
-HOP_STEP = 10e-12
+HOP_STEPS = (50e-12, 10e-12)          # maximum time step, and again at the second if ngspice
+                                      # stops on the first: against 10 ps the zero's resistance
+                                      # within 0.03 ohm and the fast switch's within 0.05 % (tt),
+                                      # at 0.4 of the cost (at 25 ps the same as at 50); at ff a DN
+                                      # driver's extracted node stopped it at 50 ps
 
 
 def hop_times():
@@ -329,7 +404,7 @@ def hop_times():
     return HOP_T0, t_end
 
 
-def lpf_hop_deck(c, cal):
+def lpf_hop_deck(c, cal, step=HOP_STEPS[0]):
     """hutil_lpf in fast gear behind hutil_cp on hutil_bias, every filter node at the window's
     top, driven by a DN-heavy pulse train (DN high HOP_DN of each REF cycle, UP low) through kit
     inverters: the zero's resistance and the current of the R1 precharge switch, which is off."""
@@ -354,7 +429,7 @@ def lpf_hop_deck(c, cal):
           f".ic v(xlpf.n1)={v0:g} v(xlpf.m1)={v0:g} v(cpout)={v0:g} v(vctrl)={v0:g}",
           ".options method=trap rshunt=1e10", ".control",
           "save cpout xlpf.n1 @n.xlpf.nnsp1[ids] @n.xlpf.npsp1[ids]",
-          f"tran 1p {t_stop:.6e} 0 {HOP_STEP:g}",
+          f"tran 1p {t_stop:.6e} 0 {step:g}",
           "wrdata lpf_hop.dat v(cpout) v(xlpf.n1) @n.xlpf.nnsp1[ids] @n.xlpf.npsp1[ids]",
           hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
@@ -971,7 +1046,20 @@ def run_bias(c, tag, conditions, cal):
 
 
 def run_lpf_hop(c, fv, cal):
-    hb.run(lpf_hop_deck(c, cal), "lpf_hop")
+    """The filter's hop deck and its figures; at HOP_STEPS' second step if ngspice stops on the
+    first (on a kit inverter's extracted node)."""
+    for step in HOP_STEPS:
+        try:
+            hb.run(lpf_hop_deck(c, cal, step), "lpf_hop")
+            break
+        except hb.BenchError as e:
+            log = os.path.join(hb.run_dir(), "lpf_hop.log")
+            text = open(log, errors="replace").read() if os.path.isfile(log) else ""
+            if step == HOP_STEPS[-1] or "Timestep too small" not in text:
+                raise
+            os.replace(log, os.path.join(hb.run_dir(), "lpf_hop.stalled.log"))
+            print(f"note: lpf_hop: ngspice stopped on its step, run again at {HOP_STEPS[-1]:g} s "
+                  f"({e})", file=sys.stderr)
     t, (v_in, v_n1, i_n, i_p) = hb.read_wrdata(os.path.join(hb.run_dir(), "lpf_hop.dat"), 4)
     return lpf_hop_figures(t, v_in, v_n1, (i_n, i_p), fv["c1"], fv["r1a"], fv["r1b"],
                            *hop_times())
@@ -1091,7 +1179,8 @@ def characterise(c, pool):
     for j in jobs.values():
         j.result()
     out = {}
-    v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_cases(), vdd)
+    v_cp, cur = cp_curves(cp_dc_rows(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), vdd),
+                         cp_cases(), vdd)
     out["cp"] = (v_cp, cur)
     out["cal"], out["cal_saturated"] = cal, cal_saturated
     t, (ref, fb, up, dn, i_out) = hb.read_wrdata(os.path.join(folder, "pulse.dat"), 5)
@@ -1510,7 +1599,8 @@ def loop_agreement(c, band, levels, f_vco, trim, cal, n_int, frac, settle, tr, d
             r.result()
     build_model()
     vdd = c["vdd"]
-    v_cp, cur = cp_curves(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), cp_cases(), vdd)
+    v_cp, cur = cp_curves(cp_dc_rows(np.loadtxt(os.path.join(folder, "cp_dc.dat"), ndmin=2), vdd),
+                         cp_cases(), vdd)
     t, (ref, fb, up, dn, i_out) = hb.read_wrdata(os.path.join(folder, "pulse.dat"), 5)
     t_rst, q = pulse_figures(t, ref, fb, up, dn, i_out, vdd)
     # the switches' charge from the nominal pump's own currents, the die's currents after it

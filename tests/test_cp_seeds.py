@@ -347,3 +347,57 @@ def test_tightened_replaces_the_method_and_needs_one():
     assert cs.tightened(deck.replace("trap", "gear")) == out
     with pytest.raises(cs.SeedError):
         cs.tightened("* t\n.options rshunt=1e10\n")
+
+
+def test_an_operating_point_of_the_same_deck_runs_once_and_a_failed_one_fails(tmp_path,
+                                                                              monkeypatch):
+    runs = []
+
+    def fake_run(deck, name, folder):
+        runs.append(deck)
+        if "broken" in deck:
+            raise cs.hb.BenchError("ngspice exit 1")
+        (tmp_path / f"{name}.op").write_text(f"vbn = {0.25 + 0.01 * len(runs)}\n")
+    monkeypatch.setattr(cs.hb, "run", fake_run)
+    monkeypatch.setattr(cs, "_OPS", {})
+    deck = "* a\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    first = cs.op_nodesets(deck, "x_nominal_op", str(tmp_path))
+    again = cs.op_nodesets(deck, "x_nominal_op", str(tmp_path / "other"))
+    other = cs.op_nodesets(deck.replace("1k", "2k"), "x_nominal_op", str(tmp_path))
+    assert len(runs) == 2 and "\nop\n" in runs[0] and "tran" not in runs[0]
+    assert first == again == [".nodeset v(vbn)=0.26"]
+    assert other == [".nodeset v(vbn)=0.27"]
+    for _ in range(2):                  # the failure is told to every die that asks again
+        with pytest.raises(cs.hb.BenchError):
+            cs.op_nodesets(deck.replace("r1", "* broken\nr1"), "x_nominal_op", str(tmp_path))
+    assert len(runs) == 3
+
+
+def test_a_one_code_calibration_deck_starts_where_the_whole_deck_does(monkeypatch, tmp_path):
+    # the nominal die's operating point for a die's deck comes from the deck of its first code
+    # alone: every source holds the same level at time 0, only later points differ
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* h\n")
+    netlist.write_text(".subckt hutil_cp " + " ".join(
+        ["vdd", "vss", "vbn", "vbp", "vmid", "out", "csense", "cref", "calen", "up", "upb", "dn",
+         "dnb", "hold", "fast", "trim0", "trim1", "trim2"] + [f"cal{k}" for k in range(6)])
+        + "\n.ends hutil_cp\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(cs.hb, "kit_cells", lambda names: "* kit\n")
+    c = {"name": "tt"}
+    text = netlist.read_text()
+    whole = cs.cal_deck(c, text, None, [32, 16, 8, 12, 14, 13])
+    one = cs.cal_deck(c, text, None, [32])
+
+    def at_zero(deck):
+        out = []
+        for ln in deck.splitlines():
+            m = re.match(r"^(vs_\w+ \S+ 0) pwl\((0 \{[^}]*\})", ln)
+            if m:
+                out.append(m.group(1) + " " + m.group(2))
+            elif not ln.startswith(("*", "tran", "vs_")):
+                out.append(ln)
+        return out
+    assert at_zero(whole) == at_zero(one)
+    assert whole != one

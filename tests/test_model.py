@@ -62,6 +62,71 @@ def test_cp_curves_fail_on_a_dead_source_or_garbled_sweep():
         model.cp_curves(data, cases, VDD)
 
 
+def raw_sweep(vdd, leak=1e-9):
+    """The one-sweep deck's rows as wrdata writes them (index, then v(out), i(vout) and the four
+    switches as pairs), the currents of sweep()'s cases at the recorded points and 1 A between."""
+    out, _, rec = model.cp_sweep(vdd)
+    n_out = len(rec) // len(model.cp_cases())
+    rows = []
+    for s, v in out:
+        if s in rec:
+            gear, code = model.cp_cases()[rec.index(s) // n_out]
+            i = 80e-6 * (5 + code) / 9
+            cur = [leak, -i, -(3 * i if gear else 1e-12), i, 3 * i if gear else 1e-12]
+        else:
+            cur = [1.0] * 5
+        rows.append([s, v] + [x for y in cur for x in (s, y)])
+    return np.array(rows, dtype=float)
+
+
+def test_cp_sweep_records_every_case_rising_at_its_own_controls():
+    for vdd, top in ((0.7, 0.6), (0.735, 0.6), (0.665, 0.55)):
+        out, ctl, rec = model.cp_sweep(vdd)
+        cases = model.cp_cases()
+        s = np.array([x for x, _ in out])
+        v = np.array([y for _, y in out])
+        assert np.array_equal(s, np.arange(s.size))
+        assert np.max(np.abs(np.diff(v))) <= model.CP_SWEEP_STEP + 1e-9     # no jump in out
+        levels = np.arange(0.1, top + 1e-9, 0.05)
+        assert len(rec) == len(cases) * levels.size
+        for k, (gear, code) in enumerate(cases):
+            at = rec[k * levels.size:(k + 1) * levels.size]
+            assert np.allclose(v[at], levels)
+            bits = {"fast": gear, **model.trim_bits(code)}
+            for p, pts in ctl.items():
+                x, y = zip(*pts)
+                # the inverter's input is the pin's complement
+                assert np.allclose(np.interp(at, x, y), 0.0 if bits[p] else vdd)
+
+
+def test_cp_dc_rows_take_the_recorded_points_in_the_nested_order():
+    cases = model.cp_cases()
+    _, want = sweep(cases)
+    got = model.cp_dc_rows(raw_sweep(VDD), VDD)
+    assert got.shape == want.shape
+    assert np.allclose(got, want, rtol=1e-12, atol=1e-18)
+    _, cur = model.cp_curves(got, cases, VDD)
+    assert np.allclose(cur[("dn", 0, 0)], 80e-6 * 5 / 9) and np.allclose(cur[("up", 1, 4)], 320e-6)
+
+
+def test_cp_dc_rows_fail_on_a_short_or_garbled_sweep():
+    raw = raw_sweep(VDD)
+    with pytest.raises(model.ModelError):
+        model.cp_dc_rows(raw[:-1], VDD)                             # a point short
+    with pytest.raises(model.ModelError):
+        model.cp_dc_rows(raw[:, :10], VDD)                          # a switch missing
+    with pytest.raises(model.ModelError):
+        model.cp_dc_rows(raw, 0.665)                                # another supply's plan
+    bad = raw.copy()
+    bad[[3, 4]] = bad[[4, 3]]                                       # rows out of order
+    with pytest.raises(model.ModelError):
+        model.cp_dc_rows(bad, VDD)
+    bad = raw.copy()
+    bad[7, 5] = np.nan
+    with pytest.raises(model.ModelError):
+        model.cp_dc_rows(bad, VDD)
+
+
 # ---------------------------------------------------------------- reset pulse and charge
 def pulse_waves(width=35e-12, icp=80e-6, q_extra=0.0, lags=model.PULSE_CYCLES):
     """UP and DN as a PFD makes them (each on at its edge, both off width after the later),
@@ -797,3 +862,28 @@ def test_die_curves_replace_normal_gear_by_the_dies_scaled_sides():
     assert cur[("up", 0, 4)] == pytest.approx([90e-6, 80e-6, 70e-6])  # the nominal untouched
     with pytest.raises(model.ModelError):
         model.die_curves({"seed": 5, "up": 88e-6, "dn": 0.0}, v, cur, 0.7)
+
+
+def test_the_hop_deck_runs_again_at_the_finer_step_only_when_ngspice_stops_on_it(tmp_path,
+                                                                              monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    steps = []
+    monkeypatch.setattr(model, "lpf_hop_deck", lambda c, cal, step: steps.append(step) or "deck")
+    monkeypatch.setattr(model.hb, "read_wrdata", lambda path, n: (np.zeros(3), [np.zeros(3)] * 4))
+    monkeypatch.setattr(model, "lpf_hop_figures", lambda *a: {"r_zero": 1.0})
+
+    def stalls(text):
+        def run(deck, name):
+            (tmp_path / f"{name}.log").write_text(text)
+            if len(steps) == 1:
+                raise model.hb.BenchError("ngspice stopped")
+        return run
+    monkeypatch.setattr(model.hb, "run", stalls("Timestep too small; time = 2.4e-08"))
+    assert model.run_lpf_hop({}, {"c1": 1, "r1a": 1, "r1b": 1}, 12) == {"r_zero": 1.0}
+    assert steps == list(model.HOP_STEPS) and steps[1] < steps[0]
+    assert (tmp_path / "lpf_hop.stalled.log").exists()
+    steps.clear()
+    monkeypatch.setattr(model.hb, "run", stalls("some other failure"))
+    with pytest.raises(model.hb.BenchError):
+        model.run_lpf_hop({}, {"c1": 1, "r1a": 1, "r1b": 1}, 12)
+    assert steps == [model.HOP_STEPS[0]]
