@@ -52,10 +52,12 @@ C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates 
                                     # divider's V-to-I
 # nodes whose capacitors hold the filter's charge: C3 (and VCTRL's load), C2, C1, R1's midpoint
 CHARGE_NODES = ["vctrl", "xtop.cpout", "xtop.xlpf.n1", "xtop.xlpf.m1"]
-MAX_STEP_TR = 2e-12                 # the link's adc_bridge samples FB at time points
-MAX_STEP_SETTLE = 3.5e-12           # 5 ps stalls at the PFD's reset release (ff); 3 ps stalled at
-                                    # tt, 265 ns in, with the timer-ended bias
-MAX_STEP_SETTLE_RETRY = 3e-12       # after a stall at 3.5 ps
+MAX_STEP_TR = 2.75e-12              # 50 steps a VCO cycle at 7.2 GHz (the rings set the step:
+                                    # every point of run tr is at this bound); the link's
+                                    # adc_bridge samples FB at time points, up to one step late
+MAX_STEP_SETTLE = 7e-12             # every point of run settle is at this bound, the cost goes as
+                                    # its inverse; at 10 ps ngspice stalled at FB's edges (tt)
+MAX_STEP_SETTLE_RETRIES = (5e-12, 3.5e-12)   # in turn after a stall ('timestep too small')
 T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 runs at f_vco/2
                                     # about 1.5 ns after the start (run tr, tt)
 PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)
@@ -339,22 +341,28 @@ def icp(c, trim_code):
     return ICP_TT * (5 + trim_code) / 9 * (c["vdd"] / VDD_TT) / c["rscale"]
 
 
-def run_stalling(deck, name):
-    """hb.run, once more at MAX_STEP_SETTLE_RETRY if ngspice stopped with 'timestep too small':
-    the stop follows the exact step sequence, so another step runs through."""
-    try:
-        hb.run(deck, name)
-    except hb.BenchError:
-        log = os.path.join(hb.run_dir(), f"{name}.log")
-        if not (os.path.isfile(log) and "timestep too small" in open(log, errors="replace").read().lower()):
-            raise
-        tran = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)$", re.M)
-        if len(tran.findall(deck)) != 1:
-            raise
-        print(f"note: run {name}: ngspice stopped at too small a step; run again with a "
-              f"{MAX_STEP_SETTLE_RETRY * 1e12:g} ps maximum step", file=sys.stderr)
-        os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled.log"))
-        hb.run(tran.sub(lambda m: f"{m.group(1)}{MAX_STEP_SETTLE_RETRY:.3e}", deck), name)
+def run_stalling(deck, name, retries=None):
+    """hb.run, again at each maximum step of retries (default MAX_STEP_SETTLE_RETRIES) in turn
+    while ngspice stops with 'timestep too small': the stop follows the exact step sequence, so
+    another step runs through. Raises on any other failure, or when the last retry stops too."""
+    steps = list(MAX_STEP_SETTLE_RETRIES if retries is None else retries)
+    tran = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)$", re.M)
+    text = deck
+    while True:
+        try:
+            return hb.run(text, name)
+        except hb.BenchError:
+            log = os.path.join(hb.run_dir(), f"{name}.log")
+            if not (steps and os.path.isfile(log)
+                    and "timestep too small" in open(log, errors="replace").read().lower()):
+                raise
+            if len(tran.findall(deck)) != 1:
+                raise
+            step = steps.pop(0)
+            print(f"note: run {name}: ngspice stopped at too small a step; run again with a "
+                  f"{step * 1e12:g} ps maximum step", file=sys.stderr)
+            os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled.log"))
+            text = tran.sub(lambda m: f"{m.group(1)}{step:.3e}", deck)
 
 
 def build_vvp(folder, top, sources, out_name):
@@ -426,7 +434,7 @@ def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop, 
           f"tran 1p {t_stop:.6e} 0 {MAX_STEP_SETTLE:.3e}",
           "wrdata settle.dat v(ref) v(fb) v(vctrl)",
           "eprvcd out2d fbd md0 md1 md2 md3 md4 > settle.vcd",
-          hb.end_marker().strip(), ".endc", ".end", ""]
+          "rusage all", hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 
@@ -488,7 +496,7 @@ def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name, netlist=None)
     d += [".control", "save " + " ".join(save),
           f"tran 1p {t_stop:.6e} 0 {MAX_STEP_TR:.3e}",
           f"wrdata {name}.dat " + " ".join(x if x.startswith("i(") else f"v({x})" for x in save),
-          hb.end_marker().strip(), ".endc", ".end", ""]
+          "rusage all", hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 

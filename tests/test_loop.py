@@ -130,21 +130,37 @@ def test_filter_caps_find_ground_by_its_port_name(tmp_path, monkeypatch):
 
 def test_run_stalling_retries_only_a_stalled_run(tmp_path, monkeypatch):
     decks = []
-    deck = "* x\n.options method=trap noopiter rshunt=1e10\ntran 1p 4.1e-07 0 3.500e-12\n.end\n"
+    deck = "* x\n.options method=trap noopiter rshunt=1e10\ntran 1p 4.1e-07 0 7.000e-12\n.end\n"
+    stalls = [1]
 
     def fake_run(text, name, *a):
         decks.append(text)
-        if len(decks) == 1:
+        if len(decks) <= stalls[0]:
             (tmp_path / f"{name}.log").write_text(log_text)
             raise loop.hb.BenchError("ngspice exit 1")
+        return "ran"
     monkeypatch.setattr(loop.hb, "run", fake_run)
     monkeypatch.setattr(loop.hb, "run_dir", lambda: str(tmp_path))
     log_text = "doAnalyses: TRAN:  Timestep too small; time = 3.2e-07"
-    loop.run_stalling(deck, "settle")
-    assert len(decks) == 2 and "tran 1p 4.1e-07 0 3.500e-12\n" in decks[0]
-    assert "tran 1p 4.1e-07 0 3.000e-12\n" in decks[1]
+    assert loop.run_stalling(deck, "settle", retries=(5e-12, 3.5e-12)) == "ran"
+    assert len(decks) == 2 and "tran 1p 4.1e-07 0 7.000e-12\n" in decks[0]
+    assert "tran 1p 4.1e-07 0 5.000e-12\n" in decks[1]
     assert (tmp_path / "settle.stalled.log").is_file()
+    # a second stall goes to the next step; a stall at the last one fails
     decks.clear()
+    stalls[0] = 2
+    loop.run_stalling(deck, "settle", retries=(5e-12, 3.5e-12))
+    assert len(decks) == 3 and "tran 1p 4.1e-07 0 3.500e-12\n" in decks[2]
+    decks.clear()
+    stalls[0] = 3
+    with pytest.raises(loop.hb.BenchError):
+        loop.run_stalling(deck, "settle", retries=(5e-12, 3.5e-12))
+    assert len(decks) == 3
+    # the bench's own retries are smaller steps than its first, in falling order
+    steps = [loop.MAX_STEP_SETTLE, *loop.MAX_STEP_SETTLE_RETRIES]
+    assert steps == sorted(steps, reverse=True) and len(set(steps)) == len(steps)
+    decks.clear()
+    stalls[0] = 1
     log_text = "Error: singular matrix"
     with pytest.raises(loop.hb.BenchError):
         loop.run_stalling(deck, "settle")
