@@ -1,22 +1,28 @@
 """Loop bench: the HUTIL loop at one corner in the specification's two-run form, settle and tr.
 
-Cost: with the balanced pump (676 transistor lines) run settle alone takes 21.4 CPU-minutes at tt
-and sets the bench's time: 27 minutes of wall time at tt beside bench model (machine loaded to
-about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff for both runs.
-With the calibration comparator in hutil_top (647 lines more in run tr) run tr took 21.3 minutes
-and run settle 23.6 beside it, the bench 26 minutes of wall time at tt (development run, machine
-loaded to about 7): run settle still sets the bench's time.
+Cost: both runs sit at their maximum step at every time point (ngspice's statistics, `rusage all`
+at the end of each run's log) and spend 85 % of their time loading the devices (run settle 850
+transistor lines, run tr 1800, 647 of them the idle calibration comparator), so a run's cost is its
+simulated time over its step. At 7 ps (run settle, 60479 points, 2.3 iterations each) and 2.75 ps
+(run tr, 19040 points, 3.75 each) the runs take 10.2 and 13.8 CPU-minutes at tt (27.5 for the bench
+with its preset, calibration and model decks, 18.4 minutes of wall time) and 9.5 and 12.3 at ss
+(bench 24.0, 14.1 minutes); at ff run settle stopped at 7 ps at the PFD's reset release and ran
+through at 5 ps, 17.7, beside run tr's 18.8 (bench 39.9, 21.2 minutes). Development runs on
+9e9ac0e, machine loaded to about 5 to 9. At the former steps, 3.5 and 2 ps (119k and 26k points),
+the runs took 19.1 and 18.8 at tt, the bench 41.3 and 25.7 minutes of wall time (956b121, machine
+loaded to about 13). Larger steps in run settle stalled ('timestep too small' at FB's edges from 10
+ps on, under Gear's method too), and KLU took twice Sparse's time.
 
 A drawn die: HUTIL_DIE_SEED=N runs both runs with hutil_cp, hutil_pfd, hutil_bias and hutil_cmp
 carrying seed N's draws (cp seeds' draws, so cp seeds' die N), at the calibration code cp seeds'
-calibration finds on that die at the corner against its comparator's measured switching point, from the nominal die's operating point; a
-correction's size is judged against the die's own pump current and the loop model runs on the
-die's pump, scaled as bench model scales its dies. Absent, the cells run as drawn (nominal), as
-CI runs them. A die run costs 41.0 and 40.2 CPU-minutes at tt, 39.2 and 46.1 at ss and 41.1 and
-45.4 at ff (make loop-dies' runs, machine loaded to about 5 to 8; 25 to 33 minutes of wall time
-each, run settle 23 to 28 of them): run settle and run tr as on the nominal cells, besides
-them the die's and the nominal die's calibrations (about a minute side by side) and the nominal
-decks' operating points (seconds).
+calibration finds on that die at the corner against its comparator's measured switching point, from
+the nominal die's operating point; a correction's size is judged against the die's own pump current
+and the loop model runs on the die's pump, scaled as bench model scales its dies. Absent, the cells
+run as drawn (nominal), as CI runs them. At the former steps a die run cost 41.0 and 40.2
+CPU-minutes at tt, 39.2 and 46.1 at ss and 41.1 and 45.4 at ff (make loop-dies' runs, machine
+loaded to about 5 to 8; 25 to 33 minutes of wall time each, run settle 23 to 28 of them): run
+settle and run tr as on the nominal cells, besides them the die's and the nominal die's
+calibrations (about a minute side by side) and the nominal decks' operating points (seconds).
 """
 import os
 import re

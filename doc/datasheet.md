@@ -1089,10 +1089,14 @@ Every run starts from the operating point of its whole deck with the charge pump
 at the preset VCTRL, so the bias, the charge pump's balance and the filter start settled;
 the MMD leaves reset 5 ns after the start, and the PFD in the REF period before the first
 counted edge, with FB low and 1 ns or more from its edges. REF comes through two kit inverters,
-each reset and the static controls through one. Run tr's maximum step is 2 ps, because the
-modulator link's adc_bridge samples FB at the simulator's time points; run settle's is 3.5 ps
-(at 5 ps ngspice stalled at the PFD's reset release at ff; at 3 ps it stalled at tt, 265 ns in,
-once the bias's start-up was ended by a timer), and a run settle that stops is run again at 3 ps.
+each reset and the static controls through one. Run tr's maximum step is 2.75 ps, 50 steps a
+cycle of the VCO at 7.2 GHz (the modulator link's adc_bridge samples FB at the simulator's time
+points, up to one step late); run settle's is 7 ps (at 10 ps ngspice stalled at FB's edges at
+tt, under Gear's method too), and a run settle that stops with 'timestep too small' is run again
+at 5 ps, then at 3.5 ps. Both runs take every time point at their maximum step, so a run's cost
+is its simulated time over its step (ngspice's statistics at the end of each run's log): at 3.5
+and 2 ps the two runs took 19.1 and 18.8 CPU-minutes at tt, at 7 and 2.75 ps 10.2 and 13.8
+(Closed loop's figures below).
 Run settle reads no supply current, so its supplies are vdd behind 1 mOhm in Norton form: with
 ideal sources the balanced pump's deck stopped at some of REF's edges, where the step fell to
 about 1e-21 s and the sources' branch currents did not converge (doc/failures.md); run tr keeps
@@ -1161,6 +1165,66 @@ band-to-trim code for the preset band; model_error_*: the loop model from each r
 Run tr's REF is placed by arithmetic within half an OUT2 period, so its initial phase error
 (tr_initial_phase_error_ps) differs from corner to corner; the spur is read over the last seven
 cycles of run tr, where at ff the loop is still correcting that start.
+
+Bench loop at run settle's 7 ps and run tr's 2.75 ps maximum steps (`signoff sim` at each corner
+on 9e9ac0e, development runs, machine loaded to about 5 to 9; ff's run settle at 5 ps after a
+stall), against the same bench at 3.5 and 2 ps at tt (956b121 with ngspice's statistics added),
+the convergence check of the cheaper steps:
+
+| figure | tt, 3.5 / 2 ps | tt | ss | ff |
+|---|---|---|---|---|
+| preset_band | 4 | 4 | 0 | 12 |
+| preset_vctrl_mv | 270 | 270 | 240.9 | 298.2 |
+| trim_code | 1 | 1 | 2 | 1 |
+| cal_code | 12 | 12 | 10 | 12 |
+| settle_initial_phase_error_ps | -160.6 | -159.9 | -159.5 | -160.3 |
+| settle_phase_error_ps | 7.449 | 7.241 | 4.298 | 13.15 |
+| settle_freq_error_khz | 26.17 | 13.86 | 102 | -229.6 |
+| settle_lock_time_ns | 183.9 | 183.9 | 203.9 | 163.9 |
+| settle_static_phase_offset_ps | 3.119 | 3.101 | 9.601 | -2.892 |
+| settle_vctrl_mv | 270 | 270 | 241 | 298.2 |
+| settle_locked | 1 | 1 | 1 | 1 |
+| settle_m_count_14 | 18 | 18 | 18 | 18 |
+| settle_m_count_15 | 13 | 13 | 13 | 13 |
+| tr_initial_phase_error_ps | -224 | -214.6 | 126.9 | -285.1 |
+| tr_count_errors | 0 | 0 | 0 | 0 |
+| tr_cycles_counted | 9 | 9 | 9 | 9 |
+| tr_divide_by_two | 1 | 1 | 1 | 1 |
+| tr_corrections_judged | 10 | 8 | 10 | 9 |
+| tr_correction_sign_errors | 0 | 0 | 0 | 0 |
+| tr_correction_size_errors | 0 | 0 | 0 | 0 |
+| tr_correction_ratio_min | 0.9116 | 0.9796 | 1.014 | 1.011 |
+| tr_correction_ratio_max | 1.167 | 1.152 | 1.252 | 1.147 |
+| tr_m_count_14 | 3 | 3 | 4 | 3 |
+| tr_m_count_15 | 3 | 3 | 3 | 4 |
+| power_mw | 0.7477 | 0.7482 | 0.5547 | 1.061 |
+| power_bias_mw | 0.02392 | 0.02392 | 0.01807 | 0.03319 |
+| power_pfd_mw | 0.002467 | 0.002473 | 0.002418 | 0.002976 |
+| power_cp_mw | 0.1207 | 0.121 | 0.1092 | 0.1637 |
+| power_cmp_mw | 6.753e-05 | 6.742e-05 | 0.0001342 | 6.953e-05 |
+| power_lpf_mw | 4.249e-07 | 3.701e-07 | 3.022e-06 | -3.252e-07 |
+| power_vco_mw | 0.3026 | 0.3027 | 0.1907 | 0.491 |
+| power_ilfd_mw | 0.06552 | 0.06551 | 0.04491 | 0.1026 |
+| power_mmd_mw | 0.02267 | 0.0227 | 0.02005 | 0.02689 |
+| power_outbuf_mw | 0.2098 | 0.2098 | 0.1693 | 0.2402 |
+| ref_spur_dbc | -62.07 | -58.67 | -44.12 | -55.91 |
+| locked | 1 | 1 | 1 | 1 |
+| model_error_settle_pct | 1.169 | 1.421 | 0.9375 | 2.551 |
+| model_error_tr_pct | 2.899 | 3.748 | 16.08 | 2.264 |
+| model_error_pct | 2.899 | 3.748 | 16.08 | 2.551 |
+At tt run settle's figures moved by little: the first counted edge's phase error 0.7 ps, the
+largest error in the judged window 0.2 ps, its mean frequency 12 kHz (0.4 ps over the window's
+span), the static offset 0.02 ps and VCTRL 0.003 mV; the lock time and the counts are unchanged.
+Run tr's start moves with its step: the rings run 14 ns from the operating point before the first
+counted edge, and 0.07 % of their period over that time puts REF 9.4 ps nearer FB at tt, so the
+ten cycles correct a different start (8 of them 25 ps or more, 10 before). The reference spur read
+over them moved from -62.1 to -58.7 dBc at tt (within 0.4 dB in each run for OUT2's crossings read
+at 0.25 to 0.45 V, so not the reading's interpolation), the model's gap from run tr from 2.9 to
+3.7 %, power by 0.07 %. At ff run settle stopped at 7 ps at the PFD's reset release (9.66 ns,
+'timestep too small') and ran through at 5 ps, so ff's settle_* figures are from 5 ps. Cost of
+both runs (CPU-minutes, from ps beside the runs): tt 10.2 and 13.8 (bench 27.5, 18.4 minutes of
+wall time), ss 9.5 and 12.3 (bench 24.0, 14.1 minutes), ff 0.3 to the stall and 17.7 at 5 ps, and
+18.8 (bench 39.9, 21.2 minutes); at 3.5 and 2 ps at tt 19.1 and 18.8 (bench 41.3, 25.7 minutes).
 
 #### Bench loop on the pump's worst die
 

@@ -863,3 +863,13 @@ deck and corner that showed them.
   minutes in. Fix: run settle at 3.5 ps first (ss and ff ran through at 3.5 ps on the CI run's own
   decks), bench ilfd settling three periods (seed 1 relocks within 3.2 everywhere) and at 5 ps
   first at ff, the bias seeds at tt alone.
+- **Bench loop over its CPU budget, and run settle's stalls at larger steps.** At 3.5 and 2 ps
+  its two runs took 19.1 and 18.8 CPU-minutes at tt (956b121): every time point of both sat at
+  the maximum step, and loading the devices took 85 % of the time. Run settle at 10 ps stopped
+  with 'timestep too small' at FB's edges at tt (the step cut to about 1e-23 s, cause unrecorded;
+  under Gear's method, with FB's bridge behind 100 ohm, and with the drivers in Norton form too);
+  at 7 ps tt and ss ran through, and ff stopped at the PFD's reset release (9.66 ns) where the
+  same deck cut to 15 ns ran through, so the stop follows the exact step sequence. Fix: run
+  settle at 7 ps, again at 5 and then 3.5 ps after a stall (ff ran through at 5 ps), and run tr
+  at 2.75 ps, 50 steps a VCO cycle: 10.2 and 13.8 CPU-minutes at tt (9e9ac0e); ff's stall and
+  rerun cost 36.8.
