@@ -1,22 +1,28 @@
 """Loop bench: the HUTIL loop at one corner in the specification's two-run form, settle and tr.
 
-Cost: with the balanced pump (676 transistor lines) run settle alone takes 21.4 CPU-minutes at tt
-and sets the bench's time: 27 minutes of wall time at tt beside bench model (machine loaded to
-about 8); with the former pump 24.8, 25.1 and 25.8 CPU-minutes at tt, ss and ff for both runs.
-With the calibration comparator in hutil_top (647 lines more in run tr) run tr took 21.3 minutes
-and run settle 23.6 beside it, the bench 26 minutes of wall time at tt (development run, machine
-loaded to about 7): run settle still sets the bench's time.
+Cost: both runs sit at their maximum step at every time point (ngspice's statistics, `rusage all`
+at the end of each run's log) and spend 85 % of their time loading the devices (run settle 850
+transistor lines, run tr 1800, 647 of them the idle calibration comparator), so a run's cost is its
+simulated time over its step. At 7 ps (run settle, 60479 points, 2.3 iterations each) and 2.75 ps
+(run tr, 19040 points, 3.75 each) the runs take 10.2 and 13.8 CPU-minutes at tt (27.5 for the bench
+with its preset, calibration and model decks, 18.4 minutes of wall time) and 9.5 and 12.3 at ss
+(bench 24.0, 14.1 minutes); at ff run settle stopped at 7 ps at the PFD's reset release and ran
+through at 5 ps, 17.7, beside run tr's 18.8 (bench 39.9, 21.2 minutes). Development runs on
+9e9ac0e, machine loaded to about 5 to 9. At the former steps, 3.5 and 2 ps (119k and 26k points),
+the runs took 19.1 and 18.8 at tt, the bench 41.3 and 25.7 minutes of wall time (956b121, machine
+loaded to about 13). Larger steps in run settle stalled ('timestep too small' at FB's edges from 10
+ps on, under Gear's method too), and KLU took twice Sparse's time.
 
 A drawn die: HUTIL_DIE_SEED=N runs both runs with hutil_cp, hutil_pfd, hutil_bias and hutil_cmp
 carrying seed N's draws (cp seeds' draws, so cp seeds' die N), at the calibration code cp seeds'
-calibration finds on that die at the corner against its comparator's measured switching point, from the nominal die's operating point; a
-correction's size is judged against the die's own pump current and the loop model runs on the
-die's pump, scaled as bench model scales its dies. Absent, the cells run as drawn (nominal), as
-CI runs them. A die run costs 41.0 and 40.2 CPU-minutes at tt, 39.2 and 46.1 at ss and 41.1 and
-45.4 at ff (make loop-dies' runs, machine loaded to about 5 to 8; 25 to 33 minutes of wall time
-each, run settle 23 to 28 of them): run settle and run tr as on the nominal cells, besides
-them the die's and the nominal die's calibrations (about a minute side by side) and the nominal
-decks' operating points (seconds).
+calibration finds on that die at the corner against its comparator's measured switching point, from
+the nominal die's operating point; a correction's size is judged against the die's own pump current
+and the loop model runs on the die's pump, scaled as bench model scales its dies. Absent, the cells
+run as drawn (nominal), as CI runs them. At the former steps a die run cost 41.0 and 40.2
+CPU-minutes at tt, 39.2 and 46.1 at ss and 41.1 and 45.4 at ff (make loop-dies' runs, machine
+loaded to about 5 to 8; 25 to 33 minutes of wall time each, run settle 23 to 28 of them): run
+settle and run tr as on the nominal cells, besides them the die's and the nominal die's
+calibrations (about a minute side by side) and the nominal decks' operating points (seconds).
 """
 import os
 import re
@@ -52,10 +58,12 @@ C_VCTRL_LOAD = 2e-15                # VCTRL's load beyond the filter: the gates 
                                     # divider's V-to-I
 # nodes whose capacitors hold the filter's charge: C3 (and VCTRL's load), C2, C1, R1's midpoint
 CHARGE_NODES = ["vctrl", "xtop.cpout", "xtop.xlpf.n1", "xtop.xlpf.m1"]
-MAX_STEP_TR = 2e-12                 # the link's adc_bridge samples FB at time points
-MAX_STEP_SETTLE = 3.5e-12           # 5 ps stalls at the PFD's reset release (ff); 3 ps stalled at
-                                    # tt, 265 ns in, with the timer-ended bias
-MAX_STEP_SETTLE_RETRY = 3e-12       # after a stall at 3.5 ps
+MAX_STEP_TR = 2.75e-12              # 50 steps a VCO cycle at 7.2 GHz (the rings set the step:
+                                    # every point of run tr is at this bound); the link's
+                                    # adc_bridge samples FB at time points, up to one step late
+MAX_STEP_SETTLE = 7e-12             # every point of run settle is at this bound, the cost goes as
+                                    # its inverse; at 10 ps ngspice stalled at FB's edges (tt)
+MAX_STEP_SETTLE_RETRIES = (5e-12, 3.5e-12)   # in turn after a stall ('timestep too small')
 T_MMD_RELEASE = 5e-9                # MMD (and modulator) reset release: OUT2 runs at f_vco/2
                                     # about 1.5 ns after the start (run tr, tt)
 PFD_GUARD = 1e-9                    # the PFD leaves reset this far from any FB edge (R13)
@@ -339,22 +347,28 @@ def icp(c, trim_code):
     return ICP_TT * (5 + trim_code) / 9 * (c["vdd"] / VDD_TT) / c["rscale"]
 
 
-def run_stalling(deck, name):
-    """hb.run, once more at MAX_STEP_SETTLE_RETRY if ngspice stopped with 'timestep too small':
-    the stop follows the exact step sequence, so another step runs through."""
-    try:
-        hb.run(deck, name)
-    except hb.BenchError:
-        log = os.path.join(hb.run_dir(), f"{name}.log")
-        if not (os.path.isfile(log) and "timestep too small" in open(log, errors="replace").read().lower()):
-            raise
-        tran = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)$", re.M)
-        if len(tran.findall(deck)) != 1:
-            raise
-        print(f"note: run {name}: ngspice stopped at too small a step; run again with a "
-              f"{MAX_STEP_SETTLE_RETRY * 1e12:g} ps maximum step", file=sys.stderr)
-        os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled.log"))
-        hb.run(tran.sub(lambda m: f"{m.group(1)}{MAX_STEP_SETTLE_RETRY:.3e}", deck), name)
+def run_stalling(deck, name, retries=None):
+    """hb.run, again at each maximum step of retries (default MAX_STEP_SETTLE_RETRIES) in turn
+    while ngspice stops with 'timestep too small': the stop follows the exact step sequence, so
+    another step runs through. Raises on any other failure, or when the last retry stops too."""
+    steps = list(MAX_STEP_SETTLE_RETRIES if retries is None else retries)
+    tran = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)$", re.M)
+    text = deck
+    while True:
+        try:
+            return hb.run(text, name)
+        except hb.BenchError:
+            log = os.path.join(hb.run_dir(), f"{name}.log")
+            if not (steps and os.path.isfile(log)
+                    and "timestep too small" in open(log, errors="replace").read().lower()):
+                raise
+            if len(tran.findall(deck)) != 1:
+                raise
+            step = steps.pop(0)
+            print(f"note: run {name}: ngspice stopped at too small a step; run again with a "
+                  f"{step * 1e12:g} ps maximum step", file=sys.stderr)
+            os.replace(log, os.path.join(hb.run_dir(), f"{name}.stalled.log"))
+            text = tran.sub(lambda m: f"{m.group(1)}{step:.3e}", deck)
 
 
 def build_vvp(folder, top, sources, out_name):
@@ -426,7 +440,7 @@ def settle_deck(c, band, trim, cal, vpre, levels, f_vco, ref_td, t_pfd, t_stop, 
           f"tran 1p {t_stop:.6e} 0 {MAX_STEP_SETTLE:.3e}",
           "wrdata settle.dat v(ref) v(fb) v(vctrl)",
           "eprvcd out2d fbd md0 md1 md2 md3 md4 > settle.vcd",
-          hb.end_marker().strip(), ".endc", ".end", ""]
+          "rusage all", hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 
@@ -488,7 +502,7 @@ def tr_deck(c, band, trim, cal, vpre, ref_td, t_pfd, t_stop, name, netlist=None)
     d += [".control", "save " + " ".join(save),
           f"tran 1p {t_stop:.6e} 0 {MAX_STEP_TR:.3e}",
           f"wrdata {name}.dat " + " ".join(x if x.startswith("i(") else f"v({x})" for x in save),
-          hb.end_marker().strip(), ".endc", ".end", ""]
+          "rusage all", hb.end_marker().strip(), ".endc", ".end", ""]
     return "\n".join(d)
 
 
