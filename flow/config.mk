@@ -17,10 +17,6 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
-# One free site each side of every cell: pin access then takes seconds where neighbours'
-# pins crowded it into minutes, twice (before global and before detailed routing).
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing is repaired once, after global routing, on its parasitics: repaired on placement's
 # estimates after the clock tree, hold came out about 18 ps over-fixed once routed.

@@ -1,8 +1,6 @@
 """Bench flow: hutil_ctrl through the kit's stock ORFS flow, timed at the slow and fast Liberty.
 
-Cost: 32 CPU-minutes and 20 minutes of wall time on 2 threads, 25 CPU-minutes of them detailed
-routing (signoff sim, one run on a machine of 8 cores loaded about 9 by other runs). The same
-logic on 8 threads held to 2 cores, without the free site between cells, took 38 CPU-minutes.
+Cost: about 10 minutes of wall time and 40 CPU-minutes on 8 cores, 25 of them detailed routing.
 """
 import json
 import os
@@ -25,7 +23,7 @@ LIB_SETS = {
                 "OA_RVT_TT_nldm_211120.lib.gz", "SEQ_RVT_TT_nldm_220123.lib",
                 "SIMPLE_RVT_TT_nldm_211120.lib.gz"],
 }
-THREADS = 2
+THREADS = 8
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
@@ -67,8 +65,6 @@ def main():
     work = out / "orfs"
     work.mkdir(parents=True, exist_ok=True)
     # The router's result depends on its thread count: fixed, so that every run routes alike.
-    # Two threads: a pass of the router costs about what it costs on one (8.8 against 8.5
-    # CPU-minutes) and eight cost 10 to 12, in half one thread's wall time.
     make = ["make", "-C", os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
             f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
             f"HUTIL_ROOT={ROOT}", f"NUM_CORES={THREADS}"]

@@ -808,6 +808,23 @@ deck and corner that showed them.
 - **Detailed routing is most of the flow's cost.** At 45 % utilisation and a placement density of
   0.60 the router started from 2617 violations and took 31 CPU-minutes; at 35 % and 0.50, 2432 and
   25 CPU-minutes (about 9100 cells). Not reduced further.
+- **The flow over its share of CI's CPU.** Bench flow took 38 CPU-minutes (8 threads held to 2
+  cores on a shared machine; 40 in the earlier runs on 8 cores) against an aim of 10. Cause: the
+  detailed router's first two passes, about 9 CPU-minutes each on one or two threads, a third of
+  about 5 and a short fourth before no violation is left, and pin access, about 2 CPU-minutes
+  before global routing and again before detailed routing. Tried on this logic, one development run
+  each, one thread unless said: one free site beside each cell (CELL_PAD_IN_SITES_* = 1) cut pin
+  access to 13 and 12 s and left the passes as they were (8.6 and 8.9 CPU-minutes, 2392 and 327
+  violations after the first two); routing up to M5 in place of M7, 8.2 and 9.3; 55 % utilisation
+  at a density of 0.62, pin access 2.7 minutes and the first pass slower (70 % of it in 7.4 minutes
+  of wall time against about 5); two threads, 8.8 for the first pass. Not adopted: with the free
+  site and two threads the flow took 32 CPU-minutes and 20 minutes of wall time (signoff sim on
+  ae09d14, machine loaded about 9 on 8 cores), every row met, but the planted fault
+  flow_no_hold_margin then left +0.6 ps of hold slack at the fast Liberty (u_bandtable.frac_q[198]
+  from the register bus) and was not caught, on one thread as on two, whose routes came out alike
+  (without the margin the flow's own hold repair stopped at +2.1 ps). The flow stays at 8 threads
+  without the free site; the fault was not rerun at those settings on this logic. The aim of 10
+  CPU-minutes is out of reach of these settings: the router's passes alone take about 25.
 
 ## Margins
 
