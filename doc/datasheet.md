@@ -1235,7 +1235,11 @@ cycles of run tr, where at ff the loop is still correcting that start.
 Bench loop at run settle's 7 ps and run tr's 2.75 ps maximum steps (`signoff sim` at each corner
 on 9e9ac0e, development runs, machine loaded to about 5 to 9; ff's run settle at 5 ps after a
 stall), against the same bench at 3.5 and 2 ps at tt (956b121 with ngspice's statistics added),
-the convergence check of the cheaper steps:
+the convergence check of the cheaper steps. Run tr's spur does not converge with the step: at tt it read
+-58.67 dBc at 2.75 ps, -62.07 at 2 ps and -64.08 at 1.5 ps, the model's agreement 3.75, 2.90 and
+2.59 % (bench loop at tt on f4c1718, and the same with run tr at
+1.5 ps, development runs): the coarser step reads the spur and the gap higher, so the rows'
+figures at 2.75 ps err on the side of the bound; run tr at 1.5 ps costs about twice as much.
 
 | figure | tt, 3.5 / 2 ps | tt | ss | ff |
 |---|---|---|---|---|
