@@ -115,7 +115,10 @@ of ASAP7, Icarus Verilog, Verilator, yosys, OpenROAD with the stock flow (ORFS) 
 platform, g++ and Python 3 with numpy and pytest (`.ci/run` installs what it can and fails on
 what is missing).
 
-CI time: the clean clone of 70892bb ended SIGNOFF PASS (spec 33 of 33 in 2850 s, faults 4 of 4 in
+CI time: the clean clone of 801f1a9 ended SIGNOFF PASS (spec 36 of 36 in 2039 s, faults 4 of 4 in
+481 s) in 2590 s of wall time on 8 cores and 299 CPU-minutes, within the 45 minutes but over the
+180 CPU-minutes (signoff/pending, review.R25_ci_time; the rows' tables below still cite earlier runs).
+Before the cuts, the clean clone of 70892bb ended SIGNOFF PASS (spec 33 of 33 in 2850 s, faults 4 of 4 in
 1100 s) in 4036 s of wall time on 8 cores; the clean clone of 1632d81, the balanced and calibrated pump, ended SIGNOFF PASS (spec 33 of
 33 rows in 3133 s, faults 4 of 4 in 1173 s) in 4392 s of wall time on 8 cores and 527 CPU-minutes
 as counted; the clean clone of 2f5d112, on the former pump, took 3872 s and 350 CPU-minutes with
